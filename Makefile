@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup sizing unit signoff pending test lock clean
+
+all: sizing
+
+# TOOLS
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# BUILD
+sizing: setup
+	$(PY) sizing/build.py build/sizing
+
+# TESTS
+unit: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit $$?; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: sizing unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+# MAIN JOB
+lock: setup
+	signoff sim signoff/saiga.toml loop --corner tt
+	$(PY) benches/lockplot.py build/signoff/saiga.sim.loop/spec/loop/tt/settle.csv build/lock_tt.png
+	@echo "lock transient plot: build/lock_tt.png"
+
+clean:
+	rm -rf build
