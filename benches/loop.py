@@ -1,0 +1,679 @@
+import concurrent.futures
+import csv
+import sys
+import time
+
+import numpy as np
+
+import loopcalc
+import spice
+import wave
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _edges(name, edges, least=1):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasureError(f"{name}: need at least {least} edge times, got {edges.size}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times must rise strictly")
+    return edges
+
+
+# PHASE ERROR
+
+def phase_errors(ref_edges, div_edges, period):
+    """t_div - t_ref for each reference edge, against the nearest divider edge.
+
+    A reference edge with no divider edge within half a period of it is an
+    error, since the pairing would then be a guess.
+    """
+    ref = _edges("reference", ref_edges)
+    div = _edges("divider", div_edges)
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period must be positive, got {period}")
+    index = np.searchsorted(div, ref)
+    before = div[np.clip(index - 1, 0, div.size - 1)]
+    after = div[np.clip(index, 0, div.size - 1)]
+    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    errors = nearest - ref
+    lost = np.nonzero(np.abs(errors) > 0.5 * period)[0]
+    if lost.size:
+        raise MeasureError(f"reference edge {lost[0]} at {ref[lost[0]]:.4g} s has no divider edge within half a period")
+    return errors
+
+
+def worst_error(errors, last):
+    """Largest magnitude of the last LAST phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < last:
+        raise MeasureError(f"need {last} cycles of phase error, got {errors.size}")
+    tail = errors[-last:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("a phase error is not finite")
+    return float(np.max(np.abs(tail)))
+
+
+# EDGE COUNT
+
+def count_error(ref_edges, div_edges, start, stop):
+    """Divider edges less reference edges between start and stop, as a magnitude."""
+    if not stop > start:
+        raise MeasureError(f"count window is empty ({start:g} to {stop:g} s)")
+    ref = _edges("reference", ref_edges)
+    div = np.asarray(div_edges, dtype=float)
+    if div.ndim != 1 or not np.all(np.isfinite(div)):
+        raise MeasureError("divider edges are garbled")
+    inside = lambda edges: int(np.count_nonzero((edges >= start) & (edges < stop)))  # noqa: E731
+    if inside(ref) == 0:
+        raise MeasureError("no reference edge in the count window")
+    return abs(inside(div) - inside(ref))
+
+
+# SUPPLY POWER
+
+def average_power(t, volts, amps, start, stop):
+    """Mean of volts·amps between start and stop; amps flows into the circuit."""
+    t = np.asarray(t, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if not (t.ndim == 1 and t.shape == volts.shape == amps.shape and t.size >= 2):
+        raise MeasureError("time, voltage and current must be equal 1-D arrays")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+        raise MeasureError("supply waveform holds a non-finite sample")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"power window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    power = np.interp(grid, t, volts * amps)
+    mean = float(np.trapezoid(power, grid) / (stop - start))
+    if mean <= 0:
+        raise MeasureError(f"supply delivers no power ({mean:g} W): check the current's sign")
+    return mean
+
+
+# REFERENCE SPUR
+
+def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
+    """Larger sideband at carrier ± offset relative to the carrier, in dBc.
+
+    The record from start to stop is resampled evenly and Hann-windowed, and
+    each tone's power is summed over five bins, so a tone between bins reads
+    the same. The record must hold several offset periods.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise MeasureError("output waveform is garbled")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"spur window {start:g} to {stop:g} s lies outside the run")
+    length = stop - start
+    resolution = 1.0 / length
+    if offset < 6 * resolution:
+        raise MeasureError(f"a {length:g} s record cannot part a {offset:g} Hz offset from the carrier")
+    # Each sample is the mean over its own interval, not a point value: the edges'
+    # harmonics carry the same sidebands as the carrier and would alias onto them.
+    count = int(np.ceil(length * carrier * points_per_cycle))
+    bounds = start + np.arange(count + 1) * (length / count)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    samples = np.diff(np.interp(bounds, t, area)) / (length / count)
+    samples = samples - samples.mean()
+    spectrum = np.abs(np.fft.rfft(samples * np.hanning(count))) ** 2
+
+    def tone(frequency):
+        centre = int(round(frequency / resolution))
+        if centre - 2 < 1 or centre + 3 > spectrum.size:
+            raise MeasureError(f"{frequency:g} Hz lies outside the spectrum")
+        return spectrum[centre - 2:centre + 3].sum()
+
+    top = tone(carrier)
+    if top <= 0:
+        raise MeasureError("no carrier in the output")
+    side = max(tone(carrier - offset), tone(carrier + offset))
+    return 10 * np.log10(max(side, 1e-30) / top)
+
+
+# SETTINGS
+FREF = 250e6
+PERIOD = 1 / FREF
+NDIV = 16
+TARGET = NDIV * FREF
+ICODE = 9
+VSG_LOW, VSG_HIGH = 0.545, 0.345  # control window as the loads' VSG
+BAND_START = 8
+BAND_STEP = 0.0181e-9  # 1/f change a band, from the planned 2.4 to 6.9 GHz cover
+BAND_ROUNDS = 3
+KV_OFFSETS = (-0.03, 0.0, 0.03)
+OSC_STOP = 6e-9
+OSC_SKIP = 2.5e-9
+# The settling run starts with the divider lagging and vc at the lock point. A
+# frequency error would settle through the filter's slow zero, which takes
+# several hundred cycles that the run time does not allow.
+START_LAG = 100e-12
+SETTLE_CYCLES = 64
+LAST_CYCLES = 16
+RST_RELEASE = 1e-9
+FREE_CYCLES = 4
+STEP_CYCLES = 10
+PHASE_STEP = 30e-12
+SPUR_CYCLES = 8
+SPUR_OFFSET = FREF
+EDGE = 20e-12
+COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
+RING_STEP = 4e-12  # about 60 steps a ring cycle
+WORKERS = 2
+# MOS decoupling capacitors leave a floating internal node during gmin stepping
+OP_WARNINGS = (r"^Warning: singular matrix",)
+BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
+
+
+# NETLIST PIECES
+
+def supplies():
+    return """* SUPPLIES
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 0.2
+Vlogic vddl_src 0 {vdd}
+Rlogic vddl_src vddl 0.2
+"""
+
+
+def control(net, level):
+    """One control bit, a DC or PWL source through a ctl_buf on the logic supply."""
+    if isinstance(level, str):
+        source = level
+    else:
+        source = "{vdd}" if level else "0"
+    return (f"V{net} {net}_drv 0 {source}\n"
+            f"R{net} {net}_drv {net}_in 1k\n"
+            f"X{net} {net}_in {net} vddl 0 ctl_buf\n")
+
+
+def bus(name, value):
+    width = BUS[name]
+    if not 0 <= value < 2 ** width:
+        raise spice.SimError(f"{name} = {value} does not fit {width} bits")
+    return "".join(control(f"{name}{k}", (value >> k) & 1) for k in range(width))
+
+
+def ports(name):
+    return " ".join(f"{name}{k}" for k in range(BUS[name]))
+
+
+def forwarding_load():
+    return """* FORWARDING DRIVER INPUT
+Nfwdp fwd ck_out vddl vddl pmos_lvt l=20n nfin=24
+Nfwdn fwd ck_out 0 0 nmos_lvt l=20n nfin=24
+Cfwd ck_out 0 10f
+Cfwdo fwd 0 {cwire}
+"""
+
+
+def clock(name, edges, vdd, width=0.5 * PERIOD):
+    """A clock with real edges from a PWL source through 50 ohm and a ctl_buf.
+
+    edges are the times at which the source crosses half supply going up.
+    """
+    points = ["0 0"]
+    for edge in edges:
+        for time, level in ((edge - EDGE / 2, 0), (edge + EDGE / 2, vdd),
+                            (edge + width - EDGE / 2, vdd), (edge + width + EDGE / 2, 0)):
+            points.append(f"{time:.6e} {level}")
+    return (f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
+            f"R{name} {name}_src {name}_in 50\n"
+            f"X{name}buf {name}_in {name} vddl 0 ctl_buf\n")
+
+
+def ring_kick(prefix, bias_prefix, vdd, swing=0.175, charge_time=20e-12, node_cap=400e-15):
+    """Starts the ring from its balanced operating point with short current pulses.
+
+    An .ic on the ring nodes can leave the first operating point without a
+    solution, so each node gets a charge that follows its phase instead, and
+    nodesets guide the operating point.
+    """
+    lines = []
+    for stage in range(5):
+        current = node_cap * 0.5 * swing * np.cos(-np.pi * stage / 5) / charge_time
+        for node, sign in ((f"p{stage}", 1), (f"n{stage}", -1)):
+            lines.append(f"Ikick{node} 0 {prefix}{node} PWL(0 0 2p {sign * current:.4e} "
+                         f"{charge_time * 1e12:.0f}p {sign * current:.4e} {charge_time * 1e12 + 2:.0f}p 0)")
+    guesses = [f"v({prefix}{side}{stage})={vdd - 0.5 * swing:.4f}" for stage in range(5) for side in "pn"]
+    guesses += [f"v({prefix}xrep.rout)={vdd - swing:.4f}", f"v({prefix}vbn)=0.45",
+                f"v({bias_prefix}vsw)={vdd - swing:.4f}", f"v({bias_prefix}vfix)={vdd - 0.45:.4f}"]
+    return "\n".join(lines) + "\n.nodeset " + " ".join(guesses) + "\n"
+
+
+def pfd_clear(prefix):
+    """Both PFD flops start cleared, so the first cycle carries no stale pulse."""
+    return f".ic v({prefix}uq)=0 v({prefix}dq)=0\n"
+
+
+def transient(step, stop, data, vectors):
+    return (".options method=trap\n.control\n"
+            f"tran {min(step, 5e-12):.3e} {stop:.6e} 0 {step:.3e}\n"
+            f"wrdata {data} {' '.join(vectors)}\n"
+            "quit\n.endc\n.end\n")
+
+
+# OSCILLATOR
+
+def osc_deck(c, band, vc, psel, name):
+    return f"""oscillator at band {band} and vc {vc:.4f} V
+{spice.includes()}
+{supplies()}
+* BLOCKS
+Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
+Xcp up upb dn dnb vc ib {ports('icode')} vdd 0 cp
+Xvco vc {ports('b')} vsw vfix ck_out div vdd 0 vco
+Xdiv div div_clk {ports('ndiv')} div_rst vdd 0 divider
+Vvc vc 0 {vc:.5f}
+
+* CONTROLS
+{bus('b', band)}{bus('icode', ICODE)}{bus('psel', psel)}{bus('ndiv', NDIV)}\
+{control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}{control('div_rst', 0)}
+{forwarding_load()}
+{ring_kick('xvco.', '', c['vdd'])}
+{transient(RING_STEP, OSC_STOP, name + '.dat', ['v(ck_out)'])}"""
+
+
+def osc_frequency(c, folder, band, vc, psel):
+    name = f"osc_b{band}_{round(vc * 1e4):04d}"
+    spice.run(osc_deck(c, band, vc, psel, name), name, folder, allow=OP_WARNINGS)
+    t, (out,) = spice.read_wrdata(folder / f"{name}.dat", 1)
+    return wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
+
+
+def tap(c, vc):
+    """psel of the precharge tap nearest vc."""
+    low = c["vdd"] - VSG_LOW
+    step = (VSG_LOW - VSG_HIGH) / 7
+    return int(np.clip(round((vc - low) / step), 0, 7))
+
+
+def choose_band(c, folder, pool):
+    """The band whose window holds the target nearest its middle, searched as the controller does."""
+    vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
+    psel = tap(c, 0.5 * (vc_fast + vc_slow))
+    ends = {}
+
+    def measure(bands):
+        jobs = {(band, vc): pool.submit(osc_frequency, c, folder, band, vc, psel)
+                for band in bands if band not in ends for vc in (vc_fast, vc_slow)}
+        for band in {band for band, _ in jobs}:
+            ends[band] = (jobs[band, vc_fast].result(), jobs[band, vc_slow].result())
+
+    def position(band):
+        fast, slow = ends[band]
+        return (fast - TARGET) / (fast - slow)
+
+    measure([BAND_START])
+    for _ in range(BAND_ROUNDS):
+        bands = sorted(ends)
+        inverse = np.array([2 / sum(ends[band]) for band in bands])
+        if len(bands) > 1:
+            slope, offset = np.polyfit(bands, inverse, 1)
+        else:
+            slope, offset = BAND_STEP, inverse[0] - BAND_STEP * bands[0]
+        ideal = float(np.clip((1 / TARGET - offset) / slope, 0, 15))
+        nearest = int(round(ideal))
+        neighbour = int(np.clip(nearest + (1 if ideal > nearest else -1), 0, 15))
+        wanted = [band for band in (nearest, neighbour) if band not in ends]
+        if not wanted:
+            break
+        measure(wanted)
+
+    holding = [band for band in ends if 0 <= position(band) <= 1]
+    if not holding:
+        raise spice.SimError(f"no measured band holds {TARGET / 1e9:g} GHz: {ends}")
+    band = min(holding, key=lambda b: abs(position(b) - 0.5))
+    return band, ends, position(band)
+
+
+def fit_tuning(c, folder, pool, band, ends, position):
+    """f(vc) on the chosen band, the lock vc and the local Kv (Hz/V, magnitude)."""
+    vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
+    guess = vc_fast + position * (vc_slow - vc_fast)
+    points = [guess + offset for offset in KV_OFFSETS]
+    psel = tap(c, guess)
+    jobs = [pool.submit(osc_frequency, c, folder, band, vc, psel) for vc in points]
+    vcs = np.array([vc_fast, vc_slow] + points)
+    freqs = np.array([ends[band][0], ends[band][1]] + [job.result() for job in jobs])
+    order = np.argsort(vcs)
+    vcs, freqs = vcs[order], freqs[order]
+    if np.any(np.diff(freqs) >= 0):
+        raise spice.SimError(f"frequency does not fall as vc rises: {list(zip(vcs, freqs))}")
+    poly = np.polyfit(vcs, freqs, 2)
+    roots = [r.real for r in np.roots(poly - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if vcs[0] <= r <= vcs[-1]]
+    if not roots:
+        raise spice.SimError(f"the fit does not reach {TARGET / 1e9:g} GHz inside the window")
+    lock = min(roots, key=lambda r: abs(r - guess))
+    kv = -np.polyval(np.polyder(poly), lock)
+    residual = np.max(np.abs(np.polyval(poly, vcs) - freqs))
+    return poly, lock, kv, (vcs, freqs), residual
+
+
+# PUMP
+
+def pump_deck(c, vctl, psel):
+    vdd = c["vdd"]
+    high = lambda t0, t1: f"PWL(0 0 {t0} 0 {t0 + 20e-12:.4e} {vdd} {t1} {vdd} {t1 + 20e-12:.4e} 0)"  # noqa: E731
+    low = lambda t0, t1: f"PWL(0 {vdd} {t0} {vdd} {t0 + 20e-12:.4e} 0 {t1} 0 {t1 + 20e-12:.4e} {vdd})"  # noqa: E731
+    return f"""pump current with its bias
+{spice.includes()}
+{supplies()}
+* BLOCKS
+Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
+Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
+Vvctl vctl 0 {vctl:.5f}
+
+* CONTROLS
+{bus('icode', ICODE)}{bus('psel', psel)}\
+{control('up', high(4e-9, 4.5e-9))}{control('upb', low(4e-9, 4.5e-9))}\
+{control('dn', high(6e-9, 6.5e-9))}{control('dnb', low(6e-9, 6.5e-9))}
+.options method=trap
+.control
+tran 2p 8n 0 2p
+meas tran ioff avg i(vvctl) from=3.5n to=4n
+meas tran iup avg i(vvctl) from=4.15n to=4.45n
+meas tran idn avg i(vvctl) from=6.06n to=6.12n
+quit
+.endc
+.end
+"""
+
+
+def pump_current(c, folder, vctl):
+    """Icp from the sink, whose mirror sets it, and the source's reading for comparison.
+
+    The source is read in the first 100 ps of its pulse. A held DN pulse takes
+    the source current away from the dummy branch, and the equaliser then
+    raises the source array, which a short pulse in lock never sees.
+    """
+    log = spice.run(pump_deck(c, vctl, tap(c, vctl)), "pump", folder, allow=OP_WARNINGS)
+    found = spice.measures(log, ["ioff", "iup", "idn"])
+    # i(vvctl) is positive when the pump pushes current into vctl
+    up = found["ioff"] - found["iup"]
+    down = found["idn"] - found["ioff"]
+    if up <= 0 or down <= 0:
+        raise spice.SimError(f"pump current has the wrong sign: up {up:g} A, dn {down:g} A")
+    return up, up, down
+
+
+# SETTLING RUN
+
+def predict_settling(poly, span, loop, rscale, cscale, preset, lag, cycles, step=1e-12):
+    """t_div - t_ref at each reference edge of the settling run, for an ideal PFD and pump.
+
+    Only places the fine time steps around the PFD's edges, so a plain Euler
+    step is enough. Reference edges fall at whole periods from time zero.
+    """
+    low, high = span
+    a, b, d = (float(x) for x in poly)
+    c1, c2, r = loop.c1 * cscale, loop.c2 * cscale, loop.r * rscale
+    v2 = v1 = preset
+    lead = -lag
+    up = down = False
+    ref_count = div_count = 0
+    ref_edges, div_edges = [], []
+    for n in range(1, int(round((cycles + 0.5) * PERIOD / step)) + 1):
+        now = n * step
+        vc = min(max(v2, low), high)
+        lead += step * ((a * vc * vc + b * vc + d) / TARGET - 1)
+        if now >= ref_count * PERIOD:
+            ref_edges.append(ref_count * PERIOD)
+            ref_count += 1
+            up = True
+        if now + lead >= div_count * PERIOD:
+            div_edges.append(div_count * PERIOD - lead)
+            div_count += 1
+            down = True
+        if up and down:
+            up = down = False
+        current = loop.icp * (down - up)
+        v2, v1 = v2 + step * (current - (v2 - v1) / r) / c2, v1 + step * (v2 - v1) / (r * c1)
+    return phase_errors(np.array(ref_edges[:cycles]), np.array(div_edges), PERIOD)
+
+
+def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
+    """Time windows around the PFD's edges in which the step must stay small.
+
+    ASAP7 transients through the PFD stall at steps of 5 ps and more, while the
+    time between edges can take long steps. The rising window runs from the
+    earlier edge less the margin to the later edge plus the reset tail, and
+    the falling window likewise with a shorter tail.
+    """
+    windows = []
+    for k, error in enumerate(errors):
+        edge = start + k * PERIOD
+        spread = margin + 0.25 * abs(error)
+        windows.append((edge + min(error, 0) - spread, edge + max(error, 0) + spread + tail))
+        fall = edge + 0.5 * PERIOD
+        windows.append((fall + min(error, 0) - spread, fall + max(error, 0) + spread + fall_tail))
+    windows.sort()
+    merged = [list(windows[0])]
+    for low, high in windows[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return merged
+
+
+def step_control(windows, vdd):
+    """Holds the time step near 3 ps inside the windows and leaves it free outside.
+
+    A 20 ps sine, gated by a PWL window and read through a 1 ps RC, sets the
+    step by truncation error, with no breakpoint restarts inside a window.
+    Nothing in the circuit reads these nodes.
+    """
+    points = ["0 0"]
+    for low, high in windows:
+        low = max(low, 2e-12)
+        points.append(f"{low - 1e-12:.7e} 0 {low:.7e} 1 {high:.7e} 1 {high + 1e-12:.7e} 0")
+    rows = ["+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return ("* STEP CONTROL\nVgate gate 0 PWL(\n" + "\n".join(rows) + ")\n"
+            "Bpace pace 0 v=v(gate)*sin(2*pi*time/20p)\nRpace pace paced 1\nCpace paced 0 1p\n")
+
+
+def settle_deck(c, loop, poly, span, lock, start, windows):
+    vdd = c["vdd"]
+    low, high = span
+    a, b, d = poly
+    clamp = f"min(max(v(vc),{low:.5f}),{high:.5f})"
+    tuning = f"({a:.6e}*{clamp}*{clamp}+{b:.6e}*{clamp}+{d:.6e})"
+    ref_edges = [start + k * PERIOD for k in range(SETTLE_CYCLES)]
+    stop = start + (SETTLE_CYCLES - 0.5) * PERIOD
+    return f"""settling run: transistor PFD, pump, bias and filter with a fitted oscillator and divider
+{spice.includes()}
+{supplies()}
+* BLOCKS
+Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
+Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
+Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf c1={loop.c1:.5e} c2={loop.c2:.5e} r={loop.r:.5e}
+
+* CONTROLS
+{bus('icode', ICODE)}{bus('psel', tap(c, lock))}\
+{control('loop_en', 1)}{control('pre_vc', 0)}{control('pre_fil', 0)}
+* FITTED OSCILLATOR AND DIVIDER
+* tau is the divider's lead in ns, tau' = f(vc)/f0 - 1. Integrating the excess
+* alone keeps the node small, so the solver's relative tolerance holds it to fs.
+Btau 0 tau i=1e-9*({tuning}/{TARGET:.6e}-1)
+Ctau tau 0 1e-18
+Bdiv div_src 0 v={vdd / 2}*(1+tanh(70*sin(2*pi*{FREF:.6e}*(time-{start:.6e}+v(tau)*1e-9))))
+Rdiv div_src div_in 50
+Xdivbuf div_in div vddl 0 ctl_buf
+
+* REFERENCE
+{clock('ref', ref_edges, vdd)}
+{step_control(windows, vdd)}
+.ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
+{pfd_clear('xpfd.')}
+{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'])}"""
+
+
+def settling_run(c, folder, loop, poly, span, lock):
+    start = 1e-9
+    predicted = predict_settling(poly, span, loop, c["rscale"], c["cscale"], lock, START_LAG, SETTLE_CYCLES)
+    deck = settle_deck(c, loop, poly, span, lock, start, fine_windows(predicted, start))
+    spice.run(deck, "settle", folder, allow=OP_WARNINGS)
+    t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
+    half = c["vdd"] / 2
+    ref_edges = wave.crossings(t, ref, half, "rise")
+    div_edges = wave.crossings(t, div, half, "rise")
+    errors = phase_errors(ref_edges, div_edges, PERIOD)
+    if errors.size < SETTLE_CYCLES - 1:
+        raise spice.SimError(f"settling run gave {errors.size} reference edges, {SETTLE_CYCLES} expected")
+    with open(folder / "settle.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "vc_v", "phase_err_ps"])
+        for edge, error in zip(ref_edges, errors):
+            writer.writerow([f"{edge:.6e}", f"{np.interp(edge, t, vc):.6f}", f"{error * 1e12:.3f}"])
+    return errors, predicted
+
+
+# TRANSISTOR RUN
+
+def analog_deck(c, loop, band, vc, psel, ref_edges, stop, closed, data, vectors, windows):
+    vdd = c["vdd"]
+    if closed:
+        hold = f".ic v(vc)={vc:.5f} v(xana.vctl)={vc:.5f}\n{pfd_clear('xana.xpfd.')}"
+    else:
+        hold = f"Vvc vc 0 {vc:.5f}\n"
+    rst = f"PWL(0 {vdd} {RST_RELEASE:.4e} {vdd} {RST_RELEASE + EDGE:.4e} 0)"
+    return f"""whole loop on transistors{'' if closed else ', open with vc held'}
+{spice.includes()}
+{supplies()}
+* LOOP
+Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')} div_rst {ports('psel')} \
+pre_vc pre_fil loop_en vdd 0 saiga_analog c1={loop.c1:.5e} c2={loop.c2:.5e} r={loop.r:.5e}
+
+* CONTROLS
+{bus('b', band)}{bus('icode', ICODE)}{bus('ndiv', NDIV)}{bus('psel', psel)}\
+{control('loop_en', 1 if closed else 0)}{control('pre_vc', 0)}{control('pre_fil', 0)}{control('div_rst', rst)}
+{forwarding_load()}
+* REFERENCE
+{clock('ref', ref_edges, vdd)}
+{step_control(windows, vdd)}
+{hold}{ring_kick('xana.xvco.', 'xana.', vdd)}
+{transient(RING_STEP, stop, data, vectors)}"""
+
+
+def alignment_run(c, folder, loop, band, vc, kv):
+    """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
+    probe = 2e-9
+    stop = 14e-9
+    deck = analog_deck(c, loop, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
+                       ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"], fine_windows([0.0], probe))
+    spice.run(deck, "align", folder, allow=OP_WARNINGS)
+    t, (source, ref, div, out) = spice.read_wrdata(folder / "align.dat", 4)
+    half = c["vdd"] / 2
+    delay = wave.crossings(t, ref, half, "rise")[0] - wave.crossings(t, source, half, "rise")[0]
+    frequency = wave.frequency(t, out, half, skip=4e-9)
+    div_edges = wave.crossings(t, div, half, "rise")
+    div_edges = div_edges[div_edges > RST_RELEASE]
+    if div_edges.size < 2:
+        raise spice.SimError("the divider gave fewer than two edges in the alignment run")
+    # the lock vc moves by the frequency error over the measured Kv
+    return div_edges[0], delay, frequency, vc + (frequency - TARGET) / kv
+
+
+def transistor_run(c, folder, loop, band, vc, first_div, delay):
+    pins = first_div + PERIOD * np.arange(FREE_CYCLES + STEP_CYCLES)
+    pins[FREE_CYCLES:] += PHASE_STEP
+    stop = pins[-1] + 0.5 * PERIOD
+    vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)"]
+    expected = np.where(np.arange(pins.size) < FREE_CYCLES, 0.0, -PHASE_STEP)
+    windows = fine_windows(expected, pins[0] - delay, margin=80e-12)
+    deck = analog_deck(c, loop, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat", vectors, windows)
+    spice.run(deck, "cycles", folder, allow=OP_WARNINGS)
+    t, (ref, div, out, vc_wave, vdd_wave, supply) = spice.read_wrdata(folder / "cycles.dat", 6)
+    half = c["vdd"] / 2
+    ref_edges = wave.crossings(t, ref, half, "rise")
+    div_edges = wave.crossings(t, div, half, "rise")
+    if ref_edges.size != pins.size:
+        raise spice.SimError(f"transistor run gave {ref_edges.size} reference edges, {pins.size} expected")
+    errors = phase_errors(ref_edges, div_edges, PERIOD)
+    count = count_error(ref_edges, div_edges, ref_edges[0] - 0.5 * PERIOD, stop)
+    # ngspice gives a source's current flowing in at its positive terminal
+    power = average_power(t, vdd_wave, -supply, ref_edges[0], stop)
+    spur = spur_dbc(t, out, TARGET, SPUR_OFFSET, ref_edges[-1 - SPUR_CYCLES], ref_edges[-1])
+    with open(folder / "cycles.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "t_ref_s", "ref_step_ps", "vc_v", "phase_err_ps"])
+        for k, (edge, error) in enumerate(zip(ref_edges, errors)):
+            step = PHASE_STEP * 1e12 if k >= FREE_CYCLES else 0.0
+            writer.writerow([k, f"{edge:.6e}", f"{step:.1f}", f"{np.interp(edge, t, vc_wave):.6f}",
+                             f"{error * 1e12:.3f}"])
+    return errors, count, power, spur
+
+
+# BENCH
+
+def main():
+    import divcheck
+
+    began = time.time()
+    c = spice.corner()
+    folder = spice.workdir()
+    timings = {}
+
+    def timed(label, function, *args):
+        start = time.time()
+        result = function(*args)
+        timings[label] = time.time() - start
+        return result
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        band, ends, position = timed("band search", choose_band, c, folder, pool)
+        poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, ends, position)
+        icp, icp_up, icp_down = timed("pump", pump_current, c, folder, lock)
+        loop = loopcalc.size_filter(icp, kv, NDIV)
+
+        settle_job = pool.submit(timed, "settling run", settling_run, c, folder, loop, poly,
+                                 (vcs[0], vcs[-1]), lock)
+        first_div, delay, f_lock, lock_closed = timed("alignment run", alignment_run, c, folder, loop, band, lock, kv)
+        cycles_job = pool.submit(timed, "transistor run", transistor_run, c, folder, loop, band, lock_closed,
+                                 first_div, delay)
+        settle_errors, predicted = settle_job.result()
+        divider_error = timed("divider check", divcheck.check, folder / "divcheck")
+        errors, count, power, spur = cycles_job.result()
+
+    f3, peak = loop.bandwidth()
+    print(f"# corner {c['name']}: band {band}, window position {position:.2f}")
+    for vc, f in zip(vcs, freqs):
+        print(f"#   f({vc:.4f} V) {f / 1e9:.4f} GHz")
+    print(f"# lock vc {lock:.4f} V, Kv {kv / 1e9:.3f} GHz/V, fit residual {residual / 1e6:.1f} MHz")
+    print(f"# Icp {icp * 1e6:.2f} uA (up {icp_up * 1e6:.2f}, dn {icp_down * 1e6:.2f})")
+    print(f"# filter C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF, R {loop.r / 1e3:.3f} kOhm "
+          f"before the corner's scaling; crossover {loop.crossover() / 1e6:.2f} MHz, "
+          f"PM {loop.phase_margin():.1f} deg, f-3dB {f3 / 1e6:.2f} MHz")
+    print(f"# alignment run: {f_lock / 1e9:.4f} GHz at {lock:.4f} V, closed at {lock_closed:.4f} V, "
+          f"reference buffer {delay * 1e12:.1f} ps")
+    print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print(f"# divider ratio error {divider_error}, edge count error {count}")
+    for label, seconds in timings.items():
+        print(f"# time {label}: {seconds:.0f} s")
+    print(f"# time bench: {time.time() - began:.0f} s wall")
+
+    spice.figure("settle_err_ps", worst_error(settle_errors, LAST_CYCLES) * 1e12)
+    spice.figure("cycles_count_err", count + divider_error, "{:g}")
+    spice.figure("cycles_power_mw", power * 1e3)
+    spice.figure("cycles_spur_dbc", spur)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, wave.WaveError, MeasureError, loopcalc.LoopError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,349 @@
+"""Static phase error of the PFD and pump with seeded threshold mismatch."""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+PERIOD = 4e-9
+OFFSET = 0.25  # cycles from the start of the run to the first charge window
+EDGE = 20e-12
+STEP = 0.1e-12
+MAX_STEP = 500e-12
+# The default charge tolerance (10 fC) is larger than every charge here, which
+# leaves the truncation-error control idle and lets a step jump over an edge.
+OPTIONS = ".options method=trap klu chgtol=3e-17"
+SEEDS = range(1, 21)
+SIGMA_ONE_FIN = 0.020  # V, divided by sqrt(nfin)
+WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
+ICODE = 9
+PSEL = 4
+BRACKET = 25e-12  # nominal skews either side of zero
+SPREAD = 10e-12  # seed skews either side of the nominal crossing
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# MEASUREMENTS
+
+def cycle_charges(t, current, starts, period):
+    """Charge of current over each window [start, start + period], by the trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise MeasureError("time and current must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("the current holds a non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not increasing")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    charges = []
+    for start in np.atleast_1d(starts):
+        stop = start + period
+        if start < t[0] or stop > t[-1]:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
+    return np.array(charges)
+
+
+def zero_crossing(skew_a, charge_a, skew_b, charge_b):
+    """Skew at which the charge, taken as linear between two points, is zero."""
+    values = [skew_a, charge_a, skew_b, charge_b]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite point in {values}")
+    if skew_a == skew_b:
+        raise MeasureError("the two skews are equal")
+    if charge_a == charge_b:
+        raise MeasureError("the charge does not change with skew, so the pump or the PFD is dead")
+    return skew_a - charge_a * (skew_b - skew_a) / (charge_b - charge_a)
+
+
+def newton_step(skew, charge, slope):
+    """Skew at which a charge of slope (charge per second of skew) through (skew, charge) is zero."""
+    if not all(np.isfinite(value) for value in (skew, charge, slope)):
+        raise MeasureError(f"non-finite input to the Newton step: {skew}, {charge}, {slope}")
+    if slope >= 0:
+        raise MeasureError(f"the charge must fall as div lags more, but its slope is {slope:.3g} C/s")
+    return skew - charge / slope
+
+
+def refine(bracket, point):
+    """One regula falsi step: the crossing between point and the bracket end of opposite sign.
+
+    bracket is ((skew, charge), (skew, charge)); point is (skew, charge). Where the
+    bracket does not straddle zero, the point and the nearer end are extrapolated.
+    """
+    (skew_a, charge_a), (skew_b, charge_b) = bracket
+    skew, charge = point
+    if charge == 0:
+        return skew
+    if np.sign(charge_a) != np.sign(charge):
+        return zero_crossing(skew_a, charge_a, skew, charge)
+    if np.sign(charge_b) != np.sign(charge):
+        return zero_crossing(skew_b, charge_b, skew, charge)
+    nearer = min(bracket, key=lambda end: abs(end[0] - skew))
+    return zero_crossing(nearer[0], nearer[1], skew, charge)
+
+
+def worst(errors):
+    """(key, value) of the largest magnitude in a dict of finite static phase errors."""
+    if not errors:
+        raise MeasureError("no static phase errors to pick from")
+    for key, value in errors.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"static phase error of {key} is not finite ({value})")
+    key = max(errors, key=lambda name: abs(errors[name]))
+    return key, errors[key]
+
+
+# MISMATCH
+
+def with_mismatch(netlist, seed):
+    """The netlist with delvtrand on every device, sigma = 20 mV / sqrt(nfin).
+
+    Logical lines are joined first, so a size on a continuation line is found.
+    In BSIM-CMG a positive delvtrand lowers the threshold magnitude.
+    """
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out = []
+    for line in lines:
+        if not re.match(r"\s*n", line, re.IGNORECASE):
+            out.append(line)
+            continue
+        code, comment = re.split(r"\s[$;]", line + " $", maxsplit=1)
+        fins = re.search(r"\bnfin\s*=\s*([0-9.]+)", code, re.IGNORECASE)
+        if not fins:
+            raise MeasureError(f"device without nfin: {line.strip()}")
+        if re.search(r"\bdelvtrand\s*=", code, re.IGNORECASE):
+            raise MeasureError(f"device already has delvtrand: {line.strip()}")
+        shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(float(fins[1])))
+        out.append(f"{code.rstrip()} delvtrand={shift:.6e}")
+    return "\n".join(out) + "\n"
+
+
+# DECK
+
+def clock(name, skews, vdd):
+    """PWL clock with a rising edge at (n + 1/2) period + skews[n], through 1 kohm into a ctl_buf.
+
+    Every input node has some capacitance, because a bare gate behind 1 kohm is a
+    sub-picosecond pole that stalls the time step.
+    """
+    points = ["0 0"]
+    for n, skew in enumerate(skews):
+        rise = (n + 0.5) * PERIOD + skew
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
+    return (f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
+            f"R{name} {name}_src {name}_in 1k\n"
+            f"C{name} {name}_in 0 5f\n"
+            f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
+
+
+def control_bit(name, high, vdd):
+    return (f"V{name} {name}_src 0 {vdd if high else 0}\n"
+            f"R{name} {name}_src {name}_in 1k\n"
+            f"C{name} {name}_in 0 1p\n"
+            f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
+
+
+def deck(netlist, corner, skews, data, start=None):
+    """One case for each vc in WINDOW, each with its own list of skews.
+
+    Without a data file the deck only prints its operating point. With start
+    (node voltages) the transient starts from them and skips its own.
+    """
+    vdd = corner["vdd"]
+    text = [f"spe: PFD and pump at three vc, {data}",
+            f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}",
+            f"Vdd vdd 0 {vdd}", "* CONTROLS"]
+    for bit in range(5):
+        text.append(control_bit(f"icode{bit}", ICODE >> bit & 1, vdd))
+    for bit in range(3):
+        text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd))
+    text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
+    icode = " ".join(f"icode{bit}" for bit in range(5))
+    psel = " ".join(f"psel{bit}" for bit in range(3))
+    vectors, hold = [], []
+    cycles = None
+    for k, (case, vsg) in enumerate(WINDOW.items()):
+        vc = vdd - vsg
+        cycles = skews[case]
+        text += [f"* CASE {case.upper()}, vc = {vc:.4f} V",
+                 f"Vdda{k} vdda{k} 0 {vdd}",
+                 clock(f"ref{k}", [0.0] * (len(cycles) + 1), vdd),
+                 clock(f"div{k}", cycles + [cycles[-1]], vdd),
+                 f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd",
+                 f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {icode} vdda{k} 0 cp",
+                 f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
+                 f"Vm{k} out{k} vctl{k} 0",
+                 f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
+                 f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
+                 f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
+                 f"Vset{k} set{k} 0 {vc:.5f}"]
+        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0")
+        vectors += [f"i(vm{k})"]
+    vectors += ["i(vdda1)", "v(up1)", "v(dn1)"]
+    stop = (len(cycles) + 0.5) * PERIOD
+    if data is None:
+        # an operating point reads no .ic, so the flip-flops get a hint instead
+        hold = [line.replace(".ic ", ".nodeset ", 1) for line in hold]
+        return "\n".join(text + hold + [OPTIONS, ".control", "op", "print all", "quit", ".endc", ".end", ""])
+    if start:
+        hold = [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start[k:k + 8])
+                for k in range(0, len(start), 8)]
+    text += hold
+    text += [OPTIONS, f".save {' '.join(vectors)}", ".control",
+             f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if start else ''}",
+             f"wrdata {data} {' '.join(vectors)}", "quit", ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def simulate(netlist, corner, skews, name, folder, start=None):
+    data = folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    # The latches send the operating point into gmin stepping, which may note a
+    # singular matrix on its way; that is harmless once the stepping completes.
+    log = spice.run(deck(netlist, corner, skews, data.name, start), name, folder, allow=(r"singular matrix",))
+    if "singular matrix" in log and "gmin stepping completed" not in log:
+        raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
+    t, columns = spice.read_wrdata(data, len(WINDOW) + 3)
+    charges = {}
+    for k, case in enumerate(WINDOW):
+        starts = PERIOD * (np.arange(len(skews[case])) + OFFSET)
+        charges[case] = list(cycle_charges(t, columns[k], starts, PERIOD))
+    return charges, t, columns
+
+
+# SEARCH
+
+def operating_point(netlist, corner, folder):
+    """Node voltages of the nominal circuit, from which the seed runs start.
+
+    The flip-flops and the bias start-up send every cold operating point through
+    gmin stepping, which costs more than a reference cycle. A seed run starts
+    from the nominal voltages instead and has a quarter cycle to settle before
+    its charge window opens.
+    """
+    text = deck(netlist, corner, {case: [0.0] for case in WINDOW}, None)
+    log = spice.run(text, "operating_point", folder, allow=(r"singular matrix",))
+    if "singular matrix" in log and "gmin stepping completed" not in log:
+        raise spice.SimError("operating_point: the operating point failed with a singular matrix")
+    values = re.findall(r"^\s*(?:v\()?([a-z0-9_.]+)\)?\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    nodes = [(node, float(value)) for node, value in values if node.lower() not in ("vdd", "0")]
+    if len(nodes) < 100:
+        raise spice.SimError(f"operating_point: only {len(nodes)} node voltages in the log")
+    return nodes
+
+
+def nominal_search(netlist, corner, folder):
+    """Charge at -BRACKET, 0 and +BRACKET, then the crossing between the two of opposite sign.
+
+    The charge is linear in skew on either side of zero, with the sink current as
+    its slope for a positive skew and the source current for a negative one.
+    """
+    skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
+    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder)
+    errors, slopes = {}, {}
+    for case in WINDOW:
+        low, middle, high = zip(skews[case], charges[case])
+        errors[case] = refine((low, high), middle)
+        slopes[case] = (high[1] - low[1]) / (2 * BRACKET)
+    return errors, slopes, (t, columns)
+
+
+def seed_search(netlist, corner, folder, start, name, centre, slopes):
+    """One cycle at the nominal crossing, then a Newton step with the nominal slope.
+
+    The step errs by the seed's change of pump current times its distance from
+    the nominal crossing, a few percent of a few picoseconds.
+    """
+    skews = {case: [centre[case]] for case in WINDOW}
+    charges, _, _ = simulate(netlist, corner, skews, name, folder, start)
+    return {case: newton_step(centre[case], charges[case][0], slopes[case]) for case in WINDOW}
+
+
+def pulse_width(t, v, level, after):
+    rises = _edges(t, v, level, 1)
+    falls = _edges(t, v, level, -1)
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasureError("no pulse after the warm-up")
+    later = falls[falls > rises[0]]
+    if later.size == 0:
+        raise MeasureError("pulse does not end")
+    return later[0] - rises[0]
+
+
+def _edges(t, v, level, sign):
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if sign > 0 else index[~above[index + 1]]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def main():
+    start = time.time()
+    corner = spice.corner()
+    folder = spice.workdir()
+    source = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+
+    # NOMINAL
+    nominal_path = folder / "nominal.spice"
+    nominal_path.write_text(source)
+    start = operating_point(nominal_path, corner, folder)
+    nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder)
+    for case, value in nominal.items():
+        print(f"# nominal, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[case] * 1e6:.2f} uA")
+
+    # reset width from the up pulse while div leads, pump and bias power at zero skew
+    reset = pulse_width(t, columns[len(WINDOW) + 1], corner["vdd"] / 2, 0.0)
+    inside = (t >= (1 + OFFSET) * PERIOD) & (t <= (2 + OFFSET) * PERIOD)
+    power = -corner["vdd"] * np.trapezoid(columns[len(WINDOW)][inside], t[inside]) / PERIOD
+
+    # SEEDS
+    errors = {}
+    for seed in SEEDS:
+        path = folder / f"seed{seed}.spice"
+        path.write_text(with_mismatch(source, seed))
+        found = seed_search(path, corner, folder, start, f"seed{seed}", nominal, slopes)
+        for case, value in found.items():
+            errors[(seed, case)] = value
+        print(f"# seed {seed}: " + ", ".join(f"{case} {value * 1e12:.2f} ps" for case, value in found.items()))
+
+    (seed, case), value = worst(errors)
+    _, nominal_worst = worst(nominal)
+    spice.figure("worst_ps", abs(value) * 1e12)
+    spice.figure("worst_seed", seed, "{:d}")
+    spice.figure("worst_vc", corner["vdd"] - WINDOW[case], "{:.4f}")
+    spice.figure("worst_signed_ps", value * 1e12)
+    spice.figure("nominal_ps", abs(nominal_worst) * 1e12)
+    spice.figure("icp_ua", -slopes["middle"] * 1e6)
+    spice.figure("power_uw", power * 1e6)
+    spice.figure("reset_ps", reset * 1e12)
+    print(f"# spe: {time.time() - start:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, MeasureError) as error:
+        print(f"spe: {error}", file=sys.stderr)
+        sys.exit(1)

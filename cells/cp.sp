@@ -1,0 +1,108 @@
+.subckt cp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss
+
+* BIAS INPUT
+Nib ib ib vss vss nmos_lvt l=84n nfin=8 $ one unit: Iu in weak inversion, long channel for output resistance
+
+* CODE INVERTERS
+Nci0 icb0 icode0 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Ncj0 icb0 icode0 vss vss nmos_lvt l=20n nfin=1 $ static control bit
+Nci1 icb1 icode1 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Ncj1 icb1 icode1 vss vss nmos_lvt l=20n nfin=1 $ static control bit
+Nci2 icb2 icode2 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Ncj2 icb2 icode2 vss vss nmos_lvt l=20n nfin=1 $ static control bit
+Nci3 icb3 icode3 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Ncj3 icb3 icode3 vss vss nmos_lvt l=20n nfin=1 $ static control bit
+Nci4 icb4 icode4 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Ncj4 icb4 icode4 vss vss nmos_lvt l=20n nfin=1 $ static control bit
+
+* SINK ARRAY (8 + icode units of Iu)
+Nsk0 xn ib vss vss nmos_lvt l=84n nfin=64 $ eight units, always on
+Nsk1 xn gs1 vss vss nmos_lvt l=84n nfin=8 $ one unit
+Nsk2 xn gs2 vss vss nmos_lvt l=84n nfin=16 $ two units
+Nsk3 xn gs3 vss vss nmos_lvt l=84n nfin=32 $ four units
+Nsk4 xn gs4 vss vss nmos_lvt l=84n nfin=64 $ eight units
+Nsk5 xn gs5 vss vss nmos_lvt l=84n nfin=128 $ sixteen units
+Nsg1 gs1 icode0 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg2 gs2 icode1 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg3 gs3 icode2 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg4 gs4 icode3 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg5 gs5 icode4 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsz1 gs1 icb0 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Nsz2 gs2 icb1 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Nsz3 gs3 icb2 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Nsz4 gs4 icb3 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Nsz5 gs5 icb4 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+
+* SOURCE REFERENCE
+Npd vbp vbp vdd vdd pmos_lvt l=84n nfin=64 $ eight source units, diode fed by the equaliser
+
+* SOURCE ARRAY (8 + icode units of Iu)
+Nsr0 xp vbp vdd vdd pmos_lvt l=84n nfin=64 $ eight units, always on
+Nsr1 xp gp1 vdd vdd pmos_lvt l=84n nfin=8 $ one unit
+Nsr2 xp gp2 vdd vdd pmos_lvt l=84n nfin=16 $ two units
+Nsr3 xp gp3 vdd vdd pmos_lvt l=84n nfin=32 $ four units
+Nsr4 xp gp4 vdd vdd pmos_lvt l=84n nfin=64 $ eight units
+Nsr5 xp gp5 vdd vdd pmos_lvt l=84n nfin=128 $ sixteen units
+Npg1 gp1 icb0 vbp vdd pmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Npg2 gp2 icb1 vbp vdd pmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Npg3 gp3 icb2 vbp vdd pmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Npg4 gp4 icb3 vbp vdd pmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Npg5 gp5 icb4 vbp vdd pmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Npz1 gp1 icode0 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Npz2 gp2 icode1 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Npz3 gp3 icode2 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Npz4 gp4 icode3 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+Npz5 gp5 icode4 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
+
+* STEERING SWITCHES
+Nwn1 vctl up xn vss nmos_slvt l=20n nfin=8 $ sink onto vctl, low threshold for the top of the window
+Nwn2 dum upb xn vss nmos_slvt l=20n nfin=8 $ sink into the dummy node, same as its twin
+Nwp1 vctl dnb xp vdd pmos_slvt l=20n nfin=12 $ source onto vctl, low threshold for the bottom of the window
+Nwp2 dum dn xp vdd pmos_slvt l=20n nfin=12 $ source into the dummy node, same as its twin
+
+* EQUALISER
+* The amplifier compares dum with vctl and sets the source diode's current, so
+* it holds dum at vctl through the source array. In equilibrium the dummy
+* branch carries no net current, which matches the source to the sink. Its
+* output is folded into an NMOS mirror because the pair's drains cannot reach
+* vbp when vctl is low.
+Nte vbt ib vss vss nmos_lvt l=84n nfin=32 $ four units for the tail reference
+Ntd vbt vbt vdd vdd pmos_lvt l=84n nfin=32 $ tail reference diode
+Ntl tl vbt vdd vdd pmos_lvt l=84n nfin=128 $ tail, sixteen units
+Nea oa vctl tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset
+Neb ob dum tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset
+Nma oa oa vss vss nmos_slvt l=84n nfin=64 $ diode, balances the pair's drains, low threshold for headroom under the pair
+Nmb ob ob vss vss nmos_slvt l=84n nfin=64 $ diode, low threshold for headroom under the pair
+Nmo vbp ob vss vss nmos_slvt l=84n nfin=64 $ all of the source diode's current, falls as dum rises
+* The drain of the capacitor is left on its own net, because a drain shorted
+* to its source makes the matrix singular in this model.
+Ncd dcap vdd dum vss nmos_lvt l=200n nfin=400 $ dominant pole of the equalising loop, channel on dum and gate on vdd
+
+* WIRE LOAD
+Cicb0 icb0 vss {cwire}
+Cicb1 icb1 vss {cwire}
+Cicb2 icb2 vss {cwire}
+Cicb3 icb3 vss {cwire}
+Cicb4 icb4 vss {cwire}
+Cxn xn vss {cwire}
+Cxp xp vss {cwire}
+Cgs1 gs1 vss {cwire}
+Cgs2 gs2 vss {cwire}
+Cgs3 gs3 vss {cwire}
+Cgs4 gs4 vss {cwire}
+Cgs5 gs5 vss {cwire}
+Cgp1 gp1 vss {cwire}
+Cgp2 gp2 vss {cwire}
+Cgp3 gp3 vss {cwire}
+Cgp4 gp4 vss {cwire}
+Cgp5 gp5 vss {cwire}
+Cvbp vbp vss {cwire}
+Cvbt vbt vss {cwire}
+Cdum dum vss {cwire}
+Cdcap dcap vss {cwire}
+Ctl tl vss {cwire}
+Coa oa vss {cwire}
+Cob ob vss {cwire}
+Cvctl vctl vss {cwire}
+
+.ends cp

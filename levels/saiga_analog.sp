@@ -1,0 +1,29 @@
+* Analog part of the PLL, every block on transistors
+.subckt saiga_analog ref ck_out div_clk lead lag vc b0 b1 b2 b3 icode0 icode1 icode2 icode3 icode4
++ ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst psel0 psel1 psel2 pre_vc pre_fil loop_en vdd vss
++ params: c1=20p c2=2p r=5.4k
+
+* PHASE DETECTOR AND PUMP
+Xpfd ref div_clk up upb dn dnb lead lag vdd vss pfd
+Xcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss cp
+Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd vss bias
+
+* FILTER
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd vss lf c1={c1} c2={c2} r={r}
+
+* OSCILLATOR AND DIVIDER
+Xvco vc b0 b1 b2 b3 vsw vfix ck_out div vdd vss vco
+Xdiv div div_clk ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst vdd vss divider
+
+* WIRING
+Cwup up vss {cwire}
+Cwupb upb vss {cwire}
+Cwdn dn vss {cwire}
+Cwdnb dnb vss {cwire}
+Cwvctl vctl vss {cwire}
+Cwib ib vss {cwire}
+Cwvsw vsw vss {cwire}
+Cwvfix vfix vss {cwire}
+Cwvpre vpre vss {cwire}
+Cwdiv div vss {cwire}
+.ends saiga_analog
