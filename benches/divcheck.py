@@ -19,13 +19,13 @@ NOMINAL = 4.0e9
 TOP = {"tt": 8.3e9, "ss": 8.3e9, "ss_wire2x": 8.3e9, "ff": 10.4e9}
 
 PERIODS = 2  # whole output periods counted
-START_UP = 1.7  # output periods allowed before the first output edge
+START_UP = 1.2  # output periods allowed before the first output edge, 0.95 seen
 RELEASE = 0.1e-9
 EDGE = 20e-12  # source rise and fall, 0 to 100%
 SOURCE_OHMS = 200
 STEPS_PER_CYCLE = 50
 # Longer steps stall ASAP7 transients ("timestep too small") at random points.
-MAX_STEP = 4e-12
+MAX_STEP = 5e-12
 RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
 
@@ -159,7 +159,9 @@ Xrst rst_in rst vdd 0 ctl_buf
 Xdiv fin fout ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 rst vdd_div 0 divider
 Cpfd fout 0 1f
 
-.options method=trap
+* At -40 C the divider's floating stack nodes send the operating point to NaN
+* unless every node has some conductance to ground.
+.options method=trap rshunt=1e9
 .control
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {data} v(fin) v(fout) i(Vdivider)

@@ -15,40 +15,43 @@ Nq5 xq qd vss vss nmos_lvt l=20n nfin=1 $ discharge has the whole clock-high pha
 Nq6 xq p xq3 vss nmos_lvt l=20n nfin=1 $ static bit next to xq, so p low isolates xq3
 Nq7 xq3 m vss vss nmos_lvt l=20n nfin=1 $ swallow path, a full period of slack
 Nq8 yq fin vdd vdd pmos_lvt l=20n nfin=2 $ precharge
-Nq9 yq xq yq1 vss nmos_lvt l=20n nfin=2 $ evaluate, starts the clock-to-q path
-Nq10 yq1 fin vss vss nmos_lvt l=20n nfin=2 $ evaluate
-Nq11 q yq vdd vdd pmos_lvt l=20n nfin=3 $ output rise, critical path to the next cell
+Nq9 yq xq yq1 vss nmos_slvt l=20n nfin=2 $ evaluate, starts the clock-to-q path
+Nq10 yq1 fin vss vss nmos_slvt l=20n nfin=2 $ evaluate
+Nq11 q yq vdd vdd pmos_slvt l=20n nfin=3 $ output rise, critical path to the next cell; slvt gives 18% more Ion at ss (sizing tables)
 Nq12 q yq q2 vss nmos_lvt l=20n nfin=2 $ output fall
 Nq13 q2 fin vss vss nmos_lvt l=20n nfin=2 $ output fall
-Nq14 q rst vss vss nmos_lvt l=20n nfin=2 $ reset, overrides the keeper below
-Nq15 q2 qb vss vss nmos_lvt l=20n nfin=1 $ keeper for q low, since yq is high whenever q is low and settled
-Nq16 qk qb vdd vdd pmos_lvt l=20n nfin=1 $ keeper for q high while the clock is low
-Nq17 q fin qk vdd pmos_lvt l=20n nfin=1 $ keeper, off while the output stage drives q
-
-* KEEPERS
-* q and m would float while the clock is low, for up to 4 ns in the last cell
-* at the lowest band, and at -40 C the operating point does not converge with
-* them floating. The keepers hold them static with no contention, because
-* they conduct only in the phase, or the state, in which the output stage
-* leaves the node alone.
+Nq14 q rst vss vss nmos_lvt l=20n nfin=2 $ reset, twice the series keeper
 
 * MOD FLOP M, m+ = not(modin) and q
 * The mod lines are active low, which saves an inverter in each cell's mod path.
-Nm1 xm2 modin vdd vdd pmos_lvt l=20n nfin=2 $ series stack
-Nm2 xm1 qbd xm2 vdd pmos_lvt l=20n nfin=2 $ series stack
-Nm3 xm fin xm1 vdd pmos_lvt l=20n nfin=2 $ clock next to xm, against charge sharing
+Nm1 xm2 qbd vdd vdd pmos_slvt l=20n nfin=3 $ series stack, qbd settles first
+Nm2 xm1 modin xm2 vdd pmos_slvt l=20n nfin=3 $ modin arrives last, at the end of the critical path
+Nm3 xm fin xm1 vdd pmos_lvt l=20n nfin=3 $ clock next to xm against charge sharing, lvt against leakage onto xm
 Nm4 xm modin vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down
 Nm5 xm qbd vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down
 Nm6 ym fin vdd vdd pmos_lvt l=20n nfin=1 $ precharge
-Nm7 ym xm ym1 vss nmos_lvt l=20n nfin=1 $ evaluate
-Nm8 ym1 fin vss vss nmos_lvt l=20n nfin=1 $ evaluate
-Nm9 m ym vdd vdd pmos_lvt l=20n nfin=2 $ output rise
+Nm7 ym xm ym1 vss nmos_slvt l=20n nfin=2 $ evaluate, on the mod path
+Nm8 ym1 fin vss vss nmos_slvt l=20n nfin=2 $ evaluate
+Nm9 m ym vdd vdd pmos_slvt l=20n nfin=3 $ output rise, on the mod path
 Nm10 m ym m2 vss nmos_lvt l=20n nfin=1 $ output fall
 Nm11 m2 fin vss vss nmos_lvt l=20n nfin=1 $ output fall
-Nm12 m rst vss vss nmos_lvt l=20n nfin=2 $ reset, overrides the keeper below
+Nm12 m rst vss vss nmos_lvt l=20n nfin=2 $ reset, twice the series keeper
+
+* KEEPERS
+* The second-stage nodes float while the clock is high and the outputs while
+* it is low, for up to 4 ns in the last cell at the lowest band. Each keeper
+* conducts only in the phase or state in which its node is left alone, so it
+* never fights the stage that switches the node.
+Nq15 q2 qb vss vss nmos_lvt l=20n nfin=1 $ keeper for q low, since yq is high whenever q is low and settled
+Nq16 qk qb vdd vdd pmos_lvt l=20n nfin=1 $ keeper for q high while the clock is low
+Nq17 q fin qk vdd pmos_lvt l=20n nfin=1 $ keeper, off while the output stage drives q
+Nq18 yk xq vdd vdd pmos_lvt l=20n nfin=1 $ keeper for yq high, off while xq is high
+Nq19 yq q yk vdd pmos_lvt l=20n nfin=1 $ keeper, next to yq so that q high isolates it
 Nm13 m2 modout vss vss nmos_lvt l=20n nfin=1 $ keeper for m low
 Nm14 mk modout vdd vdd pmos_lvt l=20n nfin=1 $ keeper for m high while the clock is low
 Nm15 m fin mk vdd pmos_lvt l=20n nfin=1 $ keeper, off while the output stage drives m
+Nm16 ymk xm vdd vdd pmos_lvt l=20n nfin=1 $ keeper for ym high, off while xm is high
+Nm17 ym m ymk vdd pmos_lvt l=20n nfin=1 $ keeper, next to ym so that m high isolates it
 
 * HOLD DELAY AND RESET
 * In reset qd and qbd are both forced high, which keeps xq and xm low. Both
@@ -65,12 +68,12 @@ Ni9 qbd qd qbd1 vss nmos_lvt l=20n nfin=2 $ opens xm's pull-up, two fins in seri
 Ni10 qbd1 rstb vss vss nmos_lvt l=20n nfin=2 $ reset
 
 * OUTPUTS
-Ni11 qb q vdd vdd pmos_lvt l=20n nfin=2 $ drives the output inverter
-Ni12 qb q vss vss nmos_lvt l=20n nfin=2 $ drives the output inverter
-Ni13 fout qb vdd vdd pmos_lvt l=20n nfin=4 $ drives the next cell's clock, 14 fins of gate
-Ni14 fout qb vss vss nmos_lvt l=20n nfin=4 $ drives the next cell's clock, 14 fins of gate
-Ni15 modout m vdd vdd pmos_lvt l=20n nfin=2 $ static, inverted copy of the dynamic m node
-Ni16 modout m vss vss nmos_lvt l=20n nfin=2 $ static, inverted copy of the dynamic m node
+Ni11 qb q vdd vdd pmos_slvt l=20n nfin=2 $ drives the output inverter
+Ni12 qb q vss vss nmos_slvt l=20n nfin=2 $ drives the output inverter
+Ni13 fout qb vdd vdd pmos_slvt l=20n nfin=4 $ next cell's clock, 18 fins or 0.8 fF of gate (sizing tables, 44 aF a fin)
+Ni14 fout qb vss vss nmos_slvt l=20n nfin=4 $ next cell's clock, 18 fins or 0.8 fF of gate (sizing tables, 44 aF a fin)
+Ni15 modout m vdd vdd pmos_slvt l=20n nfin=2 $ static, inverted copy of the dynamic m node
+Ni16 modout m vss vss nmos_slvt l=20n nfin=2 $ static, inverted copy of the dynamic m node
 
 * WIRE
 Cxq1 xq1 vss {cwire}
@@ -81,6 +84,7 @@ Cyq yq vss {cwire}
 Cyq1 yq1 vss {cwire}
 Cq2 q2 vss {cwire}
 Cqk qk vss {cwire}
+Cyk yk vss {cwire}
 Cq q vss {cwire}
 Cxm1 xm1 vss {cwire}
 Cxm2 xm2 vss {cwire}
@@ -89,6 +93,7 @@ Cym ym vss {cwire}
 Cym1 ym1 vss {cwire}
 Cm2 m2 vss {cwire}
 Cmk mk vss {cwire}
+Cymk ymk vss {cwire}
 Cm m vss {cwire}
 Crstb rstb vss {cwire}
 Cqd qd vss {cwire}
