@@ -6,7 +6,7 @@
 * within 1% over tt, ss and ff while the current follows 1/rscale (design note
 * on reference densities). The flat point is outside the sizing tables, which
 * stop at l=40n.
-Rb ra vss {252.0k*rscale}
+Rb ra vss {250.5k*rscale}
 Npb ra pg vdd vdd pmos_lvt l=80n nfin=2 $ Iu into Rb
 Nref rb ra vss vss nmos_lvt l=80n nfin=2 $ 3 uA a fin, flat Vgs point
 Npr rb pg vdd vdd pmos_lvt l=80n nfin=8 $ 4 Iu into Nref

@@ -7,7 +7,7 @@ vfix now has about 4 pF to VDD and vsw about 2 pF to vfix. A capacitor from vsw 
 | Corner | VDD - vsw, 50 MHz | VDD - vfix, 50 MHz | Worst below 100 MHz |
 |---|---|---|---|
 | tt | 1.0% | 0.7% | 1.2% at 16 MHz |
-| ss | 2.0% | 1.3% | 3.8% at 10 MHz |
-| ff | 0.5% | 0.3% | 0.5% |
+| ss | 2.0% | 1.3% | 4.1% at 10 MHz |
+| ff | 0.5% | 0.3% | 0.6% at 25 MHz |
 
 The capacitors slow the start-up to about 0.85 µs from the start of a 200 ns supply ramp.
