@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import wave  # noqa: E402
 
 PERIOD = 4e-9
 OFFSET = 0.25  # cycles from the start of the run to the first charge window
@@ -24,7 +25,6 @@ WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
 ICODE = 9
 PSEL = 4
 BRACKET = 25e-12  # nominal skews either side of zero
-SPREAD = 10e-12  # seed skews either side of the nominal crossing
 
 
 class MeasureError(ValueError):
@@ -164,12 +164,8 @@ def control_bit(name, high, vdd):
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
-def deck(netlist, corner, skews, data, start=None):
-    """One case for each vc in WINDOW, each with its own list of skews.
-
-    Without a data file the deck only prints its operating point. With start
-    (node voltages) the transient starts from them and skips its own.
-    """
+def deck(netlist, corner, skews, data):
+    """One case for each vc in WINDOW, each with its own list of skews."""
     vdd = corner["vdd"]
     text = [f"spe: PFD and pump at three vc, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}",
@@ -202,27 +198,20 @@ def deck(netlist, corner, skews, data, start=None):
         vectors += [f"i(vm{k})"]
     vectors += ["i(vdda1)", "v(up1)", "v(dn1)"]
     stop = (len(cycles) + 0.5) * PERIOD
-    if data is None:
-        # an operating point reads no .ic, so the flip-flops get a hint instead
-        hold = [line.replace(".ic ", ".nodeset ", 1) for line in hold]
-        return "\n".join(text + hold + [OPTIONS, ".control", "op", "print all", "quit", ".endc", ".end", ""])
-    if start:
-        hold = [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start[k:k + 8])
-                for k in range(0, len(start), 8)]
     text += hold
     text += [OPTIONS, f".save {' '.join(vectors)}", ".control",
-             f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if start else ''}",
+             f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
              f"wrdata {data} {' '.join(vectors)}", "quit", ".endc", ".end", ""]
     return "\n".join(text)
 
 
-def simulate(netlist, corner, skews, name, folder, start=None):
+def simulate(netlist, corner, skews, name, folder):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    # The latches send the operating point into gmin stepping, which may note a
-    # singular matrix on its way; that is harmless once the stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name, start), name, folder, allow=(r"singular matrix",))
-    if "singular matrix" in log and "gmin stepping completed" not in log:
+    # The latches send the operating point into gmin or source stepping, which
+    # may note a singular matrix on its way; that is harmless once a stepping completes.
+    log = spice.run(deck(netlist, corner, skews, data.name), name, folder, allow=(r"singular matrix",))
+    if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, columns = spice.read_wrdata(data, len(WINDOW) + 3)
     charges = {}
@@ -233,25 +222,6 @@ def simulate(netlist, corner, skews, name, folder, start=None):
 
 
 # SEARCH
-
-def operating_point(netlist, corner, folder):
-    """Node voltages of the nominal circuit, from which the seed runs start.
-
-    The flip-flops and the bias start-up send every cold operating point through
-    gmin stepping, which costs more than a reference cycle. A seed run starts
-    from the nominal voltages instead and has a quarter cycle to settle before
-    its charge window opens.
-    """
-    text = deck(netlist, corner, {case: [0.0] for case in WINDOW}, None)
-    log = spice.run(text, "operating_point", folder, allow=(r"singular matrix",))
-    if "singular matrix" in log and "gmin stepping completed" not in log:
-        raise spice.SimError("operating_point: the operating point failed with a singular matrix")
-    values = re.findall(r"^\s*(?:v\()?([a-z0-9_.]+)\)?\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE | re.IGNORECASE)
-    nodes = [(node, float(value)) for node, value in values if node.lower() not in ("vdd", "0")]
-    if len(nodes) < 100:
-        raise spice.SimError(f"operating_point: only {len(nodes)} node voltages in the log")
-    return nodes
-
 
 def nominal_search(netlist, corner, folder):
     """Charge at -BRACKET, 0 and +BRACKET, then the crossing between the two of opposite sign.
@@ -269,38 +239,32 @@ def nominal_search(netlist, corner, folder):
     return errors, slopes, (t, columns)
 
 
-def seed_search(netlist, corner, folder, start, name, centre, slopes):
+def seed_search(netlist, corner, folder, name, centre, slopes):
     """One cycle at the nominal crossing, then a Newton step with the nominal slope.
 
     The step errs by the seed's change of pump current times its distance from
     the nominal crossing, a few percent of a few picoseconds.
     """
     skews = {case: [centre[case]] for case in WINDOW}
-    charges, _, _ = simulate(netlist, corner, skews, name, folder, start)
+    charges, _, _ = simulate(netlist, corner, skews, name, folder)
     return {case: newton_step(centre[case], charges[case][0], slopes[case]) for case in WINDOW}
 
 
 def pulse_width(t, v, level, after):
-    rises = _edges(t, v, level, 1)
-    falls = _edges(t, v, level, -1)
+    """Width of the first pulse of v that rises through level after the time after."""
+    rises = wave.crossings(t, v, level, "rise")
+    falls = wave.crossings(t, v, level, "fall")
     rises = rises[rises > after]
     if rises.size == 0:
-        raise MeasureError("no pulse after the warm-up")
+        raise MeasureError(f"no pulse rises after {after:.4g} s")
     later = falls[falls > rises[0]]
     if later.size == 0:
-        raise MeasureError("pulse does not end")
+        raise MeasureError("the pulse does not end")
     return later[0] - rises[0]
 
 
-def _edges(t, v, level, sign):
-    above = v >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1]] if sign > 0 else index[~above[index + 1]]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def main():
-    start = time.time()
+    began = time.time()
     corner = spice.corner()
     folder = spice.workdir()
     source = Path(spice.env("SIGNOFF_NETLIST")).read_text()
@@ -308,7 +272,6 @@ def main():
     # NOMINAL
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(source)
-    start = operating_point(nominal_path, corner, folder)
     nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder)
     for case, value in nominal.items():
         print(f"# nominal, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[case] * 1e6:.2f} uA")
@@ -319,14 +282,22 @@ def main():
     power = -corner["vdd"] * np.trapezoid(columns[len(WINDOW)][inside], t[inside]) / PERIOD
 
     # SEEDS
-    errors = {}
+    # every seed runs even after one fails, so that a failure is seen with the rest
+    errors, failed = {}, []
     for seed in SEEDS:
         path = folder / f"seed{seed}.spice"
         path.write_text(with_mismatch(source, seed))
-        found = seed_search(path, corner, folder, start, f"seed{seed}", nominal, slopes)
+        try:
+            found = seed_search(path, corner, folder, f"seed{seed}", nominal, slopes)
+        except (spice.SimError, MeasureError) as error:
+            failed.append(f"seed {seed}: {error}")
+            print(f"# seed {seed} failed: {error}")
+            continue
         for case, value in found.items():
             errors[(seed, case)] = value
         print(f"# seed {seed}: " + ", ".join(f"{case} {value * 1e12:.2f} ps" for case, value in found.items()))
+    if failed:
+        raise spice.SimError(f"{len(failed)} of {len(SEEDS)} seeds failed; first {failed[0]}")
 
     (seed, case), value = worst(errors)
     _, nominal_worst = worst(nominal)
@@ -338,7 +309,7 @@ def main():
     spice.figure("icp_ua", -slopes["middle"] * 1e6)
     spice.figure("power_uw", power * 1e6)
     spice.figure("reset_ps", reset * 1e12)
-    print(f"# spe: {time.time() - start:.0f} s")
+    print(f"# spe: {time.time() - began:.0f} s")
 
 
 if __name__ == "__main__":

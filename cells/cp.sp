@@ -1,7 +1,7 @@
 .subckt cp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss
 
 * BIAS INPUT
-Nib ib ib vss vss nmos_lvt l=84n nfin=8 $ one unit: Iu in weak inversion, long channel for output resistance
+Nib ib ib vss vss nmos_lvt l=84n nfin=8 $ one unit: 0.19 uA a fin, weak inversion past gm/ID 18 at ss (sizing tables), so the sink keeps saturation at vctl = 0.12 V
 
 * CODE INVERTERS
 Nci0 icb0 icode0 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
@@ -55,9 +55,9 @@ Npz4 gp4 icode3 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low le
 Npz5 gp5 icode4 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
 
 * STEERING SWITCHES
-Nwn1 vctl up xn vss nmos_slvt l=20n nfin=8 $ sink onto vctl, low threshold for the top of the window
+Nwn1 vctl up xn vss nmos_slvt l=20n nfin=8 $ sink onto vctl, low threshold for the top of the window, 270 uA of Ion at ss (sizing tables, nmos_slvt 20 nm)
 Nwn2 dum upb xn vss nmos_slvt l=20n nfin=8 $ sink into the dummy node, same as its twin
-Nwp1 vctl dnb xp vdd pmos_slvt l=20n nfin=12 $ source onto vctl, low threshold for the bottom of the window
+Nwp1 vctl dnb xp vdd pmos_slvt l=20n nfin=12 $ source onto vctl, low threshold for the bottom of the window, 340 uA of Ion at ss (sizing tables, pmos_slvt 20 nm)
 Nwp2 dum dn xp vdd pmos_slvt l=20n nfin=12 $ source into the dummy node, same as its twin
 
 * EQUALISER
@@ -69,14 +69,14 @@ Nwp2 dum dn xp vdd pmos_slvt l=20n nfin=12 $ source into the dummy node, same as
 Nte vbt ib vss vss nmos_lvt l=84n nfin=32 $ four units for the tail reference
 Ntd vbt vbt vdd vdd pmos_lvt l=84n nfin=32 $ tail reference diode
 Ntl tl vbt vdd vdd pmos_lvt l=84n nfin=128 $ tail, sixteen units
-Nea oa vctl tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset
+Nea oa vctl tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset, weak inversion past gm/ID 18 (sizing tables)
 Neb ob dum tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset
 Nma oa oa vss vss nmos_slvt l=84n nfin=64 $ diode, balances the pair's drains, low threshold for headroom under the pair
 Nmb ob ob vss vss nmos_slvt l=84n nfin=64 $ diode, low threshold for headroom under the pair
 Nmo vbp ob vss vss nmos_slvt l=84n nfin=64 $ all of the source diode's current, falls as dum rises
 * The drain of the capacitor is left on its own net, because a drain shorted
 * to its source makes the matrix singular in this model.
-Ncd dcap vdd dum vss nmos_lvt l=200n nfin=400 $ dominant pole of the equalising loop, channel on dum and gate on vdd
+Ncd dcap vdd dum vss nmos_lvt l=200n nfin=400 $ dominant pole of the equalising loop, about 0.45 fF a fin scaled from Cgg at 40 nm (sizing tables)
 
 * WIRE LOAD
 Cicb0 icb0 vss {cwire}

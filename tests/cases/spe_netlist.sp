@@ -1,0 +1,7 @@
+* MISMATCH TEST CELL
+.subckt mm a b vdd vss
+Nwide a b vss vss nmos_lvt l=84n nfin=100 $ wide
+Nnarrow a b vdd vdd pmos_lvt l=20n
++ nfin=1 ; size on a continuation line
+Cw a vss {cwire}
+.ends mm

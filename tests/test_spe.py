@@ -1,0 +1,166 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import spe
+import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def pulses():
+    data = np.loadtxt(CASES / "spe_pulses.txt")
+    return data[:, 0], data[:, 1]
+
+
+# NET CHARGE
+
+def test_charge_of_each_cycle():
+    t, current = pulses()
+    charges = spe.cycle_charges(t, current, [1e-9, 5e-9], 4e-9)
+    assert charges == pytest.approx([2.5e-15, -1.5e-15], rel=1e-9)
+
+
+def test_charge_of_a_window_cut_inside_a_pulse():
+    t, current = pulses()
+    charge = spe.cycle_charges(t, current, [2.05e-9], 4e-9)[0]
+    assert charge == pytest.approx(25e-6 * 50.5e-12, rel=1e-6)
+
+
+def test_charge_window_outside_the_run_fails():
+    t, current = pulses()
+    with pytest.raises(spe.MeasureError, match="outside the run"):
+        spe.cycle_charges(t, current, [8e-9], 4e-9)
+
+
+def test_charge_of_garbled_input_fails():
+    t, current = pulses()
+    with pytest.raises(spe.MeasureError, match="equal 1-D arrays"):
+        spe.cycle_charges(t, current[:-1], [1e-9], 4e-9)
+    with pytest.raises(spe.MeasureError, match="not increasing"):
+        spe.cycle_charges(t[::-1], current, [1e-9], 4e-9)
+    current = current.copy()
+    current[3] = np.nan
+    with pytest.raises(spe.MeasureError, match="non-finite"):
+        spe.cycle_charges(t, current, [1e-9], 4e-9)
+
+
+def test_garbled_data_file_fails():
+    with pytest.raises(spice.SimError, match="garbled"):
+        spice.read_wrdata(CASES / "spe_garbled.txt", 1)
+
+
+def test_missing_data_file_fails():
+    with pytest.raises(spice.SimError, match="missing"):
+        spice.read_wrdata(CASES / "spe_absent.txt", 1)
+
+
+# ZERO CROSSING
+
+def pump(skew, up=25e-6, down=27e-6, offset=0.1e-15):
+    """Net charge of a pump whose sink runs longer as div lags (positive skew)."""
+    return offset - (up * skew if skew > 0 else down * skew)
+
+
+def test_crossing_of_a_straight_line():
+    assert spe.zero_crossing(-20e-12, 0.5e-15, 20e-12, -0.5e-15) == pytest.approx(0.0, abs=1e-18)
+    assert spe.zero_crossing(0.0, 0.25e-15, 20e-12, -0.25e-15) == pytest.approx(10e-12)
+
+
+def test_crossing_sign_follows_the_charge():
+    # more charge at zero skew needs div later, so the crossing is positive
+    assert spe.zero_crossing(-10e-12, 0.5e-15, 10e-12, -0.1e-15) > 0
+    assert spe.zero_crossing(-10e-12, 0.1e-15, 10e-12, -0.5e-15) < 0
+
+
+def test_crossing_of_flat_charge_fails():
+    with pytest.raises(spe.MeasureError, match="does not change"):
+        spe.zero_crossing(-10e-12, 1e-16, 10e-12, 1e-16)
+    with pytest.raises(spe.MeasureError, match="equal"):
+        spe.zero_crossing(5e-12, 1e-16, 5e-12, -1e-16)
+    with pytest.raises(spe.MeasureError, match="non-finite"):
+        spe.zero_crossing(-10e-12, float("nan"), 10e-12, -1e-16)
+
+
+@pytest.mark.parametrize("offset", [0.1e-15, -0.1e-15])
+def test_refine_is_exact_on_both_sides_of_the_kink(offset):
+    bracket = ((-25e-12, pump(-25e-12, offset=offset)), (25e-12, pump(25e-12, offset=offset)))
+    found = spe.refine(bracket, (0.0, pump(0.0, offset=offset)))
+    expected = offset / 25e-6 if offset > 0 else offset / 27e-6
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_newton_step():
+    assert spe.newton_step(2e-12, 0.05e-15, -25e-6) == pytest.approx(4e-12)
+    assert spe.newton_step(2e-12, -0.05e-15, -25e-6) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(spe.MeasureError, match="slope"):
+        spe.newton_step(2e-12, 0.05e-15, 25e-6)
+    with pytest.raises(spe.MeasureError, match="non-finite"):
+        spe.newton_step(2e-12, float("inf"), -25e-6)
+
+
+# WORST PICK
+
+def test_worst_in_both_orders():
+    assert spe.worst({"a": 3e-12, "b": -7e-12}) == ("b", -7e-12)
+    assert spe.worst({"b": -7e-12, "a": 3e-12}) == ("b", -7e-12)
+    assert spe.worst({"a": 9e-12, "b": -7e-12}) == ("a", 9e-12)
+    assert spe.worst({"b": -7e-12, "a": 9e-12}) == ("a", 9e-12)
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(spe.MeasureError, match="no static phase errors"):
+        spe.worst({})
+    with pytest.raises(spe.MeasureError, match="not finite"):
+        spe.worst({"a": 1e-12, "b": float("nan")})
+    with pytest.raises(spe.MeasureError, match="not finite"):
+        spe.worst({"a": None})
+
+
+# MISMATCH
+
+def shifts(text):
+    return {line.split()[0]: float(re.search(r"delvtrand=(\S+)", line)[1]) for line in text.splitlines() if "delvtrand" in line}
+
+
+def test_mismatch_on_every_device_and_fixed_by_seed():
+    netlist = (CASES / "spe_netlist.sp").read_text()
+    first = spe.with_mismatch(netlist, 3)
+    assert set(shifts(first)) == {"Nwide", "Nnarrow"}
+    assert first == spe.with_mismatch(netlist, 3)
+    assert first != spe.with_mismatch(netlist, 4)
+    assert "Cw a vss {cwire}" in first
+
+
+def test_mismatch_sigma_falls_with_fins():
+    netlist = (CASES / "spe_netlist.sp").read_text()
+    draws = np.array([list(shifts(spe.with_mismatch(netlist, seed)).values()) for seed in range(400)])
+    assert np.std(draws[:, 0]) == pytest.approx(0.002, rel=0.15)
+    assert np.std(draws[:, 1]) == pytest.approx(0.020, rel=0.15)
+
+
+def test_mismatch_without_fins_fails():
+    with pytest.raises(spe.MeasureError, match="without nfin"):
+        spe.with_mismatch("N1 a b c d nmos_lvt l=20n\n", 1)
+    with pytest.raises(spe.MeasureError, match="already has delvtrand"):
+        spe.with_mismatch("N1 a b c d nmos_lvt l=20n nfin=2 delvtrand=0.01\n", 1)
+
+
+# RESET WIDTH
+
+def test_pulse_width_after_a_time():
+    t = np.linspace(0, 1e-9, 1001)
+    v = 0.7 * (((t > 0.2e-9) & (t < 0.3e-9)) | ((t > 0.6e-9) & (t < 0.65e-9)))
+    assert spe.pulse_width(t, v, 0.35, 0.0) == pytest.approx(100e-12, abs=2e-12)
+    assert spe.pulse_width(t, v, 0.35, 0.4e-9) == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_pulse_width_without_a_pulse_fails():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(spe.MeasureError, match="no pulse"):
+        spe.pulse_width(t, np.zeros_like(t), 0.35, 0.0)
+    v = 0.7 * (t > 0.9e-9)
+    with pytest.raises(spe.MeasureError, match="does not end"):
+        spe.pulse_width(t, v, 0.35, 0.0)
