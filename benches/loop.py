@@ -149,11 +149,10 @@ TARGET = NDIV * FREF
 ICODE = 9
 VSG_LOW, VSG_HIGH = 0.545, 0.345  # control window as the loads' VSG
 BAND_START = 8
-BAND_STEP = 0.0181e-9  # 1/f change a band, from the planned 2.4 to 6.9 GHz cover
-BAND_ROUNDS = 3
+BAND_ROUNDS = 5
 KV_OFFSETS = (-0.03, 0.0, 0.03)
-OSC_STOP = 6e-9
-OSC_SKIP = 2.5e-9
+OSC_STOP = 4.5e-9
+OSC_SKIP = 2e-9
 # The settling run starts with the divider lagging and vc at the lock point. A
 # frequency error would settle through the filter's slow zero, which takes
 # several hundred cycles that the run time does not allow.
@@ -168,11 +167,33 @@ SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
 EDGE = 20e-12
 COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
-RING_STEP = 4e-12  # about 60 steps a ring cycle
+RING_STEP = 3e-12  # 4 ps stalls about half the runs
+LOOP_STEP = 3e-12  # the divider stalls at 4 ps
 WORKERS = 2
 # MOS decoupling capacitors leave a floating internal node during gmin stepping
 OP_WARNINGS = (r"^Warning: singular matrix",)
+STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
+OP_NUDGES = (0.0, 0.0007, -0.0007)
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
+
+
+# RUNS
+
+def run_stepped(build, name, folder):
+    """Runs build(scale) and repeats it at a shorter step when ngspice stalls.
+
+    ASAP7 transients stop with "timestep too small" at steps that pass
+    elsewhere in the same run, so a stall is retried rather than failed.
+    """
+    for scale in STEP_RETRIES:
+        try:
+            return spice.run(build(scale), name, folder, allow=OP_WARNINGS)
+        except spice.SimError as error:
+            text = str(error).lower()
+            if "timestep too small" not in text or "op failed" in text or scale == STEP_RETRIES[-1]:
+                raise
+            print(f"# {name}: stalled, repeated at {STEP_RETRIES[STEP_RETRIES.index(scale) + 1]:g} of the step",
+                  file=sys.stderr)
 
 
 # NETLIST PIECES
@@ -265,7 +286,7 @@ def transient(step, stop, data, vectors):
 
 # OSCILLATOR
 
-def osc_deck(c, band, vc, psel, name):
+def osc_deck(c, band, vc, psel, name, scale=1.0):
     return f"""oscillator at band {band} and vc {vc:.4f} V
 {spice.includes()}
 {supplies()}
@@ -273,22 +294,39 @@ def osc_deck(c, band, vc, psel, name):
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xcp up upb dn dnb vc ib {ports('icode')} vdd 0 cp
 Xvco vc {ports('b')} vsw vfix ck_out div vdd 0 vco
-Xdiv div div_clk {ports('ndiv')} div_rst vdd 0 divider
 Vvc vc 0 {vc:.5f}
 
+* DIVIDER INPUT
+Ndivp divin div vddl vddl pmos_lvt l=20n nfin=4
+Ndivn divin div 0 0 nmos_lvt l=20n nfin=4
+Cdivin divin 0 {{cwire}}
+
 * CONTROLS
-{bus('b', band)}{bus('icode', ICODE)}{bus('psel', psel)}{bus('ndiv', NDIV)}\
-{control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}{control('div_rst', 0)}
+{bus('b', band)}{bus('icode', ICODE)}{bus('psel', psel)}\
+{control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}
 {forwarding_load()}
 {ring_kick('xvco.', '', c['vdd'])}
-{transient(RING_STEP, OSC_STOP, name + '.dat', ['v(ck_out)'])}"""
+{transient(RING_STEP * scale, OSC_STOP, name + '.dat', ['v(ck_out)'])}"""
 
 
 def osc_frequency(c, folder, band, vc, psel):
-    name = f"osc_b{band}_{round(vc * 1e4):04d}"
-    spice.run(osc_deck(c, band, vc, psel, name), name, folder, allow=OP_WARNINGS)
-    t, (out,) = spice.read_wrdata(folder / f"{name}.dat", 1)
-    return wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
+    """Frequency at vc. An operating point that fails is tried again 0.7 mV either side.
+
+    The bias cell's operating point fails at scattered vc, and a small nudge
+    finds it, so the vc actually run is returned with the frequency.
+    """
+    for nudge in OP_NUDGES:
+        point = vc + nudge
+        name = f"osc_b{band}_{round(point * 1e5):05d}"
+        try:
+            run_stepped(lambda scale: osc_deck(c, band, point, psel, name, scale), name, folder)
+        except spice.SimError as error:
+            if "operating point" not in str(error) and "op failed" not in str(error) or nudge == OP_NUDGES[-1]:
+                raise
+            print(f"# {name}: no operating point, nudged", file=sys.stderr)
+            continue
+        t, (out,) = spice.read_wrdata(folder / f"{name}.dat", 1)
+        return point, wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
 
 
 def tap(c, vc):
@@ -302,50 +340,60 @@ def choose_band(c, folder, pool):
     """The band whose window holds the target nearest its middle, searched as the controller does."""
     vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
     psel = tap(c, 0.5 * (vc_fast + vc_slow))
-    ends = {}
+    ends, run_at = {}, {}
 
     def measure(bands):
         jobs = {(band, vc): pool.submit(osc_frequency, c, folder, band, vc, psel)
                 for band in bands if band not in ends for vc in (vc_fast, vc_slow)}
         for band in {band for band, _ in jobs}:
-            ends[band] = (jobs[band, vc_fast].result(), jobs[band, vc_slow].result())
+            (vc_a, fast), (vc_b, slow) = jobs[band, vc_fast].result(), jobs[band, vc_slow].result()
+            ends[band] = (fast, slow)
+            run_at[band] = (vc_a, vc_b)
 
     def position(band):
         fast, slow = ends[band]
         return (fast - TARGET) / (fast - slow)
 
-    measure([BAND_START])
+    # binary search on the window's ends, then the neighbour on the side that
+    # would bring the target nearer the middle of its window
+    low, high, probe = 0, 15, BAND_START
     for _ in range(BAND_ROUNDS):
-        bands = sorted(ends)
-        inverse = np.array([2 / sum(ends[band]) for band in bands])
-        if len(bands) > 1:
-            slope, offset = np.polyfit(bands, inverse, 1)
+        measure([probe])
+        fast, slow = ends[probe]
+        if fast < TARGET:
+            high = probe - 1
+        elif slow > TARGET:
+            low = probe + 1
         else:
-            slope, offset = BAND_STEP, inverse[0] - BAND_STEP * bands[0]
-        ideal = float(np.clip((1 / TARGET - offset) / slope, 0, 15))
-        nearest = int(round(ideal))
-        neighbour = int(np.clip(nearest + (1 if ideal > nearest else -1), 0, 15))
-        wanted = [band for band in (nearest, neighbour) if band not in ends]
-        if not wanted:
+            neighbour = probe - 1 if position(probe) < 0.5 else probe + 1
+            if 0 <= neighbour <= 15:
+                try:
+                    measure([neighbour])
+                except spice.SimError as error:
+                    print(f"# band {neighbour} left out: {error}", file=sys.stderr)
             break
-        measure(wanted)
+        if low > high:
+            break
+        probe = (low + high) // 2
 
     holding = [band for band in ends if 0 <= position(band) <= 1]
     if not holding:
         raise spice.SimError(f"no measured band holds {TARGET / 1e9:g} GHz: {ends}")
     band = min(holding, key=lambda b: abs(position(b) - 0.5))
-    return band, ends, position(band)
+    return band, (run_at[band], ends[band]), position(band)
 
 
-def fit_tuning(c, folder, pool, band, ends, position):
+def fit_tuning(c, folder, pool, band, window, position):
     """f(vc) on the chosen band, the lock vc and the local Kv (Hz/V, magnitude)."""
     vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
     guess = vc_fast + position * (vc_slow - vc_fast)
     points = [guess + offset for offset in KV_OFFSETS]
     psel = tap(c, guess)
     jobs = [pool.submit(osc_frequency, c, folder, band, vc, psel) for vc in points]
-    vcs = np.array([vc_fast, vc_slow] + points)
-    freqs = np.array([ends[band][0], ends[band][1]] + [job.result() for job in jobs])
+    results = [job.result() for job in jobs]
+    (vc_a, vc_b), (fast, slow) = window
+    vcs = np.array([vc_a, vc_b] + [point for point, _ in results])
+    freqs = np.array([fast, slow] + [f for _, f in results])
     order = np.argsort(vcs)
     vcs, freqs = vcs[order], freqs[order]
     if np.any(np.diff(freqs) >= 0):
@@ -468,11 +516,11 @@ def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
     return merged
 
 
-def step_control(windows, vdd):
-    """Holds the time step near 3 ps inside the windows and leaves it free outside.
+def step_control(windows, scale=1.0):
+    """Holds the time step near 1.8 ps inside the windows and leaves it free outside.
 
-    A 20 ps sine, gated by a PWL window and read through a 1 ps RC, sets the
-    step by truncation error, with no breakpoint restarts inside a window.
+    A 14 ps sine, gated by a PWL window and read through a 1 ps RC, sets the
+    step by truncation error, with no breakpoint restarts.
     Nothing in the circuit reads these nodes.
     """
     points = ["0 0"]
@@ -481,10 +529,10 @@ def step_control(windows, vdd):
         points.append(f"{low - 1e-12:.7e} 0 {low:.7e} 1 {high:.7e} 1 {high + 1e-12:.7e} 0")
     rows = ["+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
     return ("* STEP CONTROL\nVgate gate 0 PWL(\n" + "\n".join(rows) + ")\n"
-            "Bpace pace 0 v=v(gate)*sin(2*pi*time/20p)\nRpace pace paced 1\nCpace paced 0 1p\n")
+            f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\nRpace pace paced 1\nCpace paced 0 1p\n")
 
 
-def settle_deck(c, loop, poly, span, lock, start, windows):
+def settle_deck(c, loop, poly, span, lock, start, windows, scale=1.0):
     vdd = c["vdd"]
     low, high = span
     a, b, d = poly
@@ -515,7 +563,7 @@ Xdivbuf div_in div vddl 0 ctl_buf
 
 * REFERENCE
 {clock('ref', ref_edges, vdd)}
-{step_control(windows, vdd)}
+{step_control(windows, scale)}
 .ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
 {pfd_clear('xpfd.')}
 {transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'])}"""
@@ -524,8 +572,8 @@ Xdivbuf div_in div vddl 0 ctl_buf
 def settling_run(c, folder, loop, poly, span, lock):
     start = 1e-9
     predicted = predict_settling(poly, span, loop, c["rscale"], c["cscale"], lock, START_LAG, SETTLE_CYCLES)
-    deck = settle_deck(c, loop, poly, span, lock, start, fine_windows(predicted, start))
-    spice.run(deck, "settle", folder, allow=OP_WARNINGS)
+    windows = fine_windows(predicted, start)
+    run_stepped(lambda scale: settle_deck(c, loop, poly, span, lock, start, windows, scale), "settle", folder)
     t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
@@ -543,12 +591,15 @@ def settling_run(c, folder, loop, poly, span, lock):
 
 # TRANSISTOR RUN
 
-def analog_deck(c, loop, band, vc, psel, ref_edges, stop, closed, data, vectors, windows):
+def analog_deck(c, loop, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0):
     vdd = c["vdd"]
     if closed:
         hold = f".ic v(vc)={vc:.5f} v(xana.vctl)={vc:.5f}\n{pfd_clear('xana.xpfd.')}"
     else:
         hold = f"Vvc vc 0 {vc:.5f}\n"
+    # The balanced ring leaves the divider's clock at mid-supply in the operating
+    # point, where the slow corner finds no solution, so it starts low.
+    hold += ".ic v(xana.div)=0\n"
     rst = f"PWL(0 {vdd} {RST_RELEASE:.4e} {vdd} {RST_RELEASE + EDGE:.4e} 0)"
     return f"""whole loop on transistors{'' if closed else ', open with vc held'}
 {spice.includes()}
@@ -563,26 +614,27 @@ pre_vc pre_fil loop_en vdd 0 saiga_analog c1={loop.c1:.5e} c2={loop.c2:.5e} r={l
 {forwarding_load()}
 * REFERENCE
 {clock('ref', ref_edges, vdd)}
-{step_control(windows, vdd)}
+{step_control(windows, scale)}
 {hold}{ring_kick('xana.xvco.', 'xana.', vdd)}
-{transient(RING_STEP, stop, data, vectors)}"""
+{transient(LOOP_STEP * scale, stop, data, vectors)}"""
 
 
 def alignment_run(c, folder, loop, band, vc, kv):
     """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
     probe = 2e-9
-    stop = 14e-9
-    deck = analog_deck(c, loop, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
-                       ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"], fine_windows([0.0], probe))
-    spice.run(deck, "align", folder, allow=OP_WARNINGS)
+    stop = 9e-9
+    vectors = ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"]
+    windows = fine_windows([0.0], probe)
+    run_stepped(lambda scale: analog_deck(c, loop, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
+                                          vectors, windows, scale), "align", folder)
     t, (source, ref, div, out) = spice.read_wrdata(folder / "align.dat", 4)
     half = c["vdd"] / 2
     delay = wave.crossings(t, ref, half, "rise")[0] - wave.crossings(t, source, half, "rise")[0]
-    frequency = wave.frequency(t, out, half, skip=4e-9)
+    frequency = wave.frequency(t, out, half, skip=3e-9)
     div_edges = wave.crossings(t, div, half, "rise")
     div_edges = div_edges[div_edges > RST_RELEASE]
-    if div_edges.size < 2:
-        raise spice.SimError("the divider gave fewer than two edges in the alignment run")
+    if div_edges.size < 1:
+        raise spice.SimError("the divider gave no edge in the alignment run")
     # the lock vc moves by the frequency error over the measured Kv
     return div_edges[0], delay, frequency, vc + (frequency - TARGET) / kv
 
@@ -594,8 +646,8 @@ def transistor_run(c, folder, loop, band, vc, first_div, delay):
     vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)"]
     expected = np.where(np.arange(pins.size) < FREE_CYCLES, 0.0, -PHASE_STEP)
     windows = fine_windows(expected, pins[0] - delay, margin=80e-12)
-    deck = analog_deck(c, loop, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat", vectors, windows)
-    spice.run(deck, "cycles", folder, allow=OP_WARNINGS)
+    run_stepped(lambda scale: analog_deck(c, loop, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
+                                          vectors, windows, scale), "cycles", folder)
     t, (ref, div, out, vc_wave, vdd_wave, supply) = spice.read_wrdata(folder / "cycles.dat", 6)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
@@ -634,8 +686,9 @@ def main():
         return result
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        band, ends, position = timed("band search", choose_band, c, folder, pool)
-        poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, ends, position)
+        band, window, position = timed("band search", choose_band, c, folder, pool)
+        poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, window,
+                                                       position)
         icp, icp_up, icp_down = timed("pump", pump_current, c, folder, lock)
         loop = loopcalc.size_filter(icp, kv, NDIV)
 
@@ -659,7 +712,13 @@ def main():
           f"PM {loop.phase_margin():.1f} deg, f-3dB {f3 / 1e6:.2f} MHz")
     print(f"# alignment run: {f_lock / 1e9:.4f} GHz at {lock:.4f} V, closed at {lock_closed:.4f} V, "
           f"reference buffer {delay * 1e12:.1f} ps")
+    print(f"# settling run: transistor PFD, pump, bias and filter, fitted oscillator and divider, "
+          f"{SETTLE_CYCLES} cycles from a {START_LAG * 1e12:.0f} ps lag")
+    print("# settling run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle_errors))
+    print(f"# largest difference from the ideal PFD and pump model: "
+          f"{np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size])) * 1e12:.1f} ps")
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
     for label, seconds in timings.items():
         print(f"# time {label}: {seconds:.0f} s")

@@ -127,3 +127,68 @@ def test_spur_needs_long_record():
         loop.spur_dbc(t, wave, 4e9, 250e6, 4e-9, 12e-9)
     with pytest.raises(loop.MeasureError):
         loop.spur_dbc(t, np.where(t > 1e-9, np.nan, wave), 4e9, 250e6, 4e-9, 36e-9)
+
+
+# SETTLING PREDICTION AND STEP WINDOWS
+
+def _loop_at_4ghz():
+    import loopcalc
+
+    kv = 4e9
+    return np.array([0.0, -kv, 4e9 + kv * 0.25]), loopcalc.size_filter(25e-6, kv, 16)
+
+
+def test_prediction_starts_lagging_and_settles():
+    poly, sized = _loop_at_4ghz()
+    errors = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.25, 100e-12, 64)
+    assert errors.size == 64
+    assert errors[0] == pytest.approx(100e-12, abs=1e-12)
+    assert errors[4] < errors[0]
+    assert loop.worst_error(errors, 16) < 10e-12
+
+
+def test_prediction_frequency_offset_sign():
+    poly, sized = _loop_at_4ghz()
+    slow = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.26, 0.0, 8)
+    fast = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.24, 0.0, 8)
+    assert slow[3] > 50e-12  # vc above lock runs slow, so the divider lags
+    assert fast[3] < -50e-12
+
+
+def test_windows_cover_both_edges():
+    windows = loop.fine_windows([0.0, 200e-12, -150e-12], 1e-9)
+    inside = lambda t: any(low <= t <= high for low, high in windows)  # noqa: E731
+    for k, error in enumerate([0.0, 200e-12, -150e-12]):
+        ref = 1e-9 + k * loop.PERIOD
+        assert inside(ref) and inside(ref + error) and inside(ref + error + 200e-12)
+        assert inside(ref + 0.5 * loop.PERIOD) and inside(ref + error + 0.5 * loop.PERIOD)
+    assert not inside(1e-9 + 1e-9)
+    assert all(high > low for low, high in windows)
+
+
+# BAND CHOICE AND TUNING FIT
+
+def _synthetic_oscillator(monkeypatch, speed=1.0):
+    """f = speed / (0.15 ns + band * 0.018 ns) scaled by 1.1 per volt about vc = 0.255 V."""
+    def fake(c, folder, band, vc, psel):
+        return vc, speed * (1 - 1.1 * (vc - 0.255)) / (0.15e-9 + band * 0.018e-9)
+
+    monkeypatch.setattr(loop, "osc_frequency", fake)
+
+
+@pytest.mark.parametrize("speed", [1.0, 0.7, 1.3])
+def test_band_choice_centres_the_target(monkeypatch, speed):
+    import concurrent.futures
+
+    _synthetic_oscillator(monkeypatch, speed)
+    corner = {"vdd": 0.7}
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        band, window, position = loop.choose_band(corner, None, pool)
+        poly, lock, kv, _, residual = loop.fit_tuning(corner, None, pool, band, window, position)
+    middles = {b: speed / (0.15e-9 + b * 0.018e-9) for b in range(16)}
+    best = min(middles, key=lambda b: abs(middles[b] - loop.TARGET) / middles[b])
+    assert abs(band - best) <= 1
+    assert 0 <= position <= 1
+    assert np.polyval(poly, lock) == pytest.approx(loop.TARGET, rel=1e-6)
+    assert kv == pytest.approx(1.1 * speed / (0.15e-9 + band * 0.018e-9), rel=1e-3)
+    assert residual < 1e3
