@@ -1,6 +1,7 @@
 """Oscillator bench: every band at both ends of the control window."""
 
 import csv
+import re
 import sys
 import time
 from pathlib import Path
@@ -21,6 +22,7 @@ STEPS_PER_CYCLE = 50
 # Steps of 4 ps and more stall ASAP7 transients ("timestep too small") at random
 # points, so the step is capped and a stalled run is repeated at half the step.
 MAX_STEP = 3e-12
+STEP_CAP = [MAX_STEP]  # lowered for the rest of the bench once a run stalls
 SETTLE = 2  # cycles dropped after the kick
 MEASURE = 4  # cycles measured
 MARGIN = 0.05  # share by which a frequency may miss its prediction
@@ -31,6 +33,10 @@ SWING = 0.175
 STAGES = 5
 RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)  # shorted decoupling devices during gmin stepping
+# The operating point of the ring with the bias cell failed (NaN) for some bands
+# at tt and ff with the default gmin of 1e-12; 1e-10 S leaves at most 70 pA on
+# a junction, far below any current in these circuits.
+OPTIONS = ".options method=trap gmin=1e-10"
 
 
 class MeasureError(ValueError):
@@ -170,6 +176,53 @@ def ring_nodeset(prefix, vdd, swing=SWING, vbn=0.45):
     return ".nodeset " + " ".join(guesses) + "\n"
 
 
+def read_nodes(log, required=("vsw", "vfix", "xvco.vbn")):
+    """Node voltages of a 'print all' listing, leaving out nodes inside devices."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\S+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        if "#" not in name:
+            found[name] = float(value)
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise MeasureError(f"no operating point for {', '.join(missing)}")
+    return found
+
+
+# driven or band-dependent nodes, left to each deck
+OWN_NODES = re.compile(r"(_drv|_in)$|^(b\d|vc|psel\d|vdd_src|vddl_src)$|^xvco\.xb\d\.x")
+REFERENCE_BANDS = (8, 15, 0, 4, 12)
+STARTS = ["reference", "ring"]  # operating-point guesses, the last one that worked first
+_REFERENCE = {}
+
+
+def reference_nodeset(c, folder, vdd):
+    """Every node of one band's operating point, as a .nodeset line for all the others.
+
+    The operating point of the ring with the bias cell failed (NaN after gmin
+    and source stepping) for a few bands at each corner, and which ones moved
+    with every small change. One that converges gives the rest a start near
+    their answer. Bands are tried in turn, and without any answer the decks
+    keep only the guesses of ring_nodeset.
+    """
+    key = round(vdd, 6)
+    if key not in _REFERENCE:
+        _REFERENCE[key] = ""
+        vsg = 0.5 * (WINDOW["fast"] + WINDOW["slow"])
+        for band in REFERENCE_BANDS:
+            name = f"op_b{band:02d}_{round(vdd * 1e4):04d}"
+            try:
+                log = spice.run(deck(c, band, vsg, 0, 0, "", vdd / c["vdd"], analysis="op"), name, folder,
+                                allow=OP_WARNINGS)
+                nodes = read_nodes(log)
+            except (spice.SimError, MeasureError) as error:
+                print(f"# {name}: {error}", file=sys.stderr)
+                continue
+            guesses = [f"v({node})={value:.5f}" for node, value in sorted(nodes.items()) if not OWN_NODES.search(node)]
+            _REFERENCE[key] = ".nodeset " + " ".join(guesses) + "\n"
+            break
+    return _REFERENCE[key]
+
+
 def control(net, level):
     return (f"V{net} {net}_drv 0 {'{vdd}' if level else '0'}\n"
             f"R{net} {net}_drv {net}_in 1k\n"
@@ -183,8 +236,14 @@ def bus(name, width, value):
 TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(STAGES)]
 
 
-def deck(c, band, vsg, step, stop, data, vdd_scale=1.0):
+def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran"):
     vdd = c["vdd"] * vdd_scale
+    if analysis == "op":
+        control = "op\nprint all\nquit"
+    else:
+        control = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
+                   f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
+                   f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
     return f"""oscillator, band {band}, VSG {vsg:.4f} V, VDD {vdd:.4f} V
 {spice.includes()}
 
@@ -219,12 +278,9 @@ Ndivn dvo div 0 0 nmos_lvt l=20n nfin=4
 Cdvo dvo 0 {{cwire}}
 
 * START-UP KICK
-{ring_kick('xvco.')}{ring_nodeset('xvco.', vdd)}.options method=trap
+{ring_kick('xvco.')}{guess or ring_nodeset('xvco.', vdd)}{OPTIONS}
 .control
-save v(ck_out) v(vdd) {' '.join(TAILS)}
-tran {step:.4e} {stop:.5e} 0 {step:.4e}
-wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}
-quit
+{control}
 .endc
 .end
 """
@@ -234,30 +290,43 @@ def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.
               settle=SETTLE, cycles=MEASURE):
     """Frequency (Hz) and ring power (W) at one band and VSG.
 
-    predicted (Hz) sets the step and the run length. A run that stalls is
-    repeated at half the step, and one too short for its cycles or not yet
-    settled is repeated half as long again.
+    predicted (Hz) sets the step and the run length. A run whose operating
+    point fails is repeated with the next start in STARTS, one that stalls
+    later is repeated at half the step, and one too short for its cycles or
+    not yet settled is repeated half as long again.
     """
-    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * predicted * (1 + margin)))
+    step = min(STEP_CAP[0], 1 / (STEPS_PER_CYCLE * predicted * (1 + margin)))
     stop = (settle + cycles + 1) / (predicted * (1 - margin))
-    for _ in range(2 * RETRIES):
+    starts = iter(list(STARTS))
+    start = next(starts)
+    for _ in range(3 * RETRIES):
+        guess = reference_nodeset(c, folder, c["vdd"]) if start == "reference" else ""
         try:
-            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale), name, folder, allow=OP_WARNINGS)
+            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale, guess), name, folder, allow=OP_WARNINGS)
         except spice.SimError as error:
-            if "timestep too small" not in str(error).lower():
+            text = str(error).lower()
+            if "op failed" in text or "operating point" in text:
+                start = next(starts, None)
+                if start is None:
+                    raise
+            elif "timestep too small" in text:
+                step /= 2
+                STEP_CAP[0] = min(STEP_CAP[0], step)
+            else:
                 raise
-            step /= 2
             continue
+        STARTS.remove(start)
+        STARTS.insert(0, start)
         t, (out, vdd, *tails) = spice.read_wrdata(folder / f"{name}.dat", 2 + STAGES)
         try:
-            freq, (start, end) = settled_frequency(t, out, 0.5 * c["vdd"] * vdd_scale, settle, cycles)
+            freq, (begin, end) = settled_frequency(t, out, 0.5 * c["vdd"] * vdd_scale, settle, cycles)
         except MeasureError as error:
             if "needed" not in str(error) and "settled" not in str(error):
                 raise MeasureError(f"{name}: {error}") from error
             stop *= 1.5
             continue
-        return freq, window_mean(t, vdd * sum(tails), start, end)
-    raise MeasureError(f"{name}: no result after {2 * RETRIES} runs")
+        return freq, window_mean(t, vdd * sum(tails), begin, end)
+    raise MeasureError(f"{name}: no result after {3 * RETRIES} runs")
 
 
 def predict(fast):

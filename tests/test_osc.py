@@ -204,3 +204,35 @@ def test_ring_nodeset_follows_vdd():
 def test_bus_drives_bit_zero_first():
     text = osc.bus("b", 4, 5)
     assert "Vb0 b0_drv 0 {vdd}" in text and "Vb1 b1_drv 0 0" in text and "Vb2 b2_drv 0 {vdd}" in text
+
+
+# REFERENCE OPERATING POINT
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+ib = 3.013599e-01
+n.xbias.nba#di = 5.490015e-01
+vfix = 2.849000e-01
+vsw = 5.600000e-01
+xvco.vbn = 4.5e-01
+xbias.ra = 2.460000e-01
+"""
+
+
+def test_read_nodes_leaves_out_device_nodes():
+    nodes = osc.read_nodes(LISTING)
+    assert nodes == {"ib": pytest.approx(0.3013599), "vfix": pytest.approx(0.2849), "vsw": pytest.approx(0.56),
+                     "xvco.vbn": pytest.approx(0.45), "xbias.ra": pytest.approx(0.246)}
+
+
+def test_read_nodes_fails_without_a_required_node():
+    with pytest.raises(osc.MeasureError, match="vfix"):
+        osc.read_nodes(LISTING.replace("vfix = 2.849000e-01\n", ""))
+    with pytest.raises(osc.MeasureError):
+        osc.read_nodes("ngspice stopped\n")
+
+
+def test_own_nodes_are_left_to_each_deck():
+    for node in ("b0", "b3_in", "psel2", "vc", "vc_drv", "xvco.xb3.xp2", "vdd_src"):
+        assert osc.OWN_NODES.search(node), node
+    for node in ("vdd", "vfix", "xvco.p0", "xvco.vbn", "xbias.ra", "xvco.xs2.capn", "bias_out"):
+        assert not osc.OWN_NODES.search(node), node
