@@ -21,6 +21,7 @@ MAX_STEP = 500e-12
 OPTIONS = ".options method=trap klu chgtol=3e-17"
 SEEDS = range(1, 21)
 SIGMA_ONE_FIN = 0.020  # V, divided by sqrt(nfin)
+MISMATCHED = ("pfd", "cp")  # bias mismatch only scales Iu, which sink and source share
 WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
 ICODE = 9
 PSEL = 4
@@ -109,8 +110,8 @@ def worst(errors):
 
 # MISMATCH
 
-def with_mismatch(netlist, seed):
-    """The netlist with delvtrand on every device, sigma = 20 mV / sqrt(nfin).
+def with_mismatch(netlist, seed, cells=MISMATCHED):
+    """The netlist with delvtrand on every device of the named subcircuits, sigma = 20 mV / sqrt(nfin).
 
     Logical lines are joined first, so a size on a continuation line is found.
     In BSIM-CMG a positive delvtrand lowers the threshold magnitude.
@@ -123,8 +124,14 @@ def with_mismatch(netlist, seed):
         else:
             lines.append(line)
     out = []
+    inside = None
     for line in lines:
-        if not re.match(r"\s*n", line, re.IGNORECASE):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        if inside not in cells or not re.match(r"\s*n", line, re.IGNORECASE):
             out.append(line)
             continue
         code, comment = re.split(r"\s[$;]", line + " $", maxsplit=1)
@@ -164,8 +171,11 @@ def control_bit(name, high, vdd):
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
-def deck(netlist, corner, skews, data):
-    """One case for each vc in WINDOW, each with its own list of skews."""
+def deck(netlist, corner, skews, data, nodeset=None, analysis="tran"):
+    """One case for each vc in WINDOW, each with its own list of skews.
+
+    analysis "op" writes every node of a short transient into data instead.
+    """
     vdd = corner["vdd"]
     text = [f"spe: PFD and pump at three vc, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}",
@@ -177,7 +187,7 @@ def deck(netlist, corner, skews, data):
     text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
     icode = " ".join(f"icode{bit}" for bit in range(5))
     psel = " ".join(f"psel{bit}" for bit in range(3))
-    vectors, hold = [], []
+    vectors, hold, held = [], [], set()
     cycles = None
     for k, (case, vsg) in enumerate(WINDOW.items()):
         vc = vdd - vsg
@@ -195,22 +205,80 @@ def deck(netlist, corner, skews, data):
                  f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
                  f"Vset{k} set{k} 0 {vc:.5f}"]
         hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0")
+        held |= {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
         vectors += [f"i(vm{k})"]
     vectors += ["i(vdda1)", "v(up1)", "v(dn1)"]
-    stop = (len(cycles) + 0.5) * PERIOD
+    # stop just past the last charge window, before the next rising edge
+    stop = (len(cycles) + OFFSET) * PERIOD + 10 * EDGE
     text += hold
-    text += [OPTIONS, f".save {' '.join(vectors)}", ".control",
-             f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-             f"wrdata {data} {' '.join(vectors)}", "quit", ".endc", ".end", ""]
+    # A seed started from the nominal node voltages needs no gmin or source
+    # stepping, which otherwise costs as much as its transient.
+    guesses = [f"v({node})={value:.6g}" for node, value in (nodeset or {}).items() if node not in held]
+    for first in range(0, len(guesses), 8):
+        text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
+    text.append(OPTIONS)
+    if analysis == "op":
+        text += [".control", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii", f"write {data}"]
+    else:
+        text += [f".save {' '.join(vectors)}", ".control",
+                 f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                 f"wrdata {data} {' '.join(vectors)}"]
+    text += ["quit", ".endc", ".end", ""]
     return "\n".join(text)
 
 
-def simulate(netlist, corner, skews, name, folder):
+def operating_point(netlist, corner, folder):
+    """Node voltages at the start of a run at zero skew, internal device nodes left out.
+
+    A plain op fails at ff, so the operating point is taken from the first point
+    of a short transient, which holds the same .ic nodes as every other run.
+    """
+    data = folder / "operating_point.raw"
+    data.unlink(missing_ok=True)
+    skews = {case: [0.0] for case in WINDOW}
+    log = spice.run(deck(netlist, corner, skews, data.name, analysis="op"), "operating_point", folder,
+                    allow=(r"singular matrix",))
+    if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
+        raise spice.SimError("operating_point: failed with a singular matrix")
+    if not data.exists():
+        raise spice.SimError(f"{data} is missing")
+    return node_voltages(data.read_text())
+
+
+def node_voltages(raw):
+    """Node voltages of the first point of an ASCII raw file.
+
+    Currents and the internal nodes of a device (names holding #) are left out.
+    """
+    names = re.search(r"^Variables:\n(.*?)^Values:\n(.*)", raw, re.MULTILINE | re.DOTALL)
+    if not names:
+        raise MeasureError("the operating point is not an ASCII raw file")
+    variables = [line.split() for line in names[1].splitlines()]
+    if any(len(fields) != 3 for fields in variables):
+        raise MeasureError("garbled variable list in the operating point")
+    tokens = names[2].split()
+    if len(tokens) < len(variables) + 1:
+        raise MeasureError("the operating point holds fewer values than variables")
+    try:
+        values = [float(token) for token in tokens[1:len(variables) + 1]]
+    except ValueError as error:
+        raise MeasureError(f"garbled value in the operating point: {error}") from error
+    voltages = {}
+    for (_, name, kind), value in zip(variables, values):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in name:
+            voltages[node[1]] = value
+    if not voltages:
+        raise MeasureError("the operating point holds no node voltages")
+    return voltages
+
+
+def simulate(netlist, corner, skews, name, folder, nodeset=None):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     # The latches send the operating point into gmin or source stepping, which
     # may note a singular matrix on its way; that is harmless once a stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name), name, folder, allow=(r"singular matrix",))
+    log = spice.run(deck(netlist, corner, skews, data.name, nodeset), name, folder, allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, columns = spice.read_wrdata(data, len(WINDOW) + 3)
@@ -223,14 +291,14 @@ def simulate(netlist, corner, skews, name, folder):
 
 # SEARCH
 
-def nominal_search(netlist, corner, folder):
+def nominal_search(netlist, corner, folder, nodeset=None):
     """Charge at -BRACKET, 0 and +BRACKET, then the crossing between the two of opposite sign.
 
     The charge is linear in skew on either side of zero, with the sink current as
     its slope for a positive skew and the source current for a negative one.
     """
     skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
-    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder)
+    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset)
     errors, slopes = {}, {}
     for case in WINDOW:
         low, middle, high = zip(skews[case], charges[case])
@@ -239,14 +307,14 @@ def nominal_search(netlist, corner, folder):
     return errors, slopes, (t, columns)
 
 
-def seed_search(netlist, corner, folder, name, centre, slopes):
+def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None):
     """One cycle at the nominal crossing, then a Newton step with the nominal slope.
 
     The step errs by the seed's change of pump current times its distance from
     the nominal crossing, a few percent of a few picoseconds.
     """
     skews = {case: [centre[case]] for case in WINDOW}
-    charges, _, _ = simulate(netlist, corner, skews, name, folder)
+    charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset)
     return {case: newton_step(centre[case], charges[case][0], slopes[case]) for case in WINDOW}
 
 
@@ -272,7 +340,8 @@ def main():
     # NOMINAL
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(source)
-    nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder)
+    nominal_op = operating_point(nominal_path, corner, folder)
+    nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op)
     for case, value in nominal.items():
         print(f"# nominal, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[case] * 1e6:.2f} uA")
 
@@ -288,7 +357,7 @@ def main():
         path = folder / f"seed{seed}.spice"
         path.write_text(with_mismatch(source, seed))
         try:
-            found = seed_search(path, corner, folder, f"seed{seed}", nominal, slopes)
+            found = seed_search(path, corner, folder, f"seed{seed}", nominal, slopes, nominal_op)
         except (spice.SimError, MeasureError) as error:
             failed.append(f"seed {seed}: {error}")
             print(f"# seed {seed} failed: {error}")

@@ -34,7 +34,7 @@ Nsz4 gs4 icb3 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leak
 Nsz5 gs5 icb4 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
 
 * SOURCE REFERENCE
-Npd vbp vbp vdd vdd pmos_lvt l=84n nfin=64 $ eight source units, diode fed by the equaliser
+Npd vbp vbp vdd vdd pmos_lvt l=84n nfin=256 $ thirty-two source units, diode fed by the equaliser, wide against the offset it adds
 
 * SOURCE ARRAY (8 + icode units of Iu)
 Nsr0 xp vbp vdd vdd pmos_lvt l=84n nfin=64 $ eight units, always on
@@ -66,14 +66,20 @@ Nwp2 dum dn xp vdd pmos_slvt l=20n nfin=12 $ source into the dummy node, same as
 * branch carries no net current, which matches the source to the sink. Its
 * output is folded into an NMOS mirror because the pair's drains cannot reach
 * vbp when vctl is low.
-Nte vbt ib vss vss nmos_lvt l=84n nfin=32 $ four units for the tail reference
-Ntd vbt vbt vdd vdd pmos_lvt l=84n nfin=32 $ tail reference diode
-Ntl tl vbt vdd vdd pmos_lvt l=84n nfin=128 $ tail, sixteen units
-Nea oa vctl tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset, weak inversion past gm/ID 18 (sizing tables)
-Neb ob dum tl vdd pmos_slvt l=42n nfin=128 $ input pair, low threshold to reach VDD-0.345, wide against offset
-Nma oa oa vss vss nmos_slvt l=84n nfin=64 $ diode, balances the pair's drains, low threshold for headroom under the pair
-Nmb ob ob vss vss nmos_slvt l=84n nfin=64 $ diode, low threshold for headroom under the pair
-Nmo vbp ob vss vss nmos_slvt l=84n nfin=64 $ all of the source diode's current, falls as dum rises
+* The cross-coupled pair under the diodes cancels three quarters of their
+* conductance. A plain diode load gives a gain near one, which left every
+* error in the tail, mirror and reference currents at the input as about
+* 40 mV per unit of current ratio.
+Nte vbt ib vss vss nmos_lvt l=84n nfin=128 $ sixteen units for the tail reference, wide against mismatch
+Ntd vbt vbt vdd vdd pmos_lvt l=84n nfin=128 $ tail reference diode, wide against mismatch
+Ntl tl vbt vdd vdd pmos_lvt l=84n nfin=512 $ tail, sixty-four units
+Nea oa vctl tl vdd pmos_slvt l=42n nfin=256 $ input pair, low threshold to reach VDD-0.345, wide against offset, weak inversion past gm/ID 18 (sizing tables)
+Neb ob dum tl vdd pmos_slvt l=42n nfin=256 $ input pair, low threshold to reach VDD-0.345, wide against offset
+Nma oa oa vss vss nmos_slvt l=84n nfin=256 $ diode, low threshold for headroom under the pair
+Nmb ob ob vss vss nmos_slvt l=84n nfin=256 $ diode, low threshold for headroom under the pair
+Nxa oa ob vss vss nmos_slvt l=84n nfin=192 $ cross-coupled, three quarters of the diode, stays clear of latching with mismatch
+Nxb ob oa vss vss nmos_slvt l=84n nfin=192 $ cross-coupled, three quarters of the diode
+Nmo vbp ob vss vss nmos_slvt l=84n nfin=360 $ all of the source diode's current, falls as dum rises, ratio sets dum at vctl across the window at tt, ss and ff
 * The drain of the capacitor is left on its own net, because a drain shorted
 * to its source makes the matrix singular in this model.
 Ncd dcap vdd dum vss nmos_lvt l=200n nfin=400 $ dominant pole of the equalising loop, about 0.45 fF a fin scaled from Cgg at 40 nm (sizing tables)

@@ -134,6 +134,12 @@ def test_mismatch_on_every_device_and_fixed_by_seed():
     assert "Cw a vss {cwire}" in first
 
 
+def test_mismatch_leaves_other_cells_nominal():
+    netlist = (CASES / "spe_netlist.sp").read_text()
+    assert "Nmirror a a vss vss nmos_lvt l=84n nfin=4 $ stays nominal" in spe.with_mismatch(netlist, 3)
+    assert set(shifts(spe.with_mismatch(netlist, 3, cells=("bias",)))) == {"Nmirror"}
+
+
 def test_mismatch_sigma_falls_with_fins():
     netlist = (CASES / "spe_netlist.sp").read_text()
     draws = np.array([list(shifts(spe.with_mismatch(netlist, seed)).values()) for seed in range(400)])
@@ -143,9 +149,49 @@ def test_mismatch_sigma_falls_with_fins():
 
 def test_mismatch_without_fins_fails():
     with pytest.raises(spe.MeasureError, match="without nfin"):
-        spe.with_mismatch("N1 a b c d nmos_lvt l=20n\n", 1)
+        spe.with_mismatch(".subckt pfd a b c d\nN1 a b c d nmos_lvt l=20n\n.ends pfd\n", 1)
     with pytest.raises(spe.MeasureError, match="already has delvtrand"):
-        spe.with_mismatch("N1 a b c d nmos_lvt l=20n nfin=2 delvtrand=0.01\n", 1)
+        spe.with_mismatch(".subckt cp a b c d\nN1 a b c d nmos_lvt l=20n nfin=2 delvtrand=0.01\n.ends cp\n", 1)
+
+
+# OPERATING POINT
+
+def test_node_voltages_of_the_first_point():
+    voltages = spe.node_voltages((CASES / "spe_operating_point.raw").read_text())
+    assert voltages == {"vctl0": pytest.approx(0.12), "xcp0.dum": pytest.approx(0.1236127),
+                        "div0": pytest.approx(9.240912e-06)}
+
+
+def test_node_voltages_of_garbled_or_short_raw_fail():
+    raw = (CASES / "spe_operating_point.raw").read_text()
+    with pytest.raises(spe.MeasureError, match="not an ASCII raw"):
+        spe.node_voltages("vctl0 = 0.13\n")
+    with pytest.raises(spe.MeasureError, match="garbled value"):
+        spe.node_voltages(raw.replace("1.236127000000000e-01", "1.2361x7e-01"))
+    with pytest.raises(spe.MeasureError, match="fewer values"):
+        spe.node_voltages(raw[:raw.index("Values:") + 30])
+    with pytest.raises(spe.MeasureError, match="no node voltages"):
+        spe.node_voltages("Variables:\n\t0\ttime\ttime\n\t1\ti(vdd)\tcurrent\nValues:\n 0\t0\n\t1e-4\n")
+
+
+def test_deck_guesses_every_node_but_the_held_ones(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    corner = {"vdd": 0.7}
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", corner, skews, "data.txt", {"xcp0.dum": 0.134, "vctl0": 0.131, "xpfd1.uq": 0.7})
+    guesses = " ".join(line for line in text.splitlines() if line.startswith((".nodeset", "+ ")))
+    assert "v(xcp0.dum)=0.134" in guesses
+    assert "vctl0" not in guesses and "xpfd1.uq" not in guesses
+    assert ".ic v(vctl0)=0.15500" in text
+    assert "tran " in text and ".save " in text
+
+
+def test_operating_point_deck_writes_every_node(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "op.raw", analysis="op")
+    assert "\nset filetype=ascii\nwrite op.raw\n" in text
+    assert ".save" not in text and "wrdata" not in text and ".nodeset" not in text
 
 
 # RESET WIDTH
