@@ -13,10 +13,10 @@ import wave  # noqa: E402
 RATIOS = (14, 15, 16, 17, 18)
 NOMINAL = 4.0e9
 
-# 1.2 times the top band's highest frequency. The bands reach 6.9 GHz at tt.
-# The slow corners keep the tt figure, which is above their top band; ff takes
-# a quarter more for the transistor and capacitor spread.
-TOP = {"tt": 8.3e9, "ss": 8.3e9, "ss_wire2x": 8.3e9, "ff": 10.4e9}
+# 1.2 times the top band's highest frequency, as the osc bench measured it
+# (7.34 GHz at tt, 5.68 at ss, 9.19 at ff), rounded up. The slow corners keep
+# the tt figure, which is above their own top band.
+TOP = {"tt": 8.9e9, "ss": 8.9e9, "ss_wire2x": 8.9e9, "ff": 11.1e9}
 
 PERIODS = 2  # whole output periods counted
 START_UP = 1.2  # output periods allowed before the first output edge, 0.95 seen

@@ -71,3 +71,38 @@ short run could show them.
      - The loop bench refits only f(vc), Kv and Icp. Four cycles before the step measure the
        free-running offset.
      - Run times printed by each bench and CI's wall time. cycles_model_err_pct is pending with the model.
+   * - S1
+     - A control window fixed above vss lets a supply drop after lock push vc below the pump's
+       compliance. Calibrated at 0.735 V with vc = 0.145 V, the same frequency at 0.665 V needs
+       vc near 0.075 V, and the UP current collapses.
+     - Loses lock after an allowed supply change
+     - The window and the eight vpre taps are defined from VDD, as the loads' VSG of 0.345 to 0.545 V,
+       so a lock point inside the window stays inside it at any supply. The pump's sink is sized to
+       stay in saturation at vc = 0.12 V at ss.
+     - The osc, push and spe benches use the VDD-referenced window. The run that calibrates at 0.735 V
+       and holds lock at 0.665 V, and the reverse, is pending with the controller.
+   * - S2
+     - No run proves the division ratio. A chain that divides by 15 when set to 14 locks at 3.75 GHz
+       with lock high, and the count row cannot see it because a locked loop makes the edge counts
+       equal at any ratio.
+     - Wrong output frequency with every row met
+     - The loop bench runs the transistor divider at N = 14 to 18, at 4 GHz and at 1.2 times the top
+       band's highest frequency, counts input cycles per output period and adds any error to
+       cycles_count_err.
+     - loop bench at every corner (cycle_count).
+   * - S3
+     - The band code's direction was not defined. Read as code 15 fastest, the search walks the wrong
+       way on the real bank and ends in cal_fail.
+     - Breaks calibration
+     - Code 0 has every bank capacitor off and is the fastest band, code 15 the slowest. This is the
+       band_bank cell's convention and the osc bench's.
+     - osc bench (band frequencies printed by code). The model bench's frequency-against-code table,
+       which the search and lock time will use, is pending with the model.
+   * - S4
+     - Pushing could pass without the bias circuits that set it, because the fixed-load bias and vsw
+       would come from bench sources that follow VDD exactly. A real bias that follows 80% of a VDD
+       change adds about 0.2 %/%.
+     - Hides a failure of a binding row
+     - The bias cell makes vfix and vsw, ring_stage and replica take vfix as a port, and the osc and
+       push benches include the transistor bias cell with only vc forced relative to VDD.
+     - push bench at every corner.
