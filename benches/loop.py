@@ -649,6 +649,9 @@ def transistor_run(c, folder, loop, band, vc, first_div, delay):
     run_stepped(lambda scale: analog_deck(c, loop, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
                                           vectors, windows, scale), "cycles", folder)
     t, (ref, div, out, vc_wave, vdd_wave, supply) = spice.read_wrdata(folder / "cycles.dat", 6)
+    # wrdata prints time to nine digits, so the run's last sample can fall a
+    # hair short of the stop time asked for: the windows end at that sample
+    stop = t[-1]
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
     div_edges = wave.crossings(t, div, half, "rise")
