@@ -89,7 +89,8 @@ short run could show them.
      - The loop bench runs the transistor divider at N = 14 to 18, at 4 GHz and at 1.2 times the top
        band's highest frequency, counts input cycles per output period and adds any error to
        cycles_count_err.
-     - loop bench at every corner (cycle_count).
+     - loop bench (cycle_count). At ff and ss_wire2x the bench stops before this check, which is
+       listed as pending.
    * - S3
      - The band code's direction was not defined. Read as code 15 fastest, the search walks the wrong
        way on the real bank and ends in cal_fail.
