@@ -50,7 +50,7 @@ The stretch rows print and gate nothing. pushing_target (0.1 %/%) is met on the 
 
 What is not met or not run is listed in signoff/pending, which .ci/run prints: the phase-domain model and its rows, the controller, its bench and flow, the datasheet, three of the four planted faults, the crossing runs, and the loop bench at ff and ss_wire2x, where its runs stop before giving a figure. The loop bench takes about 25 minutes a corner in CI (its transistor run alone 18 minutes), over the 20 core-minutes that the architecture's CI budget gives it, and the osc bench about 8 minutes at ff against 6.
 
-One planted circuit fault, tests/faults/cp_equaliser_inputs_swapped.patch, swaps the inputs of the pump's equaliser. signoff plants it in a copy of the project and reruns the static phase error row, which it must fail.
+One planted circuit fault, tests/faults/cp_equaliser_inputs_swapped.patch, swaps the inputs of the pump's equaliser. signoff plants it in a copy of the project and reruns the static phase error row, which it must fail. In the clean-clone run the faulted spe bench found no operating point at ff and exited, which signoff does not count as a catch, so this fault stands in signoff/pending. In design runs the faulted pump gave 290 ps at tt and 379 ps at ss.
 
 ## Using the IP
 
