@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from model import loop, trim
+
+
+# COUNTS
+
+def test_rule_constant():
+    assert trim.RULE_CONSTANT == 294
+    assert trim.counts(4e9, 16) == pytest.approx(64.0)
+    assert trim.counts(4e9, 16, cycles=32) == pytest.approx(32.0)
+
+
+def test_delta_over_both_phases():
+    assert trim.delta_counts(4.4e9, 3.6e9, 16) == (12, 14)  # 70.4 and 57.6 counts
+    assert trim.delta_counts(4.375e9, 3.625e9, 16) == (12, 12)  # 70 and 58 exactly
+    assert trim.delta_counts(4.375e9, 3.6e9, 16) == (12, 13)
+
+
+def test_pick_icode():
+    assert trim.pick_icode(13) == 15  # 294/13 = 22.6
+    assert trim.pick_icode(12) == 17  # 24.5 rounds up
+    assert trim.pick_icode(11) == trim.ICODE_HIGH
+    assert trim.pick_icode(19) == trim.ICODE_LOW  # 15.5 less a hair
+    assert trim.pick_icode(np.int64(14)) == 13
+
+
+def test_pick_icode_clamps_at_both_ends():
+    assert trim.pick_icode(1) == 31
+    assert trim.pick_icode(9) == 25
+    assert trim.pick_icode(36) == 0  # 8.2 units
+    assert trim.pick_icode(40) == 0  # 7.4 units, below the 8 always on
+    assert trim.pick_icode(2000) == 0
+
+
+@pytest.mark.parametrize("delta", [0, -3, 12.5, float("nan"), "13", None, True])
+def test_pick_icode_refuses_garbage(delta):
+    with pytest.raises(trim.TrimError):
+        trim.pick_icode(delta)
+
+
+# BAND SEARCH
+
+def ladder(top=7.0e9, ratio=0.94, span=0.22):
+    fast = top * ratio ** np.arange(16)
+    return fast, fast * (1 - span)
+
+
+def test_search_keeps_the_nearer_band_in_both_orders():
+    fast, slow = ladder()
+    middle = 0.5 * (fast + slow)
+    for lower in range(15):
+        halfway = 0.5 * (middle[lower] + middle[lower + 1])
+        nudge = 0.01 * (middle[lower] - middle[lower + 1])
+        assert trim.search_band(fast, slow, halfway + nudge) == lower
+        assert trim.search_band(fast, slow, halfway - nudge) == lower + 1
+
+
+def test_search_matches_the_nearest_middle():
+    fast, slow = ladder()
+    middle = 0.5 * (fast + slow)
+    for target in np.linspace(middle[-1], middle[0], 997):
+        assert trim.search_band(fast, slow, target) == np.argmin(np.abs(middle - target))
+
+
+def test_search_at_both_ends():
+    fast, slow = ladder()
+    assert trim.search_band(fast, slow, 9e9) == 0
+    assert trim.search_band(fast, slow, 0.5 * (fast[0] + slow[0])) == 0
+    assert trim.search_band(fast, slow, 1e9) == 15
+    assert trim.search_band(fast, slow, 0.5 * (fast[15] + slow[15])) == 15
+
+
+def test_search_uses_the_middle_given():
+    fast, slow = ladder()
+    middle = 0.5 * (fast + slow)
+    target = middle[6]
+    assert trim.search_band(fast, slow, target) == 6
+    assert trim.search_band(fast, slow, target, f_middle=middle * 0.96) == 5
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "negative", "swapped"])
+def test_search_refuses_garbage(case):
+    fast, slow = ladder()
+    if case == "short":
+        fast = fast[:15]
+    elif case == "nan":
+        fast[3] = np.nan
+    elif case == "negative":
+        slow[2] = -1.0
+    else:
+        fast, slow = slow, fast
+    with pytest.raises(trim.TrimError):
+        trim.search_band(fast, slow, 4e9)
+
+
+# LOOP AFTER TRIM
+
+def design_table(vdd=0.7):
+    """Bands whose windows span Kv = 4.6 GHz/V at 4 GHz, with 4 GHz in the middle of band 7's window."""
+    fast, _ = ladder(top=(4.0e9 + 4.6e9 * 0.1) / 0.94 ** 7, ratio=0.94, span=0.0)
+    kv = 4.6e9 * fast / fast[7]
+    return trim.Bands(fast, fast - kv * 0.2, vdd), kv
+
+
+def test_after_trim_at_the_design_point():
+    table, kv = design_table()
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    (row,) = trim.after_trim(table, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    assert row.band == 7
+    assert row.vc == pytest.approx(0.7 - 0.545 + 0.1, abs=1e-9)
+    assert row.delta == (14, 16)  # 71.36 - 56.64 counts
+    assert row.icode == (10, 13)  # 18, 20 and 21 units
+    loops = [loop.Loop(units * 1.5e-6, units * 1.5e-6, 4.6e9, 16, model.r, model.c1, model.c2)
+             for units in (18, 20, 21)]
+    assert row.bandwidth == pytest.approx((loops[0].bandwidth()[0], loops[2].bandwidth()[0]), rel=1e-9)
+    assert row.phase_margin == pytest.approx(min(each.phase_margin() for each in loops), abs=1e-9)
+
+
+def test_after_trim_kv_moves_the_pick():
+    table, kv = design_table()
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    (row,) = trim.after_trim(table, [16], 1.5e-6, lambda band, vc: 1.3 * kv[band], model.r, model.c1, model.c2)
+    (base,) = trim.after_trim(table, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    assert row.icode == base.icode  # the chord did not change
+    assert row.bandwidth[0] > 1.2 * base.bandwidth[0]
+
+
+def test_limits_take_the_worst_in_both_orders():
+    rows = [trim.Trimmed(14, 3, 0.3, 4e9, (12, 13), (15, 17), (7e6, 9e6), 2.0, 50.0),
+            trim.Trimmed(18, 9, 0.3, 4e9, (12, 13), (15, 17), (6.5e6, 8e6), 2.0, 55.0)]
+    assert trim.limits(rows) == (6.5e6, 9e6, 50.0)
+    assert trim.limits(rows[::-1]) == (6.5e6, 9e6, 50.0)
+    with pytest.raises(trim.TrimError):
+        trim.limits([])
+
+
+def test_after_trim_refuses_an_unreachable_target_and_a_code_outside_the_rule():
+    table, kv = design_table()
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    with pytest.raises(trim.TrimError):
+        trim.after_trim(table, [40], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    narrow = trim.Bands(table.f_fast, table.f_fast - 0.5 * kv * 0.2, 0.7)
+    with pytest.raises(trim.TrimError, match="outside 7 to 19"):
+        trim.after_trim(narrow, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    with pytest.raises(trim.TrimError):
+        trim.after_trim(table, [16], 1.5e-6, lambda band, vc: float("nan"), model.r, model.c1, model.c2)
