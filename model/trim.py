@@ -10,7 +10,6 @@ from model.loop import Loop, LoopError
 FREF = 250e6
 TAP_CYCLES = 64
 TAP_SPAN = 0.2  # V between tap 0 (VSG 0.545 V) and tap 7 (VSG 0.345 V)
-VSG_FAST, VSG_SLOW = 0.545, 0.345
 BANDS = 16
 BASE_UNITS = 8  # Icp = (8 + icode)·Iu
 ICODE_MAX = 31
@@ -114,7 +113,8 @@ def search_band(f_fast, f_slow, target, f_middle=None):
 class Bands:
     f_fast: np.ndarray  # Hz at tap 0, per band
     f_slow: np.ndarray  # Hz at tap 7, per band
-    vdd: float
+    vc_fast: float  # tap 0, V
+    vc_slow: float  # tap 7, V
 
 
 @dataclass(frozen=True)
@@ -128,6 +128,7 @@ class Trimmed:
     bandwidth: tuple  # lowest and highest f-3dB, Hz
     peaking: float  # highest, dB
     phase_margin: float  # lowest, deg
+    loops: tuple = ()  # one Loop for each count difference
 
 
 def window_band(table, band, target):
@@ -143,6 +144,12 @@ def window_band(table, band, target):
     return band
 
 
+def trimmed_band(table, n, fref=FREF):
+    """Band kept for N after the search and the trim's window check."""
+    target = n * fref
+    return window_band(table, search_band(table.f_fast, table.f_slow, target), target)
+
+
 def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
     """Loop at each N after the band search and trim, over both phase outcomes of each count.
 
@@ -152,15 +159,17 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
     """
     f_fast = _frequencies("f_fast", table.f_fast, BANDS)
     f_slow = _frequencies("f_slow", table.f_slow, BANDS)
-    table = Bands(f_fast, f_slow, float(table.vdd))
+    vc_fast, vc_slow = float(table.vc_fast), float(table.vc_slow)
+    table = Bands(f_fast, f_slow, vc_fast, vc_slow)
     if not (math.isfinite(iu) and iu > 0 and math.isfinite(up_to_down) and up_to_down > 0):
         raise TrimError(f"pump unit {iu} A or up/down ratio {up_to_down} is not positive")
-    vc_fast, vc_slow = table.vdd - VSG_FAST, table.vdd - VSG_SLOW
+    if not (math.isfinite(vc_fast) and math.isfinite(vc_slow) and vc_fast < vc_slow):
+        raise TrimError(f"tap 0 at {vc_fast} V must lie below tap 7 at {vc_slow} V")
 
     rows = []
     for n in ns:
         target = n * fref
-        band = window_band(table, search_band(f_fast, f_slow, target), target)
+        band = trimmed_band(table, n, fref)
         position = (f_fast[band] - target) / (f_fast[band] - f_slow[band])
         vc = vc_fast + position * (vc_slow - vc_fast)
         kv = float(kv_local(band, vc))
@@ -168,7 +177,7 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
             raise TrimError(f"local Kv at band {band}, {vc:.4f} V is {kv}")
 
         low, high = delta_counts(f_fast[band], f_slow[band], n, fref)
-        codes, widths, peaks, margins = [], [], [], []
+        codes, widths, peaks, margins, loops = [], [], [], [], []
         for delta in range(low, high + 1):
             icode = pick_icode(delta)
             if not ICODE_LOW <= icode <= ICODE_HIGH:
@@ -185,8 +194,9 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
             widths.append(f3)
             peaks.append(peak)
             margins.append(margin)
+            loops.append(loop)
         rows.append(Trimmed(n, band, vc, kv, (low, high), (min(codes), max(codes)),
-                            (min(widths), max(widths)), max(peaks), min(margins)))
+                            (min(widths), max(widths)), max(peaks), min(margins), tuple(loops)))
     return rows
 
 

@@ -57,7 +57,7 @@ def test_static_offset_from_mismatch_and_reset(i_up, i_dn):
     width = 40e-12
     errors, _ = run(600, i_up=i_up, i_dn=i_dn, reset_width=width)
     expected = width * (1 - i_up / i_dn) if i_up > i_dn else width * (i_dn / i_up - 1)
-    assert abs(expected) == pytest.approx(4e-12)
+    assert abs(expected) == pytest.approx(4e-12, rel=1e-6, abs=0)
     assert errors[-1] == pytest.approx(expected, abs=0.02e-12)
 
 

@@ -23,7 +23,7 @@ def second_order(**changes):
 def test_second_order_crossover_and_margin():
     omega_c = math.sqrt((K ** 2 * TAU ** 2 + math.sqrt(K ** 4 * TAU ** 4 + 4 * K ** 2)) / 2)
     model = second_order()
-    assert model.crossover() == pytest.approx(omega_c / (2 * math.pi), rel=1e-6)
+    assert model.crossover() == pytest.approx(omega_c / (2 * math.pi), rel=1e-6, abs=0)
     assert model.phase_margin() == pytest.approx(math.degrees(math.atan(omega_c * TAU)), abs=1e-4)
 
 
@@ -33,7 +33,7 @@ def test_second_order_bandwidth_and_peaking():
     spread = 1 + 2 * zeta ** 2
     omega_3 = omega_n * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
     f3, peak = second_order().bandwidth()
-    assert f3 == pytest.approx(omega_3 / (2 * math.pi), rel=1e-6)
+    assert f3 == pytest.approx(omega_3 / (2 * math.pi), rel=1e-6, abs=0)
     omega = np.linspace(0.01, 3, 300001) * omega_n
     closed = np.abs((2 * zeta * omega_n * 1j * omega + omega_n ** 2)
                     / (-omega ** 2 + 2j * zeta * omega_n * omega + omega_n ** 2))
@@ -43,9 +43,9 @@ def test_second_order_bandwidth_and_peaking():
 def test_delay_costs_phase_only():
     bare = second_order()
     delayed = second_order(delay=2e-9)
-    assert delayed.crossover() == pytest.approx(bare.crossover(), rel=1e-9)
+    assert delayed.crossover() == pytest.approx(bare.crossover(), rel=1e-9, abs=0)
     assert delayed.phase_margin() == pytest.approx(bare.phase_margin() - 360 * bare.crossover() * 2e-9, abs=1e-6)
-    assert loop.Loop(ICP, ICP, KV, N, R, C1, C1 / 10).delay == pytest.approx(2e-9)
+    assert loop.Loop(ICP, ICP, KV, N, R, C1, C1 / 10).delay == pytest.approx(2e-9, rel=1e-6, abs=0)
 
 
 def test_error_and_closed_transfers_sum_to_one():
@@ -62,13 +62,13 @@ def test_error_and_closed_transfers_sum_to_one():
 
 def test_product_filter():
     model = loop.size_filter(30e-6, 4.6e9, 16)
-    assert model.c1 == pytest.approx(27.4e-12, rel=2e-3)
-    assert model.c2 == pytest.approx(2.74e-12, rel=2e-3)
-    assert model.r == pytest.approx(3.93e3, rel=2e-3)
-    assert model.crossover() == pytest.approx(4.9e6, rel=1e-6)
+    assert model.c1 == pytest.approx(27.4e-12, rel=2e-3, abs=0)
+    assert model.c2 == pytest.approx(2.74e-12, rel=2e-3, abs=0)
+    assert model.r == pytest.approx(3.93e3, rel=2e-3, abs=0)
+    assert model.crossover() == pytest.approx(4.9e6, rel=1e-6, abs=0)
     assert model.phase_margin() == pytest.approx(52.9, abs=0.05)
     f3, peak = model.bandwidth()
-    assert f3 == pytest.approx(8.39e6, rel=2e-3)
+    assert f3 == pytest.approx(8.39e6, rel=2e-3, abs=0)
     assert peak == pytest.approx(2.15, abs=0.02)
 
 
@@ -77,7 +77,7 @@ def test_gain_is_the_mean_of_up_and_down():
     unequal = [loop.Loop(i_up, i_dn, 4.6e9, 16, model.r, model.c1, model.c2)
                for i_up, i_dn in ((20e-6, 40e-6), (40e-6, 20e-6))]
     for other in unequal:
-        assert other.crossover() == pytest.approx(model.crossover(), rel=1e-9)
+        assert other.crossover() == pytest.approx(model.crossover(), rel=1e-9, abs=0)
     doubled = loop.Loop(60e-6, 60e-6, 4.6e9, 16, model.r, model.c1, model.c2)
     assert doubled.crossover() > 1.6 * model.crossover()
     assert doubled.phase_margin() < model.phase_margin() - 5

@@ -8,8 +8,8 @@ from model import loop, trim
 
 def test_rule_constant():
     assert trim.RULE_CONSTANT == 294
-    assert trim.counts(4e9, 16) == pytest.approx(64.0)
-    assert trim.counts(4e9, 16, cycles=32) == pytest.approx(32.0)
+    assert trim.counts(4e9, 16) == pytest.approx(64.0, rel=1e-6, abs=0)
+    assert trim.counts(4e9, 16, cycles=32) == pytest.approx(32.0, rel=1e-6, abs=0)
 
 
 def test_delta_over_both_phases():
@@ -101,7 +101,7 @@ def design_table(vdd=0.7):
     """Bands whose windows span Kv = 4.6 GHz/V at 4 GHz, with 4 GHz in the middle of band 7's window."""
     fast, _ = ladder(top=(4.0e9 + 4.6e9 * 0.1) / 0.94 ** 7, ratio=0.94, span=0.0)
     kv = 4.6e9 * fast / fast[7]
-    return trim.Bands(fast, fast - kv * 0.2, vdd), kv
+    return trim.Bands(fast, fast - kv * 0.2, vdd - 0.545, vdd - 0.345), kv
 
 
 def test_after_trim_at_the_design_point():
@@ -114,7 +114,7 @@ def test_after_trim_at_the_design_point():
     assert row.icode == (10, 13)  # 18, 20 and 21 units
     loops = [loop.Loop(units * 1.5e-6, units * 1.5e-6, 4.6e9, 16, model.r, model.c1, model.c2)
              for units in (18, 20, 21)]
-    assert row.bandwidth == pytest.approx((loops[0].bandwidth()[0], loops[2].bandwidth()[0]), rel=1e-9)
+    assert row.bandwidth == pytest.approx((loops[0].bandwidth()[0], loops[2].bandwidth()[0]), rel=1e-9, abs=0)
     assert row.phase_margin == pytest.approx(min(each.phase_margin() for each in loops), abs=1e-9)
 
 
@@ -141,7 +141,7 @@ def test_after_trim_refuses_an_unreachable_target_and_a_code_outside_the_rule():
     model = loop.size_filter(30e-6, 4.6e9, 16)
     with pytest.raises(trim.TrimError):
         trim.after_trim(table, [40], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
-    narrow = trim.Bands(table.f_fast, table.f_fast - 0.5 * kv * 0.2, 0.7)
+    narrow = trim.Bands(table.f_fast, table.f_fast - 0.5 * kv * 0.2, 0.155, 0.355)
     with pytest.raises(trim.TrimError, match="outside 7 to 19"):
         trim.after_trim(narrow, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
     with pytest.raises(trim.TrimError):
