@@ -1,0 +1,239 @@
+import math
+
+import numpy as np
+
+from model import jitter, noise, trim
+from model.loop import LoopError
+
+NDIV = (14, 15, 16, 17, 18)
+FREF = 250e6
+NOISE_OFFSET = 1e6  # Hz, where the ring model is set beside the paper's equation
+
+
+class ModelInputError(ValueError):
+    pass
+
+
+# INPUT
+
+SCALARS = {
+    "vdd": "V",
+    "temp_c": "deg C",
+    "iu": "A, pump unit current, mean of up and down",
+    "up_to_down": "i_up/i_dn",
+    "r": "ohm",
+    "c1": "F",
+    "c2": "F",
+    "reset_width": "s",
+    "isf_f0": "Hz",
+    "node_flicker_corner": "Hz",
+    "pump_noise": "A^2/Hz",
+    "ring_power": "W",
+    "swing": "V",
+    "pushing_static_pct": "%/%",
+    "pushing_ripple_pct": "%/%",
+}
+SIGNED = {"temp_c", "pushing_static_pct", "pushing_ripple_pct"}
+ZERO_ALLOWED = {"reset_width", "node_flicker_corner", "pump_noise"}
+ARRAYS = {"band_f_tap0": 16, "band_f_tap7": 16, "tap_vc": 8, "isf_phase": None, "isf": None, "node_white": None}
+OPTIONAL = {"fref": FREF, "ns": NDIV, "nodes": noise.RING_NODES}
+
+
+def _scalar(key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ModelInputError(f"{key} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelInputError(f"{key} is not finite")
+    if key not in SIGNED and (value < 0 or (value == 0 and key not in ZERO_ALLOWED)):
+        raise ModelInputError(f"{key} must be positive, got {value}")
+    return value
+
+
+def _array(key, value, size):
+    try:
+        values = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelInputError(f"{key} is not a row of numbers") from error
+    if values.ndim != 1 or values.size == 0 or (size is not None and values.size != size):
+        raise ModelInputError(f"{key} must hold {size or 'a row of'} values, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise ModelInputError(f"{key} holds a value that is not finite")
+    return values
+
+
+def validate(measured):
+    """Checked copy of the measurements, with the optional entries filled in."""
+    if not isinstance(measured, dict):
+        raise ModelInputError("measurements must be a dict")
+    known = set(SCALARS) | set(ARRAYS) | set(OPTIONAL) | {"band_tuning"}
+    unknown = set(measured) - known
+    missing = known - set(measured) - set(OPTIONAL)
+    if unknown:
+        raise ModelInputError(f"unknown measurement {sorted(unknown)}")
+    if missing:
+        raise ModelInputError(f"missing measurement {sorted(missing)}")
+
+    data = {key: _scalar(key, measured[key]) for key in SCALARS}
+    data.update({key: _array(key, measured[key], size) for key, size in ARRAYS.items()})
+    data["fref"] = _scalar("fref", measured.get("fref", FREF))
+    data["nodes"] = _scalar("nodes", measured.get("nodes", noise.RING_NODES))
+    ns = measured.get("ns", NDIV)
+    if not isinstance(ns, (list, tuple)) or not ns or not all(isinstance(n, int) and n > 0 for n in ns):
+        raise ModelInputError(f"ns must be a list of division ratios, got {ns!r}")
+    data["ns"] = tuple(ns)
+
+    for key in ("band_f_tap0", "band_f_tap7", "node_white"):
+        if np.any(data[key] < 0) or (key != "node_white" and np.any(data[key] == 0)):
+            raise ModelInputError(f"{key} holds a negative or zero value")
+    if np.any(np.diff(data["tap_vc"]) <= 0):
+        raise ModelInputError("tap_vc must rise from tap 0 to tap 7")
+    if data["isf"].shape != data["isf_phase"].shape:
+        raise ModelInputError("isf and isf_phase differ in length")
+    if data["node_white"].size not in (1, data["isf"].size):
+        raise ModelInputError("node_white must be one value or one for each ISF sample")
+
+    tuning = measured["band_tuning"]
+    if not isinstance(tuning, dict) or not tuning:
+        raise ModelInputError("band_tuning must map a band to its (vc, f) points")
+    data["band_tuning"] = {}
+    for band, points in tuning.items():
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < trim.BANDS:
+            raise ModelInputError(f"band_tuning has a band {band!r} outside 0 to 15")
+        try:
+            vc, f = points
+        except (TypeError, ValueError) as error:
+            raise ModelInputError(f"band_tuning[{band}] must be a pair (vc, f)") from error
+        vc, f = _array(f"band_tuning[{band}] vc", vc, None), _array(f"band_tuning[{band}] f", f, None)
+        if vc.size != f.size or vc.size < 3 or np.unique(vc).size != vc.size or np.any(f <= 0):
+            raise ModelInputError(f"band_tuning[{band}] needs three or more distinct vc with positive f")
+        data["band_tuning"][band] = (vc, f)
+    return data
+
+
+def table(data):
+    return trim.Bands(data["band_f_tap0"], data["band_f_tap7"], data["tap_vc"][0], data["tap_vc"][-1])
+
+
+def needed_bands(band_f_tap0, band_f_tap7, tap_vc, ns=NDIV, fref=FREF):
+    """Bands whose local Kv evaluate() will ask band_tuning for."""
+    bands = trim.Bands(np.asarray(band_f_tap0, float), np.asarray(band_f_tap7, float), tap_vc[0], tap_vc[-1])
+    return sorted({trim.trimmed_band(bands, n, fref) for n in ns})
+
+
+def local_kv(tuning):
+    """kv(band, vc): slope magnitude of a quadratic fit of f(vc) on each measured band (Hz/V)."""
+    fits = {band: np.polyfit(vc, f, 2) for band, (vc, f) in tuning.items()}
+
+    def kv(band, vc):
+        if band not in fits:
+            raise ModelInputError(f"band_tuning has no points on band {band}")
+        return abs(np.polyval(np.polyder(fits[band]), vc))
+
+    return kv
+
+
+# FIGURES
+
+def evaluate(measured):
+    """Loop, noise and jitter figures at one corner from the model bench's measurements.
+
+    measured holds (units in brackets, arrays as lists or NumPy rows):
+
+    | key | value |
+    |---|---|
+    | vdd, temp_c | supply (V) and temperature (deg C) of the corner |
+    | band_f_tap0, band_f_tap7 | 16 frequencies each (Hz), every band with vc on tap 0 and on tap 7 |
+    | tap_vc | 8 rising tap voltages (V), tap 0 first |
+    | band_tuning | {band: (vc list, f list)}, three or more points on every band in needed_bands() |
+    | iu | pump unit current (A), 0.5·(i_up + i_dn)/(8 + icode) from charge per short pulse |
+    | up_to_down | i_up/i_dn |
+    | r, c1, c2 | the product filter at this corner (ohm, F, F) |
+    | reset_width | time both pumps are on in lock (s) |
+    | isf_phase, isf | one ring node's impulse sensitivity (rad/C) against the cycle's phase (rad, rising, within 2π) |
+    | isf_f0 | ring frequency of the ISF run (Hz) |
+    | node_white | that node's white noise current (A²/Hz, single-sided), one value or one for each ISF sample |
+    | node_flicker_corner | 1/f corner of that current (Hz), so that the density is white·(1 + corner/f) |
+    | pump_noise | pump output current noise with both pumps on (A²/Hz, single-sided) |
+    | ring_power, swing | ring power (W) and differential swing R_L·I (V) at isf_f0 |
+    | pushing_static_pct, pushing_ripple_pct | pushing (% per %) from the supply step and under the 50 MHz ripple |
+    | fref, ns, nodes | optional: 250e6, (14, ..., 18), 10 |
+
+    A missing, unknown or garbled entry raises ModelInputError. Returns bw_min_mhz,
+    bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps, the per-N rows, notes for the bench to print,
+    and the output noise by source at the N with the largest jitter (for plot()).
+    """
+    data = validate(measured)
+    fref, temp_k = data["fref"], data["temp_c"] + 273.15
+    try:
+        rows = trim.after_trim(table(data), data["ns"], data["iu"], local_kv(data["band_tuning"]),
+                               data["r"], data["c1"], data["c2"], data["up_to_down"], fref)
+    except (trim.TrimError, LoopError) as error:
+        raise ModelInputError(f"trim: {error}") from error
+    bw_min, bw_max, pm_min = trim.limits(rows)
+
+    try:
+        ring = noise.ring_noise(data["isf_phase"], data["isf"], data["node_white"], data["node_flicker_corner"],
+                                data["isf_f0"], int(data["nodes"]))
+    except noise.NoiseError as error:
+        raise ModelInputError(f"ring noise: {error}") from error
+    # in lock both pumps are on for the reset width, and one of them longer by the static error
+    ratio = data["up_to_down"]
+    static = data["reset_width"] * abs(1 - ratio if ratio > 1 else 1 / ratio - 1)
+    duty = (data["reset_width"] + static) * fref
+    pushing = jitter.worse_pushing(data["pushing_static_pct"], data["pushing_ripple_pct"])
+
+    f = noise.grid()
+    per_n, worst = [], None
+    for row in rows:
+        f0 = row.n * fref
+        rj = dj = 0.0
+        for loop in row.loops:
+            parts = noise.output_noise(loop, f, f0, ring, data["pump_noise"], duty, temp_k)
+            total = noise.rms_jitter(f, sum(parts.values()), f0)
+            if worst is None or total > worst[0]:
+                worst = (total, row.n, parts)
+            rj = max(rj, total)
+            dj = max(dj, jitter.ripple_jitter(pushing, data["vdd"], loop))
+        per_n.append({"n": row.n, "band": row.band, "vc": row.vc, "kv": row.kv, "delta": row.delta,
+                      "icode": row.icode, "bw_mhz": tuple(x / 1e6 for x in row.bandwidth),
+                      "peaking_db": row.peaking, "pm_deg": row.phase_margin, "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12})
+
+    rj_total, rj_n, parts = worst
+    f0 = rj_n * fref
+    by_source = {name: noise.rms_jitter(f, values, f0) * 1e12 for name, values in parts.items()}
+    model_l = float(ring.ssb(NOISE_OFFSET))
+    paper_l = float(noise.ring_equation(NOISE_OFFSET, data["isf_f0"], data["ring_power"], data["vdd"],
+                                        data["swing"], temp_k))
+    notes = [f"N {row['n']}: band {row['band']}, vc {row['vc']:.4f} V, Kv {row['kv'] / 1e9:.3f} GHz/V, "
+             f"delta {row['delta'][0]} to {row['delta'][1]}, icode {row['icode'][0]} to {row['icode'][1]}, "
+             f"f-3dB {row['bw_mhz'][0]:.2f} to {row['bw_mhz'][1]:.2f} MHz, PM {row['pm_deg']:.1f} deg, "
+             f"rj {row['rj_ps']:.2f} ps, dj {row['dj_pp_ps']:.2f} ps pp" for row in per_n]
+    notes += [
+        f"ring at {data['isf_f0'] / 1e9:.3f} GHz from the ISF and device noise: "
+        f"{10 * math.log10(model_l):.1f} dBc/Hz at 1 MHz, 1/f^3 corner {ring.corner() / 1e3:.0f} kHz, "
+        f"period jitter {noise.period_jitter(model_l, NOISE_OFFSET, data['isf_f0']) * 1e15:.0f} fs",
+        f"ring by Eq. 3 of the ring-versus-LC study at {data['ring_power'] * 1e3:.2f} mW, "
+        f"swing {data['swing'] * 1e3:.0f} mV: {10 * math.log10(paper_l):.1f} dBc/Hz at 1 MHz, "
+        f"period jitter {noise.period_jitter(paper_l, NOISE_OFFSET, data['isf_f0']) * 1e15:.0f} fs",
+        f"rj at N {rj_n}: " + ", ".join(f"{name} {value:.2f} ps" for name, value in by_source.items())
+        + f", {rj_total * 1e12:.2f} ps in all (reference floor {noise.REFERENCE_FLOOR:.0f} dBc/Hz assumed)",
+        f"pushing {pushing:.3f} %/% (static {data['pushing_static_pct']:.3f}, "
+        f"ripple {data['pushing_ripple_pct']:.3f}), pump on {duty * 100:.2f}% of the period",
+    ]
+    return {
+        "bw_min_mhz": bw_min / 1e6,
+        "bw_max_mhz": bw_max / 1e6,
+        "pm_min_deg": pm_min,
+        "rj_ps": rj_total * 1e12,
+        "dj_pp_ps": max(row["dj_pp_ps"] for row in per_n),
+        "rows": per_n,
+        "notes": notes,
+        "spectrum": {"n": rj_n, "f": f, "parts": parts},
+    }
+
+
+def plot(result, path, corner):
+    spectrum = result["spectrum"]
+    noise.plot(path, spectrum["f"], spectrum["parts"],
+               f"{corner}, N = {spectrum['n']}: output phase noise by source (model)")

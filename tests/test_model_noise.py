@@ -1,0 +1,121 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop, noise
+
+PHASE = np.arange(64) * 2 * np.pi / 64
+
+
+# IMPULSE SENSITIVITY
+
+def test_cycle_mean():
+    assert noise.cycle_mean(PHASE, np.cos(PHASE) ** 2) == pytest.approx(0.5, abs=1e-12)
+    assert noise.cycle_mean(PHASE + 0.3, 2 + np.sin(PHASE)) == pytest.approx(2.0, abs=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_mean(PHASE[::-1], PHASE)
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_mean(np.linspace(0, 4 * np.pi, 64), PHASE)
+
+
+def test_stationary_node_by_hand():
+    # isf = a·cos x + b: thermal from a²/2 + b², flicker from b² alone
+    a, b, white, corner = 2e14, 3e13, 1e-24, 1e6
+    ring = noise.ring_noise(PHASE, a * np.cos(PHASE) + b, white, corner, 4e9, nodes=10)
+    assert ring.thermal == pytest.approx(10 * white * (a ** 2 / 2 + b ** 2), rel=1e-12, abs=0)
+    assert ring.flicker == pytest.approx(10 * white * b ** 2 * corner, rel=1e-12, abs=0)
+    offset = 1e6
+    expected = 0.5 * (ring.thermal + ring.flicker / offset) / (2 * np.pi * offset) ** 2
+    assert ring.ssb(offset) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert ring.ssb(offset, f0=8e9) == pytest.approx(4 * expected, rel=1e-12, abs=0)
+    assert ring.corner() == pytest.approx(corner * b ** 2 / (a ** 2 / 2 + b ** 2), rel=1e-12, abs=0)
+
+
+def test_cyclostationary_node_by_hand():
+    # white·(1 + cos x)² under isf = a·cos x: <isf²·white> = 7/8·a²·w, <isf·√white>² = a²·w/4
+    a, white = 2e14, 1e-24
+    ring = noise.ring_noise(PHASE, a * np.cos(PHASE), white * (1 + np.cos(PHASE)) ** 2, 1e6, 4e9, nodes=1)
+    assert ring.thermal == pytest.approx(7 / 8 * a ** 2 * white, rel=1e-12, abs=0)
+    assert ring.flicker == pytest.approx(a ** 2 * white / 4 * 1e6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("case", ["length", "nan", "negative"])
+def test_ring_noise_refuses_garbage(case):
+    isf, white = np.cos(PHASE), np.full(64, 1e-24)
+    if case == "length":
+        white = white[:10]
+    elif case == "nan":
+        isf[5] = np.nan
+    else:
+        white[3] = -1e-24
+    with pytest.raises(noise.NoiseError):
+        noise.ring_noise(PHASE, isf, white, 1e6, 4e9)
+
+
+# PAPER'S EQUATIONS
+
+def test_ring_equation_by_hand():
+    # 8·5/(3·0.75) · k·300/1 mW · (1/0.1 + 1/0.25) · (1 GHz/1 MHz)²
+    ssb = noise.ring_equation(1e6, 1e9, 1e-3, 1.0, 0.25, 300.0, vchar=0.1)
+    assert 10 * math.log10(ssb) == pytest.approx(-89.868, abs=0.005)
+    assert noise.ring_equation(2e6, 1e9, 2e-3, 1.0, 0.25, 300.0, vchar=0.1) == pytest.approx(ssb / 8, rel=1e-6, abs=0)
+
+
+def test_period_jitter_by_hand():
+    # -100 dBc/Hz at 1 MHz from 1 GHz: c = 1e-10·1e-6 s, J = sqrt(1e-16·1e-9)
+    assert noise.period_jitter(1e-10, 1e6, 1e9) == pytest.approx(math.sqrt(1e-25), rel=1e-12, abs=0)
+
+
+# TRANSFERS AND INTEGRATION
+
+def test_integrated_one_over_f_squared():
+    f = noise.grid(points=4000)
+    ssb = 1e3 / f ** 2
+    expected = math.sqrt(2 * 1e3 * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * 4e9)
+    assert noise.rms_jitter(f, ssb, 4e9) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+def second_order(c2=0.0):
+    return loop.Loop(20e-6, 20e-6, 4e9, 16, 5e3, 20e-12, c2, delay=0.0)
+
+
+def test_white_reference_through_the_closed_loop():
+    # ∫|H|² df over all f is ωn(1 + 4ζ²)/(8ζ) for H = (2ζωn·s + ωn²)/(s² + 2ζωn·s + ωn²)
+    model = second_order()
+    omega_n, zeta = model.natural()
+    band = (1.0, 1e11)
+    f = noise.grid(band, points=20000)
+    ssb = noise.output_noise(model, f, 4e9, noise.RingNoise(0.0, 0.0, 4e9), 0.0, 0.0, 300.0)["reference"]
+    area = 10 ** (noise.REFERENCE_FLOOR / 10) * 16 ** 2 * omega_n * (1 + 4 * zeta ** 2) / (8 * zeta)
+    assert noise.rms_jitter(f, ssb, 4e9, band) == pytest.approx(math.sqrt(2 * area) / (2 * np.pi * 4e9), rel=1e-3, abs=0)
+
+
+def test_pump_and_resistor_transfers():
+    model = second_order()
+    f = np.array([1e2, 1e8])
+    parts = noise.output_noise(model, f, 4e9, noise.RingNoise(0.0, 0.0, 4e9), 1e-22, 0.01, 300.0)
+    # the pump's current reaches the output as 2πN/Icp inside the loop's band
+    assert parts["pump"][0] == pytest.approx(0.5 * 1e-22 * 0.01 * (2 * np.pi * 16 / 20e-6) ** 2, rel=1e-6, abs=0)
+    # the resistor's voltage reaches the oscillator whole without C2, times Kv/f and the error transfer
+    omega = 2 * np.pi * 1e8
+    gain, zero = 20e-6 * 4e9 / (16 * 20e-12), 5e3 * 20e-12
+    error = omega ** 2 / math.hypot(gain - omega ** 2, gain * zero * omega)
+    expected = 0.5 * 4 * noise.BOLTZMANN * 300 * 5e3 * (4e9 / 1e8) ** 2 * error ** 2
+    assert parts["resistor"][1] == pytest.approx(expected, rel=1e-9, abs=0)
+    shunted = noise.output_noise(second_order(2e-12), f, 4e9, noise.RingNoise(0.0, 0.0, 4e9), 1e-22, 0.01, 300.0)
+    assert shunted["resistor"][1] < 0.6 * expected
+
+
+def test_jitter_needs_the_band():
+    f = noise.grid((1e5, 1e8))
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(f[:10], 1 / f[:10] ** 2, 4e9)
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(f, np.where(f > 1e6, np.nan, 1.0), 4e9)
+
+
+def test_plot_writes_a_png(tmp_path):
+    f = noise.grid(points=50)
+    noise.plot(tmp_path / "noise.png", f, {"ring": 1e3 / f ** 2, "reference": np.full(f.size, 1e-13)}, "test")
+    assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"
