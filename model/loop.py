@@ -22,11 +22,10 @@ def positive(name, value, allow_zero=False):
 class Loop:
     """Linear phase-domain model of the charge-pump loop.
 
-    The pump gain is the mean of the up and down currents over 2π (A/rad), the
-    filter is C2 from vctl to VDD in parallel with R in series with C1, which
-    VDD, being an AC ground, leaves as an ordinary shunt impedance, and the
-    oscillator integrates Kv (Hz/V) into phase. The PFD's sampling is taken as
-    a delay, half a reference period unless given.
+    The pump gain is the mean of the up and down currents over 2π (A/rad). The
+    filter's C2 and its R in series with C1 both return to VDD, which is an AC
+    ground here. The oscillator integrates Kv (Hz/V) into phase, and the PFD's
+    sampling is taken as a delay of half a reference period unless given.
     """
 
     def __init__(self, i_up, i_dn, kv, n, r, c1, c2, fref=FREF, delay=None):

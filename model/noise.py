@@ -6,8 +6,8 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 RING_STAGES = 5
 RING_NODES = 10
-# Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", Section III:
-# the ratio of an inverter's rise time to its delay
+# The constant relating a stage's rise time to its delay, taken as 0.75 after Hajimiri,
+# Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators"
 ETA = 0.75
 # The budget's bracket VDD/Vchar + VDD/Vsw of about 18 at 0.665 V and Vsw = 175 mV
 VCHAR = 0.047  # V
@@ -60,13 +60,13 @@ class RingNoise:
 def ring_noise(phase, isf, white, flicker_corner, f0, nodes=RING_NODES):
     """Ring phase noise from one node's impulse sensitivity and noise current over the cycle.
 
-    Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators",
-    Sections III and IV: a charge q injected at phase x shifts the phase by
+    After Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+    Oscillators": a charge q injected at phase x shifts the phase by
     Γ(x)·q/q_max, given here directly as isf (rad/C). A cyclostationary white
     current of single-sided density white(x) (A²/Hz) makes the phase a random walk
     with S_phi = <isf²·white>/(2πf)² per node. Its flicker part, white·f_corner/f,
-    is carried by the cycle's mean, <isf·√white>², which gives 1/f³. The nodes
-    are independent and alike.
+    reaches the phase only through the cycle's mean <isf·√white> (Γ_dc in that
+    paper's terms), which gives 1/f³. The nodes are independent and alike.
     """
     isf = _finite("isf", isf)
     white = _finite("white", white)
@@ -90,7 +90,8 @@ def ring_equation(offset, f0, power, vdd, swing, temp_k, stages=RING_STAGES, eta
 
 
 def period_jitter(ssb, offset, f0):
-    """J = sqrt(c·T0) with c = L(Δf)·Δf²/f0², the same paper's Section 2.2.1, Eq. 1."""
+    """J = sqrt(c·T0) with c = L(Δf)·Δf²/f0², from Miyazaki, Hashimoto and Onodera, "A Performance
+    Prediction of Clock Generation PLLs", Section 2.2.1, Eq. 1."""
     return math.sqrt(ssb * offset ** 2 / f0 ** 2 / f0)
 
 
