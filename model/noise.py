@@ -74,6 +74,13 @@ def ring_noise(phase, isf, white, flicker_corner, f0, nodes=RING_NODES):
         raise NoiseError("noise density, flicker corner and node count must be non-negative")
     if isf.shape != np.shape(phase) or (white.size != 1 and white.shape != isf.shape):
         raise NoiseError("isf and white must be sampled at the same phases")
+
+    # kicks may come in any order and phase
+    phase = np.mod(_finite("phase", phase), 2 * np.pi)
+    order = np.argsort(phase)
+    phase, isf = phase[order], isf[order]
+    if white.size != 1:
+        white = white[order]
     thermal = nodes * cycle_mean(phase, isf ** 2 * white)
     flicker = nodes * cycle_mean(phase, isf * np.sqrt(white)) ** 2 * flicker_corner
     return RingNoise(thermal, flicker, float(_finite("f0", f0, positive=True)))

@@ -40,6 +40,17 @@ def test_cyclostationary_node_by_hand():
     assert ring.flicker == pytest.approx(a ** 2 * white / 4 * 1e6, rel=1e-12, abs=0)
 
 
+def test_kicks_in_any_order():
+    a, b, white = 2e14, 3e13, 1e-24 * (1 + 0.5 * np.sin(PHASE))
+    ring = noise.ring_noise(PHASE, a * np.cos(PHASE) + b, white, 1e6, 4e9)
+    order = np.random.default_rng(1).permutation(64)
+    shuffled = noise.ring_noise(PHASE[order] + 2 * np.pi, (a * np.cos(PHASE) + b)[order], white[order], 1e6, 4e9)
+    assert shuffled.thermal == pytest.approx(ring.thermal, rel=1e-12, abs=0)
+    assert shuffled.flicker == pytest.approx(ring.flicker, rel=1e-12, abs=0)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_noise(np.append(PHASE[:63], PHASE[5]), np.cos(PHASE), 1e-24, 1e6, 4e9)
+
+
 @pytest.mark.parametrize("case", ["length", "nan", "negative"])
 def test_ring_noise_refuses_garbage(case):
     isf, white = np.cos(PHASE), np.full(64, 1e-24)
