@@ -20,8 +20,12 @@ TARGET = 4.0  # GHz
 PSEL = 4
 STEPS_PER_CYCLE = 50
 # Steps of 4 ps and more stall ASAP7 transients ("timestep too small") at random
-# points, so the step is capped and a stalled run is repeated at half the step.
-MAX_STEP = 3e-12
+# points, so the step is capped at 3 ps. A stalled run is repeated at the next
+# smaller step of the ladder, which then caps the rest of the bench. At ff most
+# runs stall at 3 ps and 2.5 ps but not at 2 ps, so halving (to 1.3 ps there)
+# would cost steps that the 50 a cycle do not need.
+STEP_LADDER = (3e-12, 2e-12, 1.5e-12, 1e-12)
+MAX_STEP = STEP_LADDER[0]
 STEP_CAP = [MAX_STEP]  # lowered for the rest of the bench once a run stalls
 SETTLE = 2  # cycles dropped after the kick
 MEASURE = 4  # cycles measured
@@ -31,12 +35,17 @@ SETTLED = 0.003  # largest period change between the two halves of the measureme
 FIRST_GUESS = (8e9, 0.25)  # Hz and margin for the fastest band
 SWING = 0.175
 STAGES = 5
-RETRIES = 2
+ATTEMPTS = 10  # runs of one point, over every start, step and length
 OP_WARNINGS = (r"^Warning: singular matrix",)  # shorted decoupling devices during gmin stepping
 # The operating point of the ring with the bias cell failed (NaN) for some bands
 # at tt and ff with the default gmin of 1e-12; 1e-10 S leaves at most 70 pA on
 # a junction, far below any current in these circuits.
 OPTIONS = ".options method=trap gmin=1e-10"
+# The first Newton solve always meets a singular matrix in the bias cell, and
+# gmin stepping then took 900 to 3000 iterations, about as many as the
+# transient. Source stepping alone finds the same point (within 1 uV) in 350
+# to 650, so it is tried first and gmin stepping is kept as a fallback.
+STEPPING = {"source": " gminsteps=0", "gmin": ""}
 
 
 class MeasureError(ValueError):
@@ -148,6 +157,12 @@ def at_frequency(f_slow, f_fast, value_slow, value_fast, target):
     return value_slow + (value_fast - value_slow) * (target - f_slow) / (f_fast - f_slow)
 
 
+def smaller_step(step, ladder=STEP_LADDER):
+    """Largest step of the ladder below step, or None once the ladder is spent."""
+    below = [rung for rung in ladder if rung < step * (1 - 1e-6)]
+    return max(below) if below else None
+
+
 # NETLIST PIECES
 
 def ring_kick(prefix, swing=SWING, charge_time=20e-12, node_cap=400e-15):
@@ -188,38 +203,81 @@ def read_nodes(log, required=("vsw", "vfix", "xvco.vbn")):
     return found
 
 
-# driven or band-dependent nodes, left to each deck
-OWN_NODES = re.compile(r"(_drv|_in)$|^(b\d|vc|psel\d|vdd_src|vddl_src)$|^xvco\.xb\d\.x")
 REFERENCE_BANDS = (8, 15, 0, 4, 12)
-STARTS = ["reference", "ring"]  # operating-point guesses, the last one that worked first
+# operating-point guesses and stepping, the last pair that worked first
+STARTS = [("reference", "source"), ("reference", "gmin"), ("ring", "source"), ("ring", "gmin")]
 _REFERENCE = {}
 
 
-def reference_nodeset(c, folder, vdd):
-    """Every node of one band's operating point, as a .nodeset line for all the others.
+def control_bits(band, psel=PSEL):
+    """Logic level of every control net for one band."""
+    bits = {f"b{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"psel{k}": (psel >> k) & 1 for k in range(3)})
+    return bits
+
+
+def control_nodes(net, nodes):
+    """Nodes of one control net, its source and its buffer, as {pattern: voltage} with the net as {}."""
+    found = {}
+    for node, value in nodes.items():
+        if node in (net, f"{net}_drv", f"{net}_in"):
+            found[node.replace(net, "{}", 1)] = value
+        elif node.startswith(f"x{net}."):
+            found["x{}" + node[len(net) + 1:]] = value
+    return found
+
+
+def point_nodeset(reference, band, vsg, vdd):
+    """.nodeset line for one band and VSG from the node voltages of a reference operating point.
+
+    reference is (band, nodes) at the same VDD. Each control net and its
+    buffer take the levels of a reference net at the same logic level, and
+    vc follows VSG. The operating point then converges in about six Newton
+    iterations. With any node left out of the set it fell back to source
+    stepping (350 to 700 iterations).
+    """
+    reference_band, nodes = reference
+    levels = {}
+    for net, bit in control_bits(reference_band).items():
+        found = control_nodes(net, nodes)
+        if "{}" not in found:
+            raise MeasureError(f"the reference operating point holds no node {net}")
+        levels.setdefault(bit, found)
+    nodes = dict(nodes)
+    for net, bit in control_bits(band).items():
+        if bit not in levels:
+            raise MeasureError(f"the reference holds no control net at level {bit}")
+        for pattern, value in levels[bit].items():
+            nodes[pattern.format(net)] = value
+    nodes["vc"] = nodes["vc_drv"] = vdd - vsg
+    return ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(nodes.items())) + "\n"
+
+
+def reference_point(c, folder, vdd):
+    """Band and node voltages of one band's operating point at vdd, or None.
 
     The operating point of the ring with the bias cell failed (NaN after gmin
     and source stepping) for a few bands at each corner, and which ones moved
     with every small change. One that converges gives the rest a start near
-    their answer. Bands are tried in turn, and without any answer the decks
-    keep only the guesses of ring_nodeset.
+    their answer (point_nodeset). Bands are tried in turn, and without any
+    answer the decks keep only the guesses of ring_nodeset.
     """
     key = round(vdd, 6)
     if key not in _REFERENCE:
-        _REFERENCE[key] = ""
+        _REFERENCE[key] = None
         vsg = 0.5 * (WINDOW["fast"] + WINDOW["slow"])
         for band in REFERENCE_BANDS:
             name = f"op_b{band:02d}_{round(vdd * 1e4):04d}"
-            try:
-                log = spice.run(deck(c, band, vsg, 0, 0, "", vdd / c["vdd"], analysis="op"), name, folder,
-                                allow=OP_WARNINGS)
-                nodes = read_nodes(log)
-            except (spice.SimError, MeasureError) as error:
-                print(f"# {name}: {error}", file=sys.stderr)
-                continue
-            guesses = [f"v({node})={value:.5f}" for node, value in sorted(nodes.items()) if not OWN_NODES.search(node)]
-            _REFERENCE[key] = ".nodeset " + " ".join(guesses) + "\n"
-            break
+            for stepping in STEPPING:
+                try:
+                    log = spice.run(deck(c, band, vsg, 0, 0, "", vdd / c["vdd"], analysis="op", stepping=stepping),
+                                    name, folder, allow=OP_WARNINGS)
+                    _REFERENCE[key] = (band, read_nodes(log))
+                    break
+                except (spice.SimError, MeasureError) as error:
+                    print(f"# {name}, {stepping} stepping: {error}", file=sys.stderr)
+            if _REFERENCE[key]:
+                break
     return _REFERENCE[key]
 
 
@@ -236,7 +294,7 @@ def bus(name, width, value):
 TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(STAGES)]
 
 
-def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran"):
+def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran", stepping="source"):
     vdd = c["vdd"] * vdd_scale
     if analysis == "op":
         control = "op\nprint all\nquit"
@@ -278,7 +336,7 @@ Ndivn dvo div 0 0 nmos_lvt l=20n nfin=4
 Cdvo dvo 0 {{cwire}}
 
 * START-UP KICK
-{ring_kick('xvco.')}{guess or ring_nodeset('xvco.', vdd)}{OPTIONS}
+{ring_kick('xvco.')}{guess or ring_nodeset('xvco.', vdd)}{OPTIONS}{STEPPING[stepping]}
 .control
 {control}
 .endc
@@ -287,22 +345,26 @@ Cdvo dvo 0 {{cwire}}
 
 
 def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.0,
-              settle=SETTLE, cycles=MEASURE):
-    """Frequency (Hz) and ring power (W) at one band and VSG.
+              settle=SETTLE, cycles=MEASURE, step=None):
+    """Frequency (Hz), ring power (W) and the step used (s) at one band and VSG.
 
-    predicted (Hz) sets the step and the run length. A run whose operating
-    point fails is repeated with the next start in STARTS, one that stalls
-    later is repeated at half the step, and one too short for its cycles or
-    not yet settled is repeated half as long again.
+    predicted (Hz) sets the run length, and the step unless step is given.
+    A run whose operating point fails is repeated with the next start in
+    STARTS, one that stalls later is repeated at the next step of
+    STEP_LADDER, and one too short for its cycles or not yet settled is
+    repeated half as long again.
     """
-    step = min(STEP_CAP[0], 1 / (STEPS_PER_CYCLE * predicted * (1 + margin)))
+    step = min(STEP_CAP[0], step or 1 / (STEPS_PER_CYCLE * predicted * (1 + margin)))
     stop = (settle + cycles + 1) / (predicted * (1 - margin))
     starts = iter(list(STARTS))
     start = next(starts)
-    for _ in range(3 * RETRIES):
-        guess = reference_nodeset(c, folder, c["vdd"]) if start == "reference" else ""
+    for _ in range(ATTEMPTS):
+        guess_name, stepping = start
+        reference = reference_point(c, folder, c["vdd"] * vdd_scale) if guess_name == "reference" else None
+        guess = point_nodeset(reference, band, vsg, c["vdd"] * vdd_scale) if reference else ""
         try:
-            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale, guess), name, folder, allow=OP_WARNINGS)
+            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale, guess, stepping=stepping),
+                      name, folder, allow=OP_WARNINGS)
         except spice.SimError as error:
             text = str(error).lower()
             if "op failed" in text or "operating point" in text:
@@ -310,7 +372,9 @@ def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.
                 if start is None:
                     raise
             elif "timestep too small" in text:
-                step /= 2
+                step = smaller_step(step)
+                if step is None:
+                    raise
                 STEP_CAP[0] = min(STEP_CAP[0], step)
             else:
                 raise
@@ -325,8 +389,8 @@ def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.
                 raise MeasureError(f"{name}: {error}") from error
             stop *= 1.5
             continue
-        return freq, window_mean(t, vdd * sum(tails), begin, end)
-    raise MeasureError(f"{name}: no result after {3 * RETRIES} runs")
+        return freq, window_mean(t, vdd * sum(tails), begin, end), step
+    raise MeasureError(f"{name}: no result after {ATTEMPTS} runs")
 
 
 def predict(fast):
@@ -399,8 +463,8 @@ def main():
     # BANDS, FASTEST FIRST
     rows, powers, fastest, span = [], {}, [], SPAN
     for band in range(BANDS):
-        fast, power_fast = run_point(c, folder, f"osc_b{band:02d}_fast", band, WINDOW["fast"], *predict(fastest))
-        slow, power_slow = run_point(c, folder, f"osc_b{band:02d}_slow", band, WINDOW["slow"], fast * span)
+        fast, power_fast, _ = run_point(c, folder, f"osc_b{band:02d}_fast", band, WINDOW["fast"], *predict(fastest))
+        slow, power_slow, _ = run_point(c, folder, f"osc_b{band:02d}_slow", band, WINDOW["slow"], fast * span)
         span = slow / fast
         rows += [(band, "fast", fast / 1e9), (band, "slow", slow / 1e9)]
         powers[band] = (power_slow, power_fast)

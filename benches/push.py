@@ -21,6 +21,7 @@ SOLVE_ROUNDS = 4
 SUPPLY_STEP = 0.01  # VDD moves by 1% each way
 KV_STEP = 0.02  # V of VSG either side of the working point
 PUSH_CYCLES = 12  # measured cycles for the supply runs
+SUPPLIES = (("nominal", 1.0), ("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP))
 
 
 class MeasureError(ValueError):
@@ -96,8 +97,29 @@ def next_band(spans, target):
 # RUNS
 
 def measure(c, folder, name, band, vsg, predicted, margin=osc.MARGIN, vdd_scale=1.0, cycles=osc.MEASURE):
-    freq, _ = osc.run_point(c, folder, name, band, vsg, predicted, margin, vdd_scale=vdd_scale, cycles=cycles)
+    freq, _, _ = osc.run_point(c, folder, name, band, vsg, predicted, margin, vdd_scale=vdd_scale, cycles=cycles)
     return freq
+
+
+def supply_runs(run, step, nominal=None, supplies=SUPPLIES, ladder=osc.STEP_LADDER):
+    """Frequency at each supply of supplies, every one run at the same step.
+
+    run(label, scale, step) returns the frequency and the step it ended at,
+    which a stall makes smaller. nominal is (frequency, step) of a run already
+    made at scale 1. Trap's phase error moves f by about 0.1% between steps
+    of 3 and 2 ps at ff, more than a 1% supply step does, so a run that ends at a
+    smaller step sends the others back to it.
+    """
+    found = {"nominal": nominal} if nominal else {}
+    for _ in range(len(ladder) + 1):
+        for label, scale in supplies:
+            if label in found and found[label][1] == step:
+                continue
+            found[label] = run(label, scale, step)
+            step = min(step, found[label][1])
+        if all(used == step for _, used in found.values()):
+            return {label: freq for label, (freq, _) in found.items()}
+    raise MeasureError(f"supply runs found no common step: {found}")
 
 
 def main():
@@ -126,10 +148,11 @@ def main():
     slow, fast = spans[band]
 
     # WORKING POINT
+    # Each round runs as long as the supply runs, so the one that lands is the nominal run.
     points = [(osc.WINDOW["slow"], slow), (osc.WINDOW["fast"], fast)]
     for round_ in range(SOLVE_ROUNDS):
         vsg = solve_vsg(points, TARGET)
-        freq = measure(c, folder, f"push_solve{round_}", band, vsg, TARGET)
+        freq, _, step = osc.run_point(c, folder, f"push_solve{round_}", band, vsg, TARGET, cycles=PUSH_CYCLES)
         points.append((vsg, freq))
         if abs(freq / TARGET - 1) < TOLERANCE:
             break
@@ -143,9 +166,13 @@ def main():
     kv_chord = (fast - slow) / osc.WINDOW_V
 
     # SUPPLY STEPS
-    found = {}
-    for label, scale in (("nominal", 1.0), ("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
-        found[label] = measure(c, folder, f"push_vdd_{label}", band, vsg, freq, vdd_scale=scale, cycles=PUSH_CYCLES)
+    # TARGET as in the solve rounds, so that all three runs end at the same time
+    def supply_run(label, scale, step):
+        freq_at, _, used = osc.run_point(c, folder, f"push_vdd_{label}", band, vsg, TARGET, vdd_scale=scale,
+                                         cycles=PUSH_CYCLES, step=step)
+        return freq_at, used
+
+    found = supply_runs(supply_run, step, nominal=(freq, step))
     worst, down, up = pushing_pct(found["nominal"], found["low"], found["high"])
 
     spice.figure("pushing_pct", worst)

@@ -231,8 +231,73 @@ def test_read_nodes_fails_without_a_required_node():
         osc.read_nodes("ngspice stopped\n")
 
 
-def test_own_nodes_are_left_to_each_deck():
-    for node in ("b0", "b3_in", "psel2", "vc", "vc_drv", "xvco.xb3.xp2", "vdd_src"):
-        assert osc.OWN_NODES.search(node), node
-    for node in ("vdd", "vfix", "xvco.p0", "xvco.vbn", "xbias.ra", "xvco.xs2.capn", "bias_out"):
-        assert not osc.OWN_NODES.search(node), node
+def reference_nodes(vdd=0.7):
+    """Node voltages of a band 8 operating point at psel 4 (b3 and psel2 high)."""
+    nodes = {"vdd": vdd - 0.003, "vsw": vdd - 0.175, "xvco.p0": 0.61, "xvco.xb2.xp1": 0.0, "vc": vdd - 0.445,
+             "vc_drv": vdd - 0.445, "xbias.ra": 0.37}
+    for net, bit in osc.control_bits(8).items():
+        level = vdd if bit else 0.0
+        nodes.update({net: level, f"{net}_drv": level, f"{net}_in": level, f"x{net}.mid": vdd - level})
+    return nodes
+
+
+def nodeset_values(line):
+    assert line.startswith(".nodeset ") and line.endswith("\n")
+    return {item[2:item.index(")")]: float(item.split("=")[1]) for item in line.split()[1:]}
+
+
+def test_control_bits_of_a_band():
+    bits = osc.control_bits(5, psel=4)
+    assert [bits[f"b{k}"] for k in range(4)] == [1, 0, 1, 0]
+    assert [bits[f"psel{k}"] for k in range(3)] == [0, 0, 1]
+
+
+def test_control_nodes_keep_the_buffer_and_leave_the_bias():
+    found = osc.control_nodes("b3", reference_nodes())
+    assert found == {"{}": 0.7, "{}_drv": 0.7, "{}_in": 0.7, "x{}.mid": 0.0}
+    assert "x{}.mid" in osc.control_nodes("b1", reference_nodes())
+    assert not any("ias" in pattern for pattern in osc.control_nodes("b1", reference_nodes()))
+
+
+def test_point_nodeset_sets_the_band_and_vc():
+    values = nodeset_values(osc.point_nodeset((8, reference_nodes()), 5, 0.345, 0.7))
+    assert (values["b0"], values["b0_in"], values["xb0.mid"]) == (0.7, 0.7, 0.0)
+    assert (values["b1"], values["b1_drv"], values["xb1.mid"]) == (0.0, 0.0, 0.7)
+    assert (values["b2"], values["xb2.mid"]) == (0.7, 0.0)
+    assert (values["b3"], values["xb3.mid"]) == (0.0, 0.7)
+    assert values["vc"] == pytest.approx(0.355) and values["vc_drv"] == pytest.approx(0.355)
+    assert values["xvco.p0"] == 0.61 and values["vsw"] == pytest.approx(0.525)
+    assert (values["psel2"], values["xpsel2.mid"], values["psel0"]) == (0.7, 0.0, 0.0)
+
+
+def test_point_nodeset_of_the_reference_point_is_the_reference():
+    nodes = reference_nodes()
+    assert nodeset_values(osc.point_nodeset((8, nodes), 8, 0.445, 0.7)) == pytest.approx(nodes)
+
+
+def test_point_nodeset_needs_every_control_net():
+    nodes = {node: value for node, value in reference_nodes().items() if not node.startswith("b3")}
+    with pytest.raises(osc.MeasureError, match="b3"):
+        osc.point_nodeset((8, nodes), 5, 0.345, 0.7)
+
+
+# STEP AND OPERATING POINT
+
+def test_smaller_step_walks_down_the_ladder():
+    assert osc.smaller_step(3e-12) == pytest.approx(2e-12)
+    assert osc.smaller_step(2.59e-12) == pytest.approx(2e-12)  # a step set by 50 a cycle
+    assert osc.smaller_step(2e-12) == pytest.approx(1.5e-12)
+    assert osc.smaller_step(1.5e-12) == pytest.approx(1e-12)
+    assert osc.smaller_step(1e-12) is None
+    assert osc.smaller_step(0.5e-12) is None
+
+
+def test_smaller_step_takes_the_ladder_in_any_order():
+    assert osc.smaller_step(3e-12, (1e-12, 2.5e-12, 2e-12)) == pytest.approx(2.5e-12)
+    assert osc.smaller_step(2.5e-12, (2.5e-12, 1e-12, 2e-12)) == pytest.approx(2e-12)
+
+
+def test_starts_try_source_stepping_then_gmin_stepping():
+    assert osc.STARTS[0] == ("reference", "source")
+    assert {stepping for _, stepping in osc.STARTS} == set(osc.STEPPING)
+    assert "gminsteps=0" in osc.STEPPING["source"] and "gminsteps" not in osc.STEPPING["gmin"]

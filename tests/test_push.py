@@ -105,3 +105,53 @@ def test_predicted_band_is_clipped_to_the_bank():
     assert push.predicted_band(7.0e9, 0, 0.5e9) == 15
     with pytest.raises(push.MeasureError):
         push.predicted_band(0.0, 6, 4.0e9)
+
+
+# SUPPLY RUNS AT ONE STEP
+
+class Runner:
+    """Stands for the supply runs: f rises 0.01% a percent of VDD, and stalls end runs at smaller steps."""
+
+    def __init__(self, stalls=()):
+        self.stalls = dict(stalls)  # (label, step) -> step the run ends at
+        self.calls = []
+
+    def __call__(self, label, scale, step):
+        self.calls.append((label, step))
+        used = self.stalls.get((label, step), step)
+        return 4.0e9 * (1 + 0.01 * (scale - 1)) + used * 1e18, used  # 1 MHz a ps of step
+
+
+def test_supply_runs_reuse_the_nominal_run():
+    runner = Runner()
+    found = push.supply_runs(runner, 3e-12, nominal=(4.003e9, 3e-12))
+    assert runner.calls == [("low", 3e-12), ("high", 3e-12)]
+    assert found["nominal"] == pytest.approx(4.003e9)
+    assert found["high"] - found["low"] == pytest.approx(4.0e9 * 0.01 * 0.02)
+
+
+def test_supply_runs_share_the_step_after_a_stall():
+    runner = Runner({("low", 3e-12): 2e-12})
+    found = push.supply_runs(runner, 3e-12, nominal=(4.003e9, 3e-12))
+    assert runner.calls == [("low", 3e-12), ("high", 2e-12), ("nominal", 2e-12)]
+    assert found["nominal"] == pytest.approx(4.002e9)
+    assert found["low"] == pytest.approx(4.002e9 - 4.0e9 * 0.0001)
+
+
+def test_supply_runs_go_back_for_an_earlier_run():
+    runner = Runner({("high", 3e-12): 1.5e-12})
+    found = push.supply_runs(runner, 3e-12)
+    assert runner.calls == [("nominal", 3e-12), ("low", 3e-12), ("high", 3e-12), ("nominal", 1.5e-12),
+                            ("low", 1.5e-12)]
+    assert found["low"] < found["nominal"] < found["high"]
+    assert found["nominal"] == pytest.approx(4.0015e9)
+
+
+def test_supply_runs_fail_without_a_common_step():
+    class Shrinking(Runner):
+        def __call__(self, label, scale, step):
+            self.calls.append((label, step))
+            return 4.0e9, step * 0.9
+
+    with pytest.raises(push.MeasureError, match="no common step"):
+        push.supply_runs(Shrinking(), 3e-12)
