@@ -44,5 +44,5 @@ Each band spans 23% of its middle frequency across the window at tt, and 18 to 1
 ## Testbench notes
 
 - The ring is started by current pulses into all ten nodes, each following its phase in the cycle, and settles within two cycles. A start by .ic failed the first operating point at ff.
-- The operating point of the whole deck fails for a few settings at each corner (NaN after every stepping method), while each block alone converges. The benches solve one band first and give its node voltages to the other decks as .nodeset, run with gmin = 1e-10, and repeat a failed deck with the ring guesses alone. See the bias cell's note on the operating point at ff.
-- The step is capped at 3 ps (see the note on transients that stall at steps of 4 ps and more).
+- The operating point of the whole deck fails for a few settings at each corner (NaN after every stepping method), while each block alone converges. The benches solve one band first and give its node voltages, with each deck's own band bits and vc, to the other decks as .nodeset, run with gmin = 1e-10, and repeat a failed deck with source stepping, gmin stepping and the ring guesses alone. See the bias cell's note on the operating point at ff and the note on the operating point of every oscillator run.
+- The step is capped at 3 ps, and at 2 ps once a run stalls (see the note on transients that stall at steps of 4 ps and more).
