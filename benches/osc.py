@@ -22,8 +22,8 @@ STEPS_PER_CYCLE = 50
 # Steps of 4 ps and more stall ASAP7 transients ("timestep too small") at random
 # points, so the step is capped at 3 ps. A stalled run is repeated at the next
 # smaller step of the ladder, which then caps the rest of the bench. At ff most
-# runs stall at 3 ps and 2.5 ps but not at 2 ps, so halving (to 1.3 ps there)
-# would cost steps that the 50 a cycle do not need.
+# runs stall at 3 ps and none that we tried at 2 ps, while halving had left the
+# whole bench at 1.3 ps, far finer than 50 steps a cycle.
 STEP_LADDER = (3e-12, 2e-12, 1.5e-12, 1e-12)
 MAX_STEP = STEP_LADDER[0]
 STEP_CAP = [MAX_STEP]  # lowered for the rest of the bench once a run stalls
@@ -41,10 +41,10 @@ OP_WARNINGS = (r"^Warning: singular matrix",)  # shorted decoupling devices duri
 # at tt and ff with the default gmin of 1e-12; 1e-10 S leaves at most 70 pA on
 # a junction, far below any current in these circuits.
 OPTIONS = ".options method=trap gmin=1e-10"
-# The first Newton solve always meets a singular matrix in the bias cell, and
-# gmin stepping then took 900 to 3000 iterations, about as many as the
-# transient. Source stepping alone finds the same point (within 1 uV) in 350
-# to 650, so it is tried first and gmin stepping is kept as a fallback.
+# Without a nodeset of every node the first Newton solve meets a singular
+# matrix in the bias cell, and gmin stepping then took 900 to 3000 iterations.
+# Source stepping alone finds the same point (within 1 uV) in 350 to 650, so a
+# deck whose nodeset fails tries it before gmin stepping.
 STEPPING = {"source": " gminsteps=0", "gmin": ""}
 
 

@@ -106,9 +106,9 @@ def supply_runs(run, step, nominal=None, supplies=SUPPLIES, ladder=osc.STEP_LADD
 
     run(label, scale, step) returns the frequency and the step it ended at,
     which a stall makes smaller. nominal is (frequency, step) of a run already
-    made at scale 1. Trap's phase error moves f by about 0.1% between steps
-    of 3 and 2 ps at ff, more than a 1% supply step does, so a run that ends at a
-    smaller step sends the others back to it.
+    made at scale 1. Trap's phase error moves f by 0.04% between steps of 3
+    and 2 ps at 4 GHz (tt), more than a 1% supply step does, so a run that
+    ends at a smaller step sends the others back to it.
     """
     found = {"nominal": nominal} if nominal else {}
     for _ in range(len(ladder) + 1):

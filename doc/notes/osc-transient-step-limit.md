@@ -6,4 +6,4 @@ The osc and push benches therefore cap the step at 3 ps. At ff (-40 °C) nearly 
 
 The stall is not caused by the MOS capacitors of the bias cell. With their drains on nodes of their own, or with both supplies ideal, the runs stalled at 3 ps all the same, and the node that ngspice names moved from vdd to vddl and then to a bias node.
 
-Trapezoidal integration shortens the period slightly, and the error grows with the step. Between 2 and 1.3 ps the ff band ends moved by up to 0.1% (band 1 at 8.6 GHz), and between 3 and 2 ps by 0.1% at 5.4 GHz. A 1% supply step moves the ring by only 0.017%, so the push bench runs its three supply runs at one step and repeats them all when one of them stalls.
+Trapezoidal integration lengthens the period slightly, and the error grows with the step. Between 2 and 1.3 ps the ff band ends moved by up to 0.1% (band 1 at 8.6 GHz), and between 3 and 2 ps the push bench's working point at tt moved by 0.044%. A 1% supply step moves the ring by only 0.017%. With the nominal run at 3 ps and the supply runs at 2 ps, the push bench at tt gave 0.059 %/% instead of 0.017, with the wrong sign upward, so it now runs its three supply runs at one step and repeats them all when one of them stalls.
