@@ -32,10 +32,12 @@ Transistor-level runs of the osc and push benches through signoff, with the bias
 | band holding 4 GHz nearest its middle | 7 | 2 | 2 | 14 |
 | Kv at 4 GHz, chord of that band (GHz/V) | 4.60 | 3.86 | 3.85 | 5.43 |
 | Kv / f (1/V) | 1.15 | 0.96 | 0.96 | 1.36 |
-| chord Kv against local Kv at 4 GHz (%) | -1.2 | -1.8 | -1.7 | -5.1 |
+| chord Kv against local Kv at 4 GHz (%) | -1.2 | -1.8 | -1.7 | -5.0 |
 | ring power at 4 GHz (mW) | 8.47 | 5.31 | 5.33 | 12.2 |
 | ring power at 3.5 GHz (mW) | 8.25 | 5.59 | 5.60 | 10.9 |
-| pushing_pct (%/%) | 0.017 | 0.015 | 0.015 | 0.015 |
+| pushing_pct (%/%) | 0.017 | 0.015 | 0.015 | 0.017 |
+
+The pushing figure moves by about 0.001 %/% with the time step and with a working point 0.3 mV away, so its last digit is not significant.
 
 The tuning curves at tt are in doc/tuning_tt.png, drawn by `python benches/osc.py --plot` from the bench's tuning.csv (the same data is kept as the test case tests/cases/osc_tuning_tt.csv).
 
