@@ -116,17 +116,18 @@ def deck(c, vctl, icode, pulses, width, data):
 {spice.includes()}
 {loop.supplies()}
 * BLOCKS
-Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
+Xbias ibias vsw vfix vpre {loop.ports('psel')} vdd 0 bias
+Vib ibias ib 0
 Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
 Vvctl vctl 0 {vctl:.5f}
 
 * CONTROLS
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}{controls}
 {OPTIONS}
-.save i(vvctl)
+.save i(vvctl) i(vib)
 .control
 tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-wrdata {data} i(vvctl)
+wrdata {data} i(vvctl) i(vib)
 quit
 .endc
 .end
@@ -138,22 +139,29 @@ def run(c, folder, vctl, icode, pulses, width, name):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     spice.run(deck(c, vctl, icode, pulses, width, data.name), name, folder, allow=loop.OP_WARNINGS)
-    t, (current,) = spice.read_wrdata(data, 1)
-    return charges(t, current, pulses, width)
+    t, (current, unit) = spice.read_wrdata(data, 2)
+    first = min(start for _, start in pulses)
+    quiet = (t > first - QUIET) & (t < first - LEAD)
+    if np.count_nonzero(quiet) < 2:
+        raise MeasureError("no samples of the bias current before the first pulse")
+    return charges(t, current, pulses, width), float(np.mean(unit[quiet]))
 
 
 def pump_charges(c, folder, vctl, icode, width=100e-12):
-    """Charge of one UP-only and one DN-only pulse into vctl held at vctl, as magnitudes."""
+    """Charge of one UP-only and one DN-only pulse into vctl held at vctl, as magnitudes.
+
+    iu_bias is the bias cell's output current into the pump, for comparison.
+    """
     pulses = [("up", FIRST), ("dn", FIRST + GAP)]
     name = f"pumpq_{icode}_{vctl * 1000:.0f}mv"
-    q_up, q_dn = run(c, folder, vctl, icode, pulses, width, name)
-    return summary(q_up, q_dn, width, icode)
+    (q_up, q_dn), iu_bias = run(c, folder, vctl, icode, pulses, width, name)
+    return {**summary(q_up, q_dn, width, icode), "iu_bias": iu_bias}
 
 
 def pulse_train(c, folder, vctl, icode, kind, count=TRAIN, width=100e-12):
     """Charge of each of count lone pulses of one kind, one reference period apart."""
     pulses = [(kind, FIRST + k * GAP) for k in range(count)]
-    return run(c, folder, vctl, icode, pulses, width, f"train_{kind}_{icode}_{vctl * 1000:.0f}mv")
+    return run(c, folder, vctl, icode, pulses, width, f"train_{kind}_{icode}_{vctl * 1000:.0f}mv")[0]
 
 
 # BENCH
@@ -168,7 +176,7 @@ def main():
             found = pump_charges(c, folder, c["vdd"] - vsg, icode)
             spread[(icode, case)] = found["q_dn"] / found["q_up"] - 1
             print(f"# icode {icode}, {case} vc: q_up {found['q_up'] * 1e15:.3f} fC, q_dn {found['q_dn'] * 1e15:.3f} fC, "
-                  f"Iu {found['iu'] * 1e6:.4f} uA")
+                  f"Iu {found['iu'] * 1e6:.4f} uA, bias {found['iu_bias'] * 1e6:.4f} uA")
         for kind in ("up", "dn"):
             train = pulse_train(c, folder, c["vdd"] - WINDOW["middle"], icode, kind)
             ratchet[(icode, kind)] = train[-1] / train[0] - 1
