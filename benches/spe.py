@@ -1,6 +1,7 @@
 """Static phase error of the PFD and pump with seeded threshold mismatch."""
 
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -8,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 import wave  # noqa: E402
+from model.trim import ICODE_HIGH, ICODE_LOW  # noqa: E402
 
 PERIOD = 4e-9
 OFFSET = 0.25  # cycles from the start of the run to the first charge window
@@ -23,7 +26,12 @@ SEEDS = range(1, 21)
 SIGMA_ONE_FIN = 0.020  # V, divided by sqrt(nfin)
 MISMATCHED = ("pfd", "cp")  # bias mismatch only scales Iu, which sink and source share
 WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
-ICODE = 9
+ICODES = (ICODE_LOW, ICODE_HIGH)  # the codes the trim rule may pick
+CASES = [(icode, case) for icode in ICODES for case in WINDOW]
+POWER_CASE = CASES.index((ICODE_HIGH, "middle"))  # supply power and reset width are read here
+RAMP = 2e-9  # supply ramp from zero, where the operating point is not found directly
+RAMP_STOP = 20e-9
+RAMP_MAX_STEP = 10e-12  # a control buffer stalls the ramp at 100 ps and above
 PSEL = 4
 BRACKET = 25e-12  # nominal skews either side of zero
 
@@ -164,50 +172,72 @@ def clock(name, skews, vdd):
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
-def control_bit(name, high, vdd):
-    return (f"V{name} {name}_src 0 {vdd if high else 0}\n"
+def control_bit(name, high, vdd, supply=None):
+    """A static control bit through a ctl_buf; a high bit follows supply where one is given."""
+    return (f"V{name} {name}_src 0 {(supply or vdd) if high else 0}\n"
             f"R{name} {name}_src {name}_in 1k\n"
             f"C{name} {name}_in 0 1p\n"
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
 def deck(netlist, corner, skews, data, nodeset=None, analysis="tran"):
-    """One case for each vc in WINDOW, each with its own list of skews.
+    """One PFD for each vc in WINDOW, each with its own list of skews, and a pump for each code on it.
 
-    analysis "op" writes every node of a short transient into data instead.
+    The pump at the first code loads the PFD. The others get its outputs through
+    ideal followers, since their switches are the same size, and their Iu is
+    copied from one bias cell, since the bias cell carries no mismatch. That
+    halves the devices that every step evaluates.
+    analysis "op" writes every node of a short transient into data instead, and
+    "ramp" writes the last 100 ps of a supply ramp from zero.
     """
     vdd = corner["vdd"]
-    text = [f"spe: PFD and pump at three vc, {data}",
+    ramp = analysis == "ramp"
+    supply = f"PWL(0 0 {RAMP:.3e} {vdd})" if ramp else f"{vdd}"
+    text = [f"spe: PFD and pump at two codes and three vc, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}",
-            f"Vdd vdd 0 {vdd}", "* CONTROLS"]
-    for bit in range(5):
-        text.append(control_bit(f"icode{bit}", ICODE >> bit & 1, vdd))
+            f"Vdd vdd 0 {supply}", "* CONTROLS"]
+    for icode in ICODES:
+        for bit in range(5):
+            text.append(control_bit(f"icode{bit}c{icode}", icode >> bit & 1, vdd, supply))
     for bit in range(3):
-        text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd))
-    text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
-    icode = " ".join(f"icode{bit}" for bit in range(5))
+        text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd, supply))
+    text += [control_bit("loop_en", 1, vdd, supply), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
     psel = " ".join(f"psel{bit}" for bit in range(3))
+    text += ["* BIAS", f"Xbias ibias vsw vfix vpre {psel} vdda{POWER_CASE} 0 bias", f"Vib ibias ib{POWER_CASE} 0"]
+
     vectors, hold, held = [], [], set()
     cycles = None
-    for k, (case, vsg) in enumerate(WINDOW.items()):
-        vc = vdd - vsg
+    for j, case in enumerate(WINDOW):
         cycles = skews[case]
-        text += [f"* CASE {case.upper()}, vc = {vc:.4f} V",
-                 f"Vdda{k} vdda{k} 0 {vdd}",
-                 clock(f"ref{k}", [0.0] * (len(cycles) + 1), vdd),
-                 clock(f"div{k}", cycles + [cycles[-1]], vdd),
-                 f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd",
-                 f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {icode} vdda{k} 0 cp",
-                 f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
+        text += [f"* PFD {j}, {case} vc",
+                 clock(f"ref{j}", [0.0] * (len(cycles) + 1), vdd),
+                 clock(f"div{j}", cycles + [cycles[-1]], vdd),
+                 f"Xpfd{j} ref{j} div{j} up{j} upb{j} dn{j} dnb{j} lead{j} lag{j} vdd 0 pfd"]
+        hold.append(f".ic v(xpfd{j}.uq)=0 v(xpfd{j}.dq)=0")
+        held |= {f"xpfd{j}.uq", f"xpfd{j}.dq"}
+    for k, (icode, case) in enumerate(CASES):
+        j = list(WINDOW).index(case)
+        vc = vdd - WINDOW[case]
+        code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
+        steer = [f"up{j}", f"upb{j}", f"dn{j}", f"dnb{j}"]
+        text += [f"* PUMP {k}, icode {icode}, {case} vc = {vc:.4f} V", f"Vdda{k} vdda{k} 0 {supply}"]
+        if icode != ICODES[0]:
+            copies = [f"{net}c{k}" for net in steer]
+            text += [f"E{copy} {copy} 0 {net} 0 1" for copy, net in zip(copies, steer)]
+            steer = copies
+        if k != POWER_CASE:
+            text.append(f"Fib{k} vdda{k} ib{k} Vib 1")
+        text += [f"Xcp{k} {' '.join(steer)} out{k} ib{k} {code} vdda{k} 0 cp",
                  f"Vm{k} out{k} vctl{k} 0",
-                 f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
+                 f"Xlf{k} vctl{k} vc{k} vpre loop_en pre_vc pre_fil vdd 0 lf",
                  f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
                  f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
                  f"Vset{k} set{k} 0 {vc:.5f}"]
-        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0")
-        held |= {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
+        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f}")
+        held |= {f"vctl{k}", f"vc{k}"}
         vectors += [f"i(vm{k})"]
-    vectors += ["i(vdda1)", "v(up1)", "v(dn1)"]
+    power_pfd = list(WINDOW).index(CASES[POWER_CASE][1])
+    vectors += [f"i(vdda{POWER_CASE})", f"v(up{power_pfd})", f"v(dn{power_pfd})"]
     # stop just past the last charge window, before the next rising edge
     stop = (len(cycles) + OFFSET) * PERIOD + 10 * EDGE
     text += hold
@@ -219,6 +249,9 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran"):
     text.append(OPTIONS)
     if analysis == "op":
         text += [".control", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii", f"write {data}"]
+    elif ramp:
+        text += [".control", f"tran {STEP:.3e} {RAMP_STOP:.3e} {RAMP_STOP - 100e-12:.3e} {RAMP_MAX_STEP:.3e}",
+                 "set filetype=ascii", f"write {data}"]
     else:
         text += [f".save {' '.join(vectors)}", ".control",
                  f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
@@ -232,14 +265,25 @@ def operating_point(netlist, corner, folder):
 
     A plain op fails at ff, so the operating point is taken from the first point
     of a short transient, which holds the same .ic nodes as every other run.
+    Where that fails too (a latched equaliser), the voltages at the end of a
+    supply ramp from zero guide a second attempt.
     """
-    data = folder / "operating_point.raw"
-    data.unlink(missing_ok=True)
     skews = {case: [0.0] for case in WINDOW}
-    log = spice.run(deck(netlist, corner, skews, data.name, analysis="op"), "operating_point", folder,
+    try:
+        return solve(netlist, corner, folder, skews, "operating_point", "op")
+    except (spice.SimError, MeasureError) as error:
+        print(f"# operating point not found directly ({error}), ramping the supplies")
+    ramped = solve(netlist, corner, folder, skews, "supply_ramp", "ramp")
+    return solve(netlist, corner, folder, skews, "operating_point_ramped", "op", ramped)
+
+
+def solve(netlist, corner, folder, skews, name, analysis, nodeset=None):
+    data = folder / f"{name}.raw"
+    data.unlink(missing_ok=True)
+    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, analysis), name, folder,
                     allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
-        raise spice.SimError("operating_point: failed with a singular matrix")
+        raise spice.SimError(f"{name}: failed with a singular matrix")
     if not data.exists():
         raise spice.SimError(f"{data} is missing")
     return node_voltages(data.read_text())
@@ -281,11 +325,11 @@ def simulate(netlist, corner, skews, name, folder, nodeset=None):
     log = spice.run(deck(netlist, corner, skews, data.name, nodeset), name, folder, allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
-    t, columns = spice.read_wrdata(data, len(WINDOW) + 3)
+    t, columns = spice.read_wrdata(data, len(CASES) + 3)
     charges = {}
-    for k, case in enumerate(WINDOW):
-        starts = PERIOD * (np.arange(len(skews[case])) + OFFSET)
-        charges[case] = list(cycle_charges(t, columns[k], starts, PERIOD))
+    for k, key in enumerate(CASES):
+        starts = PERIOD * (np.arange(len(skews[key[1]])) + OFFSET)
+        charges[key] = list(cycle_charges(t, columns[k], starts, PERIOD))
     return charges, t, columns
 
 
@@ -300,22 +344,27 @@ def nominal_search(netlist, corner, folder, nodeset=None):
     skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
     charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset)
     errors, slopes = {}, {}
-    for case in WINDOW:
-        low, middle, high = zip(skews[case], charges[case])
-        errors[case] = refine((low, high), middle)
-        slopes[case] = (high[1] - low[1]) / (2 * BRACKET)
+    for key in CASES:
+        low, middle, high = zip(skews[key[1]], charges[key])
+        errors[key] = refine((low, high), middle)
+        slopes[key] = (high[1] - low[1]) / (2 * BRACKET)
     return errors, slopes, (t, columns)
 
 
 def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None):
-    """One cycle at the nominal crossing, then a Newton step with the nominal slope.
+    """One cycle at centre (a skew for each vc), then a Newton step with the nominal slope of each pump.
 
     The step errs by the seed's change of pump current times its distance from
-    the nominal crossing, a few percent of a few picoseconds.
+    its nominal crossing, a few percent of a few picoseconds.
     """
     skews = {case: [centre[case]] for case in WINDOW}
     charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset)
-    return {case: newton_step(centre[case], charges[case][0], slopes[case]) for case in WINDOW}
+    return {key: newton_step(centre[key[1]], charges[key][0], slopes[key]) for key in CASES}
+
+
+def shared_centres(errors):
+    """Skew for each vc at which both codes' pumps run: the mean of their nominal crossings."""
+    return {case: float(np.mean([errors[(icode, case)] for icode in ICODES])) for case in WINDOW}
 
 
 def pulse_width(t, v, level, after):
@@ -331,6 +380,13 @@ def pulse_width(t, v, level, after):
     return later[0] - rises[0]
 
 
+def cpu_seconds():
+    """CPU time of this process and the ngspice runs it waited for, the bench's core time."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def main():
     began = time.time()
     corner = spice.corner()
@@ -342,13 +398,15 @@ def main():
     nominal_path.write_text(source)
     nominal_op = operating_point(nominal_path, corner, folder)
     nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op)
-    for case, value in nominal.items():
-        print(f"# nominal, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[case] * 1e6:.2f} uA")
+    for (icode, case), value in nominal.items():
+        print(f"# nominal, icode {icode}, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[(icode, case)] * 1e6:.2f} uA")
+
+    centre = shared_centres(nominal)
 
     # reset width from the up pulse while div leads, pump and bias power at zero skew
-    reset = pulse_width(t, columns[len(WINDOW) + 1], corner["vdd"] / 2, 0.0)
+    reset = pulse_width(t, columns[len(CASES) + 1], corner["vdd"] / 2, 0.0)
     inside = (t >= (1 + OFFSET) * PERIOD) & (t <= (2 + OFFSET) * PERIOD)
-    power = -corner["vdd"] * np.trapezoid(columns[len(WINDOW)][inside], t[inside]) / PERIOD
+    power = -corner["vdd"] * np.trapezoid(columns[len(CASES)][inside], t[inside]) / PERIOD
 
     # SEEDS
     # every seed runs even after one fails, so that a failure is seen with the rest
@@ -357,28 +415,35 @@ def main():
         path = folder / f"seed{seed}.spice"
         path.write_text(with_mismatch(source, seed))
         try:
-            found = seed_search(path, corner, folder, f"seed{seed}", nominal, slopes, nominal_op)
+            found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op)
         except (spice.SimError, MeasureError) as error:
             failed.append(f"seed {seed}: {error}")
             print(f"# seed {seed} failed: {error}")
             continue
-        for case, value in found.items():
-            errors[(seed, case)] = value
-        print(f"# seed {seed}: " + ", ".join(f"{case} {value * 1e12:.2f} ps" for case, value in found.items()))
+        for (icode, case), value in found.items():
+            errors[(seed, icode, case)] = value
+        print(f"# seed {seed}: " + ", ".join(f"{icode}/{case} {value * 1e12:.2f} ps"
+                                            for (icode, case), value in found.items()))
     if failed:
         raise spice.SimError(f"{len(failed)} of {len(SEEDS)} seeds failed; first {failed[0]}")
 
-    (seed, case), value = worst(errors)
+    # RESULTS
+    (seed, icode, case), value = worst(errors)
     _, nominal_worst = worst(nominal)
     spice.figure("worst_ps", abs(value) * 1e12)
+    spice.figure("worst_icode", icode, "{:d}")
     spice.figure("worst_seed", seed, "{:d}")
     spice.figure("worst_vc", corner["vdd"] - WINDOW[case], "{:.4f}")
     spice.figure("worst_signed_ps", value * 1e12)
+    for code, label in ((ICODE_LOW, "low"), (ICODE_HIGH, "high")):
+        _, value = worst({key: error for key, error in errors.items() if key[1] == code})
+        spice.figure(f"worst_{label}_code_ps", abs(value) * 1e12)
+        spice.figure(f"icp_{label}_code_ua", -slopes[(code, "middle")] * 1e6)
     spice.figure("nominal_ps", abs(nominal_worst) * 1e12)
-    spice.figure("icp_ua", -slopes["middle"] * 1e6)
     spice.figure("power_uw", power * 1e6)
     spice.figure("reset_ps", reset * 1e12)
-    print(f"# spe: {time.time() - began:.0f} s")
+    spice.figure("wall_s", time.time() - began, "{:.0f}")
+    spice.figure("cpu_s", cpu_seconds(), "{:.0f}")
 
 
 if __name__ == "__main__":

@@ -186,6 +186,49 @@ def test_deck_guesses_every_node_but_the_held_ones(monkeypatch):
     assert "tran " in text and ".save " in text
 
 
+def test_deck_runs_both_trim_extremes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
+    assert spe.ICODES == (7, 19)
+    assert len(spe.CASES) == 6
+    low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c7 icode1c7 icode2c7 icode3c7 icode4c7 vdda0 0 cp"
+    high = "Xcp5 up2c5 upb2c5 dn2c5 dnb2c5 out5 ib5 icode0c19 icode1c19 icode2c19 icode3c19 icode4c19 vdda5 0 cp"
+    assert low in text and high in text
+    assert "Eup2c5 up2c5 0 up2 0 1" in text and "Ednb2c5 dnb2c5 0 dnb2 0 1" in text
+    # 7 is 00111 and 19 is 10011, least significant bit first
+    for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c19", 0.7), ("icode2c19", 0), ("icode4c19", 0.7)):
+        assert f"V{net} {net}_src 0 {level}\n" in text
+
+
+def test_deck_shares_one_bias_cell(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
+    power = spe.POWER_CASE
+    assert text.count(" bias\n") == 1
+    assert f"Vib ibias ib{power} 0" in text
+    copies = {k for k in range(6) if f"Fib{k} vdda{k} ib{k} Vib 1" in text}
+    assert copies == set(range(6)) - {power}
+    assert text.count(" pfd\n") == 3
+
+
+def test_ramp_deck_starts_every_supply_at_zero(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "ramp.raw", analysis="ramp")
+    supplies = [line for line in text.splitlines() if line.startswith(("Vdd ", "Vdda"))]
+    assert len(supplies) == 7
+    assert all(line.endswith(f"PWL(0 0 {spe.RAMP:.3e} 0.7)") for line in supplies)
+    assert f"tran {spe.STEP:.3e} {spe.RAMP_STOP:.3e} " in text and "write ramp.raw" in text
+
+
+def test_shared_centre_is_the_mean_of_both_codes():
+    errors = {(7, "low"): -4e-12, (19, "low"): -6e-12, (7, "middle"): 1e-12, (19, "middle"): 3e-12,
+              (7, "high"): 0.0, (19, "high"): -2e-12}
+    assert spe.shared_centres(errors) == pytest.approx({"low": -5e-12, "middle": 2e-12, "high": -1e-12})
+
+
 def test_operating_point_deck_writes_every_node(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}

@@ -21,7 +21,7 @@ The sink and the source run all the time and are steered into vctl or into the d
 
 The equaliser compares dum with vctl and sets the current of the source diode, so it holds dum at vctl through the source array itself. The dummy branch then carries no net current in equilibrium, which makes the source current equal to the sink current at the drain voltages that the pump sees, whatever the threshold mismatch between them. What is left is the equaliser's offset, which moves the charge on the steered drains (about 12.5 fF times dum - vctl), and the timing of the two paths through the PFD.
 
-The equaliser is a PMOS pair into slvt diodes, with cross-coupled devices of three quarters of the diode size in parallel. They raise the gain from the pair to the output mirror about fourfold, so errors in the tail, mirror and source diode currents reach the input divided by the same factor. The output mirror drives the source diode, and its ratio (360 to 256 fins) puts dum at vctl across the window at tt, ss and ff. Ncd on dum is the dominant pole of the loop.
+The equaliser is a PMOS pair into slvt diodes, with cross-coupled devices of three quarters of the diode size in parallel. They raise the gain from the pair to the output mirror about fourfold, so errors in the tail, mirror and source diode currents reach the input divided by the same factor. The output mirror drives the source diode, and its ratio (360 to 256 fins) puts dum at vctl across the window at tt, ss and ff. Ncd on dum is the dominant pole of the loop and keeps it slower than any pulse (a time constant of 1 to 2 ns), so the source current holds while a lone UP or DN pulse takes the sink or the source out of the dummy branch.
 
 | Port | Direction | Function |
 |---|---|---|
