@@ -166,6 +166,16 @@ def pulse_train(c, folder, vctl, icode, kind, count=TRAIN, width=100e-12):
 
 # BENCH
 
+def largest(values):
+    """Key of the value of largest magnitude in a dict of finite numbers."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{key} is not finite ({value})")
+    return max(values, key=lambda key: abs(values[key]))
+
+
 def main():
     began = time.time()
     c = spice.corner()
@@ -182,10 +192,10 @@ def main():
             ratchet[(icode, kind)] = train[-1] / train[0] - 1
             print(f"# {kind} train, icode {icode}: " + " ".join(f"{charge * 1e15:.3f}" for charge in train) + " fC")
 
-    key = max(spread, key=lambda name: abs(spread[name]))
+    key = largest(spread)
     spice.figure("dn_up_pct", 100 * spread[key])
     print(f"# dn_up_pct at icode {key[0]}, {key[1]} vc")
-    key = max(ratchet, key=lambda name: abs(ratchet[name]))
+    key = largest(ratchet)
     spice.figure("ratchet_pct", 100 * ratchet[key])
     print(f"# ratchet_pct on the {key[1]} train at icode {key[0]}")
     print(f"# pumpq: {time.time() - began:.0f} s")

@@ -101,3 +101,19 @@ def test_steering_crosses_half_supply_at_the_pulse_edges():
     assert np.interp(6.05e-9, times, levels) == pytest.approx(0.0)
     inverted = pumpq.steering([("up", 2e-9)], "up", 100e-12, 0.7, inverted=True)
     assert inverted.startswith("PWL(0 0.7 ") and " 0)" not in inverted
+
+
+# WORST PICK
+
+def test_largest_in_both_orders():
+    assert pumpq.largest({"a": 0.02, "b": -0.05}) == "b"
+    assert pumpq.largest({"b": -0.05, "a": 0.02}) == "b"
+    assert pumpq.largest({"a": 0.06, "b": -0.05}) == "a"
+    assert pumpq.largest({"b": -0.05, "a": 0.06}) == "a"
+
+
+def test_largest_of_nothing_or_nan_fails():
+    with pytest.raises(pumpq.MeasureError, match="nothing"):
+        pumpq.largest({})
+    with pytest.raises(pumpq.MeasureError, match="not finite"):
+        pumpq.largest({"a": 0.01, "b": float("nan")})
