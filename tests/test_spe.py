@@ -198,7 +198,7 @@ def test_deck_runs_both_trim_extremes(monkeypatch):
     assert "Eup2c5 up2c5 0 up2 0 1" in text and "Ednb2c5 dnb2c5 0 dnb2 0 1" in text
     # 7 is 00111 and 19 is 10011, least significant bit first
     for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c19", 0.7), ("icode2c19", 0), ("icode4c19", 0.7)):
-        assert f"V{net} {net}_src 0 {level}\n" in text
+        assert f"V{net} {net} 0 {level}\n" in text
 
 
 def test_deck_shares_one_bias_cell(monkeypatch):

@@ -2,7 +2,7 @@
 
 ## What we saw
 
-The pumpq testbench (transistors, schematic, bias cell included, vctl held by a source) gives the charge of one 100 ps UP-only and one 100 ps DN-only pulse. With the equaliser as first drawn, at tt and icode 19, q_dn was 9% below q_up at the bottom of the window and 6% above it at the top. A held DN pulse at icode 12 took the source from 29 to 86 µA within 1 ns. After a lone pulse at icode 19 and the lowest vc, dum and vbp rang at about 0.7 ns a period (±16 mV on dum, ±35 mV on vbp) and decayed by a quarter a period, and the ringing coupled ±1.5 µA into vctl through the off switches.
+The pumpq testbench (transistors, schematic, bias cell included, vctl held by a source) gives the charge of one 100 ps UP-only and one 100 ps DN-only pulse. With the equaliser as first drawn, at tt and icode 19, q_dn was 9% below q_up at the bottom of the window and 6% above it at the top. A held DN pulse at icode 12 took the source from 29 to 86 µA within 1 ns. After a lone pulse at icode 19 and the lowest vc, dum and vbp rang at about 0.7 ns a period (±16 mV on dum, ±35 mV on vbp) and lost about a quarter of their amplitude each period, and the ringing coupled ±1.5 µA into vctl through the off switches.
 
 A pattern like the PFD's while div leads (30 ps of DN alone, then 80 ps of both) delivered 0.957 fC a cycle at tt and icode 12, 7% more than the sink current (29.9 µA) times 30 ps.
 
@@ -26,8 +26,8 @@ pumpq after the fix (transistors, schematic, 100 ps pulses, vc = VDD − 0.545, 
 | ff | 19 | 4.800, 5.007, 5.140 fC | 4.789, 4.990, 5.132 fC | 1.851 µA | 1.863 µA |
 
 - q_dn and q_up agree within 0.7% at tt and ff and within 2.3% at ss, where the largest difference is at the lowest vc.
-- At the middle of the window the charge is (8 + icode)·Iu·width within 3.2% at every corner and code. At the top it is up to 2% above.
-- At the bottom of the window the sink gives 6 to 7% less than (8 + icode)·Iu at tt and 11 to 14% less at ss (vc = 0.12 V, 125 °C), because the sink leaves saturation there. Both pulses show it, since the equaliser matches the source to the sink. This is the pump's DC compliance and is not changed here.
+- At the middle of the window the charge is (8 + icode)·Iu·width within 3.2% at every corner and code. At the top it is up to 2.7% above.
+- At the bottom of the window the sink gives 6 to 7% less than (8 + icode)·Iu at tt and 11 to 14% less at ss (vc = 0.12 V, 125 °C), because the sink's current falls with its drain voltage near the bottom of the window. Longer sink devices (168 nm, with their diode) did not help in a scratch run. Both pulses show it, since the equaliser matches the source to the sink. This is the pump's DC compliance and is not changed here.
 - Eight pulses of one kind, one reference period apart, at the middle vc: the last pulse's charge is within 0.8% of the first at every corner and code, so a train does not ratchet the source.
 - With 200 ps pulses at tt and icode 19 the source gives 0.9% more than the sink, and with 400 ps pulses 5.9% more (12% with half the capacitor).
 

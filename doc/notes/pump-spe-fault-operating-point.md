@@ -11,6 +11,6 @@ With positive feedback round the equalising loop, every pump's dum runs to a rai
 ## Fix
 
 - The operating point is first sought as before. If that fails, the testbench ramps every supply and every high control bit from zero to VDD in 2 ns, runs to 20 ns and takes the node voltages of the last 100 ps as the guesses for a second attempt, which holds the same .ic nodes as every other run. The ramp uses a largest step of 10 ps, because with 100 ps or more a control buffer stalls it (timestep too small) while the supply is below 0.4 V.
-- With the deck of three PFDs and one bias cell (note on the static phase error testbench at both trim codes) and the larger capacitor on dum, the first attempt now succeeds for the faulted circuit at ff as well. With the first attempt skipped on purpose, the ramp (65 s) and the second attempt (13 s) reached the same operating point at ff, and five of the six nominal static phase errors agreed with the first attempt's within 0.01 ps. The sixth is icode 7 at the highest vc, where the pump's source is off and the linear crossing lies at about -76 ns in both.
+- With the deck of three PFDs and one bias cell (note on the static phase error testbench at both trim codes) and the larger capacitor on dum, the first attempt now succeeds for the faulted circuit at ff as well. With the first attempt skipped on purpose, the ramp (65 to 83 s) and the second attempt (11 to 13 s) reached the same operating point at ff, although the bias cell had not started by the end of the ramp and gave poor guesses for its own nodes, and five of the six nominal static phase errors agreed with the first attempt's within 0.01 ps. The sixth is icode 7 at the highest vc, where the pump's source is off and the linear crossing lies at about -76 ns in both.
 
 With the fault planted, the pumps' dum sits at a rail (0.70 V or 0 V at ff), the pump current read from the slope is about twice to two and a half times the working pump's, and worst_ps is far above 20 ps at every corner. The figures are listed in the note on the PFD and charge pump.

@@ -16,7 +16,8 @@ Device evaluation is over 90% of the run time, and the deck evaluated 2236 devic
 - The deck holds one PFD for each vc (three in all). The pump at icode 7 loads it, and the pump at icode 19 gets its up, upb, dn and dnb through ideal voltage followers.
 - One bias cell feeds the pump on which power is read, and every other pump gets an ideal copy of its output current.
 - Both pumps at one vc run at one skew, the mean of their nominal crossings (less than 1 ps apart), and each takes its own Newton step with its own slope.
+- The static control bits (icode, psel and the filter switches) come straight from sources. A ctl_buf in front of a bit that never moves gives the same level, and leaving the 13 buffers out saves 8% of a seed run while the charges move by less than 0.3 aC.
 
-The deck now evaluates 1223 devices. A seed takes 8 to 15 s, and the corner 261 s at tt and 280 s at ff (schematic), with the wall time printed as wall_s.
+The deck now evaluates 1171 devices. A seed takes 8 to 15 s, and the corner 261 s at tt and 280 s at ff (schematic), with the wall time printed as wall_s.
 
 At tt the nominal static phase error of the icode 7 pumps, whose circuit is the same in both decks, moved by up to 0.8 ps between the two decks (-4.85, -4.77, -3.45 ps before, -4.05, -4.59, -3.98 ps after), and that of the icode 19 pumps by up to 0.3 ps. Over the 13 seeds that both decks ran, the figures differ by up to 0.58 ps and by 0.17 ps on average. This is the size of the time-step noise of the run and small against the 20 ps limit.
