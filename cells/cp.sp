@@ -82,10 +82,10 @@ Nxb ob oa vss vss nmos_slvt l=84n nfin=192 $ cross-coupled, three quarters of th
 Nmo vbp ob vss vss nmos_slvt l=84n nfin=360 $ all of the source diode's current, falls as dum rises, ratio sets dum at vctl across the window at tt, ss and ff
 * The loop must stay slower than any pulse. A lone UP or DN pulse takes the
 * sink or the source out of the dummy branch, and a loop that answered within
-* the pulse would move the source current while it is steered onto vctl (the
-* design note on the pump source moving during a lone pulse). The capacitor on
-* dum gives the loop a time constant of 1 to 2 ns, so a 200 ps lone pulse moves
-* the source by about 1%, and dum still settles within a few nanoseconds.
+* the pulse would move the source current while it is steered onto vctl (see
+* the note "Pump source moved during a lone pulse"). The capacitor on dum gives
+* the loop a time constant of 1 to 2 ns, so a 200 ps lone pulse moves the
+* source by about 1%, and dum still settles within a few nanoseconds.
 * The drain of the capacitor is left on its own net, because a drain shorted
 * to its source makes the matrix singular in this model.
 Ncd dcap vdd dum vss nmos_lvt l=200n nfin=8000 $ dominant pole of the equalising loop, about 3 pF on dum with the rest of the node (slope of dum under a held DN pulse at tt)
