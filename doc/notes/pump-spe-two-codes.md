@@ -18,6 +18,6 @@ Device evaluation is over 90% of the run time, and the deck evaluated 2236 devic
 - Both pumps at one vc run at one skew, the mean of their nominal crossings (less than 1 ps apart), and each takes its own Newton step with its own slope.
 - The static control bits (icode, psel and the filter switches) come straight from sources. A ctl_buf in front of a bit that never moves gives the same level, and leaving the 13 buffers out saves 8% of a seed run while the charges move by less than 0.3 aC.
 
-The deck now evaluates 1171 devices. A seed takes 8 to 15 s, and the corner 261 s at tt and 280 s at ff (schematic), with the wall time printed as wall_s.
+The deck now evaluates 1171 devices. A seed takes 8 to 15 s, and the corner 232 s of CPU time at tt, 235 s at ss, 258 s at ss_wire2x and 282 s at ff (schematic, on a machine running about ten jobs on eight cores). The testbench prints its wall time as wall_s and its CPU time, ngspice included, as cpu_s.
 
 At tt the nominal static phase error of the icode 7 pumps, whose circuit is the same in both decks, moved by up to 0.8 ps between the two decks (-4.85, -4.77, -3.45 ps before, -4.05, -4.59, -3.98 ps after), and that of the icode 19 pumps by up to 0.3 ps. Over the 13 seeds that both decks ran, the figures differ by up to 0.58 ps and by 0.17 ps on average. This is the size of the time-step noise of the run and small against the 20 ps limit.
