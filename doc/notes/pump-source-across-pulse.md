@@ -26,6 +26,7 @@ pumpq after the fix (transistors, schematic, 100 ps pulses, vc = VDD − 0.545, 
 | ff | 19 | 4.800, 5.007, 5.140 fC | 4.789, 4.990, 5.132 fC | 1.851 µA | 1.863 µA |
 
 - q_dn and q_up agree within 0.7% at tt and ff and within 2.3% at ss, where the largest difference is at the lowest vc.
+- q_up/width equals the sink current of a held UP pulse within 0.1% (tt, icode 7, middle vc, 22.47 against 22.48 µA), so the charge window holds the whole pulse.
 - At the middle of the window the charge is (8 + icode)·Iu·width within 3.2% at every corner and code. At the top it is up to 2.7% above.
 - At the bottom of the window the sink gives 6 to 7% less than (8 + icode)·Iu at tt and 11 to 14% less at ss (vc = 0.12 V, 125 °C), because the sink's current falls with its drain voltage near the bottom of the window. Longer sink devices (168 nm, with their diode) did not help in a scratch run. Both pulses show it, since the equaliser matches the source to the sink. This is the pump's DC compliance and is not changed here.
 - Eight pulses of one kind, one reference period apart, at the middle vc: the last pulse's charge is within 0.8% of the first at every corner and code, so a train does not ratchet the source.
