@@ -24,10 +24,11 @@ DESIGN_N = 16
 # units·delta is held at the design product, since delta is proportional to Kv/N
 RULE_CONSTANT = round(DESIGN_UNITS * DESIGN_KV * TAP_CYCLES * TAP_SPAN / (DESIGN_N * FREF))
 
-# Codes the rule may pick: delta from 11 to 19 counts, which covers Kv/f from
-# about 0.9 to 1.4 per volt with one count of error either way.
+# Codes the rule may pick: delta from 10 to 20 counts, which covers chords of
+# Kv/f from 0.8 to 1.5 per volt with either count phase. The slow corner's band 2
+# reads a chord of 0.91 per volt and a delta of 10.
 ICODE_LOW = 7
-ICODE_HIGH = 19
+ICODE_HIGH = 21
 
 
 class TrimError(ValueError):

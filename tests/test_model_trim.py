@@ -21,7 +21,8 @@ def test_delta_over_both_phases():
 def test_pick_icode():
     assert trim.pick_icode(13) == 15  # 294/13 = 22.6
     assert trim.pick_icode(12) == 17  # 24.5 rounds up
-    assert trim.pick_icode(11) == trim.ICODE_HIGH
+    assert trim.pick_icode(11) == 19  # 26.7
+    assert trim.pick_icode(10) == trim.ICODE_HIGH  # 29.4
     assert trim.pick_icode(19) == trim.ICODE_LOW  # 15.5 less a hair
     assert trim.pick_icode(np.int64(14)) == 13
 
@@ -142,7 +143,7 @@ def test_after_trim_refuses_an_unreachable_target_and_a_code_outside_the_rule():
     with pytest.raises(trim.TrimError):
         trim.after_trim(table, [40], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
     narrow = trim.Bands(table.f_fast, table.f_fast - 0.5 * kv * 0.2, 0.155, 0.355)
-    with pytest.raises(trim.TrimError, match="outside 7 to 19"):
+    with pytest.raises(trim.TrimError, match=f"outside {trim.ICODE_LOW} to {trim.ICODE_HIGH}"):
         trim.after_trim(narrow, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
     with pytest.raises(trim.TrimError):
         trim.after_trim(table, [16], 1.5e-6, lambda band, vc: float("nan"), model.r, model.c1, model.c2)

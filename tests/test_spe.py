@@ -190,14 +190,14 @@ def test_deck_runs_both_trim_extremes(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
-    assert spe.ICODES == (7, 19)
+    assert spe.ICODES == (7, 21)
     assert len(spe.CASES) == 6
     low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c7 icode1c7 icode2c7 icode3c7 icode4c7 vdda0 0 cp"
-    high = "Xcp5 up2c5 upb2c5 dn2c5 dnb2c5 out5 ib5 icode0c19 icode1c19 icode2c19 icode3c19 icode4c19 vdda5 0 cp"
+    high = "Xcp5 up2c5 upb2c5 dn2c5 dnb2c5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 vdda5 0 cp"
     assert low in text and high in text
     assert "Eup2c5 up2c5 0 up2 0 1" in text and "Ednb2c5 dnb2c5 0 dnb2 0 1" in text
-    # 7 is 00111 and 19 is 10011, least significant bit first
-    for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c19", 0.7), ("icode2c19", 0), ("icode4c19", 0.7)):
+    # 7 is 00111 and 21 is 10101, least significant bit first
+    for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7)):
         assert f"V{net} {net} 0 {level}\n" in text
 
 
@@ -224,8 +224,8 @@ def test_ramp_deck_starts_every_supply_at_zero(monkeypatch):
 
 
 def test_shared_centre_is_the_mean_of_both_codes():
-    errors = {(7, "low"): -4e-12, (19, "low"): -6e-12, (7, "middle"): 1e-12, (19, "middle"): 3e-12,
-              (7, "high"): 0.0, (19, "high"): -2e-12}
+    errors = {(7, "low"): -4e-12, (21, "low"): -6e-12, (7, "middle"): 1e-12, (21, "middle"): 3e-12,
+              (7, "high"): 0.0, (21, "high"): -2e-12}
     assert spe.shared_centres(errors) == pytest.approx({"low": -5e-12, "middle": 2e-12, "high": -1e-12})
 
 
