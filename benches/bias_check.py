@@ -1,6 +1,5 @@
 """Bias and loop filter design bench: Iu, vsw, vfix, the taps, supply sensitivity, start-up and precharge."""
 
-import re
 import sys
 import time
 from pathlib import Path
@@ -26,11 +25,6 @@ PRECHARGE_START, CLOSE, LF_STOP = 0.3e-6, 0.6e-6, 0.75e-6
 LF_STEP = 20e-12
 DRIFT_DELAY, DRIFT_SPAN = 50e-9, 100e-9  # drift is read after the closing step has shared out
 RING_GATE_FINS = 810  # vc load gates of the ring and replica
-OP_WARNINGS = (r"^Warning: singular matrix",)  # shorted decoupling devices during gmin stepping
-# With the OSDI devices an operating point now and then ends in NaN at cold
-# corners, and a change of solver reaches the same point. A failed run is
-# therefore repeated once with KLU.
-RETRY_OPTION = ".options klu"
 
 
 class MeasureError(ValueError):
@@ -106,7 +100,7 @@ def psel_bits(k, vdd):
     return "".join(control(f"psel{bit}", vdd * (k >> bit & 1), vdd) for bit in range(3))
 
 
-def op_deck(c, supply, k, dump=False):
+def op_deck(c, supply, k):
     return f"""bias operating point
 {spice.includes()}
 Vdd vdd 0 {supply:.6g}
@@ -122,7 +116,6 @@ let drop_vpre = v(vdd) - v(vpre)
 let iu = i(vib)
 let supply_current = -i(vdd)
 print drop_vsw drop_vfix drop_vpre iu supply_current
-{"print all" if dump else ""}
 .endc
 .end
 """
@@ -166,7 +159,7 @@ wrdata startup.txt drop_vsw drop_vfix iu
 """
 
 
-def lf_deck(c, nodes):
+def lf_deck(c):
     vdd = c["vdd"]
 
     def step(name, before, after, at):
@@ -185,7 +178,6 @@ Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd 0 bias
 Npump ib ib 0 0 nmos_lvt l=40n nfin=2
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 Nring ringd vc vdd vdd pmos_slvt l=40n nfin={RING_GATE_FINS}
-{nodeset(nodes)}
 .tran 10p {LF_STOP:.4g} 0 {LF_STEP:.4g}
 .control
 run
@@ -195,21 +187,7 @@ wrdata precharge.txt v(vpre) v(vctl) v(xlf.x) v(vc)
 """
 
 
-def nodeset(nodes):
-    """.nodeset lines from a dict of node voltages."""
-    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted(nodes.items()))
-
-
 # RUNS
-
-def run_with_retry(deck, name, folder):
-    try:
-        return spice.run(deck, name, folder, allow=OP_WARNINGS)
-    except spice.SimError as error:
-        print(f"# {name}: {error}; repeated with {RETRY_OPTION}", file=sys.stderr)
-        retried = deck.replace("\n.control", f"\n{RETRY_OPTION}\n.control", 1)
-        return spice.run(retried, f"{name}_retry", folder, allow=OP_WARNINGS)
-
 
 def operating_points(c, folder):
     names = ["drop_vsw", "drop_vfix", "drop_vpre", "iu", "supply_current"]
@@ -217,7 +195,7 @@ def operating_points(c, folder):
     for scale in (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP):
         for k in range(TAPS):
             name = f"op_{k}_{scale:.2f}"
-            log = run_with_retry(op_deck(c, c["vdd"] * scale, k), name, folder)
+            log = spice.run(op_deck(c, c["vdd"] * scale, k), name, folder)
             points[(k, scale)] = spice.measures(log, names)
     return points
 
@@ -248,7 +226,7 @@ def report_points(c, points):
 
 def compliance(c, folder):
     for supply in sorted({c["vdd"], COMPLIANCE_VDD}):
-        log = run_with_retry(compliance_deck(c, supply), f"compliance_{supply:.3f}", folder)
+        log = spice.run(compliance_deck(c, supply), f"compliance_{supply:.3f}", folder)
         found = spice.measures(log, ["iu_low", "iu_high"])
         tag = "" if supply == c["vdd"] else f"_{round(supply * 1000)}mv"
         spice.figure(f"iu_at_{IB_HOLD[0]:.2f}v{tag}_ua".replace(".", "p"), found["iu_low"] * 1e6)
@@ -257,7 +235,7 @@ def compliance(c, folder):
 
 
 def startup(c, folder, nominal):
-    run_with_retry(startup_deck(c), "startup", folder)
+    spice.run(startup_deck(c), "startup", folder)
     t, (vsw, vfix, iu) = spice.read_wrdata(folder / "startup.txt", 3)
     times = [settle_time(t, vsw, nominal["drop_vsw"], SETTLED_V),
              settle_time(t, vfix, nominal["drop_vfix"], SETTLED_V),
@@ -267,20 +245,8 @@ def startup(c, folder, nominal):
     spice.figure("startup_vfix_err_mv", (vfix[-1] - nominal["drop_vfix"]) * 1e3)
 
 
-def bias_nodes(c, folder, k):
-    """Node voltages of the bias cell alone at tap k, which seed the larger decks."""
-    log = run_with_retry(op_deck(c, c["vdd"], k, dump=True), f"nodes_{k}", folder)
-    found = re.findall(r"^(xbias\.\w+|vsw|vfix|vpre|ib)\s*=\s*([-+0-9.eE]+)$", log, re.MULTILINE)
-    if not found:
-        raise MeasureError(f"no node voltages in the operating point at tap {k}")
-    return {name: float(value) for name, value in found}
-
-
 def precharge(c, folder):
-    # The bias cell with the filter and the ring's gates fails its operating
-    # point at ff now and then, while the bias alone converges, so the bias
-    # alone seeds the larger deck.
-    run_with_retry(lf_deck(c, bias_nodes(c, folder, PRECHARGE_FROM)), "precharge", folder)
+    spice.run(lf_deck(c), "precharge", folder)
     t, (vpre, vctl, x, vc) = spice.read_wrdata(folder / "precharge.txt", 4)
     target = np.interp(CLOSE, t, vpre)
     start = np.interp(PRECHARGE_START, t, x)

@@ -2,24 +2,34 @@
 .subckt bias ib vsw vfix vpre psel0 psel1 psel2 vdd vss
 
 * IU CORE
-* Iu = Vgs(Nref)/Rb. Nref runs at 3 uA a fin with l=80n, where its Vgs stays
-* within 1% over tt, ss and ff while the current follows 1/rscale (design note
-* on reference densities). The flat point is outside the sizing tables, which
-* stop at l=40n.
-Rb ra vss {250.5k*rscale}
-Npb ra pg vdd vdd pmos_lvt l=80n nfin=2 $ Iu into Rb
-Nref rb ra vss vss nmos_lvt l=80n nfin=2 $ 3 uA a fin, flat Vgs point
-Npr rb pg vdd vdd pmos_lvt l=80n nfin=8 $ 4 Iu into Nref
-Ninv pg rb vss vss nmos_lvt l=80n nfin=1 $ inverting stage of the loop
-Npd pg pg vdd vdd pmos_lvt l=80n nfin=2 $ mirror master, Iu
-Ncc vss rb vss vss nmos_lvt l=80n nfin=6000 $ about 1 pF, dominant pole where the two paths through pg meet
+* Iu = dV/Rb, where dV is the threshold gap between an rvt and an slvt device
+* (about 0.125 V). The gap is a work-function difference, so it holds within 1%
+* over process, temperature and a current that follows 1/rscale, where a single
+* VGS moves by up to 20% (design note on the crossings). Both devices run below
+* 0.2 uA a fin at l=200n, deep in weak inversion, where dV hardly depends on the
+* current. Each is a self-cascode (a wide top device over a triode foot) so that
+* the VDS of Nsb, which moves with vdd, does not move dV. The positive loop
+* through the two mirrors has a gain of about 0.2, so the core needs no
+* compensation capacitor.
+Rb ra vss {84.07k*rscale}
+Nra g g rx vss nmos_rvt l=200n nfin=144
+Nraf rx g vss vss nmos_rvt l=200n nfin=12 $ 0.13 uA a fin at tt
+Nsb pg g sb vss nmos_slvt l=200n nfin=120
+Nsbf sb g ra vss nmos_slvt l=200n nfin=10 $ 1.2 times the density of Nraf, the flattest dV over corners and crossings
 
-* OUTPUT TO THE PUMP
-Npo ib pg vdd vdd pmos_lvt l=80n nfin=2 $ Iu, same size and similar VSD as Npb
-
-* NMOS MIRROR GATE
-Npn nb pg vdd vdd pmos_lvt l=80n nfin=2 $ Iu
-Nnd nb nb vss vss nmos_lvt l=80n nfin=1 $ diode, 1.5 uA a fin
+* PMOS MIRROR
+* Every copy that must match is the same self-cascode unit, 24 fins over a 2-fin
+* foot per Iu. From 0.25 V to 0.45 V of VSD it holds its current within 1% at
+* every corner, where a single 80 nm device moves by 4% to 7%.
+Npd pg pg pdx vdd pmos_slvt l=80n nfin=24 $ master, Iu
+Npdf pdx pg vdd vdd pmos_slvt l=80n nfin=2
+Npa g pg pax vdd pmos_slvt l=80n nfin=24 $ Iu into Nra
+Npaf pax pg vdd vdd pmos_slvt l=80n nfin=2
+Npo ib pg pox vdd pmos_slvt l=80n nfin=24 $ Iu to the pump
+Npof pox pg vdd vdd pmos_slvt l=80n nfin=2
+Npn nb pg pnx vdd pmos_slvt l=80n nfin=24 $ Iu, tells the start-up that the core runs
+Npnf pnx pg vdd vdd pmos_slvt l=80n nfin=2
+Nnd nb nb vss vss nmos_lvt l=80n nfin=1
 
 * START-UP
 * su is high only while the mirror is off. The pull-up is a weak stack so that
@@ -32,18 +42,16 @@ Nsuo su nb vss vss nmos_lvt l=80n nfin=8 $ pulls su down once the core runs
 Nsuk pg su vss vss nmos_rvt l=40n nfin=1 $ kicks the mirror gate low while su is high
 
 * VDD-REFERENCED STRING
-* A loop holds the drop from vdd to sense at the VSG of Nspd, so every node of
-* the string is a fixed drop below vdd and the drops are resistor ratios times
-* that VSG. Nbot sits near triode at the lowest tap (0.12 V at ss), which the
-* loop absorbs. vfix divides between vdd and t0, so Rf and Rf2 can be moved
-* without touching the string.
+* The string loop holds t7 at dref. Every node of the string is then a fixed
+* drop below vdd, a resistor ratio times dV. Nbot sits near triode at the
+* lowest tap (0.1 V at ss), which the loop absorbs. vfix divides between vdd and
+* t0, so Rf and Rf2 can be moved without touching the string.
 Rs vdd vsw {29.17k*rscale}
 Ra vsw t7 {28.33k*rscale}
 R76 t7 t6 {4.762k*rscale}
 R65 t6 t5 {4.762k*rscale}
 R54 t5 t4 {4.762k*rscale}
-Rx t4 sense {0.287k*rscale}
-Ry sense t3 {4.475k*rscale}
+R43 t4 t3 {4.762k*rscale}
 R32 t3 t2 {4.762k*rscale}
 R21 t2 t1 {4.762k*rscale}
 R10 t1 t0 {4.762k*rscale}
@@ -52,25 +60,28 @@ Rf vdd vfix {75.0k*rscale}
 Rf2 vfix t0 {15.83k*rscale}
 
 * STRING LOOP
-* The pair compares sense with the diode Nspd, so its two devices see the same
-* VSD and their drain-induced shifts cancel as vdd moves. A single PMOS sensing
-* its own VSG moved the drops by 0.1%/% at ss.
-Nspd dref dref vdd vdd pmos_lvt l=80n nfin=3 $ 3.5 uA a fin, flat VSG point
-Nsld dref nb sx vss nmos_lvt l=80n nfin=60 $ with Nslb about 7 Iu
-Nslb sx nb vss vss nmos_lvt l=80n nfin=9 $ triode foot, so dref's current ignores vdd
-Nstl stl pg vdd vdd pmos_lvt l=80n nfin=4 $ tail, 2 Iu
-Nspa sa dref stl vdd pmos_lvt l=40n nfin=4 $ 0.4 uA a fin, gm/ID above 18 (sizing tables, current per fin)
-Nspb smb sense stl vdd pmos_lvt l=40n nfin=4
+* Nsld and Rk copy Nsb and Rb at four times the width, so 4 Iu flows through
+* Rref with no mirror in between, and dref sits 4·dV·Rref/Rb below vdd. t7 is
+* the compare point because dref must leave Nsld 0.18 V of VDS at 0.665 V.
+Rref vdd dref {57.52k*rscale}
+Nsld dref g sk vss nmos_slvt l=200n nfin=480 $ 4 Iu
+Nsldf sk g sx vss nmos_slvt l=200n nfin=40
+Rk sx vss {21.02k*rscale} $ Rb/4
+Nstl stl pg vdd vdd pmos_slvt l=80n nfin=4 $ tail, about 2 Iu
+Nspa sa dref stl vdd pmos_slvt l=40n nfin=4 $ 0.4 uA a fin, below the gm/ID 18 column (sizing tables, current per fin)
+Nspb smb t7 stl vdd pmos_slvt l=40n nfin=4
 Nsmb smb smb vss vss nmos_lvt l=80n nfin=4 $ low-VGS mirror leaves VSD for the pair
 Nsma sa smb vss vss nmos_lvt l=80n nfin=4
-Nscc vss sa vss vss nmos_lvt l=80n nfin=6000 $ about 1 pF, dominant pole of the string loop
+Cscc sa vss {0.27p*cscale} $ dominant pole of the string loop
 
 * DECOUPLING TO VDD
-* Above the string loop's bandwidth the outputs must still follow vdd. vfix
-* gets a capacitor to vdd, and vsw one to vfix because a capacitor across the
-* 0.175 V from vdd to vsw would sit unbiased.
-Ndfx vdd vfix vdd vdd pmos_slvt l=80n nfin=32000 $ about 4 pF at VSG 0.45
-Ndsw vfix vsw vfix vss nmos_slvt l=80n nfin=18000 $ about 2 pF at VGS 0.275
+* Above the string loop's bandwidth the outputs must still follow vdd. These
+* and the other capacitors of the cell are ideal, like the filter's. MOS
+* capacitors of 6000 to 32000 fins gave singular matrices in the operating
+* point and stalled transients in every deck that held the cell (design note
+* on the capacitors).
+Cdfx vfix vdd {5.7p*cscale}
+Cdsw vsw vdd {2.3p*cscale}
 
 * TAP SELECT
 Ni0p s0b psel0 vdd vdd pmos_lvt l=20n nfin=1 $ each inverter drives four 1-fin gates
@@ -98,18 +109,18 @@ Nm21 tsel psel2 n1 vss nmos_lvt l=20n nfin=1
 * Two stages with Miller compensation. The input pair runs deep in weak
 * inversion and its mirror is slvt, so the pair keeps its VSD at the lowest tap
 * and the tail keeps its VSD at the highest.
-Nbt bt pg vdd vdd pmos_lvt l=80n nfin=4 $ tail, 2 Iu
+Nbt bt pg vdd vdd pmos_slvt l=80n nfin=3 $ tail, about 1.7 Iu
 Nba ba vpre bt vdd pmos_lvt l=20n nfin=8 $ 0.2 uA a fin, below the gm/ID 18 column (sizing tables)
 Nbb bg tsel bt vdd pmos_lvt l=20n nfin=8
 Nbm ba ba vss vss nmos_slvt l=40n nfin=4 $ VGS near 0.2 V leaves the pair VSD at tap 0
 Nbo bg ba vss vss nmos_slvt l=40n nfin=4
 Nbn vpre bg vss vss nmos_slvt l=40n nfin=260 $ same fin current as the mirror, so bg rests at the mirror VGS
-Nbp vpre pg vdd vdd pmos_lvt l=80n nfin=130 $ 65 Iu, about 100 uA, 22 pF up by 0.1 V in 25 ns
-Nbc vpre bg vpre vss nmos_lvt l=80n nfin=20000 $ Miller capacitor, 22 aF a fin near zero bias (sizing tables, Cgg at VGS 0)
+Nbp vpre pg vdd vdd pmos_slvt l=80n nfin=108 $ about 65 Iu, 100 uA at tt
+Cbc vpre bg {0.44p*cscale} $ Miller capacitor
 
 * WIRING
 Cw1 ra vss {cwire}
-Cw2 rb vss {cwire}
+Cw2 g vss {cwire}
 Cw3 pg vss {cwire}
 Cw4 ib vss {cwire}
 Cw5 nb vss {cwire}
@@ -119,7 +130,6 @@ Cw39 su2 vss {cwire}
 Cw40 su3 vss {cwire}
 Cw8 vsw vss {cwire}
 Cw9 t7 vss {cwire}
-Cw10 sense vss {cwire}
 Cw11 t6 vss {cwire}
 Cw12 t5 vss {cwire}
 Cw13 t4 vss {cwire}
@@ -131,6 +141,13 @@ Cw19 vfix vss {cwire}
 Cw20 dref vss {cwire}
 Cw34 stl vss {cwire}
 Cw35 smb vss {cwire}
+Cw42 pax vss {cwire}
+Cw43 pdx vss {cwire}
+Cw44 pox vss {cwire}
+Cw45 pnx vss {cwire}
+Cw46 rx vss {cwire}
+Cw47 sb vss {cwire}
+Cw48 sk vss {cwire}
 Cw36 sa vss {cwire}
 Cw37 sx vss {cwire}
 Cw21 s0b vss {cwire}

@@ -2,12 +2,12 @@
 
 ## Bias
 
-The bias cell makes four things from one threshold-referenced loop and one VDD-referenced loop.
+The bias cell makes four things from one threshold-gap reference and one VDD-referenced loop.
 
-- **Iu.** A self-biased core forces the VGS of Nref onto Rb, so Iu = VGS(Nref)/Rb. Rb is an ideal resistor scaled by rscale, the same kind as the filter's R, so Icp·R keeps to the reference voltage and does not spread with the resistors. Nref runs at 3 µA a fin with l = 80 nm, where its VGS stays within 1% over tt, ss and ff while the current follows 1/rscale. A PMOS copy (Npo) sources Iu into the pump's ib diode.
-- **The string.** A resistor string hangs from VDD. A second loop holds the drop from VDD to the string node sense at the VSG of a PMOS diode (Nspd, 3.5 µA a fin, also at a flat point) and sinks the string current through Nbot. Every node of the string is then a resistor ratio times that VSG below VDD: vsw (175 mV), the eight precharge taps (0.545 V down to 0.345 V in steps of 0.2/7 V) and, through its own divider Rf and Rf2 from VDD to the lowest tap, vfix (450 mV). The drops do not depend on the resistor corner. The pair of the string loop compares two PMOS gates at equal VSD, so the drain-induced shifts cancel as VDD moves.
-- **vpre.** A binary tree of NMOS switches picks the tap given by psel, and a two-stage Miller-compensated buffer drives vpre. Its output stage sources 65·Iu (about 100 µA at tt), which moves the 22 pF filter by 0.1 V in about 35 ns through the filter's switches.
-- **Start-up.** While the mirror is off, a weak pull-up raises su and Nsuk pulls the mirror gate low. Once the core runs, Nsuo holds su near vss and Nsuk leaks under 0.2 nA at every corner.
+- **Iu.** The core compares an rvt and an slvt device at nearly the same current density, with Rb in the source of the slvt one, so Iu = dV/Rb, where dV (about 0.125 V) is the gap between their thresholds. The gap comes from the work functions, so it moves by less than 1% over process, temperature and the 1/rscale spread of the current, where a single VGS moves by up to 20%. Rb is an ideal resistor scaled by rscale, the same kind as the filter's R, so Icp·R keeps to the reference voltage. Both devices are self-cascodes at l = 200 nm below 0.2 µA a fin. The PMOS mirror is built from one self-cascode unit (24 fins over a 2-fin foot per Iu), and a copy (Npo) sources Iu into the pump's ib diode.
+- **The string.** A resistor string hangs from VDD. A copy of the slvt device and Rb at four times the width sinks 4·Iu through Rref, so dref sits 4·dV·Rref/Rb below VDD. A second loop holds the string's tap t7 at dref and sinks the string current through Nbot. Every node of the string is then a resistor ratio times dV below VDD: vsw (175 mV), the eight precharge taps (0.545 V down to 0.345 V in steps of 0.2/7 V) and, through its own divider Rf and Rf2 from VDD to the lowest tap, vfix (450 mV). The drops do not depend on the resistor corner.
+- **vpre.** A binary tree of NMOS switches picks the tap given by psel, and a two-stage Miller-compensated buffer drives vpre. Its output stage sources about 65·Iu (97 µA at tt).
+- **Start-up.** While the mirror is off, a weak pull-up raises su and Nsuk pulls the mirror gate low. Once the core runs, Nsuo holds su near vss.
 
 | Port | Direction | Value at tt | Load it expects |
 |---|---|---|---|
@@ -17,9 +17,9 @@ The bias cell makes four things from one threshold-referenced loop and one VDD-r
 | vpre | out | tap psel, VDD - 0.545 V + psel·0.2/7 V | the filter through the lf switches |
 | psel0..psel2 | in | full-swing control bits | |
 
-The Iu core and the string loop are both stable with margin. The core has 36 to 46 dB of loop gain and 67° to 73° of phase margin, and the string loop has 37 to 52 dB and 83° to 86° (AC loop gain at tt, ss and ff, schematic).
+The core's positive loop through the two mirrors has a gain of about 0.2, so it needs no compensation. The string loop's dominant pole is Cscc on the pair output.
 
-vfix has about 4 pF to VDD and vsw about 2 pF to vfix, so both follow VDD above the string loop's bandwidth. Their DC source impedance is about 13 kΩ (vfix) and 20 kΩ (vsw). Of a ripple on VDD at 50 MHz, 1.0% reaches VDD - vsw at tt, 2.0% at ss and 0.5% at ff, and 0.6%, 1.3% and 0.3% reach VDD - vfix. The worst point is 4.1% on vsw at 10 MHz at ss.
+vfix has 5.7 pF to VDD and vsw 2.3 pF to VDD, so both follow VDD above the string loop's bandwidth. Every capacitor in the cell is ideal and scaled by cscale (see the note on the MOS capacitors and convergence).
 
 To move vfix, change Rf and Rf2 together. The drop is 0.545 V·Rf/(Rf + Rf2), and the branch current is 0.545 V/(Rf + Rf2).
 
@@ -29,44 +29,37 @@ C2 runs from vctl to VDD, and R runs from vctl to x with C1 from x to VDD. All t
 
 ## Results
 
-The figures come from `benches/bias_check.py`, run through a temporary signoff configuration that lists bias, lf and ctl_buf, at each corner (schematic). The sensitivities are the worse side of VDD ± 1%. A track error is d(VDD - V)/dVDD.
+The figures come from `benches/bias_check.py` at each corner (schematic), run with a corner header of the signoff kind written by `benches/bias_crossings.py`. The sensitivities are the worse side of VDD ± 1%. A track error is d(VDD - V)/dVDD. The last column gives the previous cell (a VGS reference and MOS capacitors) on the same bench at ss.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Iu (µA) | 1.503 | 1.260 | 1.857 |
-| Iu·rscale (µA) | 1.503 | 1.512 | 1.486 |
-| Iu change per 1% of VDD (%) | -0.049 | -0.115 | -0.024 |
-| Iu from ib at 0.25 V to 0.35 V (%) | 1.7 | 2.4 | 1.4 |
-| VDD - vsw (mV) | 175.4 | 176.3 | 174.0 |
-| vsw track error | 0.0007 | 0.0007 | 0.0010 |
-| VDD - vfix (mV) | 450.0 | 451.5 | 447.0 |
-| vfix track error | 0.0019 | 0.0018 | 0.0025 |
-| worst tap error (mV) | 1.0 | 3.6 | -3.1 |
-| worst tap change per 1% of VDD (%) | 0.005 | 0.026 | -0.024 |
-| bias power (µW) | 99 | 79 | 130 |
-| start-up from every node at 0 (ns) | 855 | 861 | 854 |
-| filter precharge, 0.1 V (ns) | 34 | 48 | 25 |
-| filter precharge, to 1 mV (ns) | 77 | 141 | 54 |
-| vc step when the loop closes (mV) | 0.010 | 0.016 | 0.001 |
-| vc drift over the next 100 ns (mV) | 0.0006 | -0.0028 | 0.0020 |
+| Figure | tt | ss | ff | ss_wire2x | previous, ss |
+|---|---|---|---|---|---|
+| Iu (µA) | 1.500 | 1.268 | 1.870 | 1.268 | 1.260 |
+| Iu·rscale (µA) | 1.500 | 1.522 | 1.496 | 1.522 | 1.512 |
+| Iu change per 1% of VDD (%) | 0.024 | 0.030 | 0.024 | 0.030 | -0.115 |
+| Iu from ib at 0.25 V to 0.35 V (%) | 0.20 | 0.29 | 0.20 | 0.29 | 2.4 |
+| VDD - vsw (mV) | 174.8 | 176.1 | 174.3 | 176.1 | 176.4 |
+| vsw track error | 0.0030 | 0.0078 | 0.0023 | 0.0078 | 0.0009 |
+| VDD - vfix (mV) | 449.2 | 452.5 | 448.1 | 452.5 | 451.6 |
+| vfix track error | 0.0070 | 0.0192 | 0.0052 | 0.0192 | 0.0014 |
+| worst tap error (mV) | -1.2 | 2.4 | -2.5 | 2.4 | 3.5 |
+| worst tap change per 1% of VDD (%) | 0.014 | 0.062 | 0.011 | 0.062 | 0.025 |
+| bias power (µW) | 91 | 72 | 121 | 72 | 79 |
+| start-up from every node at 0 (ns) | 550 | 684 | 431 | 684 | 861 |
+| filter precharge, 0.1 V (ns) | 36 | 55 | 24 | 55 | 48 |
+| filter precharge, to 1 mV (ns) | 81 | 130 | 51 | 130 | 141 |
+| vc step when the loop closes (mV) | -0.004 | 0.003 | -0.014 | 0.007 | 0.003 |
+| vc drift over the next 100 ns (mV) | -0.011 | -0.013 | -0.013 | -0.013 | -0.013 |
 
-The start-up time runs from the start of a 200 ns supply ramp until vsw and vfix are within 1 mV of their operating points and Iu is within 1%. Iu is up within 100 ns of the end of the ramp. The decoupling capacitors set the rest. The precharge moves the filter from tap 2 to tap 6 (about 0.11 V) with the ring's vc gates as load and no pump current. The drift is read from 50 ns after loop_en rises, once the closing step has spread over C1.
+The start-up time runs from the start of a 200 ns supply ramp until vsw and vfix are within 1 mV of their operating points and Iu is within 1%. The precharge moves the filter from tap 2 to tap 6 (about 0.11 V) with the ring's vc gates as load and no pump current. The drift is read from 50 ns after loop_en rises, once the closing step has spread over C1.
+
+The drops now follow VDD more than before, by up to 0.06% per 1% at ss. The slvt copy that sinks 4·Iu through Rref has only 0.18 V of VDS at 0.665 V, and its drain moves with VDD. At ±5% of supply that is ±1.6 mV on tap 0 and ±0.3 mV on vsw. The push bench at tt gives 0.0066%/% with this cell against 0.0167%/% with the previous one (schematic). A string loop with an NMOS pair that compares at vsw would give the copy about 0.35 V and remove most of it.
 
 ## Crossings
 
-The same bench was run once outside signoff at the crossings that the specification's ranges allow (schematic).
-
-| Case | Iu·rscale (µA) | VDD - vsw (mV) | worst tap error (mV) | Result |
-|---|---|---|---|---|
-| ss, -40 °C, 0.665 V | 1.565 | 179.9 | +15 | works, tap 0 15 mV below the window |
-| ff, 125 °C, 0.665 V | 1.402 | 166.5 | -27 | works, tap 7 17 mV above the window |
-| ss transistors, R -20%, C -10% | 1.795 | 202.8 | +76 | string out of regulation |
-| ff transistors, R +20%, C +10% | 1.364 | 159.5 | -48 | works, tap 7 31 mV above the window |
-
-The threshold references are flat only where the process shift and the temperature shift cancel with the current following 1/rscale, which is the signoff pairing. With slow transistors and low resistors, both references rise by 12% to 20% and the string asks for a lowest tap 0.61 V below a 0.665 V supply. Nbot runs out of VDS, the loop opens and the drops follow VDD. This case is open. A reference that is flat against resistor spread on its own (a combination of a PTAT and a threshold term) would close it.
+The signoff corners pair slow transistors with hot silicon and high resistors, and fast with cold and low. The crossings that the specification's ranges also allow are run by `make crossings-bias` and recorded in the note on the bias crossings. The previous cell lost regulation at three of the four (taps up to 97 mV off). The threshold-gap reference keeps every tap within 3 mV and VDD - vsw within 1.5 mV of 175 mV at all four.
 
 ## Notes for the neighbouring blocks
 
-- Iu follows 1/rscale by design (1.26 µA at ss, 1.86 µA at ff), so Iu·R of the filter holds within 1.1%.
-- vsw and vfix need about 0.9 µs from power-up. The controller should leave reset after that.
-- A deck that holds the bias cell with other blocks can fail its operating point at ff. Solve the bias cell alone first and pass its node voltages as .nodeset (see the note on the operating point at ff).
+- Iu follows 1/rscale by design (1.27 µA at ss, 1.87 µA at ff), so Iu·R of the filter holds within 1.5%, and within 2% at the crossings.
+- vsw and vfix need about 0.7 µs from power-up. The controller should leave reset after that.
+- The cell needs no .nodeset and prints no singular-matrix warning in its operating point (see the note on the MOS capacitors and convergence).

@@ -11,3 +11,5 @@ The failures move from point to point with small changes of the supply or of unr
 | .nodeset inside the subcircuit | 2 |
 
 None of them is robust, so the cell keeps drain, source and bulk of each MOS capacitor on the rail. Benches solve the bias cell alone first and pass its node voltages to the larger deck as .nodeset, which converges at once. The design bench does this for the precharge run and repeats any failed run once with KLU.
+
+The MOS capacitors turned out to be the cause. With ideal capacitors in their place the bias cell converges at every corner and crossing without .nodeset, retry or warning, and the design bench no longer seeds the precharge deck (see the note on the MOS capacitors and convergence).

@@ -9,4 +9,4 @@ We swept diode-connected devices at l = 80 nm over density at each corner and re
 | nmos_lvt l=80n | 3 µA a fin | 0.369 V | -0.7% | -0.4% |
 | pmos_lvt l=80n | 3.5 µA a fin | 0.43 V | about -0.5% | about +0.1% |
 
-Nref now runs at 3 µA a fin and the PMOS diode Nspd at about 3.5 µA a fin. The slow-process threshold rise and the hot threshold fall cancel at these points, with the current following 1/rscale. The cancellation holds only at the signoff pairings (ss hot, ff cold). The crossings are listed in the bias design note.
+Nref now runs at 3 µA a fin and the PMOS diode Nspd at about 3.5 µA a fin. The slow-process threshold rise and the hot threshold fall cancel at these points, with the current following 1/rscale. The cancellation holds only at the signoff pairings (ss hot, ff cold). At the crossings it failed, and both references were replaced by the threshold gap of an rvt and an slvt device (see the note on the bias crossings).
