@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock clean
+.PHONY: all setup sizing unit signoff pending test lock crossings-bias clean
 
 all: sizing
 
@@ -47,6 +47,11 @@ lock: setup
 	signoff sim signoff/saiga.toml loop --corner tt
 	$(PY) benches/lockplot.py build/signoff/saiga.sim.loop/spec/loop/tt/settle.csv build/lock_tt.png
 	@echo "lock transient plot: build/lock_tt.png"
+
+# CROSSINGS
+# Process, temperature and passive corners that signoff does not pair.
+crossings-bias: setup
+	$(PY) benches/bias_crossings.py build/crossings/bias
 
 clean:
 	rm -rf build
