@@ -5,16 +5,17 @@
 * Iu = dV/Rb, where dV is the threshold gap between an rvt and an slvt device
 * (about 0.125 V). The gap is a work-function difference, so it holds within 1%
 * over process, temperature and a current that follows 1/rscale, where a single
-* VGS moves by up to 20% (design note on the crossings). Both devices run below
+* VGS moves by up to 20% (note on the bias crossings). Both devices run below
 * 0.2 uA a fin at l=200n, deep in weak inversion, where dV hardly depends on the
 * current. Each is a self-cascode (a wide top device over a triode foot) so that
 * the VDS of Nsb, which moves with vdd, does not move dV. The positive loop
 * through the two mirrors has a gain of about 0.2, so the core needs no
-* compensation capacitor.
+* compensation capacitor. The devices sit outside the sizing tables, which stop
+* at l=40n, and were chosen by the sweep in the note on the bias crossings.
 Rb ra vss {84.07k*rscale}
-Nra g g rx vss nmos_rvt l=200n nfin=144
+Nra g g rx vss nmos_rvt l=200n nfin=144 $ top, 12 times the foot
 Nraf rx g vss vss nmos_rvt l=200n nfin=12 $ 0.13 uA a fin at tt
-Nsb pg g sb vss nmos_slvt l=200n nfin=120
+Nsb pg g sb vss nmos_slvt l=200n nfin=120 $ top, 12 times the foot
 Nsbf sb g ra vss nmos_slvt l=200n nfin=10 $ 1.2 times the density of Nraf, the flattest dV over corners and crossings
 
 * PMOS MIRROR
@@ -29,7 +30,7 @@ Npo ib pg pox vdd pmos_slvt l=80n nfin=24 $ Iu to the pump
 Npof pox pg vdd vdd pmos_slvt l=80n nfin=2
 Npn nb pg pnx vdd pmos_slvt l=80n nfin=24 $ Iu, tells the start-up that the core runs
 Npnf pnx pg vdd vdd pmos_slvt l=80n nfin=2
-Nnd nb nb vss vss nmos_lvt l=80n nfin=1
+Nnd nb nb vss vss nmos_lvt l=80n nfin=1 $ diode, 1.5 uA a fin
 
 * START-UP
 * su is high only while the mirror is off. The pull-up is a weak stack so that
@@ -44,7 +45,7 @@ Nsuk pg su vss vss nmos_rvt l=40n nfin=1 $ kicks the mirror gate low while su is
 * VDD-REFERENCED STRING
 * The string loop holds t7 at dref. Every node of the string is then a fixed
 * drop below vdd, a resistor ratio times dV. Nbot sits near triode at the
-* lowest tap (0.1 V at ss), which the loop absorbs. vfix divides between vdd and
+* lowest tap (0.12 V at ss), which the loop absorbs. vfix divides between vdd and
 * t0, so Rf and Rf2 can be moved without touching the string.
 Rs vdd vsw {29.17k*rscale}
 Ra vsw t7 {28.33k*rscale}
@@ -62,10 +63,11 @@ Rf2 vfix t0 {15.83k*rscale}
 * STRING LOOP
 * Nsld and Rk copy Nsb and Rb at four times the width, so 4 Iu flows through
 * Rref with no mirror in between, and dref sits 4·dV·Rref/Rb below vdd. t7 is
-* the compare point because dref must leave Nsld 0.18 V of VDS at 0.665 V.
+* the compare point because dref must leave the copy about 0.2 V of VDS at
+* 0.665 V.
 Rref vdd dref {57.52k*rscale}
 Nsld dref g sk vss nmos_slvt l=200n nfin=480 $ 4 Iu
-Nsldf sk g sx vss nmos_slvt l=200n nfin=40
+Nsldf sk g sx vss nmos_slvt l=200n nfin=40 $ four times Nsbf
 Rk sx vss {21.02k*rscale} $ Rb/4
 Nstl stl pg vdd vdd pmos_slvt l=80n nfin=4 $ tail, about 2 Iu
 Nspa sa dref stl vdd pmos_slvt l=40n nfin=4 $ 0.4 uA a fin, below the gm/ID 18 column (sizing tables, current per fin)
