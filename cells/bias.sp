@@ -8,9 +8,9 @@
 * VGS moves by up to 20% (note on the bias crossings). Both devices run below
 * 0.2 uA a fin at l=200n, deep in weak inversion, where dV hardly depends on the
 * current. Each is a self-cascode (a wide top device over a triode foot) so that
-* the VDS of Nsb, which moves with vdd, does not move dV. The positive loop
-* through the two mirrors has a gain of about 0.2, so the core needs no
-* compensation capacitor. The devices sit outside the sizing tables, which stop
+* the VDS of Nsb, which moves with vdd, does not move dV. The loop through the
+* two mirrors is positive with a gain below one (about 0.2 by hand, from the
+* degeneration by Rb), so the core needs no compensation capacitor. The devices sit outside the sizing tables, which stop
 * at l=40n, and were chosen by the sweep in the note on the bias crossings.
 Rb ra vss {84.07k*rscale}
 Nra g g rx vss nmos_rvt l=200n nfin=144 $ top, 12 times the foot
@@ -66,6 +66,7 @@ Rf2 vfix t0 {15.83k*rscale}
 * the compare point because dref must leave the copy about 0.2 V of VDS at
 * 0.665 V.
 Rref vdd dref {57.52k*rscale}
+Cref vdd dref {0.5p*cscale} $ keeps dref on vdd above 5 MHz against the drain of Nsld
 Nsld dref g sk vss nmos_slvt l=200n nfin=480 $ 4 Iu
 Nsldf sk g sx vss nmos_slvt l=200n nfin=40 $ four times Nsbf
 Rk sx vss {21.02k*rscale} $ Rb/4

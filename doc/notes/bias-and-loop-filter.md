@@ -17,9 +17,17 @@ The bias cell makes four things from one threshold-gap reference and one VDD-ref
 | vpre | out | tap psel, VDD - 0.545 V + psel·0.2/7 V | the filter through the lf switches |
 | psel0..psel2 | in | full-swing control bits | |
 
-The core's positive loop through the two mirrors has a gain of about 0.2, so it needs no compensation. The string loop's dominant pole is Cscc on the pair output.
+The core's loop through the two mirrors is positive with a gain below one (about 0.2 by hand, from the degeneration by Rb), so it needs no compensation. The string loop's dominant pole is Cscc on the pair output. Both settle in the trap start-up runs at every corner and crossing and stay within 1 mV to the end of the 2 µs run.
 
-vfix has 5.7 pF to VDD and vsw 2.3 pF to VDD, so both follow VDD above the string loop's bandwidth. Every capacitor in the cell is ideal and scaled by cscale (see the note on the MOS capacitors and convergence).
+vfix has 5.7 pF to VDD and vsw 2.3 pF to VDD, so both follow VDD above the string loop's bandwidth. dref has 0.5 pF to VDD. Without it the drain of the 4·Iu copy held dref back from VDD above a few MHz, and 2.3% of a 50 MHz ripple reached VDD - vfix at ff. Every capacitor in the cell is ideal and scaled by cscale (see the note on the MOS capacitors and convergence). The share of a ripple on VDD that reaches the drops (AC supply transfer, schematic):
+
+| Corner | VDD - vsw, 50 MHz | VDD - vfix, 50 MHz | VDD - vsw, worst below 100 MHz | VDD - vfix, worst below 100 MHz |
+|---|---|---|---|---|
+| tt | 0.24% (0.99%) | 0.36% (0.64%) | 1.05% at 5.6 MHz (1.24%) | 1.81% at 4.5 MHz (0.82%) |
+| ss | 0.40% (2.08%) | 0.62% (1.39%) | 1.78% at 5.0 MHz (4.36%) | 3.01% at 4.0 MHz (2.98%) |
+| ff | 0.26% (0.55%) | 0.39% (0.34%) | 0.98% at 7.1 MHz (0.58%) | 1.68% at 5.6 MHz (0.37%) |
+
+The figures in parentheses are the previous cell's on the same run. The slower peaks come from the string loop's lower bandwidth together with the larger DC share described under the results.
 
 To move vfix, change Rf and Rf2 together. The drop is 0.545 V·Rf/(Rf + Rf2), and the branch current is 0.545 V/(Rf + Rf2).
 
@@ -44,9 +52,9 @@ The figures come from `benches/bias_check.py` at each corner (schematic), run wi
 | worst tap error (mV) | -1.2 | 2.4 | -2.5 | 2.4 | 3.5 |
 | worst tap change per 1% of VDD (%) | 0.014 | 0.062 | 0.011 | 0.062 | 0.025 |
 | bias power (µW) | 91 | 72 | 121 | 72 | 79 |
-| start-up from every node at 0 (ns) | 550 | 684 | 431 | 684 | 861 |
+| start-up from every node at 0 (ns) | 567 | 704 | 445 | 704 | 861 |
 | filter precharge, 0.1 V (ns) | 36 | 55 | 24 | 55 | 48 |
-| filter precharge, to 1 mV (ns) | 81 | 130 | 51 | 130 | 141 |
+| filter precharge, to 1 mV (ns) | 82 | 131 | 51 | 131 | 141 |
 | vc step when the loop closes (mV) | -0.004 | 0.003 | -0.014 | 0.007 | 0.003 |
 | vc drift over the next 100 ns (mV) | -0.011 | -0.013 | -0.013 | -0.013 | -0.013 |
 
@@ -61,5 +69,5 @@ The signoff corners pair slow transistors with hot silicon and high resistors, a
 ## Notes for the neighbouring blocks
 
 - Iu follows 1/rscale by design (1.27 µA at ss, 1.87 µA at ff), so Iu·R of the filter holds within 1.5%, and within 2% at the crossings.
-- vsw and vfix need about 0.7 µs from power-up. The controller should leave reset after that.
+- vsw and vfix need about 0.75 µs from power-up. The controller should leave reset after that.
 - The cell needs no .nodeset and prints no singular-matrix warning in its operating point (see the note on the MOS capacitors and convergence).

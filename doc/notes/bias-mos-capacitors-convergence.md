@@ -18,6 +18,7 @@ The kit has no capacitor device, so the cell now uses ideal capacitors of the fi
 | Cdsw | vsw to vdd | 2.3 pF | Ndsw (was vsw to vfix) |
 | Cscc | sa to vss | 0.27 pF | Nscc |
 | Cbc | vpre to bg | 0.44 pF | Nbc |
+| Cref | dref to vdd | 0.5 pF | new, keeps the string's reference on vdd at high frequency |
 
 The values are the MOS devices' Cgg at tt, so the loops keep their dynamics. Ndsw sat between vsw and vfix only because a MOS capacitor across the 0.175 V from vdd to vsw would be unbiased, so the ideal one goes straight to vdd. The new Iu core has a loop gain of about 0.2 and needs no compensation, so Ncc is gone.
 
@@ -25,6 +26,10 @@ The design bench no longer accepts a singular-matrix warning, no longer repeats 
 
 ## Results
 
-With the same bench, every operating point, compliance sweep, start-up and precharge transient ran with no warning at tt, ss, ff, ss_wire2x and the four crossings (schematic). The start-up transient (trap, 50 ps steps) and the precharge transient (20 ps) ran through at every one of them.
+With the same bench, every operating point, compliance sweep, start-up and precharge transient ran with no warning at tt, ss, ff, ss_wire2x and the four crossings (schematic). The start-up transient (trap, 50 ps steps) and the precharge transient (20 ps) ran through at every one of them. Each operating point still starts from zero, fails its first Newton pass and completes in dynamic gmin stepping, which ngspice reports as a note and not as a warning.
 
 When Ndfx alone was put back as a MOS capacitor in a scratch copy, the bench's operating points failed again at tt, ss and ff with "singular matrix" at the device's internal drain or thermal node.
+
+## The loop bench
+
+With this cell the loop bench still stops at ff and at ss_wire2x, but no longer in the bias cell. At ff the alignment run finds no transient operating point, and the singular matrix is now at the output buffer's Nndiv (its thermal node, next to the .ic on div). At ss_wire2x the transistor run of ten cycles runs through, and the settling run stalls with "timestep too small" at node vdd at 25.4 ns, even at half the step. The same settling deck with the bias cell replaced by ideal sources (Iu into ib, vsw, vfix and vpre as fixed drops from vdd) stalls at the same node at 21.4 ns.

@@ -11,3 +11,5 @@ vfix now has about 4 pF to VDD and vsw about 2 pF to vfix. A capacitor from vsw 
 | ff | 0.5% | 0.3% | 0.6% at 25 MHz |
 
 The capacitors slow the start-up to about 0.85 µs from the start of a 200 ns supply ramp.
+
+The cell has since moved to a threshold-gap reference with ideal capacitors. Its ripple figures are in the note on the bias cell and loop filter.
