@@ -1,0 +1,928 @@
+import concurrent.futures
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
+import spice  # noqa: E402
+import wave  # noqa: E402
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# SETTINGS
+FREF = 250e6
+RATIOS = (14, 15, 16, 17, 18)
+VSG_TAP0, VSG_TAP7 = 0.545, 0.345  # tap 0 is the fast end of the window
+BIT_CODES = (0, 1, 2, 4, 8, 15)  # bit weights, and code 15 as the check
+CHECK_CODE = 15
+TABLE_TOLERANCE = 0.01  # code 15 against its prediction, share of 1/f
+PSEL = 4
+WORKERS = 2
+STEPS_PER_CYCLE = 50
+MAX_STEP = 3e-12
+SETTLE_CYCLES = 6  # after a code or vc change
+MEASURE_CYCLES = 5
+START_TIME = 1.2e-9  # ring start-up after the kick
+EDGE = 20e-12
+SUPPLY_STEP = 0.01
+PUSH_CYCLES = 12
+RIPPLE_PP = 10e-3
+RIPPLE_FREQ = 50e6
+RIPPLE_PERIODS = 1.0  # fitted, after RIPPLE_LEAD of start-up
+RIPPLE_LEAD = 2e-9
+KICKS = 24
+KICK_CYCLES = 3  # between kicks; the amplitude settles within two
+KICK_CHARGE = 5e-15  # C, under a tenth of the node's charge swing; smaller kicks drown in the solver's edge noise
+KICK_WIDTH = 4e-12
+KICK_NODE = "xvco.p2"  # outp of stage 1
+KICK_PARTNER = "xvco.n2"
+ISF_STEPS_PER_CYCLE = 125
+SNAPSHOTS = 8
+NOISE_POINTS = "dec 5 1e3 1e10"
+FILTER_POINTS = "dec 20 1e4 1e9"
+OP_WARNINGS = loop.OP_WARNINGS
+OPTIONS = ".options method=trap gmin=1e-10"
+
+
+# SEGMENT FREQUENCIES
+
+def segment_frequencies(edges, windows, least=3):
+    """Mean frequency of rising edges inside each (start, stop) window.
+
+    Each window needs least whole periods, and the two halves of its periods
+    must agree within 0.5%, so a ring still settling raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times are garbled")
+    found = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < least + 1:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {max(inside.size - 1, 0)} periods, "
+                               f"{least} needed")
+        periods = np.diff(inside)
+        half = periods.size // 2
+        early, late = periods[:half].mean(), periods[-half:].mean()
+        if abs(late - early) > 0.005 * late:
+            raise MeasureError(f"window {start:.4g} s: period moves from {early:.5g} to {late:.5g} s")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+# BAND TABLE
+
+def band_table(code_freqs, check=CHECK_CODE, tolerance=TABLE_TOLERANCE):
+    """1/f of all 16 codes from the bit weights, and the check code's miss.
+
+    code_freqs maps codes 0, 1, 2, 4, 8 and check to frequencies (Hz). The
+    bank's capacitors are binary, so 1/f is taken as linear in each bit. The
+    check code's measured 1/f must lie within tolerance of its prediction.
+    """
+    for code in (0, 1, 2, 4, 8, check):
+        value = code_freqs.get(code)
+        if value is None or not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"code {code}: no usable frequency ({value})")
+    base = 1 / code_freqs[0]
+    weights = [1 / code_freqs[1 << bit] - base for bit in range(4)]
+    if min(weights) <= 0:
+        raise MeasureError(f"a bank bit makes the ring faster: weights {weights}")
+    inverse = np.array([base + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(16)])
+    miss = (1 / code_freqs[check]) / inverse[check] - 1
+    if abs(miss) > tolerance:
+        raise MeasureError(f"code {check} misses its bit-weight prediction by {100 * miss:.2f}%")
+    table = 1 / inverse
+    for code, value in code_freqs.items():
+        table[code] = value
+    return table, miss
+
+
+# LOCAL GAIN
+
+def local_gain(points, target):
+    """vc at which a quadratic through three (vc, f) points gives target, and df/dvc there.
+
+    Frequency falls as vc rises, so the slope returned is negative.
+    """
+    points = sorted(points)
+    if len(points) != 3 or len({vc for vc, _ in points}) != 3:
+        raise MeasureError(f"three distinct points are needed: {points}")
+    vc, f = np.array(points).T
+    if not np.all(np.diff(f) < 0):
+        raise MeasureError(f"frequency does not fall as vc rises: {points}")
+    a, b, d = np.polyfit(vc, f, 2)
+    roots = np.roots([a, b, d - target]) if a != 0 else np.array([(target - d) / b])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= vc[0] - 1e-3) & (roots <= vc[-1] + 1e-3)]
+    if roots.size != 1:
+        raise MeasureError(f"{target:.4g} Hz is not reached once between {vc[0]:.4f} and {vc[-1]:.4f} V")
+    lock = float(roots[0])
+    return lock, float(2 * a * lock + b)
+
+
+# PUSHING
+
+def pushing_pct(f_nominal, f_low, f_high, step=SUPPLY_STEP):
+    """Worse relative change of frequency per relative change of VDD (%/%), and the signed values."""
+    values = (f_nominal, f_low, f_high)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"frequencies must be positive and finite: {values}")
+    down = (f_low - f_nominal) / f_nominal / -step
+    up = (f_high - f_nominal) / f_nominal / step
+    return max(abs(down), abs(up)), down, up
+
+
+def ripple_deviation(edges, modulation, start, periods=1):
+    """Mean frequency and peak deviation (Hz) at the modulation frequency, from edge times.
+
+    The period-by-period frequency is fitted over a whole number of modulation
+    periods from start with a constant, a slope and the modulation's sine and
+    cosine. Returns (f0, deviation, phase in rad against sin(2·pi·fm·t)).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times are garbled")
+    if not (modulation > 0 and periods >= 1):
+        raise MeasureError(f"modulation {modulation} Hz over {periods} periods cannot be fitted")
+    stop = start + periods / modulation
+    if edges[0] > start or edges[-1] < stop:
+        raise MeasureError(f"edges from {edges[0]:.4g} to {edges[-1]:.4g} s do not cover {start:.4g} to {stop:.4g} s")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    freq = 1 / np.diff(edges)
+    keep = (middle >= start) & (middle <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise MeasureError("fewer than 16 periods in the fitted span")
+    t, f = middle[keep], freq[keep]
+    angle = 2 * np.pi * modulation * t
+    basis = np.column_stack([np.ones_like(t), t - t.mean(), np.sin(angle), np.cos(angle)])
+    (f0, _, a, b), *_ = np.linalg.lstsq(basis, f, rcond=None)
+    # each period averages the frequency over itself, which lowers the tone by its sinc
+    period = 1 / f0
+    sinc = np.sinc(modulation * period)
+    return float(f0), float(np.hypot(a, b) / sinc), float(np.arctan2(b, a))
+
+
+def worst_pushing(static_pct, ripple_pct):
+    """The larger magnitude of static and ripple pushing, and which one it is."""
+    for value in (static_pct, ripple_pct):
+        if not np.isfinite(value):
+            raise MeasureError(f"pushing {value} is not finite")
+    return (abs(static_pct), "static") if abs(static_pct) >= abs(ripple_pct) else (abs(ripple_pct), "ripple")
+
+
+# IMPULSE SENSITIVITY
+
+def isf_from_edges(edges, kick_times, node_rises, charge, guard=1):
+    """Phase step per injected charge (rad/C) and the kick's phase in the node's cycle (rad).
+
+    edges are the output's rising edges and kick_times the kicks' centres. The
+    edges between kicks are fitted to a common period with one offset for
+    each gap, leaving out the first guard edges after each kick. A kick that
+    brings the edges earlier advances the phase, which counts as positive.
+    node_rises are the kicked node's own rising crossings, from which each
+    kick's phase is taken against the last rise before it.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kick_times, dtype=float)
+    rises = np.asarray(node_rises, dtype=float)
+    for name, values in (("edges", edges), ("kicks", kicks), ("node rises", rises)):
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise MeasureError(f"{name} are garbled")
+    if not (np.isfinite(charge) and charge != 0):
+        raise MeasureError(f"kick charge {charge} is not usable")
+    periods = np.diff(edges)
+    typical = np.median(periods)
+    if np.any(np.abs(periods / typical - 1) > 0.1):
+        raise MeasureError("an output period departs by over 10% from the median")
+    gap = np.searchsorted(kicks, edges)  # kicks before each edge
+    rank = np.arange(edges.size)
+    keep = np.ones(edges.size, dtype=bool)
+    for k, kick in enumerate(kicks):
+        after = np.nonzero(edges > kick)[0][:guard]
+        keep[after] = False
+    counts = np.bincount(gap[keep], minlength=kicks.size + 1)
+    if np.any(counts < 1):
+        raise MeasureError(f"a gap between kicks keeps no edge: {counts.tolist()}")
+    columns = np.zeros((np.count_nonzero(keep), kicks.size + 2))
+    columns[:, 0] = rank[keep]
+    columns[np.arange(columns.shape[0]), 1 + gap[keep]] = 1
+    solution, *_ = np.linalg.lstsq(columns, edges[keep], rcond=None)
+    period, offsets = solution[0], solution[1:]
+    steps = np.diff(offsets)
+    dphi = -2 * np.pi * steps / period / charge
+
+    last = np.searchsorted(rises, kicks) - 1
+    if np.any(last < 0):
+        raise MeasureError("a kick comes before the node's first rise")
+    phase = 2 * np.pi * np.mod((kicks - rises[last]) / period, 1.0)
+    order = np.argsort(phase)
+    return phase[order], dphi[order], period
+
+
+# LOOP FILTER
+
+def filter_fit(freq, impedance):
+    """R, C1 and C2 of the VDD-referenced filter from its impedance at vctl.
+
+    The admittance is s·C2 + s·C1/(1 + s·R·C1). C1 + C2 comes from the
+    lowest frequencies and C2 from the highest, then all three are refined
+    by least squares on the admittance relative to its size.
+    """
+    from scipy.optimize import least_squares
+
+    freq = np.asarray(freq, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != impedance.shape or freq.size < 6:
+        raise MeasureError("impedance needs six or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(impedance)) and np.all(freq > 0)):
+        raise MeasureError("impedance holds a non-finite point")
+    s = 2j * np.pi * freq
+    admittance = 1 / impedance
+    total = (admittance[0] / s[0]).real
+    c2 = (admittance[-1] / s[-1]).real
+    if not (total > 0 and 0 < c2 < total):
+        raise MeasureError(f"impedance does not look like the filter (C1 + C2 {total:g}, C2 {c2:g})")
+    real = admittance.real.max()
+    r = 1 / real if real > 0 else 1e3
+    guess = np.log([r, total - c2, c2])
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, guess, xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(result.x)
+    worst = np.max(np.abs(residual(result.x)))
+    if worst > 0.02:
+        raise MeasureError(f"the filter model misses the impedance by {100 * worst:.1f}%")
+    return float(r), float(c1), float(c2)
+
+
+# WORST OF
+
+def worst(values, pick):
+    """(value, key) of the smallest or largest value of a mapping; pick is min or max."""
+    if pick not in (min, max):
+        raise MeasureError("pick must be min or max")
+    if not values:
+        raise MeasureError("nothing to pick from")
+    for key, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"{key}: {value} is not a finite figure")
+    key = pick(values, key=values.get)
+    return values[key], key
+
+
+# NETLIST PIECES
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(levels, times, edge=EDGE):
+    """PWL points that hold levels[k] from times[k] on, moving over one edge."""
+    points = [(0.0, levels[0])]
+    for time_, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if after != before:
+            points += [(time_ - edge / 2, before), (time_ + edge / 2, after)]
+    return points
+
+
+def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, nudge=0.0):
+    """The oscillator with bias and loads, band code and VSG stepped by segment.
+
+    segments are (start, code, vsg). vc follows v(vdd) less VSG, as the
+    VDD-referenced filter holds it. nudge moves VSG before the first segment
+    only, where the operating point is found.
+    """
+    vdd = c["vdd"]
+    times = [start for start, _, _ in segments]
+    codes = [code for _, code, _ in segments]
+    vsgs = [vsg for _, _, vsg in segments]
+    bits = "".join(loop.control(f"b{bit}", pwl(steps([vdd * (code >> bit & 1) for code in codes], times)))
+                   for bit in range(4))
+    vsg_points = steps(vsgs, times, 50e-12)
+    if nudge:
+        vsg_points = [(0.0, vsgs[0] + nudge), (0.5 * START_TIME, vsgs[0] + nudge), (START_TIME, vsgs[0])] + \
+            [point for point in vsg_points if point[0] > START_TIME]
+    saves = " ".join(vectors)
+    return f"""{title}
+{spice.includes()}
+
+* SUPPLIES
+Vsupply vdd_src 0 {supply or f'{vdd:.6g}'}
+Rsupply vdd_src vdd 0.2
+Vlogic vddl_src 0 {logic or f'{vdd:.6g}'}
+Rlogic vddl_src vddl 0.2
+
+* BIAS
+Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
+Nib ib ib 0 0 nmos_lvt l=80n nfin=2
+{loop.bus('psel', PSEL)}
+* BAND
+{bits}
+* CONTROL VOLTAGE FROM VDD
+Vvsg vsg 0 {pwl(vsg_points)}
+Bvc vc_drv 0 V=v(vdd)-v(vsg)
+Rvc vc_drv vc 100
+
+* OSCILLATOR
+Xvco vc {loop.ports('b')} vsw vfix ck_out div vdd 0 vco
+{loop.forwarding_load()}
+* DIVIDER INPUT
+Ndivp divin div vddl vddl pmos_lvt l=20n nfin=4
+Ndivn divin div 0 0 nmos_lvt l=20n nfin=4
+Cdivin divin 0 {{cwire}}
+
+* START
+{loop.ring_kick('xvco.', '', vdd)}{OPTIONS}
+.control
+save {saves}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {title.split()[0]}.dat {saves}
+quit
+.endc
+.end
+"""
+
+
+TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(5)]
+
+
+def run_ring(c, folder, name, build):
+    """Runs a ring deck, repeating it with VSG nudged 0.7 mV before the start if the operating point fails."""
+    for nudge in loop.OP_NUDGES:
+        try:
+            loop.run_stepped(lambda scale: build(nudge, scale), name, folder)
+            return
+        except spice.SimError as error:
+            text = str(error).lower()
+            if ("operating point" not in text and "op failed" not in text) or nudge == loop.OP_NUDGES[-1]:
+                raise
+            print(f"# {name}: no operating point, nudged", file=sys.stderr)
+
+
+def measure_segments(c, folder, name, points, predicted):
+    """Frequencies at a list of (code, vsg) points, one segment each in one transient.
+
+    predicted (Hz) for each point sets the segment's length and the step.
+    """
+    starts, windows, time_ = [], [], START_TIME
+    for guess in predicted:
+        starts.append(time_)
+        settle = SETTLE_CYCLES / guess
+        length = (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) / (0.95 * guess)
+        # the output lags the ring, so the window closes a cycle before the next change
+        windows.append((time_ + settle, time_ + length - 1 / guess))
+        time_ += length
+    segments = [(start, code, vsg) for start, (code, vsg) in zip(starts, points)]
+    segments[0] = (0.0, *segments[0][1:])
+    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * 1.1 * max(predicted)))
+    vectors = ["v(ck_out)", "v(vdd)"]
+
+    def build(nudge, scale):
+        return ring_deck(c, f"{name} segments", segments, step * scale, time_, vectors, nudge=nudge)
+
+    run_ring(c, folder, name, build)
+    t, (out, vdd) = spice.read_wrdata(folder / f"{name}.dat", 2)
+    edges = wave.crossings(t, out - 0.5 * vdd, 0.0, "rise")
+    return segment_frequencies(edges, windows)
+
+
+# FILTER
+
+def filter_deck(c, vctl):
+    vdd = c["vdd"]
+    return f"""filter impedance at vctl
+{spice.includes()}
+Vsupply vdd 0 {vdd:.6g}
+Vlogic vddl 0 {vdd:.6g}
+Vpre vpre 0 {vctl:.5f}
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
+{loop.control('loop_en', 1)}{loop.control('pre_vc', 0)}{loop.control('pre_fil', 0)}
+* DC HOLD
+* The inductor sets vctl's operating point and is open at the analysis' frequencies.
+Vhold hold 0 {vctl:.5f}
+Lhold hold vctl 1e6
+Iac vdd vctl DC 0 AC 1
+.control
+ac {FILTER_POINTS}
+wrdata filter.dat real(v(vctl)) imag(v(vctl))
+quit
+.endc
+.end
+"""
+
+
+def measure_filter(c, folder, vctl):
+    spice.run(filter_deck(c, vctl), "filter", folder, allow=OP_WARNINGS)
+    data = np.loadtxt(folder / "filter.dat", ndmin=2)
+    if data.shape[1] != 4:
+        raise MeasureError(f"filter.dat has {data.shape[1]} columns, 4 expected")
+    freq = data[:, 0]
+    keep = freq >= 1e5
+    return filter_fit(freq[keep], data[keep, 1] + 1j * data[keep, 3])
+
+
+# NOISE
+
+STAGE_NODES = ["xvco.p1", "xvco.n1", "xvco.p2", "xvco.n2", "xvco.vbn", "vc", "vfix", "vdd"]
+
+
+def noise_deck(c, code, snapshots):
+    """One ring stage held at each snapshot's voltages, with the noise current into its kicked output.
+
+    The outputs are held by sources, so every device's noise current on a
+    node flows through its source, which a unit transresistance reads out.
+    """
+    first = snapshots[0]
+    runs = []
+    for k, values in enumerate(snapshots):
+        if k:
+            runs += [f"alter v{name} dc={value:.6f}" for name, value in values.items()]
+        runs += [f"noise v(sense) vinp {NOISE_POINTS}", f"wrdata noise{k}.dat noise{2 * k + 1}.onoise_spectrum"]
+    sources = "\n".join(f"V{name} {name} 0 DC {value:.6f}{' AC 1' if name == 'inp' else ''}"
+                        for name, value in first.items())
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {c['vdd'] * (code >> bit & 1):.4f}" for bit in range(4))
+    return f"""ring stage noise at the cycle's bias points
+{spice.includes()}
+{sources}
+{bits}
+Xstage inp inn outp outn vc vfix vbn vdd 0 ring_stage
+Xbank outp outn b0 b1 b2 b3 0 band_bank
+Hsense sense 0 Voutp 1
+.options sparse
+.control
+{chr(10).join(runs)}
+quit
+.endc
+.end
+"""
+
+
+def snapshots(t, waves, rises, count=SNAPSHOTS):
+    """Node voltages at count evenly spaced phases of the last whole cycle of the node's rises.
+
+    waves maps a node name to its samples on t. Returns the phases (rad) and
+    a list of {name: volts}.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 2:
+        raise MeasureError("a whole cycle of the node is needed")
+    start, stop = rises[-2], rises[-1]
+    phases = 2 * np.pi * np.arange(count) / count
+    times = start + (stop - start) * phases / (2 * np.pi)
+    return phases, [{name: float(np.interp(moment, t, values)) for name, values in waves.items()} for moment in times]
+
+
+def read_spectrum(path):
+    """Frequencies and densities squared (A^2/Hz) of a wrdata noise file."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is garbled: {error}") from error
+    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) \
+            or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path.name} is garbled")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def measure_noise(c, folder, code, points):
+    spice.run(noise_deck(c, code, points), "noise", folder, allow=OP_WARNINGS)
+    spectra = [read_spectrum(folder / f"noise{k}.dat") for k in range(len(points))]
+    freq = spectra[0][0]
+    if any(f.shape != freq.shape or np.any(f != freq) for f, _ in spectra):
+        raise MeasureError("the snapshots' noise runs differ in frequency")
+    return freq, np.array([psd for _, psd in spectra])
+
+
+# OSCILLATOR RUNS
+
+def run_point(c, folder, name, code, vsg, guess, cycles, vectors, supply=None, logic=None, step=None):
+    """One transient at a single band code and VSG; returns t and the vectors' samples."""
+    step = step or min(MAX_STEP, 1 / (STEPS_PER_CYCLE * 1.1 * guess))
+    stop = START_TIME + cycles / (0.95 * guess)
+
+    def build(nudge, scale):
+        return ring_deck(c, f"{name} single point", [(0.0, code, vsg)], step * scale, stop, vectors,
+                         supply, logic, nudge)
+
+    run_ring(c, folder, name, build)
+    return spice.read_wrdata(folder / f"{name}.dat", len(vectors))
+
+
+def static_pushing(c, folder, code, vsg, guess):
+    """Signed pushing (%/%) from VDD 1% low and 1% high, vc held relative to VDD, and the two frequencies."""
+    found = {}
+    for label, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
+        supply = f"{c['vdd'] * scale:.6g}"
+        t, (out, vdd) = run_point(c, folder, f"push_{label}", code, vsg, guess, PUSH_CYCLES + 4,
+                                  ["v(ck_out)", "v(vdd)"], supply, supply)
+        edges = wave.crossings(t, out - 0.5 * vdd, 0.0, "rise")
+        edges = edges[edges > START_TIME + 3 / guess]
+        found[label] = segment_frequencies(edges, [(edges[0], edges[-1])])[0]
+    return central_pushing(found["low"], found["high"]), found["low"], found["high"]
+
+
+def central_pushing(f_low, f_high, step=SUPPLY_STEP):
+    """Relative change of frequency per relative change of VDD (%/%) from VDD·(1 ± step)."""
+    if not all(np.isfinite(value) and value > 0 for value in (f_low, f_high)):
+        raise MeasureError(f"frequencies must be positive and finite: {f_low}, {f_high}")
+    return (f_high - f_low) / (0.5 * (f_high + f_low)) / (2 * step)
+
+
+def ripple_pushing(c, folder, code, vsg, guess):
+    """Pushing (%/%) under a sine on VDD, from the output's frequency modulation at the ripple's rate.
+
+    The ripple's own amplitude is fitted on v(vdd), after the supply's series resistance.
+    """
+    vdd = c["vdd"]
+    supply = f"SIN({vdd:.6g} {0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
+    cycles = (RIPPLE_LEAD - START_TIME + (RIPPLE_PERIODS + 0.1) / RIPPLE_FREQ) * guess * 0.95
+    t, (out, vdd_wave) = run_point(c, folder, "ripple", code, vsg, guess, cycles, ["v(ck_out)", "v(vdd)"], supply)
+    edges = wave.crossings(t, out - 0.5 * vdd_wave, 0.0, "rise")
+    f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
+    amplitude = tone_amplitude(t, vdd_wave, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
+    return 100 * (deviation / f0) / (100 * amplitude / vdd), f0, deviation, amplitude, phase
+
+
+def tone_amplitude(t, v, frequency, start, periods):
+    """Amplitude of v's tone at frequency over a whole number of periods from start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    stop = start + periods / frequency
+    if t[0] > start or t[-1] < stop:
+        raise MeasureError("the run does not cover the ripple's fitted span")
+    grid = np.linspace(start, stop, 4001)
+    samples = np.interp(grid, t, v)
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), np.sin(angle), np.cos(angle)])
+    (_, a, b), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(a, b))
+
+
+def isf_run(c, folder, code, vsg, guess):
+    """Charge kicks on one ring node; returns the ISF, the cycle's snapshots, ring power and swing."""
+    period = 1 / guess
+    first = START_TIME + 4 * period
+    spacing = (KICK_CYCLES + 1 / KICKS) * period
+    kicks = first + spacing * np.arange(KICKS)
+    stop = kicks[-1] + (KICK_CYCLES + 0.5) * period
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    points = []
+    for kick in kicks:
+        begin = kick - KICK_WIDTH / 2 - 1e-12
+        points += [(begin, 0.0), (begin + 1e-12, amplitude), (begin + KICK_WIDTH + 1e-12, amplitude),
+                   (begin + KICK_WIDTH + 2e-12, 0.0)]
+    source = f"Iisf 0 {KICK_NODE} {pwl([(0.0, 0.0)] + points)}\n"
+    vectors = ["v(ck_out)", "v(vdd)"] + [f"v({node})" for node in STAGE_NODES if node != "vdd"] + \
+        ["i(vsupply)"] + TAILS
+    step = 1 / (ISF_STEPS_PER_CYCLE * guess)
+
+    def build(nudge, scale):
+        deck = ring_deck(c, "isf kicks", [(0.0, code, vsg)], step * scale, stop, vectors, nudge=nudge)
+        return deck.replace("* START\n", "* KICKS\n" + source + "\n* START\n", 1)
+
+    run_ring(c, folder, "isf", build)
+    t, columns = spice.read_wrdata(folder / "isf.dat", len(vectors))
+    named = dict(zip(vectors, columns))
+    out, vdd = named["v(ck_out)"], named["v(vdd)"]
+    node, partner = named[f"v({KICK_NODE})"], named[f"v({KICK_PARTNER})"]
+    edges = wave.crossings(t, out - 0.5 * vdd, 0.0, "rise")
+    edges = edges[edges > START_TIME + 2 * period]
+    rises = wave.crossings(t, node - partner, 0.0, "rise")
+    phase, dphi, measured_period = isf_from_edges(edges, kicks, rises, KICK_CHARGE)
+
+    # kick-free stretch before the first kick
+    quiet = rises[(rises > START_TIME + 2 * period) & (rises < kicks[0])]
+    if quiet.size < 2:
+        raise MeasureError("no whole cycle before the first kick")
+    begin, end = quiet[0], quiet[-1]
+    inside = (t >= begin) & (t <= end)
+    waves = {"inp": named["v(xvco.p1)"], "inn": named["v(xvco.n1)"], "outp": node, "outn": partner,
+             "vbn": named["v(xvco.vbn)"], "vc": named["v(vc)"], "vfix": named["v(vfix)"], "vdd": vdd}
+    snap_phases, snaps = snapshots(t, waves, quiet)
+    tails = sum(named[tail] for tail in TAILS)
+    ring_power = window_mean(t, vdd * tails, begin, end)
+    supply_power = window_mean(t, -vdd * named["i(vsupply)"], begin, end)
+    swing = float(node[inside].max() - node[inside].min())
+    return {"phase": phase, "dphi_dq": dphi, "period": measured_period, "kicks": kicks,
+            "snapshot_phase": snap_phases, "snapshots": snaps, "ring_power": ring_power,
+            "supply_power": supply_power, "swing": swing}
+
+
+def window_mean(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+
+# PUMP NOISE AND PFD RESET
+
+def pump_noise_deck(c, vctl, icode):
+    return f"""pump output noise with both pumps on
+{spice.includes()}
+{loop.supplies()}
+Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
+Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
+Vvctl vctl 0 DC {vctl:.5f} AC 1
+Hsense sense 0 Vvctl 1
+{loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}\
+{loop.control('up', 1)}{loop.control('upb', 0)}{loop.control('dn', 1)}{loop.control('dnb', 0)}
+.options sparse
+.control
+noise v(sense) vvctl {NOISE_POINTS}
+wrdata pump_noise.dat noise1.onoise_spectrum
+quit
+.endc
+.end
+"""
+
+
+def measure_pump_noise(c, folder, vctl, icode, band=(1e4, 1e8)):
+    """Largest output current noise density of the pump, both halves on, over the jitter band (A^2/Hz)."""
+    spice.run(pump_noise_deck(c, vctl, icode), "pump_noise", folder, allow=OP_WARNINGS)
+    freq, psd = read_spectrum(folder / "pump_noise.dat")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    return float(np.max(psd[inside])), float(np.min(psd[inside]))
+
+
+def reset_deck(c, vctl, icode, edge):
+    return f"""pfd reset width with the pump as its load
+{spice.includes()}
+{loop.supplies()}
+Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
+Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
+Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
+Vvctl vctl 0 {vctl:.5f}
+{loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}
+{loop.clock('ref', [edge], c['vdd'])}{loop.clock('div', [edge], c['vdd'])}
+{loop.pfd_clear('xpfd.')}.options method=trap
+.control
+tran 1p {edge + 1.5e-9:.4e} 0 5p
+wrdata reset.dat v(up) v(dn)
+quit
+.endc
+.end
+"""
+
+
+def pulse_width(t, v, level, after):
+    """Width of the first pulse of v above level after time after."""
+    rises = wave.crossings(t, v, level, "rise")
+    falls = wave.crossings(t, v, level, "fall")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasureError("no pulse")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("the pulse does not end")
+    return float(falls[0] - rises[0])
+
+
+def measure_reset(c, folder, vctl, icode):
+    """Time in which UP and DN are both high for coincident reference and divider edges."""
+    edge = 2e-9
+    spice.run(reset_deck(c, vctl, icode, edge), "reset", folder, allow=OP_WARNINGS)
+    t, (up, dn) = spice.read_wrdata(folder / "reset.dat", 2)
+    half = 0.5 * c["vdd"]
+    both = np.minimum(up, dn)
+    return pulse_width(t, both, half, edge - 0.5 / FREF + 0.1e-9)
+
+
+# BAND SEARCH AND TRIM
+
+def first_guess(c):
+    """Band 0's frequency at tap 0, from the supply: about 5.7, 7.3 and 9.2 GHz at ss, tt and ff."""
+    return 7.3e9 + (c["vdd"] - 0.70) / 0.035 * 1.75e9
+
+
+def table_run(c, folder, end, vsg, guess_fast):
+    """Frequencies of the bit codes at one window end, one transient with the code stepped.
+
+    vc stays put within a run because the replica loop takes several
+    nanoseconds to settle after a vc step, while a code step settles in six
+    cycles.
+    """
+    scale = 0.79 if end == "tap7" else 1.0
+    guesses = [guess_fast * scale / (1 + 0.097 * code) for code in BIT_CODES]
+    found = measure_segments(c, folder, f"table_{end}", [(code, vsg) for code in BIT_CODES], guesses)
+    return dict(zip(BIT_CODES, found))
+
+
+def tap_voltages(vdd):
+    return vdd - VSG_TAP0 + (VSG_TAP0 - VSG_TAP7) * np.arange(8) / 7
+
+
+def tuning_run(c, folder, name, bands):
+    """Frequency of each band in the middle of the window; bands maps band to its guess there."""
+    middle = 0.5 * (VSG_TAP0 + VSG_TAP7)
+    found = measure_segments(c, folder, name, [(band, middle) for band in bands], list(bands.values()))
+    return {band: (c["vdd"] - middle, f) for band, f in zip(bands, found)}
+
+
+def lock_point(bands, tuning, n):
+    """Band and vc for N, as the search and the trim pick the band, on the band's measured curve."""
+    from model import trim
+
+    band = trim.trimmed_band(bands, n, FREF)
+    if band not in tuning:
+        raise MeasureError(f"band {band} for N = {n} was not measured")
+    vc, _ = local_gain(list(zip(*tuning[band])), n * FREF)
+    return band, vc
+
+
+def picked_codes(bands, ratios):
+    """Every pump code that the trim can pick for the ratios, over both phase outcomes of each count."""
+    from model import trim
+
+    codes = set()
+    for n in ratios:
+        band = trim.trimmed_band(bands, n, FREF)
+        low, high = trim.delta_counts(bands.f_fast[band], bands.f_slow[band], n, FREF)
+        for delta in range(low, high + 1):
+            icode = trim.pick_icode(delta)
+            if not trim.ICODE_LOW <= icode <= trim.ICODE_HIGH:
+                raise MeasureError(f"N = {n}: delta {delta} picks icode {icode}, outside "
+                                   f"{trim.ICODE_LOW} to {trim.ICODE_HIGH}")
+            codes.add(icode)
+    return sorted(codes)
+
+
+def node_noise(freq, psd, snapshot_phase, isf_phase, white_band=(1e8, 1e9)):
+    """White density at each ISF phase (A^2/Hz) and the 1/f corner of the cycle's mean density (Hz).
+
+    The snapshots' white level is the mean over white_band, taken around the
+    cycle by periodic linear interpolation. The corner is fitted to the mean
+    density below 100 kHz as white·(1 + corner/f).
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if psd.ndim != 2 or psd.shape[1] != freq.size or psd.shape[0] != len(snapshot_phase):
+        raise MeasureError("noise spectra do not match their frequencies and snapshots")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise MeasureError("a noise density is not positive and finite")
+    high = (freq >= white_band[0]) & (freq <= white_band[1])
+    low = freq <= 1e5
+    if not high.any() or not low.any():
+        raise MeasureError("the noise run does not reach both the flicker and the white band")
+    white = psd[:, high].mean(axis=1)
+    phases = np.asarray(snapshot_phase, dtype=float)
+    at_isf = np.interp(np.mod(isf_phase, 2 * np.pi), phases, white, period=2 * np.pi)
+    mean = psd.mean(axis=0)
+    excess = mean[low] / white.mean() - 1
+    corner = float(np.sum(excess / freq[low]) / np.sum(1 / freq[low] ** 2))
+    return at_isf, max(corner, 0.0)
+
+
+# BENCH
+
+def main():
+    from model import predict, trim
+
+    began = time.time()
+    c = spice.corner()
+    folder = spice.workdir()
+    timings = {}
+    taps = tap_voltages(c["vdd"])
+
+    def timed(label, function, *args):
+        start = time.time()
+        result = function(*args)
+        timings[label] = timings.get(label, 0.0) + time.time() - start
+        return result
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # BAND TABLE AND FILTER
+        guess = first_guess(c)
+        fast_job = pool.submit(timed, "band table", table_run, c, folder, "tap0", VSG_TAP0, guess)
+        slow_job = pool.submit(timed, "band table", table_run, c, folder, "tap7", VSG_TAP7, guess)
+        filter_job = pool.submit(timed, "filter", measure_filter, c, folder, taps.mean())
+        (f_fast, miss_fast), (f_slow, miss_slow) = band_table(fast_job.result()), band_table(slow_job.result())
+
+        # BANDS THAT THE SEARCH PICKS
+        tuning = {}
+        for round_ in range(3):
+            wanted = [band for band in predict.needed_bands(f_fast, f_slow, taps) if band not in tuning]
+            if not wanted:
+                break
+            if round_ == 2:
+                raise MeasureError(f"the search still picks unmeasured bands: {wanted}")
+            middles = {band: 0.5 * (f_fast[band] + f_slow[band]) for band in wanted}
+            groups = [{band: middles[band] for band in wanted[k::2]} for k in range(2)]
+            jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{round_}_{k}", group)
+                    for k, group in enumerate(groups) if group]
+            for job in jobs:
+                for band, (vc, f) in job.result().items():
+                    tuning[band] = ([taps[0], vc, taps[-1]], [f_fast[band], f, f_slow[band]])
+        bands = trim.Bands(f_fast, f_slow, taps[0], taps[-1])
+        band14, lock14 = lock_point(bands, tuning, 14)
+        band16, lock16 = lock_point(bands, tuning, 16)
+        codes = picked_codes(bands, RATIOS)
+
+        # PUSHING, ISF, PUMP AND NOISE AT THE LOCK POINTS
+        isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
+        ripple_job = pool.submit(timed, "ripple", ripple_pushing, c, folder, band16, c["vdd"] - lock16, 16 * FREF)
+        static_job = pool.submit(timed, "static pushing", static_pushing, c, folder, band16, c["vdd"] - lock16,
+                                 16 * FREF)
+        pump_jobs = {icode: pool.submit(timed, "pump", pumpq_charges, c, folder, lock16, icode)
+                     for icode in sorted({codes[0], codes[-1]})}
+        pump_noise_job = pool.submit(timed, "pump noise", measure_pump_noise, c, folder, lock16, codes[-1])
+        reset_job = pool.submit(timed, "pfd reset", measure_reset, c, folder, lock16, codes[-1])
+        isf = isf_job.result()
+        freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
+        white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
+        ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_job.result()
+        static_pct, f_low, f_high = static_job.result()
+        pumps = {icode: job.result() for icode, job in pump_jobs.items()}
+        pump_psd, pump_psd_low = pump_noise_job.result()
+        reset_width = reset_job.result()
+        r, c1, c2 = filter_job.result()
+
+    i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
+    i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
+    measured = {
+        "vdd": c["vdd"], "temp_c": c["temp"],
+        "band_f_tap0": f_fast, "band_f_tap7": f_slow, "tap_vc": taps,
+        "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
+        "iu": 0.5 * (i_up + i_dn), "up_to_down": i_up / i_dn,
+        "r": r, "c1": c1, "c2": c2, "reset_width": reset_width,
+        "isf_phase": isf["phase"], "isf": isf["dphi_dq"], "isf_f0": 1 / isf["period"],
+        "node_white": white, "node_flicker_corner": corner, "pump_noise": pump_psd,
+        "ring_power": isf["ring_power"], "swing": isf["swing"],
+        "pushing_static_pct": static_pct, "pushing_ripple_pct": ripple_pct,
+        "fref": FREF, "ns": RATIOS,
+    }
+
+    print(f"# model bench at {c['name']}: block simulations on transistors, figures from the phase-domain model")
+    print(f"# band table built from the bit weights, 1/f linear in the bank capacitance, with codes "
+          f"{', '.join(map(str, BIT_CODES))} measured at both taps; code {CHECK_CODE} misses its prediction by "
+          f"{100 * miss_fast:+.2f}% at tap 0 and {100 * miss_slow:+.2f}% at tap 7")
+    print(f"# bands {sorted(tuning)}, which N = 14 to 18 pick, measured in the middle of the window for the local Kv")
+    print("# band  tap0 GHz  tap7 GHz")
+    for band in range(16):
+        source = "measured" if band in BIT_CODES else "bit weights"
+        print(f"# {band:4d}  {f_fast[band] / 1e9:8.4f}  {f_slow[band] / 1e9:8.4f}  {source}")
+    for band, (vcs, freqs) in sorted(tuning.items()):
+        print(f"# band {band} tuning: " + ", ".join(f"{f / 1e9:.4f} GHz at {vc:.4f} V" for vc, f in zip(vcs, freqs)))
+    print(f"# lock points: N = 14 on band {band14} at {lock14:.4f} V, N = 16 on band {band16} at {lock16:.4f} V; "
+          f"the trim picks icode {', '.join(map(str, codes))}")
+    for icode, found in pumps.items():
+        print(f"# pump at icode {icode}, vctl {lock16:.4f} V: q_up {found['q_up'] * 1e15:.3f} fC, "
+              f"q_dn {found['q_dn'] * 1e15:.3f} fC per {found['width'] * 1e12:.0f} ps, Iu {found['iu'] * 1e6:.4f} uA")
+    print(f"# pump noise, both on at icode {codes[-1]}: {pump_psd_low:.3g} to {pump_psd:.3g} A^2/Hz over "
+          f"10 kHz to 100 MHz, the model takes the largest; PFD reset width {reset_width * 1e12:.1f} ps")
+    print(f"# filter from its AC impedance: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    print(f"# pushing at 4 GHz: static {static_pct:+.4f} %/% ({f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at "
+          f"VDD -1% and +1%), under ripple {ripple_pct:+.4f} %/% ({deviation / 1e6:.3f} MHz at "
+          f"{ripple_f0 / 1e9:.4f} GHz for {2 * ripple_amplitude * 1e3:.2f} mV pp at 50 MHz)")
+    print(f"# ISF on {KICK_NODE}, {isf['phase'].size} kicks of {KICK_CHARGE * 1e15:g} fC at "
+          f"{1e-9 / isf['period']:.4f} GHz: rms {np.sqrt(np.mean(isf['dphi_dq'] ** 2)) * 1e-15:.4g} rad/fC, "
+          f"mean {np.mean(isf['dphi_dq']) * 1e-15:.4g} rad/fC")
+    print("# ISF phase (rad) and rad/fC: " + " ".join(f"{p:.2f}:{g * 1e-15:.4f}"
+                                                     for p, g in zip(isf["phase"], isf["dphi_dq"])))
+    print(f"# node noise over {len(isf['snapshots'])} snapshots of the cycle: white "
+          f"{np.sqrt(white.min()) * 1e12:.2f} to {np.sqrt(white.max()) * 1e12:.2f} pA/rtHz, 1/f corner "
+          f"{corner / 1e3:.0f} kHz")
+    print(f"# ring: tails {isf['ring_power'] * 1e3:.3f} mW, supply {isf['supply_power'] * 1e3:.3f} mW, "
+          f"node swing {isf['swing'] * 1e3:.1f} mV")
+
+    figures = predict.evaluate(measured)
+    for note in figures.get("notes", []):
+        print(f"# {note}")
+    for label, seconds in timings.items():
+        print(f"# time {label}: {seconds:.0f} s")
+    print(f"# time bench: {time.time() - began:.0f} s wall, {sum(timings.values()):.0f} s in runs")
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_ps", "dj_pp_ps"):
+        if name not in figures:
+            raise MeasureError(f"the model gave no {name}")
+        spice.figure(name, figures[name])
+
+
+def pumpq_charges(c, folder, vctl, icode):
+    import pumpq
+
+    return pumpq.pump_charges(c, folder, vctl, icode)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, MeasureError, wave.WaveError, ImportError, ValueError) as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
