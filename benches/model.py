@@ -27,17 +27,18 @@ PSEL = 4
 WORKERS = 2
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
-SETTLE_CYCLES = 6  # after a code or vc change
+SETTLE_CYCLES = 6  # after a code change
+BIT3_SETTLE = 2.5e-9
 MEASURE_CYCLES = 5
 START_TIME = 1.2e-9  # ring start-up after the kick
 EDGE = 20e-12
 SUPPLY_STEP = 0.01
-PUSH_CYCLES = 12
+PUSH_CYCLES = 10
 RIPPLE_PP = 10e-3
 RIPPLE_FREQ = 50e6
 RIPPLE_PERIODS = 1.0  # fitted, after RIPPLE_LEAD of start-up
 RIPPLE_LEAD = 2e-9
-KICKS = 24
+KICKS = 20
 KICK_CYCLES = 3  # between kicks; the amplitude settles within two
 KICK_CHARGE = 5e-15  # C, under a tenth of the node's charge swing; smaller kicks drown in the solver's edge noise
 KICK_WIDTH = 4e-12
@@ -47,6 +48,7 @@ ISF_STEPS_PER_CYCLE = 125
 SNAPSHOTS = 8
 NOISE_POINTS = "dec 5 1e3 1e10"
 FILTER_POINTS = "dec 20 1e4 1e9"
+PUMP_BAND = (1e4, 1e7)  # Hz, the loop passes pump noise up to about its bandwidth
 OP_WARNINGS = loop.OP_WARNINGS
 OPTIONS = ".options method=trap gmin=1e-10"
 
@@ -377,10 +379,14 @@ def measure_segments(c, folder, name, points, predicted):
     predicted (Hz) for each point sets the segment's length and the step.
     """
     starts, windows, time_ = [], [], START_TIME
-    for guess in predicted:
+    previous = points[0][0]
+    for (code, _), guess in zip(points, predicted):
         starts.append(time_)
-        settle = SETTLE_CYCLES / guess
-        length = (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) / (0.95 * guess)
+        # bit 3's switches take the ctl_buf driver a few nanoseconds at ss
+        extra = BIT3_SETTLE if (code ^ previous) & 8 else 0.0
+        previous = code
+        settle = SETTLE_CYCLES / guess + extra
+        length = (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) / (0.95 * guess) + extra
         # the output lags the ring, so the window closes a cycle before the next change
         windows.append((time_ + settle, time_ + length - 1 / guess))
         time_ += length
@@ -550,7 +556,7 @@ def ripple_pushing(c, folder, code, vsg, guess):
     """
     vdd = c["vdd"]
     supply = f"SIN({vdd:.6g} {0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
-    cycles = (RIPPLE_LEAD - START_TIME + (RIPPLE_PERIODS + 0.1) / RIPPLE_FREQ) * guess * 0.95
+    cycles = (RIPPLE_LEAD - START_TIME + RIPPLE_PERIODS / RIPPLE_FREQ + 0.3e-9) * guess * 0.95
     t, (out, vdd_wave) = run_point(c, folder, "ripple", code, vsg, guess, cycles, ["v(ck_out)", "v(vdd)"], supply)
     edges = wave.crossings(t, out - 0.5 * vdd_wave, 0.0, "rise")
     f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
@@ -654,12 +660,25 @@ quit
 """
 
 
-def measure_pump_noise(c, folder, vctl, icode, band=(1e4, 1e8)):
-    """Largest output current noise density of the pump, both halves on, over the jitter band (A^2/Hz)."""
+def measure_pump_noise(c, folder, vctl, icode):
+    """Pump output current noise, both halves on, as the white level of equal power over the loop's band.
+
+    Returns that level and the densities at the band's ends (A^2/Hz).
+    """
     spice.run(pump_noise_deck(c, vctl, icode), "pump_noise", folder, allow=OP_WARNINGS)
     freq, psd = read_spectrum(folder / "pump_noise.dat")
-    inside = (freq >= band[0]) & (freq <= band[1])
-    return float(np.max(psd[inside])), float(np.min(psd[inside]))
+    return equivalent_white(freq, psd, PUMP_BAND), tuple(np.interp(np.log(PUMP_BAND), np.log(freq), psd))
+
+
+def equivalent_white(freq, psd, band):
+    """Mean of a density over band in linear frequency, interpolated on log axes between its points."""
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if not (freq[0] <= band[0] < band[1] <= freq[-1]):
+        raise MeasureError(f"the spectrum from {freq[0]:g} to {freq[-1]:g} Hz does not cover {band}")
+    grid = np.linspace(band[0], band[1], 200001)
+    density = np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))
+    return float(np.trapezoid(density, grid) / (band[1] - band[0]))
 
 
 def reset_deck(c, vctl, icode, edge):
@@ -674,7 +693,7 @@ Vvctl vctl 0 {vctl:.5f}
 {loop.clock('ref', [edge], c['vdd'])}{loop.clock('div', [edge], c['vdd'])}
 {loop.pfd_clear('xpfd.')}.options method=trap
 .control
-tran 1p {edge + 1.5e-9:.4e} 0 5p
+tran 1p {edge + 0.6e-9:.4e} 0 5p
 wrdata reset.dat v(up) v(dn)
 quit
 .endc
@@ -697,12 +716,12 @@ def pulse_width(t, v, level, after):
 
 def measure_reset(c, folder, vctl, icode):
     """Time in which UP and DN are both high for coincident reference and divider edges."""
-    edge = 2e-9
+    edge = 0.6e-9
     spice.run(reset_deck(c, vctl, icode, edge), "reset", folder, allow=OP_WARNINGS)
     t, (up, dn) = spice.read_wrdata(folder / "reset.dat", 2)
     half = 0.5 * c["vdd"]
     both = np.minimum(up, dn)
-    return pulse_width(t, both, half, edge - 0.5 / FREF + 0.1e-9)
+    return pulse_width(t, both, half, edge - 0.3e-9)
 
 
 # BAND SEARCH AND TRIM
@@ -824,7 +843,8 @@ def main():
             if round_ == 2:
                 raise MeasureError(f"the search still picks unmeasured bands: {wanted}")
             middles = {band: 0.5 * (f_fast[band] + f_slow[band]) for band in wanted}
-            groups = [{band: middles[band] for band in wanted[k::2]} for k in range(2)]
+            half = (len(wanted) + 1) // 2
+            groups = [{band: middles[band] for band in part} for part in (wanted[:half], wanted[half:])]
             jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{round_}_{k}", group)
                     for k, group in enumerate(groups) if group]
             for job in jobs:
@@ -850,7 +870,7 @@ def main():
         ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_job.result()
         static_pct, f_low, f_high = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
-        pump_psd, pump_psd_low = pump_noise_job.result()
+        pump_psd, pump_ends = pump_noise_job.result()
         reset_width = reset_job.result()
         r, c1, c2 = filter_job.result()
 
@@ -885,8 +905,9 @@ def main():
     for icode, found in pumps.items():
         print(f"# pump at icode {icode}, vctl {lock16:.4f} V: q_up {found['q_up'] * 1e15:.3f} fC, "
               f"q_dn {found['q_dn'] * 1e15:.3f} fC per {found['width'] * 1e12:.0f} ps, Iu {found['iu'] * 1e6:.4f} uA")
-    print(f"# pump noise, both on at icode {codes[-1]}: {pump_psd_low:.3g} to {pump_psd:.3g} A^2/Hz over "
-          f"10 kHz to 100 MHz, the model takes the largest; PFD reset width {reset_width * 1e12:.1f} ps")
+    print(f"# pump noise, both on at icode {codes[-1]}: {pump_ends[0]:.3g} A^2/Hz at {PUMP_BAND[0]:g} Hz, "
+          f"{pump_ends[1]:.3g} at {PUMP_BAND[1]:g} Hz, the model takes {pump_psd:.3g}, the white level of equal "
+          f"power over that span; PFD reset width {reset_width * 1e12:.1f} ps")
     print(f"# filter from its AC impedance: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     print(f"# pushing at 4 GHz: static {static_pct:+.4f} %/% ({f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at "
           f"VDD -1% and +1%), under ripple {ripple_pct:+.4f} %/% ({deviation / 1e6:.3f} MHz at "

@@ -1,12 +1,16 @@
+import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import model
-
 CASES = Path(__file__).resolve().parent / "cases"
+
+# benches/model.py shares its name with the model package, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("model_bench", CASES.parent.parent / "benches" / "model.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
 T = 250e-12
 
 
@@ -267,3 +271,12 @@ def test_pulse_width():
     with pytest.raises(model.MeasureError):
         model.pulse_width(t, v, 0.35, 1.5e-9)
     assert math.isfinite(model.first_guess({"vdd": 0.665}))
+
+
+def test_equivalent_white_of_a_flicker_spectrum():
+    freq = np.logspace(3, 10, 36)
+    psd = 2e-21 * (1 + 1e5 / freq)
+    expected = 2e-21 * (1 + 1e5 * np.log(1e7 / 1e4) / (1e7 - 1e4))
+    assert model.equivalent_white(freq, psd, (1e4, 1e7)) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(model.MeasureError):
+        model.equivalent_white(freq, psd, (1e2, 1e7))

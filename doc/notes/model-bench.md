@@ -1,0 +1,24 @@
+# Model bench
+
+The model bench measures the blocks at one corner and hands the results to the phase-domain model, which gives bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps and dj_pp_ps. Every measurement is a transistor-level run of the blocks (schematic). The figures are the model's.
+
+| Measurement | Run | Feeds |
+|---|---|---|
+| Band table | codes 0, 1, 2, 4, 8 and 15 at tap 0 and at tap 7, one transient for each tap with the code stepped. The other codes follow from 1/f being linear in each bit's capacitance, and code 15 must land within 1% of its prediction | band search and trim |
+| Local Kv | each band that N = 14 to 18 pick, in the middle of the window. A quadratic through the two taps and this point gives the slope at the lock vc | loop gain |
+| Pump | charge of one short UP-only and one DN-only pulse at the lowest and highest code the trim picks | Iu and the up to down ratio |
+| Pump noise | .noise of pump and bias with both halves on, as the white level of equal power from 10 kHz to 10 MHz | pump noise |
+| PFD reset | time UP and DN are both high for coincident edges, with the pump as load | pump duty in lock |
+| Filter | AC impedance at vctl of the lf cell, fitted to R, C1 and C2 | loop |
+| Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period, read from the output's edges | dj |
+| ISF | 20 kicks of 5 fC on one ring node in one transient, 125 steps a cycle, at the lock point of N = 14 | ring noise |
+| Node noise | .noise of one stage held at eight snapshots of the balanced cycle, output current into the kicked node | ring noise |
+
+## Design failures met
+
+- **Band bits settle slowly.** Bit 3 reaches 1280 fins of switch gate in each of ten banks through one ctl_buf driver, so its edge takes one to two nanoseconds, and the frequency crept by 0.1% a cycle for several cycles after the code stepped through 8. At ss the window's two halves then differed by 0.6%. A segment in which bit 3 changes now waits 2.5 ns longer.
+- **vc steps settle slowly.** After a 0.2 V step of vc the frequency took about four nanoseconds to settle, because the replica loop follows the loads. The band table therefore runs one transient at each tap and steps only the code.
+- **Measurement windows overlapped the next step.** The output lags the ring by most of a cycle, so the last period of a window already saw the next code. Windows now close a cycle before the next step.
+- **Small kicks drowned in solver noise.** With 2 fC kicks the ISF scattered by 0.004 rad/fC, since edge times carry about 0.1 ps of numerical noise at 2 ps steps. Kicks of 5 fC, under a tenth of the node's charge swing, give a smooth curve.
+- **Name of the bench.** benches/model.py shares its name with the model package. The bench puts the project root first on the path, and its tests load it by file path.
+- **Pump noise is high.** With both halves on the pump's output noise is about 48 pA/√Hz white at tt, nearly all from the source half (75 pA/√Hz with DN alone, 25 pA/√Hz with UP alone). Its first use as the largest density in the band, which is flicker at 10 kHz, gave 13 ps of rj at tt. The equal-power white level over the loop's band is the right measure.
