@@ -27,17 +27,17 @@ PSEL = 4
 WORKERS = 2
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
-SETTLE_CYCLES = 6  # after a code change
+SETTLE_CYCLES = 5  # after a code change
 BIT3_SETTLE = 2.5e-9
-MEASURE_CYCLES = 5
+MEASURE_CYCLES = 4
 START_TIME = 1.2e-9  # ring start-up after the kick
 EDGE = 20e-12
 SUPPLY_STEP = 0.01
-PUSH_CYCLES = 10
+PUSH_CYCLES = 8
 RIPPLE_PP = 10e-3
 RIPPLE_FREQ = 50e6
 RIPPLE_PERIODS = 1.0  # fitted, after RIPPLE_LEAD of start-up
-RIPPLE_LEAD = 2e-9
+RIPPLE_LEAD = 1.6e-9
 KICKS = 20
 KICK_CYCLES = 3  # between kicks; the amplitude settles within two
 KICK_CHARGE = 5e-15  # C, under a tenth of the node's charge swing; smaller kicks drown in the solver's edge noise
@@ -360,11 +360,25 @@ quit
 TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(5)]
 
 
+STEP_SCALE = [1.0]  # lowered for the rest of the bench once a run stalls
+
+
 def run_ring(c, folder, name, build):
-    """Runs a ring deck, repeating it with VSG nudged 0.7 mV before the start if the operating point fails."""
+    """Runs a ring deck, repeating it with VSG nudged 0.7 mV before the start if the operating point fails.
+
+    At ff most runs stall at the full step, so the scale that worked is kept
+    for later runs rather than failing once in each.
+    """
     for nudge in loop.OP_NUDGES:
+        used = []
+
+        def scaled(scale):
+            used.append(scale * STEP_SCALE[0])
+            return build(nudge, used[-1])
+
         try:
-            loop.run_stepped(lambda scale: build(nudge, scale), name, folder)
+            loop.run_stepped(scaled, name, folder)
+            STEP_SCALE[0] = min(STEP_SCALE[0], used[-1])
             return
         except spice.SimError as error:
             text = str(error).lower()
@@ -681,7 +695,7 @@ def equivalent_white(freq, psd, band):
     return float(np.trapezoid(density, grid) / (band[1] - band[0]))
 
 
-def reset_deck(c, vctl, icode, edge):
+def reset_deck(c, vctl, icode, edge, scale=1.0):
     return f"""pfd reset width with the pump as its load
 {spice.includes()}
 {loop.supplies()}
@@ -691,9 +705,9 @@ Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
 Vvctl vctl 0 {vctl:.5f}
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}
 {loop.clock('ref', [edge], c['vdd'])}{loop.clock('div', [edge], c['vdd'])}
-{loop.pfd_clear('xpfd.')}.options method=trap
+{loop.pfd_clear('xpfd.')}.options method=trap chgtol=3e-17
 .control
-tran 1p {edge + 0.6e-9:.4e} 0 5p
+tran 1p {edge + 0.6e-9:.4e} 0 {2e-12 * scale:.3e}
 wrdata reset.dat v(up) v(dn)
 quit
 .endc
@@ -717,7 +731,7 @@ def pulse_width(t, v, level, after):
 def measure_reset(c, folder, vctl, icode):
     """Time in which UP and DN are both high for coincident reference and divider edges."""
     edge = 0.6e-9
-    spice.run(reset_deck(c, vctl, icode, edge), "reset", folder, allow=OP_WARNINGS)
+    loop.run_stepped(lambda scale: reset_deck(c, vctl, icode, edge, scale), "reset", folder)
     t, (up, dn) = spice.read_wrdata(folder / "reset.dat", 2)
     half = 0.5 * c["vdd"]
     both = np.minimum(up, dn)
