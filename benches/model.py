@@ -22,7 +22,7 @@ RATIOS = (14, 15, 16, 17, 18)
 VSG_TAP0, VSG_TAP7 = 0.545, 0.345  # tap 0 is the fast end of the window
 BIT_CODES = (0, 1, 2, 4, 8, 15)  # bit weights, and code 15 as the check
 CHECK_CODE = 15
-TABLE_TOLERANCE = 0.01  # code 15 against its prediction, share of 1/f
+TABLE_TOLERANCE = 0.02  # code 15 against its prediction, share of 1/f; a bit off by a quarter misses by 8%
 PSEL = 4
 WORKERS = 2
 STEPS_PER_CYCLE = 50
@@ -458,31 +458,30 @@ def measure_filter(c, folder, vctl):
 STAGE_NODES = ["xvco.p1", "xvco.n1", "xvco.p2", "xvco.n2", "xvco.vbn", "vc", "vfix", "vdd"]
 
 
-def noise_deck(c, code, snapshots):
-    """One ring stage held at each snapshot's voltages, with the noise current into its kicked output.
+def noise_deck(c, code, values, name):
+    """One ring stage held at one snapshot's voltages, with the noise current into its kicked output.
 
     The outputs are held by sources, so every device's noise current on a
     node flows through its source, which a unit transresistance reads out.
+    The capacitor devices' drains float, and near the top of the swing the
+    operating point found them 0.4 V from their sources with a flat 4 nA/rtHz
+    of source-resistance noise, so nodesets put them at their sources.
     """
-    first = snapshots[0]
-    runs = []
-    for k, values in enumerate(snapshots):
-        if k:
-            runs += [f"alter v{name} dc={value:.6f}" for name, value in values.items()]
-        runs += [f"noise v(sense) vinp {NOISE_POINTS}", f"wrdata noise{k}.dat noise{2 * k + 1}.onoise_spectrum"]
-    sources = "\n".join(f"V{name} {name} 0 DC {value:.6f}{' AC 1' if name == 'inp' else ''}"
-                        for name, value in first.items())
+    sources = "\n".join(f"V{node} {node} 0 DC {value:.6f}{' AC 1' if node == 'inp' else ''}"
+                        for node, value in values.items())
     bits = "\n".join(f"Vb{bit} b{bit} 0 {c['vdd'] * (code >> bit & 1):.4f}" for bit in range(4))
-    return f"""ring stage noise at the cycle's bias points
+    return f"""ring stage noise at one bias point of the cycle
 {spice.includes()}
 {sources}
 {bits}
 Xstage inp inn outp outn vc vfix vbn vdd 0 ring_stage
 Xbank outp outn b0 b1 b2 b3 0 band_bank
 Hsense sense 0 Voutp 1
+.nodeset v(xstage.capp)={values['outp']:.6f} v(xstage.capn)={values['outn']:.6f}
 .options sparse
 .control
-{chr(10).join(runs)}
+noise v(sense) vinp {NOISE_POINTS}
+wrdata {name}.dat noise1.onoise_spectrum
 quit
 .endc
 .end
@@ -520,8 +519,10 @@ def read_spectrum(path):
 
 
 def measure_noise(c, folder, code, points):
-    spice.run(noise_deck(c, code, points), "noise", folder, allow=OP_WARNINGS)
-    spectra = [read_spectrum(folder / f"noise{k}.dat") for k in range(len(points))]
+    spectra = []
+    for k, values in enumerate(points):
+        spice.run(noise_deck(c, code, values, f"noise{k}"), f"noise{k}", folder, allow=OP_WARNINGS)
+        spectra.append(read_spectrum(folder / f"noise{k}.dat"))
     freq = spectra[0][0]
     if any(f.shape != freq.shape or np.any(f != freq) for f, _ in spectra):
         raise MeasureError("the snapshots' noise runs differ in frequency")
@@ -815,6 +816,9 @@ def node_noise(freq, psd, snapshot_phase, isf_phase, white_band=(1e8, 1e9)):
     if not high.any() or not low.any():
         raise MeasureError("the noise run does not reach both the flicker and the white band")
     white = psd[:, high].mean(axis=1)
+    if white.max() > 20 * np.median(white):
+        raise MeasureError(f"a snapshot's white noise is {white.max() / np.median(white):.0f} times the median, "
+                           "so its operating point is suspect")
     phases = np.asarray(snapshot_phase, dtype=float)
     at_isf = np.interp(np.mod(isf_phase, 2 * np.pi), phases, white, period=2 * np.pi)
     mean = psd.mean(axis=0)

@@ -280,3 +280,11 @@ def test_equivalent_white_of_a_flicker_spectrum():
     assert model.equivalent_white(freq, psd, (1e4, 1e7)) == pytest.approx(expected, rel=0.01)
     with pytest.raises(model.MeasureError):
         model.equivalent_white(freq, psd, (1e2, 1e7))
+
+
+def test_node_noise_refuses_a_stray_snapshot():
+    freq = np.logspace(3, 10, 36)
+    psd = np.full((8, 36), 5e-22)
+    psd[2] = 1.6e-17
+    with pytest.raises(model.MeasureError):
+        model.node_noise(freq, psd, 2 * np.pi * np.arange(8) / 8, np.zeros(3))

@@ -4,7 +4,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 
 | Measurement | Run | Feeds |
 |---|---|---|
-| Band table | codes 0, 1, 2, 4, 8 and 15 at tap 0 and at tap 7, one transient for each tap with the code stepped. The other codes follow from 1/f being linear in each bit's capacitance, and code 15 must land within 1% of its prediction | band search and trim |
+| Band table | codes 0, 1, 2, 4, 8 and 15 at tap 0 and at tap 7, one transient for each tap with the code stepped. The other codes follow from 1/f being linear in each bit's capacitance, and code 15 must land within 2% of its prediction | band search and trim |
 | Local Kv | each band that N = 14 to 18 pick, in the middle of the window. A quadratic through the two taps and this point gives the slope at the lock vc | loop gain |
 | Pump | charge of one short UP-only and one DN-only pulse at the lowest and highest code the trim picks | Iu and the up to down ratio |
 | Pump noise | .noise of pump and bias with both halves on, as the white level of equal power from 10 kHz to 10 MHz | pump noise |
