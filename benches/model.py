@@ -131,16 +131,6 @@ def local_gain(points, target):
 
 # PUSHING
 
-def pushing_pct(f_nominal, f_low, f_high, step=SUPPLY_STEP):
-    """Worse relative change of frequency per relative change of VDD (%/%), and the signed values."""
-    values = (f_nominal, f_low, f_high)
-    if not all(np.isfinite(value) and value > 0 for value in values):
-        raise MeasureError(f"frequencies must be positive and finite: {values}")
-    down = (f_low - f_nominal) / f_nominal / -step
-    up = (f_high - f_nominal) / f_nominal / step
-    return max(abs(down), abs(up)), down, up
-
-
 def ripple_deviation(edges, modulation, start, periods=1):
     """Mean frequency and peak deviation (Hz) at the modulation frequency, from edge times.
 
@@ -206,7 +196,7 @@ def isf_from_edges(edges, kick_times, node_rises, charge, guard=1):
     gap = np.searchsorted(kicks, edges)  # kicks before each edge
     rank = np.arange(edges.size)
     keep = np.ones(edges.size, dtype=bool)
-    for k, kick in enumerate(kicks):
+    for kick in kicks:
         after = np.nonzero(edges > kick)[0][:guard]
         keep[after] = False
     counts = np.bincount(gap[keep], minlength=kicks.size + 1)
@@ -269,21 +259,6 @@ def filter_fit(freq, impedance):
     return float(r), float(c1), float(c2)
 
 
-# WORST OF
-
-def worst(values, pick):
-    """(value, key) of the smallest or largest value of a mapping; pick is min or max."""
-    if pick not in (min, max):
-        raise MeasureError("pick must be min or max")
-    if not values:
-        raise MeasureError("nothing to pick from")
-    for key, value in values.items():
-        if value is None or not np.isfinite(value):
-            raise MeasureError(f"{key}: {value} is not a finite figure")
-    key = pick(values, key=values.get)
-    return values[key], key
-
-
 # NETLIST PIECES
 
 def pwl(points):
@@ -299,7 +274,7 @@ def steps(levels, times, edge=EDGE):
     return points
 
 
-def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, nudge=0.0):
+def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, nudge=0.0, scale=1.0):
     """The oscillator with bias and loads, band code and VSG stepped by segment.
 
     segments are (start, code, vsg). vc follows v(vdd) less VSG, as the
@@ -307,6 +282,7 @@ def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, 
     only, where the operating point is found.
     """
     vdd = c["vdd"]
+    step = min(step, STEP_CAP[0]) * scale
     times = [start for start, _, _ in segments]
     codes = [code for _, code, _ in segments]
     vsgs = [vsg for _, _, vsg in segments]
@@ -361,6 +337,8 @@ TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(5)]
 
 
 STEP_SCALE = [1.0]  # lowered for the rest of the bench once a run stalls
+STEP_CAP = [MAX_STEP]
+COLD_STEP = 1.5e-12  # below 0 C nearly every ring run stalls at 2 to 3 ps
 
 
 def run_ring(c, folder, name, build):
@@ -410,7 +388,7 @@ def measure_segments(c, folder, name, points, predicted):
     vectors = ["v(ck_out)", "v(vdd)"]
 
     def build(nudge, scale):
-        return ring_deck(c, f"{name} segments", segments, step * scale, time_, vectors, nudge=nudge)
+        return ring_deck(c, f"{name} segments", segments, step, time_, vectors, nudge=nudge, scale=scale)
 
     run_ring(c, folder, name, build)
     t, (out, vdd) = spice.read_wrdata(folder / f"{name}.dat", 2)
@@ -537,8 +515,8 @@ def run_point(c, folder, name, code, vsg, guess, cycles, vectors, supply=None, l
     stop = START_TIME + cycles / (0.95 * guess)
 
     def build(nudge, scale):
-        return ring_deck(c, f"{name} single point", [(0.0, code, vsg)], step * scale, stop, vectors,
-                         supply, logic, nudge)
+        return ring_deck(c, f"{name} single point", [(0.0, code, vsg)], step, stop, vectors,
+                         supply, logic, nudge, scale)
 
     run_ring(c, folder, name, build)
     return spice.read_wrdata(folder / f"{name}.dat", len(vectors))
@@ -613,7 +591,7 @@ def isf_run(c, folder, code, vsg, guess):
     step = 1 / (ISF_STEPS_PER_CYCLE * guess)
 
     def build(nudge, scale):
-        deck = ring_deck(c, "isf kicks", [(0.0, code, vsg)], step * scale, stop, vectors, nudge=nudge)
+        deck = ring_deck(c, "isf kicks", [(0.0, code, vsg)], step, stop, vectors, nudge=nudge, scale=scale)
         return deck.replace("* START\n", "* KICKS\n" + source + "\n* START\n", 1)
 
     run_ring(c, folder, "isf", build)
@@ -837,6 +815,8 @@ def main():
     folder = spice.workdir()
     timings = {}
     taps = tap_voltages(c["vdd"])
+    if c["temp"] < 0:
+        STEP_CAP[0] = COLD_STEP
 
     def timed(label, function, *args):
         start = time.time()
@@ -927,9 +907,13 @@ def main():
           f"{pump_ends[1]:.3g} at {PUMP_BAND[1]:g} Hz, the model takes {pump_psd:.3g}, the white level of equal "
           f"power over that span; PFD reset width {reset_width * 1e12:.1f} ps")
     print(f"# filter from its AC impedance: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    worse, kind = worst_pushing(static_pct, ripple_pct)
     print(f"# pushing at 4 GHz: static {static_pct:+.4f} %/% ({f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at "
           f"VDD -1% and +1%), under ripple {ripple_pct:+.4f} %/% ({deviation / 1e6:.3f} MHz at "
-          f"{ripple_f0 / 1e9:.4f} GHz for {2 * ripple_amplitude * 1e3:.2f} mV pp at 50 MHz)")
+          f"{ripple_f0 / 1e9:.4f} GHz for {2 * ripple_amplitude * 1e3:.2f} mV pp at 50 MHz, "
+          f"{np.degrees(np.angle(np.exp(1j * (ripple_phase + 2 * np.pi * RIPPLE_FREQ * RIPPLE_LEAD)))):.0f} deg "
+          f"from the ripple's sine); the {kind} one, "
+          f"{worse:.4f} %/%, is the worse")
     print(f"# ISF on {KICK_NODE}, {isf['phase'].size} kicks of {KICK_CHARGE * 1e15:g} fC at "
           f"{1e-9 / isf['period']:.4f} GHz: rms {np.sqrt(np.mean(isf['dphi_dq'] ** 2)) * 1e-15:.4g} rad/fC, "
           f"mean {np.mean(isf['dphi_dq']) * 1e-15:.4g} rad/fC")

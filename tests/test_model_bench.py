@@ -131,17 +131,6 @@ def test_worse_pushing_in_both_orders():
         model.worst_pushing(float("nan"), 0.02)
 
 
-def test_worst_in_both_orders():
-    assert model.worst({"a": 6.1, "b": 7.5}, min) == (6.1, "a")
-    assert model.worst({"a": 7.5, "b": 6.1}, min) == (6.1, "b")
-    assert model.worst({"a": 6.1, "b": 7.5}, max) == (7.5, "b")
-    assert model.worst({"a": 7.5, "b": 6.1}, max) == (7.5, "a")
-    with pytest.raises(model.MeasureError):
-        model.worst({"a": float("nan"), "b": 1.0}, max)
-    with pytest.raises(model.MeasureError):
-        model.worst({}, max)
-
-
 # FILTER
 
 def impedance(freq, r, c1, c2):

@@ -20,5 +20,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 - **vc steps settle slowly.** After a 0.2 V step of vc the frequency took about four nanoseconds to settle, because the replica loop follows the loads. The band table therefore runs one transient at each tap and steps only the code.
 - **Measurement windows overlapped the next step.** The output lags the ring by most of a cycle, so the last period of a window already saw the next code. Windows now close a cycle before the next step.
 - **Small kicks drowned in solver noise.** With 2 fC kicks the ISF scattered by 0.004 rad/fC, since edge times carry about 0.1 ps of numerical noise at 2 ps steps. Kicks of 5 fC, under a tenth of the node's charge swing, give a smooth curve.
+- **A noise snapshot found a wrong operating point.** The node capacitors are PMOS devices whose drains float. With the stage held near the top of its swing, the operating point put a drain 0.4 V from its source, and that device's source-resistance noise gave a flat 4 nA/√Hz, 170 times the other snapshots, which made rj 40 ps at tt. Each snapshot now runs as a deck of its own with nodesets that put the drains at their sources, and a snapshot 20 times above the median is refused.
 - **Name of the bench.** benches/model.py shares its name with the model package. The bench puts the project root first on the path, and its tests load it by file path.
+- **Stalls at ff.** Below 0 °C nearly every ring run stalled with "timestep too small" at 2 to 3 ps, and a stall late in a run cost up to a minute. The bench starts at 1.5 ps there, and any run that still stalls lowers the step for the runs after it.
 - **Pump noise is high.** With both halves on the pump's output noise is about 48 pA/√Hz white at tt, nearly all from the source half (75 pA/√Hz with DN alone, 25 pA/√Hz with UP alone). Its first use as the largest density in the band, which is flicker at 10 kHz, gave 13 ps of rj at tt. The equal-power white level over the loop's band is the right measure.
