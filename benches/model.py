@@ -131,34 +131,46 @@ def local_gain(points, target):
 
 # PUSHING
 
-def ripple_deviation(edges, modulation, start, periods=1):
+def ripple_deviation(edges, modulation, start, periods=1, reference=None):
     """Mean frequency and peak deviation (Hz) at the modulation frequency, from edge times.
 
     The period-by-period frequency is fitted over a whole number of modulation
     periods from start with a constant, a slope and the modulation's sine and
-    cosine. Returns (f0, deviation, phase in rad against sin(2·pi·fm·t)).
+    cosine. With reference, the edges of the same run under the opposite
+    modulation, half the difference of the two frequencies is fitted, which
+    takes out the slow settling that both runs share. Returns (f0, deviation,
+    phase in rad against sin(2·pi·fm·t)).
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError("edge times are garbled")
     if not (modulation > 0 and periods >= 1):
         raise MeasureError(f"modulation {modulation} Hz over {periods} periods cannot be fitted")
     stop = start + periods / modulation
-    if edges[0] > start or edges[-1] < stop:
-        raise MeasureError(f"edges from {edges[0]:.4g} to {edges[-1]:.4g} s do not cover {start:.4g} to {stop:.4g} s")
-    middle = 0.5 * (edges[1:] + edges[:-1])
-    freq = 1 / np.diff(edges)
+    middle, freq = _period_frequency(edges, start, stop)
     keep = (middle >= start) & (middle <= stop)
     if np.count_nonzero(keep) < 16:
         raise MeasureError("fewer than 16 periods in the fitted span")
     t, f = middle[keep], freq[keep]
+    f0 = float(np.mean(f))
+    if reference is not None:
+        other_middle, other = _period_frequency(reference, start, stop)
+        inside = (other_middle >= start) & (other_middle <= stop)
+        f0 = 0.5 * (f0 + float(np.mean(other[inside])))
+        f = 0.5 * (f - np.interp(t, other_middle, other))
     angle = 2 * np.pi * modulation * t
     basis = np.column_stack([np.ones_like(t), t - t.mean(), np.sin(angle), np.cos(angle)])
-    (f0, _, a, b), *_ = np.linalg.lstsq(basis, f, rcond=None)
+    (_, _, a, b), *_ = np.linalg.lstsq(basis, f, rcond=None)
     # each period averages the frequency over itself, which lowers the tone by its sinc
-    period = 1 / f0
-    sinc = np.sinc(modulation * period)
-    return float(f0), float(np.hypot(a, b) / sinc), float(np.arctan2(b, a))
+    sinc = np.sinc(modulation / f0)
+    return f0, float(np.hypot(a, b) / sinc), float(np.arctan2(b, a))
+
+
+def _period_frequency(edges, start, stop):
+    """Middle times and frequencies of the periods of rising edges that cover start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times are garbled")
+    if edges[0] > start or edges[-1] < stop:
+        raise MeasureError(f"edges from {edges[0]:.4g} to {edges[-1]:.4g} s do not cover {start:.4g} to {stop:.4g} s")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
 
 
 def worst_pushing(static_pct, ripple_pct):
@@ -542,19 +554,26 @@ def central_pushing(f_low, f_high, step=SUPPLY_STEP):
     return (f_high - f_low) / (0.5 * (f_high + f_low)) / (2 * step)
 
 
-def ripple_pushing(c, folder, code, vsg, guess):
-    """Pushing (%/%) under a sine on VDD, from the output's frequency modulation at the ripple's rate.
-
-    The ripple's own amplitude is fitted on v(vdd), after the supply's series resistance.
-    """
+def ripple_run(c, folder, code, vsg, guess, sign):
+    """Output edges and supply samples under a sine of sign·RIPPLE_PP/2 on VDD."""
     vdd = c["vdd"]
-    supply = f"SIN({vdd:.6g} {0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
+    supply = f"SIN({vdd:.6g} {sign * 0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
     cycles = (RIPPLE_LEAD - START_TIME + RIPPLE_PERIODS / RIPPLE_FREQ + 0.3e-9) * guess * 0.95
-    t, (out, vdd_wave) = run_point(c, folder, "ripple", code, vsg, guess, cycles, ["v(ck_out)", "v(vdd)"], supply)
-    edges = wave.crossings(t, out - 0.5 * vdd_wave, 0.0, "rise")
-    f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
+    name = "ripple_up" if sign > 0 else "ripple_down"
+    t, (out, vdd_wave) = run_point(c, folder, name, code, vsg, guess, cycles, ["v(ck_out)", "v(vdd)"], supply)
+    return t, wave.crossings(t, out - 0.5 * vdd_wave, 0.0, "rise"), vdd_wave
+
+
+def ripple_pushing(c, up, down):
+    """Pushing (%/%) under a sine on VDD from the output's frequency modulation at the ripple's rate.
+
+    up and down are ripple_run results with opposite signs. The ripple's own
+    amplitude is fitted on v(vdd), after the supply's series resistance.
+    """
+    t, edges, vdd_wave = up
+    f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS, reference=down[1])
     amplitude = tone_amplitude(t, vdd_wave, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
-    return 100 * (deviation / f0) / (100 * amplitude / vdd), f0, deviation, amplitude, phase
+    return 100 * (deviation / f0) / (100 * amplitude / c["vdd"]), f0, deviation, amplitude, phase
 
 
 def tone_amplitude(t, v, frequency, start, periods):
@@ -817,6 +836,8 @@ def main():
     taps = tap_voltages(c["vdd"])
     if c["temp"] < 0:
         STEP_CAP[0] = COLD_STEP
+    # written once before the workers start, so no run reads it half written
+    (folder / ".spiceinit").write_text(f"osdi {spice.OSDI}\nset num_threads=1\n")
 
     def timed(label, function, *args):
         start = time.time()
@@ -855,7 +876,8 @@ def main():
 
         # PUSHING, ISF, PUMP AND NOISE AT THE LOCK POINTS
         isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
-        ripple_job = pool.submit(timed, "ripple", ripple_pushing, c, folder, band16, c["vdd"] - lock16, 16 * FREF)
+        ripple_jobs = [pool.submit(timed, "ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF,
+                                   sign) for sign in (1, -1)]
         static_job = pool.submit(timed, "static pushing", static_pushing, c, folder, band16, c["vdd"] - lock16,
                                  16 * FREF)
         pump_jobs = {icode: pool.submit(timed, "pump", pumpq_charges, c, folder, lock16, icode)
@@ -865,7 +887,8 @@ def main():
         isf = isf_job.result()
         freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
         white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
-        ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_job.result()
+        ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_pushing(
+            c, ripple_jobs[0].result(), ripple_jobs[1].result())
         static_pct, f_low, f_high = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
         pump_psd, pump_ends = pump_noise_job.result()

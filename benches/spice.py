@@ -66,7 +66,11 @@ def run(deck, name, folder=None, allow=()):
     """
     folder = Path(folder or workdir())
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    # Parallel runs share a folder, and a rewrite would leave the file empty for a
+    # moment, so it is written only when it differs.
+    init, text = folder / ".spiceinit", f"osdi {OSDI}\nset num_threads=1\n"
+    if not init.exists() or init.read_text() != text:
+        init.write_text(text)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

@@ -79,10 +79,11 @@ def test_isf_refuses_garbled_edges():
 
 # RIPPLE PUSHING
 
-def fm_edges(f0, deviation, fm, stop):
-    """Rising edges of a carrier whose frequency is f0 + deviation·sin(2·pi·fm·t)."""
+def fm_edges(f0, deviation, fm, stop, drift=0.0, tau=30e-9):
+    """Rising edges of a carrier at f0 + deviation·sin(2·pi·fm·t) + drift·exp(-t/tau)."""
     t = np.linspace(0, stop, 2_000_001)
-    cycles = f0 * t + deviation / (2 * np.pi * fm) * (1 - np.cos(2 * np.pi * fm * t))
+    cycles = f0 * t + deviation / (2 * np.pi * fm) * (1 - np.cos(2 * np.pi * fm * t)) \
+        + drift * tau * (1 - np.exp(-t / tau))
     return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
 
 
@@ -99,6 +100,16 @@ def test_ripple_deviation_reads_the_phase():
     _, deviation, phase = model.ripple_deviation(edges, 50e6, 2e-9, 1)
     assert deviation == pytest.approx(1e6, rel=0.01)
     assert abs(phase) == pytest.approx(np.pi, abs=0.05)
+
+
+def test_ripple_deviation_takes_out_a_shared_drift():
+    up = fm_edges(4e9, 1e6, 50e6, 24e-9, drift=20e6)
+    down = fm_edges(4e9, -1e6, 50e6, 24e-9, drift=20e6)
+    f0, deviation, phase = model.ripple_deviation(up, 50e6, 2e-9, 1, reference=down)
+    assert deviation == pytest.approx(1e6, rel=0.02)
+    assert phase == pytest.approx(0.0, abs=0.05)
+    _, alone, _ = model.ripple_deviation(up, 50e6, 2e-9, 1)
+    assert abs(alone / 1e6 - 1) > 0.1  # the drift spoils a lone run
 
 
 def test_ripple_deviation_needs_the_whole_span():
