@@ -1,13 +1,20 @@
 import concurrent.futures
 import csv
+import math
+import re
+import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
 import loopcalc
 import spice
 import wave
+
+sys.path.insert(0, str(spice.ROOT))
+from model import trim  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -141,12 +148,147 @@ def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
     return 10 * np.log10(max(side, 1e-30) / top)
 
 
+
+# CYCLE MODEL
+
+def cycle_run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_shift=None,
+              offset_hz=0.0, reset_width=0.0, step=1e-12):
+    """Phase error t_div - t_ref and vctl at each reference edge of an ideal PFD, pump and filter.
+
+    The filter is C2 from vctl to VDD, R from vctl to x and C1 from x to VDD.
+    UP sinks i_up from vctl, which lowers vc and raises the frequency. The
+    first reference edge falls at time zero plus ref_shift[0].
+    """
+    period = 1.0 / fref
+    shift = np.zeros(cycles) if ref_shift is None else np.asarray(ref_shift, dtype=float)
+    if shift.shape != (cycles,):
+        raise MeasureError(f"ref_shift needs {cycles} values, got {shift.shape}")
+    ref_times = np.arange(cycles) * period + shift
+    first_div = ref_times[0] + error
+    now = min(ref_times[0], first_div) - 2 * step
+    # divider phase in output cycles, reaching k at divider edge k
+    phase = -(first_div - now) * (tuning(v_ctl) + offset_hz) / n
+    v2, v1 = float(v_ctl), float(v_x)
+    up = down = False
+    reset_at = None
+    ref_count = div_count = 0
+    div_edges, vcs = [], []
+    stop = ref_times[-1] + 0.5 * period
+    while now < stop:
+        now += step
+        rate = (tuning(v2) + offset_hz) / n
+        phase += step * rate
+        if ref_count < cycles and now >= ref_times[ref_count]:
+            vcs.append(v2)
+            ref_count += 1
+            up = True
+        if phase >= div_count:
+            div_edges.append(now - (phase - div_count) / rate)
+            div_count += 1
+            down = True
+        if up and down and reset_at is None:
+            reset_at = now + reset_width
+        if reset_at is not None and now >= reset_at:
+            up = down = False
+            reset_at = None
+        current = i_dn * down - i_up * up
+        v2, v1 = v2 + step * (current - (v2 - v1) / r) / c2, v1 + step * (v2 - v1) / (r * c1)
+    return phase_errors(ref_times, np.array(div_edges), period), np.array(vcs)
+
+
+def fitted_tuning(poly, span):
+    """f(vc) from the fitted polynomial, held at the ends of the fitted span."""
+    low, high = span
+    a, b, d = (float(x) for x in poly)
+
+    def tuning(vc):
+        vc = min(max(vc, low), high)
+        return (a * vc + b) * vc + d
+
+    return tuning
+
+
+def free_offset(model, measured, probe=1e6):
+    """Frequency offset (Hz) that brings model(offset) nearest the measured errors.
+
+    The errors are near-linear in a small offset, so two model runs give the
+    least-squares answer.
+    """
+    measured = np.asarray(measured, dtype=float)
+    base = np.asarray(model(0.0), dtype=float)
+    moved = np.asarray(model(probe), dtype=float)
+    if base.shape != measured.shape or moved.shape != measured.shape:
+        raise MeasureError("model and measured errors differ in length")
+    slope = (moved - base) / probe
+    if not np.any(slope):
+        raise MeasureError("the errors do not move with the offset")
+    return float(np.dot(measured - base, slope) / np.dot(slope, slope))
+
+
+def model_error_pct(model, measured, step):
+    """Largest |model - measured| as a percentage of the step."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size == 0:
+        raise MeasureError(f"model gives {model.shape} errors, transistors {measured.shape}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise MeasureError("a phase error is not finite")
+    if not step > 0:
+        raise MeasureError(f"step must be positive, got {step}")
+    return float(np.max(np.abs(model - measured)) / step * 100)
+
+
+# PRODUCT FILTER AND TRIM
+
+FILTER_PARTS = {
+    "c2": r"^C2\s+vctl\s+vdd\s+\{([-+0-9.eE]+)\*cscale\}",
+    "r": r"^R1\s+vctl\s+x\s+\{([-+0-9.eE]+)\*rscale\}",
+    "c1": r"^C1\s+x\s+vdd\s+\{([-+0-9.eE]+)\*cscale\}",
+}
+
+
+def product_filter(path=None):
+    """C1, C2 and R of the product's filter before corner scaling, read from its cell."""
+    path = Path(path or spice.ROOT / "cells" / "lf.sp")
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text()
+    values = {}
+    for name, pattern in FILTER_PARTS.items():
+        hits = re.findall(pattern, text, re.MULTILINE)
+        if len(hits) != 1:
+            raise MeasureError(f"{path}: found {len(hits)} lines for {name}, one expected")
+        values[name] = float(hits[0])
+        if not values[name] > 0:
+            raise MeasureError(f"{path}: {name} is {values[name]:g}")
+    return values["c1"], values["c2"], values["r"]
+
+
+def tap_count(frequency, n):
+    """Divider cycles over the trim's reference cycles, with the count window starting on a divider edge."""
+    return math.floor(trim.TAP_CYCLES * frequency / (n * FREF))
+
+
+def pick_icode(f_tap0, f_tap7, n):
+    """Pump code from the counts at tap 0 and tap 7, as the trim picks it."""
+    if not (np.isfinite(f_tap0) and np.isfinite(f_tap7) and f_tap0 > 0 and f_tap7 > 0):
+        raise MeasureError(f"tap frequencies must be positive, got {f_tap0:g} and {f_tap7:g} Hz")
+    delta = tap_count(f_tap0, n) - tap_count(f_tap7, n)
+    if delta <= 0:
+        raise MeasureError(f"tap 0 reads {delta} counts over tap 7: the band does not tune")
+    icode = min(max(round(trim.RULE_CONSTANT / delta) - 8, 0), 31)
+    if not trim.ICODE_LOW <= icode <= trim.ICODE_HIGH:
+        raise MeasureError(f"the trim picks icode {icode} from a {delta}-count difference, outside "
+                           f"{trim.ICODE_LOW} to {trim.ICODE_HIGH}")
+    return icode, delta
+
+
 # SETTINGS
 FREF = 250e6
 PERIOD = 1 / FREF
 NDIV = 16
 TARGET = NDIV * FREF
-ICODE = 9
+SEARCH_ICODE = 9  # the pump idles in the oscillator runs
 VSG_LOW, VSG_HIGH = 0.545, 0.345  # control window as the loads' VSG
 BAND_START = 8
 BAND_ROUNDS = 5
@@ -159,6 +301,13 @@ OSC_SKIP = 2e-9
 START_LAG = 100e-12
 SETTLE_CYCLES = 64
 LAST_CYCLES = 16
+# The settling run must follow the cycle model within a fifth of its start lag.
+# The model's ideal PFD and pump leave out the reset pulse, the pump's mismatch
+# and its charge sharing, which together hold the static phase error near 5 ps,
+# while a pump of half or twice the measured charge parts from it by more than
+# 25 ps within the first ten cycles (tests/test_loop.py), and a dead or reversed
+# pump by the whole lag.
+SETTLE_AGREEMENT = 20e-12
 RST_RELEASE = 1e-9
 FREE_CYCLES = 4
 STEP_CYCLES = 10
@@ -183,17 +332,23 @@ def run_stepped(build, name, folder):
     """Runs build(scale) and repeats it at a shorter step when ngspice stalls.
 
     ASAP7 transients stop with "timestep too small" at steps that pass
-    elsewhere in the same run, so a stall is retried rather than failed.
+    elsewhere in the same run, so a stall is retried rather than failed. The
+    shorter step is kept for the rest of the bench, because a corner that
+    stalls once (ff, at -40 C) stalls in nearly every run.
     """
-    for scale in STEP_RETRIES:
+    for attempt in range(_first_attempt[0], len(STEP_RETRIES)):
+        scale = STEP_RETRIES[attempt]
         try:
             return spice.run(build(scale), name, folder, allow=OP_WARNINGS)
         except spice.SimError as error:
             text = str(error).lower()
-            if "timestep too small" not in text or "op failed" in text or scale == STEP_RETRIES[-1]:
+            if "timestep too small" not in text or "op failed" in text or attempt == len(STEP_RETRIES) - 1:
                 raise
-            print(f"# {name}: stalled, repeated at {STEP_RETRIES[STEP_RETRIES.index(scale) + 1]:g} of the step",
-                  file=sys.stderr)
+            _first_attempt[0] = max(_first_attempt[0], attempt + 1)
+            print(f"# {name}: stalled, repeated at {STEP_RETRIES[attempt + 1]:g} of the step", file=sys.stderr)
+
+
+_first_attempt = [0]
 
 
 # NETLIST PIECES
@@ -302,7 +457,7 @@ Ndivn divin div 0 0 nmos_lvt l=20n nfin=4
 Cdivin divin 0 {{cwire}}
 
 * CONTROLS
-{bus('b', band)}{bus('icode', ICODE)}{bus('psel', psel)}\
+{bus('b', band)}{bus('icode', SEARCH_ICODE)}{bus('psel', psel)}\
 {control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}
 {forwarding_load()}
 {ring_kick('xvco.', '', c['vdd'])}
@@ -411,7 +566,7 @@ def fit_tuning(c, folder, pool, band, window, position):
 
 # PUMP
 
-def pump_deck(c, vctl, psel):
+def pump_deck(c, vctl, psel, icode):
     vdd = c["vdd"]
     high = lambda t0, t1: f"PWL(0 0 {t0} 0 {t0 + 20e-12:.4e} {vdd} {t1} {vdd} {t1 + 20e-12:.4e} 0)"  # noqa: E731
     low = lambda t0, t1: f"PWL(0 {vdd} {t0} {vdd} {t0 + 20e-12:.4e} 0 {t1} 0 {t1 + 20e-12:.4e} {vdd})"  # noqa: E731
@@ -424,7 +579,7 @@ Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
 Vvctl vctl 0 {vctl:.5f}
 
 * CONTROLS
-{bus('icode', ICODE)}{bus('psel', psel)}\
+{bus('icode', icode)}{bus('psel', psel)}\
 {control('up', high(4e-9, 4.5e-9))}{control('upb', low(4e-9, 4.5e-9))}\
 {control('dn', high(6e-9, 6.5e-9))}{control('dnb', low(6e-9, 6.5e-9))}
 .options method=trap
@@ -439,14 +594,14 @@ quit
 """
 
 
-def pump_current(c, folder, vctl):
+def pump_current(c, folder, vctl, icode):
     """Icp from the sink, whose mirror sets it, and the source's reading for comparison.
 
     The source is read in the first 100 ps of its pulse. A held DN pulse takes
     the source current away from the dummy branch, and the equaliser then
     raises the source array, which a short pulse in lock never sees.
     """
-    log = spice.run(pump_deck(c, vctl, tap(c, vctl)), "pump", folder, allow=OP_WARNINGS)
+    log = spice.run(pump_deck(c, vctl, tap(c, vctl), icode), "pump", folder, allow=OP_WARNINGS)
     found = spice.measures(log, ["ioff", "iup", "idn"])
     # i(vvctl) is positive when the pump pushes current into vctl
     up = found["ioff"] - found["iup"]
@@ -458,37 +613,15 @@ def pump_current(c, folder, vctl):
 
 # SETTLING RUN
 
-def predict_settling(poly, span, loop, rscale, cscale, preset, lag, cycles, step=1e-12):
-    """t_div - t_ref at each reference edge of the settling run, for an ideal PFD and pump.
+def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
+    """t_div - t_ref at each reference edge of the settling run, from the cycle model.
 
-    Only places the fine time steps around the PFD's edges, so a plain Euler
-    step is enough. Reference edges fall at whole periods from time zero.
+    parts are the corner's C1, C2 and R. The run starts with vc and the filter
+    at preset and the divider lag behind the reference.
     """
-    low, high = span
-    a, b, d = (float(x) for x in poly)
-    c1, c2, r = loop.c1 * cscale, loop.c2 * cscale, loop.r * rscale
-    v2 = v1 = preset
-    lead = -lag
-    up = down = False
-    ref_count = div_count = 0
-    ref_edges, div_edges = [], []
-    for n in range(1, int(round((cycles + 0.5) * PERIOD / step)) + 1):
-        now = n * step
-        vc = min(max(v2, low), high)
-        lead += step * ((a * vc * vc + b * vc + d) / TARGET - 1)
-        if now >= ref_count * PERIOD:
-            ref_edges.append(ref_count * PERIOD)
-            ref_count += 1
-            up = True
-        if now + lead >= div_count * PERIOD:
-            div_edges.append(div_count * PERIOD - lead)
-            div_count += 1
-            down = True
-        if up and down:
-            up = down = False
-        current = loop.icp * (down - up)
-        v2, v1 = v2 + step * (current - (v2 - v1) / r) / c2, v1 + step * (v2 - v1) / (r * c1)
-    return phase_errors(np.array(ref_edges[:cycles]), np.array(div_edges), PERIOD)
+    c1, c2, r = parts
+    errors, _ = cycle_run(FREF, NDIV, i_up, i_dn, r, c1, c2, tuning, preset, preset, lag, cycles)
+    return errors
 
 
 def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
@@ -532,7 +665,7 @@ def step_control(windows, scale=1.0):
             f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\nRpace pace paced 1\nCpace paced 0 1p\n")
 
 
-def settle_deck(c, loop, poly, span, lock, start, windows, scale=1.0):
+def settle_deck(c, icode, poly, span, lock, start, windows, scale=1.0):
     vdd = c["vdd"]
     low, high = span
     a, b, d = poly
@@ -547,16 +680,18 @@ def settle_deck(c, loop, poly, span, lock, start, windows, scale=1.0):
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
 Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
-Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf c1={loop.c1:.5e} c2={loop.c2:.5e} r={loop.r:.5e}
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 
 * CONTROLS
-{bus('icode', ICODE)}{bus('psel', tap(c, lock))}\
+{bus('icode', icode)}{bus('psel', tap(c, lock))}\
 {control('loop_en', 1)}{control('pre_vc', 0)}{control('pre_fil', 0)}
 * FITTED OSCILLATOR AND DIVIDER
 * tau is the divider's lead in ns, tau' = f(vc)/f0 - 1. Integrating the excess
 * alone keeps the node small, so the solver's relative tolerance holds it to fs.
-Btau 0 tau i=1e-9*({tuning}/{TARGET:.6e}-1)
-Ctau tau 0 1e-18
+* The node is 1 uF driven 1e12 times harder than 1 aF, so the header's rshunt
+* leaks it over 1000 s, where 1 aF would forget the start lag within 1 ns.
+Btau 0 tau i=1e3*({tuning}/{TARGET:.6e}-1)
+Ctau tau 0 1e-6
 Bdiv div_src 0 v={vdd / 2}*(1+tanh(70*sin(2*pi*{FREF:.6e}*(time-{start:.6e}+v(tau)*1e-9))))
 Rdiv div_src div_in 50
 Xdivbuf div_in div vddl 0 ctl_buf
@@ -569,11 +704,12 @@ Xdivbuf div_in div vddl 0 ctl_buf
 {transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'])}"""
 
 
-def settling_run(c, folder, loop, poly, span, lock):
+def settling_run(c, folder, icode, pump, parts, poly, span, lock):
     start = 1e-9
-    predicted = predict_settling(poly, span, loop, c["rscale"], c["cscale"], lock, START_LAG, SETTLE_CYCLES)
+    predicted = predict_settling(fitted_tuning(poly, span), parts, pump["i_up"], pump["i_dn"], lock, START_LAG,
+                                 SETTLE_CYCLES)
     windows = fine_windows(predicted, start)
-    run_stepped(lambda scale: settle_deck(c, loop, poly, span, lock, start, windows, scale), "settle", folder)
+    run_stepped(lambda scale: settle_deck(c, icode, poly, span, lock, start, windows, scale), "settle", folder)
     t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
@@ -583,20 +719,24 @@ def settling_run(c, folder, loop, poly, span, lock):
         raise spice.SimError(f"settling run gave {errors.size} reference edges, {SETTLE_CYCLES} expected")
     with open(folder / "settle.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["time_s", "vc_v", "phase_err_ps"])
-        for edge, error in zip(ref_edges, errors):
-            writer.writerow([f"{edge:.6e}", f"{np.interp(edge, t, vc):.6f}", f"{error * 1e12:.3f}"])
+        writer.writerow(["time_s", "vc_v", "phase_err_ps", "model_ps"])
+        for edge, error, model in zip(ref_edges, errors, predicted):
+            writer.writerow([f"{edge:.6e}", f"{np.interp(edge, t, vc):.6f}", f"{error * 1e12:.3f}",
+                             f"{model * 1e12:.3f}"])
     return errors, predicted
 
 
 # TRANSISTOR RUN
 
-def analog_deck(c, loop, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0):
+def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0):
     vdd = c["vdd"]
+    # Both PFD flops start cleared in the open deck too: at ff the operating
+    # point with the divider finds no solution while their state is left open.
+    hold = pfd_clear('xana.xpfd.')
     if closed:
-        hold = f".ic v(vc)={vc:.5f} v(xana.vctl)={vc:.5f}\n{pfd_clear('xana.xpfd.')}"
+        hold += f".ic v(vc)={vc:.5f} v(xana.vctl)={vc:.5f}\n"
     else:
-        hold = f"Vvc vc 0 {vc:.5f}\n"
+        hold += f"Vvc vc 0 {vc:.5f}\n"
     # The balanced ring leaves the divider's clock at mid-supply in the operating
     # point, where the slow corner finds no solution, so it starts low.
     hold += ".ic v(xana.div)=0\n"
@@ -606,10 +746,10 @@ def analog_deck(c, loop, band, vc, psel, ref_edges, stop, closed, data, vectors,
 {supplies()}
 * LOOP
 Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')} div_rst {ports('psel')} \
-pre_vc pre_fil loop_en vdd 0 saiga_analog c1={loop.c1:.5e} c2={loop.c2:.5e} r={loop.r:.5e}
+pre_vc pre_fil loop_en vdd 0 saiga_analog
 
 * CONTROLS
-{bus('b', band)}{bus('icode', ICODE)}{bus('ndiv', NDIV)}{bus('psel', psel)}\
+{bus('b', band)}{bus('icode', icode)}{bus('ndiv', NDIV)}{bus('psel', psel)}\
 {control('loop_en', 1 if closed else 0)}{control('pre_vc', 0)}{control('pre_fil', 0)}{control('div_rst', rst)}
 {forwarding_load()}
 * REFERENCE
@@ -619,13 +759,13 @@ pre_vc pre_fil loop_en vdd 0 saiga_analog c1={loop.c1:.5e} c2={loop.c2:.5e} r={l
 {transient(LOOP_STEP * scale, stop, data, vectors)}"""
 
 
-def alignment_run(c, folder, loop, band, vc, kv):
+def alignment_run(c, folder, icode, band, vc, kv):
     """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
     probe = 2e-9
     stop = 9e-9
     vectors = ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"]
     windows = fine_windows([0.0], probe)
-    run_stepped(lambda scale: analog_deck(c, loop, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
+    run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
                                           vectors, windows, scale), "align", folder)
     t, (source, ref, div, out) = spice.read_wrdata(folder / "align.dat", 4)
     half = c["vdd"] / 2
@@ -639,16 +779,17 @@ def alignment_run(c, folder, loop, band, vc, kv):
     return div_edges[0], delay, frequency, vc + (frequency - TARGET) / kv
 
 
-def transistor_run(c, folder, loop, band, vc, first_div, delay):
+def transistor_run(c, folder, icode, band, vc, first_div, delay):
     pins = first_div + PERIOD * np.arange(FREE_CYCLES + STEP_CYCLES)
     pins[FREE_CYCLES:] += PHASE_STEP
     stop = pins[-1] + 0.5 * PERIOD
-    vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)"]
+    vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)", "v(xana.vctl)",
+               "v(xana.xlf.x)"]
     expected = np.where(np.arange(pins.size) < FREE_CYCLES, 0.0, -PHASE_STEP)
     windows = fine_windows(expected, pins[0] - delay, margin=80e-12)
-    run_stepped(lambda scale: analog_deck(c, loop, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
+    run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
                                           vectors, windows, scale), "cycles", folder)
-    t, (ref, div, out, vc_wave, vdd_wave, supply) = spice.read_wrdata(folder / "cycles.dat", 6)
+    t, (ref, div, out, vc_wave, vdd_wave, supply, vctl, x) = spice.read_wrdata(folder / "cycles.dat", 8)
     # wrdata prints time to nine digits, so the run's last sample can fall a
     # hair short of the stop time asked for: the windows end at that sample
     stop = t[-1]
@@ -669,7 +810,33 @@ def transistor_run(c, folder, loop, band, vc, first_div, delay):
             step = PHASE_STEP * 1e12 if k >= FREE_CYCLES else 0.0
             writer.writerow([k, f"{edge:.6e}", f"{step:.1f}", f"{np.interp(edge, t, vc_wave):.6f}",
                              f"{error * 1e12:.3f}"])
-    return errors, count, power, spur
+    state = {"vctl": np.interp(ref_edges, t, vctl), "x": np.interp(ref_edges, t, x)}
+    return errors, state, count, power, spur
+
+
+# MODEL AGREEMENT
+
+def step_prediction(tuning, parts, pump, errors, state):
+    """The cycle model's free-running offset and its prediction of the cycles after the step.
+
+    The offset is fitted to the free cycles from the state at the first edge,
+    and the prediction starts from the state at the last free edge.
+    """
+    c1, c2, r = parts
+    if errors.size != FREE_CYCLES + STEP_CYCLES:
+        raise MeasureError(f"need {FREE_CYCLES + STEP_CYCLES} phase errors, got {errors.size}")
+
+    def free(offset):
+        predicted, _ = cycle_run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][0],
+                                 state["x"][0], errors[0], FREE_CYCLES, offset_hz=offset)
+        return predicted[1:]
+
+    offset = free_offset(free, errors[1:FREE_CYCLES])
+    last = FREE_CYCLES - 1
+    shift = np.concatenate([[0.0], np.full(STEP_CYCLES, PHASE_STEP)])
+    predicted, _ = cycle_run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
+                             state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offset)
+    return offset, predicted[1:]
 
 
 # BENCH
@@ -688,47 +855,73 @@ def main():
         timings[label] = time.time() - start
         return result
 
+    def transistor_cycles(icode, band, lock, kv):
+        first_div, delay, f_lock, lock_closed = timed("alignment run", alignment_run, c, folder, icode, band, lock,
+                                                      kv)
+        result = timed("transistor run", transistor_run, c, folder, icode, band, lock_closed, first_div, delay)
+        return (delay, f_lock, lock_closed), result
+
+    c1, c2, r = product_filter()
+    parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         band, window, position = timed("band search", choose_band, c, folder, pool)
+        (_, _), (f_tap0, f_tap7) = window
+        icode, delta = pick_icode(f_tap0, f_tap7, NDIV)
+        print(f"# trim: band {band}, counts {tap_count(f_tap0, NDIV)} at tap 0 and {tap_count(f_tap7, NDIV)} "
+              f"at tap 7, difference {delta}, icode {icode}", flush=True)
         poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, window,
                                                        position)
-        icp, icp_up, icp_down = timed("pump", pump_current, c, folder, lock)
-        loop = loopcalc.size_filter(icp, kv, NDIV)
+        icp, icp_up, icp_down = timed("pump", pump_current, c, folder, lock, icode)
+        pump = {"i_up": icp_up, "i_dn": icp_down}
+        span = (vcs[0], vcs[-1])
+        tuning = fitted_tuning(poly, span)
 
-        settle_job = pool.submit(timed, "settling run", settling_run, c, folder, loop, poly,
-                                 (vcs[0], vcs[-1]), lock)
-        first_div, delay, f_lock, lock_closed = timed("alignment run", alignment_run, c, folder, loop, band, lock, kv)
-        cycles_job = pool.submit(timed, "transistor run", transistor_run, c, folder, loop, band, lock_closed,
-                                 first_div, delay)
+        cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
+        settle_job = pool.submit(timed, "settling run", settling_run, c, folder, icode, pump, parts, poly, span, lock)
+        divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck")
         settle_errors, predicted = settle_job.result()
-        divider_error = timed("divider check", divcheck.check, folder / "divcheck")
-        errors, count, power, spur = cycles_job.result()
+        (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
+        divider_error = divider_job.result()
 
+    offset, step_model = step_prediction(tuning, parts, pump, errors, state)
+    model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
+    loop = loopcalc.Loop(icp=0.5 * (icp_up + icp_down), kv=kv, n=NDIV, c1=parts[0], c2=parts[1], r=parts[2])
     f3, peak = loop.bandwidth()
-    print(f"# corner {c['name']}: band {band}, window position {position:.2f}")
+    settle_gap = np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size]))
+
+    print(f"# corner {c['name']}: band {band}, window position {position:.2f}, icode {icode}")
     for vc, f in zip(vcs, freqs):
         print(f"#   f({vc:.4f} V) {f / 1e9:.4f} GHz")
     print(f"# lock vc {lock:.4f} V, Kv {kv / 1e9:.3f} GHz/V, fit residual {residual / 1e6:.1f} MHz")
-    print(f"# Icp {icp * 1e6:.2f} uA (up {icp_up * 1e6:.2f}, dn {icp_down * 1e6:.2f})")
-    print(f"# filter C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF, R {loop.r / 1e3:.3f} kOhm "
-          f"before the corner's scaling; crossover {loop.crossover() / 1e6:.2f} MHz, "
-          f"PM {loop.phase_margin():.1f} deg, f-3dB {f3 / 1e6:.2f} MHz")
+    print(f"# Icp up {icp_up * 1e6:.2f} uA, dn {icp_down * 1e6:.2f} uA")
+    print(f"# product filter C1 {parts[0] * 1e12:.2f} pF, C2 {parts[1] * 1e12:.3f} pF, R {parts[2] / 1e3:.3f} kOhm "
+          f"at this corner; crossover {loop.crossover() / 1e6:.2f} MHz, PM {loop.phase_margin():.1f} deg, "
+          f"f-3dB {f3 / 1e6:.2f} MHz, peaking {peak:.2f} dB")
     print(f"# alignment run: {f_lock / 1e9:.4f} GHz at {lock:.4f} V, closed at {lock_closed:.4f} V, "
           f"reference buffer {delay * 1e12:.1f} ps")
     print(f"# settling run: transistor PFD, pump, bias and filter, fitted oscillator and divider, "
           f"{SETTLE_CYCLES} cycles from a {START_LAG * 1e12:.0f} ps lag")
     print("# settling run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle_errors))
-    print(f"# largest difference from the ideal PFD and pump model: "
-          f"{np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size])) * 1e12:.1f} ps")
+    print("# cycle model of the settling run (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+    print(f"# settling run against the cycle model: {settle_gap * 1e12:.1f} ps apart at most, "
+          f"bound {SETTLE_AGREEMENT * 1e12:.0f} ps")
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print("# cycle model after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in step_model))
+    print(f"# free-running offset {offset / 1e6:.2f} MHz, fitted over the {FREE_CYCLES} cycles before the step")
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
     for label, seconds in timings.items():
         print(f"# time {label}: {seconds:.0f} s")
-    print(f"# time bench: {time.time() - began:.0f} s wall")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# time bench: {time.time() - began:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} "
+          f"core-minutes of ngspice")
 
+    if not settle_gap <= SETTLE_AGREEMENT:
+        raise MeasureError(f"the settling run parts from the cycle model by {settle_gap * 1e12:.1f} ps, "
+                           f"over {SETTLE_AGREEMENT * 1e12:.0f} ps")
     spice.figure("settle_err_ps", worst_error(settle_errors, LAST_CYCLES) * 1e12)
     spice.figure("cycles_count_err", count + divider_error, "{:g}")
+    spice.figure("cycles_model_err_pct", model_pct)
     spice.figure("cycles_power_mw", power * 1e3)
     spice.figure("cycles_spur_dbc", spur)
 

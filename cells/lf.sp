@@ -1,10 +1,12 @@
 * LOOP FILTER AND PRESET SWITCHES
-.subckt lf vctl vc vpre loop_en pre_vc pre_fil vdd vss params: c1=20p c2=2p r=5.4k
+.subckt lf vctl vc vpre loop_en pre_vc pre_fil vdd vss
 
 * FILTER, REFERENCED TO VDD
-C2 vctl vdd {c2*cscale}
-R1 vctl x {r*rscale}
-C1 x vdd {c1*cscale}
+* Sized once at tt and N = 16 for Icp 30 uA and Kv 4.6 GHz/V. The pump code
+* that the trim picks holds the loop gain as Kv spreads.
+C2 vctl vdd {2.74e-12*cscale}
+R1 vctl x {3.93e3*rscale}
+C1 x vdd {27.4e-12*cscale}
 
 * SWITCHES
 * vc stays within 0.12 to 0.39 V, so each switch sees a VGS of at least

@@ -1,7 +1,6 @@
 * Analog part of the PLL, every block on transistors
 .subckt saiga_analog ref ck_out div_clk lead lag vc b0 b1 b2 b3 icode0 icode1 icode2 icode3 icode4
 + ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst psel0 psel1 psel2 pre_vc pre_fil loop_en vdd vss
-+ params: c1=20p c2=2p r=5.4k
 
 * PHASE DETECTOR AND PUMP
 Xpfd ref div_clk up upb dn dnb lead lag vdd vss pfd
@@ -9,7 +8,7 @@ Xcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss cp
 Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd vss bias
 
 * FILTER
-Xlf vctl vc vpre loop_en pre_vc pre_fil vdd vss lf c1={c1} c2={c2} r={r}
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd vss lf
 
 * OSCILLATOR AND DIVIDER
 Xvco vc b0 b1 b2 b3 vsw vfix ck_out div vdd vss vco

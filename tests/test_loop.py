@@ -131,16 +131,18 @@ def test_spur_needs_long_record():
 
 # SETTLING PREDICTION AND STEP WINDOWS
 
-def _loop_at_4ghz():
-    import loopcalc
+KV = 4.6e9
+LOCK = 0.255
+PARTS = (27.4e-12, 2.74e-12, 3.93e3)
+ICP = 30e-6
 
-    kv = 4e9
-    return np.array([0.0, -kv, 4e9 + kv * 0.25]), loopcalc.size_filter(25e-6, kv, 16)
+
+def _tuning():
+    return loop.fitted_tuning(np.array([0.0, -KV, 4e9 + KV * LOCK]), (0.155, 0.355))
 
 
 def test_prediction_starts_lagging_and_settles():
-    poly, sized = _loop_at_4ghz()
-    errors = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.25, 100e-12, 64)
+    errors = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
     assert errors.size == 64
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     assert errors[4] < errors[0]
@@ -148,11 +150,17 @@ def test_prediction_starts_lagging_and_settles():
 
 
 def test_prediction_frequency_offset_sign():
-    poly, sized = _loop_at_4ghz()
-    slow = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.26, 0.0, 8)
-    fast = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.24, 0.0, 8)
+    slow = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK + 0.01, 0.0, 8)
+    fast = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK - 0.01, 0.0, 8)
     assert slow[3] > 50e-12  # vc above lock runs slow, so the divider lags
     assert fast[3] < -50e-12
+
+
+def test_agreement_bound_parts_a_wrong_pump():
+    base = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
+    for scale in (0.5, 2.0, 0.0):
+        other = loop.predict_settling(_tuning(), PARTS, ICP * scale, ICP * scale, LOCK, 100e-12, 64)
+        assert np.max(np.abs(other - base)[:10]) > 1.5 * loop.SETTLE_AGREEMENT
 
 
 def test_windows_cover_both_edges():
@@ -192,3 +200,94 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
     assert np.polyval(poly, lock) == pytest.approx(loop.TARGET, rel=1e-6)
     assert kv == pytest.approx(1.1 * speed / (0.15e-9 + band * 0.018e-9), rel=1e-3)
     assert residual < 1e3
+
+
+# CYCLE MODEL
+
+def _flat(frequency):
+    return lambda vc: frequency
+
+
+def test_cycle_model_free_drift():
+    errors, vcs = loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4.004e9), 0.25, 0.25,
+                                 10e-12, 8)
+    drift = 16 / 4.004e9 - 4e-9
+    assert errors == pytest.approx(10e-12 + drift * np.arange(8), abs=0.05e-12)
+    assert vcs == pytest.approx(np.full(8, 0.25))
+
+
+def test_cycle_model_pump_sign():
+    errors, vcs = loop.cycle_run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
+                                 50e-12, 6)
+    assert vcs[-1] < LOCK - 1e-4  # UP pulses lower vc
+    assert errors[-1] < 40e-12
+    reversed_errors, _ = loop.cycle_run(250e6, 16, -ICP, -ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK,
+                                        LOCK, 50e-12, 6)
+    assert reversed_errors[-1] > 60e-12
+
+
+def test_cycle_model_reference_step():
+    shift = np.concatenate([[0.0], np.full(3, 30e-12)])
+    errors, _ = loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4e9), LOCK, LOCK,
+                               0.0, 4, ref_shift=shift)
+    assert errors == pytest.approx([0.0, -30e-12, -30e-12, -30e-12], abs=0.05e-12)
+    with pytest.raises(loop.MeasureError):
+        loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4e9), LOCK, LOCK, 0.0, 4,
+                       ref_shift=shift[:3])
+
+
+def test_free_offset_recovered():
+    def model(offset):
+        errors, _ = loop.cycle_run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
+                                   5e-12, 4, offset_hz=offset)
+        return errors[1:]
+
+    for offset in (3e6, -8e6):
+        assert loop.free_offset(model, model(offset)) == pytest.approx(offset, rel=0.03)
+    with pytest.raises(loop.MeasureError):
+        loop.free_offset(model, model(1e6)[:2])
+
+
+def test_model_error_both_orders():
+    model = np.array([0.0, 3e-12, -6e-12])
+    measured = np.zeros(3)
+    assert loop.model_error_pct(model, measured, 30e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(measured, model, 30e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(model[::-1], measured, 15e-12) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("model, measured", [([1e-12], [1e-12, 2e-12]), ([np.nan], [0.0]), ([], [])])
+def test_model_error_garbled(model, measured):
+    with pytest.raises(loop.MeasureError):
+        loop.model_error_pct(model, measured, 30e-12)
+
+
+# PRODUCT FILTER AND TRIM
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_product_filter_read_from_cell():
+    c1, c2, r = loop.product_filter()
+    assert (c1, c2, r) == pytest.approx((27.4e-12, 2.74e-12, 3.93e3))
+
+
+def test_product_filter_missing_or_doubled():
+    with pytest.raises(loop.MeasureError, match="missing"):
+        loop.product_filter(CASES / "no_such_filter.sp")
+    with pytest.raises(loop.MeasureError, match="c1"):
+        loop.product_filter(CASES / "lf_two_c1.sp")
+
+
+def test_trim_picks_the_design_code():
+    # 4.46 and 3.54 GHz read 71 and 56 counts, 15 apart, so 20 units
+    assert loop.pick_icode(4.46e9, 3.54e9, 16) == (12, 15)
+    # a band twice as steep reads 29 apart and would pick a code the trim never gives
+    with pytest.raises(loop.MeasureError, match="outside"):
+        loop.pick_icode(4.9e9, 3.1e9, 16)
+
+
+@pytest.mark.parametrize("fast, slow", [(3.54e9, 4.46e9), (4e9, 4e9), (np.nan, 4e9), (0.0, 4e9)])
+def test_trim_refuses_a_band_that_does_not_tune(fast, slow):
+    with pytest.raises(loop.MeasureError):
+        loop.pick_icode(fast, slow, 16)

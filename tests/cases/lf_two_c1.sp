@@ -1,0 +1,25 @@
+* LOOP FILTER AND PRESET SWITCHES
+.subckt lf vctl vc vpre loop_en pre_vc pre_fil vdd vss
+
+* FILTER, REFERENCED TO VDD
+* Sized once at tt and N = 16 for Icp 30 uA and Kv 4.6 GHz/V. The pump code
+* that the trim picks holds the loop gain as Kv spreads.
+C2 vctl vdd {2.74e-12*cscale}
+R1 vctl x {3.93e3*rscale}
+C1 x vdd {27.4e-12*cscale}
+C1 x vdd {20e-12*cscale}
+
+* SWITCHES
+* vc stays within 0.12 to 0.39 V, so each switch sees a VGS of at least
+* 0.345 V and plain NMOS devices pass the whole window. A PMOS half would add
+* less conductance than charge.
+Nlen vc loop_en vctl vss nmos_slvt l=20n nfin=80 $ about 150 ohm at ss and the window top, under 3% of R
+Npvc vc pre_vc vpre vss nmos_slvt l=20n nfin=20 $ drives only the ring's load gates
+Npf2 vctl pre_fil vpre vss nmos_slvt l=20n nfin=20 $ about 600 ohm into C2
+Npf1 x pre_fil vpre vss nmos_slvt l=20n nfin=80 $ about 150 ohm into C1, 3 ns
+
+* WIRING
+Cw1 x vss {cwire}
+Cw2 vctl vss {cwire}
+Cw3 vc vss {cwire}
+.ends lf
