@@ -292,7 +292,7 @@ SEARCH_ICODE = 9  # the pump idles in the oscillator runs
 VSG_LOW, VSG_HIGH = 0.545, 0.345  # control window as the loads' VSG
 BAND_START = 8
 BAND_ROUNDS = 5
-KV_OFFSETS = (-0.03, 0.0, 0.03)
+KV_OFFSETS = (0.0,)  # beside the window's ends, which the band search ran
 OSC_STOP = 4.5e-9
 OSC_SKIP = 2e-9
 # The settling run starts with the divider lagging and vc at the lock point. A
@@ -564,53 +564,6 @@ def fit_tuning(c, folder, pool, band, window, position):
     return poly, lock, kv, (vcs, freqs), residual
 
 
-# PUMP
-
-def pump_deck(c, vctl, psel, icode):
-    vdd = c["vdd"]
-    high = lambda t0, t1: f"PWL(0 0 {t0} 0 {t0 + 20e-12:.4e} {vdd} {t1} {vdd} {t1 + 20e-12:.4e} 0)"  # noqa: E731
-    low = lambda t0, t1: f"PWL(0 {vdd} {t0} {vdd} {t0 + 20e-12:.4e} 0 {t1} 0 {t1 + 20e-12:.4e} {vdd})"  # noqa: E731
-    return f"""pump current with its bias
-{spice.includes()}
-{supplies()}
-* BLOCKS
-Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
-Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
-Vvctl vctl 0 {vctl:.5f}
-
-* CONTROLS
-{bus('icode', icode)}{bus('psel', psel)}\
-{control('up', high(4e-9, 4.5e-9))}{control('upb', low(4e-9, 4.5e-9))}\
-{control('dn', high(6e-9, 6.5e-9))}{control('dnb', low(6e-9, 6.5e-9))}
-.options method=trap
-.control
-tran 2p 8n 0 2p
-meas tran ioff avg i(vvctl) from=3.5n to=4n
-meas tran iup avg i(vvctl) from=4.15n to=4.45n
-meas tran idn avg i(vvctl) from=6.06n to=6.12n
-quit
-.endc
-.end
-"""
-
-
-def pump_current(c, folder, vctl, icode):
-    """Icp from the sink, whose mirror sets it, and the source's reading for comparison.
-
-    The source is read in the first 100 ps of its pulse. A held DN pulse takes
-    the source current away from the dummy branch, and the equaliser then
-    raises the source array, which a short pulse in lock never sees.
-    """
-    log = spice.run(pump_deck(c, vctl, tap(c, vctl), icode), "pump", folder, allow=OP_WARNINGS)
-    found = spice.measures(log, ["ioff", "iup", "idn"])
-    # i(vvctl) is positive when the pump pushes current into vctl
-    up = found["ioff"] - found["iup"]
-    down = found["idn"] - found["ioff"]
-    if up <= 0 or down <= 0:
-        raise spice.SimError(f"pump current has the wrong sign: up {up:g} A, dn {down:g} A")
-    return up, up, down
-
-
 # SETTLING RUN
 
 def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
@@ -630,13 +583,16 @@ def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
     ASAP7 transients through the PFD stall at steps of 5 ps and more, while the
     time between edges can take long steps. The rising window runs from the
     earlier edge less the margin to the later edge plus the reset tail, and
-    the falling window likewise with a shorter tail.
+    the falling window likewise with a shorter tail. A long pump pulse leaves
+    the pump and bias settling for longer, so the rising tail grows by the
+    error itself: at ss_wire2x a coarse step 65 ps after a 260 ps tail stalled
+    behind the 100 ps pulse of the first cycle.
     """
     windows = []
     for k, error in enumerate(errors):
         edge = start + k * PERIOD
         spread = margin + 0.25 * abs(error)
-        windows.append((edge + min(error, 0) - spread, edge + max(error, 0) + spread + tail))
+        windows.append((edge + min(error, 0) - spread, edge + max(error, 0) + spread + tail + abs(error)))
         fall = edge + 0.5 * PERIOD
         windows.append((fall + min(error, 0) - spread, fall + max(error, 0) + spread + fall_tail))
     windows.sort()
@@ -762,7 +718,7 @@ pre_vc pre_fil loop_en vdd 0 saiga_analog
 def alignment_run(c, folder, icode, band, vc, kv):
     """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
     probe = 2e-9
-    stop = 9e-9
+    stop = 6e-9
     vectors = ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"]
     windows = fine_windows([0.0], probe)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
@@ -843,6 +799,7 @@ def step_prediction(tuning, parts, pump, errors, state):
 
 def main():
     import divcheck
+    import pumpq
 
     began = time.time()
     c = spice.corner()
@@ -871,8 +828,7 @@ def main():
               f"at tap 7, difference {delta}, icode {icode}", flush=True)
         poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, window,
                                                        position)
-        icp, icp_up, icp_down = timed("pump", pump_current, c, folder, lock, icode)
-        pump = {"i_up": icp_up, "i_dn": icp_down}
+        pump = timed("pump", pumpq.pump_charges, c, folder, lock, icode)
         span = (vcs[0], vcs[-1])
         tuning = fitted_tuning(poly, span)
 
@@ -885,7 +841,7 @@ def main():
 
     offset, step_model = step_prediction(tuning, parts, pump, errors, state)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
-    loop = loopcalc.Loop(icp=0.5 * (icp_up + icp_down), kv=kv, n=NDIV, c1=parts[0], c2=parts[1], r=parts[2])
+    loop = loopcalc.Loop(icp=0.5 * (pump["i_up"] + pump["i_dn"]), kv=kv, n=NDIV, c1=parts[0], c2=parts[1], r=parts[2])
     f3, peak = loop.bandwidth()
     settle_gap = np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size]))
 
@@ -893,7 +849,8 @@ def main():
     for vc, f in zip(vcs, freqs):
         print(f"#   f({vc:.4f} V) {f / 1e9:.4f} GHz")
     print(f"# lock vc {lock:.4f} V, Kv {kv / 1e9:.3f} GHz/V, fit residual {residual / 1e6:.1f} MHz")
-    print(f"# Icp up {icp_up * 1e6:.2f} uA, dn {icp_down * 1e6:.2f} uA")
+    print(f"# Icp from the charge of one {pump['width'] * 1e12:.0f} ps pulse: up {pump['i_up'] * 1e6:.2f} uA "
+          f"({pump['q_up'] * 1e15:.3f} fC), dn {pump['i_dn'] * 1e6:.2f} uA ({pump['q_dn'] * 1e15:.3f} fC)")
     print(f"# product filter C1 {parts[0] * 1e12:.2f} pF, C2 {parts[1] * 1e12:.3f} pF, R {parts[2] / 1e3:.3f} kOhm "
           f"at this corner; crossover {loop.crossover() / 1e6:.2f} MHz, PM {loop.phase_margin():.1f} deg, "
           f"f-3dB {f3 / 1e6:.2f} MHz, peaking {peak:.2f} dB")
