@@ -43,9 +43,16 @@ test: sizing unit
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 # MAIN JOB
+# signoff sim exits non-zero while a row of the loop bench is missed or waits for
+# the controller (see signoff/pending), so its status is not the job's. The
+# bench writes settle.csv only after it has run through, and the plot step
+# fails when the file is missing.
+LOCK_RUN := build/signoff/saiga.sim.loop/spec/loop/tt
+
 lock: setup
-	signoff sim signoff/saiga.toml loop --corner tt
-	$(PY) benches/lockplot.py build/signoff/saiga.sim.loop/spec/loop/tt/settle.csv build/lock_tt.png
+	rm -f $(LOCK_RUN)/settle.csv build/lock_tt.png
+	-signoff sim signoff/saiga.toml loop --corner tt
+	$(PY) benches/lockplot.py $(LOCK_RUN)/settle.csv build/lock_tt.png
 	@echo "lock transient plot: build/lock_tt.png"
 
 clean:

@@ -673,13 +673,15 @@ def settling_run(c, folder, icode, pump, parts, poly, span, lock):
     errors = phase_errors(ref_edges, div_edges, PERIOD)
     if errors.size < SETTLE_CYCLES - 1:
         raise spice.SimError(f"settling run gave {errors.size} reference edges, {SETTLE_CYCLES} expected")
-    with open(folder / "settle.csv", "w", newline="") as handle:
+    return errors, predicted, (ref_edges, np.interp(ref_edges, t, vc))
+
+
+def write_settle(path, edges, vcs, errors, predicted):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_s", "vc_v", "phase_err_ps", "model_ps"])
-        for edge, error, model in zip(ref_edges, errors, predicted):
-            writer.writerow([f"{edge:.6e}", f"{np.interp(edge, t, vc):.6f}", f"{error * 1e12:.3f}",
-                             f"{model * 1e12:.3f}"])
-    return errors, predicted
+        for edge, vc, error, model in zip(edges, vcs, errors, predicted):
+            writer.writerow([f"{edge:.6e}", f"{vc:.6f}", f"{error * 1e12:.3f}", f"{model * 1e12:.3f}"])
 
 
 # TRANSISTOR RUN
@@ -835,7 +837,7 @@ def main():
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, icode, pump, parts, poly, span, lock)
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck")
-        settle_errors, predicted = settle_job.result()
+        settle_errors, predicted, (settle_edges, settle_vcs) = settle_job.result()
         (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
         divider_error = divider_job.result()
 
@@ -881,6 +883,9 @@ def main():
     spice.figure("cycles_model_err_pct", model_pct)
     spice.figure("cycles_power_mw", power * 1e3)
     spice.figure("cycles_spur_dbc", spur)
+
+    # Written last, so the lock plot is drawn only from a bench that ran through
+    write_settle(folder / "settle.csv", settle_edges, settle_vcs, settle_errors, predicted)
 
 
 if __name__ == "__main__":

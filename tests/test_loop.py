@@ -291,3 +291,24 @@ def test_trim_picks_the_design_code():
 def test_trim_refuses_a_band_that_does_not_tune(fast, slow):
     with pytest.raises(loop.MeasureError):
         loop.pick_icode(fast, slow, 16)
+
+
+# LOCK PLOT
+
+def test_lock_plot_drawn(tmp_path):
+    import lockplot
+
+    time, vc, error, model = lockplot.read_settle(CASES / "settle_short.csv")
+    assert time == pytest.approx([1e-9, 5e-9, 9e-9])
+    assert error[1] == pytest.approx(95.2) and model[1] == pytest.approx(95.8)
+    lockplot.main(CASES / "settle_short.csv", tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("name", ["no_such_settle.csv", "settle_garbled.csv", "settle_no_model.csv"])
+def test_lock_plot_refuses_bad_input(tmp_path, name):
+    import lockplot
+
+    with pytest.raises(SystemExit):
+        lockplot.main(CASES / name, tmp_path / "lock.png")
+    assert not (tmp_path / "lock.png").exists()
