@@ -14,7 +14,7 @@ import spice
 import wave
 
 sys.path.insert(0, str(spice.ROOT))
-from model import trim  # noqa: E402
+from model import cycle, trim  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -151,58 +151,13 @@ def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
 
 # CYCLE MODEL
 
-def cycle_run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_shift=None,
-              offset_hz=0.0, reset_width=0.0, step=1e-12):
-    """Phase error t_div - t_ref and vctl at each reference edge of an ideal PFD, pump and filter.
-
-    The filter is C2 from vctl to VDD, R from vctl to x and C1 from x to VDD.
-    UP sinks i_up from vctl, which lowers vc and raises the frequency. The
-    first reference edge falls at time zero plus ref_shift[0].
-    """
-    period = 1.0 / fref
-    shift = np.zeros(cycles) if ref_shift is None else np.asarray(ref_shift, dtype=float)
-    if shift.shape != (cycles,):
-        raise MeasureError(f"ref_shift needs {cycles} values, got {shift.shape}")
-    ref_times = np.arange(cycles) * period + shift
-    first_div = ref_times[0] + error
-    now = min(ref_times[0], first_div) - 2 * step
-    # divider phase in output cycles, reaching k at divider edge k
-    phase = -(first_div - now) * (tuning(v_ctl) + offset_hz) / n
-    v2, v1 = float(v_ctl), float(v_x)
-    up = down = False
-    reset_at = None
-    ref_count = div_count = 0
-    div_edges, vcs = [], []
-    stop = ref_times[-1] + 0.5 * period
-    while now < stop:
-        now += step
-        rate = (tuning(v2) + offset_hz) / n
-        phase += step * rate
-        if ref_count < cycles and now >= ref_times[ref_count]:
-            vcs.append(v2)
-            ref_count += 1
-            up = True
-        if phase >= div_count:
-            div_edges.append(now - (phase - div_count) / rate)
-            div_count += 1
-            down = True
-        if up and down and reset_at is None:
-            reset_at = now + reset_width
-        if reset_at is not None and now >= reset_at:
-            up = down = False
-            reset_at = None
-        current = i_dn * down - i_up * up
-        v2, v1 = v2 + step * (current - (v2 - v1) / r) / c2, v1 + step * (v2 - v1) / (r * c1)
-    return phase_errors(ref_times, np.array(div_edges), period), np.array(vcs)
-
-
 def fitted_tuning(poly, span):
     """f(vc) from the fitted polynomial, held at the ends of the fitted span."""
     low, high = span
     a, b, d = (float(x) for x in poly)
 
     def tuning(vc):
-        vc = min(max(vc, low), high)
+        vc = np.clip(vc, low, high)
         return (a * vc + b) * vc + d
 
     return tuning
@@ -266,17 +221,18 @@ def product_filter(path=None):
 
 def tap_count(frequency, n):
     """Divider cycles over the trim's reference cycles, with the count window starting on a divider edge."""
-    return math.floor(trim.TAP_CYCLES * frequency / (n * FREF))
+    try:
+        return math.floor(trim.counts(frequency, n, FREF))
+    except trim.TrimError as error:
+        raise MeasureError(str(error)) from error
 
 
 def pick_icode(f_tap0, f_tap7, n):
     """Pump code from the counts at tap 0 and tap 7, as the trim picks it."""
-    if not (np.isfinite(f_tap0) and np.isfinite(f_tap7) and f_tap0 > 0 and f_tap7 > 0):
-        raise MeasureError(f"tap frequencies must be positive, got {f_tap0:g} and {f_tap7:g} Hz")
     delta = tap_count(f_tap0, n) - tap_count(f_tap7, n)
     if delta <= 0:
         raise MeasureError(f"tap 0 reads {delta} counts over tap 7: the band does not tune")
-    icode = min(max(round(trim.RULE_CONSTANT / delta) - 8, 0), 31)
+    icode = trim.pick_icode(delta)
     if not trim.ICODE_LOW <= icode <= trim.ICODE_HIGH:
         raise MeasureError(f"the trim picks icode {icode} from a {delta}-count difference, outside "
                            f"{trim.ICODE_LOW} to {trim.ICODE_HIGH}")
@@ -573,8 +529,8 @@ def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
     at preset and the divider lag behind the reference.
     """
     c1, c2, r = parts
-    errors, _ = cycle_run(FREF, NDIV, i_up, i_dn, r, c1, c2, tuning, preset, preset, lag, cycles)
-    return errors
+    errors, _ = cycle.run(FREF, NDIV, i_up, i_dn, r, c1, c2, tuning, preset, preset, lag, cycles)
+    return np.asarray(errors)
 
 
 def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
@@ -785,16 +741,16 @@ def step_prediction(tuning, parts, pump, errors, state):
         raise MeasureError(f"need {FREE_CYCLES + STEP_CYCLES} phase errors, got {errors.size}")
 
     def free(offset):
-        predicted, _ = cycle_run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][0],
+        predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][0],
                                  state["x"][0], errors[0], FREE_CYCLES, offset_hz=offset)
-        return predicted[1:]
+        return np.asarray(predicted)[1:]
 
     offset = free_offset(free, errors[1:FREE_CYCLES])
     last = FREE_CYCLES - 1
     shift = np.concatenate([[0.0], np.full(STEP_CYCLES, PHASE_STEP)])
-    predicted, _ = cycle_run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
+    predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
                              state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offset)
-    return offset, predicted[1:]
+    return offset, np.asarray(predicted)[1:]
 
 
 # BENCH
@@ -826,8 +782,10 @@ def main():
         band, window, position = timed("band search", choose_band, c, folder, pool)
         (_, _), (f_tap0, f_tap7) = window
         icode, delta = pick_icode(f_tap0, f_tap7, NDIV)
+        spread = trim.delta_counts(f_tap0, f_tap7, NDIV, FREF)
         print(f"# trim: band {band}, counts {tap_count(f_tap0, NDIV)} at tap 0 and {tap_count(f_tap7, NDIV)} "
-              f"at tap 7, difference {delta}, icode {icode}", flush=True)
+              f"at tap 7, difference {delta} ({spread[0]} to {spread[1]} over the counter's phase), icode {icode}",
+              flush=True)
         poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, window,
                                                        position)
         pump = timed("pump", pumpq.pump_charges, c, folder, lock, icode)
@@ -891,6 +849,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, wave.WaveError, MeasureError, loopcalc.LoopError) as error:
+    except (spice.SimError, wave.WaveError, MeasureError, loopcalc.LoopError, cycle.CycleError,
+            trim.TrimError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

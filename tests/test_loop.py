@@ -158,7 +158,7 @@ def test_prediction_frequency_offset_sign():
 
 def test_agreement_bound_parts_a_wrong_pump():
     base = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
-    for scale in (0.5, 2.0, 0.0):
+    for scale in (0.5, 2.0, 1e-3):
         other = loop.predict_settling(_tuning(), PARTS, ICP * scale, ICP * scale, LOCK, 100e-12, 64)
         assert np.max(np.abs(other - base)[:10]) > 1.5 * loop.SETTLE_AGREEMENT
 
@@ -202,45 +202,13 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
     assert residual < 1e3
 
 
-# CYCLE MODEL
-
-def _flat(frequency):
-    return lambda vc: frequency
-
-
-def test_cycle_model_free_drift():
-    errors, vcs = loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4.004e9), 0.25, 0.25,
-                                 10e-12, 8)
-    drift = 16 / 4.004e9 - 4e-9
-    assert errors == pytest.approx(10e-12 + drift * np.arange(8), abs=0.05e-12)
-    assert vcs == pytest.approx(np.full(8, 0.25))
-
-
-def test_cycle_model_pump_sign():
-    errors, vcs = loop.cycle_run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
-                                 50e-12, 6)
-    assert vcs[-1] < LOCK - 1e-4  # UP pulses lower vc
-    assert errors[-1] < 40e-12
-    reversed_errors, _ = loop.cycle_run(250e6, 16, -ICP, -ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK,
-                                        LOCK, 50e-12, 6)
-    assert reversed_errors[-1] > 60e-12
-
-
-def test_cycle_model_reference_step():
-    shift = np.concatenate([[0.0], np.full(3, 30e-12)])
-    errors, _ = loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4e9), LOCK, LOCK,
-                               0.0, 4, ref_shift=shift)
-    assert errors == pytest.approx([0.0, -30e-12, -30e-12, -30e-12], abs=0.05e-12)
-    with pytest.raises(loop.MeasureError):
-        loop.cycle_run(250e6, 16, 0.0, 0.0, PARTS[2], PARTS[0], PARTS[1], _flat(4e9), LOCK, LOCK, 0.0, 4,
-                       ref_shift=shift[:3])
-
+# MODEL AGREEMENT
 
 def test_free_offset_recovered():
     def model(offset):
-        errors, _ = loop.cycle_run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
+        errors, _ = loop.cycle.run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
                                    5e-12, 4, offset_hz=offset)
-        return errors[1:]
+        return np.asarray(errors)[1:]
 
     for offset in (3e6, -8e6):
         assert loop.free_offset(model, model(offset)) == pytest.approx(offset, rel=0.03)
