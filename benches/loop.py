@@ -278,6 +278,9 @@ WORKERS = 2
 # MOS decoupling capacitors leave a floating internal node during gmin stepping
 OP_WARNINGS = (r"^Warning: singular matrix",)
 STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
+# Below 0 C nearly every run with the ring stalls at 3 and at 2.1 ps, so cold
+# corners start at the last step of the ladder rather than spend two attempts.
+COLD_ATTEMPT = 2
 OP_NUDGES = (0.0, 0.0007, -0.0007)
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
 
@@ -533,16 +536,16 @@ def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
     return np.asarray(errors)
 
 
-def fine_windows(errors, start, margin=40e-12, tail=260e-12, fall_tail=130e-12):
+def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12):
     """Time windows around the PFD's edges in which the step must stay small.
 
     ASAP7 transients through the PFD stall at steps of 5 ps and more, while the
     time between edges can take long steps. The rising window runs from the
     earlier edge less the margin to the later edge plus the reset tail, and
-    the falling window likewise with a shorter tail. A long pump pulse leaves
-    the pump and bias settling for longer, so the rising tail grows by the
-    error itself: at ss_wire2x a coarse step 65 ps after a 260 ps tail stalled
-    behind the 100 ps pulse of the first cycle.
+    the falling window likewise with a shorter tail. At ss_wire2x coarse steps
+    stalled 390 ps after the later edge of a 7 ps error and 65 ps after the
+    window of the first cycle's 100 ps pulse, so the rising tail is 400 ps and
+    grows by the error itself.
     """
     windows = []
     for k, error in enumerate(errors):
@@ -776,6 +779,8 @@ def main():
         result = timed("transistor run", transistor_run, c, folder, icode, band, lock_closed, first_div, delay)
         return (delay, f_lock, lock_closed), result
 
+    if c["temp"] < 0:
+        _first_attempt[0] = COLD_ATTEMPT
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
