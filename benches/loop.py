@@ -703,7 +703,7 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
     vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)", "v(xana.vctl)",
                "v(xana.xlf.x)"]
     expected = np.where(np.arange(pins.size) < FREE_CYCLES, 0.0, -PHASE_STEP)
-    windows = fine_windows(expected, pins[0] - delay, margin=80e-12)
+    windows = fine_windows(expected, pins[0] - delay, margin=80e-12, tail=260e-12)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
                                           vectors, windows, scale), "cycles", folder)
     t, (ref, div, out, vc_wave, vdd_wave, supply, vctl, x) = spice.read_wrdata(folder / "cycles.dat", 8)

@@ -1,0 +1,31 @@
+# Loop bench stops at ff and ss_wire2x
+
+The loop bench runs its whole-loop decks (alignment and transistor runs) and its settling deck at every corner. Until this change it stopped at ff in the alignment run and at ss_wire2x in the settling run. Both causes were in the decks, not in the cells.
+
+## ff: no operating point in the alignment run
+
+The alignment deck is the whole loop, open, with vc held by a source. At ff (0.735 V, -40 °C) its operating point failed through dynamic gmin, true gmin and source stepping, and the last node voltages were NaN throughout. We ran the same deck with one change at a time:
+
+| Change | Operating point at ff |
+|---|---|
+| none | fails |
+| bias cell solved alone first and its nodes given as .nodeset | fails |
+| KLU | fails |
+| ideal supplies in place of the 0.2 Ω feeds | fails |
+| divider left out | converges |
+| PFD left out | converges |
+| both PFD flops set cleared by .ic (uq = dq = 0) | converges |
+
+The PFD's two flip-flops have no preferred state in the operating point, and together with the divider's cut-off stack nodes at -40 °C Newton runs off to NaN. The closed-loop deck already cleared both flops, and the open deck now does the same. Nothing in the bias cell takes part.
+
+## ff: transients stall at 3 ps
+
+With the operating point found, the alignment deck stopped with "timestep too small" at 0.97 ns, and the oscillator runs at ff stopped at 33 ps, each naming node vdd. The named node moved (vdd, vddl, xana.ib, xbias.ra, xana.xpfd.ua) but the stall stayed at a 3 ps largest step under each of these changes: ideal supplies, ideal capacitors in place of the bias cell's MOS capacitors, the bias cell replaced by sources at its operating point, gear, KLU, reltol 1e-4, itl4 100, xmu 0.3, chgtol 3e-17, gmin 1e-10, and -20 °C. At 2 ps with ideal supplies the alignment deck ran its 9 ns (174 s), and at 1.5 ps every deck ran.
+
+The stall comes with the step against the fastest edges at low temperature, not from one cell, so the bias cell is not its cause. The bench starts every transient below 0 °C at half its step (1.5 ps in the ring decks) instead of spending two failed attempts on each run, and a stall at any corner keeps the shorter step for the rest of the bench. The cost is about twice the ngspice time of tt at ff.
+
+## ss_wire2x: the settling run stalls after a PFD edge
+
+The settling run holds a 1.8 ps step in windows around the PFD's edges and lets it grow to 100 ps between them. At ss_wire2x it stopped at 1.49 ns ("timestep too small", node vdd), 65 ps after the window of the first cycle closed. That cycle carries the 100 ps start lag, so the UP pulse is long. The retries did not help because a retry shortens only the step inside the windows. With the window's tail made longer the run passed that cycle and stopped again at 37.4 ns, 390 ps after the later edge of a 7 ps error and 50 ps after its window. The PFD's lead and lag sample flip-flops are clocked by delayed copies of the reset path, and with doubled wire loads at ss their activity lasts beyond the 260 ps tail that tt needed.
+
+The rising window's tail is now 400 ps and grows by the size of the error, so the first cycle's window ends about 540 ps after its later edge.
