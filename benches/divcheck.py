@@ -162,6 +162,7 @@ Cpfd fout 0 1f
 * At -40 C the divider's floating stack nodes send the operating point to NaN
 * unless every node has some conductance to ground.
 .options method=trap rshunt=1e9
+.save v(fin) v(fout) i(Vdivider)
 .control
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {data} v(fin) v(fout) i(Vdivider)
