@@ -652,7 +652,9 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
     # point with the divider finds no solution while their state is left open.
     hold = pfd_clear('xana.xpfd.')
     if closed:
-        hold += f".ic v(vc)={vc:.5f} v(xana.vctl)={vc:.5f}\n"
+        # vc follows vctl through the closed switch. With an .ic on both sides
+        # of it the operating point at ff went to source stepping and failed.
+        hold += f".ic v(xana.vctl)={vc:.5f}\n"
     else:
         hold += f"Vvc vc 0 {vc:.5f}\n"
     # The balanced ring leaves the divider's clock at mid-supply in the operating
