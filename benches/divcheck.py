@@ -176,7 +176,8 @@ def run_case(c, folder, ratio, freq):
     """Counts and divider power (W) for one ratio and input frequency."""
     name = f"div_n{ratio}_{freq / 1e9:.2f}ghz".replace(".", "p")
     period = 1.0 / freq
-    step = min(MAX_STEP, period / STEPS_PER_CYCLE)
+    # the 4 GHz cases stalled at 5 ps at -40 C and ran at 2.5 ps
+    step = min(MAX_STEP / 2 if c["temp"] < 0 else MAX_STEP, period / STEPS_PER_CYCLE)
     stop = RELEASE + (PERIODS + START_UP) * ratio * period
     for attempt in range(RETRIES):
         try:
