@@ -105,6 +105,22 @@ def average_power(t, volts, amps, start, stop):
     return mean
 
 
+# RING FREQUENCY
+
+def cycle_frequencies(t, v, level, bounds):
+    """Mean frequency of v between each pair of neighbouring times in bounds.
+
+    The phase is counted in rising crossings of level and interpolated
+    linearly between them, so a part of a period counts.
+    """
+    rises = wave.crossings(t, v, level, "rise")
+    bounds = _edges("bounds", bounds, least=2)
+    if rises.size < 2 or bounds[0] < rises[0] or bounds[-1] > rises[-1]:
+        raise MeasureError("the output has no edges over part of the span")
+    phase = np.interp(bounds, rises, np.arange(rises.size))
+    return np.diff(phase) / np.diff(bounds)
+
+
 # REFERENCE SPUR
 
 def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
@@ -161,23 +177,6 @@ def fitted_tuning(poly, span):
         return (a * vc + b) * vc + d
 
     return tuning
-
-
-def free_offset(model, measured, probe=1e6):
-    """Frequency offset (Hz) that brings model(offset) nearest the measured errors.
-
-    The errors are near-linear in a small offset, so two model runs give the
-    least-squares answer.
-    """
-    measured = np.asarray(measured, dtype=float)
-    base = np.asarray(model(0.0), dtype=float)
-    moved = np.asarray(model(probe), dtype=float)
-    if base.shape != measured.shape or moved.shape != measured.shape:
-        raise MeasureError("model and measured errors differ in length")
-    slope = (moved - base) / probe
-    if not np.any(slope):
-        raise MeasureError("the errors do not move with the offset")
-    return float(np.dot(measured - base, slope) / np.dot(slope, slope))
 
 
 def model_error_pct(model, measured, step):
@@ -730,33 +729,33 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
             step = PHASE_STEP * 1e12 if k >= FREE_CYCLES else 0.0
             writer.writerow([k, f"{edge:.6e}", f"{step:.1f}", f"{np.interp(edge, t, vc_wave):.6f}",
                              f"{error * 1e12:.3f}"])
-    state = {"vctl": np.interp(ref_edges, t, vctl), "x": np.interp(ref_edges, t, x)}
+    state = {"vctl": np.interp(ref_edges, t, vctl), "x": np.interp(ref_edges, t, x),
+             "ring_hz": cycle_frequencies(t, out, half, ref_edges),
+             "vc_mean": [np.mean(vc_wave[(t >= a) & (t < b)]) for a, b in zip(ref_edges[:-1], ref_edges[1:])]}
     return errors, state, count, power, spur
 
 
 # MODEL AGREEMENT
 
 def step_prediction(tuning, parts, pump, errors, state):
-    """The cycle model's free-running offset and its prediction of the cycles after the step.
+    """The ring's free-running offset and the cycle model's prediction of the cycles after the step.
 
-    The offset is fitted to the free cycles from the state at the first edge,
-    and the prediction starts from the state at the last free edge.
+    The offset is the ring's frequency less the fitted f(vc) over the last
+    free cycle. The ring and its bias are still settling from their start
+    (at ss the ring falls about 5 MHz below the fit over the first 20 ns),
+    so the last free cycle is nearer the step cycles than the mean of all four.
+    The prediction starts from the state at the last free edge.
     """
     c1, c2, r = parts
     if errors.size != FREE_CYCLES + STEP_CYCLES:
         raise MeasureError(f"need {FREE_CYCLES + STEP_CYCLES} phase errors, got {errors.size}")
-
-    def free(offset):
-        predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][0],
-                                 state["x"][0], errors[0], FREE_CYCLES, offset_hz=offset)
-        return np.asarray(predicted)[1:]
-
-    offset = free_offset(free, errors[1:FREE_CYCLES])
+    drift = np.asarray(state["ring_hz"]) - tuning(np.asarray(state["vc_mean"]))
     last = FREE_CYCLES - 1
+    offset = float(drift[last])
     shift = np.concatenate([[0.0], np.full(STEP_CYCLES, PHASE_STEP)])
     predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
                              state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offset)
-    return offset, np.asarray(predicted)[1:]
+    return offset, drift, np.asarray(predicted)[1:]
 
 
 # BENCH
@@ -807,7 +806,7 @@ def main():
         (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
         divider_error = divider_job.result()
 
-    offset, step_model = step_prediction(tuning, parts, pump, errors, state)
+    offset, drift, step_model = step_prediction(tuning, parts, pump, errors, state)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
     loop = loopcalc.Loop(icp=0.5 * (pump["i_up"] + pump["i_dn"]), kv=kv, n=NDIV, c1=parts[0], c2=parts[1], r=parts[2])
     f3, peak = loop.bandwidth()
@@ -832,7 +831,9 @@ def main():
           f"bound {SETTLE_AGREEMENT * 1e12:.0f} ps")
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("# cycle model after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in step_model))
-    print(f"# free-running offset {offset / 1e6:.2f} MHz, fitted over the {FREE_CYCLES} cycles before the step")
+    print(f"# free-running offset {offset / 1e6:.2f} MHz, the ring less the fitted f(vc) over the last free cycle")
+    print("# ring frequency less the fitted f(vc) over each reference cycle (MHz): "
+          + " ".join(f"{d / 1e6:.1f}" for d in drift))
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
     for label, seconds in timings.items():

@@ -204,16 +204,35 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
 
 # MODEL AGREEMENT
 
-def test_free_offset_recovered():
-    def model(offset):
-        errors, _ = loop.cycle.run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK,
-                                   5e-12, 4, offset_hz=offset)
-        return np.asarray(errors)[1:]
+def _model_transistors(offset=0.0):
+    shift = np.concatenate([np.zeros(loop.FREE_CYCLES), np.full(loop.STEP_CYCLES, loop.PHASE_STEP)])
+    cycles = loop.FREE_CYCLES + loop.STEP_CYCLES
+    errors, vcs = loop.cycle.run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK, 0.0,
+                                 cycles, ref_shift=shift, offset_hz=offset)
+    vcs = np.asarray(vcs)
+    mean = 0.5 * (vcs[:-1] + vcs[1:])
+    return np.asarray(errors), {"vctl": vcs, "x": vcs, "vc_mean": mean, "ring_hz": _tuning()(mean) + offset}
 
-    for offset in (3e6, -8e6):
-        assert loop.free_offset(model, model(offset)) == pytest.approx(offset, rel=0.03)
+
+def test_step_prediction_from_a_model_run():
+    # a model run in lock stands in for the transistors, so the free cycles carry no pulse and x equals vctl
+    errors, state = _model_transistors()
+    pump = {"i_up": ICP, "i_dn": ICP}
+    offset, drift, predicted = loop.step_prediction(_tuning(), PARTS, pump, errors, state)
+    assert offset == pytest.approx(0.0, abs=1.0)
+    assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
+    _, _, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state)
+    assert loop.model_error_pct(doubled, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
     with pytest.raises(loop.MeasureError):
-        loop.free_offset(model, model(1e6)[:2])
+        loop.step_prediction(_tuning(), PARTS, pump, errors[:-1], state)
+
+
+def test_step_offset_from_the_last_free_cycle():
+    errors, state = _model_transistors()
+    state["ring_hz"] = state["ring_hz"] - 1e6 * np.arange(1, state["ring_hz"].size + 1)
+    offset, drift, _ = loop.step_prediction(_tuning(), PARTS, {"i_up": ICP, "i_dn": ICP}, errors, state)
+    assert offset == pytest.approx(-1e6 * loop.FREE_CYCLES, rel=1e-6)
+    assert drift[0] == pytest.approx(-1e6, rel=1e-6)
 
 
 def test_model_error_both_orders():
@@ -280,3 +299,25 @@ def test_lock_plot_refuses_bad_input(tmp_path, name):
     with pytest.raises(SystemExit):
         lockplot.main(CASES / name, tmp_path / "lock.png")
     assert not (tmp_path / "lock.png").exists()
+
+
+# RING FREQUENCY
+
+def test_cycle_frequencies_of_a_known_tone():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.sin(2 * np.pi * 4.01e9 * t)
+    bounds = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    assert loop.cycle_frequencies(t, v, 0.0, bounds) == pytest.approx(np.full(3, 4.01e9), rel=1e-4)
+    chirp = np.sin(2 * np.pi * (4e9 * t + 0.5 * 1e16 * t * t))  # 4 GHz rising 10 MHz per ns
+    found = loop.cycle_frequencies(t, chirp, 0.0, bounds)
+    assert found == pytest.approx(4e9 + 1e16 * (bounds[:-1] + 2e-9), rel=1e-4)
+    assert found[1] > found[0]
+
+
+def test_cycle_frequencies_outside_the_record():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(loop.MeasureError):
+        loop.cycle_frequencies(t, v, 0.0, [1e-9, 12e-9])
+    with pytest.raises(loop.MeasureError):
+        loop.cycle_frequencies(t, v, 0.0, [5e-9, 2e-9])
