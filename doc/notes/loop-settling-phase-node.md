@@ -13,4 +13,4 @@ The settling run integrates the fitted oscillator's phase on a behavioural node 
 
 With the leak gone the error at tt falls from 100 ps, crosses zero near cycle 11, undershoots to about -28 ps near cycle 22 and recovers slowly through the filter's zero. The largest error over the last 16 of 64 cycles is the lock figure. At ss_wire2x the run stays within 8.5 ps of the model and reads 14.8 ps.
 
-With UP and DN swapped at the pump in a scratch copy of the tt settling deck, the lag grew from 100 ps to 105, 114, 141, 244 and 718 ps over fifteen cycles, where the model falls to 24 ps by cycle 9. The bench stops on such a run, because it parts from the model by far more than 20 ps.
+With UP and DN swapped at the pump in a scratch copy of the tt settling deck, the lag grew from 100 ps to 105, 114, 141, 244 and 718 ps over fifteen cycles, where the model falls to 26 ps by cycle 9. The bench stops on such a run, because it parts from the model by far more than 20 ps.
