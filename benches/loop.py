@@ -260,8 +260,7 @@ LAST_CYCLES = 16
 # The model's ideal PFD and pump leave out the reset pulse, the pump's mismatch
 # and its charge sharing, which together hold the static phase error near 5 ps,
 # while a pump of half or twice the measured charge parts from it by more than
-# 25 ps within the first ten cycles (tests/test_loop.py), and a dead or reversed
-# pump by the whole lag.
+# 30 ps within the first ten cycles, and a dead or reversed pump by the whole lag.
 SETTLE_AGREEMENT = 20e-12
 RST_RELEASE = 1e-9
 FREE_CYCLES = 4
