@@ -131,16 +131,18 @@ def test_spur_needs_long_record():
 
 # SETTLING PREDICTION AND STEP WINDOWS
 
-def _loop_at_4ghz():
-    import loopcalc
+KV = 4.6e9
+LOCK = 0.255
+PARTS = (27.4e-12, 2.74e-12, 3.93e3)
+ICP = 30e-6
 
-    kv = 4e9
-    return np.array([0.0, -kv, 4e9 + kv * 0.25]), loopcalc.size_filter(25e-6, kv, 16)
+
+def _tuning():
+    return loop.fitted_tuning(np.array([0.0, -KV, 4e9 + KV * LOCK]), (0.155, 0.355))
 
 
 def test_prediction_starts_lagging_and_settles():
-    poly, sized = _loop_at_4ghz()
-    errors = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.25, 100e-12, 64)
+    errors = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
     assert errors.size == 64
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     assert errors[4] < errors[0]
@@ -148,11 +150,17 @@ def test_prediction_starts_lagging_and_settles():
 
 
 def test_prediction_frequency_offset_sign():
-    poly, sized = _loop_at_4ghz()
-    slow = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.26, 0.0, 8)
-    fast = loop.predict_settling(poly, (0.155, 0.355), sized, 1.0, 1.0, 0.24, 0.0, 8)
+    slow = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK + 0.01, 0.0, 8)
+    fast = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK - 0.01, 0.0, 8)
     assert slow[3] > 50e-12  # vc above lock runs slow, so the divider lags
     assert fast[3] < -50e-12
+
+
+def test_agreement_bound_parts_a_wrong_pump():
+    base = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
+    for scale in (0.5, 2.0, 1e-3):
+        other = loop.predict_settling(_tuning(), PARTS, ICP * scale, ICP * scale, LOCK, 100e-12, 64)
+        assert np.max(np.abs(other - base)[:10]) > 1.5 * loop.SETTLE_AGREEMENT
 
 
 def test_windows_cover_both_edges():
@@ -192,3 +200,124 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
     assert np.polyval(poly, lock) == pytest.approx(loop.TARGET, rel=1e-6)
     assert kv == pytest.approx(1.1 * speed / (0.15e-9 + band * 0.018e-9), rel=1e-3)
     assert residual < 1e3
+
+
+# MODEL AGREEMENT
+
+def _model_transistors(offset=0.0):
+    shift = np.concatenate([np.zeros(loop.FREE_CYCLES), np.full(loop.STEP_CYCLES, loop.PHASE_STEP)])
+    cycles = loop.FREE_CYCLES + loop.STEP_CYCLES
+    errors, vcs = loop.cycle.run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK, 0.0,
+                                 cycles, ref_shift=shift, offset_hz=offset)
+    vcs = np.asarray(vcs)
+    mean = 0.5 * (vcs[:-1] + vcs[1:])
+    return np.asarray(errors), {"vctl": vcs, "x": vcs, "vc_mean": mean, "ring_hz": _tuning()(mean) + offset}
+
+
+def test_step_prediction_from_a_model_run():
+    # a model run in lock stands in for the transistors, so the free cycles carry no pulse and x equals vctl
+    errors, state = _model_transistors()
+    pump = {"i_up": ICP, "i_dn": ICP}
+    offset, drift, predicted = loop.step_prediction(_tuning(), PARTS, pump, errors, state)
+    assert offset == pytest.approx(0.0, abs=1.0)
+    assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
+    _, _, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state)
+    assert loop.model_error_pct(doubled, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
+    with pytest.raises(loop.MeasureError):
+        loop.step_prediction(_tuning(), PARTS, pump, errors[:-1], state)
+
+
+def test_step_offset_from_the_last_free_cycle():
+    errors, state = _model_transistors()
+    state["ring_hz"] = state["ring_hz"] - 1e6 * np.arange(1, state["ring_hz"].size + 1)
+    offset, drift, _ = loop.step_prediction(_tuning(), PARTS, {"i_up": ICP, "i_dn": ICP}, errors, state)
+    assert offset == pytest.approx(-1e6 * loop.FREE_CYCLES, rel=1e-6)
+    assert drift[0] == pytest.approx(-1e6, rel=1e-6)
+
+
+def test_model_error_both_orders():
+    model = np.array([0.0, 3e-12, -6e-12])
+    measured = np.zeros(3)
+    assert loop.model_error_pct(model, measured, 30e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(measured, model, 30e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(model[::-1], measured, 15e-12) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("model, measured", [([1e-12], [1e-12, 2e-12]), ([np.nan], [0.0]), ([], [])])
+def test_model_error_garbled(model, measured):
+    with pytest.raises(loop.MeasureError):
+        loop.model_error_pct(model, measured, 30e-12)
+
+
+# PRODUCT FILTER AND TRIM
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_product_filter_read_from_cell():
+    c1, c2, r = loop.product_filter()
+    assert (c1, c2, r) == pytest.approx((27.4e-12, 2.74e-12, 3.93e3))
+
+
+def test_product_filter_missing_or_doubled():
+    with pytest.raises(loop.MeasureError, match="missing"):
+        loop.product_filter(CASES / "no_such_filter.sp")
+    with pytest.raises(loop.MeasureError, match="c1"):
+        loop.product_filter(CASES / "lf_two_c1.sp")
+
+
+def test_trim_picks_the_design_code():
+    # 4.46 and 3.54 GHz read 71 and 56 counts, 15 apart, so 20 units
+    assert loop.pick_icode(4.46e9, 3.54e9, 16) == (12, 15)
+    # a band twice as steep reads 29 apart and would pick a code the trim never gives
+    with pytest.raises(loop.MeasureError, match="outside"):
+        loop.pick_icode(4.9e9, 3.1e9, 16)
+
+
+@pytest.mark.parametrize("fast, slow", [(3.54e9, 4.46e9), (4e9, 4e9), (np.nan, 4e9), (0.0, 4e9)])
+def test_trim_refuses_a_band_that_does_not_tune(fast, slow):
+    with pytest.raises(loop.MeasureError):
+        loop.pick_icode(fast, slow, 16)
+
+
+# LOCK PLOT
+
+def test_lock_plot_drawn(tmp_path):
+    import lockplot
+
+    time, vc, error, model = lockplot.read_settle(CASES / "settle_short.csv")
+    assert time == pytest.approx([1e-9, 5e-9, 9e-9])
+    assert error[1] == pytest.approx(95.2) and model[1] == pytest.approx(95.8)
+    lockplot.main(CASES / "settle_short.csv", tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("name", ["no_such_settle.csv", "settle_garbled.csv", "settle_no_model.csv"])
+def test_lock_plot_refuses_bad_input(tmp_path, name):
+    import lockplot
+
+    with pytest.raises(SystemExit):
+        lockplot.main(CASES / name, tmp_path / "lock.png")
+    assert not (tmp_path / "lock.png").exists()
+
+
+# RING FREQUENCY
+
+def test_cycle_frequencies_of_a_known_tone():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.sin(2 * np.pi * 4.01e9 * t)
+    bounds = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    assert loop.cycle_frequencies(t, v, 0.0, bounds) == pytest.approx(np.full(3, 4.01e9), rel=1e-4)
+    chirp = np.sin(2 * np.pi * (4e9 * t + 0.5 * 1e16 * t * t))  # 4 GHz rising 10 MHz per ns
+    found = loop.cycle_frequencies(t, chirp, 0.0, bounds)
+    assert found == pytest.approx(4e9 + 1e16 * (bounds[:-1] + 2e-9), rel=1e-4)
+    assert found[1] > found[0]
+
+
+def test_cycle_frequencies_outside_the_record():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(loop.MeasureError):
+        loop.cycle_frequencies(t, v, 0.0, [1e-9, 12e-9])
+    with pytest.raises(loop.MeasureError):
+        loop.cycle_frequencies(t, v, 0.0, [5e-9, 2e-9])
