@@ -26,3 +26,19 @@ The model bench measures the blocks at one corner and hands the results to the p
 - **Name of the bench.** benches/model.py shares its name with the model package. The bench puts the project root first on the path, and its tests load it by file path.
 - **Stalls at ff.** Below 0 °C nearly every ring run stalled with "timestep too small" at 2 to 3 ps, and a stall late in a run cost up to a minute. The bench starts at 1.5 ps there, and any run that still stalls lowers the step for the runs after it.
 - **Pump noise as one number.** The model takes the pump's noise with both halves on as one density. The largest density in the jitter band, which is flicker at 10 kHz, gave 13 ps of rj at tt with the pump of the time (48 pA/√Hz white, nearly all from the source half). The bench now gives the white level of equal power from 10 kHz to 10 MHz, about the loop's band, which is 25 pA/√Hz at tt with the current pump.
+
+## Results
+
+Model figures from block simulations on transistors (schematic), product filter, one run at each corner on a shared host.
+
+| Figure | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| bw_min_mhz | 7.34 | stops | 8.02 | 7.45 |
+| bw_max_mhz | 9.59 | stops | 9.86 | 9.30 |
+| pm_min_deg | 52.3 | stops | 51.4 | 50.9 |
+| rj_ps | 2.82 | stops | 2.17 | 3.95 |
+| dj_pp_ps | 1.70 | stops | 1.76 | 5.21 |
+| Static and ripple pushing (%/%) | -0.017, 0.036 | | -0.016, 0.039 | -0.016, 0.106 |
+| Core time of the runs (s) | 265 | | 505 | 332 |
+
+At ss the bench stops before the model. N = 17 lands on band 2, whose chord gives 0.91 of the frequency per volt, the 64-cycle counts differ by 10 to 12, and a difference of 10 picks icode 21, outside the trim rule's 7 to 19. At ff the runs take about 8.5 core-minutes against the 6 that the CI budget gives the bench, because every ring run there needs 1.5 ps steps and the ripple runs twice.
