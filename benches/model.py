@@ -40,6 +40,7 @@ RIPPLE_PERIODS = 1.0  # fitted, after RIPPLE_LEAD of start-up
 RIPPLE_LEAD = 1.6e-9
 KICKS = 20
 KICK_CYCLES = 3  # between kicks; the amplitude settles within two
+KICK_PHASE_STEP = 0.382  # of a cycle, added to each spacing
 KICK_CHARGE = 5e-15  # C, under a tenth of the node's charge swing; smaller kicks drown in the solver's edge noise
 KICK_WIDTH = 4e-12
 KICK_NODE = "xvco.p2"  # outp of stage 1
@@ -227,6 +228,9 @@ def isf_from_edges(edges, kick_times, node_rises, charge, guard=1):
         raise MeasureError("a kick comes before the node's first rise")
     phase = 2 * np.pi * np.mod((kicks - rises[last]) / period, 1.0)
     order = np.argsort(phase)
+    gaps = np.diff(np.concatenate([phase[order], [phase[order][0] + 2 * np.pi]]))
+    if gaps.max() > 4 * np.pi / kicks.size:
+        raise MeasureError(f"the kicks leave {gaps.max():.2f} rad of the cycle untouched")
     return phase[order], dphi[order], period
 
 
@@ -595,7 +599,9 @@ def isf_run(c, folder, code, vsg, guess):
     """Charge kicks on one ring node; returns the ISF, the cycle's snapshots, ring power and swing."""
     period = 1 / guess
     first = START_TIME + 4 * period
-    spacing = (KICK_CYCLES + 1 / KICKS) * period
+    # a golden-ratio step of phase covers the cycle for any kick count, and a
+    # small error in the period guess does not bunch the kicks
+    spacing = (KICK_CYCLES + KICK_PHASE_STEP) * period
     kicks = first + spacing * np.arange(KICKS)
     stop = kicks[-1] + (KICK_CYCLES + 0.5) * period
     amplitude = KICK_CHARGE / KICK_WIDTH

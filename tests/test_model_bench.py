@@ -38,8 +38,11 @@ def test_isf_recovers_a_known_sensitivity():
     assert phase.min() >= 0 and phase.max() < 2 * np.pi
 
 
+SPREAD = 2 * T + 3.382 * T * np.arange(12)
+
+
 def test_isf_sign_follows_the_edges():
-    kicks = 2 * T + 3.5 * T * np.arange(5)
+    kicks = SPREAD
     edges, rises = kicked_train(lambda phase: 1e13, 5e-15, kicks)
     _, dphi, _ = model.isf_from_edges(edges, kicks, rises, 5e-15)
     assert np.all(dphi == pytest.approx(1e13, rel=1e-6))
@@ -49,21 +52,29 @@ def test_isf_sign_follows_the_edges():
 
 
 def test_isf_scales_with_the_charge():
-    kicks = 2 * T + 3.5 * T * np.arange(5)
+    kicks = SPREAD
     edges, rises = kicked_train(lambda phase: 1e13, 5e-15, kicks)
     _, dphi, _ = model.isf_from_edges(edges, kicks, rises, 10e-15)
     assert np.all(dphi == pytest.approx(0.5e13, rel=1e-6))
 
 
 def test_isf_kick_phase_against_the_node():
-    kicks = np.array([2.95 * T, 6.9 * T])  # the node rises at 2.7 T and 6.7 T before them
+    fractions = np.array([0.2, 0.95, 0.45, 0.7, 0.05, 0.3, 0.55, 0.8])
+    kicks = 2.7 * T + 4 * T * np.arange(fractions.size) + fractions * T  # the node rises at 2.7 T + k T
     edges, rises = kicked_train(lambda phase: 1e13, 5e-15, kicks)
     phase, _, _ = model.isf_from_edges(edges, kicks, rises, 5e-15)
-    assert phase == pytest.approx(2 * np.pi * np.array([0.2, 0.25]), abs=1e-6)
+    assert phase == pytest.approx(2 * np.pi * np.sort(fractions), abs=1e-6)
+
+
+def test_isf_refuses_bunched_kicks():
+    kicks = 2 * T + 3.5 * T * np.arange(12)  # two phases only
+    edges, rises = kicked_train(lambda phase: 1e13, 5e-15, kicks)
+    with pytest.raises(model.MeasureError):
+        model.isf_from_edges(edges, kicks, rises, 5e-15)
 
 
 def test_isf_refuses_garbled_edges():
-    kicks = 2 * T + 3.5 * T * np.arange(5)
+    kicks = SPREAD
     edges, rises = kicked_train(lambda phase: 1e13, 5e-15, kicks)
     broken = edges.copy()
     broken[10] = np.nan
