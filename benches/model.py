@@ -229,7 +229,8 @@ def isf_from_edges(edges, kick_times, node_rises, charge, guard=1):
     phase = 2 * np.pi * np.mod((kicks - rises[last]) / period, 1.0)
     order = np.argsort(phase)
     gaps = np.diff(np.concatenate([phase[order], [phase[order][0] + 2 * np.pi]]))
-    if gaps.max() > 4 * np.pi / kicks.size:
+    # a golden-ratio sequence of twenty leaves gaps of up to about 2.3 times the mean
+    if gaps.max() > 6 * np.pi / kicks.size:
         raise MeasureError(f"the kicks leave {gaps.max():.2f} rad of the cycle untouched")
     return phase[order], dphi[order], period
 

@@ -23,7 +23,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 - **The ring settles for tens of nanoseconds.** Once the ring starts from its balanced operating point, its frequency falls by about 0.5% over the next 20 ns, likely because vfix (13 kΩ with several pF) follows the shift in the ring's average node voltage. Over one ripple period that drift cannot be told apart from the 50 MHz tone, and a lone run read 0.155 %/% at ss_wire2x where the static figure was 0.016, with answers from 3 to 5.5 MHz of deviation as the fit changed. The ripple is now run twice with opposite signs, and half the difference of the two frequencies is fitted, so the shared drift drops out.
 - **Parallel runs read an empty spiceinit.** Each run rewrote .spiceinit in the shared run folder, and one ngspice started while the other thread had truncated it, so the device models did not load. The file is now written once before the workers start and rewritten only when it differs.
 - **A noise snapshot found a wrong operating point.** The node capacitors are PMOS devices whose drains float. With the stage held near the top of its swing, the operating point put a drain 0.4 V from its source, and that device's source-resistance noise gave a flat 4 nA/√Hz, 170 times the other snapshots, which made rj 40 ps at tt. Each snapshot now runs as a deck of its own with nodesets that put the drains at their sources, and a snapshot 20 times above the median is refused.
-- **Kicks bunched in phase.** The kicks were spaced by 3 + 1/20 of the guessed period, so a 1.6% error in the guess put all twenty within 0.7 rad of each other. They are now spaced by 3.382 periods, a golden-ratio step that keeps them spread for small errors, and a cycle left with a gap of more than two kick spacings fails the run.
+- **Kicks bunched in phase.** The kicks were spaced by 3 + 1/20 of the guessed period, so a 1.6% error in the guess put all twenty within 0.7 rad of each other. They are now spaced by 3.382 periods, a golden-ratio step that keeps them spread for small errors, and a cycle left with a gap of more than three mean spacings fails the run (twenty golden-ratio steps leave up to about 2.3).
 - **Name of the bench.** benches/model.py shares its name with the model package. The bench puts the project root first on the path, and its tests load it by file path.
 - **Stalls at ff.** Below 0 °C nearly every ring run stalled with "timestep too small" at 2 to 3 ps, and a stall late in a run cost up to a minute. The bench starts at 1.5 ps there, and any run that still stalls lowers the step for the runs after it.
 - **Pump noise as one number.** The model takes the pump's noise with both halves on as one density. The largest density in the jitter band, which is flicker at 10 kHz, gave 13 ps of rj at tt with the pump of the time (48 pA/√Hz white, nearly all from the source half). The bench now gives the white level of equal power from 10 kHz to 10 MHz, about the loop's band, which is 25 pA/√Hz at tt with the current pump.
