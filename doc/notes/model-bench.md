@@ -30,16 +30,16 @@ The model bench measures the blocks at one corner and hands the results to the p
 
 ## Results
 
-Model figures from block simulations on transistors (schematic), product filter, one run at each corner on a shared host.
+Model figures from block simulations on transistors (schematic), product filter, from the last run at each corner on a shared host.
 
 | Figure | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | bw_min_mhz | 7.34 | stops | 8.02 | 7.45 |
 | bw_max_mhz | 9.59 | stops | 9.86 | 9.30 |
 | pm_min_deg | 52.3 | stops | 51.4 | 50.9 |
-| rj_ps | 2.82 | stops | 2.17 | 3.95 |
+| rj_ps | 2.99 | stops | 2.30 | 4.28 |
 | dj_pp_ps | 1.70 | stops | 1.76 | 5.21 |
 | Static and ripple pushing (%/%) | -0.017, 0.036 | | -0.016, 0.039 | -0.016, 0.106 |
-| Core time of the runs (s) | 265 | | 505 | 332 |
+| Core time of the runs (s) | 217 | | 333 | 238 |
 
-At ss the bench stops before the model. N = 17 lands on band 2, whose chord gives 0.91 of the frequency per volt, the 64-cycle counts differ by 10 to 12, and a difference of 10 picks icode 21, outside the trim rule's 7 to 19. At ff the runs take about 8.5 core-minutes against the 6 that the CI budget gives the bench, because every ring run there needs 1.5 ps steps and the ripple runs twice.
+At ss the bench stops before the model. N = 17 lands on band 2, whose chord gives 0.91 of the frequency per volt, the 64-cycle counts differ by 10 to 12, and a difference of 10 picks icode 21, outside the trim rule's 7 to 19. At ff the runs took 333 to 505 core-seconds as the host's load changed, against the 360 that the CI budget gives the bench, because every ring run there needs 1.5 ps steps and the ripple runs twice.
