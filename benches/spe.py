@@ -33,6 +33,9 @@ RAMP = 2e-9  # supply ramp from zero, where the operating point is not found dir
 RAMP_STOP = 20e-9
 RAMP_MAX_STEP = 10e-12  # a control buffer stalls the ramp at 100 ps and above
 PSEL = 4
+GUIDES = tuple(CASES.index((icode, "middle")) for icode in ICODES)  # cases whose operating point guides the rest
+CASE_NODE = re.compile(r"(?P<stem>x?(?:vdda|ref|div|pfd|up|upb|dn|dnb|lead|lag|cp|out|ib|bias|vsw|vfix|vpre|"
+                       r"vctl|lf|vc|set))(?P<case>\d+)(?P<rest>(?:_src|_in)?(?:\..*)?)")
 BRACKET = 25e-12  # nominal skews either side of zero
 
 
@@ -173,23 +176,20 @@ def clock(name, skews, vdd):
 
 
 def control_bit(name, high, vdd, supply=None):
-    """A static control bit straight from a source; a high bit follows supply where one is given.
+    """A static control bit through 1 kohm and a ctl_buf; a high bit follows supply where one is given."""
+    return (f"V{name} {name}_src 0 {(supply or vdd) if high else 0}\n"
+            f"R{name} {name}_src {name}_in 1k\n"
+            f"C{name} {name}_in 0 1p\n"
+            f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
-    A ctl_buf in front of a bit that never moves gives the same level and costs
-    8% of every run, so the testbench leaves it out.
-    """
-    return f"V{name} {name} 0 {(supply or vdd) if high else 0}\n"
 
+def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True):
+    """A PFD, a pump and a bias cell for each code and each vc in WINDOW, every vc with its own list of skews.
 
-def deck(netlist, corner, skews, data, nodeset=None, analysis="tran"):
-    """One PFD for each vc in WINDOW, each with its own list of skews, and a pump for each code on it.
-
-    The pump at the first code loads the PFD. The others get its outputs through
-    ideal followers, since their switches are the same size, and their Iu is
-    copied from one bias cell, since the bias cell carries no mismatch. That
-    halves the devices that every step evaluates.
-    analysis "op" writes every node of a short transient into data instead, and
-    "ramp" writes the last 100 ps of a supply ramp from zero.
+    cases picks some of CASES by index, and power=False leaves out the vectors
+    of supply power and reset width. analysis "op" writes every node of a short
+    transient into data instead, and "ramp" writes the last 100 ps of a supply
+    ramp from zero.
     """
     vdd = corner["vdd"]
     ramp = analysis == "ramp"
@@ -204,41 +204,31 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran"):
         text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd, supply))
     text += [control_bit("loop_en", 1, vdd, supply), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
     psel = " ".join(f"psel{bit}" for bit in range(3))
-    text += ["* BIAS", f"Xbias ibias vsw vfix vpre {psel} vdda{POWER_CASE} 0 bias", f"Vib ibias ib{POWER_CASE} 0"]
 
     vectors, hold, held = [], [], set()
     cycles = None
-    for j, case in enumerate(WINDOW):
-        cycles = skews[case]
-        text += [f"* PFD {j}, {case} vc",
-                 clock(f"ref{j}", [0.0] * (len(cycles) + 1), vdd),
-                 clock(f"div{j}", cycles + [cycles[-1]], vdd),
-                 f"Xpfd{j} ref{j} div{j} up{j} upb{j} dn{j} dnb{j} lead{j} lag{j} vdd 0 pfd"]
-        hold.append(f".ic v(xpfd{j}.uq)=0 v(xpfd{j}.dq)=0")
-        held |= {f"xpfd{j}.uq", f"xpfd{j}.dq"}
-    for k, (icode, case) in enumerate(CASES):
-        j = list(WINDOW).index(case)
+    for k in range(len(CASES)) if cases is None else cases:
+        icode, case = CASES[k]
         vc = vdd - WINDOW[case]
+        cycles = skews[case]
         code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
-        steer = [f"up{j}", f"upb{j}", f"dn{j}", f"dnb{j}"]
-        text += [f"* PUMP {k}, icode {icode}, {case} vc = {vc:.4f} V", f"Vdda{k} vdda{k} 0 {supply}"]
-        if icode != ICODES[0]:
-            copies = [f"{net}c{k}" for net in steer]
-            text += [f"E{copy} {copy} 0 {net} 0 1" for copy, net in zip(copies, steer)]
-            steer = copies
-        if k != POWER_CASE:
-            text.append(f"Fib{k} vdda{k} ib{k} Vib 1")
-        text += [f"Xcp{k} {' '.join(steer)} out{k} ib{k} {code} vdda{k} 0 cp",
+        text += [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
+                 f"Vdda{k} vdda{k} 0 {supply}",
+                 clock(f"ref{k}", [0.0] * (len(cycles) + 1), vdd),
+                 clock(f"div{k}", cycles + [cycles[-1]], vdd),
+                 f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd",
+                 f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
+                 f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
                  f"Vm{k} out{k} vctl{k} 0",
-                 f"Xlf{k} vctl{k} vc{k} vpre loop_en pre_vc pre_fil vdd 0 lf",
+                 f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
                  f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
                  f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
                  f"Vset{k} set{k} 0 {vc:.5f}"]
-        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f}")
-        held |= {f"vctl{k}", f"vc{k}"}
+        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0")
+        held |= {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
         vectors += [f"i(vm{k})"]
-    power_pfd = list(WINDOW).index(CASES[POWER_CASE][1])
-    vectors += [f"i(vdda{POWER_CASE})", f"v(up{power_pfd})", f"v(dn{power_pfd})"]
+    if power:
+        vectors += [f"i(vdda{POWER_CASE})", f"v(up{POWER_CASE})", f"v(dn{POWER_CASE})"]
     # stop just past the last charge window, before the next rising edge
     stop = (len(cycles) + OFFSET) * PERIOD + 10 * EDGE
     text += hold
@@ -266,22 +256,43 @@ def operating_point(netlist, corner, folder):
 
     A plain op fails at ff, so the operating point is taken from the first point
     of a short transient, which holds the same .ic nodes as every other run.
-    Where that fails too (a latched equaliser), the voltages at the end of a
-    supply ramp from zero guide a second attempt.
+    The operating point of one case at each code, copied to the other cases at
+    that code, guides it past gmin stepping. Where that fails (a latched
+    equaliser), the voltages at the end of a supply ramp from zero guide a
+    second attempt.
     """
     skews = {case: [0.0] for case in WINDOW}
     try:
-        return solve(netlist, corner, folder, skews, "operating_point", "op")
+        part = solve(netlist, corner, folder, skews, "operating_point_part", "op", cases=GUIDES)
+        return solve(netlist, corner, folder, skews, "operating_point", "op", spread(part))
     except (spice.SimError, MeasureError) as error:
         print(f"# operating point not found directly ({error}), ramping the supplies")
     ramped = solve(netlist, corner, folder, skews, "supply_ramp", "ramp")
     return solve(netlist, corner, folder, skews, "operating_point_ramped", "op", ramped)
 
 
-def solve(netlist, corner, folder, skews, name, analysis, nodeset=None):
+def spread(voltages, guides=None):
+    """Node voltages of the guide cases copied to every case at the same code; shared nodes are kept."""
+    guides = GUIDES if guides is None else guides
+    found = {}
+    for node, value in voltages.items():
+        match = CASE_NODE.fullmatch(node)
+        if not match:
+            found[node] = value
+            continue
+        source = int(match["case"])
+        if source not in guides:
+            raise MeasureError(f"node {node} belongs to case {source}, which is not a guide")
+        for k, (icode, _) in enumerate(CASES):
+            if icode == CASES[source][0]:
+                found[f"{match['stem']}{k}{match['rest']}"] = value
+    return found
+
+
+def solve(netlist, corner, folder, skews, name, analysis, nodeset=None, cases=None):
     data = folder / f"{name}.raw"
     data.unlink(missing_ok=True)
-    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, analysis), name, folder,
+    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, analysis, cases), name, folder,
                     allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: failed with a singular matrix")
@@ -318,15 +329,16 @@ def node_voltages(raw):
     return voltages
 
 
-def simulate(netlist, corner, skews, name, folder, nodeset=None):
+def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     # The latches send the operating point into gmin or source stepping, which
     # may note a singular matrix on its way; that is harmless once a stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name, nodeset), name, folder, allow=(r"singular matrix",))
+    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, power=power), name, folder,
+                    allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
-    t, columns = spice.read_wrdata(data, len(CASES) + 3)
+    t, columns = spice.read_wrdata(data, len(CASES) + (3 if power else 0))
     charges = {}
     for k, key in enumerate(CASES):
         starts = PERIOD * (np.arange(len(skews[key[1]])) + OFFSET)
@@ -359,7 +371,7 @@ def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None):
     its nominal crossing, a few percent of a few picoseconds.
     """
     skews = {case: [centre[case]] for case in WINDOW}
-    charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset)
+    charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset, power=False)
     return {key: newton_step(centre[key[1]], charges[key][0], slopes[key]) for key in CASES}
 
 

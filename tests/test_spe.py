@@ -193,24 +193,29 @@ def test_deck_runs_both_trim_extremes(monkeypatch):
     assert spe.ICODES == (7, 21)
     assert len(spe.CASES) == 6
     low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c7 icode1c7 icode2c7 icode3c7 icode4c7 vdda0 0 cp"
-    high = "Xcp5 up2c5 upb2c5 dn2c5 dnb2c5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 vdda5 0 cp"
+    high = "Xcp5 up5 upb5 dn5 dnb5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 vdda5 0 cp"
     assert low in text and high in text
-    assert "Eup2c5 up2c5 0 up2 0 1" in text and "Ednb2c5 dnb2c5 0 dnb2 0 1" in text
     # 7 is 00111 and 21 is 10101, least significant bit first
     for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7)):
-        assert f"V{net} {net} 0 {level}\n" in text
+        assert f"V{net} {net}_src 0 {level}\n" in text
+        assert f"X{net} {net}_in {net} vdd 0 ctl_buf\n" in text
 
 
-def test_deck_shares_one_bias_cell(monkeypatch):
+def test_deck_gives_every_case_its_own_pfd_pump_and_bias_cell(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
-    power = spe.POWER_CASE
-    assert text.count(" bias\n") == 1
-    assert f"Vib ibias ib{power} 0" in text
-    copies = {k for k in range(6) if f"Fib{k} vdda{k} ib{k} Vib 1" in text}
-    assert copies == set(range(6)) - {power}
-    assert text.count(" pfd\n") == 3
+    lines = text.splitlines()
+    psel = "psel0 psel1 psel2"
+    for k in range(6):
+        assert f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd" in lines
+        assert any(line.startswith(f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} ") and line.endswith(f" vdda{k} 0 cp")
+                   for line in lines)
+        assert f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias" in lines
+        for name in (f"ref{k}", f"div{k}"):
+            assert f"R{name} {name}_src {name}_in 1k" in lines and f"X{name} {name}_in {name} vdd 0 ctl_buf" in lines
+    assert text.count(" pfd\n") == 6 and text.count(" cp\n") == 6 and text.count(" bias\n") == 6
+    assert not [line for line in lines if line[:1] and line[0].upper() in "EFGH"]
 
 
 def test_ramp_deck_starts_every_supply_at_zero(monkeypatch):
@@ -227,6 +232,51 @@ def test_shared_centre_is_the_mean_of_both_codes():
     errors = {(7, "low"): -4e-12, (21, "low"): -6e-12, (7, "middle"): 1e-12, (21, "middle"): 3e-12,
               (7, "high"): 0.0, (21, "high"): -2e-12}
     assert spe.shared_centres(errors) == pytest.approx({"low": -5e-12, "middle": 2e-12, "high": -1e-12})
+
+
+def test_guides_are_one_case_at_each_code():
+    assert [spe.CASES[k] for k in spe.GUIDES] == [(7, "middle"), (21, "middle")]
+
+
+def test_spread_copies_each_guide_to_its_own_code():
+    low, high = spe.GUIDES
+    voltages = {f"xcp{low}.dum": 0.25, f"xcp{high}.dum": 0.26, f"xref{high}.mid": 0.7, f"ref{low}_in": 0.0,
+                f"xlf{high}.xsw.n": 0.3, "psel0": 0.7, "psel0_in": 0.7, "icode4c21": 0.7, "loop_en": 0.7}
+    found = spe.spread(voltages)
+    for k, (icode, _) in enumerate(spe.CASES):
+        assert found[f"xcp{k}.dum"] == (0.25 if icode == 7 else 0.26)
+        assert (f"xref{k}.mid" in found) == (icode == 21) and (f"xlf{k}.xsw.n" in found) == (icode == 21)
+        assert (f"ref{k}_in" in found) == (icode == 7)
+    assert {node: found[node] for node in ("psel0", "psel0_in", "icode4c21", "loop_en")} == {
+        "psel0": 0.7, "psel0_in": 0.7, "icode4c21": 0.7, "loop_en": 0.7}
+    assert "psel1" not in found and "icode4c7" not in found
+
+
+def test_spread_of_a_case_that_is_not_a_guide_fails():
+    other = next(k for k in range(len(spe.CASES)) if k not in spe.GUIDES)
+    with pytest.raises(spe.MeasureError, match="not a guide"):
+        spe.spread({f"xcp{other}.dum": 0.25})
+
+
+def test_guide_deck_holds_only_the_guides(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "part.raw", analysis="op", cases=spe.GUIDES)
+    assert text.count(" pfd\n") == 2 and text.count(" cp\n") == 2 and text.count(" bias\n") == 2
+    for k in spe.GUIDES:
+        assert f"\nXbias{k} ib{k} " in text
+    assert text.count(" ctl_buf\n") == 2 * 2 + 10 + 3 + 3
+
+
+def test_seed_deck_saves_only_the_pump_currents(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", power=False)
+    currents = " ".join(f"i(vm{k})" for k in range(6))
+    assert f"\n.save {currents}\n" in text and f"\nwrdata seed.txt {currents}\n" in text
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "nominal.txt")
+    power = spe.POWER_CASE
+    assert f"\n.save {currents} i(vdda{power}) v(up{power}) v(dn{power})\n" in text
 
 
 def test_operating_point_deck_writes_every_node(monkeypatch):

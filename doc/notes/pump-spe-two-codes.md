@@ -2,22 +2,30 @@
 
 ## What we saw
 
-The spe testbench ran at icode 9 only, while the trim rule picks any code from ICODE_LOW (7) to ICODE_HIGH (19). Run at both codes with the deck as it was (a PFD, a pump, a bias cell and a filter load for each of the six cases), a seed cost 24 to 31 s at tt, so the corner would take about 600 s, twice the budget of 5 core-minutes. That run was stopped after 13 seeds.
+The spe testbench ran at icode 9 only, while the trim rule picks any code from ICODE_LOW to ICODE_HIGH. Run at both codes with a PFD, a pump, a bias cell and a filter load for each of the six cases, a seed cost 24 to 31 s at tt on a loaded machine, so the corner would take about 600 s, twice its budget at the time.
 
-## Cause
-
-Device evaluation is over 90% of the run time, and the deck evaluated 2236 devices at each step. Putting several seeds in one deck would not help, since the steps of every case fall at the same edges and the operating point of a seed takes only a few Newton iterations from the nominal node voltages. What the deck repeated was work that carries no mismatch or does not depend on the code:
-
-- The bias cell has no mismatch drawn, and its Iu does not depend on vc or the code, yet each case held its own (55 devices).
-- The two pumps at one vc are driven by the same PFD with the same seed. Their steering switches are the same size at every code, so the PFD sees the same load from either.
+To make it cheaper, the deck was cut to one PFD for each vc and one bias cell. The pump at the second code got the PFD's outputs through ideal voltage followers, every other pump got an ideal copy of one bias cell's Iu, and the static control bits came straight from sources. That halved the cost, but the specification allows no ideal source or amplifier between the IP's analog blocks, and asks that every block is driven through a real source impedance and loaded by its next stage. The figures of that deck could not stand as sign-off figures.
 
 ## Fix
 
-- The deck holds one PFD for each vc (three in all). The pump at icode 7 loads it, and the pump at icode 19 gets its up, upb, dn and dnb through ideal voltage followers.
-- One bias cell feeds the pump on which power is read, and every other pump gets an ideal copy of its output current.
-- Both pumps at one vc run at one skew, the mean of their nominal crossings (less than 1 ps apart), and each takes its own Newton step with its own slope.
-- The static control bits (icode, psel and the filter switches) come straight from sources. A ctl_buf in front of a bit that never moves gives the same level, and leaving the 13 buffers out saves 8% of a seed run while the charges move by less than 0.3 aC.
+The deck is wired as the product wires one PFD, one pump and one bias cell:
 
-The deck now evaluates 1171 devices. A seed takes 8 to 15 s, and the corner 232 s of CPU time at tt, 235 s at ss, 258 s at ss_wire2x and 282 s at ff (schematic, on a machine running about ten jobs on eight cores). The testbench prints its wall time as wall_s and its CPU time, ngspice included, as cpu_s.
+- Each of the six cases (two codes, three vc) has its own ref and div clocks, each through 1 kohm and a ctl_buf, its own PFD, its own pump, its own bias cell on the pump's supply and its own filter load.
+- Every static control bit (icode, psel and the filter switches) is a source behind 1 kohm and 1 pF that drives a ctl_buf.
+- Both pumps at one vc still run at one skew, the mean of their nominal crossings, and each takes its own Newton step with its own slope.
 
-At tt the nominal static phase error of the icode 7 pumps, whose circuit is the same in both decks, moved by up to 0.8 ps between the two decks (-4.85, -4.77, -3.45 ps before, -4.05, -4.59, -3.98 ps after), and that of the icode 19 pumps by up to 0.3 ps. Over the 13 seeds that both decks ran, the figures differ by up to 0.58 ps and by 0.17 ps on average. This is the size of the time-step noise of the run and small against the 20 ps limit.
+A seed run is already close to its minimum. Of 256 accepted steps at tt, 157 lie within 0.5 ns of the rising edge and 69 within 0.5 ns of the falling edge, and device evaluation takes 92% of the run. Its cost follows the device count, which doubled. We kept two savings that change no measured quantity:
+
+- The operating point of one case at each code (the middle vc) is found first, with gmin stepping on a third of the deck. Its node voltages, copied to the other cases at the same code, guide the operating point of the full deck, which then needs no stepping. At tt this took 6 s instead of 19 s, and the node voltages agree with the unguided operating point within 0.2 mV, inside the Newton tolerance.
+- A seed run saves only the six pump currents. The supply current and the PFD outputs, from which power and reset width are read, are saved in the nominal run alone.
+
+CPU time of the whole testbench (cpu_s, schematic, on a machine running about eight jobs on eight cores):
+
+| Corner | Shared PFD, ideal copies | Own PFD, pump and bias cell |
+|---|---|---|
+| tt | 199 s | 371 s |
+| ff | 219 s | 422 s |
+
+At ss it takes 395 s and at ss_wire2x 400 s. A run of the full deck with the unguided operating point took 396 s at tt and gave the same figures (no seed moved by more than 0.1 ps).
+
+Against the shared-PFD deck the figures move by about the time-step noise of the run. Over the 120 seed figures at tt they differ by 0.11 ps on average and by at most 0.56 ps, and at ff by 0.13 ps and 0.53 ps. worst_ps is 9.78 ps against 9.90 ps at tt and 8.19 ps against 8.19 ps at ff. The nominal figures agree within 0.1 ps at tt, while at ff they move by up to 0.73 ps, with both signs and no trend across vc (0.40 ps on average). Power and reset width agree within 0.1%, since the power case already had its own bias cell.
