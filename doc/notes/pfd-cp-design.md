@@ -33,21 +33,21 @@ The equaliser is a PMOS pair into slvt diodes, with cross-coupled devices of thr
 
 ## Results
 
-Schematic, transistors, spe testbench (icode 7 and 19, the lowest and highest codes of the trim rule, 20 seeds of threshold mismatch in the PFD and the pump, three vc across the window).
+Schematic, transistors, spe testbench (icode 7 and 21, the lowest and highest codes of the trim rule, 20 seeds of threshold mismatch in the PFD and the pump, three vc across the window, a PFD, a pump and a bias cell for each case).
 
 | Corner | icode | Nominal static phase error (low, middle, high vc) | Worst over 20 seeds | Spread (standard deviation) | Icp (low, middle, high vc) |
 |---|---|---|---|---|---|
-| tt | 7 | -4.0, -4.6, -4.0 ps | -9.7 ps (seed 14, lowest vc) | 2.0 to 2.5 ps | 21.8, 23.1, 23.6 µA |
-| tt | 19 | -5.0, -5.1, -4.1 ps | -10.0 ps (seed 14, lowest vc) | 2.0 to 2.4 ps | 38.9, 41.5, 42.6 µA |
-| ss | 7 | -2.4, -4.2, -4.1 ps | -8.9 ps (seed 4, middle vc) | 2.4 to 3.3 ps | 17.5, 19.3, 20.2 µA |
-| ss | 19 | -2.7, -4.6, -4.2 ps | -9.3 ps (seed 4, middle vc) | 2.5 to 3.3 ps | 30.6, 34.5, 36.2 µA |
-| ff | 7 | -3.4, -4.0, -3.2 ps | -8.1 ps (seed 14, lowest vc) | 1.5 to 2.1 ps | 27.1, 28.8, 29.5 µA |
-| ff | 19 | -4.1, -4.3, -3.4 ps | -8.4 ps (seed 14, lowest vc) | 1.5 to 2.0 ps | 48.8, 51.6, 53.0 µA |
-| ss_wire2x | 7 | -3.2, -5.5, -5.8 ps | -11.1 ps (seed 4, highest vc) | 2.8 to 3.7 ps | 17.6, 19.2, 20.2 µA |
-| ss_wire2x | 19 | -3.1, -5.8, -5.7 ps | -11.3 ps (seed 14, middle vc) | 2.9 to 3.8 ps | 30.9, 34.5, 36.0 µA |
+| tt | 7 | -4.0, -4.7, -4.0 ps | -9.6 ps (seed 14, lowest vc) | 2.0 to 2.6 ps | 21.8, 23.0, 23.7 µA |
+| tt | 21 | -4.9, -5.1, -4.1 ps | -9.8 ps (seed 14, lowest vc) | 2.1 to 2.6 ps | 41.7, 44.4, 45.8 µA |
+| ss | 7 | -1.9, -3.8, -4.1 ps | -9.1 ps (seed 4, middle vc) | 2.4 to 3.4 ps | 17.6, 19.4, 20.0 µA |
+| ss | 21 | -2.4, -4.5, -4.1 ps | -9.7 ps (seed 4, middle vc) | 2.6 to 3.4 ps | 32.9, 37.0, 38.5 µA |
+| ff | 7 | -4.2, -3.5, -2.9 ps | -7.9 ps (seed 14, lowest vc) | 1.6 to 2.1 ps | 27.2, 28.2, 29.1 µA |
+| ff | 21 | -4.7, -4.1, -3.3 ps | -8.2 ps (seed 14, lowest vc) | 1.6 to 2.0 ps | 52.5, 54.7, 56.4 µA |
+| ss_wire2x | 7 | -3.2, -5.5, -5.9 ps | -11.4 ps (seed 4, highest vc) | 2.8 to 3.8 ps | 17.6, 19.3, 20.1 µA |
+| ss_wire2x | 21 | -3.0, -5.7, -5.6 ps | -11.7 ps (seed 4, highest vc) | 3.0 to 4.1 ps | 32.9, 37.0, 38.7 µA |
 
-The row holds at every corner and at both codes with about half of its 20 ps left, and the two codes differ by about 1 ps or less. The nominal error of -2 to -6 ps is left by the PFD and the switches, since dum sits within a few millivolts of vctl. The pump at icode 19 and the bias cell draw 220 µW at tt. The reset width is 78 ps at tt, 106 ps at ss and 60 ps at ff.
+The row holds at every corner and at both codes with about half of its 20 ps left, and the two codes differ by about 1 ps or less. The nominal error of -2 to -6 ps is left by the PFD and the switches, since dum sits within a few millivolts of vctl. The pump at icode 21 and its bias cell draw 222 µW at tt. The reset width is 78 ps at tt, 106 ps at ss and 60 ps at ff.
 
-The testbench takes 232 s of CPU time at tt, 235 s at ss, 258 s at ss_wire2x and 282 s at ff, read as cpu_s on a machine that was running about ten jobs on eight cores.
+The testbench takes 371 s of CPU time at tt, 395 s at ss, 400 s at ss_wire2x and 422 s at ff, read as cpu_s on a machine that was running about eight jobs on eight cores.
 
-With the equaliser's inputs swapped, the loop that holds dum at vctl has positive feedback and dum runs to a rail. The spe row then fails at every corner: worst_ps is 2041 ps at tt, 330 ps at ss, 402 ps at ss_wire2x and 38640 ps at ff. At tt and ff a pump at the highest vc latches with its source off in some runs, so its charge barely moves with skew and the linear crossing lies nanoseconds away.
+With the equaliser's inputs swapped, the loop that holds dum at vctl has positive feedback and dum runs to a rail. The spe row then fails: worst_ps is 257 ps at tt and 184 ps at ff, and it was 330 ps at ss and 402 ps at ss_wire2x with the deck of three PFDs and one bias cell. A pump at the highest vc can latch with its source off, so its charge barely moves with skew and the linear crossing lies nanoseconds away. This was seen with that deck at tt and ff, and with the current deck at ff when the operating point came from the supply ramp.

@@ -11,6 +11,6 @@ With positive feedback round the equalising loop, every pump's dum runs to a rai
 ## Fix
 
 - The operating point is first sought as before. If that fails, the testbench ramps every supply and every high control bit from zero to VDD in 2 ns, runs to 20 ns and takes the node voltages of the last 100 ps as the guesses for a second attempt, which holds the same .ic nodes as every other run. The ramp uses a largest step of 10 ps, because with 100 ps or more a control buffer stalls it (timestep too small) while the supply is below 0.4 V.
-- With the deck of three PFDs and one bias cell (note on the static phase error testbench at both trim codes) and the larger capacitor on dum, the first attempt now succeeds for the faulted circuit at ff as well. With the first attempt skipped on purpose, the ramp (65 to 83 s) and the second attempt (11 to 13 s) reached the same operating point at ff, although the bias cell had not started by the end of the ramp and gave poor guesses for its own nodes, and five of the six nominal static phase errors agreed with the first attempt's within 0.01 ps. The sixth is icode 7 at the highest vc, where the pump's source is off and the linear crossing lies at about -76 ns in both.
+- The first attempt is now guided by the operating point of one case at each code (note on the static phase error testbench at both trim codes), and with a PFD, a pump and a bias cell for each case it succeeds for the faulted circuit at ff and tt. With the first attempt skipped on purpose at ff, the ramp (105 s) and the second attempt (15 s, after gmin stepping) found an operating point in which the three icode 7 pumps had latched the other way. Their nominal static phase errors were 94, 85 and -8834 ps against -10, -11 and -16 ps after the first attempt, while those of the icode 21 pumps agreed within 0.4 ps. Either state fails the row, and on the deck of three PFDs and one bias cell the two paths had reached the same state.
 
 With the fault planted, the pumps' dum sits at a rail (0.70 V or 0 V at ff), the pump current read from the slope is about twice to two and a half times the working pump's, and worst_ps is far above 20 ps at every corner. The figures are listed in the note on the PFD and charge pump.

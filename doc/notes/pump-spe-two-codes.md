@@ -28,4 +28,4 @@ CPU time of the whole testbench (cpu_s, schematic, on a machine running about ei
 
 At ss it takes 395 s and at ss_wire2x 400 s. A run of the full deck with the unguided operating point took 396 s at tt and gave the same figures (no seed moved by more than 0.1 ps).
 
-Against the shared-PFD deck the figures move by about the time-step noise of the run. Over the 120 seed figures at tt they differ by 0.11 ps on average and by at most 0.56 ps, and at ff by 0.13 ps and 0.53 ps. worst_ps is 9.78 ps against 9.90 ps at tt and 8.19 ps against 8.19 ps at ff. The nominal figures agree within 0.1 ps at tt, while at ff they move by up to 0.73 ps, with both signs and no trend across vc (0.40 ps on average). Power and reset width agree within 0.1%, since the power case already had its own bias cell.
+Against the shared-PFD deck the figures move by about the time-step noise of the run. Over the 120 seed figures at tt they differ by 0.11 ps on average and by at most 0.56 ps, and at ff by 0.13 ps and 0.53 ps. worst_ps is 9.78 ps against 9.90 ps at tt and 8.19 ps against 8.19 ps at ff. The nominal figures agree within 0.1 ps at tt, while at ff they move by up to 0.73 ps, with both signs and no trend across vc. That is the step control's noise. Rerun with chgtol=1e-17, the nominal run at ff moves by up to 0.50 ps in the shared-PFD deck and by up to 0.32 ps in this one, and the two decks then agree within 0.13 ps. Power and reset width agree within 0.1%, since the power case already had its own bias cell.
