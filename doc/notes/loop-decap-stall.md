@@ -6,7 +6,7 @@ The loop bench's oscillator runs (vco, bias, pump holding ib, ctl_buf bits) stop
 
 ## What the bench does
 
-- Every transient is repeated at 0.7 and then 0.5 of its step when it stalls, and the repeat is printed in the bench log.
+- Every transient is repeated at 0.7 and then 0.5 of its step when it stalls, the repeat is printed in the bench log, and the shorter step is kept for the rest of the bench.
 - "Warning: singular matrix" during gmin stepping is accepted, since the operating point completes after it.
 
 The lasting fix belongs in the bias cell (smaller or split capacitor devices, or a drain on its own net as the pump's equaliser capacitor has).

@@ -18,14 +18,16 @@ The alignment deck is the whole loop, open, with vc held by a source. At ff (0.7
 
 The PFD's two flip-flops have no preferred state in the operating point, and together with the divider's cut-off stack nodes at -40 °C Newton runs off to NaN. The closed-loop deck already cleared both flops, and the open deck now does the same. Nothing in the bias cell takes part.
 
+The closed transistor run then failed its operating point at ff in the same way, with .ic on both vc and vctl, which the loop_en switch joins. With the .ic on vctl alone (or on vc alone) it converged without gmin stepping, so the deck now sets vctl only and vc follows through the switch.
+
 ## ff: transients stall at 3 ps
 
 With the operating point found, the alignment deck stopped with "timestep too small" at 0.97 ns, and the oscillator runs at ff stopped at 33 ps, each naming node vdd. The named node moved (vdd, vddl, xana.ib, xbias.ra, xana.xpfd.ua) but the stall stayed at a 3 ps largest step under each of these changes: ideal supplies, ideal capacitors in place of the bias cell's MOS capacitors, the bias cell replaced by sources at its operating point, gear, KLU, reltol 1e-4, itl4 100, xmu 0.3, chgtol 3e-17, gmin 1e-10, and -20 °C. At 2 ps with ideal supplies the alignment deck ran its 9 ns (174 s), and at 1.5 ps every deck ran.
 
-The stall comes with the step against the fastest edges at low temperature, not from one cell, so the bias cell is not its cause. The bench starts every transient below 0 °C at half its step (1.5 ps in the ring decks) instead of spending two failed attempts on each run, and a stall at any corner keeps the shorter step for the rest of the bench. The cost is about twice the ngspice time of tt at ff.
+The stall comes with the step against the fastest edges at low temperature, not from one cell, so the bias cell is not its cause. The bench starts every transient below 0 °C at half its step (1.5 ps in the ring decks) instead of spending two failed attempts on each run, and a stall at any corner keeps the shorter step for the rest of the bench. The divider check's 4 GHz cases, which stalled at 5 ps, start at 2.5 ps below 0 °C. The bench now runs through at ff, at 43.5 core-minutes of ngspice against 24.8 at tt.
 
 ## ss_wire2x: the settling run stalls after a PFD edge
 
 The settling run holds a 1.8 ps step in windows around the PFD's edges and lets it grow to 100 ps between them. At ss_wire2x it stopped at 1.49 ns ("timestep too small", node vdd), 65 ps after the window of the first cycle closed. That cycle carries the 100 ps start lag, so the UP pulse is long. The retries did not help because a retry shortens only the step inside the windows. With the window's tail made longer the run passed that cycle and stopped again at 37.4 ns, 390 ps after the later edge of a 7 ps error and 50 ps after its window. The PFD's lead and lag sample flip-flops are clocked by delayed copies of the reset path, and with doubled wire loads at ss their activity lasts beyond the 260 ps tail that tt needed.
 
-The rising window's tail is now 400 ps and grows by the size of the error, so the first cycle's window ends about 540 ps after its later edge.
+The rising window's tail is now 400 ps and grows by the size of the error, so the first cycle's window ends about 540 ps after its later edge. The settling run at ss_wire2x then ran its 64 cycles without a stall (774 s), and the transistor run keeps the 260 ps tail because its step is held at 3 ps throughout by the ring.

@@ -13,8 +13,8 @@ At a uniform 2 ps step the settling deck (about 410 devices) takes about 9 s of 
 ## What the bench does
 
 - The step is held near 1.8 ps only in windows around the PFD's edges, and may reach 100 ps between them. A 14 ps sine, gated by a PWL window and read through a 1 ps RC that nothing else sees, sets the step through truncation error. PWL breakpoints were tried first and cost four steps for each breakpoint interval.
-- The windows follow the phase error that an ideal PFD and pump model predicts for the same fitted oscillator, pump current and filter. The rising window runs from 40 ps before the earlier edge to 260 ps after the later one, which covers the reset and lead/lag activity measured on the PFD alone (about 240 ps). Falling edges get 40 ps before and 130 ps after.
+- The windows follow the phase error that an ideal PFD and pump model predicts for the same fitted oscillator, pump current and filter. The rising window runs from 40 ps before the earlier edge to 400 ps after the later one, plus the size of the error. The PFD alone showed about 240 ps of reset and lead/lag activity at tt, and ss_wire2x needed the longer tail (see the note on the stops at ff and ss_wire2x). Falling edges get 40 ps before and 130 ps after.
 - A run that still stalls is repeated at 0.7 and then 0.5 of its step.
 - The settling run starts with the divider lagging by 100 ps and vc at the lock point, and lasts 64 reference cycles. The ideal model puts a 20 mV vc offset 75 cycles from coming within 20 ps, and its tail settles through the filter's zero over several hundred cycles.
 
-At tt the 64-cycle run took 511 s, and its error followed the ideal model's prediction within a few ps (100 ps at the start, -19.6 ps at the undershoot, 5.5 ps at most over the last 16 cycles).
+The figures of the first runs (5.5 ps over the last 16 cycles at tt) came from a phase node that leaked, and are void (see the note on the settling run's phase node).

@@ -16,4 +16,4 @@ The loop corrects a leading divider about twice as fast as a lagging one. This w
 
 ## What the bench does
 
-Icp is taken from the sink, which the mirror sets, and the source reading is printed beside it. The pump itself is unchanged here.
+The bench now takes the pump's up and down currents as the charge of one short UP-only and one short DN-only pulse over the pulse width, measured with the bias cell, and gives both to the cycle model. The pump's source is now held across a pulse (see the pump's own note).
