@@ -10,7 +10,15 @@ An offset fitted to the phase error of all four free cycles (-7.8 MHz) left the 
 
 ## What the bench does
 
-- The offset given to the model is the ring's measured frequency less the fitted f(vc) over the last free cycle, which is nearer the step cycles than the mean of all four. At ss_wire2x this gives -11.0 MHz and 21%.
+- The offset given to the model is the ring's measured frequency less the fitted f(vc) over the last free cycle, which is nearer the step cycles than the mean of all four.
 - The bench prints the ring's offset over every reference cycle, so the drift is visible beside the figure.
+
+| Corner | Offset over the free cycles (MHz) | Offset over the step cycles (MHz) | cycles_model_err_pct |
+|---|---|---|---|
+| tt | -0.6 to -2.6 | -3.1 to -5.6 | 37.2 |
+| ss | -6.3 to -11.0 | -11.5 to -13.1 | 25.2 |
+| ff | -1.2 to -2.9 | -3.5 to -6.1 | 41.0 |
+
+The model_agreement row (20%) is missed at every corner for this reason. The transistors correct the step about 1.3 to 1.7 times faster per cycle than the model at tt and ff, where the drift is small in MHz but still grows through the step cycles, so a part of the gap may also be the loop's own gain, which a settled start would show.
 
 A start with the ring and bias settled would remove the drift, at the price of more transistor cycles before the step.
