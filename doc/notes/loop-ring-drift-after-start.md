@@ -19,6 +19,6 @@ An offset fitted to the phase error of all four free cycles (-7.8 MHz) left the 
 | ss | -6.3 to -11.0 | -11.5 to -13.1 | 25.2 |
 | ff | -1.2 to -2.9 | -3.5 to -6.1 | 41.0 |
 
-The model_agreement row (20%) is missed at every corner for this reason. The transistors correct the step about 1.3 to 1.7 times faster per cycle than the model at tt and ff, where the drift is small in MHz but still grows through the step cycles, so a part of the gap may also be the loop's own gain, which a settled start would show.
+The model_agreement row (20%) is missed at every corner for this reason. At tt the ring's drift beyond the offset given to the model grows from 0.5 to 3.0 MHz over the step cycles, which moves the divider 0.5 to 3.0 ps a cycle, while the transistors' error moves 0.2 to 1.8 ps a cycle faster than the model's. The drift accounts for the whole gap, and a settled start is the fix.
 
 A start with the ring and bias settled would remove the drift, at the price of more transistor cycles before the step.
