@@ -6,7 +6,7 @@ The transistor run starts the ring from its balanced operating point with a shor
 
 ## Effect
 
-An offset fitted to the phase error of all four free cycles (-7.8 MHz) left the cycle model 3 to 4 ps a cycle short of the transistors after the step, and cycles_model_err_pct read 91%. Given -12.4 MHz, the mean over the step cycles, the same model came within 14%, so the loop's own response agrees and the rest is the oscillator's start-up.
+At ss_wire2x an offset fitted to the phase error of all four free cycles (-7.8 MHz) left the cycle model 3 to 4 ps a cycle short of the transistors after the step, and cycles_model_err_pct read 91%. Given -12.4 MHz, the mean over the step cycles, the same model came within 14%, so the loop's own response agrees and the rest is the oscillator's start-up.
 
 ## What the bench does
 
@@ -18,6 +18,7 @@ An offset fitted to the phase error of all four free cycles (-7.8 MHz) left the 
 | tt | -0.6 to -2.6 | -3.1 to -5.6 | 37.2 |
 | ss | -6.3 to -11.0 | -11.5 to -13.1 | 25.2 |
 | ff | -1.2 to -2.9 | -3.5 to -6.1 | 41.0 |
+| ss_wire2x | -6.3 to -10.9 | -11.4 to -13.0 | 20.8 |
 
 The model_agreement row (20%) is missed at every corner for this reason. At tt the ring's drift beyond the offset given to the model grows from 0.5 to 3.0 MHz over the step cycles, which moves the divider 0.5 to 3.0 ps a cycle, while the transistors' error moves 0.2 to 1.8 ps a cycle faster than the model's. The drift accounts for the whole gap, and a settled start is the fix.
 
