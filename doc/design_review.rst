@@ -107,3 +107,83 @@ short run could show them.
      - The bias cell makes vfix and vsw, ring_stage and replica take vfix as a port, and the osc and
        push benches include the transistor bias cell with only vc forced relative to VDD.
      - push bench at every corner.
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed after it landed, by reading its netlists, benches, notes and pending list and by
+rerunning its settling decks. Cases R9 to R16 came from that review. Figures below name the bench and corner
+that gave them. All are from transistor-level (schematic) runs unless the model is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The settling run's fitted oscillator held its phase on a 1 aF node, which the header's rshunt of 1 GΩ
+       drained in 1 ns. The 100 ps start lag was gone within two cycles whatever the pump did, so lock_tt read
+       0.26 ps and a reversed pump would have passed.
+     - A binding row's figure was untrue
+     - The phase node is scaled up 10¹² times with its current, so it leaks over about 1000 s. The settling
+       run is compared cycle by cycle with the cycle model's prediction of the same run, and the bench fails
+       when they part by more than the stated bound.
+     - loop bench, settle_err_ps at every corner and its model comparison. A reversed pump in a scratch copy
+       fails lock_tt.
+   * - R10
+     - During a lone DN pulse the equaliser lowered the source's gate, so the source gave up to twice the
+       sized current and the loop moved about twice as fast as the filter was sized for.
+     - Loses phase margin
+     - The capacitor on the dummy node is 20 times larger, so the equalising loop settles in 1 to 2 ns and
+       a pulse moves the source by about 1%. Icp is measured as charge per 100 ps UP-only and DN-only pulse
+       (benches/pumpq.py) and the model and the loop bench use the measured charges.
+     - pumpq at tt, ss and ff, icode 7 and 21, three vc, and an eight-pulse train. The loop and model
+       benches print the charges.
+   * - R11
+     - At slow transistors, resistors 20% low and 0.665 V the bias string lost regulation (VDD - vsw 202.8 mV,
+       a tap 76 mV off).
+     - Pushing, preset and trim fail on an allowed die
+     - Iu and the string now follow the threshold gap of an rvt and an slvt device, which spreads by about 1%
+       over corners, and the cell's MOS capacitors are ideal capacitors of the filter's kind.
+     - ``make crossings-bias``: VDD - vsw 174.5 to 175.6 mV and every tap within 2.1 mV at the four
+       crossings.
+   * - R12
+     - The ten cycles after the transistor run's 30 ps step were printed and never judged, so a loop with
+       UP and DN swapped passed.
+     - A loop that cannot lock passes
+     - The cycle model predicts the same ten cycles from the same start state and the free-running offset
+       measured before the step, and cycles_model_err_pct is the largest difference as a share of the step.
+     - loop bench, cycles_model_err_pct at every corner (model_agreement, pending while it misses 20%).
+   * - R13
+     - The loop bench sized C1, C2 and R at each corner from that corner's Icp and Kv, a perfect trim the
+       product does not have, and spe ran only icode 9.
+     - Bandwidth, lock and spe figures were not the product's
+     - One filter in the lf cell (C1 27.4 pF, C2 2.74 pF, R 3.93 kΩ), sized once at tt and N = 16 and
+       spread only by rscale and cscale. icode comes from the trim rule on counted taps. spe runs at the
+       lowest and highest code that rule can pick (7 and 21).
+     - loop and model benches at every corner print the band and code they use; spe worst over both codes.
+   * - R14
+     - With the equaliser fault planted, the spe bench found no operating point at ff and exited, which is
+       no catch.
+     - A planted fault was not caught
+     - The spe bench finds the operating point directly and falls back to a supply ramp from zero.
+     - The fault's spe rerun at every corner.
+   * - R15
+     - A clean-clone CI took 34 minutes on 8 cores and about 200 core-minutes, with the loop bench stopping
+       early at two corners and the model bench still to come.
+     - CI would not land on a 2-core machine
+     - Every oscillator run gets a complete nodeset (6 Newton iterations instead of 900 to 3000), stalled
+       runs step down a ladder of steps, spe shares its operating point between seeds, and the loop bench
+       keeps only the vectors it reads.
+     - Wall time, CPU time and core count printed by .ci/run.
+   * - R16
+     - ``make lock`` stopped with an error because signoff sim returns non-zero while rows that wait for the
+       controller print no value, so the lock plot was never drawn.
+     - A newcomer's first command fails
+     - The lock target runs the loop bench, prints its figures and draws the plot, and fails only when the
+       bench itself fails or the plot cannot be drawn.
+     - ``make lock`` on a clean clone.
