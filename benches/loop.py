@@ -9,12 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-import loopcalc
 import spice
 import wave
 
 sys.path.insert(0, str(spice.ROOT))
 from model import cycle, trim  # noqa: E402
+from model.loop import Loop, LoopError  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -807,7 +807,7 @@ def main():
 
     offset, drift, step_model = step_prediction(tuning, parts, pump, errors, state)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
-    loop = loopcalc.Loop(icp=0.5 * (pump["i_up"] + pump["i_dn"]), kv=kv, n=NDIV, c1=parts[0], c2=parts[1], r=parts[2])
+    loop = Loop(pump["i_up"], pump["i_dn"], kv, NDIV, parts[2], parts[0], parts[1])
     f3, peak = loop.bandwidth()
     settle_gap = np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size]))
 
@@ -857,7 +857,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, wave.WaveError, MeasureError, loopcalc.LoopError, cycle.CycleError,
+    except (spice.SimError, wave.WaveError, MeasureError, LoopError, cycle.CycleError,
             trim.TrimError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
