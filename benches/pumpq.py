@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import spice  # noqa: E402
+from spe import MeasureError, cycle_charges  # noqa: E402
 from model.trim import ICODE_HIGH, ICODE_LOW  # noqa: E402
 
 EDGE = 20e-12
@@ -27,10 +28,6 @@ WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
 TRAIN = 8  # pulses in the ratchet check
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # MEASUREMENTS
 
 def pulse_charge(t, current, start, stop, quiet):
@@ -38,27 +35,11 @@ def pulse_charge(t, current, start, stop, quiet):
 
     quiet is (begin, end), a stretch without pulses that gives the background.
     """
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
-        raise MeasureError("time and current must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
-        raise MeasureError("the current holds a non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not increasing")
-
-    def integral(begin, end):
+    for begin, end in ((start, stop), quiet):
         if not end > begin:
             raise MeasureError(f"empty window {begin:.4g} to {end:.4g} s")
-        if begin < t[0] or end > t[-1]:
-            raise MeasureError(f"window {begin:.4g} to {end:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
-        inside = (t > begin) & (t < end)
-        times = np.concatenate(([begin], t[inside], [end]))
-        values = np.concatenate(([np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]))
-        return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
-
-    background = integral(*quiet) / (quiet[1] - quiet[0])
-    return integral(start, stop) - background * (stop - start)
+    background = cycle_charges(t, current, [quiet[0]], quiet[1] - quiet[0])[0] / (quiet[1] - quiet[0])
+    return cycle_charges(t, current, [start], stop - start)[0] - background * (stop - start)
 
 
 def charges(t, current, pulses, width):
