@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock crossings-bias clean
+.PHONY: all setup sizing unit signoff pending test lock noise-plot crossings-bias clean
 
 all: sizing
 
@@ -54,6 +54,15 @@ lock: setup
 	-signoff sim signoff/saiga.toml loop --corner tt
 	$(PY) benches/lockplot.py $(LOCK_RUN)/settle.csv build/lock_tt.png
 	@echo "lock transient plot: build/lock_tt.png"
+
+# PLOTS
+# doc/phase_noise_ss.png is drawn by the model bench at ss
+NOISE_RUN := build/signoff/saiga.sim.model/spec/model/ss
+
+noise-plot: setup
+	rm -f $(NOISE_RUN)/phase_noise.png
+	-signoff sim signoff/saiga.toml model --corner ss
+	cp $(NOISE_RUN)/phase_noise.png doc/phase_noise_ss.png
 
 # CROSSINGS
 # Process, temperature and passive corners that signoff does not pair.

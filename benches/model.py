@@ -958,6 +958,7 @@ def main():
     figures = predict.evaluate(measured)
     for note in figures.get("notes", []):
         print(f"# {note}")
+    predict.plot(figures, folder / "phase_noise.png", c["name"])
     for label, seconds in timings.items():
         print(f"# time {label}: {seconds:.0f} s")
     print(f"# time bench: {time.time() - began:.0f} s wall, {sum(timings.values()):.0f} s in runs")
