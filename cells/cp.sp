@@ -3,6 +3,16 @@
 * BIAS INPUT
 Nib ib ib vss vss nmos_lvt l=84n nfin=8 $ one unit: 0.19 uA a fin, weak inversion past gm/ID 18 at ss (sizing tables), so the sink keeps saturation at vctl = 0.12 V
 
+* SINK GATE FILTER
+* The sink repeats the noise of Iu and of Nib up to 29 times, which was nine
+* tenths of the pump's output noise. A low-pass on the mirror gates takes it out
+* above about 2 MHz. Cgf charges from Iu alone at power-up, so it is held to
+* what settles within the bias start-up (1% at 0.70 us and 0.1% at 0.86 us from
+* the supply ramp at ss). A code change shares the charge on Cgf with the
+* gates of the group switched in, and the sink is then about 200 ns from 1%.
+Rgf ib gn {1e3*rscale} $ small against 1/gm of Nib (about 35 kOhm at ss), so it adds little noise of its own
+Cgf gn vss {1.8e-12*cscale} $ largest that settles in the bias start-up at ss
+
 * CODE INVERTERS
 Nci0 icb0 icode0 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
 Ncj0 icb0 icode0 vss vss nmos_lvt l=20n nfin=1 $ static control bit
@@ -16,17 +26,17 @@ Nci4 icb4 icode4 vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
 Ncj4 icb4 icode4 vss vss nmos_lvt l=20n nfin=1 $ static control bit
 
 * SINK ARRAY (8 + icode units of Iu)
-Nsk0 xn ib vss vss nmos_lvt l=84n nfin=64 $ eight units, always on
+Nsk0 xn gn vss vss nmos_lvt l=84n nfin=64 $ eight units, always on
 Nsk1 xn gs1 vss vss nmos_lvt l=84n nfin=8 $ one unit
 Nsk2 xn gs2 vss vss nmos_lvt l=84n nfin=16 $ two units
 Nsk3 xn gs3 vss vss nmos_lvt l=84n nfin=32 $ four units
 Nsk4 xn gs4 vss vss nmos_lvt l=84n nfin=64 $ eight units
 Nsk5 xn gs5 vss vss nmos_lvt l=84n nfin=128 $ sixteen units
-Nsg1 gs1 icode0 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
-Nsg2 gs2 icode1 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
-Nsg3 gs3 icode2 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
-Nsg4 gs4 icode3 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
-Nsg5 gs5 icode4 ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg1 gs1 icode0 gn vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg2 gs2 icode1 gn vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg3 gs3 icode2 gn vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nsg4 gs4 icode3 gn vss nmos_lvt l=20n nfin=2 $ gate switch, carries no current, two fins against its thermal noise
+Nsg5 gs5 icode4 gn vss nmos_lvt l=20n nfin=4 $ gate switch, carries no current, four fins so its on-resistance noise on sixteen units stays small
 Nsz1 gs1 icb0 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
 Nsz2 gs2 icb1 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
 Nsz3 gs3 icb2 vss vss nmos_rvt l=20n nfin=1 $ holds an unused unit off, low leakage
@@ -96,6 +106,7 @@ Cicb1 icb1 vss {cwire}
 Cicb2 icb2 vss {cwire}
 Cicb3 icb3 vss {cwire}
 Cicb4 icb4 vss {cwire}
+Cgn gn vss {cwire}
 Cxn xn vss {cwire}
 Cxp xp vss {cwire}
 Cgs1 gs1 vss {cwire}

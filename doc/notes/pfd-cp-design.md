@@ -19,6 +19,8 @@ The lead and lag flip-flops sample uq and dq on a copy of the whole reset path p
 
 The sink and the source run all the time and are steered into vctl or into the dummy node dum. up steers the sink onto vctl, which pulls vctl down and raises the frequency, and dn steers the source onto vctl. The sink is 8 + icode units of Iu mirrored from the diode on ib, with the binary groups switched at their gates, so Icp = (8 + icode)·Iu. The units run in weak inversion with 84 nm gates, which keeps the sink in saturation at vctl = 0.12 V at ss.
 
+The sink's gates (gn) are fed from the diode through Rgf and Cgf, a low-pass at about 2 MHz. Without it the sink repeated the noise of Iu and of the diode 29 times at icode 21, which was nine tenths of the pump's output noise (see the note "Pump noise").
+
 The equaliser compares dum with vctl and sets the current of the source diode, so it holds dum at vctl through the source array itself. The dummy branch then carries no net current in equilibrium, which makes the source current equal to the sink current at the drain voltages that the pump sees, whatever the threshold mismatch between them. What is left is the equaliser's offset, which moves the charge on the steered drains (about 12.5 fF times dum - vctl), and the timing of the two paths through the PFD.
 
 The equaliser is a PMOS pair into slvt diodes, with cross-coupled devices of three quarters of the diode size in parallel. They raise the gain from the pair to the output mirror about fourfold, so errors in the tail, mirror and source diode currents reach the input divided by the same factor. The output mirror drives the source diode, and its ratio (360 to 256 fins) puts dum at vctl across the window at tt, ss and ff. Ncd on dum is the dominant pole of the loop and keeps it slower than any pulse (a time constant of 1 to 2 ns), so the source current holds while a lone UP or DN pulse takes the sink or the source out of the dummy branch.
