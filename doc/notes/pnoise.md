@@ -15,11 +15,11 @@ Pump and bias cell on transistors (schematic), ss, icode 21, vctl 0.1694 V (the 
 | Everything else (sink devices, other switches, source half) | 0.21e-22 | 0.19e-22 |
 | Total | 9.79e-22 | 3.30e-22 |
 
-The source half and the equaliser give under 1% in both cases. At 10 kHz the total is 2.6e-21 before and after, since flicker of the bias mirror's feet lies below the filter's pole. Nearly all of what is left comes from the bias cell, so the next step would be in its mirror feet (Npdf and Npof), not in the pump.
+The source half and the equaliser give under 1% in both cases. At 10 kHz the total is 2.6e-21 before and after, since flicker of the bias mirror's feet lies below the filter's pole. At tt and ff the pole moves up with the diode's gm, so the cut is smaller: the same deck at icode 21 gives 1.21e-21 before and 5.78e-22 after at tt (vctl 0.25 V), and 1.43e-21 and 9.22e-22 at ff (vctl 0.29 V). The rows on rj are judged at ss and ss_wire2x. Nearly all of what is left comes from the bias cell, so the next step would be in its mirror feet (Npdf and Npof), not in the pump.
 
-Model bench at ss (schematic blocks, model figures): rj_ps falls from 4.43 to 3.91 ps, and the pump's share at N = 18 from 2.55 to 1.48 ps. Bandwidth, phase margin and dj move by less than 0.1%.
+Model bench at ss (schematic blocks, model figures): rj_ps falls from 4.43 to 3.91 ps, and the pump's share at N = 18 from 2.55 to 1.48 ps. Bandwidth, phase margin and dj move by less than 0.1%. At ss_wire2x rj_ps falls from 4.66 to 3.96 ps (pump 3.06 to 1.75 ps at N = 15 and 16, model white level 1.15e-21 to 3.86e-22), and bandwidth, phase margin and dj are unchanged (7.19 to 9.23 MHz, 51.0 deg, 5.50 ps).
 
-The spe testbench at ss (transistors, 20 seeds) gives worst_ps 10.62 ps (icode 21, seed 4, vc 0.32 V), against about 9.7 ps before. At icode 13 and 21 the charge per 100 ps pulse is 2.500 and 3.426 fC up and 2.498 and 3.419 fC down, so q_up and q_dn agree within 0.2% and the ratio of the two codes is within 0.8% of 29/21.
+The spe testbench at ss (transistors, 20 seeds) gives worst_ps 10.62 ps (icode 21, seed 4, vc 0.32 V), where the results of the PFD and charge pump note give 9.7 ps at ss from an earlier run. At icode 13 and 21 the charge per 100 ps pulse is 2.500 and 3.426 fC up and 2.498 and 3.419 fC down, so q_up and q_dn agree within 0.2% and the ratio of the two codes is within 0.8% of 29/21. At ss_wire2x they agree within 0.7% (3.654 and 3.630 fC at icode 21), against 0.1% before.
 
 ## Settling
 
