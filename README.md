@@ -16,41 +16,59 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone. Every figure is from transistor-level (schematic) simulation in ngspice with estimated wire loads, except where the run is named as using a behavioural block. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
+Figures from `signoff run` in .ci/run on a clean clone (8 cores, 44 minutes wall, 182 core-minutes of CPU), except the random jitter at ss and ss_wire2x, which comes from model bench runs after the pump's gate filter went in (see below). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| range_low (osc.low_ghz) | ≤ 3.5 GHz | 3.40 GHz | ff | osc bench, transistors |
-| range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.66 GHz | ss_wire2x | osc bench, transistors |
-| band_overlap (osc.overlap_pct) | ≥ 20% | 46.3% | ss | osc bench, transistors |
-| pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.017 %/% | tt | push bench, transistors |
-| static_phase_error (spe.worst_ps) | ≤ 20 ps | 10.9 ps | ss_wire2x | spe bench, transistors, 20 seeds |
-| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 0.26 ps | tt | loop bench, settling run: transistor PFD, pump, bias and filter, behavioural oscillator and divider fitted to the corner |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 0.26 ps at tt, 0.07 ps at ss, no value at ff and ss_wire2x (pending) | tt, ss | the same |
-| cycle_count (loop.cycles_count_err) | 0 | 0 at tt and ss, no value at ff and ss_wire2x (pending) | tt, ss | loop bench, transistor run and transistor divider check |
-| power (loop.cycles_power_mw) | ≤ 20 mW | 9.20 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.4 dBc | ss | loop bench, transistor run, a short-run estimate over eight reference cycles |
-| bandwidth, phase margin, lock time, jitter | | not built | | model bench (pending) |
-| lock_detect, model_agreement | | not built | | need the controller and the model (pending) |
+| range_low (osc.low_ghz) | ≤ 3.5 GHz | 3.43 GHz | ff | osc bench |
+| range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.66 GHz | ss_wire2x | osc bench |
+| band_overlap (osc.overlap_pct) | ≥ 20% | 46.2% | ss | osc bench |
+| pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.011 %/% | ss_wire2x | push bench |
+| static_phase_error (spe.worst_ps) | ≤ 20 ps | 11.5 ps | ss_wire2x | spe bench, 20 seeds at icode 7 and 21 |
+| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 6.84 MHz | ss | model bench, model after trim, N = 14 to 18 |
+| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.92 MHz | ff | the same |
+| phase_margin (model.pm_min_deg) | ≥ 45° | 51.0° | ss_wire2x | the same |
+| det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.50 ps | ss_wire2x | model bench, pushing from its static and 50 MHz ripple runs |
+| rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.96 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz (3.91 ps at ss) |
+| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 14.9 ps | tt | loop bench, settling run |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 14.9 ps | tt | loop bench, settling run (14.7 at ss, 10.0 at ff, 14.9 at ss_wire2x) |
+| cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
+| power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss_wire2x | loop bench, transistor run, eight reference cycles |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 111% (52 at tt, 18 at ss, 12 at ss_wire2x) | ff | loop bench against the cycle model, missed (pending) |
+| lock_time, lock_detect | | not built | | need the controller (pending) |
 | logic and flow rows | | not built | | controller not written yet (pending) |
+
+The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.1 to 8.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped.
+
+Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in the clean-clone run, with the pump giving 2.55 ps at ss. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps the noise of Iu and its diode out of the loop's band, and model bench runs at ss and ss_wire2x with it give 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget.
 
 Other figures from the same runs:
 
-| Figure | tt | ss | ff | ss_wire2x |
-|---|---|---|---|---|
-| Band 15 at vc high to band 0 at vc low (GHz) | 2.37 to 7.34 | 1.65 to 5.68 | 3.40 to 9.19 | 1.65 to 5.66 |
-| Ring power at 4 GHz, five tails (mW) | 8.47 | 5.31 | 12.2 | 5.33 |
-| Kv at 4 GHz (GHz/V) | 4.60 | 3.86 | 5.43 | 3.85 |
-| Static phase error with no mismatch, worst of three vc (ps) | 4.8 | 4.4 | 3.9 | 6.0 |
-| Pump current at icode 9, middle of the window (µA) | 27.8 | 23.6 | 34.3 | 25.5 |
-| Loop power, transistor run (mW) | 9.20 | 5.87 | | |
-| Reference spur, transistor run (dBc) | -60.4 | -57.4 | | |
+| Figure | tt | ss | ff | ss_wire2x | Run |
+|---|---|---|---|---|---|
+| Band 15 at vc high to band 0 at vc low (GHz) | 2.37 to 7.33 | 1.66 to 5.69 | 3.43 to 9.23 | 1.65 to 5.66 | osc bench |
+| Ring power at 4 GHz, five tails (mW) | 8.41 | 5.87 | 12.6 | 5.31 | osc bench |
+| Ring power at 3.5 GHz (mW) | 8.19 | 5.57 | 10.8 | 5.58 | osc bench |
+| Band and icode the trim picks at N = 16 | 7, 12 | 2, 15 | 13, 8 | 2, 17 | loop bench |
+| Kv at the lock point (GHz/V) | 4.55 | 3.86 | 5.77 | 3.85 | loop bench |
+| Icp up and down, charge of one 100 ps pulse (µA) | 29.5, 29.4 | 29.1, 29.1 | 30.4, 30.2 | 31.4, 31.4 | loop bench |
+| Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
+| Closed-loop f-3dB at N = 16 (MHz) | 8.16 | 7.97 | 8.79 | 8.53 | loop bench, model's loop |
+| Static phase error with no mismatch is printed beside worst_ps | | | | | spe bench |
+| Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.89 | loop bench |
+| Loop bench CPU (core-minutes) | 15.8 | 16.4 | 27.4 | 16.3 | loop bench |
 
-The stretch rows print and gate nothing. pushing_target (0.1 %/%) is met on the schematic.
+The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not run is listed in signoff/pending, which .ci/run prints: the phase-domain model and its rows, the controller, its bench and flow, the datasheet, three of the four planted faults, the crossing runs, and the loop bench at ff and ss_wire2x, where its runs stop before giving a figure. The loop bench takes about 25 minutes a corner in CI (its transistor run alone 18 minutes), over the 20 core-minutes that the architecture's CI budget gives it, and the osc bench about 8 minutes at ff against 6.
+What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run drifts by several MHz from its fitted tuning curve after its start, and the model is given only the offset over the last free cycle. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
 
-One planted circuit fault, tests/faults/cp_equaliser_inputs_swapped.patch, swaps the inputs of the pump's equaliser. signoff plants it in a copy of the project and reruns the static phase error row, which it must fail. In the clean-clone run the faulted spe bench found no operating point at ff and exited, which signoff does not count as a catch, so this fault stands in signoff/pending. In design runs the faulted pump gave 290 ps at tt and 379 ps at ss.
+Two circuit faults are planted as patches that signoff applies to a copy and reruns at every corner. Each is caught by its row's figure, not by a crash:
+
+| Fault | Slip | Row | Faulted figure |
+|---|---|---|---|
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 215 to 398 ps (clean 8.2 to 11.5 ps) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps (clean 1.6 to 5.5 ps) |
 
 ## Using the IP
 
@@ -64,14 +82,16 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | lead, lag | out | PFD flags for lock detection, set for a phase error above about 30 ps |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
-| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt |
+| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
 | ndiv0..ndiv4 | in | division ratio, binary, 14 to 18 used |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that.
+Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle and must be made before the loop is closed.
+
+The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
 
 ## Set-up and commands
 
@@ -81,10 +101,10 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the loop bench at the typical corner (tuning fit, settling run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png |
-| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run |
+| `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
+| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count |
 
-Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`.
+Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. Two more targets make recorded runs outside CI: `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png, and `make crossings-bias` runs the bias cell at the four crossings of process, temperature and resistor spread (results in doc/notes/bias-crossings.md).
 
 ## Benches
 
@@ -94,12 +114,13 @@ Every bench is a command bench in benches/ that includes the corner header and t
 |---|---|---|
 | osc | ring, replica, band banks, bias, de2se, outbuf, ctl_buf, forwarding-driver load | low_ghz, high_ghz, overlap_pct, Kv, ring power, each band's two ends |
 | push | the same | pushing_pct at 4.0 GHz for VDD ±1% with vc held relative to VDD |
-| spe | PFD, pump, bias, filter load, ctl_buf, with 20 fixed seeds of threshold mismatch in the PFD and pump | worst_ps over the seeds at three vc |
-| loop | every block | settle_err_ps, cycles_count_err, cycles_power_mw, cycles_spur_dbc |
+| spe | PFD, pump, bias, filter load and ctl_buf for each of six cases (icode 7 and 21, three vc), with 20 fixed seeds of threshold mismatch in the PFD and pump | worst_ps over codes, seeds and vc |
+| model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model |
+| loop | every block | settle_err_ps, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
 
-The loop bench first measures f(vc) and Kv near 4.0 GHz on the band a search would pick, and Icp, and sizes the filter from them (C2 = C1/10, loop arithmetic in benches/loopcalc.py). The settling run uses the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to that corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock. The transistor run has every block on transistors, starts in lock and runs fourteen reference cycles: four to measure the free-running offset, then a 30 ps reference step and ten cycles. The divider check runs the transistor divider at N = 14 to 18 at 4 GHz and at 1.2 times the top band's highest frequency, and its count error is added to cycles_count_err.
+The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing.
 
-The ring's random jitter and phase noise are not reported yet. ngspice devices are silent in transient, so these will be estimates from simulated sensitivities and device noise in the phase-domain model, which is not built yet.
+The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs fourteen reference cycles: four to measure the free-running offset, then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The divider check runs the transistor divider at N = 14 to 18 at 4 GHz and at 1.2 times the top band's highest frequency, and its count error is added to cycles_count_err.
 
 ## Files
 
@@ -109,6 +130,7 @@ The ring's random jitter and phase noise are not reported yet. ngspice devices a
 | levels/ | vco, divider and saiga_analog, included by the benches |
 | sizing/ | build.py, which builds the gm/ID, current-per-fin, ft, Cgg and ring-stage delay tables from ngspice sweeps, and its generated summary tables.md |
 | benches/ | the command benches and their measurement code |
+| model/ | the phase-domain model: linear loop, band search and trim rule, cycle model, oscillator and loop noise, ripple jitter |
 | tests/ | unit tests of the measurement code, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | the locked limits, the configuration saiga.toml and the pending list |
-| doc/ | design review table, design notes (doc/notes/, one for each design failure met), plots |
+| doc/ | design review table, design notes (doc/notes/, one for each design failure met), plots (tuning at tt, lock transient at tt, phase noise by source at ss, each drawn by the bench named in its title) |
