@@ -179,7 +179,8 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - Every oscillator run gets a complete nodeset (6 Newton iterations instead of 900 to 3000), stalled
        runs step down a ladder of steps, spe shares its operating point between seeds, and the loop bench
        keeps only the vectors it reads.
-     - Wall time, CPU time and core count printed by .ci/run.
+     - Wall time, CPU time and core count printed by .ci/run: 182 core-minutes and 44 minutes on 8 cores
+       in a clean-clone run, of which the loop bench took 16 to 27 core-minutes a corner.
    * - R16
      - ``make lock`` stopped with an error because signoff sim returns non-zero while rows that wait for the
        controller print no value, so the lock plot was never drawn.
