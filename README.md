@@ -16,7 +16,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone (8 cores, 44 minutes wall, 182 core-minutes of CPU), except the random jitter at ss and ss_wire2x, which comes from model bench runs after the pump's gate filter went in (see below). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
+Figures from `signoff run` in .ci/run on a clean clone (8 cores, 39 minutes wall, 202 core-minutes of CPU). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -24,24 +24,24 @@ Figures from `signoff run` in .ci/run on a clean clone (8 cores, 44 minutes wall
 | range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.66 GHz | ss_wire2x | osc bench |
 | band_overlap (osc.overlap_pct) | ≥ 20% | 46.2% | ss | osc bench |
 | pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.011 %/% | ss_wire2x | push bench |
-| static_phase_error (spe.worst_ps) | ≤ 20 ps | 11.5 ps | ss_wire2x | spe bench, 20 seeds at icode 7 and 21 |
-| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 6.84 MHz | ss | model bench, model after trim, N = 14 to 18 |
+| static_phase_error (spe.worst_ps) | ≤ 20 ps | 13.3 ps | ss_wire2x | spe bench, 20 seeds at icode 7 and 21 |
+| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 6.85 MHz | ss | model bench, model after trim, N = 14 to 18 |
 | bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.92 MHz | ff | the same |
 | phase_margin (model.pm_min_deg) | ≥ 45° | 51.0° | ss_wire2x | the same |
 | det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.50 ps | ss_wire2x | model bench, pushing from its static and 50 MHz ripple runs |
 | rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.96 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz (3.91 ps at ss) |
-| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 14.9 ps | tt | loop bench, settling run |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 14.9 ps | tt | loop bench, settling run (14.7 at ss, 10.0 at ff, 14.9 at ss_wire2x) |
+| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.6 ps | tt | loop bench, settling run |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 16.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 16.2 at ss, 10.5 at ff) |
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss_wire2x | loop bench, transistor run, eight reference cycles |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 111% (52 at tt, 18 at ss, 12 at ss_wire2x) | ff | loop bench against the cycle model, missed (pending) |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.3 dBc | ss_wire2x | loop bench, transistor run, eight reference cycles |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 110% (51 at tt, 15 at ss, 7 at ss_wire2x) | ff | loop bench against the cycle model, missed (pending) |
 | lock_time, lock_detect | | not built | | need the controller (pending) |
 | logic and flow rows | | not built | | controller not written yet (pending) |
 
-The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.1 to 8.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped.
+The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped.
 
-Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in the clean-clone run, with the pump giving 2.55 ps at ss. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps the noise of Iu and its diode out of the loop's band, and model bench runs at ss and ss_wire2x with it give 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget.
+Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in an earlier clean-clone run, with the pump giving 2.55 ps at ss, 93% of it the noise of Iu and the pump's diode multiplied by the mirror ratio. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps that noise out of the loop's band, and the figures are now 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget, and the plot doc/phase_noise_ss.png shows each source at ss.
 
 Other figures from the same runs:
 
@@ -52,22 +52,21 @@ Other figures from the same runs:
 | Ring power at 3.5 GHz (mW) | 8.19 | 5.57 | 10.8 | 5.58 | osc bench |
 | Band and icode the trim picks at N = 16 | 7, 12 | 2, 15 | 13, 8 | 2, 17 | loop bench |
 | Kv at the lock point (GHz/V) | 4.55 | 3.86 | 5.77 | 3.85 | loop bench |
-| Icp up and down, charge of one 100 ps pulse (µA) | 29.5, 29.4 | 29.1, 29.1 | 30.4, 30.2 | 31.4, 31.4 | loop bench |
+| Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench |
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
-| Closed-loop f-3dB at N = 16 (MHz) | 8.16 | 7.97 | 8.79 | 8.53 | loop bench, model's loop |
-| Static phase error with no mismatch is printed beside worst_ps | | | | | spe bench |
+| Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop |
 | Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.89 | loop bench |
-| Loop bench CPU (core-minutes) | 15.8 | 16.4 | 27.4 | 16.3 | loop bench |
+| Loop bench CPU (core-minutes) | 18.5 | 18.8 | 28.6 | 17.6 | loop bench |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run drifts by several MHz from its fitted tuning curve after its start, and the model is given only the offset over the last free cycle. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
+What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run slows by 5 to 7 MHz as the bias cell's outputs settle after the start, and the model is given only the offset over the last free cycle. Giving it the drift from an open run of the same deck brought the figure to 1.7 to 7.4% in design runs (doc/notes/loop-model-agreement-drift-run.md), but that run costs about 30 core-minutes over the four corners, and CI already takes 182 to 202 core-minutes in two clean-clone runs against its budget of 200. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
 
 Two circuit faults are planted as patches that signoff applies to a copy and reruns at every corner. Each is caught by its row's figure, not by a crash:
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
-| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 215 to 398 ps (clean 8.2 to 11.5 ps) |
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 200 to 401 ps (clean 8.1 to 13.3 ps) |
 | replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps (clean 1.6 to 5.5 ps) |
 
 ## Using the IP
