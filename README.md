@@ -103,7 +103,7 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
 | `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count |
 
-Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. Two more targets make recorded runs outside CI: `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png, and `make crossings-bias` runs the bias cell at the four crossings of process, temperature and resistor spread (results in doc/notes/bias-crossings.md).
+Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. Two more targets make recorded runs outside CI: `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png, and `make crossings-bias` runs the bias cell at the four crossings of process, temperature and resistor spread (results in the design note "Bias: crossings").
 
 ## Benches
 
