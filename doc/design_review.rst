@@ -179,9 +179,9 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - Every oscillator run gets a complete nodeset (6 Newton iterations instead of 900 to 3000), stalled
        runs step down a ladder of steps, spe shares its operating point between seeds, and the loop bench
        keeps only the vectors it reads.
-     - Wall time, CPU time and core count printed by .ci/run: 182 and 202 core-minutes (44 and 39 minutes
-       on 8 cores) in two clean-clone runs, of which the loop bench took 16 to 29 core-minutes a corner.
-       Still open at the budget's edge (ci-budget in the pending list).
+     - Wall time, CPU time and core count printed by .ci/run: 182, 202 and 232 core-minutes (44, 39 and
+       41 minutes on 8 cores) in three clean-clone runs, of which the loop bench took 16 to 35 core-minutes
+       a corner. Still open, over the budget (ci-budget in the pending list).
    * - R16
      - ``make lock`` stopped with an error because signoff sim returns non-zero while rows that wait for the
        controller print no value, so the lock plot was never drawn.

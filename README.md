@@ -16,7 +16,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone (8 cores, 39 minutes wall, 202 core-minutes of CPU). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
+Figures from `signoff run` in .ci/run on a clean clone (8 cores, 39 minutes wall, 202 core-minutes of CPU). A third clean-clone run of the same circuits and benches gave the same figures and took 232 core-minutes, so CI's CPU time spreads by about 15% with the machine's load. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ Other figures from the same runs:
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run slows by 5 to 7 MHz as the bias cell's outputs settle after the start, and the model is given only the offset over the last free cycle. Giving it the drift from an open run of the same deck brought the figure to 1.7 to 7.4% in design runs (design note "Model agreement after the reference step"), but that run costs about 30 core-minutes over the four corners, and CI already takes 182 to 202 core-minutes in two clean-clone runs against its budget of 200. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
+What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run slows by 5 to 7 MHz as the bias cell's outputs settle after the start, and the model is given only the offset over the last free cycle. Giving it the drift from an open run of the same deck brought the figure to 1.7 to 7.4% in design runs (design note "Model agreement after the reference step"), but that run costs about 30 core-minutes over the four corners, and CI already takes 182 to 232 core-minutes in three clean-clone runs against its budget of 200. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
 
 Two circuit faults are planted as patches that signoff applies to a copy and reruns at every corner. Each is caught by its row's figure, not by a crash:
 
