@@ -500,17 +500,14 @@ def snapshots(t, waves, rises, count=SNAPSHOTS):
 
 def read_spectrum(path):
     """Frequencies and densities squared (A^2/Hz) of a wrdata noise file."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path.name} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is garbled: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) \
-            or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path.name} is garbled")
-    return data[:, 0], data[:, 1] ** 2
+        freq, (density,) = spice.read_wrdata(path, 1)
+    except spice.SimError as error:
+        raise MeasureError(str(error)) from error
+    if freq.size < 10 or not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) \
+            or np.any(density <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{Path(path).name} is garbled")
+    return freq, density ** 2
 
 
 def measure_noise(c, folder, code, points):
