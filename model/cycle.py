@@ -79,15 +79,20 @@ def _positive(name, value, allow_zero=False):
 
 
 def run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_shift=None,
-        offset_hz=0.0, reset_width=0.0, step=1e-12):
+        offset_hz=0.0, reset_width=0.0, step=1e-12, edge_charge=0.0):
     """Cycle-by-cycle run of the tristate PFD, pump, filter, oscillator and divider.
 
     Returns t_div - t_ref at each of the first cycles reference edges and vctl at
-    each of them. Reference edge k falls at k/fref + ref_shift[k]. The first
+    each of them. Reference edge k falls at k/fref + ref_shift[k]. offset_hz is
+    added to f(vc). It is one number, or one for each reference edge, in which
+    case value k holds from edge k to edge k + 1 and value 0 also before the
+    first edge. The first
     divider edge falls error after the first reference edge, and v_ctl and v_x
     hold just before the earlier of the two. UP sinks i_up from vctl, which lowers
     vc and raises the frequency, and DN sources i_dn into it. Once both are
     asserted they stay on together for reset_width before the reset clears them.
+    edge_charge (C) goes into vctl at each reference edge besides the pump's
+    currents, for the net charge a real pump gives with both pulses equal.
     Between events the filter is solved exactly and the phase integrated by
     Gauss-Legendre quadrature, so edges are exact to well below a femtosecond.
     """
@@ -95,12 +100,17 @@ def run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_s
     i_up, i_dn = _positive("i_up", i_up), _positive("i_dn", i_dn)
     r, c1, c2 = _positive("r", r), _positive("c1", c1), _positive("c2", c2)
     reset_width, step = _positive("reset_width", reset_width, True), _positive("step", step)
-    v_ctl, v_x, error, offset_hz = (float(x) for x in (v_ctl, v_x, error, offset_hz))
-    if not all(math.isfinite(x) for x in (v_ctl, v_x, error, offset_hz)):
-        raise CycleError("start state, error and offset must be finite")
+    v_ctl, v_x, error, edge_charge = (float(x) for x in (v_ctl, v_x, error, edge_charge))
+    if not all(math.isfinite(x) for x in (v_ctl, v_x, error, edge_charge)):
+        raise CycleError("start state, error and edge charge must be finite")
     if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
         raise CycleError(f"cycles must be a positive whole number, got {cycles}")
     cycles = int(cycles)
+    offsets = np.asarray(offset_hz, dtype=float)
+    if offsets.ndim == 0:
+        offsets = np.full(cycles, float(offsets))
+    if offsets.ndim != 1 or offsets.size < cycles or not np.all(np.isfinite(offsets[:cycles])):
+        raise CycleError(f"offset_hz must be one finite number or {cycles} of them")
     shift = np.zeros(cycles) if ref_shift is None else np.asarray(ref_shift, dtype=float)
     if shift.ndim != 1 or shift.size < cycles or not np.all(np.isfinite(shift[:cycles])):
         raise CycleError(f"ref_shift must hold {cycles} finite displacements")
@@ -113,7 +123,7 @@ def run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_s
     except TypeError:
         curve = np.vectorize(tuning, otypes=[float])
     filt = Filter(r, c1, c2)
-    osc = Oscillator(curve, offset_hz, step)
+    osc = Oscillator(curve, offsets[0], step)
 
     ref_times = np.arange(cycles) / fref + shift[:cycles]
     if np.any(np.diff(ref_times) <= 0):
@@ -166,6 +176,8 @@ def run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_s
         else:
             ref_edges.append(t)
             vcs.append(v_ctl)
+            osc.offset = offsets[len(ref_edges) - 1]
+            v_ctl += edge_charge / c2
             up = True
         if up and down and reset_at is None:
             reset_at = t + reset_width

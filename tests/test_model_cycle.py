@@ -51,6 +51,26 @@ def test_free_running_offset():
     assert errors[1] == pytest.approx(N / (F0 - 2e6) - PERIOD, abs=1e-16)
 
 
+@pytest.mark.parametrize("change", [-2e6, 2e6])
+def test_offset_changes_at_a_reference_edge(change):
+    # in lock nothing pulses, so the edges before the change stay on the reference
+    offsets = np.where(np.arange(4) >= 2, change, 0.0)
+    errors, _ = run(4, offset_hz=offsets)
+    assert np.max(np.abs(errors[:3])) < 1e-18
+    assert errors[3] == pytest.approx(N / (F0 + change) - PERIOD, abs=1e-16)
+    steady, _ = run(4, offset_hz=np.full(4, change))
+    single, _ = run(4, offset_hz=change)
+    assert np.max(np.abs(steady - single)) < 1e-18
+
+
+@pytest.mark.parametrize("charge", [-0.15e-15, 0.15e-15])
+def test_static_offset_from_edge_charge(charge):
+    # the pulses must return the charge each edge adds
+    errors, _ = run(600, edge_charge=charge)
+    assert errors[-1] == pytest.approx(charge / ICP, abs=0.02e-12)
+    assert abs(charge / ICP) == pytest.approx(5e-12)
+
+
 @pytest.mark.parametrize("i_up, i_dn", [(33e-6, 30e-6), (30e-6, 33e-6)])
 def test_static_offset_from_mismatch_and_reset(i_up, i_dn):
     # charge balance with both pumps on for the reset width
@@ -143,7 +163,8 @@ def test_small_step_settles_like_the_closed_loop():
     dict(i_up=-30e-6), dict(c2=0.0), dict(r=float("nan")), dict(error=5e-9), dict(cycles=0), dict(cycles=2.5),
     dict(ref_shift=np.zeros(3)), dict(ref_shift=[0.0, np.nan, 0, 0, 0, 0, 0, 0]), dict(step=0.0),
     dict(tuning=lambda vc: -np.ones_like(vc)), dict(tuning=lambda vc: np.full_like(vc, np.nan)),
-    dict(ref_shift=[0, 0, -5e-9, 0, 0, 0, 0, 0]),
+    dict(ref_shift=[0, 0, -5e-9, 0, 0, 0, 0, 0]), dict(offset_hz=np.zeros(7)), dict(offset_hz=[0, 0, np.nan, 0, 0, 0, 0, 0]),
+    dict(offset_hz=np.zeros((8, 2))), dict(offset_hz=float("inf")), dict(edge_charge=float("nan")),
 ])
 def test_bad_input(change):
     values = dict(cycles=8)
