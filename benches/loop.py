@@ -265,6 +265,9 @@ SETTLE_AGREEMENT = 20e-12
 RST_RELEASE = 1e-9
 FREE_CYCLES = 4
 STEP_CYCLES = 10
+# The drift run must outlast the transistor run, whose first reference edge
+# follows the divider's first edge about one period after the reset.
+DRIFT_STOP = RST_RELEASE + (FREE_CYCLES + STEP_CYCLES + 1) * PERIOD
 PHASE_STEP = 30e-12
 SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
@@ -399,7 +402,7 @@ def transient(step, stop, data, vectors):
 
 # OSCILLATOR
 
-def osc_deck(c, band, vc, psel, name, scale=1.0):
+def osc_deck(c, band, vc, psel, name, scale=1.0, stop=OSC_STOP):
     return f"""oscillator at band {band} and vc {vc:.4f} V
 {spice.includes()}
 {supplies()}
@@ -419,27 +422,33 @@ Cdivin divin 0 {{cwire}}
 {control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}
 {forwarding_load()}
 {ring_kick('xvco.', '', c['vdd'])}
-{transient(RING_STEP * scale, OSC_STOP, name + '.dat', ['v(ck_out)'])}"""
+{transient(RING_STEP * scale, stop, name + '.dat', ['v(ck_out)'])}"""
 
 
-def osc_frequency(c, folder, band, vc, psel):
-    """Frequency at vc. An operating point that fails is tried again 0.7 mV either side.
+def osc_run(c, folder, band, vc, psel, stop=OSC_STOP, label="osc"):
+    """The oscillator's output at vc. An operating point that fails is tried again 0.7 mV either side.
 
     The bias cell's operating point fails at scattered vc, and a small nudge
-    finds it, so the vc actually run is returned with the frequency.
+    finds it, so the vc actually run is returned with the samples.
     """
     for nudge in OP_NUDGES:
         point = vc + nudge
-        name = f"osc_b{band}_{round(point * 1e5):05d}"
+        name = f"{label}_b{band}_{round(point * 1e5):05d}"
         try:
-            run_stepped(lambda scale: osc_deck(c, band, point, psel, name, scale), name, folder)
+            run_stepped(lambda scale: osc_deck(c, band, point, psel, name, scale, stop), name, folder)
         except spice.SimError as error:
             if "operating point" not in str(error) and "op failed" not in str(error) or nudge == OP_NUDGES[-1]:
                 raise
             print(f"# {name}: no operating point, nudged", file=sys.stderr)
             continue
         t, (out,) = spice.read_wrdata(folder / f"{name}.dat", 1)
-        return point, wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
+        return point, t, out
+
+
+def osc_frequency(c, folder, band, vc, psel):
+    """Frequency at vc, and the vc actually run."""
+    point, t, out = osc_run(c, folder, band, vc, psel)
+    return point, wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
 
 
 def tap(c, vc):
@@ -697,6 +706,18 @@ def alignment_run(c, folder, icode, band, vc, kv):
     return div_edges[0], delay, frequency, vc + (frequency - TARGET) / kv
 
 
+def drift_run(c, folder, band, vc):
+    """The oscillator block alone at the lock vc for as long as the transistor run: its output samples.
+
+    This is the deck of the oscillator runs that fit f(vc) (bias cell, idle
+    pump, ring, loads), started the same way as the transistor run, so the
+    ring's frequency in it follows the bias settling from the start while
+    nothing of the loop acts on it.
+    """
+    _, t, out = osc_run(c, folder, band, vc, tap(c, vc), DRIFT_STOP, "drift")
+    return t, out
+
+
 def transistor_run(c, folder, icode, band, vc, first_div, delay):
     pins = first_div + PERIOD * np.arange(FREE_CYCLES + STEP_CYCLES)
     pins[FREE_CYCLES:] += PHASE_STEP
@@ -728,7 +749,9 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
             step = PHASE_STEP * 1e12 if k >= FREE_CYCLES else 0.0
             writer.writerow([k, f"{edge:.6e}", f"{step:.1f}", f"{np.interp(edge, t, vc_wave):.6f}",
                              f"{error * 1e12:.3f}"])
-    state = {"vctl": np.interp(ref_edges, t, vctl), "x": np.interp(ref_edges, t, x),
+    middle = ref_edges[:FREE_CYCLES] + 0.5 * PERIOD
+    state = {"ref_edges": ref_edges, "vctl": np.interp(ref_edges, t, vctl), "x": np.interp(ref_edges, t, x),
+             "middle": [np.interp(middle, t, wave) for wave in (vctl, x, vdd_wave)],
              "ring_hz": cycle_frequencies(t, out, half, ref_edges),
              "vc_mean": [np.mean(vc_wave[(t >= a) & (t < b)]) for a, b in zip(ref_edges[:-1], ref_edges[1:])]}
     return errors, state, count, power, spur
@@ -736,25 +759,58 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
 
 # MODEL AGREEMENT
 
-def step_prediction(tuning, parts, pump, errors, state):
-    """The ring's free-running offset and the cycle model's prediction of the cycles after the step.
+def zero_error_charge(parts, pump, errors, vctl, x, vdd):
+    """Net charge into vctl per reference edge that the pump's currents times the phase error leave unexplained.
+
+    vctl, x and vdd are sampled halfway through each free cycle, when the
+    edge's pulses are over. The filter's charge C1·(x - vdd) + C2·(vctl - vdd)
+    then changes by the charge of the edges between the samples, and UP gives
+    i_up times a positive error out of vctl, DN i_dn times a negative one into it.
+    """
+    c1, c2, _ = parts
+    samples = [np.asarray(v, dtype=float) for v in (vctl, x, vdd)]
+    errors = np.asarray(errors, dtype=float)
+    if any(v.shape != (FREE_CYCLES,) for v in samples) or errors.size < FREE_CYCLES:
+        raise MeasureError(f"need the filter at {FREE_CYCLES} free cycles and their phase errors")
+    if not (all(np.all(np.isfinite(v)) for v in samples) and np.all(np.isfinite(errors[:FREE_CYCLES]))):
+        raise MeasureError("a filter sample or phase error is not finite")
+    vctl, x, vdd = samples
+    charge = c1 * (x - vdd) + c2 * (vctl - vdd)
+    edges = errors[1:FREE_CYCLES]
+    pumped = np.where(edges > 0, -pump["i_up"] * edges, -pump["i_dn"] * edges)
+    return float(np.mean(np.diff(charge) - pumped))
+
+
+def step_prediction(tuning, parts, pump, errors, state, open_hz):
+    """The ring's offset from the fitted f(vc) and the cycle model's prediction of the cycles after the step.
 
     The offset is the ring's frequency less the fitted f(vc) over the last
-    free cycle. The ring and its bias are still settling from their start
-    (at ss the ring falls about 5 MHz below the fit over the first 20 ns),
-    so the last free cycle is nearer the step cycles than the mean of all four.
-    The prediction starts from the state at the last free edge.
+    free cycle. The ring's bias is still settling from the start of the run
+    and slows the ring by several MHz more over the step cycles, so the
+    offset of each later cycle adds the change of open_hz since the last free
+    cycle. open_hz is the ring's frequency over the same reference cycles in
+    the drift run, the oscillator block alone with vc held.
+    The pump's net charge at zero error, measured over the free cycles, is
+    added at each edge. The prediction starts from the state at the last free
+    edge.
     """
     c1, c2, r = parts
     if errors.size != FREE_CYCLES + STEP_CYCLES:
         raise MeasureError(f"need {FREE_CYCLES + STEP_CYCLES} phase errors, got {errors.size}")
+    open_hz = np.asarray(open_hz, dtype=float)
+    if open_hz.shape != (errors.size - 1,) or not np.all(np.isfinite(open_hz)) or np.any(open_hz <= 0):
+        raise MeasureError(f"need {errors.size - 1} finite ring frequencies from the drift run, got {open_hz.shape}")
     drift = np.asarray(state["ring_hz"]) - tuning(np.asarray(state["vc_mean"]))
     last = FREE_CYCLES - 1
     offset = float(drift[last])
+    offsets = offset + open_hz[last:] - open_hz[last]
+    offsets = np.append(offsets, offsets[-1])  # beyond the last reference edge
+    charge = zero_error_charge(parts, pump, errors, *state["middle"])
     shift = np.concatenate([[0.0], np.full(STEP_CYCLES, PHASE_STEP)])
     predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
-                             state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offset)
-    return offset, drift, np.asarray(predicted)[1:]
+                             state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offsets,
+                             edge_charge=charge)
+    return offset, drift, offsets, charge, np.asarray(predicted)[1:]
 
 
 # BENCH
@@ -800,12 +856,15 @@ def main():
 
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, icode, pump, parts, poly, span, lock)
+        drift_job = pool.submit(timed, "drift run", drift_run, c, folder, band, lock)
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck")
         settle_errors, predicted, (settle_edges, settle_vcs) = settle_job.result()
         (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
+        t_open, out_open = drift_job.result()
         divider_error = divider_job.result()
 
-    offset, drift, step_model = step_prediction(tuning, parts, pump, errors, state)
+    open_hz = cycle_frequencies(t_open, out_open, c["vdd"] / 2, state["ref_edges"])
+    offset, drift, offsets, charge, step_model = step_prediction(tuning, parts, pump, errors, state, open_hz)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
     loop = Loop(pump["i_up"], pump["i_dn"], kv, NDIV, parts[2], parts[0], parts[1])
     f3, peak = loop.bandwidth()
@@ -833,6 +892,11 @@ def main():
     print(f"# free-running offset {offset / 1e6:.2f} MHz, the ring less the fitted f(vc) over the last free cycle")
     print("# ring frequency less the fitted f(vc) over each reference cycle (MHz): "
           + " ".join(f"{d / 1e6:.1f}" for d in drift))
+    print(f"# drift run, oscillator alone at {lock:.4f} V: ring frequency over each reference cycle less the last free one (MHz): "
+          + " ".join(f"{(f - open_hz[FREE_CYCLES - 1]) / 1e6:.1f}" for f in open_hz))
+    print("# offset given to the model over each step cycle (MHz): " + " ".join(f"{d / 1e6:.1f}" for d in offsets))
+    print(f"# pump's net charge per edge at zero error over the free cycles {charge * 1e15:.3f} fC "
+          f"({charge / (0.5 * (pump['i_up'] + pump['i_dn'])) * 1e12:.1f} ps of error at Icp)")
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
     for label, seconds in timings.items():

@@ -75,15 +75,17 @@ def run(deck, name, folder=None, allow=()):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     start = time.time()
-    result = subprocess.run(
-        ["ngspice", "-b", deck_path.name],
-        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    log = result.stdout
+    with subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        log = process.stdout.read()
+        # wait4 gives this run's own CPU time, where parallel runs share the bench's total
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     log_path.write_text(log)
-    print(f"# {name}: ngspice {time.time() - start:.1f} s", file=sys.stderr)
-    if result.returncode != 0:
-        raise SimError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    print(f"# {name}: ngspice {time.time() - start:.1f} s, {usage.ru_utime + usage.ru_stime:.1f} s of CPU",
+          file=sys.stderr)
+    if process.returncode != 0:
+        raise SimError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
     for line in log.splitlines():
         if FATAL.search(line) and not any(re.search(a, line) for a in allow):
             raise SimError(f"{name}: {line.strip()} (see {log_path})")

@@ -204,35 +204,117 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
 
 # MODEL AGREEMENT
 
-def _model_transistors(offset=0.0):
+def _model_transistors(offsets=0.0):
     shift = np.concatenate([np.zeros(loop.FREE_CYCLES), np.full(loop.STEP_CYCLES, loop.PHASE_STEP)])
     cycles = loop.FREE_CYCLES + loop.STEP_CYCLES
+    offsets = np.broadcast_to(np.asarray(offsets, dtype=float), (cycles,))
     errors, vcs = loop.cycle.run(250e6, 16, ICP, ICP, PARTS[2], PARTS[0], PARTS[1], _tuning(), LOCK, LOCK, 0.0,
-                                 cycles, ref_shift=shift, offset_hz=offset)
+                                 cycles, ref_shift=shift, offset_hz=offsets)
     vcs = np.asarray(vcs)
     mean = 0.5 * (vcs[:-1] + vcs[1:])
-    return np.asarray(errors), {"vctl": vcs, "x": vcs, "vc_mean": mean, "ring_hz": _tuning()(mean) + offset}
+    still = [np.full(loop.FREE_CYCLES, LOCK), np.full(loop.FREE_CYCLES, LOCK), np.full(loop.FREE_CYCLES, 0.7)]
+    return np.asarray(errors), {"vctl": vcs, "x": vcs, "vc_mean": mean, "ring_hz": _tuning()(mean) + offsets[:-1],
+                                "middle": still}
+
+
+# the ring slows by 0.6 MHz a cycle from the first step cycle on, as its bias settles
+SLOWING = np.concatenate([np.zeros(loop.FREE_CYCLES), -0.6e6 * np.arange(1, loop.STEP_CYCLES + 1)])
+OPEN = 3.99e9 + SLOWING[:-1]
+PUMP = {"i_up": ICP, "i_dn": ICP}
 
 
 def test_step_prediction_from_a_model_run():
     # a model run in lock stands in for the transistors, so the free cycles carry no pulse and x equals vctl
     errors, state = _model_transistors()
-    pump = {"i_up": ICP, "i_dn": ICP}
-    offset, drift, predicted = loop.step_prediction(_tuning(), PARTS, pump, errors, state)
+    offset, drift, offsets, charge, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
     assert offset == pytest.approx(0.0, abs=1.0)
+    assert np.all(offsets == offset)
+    assert abs(charge) < 1e-24
     assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
-    _, _, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state)
+    *_, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state,
+                                            np.full(13, 4e9))
     assert loop.model_error_pct(doubled, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
     with pytest.raises(loop.MeasureError):
-        loop.step_prediction(_tuning(), PARTS, pump, errors[:-1], state)
+        loop.step_prediction(_tuning(), PARTS, PUMP, errors[:-1], state, np.full(13, 4e9))
+
+
+def test_step_prediction_follows_the_open_ring_drift():
+    errors, state = _model_transistors(SLOWING)
+    _, drift, offsets, _, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, OPEN)
+    assert drift == pytest.approx(SLOWING[:-1], abs=1.0)
+    assert offsets[-1] == pytest.approx(-6e6 + 0.6e6, rel=1e-9)
+    assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
+    # the drift moves the last cycles by more than the bound, so it cannot be left out
+    *_, unaware = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    assert loop.model_error_pct(unaware, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 40
+    *_, reversed_drift = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, 8e9 - OPEN)
+    assert loop.model_error_pct(reversed_drift, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 80
+    for scale in (2.0, 1e-3):
+        pump = {"i_up": scale * ICP, "i_dn": scale * ICP}
+        *_, wrong = loop.step_prediction(_tuning(), PARTS, pump, errors, state, OPEN)
+        assert loop.model_error_pct(wrong, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
+
+
+@pytest.mark.parametrize("open_hz", [OPEN[:-1], np.append(OPEN, 4e9), np.where(np.arange(13) == 5, np.nan, OPEN),
+                                     -OPEN, None])
+def test_step_prediction_refuses_a_garbled_drift_run(open_hz):
+    errors, state = _model_transistors(SLOWING)
+    with pytest.raises(loop.MeasureError):
+        loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, open_hz)
 
 
 def test_step_offset_from_the_last_free_cycle():
     errors, state = _model_transistors()
     state["ring_hz"] = state["ring_hz"] - 1e6 * np.arange(1, state["ring_hz"].size + 1)
-    offset, drift, _ = loop.step_prediction(_tuning(), PARTS, {"i_up": ICP, "i_dn": ICP}, errors, state)
+    offset, drift, offsets, _, _ = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
     assert offset == pytest.approx(-1e6 * loop.FREE_CYCLES, rel=1e-6)
     assert drift[0] == pytest.approx(-1e6, rel=1e-6)
+    assert offsets.size == loop.STEP_CYCLES + 1
+
+
+def _free_filter(charge, errors):
+    """Filter samples halfway through the free cycles after edges of the given errors and extra charge."""
+    total = np.concatenate([[0.0], np.cumsum(charge - ICP * errors[1:])])
+    vctl = 0.7 + total / (PARTS[0] + PARTS[1])
+    return vctl, vctl.copy(), np.full(loop.FREE_CYCLES, 0.7)
+
+
+@pytest.mark.parametrize("charge", [-0.15e-15, 0.3e-15])
+def test_zero_error_charge_of_the_free_cycles(charge):
+    errors = np.array([0.0, 4e-12, -2e-12, 1e-12])
+    found = loop.zero_error_charge(PARTS, PUMP, errors, *_free_filter(charge, errors))
+    assert found == pytest.approx(charge, abs=1e-21)
+    # read with the errors' sign swapped, the pulses' charge lands on the answer
+    swapped = loop.zero_error_charge(PARTS, PUMP, -errors, *_free_filter(charge, errors))
+    assert abs(swapped - charge) > 0.05e-15
+    # the plates return to vdd, so a move of vdd alone must count
+    vctl, x, vdd = _free_filter(charge, errors)
+    moved = loop.zero_error_charge(PARTS, PUMP, errors, vctl, x, vdd + np.array([0, 0, 0, 1e-5]))
+    assert abs(moved - charge) > 0.05e-15
+
+
+@pytest.mark.parametrize("spoil", ["short", "nan", "errors"])
+def test_zero_error_charge_refuses_garbled_samples(spoil):
+    errors = np.zeros(4)
+    vctl, x, vdd = _free_filter(0.0, errors)
+    if spoil == "short":
+        vctl = vctl[:-1]
+    elif spoil == "nan":
+        x[2] = np.nan
+    else:
+        errors = errors[:2]
+    with pytest.raises(loop.MeasureError):
+        loop.zero_error_charge(PARTS, PUMP, errors, vctl, x, vdd)
+
+
+def test_step_prediction_takes_the_zero_error_charge():
+    errors, state = _model_transistors()
+    *_, still = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    state["middle"] = _free_filter(-0.3e-15, np.zeros(4))
+    *_, charge, pulled = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    assert charge == pytest.approx(-0.3e-15, rel=1e-6)
+    # net UP charge speeds the ring, so the divider comes earlier
+    assert np.all(np.diff(pulled - still) < 0)
 
 
 def test_model_error_both_orders():
