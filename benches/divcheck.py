@@ -18,7 +18,9 @@ NOMINAL = 4.0e9
 # the tt figure, which is above their own top band.
 TOP = {"tt": 8.9e9, "ss": 8.9e9, "ss_wire2x": 8.9e9, "ff": 11.1e9}
 
-PERIODS = 2  # whole output periods counted
+# Whole output periods counted after the first output edge. One period reads a
+# wrong modulus; the loop bench's transistor run counts every period at N = 16.
+PERIODS = 1
 START_UP = 1.2  # output periods allowed before the first output edge, 0.95 seen
 RELEASE = 0.1e-9
 EDGE = 20e-12  # source rise and fall, 0 to 100%

@@ -263,7 +263,7 @@ LAST_CYCLES = 16
 # 30 ps within the first ten cycles, and a dead or reversed pump by the whole lag.
 SETTLE_AGREEMENT = 20e-12
 RST_RELEASE = 1e-9
-FREE_CYCLES = 4
+FREE_CYCLES = 2
 STEP_CYCLES = 10
 # The drift run must outlast the transistor run, whose first reference edge
 # follows the divider's first edge about one period after the reset.

@@ -217,6 +217,9 @@ def _model_transistors(offsets=0.0):
                                 "middle": still}
 
 
+EDGES = loop.FREE_CYCLES + loop.STEP_CYCLES
+FREE_ERRORS = np.array([0.0, 4e-12, -2e-12, 1e-12])[:loop.FREE_CYCLES]
+
 # the ring slows by 0.6 MHz a cycle from the first step cycle on, as its bias settles
 SLOWING = np.concatenate([np.zeros(loop.FREE_CYCLES), -0.6e6 * np.arange(1, loop.STEP_CYCLES + 1)])
 OPEN = 3.99e9 + SLOWING[:-1]
@@ -226,16 +229,16 @@ PUMP = {"i_up": ICP, "i_dn": ICP}
 def test_step_prediction_from_a_model_run():
     # a model run in lock stands in for the transistors, so the free cycles carry no pulse and x equals vctl
     errors, state = _model_transistors()
-    offset, drift, offsets, charge, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    offset, drift, offsets, charge, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
     assert offset == pytest.approx(0.0, abs=1.0)
     assert np.all(offsets == offset)
     assert abs(charge) < 1e-24
     assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
     *_, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state,
-                                            np.full(13, 4e9))
+                                            np.full(EDGES - 1, 4e9))
     assert loop.model_error_pct(doubled, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
     with pytest.raises(loop.MeasureError):
-        loop.step_prediction(_tuning(), PARTS, PUMP, errors[:-1], state, np.full(13, 4e9))
+        loop.step_prediction(_tuning(), PARTS, PUMP, errors[:-1], state, np.full(EDGES - 1, 4e9))
 
 
 def test_step_prediction_follows_the_open_ring_drift():
@@ -245,7 +248,7 @@ def test_step_prediction_follows_the_open_ring_drift():
     assert offsets[-1] == pytest.approx(-6e6 + 0.6e6, rel=1e-9)
     assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
     # the drift moves the last cycles by more than the bound, so it cannot be left out
-    *_, unaware = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    *_, unaware = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
     assert loop.model_error_pct(unaware, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 40
     *_, reversed_drift = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, 8e9 - OPEN)
     assert loop.model_error_pct(reversed_drift, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 80
@@ -255,7 +258,7 @@ def test_step_prediction_follows_the_open_ring_drift():
         assert loop.model_error_pct(wrong, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
 
 
-@pytest.mark.parametrize("open_hz", [OPEN[:-1], np.append(OPEN, 4e9), np.where(np.arange(13) == 5, np.nan, OPEN),
+@pytest.mark.parametrize("open_hz", [OPEN[:-1], np.append(OPEN, 4e9), np.where(np.arange(EDGES - 1) == 5, np.nan, OPEN),
                                      -OPEN, None])
 def test_step_prediction_refuses_a_garbled_drift_run(open_hz):
     errors, state = _model_transistors(SLOWING)
@@ -266,7 +269,7 @@ def test_step_prediction_refuses_a_garbled_drift_run(open_hz):
 def test_step_offset_from_the_last_free_cycle():
     errors, state = _model_transistors()
     state["ring_hz"] = state["ring_hz"] - 1e6 * np.arange(1, state["ring_hz"].size + 1)
-    offset, drift, offsets, _, _ = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    offset, drift, offsets, _, _ = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
     assert offset == pytest.approx(-1e6 * loop.FREE_CYCLES, rel=1e-6)
     assert drift[0] == pytest.approx(-1e6, rel=1e-6)
     assert offsets.size == loop.STEP_CYCLES + 1
@@ -281,7 +284,7 @@ def _free_filter(charge, errors):
 
 @pytest.mark.parametrize("charge", [-0.15e-15, 0.3e-15])
 def test_zero_error_charge_of_the_free_cycles(charge):
-    errors = np.array([0.0, 4e-12, -2e-12, 1e-12])
+    errors = FREE_ERRORS
     found = loop.zero_error_charge(PARTS, PUMP, errors, *_free_filter(charge, errors))
     assert found == pytest.approx(charge, abs=1e-21)
     # read with the errors' sign swapped, the pulses' charge lands on the answer
@@ -289,29 +292,29 @@ def test_zero_error_charge_of_the_free_cycles(charge):
     assert abs(swapped - charge) > 0.05e-15
     # the plates return to vdd, so a move of vdd alone must count
     vctl, x, vdd = _free_filter(charge, errors)
-    moved = loop.zero_error_charge(PARTS, PUMP, errors, vctl, x, vdd + np.array([0, 0, 0, 1e-5]))
+    moved = loop.zero_error_charge(PARTS, PUMP, errors, vctl, x, vdd + np.where(np.arange(loop.FREE_CYCLES) == loop.FREE_CYCLES - 1, 1e-5, 0.0))
     assert abs(moved - charge) > 0.05e-15
 
 
 @pytest.mark.parametrize("spoil", ["short", "nan", "errors"])
 def test_zero_error_charge_refuses_garbled_samples(spoil):
-    errors = np.zeros(4)
+    errors = np.zeros(loop.FREE_CYCLES)
     vctl, x, vdd = _free_filter(0.0, errors)
     if spoil == "short":
         vctl = vctl[:-1]
     elif spoil == "nan":
-        x[2] = np.nan
+        x[-1] = np.nan
     else:
-        errors = errors[:2]
+        errors = errors[:-1]
     with pytest.raises(loop.MeasureError):
         loop.zero_error_charge(PARTS, PUMP, errors, vctl, x, vdd)
 
 
 def test_step_prediction_takes_the_zero_error_charge():
     errors, state = _model_transistors()
-    *_, still = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
-    state["middle"] = _free_filter(-0.3e-15, np.zeros(4))
-    *_, charge, pulled = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(13, 4e9))
+    *_, still = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
+    state["middle"] = _free_filter(-0.3e-15, np.zeros(loop.FREE_CYCLES))
+    *_, charge, pulled = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
     assert charge == pytest.approx(-0.3e-15, rel=1e-6)
     # net UP charge speeds the ring, so the divider comes earlier
     assert np.all(np.diff(pulled - still) < 0)
