@@ -22,34 +22,27 @@ The ring slows by several MHz through the run at a fixed vc. We ran the alignmen
 
 Given the closed run's own deviation from the fit cycle by cycle, the unchanged model agreed within 8.9% (tt), 9.4% (ss), 4.0% (ff) and 13.5% (ss_wire2x). With the pump's zero-error charge added as well it agreed within 5.4%, 3.3%, 7.7% and 2.4%. The cycle model's loop is therefore right, and the gap was the ring's start-up.
 
-## A fix that is not in the bench yet
+## Fix
 
-The fix below was built and run on a branch, and the loop bench does not carry it. It adds about one transistor run a corner (about 30 core-minutes over the four corners), which would take CI past its budget of 200 core-minutes, and room for it must be made first. model_agreement stays open until then.
+The model is given the ring's drift from a block run of the oscillator, and the pump's charge at zero error from the free cycles of the transistor run.
 
-- The bench runs the open alignment deck once more for as long as the transistor run (the drift run) and measures the ring's frequency over the transistor run's reference cycles.
-- The model's offset over each step cycle is the closed run's offset over the last free cycle plus the change of the drift run's ring frequency since that cycle. The cycle model takes one offset per reference cycle for this.
-- The pump's net charge at zero error is measured over the free cycles, from the filter's charge halfway through each cycle less the pump's currents times the phase error, and the model adds it at each reference edge.
-- The drift run holds vc, so no pump, filter or divider fault reaches it, and the free cycles end before the step. A loop fault still parts the transistors from the model.
-
-A start with the bias settled would remove the drift instead, but the bias is still moving 57 ns after the start, so the transistor run would need 100 to 150 ns more at a 3 ps step, two to three times its present length. The drift run costs about one transistor run and runs beside it.
+- The drift run is the deck of the oscillator runs that fit f(vc) (bias cell, idle pump, ring, divider input and forwarding load), held at the lock vc and started the same way as the transistor run, for as long as the transistor run. It measures the ring's frequency over the transistor run's reference cycles. The whole loop, open with vc held, gave the same drift in the design runs above, and at tt the oscillator block alone follows the closed run's deviation from the fit within 0.1 MHz over every cycle (0.36 MHz once), so the block run stands in for the open loop at about a third of its cost.
+- The model's offset over each step cycle is the closed run's offset over the last free cycle plus the change of the drift run's frequency since that cycle. The cycle model takes one offset per reference cycle for this.
+- The pump's net charge at zero error is measured from the filter's charge halfway through the free cycles, less the pump's currents times the phase error, and added at each reference edge.
+- The closed run's offset from the fit less the drift run's change stays within 0.1 MHz of its mean from the first free cycle on (tt), so the transistor run now has two free cycles before the step instead of four, which shortens it and the drift run by 8 ns.
+- The drift run holds vc, so no pump, filter or divider fault reaches it, and a loop fault still parts the transistors from the model.
 
 ## Result
 
-| Corner | Before | Drift run | Drift run and zero-error charge |
+Design runs (`signoff sim signoff/saiga.toml loop --corner C`, transistors for the loop, cycle model for the prediction):
+
+| Corner | Free cycles | cycles_model_err_pct | Zero-error charge (fC) |
 |---|---|---|---|
-| tt | 37.2 | 9.6 | 4.6 |
-| ss | 25.2 | 10.5 | 2.6 |
-| ff | 41.0 | 4.3 | 7.4 |
-| ss_wire2x | 20.8 | 15.0 | 1.7 |
+| tt | 4 | 3.9 | -0.175 |
+| ss_wire2x | 2 | 1.5 | -0.244 |
 
-These figures (branch runs) were recomputed from an earlier bench run's transistor run at each corner and an open run of its alignment deck as long as the drift run. At tt the bench read 9.1 with the drift run alone and 5.4 with the zero-error charge as well. The drift run took 357 to 515 s and the bench 687 to 851 s of wall time, against 570 s before, and ngspice's time grew from 17.3 to 22.3 and 27.3 core-minutes on a loaded machine. The open runs took 13 minutes at ff, where the ring decks run at 1.5 ps, and 6 minutes at ss_wire2x, which is what the drift run will add there.
+With the whole loop's open run as the drift source and four free cycles, the same model had given 4.6, 2.6, 7.4 and 1.7% at tt, ss, ff and ss_wire2x in earlier design runs.
 
-We then changed the tt transistor deck in a scratch copy and kept the model as it was:
+With UP and DN swapped at the pump in the loop's level (scratch copy, tt, two free cycles) the transistors' error went from -31.3 to -39.2 ps over the ten cycles while the model's came back from -31.5 to +10.0 ps, and cycles_model_err_pct read 163.7. The edge count (0) and power (9.17 mW) did not move.
 
-| tt transistor deck | Charge per unit of error in the loop | cycles_model_err_pct |
-|---|---|---|
-| as designed | 29.6 µA | 4.6 |
-| UP and DN swapped at the pump | -29.8 µA | 123.7 |
-| icode 31 in place of 12 (1.95 times the current) | 57.2 µA | 29.1 |
-
-With icode 31 and the model's pump doubled as well, the two agree within 2.2%. Without the zero-error charge the deck with icode 31 read 12.2, so the figure missed it. Over ten cycles a pump that is wrong by a factor of two moves the tt prediction by only 21 to 23% of the step, so the figure separates such a pump with little margin.
+The drift run took 118 s of CPU at tt and 164 s at ss_wire2x on a loaded machine. Earlier figures of this note, before the fix, came from the loop bench as it was then.
