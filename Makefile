@@ -2,10 +2,7 @@ SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# The loop and model benches run two ngspice decks at once, so half the cores
-# as jobs keeps about one run a core; more runs than cores only make each run
-# slower and add to the CPU time that CI is held to. Two at the least.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 2 )))
+JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 

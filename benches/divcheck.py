@@ -207,10 +207,10 @@ def counts_from_file(path, vdd):
     return counts, window_power(t, vdd, current, edges[0], edges[-1])
 
 
-def check(folder, top=None):
-    """Runs every ratio at 4 GHz and at the corner's top frequency in folder."""
+def check(folder, top=None, frequencies=None):
+    """Runs every ratio at the given input frequencies in folder, 4 GHz and the corner's top frequency by default."""
     c = spice.corner()
-    frequencies = (NOMINAL, top or top_frequency(c["name"]))
+    frequencies = frequencies or (NOMINAL, top or top_frequency(c["name"]))
     folder = Path(folder)
     counts, power = {}, {}
     for freq in frequencies:

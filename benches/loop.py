@@ -857,7 +857,9 @@ def main():
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, icode, pump, parts, poly, span, lock)
         drift_job = pool.submit(timed, "drift run", drift_run, c, folder, band, lock)
-        divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck")
+        # 4 GHz at N = 16 is counted in the transistor run, and every ratio at the top frequency here
+        divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck", None,
+                                  (divcheck.top_frequency(c["name"]),))
         settle_errors, predicted, (settle_edges, settle_vcs) = settle_job.result()
         (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
         t_open, out_open = drift_job.result()

@@ -4,6 +4,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,8 @@ GUIDES = tuple(CASES.index((icode, "middle")) for icode in ICODES)  # cases whos
 CASE_NODE = re.compile(r"(?P<stem>x?(?:vdda|ref|div|pfd|up|upb|dn|dnb|lead|lag|cp|out|ib|bias|vsw|vfix|vpre|"
                        r"vctl|lf|vc|set))(?P<case>\d+)(?P<rest>(?:_src|_in)?(?:\..*)?)")
 BRACKET = 25e-12  # nominal skews either side of zero
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "saiga.limits.toml"
+ROW = "static_phase_error"
 
 
 class MeasureError(ValueError):
@@ -106,6 +109,18 @@ def refine(bracket, point):
         return zero_crossing(skew_b, charge_b, skew, charge)
     nearer = min(bracket, key=lambda end: abs(end[0] - skew))
     return zero_crossing(nearer[0], nearer[1], skew, charge)
+
+
+def row_limit(path=LIMITS, name=ROW):
+    """The row's largest static phase error (s), read from the locked limits."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the limits: {error}") from error
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or found[0].get("unit") != "ps" or not isinstance(found[0].get("max"), (int, float)):
+        raise MeasureError(f"the limits hold no single row {name} with a max in ps")
+    return found[0]["max"] * 1e-12
 
 
 def worst(errors):
@@ -422,9 +437,18 @@ def main():
     power = -corner["vdd"] * np.trapezoid(columns[len(CASES)][inside], t[inside]) / PERIOD
 
     # SEEDS
+    # Seed 0 is the nominal circuit. A seed moves the nominal error by a few
+    # picoseconds, so where the nominal alone misses the row, the worst over
+    # all samples misses it too and the seeds are not run.
+    errors, failed = {(0, icode, case): value for (icode, case), value in nominal.items()}, []
+    _, nominal_worst = worst(nominal)
+    seeds = SEEDS
+    if abs(nominal_worst) > row_limit():
+        print(f"# the nominal circuit misses the row by itself ({abs(nominal_worst) * 1e12:.1f} ps), "
+              "so the seeds are not run")
+        seeds = ()
     # every seed runs even after one fails, so that a failure is seen with the rest
-    errors, failed = {}, []
-    for seed in SEEDS:
+    for seed in seeds:
         path = folder / f"seed{seed}.spice"
         path.write_text(with_mismatch(source, seed))
         try:
@@ -442,7 +466,6 @@ def main():
 
     # RESULTS
     (seed, icode, case), value = worst(errors)
-    _, nominal_worst = worst(nominal)
     spice.figure("worst_ps", abs(value) * 1e12)
     spice.figure("worst_icode", icode, "{:d}")
     spice.figure("worst_seed", seed, "{:d}")

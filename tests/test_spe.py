@@ -303,3 +303,16 @@ def test_pulse_width_without_a_pulse_fails():
     v = 0.7 * (t > 0.9e-9)
     with pytest.raises(spe.MeasureError, match="does not end"):
         spe.pulse_width(t, v, 0.35, 0.0)
+
+
+# ROW LIMIT
+
+def test_row_limit_from_the_locked_limits():
+    assert spe.row_limit() == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("name", ["spe_limits_wrong_unit.toml", "spe_limits_garbled.toml", "spe_limits_no_row.toml",
+                                  "missing.toml"])
+def test_row_limit_refuses_a_bad_file(name):
+    with pytest.raises(spe.MeasureError):
+        spe.row_limit(CASES / name)

@@ -1,0 +1,2 @@
+[[spec]
+name = "static_phase_error"

@@ -1,0 +1,5 @@
+[[spec]]
+name = "static_phase_error"
+figure = "spe.worst_ps"
+max = 20
+unit = "ns"

@@ -100,8 +100,8 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
-| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count |
+| `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
+| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. |
 
 Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. Two more targets make recorded runs outside CI: `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png, and `make crossings-bias` runs the bias cell at the four crossings of process, temperature and resistor spread (results in the design note "Bias: crossings").
 
@@ -119,7 +119,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 
 The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing.
 
-The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs fourteen reference cycles: four to measure the free-running offset, then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The divider check runs the transistor divider at N = 14 to 18 at 4 GHz and at 1.2 times the top band's highest frequency, and its count error is added to cycles_count_err.
+The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs twelve reference cycles: two to measure the ring's offset from the fitted f(vc), then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The ring slows by several MHz through that run as the bias cell's outputs settle after the start, so the drift run (the oscillator block alone, held at the lock vc for as long as the transistor run) gives the model the ring's frequency over the same cycles, and the pump's net charge at zero error is taken from the free cycles. The divider check runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest frequency, one output period each, and its count error is added to cycles_count_err. N = 16 at 4 GHz is counted over the whole transistor run.
 
 ## Files
 
