@@ -1,0 +1,484 @@
+// Start-up, band search, pump trim, lock detection and registers of the saiga-ring PLL.
+module saiga_ctl (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       div_clk,
+  input  logic       lead,
+  input  logic       lag,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic [3:0] band,
+  output logic [4:0] icode,
+  output logic [4:0] ndiv,
+  output logic       div_rst,
+  output logic [2:0] psel,
+  output logic       pre_vc,
+  output logic       pre_fil,
+  output logic       loop_en,
+  output logic       lock
+);
+
+  // CONSTANTS
+  typedef enum logic [3:0] {
+    START   = 4'd0,
+    SEARCH  = 4'd1,
+    TRIM    = 4'd2,
+    PRESET  = 4'd3,
+    CLOSE   = 4'd4,
+    ACQUIRE = 4'd5,
+    LOCKED  = 4'd6,
+    FAIL    = 4'd7
+  } state_t;
+
+  localparam int START_CYCLES   = 10;
+  localparam int SEARCH_WAIT    = 4;
+  localparam int SEARCH_CYCLES  = 32;
+  localparam int TRIM_WAIT      = 8;
+  localparam int TRIM_CYCLES    = 64;
+  localparam int PRESET_CYCLES  = 8;
+  localparam int CLEAN_CYCLES   = 16;
+  localparam int ACQUIRE_CYCLES = 256;
+  localparam int FLAG_LIMIT     = 4;    // flags in the last 32 cycles that drop lock
+  localparam int RULE_CONSTANT  = 294;  // pump units times delta at the design point
+  localparam int BASE_UNITS     = 8;
+
+  localparam logic [3:0] MIDDLE_BAND   = 4'd8;
+  localparam logic [4:0] DEFAULT_ICODE = 5'd12;
+  localparam logic [2:0] MIDDLE_TAP    = 3'd4;
+  localparam logic [4:0] DEFAULT_NDIV  = 5'd16;
+  localparam logic [7:0] VERSION       = 8'h01;
+
+  // icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31) without a divider. The
+  // quotient reaches u exactly when delta <= 294 / (2u - 1), so the code is the
+  // largest u - 8 whose constant threshold delta does not exceed.
+  function automatic logic [4:0] trim_code(input logic [9:0] delta);
+    logic [4:0] code;
+    code = '0;
+    for (int units = BASE_UNITS + 1; units <= BASE_UNITS + 31; units++)
+      if (32'(delta) <= RULE_CONSTANT / (2 * units - 1))
+        code = 5'(units - BASE_UNITS);
+    return code;
+  endfunction
+
+  // psel = round(7·above / delta), halves up, as the largest k with 14·above >= (2k - 1)·delta
+  function automatic logic [2:0] preset_tap(input logic [9:0] above, input logic [9:0] delta);
+    logic [2:0] tap;
+    tap = '0;
+    for (int k = 1; k <= 7; k++)
+      if (14 * 32'(above) >= (2 * k - 1) * 32'(delta))
+        tap = 3'(k);
+    return tap;
+  endfunction
+
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] binary;
+    binary[9] = gray[9];
+    for (int i = 8; i >= 0; i--)
+      binary[i] = binary[i + 1] ^ gray[i];
+    return binary;
+  endfunction
+
+  function automatic logic [7:0] saturate(input logic [9:0] value);
+    return (value > 10'd255) ? 8'hff : value[7:0];
+  endfunction
+
+  // RESET
+  // Asserted at once, released on the second ref_clk edge
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign reset_n = reset_pipe[1];
+
+  logic [1:0] div_hold;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) div_hold <= 2'b11;
+    else          div_hold <= {div_hold[0], 1'b0};
+
+  assign div_rst = div_hold[1];
+
+  // DIVIDER COUNTER
+  // Reset straight from rst_n. div_rst holds the divider until after the
+  // release, so no div_clk edge comes near it.
+  logic [9:0] div_count;
+  logic [9:0] div_gray;
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      div_count <= '0;
+      div_gray  <= '0;
+    end else begin
+      div_count <= div_count + 10'd1;
+      div_gray  <= (div_count + 10'd1) ^ ((div_count + 10'd1) >> 1);
+    end
+
+  // SYNCHRONISERS
+  logic [9:0] gray_meta, gray_sync;
+  logic [1:0] lead_pipe, lag_pipe;
+  logic [9:0] div_reading;
+  logic       flag;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      lead_pipe <= '0;
+      lag_pipe  <= '0;
+    end else begin
+      gray_meta <= div_gray;
+      gray_sync <= gray_meta;
+      lead_pipe <= {lead_pipe[0], lead};
+      lag_pipe  <= {lag_pipe[0], lag};
+    end
+
+  assign div_reading = gray_to_binary(gray_sync);
+  assign flag        = lead_pipe[1] | lag_pipe[1];
+
+  // REGISTER WRITES
+  logic       auto_relock;
+  logic       manual_band_enable;
+  logic [3:0] manual_band;
+  logic       bad_write;
+  logic       ndiv_valid;
+  logic       restart;
+  logic       relock;
+
+  assign ndiv_valid = reg_wdata >= 8'd14 && reg_wdata <= 8'd18;
+  assign restart    = reg_we && ((reg_addr == 3'd0 && reg_wdata[0]) || (reg_addr == 3'd1 && ndiv_valid));
+  assign relock     = reg_we && reg_addr == 3'd0 && reg_wdata[1];
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      auto_relock        <= 1'b0;
+      manual_band_enable <= 1'b0;
+      manual_band        <= MIDDLE_BAND;
+      ndiv               <= DEFAULT_NDIV;
+      bad_write          <= 1'b0;
+    end else if (reg_we) begin
+      case (reg_addr)
+        3'd0: begin
+          auto_relock        <= reg_wdata[2];
+          manual_band_enable <= reg_wdata[3];
+        end
+        3'd1:
+          if (ndiv_valid) ndiv <= reg_wdata[4:0];
+          else            bad_write <= 1'b1;
+        3'd2: manual_band <= reg_wdata[3:0];
+        3'd4: if (reg_wdata[3]) bad_write <= 1'b0;
+        default: ;
+      endcase
+    end
+
+  // SEQUENCER STATE
+  state_t     state;
+  logic [7:0] timer;
+  logic       counting;               // window open, else waiting
+  logic [9:0] window_start;
+  logic [3:0] search_bit;             // bit on trial, zero for the extra count of band 0
+  logic [3:0] kept_band;
+  logic [9:0] kept_count;
+  logic [9:0] missed_count;           // count of the last band found slow
+  logic       missed_valid;
+  logic       high_tap;
+  logic       stepped;
+  logic [9:0] tap0_count;
+  logic       cal_fail;
+  logic       loss_of_lock;
+  logic [7:0] kv_count;
+  logic [7:0] search_count;
+  logic [4:0] clean_run;
+  logic [31:0] flag_history;
+  logic [5:0] flag_total;
+
+  // SEARCH DECISION
+  logic [9:0] window_count;
+  logic       trial_fast;
+  logic [3:0] kept_band_now;
+  logic [9:0] kept_count_now;
+  logic [9:0] missed_count_now;
+  logic       missed_now;
+  logic       kept_fast_now;
+  logic       take_neighbour;
+
+  assign window_count     = div_reading - window_start;
+  assign trial_fast       = window_count >= 10'(SEARCH_CYCLES);
+  assign kept_band_now    = trial_fast ? band : kept_band;
+  assign kept_count_now   = trial_fast ? window_count : kept_count;
+  assign missed_count_now = trial_fast ? missed_count : window_count;
+  assign missed_now       = missed_valid || !trial_fast;
+  assign kept_fast_now    = trial_fast || kept_band != 4'd0;
+  assign take_neighbour   = kept_fast_now && missed_now &&
+                            (10'(SEARCH_CYCLES) - missed_count_now) < (kept_count_now - 10'(SEARCH_CYCLES));
+
+  // TRIM DECISION
+  logic       tap0_slow;
+  logic       tap7_fast;
+  logic       delta_positive;
+  logic [9:0] delta;
+
+  assign tap0_slow      = tap0_count < 10'(TRIM_CYCLES);
+  assign tap7_fast      = window_count > 10'(TRIM_CYCLES);
+  assign delta_positive = tap0_count > window_count;
+  assign delta          = tap0_count - window_count;
+
+  // LOCK DETECTION
+  logic [5:0] flag_total_next;
+  logic       flags_lost;
+
+  assign flag_total_next = flag_total + 6'(flag) - 6'(flag_history[31]);
+  assign flags_lost      = flag_total_next >= 6'(FLAG_LIMIT);
+
+  // SEQUENCER
+  task automatic open_loop();
+    psel    <= MIDDLE_TAP;
+    pre_vc  <= 1'b1;
+    pre_fil <= 1'b1;
+    loop_en <= 1'b0;
+    lock    <= 1'b0;
+  endtask
+
+  task automatic begin_sequence();
+    state    <= START;
+    timer    <= 8'(START_CYCLES - 1);
+    band     <= MIDDLE_BAND;
+    icode    <= DEFAULT_ICODE;
+    cal_fail <= 1'b0;
+    open_loop();
+  endtask
+
+  task automatic count_band(input logic [3:0] trial);
+    state    <= SEARCH;
+    band     <= trial;
+    timer    <= 8'(SEARCH_WAIT - 1);
+    counting <= 1'b0;
+  endtask
+
+  task automatic begin_trim(input logic [3:0] trial);
+    state    <= TRIM;
+    band     <= trial;
+    psel     <= 3'd0;
+    pre_vc   <= 1'b1;
+    pre_fil  <= 1'b0;
+    loop_en  <= 1'b0;
+    high_tap <= 1'b0;
+    timer    <= 8'(TRIM_WAIT - 1);
+    counting <= 1'b0;
+  endtask
+
+  task automatic begin_search();
+    cal_fail     <= 1'b0;
+    stepped      <= 1'b0;
+    kept_band    <= 4'd0;
+    kept_count   <= '0;
+    missed_count <= '0;
+    missed_valid <= 1'b0;
+    open_loop();
+    if (manual_band_enable) begin
+      begin_trim(manual_band);
+    end else begin
+      search_bit <= 4'b1000;
+      count_band(4'b1000);
+    end
+  endtask
+
+  task automatic begin_acquire();
+    state     <= ACQUIRE;
+    timer     <= 8'(ACQUIRE_CYCLES - 1);
+    clean_run <= '0;
+  endtask
+
+  task automatic fail_calibration();
+    state     <= FAIL;
+    cal_fail  <= 1'b1;
+    lock      <= 1'b0;
+    pre_vc    <= 1'b0;
+    pre_fil   <= 1'b0;
+    loop_en   <= 1'b1;
+    clean_run <= '0;
+  endtask
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state        <= START;
+      timer        <= 8'(START_CYCLES - 1);
+      counting     <= 1'b0;
+      window_start <= '0;
+      search_bit   <= 4'b1000;
+      kept_band    <= 4'd0;
+      kept_count   <= '0;
+      missed_count <= '0;
+      missed_valid <= 1'b0;
+      high_tap     <= 1'b0;
+      stepped      <= 1'b0;
+      tap0_count   <= '0;
+      cal_fail     <= 1'b0;
+      loss_of_lock <= 1'b0;
+      kv_count     <= '0;
+      search_count <= '0;
+      clean_run    <= '0;
+      flag_history <= '0;
+      flag_total   <= '0;
+      band         <= MIDDLE_BAND;
+      icode        <= DEFAULT_ICODE;
+      psel         <= MIDDLE_TAP;
+      pre_vc       <= 1'b1;
+      pre_fil      <= 1'b1;
+      loop_en      <= 1'b0;
+      lock         <= 1'b0;
+    end else begin
+      if (reg_we && reg_addr == 3'd4 && reg_wdata[1])
+        loss_of_lock <= 1'b0;
+
+      flag_history <= {flag_history[30:0], flag};
+      flag_total   <= flag_total_next;
+
+      if (restart) begin
+        begin_sequence();
+      end else if (relock) begin
+        begin_search();
+      end else begin
+        case (state)
+          START:
+            if (timer == 8'd0) begin_search();
+            else               timer <= timer - 8'd1;
+
+          SEARCH:
+            if (timer != 8'd0) begin
+              timer <= timer - 8'd1;
+            end else if (!counting) begin
+              window_start <= div_reading;
+              counting     <= 1'b1;
+              timer        <= 8'(SEARCH_CYCLES - 1);
+            end else begin
+              search_count <= saturate(window_count);
+              kept_band    <= kept_band_now;
+              kept_count   <= kept_count_now;
+              missed_count <= missed_count_now;
+              missed_valid <= missed_now;
+              if (search_bit > 4'd1) begin
+                search_bit <= search_bit >> 1;
+                count_band(kept_band_now | (search_bit >> 1));
+              end else if (search_bit == 4'd1 && kept_band_now == 4'd0) begin
+                // Every trial was slow, so band 0 has not been counted yet
+                search_bit <= 4'd0;
+                count_band(4'd0);
+              end else begin
+                begin_trim(take_neighbour ? kept_band_now + 4'd1 : kept_band_now);
+              end
+            end
+
+          TRIM:
+            if (timer != 8'd0) begin
+              timer <= timer - 8'd1;
+            end else if (!counting) begin
+              window_start <= div_reading;
+              counting     <= 1'b1;
+              timer        <= 8'(TRIM_CYCLES - 1);
+            end else if (!high_tap) begin
+              tap0_count <= window_count;
+              high_tap   <= 1'b1;
+              psel       <= 3'd7;
+              counting   <= 1'b0;
+              timer      <= 8'(TRIM_WAIT - 1);
+            end else begin
+              kv_count <= delta_positive ? saturate(delta) : 8'd0;
+              if (tap0_slow) begin
+                if (band == 4'd0 || stepped || manual_band_enable) fail_calibration();
+                else begin
+                  stepped <= 1'b1;
+                  begin_trim(band - 4'd1);
+                end
+              end else if (tap7_fast) begin
+                if (band == 4'd15 || stepped || manual_band_enable) fail_calibration();
+                else begin
+                  stepped <= 1'b1;
+                  begin_trim(band + 4'd1);
+                end
+              end else if (!delta_positive) begin
+                fail_calibration();
+              end else begin
+                state   <= PRESET;
+                timer   <= 8'(PRESET_CYCLES - 1);
+                icode   <= trim_code(delta);
+                psel    <= preset_tap(tap0_count - 10'(TRIM_CYCLES), delta);
+                pre_vc  <= 1'b1;
+                pre_fil <= 1'b1;
+              end
+            end
+
+          PRESET:
+            if (timer != 8'd0) begin
+              timer <= timer - 8'd1;
+            end else begin
+              state   <= CLOSE;
+              pre_vc  <= 1'b0;
+              pre_fil <= 1'b0;
+              loop_en <= 1'b1;
+            end
+
+          CLOSE:
+            begin_acquire();
+
+          ACQUIRE:
+            if (!flag && clean_run == 5'(CLEAN_CYCLES - 1)) begin
+              state        <= LOCKED;
+              lock         <= 1'b1;
+              flag_history <= '0;
+              flag_total   <= '0;
+            end else if (timer == 8'd0) begin
+              fail_calibration();
+            end else begin
+              timer     <= timer - 8'd1;
+              clean_run <= flag ? 5'd0 : clean_run + 5'd1;
+            end
+
+          LOCKED:
+            if (flags_lost) begin
+              lock         <= 1'b0;
+              loss_of_lock <= 1'b1;
+              if (auto_relock) begin_search();
+              else             begin_acquire();
+            end
+
+          FAIL:
+            if (!lock) begin
+              if (!flag && clean_run == 5'(CLEAN_CYCLES - 1)) begin
+                lock         <= 1'b1;
+                flag_history <= '0;
+                flag_total   <= '0;
+              end else begin
+                clean_run <= flag ? 5'd0 : clean_run + 5'd1;
+              end
+            end else if (flags_lost) begin
+              lock         <= 1'b0;
+              loss_of_lock <= 1'b1;
+              clean_run    <= '0;
+            end
+
+          default:
+            begin_sequence();
+        endcase
+      end
+    end
+  end
+
+  // READ MUX
+  always_comb
+    case (reg_addr)
+      3'd0:    reg_rdata = {4'd0, manual_band_enable, auto_relock, 2'd0};
+      3'd1:    reg_rdata = {3'd0, ndiv};
+      3'd2:    reg_rdata = {4'd0, band};
+      3'd3:    reg_rdata = {3'd0, icode};
+      3'd4:    reg_rdata = {state, bad_write, cal_fail, loss_of_lock, lock};
+      3'd5:    reg_rdata = kv_count;
+      3'd6:    reg_rdata = search_count;
+      default: reg_rdata = VERSION;
+    endcase
+
+endmodule
