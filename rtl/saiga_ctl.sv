@@ -51,13 +51,13 @@ module saiga_ctl (
   localparam logic [7:0] VERSION       = 8'h01;
 
   // icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31) without a divider. The
-  // quotient reaches u exactly when delta <= 294 / (2u - 1), so the code is the
+  // quotient reaches u exactly when delta <= 2·294 / (2u - 1), so the code is the
   // largest u - 8 whose constant threshold delta does not exceed.
   function automatic logic [4:0] trim_code(input logic [9:0] delta);
     logic [4:0] code;
     code = '0;
     for (int units = BASE_UNITS + 1; units <= BASE_UNITS + 31; units++)
-      if (32'(delta) <= RULE_CONSTANT / (2 * units - 1))
+      if (32'(delta) <= 2 * RULE_CONSTANT / (2 * units - 1))
         code = 5'(units - BASE_UNITS);
     return code;
   endfunction

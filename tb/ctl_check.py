@@ -1,0 +1,238 @@
+"""Controller check under Icarus against the band search and trim rule of model/trim.py."""
+
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import trim  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / "saiga_ctl.sv", ROOT / "tb" / "ctl_check.sv"]
+FREF = 250e6
+SEARCH_TAP = 4
+LOCKED, FAIL = 6, 7
+
+# BAND LAWS
+# top (Hz), step, span and bend of the testbench's band law
+TYPICAL = (6.5e9, 0.10, 0.22, 1.0)
+NAMED = [
+    ("typical", TYPICAL, range(14, 19)),
+    ("slow", (5.2e9, 0.07, 0.21, 1.0), range(14, 19)),
+    ("fast", (9.2e9, 0.15, 0.24, 1.0), range(14, 19)),
+    ("narrow", (6.5e9, 0.10, 0.12, 1.0), range(14, 19)),
+    # tap 4 near the fast end, so the search keeps a band that the target lies below
+    ("step down", (4.8e9, 0.20, 0.15, 3.0), [14]),
+    ("step down", (4.7e9, 0.20, 0.15, 3.0), [16]),
+    # tap 4 near the slow end, and in the last case band 0 counted at the end of the search
+    ("step up", (6.1e9, 0.10, 0.06, 0.2), [15]),
+    ("step up", (8.1e9, 0.10, 0.04, 0.2), [17]),
+    ("step up", (4.5e9, 0.15, 0.15, 0.2), [15]),
+    # the target lies in the gap between two bands
+    ("gap", (8.2e9, 0.20, 0.04, 0.2), [14]),
+    ("gap", (4.8e9, 0.20, 0.04, 1.0), [14]),
+    ("above top", (3.0e9, 0.10, 0.22, 1.0), [16]),
+    ("below bottom", (20.0e9, 0.10, 0.22, 1.0), [14]),
+]
+SWEEP = [(top, step, span, 1.0) for top in np.linspace(5.0e9, 9.5e9, 7) for step, span in ((0.08, 0.2), (0.12, 0.25))]
+
+KEYS = ("band", "icode", "kv", "search", "tap0", "psel", "stepped", "lock", "loss", "cal_fail", "state", "ndiv",
+        "cycles")
+RESULT = re.compile(r"^result " + " ".join(rf"{key}=(?P<{key}>-?\d+)" for key in KEYS) + r"$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def tap_hz(law, band, tap):
+    top, step, span, bend = law
+    return top / (1.0 + step * band) * (1.0 - span * (tap / 7.0) ** bend)
+
+
+def table(law):
+    bands = range(trim.BANDS)
+    return tuple(np.array([tap_hz(law, b, tap) for b in bands]) for tap in (0, 7, SEARCH_TAP))
+
+
+def expected(law, n):
+    """Band the controller must end on, whether calibration fails, and whether a count sits within one of a threshold."""
+    f_fast, f_slow, f_middle = table(law)
+    target = n * FREF
+    searched = trim.search_band(f_fast, f_slow, target, f_middle)
+
+    counts = 32 * f_middle / target
+    ambiguous = 31 < counts[0] < 32
+    kept = 0
+    for bit in (8, 4, 2, 1):
+        ambiguous |= 31 < counts[kept | bit] < 32
+        if counts[kept | bit] >= 32:
+            kept |= bit
+    # The neighbour wins when its reading and the kept band's add up to more than 64
+    if counts[kept] >= 32 and kept < trim.BANDS - 1:
+        pair = counts[kept], counts[kept + 1]
+        ambiguous |= sum(np.floor(pair)) <= 64 < sum(np.ceil(pair))
+
+    fails = False
+    final = searched
+    try:
+        final = trim.window_band(trim.Bands(f_fast, f_slow, 0.0, 0.2), searched, target)
+    except trim.TrimError:
+        fails = True
+        if target > f_fast[searched] and searched > 0:
+            final = searched - 1
+        elif target < f_slow[searched] and searched < trim.BANDS - 1:
+            final = searched + 1
+    for band in {searched, final}:
+        ambiguous |= 63 < 64 * f_fast[band] / target < 64 or 64 < 64 * f_slow[band] / target < 65
+    return searched, final, fails, bool(ambiguous)
+
+
+# SIMULATION
+
+def build(folder):
+    image = Path(folder) / "ctl_check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES], check=True)
+    return image
+
+
+def simulate(image, *arguments):
+    run = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True, text=True, timeout=120)
+    if run.returncode != 0:
+        raise CheckError(f"vvp exited with {run.returncode}: {run.stderr.strip()}")
+    return run.stdout.splitlines()
+
+
+def result(lines):
+    for line in lines:
+        match = RESULT.match(line.strip())
+        if match:
+            return {key: int(value) for key, value in match.groupdict().items()}
+    raise CheckError("no result line")
+
+
+def law_arguments(law, n, *extra):
+    top, step, span, bend = law
+    return [f"+top_hz={top}", f"+step={step}", f"+span={span}", f"+bend={bend}", f"+ndiv={n}"] + list(extra)
+
+
+def half_up(numerator, denominator):
+    return (2 * numerator + denominator) // (2 * denominator)
+
+
+# CHECKS
+
+def check_rules(image):
+    misses = []
+    seen = 0
+    for line in simulate(image, "+rules"):
+        words = line.split()
+        if words[:1] == ["code"]:
+            delta, code = int(words[1]), int(words[2])
+            seen += 1
+            if code != trim.pick_icode(delta):
+                misses.append(f"delta {delta}: icode {code}, pick_icode {trim.pick_icode(delta)}")
+        elif words[:1] == ["tap"]:
+            above, delta, tap = int(words[1]), int(words[2]), int(words[3])
+            seen += 1
+            if tap != min(half_up(7 * above, delta), 7):
+                misses.append(f"preset tap for {above} of {delta}: {tap}")
+    if seen != 1023 + sum(delta + 1 for delta in range(1, 256)):
+        misses.append(f"rule lines read: {seen}")
+    return misses
+
+
+def check_case(image, law, n):
+    searched, band, fails, ambiguous = expected(law, n)
+    row = result(simulate(image, *law_arguments(law, n)))
+    f_fast, f_slow, _ = table(law)
+    target = n * FREF
+    misses = []
+    if row["ndiv"] != n:
+        misses.append(f"ndiv reads {row['ndiv']}")
+
+    if fails:
+        if ambiguous and row["state"] == LOCKED:
+            return row, ambiguous, misses
+        if not (row["cal_fail"] == 1 and row["state"] == FAIL and row["lock"] == 0):
+            misses.append(f"expected cal_fail, got {row}")
+        if row["band"] != band and not ambiguous:
+            misses.append(f"failed on band {row['band']}, expected {band}")
+        return row, ambiguous, misses
+
+    if ambiguous:
+        if abs(row["band"] - band) > 1 or not f_slow[row["band"]] <= target <= f_fast[row["band"]]:
+            misses.append(f"band {row['band']} does not reach the target (expected {band})")
+    else:
+        if row["band"] != band:
+            misses.append(f"band {row['band']}, expected {band}")
+        if row["stepped"] != (band != searched):
+            misses.append(f"trim stepped {row['stepped']}, search expected on {searched}")
+    if not (row["lock"] == 1 and row["state"] == LOCKED and row["cal_fail"] == 0):
+        misses.append(f"not locked: {row}")
+    low, high = trim.delta_counts(f_fast[row["band"]], f_slow[row["band"]], n, FREF)
+    if not low <= row["kv"] <= high:
+        misses.append(f"kv_count {row['kv']} outside {low} to {high}")
+    if row["kv"] <= 0 or row["icode"] != trim.pick_icode(row["kv"]):
+        misses.append(f"icode {row['icode']} for delta {row['kv']}")
+    if row["psel"] != min(half_up(7 * (row["tap0"] - 64), row["kv"]), 7):
+        misses.append(f"preset tap {row['psel']} for tap 0 count {row['tap0']} and delta {row['kv']}")
+    return row, ambiguous, misses
+
+
+def check_burst(image, flags, lost):
+    row = result(simulate(image, *law_arguments(TYPICAL, 16, f"+burst={flags}")))
+    if row["loss"] == lost and row["lock"] == 1 and row["state"] == LOCKED:
+        return []
+    return [f"{flags} flag cycles: loss_of_lock {row['loss']}, lock {row['lock']}, state {row['state']}"]
+
+
+def check_registers(image):
+    lines = simulate(image, *law_arguments(TYPICAL, 16, "+registers=1"))
+    errors = [line for line in lines if line.startswith("register miss")]
+    summary = [line for line in lines if line.startswith("registers errors=")]
+    if summary != ["registers errors=0"]:
+        errors.append(f"register summary: {summary}")
+    return errors
+
+
+def main():
+    failures = 0
+    strict = 0
+
+    def report(name, misses, note=""):
+        nonlocal failures
+        failures += bool(misses)
+        print(f"{name:32s} {'ok' if not misses else 'FAIL'} {note}")
+        for miss in misses:
+            print(f"    {miss}")
+
+    with tempfile.TemporaryDirectory() as folder:
+        image = build(folder)
+        report("rules", check_rules(image))
+
+        cases = [(name, law, n) for name, law, ns in NAMED for n in ns]
+        cases += [(f"sweep {law[0] / 1e9:.2f} GHz {law[1]}", law, n) for law in SWEEP for n in range(14, 19)]
+        for name, law, n in cases:
+            row, ambiguous, misses = check_case(image, law, n)
+            strict += not ambiguous
+            note = f"band {row['band']} kv {row['kv']} icode {row['icode']} psel {row['psel']} " \
+                   f"stepped {row['stepped']} state {row['state']} after {row['cycles']} cycles" + \
+                   (" (a count at a threshold)" if ambiguous else "")
+            report(f"{name} N={n}", misses, note)
+
+        report("three flag cycles keep lock", check_burst(image, 3, 0))
+        report("four flag cycles drop lock", check_burst(image, 4, 1))
+        report("registers", check_registers(image))
+
+    print(f"strict band checks = {strict}")
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

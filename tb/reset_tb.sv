@@ -1,0 +1,84 @@
+// Reset test of saiga_ctl: counts output bits that are unknown during and after reset.
+`timescale 1ps / 1ps
+
+module reset_tb;
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n;
+  logic       div_clk = 1'b0;
+  logic       lead = 1'b0;
+  logic       lag = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic [3:0] band;
+  logic [4:0] icode;
+  logic [4:0] ndiv;
+  logic       div_rst;
+  logic [2:0] psel;
+  logic       pre_vc;
+  logic       pre_fil;
+  logic       loop_en;
+  logic       lock;
+
+  saiga_ctl dut (
+    .ref_clk, .rst_n, .div_clk, .lead, .lag, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .lock
+  );
+
+  // The divider runs through the whole test, reset included, at a period
+  // unrelated to ref_clk
+  always #2000 ref_clk = ~ref_clk;
+  always #1613 div_clk = ~div_clk;
+
+  // UNKNOWN BITS
+  // A bit counts once, whichever sample first finds it unknown
+  logic [7:0]  rdata_seen [8];
+  logic [22:0] outputs_seen;
+
+  function automatic logic [22:0] unknown_bits(input logic [22:0] value);
+    logic [22:0] bits;
+    for (int i = 0; i < 23; i++)
+      bits[i] = $isunknown(value[i]);
+    return bits;
+  endfunction
+
+  task automatic sample();
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = 3'(address);
+      #1;
+      for (int i = 0; i < 8; i++)
+        if ($isunknown(reg_rdata[i])) rdata_seen[address][i] = 1'b1;
+    end
+    outputs_seen |= unknown_bits({band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, lock});
+  endtask
+
+  int total;
+
+  initial begin
+    outputs_seen = '0;
+    for (int address = 0; address < 8; address++) rdata_seen[address] = '0;
+
+    // Reset goes low before the first clock edge. A clock edge with reset_n
+    // unknown would run the state decoder's default branch, which loads
+    // several registers and would hide a missing reset value.
+    #1 rst_n = 1'b0;
+    repeat (4) @(negedge ref_clk);
+    sample();
+
+    rst_n = 1'b1;
+    @(negedge ref_clk);
+    sample();
+    repeat (4) @(negedge ref_clk);
+    sample();
+    repeat (40) @(negedge ref_clk);
+    sample();
+
+    total = $countones(outputs_seen);
+    for (int address = 0; address < 8; address++) total += $countones(rdata_seen[address]);
+    $display("reset_unknowns = %0d", total);
+    $finish(0);
+  end
+
+endmodule
