@@ -184,11 +184,26 @@ def check_case(image, law, n):
     return row, ambiguous, misses
 
 
+def check_reset(image, law, n, cycles):
+    searched, band, fails, ambiguous = expected(law, n)
+    row = result(simulate(image, *law_arguments(law, n, f"+reset_at={cycles}")))
+    if row["state"] == LOCKED and row["lock"] == 1 and row["ndiv"] == n and (row["band"] == band or ambiguous):
+        return []
+    return [f"after a reset {cycles} cycles in: {row}, expected lock on band {band}"]
+
+
 def check_burst(image, flags, lost):
     row = result(simulate(image, *law_arguments(TYPICAL, 16, f"+burst={flags}")))
     if row["loss"] == lost and row["lock"] == 1 and row["state"] == LOCKED:
         return []
     return [f"{flags} flag cycles: loss_of_lock {row['loss']}, lock {row['lock']}, state {row['state']}"]
+
+
+def check_stuck(image, flags, state, cal_fail):
+    row = result(simulate(image, *law_arguments(TYPICAL, 16, f"+stuck={flags}")))
+    if row["state"] == state and row["cal_fail"] == cal_fail and row["lock"] == 1:
+        return []
+    return [f"{flags} flag cycles after closing: {row}"]
 
 
 def check_registers(image):
@@ -207,7 +222,7 @@ def main():
     def report(name, misses, note=""):
         nonlocal failures
         failures += bool(misses)
-        print(f"{name:32s} {'ok' if not misses else 'FAIL'} {note}")
+        print(f"{name:36s} {'ok' if not misses else 'FAIL'} {note}")
         for miss in misses:
             print(f"    {miss}")
 
@@ -225,8 +240,12 @@ def main():
                    (" (a count at a threshold)" if ambiguous else "")
             report(f"{name} N={n}", misses, note)
 
+        for cycles in (40, 100, 200, 400):
+            report(f"reset {cycles} cycles in", check_reset(image, NAMED[1][1], 15, cycles))
         report("three flag cycles keep lock", check_burst(image, 3, 0))
         report("four flag cycles drop lock", check_burst(image, 4, 1))
+        report("flags for 200 cycles, then lock", check_stuck(image, 200, LOCKED, 0))
+        report("flags for 300 cycles, lock in fail", check_stuck(image, 300, FAIL, 1))
         report("registers", check_registers(image))
 
     print(f"strict band checks = {strict}")

@@ -14,6 +14,8 @@ module ctl_check;
   int  ndiv_start = 16;
   int  flag_burst = 0;                  // flag cycles forced once after lock
   int  check_registers = 0;
+  int  reset_at = 0;                    // cycles after the start at which reset is pulsed again
+  int  stuck = 0;                       // flag cycles forced once the loop closes
   real ref_period_ps = 4000.0;
 
   logic       ref_clk = 1'b0;
@@ -87,6 +89,9 @@ module ctl_check;
   always @(posedge ref_clk) begin
     if (lock && !burst_done && flag_burst > 0) begin
       burst_left <= flag_burst;
+      burst_done <= 1'b1;
+    end else if (loop_en && !burst_done && stuck > 0) begin
+      burst_left <= stuck;
       burst_done <= 1'b1;
     end else if (burst_left > 0) begin
       burst_left <= burst_left - 1;
@@ -194,6 +199,8 @@ module ctl_check;
     void'($value$plusargs("ndiv=%d", ndiv_start));
     void'($value$plusargs("burst=%d", flag_burst));
     void'($value$plusargs("registers=%d", check_registers));
+    void'($value$plusargs("reset_at=%d", reset_at));
+    void'($value$plusargs("stuck=%d", stuck));
 
     if ($test$plusargs("rules")) begin
       for (int delta = 1; delta < 1024; delta++)
@@ -212,11 +219,20 @@ module ctl_check;
     repeat (3) @(posedge ref_clk);
     if (ndiv_start != 16) write_register(3'd1, 8'(ndiv_start));
 
+    if (reset_at > 0) begin
+      repeat (reset_at) @(posedge ref_clk);
+      @(negedge ref_clk) rst_n = 1'b0;
+      repeat (3) @(posedge ref_clk);
+      @(negedge ref_clk) rst_n = 1'b1;
+      repeat (3) @(posedge ref_clk);
+      if (ndiv_start != 16) write_register(3'd1, 8'(ndiv_start));
+    end
+
     wait_lock(2000);
     cycles_to_lock = cycles;
 
     // Let a flag burst run out and the loop settle before reading back
-    repeat (flag_burst > 0 ? 400 : 40) @(posedge ref_clk);
+    repeat (flag_burst > 0 || stuck > 0 ? 400 : 40) @(posedge ref_clk);
     read_register(3'd4, status);
     read_register(3'd5, kv);
     read_register(3'd6, search);
