@@ -189,3 +189,98 @@ def run(fref, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, error, cycles, ref_s
 
     errors = np.array(div_edges[:cycles]) - np.array(ref_edges[:cycles])
     return errors, np.array(vcs)
+
+
+class Stepper:
+    """The loop of run(), advanced one span at a time so that a controller can act between spans.
+
+    needed is the number of oscillator cycles left to the next divider edge,
+    and up and down are the PFD's outputs. The attributes n, i_up, i_dn,
+    tuning and offset may change between spans. A span may hold one reference
+    edge. Filter and phase are carried exactly from span to span, so a run of
+    spans gives the same edges as run().
+    """
+
+    def __init__(self, n, i_up, i_dn, r, c1, c2, tuning, v_ctl, v_x, needed, reset_width=0.0, step=1e-12,
+                 start=0.0, edge_charge=0.0):
+        self.n = _positive("n", n)
+        self.i_up, self.i_dn = _positive("i_up", i_up), _positive("i_dn", i_dn)
+        self.filter = Filter(_positive("r", r), _positive("c1", c1), _positive("c2", c2))
+        self.reset_width = _positive("reset_width", reset_width, True)
+        self.oscillator = Oscillator(tuning, 0.0, _positive("step", step))
+        self.v_ctl, self.v_x, self.t, self.edge_charge = (float(x) for x in (v_ctl, v_x, start, edge_charge))
+        self.needed = _positive("needed", needed, True)
+        if not all(math.isfinite(x) for x in (self.v_ctl, self.v_x, self.t, self.edge_charge)):
+            raise CycleError("start state, time and edge charge must be finite")
+        self.up = self.down = False
+        self.reset_at = None
+
+    @property
+    def tuning(self):
+        return self.oscillator.tuning
+
+    @tuning.setter
+    def tuning(self, curve):
+        self.oscillator.tuning = curve
+
+    @property
+    def offset(self):
+        return self.oscillator.offset
+
+    @offset.setter
+    def offset(self, value):
+        self.oscillator.offset = float(value)
+
+    def advance(self, stop, reference=None):
+        """Runs from the present time to stop, with a reference edge at reference; returns the divider edges."""
+        if not (math.isfinite(stop) and stop >= self.t):
+            raise CycleError(f"span end {stop} lies before the present time {self.t}")
+        if reference is not None and not self.t <= reference <= stop:
+            raise CycleError(f"reference edge {reference} lies outside the span {self.t} to {stop}")
+        filt, osc = self.filter, self.oscillator
+        edges = []
+
+        for _ in range(MAX_EVENTS):
+            current = self.i_dn * self.down - self.i_up * self.up
+            later = min(math.inf if reference is None else reference,
+                        math.inf if self.reset_at is None else self.reset_at, stop)
+
+            # divider edge before the next fixed event
+            divider, gained = math.inf, 0.0
+            if later > self.t:
+                ends, phase = osc.cycles(filt, self.v_ctl, self.v_x, current, later - self.t)
+                if phase[-1] >= self.needed:
+                    k = int(np.searchsorted(phase, self.needed))
+                    v_a, v_b = filt.advance(self.v_ctl, self.v_x, current, ends[k - 1])
+                    divider = self.t + ends[k - 1] + osc.cross(filt, v_a, v_b, current, 0.0,
+                                                               self.needed - phase[k - 1])
+                    divider = min(divider, later)
+                else:
+                    gained = phase[-1]
+            when = min(later, divider)
+
+            # advance to the event
+            self.needed = 0.0 if when == divider else self.needed - gained
+            self.v_ctl, self.v_x = filt.advance(self.v_ctl, self.v_x, current, when - self.t)
+            self.t = when
+
+            # PFD
+            if when == divider:
+                edges.append(when)
+                self.needed = self.n
+                self.down = True
+            elif self.reset_at is not None and when == self.reset_at:
+                self.up = self.down = False
+                self.reset_at = None
+            elif reference is not None and when == reference:
+                reference = None
+                self.v_ctl += self.edge_charge / filt.c2
+                self.up = True
+            else:
+                return edges
+            if self.up and self.down and self.reset_at is None:
+                self.reset_at = self.t + self.reset_width
+                if self.reset_width == 0:
+                    self.up = self.down = False
+                    self.reset_at = None
+        raise CycleError(f"span did not finish within {MAX_EVENTS} events")

@@ -171,3 +171,62 @@ def test_bad_input(change):
     values.update(change)
     with pytest.raises(cycle.CycleError):
         run(**values)
+
+
+# STEPPER
+
+def stepped(cycles, error, tuning=curved, reset_width=0.0, step=1e-12, shift=None):
+    """Divider edges less reference edges from the stepper, one reference period a span, divider first."""
+    shift = np.zeros(cycles + 1) if shift is None else shift
+    stepper = cycle.Stepper(N, ICP, ICP, FILTER.r, FILTER.c1, FILTER.c2, tuning, LOCK, LOCK, N,
+                            reset_width=reset_width, step=step, start=error)
+    stepper.down = True
+    edges = [error]
+    times = np.arange(cycles + 1) * PERIOD + shift[:cycles + 1]
+    edges += stepper.advance(times[0])
+    vcs = []
+    for k in range(cycles):
+        vcs.append(stepper.v_ctl)
+        edges += stepper.advance(times[k + 1], reference=times[k])
+    return np.array(edges[:cycles]) - times[:cycles], np.array(vcs)
+
+
+@pytest.mark.parametrize("width", [0.0, 60e-12])
+def test_stepper_matches_the_whole_run(width):
+    whole, whole_vc = run(48, -150e-12, tuning=curved, reset_width=width)
+    spans, spans_vc = stepped(48, -150e-12, reset_width=width)
+    assert np.max(np.abs(whole - spans)) < 1e-15
+    assert np.max(np.abs(whole_vc - spans_vc)) < 1e-12
+    assert abs(whole[-1]) < 0.3 * 150e-12  # the loop pulls in, so the comparison is not of two idle runs
+
+
+def test_stepper_follows_a_reference_step():
+    shift = np.where(np.arange(40) >= 4, 40e-12, 0.0)
+    whole, _ = run(36, -1e-13, ref_shift=shift)
+    spans, _ = stepped(36, -1e-13, tuning=linear, shift=shift)
+    assert np.max(np.abs(whole - spans)) < 1e-15
+    assert spans[4] == pytest.approx(-40e-12 - 1e-13, abs=2e-12)
+
+
+def test_stepper_gives_no_edge_before_its_count():
+    stepper = cycle.Stepper(N, ICP, ICP, FILTER.r, FILTER.c1, FILTER.c2, linear, LOCK, LOCK, N)
+    assert stepper.advance(0.5 * N / F0) == []
+    edges = stepper.advance(1.25 * N / F0)
+    assert edges == [pytest.approx(N / F0, abs=1e-16)]
+    assert stepper.down and not stepper.up
+
+
+@pytest.mark.parametrize("change", [dict(stop=-1e-9), dict(stop=1e-9, reference=2e-9), dict(stop=float("nan"))])
+def test_stepper_bad_span(change):
+    stepper = cycle.Stepper(N, ICP, ICP, FILTER.r, FILTER.c1, FILTER.c2, linear, LOCK, LOCK, N)
+    with pytest.raises(cycle.CycleError):
+        stepper.advance(**change)
+
+
+@pytest.mark.parametrize("change", [dict(n=0), dict(i_up=-1e-6), dict(needed=-1.0), dict(v_ctl=float("nan"))])
+def test_stepper_bad_start(change):
+    values = dict(n=N, i_up=ICP, i_dn=ICP, r=FILTER.r, c1=FILTER.c1, c2=FILTER.c2, tuning=linear, v_ctl=LOCK,
+                  v_x=LOCK, needed=N)
+    values.update(change)
+    with pytest.raises(cycle.CycleError):
+        cycle.Stepper(**values)
