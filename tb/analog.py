@@ -1,0 +1,358 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import cycle, trim
+
+# PFD, PUMP AND PRESET PATH
+LEAD_LAG_THRESHOLD = 30e-12  # the flags set between 27 and 33 ps of phase error at tt
+FLAG_DELAY = 20e-12  # flag flip-flop clock to output
+VC_TAU = 2e-9  # vpre into the ring's gates alone, with the filter switched off
+COMPLIANCE = 0.1  # V beyond the window at which the pump runs out of headroom
+TUNING_MARGIN = 0.05  # V beyond the window over which f(vc) is extended
+STEP = 10e-12  # longest quadrature interval of the oscillator's phase
+GRID = 1e-12  # phase grid of a span with the loop open
+PRESET_STEP = 50e-12  # integration step of the precharge buffer
+BANDS = trim.BANDS
+TAPS = 8
+
+KEYS = ("corner", "source", "vdd", "fref", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning", "iu",
+        "up_to_down", "r", "c1", "c2", "reset_width", "preset_slew", "preset_natural", "preset_damping")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    source: str
+    vdd: float
+    fref: float
+    f_tap0: np.ndarray  # Hz, per band
+    f_tap7: np.ndarray
+    taps: np.ndarray  # V, tap 0 to tap 7
+    tuning: dict  # band: (vc row, f row), measured in the window
+    iu: float  # A, pump unit
+    up_to_down: float
+    r: float
+    c1: float
+    c2: float
+    reset_width: float  # s
+    preset_slew: float  # V/s, vpre driving the filter
+    preset_natural: float  # rad/s
+    preset_damping: float
+
+
+def _number(data, key, positive=True):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{key} must be a finite number, got {value!r}")
+    if positive and value <= 0:
+        raise ParameterError(f"{key} must be positive, got {value}")
+    return float(value)
+
+
+def _row(data, key, size=None):
+    try:
+        values = np.asarray(data[key], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"{key} is not a row of numbers") from error
+    if values.ndim != 1 or (size is not None and values.size != size) or values.size == 0:
+        raise ParameterError(f"{key} must hold {size or 'some'} numbers, got shape {values.shape}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ParameterError(f"{key} holds a value that is not positive and finite")
+    return values
+
+
+def parameters(data):
+    """Checked parameter set from a dict in the layout of tests/cases/logic_params_*.json."""
+    if not isinstance(data, dict):
+        raise ParameterError("a parameter set must be a JSON object")
+    missing = [key for key in KEYS if key not in data]
+    unknown = sorted(set(data) - set(KEYS))
+    if missing or unknown:
+        raise ParameterError(f"parameter set: missing {missing}, unknown {unknown}")
+    for key in ("corner", "source"):
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise ParameterError(f"{key} must be a non-empty string")
+
+    f_tap0, f_tap7 = _row(data, "band_f_tap0", BANDS), _row(data, "band_f_tap7", BANDS)
+    taps = _row(data, "tap_vc", TAPS)
+    if np.any(f_tap0 <= f_tap7):
+        raise ParameterError("a band is not faster at tap 0 than at tap 7")
+    if np.any(np.diff(f_tap0) >= 0) or np.any(np.diff(f_tap7) >= 0):
+        raise ParameterError("the bands do not slow from code 0 to code 15")
+    if np.any(np.diff(taps) <= 0):
+        raise ParameterError("tap_vc must rise from tap 0 to tap 7")
+
+    raw = data["band_tuning"]
+    if not isinstance(raw, dict) or not raw:
+        raise ParameterError("band_tuning must map a band to its (vc, f) points")
+    tuning = {}
+    for name, points in raw.items():
+        try:
+            band = int(name)
+            vc, f = (np.asarray(row, dtype=float) for row in points)
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"band_tuning[{name!r}] must be a band and two rows") from error
+        if not 0 <= band < BANDS or vc.ndim != 1 or vc.shape != f.shape or vc.size < 3 or \
+                np.unique(vc).size != vc.size or not np.all(np.isfinite(vc)) or not np.all(np.isfinite(f)) \
+                or np.any(f <= 0):
+            raise ParameterError(f"band_tuning[{name!r}] needs three or more distinct vc with positive f")
+        tuning[band] = (vc, f)
+
+    values = {key: _number(data, key) for key in ("vdd", "fref", "iu", "up_to_down", "r", "c1", "c2",
+                                                   "preset_slew", "preset_natural", "preset_damping")}
+    values["reset_width"] = _number(data, "reset_width", positive=False)
+    if values["reset_width"] < 0:
+        raise ParameterError("reset_width must not be negative")
+    return Parameters(data["corner"], data["source"], f_tap0=f_tap0, f_tap7=f_tap7, taps=taps, tuning=tuning,
+                      **values)
+
+
+def load(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ParameterError(f"cannot read the parameter set {path}: {error}") from error
+    return parameters(data)
+
+
+# RING
+
+class Ring:
+    """Ring frequency against band and vc.
+
+    The band table gives each band's ends at tap 0 and tap 7. Between them the
+    curve takes the shape of a quadratic through the measured tuning points of
+    the nearest measured band, f = f0 + (f7 - f0)·s(x) with x from 0 at tap 0
+    to 1 at tap 7 and s(x) = a·x² + (1 - a)·x. Beyond the window the curve runs
+    on straight with the end slopes, and it is flat past TUNING_MARGIN.
+    """
+
+    def __init__(self, params):
+        self.f_tap0, self.f_tap7 = params.f_tap0, params.f_tap7
+        self.low, self.high = float(params.taps[0]), float(params.taps[-1])
+        self.span = self.high - self.low
+        bends = {}
+        for band, (vc, f) in params.tuning.items():
+            x = (vc - self.low) / self.span
+            fit = np.polyfit(x, f, 2)
+            ends = np.polyval(fit, [0.0, 1.0])
+            if ends[1] >= ends[0]:
+                raise ParameterError(f"band {band}'s tuning points do not fall from tap 0 to tap 7")
+            bends[band] = fit[0] / (ends[1] - ends[0])
+            if abs(bends[band]) > 1:
+                raise ParameterError(f"band {band}'s tuning curve turns inside the window")
+        measured = np.array(sorted(bends))
+        self.bend = np.array([bends[int(measured[np.argmin(np.abs(measured - band))])] for band in range(BANDS)])
+
+    @staticmethod
+    def shape(x, a):
+        inside = a * x * x + (1 - a) * x
+        below = (1 - a) * x
+        above = 1 + (1 + a) * (x - 1)
+        return np.where(x < 0, below, np.where(x > 1, above, inside))
+
+    def frequency(self, band, vc):
+        margin = TUNING_MARGIN / self.span
+        x = np.clip((np.asarray(vc, dtype=float) - self.low) / self.span, -margin, 1 + margin)
+        return self.f_tap0[band] + (self.f_tap7[band] - self.f_tap0[band]) * self.shape(x, self.bend[band])
+
+    def curve(self, band):
+        return lambda vc: self.frequency(band, vc)
+
+
+# PRESET PATH
+
+def preset_response(v, rate, target, span, slew, natural, damping, step=PRESET_STEP):
+    """vpre while it drives the filter: times, voltages over span (s) and the rate (V/s) at the end.
+
+    The precharge buffer answers a tap change as a second-order system whose
+    rate of change cannot exceed slew. It slews over most of a large step and
+    then rings about the tap.
+    """
+    count = max(1, math.ceil(span / step))
+    dt = span / count
+    values = np.empty(count + 1)
+    values[0] = v
+    for k in range(count):
+        pull = natural * natural * (target - v) - 2 * damping * natural * rate
+        rate = min(max(rate + pull * dt, -slew), slew)
+        v += rate * dt
+        values[k + 1] = v
+    return np.linspace(0.0, span, count + 1), values, rate
+
+
+@dataclass(frozen=True)
+class Controls:
+    band: int
+    icode: int
+    ndiv: int
+    div_rst: int
+    psel: int
+    pre_vc: int
+    pre_fil: int
+    loop_en: int
+
+
+# LOOP
+
+class AnalogModel:
+    """The analog loop as the controller sees it, advanced one reference period at a time.
+
+    span() takes the controller's outputs as they stand after a reference edge
+    and returns the div_clk, lead and lag changes up to the next edge. With
+    loop_en high and both preset switches off, the PFD, pump, filter and ring
+    run in the cycle model. Otherwise vpre moves toward the selected tap, as
+    preset_response() while it drives the filter and with VC_TAU while it
+    drives vc alone, and a filter that nothing drives holds its charge. The
+    divider leaves reset with start_phase·N ring cycles already counted.
+    """
+
+    def __init__(self, params, start_phase=0.0):
+        if not 0 <= start_phase < 1:
+            raise ParameterError(f"start_phase must lie in [0, 1), got {start_phase}")
+        self.params = params
+        self.ring = Ring(params)
+        self.start_phase = start_phase
+        middle = float(params.taps[4])
+        self.vpre = self.vc = self.v_ctl = self.v_x = middle  # settled on the reset outputs
+        self.rate = 0.0
+        self.plates_driven = True
+        self.held = True
+        self.needed = 0.0
+        self.stepper = None
+        self.up = self.down = False
+        self.t_up = self.t_down = 0.0
+        self.error = math.nan  # divider less reference edge of the last PFD reset
+        self.div_edges = 0
+        self.pending = []
+
+    def pump(self, icode):
+        icp = (trim.BASE_UNITS + icode) * self.params.iu
+        ratio = self.params.up_to_down
+        return 2 * icp * ratio / (1 + ratio), 2 * icp / (1 + ratio)
+
+    def span(self, start, stop, controls):
+        """Events (time, signal, value) from the reference edge at start to the next one at stop."""
+        if not stop > start:
+            raise ParameterError(f"span {start} to {stop} is empty")
+        p = self.params
+        curve = self.ring.curve(controls.band)
+        edges = []
+
+        # DIVIDER RESET
+        if controls.div_rst:
+            if not self.held:
+                self.pending = [event for event in self.pending if event[1] != "div_clk"]
+                self.pending.append((start + FLAG_DELAY, "div_clk", 0))
+            self.held = True
+            self.stepper = None
+        elif self.held:
+            self.held = False
+            self.needed = controls.ndiv * (1 - self.start_phase)
+
+        plates = bool(controls.pre_fil or (controls.loop_en and controls.pre_vc))
+        drives_vc = bool(controls.pre_vc or (controls.loop_en and controls.pre_fil))
+        target = float(p.taps[controls.psel])
+
+        if controls.loop_en and not plates and not drives_vc and not self.held:
+            # CLOSED LOOP
+            i_up, i_dn = self.pump(controls.icode)
+            if self.stepper is None:
+                self.stepper = cycle.Stepper(controls.ndiv, i_up, i_dn, p.r, p.c1, p.c2, curve, self.v_ctl,
+                                             self.v_x, self.needed, reset_width=p.reset_width, step=STEP,
+                                             start=start)
+                self.stepper.up, self.stepper.down = self.up, self.down
+            stepper = self.stepper
+            stepper.n, stepper.i_up, stepper.i_dn, stepper.tuning = controls.ndiv, i_up, i_dn, curve
+            edges = stepper.advance(stop, reference=start)
+            low, high = p.taps[0] - COMPLIANCE, p.taps[-1] + COMPLIANCE
+            stepper.v_ctl, stepper.v_x = (float(np.clip(v, low, high)) for v in (stepper.v_ctl, stepper.v_x))
+            self.v_ctl, self.v_x, self.vc, self.needed = stepper.v_ctl, stepper.v_x, stepper.v_ctl, stepper.needed
+            self.vpre, self.rate = target, 0.0
+        else:
+            # PRESET PATH OR HOLD
+            self.stepper = None
+            length = stop - start
+            if plates and not self.plates_driven:
+                self.vpre, self.rate = (p.c2 * self.v_ctl + p.c1 * self.v_x) / (p.c1 + p.c2), 0.0
+            if plates:
+                times, values, self.rate = preset_response(self.vpre, self.rate, target, length, p.preset_slew,
+                                                           p.preset_natural, p.preset_damping)
+            else:
+                times = np.linspace(0.0, length, 65)
+                values = target + (self.vpre - target) * np.exp(-times / VC_TAU)
+                self.rate = 0.0
+            if drives_vc:
+                self.vc = self.vpre
+            if not self.held:
+                grid = np.linspace(0.0, length, max(2, math.ceil(length / GRID)) + 1)
+                vc = np.interp(grid, times, values) if drives_vc else np.full(grid.size, self.vc)
+                edges = [start + t for t in self._open_edges(grid, curve(vc), controls.ndiv)]
+            self.vpre = float(values[-1])
+            if drives_vc:
+                self.vc = self.vpre
+            if plates:
+                self.v_ctl = self.v_x = self.vpre
+        self.plates_driven = plates
+
+        events = self.pfd_flags(start, stop, edges)
+        half = 0.5 * controls.ndiv / float(curve(np.array([self.vc]))[0])
+        for edge in edges:
+            self.div_edges += 1
+            events += [(edge, "div_clk", 1), (edge + half, "div_clk", 0)]
+
+        events += self.pending
+        now = sorted((event for event in events if event[0] < stop), key=lambda event: event[0])
+        self.pending = [event for event in events if event[0] >= stop]
+        return now
+
+    def _open_edges(self, grid, frequency, n):
+        """Divider edges (s after the span's start) from the ring's frequency on a time grid."""
+        phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(grid))])
+        if phase[-1] < self.needed:
+            self.needed -= phase[-1]
+            return []
+        targets = self.needed + n * np.arange(int((phase[-1] - self.needed) // n) + 1)
+        self.needed = float(targets[-1] + n - phase[-1])
+        return list(np.interp(targets, phase, grid))
+
+    def pfd_flags(self, start, stop, edges):
+        """lead and lag as the PFD's flip-flops sample them, from the reference edge at start and the divider's edges.
+
+        A flag is sampled LEAD_LAG_THRESHOLD after its own pulse rises (past the
+        reset width), so it is set when the other input comes later than that.
+        """
+        sample = self.params.reset_width + LEAD_LAG_THRESHOLD + FLAG_DELAY
+        events = []
+        if self.down:
+            self.up = self.down = False
+            self.error = self.t_down - start
+            events.append((start + sample, "lead", 0))
+        elif not self.up:
+            self.up, self.t_up = True, start
+            late = not edges or edges[0] > start + LEAD_LAG_THRESHOLD
+            events.append((start + sample, "lead", int(late)))
+        for edge in edges:
+            if self.up:
+                self.up = self.down = False
+                self.error = edge - self.t_up
+                events.append((edge + sample, "lag", 0))
+            elif not self.down:
+                self.down, self.t_down = True, edge
+                events.append((edge + sample, "lag", int(stop - edge > LEAD_LAG_THRESHOLD)))
+        return events
+
+
+# EXPECTED COUNTS
+
+def exact_count(ring, band, vc, n, fref, cycles):
+    """Divider cycles in a window of cycles reference periods at a steady vc, before the counter reads it."""
+    return cycles * float(ring.frequency(band, vc)) / (n * fref)

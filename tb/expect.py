@@ -1,0 +1,190 @@
+import itertools
+
+import numpy as np
+
+from model import trim
+from tb import analog
+
+START, SEARCH, TRIM, PRESET, CLOSE, ACQUIRE, LOCKED, FAIL = range(8)
+SEARCH_CYCLES = 32
+TRIM_CYCLES = trim.TAP_CYCLES
+SEARCH_TAP = 4
+CLEAN_FLAGS = (16, 2)  # records before the lock's edge whose flags must be clear, first and last
+
+
+def exact_counts(ring, tap_vc, n, fref, cycles):
+    """Count of every band at one vc over cycles reference periods, before the counter reads it."""
+    return np.array([analog.exact_count(ring, band, tap_vc, n, fref, cycles) for band in range(trim.BANDS)])
+
+
+def search_trials(records):
+    """(band, count) for each band that the search counted, in order, from the records of one sequence.
+
+    search_count changes on the edge that leaves a band, so each band's count
+    is the value in the record after its last one.
+    """
+    trials = []
+    for before, after in zip(records, records[1:]):
+        if before.state == SEARCH and (after.state != SEARCH or after.controls.band != before.controls.band):
+            trials.append((before.controls.band, after.search_count))
+    return trials
+
+
+def search_path(counts):
+    """Bands a binary search visits for counts indexed by band, with band 0 added when it ends there."""
+    band, path = 0, []
+    for bit in (8, 4, 2, 1):
+        path.append(band | bit)
+        if counts[band | bit] >= SEARCH_CYCLES:
+            band |= bit
+    if band == 0:
+        path.append(0)
+    return path
+
+
+def searched_band(ring, trials, n, fref, taps):
+    """The band model.trim.search_band keeps with the counts read in place of frequencies, and its path.
+
+    Bands the search did not count take their exact counts at the search tap,
+    which only matter when the controller visited other bands than a binary
+    search would.
+    """
+    counts = exact_counts(ring, taps[SEARCH_TAP], n, fref, SEARCH_CYCLES)
+    for band, count in trials:
+        counts[band] = count
+    if np.any(counts <= 0):
+        raise trim.TrimError(f"a search count is zero or negative: {trials}")
+    band = trim.search_band(ring.f_tap0, ring.f_tap7, float(SEARCH_CYCLES), f_middle=counts)
+    return band, search_path(counts)
+
+
+def trim_outcomes(ring, band, n, fref, taps):
+    """Bands the trim may end on from band, None for cal_fail, over both readings of each edge count.
+
+    model.trim.window_band runs on counts in place of frequencies with 64 as
+    the target, for every floor and ceiling reading of the band's and its
+    neighbours' counts at tap 0 and tap 7.
+    """
+    fast = exact_counts(ring, taps[0], n, fref, TRIM_CYCLES)
+    slow = exact_counts(ring, taps[-1], n, fref, TRIM_CYCLES)
+    bands = [b for b in (band - 1, band, band + 1) if 0 <= b < trim.BANDS]
+    choices = [list(itertools.product(trim.readings(fast[b]), trim.readings(slow[b]))) for b in bands]
+    outcomes = set()
+    for choice in itertools.product(*choices):
+        f_fast, f_slow = fast.copy(), slow.copy()
+        for b, (count0, count7) in zip(bands, choice):
+            f_fast[b], f_slow[b] = count0, count7
+        try:
+            outcomes.add(trim.window_band(trim.Bands(f_fast, f_slow, taps[0], taps[-1]), band,
+                                          float(TRIM_CYCLES)))
+        except trim.TrimError:
+            outcomes.add(None)
+    return outcomes
+
+
+def first(records, condition, start=0):
+    for index in range(start, len(records)):
+        if condition(records[index]):
+            return index
+    return None
+
+
+def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=None):
+    """Misses and a summary for one sequence that must end in lock.
+
+    records[since:] hold the sequence from its first cycle, t0 is the time it
+    was started (reset release, register write or reference step) and hold
+    the cycles after lock that must keep it.
+    """
+    misses, summary = [], {"n": n}
+    taps = params.taps
+    lock = first(records, lambda r: r.lock == 1, since)
+    if lock is None:
+        last = records[-1]
+        return [f"no lock within {(last.time - t0) * 1e6:.2f} us (state {last.state}, band "
+                f"{last.controls.band}, cal_fail {int(last.cal_fail)})"], summary
+    lock_us = (records[lock].time - t0) * 1e6
+    summary["lock_us"] = round(lock_us, 4)
+    if lock_us > limit_us:
+        misses.append(f"lock after {lock_us:.3f} us, over {limit_us} us")
+    sequence = records[since:lock + 1]
+
+    # BAND SEARCH
+    trials = search_trials(sequence)
+    summary["search"] = trials
+    trim_start = first(sequence, lambda r: r.state == TRIM)
+    preset = first(sequence, lambda r: r.state == PRESET)
+    if trim_start is None or preset is None:
+        return misses + ["the sequence passed no trim or preset before lock"], summary
+    if trials:
+        try:
+            expected, path = searched_band(ring, trials, n, fref, taps)
+        except trim.TrimError as error:
+            return misses + [str(error)], summary
+        visited = [band for band, _ in trials]
+        if visited != path:
+            misses.append(f"search visited bands {visited}, a binary search on those counts visits {path}")
+        if sequence[trim_start].controls.band != expected:
+            misses.append(f"search ended on band {sequence[trim_start].controls.band}, the counts read give "
+                          f"band {expected}")
+    else:
+        misses.append("no band was searched")
+
+    # TRIM
+    final = sequence[preset].controls.band
+    start_band = sequence[trim_start].controls.band
+    allowed = trim_outcomes(ring, start_band, n, fref, taps)
+    summary.update(band=final, trims=sorted({r.controls.band for r in sequence if r.state == TRIM}))
+    if final not in allowed:
+        misses.append(f"trim from band {start_band} ended on band {final}, the edge counts allow "
+                      f"{sorted(allowed, key=lambda b: -1 if b is None else b)}")
+    delta = sequence[preset].kv_count
+    icode = sequence[preset].controls.icode
+    low, high = trim.delta_counts(ring.f_tap0[final], ring.f_tap7[final], n, fref)
+    summary.update(delta=delta, delta_range=[low, high], icode=icode)
+    if not low <= delta <= high:
+        misses.append(f"kv_count {delta} lies outside {low} to {high}, the readings of band {final}'s edge counts")
+    if delta > 0 and icode != trim.pick_icode(delta):
+        misses.append(f"icode {icode} for delta {delta}, pick_icode gives {trim.pick_icode(delta)}")
+
+    # LOCK
+    vc = records[lock].vc
+    summary["vc"] = round(vc, 5)
+    if not taps[0] <= vc <= taps[-1]:
+        misses.append(f"vc {vc:.4f} V at lock lies outside the window {taps[0]:.4f} to {taps[-1]:.4f} V")
+    misses += genuine_lock(records, lock)
+    misses += settled(records[max(lock - CLEAN_FLAGS[0], 0):lock + 1], "before lock")
+    if hold:
+        after = records[lock:lock + hold]
+        if len(after) < hold:
+            misses.append(f"only {len(after)} cycles recorded after lock")
+        sticky = records[lock].loss_of_lock  # still set from a loss before this lock
+        dropped = [r.cycle for r in after if r.lock != 1 or r.state != LOCKED or r.cal_fail or
+                   (r.loss_of_lock and not sticky)]
+        if dropped:
+            misses.append(f"lock not held: dropped or flagged at cycle {dropped[0]}")
+        misses += settled(after, "while lock is held")
+        summary["held_error_ps"] = round(max(abs(r.error) for r in after) * 1e12, 2)
+    return misses, summary
+
+
+def settled(records, when):
+    """The model's own phase error must lie within the flags' threshold where the detector reports lock."""
+    wide = [r for r in records if not abs(r.error) < analog.LEAD_LAG_THRESHOLD]
+    if wide:
+        return [f"phase error {wide[0].error * 1e12:.1f} ps at cycle {wide[0].cycle} {when}"]
+    return []
+
+
+def genuine_lock(records, index):
+    """A lock edge needs clear flags over the cycles that the detector counted."""
+    begin, end = index - CLEAN_FLAGS[0], index - CLEAN_FLAGS[1]
+    if begin < 0:
+        return [f"lock at cycle {records[index].cycle}, too soon after the start to have counted clean cycles"]
+    flagged = [r.cycle for r in records[begin:end] if r.flag]
+    return [f"lock at cycle {records[index].cycle} with a lead or lag flag at cycle {flagged[0]}"] if flagged else []
+
+
+def lock_edges(records, start=0):
+    return [index for index in range(max(start, 1), len(records))
+            if records[index].lock == 1 and records[index - 1].lock == 0]

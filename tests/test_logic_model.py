@@ -1,0 +1,198 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import trim
+from tb import analog, expect
+
+CASES = Path(__file__).resolve().parent / "cases"
+TT = analog.load(CASES / "logic_params_tt.json")
+PERIOD = 1 / TT.fref
+
+
+def controls(band=7, icode=12, ndiv=16, div_rst=0, psel=0, pre_vc=1, pre_fil=0, loop_en=0):
+    return analog.Controls(band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en)
+
+
+def run(model, setting, spans, first=0):
+    events = []
+    for k in range(first, first + spans):
+        events += model.span(k * PERIOD, (k + 1) * PERIOD, setting)
+    return events
+
+
+# RING
+
+def test_ring_meets_the_measured_points():
+    ring = analog.Ring(TT)
+    assert ring.frequency(5, 0.255) == pytest.approx(4.462e9, rel=1e-9)
+    assert ring.frequency(9, TT.taps[0]) == pytest.approx(3.9446e9, rel=1e-9)
+    assert ring.frequency(9, TT.taps[-1]) == pytest.approx(3.1154e9, rel=1e-9)
+
+
+def test_unmeasured_band_takes_the_nearest_shape():
+    # band 0 bends like band 5: s(0.5) = (4.9772 - 4.4620)/(4.9772 - 3.9350)
+    share = (4.9772 - 4.4620) / (4.9772 - 3.9350)
+    assert analog.Ring(TT).frequency(0, 0.255) == pytest.approx(7.3246e9 - (7.3246e9 - 5.8205e9) * share, rel=1e-9)
+
+
+def test_ring_beyond_the_window():
+    ring = analog.Ring(TT)
+    below = ring.frequency(9, TT.taps[0] - 0.02)
+    assert ring.frequency(9, TT.taps[0]) < below < ring.frequency(9, TT.taps[0] - 0.05)
+    assert ring.frequency(9, 0.0) == ring.frequency(9, TT.taps[0] - analog.TUNING_MARGIN)
+
+
+# OPEN LOOP
+
+def test_open_loop_count_at_tap_0():
+    model = analog.AnalogModel(TT, 0.3)
+    events = run(model, controls(psel=0), 200)
+    exact = 200 * analog.Ring(TT).frequency(7, TT.taps[0]) / (16 * TT.fref)
+    rises = sum(1 for _, name, level in events if name == "div_clk" and level == 1)
+    assert exact == pytest.approx(220.56, abs=0.01)
+    assert rises in (math.floor(exact), math.ceil(exact))
+
+
+def test_divider_held_in_reset_then_counts_from_its_start_phase():
+    model = analog.AnalogModel(TT, 0.5)
+    assert not [e for e in run(model, controls(div_rst=1, psel=0), 10) if e[1] == "div_clk" and e[2] == 1]
+    rises = [t for t, name, level in run(model, controls(psel=0), 4, 10) if name == "div_clk" and level == 1]
+    frequency = analog.Ring(TT).frequency(7, TT.taps[0])
+    assert rises[0] == pytest.approx(10 * PERIOD + 8 / frequency, abs=2e-12)
+    assert rises[1] - rises[0] == pytest.approx(16 / frequency, abs=1e-12)
+
+
+def test_vc_follows_a_tap_alone_within_a_few_nanoseconds():
+    model = analog.AnalogModel(TT)
+    run(model, controls(psel=7), 2)
+    assert model.vc == pytest.approx(TT.taps[7], abs=0.2 * math.exp(-2 * PERIOD / analog.VC_TAU))
+    assert model.v_ctl == pytest.approx(TT.taps[4])  # the filter holds
+
+
+# PRESET PATH
+
+def test_small_preset_step_rings_as_a_second_order_system():
+    natural, damping, step = TT.preset_natural, TT.preset_damping, 1e-3
+    times, values, _ = analog.preset_response(0.0, 0.0, step, 60e-9, 1e12, natural, damping)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    exact = 1 - np.exp(-damping * natural * times) * (np.cos(damped * times) +
+                                                     damping / math.sqrt(1 - damping ** 2) * np.sin(damped * times))
+    assert np.max(np.abs(values / step - exact)) < 0.01
+
+
+def test_large_preset_step_slews():
+    times, values, rate = analog.preset_response(0.2, 0.0, 0.314, 30e-9, TT.preset_slew, TT.preset_natural,
+                                                 TT.preset_damping)
+    assert rate == pytest.approx(TT.preset_slew)
+    assert values[-1] - 0.2 == pytest.approx(TT.preset_slew * 30e-9, rel=0.15)
+    assert values[-1] < 0.314
+
+
+def test_preset_charges_the_filter_through_vpre():
+    model = analog.AnalogModel(TT)
+    run(model, controls(psel=0), 10)
+    run(model, controls(psel=7, pre_fil=1), 8, 10)
+    assert TT.taps[4] < model.v_ctl == model.v_x == model.vc < TT.taps[7]
+    run(model, controls(psel=7, pre_fil=1), 40, 18)
+    assert model.v_ctl == pytest.approx(TT.taps[7], abs=2e-3)
+
+
+# PFD FLAGS
+
+@pytest.mark.parametrize("late, lead", [(20e-12, 0), (40e-12, 1), (200e-12, 1)])
+def test_lead_when_the_divider_comes_late(late, lead):
+    model = analog.AnalogModel(TT)
+    events = model.pfd_flags(0.0, PERIOD, [late])
+    assert [(name, level) for _, name, level in sorted(events)] == [("lead", lead), ("lag", 0)]
+    assert model.error == pytest.approx(late)
+
+
+@pytest.mark.parametrize("early, lag", [(20e-12, 0), (40e-12, 1)])
+def test_lag_when_the_divider_comes_early(early, lag):
+    # the first edge answers the reference at 0, the second comes before the next one
+    model = analog.AnalogModel(TT)
+    events = model.pfd_flags(0.0, PERIOD, [5e-12, PERIOD - early])
+    assert [(name, level) for _, name, level in sorted(events)] == [("lead", 0), ("lag", 0), ("lag", lag)]
+    events = model.pfd_flags(PERIOD, 2 * PERIOD, [])
+    assert [(name, level) for _, name, level in events] == [("lead", 0)]
+    assert model.error == pytest.approx(-early)
+
+
+# CLOSED LOOP
+
+def test_loop_pulls_in_to_the_lock_point():
+    model = analog.AnalogModel(TT, 0.55)
+    run(model, controls(band=7, psel=3, pre_fil=1), 20)
+    events = run(model, controls(band=7, icode=12, pre_vc=0, loop_en=1), 200, 20)
+    ring = analog.Ring(TT)
+    assert abs(model.error) < 2e-12
+    assert ring.frequency(7, model.vc) == pytest.approx(16 * TT.fref, rel=1e-4)
+    assert not [e for e in events if e[0] > 150 * PERIOD and e[1] in ("lead", "lag") and e[2]]
+
+
+# PARAMETERS
+
+def test_parameter_set_records_its_source():
+    for corner in ("tt", "ss", "ff", "ss_wire2x"):
+        params = analog.load(CASES / f"logic_params_{corner}.json")
+        assert params.corner == corner and "908ac99" in params.source
+
+
+@pytest.mark.parametrize("change", [
+    {"iu": None}, {"band_f_tap0": [1.0] * 15}, {"tap_vc": [0.3, 0.2] * 4}, {"band_tuning": {"5": [[0.1], [1e9]]}},
+    {"c1": "27p"}, {"preset_slew": -1.0}, {"source": ""}, {"spare": 1},
+])
+def test_garbled_parameter_set(change):
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    for key, value in change.items():
+        if value is None:
+            del data[key]
+        else:
+            data[key] = value
+    with pytest.raises(analog.ParameterError):
+        analog.parameters(data)
+
+
+def test_unreadable_parameter_file(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt",')
+    with pytest.raises(analog.ParameterError):
+        analog.load(path)
+    with pytest.raises(analog.ParameterError):
+        analog.load(tmp_path / "none.json")
+
+
+# EXPECTATIONS
+
+def test_search_path():
+    assert expect.search_path(np.full(16, 40)) == [8, 12, 14, 15]
+    assert expect.search_path(np.full(16, 20)) == [8, 4, 2, 1, 0]
+
+
+def test_search_keeps_the_nearer_band_and_the_faster_on_a_tie():
+    ring = analog.Ring(TT)
+    band, path = expect.searched_band(ring, [(8, 29), (4, 38), (6, 33), (7, 31)], 16, TT.fref, TT.taps)
+    assert (band, path) == (6, [8, 4, 6, 7])
+    band, _ = expect.searched_band(ring, [(8, 29), (4, 38), (6, 34), (7, 31)], 16, TT.fref, TT.taps)
+    assert band == 7
+
+
+def test_trim_outcomes_over_both_readings():
+    ring = analog.Ring(TT)
+    assert expect.trim_outcomes(ring, 8, 16, TT.fref, TT.taps) == {8}
+    # band 9's tap 0 count is 63.11, which reads 63 (too slow) or 64
+    assert expect.trim_outcomes(ring, 9, 16, TT.fref, TT.taps) == {8, 9}
+    assert expect.trim_outcomes(ring, 15, 14, 0.9 * TT.f_tap7[15] / 14, TT.taps) == {None}
+    assert trim.delta_counts(TT.f_tap0[8], TT.f_tap7[8], 16, TT.fref) == (13, 15)
+
+
+def test_search_trials_from_records():
+    from types import SimpleNamespace as Row
+
+    rows = [Row(state=state, controls=Row(band=band), search_count=count) for state, band, count in
+            [(0, 8, 0), (1, 8, 0), (1, 8, 0), (1, 4, 29), (1, 4, 29), (1, 6, 38), (2, 6, 33), (2, 6, 33)]]
+    assert expect.search_trials(rows) == [(8, 29), (4, 38), (6, 33)]
