@@ -1,0 +1,255 @@
+import json
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tb import analog, expect
+from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, NDIV, PERIOD_PS, PS, RESET_OUTPUTS,
+                        STATUS, Bench)
+
+ROOT = Path(__file__).resolve().parent.parent
+GOLDEN = (math.sqrt(5) - 1) / 2
+LOCK_LIMIT_US = 2.0
+HOLD = 100  # cycles that lock must hold
+SETTLE = 3000  # cycles a sequence may take before it counts as hung
+FAIL_HOLD = 300  # cycles the fail state must hold
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    kind: str
+    corner: str = "tt"
+    n: int = 16
+    index: int = 0
+    options: dict = field(default_factory=dict)
+
+    @property
+    def start_phase(self):
+        return (self.index * GOLDEN) % 1.0
+
+
+def parameters(corner):
+    path = os.environ.get("SAIGA_LOGIC_PARAMS") or ROOT / "tests" / "cases" / f"logic_params_{corner}.json"
+    return analog.load(path)
+
+
+def report(case, bench, misses, summary):
+    """Logs the case's result and adds it to the summary file, then fails the test on any miss."""
+    summary = dict(summary, case=case.name, corner=bench.params.corner, start_phase=round(case.start_phase, 4),
+                   misses=misses)
+    bench.log.info("result %s", json.dumps(summary))
+    path = os.environ.get("SAIGA_LOGIC_SUMMARY")
+    if path:
+        with open(path, "a") as out:
+            out.write(json.dumps(summary) + "\n")
+    assert not misses, "; ".join(misses)
+
+
+async def started(dut, case, params=None, period_ps=PERIOD_PS):
+    """Bench out of reset, with ndiv written in the first cycle after the release when it is not 16."""
+    bench = Bench(dut, params or parameters(case.corner), case.start_phase, period_ps=period_ps)
+    await bench.begin()
+    await bench.run_until(lambda r: r.rst_n == 1, 20)
+    if case.n != RESET_OUTPUTS["ndiv"]:
+        bench.write(NDIV, case.n)
+    return bench
+
+
+async def locked(bench, case, misses):
+    """Runs a fresh bench to lock and checks the sequence; returns the summary."""
+    since = len(bench.records) - 1
+    await bench.run_until(lambda r: r.lock == 1, SETTLE)
+    await bench.run(HOLD)
+    found, summary = expect.check_lock(bench.records, since, bench.release_time, case.n, 1 / (bench.period_ps * PS),
+                                       bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+    misses += found
+    return summary
+
+
+def invariants(bench):
+    """Checks that hold over a whole case: every lock edge follows clean cycles."""
+    misses = []
+    for index in expect.lock_edges(bench.records):
+        misses += expect.genuine_lock(bench.records, index)
+    return misses
+
+
+# CASES
+
+async def lock_case(dut, case):
+    bench = await started(dut, case)
+    misses = []
+    summary = await locked(bench, case, misses)
+    report(case, bench, misses + invariants(bench), summary)
+
+
+async def out_of_range(dut, case):
+    """A reference that no band reaches: the sequence must end in fail on the end band and stay there."""
+    params = parameters(case.corner)
+    if case.options["side"] == "below":
+        target, end_band = 0.9 * params.f_tap7[-1], 15
+    else:
+        target, end_band = 1.1 * params.f_tap0[0], 0
+    period_ps = int(round(case.n / target / PS))
+    bench = await started(dut, case, params, period_ps)
+    misses = []
+    reached = await bench.run_until(lambda r: r.state == expect.FAIL, SETTLE)
+    if reached is None:
+        misses.append(f"no fail state within {SETTLE} cycles (state {bench.records[-1].state})")
+    else:
+        await bench.run(FAIL_HOLD)
+        after = bench.records[-FAIL_HOLD:]
+        left = [r.cycle for r in after if r.state != expect.FAIL]
+        if left:
+            misses.append(f"left the fail state at cycle {left[0]}")
+        wrong = [r.cycle for r in after if not r.cal_fail or r.controls.loop_en != 1 or r.controls.pre_vc
+                 or r.controls.pre_fil or r.controls.band != end_band]
+        if wrong:
+            r = bench.records[wrong[0]]
+            misses.append(f"cycle {r.cycle}: cal_fail {int(r.cal_fail)}, loop_en {r.controls.loop_en}, "
+                          f"band {r.controls.band}; fail must close the loop on band {end_band}")
+    summary = {"n": case.n, "fref_mhz": round(1e-6 / (period_ps * PS), 3),
+               "band": bench.records[-1].controls.band, "state": bench.records[-1].state,
+               "lock_seen": any(r.lock for r in bench.records)}
+    report(case, bench, misses + invariants(bench), summary)
+
+
+async def bad_write(dut, case):
+    bench = await started(dut, case)
+    misses = []
+    summary = await locked(bench, case, misses)
+    bench.reads.add(NDIV)
+    bench.write(NDIV, case.options["value"])
+    await bench.run(40)
+    last = bench.records[-1]
+    if last.registers.get(NDIV) != 16 or last.controls.ndiv != 16:
+        misses.append(f"ndiv reads {last.registers.get(NDIV)} (port {last.controls.ndiv}) after writing "
+                      f"{case.options['value']}, 16 expected")
+    if not last.bad_write:
+        misses.append("bad_write not set")
+    if any(r.lock != 1 or r.state != expect.LOCKED for r in bench.records[-40:]):
+        misses.append("a refused write disturbed the lock")
+    bench.write(STATUS, BAD_WRITE_BIT)
+    await bench.run(4)
+    if bench.records[-1].bad_write:
+        misses.append("bad_write not cleared by writing 1 to it")
+    summary["ndiv_after"] = last.registers.get(NDIV)
+    report(case, bench, misses + invariants(bench), summary)
+
+
+async def ndiv_while_locked(dut, case):
+    bench = await started(dut, case)
+    misses = []
+    await locked(bench, case, misses)
+    new = case.options["new"]
+    bench.write(NDIV, new)
+    record = await bench.cycle()
+    written = record.time + bench.period_ps * PS / 2
+    since = len(bench.records)
+    restarted = await bench.run_until(lambda r: r.state == expect.START, 4)
+    if restarted is None or restarted.lock:
+        misses.append("ndiv written while locked did not restart the sequence")
+    if bench.records[-1].controls.ndiv != new:
+        misses.append(f"ndiv port reads {bench.records[-1].controls.ndiv} after writing {new}")
+    await bench.run_until(lambda r: r.lock == 1, SETTLE)
+    await bench.run(HOLD)
+    found, summary = expect.check_lock(bench.records, since, written, new, 1 / (bench.period_ps * PS),
+                                       bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+    report(case, bench, misses + found + invariants(bench), summary)
+
+
+async def reset_in_search(dut, case):
+    bench = await started(dut, case)
+    misses = []
+    await bench.run_until(lambda r: r.state == expect.SEARCH, 40)
+    await bench.run(case.options["into"])
+    if bench.records[-1].state != expect.SEARCH:
+        misses.append(f"state {bench.records[-1].state} where the search was expected")
+    bench.reads.add(NDIV)
+    bench.reset(3)
+    await bench.run_until(lambda r: r.rst_n == 0, 4)
+    during = await bench.run_until(lambda r: r.rst_n == 1, 8)
+    held = [r for r in bench.records if r.rst_n == 0][-2:]
+    for r in held:
+        found = dict(band=r.controls.band, icode=r.controls.icode, ndiv=r.controls.ndiv, div_rst=r.controls.div_rst,
+                     psel=r.controls.psel, pre_vc=r.controls.pre_vc, pre_fil=r.controls.pre_fil,
+                     loop_en=r.controls.loop_en, lock=r.lock)
+        wrong = {key: level for key, level in found.items() if level != RESET_OUTPUTS[key]}
+        if wrong:
+            misses.append(f"in reset at cycle {r.cycle}: {wrong}")
+        if r.registers.get(NDIV) != 16 or r.state != expect.START:
+            misses.append(f"in reset at cycle {r.cycle}: ndiv register {r.registers.get(NDIV)}, state {r.state}")
+    if during is None:
+        misses.append("reset was not released")
+    since = len(bench.records) - 1
+    await bench.run_until(lambda r: r.lock == 1, SETTLE)
+    await bench.run(HOLD)
+    found, summary = expect.check_lock(bench.records, since, bench.release_time, 16, 1 / (bench.period_ps * PS),
+                                       bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+    report(case, bench, misses + found + invariants(bench), summary)
+
+
+async def reference_step(dut, case):
+    """Lock, then a step of the reference's phase (one period longer) or frequency (every period after)."""
+    bench = await started(dut, case)
+    misses = []
+    await locked(bench, case, misses)
+    auto = case.options.get("auto_relock", False)
+    if auto:
+        bench.write(CONTROL, AUTO_RELOCK_BIT)
+        await bench.run(4)
+    if "shift_ps" in case.options:
+        bench.shift_ps = case.options["shift_ps"]
+    else:
+        bench.period_ps = case.options["period_ps"]
+    step = len(bench.records)
+    stepped = bench.now_ps * PS
+    lost = await bench.run_until(lambda r: r.lock == 0, 200)
+    if lost is None:
+        misses.append("lock did not drop after the step")
+        report(case, bench, misses + invariants(bench), {})
+        return
+    if not lost.loss_of_lock:
+        misses.append("loss_of_lock not set when lock dropped")
+    fref = 1 / (bench.period_ps * PS)
+    if auto:
+        since = expect.first(bench.records, lambda r: r.state == expect.SEARCH, step)
+        if since is None:
+            await bench.run_until(lambda r: r.state == expect.SEARCH, 8)
+            since = expect.first(bench.records, lambda r: r.state == expect.SEARCH, step)
+        if since is None:
+            misses.append("auto_relock did not restart the search")
+            report(case, bench, misses + invariants(bench), {})
+            return
+        await bench.run_until(lambda r: r.lock == 1, SETTLE)
+        await bench.run(HOLD)
+        found, summary = expect.check_lock(bench.records, since, stepped, case.n, fref, bench.params,
+                                           bench.model.ring, LOCK_LIMIT_US, HOLD)
+        misses += found
+    else:
+        state = bench.records[-1].state
+        if state != expect.ACQUIRE:
+            misses.append(f"state {state} after losing lock without auto_relock, acquire expected")
+        back = await bench.run_until(lambda r: r.lock == 1, 400)
+        summary = {"n": case.n}
+        if back is None or back.cal_fail:
+            misses.append("the loop did not lock again in acquire")
+        else:
+            summary["relock_us"] = round((back.time - stepped) * 1e6, 4)
+            misses += expect.genuine_lock(bench.records, len(bench.records) - 1)
+        await bench.run(HOLD)
+    if not bench.records[-1].loss_of_lock:
+        misses.append("loss_of_lock did not stay set")
+    bench.write(STATUS, LOSS_BIT)
+    await bench.run(4)
+    if bench.records[-1].loss_of_lock:
+        misses.append("loss_of_lock not cleared by writing 1 to it")
+    summary["lost_after_cycles"] = lost.cycle - bench.records[step].cycle
+    report(case, bench, misses + invariants(bench), summary)
+
+
+RUNNERS = {"lock": lock_case, "out_of_range": out_of_range, "bad_write": bad_write,
+           "ndiv_while_locked": ndiv_while_locked, "reset_in_search": reset_in_search,
+           "reference_step": reference_step}

@@ -1,0 +1,39 @@
+import cocotb
+
+from tb.cases import RUNNERS, Case
+
+CORNERS = ("tt", "ss", "ff", "ss_wire2x")
+RATIOS = range(14, 19)
+
+
+def cases():
+    found = [Case(f"lock_{corner}_n{n}", "lock", corner, n) for corner in CORNERS for n in RATIOS]
+    found += [
+        Case("below_lowest_band_tt", "out_of_range", "tt", 14, options={"side": "below"}),
+        Case("below_lowest_band_ss", "out_of_range", "ss", 14, options={"side": "below"}),
+        Case("above_highest_band_tt", "out_of_range", "tt", 18, options={"side": "above"}),
+        Case("above_highest_band_ff", "out_of_range", "ff", 18, options={"side": "above"}),
+        Case("bad_write_13", "bad_write", options={"value": 13}),
+        Case("bad_write_19", "bad_write", options={"value": 19}),
+        Case("ndiv_while_locked", "ndiv_while_locked", options={"new": 15}),
+        Case("reset_in_search", "reset_in_search", "ss", 17, options={"into": 60}),
+        Case("phase_step_acquire", "reference_step", options={"shift_ps": 1000}),
+        Case("phase_step_auto_relock", "reference_step", "ss", options={"shift_ps": 1000, "auto_relock": True}),
+        Case("frequency_step_auto_relock", "reference_step", options={"period_ps": 3922, "auto_relock": True}),
+    ]
+    return [Case(case.name, case.kind, case.corner, case.n, index, case.options) for index, case in enumerate(found)]
+
+
+CASES = cases()
+
+
+def register(case):
+    async def run(dut):
+        await RUNNERS[case.kind](dut, case)
+
+    run.__name__ = run.__qualname__ = case.name
+    return cocotb.test(timeout_time=100, timeout_unit="us", name=case.name)(run)
+
+
+for _case in CASES:
+    globals()[_case.name] = register(_case)
