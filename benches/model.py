@@ -1,4 +1,5 @@
 import concurrent.futures
+import json
 import sys
 import time
 from pathlib import Path
@@ -52,6 +53,12 @@ FILTER_POINTS = "dec 20 1e4 1e9"
 PUMP_BAND = (1e4, 1e7)  # Hz, the loop passes pump noise up to about its bandwidth
 OP_WARNINGS = loop.OP_WARNINGS
 OPTIONS = ".options method=trap gmin=1e-10"
+PRESET_FROM, PRESET_TO = 2, 6  # taps, 0.114 V apart
+PRESET_START, PRESET_SPAN = 20e-9, 250e-9
+PRESET_FIT_SPAN = 150e-9
+PRESET_LEAST_STEP = 0.05  # V
+PRESET_MISS = 5e-3  # V rms, the fitted response against the run
+RING_GATE_FINS = 810  # vc gates of the ring and replica
 
 
 # SEGMENT FREQUENCIES
@@ -446,6 +453,124 @@ def measure_filter(c, folder, vctl):
     freq = data[:, 0]
     keep = freq >= 1e5
     return filter_fit(freq[keep], data[keep, 1] + 1j * data[keep, 3])
+
+
+# PRESET PATH
+
+def preset_deck(c):
+    """vpre charging the filter from tap 2 to tap 6, with the ring's vc gates as load."""
+    vdd = c["vdd"]
+    bits = "".join(loop.control(f"psel{bit}", pwl(steps([vdd * (k >> bit & 1) for k in (PRESET_FROM, PRESET_TO)],
+                                                          [0.0, PRESET_START])))
+                   for bit in range(3))
+    return f"""preset path charging the filter
+{spice.includes()}
+{loop.supplies()}
+Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd 0 bias
+Nib ib ib 0 0 nmos_lvt l=80n nfin=2
+{bits}{loop.control('pre_vc', 1)}{loop.control('pre_fil', 1)}{loop.control('loop_en', 0)}
+Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
+Nring ringd vc vdd vdd pmos_slvt l=40n nfin={RING_GATE_FINS}
+{OPTIONS}
+.control
+tran 10p {PRESET_START + PRESET_SPAN:.4e} 0 20p
+wrdata preset.dat v(vctl) v(vpre)
+quit
+.endc
+.end
+"""
+
+
+def preset_fit(t, v, start, target):
+    """Slew (V/s), natural frequency (rad/s) and damping of the filter's charge toward target after start.
+
+    The response is the logic bench's model of the precharge buffer, a
+    second-order system whose rate of change is limited, fitted by least
+    squares over PRESET_FIT_SPAN from the value at start.
+    """
+    from scipy.optimize import least_squares
+
+    from tb import analog
+
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) \
+            or np.any(np.diff(t) <= 0):
+        raise MeasureError("the preset run's waveform is garbled")
+    if t[0] > start or t[-1] < start + PRESET_FIT_SPAN:
+        raise MeasureError(f"the preset run from {t[0]:.3g} to {t[-1]:.3g} s does not cover its fit")
+    first = float(np.interp(start, t, v))
+    if abs(target - first) < PRESET_LEAST_STEP:
+        raise MeasureError(f"the preset run moved {1e3 * (target - first):.1f} mV, too little to fit")
+    grid = np.linspace(0.0, PRESET_FIT_SPAN, 301)
+    measured = np.interp(start + grid, t, v)
+
+    def residual(x):
+        times, values, _ = analog.preset_response(first, 0.0, target, PRESET_FIT_SPAN, *np.exp(x))
+        return np.interp(grid, times, values) - measured
+
+    result = least_squares(residual, np.log([3e6, 70e6, 0.4]), x_scale=1.0)
+    miss = float(np.sqrt(np.mean(result.fun ** 2)))
+    if miss > PRESET_MISS:
+        raise MeasureError(f"the preset model misses the run by {1e3 * miss:.1f} mV rms")
+    slew, natural, damping = np.exp(result.x)
+    return float(slew), float(natural), float(damping), miss
+
+
+def measure_preset(c, folder):
+    spice.run(preset_deck(c), "preset", folder, allow=OP_WARNINGS)
+    t, (vctl, vpre) = spice.read_wrdata(folder / "preset.dat", 2)
+    return preset_fit(t, vctl, PRESET_START, float(np.mean(vpre[t > t[-1] - 20e-9])))
+
+
+# LOCK TIME
+
+def lock_parameters(c, measured, preset):
+    """The measurements in the layout of the logic bench's parameter sets."""
+    tuning = {str(band): [list(map(float, vcs)), list(map(float, freqs))]
+              for band, (vcs, freqs) in measured["band_tuning"].items()}
+    return {
+        "corner": c["name"], "source": f"model bench at {c['name']}, measured in this run",
+        "vdd": c["vdd"], "fref": FREF,
+        "band_f_tap0": list(map(float, measured["band_f_tap0"])),
+        "band_f_tap7": list(map(float, measured["band_f_tap7"])),
+        "tap_vc": list(map(float, measured["tap_vc"])), "band_tuning": tuning,
+        "iu": float(measured["iu"]), "up_to_down": float(measured["up_to_down"]),
+        "r": measured["r"], "c1": measured["c1"], "c2": measured["c2"], "reset_width": measured["reset_width"],
+        "preset_slew": preset[0], "preset_natural": preset[1], "preset_damping": preset[2],
+    }
+
+
+def lock_times(folder, params):
+    """Lock time (us) of each case of the controller closed around the model, and the cases' notes.
+
+    A case that never locks gives the time it ran instead, which the row
+    then judges as a lock time.
+    """
+    import logic
+    from tb import test_lock
+
+    logic.check_tools()
+    path = folder / f"logic_params_{params['corner']}.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    run = folder / "lock"
+    run.mkdir(exist_ok=True)
+    summary = run / "summary.jsonl"
+    summary.unlink(missing_ok=True)
+    names = [case.name for case in test_lock.CASES]
+    try:
+        outcomes = logic.run_cases(run, "tb.test_lock", names, {"SAIGA_LOGIC_PARAMS": str(path),
+                                                                 "SAIGA_LOGIC_SUMMARY": str(summary)})
+        entries = logic.read_summaries(summary)
+    except logic.BenchError as error:
+        raise MeasureError(f"lock time: {error}") from error
+    rows = []
+    for name in names:
+        entry = entries.get(name)
+        if entry is None or ("lock_us" not in entry and "no_lock_us" not in entry):
+            raise MeasureError(f"lock time: case {name} left no time")
+        rows.append((name, entry.get("lock_us", entry.get("no_lock_us")), "lock_us" in entry,
+                     outcomes[name], entry))
+    return rows
 
 
 # NOISE
@@ -855,6 +980,7 @@ def main():
         fast_job = pool.submit(timed, "band table", table_run, c, folder, "tap0", VSG_TAP0, guess)
         slow_job = pool.submit(timed, "band table", table_run, c, folder, "tap7", VSG_TAP7, guess)
         filter_job = pool.submit(timed, "filter", measure_filter, c, folder, taps.mean())
+        preset_job = pool.submit(timed, "preset", measure_preset, c, folder)
         (f_fast, miss_fast), (f_slow, miss_slow) = band_table(fast_job.result()), band_table(slow_job.result())
 
         # BANDS THAT THE SEARCH PICKS
@@ -898,6 +1024,7 @@ def main():
         pump_psd, pump_ends = pump_noise_job.result()
         reset_width = reset_job.result()
         r, c1, c2 = filter_job.result()
+        preset = preset_job.result()
 
     i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
     i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
@@ -956,6 +1083,18 @@ def main():
     for note in figures.get("notes", []):
         print(f"# {note}")
     predict.plot(figures, folder / "phase_noise.png", c["name"])
+
+    # LOCK TIME
+    print(f"# preset path from its run: slew {preset[0] / 1e6:.3f} V/us, natural frequency "
+          f"{preset[1] / 2e6 / np.pi:.2f} MHz, damping {preset[2]:.3f}, fit within {1e3 * preset[3]:.2f} mV rms")
+    rows = timed("lock time", lock_times, folder, lock_parameters(c, measured, preset))
+    print(f"# lock time: controller RTL in Icarus closed around the model with this run's parameters, from reset "
+          f"release to the lock output, {len(rows)} cases over N = 14 to 18 and the divider's start phase")
+    for name, value, locked, passed, entry in rows:
+        state = "" if locked else "(no lock in the time run) "
+        print(f"# {name}: {value:.3f} us {state}band {entry.get('band')}, icode {entry.get('icode')}, "
+              f"start phase {entry.get('start_phase')}{'' if passed else ', checks missed: '}"
+              f"{'; '.join(entry.get('misses', []))}")
     for label, seconds in timings.items():
         print(f"# time {label}: {seconds:.0f} s")
     print(f"# time bench: {time.time() - began:.0f} s wall, {sum(timings.values()):.0f} s in runs")
@@ -963,6 +1102,7 @@ def main():
         if name not in figures:
             raise MeasureError(f"the model gave no {name}")
         spice.figure(name, figures[name])
+    spice.figure("lock_us", max(value for _, value, _, _, _ in rows))
 
 
 def pumpq_charges(c, folder, vctl, icode):

@@ -27,7 +27,7 @@ class Case:
 
     @property
     def start_phase(self):
-        return (self.index * GOLDEN) % 1.0
+        return self.options.get("start_phase", (self.index * GOLDEN) % 1.0)
 
 
 def parameters(corner):

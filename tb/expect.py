@@ -101,6 +101,7 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     lock = first(records, lambda r: r.lock == 1, since)
     if lock is None:
         last = records[-1]
+        summary["no_lock_us"] = round((last.time - t0) * 1e6, 4)
         return [f"no lock within {(last.time - t0) * 1e6:.2f} us (state {last.state}, band "
                 f"{last.controls.band}, cal_fail {int(last.cal_fail)})"], summary
     lock_us = (records[lock].time - t0) * 1e6

@@ -299,3 +299,56 @@ def test_node_noise_refuses_a_stray_snapshot():
     psd[2] = 1.6e-17
     with pytest.raises(model.MeasureError):
         model.node_noise(freq, psd, 2 * np.pi * np.arange(8) / 8, np.zeros(3))
+
+
+# PRESET PATH
+
+def preset_wave(slew, natural, damping, start=20e-9, first=0.2, target=0.314):
+    from tb import analog
+
+    times, values, _ = analog.preset_response(first, 0.0, target, 200e-9, slew, natural, damping, step=10e-12)
+    t = np.concatenate([[0.0], start + times])
+    return t, np.concatenate([[first], values])
+
+
+@pytest.mark.parametrize("slew, natural, damping", [(2.6e6, 69e6, 0.38), (1.76e6, 43e6, 0.45)])
+def test_preset_fit_recovers_a_known_response(slew, natural, damping):
+    t, v = preset_wave(slew, natural, damping)
+    found = model.preset_fit(t, v, 20e-9, 0.314)
+    assert found[0] == pytest.approx(slew, rel=0.03)
+    assert found[1] == pytest.approx(natural, rel=0.03)
+    assert found[2] == pytest.approx(damping, rel=0.05)
+    assert found[3] < 0.5e-3
+
+
+def test_preset_fit_tells_a_slow_buffer():
+    slow = model.preset_fit(*preset_wave(1.3e6, 69e6, 0.38), 20e-9, 0.314)
+    assert slow[0] < 0.55 * 2.6e6
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "flat", "away"])
+def test_preset_fit_refuses_a_bad_run(change):
+    t, v = preset_wave(2.6e6, 69e6, 0.38)
+    if change == "nan":
+        v[40] = np.nan
+    elif change == "short":
+        t, v = t[:200], v[:200]
+    elif change == "flat":
+        v = np.full_like(v, 0.2)
+    else:
+        v = 0.2 - 0.3e6 * t  # moves away from its tap
+    with pytest.raises(model.MeasureError):
+        model.preset_fit(t, v, 20e-9, 0.314 if change != "flat" else 0.21)
+
+
+def test_lock_parameters_load_as_a_parameter_set():
+    import json
+
+    from tb import analog
+
+    data = json.loads((CASES / "model_inputs_ss.json").read_text())
+    data["band_tuning"] = {int(band): points for band, points in data["band_tuning"].items()}
+    corner = {"name": "ss", "vdd": 0.665}
+    params = analog.parameters(json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3)))))
+    assert params.preset_slew == 1.8e6 and params.corner == "ss"
+    assert params.tuning[2][1][0] == pytest.approx(data["band_tuning"][2][1][0])
