@@ -213,14 +213,18 @@ class AnalogModel:
     preset_response() while it drives the filter and with VC_TAU while it
     drives vc alone, and a filter that nothing drives holds its charge. The
     divider leaves reset with start_phase·N ring cycles already counted.
+    With pump_in_hold the pump's pulses also charge a filter that nothing
+    drives, as the PFD keeps comparing while the trim counts.
     """
 
-    def __init__(self, params, start_phase=0.0):
+    def __init__(self, params, start_phase=0.0, pump_in_hold=False):
         if not 0 <= start_phase < 1:
             raise ParameterError(f"start_phase must lie in [0, 1), got {start_phase}")
         self.params = params
         self.ring = Ring(params)
         self.start_phase = start_phase
+        self.pump_in_hold = pump_in_hold
+        self.filter = cycle.Filter(params.r, params.c1, params.c2)
         middle = float(params.taps[4])
         self.vpre = self.vc = self.v_ctl = self.v_x = middle  # settled on the reset outputs
         self.rate = 0.0
@@ -301,6 +305,8 @@ class AnalogModel:
                 self.vc = self.vpre
             if plates:
                 self.v_ctl = self.v_x = self.vpre
+            elif self.pump_in_hold and not self.held:
+                self.charge_held(start, stop, edges, controls.icode)
         self.plates_driven = plates
 
         events = self.pfd_flags(start, stop, edges)
@@ -313,6 +319,28 @@ class AnalogModel:
         now = sorted((event for event in events if event[0] < stop), key=lambda event: event[0])
         self.pending = [event for event in events if event[0] >= stop]
         return now
+
+    def charge_held(self, start, stop, edges, icode):
+        """Charges the undriven filter with the pump's pulses over the span, before the PFD state moves on."""
+        i_up, i_dn = self.pump(icode)
+        up, down, time = self.up, self.down, start
+        steps = []
+        if down:
+            down = False
+        else:
+            up = True
+        for edge in edges:
+            steps.append((edge - time, i_dn * down - i_up * up))
+            if up:
+                up = False
+            else:
+                down = True
+            time = edge
+        steps.append((stop - time, i_dn * down - i_up * up))
+        low, high = self.params.taps[0] - COMPLIANCE, self.params.taps[-1] + COMPLIANCE
+        for length, current in steps:
+            self.v_ctl, self.v_x = (float(np.clip(v, low, high))
+                                    for v in self.filter.advance(self.v_ctl, self.v_x, current, length))
 
     def _open_edges(self, grid, frequency, n):
         """Divider edges (s after the span's start) from the ring's frequency on a time grid."""

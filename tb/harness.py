@@ -68,6 +68,7 @@ class Bench:
     params: analog.Parameters
     start_phase: float = 0.0
     period_ps: int = PERIOD_PS
+    pump_in_hold: bool = False
     records: list = field(default_factory=list)
     writes: list = field(default_factory=list)  # (address, data) waiting for the next falling edge
     reads: set = field(default_factory=set)  # further registers to read every cycle
@@ -79,7 +80,7 @@ class Bench:
     flag_level: dict = field(default_factory=lambda: {"lead": 0, "lag": 0})
 
     def __post_init__(self):
-        self.model = analog.AnalogModel(self.params, self.start_phase)
+        self.model = analog.AnalogModel(self.params, self.start_phase, self.pump_in_hold)
         self.log = self.dut._log
 
     # DRIVERS

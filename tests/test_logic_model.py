@@ -196,3 +196,16 @@ def test_search_trials_from_records():
     rows = [Row(state=state, controls=Row(band=band), search_count=count) for state, band, count in
             [(0, 8, 0), (1, 8, 0), (1, 8, 0), (1, 4, 29), (1, 4, 29), (1, 6, 38), (2, 6, 33), (2, 6, 33)]]
     assert expect.search_trials(rows) == [(8, 29), (4, 38), (6, 33)]
+
+
+def test_pump_charges_a_held_filter_while_the_trim_counts():
+    # at tap 0 the divider runs 17% fast, so DN pulses raise vctl until the pump runs out of headroom
+    held = analog.AnalogModel(TT, 0.3)
+    pumped = analog.AnalogModel(TT, 0.3, pump_in_hold=True)
+    for model in (held, pumped):
+        run(model, controls(band=6, psel=4, pre_fil=1), 20)
+        run(model, controls(band=6, psel=0), 73, 20)
+    assert held.v_ctl == pytest.approx(TT.taps[4])
+    assert TT.taps[-1] + 0.05 < pumped.v_ctl <= TT.taps[-1] + analog.COMPLIANCE
+    run(pumped, controls(band=6, psel=7), 73, 93)
+    assert pumped.v_ctl < TT.taps[4] - 0.01  # UP pulses at tap 7 bring it back and past
