@@ -95,7 +95,7 @@ def run_cases(folder, module, names, env=None):
     """Builds the controller under Icarus, runs the cocotb module's cases and returns their outcomes."""
     from cocotb_tools.runner import get_runner
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
@@ -111,7 +111,7 @@ def run_cases(folder, module, names, env=None):
 
 def run_reset(folder):
     """Compiles and runs the reset test; returns its count of unknown output bits."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     image = folder / "reset_tb.vvp"
     steps = [["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(RTL), str(RESET_BENCH)],
              ["vvp", "-n", str(image)]]
@@ -135,7 +135,7 @@ def main():
     from tb import test_logic
 
     began = time.time()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     check_tools()
     names = [case.name for case in test_logic.CASES]

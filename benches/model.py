@@ -550,6 +550,7 @@ def lock_times(folder, params):
     from tb import test_lock
 
     logic.check_tools()
+    folder = Path(folder).resolve()
     path = folder / f"logic_params_{params['corner']}.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     run = folder / "lock"
