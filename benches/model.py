@@ -549,7 +549,6 @@ def lock_times(folder, params):
     import logic
     from tb import test_lock
 
-    logic.check_tools()
     folder = Path(folder).resolve()
     path = folder / f"logic_params_{params['corner']}.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
@@ -559,6 +558,7 @@ def lock_times(folder, params):
     summary.unlink(missing_ok=True)
     names = [case.name for case in test_lock.CASES]
     try:
+        logic.check_tools()
         outcomes = logic.run_cases(run, "tb.test_lock", names, {"SAIGA_LOGIC_PARAMS": str(path),
                                                                  "SAIGA_LOGIC_SUMMARY": str(summary)})
         entries = logic.read_summaries(summary)

@@ -14,6 +14,7 @@ LOCK_LIMIT_US = 2.0
 HOLD = 100  # cycles that lock must hold
 SETTLE = 3000  # cycles a sequence may take before it counts as hung
 FAIL_HOLD = 300  # cycles the fail state must hold
+ACQUIRE_LIMIT = 300  # cycles after losing lock in which acquire must lock or give up
 
 
 @dataclass(frozen=True)
@@ -193,7 +194,12 @@ async def reset_in_search(dut, case):
 
 
 async def reference_step(dut, case):
-    """Lock, then a step of the reference's phase (one period longer) or frequency (every period after)."""
+    """Lock, then a step of the reference's phase (one period longer) or frequency (every period after).
+
+    The controller runs on ref_clk, so its own clock takes the step too. The
+    divider keeps its phase, and the PFD sees the step as a phase error that
+    the loop takes several hundred nanoseconds to remove.
+    """
     bench = await started(dut, case)
     misses = []
     await locked(bench, case, misses)
@@ -229,6 +235,18 @@ async def reference_step(dut, case):
         found, summary = expect.check_lock(bench.records, since, stepped, case.n, fref, bench.params,
                                            bench.model.ring, LOCK_LIMIT_US, HOLD)
         misses += found
+    elif case.options.get("out_of_band"):
+        summary = {"n": case.n}
+        failed = await bench.run_until(lambda r: r.state == expect.FAIL, ACQUIRE_LIMIT)
+        if failed is None:
+            misses.append(f"acquire did not give up within {ACQUIRE_LIMIT} cycles of losing lock")
+        else:
+            summary["gave_up_after_cycles"] = failed.cycle - lost.cycle
+            await bench.run(HOLD)
+            wrong = [r.cycle for r in bench.records[-HOLD:] if r.state != expect.FAIL or not r.cal_fail or
+                     r.controls.loop_en != 1]
+            if wrong:
+                misses.append(f"cycle {wrong[0]}: the fail state must hold with cal_fail set and the loop closed")
     else:
         state = bench.records[-1].state
         if state != expect.ACQUIRE:

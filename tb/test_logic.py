@@ -20,6 +20,7 @@ def cases():
         Case("phase_step_acquire", "reference_step", options={"shift_ps": 1000}),
         Case("phase_step_auto_relock", "reference_step", "ss", options={"shift_ps": 1000, "auto_relock": True}),
         Case("frequency_step_auto_relock", "reference_step", options={"period_ps": 3922, "auto_relock": True}),
+        Case("frequency_step_out_of_band", "reference_step", options={"period_ps": 3077, "out_of_band": True}),
         Case("pump_into_held_filter_ss", "lock", "ss", 16, options={"pump_in_hold": True}),
         Case("pump_into_held_filter_ff", "lock", "ff", 14, options={"pump_in_hold": True}),
     ]
