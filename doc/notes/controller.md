@@ -1,0 +1,93 @@
+# Controller
+
+The controller (rtl/saiga_ctl.sv, module saiga_ctl) is synthesisable SystemVerilog on ref_clk at 250 MHz. It starts the loop, searches the band, trims the pump current from the measured Kv, presets the filter, closes the loop and reports lock. Every output comes from a flop except reg_rdata, which is a multiplexer over registers. Icarus (-g2012), Verilator 5 and yosys with read_slang all read the file.
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released on the second ref_clk edge |
+| div_clk | in | 1 | divider output, asynchronous to ref_clk, up to about 620 MHz |
+| lead, lag | in | 1 each | PFD flags, asynchronous, each through two flops |
+| reg_addr | in | 3 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_we | in | 1 | write strobe, one ref_clk cycle |
+| reg_rdata | out | 8 | read data of reg_addr |
+| band | out | 4 | band code, 0 fastest |
+| icode | out | 5 | pump code, Icp = (8 + icode)·Iu |
+| ndiv | out | 5 | division ratio, binary |
+| div_rst | out | 1 | divider reset |
+| psel | out | 3 | vpre tap, 0 at the window's fast end, 7 at its slow end |
+| pre_vc, pre_fil, loop_en | out | 1 each | vc driven from vpre, filter precharged from vpre, filter joined to vc |
+| lock | out | 1 | lock detected |
+
+## Counting
+
+A 10-bit binary counter on div_clk drives a Gray-coded register, so a read catches at most one bit in motion. Two flops carry the Gray value into the ref_clk domain, where it is converted to binary. A window's count is the difference of the reads at its two edges, modulo 1024. Every read has the same latency of two flops, so nothing waits on a handshake, and a window of W reference cycles reads W·f/(N·fref) rounded either way. The counter is reset straight from rst_n. div_rst holds the divider through the reset and for two cycles after the internal release, so no div_clk edge comes near the counter's release.
+
+## Sequence
+
+| Code | State | Outputs | Length |
+|---|---|---|---|
+| 0 | start | band 8, icode 12, psel 4, pre_vc and pre_fil high, loop_en low | 10 cycles |
+| 1 | search | psel 4, pre_vc and pre_fil high, band on trial | 36 cycles a step, 4 or 5 steps |
+| 2 | trim | pre_fil low, pre_vc high, psel 0 then 7 | 144 cycles, 288 with a band step |
+| 3 | preset | psel at the interpolated tap, pre_vc and pre_fil high | 8 cycles |
+| 4 | close | pre_vc and pre_fil low, loop_en high | 1 cycle |
+| 5 | acquire | as close | up to 256 cycles |
+| 6 | locked | as close, lock high | |
+| 7 | fail | as close, cal_fail set | |
+
+The search tries band | bit for bit = 8, 4, 2, 1, starting from band 0. Each trial waits 4 cycles and counts over 32. A count of 32 or more means the trial is not slower than the target, and the bit is kept. The search thus ends on the slowest band that is still fast enough, and the band after it has always been counted as the last slow trial, unless the search ends on band 15. When every trial is slow, band 0 is counted in a fifth step. Of the two, the band whose count lies nearer 32 is kept, and the faster on a tie. This is the rule of search_band in model/trim.py with counts in place of frequencies.
+
+The trim holds the filter at the middle tap (pre_fil low) while pre_vc drives vc to tap 0 and then to tap 7. Each tap waits 8 cycles and counts over 64. If tap 7 still counts more than 64, the target lies below the band and the band steps up by one. If tap 0 counts fewer than 64, the target lies above it and the band steps down. The trim then runs again on the new band. The two counts give delta = count0 - count7, which kv_count reports, and
+
+icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31)
+
+with integer division, the rule of pick_icode in model/trim.py. No divider is built. The quotient reaches u exactly when delta ≤ 2·294/(2u - 1), so the code is found by 31 comparisons with constants. The preset tap is round(7·(count0 - 64)/delta) with halves rounded up, found the same way by seven comparisons.
+
+After the preset and the one-cycle close, acquire waits for 16 consecutive cycles with neither lead nor lag, then asserts lock. In the locked state a 32-cycle history of the flags is kept. When 4 of the last 32 cycles carry a flag, lock drops and loss_of_lock is set.
+
+In the controller check, where the ring settles as soon as the loop closes, a write of ndiv is followed by lock 324 cycles (1.30 µs) later. A real loop adds its acquisition time beyond the 16 clean cycles. A search that ends on band 0 adds 36 cycles, and a trim step adds 144.
+
+## Registers
+
+| Addr | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | control | 0 start, 1 relock, 2 auto_relock, 3 manual_band | R/W, bits 0 and 1 read 0 | 0 |
+| 1 | ndiv | 4:0 N | R/W, 14 to 18 accepted | 16 |
+| 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
+| 3 | icode | 4:0 | R | 12 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, a 1 written to bit 1 or 3 clears it | 0 |
+| 5 | kv_count | 7:0 delta of the last trim, 0 when not positive, 255 at most | R | 0 |
+| 6 | search_count | 7:0 last 32-cycle count, 255 at most | R | 0 |
+| 7 | version | 7:0 | R | 8'h01 |
+
+Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. Writing 1 to relock restarts it from search. Writes in the two cycles after rst_n rises are ignored, because the internal reset is still held.
+
+## Special cases
+
+- Calibration fails (cal_fail set, state fail) when the trim misses on band 0 or band 15, misses again after its one step, or measures delta ≤ 0, and when acquire sees no lock within 256 cycles.
+- In fail the loop is closed on the band reached, and lock is asserted only after 16 clean cycles. cal_fail is cleared by the next start or relock.
+- On loss of lock the controller goes back to search if auto_relock is set, and to acquire otherwise. loss_of_lock stays set until it is cleared by a write.
+- An ndiv write outside 14 to 18 leaves ndiv and the sequence alone and sets bad_write until it is cleared. The whole byte is compared, so 0x2E (low bits 14) is refused.
+- With manual_band set the search is skipped and the trim runs on the band register's value. The trim does not step away from a manual band, so a miss there sets cal_fail.
+
+## Design failures met
+
+- The first icode comparisons used 294/(2u - 1) as the threshold instead of 2·294/(2u - 1). The controller picked icode 1 for delta = 16, where pick_icode gives 10. A check of every delta from 1 to 1023 against pick_icode now runs with the controller's own check.
+- The first reset test clocked the controller before rst_n fell. With reset_n unknown the state decoder took its default branch, which loads band, icode, psel and lock, so a copy with the reset of icode removed still read reset_unknowns = 0. The test now asserts reset before the first clock edge, and the same copy reads 10.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| lint | verilator --lint-only -Wall rtl/saiga_ctl.sv | no warnings |
+| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 199 flops, no latches, longest path 53 generic gates |
+| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0 |
+| controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios and 10 other cases |
+
+The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.
+
+Note that icode changes 9 cycles (36 ns) before the loop closes, while the pump's mirror-gate filter takes about 250 ns to settle, so the first part of acquire runs at a pump current between the default and the trimmed one. A preset of about 64 cycles would cover it and add about 220 ns to lock.
