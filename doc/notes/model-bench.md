@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures the blocks at one corner and hands the results to the phase-domain model, which gives bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps and dj_pp_ps. Every measurement is a transistor-level run of the blocks (schematic). The figures are the model's.
+The model bench measures the blocks at one corner and hands the results to the phase-domain model, which gives bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps and lock_us. Every measurement is a transistor-level run of the blocks (schematic). The figures are the model's.
 
 | Measurement | Run | Feeds |
 |---|---|---|
@@ -13,6 +13,8 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in two runs of opposite sign, read from the output's edges | dj |
 | ISF | 20 kicks of 5 fC on one ring node in one transient, 125 steps a cycle, at the lock point of N = 14. A kick moves a crossing by about its charge over the tail current, so the figure follows the tail rather than the node's capacitance (100 fF more on the node moved it by 0.2%) | ring noise |
 | Node noise | .noise of one stage held at eight snapshots of the balanced cycle, output current into the kicked node | ring noise |
+| Preset path | bias and filter cells with the ring's vc gates as load, the precharge from tap 2 to tap 6, fitted to a second-order response with a slew limit | lock time |
+| Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 at four divider start phases each, from reset release to lock (design note "Logic bench") | lock_us |
 
 ## Design failures met
 

@@ -1,0 +1,82 @@
+# Logic bench
+
+The logic bench runs the controller's RTL in Icarus under cocotb and closes it around a model of the analog loop. Each reference cycle, the model takes the controller's outputs as they stand after the ref_clk edge and returns the div_clk edges, and the lead and lag changes, up to the next edge. The bench prints `failures` (cases that missed) and `reset_unknowns` (from the controller's own reset test). Both rows hold at one corner, since the cases carry every corner's parameters themselves. The same harness gives the model bench its lock_us at each corner, from that run's own measurements.
+
+## Loop model
+
+The model (tb/analog.py) follows the loop one reference period at a time.
+
+- **Ring.** The band table gives each band's frequency at tap 0 and tap 7. Between the two taps a band follows the quadratic shape of the nearest band that has a measured tuning point in the middle of the window. Beyond the window the curve runs on straight with its end slope for 50 mV and is flat after that.
+- **Closed loop.** With loop_en high and both preset switches off, the PFD, pump, filter and ring run in the cycle model of the model package, which steps from one reference edge to the next with the filter solved exactly. Icp = (8 + icode)·Iu is split between UP and DN by the measured up to down ratio, and both are on for the PFD's reset width. The filter may leave the window by 0.1 V before the pump is taken to run out of headroom.
+- **Preset path.** While vpre drives the filter (pre_fil high), it moves toward the selected tap as a second-order response whose rate is limited. The three numbers are fitted to the bias bench's precharge run at each corner (table below). When pre_fil rises, vpre first takes the charge-weighted voltage of the two plates. With pre_fil low, vpre drives the ring's gates alone and settles with 2 ns.
+- **Hold.** A filter that nothing drives keeps its charge, and vc floats when neither pre_vc nor loop_en is high.
+- **Divider.** div_clk rises each time the integrated ring phase passes N cycles, and falls half a divider period later. It is held while div_rst is high and leaves reset with a share of N already counted, which each case sets differently.
+- **Lead and lag.** Each flag is sampled when its own pulse rises, 30 ps past the reset width, so lead is set when the divider edge comes more than 30 ps after the reference edge, and lag the other way round. The design note "Lead and lag flags sampled too early" gives 27 to 33 ps at tt, and 30 ps is taken at every corner.
+
+| Corner | Slew (V/µs) | Natural frequency (MHz) | Damping |
+|---|---|---|---|
+| tt | 2.61 | 10.9 | 0.38 |
+| ss, ss_wire2x | 1.76 | 6.9 | 0.45 |
+| ff | 3.85 | 17.5 | 0.35 |
+
+The parameter sets (tests/cases/logic_params_*.json) hold the band table, tuning points, pump unit and ratio, PFD reset width and filter that the model bench printed at each corner in the clean-clone CI run of commit 908ac99. Each file names its source. The preset numbers come from the bias bench's precharge run of the same cells, which we ran once at each corner for this purpose. The model bench now makes the same run itself (about 16 s at tt) and writes its parameters in the same layout before it measures lock time.
+
+## Cases
+
+Each case starts from reset and is a test of its own. Every case that locks is checked against the rules of the model package, on the counts that the controller read:
+
+- lock within 2 µs of the event that started the sequence (reset release, ndiv write or reference step)
+- the bands visited are the binary search's path for those counts, and the band kept is search_band's with counts in place of frequencies
+- the band after the trim is one that window_band allows for either reading of the band's and its neighbours' edge counts
+- kv_count lies within the readings that the band's edge counts allow, and icode is pick_icode of kv_count
+- vc at lock lies inside the window, the model's phase error is under 30 ps for the 16 cycles before lock and for the 100 cycles after it, and lock holds for those 100 cycles
+- in every case, each rising edge of lock follows at least 14 cycles with no flag, as driven.
+
+| Case | Corner | What it does | Passes when |
+|---|---|---|---|
+| lock_<corner>_n<N> | each, N = 14 to 18 | reset, ndiv written, run to lock | the checks above |
+| below_lowest_band_tt, _ss | tt, ss | reference at 0.9 of band 15's slow end over 14 | fail state within 3000 cycles, held for 300 with cal_fail set, the loop closed on band 15 |
+| above_highest_band_tt, _ff | tt, ff | reference at 1.1 of band 0's fast end over 18 | the same on band 0 |
+| bad_write_13, _19 | tt | lock, then 13 or 19 written to ndiv | ndiv still 16, bad_write set, lock held, bad_write cleared by a write of 1 |
+| ndiv_while_locked | tt | lock at 16, then 15 written | the sequence restarts and locks at 15 with the checks above |
+| reset_in_search | ss | N = 17, rst_n low for 3 cycles 60 cycles into the search | reset values on every output, ndiv back to 16, relock with the checks above |
+| phase_step_acquire | tt | lock, then one reference period 1 ns longer | loss_of_lock set, acquire locks again, loss_of_lock sticky and cleared by a write |
+| phase_step_auto_relock | ss | the same with auto_relock | search again and relock with the checks above |
+| frequency_step_auto_relock | tt | lock, then the reference 2% faster | the same |
+| frequency_step_out_of_band | tt | lock, then the reference 30% faster, beyond the band | acquire gives up, fail state held with cal_fail and the loop closed |
+| pump_into_held_filter_ss, _ff | ss, ff | as a lock case, with the pump charging the held filter | the checks above |
+
+The controller's clock is the reference, so a step moves ref_clk itself. The divider keeps its phase, and the PFD sees the step as a phase error of 1 ns (or a growing one), which sets the flags for many cycles.
+
+The share of N that the divider holds when it leaves reset steps by the golden ratio from one case to the next. Each count therefore starts at a different phase of the divider, and a window can read either its floor or its ceiling. In the last run the trim's delta read the low end of its possible readings in 10 cases and the high end in 9, of 28.
+
+## Results
+
+Figures from the RTL closed around the model (logic bench, one start phase per case).
+
+| Corner | Lock time, N = 14 to 18 (µs) | Bands | icode |
+|---|---|---|---|
+| tt | 1.57 to 1.63 | 9, 7, 6, 5, 4 | 12, 12, 10, 10, 10 |
+| ss | 1.60 to 1.77 | 4, 3, 2, 2, 1 | 17 |
+| ff | 1.45 to 1.57 | 15, 15, 14, 13, 11 | 7, 7, 9, 8, 9 |
+| ss_wire2x | 1.51 to 1.74 | 4, 3, 2, 2, 1 | 17, 17, 13, 19, 17 |
+
+Eight start phases for every N at ss gave 1.41 to 1.77 µs, and at tt 1.39 to 1.66 µs. The model bench at tt, with its own run's parameters and four start phases for every N, gave lock_us = 1.634 µs. The sequence up to the close takes about 1.25 µs, and acquisition, with its 16 clean cycles, the remaining 0.2 to 0.5 µs. Its length depends on the divider's phase against the reference when the loop closes, which is arbitrary. Every case passes, and the whole bench takes about 30 s.
+
+We checked that the figures can fail, each on a scratch copy:
+
+- the planted fault (the search keeps a bit when the trial is slow) fails all 34 cases
+- the controller's lead and lag inputs tied low fail all 34, most by a lock edge that follows flagged cycles and a phase error of 1 to 3 ns
+- psel left out of the reset gives reset_unknowns = 3 and fails every case on an unknown output
+- 100 more start cycles in the controller move lock_us at ss from 1.76 to 2.16 µs.
+
+## Limits of the model
+
+- The pump's current follows icode at once. In the pump's gate filter a code change dips the sink by up to 21% and takes about 210 ns to come within 1% (design note "Pump noise"), so the first part of acquisition runs at a lower gain than the model's.
+- By default the model holds the filter while the trim counts, as the controller's design note ("Controller", Sequence) has it. The PFD and pump keep running then, because the divider is counted. With the model's pump on a held filter, the tap 0 count drives vctl to the pump's headroom and the tap 7 count back past the middle tap, and the filter ends the trim up to about 70 mV from where it started. The two pump_into_held_filter cases run this way and still lock within 1.71 µs, since the preset recharges the filter. The compliance limit of 0.1 V beyond the window is our estimate.
+- Noise, supply ripple and the band bank's settling are left out. The ring's frequency follows a band change at once.
+
+## Design failures met
+
+- **Trim code off by a factor of two.** The controller's first icode thresholds were 294/(2u - 1) where pick_icode needs 2·294/(2u - 1). The bench read icode 1 for delta = 16, where pick_icode gives 10, and lock at tt and N = 16 did not hold, with the phase error reaching 39 ps. The thresholds were corrected in the RTL, and every case passes since.
+- **Preset slower than the bias cell's recorded figures.** The design note "Bias cell and loop filter" (Results) gives 36 ns for the precharge's first 0.1 V at tt. The current cell takes 42.5 ns and settles to 1 mV in 126 ns with 18% overshoot, and at ss 64 and 198 ns. The 8-cycle preset thus covers about two thirds of a four-tap move at tt and 40% at ss. The lock cases still pass with margin of 0.23 µs at ss, so nothing was changed, but a longer preset would also cover the pump's settling after the icode change, as the controller's note suggests.
