@@ -71,7 +71,7 @@ Two circuit faults are planted as patches that signoff applies to a copy and rer
 
 ## Using the IP
 
-The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, built from the leaf cells in cells/ (one block a file) and the levels vco and divider. The controller that drives its control pins is not built yet, so benches drive them through ctl_buf cells that stand for its standard-cell outputs.
+The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, built from the leaf cells in cells/ (one block a file) and the levels vco and divider. The controller `saiga_ctl` in rtl/saiga_ctl.sv drives its control pins, and benches drive them through ctl_buf cells that stand for the controller's standard-cell outputs. The design note "Controller" gives its ports, sequence and special cases.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -92,6 +92,19 @@ Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias c
 
 The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
 
+The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+
+| Addr | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | control | 0 start, 1 relock, 2 auto_relock, 3 manual_band | R/W, bits 0 and 1 read 0 | 0 |
+| 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
+| 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
+| 3 | icode | 4:0 | R | 12 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
+| 5 | kv_count | 7:0 delta of the last trim | R | 0 |
+| 6 | search_count | 7:0 last 32-cycle count | R | 0 |
+| 7 | version | 7:0 | R | 8'h01 |
+
 ## Set-up and commands
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item is on the pending list, which is printed at the end of every test run.
@@ -107,17 +120,18 @@ Both create a Python environment in .venv from requirements.txt. While designing
 
 ## Benches
 
-Every bench is a command bench in benches/ that includes the corner header and the cells from signoff, writes only in its own run folder and prints its figures. Each runs at tt, ss, ff and ss_wire2x (ss with every wire load doubled, in place of a drawn layout).
+Every bench is a command bench in benches/ that includes the corner header and the cells from signoff, writes only in its own run folder and prints its figures. Each runs at tt, ss, ff and ss_wire2x (ss with every wire load doubled, in place of a drawn layout), except the logic bench, which runs once.
 
 | Bench | Blocks on transistors | Figures |
 |---|---|---|
 | osc | ring, replica, band banks, bias, de2se, outbuf, ctl_buf, forwarding-driver load | low_ghz, high_ghz, overlap_pct, Kv, ring power, each band's two ends |
 | push | the same | pushing_pct at 4.0 GHz for VDD ±1% with vc held relative to VDD |
 | spe | PFD, pump, bias, filter load and ctl_buf for each of six cases (icode 7 and 21, three vc), with 20 fixed seeds of threshold mismatch in the PFD and pump | worst_ps over codes, seeds and vc |
-| model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model |
+| model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model, and lock_us from the controller's RTL closed around it |
 | loop | every block | settle_err_ps, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
+| logic | none: the controller's RTL in Icarus, closed around the loop model with each corner's parameters (cocotb), and its reset test | failures, reset_unknowns, once |
 
-The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing.
+The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
 
 The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs twelve reference cycles: two to measure the ring's offset from the fitted f(vc), then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The ring slows by several MHz through that run as the bias cell's outputs settle after the start, so the drift run (the oscillator block alone, held at the lock vc for as long as the transistor run) gives the model the ring's frequency over the same cycles, and the pump's net charge at zero error is taken from the free cycles. The divider check runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest frequency, one output period each, and its count error is added to cycles_count_err. N = 16 at 4 GHz is counted over the whole transistor run.
 
@@ -128,6 +142,8 @@ The loop bench searches the band as the controller will, picks icode by the trim
 | cells/ | leaf cells, one hand-written subcircuit a file |
 | levels/ | vco, divider and saiga_analog, included by the benches |
 | sizing/ | build.py, which builds the gm/ID, current-per-fin, ft, Cgg and ring-stage delay tables from ngspice sweeps, and its generated summary tables.md |
+| rtl/ | the controller, saiga_ctl.sv |
+| tb/ | the controller's cocotb cases, the loop model they close around, its own check and the reset test |
 | benches/ | the command benches and their measurement code |
 | model/ | the phase-domain model: linear loop, band search and trim rule, cycle model, oscillator and loop noise, ripple jitter |
 | tests/ | unit tests of the measurement code, cases/ (inputs written here), faults/ (planted faults) |
