@@ -25,7 +25,7 @@ short run could show them.
      - Breaks two binding rows
      - Swing held at a constant 175 mV against VDD - Iu·Rs with Iu supply-independent. Fixed load part
        gated from a VDD-referenced bias (vfix). The model takes the worse of static and 50 MHz pushing.
-     - push bench at every corner. The model's ripple run and dj_pp_ps are pending.
+     - push bench at every corner, and the model bench's static and ripple runs (dj_pp_ps) at every corner.
    * - R2
      - A band cover of 2.8 to 6.0 GHz at tt meets 3.5 and 4.5 GHz with no margin once the transistor
        and capacitor spreads are applied.
@@ -38,39 +38,45 @@ short run could show them.
      - Breaks the loop
      - Keep the nearer of the two bracketing bands. Each band spans at least 20% of its frequency.
        The trim's edge counts check the window.
-     - Band span in the osc bench (overlap_pct). The search itself is pending with the controller.
+     - Band span in the osc bench (overlap_pct). The logic bench runs the RTL's search around the loop
+       model for N = 14 to 18 at each corner's parameters and checks the band it keeps against the rule.
    * - R4
      - Band 0 is never counted and one count at band 15 cannot tell a reachable target from one just
        out of reach, so cal_fail is wrong on one side and acquire can hang.
      - Breaks the calibration-failure sequence
      - Reachability from the trim's two edge counts, cal_fail at band 0 or 15, acquire gives up after
        256 cycles.
-     - Pending with the controller and its bench.
+     - Logic bench cases with the reference below the lowest band and above the highest (cal_fail set,
+       loop closed on the end band), and a reference step out of the band that acquire gives up on.
    * - R5
      - Ring noise budgeted at the typical corner's power. At ss the ring draws less and the search picks
        a band with less capacitance, so random jitter exceeds 4 ps at N = 14.
      - Breaks rand_jitter at ss
      - Ring sized for at least 5 mW at ss and 3.5 GHz.
-     - Ring power printed by the osc bench at every corner. rj_ps is pending with the model.
+     - Ring power printed by the osc bench at every corner, and the model bench's rj_ps at ss and
+       ss_wire2x (an estimate from the ISF and .noise).
    * - R6
      - A Kv trim over 48 cycles reads a difference of 6 to 8 counts, each ±1, which spends the whole
        bandwidth window.
      - Uses the whole bandwidth window
      - 64-cycle counts from a free-running Gray counter read at the window edges.
-     - Pending with the controller and the model.
+     - The controller's Gray counter (rtl/saiga_ctl.sv). The model bench's bw_min_mhz and bw_max_mhz over
+       both count outcomes, and the logic bench's lock cases with the divider's start phase stepped, which
+       check the icode picked against the rule.
    * - R7
      - Lock at ss and N = 14 takes 1.78 to 2.08 µs because the filter starts at the last trim tap.
      - Breaks lock_time at ss
      - Trim taps drive vc alone while the filter holds the middle tap, then the filter is charged to the
        tap nearest the interpolated lock point.
-     - The lf cell has separate pre_vc and pre_fil switches. lock_us is pending with the model.
+     - The lf cell has separate pre_vc and pre_fil switches. The model bench's lock_us at every corner and
+       N, with the precharge path's measured response, and the logic bench's lock cases.
    * - R8
      - The benches' budgets add up to 320 core-minutes, and a 1 mV preset error in the ten-cycle run
        drifts 26 ps, the whole agreement margin.
      - Misses CI's aim, makes model_agreement fragile
-     - The loop bench refits only f(vc), Kv and Icp. Four cycles before the step measure the
-       free-running offset.
-     - Run times printed by each bench and CI's wall time. cycles_model_err_pct is pending with the model.
+     - The loop bench refits only f(vc), Kv and Icp. Cycles before the step measure the ring's offset
+       from the fit, which the model is given.
+     - Run times printed by each bench and CI's wall and CPU time. cycles_model_err_pct at every corner.
    * - S1
      - A control window fixed above vss lets a supply drop after lock push vc below the pump's
        compliance. Calibrated at 0.735 V with vc = 0.145 V, the same frequency at 0.665 V needs
@@ -86,19 +92,18 @@ short run could show them.
        with lock high, and the count row cannot see it because a locked loop makes the edge counts
        equal at any ratio.
      - Wrong output frequency with every row met
-     - The loop bench runs the transistor divider at N = 14 to 18, at 4 GHz and at 1.2 times the top
-       band's highest frequency, counts input cycles per output period and adds any error to
-       cycles_count_err.
-     - loop bench (cycle_count). At ff and ss_wire2x the bench stops before this check, which is
-       listed as pending.
+     - The loop bench runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest
+       frequency, counts input cycles per output period and adds any error to cycles_count_err. N = 16
+       at 4 GHz is counted over the whole transistor run.
+     - loop bench (cycle_count) at every corner.
    * - S3
      - The band code's direction was not defined. Read as code 15 fastest, the search walks the wrong
        way on the real bank and ends in cal_fail.
      - Breaks calibration
      - Code 0 has every bank capacitor off and is the fastest band, code 15 the slowest. This is the
        band_bank cell's convention and the osc bench's.
-     - osc bench (band frequencies printed by code). The model bench's frequency-against-code table,
-       which the search and lock time will use, is pending with the model.
+     - osc bench (band frequencies printed by code), and the model bench's frequency-against-code table,
+       which its search, trim and lock time use.
    * - S4
      - Pushing could pass without the bias circuits that set it, because the fixed-load bias and vsw
        would come from bench sources that follow VDD exactly. A real bias that follows 80% of a VDD
@@ -155,9 +160,13 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - The ten cycles after the transistor run's 30 ps step were printed and never judged, so a loop with
        UP and DN swapped passed.
      - A loop that cannot lock passes
-     - The cycle model predicts the same ten cycles from the same start state and the free-running offset
-       measured before the step, and cycles_model_err_pct is the largest difference as a share of the step.
-     - loop bench, cycles_model_err_pct at every corner (model_agreement, pending while it misses 20%).
+     - The cycle model predicts the same ten cycles from the same start state, with the ring's offset
+       over the last free cycle, the ring's drift from the oscillator block run at the lock vc (the bias
+       cell's outputs settle for tens of nanoseconds after the start) and the pump's charge at zero
+       error. cycles_model_err_pct is the largest difference as a share of the step.
+     - loop bench, cycles_model_err_pct at every corner: 3.8 (tt), 2.2 (ss), 5.0 (ff) and 1.5%
+       (ss_wire2x) in the clean-clone run of 62e78b2. With UP and DN swapped at the pump (scratch copy,
+       tt) it read 163.7.
    * - R13
      - The loop bench sized C1, C2 and R at each corner from that corner's Icp and Kv, a perfect trim the
        product does not have, and spe ran only icode 9.
