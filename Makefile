@@ -2,7 +2,10 @@ SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-JOBS ?= $(shell nproc)
+# The loop and model benches run two ngspice decks at once. With as many jobs
+# as cores the machine runs about twice as many decks as it has cores, which
+# took the single-threaded spe bench past its 15 minutes. Two at the least.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 2 )))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
