@@ -1,5 +1,10 @@
 // Start-up, band search, pump trim, lock detection and registers of the saiga-ring PLL.
-module saiga_ctl (
+module saiga_ctl #(
+  parameter bit         PRESET_CLOSED = 1'b0,  // leave reset in acquire with the loop closed
+  parameter logic [3:0] PRESET_BAND   = 4'd8,
+  parameter logic [4:0] PRESET_ICODE  = 5'd12,
+  parameter logic [2:0] PRESET_PSEL   = 3'd4
+) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_clk,
@@ -305,8 +310,8 @@ module saiga_ctl (
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state        <= START;
-      timer        <= 8'(START_CYCLES - 1);
+      state        <= PRESET_CLOSED ? ACQUIRE : START;
+      timer        <= PRESET_CLOSED ? 8'(ACQUIRE_CYCLES - 1) : 8'(START_CYCLES - 1);
       counting     <= 1'b0;
       window_start <= '0;
       search_bit   <= 4'b1000;
@@ -324,12 +329,12 @@ module saiga_ctl (
       clean_run    <= '0;
       flag_history <= '0;
       flag_total   <= '0;
-      band         <= MIDDLE_BAND;
-      icode        <= DEFAULT_ICODE;
-      psel         <= MIDDLE_TAP;
-      pre_vc       <= 1'b1;
-      pre_fil      <= 1'b1;
-      loop_en      <= 1'b0;
+      band         <= PRESET_CLOSED ? PRESET_BAND : MIDDLE_BAND;
+      icode        <= PRESET_CLOSED ? PRESET_ICODE : DEFAULT_ICODE;
+      psel         <= PRESET_CLOSED ? PRESET_PSEL : MIDDLE_TAP;
+      pre_vc       <= !PRESET_CLOSED;
+      pre_fil      <= !PRESET_CLOSED;
+      loop_en      <= PRESET_CLOSED;
       lock         <= 1'b0;
     end else begin
       if (reg_we && reg_addr == 3'd4 && reg_wdata[1])
