@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import cosim
 import spice
 import wave
 
@@ -273,6 +274,9 @@ SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
 EDGE = 20e-12
 COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
+CONTROLLER_RELEASE = 2e-9  # rst_n, one reference edge after the loop starts
+CONTROLLER_DRIVES = ["icode4", "icode3", "icode2", "icode1", "icode0", "psel2", "psel1", "psel0", "pre_vc", "pre_fil",
+                     "loop_en"]
 RING_STEP = 3e-12  # 4 ps stalls about half the runs
 LOOP_STEP = 3e-12  # the divider stalls at 4 ps
 WORKERS = 2
@@ -392,11 +396,11 @@ def pfd_clear(prefix):
     return f".ic v({prefix}uq)=0 v({prefix}dq)=0\n"
 
 
-def transient(step, stop, data, vectors):
+def transient(step, stop, data, vectors, setup="", report=""):
     # Only the written vectors are kept, which saves a quarter of the run time
-    return (f".options method=trap\n.save {' '.join(vectors)}\n.control\n"
+    return (f".options method=trap\n.save {' '.join(vectors)}\n.control\n{setup}"
             f"tran {min(step, 5e-12):.3e} {stop:.6e} 0 {step:.3e}\n"
-            f"wrdata {data} {' '.join(vectors)}\n"
+            f"{report}wrdata {data} {' '.join(vectors)}\n"
             "quit\n.endc\n.end\n")
 
 
@@ -588,7 +592,7 @@ def step_control(windows, scale=1.0):
             f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\nRpace pace paced 1\nCpace paced 0 1p\n")
 
 
-def settle_deck(c, icode, poly, span, lock, start, windows, scale=1.0):
+def settle_deck(c, controller, poly, span, lock, start, windows, scale=1.0):
     vdd = c["vdd"]
     low, high = span
     a, b, d = poly
@@ -605,9 +609,7 @@ Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
 Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 
-* CONTROLS
-{bus('icode', icode)}{bus('psel', tap(c, lock))}\
-{control('loop_en', 1)}{control('pre_vc', 0)}{control('pre_fil', 0)}
+{controller}
 * FITTED OSCILLATOR AND DIVIDER
 * tau is the divider's lead in ns, tau' = f(vc)/f0 - 1. Integrating the excess
 * alone keeps the node small, so the solver's relative tolerance holds it to fs.
@@ -624,15 +626,20 @@ Xdivbuf div_in div vddl 0 ctl_buf
 {step_control(windows, scale)}
 .ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
 {pfd_clear('xpfd.')}
-{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'])}"""
+{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT)}"""
 
 
-def settling_run(c, folder, icode, pump, parts, poly, span, lock):
+def settling_run(c, folder, band, icode, pump, parts, poly, span, lock):
+    """The settling run with the controller's RTL co-simulated, started in acquire on the bench's codes."""
     start = 1e-9
     predicted = predict_settling(fitted_tuning(poly, span), parts, pump["i_up"], pump["i_dn"], lock, START_LAG,
                                  SETTLE_CYCLES)
     windows = fine_windows(predicted, start)
-    run_stepped(lambda scale: settle_deck(c, icode, poly, span, lock, start, windows, scale), "settle", folder)
+    library, word = cosim.build(folder / "cosim", band, icode, tap(c, lock))
+    controller = cosim.netlist(library, word, c["vdd"], CONTROLLER_RELEASE,
+                               {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, CONTROLLER_DRIVES)
+    log = run_stepped(lambda scale: settle_deck(c, controller, poly, span, lock, start, windows, scale), "settle",
+                      folder)
     t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
@@ -640,7 +647,8 @@ def settling_run(c, folder, icode, pump, parts, poly, span, lock):
     errors = phase_errors(ref_edges, div_edges, PERIOD)
     if errors.size < SETTLE_CYCLES - 1:
         raise spice.SimError(f"settling run gave {errors.size} reference edges, {SETTLE_CYCLES} expected")
-    return errors, predicted, (ref_edges, np.interp(ref_edges, t, vc))
+    locked, rises = cosim.lock_events(log)
+    return errors, predicted, (ref_edges, np.interp(ref_edges, t, vc)), (locked, rises)
 
 
 def write_settle(path, edges, vcs, errors, predicted):
@@ -855,10 +863,11 @@ def main():
         tuning = fitted_tuning(poly, span)
 
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
-        settle_job = pool.submit(timed, "settling run", settling_run, c, folder, icode, pump, parts, poly, span, lock)
+        settle_job = pool.submit(timed, "settling run", settling_run, c, folder, band, icode, pump, parts, poly, span,
+                                 lock)
         drift_job = pool.submit(timed, "drift run", drift_run, c, folder, band, lock)
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck")
-        settle_errors, predicted, (settle_edges, settle_vcs) = settle_job.result()
+        settle_errors, predicted, (settle_edges, settle_vcs), (settle_lock, lock_rises) = settle_job.result()
         (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
         t_open, out_open = drift_job.result()
         divider_error = divider_job.result()
@@ -887,6 +896,9 @@ def main():
     print("# cycle model of the settling run (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
     print(f"# settling run against the cycle model: {settle_gap * 1e12:.1f} ps apart at most, "
           f"bound {SETTLE_AGREEMENT * 1e12:.0f} ps")
+    print(f"# controller RTL co-simulated from reset in acquire on band {band}, icode {icode}, psel {tap(c, lock)}; "
+          f"lock rose at " + (", ".join(f"cycle {(edge - settle_edges[0]) / PERIOD:.1f}" for edge in lock_rises)
+                              or "no point") + f" and reads {settle_lock} at the end")
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("# cycle model after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in step_model))
     print(f"# free-running offset {offset / 1e6:.2f} MHz, the ring less the fitted f(vc) over the last free cycle")
@@ -909,6 +921,7 @@ def main():
         raise MeasureError(f"the settling run parts from the cycle model by {settle_gap * 1e12:.1f} ps, "
                            f"over {SETTLE_AGREEMENT * 1e12:.0f} ps")
     spice.figure("settle_err_ps", worst_error(settle_errors, LAST_CYCLES) * 1e12)
+    spice.figure("settle_lock", settle_lock, "{:d}")
     spice.figure("cycles_count_err", count + divider_error, "{:g}")
     spice.figure("cycles_model_err_pct", model_pct)
     spice.figure("cycles_power_mw", power * 1e3)
@@ -922,6 +935,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimError, wave.WaveError, MeasureError, LoopError, cycle.CycleError,
-            trim.TrimError) as error:
+            trim.TrimError, cosim.BuildError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,95 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cosim
+import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# RESET WORD
+
+def test_reset_word_known_answer():
+    # band 7, icode 12, ndiv 16, div_rst, psel 3, loop_en; lock and reg_rdata low
+    expected = (7 << 26) | (12 << 21) | (16 << 16) | (1 << 15) | (3 << 12) | (1 << 9)
+    assert cosim.reset_word(7, 12, 3) == expected
+
+
+def test_reset_word_orders_fields():
+    assert cosim.reset_word(1, 0, 0) != cosim.reset_word(0, 1, 0)
+    assert cosim.reset_word(0, 0, 1) - cosim.reset_word(0, 0, 0) == 1 << 12
+
+
+@pytest.mark.parametrize("band, icode, psel", [(16, 12, 3), (7, 32, 3), (7, 12, 8), (-1, 12, 3), (7.0, 12, 3)])
+def test_reset_word_rejects_codes_out_of_range(band, icode, psel):
+    with pytest.raises(cosim.BuildError):
+        cosim.reset_word(band, icode, psel)
+
+
+# NETLIST
+
+def test_bits_that_reset_high_are_inverted():
+    word = cosim.reset_word(7, 12, 3)
+    text = cosim.netlist("lib.so", word, 0.7, 2e-9, {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"},
+                         ["icode3", "loop_en"])
+    outputs = text.split("\n+ [")[1].split("]")[0].split()
+    assert len(outputs) == 30
+    assert outputs[:4] == ["d_band3", "~d_band2", "~d_band1", "~d_band0"]
+    assert "~d_icode3" in outputs and "d_icode4" in outputs
+    assert "~d_loop_en" in outputs and "d_lock" in outputs and "d_pre_vc" in outputs
+    assert "Rloop_en loop_en_drv loop_en_in 1000" in text
+
+
+def test_netlist_needs_every_input_node():
+    with pytest.raises(cosim.BuildError, match="lag"):
+        cosim.netlist("lib.so", 0, 0.7, 2e-9, {"ref_clk": "ref", "div_clk": "div", "lead": "lead"}, [])
+    with pytest.raises(cosim.BuildError, match="band9"):
+        cosim.netlist("lib.so", 0, 0.7, 2e-9, {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"},
+                      ["band9"])
+
+
+# BUILD
+
+def test_build_fails_without_verilator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(cosim.BuildError, match="verilator"):
+        cosim.build(tmp_path / "cosim", 7, 12, 3)
+
+
+def test_build_fails_without_vlnggen(tmp_path, monkeypatch):
+    for tool in ("verilator", "ngspice"):
+        fake = tmp_path / "bin" / tool
+        fake.parent.mkdir(exist_ok=True)
+        fake.write_text("#!/bin/sh\nexit 0\n")
+        fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(cosim.BuildError, match="vlnggen"):
+        cosim.build(tmp_path / "cosim", 7, 12, 3)
+
+
+# LOCK OUTPUT
+
+def test_lock_events_known_answer():
+    level, rises = cosim.lock_events((CASES / "cosim_lock_eprint.txt").read_text())
+    assert level == 1
+    assert rises == pytest.approx(np.array([93.026e-9, 170.026e-9]))
+
+
+def test_lock_events_low_at_the_end():
+    log = "d_lock\n\n\n0.000000000e+00    0s\n9.3e-08    1s\n1.2e-07    0s\n\n"
+    level, rises = cosim.lock_events(log)
+    assert level == 0 and rises == pytest.approx([9.3e-8])
+
+
+@pytest.mark.parametrize("log", [
+    (CASES / "cosim_lock_garbled.txt").read_text(),
+    "Doing analysis\ntran simulation(s) aborted\n",
+    "d_lock\n\n\n\n",
+    "d_lock\n\n0.0    0s\n5e-08    Us\n\n",
+    "d_lock\n\n1e-08    0s\n5e-09    1s\n\n",
+])
+def test_lock_events_garbled_or_missing_fail(log):
+    with pytest.raises(spice.SimError):
+        cosim.lock_events(log)
