@@ -48,15 +48,25 @@ Only the first rising reference edge comes before the release of rst_n. The cont
 
 ## Results
 
-Settling runs with the controller's RTL co-simulated, 64 reference cycles from a 100 ps lag. The PFD, pump, bias and filter are transistors, the oscillator and divider are fitted, and the controller is RTL. The tt row is the loop bench run through signoff. The other rows ran the bench's settling run alone (the same function and deck) on the band, pump code, tuning fit and pump charge of an earlier loop bench run at that corner, because a whole loop bench run holds two cores for 15 to 25 minutes a corner.
+Settling runs with the controller's RTL co-simulated, 64 reference cycles from a 100 ps lag. The PFD, pump, bias and filter are transistors, the oscillator and divider are fitted, and the controller is RTL. The tt and ss rows are the loop bench run through signoff. The ff and ss_wire2x rows ran the bench's settling run alone (the same function and deck) on the band, pump code, tuning fit and pump charge of an earlier loop bench run at that corner, because a whole loop bench run holds two cores for 15 to 25 minutes a corner.
 
 | Corner | Band, icode, psel | lock rose at cycle | settle_lock | settle_err_ps | Largest gap to the cycle model | ngspice CPU |
 |---|---|---|---|---|---|---|
 | tt | 7, 12, 3 | 26 | 1 | 15.56 | 7.3 ps | 418 s |
+| ss | 2, 15, 5 | 25 | 1 | 16.23 | 8.1 ps | 507 s |
 | ff | 13, 8, 5 | 52 | 1 | 10.47 | 5.6 ps | 594 s |
 | ss_wire2x | 2, 17, 5 | 22 | 1 | 16.74 | 10.3 ps | 431 s |
 
-Lock rises on the reference edge after 16 clean cycles. A flag reaches the state machine three reference edges after the cycle that set it (the PFD's flag flop, then two flops of synchronisation), and the internal reset is released after the third reference edge. Read that way, the last flagged cycle carried 38.7 ps of lag at tt, 23.6 ps of lead at ff and 81.3 ps of lag at ss_wire2x, while 29.4 ps of lag or lead at tt, 22.6 ps of lead at ff and 71.2 ps of lag at ss_wire2x set no flag. The flags' threshold thus spreads far wider over corners than the 27 to 33 ps measured on the PFD alone at tt (note on the lead and lag sampling). This is inferred from the lock time, not measured at the PFD, and it changes settle_lock at none of these corners. At ff lock rose 12 cycles before the end of the run.
+Lock rises on the reference edge after 16 clean cycles. A flag reaches the state machine three reference edges after the cycle that set it (the PFD's flag flop, then two flops of synchronisation), and the internal reset is released after the third reference edge. The time at which lock rose thus follows the flags' threshold, which spreads widely over corners. We printed both flags (eprint of d_lead and d_lag) in scratch copies of the settling runs at tt, ff and ss_wire2x, and read the ss row from its lock time. The errors below are t_div - t_ref, so lead is set while the error is positive and lag while it is negative. Each entry is the error of the cycle nearest the threshold on that side.
+
+| Corner | lead set at | lead clear at | lag set at | lag clear at |
+|---|---|---|---|---|
+| tt | 38.7 ps | 29.4 ps | never, down to -29.4 ps | |
+| ss (from the lock time) | 64.1 ps | 54.2 ps | never, down to -28.8 ps | |
+| ff | 30.6 ps | 21.5 ps | -24.1 ps | -21.7 ps |
+| ss_wire2x | 81.3 ps | 71.2 ps | never, down to -31.1 ps | |
+
+Both flags can come out of the operating point high (at ss_wire2x) because the flag flops' state is not set there, and the controller is still in reset over that time. The flags' threshold at ss_wire2x is more than twice the 27 to 33 ps measured on the PFD alone at tt (note on the lead and lag sampling), so a loop at that corner can be declared locked with up to about 70 ps of error. At ff lock rose 12 cycles before the end of the run, because the lag flag stayed set through the undershoot to cycle 33.
 
 ## Run time
 
@@ -64,7 +74,7 @@ The co-simulation adds no measurable time. The settling deck at tt for four cycl
 
 ## Failure check
 
-In a scratch copy of the tt settling run, the controller's lead input was tied to the logic supply, so the flag is set in every cycle. The analog run was unchanged (the same phase errors and the same 7.4 ps gap to the cycle model), and settle_lock moved from 1 to 0 with no rise of lock at all.
+In a scratch copy of the tt settling run (run alone, transistor blocks and RTL), the controller's lead input was tied to the logic supply, so the flag is set in every cycle. The analog run was unchanged (the same phase errors and the same 7.4 ps gap to the cycle model), and settle_lock moved from 1 to 0 with no rise of lock at all.
 
 ## Failures met
 
@@ -77,3 +87,8 @@ In a scratch copy of the tt settling run, the controller's lead input was tied t
 | the pump code would start at 0 in the operating point | d_cosim holds its outputs at zero until the model changes them | outputs sent relative to their reset value, inverted bits in the deck |
 | the first settling cycles ran at twice the CPU time | trtol cut to 1 for XSPICE devices | set xtrtol=7 |
 | "timestep too small" at lock_in when lock rose | dac_bridge ramp end passed by the time step | lock read as a digital node with eprint |
+
+## Not run
+
+- The whole loop bench at ff and ss_wire2x with the controller. Their rows above come from the settling run alone.
+- The supply-step case (lock at 0.735 V, VDD stepped to 0.665 V, and the reverse). It needs the fitted oscillator's supply pushing and a run of several hundred cycles, and it is still listed as pending.
