@@ -25,7 +25,7 @@ RESET_DIV_RST = 1
 
 # BRIDGES
 INPUT_DELAY = 1e-12
-OUTPUT_DELAY = 10e-12  # d_cosim, ahead of the output edge
+OUTPUT_DELAY = 10e-12  # d_cosim, from an input event to an output event
 OUTPUT_EDGE = 20e-12
 SOURCE_OHMS = 1e3
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE device, which
