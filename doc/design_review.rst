@@ -189,8 +189,12 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
        runs step down a ladder of steps, spe shares its operating point between seeds, and the loop bench
        keeps only the vectors it reads.
      - Wall time, CPU time and core count printed by .ci/run: 182, 202 and 232 core-minutes (44, 39 and
-       41 minutes on 8 cores) in three clean-clone runs, of which the loop bench took 16 to 35 core-minutes
-       a corner. Still open, over the budget (ci-budget in the pending list).
+       41 minutes on 8 cores) in three clean-clone runs of the first loop. With the drift run, two free
+       cycles, one counted period a divider case and half the cores as jobs, 234 core-minutes (56
+       minutes). With the spe bench stopping after a nominal circuit that misses its row, the divider
+       counted at the top frequency only and the controller's benches added, 212 core-minutes
+       (50 minutes) in the clean-clone run of 5d6d4cc. Still over the budget (ci-budget in the pending
+       list).
    * - R16
      - ``make lock`` stopped with an error because signoff sim returns non-zero while rows that wait for the
        controller print no value, so the lock plot was never drawn.

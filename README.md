@@ -16,7 +16,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone (8 cores, 39 minutes wall, 202 core-minutes of CPU). A third clean-clone run of the same circuits and benches gave the same figures and took 232 core-minutes, so CI's CPU time spreads by about 15% with the machine's load. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
+Figures from `signoff run` in .ci/run on a clean clone of 5d6d4cc (8 cores, 50 minutes wall, 212 core-minutes of CPU). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -34,12 +34,15 @@ Figures from `signoff run` in .ci/run on a clean clone (8 cores, 39 minutes wall
 | lock (loop.settle_err_ps) | ≤ 20 ps | 16.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 16.2 at ss, 10.5 at ff) |
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.3 dBc | ss_wire2x | loop bench, transistor run, eight reference cycles |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 110% (51 at tt, 15 at ss, 7 at ss_wire2x) | ff | loop bench against the cycle model, missed (pending) |
-| lock_time, lock_detect | | not built | | need the controller (pending) |
-| logic and flow rows | | not built | | controller not written yet (pending) |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss | loop bench, transistor run, eight reference cycles |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 5.0% (3.8 at tt, 2.2 at ss, 1.5 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
+| lock_time (model.lock_us) | ≤ 2 µs | 1.76 µs (1.63 at tt, 1.63 at ff, 1.75 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model, every N at four divider phases (target 1.5 µs missed) |
+| lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
+| logic_bench (logic.failures) | 0 | 0 of 34 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters |
+| logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
+| setup_slack, hold_slack, route_clean | | not built | | the controller's OpenROAD flow script is not written yet (pending) |
 
-The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped.
+The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the co-simulation's design runs lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
 Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in an earlier clean-clone run, with the pump giving 2.55 ps at ss, 93% of it the noise of Iu and the pump's diode multiplied by the mirror ratio. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps that noise out of the loop's band, and the figures are now 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget, and the plot doc/phase_noise_ss.png shows each source at ss.
 
@@ -56,18 +59,19 @@ Other figures from the same runs:
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
 | Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop |
 | Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.89 | loop bench |
-| Loop bench CPU (core-minutes) | 18.5 | 18.8 | 28.6 | 17.6 | loop bench |
+| Loop bench CPU (core-minutes) | 23.9 | 24.7 | 40.2 | 23.8 | loop bench |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. The model's cycle prediction misses the transistor run's step response by more than 20% at tt and ff (model_agreement). The ring in the transistor run slows by 5 to 7 MHz as the bias cell's outputs settle after the start, and the model is given only the offset over the last free cycle. Giving it the drift from an open run of the same deck brought the figure to 1.7 to 7.4% in design runs (design note "Model agreement after the reference step"), but that run costs about 30 core-minutes over the four corners, and CI already takes 182 to 232 core-minutes in three clean-clone runs against its budget of 200. The controller, its benches, its flow and the datasheet are not written, so lock_time, lock_detect and the logic and flow rows stay open. Only the bias cell has been run at the crossings.
+What is not met or not built is listed in signoff/pending, which .ci/run prints. The controller's OpenROAD flow and the datasheet are not written, so the slack and routing rows stay open, and only the bias cell has been run at the crossings. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). CI took 212 core-minutes of CPU against its budget of 200 (ci-budget), of which the loop bench took 112, the spe bench 35 with its fault, the model bench 44 with its fault and the osc and push benches 14.
 
-Two circuit faults are planted as patches that signoff applies to a copy and reruns at every corner. Each is caught by its row's figure, not by a crash:
+Three faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
-| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 200 to 401 ps (clean 8.1 to 13.3 ps) |
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 84.8 to 181.3 ps in the nominal circuit, so the seeds are not run (clean 8.1 to 13.3 ps) |
 | replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps (clean 1.6 to 5.5 ps) |
+| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 34 failed cases of 34 (clean 0) |
 
 ## Using the IP
 
@@ -78,7 +82,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | ref | in | 250 MHz reference |
 | ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver (24 fins a side plus 10 fF) |
 | div_clk | out | divided clock to the controller |
-| lead, lag | out | PFD flags for lock detection, set for a phase error above about 30 ps |
+| lead, lag | out | PFD flags for lock detection, set for a phase error above about 30 ps at tt (PFD alone), and by the co-simulated settling runs' lock times above about 60 to 80 ps at ss and ss_wire2x |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
@@ -88,7 +92,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle and must be made before the loop is closed.
+Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect of that on acquisition has not been simulated (icode-settle in the pending list).
 
 The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
 
@@ -107,7 +111,7 @@ The controller runs on ref_clk. After reset it starts the loop on band 8 with th
 
 ## Set-up and commands
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item is on the pending list, which is printed at the end of every test run.
+The project needs these tools on the machine: ngspice 45 with OSDI and its vlnggen script, the ASAP7 models under $PDK_ROOT, GNU make, Python 3 with venv, Icarus Verilog and Verilator 5 for the controller's benches, and `signoff`, the project's sign-off command. .ci/run installs Icarus and Verilator from the distribution where they are missing. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item is on the pending list, which is printed at the end of every test run.
 
 On a fresh machine two commands do all the set-up:
 
@@ -128,7 +132,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 | push | the same | pushing_pct at 4.0 GHz for VDD ±1% with vc held relative to VDD |
 | spe | PFD, pump, bias, filter load and ctl_buf for each of six cases (icode 7 and 21, three vc), with 20 fixed seeds of threshold mismatch in the PFD and pump | worst_ps over codes, seeds and vc |
 | model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model, and lock_us from the controller's RTL closed around it |
-| loop | every block | settle_err_ps, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
+| loop | every block, with the controller's RTL co-simulated (Verilator) in the settling run | settle_err_ps, settle_lock, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
 | logic | none: the controller's RTL in Icarus, closed around the loop model with each corner's parameters (cocotb), and its reset test | failures, reset_unknowns, once |
 
 The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
