@@ -86,7 +86,7 @@ short run could show them.
        so a lock point inside the window stays inside it at any supply. The pump's sink is sized to
        stay in saturation at vc = 0.12 V at ss.
      - The osc, push and spe benches use the VDD-referenced window. The run that calibrates at 0.735 V
-       and holds lock at 0.665 V, and the reverse, is pending with the controller.
+       and holds lock at 0.665 V, and the reverse, is pending (supply-step-lock).
    * - S2
      - No run proves the division ratio. A chain that divides by 15 when set to 14 locks at 3.75 GHz
        with lock high, and the count row cannot see it because a locked loop makes the edge counts
