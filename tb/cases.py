@@ -4,6 +4,8 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import cocotb
+
 from tb import analog, expect
 from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, NDIV, PERIOD_PS, PS, RESET_OUTPUTS,
                         STATUS, Bench)
@@ -272,3 +274,12 @@ async def reference_step(dut, case):
 RUNNERS = {"lock": lock_case, "out_of_range": out_of_range, "bad_write": bad_write,
            "ndiv_while_locked": ndiv_while_locked, "reset_in_search": reset_in_search,
            "reference_step": reference_step}
+
+
+def register(case):
+    """A cocotb test that runs the case, named after it."""
+    async def run(dut):
+        await RUNNERS[case.kind](dut, case)
+
+    run.__name__ = run.__qualname__ = case.name
+    return cocotb.test(timeout_time=100, timeout_unit="us", name=case.name)(run)

@@ -1,6 +1,4 @@
-import cocotb
-
-from tb.cases import RUNNERS, Case
+from tb.cases import Case, register
 
 RATIOS = range(14, 19)
 PHASES = 4  # divider start phases for each N, spread over a period
@@ -12,14 +10,6 @@ def cases():
 
 
 CASES = cases()
-
-
-def register(case):
-    async def run(dut):
-        await RUNNERS[case.kind](dut, case)
-
-    run.__name__ = run.__qualname__ = case.name
-    return cocotb.test(timeout_time=100, timeout_unit="us", name=case.name)(run)
 
 
 for _case in CASES:

@@ -1,6 +1,4 @@
-import cocotb
-
-from tb.cases import RUNNERS, Case
+from tb.cases import Case, register
 
 CORNERS = ("tt", "ss", "ff", "ss_wire2x")
 RATIOS = range(14, 19)
@@ -28,14 +26,6 @@ def cases():
 
 
 CASES = cases()
-
-
-def register(case):
-    async def run(dut):
-        await RUNNERS[case.kind](dut, case)
-
-    run.__name__ = run.__qualname__ = case.name
-    return cocotb.test(timeout_time=100, timeout_unit="us", name=case.name)(run)
 
 
 for _case in CASES:
