@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
+import spe  # noqa: E402
 import spice  # noqa: E402
 import wave  # noqa: E402
 
@@ -981,7 +982,6 @@ def main():
         fast_job = pool.submit(timed, "band table", table_run, c, folder, "tap0", VSG_TAP0, guess)
         slow_job = pool.submit(timed, "band table", table_run, c, folder, "tap7", VSG_TAP7, guess)
         filter_job = pool.submit(timed, "filter", measure_filter, c, folder, taps.mean())
-        preset_job = pool.submit(timed, "preset", measure_preset, c, folder)
         (f_fast, miss_fast), (f_slow, miss_slow) = band_table(fast_job.result()), band_table(slow_job.result())
 
         # BANDS THAT THE SEARCH PICKS
@@ -1005,42 +1005,59 @@ def main():
         band16, lock16 = lock_point(bands, tuning, 16)
         codes = picked_codes(bands, RATIOS)
 
-        # PUSHING, ISF, PUMP AND NOISE AT THE LOCK POINTS
-        isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
+        # PUSHING AND PUMP AT THE LOCK POINTS
         ripple_jobs = [pool.submit(timed, "ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF,
                                    sign) for sign in (1, -1)]
         static_job = pool.submit(timed, "static pushing", static_pushing, c, folder, band16, c["vdd"] - lock16,
                                  16 * FREF)
         pump_jobs = {icode: pool.submit(timed, "pump", pumpq_charges, c, folder, lock16, icode)
                      for icode in sorted({codes[0], codes[-1]})}
-        pump_noise_job = pool.submit(timed, "pump noise", measure_pump_noise, c, folder, lock16, codes[-1])
-        reset_job = pool.submit(timed, "pfd reset", measure_reset, c, folder, lock16, codes[-1])
-        isf = isf_job.result()
-        freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
-        white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
         ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_pushing(
             c, ripple_jobs[0].result(), ripple_jobs[1].result())
         static_pct, f_low, f_high = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
+        r, c1, c2 = filter_job.result()
+        i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
+        i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
+        measured = {
+            "vdd": c["vdd"],
+            "band_f_tap0": f_fast, "band_f_tap7": f_slow, "tap_vc": taps,
+            "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
+            "iu": 0.5 * (i_up + i_dn), "up_to_down": i_up / i_dn,
+            "r": r, "c1": c1, "c2": c2,
+            "pushing_static_pct": static_pct, "pushing_ripple_pct": ripple_pct,
+            "fref": FREF, "ns": RATIOS,
+        }
+
+        # DETERMINISTIC JITTER FIRST
+        # A fault on det_jitter reruns this bench at every corner, so where dj
+        # already misses its row the noise, preset and lock-time runs are left out.
+        dj_ps = predict.det_jitter(measured)
+        if dj_ps * 1e-12 > spe.row_limit(name="det_jitter"):
+            print(f"# pushing static {static_pct:+.4f} %/%, under ripple {ripple_pct:+.4f} %/%; "
+                  f"dj {dj_ps:.2f} ps pp misses its row, so the noise, preset and lock-time runs are not made "
+                  "and the other figures are not printed")
+            spice.figure("dj_pp_ps", dj_ps)
+            return
+
+        # ISF, NOISE, RESET AND PRESET
+        isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
+        pump_noise_job = pool.submit(timed, "pump noise", measure_pump_noise, c, folder, lock16, codes[-1])
+        reset_job = pool.submit(timed, "pfd reset", measure_reset, c, folder, lock16, codes[-1])
+        preset_job = pool.submit(timed, "preset", measure_preset, c, folder)
+        isf = isf_job.result()
+        freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
+        white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
         pump_psd, pump_ends = pump_noise_job.result()
         reset_width = reset_job.result()
-        r, c1, c2 = filter_job.result()
         preset = preset_job.result()
 
-    i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
-    i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
-    measured = {
-        "vdd": c["vdd"], "temp_c": c["temp"],
-        "band_f_tap0": f_fast, "band_f_tap7": f_slow, "tap_vc": taps,
-        "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
-        "iu": 0.5 * (i_up + i_dn), "up_to_down": i_up / i_dn,
-        "r": r, "c1": c1, "c2": c2, "reset_width": reset_width,
+    measured.update({
+        "temp_c": c["temp"], "reset_width": reset_width,
         "isf_phase": isf["phase"], "isf": isf["dphi_dq"], "isf_f0": 1 / isf["period"],
         "node_white": white, "node_flicker_corner": corner, "pump_noise": pump_psd,
         "ring_power": isf["ring_power"], "swing": isf["swing"],
-        "pushing_static_pct": static_pct, "pushing_ripple_pct": ripple_pct,
-        "fref": FREF, "ns": RATIOS,
-    }
+    })
 
     print(f"# model bench at {c['name']}: block simulations on transistors, figures from the phase-domain model")
     print(f"# band table built from the bit weights, 1/f linear in the bank capacitance, with codes "

@@ -37,6 +37,8 @@ SIGNED = {"temp_c", "pushing_static_pct", "pushing_ripple_pct"}
 ZERO_ALLOWED = {"reset_width", "node_flicker_corner", "pump_noise"}
 ARRAYS = {"band_f_tap0": 16, "band_f_tap7": 16, "tap_vc": 8, "isf_phase": None, "isf": None, "node_white": None}
 OPTIONAL = {"fref": FREF, "ns": NDIV, "nodes": noise.RING_NODES}
+DJ_INPUTS = ("vdd", "iu", "up_to_down", "r", "c1", "c2", "pushing_static_pct", "pushing_ripple_pct",
+             "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning")
 
 
 def _scalar(key, value):
@@ -62,20 +64,24 @@ def _array(key, value, size):
     return values
 
 
-def validate(measured):
-    """Checked copy of the measurements, with the optional entries filled in."""
+def validate(measured, needed=None):
+    """Checked copy of the measurements, with the optional entries filled in.
+
+    needed names a subset of the entries (as DJ_INPUTS does); by default every one is needed.
+    """
     if not isinstance(measured, dict):
         raise ModelInputError("measurements must be a dict")
-    known = set(SCALARS) | set(ARRAYS) | set(OPTIONAL) | {"band_tuning"}
+    required = set(SCALARS) | set(ARRAYS) | {"band_tuning"} if needed is None else set(needed)
+    known = required | set(OPTIONAL)
     unknown = set(measured) - known
-    missing = known - set(measured) - set(OPTIONAL)
+    missing = required - set(measured)
     if unknown:
         raise ModelInputError(f"unknown measurement {sorted(unknown)}")
     if missing:
         raise ModelInputError(f"missing measurement {sorted(missing)}")
 
-    data = {key: _scalar(key, measured[key]) for key in SCALARS}
-    data.update({key: _array(key, measured[key], size) for key, size in ARRAYS.items()})
+    data = {key: _scalar(key, measured[key]) for key in SCALARS if key in required}
+    data.update({key: _array(key, measured[key], size) for key, size in ARRAYS.items() if key in required})
     data["fref"] = _scalar("fref", measured.get("fref", FREF))
     data["nodes"] = _scalar("nodes", measured.get("nodes", noise.RING_NODES))
     ns = measured.get("ns", NDIV)
@@ -84,13 +90,13 @@ def validate(measured):
     data["ns"] = tuple(ns)
 
     for key in ("band_f_tap0", "band_f_tap7", "node_white"):
-        if np.any(data[key] < 0) or (key != "node_white" and np.any(data[key] == 0)):
+        if key in data and (np.any(data[key] < 0) or (key != "node_white" and np.any(data[key] == 0))):
             raise ModelInputError(f"{key} holds a negative or zero value")
     if np.any(np.diff(data["tap_vc"]) <= 0):
         raise ModelInputError("tap_vc must rise from tap 0 to tap 7")
-    if data["isf"].shape != data["isf_phase"].shape:
+    if "isf" in data and data["isf"].shape != data["isf_phase"].shape:
         raise ModelInputError("isf and isf_phase differ in length")
-    if data["node_white"].size not in (1, data["isf"].size):
+    if "node_white" in data and data["node_white"].size not in (1, data["isf"].size):
         raise ModelInputError("node_white must be one value or one for each ISF sample")
 
     tuning = measured["band_tuning"]
@@ -135,6 +141,26 @@ def local_kv(tuning):
 
 # FIGURES
 
+def trimmed_rows(data):
+    try:
+        return trim.after_trim(table(data), data["ns"], data["iu"], local_kv(data["band_tuning"]),
+                               data["r"], data["c1"], data["c2"], data["up_to_down"], data["fref"])
+    except (trim.TrimError, LoopError) as error:
+        raise ModelInputError(f"trim: {error}") from error
+
+
+def ripple_jitter(row, pushing, vdd):
+    """Peak-to-peak ripple jitter of one trimmed row (s), the worse of its loops."""
+    return max(jitter.ripple_jitter(pushing, vdd, loop) for loop in row.loops)
+
+
+def det_jitter(measured):
+    """dj_pp_ps from the entries in DJ_INPUTS alone, before the ring's noise is measured."""
+    data = validate(measured, DJ_INPUTS)
+    pushing = jitter.worse_pushing(data["pushing_static_pct"], data["pushing_ripple_pct"])
+    return max(ripple_jitter(row, pushing, data["vdd"]) for row in trimmed_rows(data)) * 1e12
+
+
 def evaluate(measured):
     """Loop, noise and jitter figures at one corner from the model bench's measurements.
 
@@ -165,11 +191,7 @@ def evaluate(measured):
     """
     data = validate(measured)
     fref, temp_k = data["fref"], data["temp_c"] + 273.15
-    try:
-        rows = trim.after_trim(table(data), data["ns"], data["iu"], local_kv(data["band_tuning"]),
-                               data["r"], data["c1"], data["c2"], data["up_to_down"], fref)
-    except (trim.TrimError, LoopError) as error:
-        raise ModelInputError(f"trim: {error}") from error
+    rows = trimmed_rows(data)
     bw_min, bw_max, pm_min = trim.limits(rows)
 
     try:
@@ -187,14 +209,14 @@ def evaluate(measured):
     per_n, worst = [], None
     for row in rows:
         f0 = row.n * fref
-        rj = dj = 0.0
+        rj = 0.0
         for loop in row.loops:
             parts = noise.output_noise(loop, f, f0, ring, data["pump_noise"], duty, temp_k)
             total = noise.rms_jitter(f, sum(parts.values()), f0)
             if worst is None or total > worst[0]:
                 worst = (total, row.n, parts)
             rj = max(rj, total)
-            dj = max(dj, jitter.ripple_jitter(pushing, data["vdd"], loop))
+        dj = ripple_jitter(row, pushing, data["vdd"])
         per_n.append({"n": row.n, "band": row.band, "vc": row.vc, "kv": row.kv, "delta": row.delta,
                       "icode": row.icode, "bw_mhz": tuple(x / 1e6 for x in row.bandwidth),
                       "peaking_db": row.peaking, "pm_deg": row.phase_margin, "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12})

@@ -58,6 +58,18 @@ def test_dj_takes_the_worse_pushing_in_both_orders(measured, result):
     assert predict.evaluate(swapped)["dj_pp_ps"] == pytest.approx(result["dj_pp_ps"], rel=1e-12, abs=0)
 
 
+def test_dj_alone_before_the_noise_runs(measured, result):
+    subset = {key: measured[key] for key in predict.DJ_INPUTS}
+    assert predict.det_jitter(subset) == pytest.approx(result["dj_pp_ps"], rel=1e-12, abs=0)
+    doubled = dict(subset, pushing_static_pct=2 * subset["pushing_static_pct"],
+                   pushing_ripple_pct=2 * subset["pushing_ripple_pct"])
+    assert predict.det_jitter(doubled) == pytest.approx(2 * result["dj_pp_ps"], rel=1e-12, abs=0)
+    with pytest.raises(predict.ModelInputError, match="missing measurement"):
+        predict.det_jitter({key: value for key, value in subset.items() if key != "iu"})
+    with pytest.raises(predict.ModelInputError, match="unknown measurement"):
+        predict.det_jitter(dict(subset, isf=measured["isf"]))
+
+
 def test_noise_moves_rj(measured, result):
     louder = dict(measured, node_white=(4 * np.asarray(measured["node_white"])).tolist())
     assert predict.evaluate(louder)["rj_ps"] > 1.3 * result["rj_ps"]
