@@ -433,14 +433,7 @@ def read_tuning(path):
     return rows
 
 
-def plot(csv_path, png_path, title):
-    """Tuning lines of every band from a tuning.csv written by this bench."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    rows = read_tuning(csv_path)
-    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
+def draw(axes, rows, title):
     for band in sorted({row[0] for row in rows}):
         points = sorted((vc, freq) for number, _, vc, freq in rows if number == band)
         vc, freq = zip(*points)
@@ -451,6 +444,34 @@ def plot(csv_path, png_path, title):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(title, fontsize=9)
     axes.grid(linewidth=0.3)
+
+
+def plot(csv_path, png_path, title):
+    """Tuning lines of every band from a tuning.csv written by this bench."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = read_tuning(csv_path)
+    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
+    draw(axes, rows, title)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
+def plot_corners(png_path, corner_csvs):
+    """One panel of tuning lines for each (corner, tuning.csv), two panels a row."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    tables = [(corner, read_tuning(path)) for corner, path in corner_csvs]
+    rows = (len(tables) + 1) // 2
+    figure, axes = plt.subplots(rows, 2, figsize=(9, 3.4 * rows), dpi=80, sharey=True, squeeze=False)
+    for panel, (corner, table) in zip(axes.flat, tables):
+        draw(panel, table, f"Tuning at {corner}, every band (osc bench)")
+    for panel in list(axes.flat)[len(tables):]:
+        panel.set_visible(False)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -496,6 +517,14 @@ def main():
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3], "Tuning at tt, every band (osc bench)")
+        sys.exit(0)
+    # --plot-corners PNG CORNER=tuning.csv ...
+    if len(sys.argv) >= 4 and sys.argv[1] == "--plot-corners":
+        try:
+            plot_corners(sys.argv[2], [argument.split("=", 1) for argument in sys.argv[3:]])
+        except (ValueError, OSError) as error:
+            print(f"osc: {error}", file=sys.stderr)
+            sys.exit(1)
         sys.exit(0)
     try:
         main()

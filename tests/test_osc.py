@@ -301,3 +301,12 @@ def test_starts_try_source_stepping_then_gmin_stepping():
     assert osc.STARTS[0] == ("reference", "source")
     assert {stepping for _, stepping in osc.STARTS} == set(osc.STEPPING)
     assert "gminsteps=0" in osc.STEPPING["source"] and "gminsteps" not in osc.STEPPING["gmin"]
+
+
+def test_tuning_plot_of_several_corners(tmp_path):
+    case = Path(__file__).resolve().parent / "cases" / "osc_tuning_tt.csv"
+    osc.plot_corners(tmp_path / "tuning.png", [("tt", case), ("ss", case), ("ff", case)])
+    assert (tmp_path / "tuning.png").stat().st_size > 5000
+    (tmp_path / "garbled.csv").write_text("band,end,vsg_v,vc_v,f_ghz,ring_mw\n0,fast,0.3,0.4,fast,1\n")
+    with pytest.raises(osc.MeasureError):
+        osc.plot_corners(tmp_path / "bad.png", [("tt", case), ("ss", tmp_path / "garbled.csv")])
