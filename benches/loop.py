@@ -85,8 +85,11 @@ def count_error(ref_edges, div_edges, start, stop):
 
 # SUPPLY POWER
 
-def average_power(t, volts, amps, start, stop):
-    """Mean of volts·amps between start and stop; amps flows into the circuit."""
+def average_power(t, volts, amps, start, stop, signed=False):
+    """Mean of volts·amps between start and stop; amps flows into the circuit.
+
+    Unless signed, a mean that is not positive raises, because a supply must deliver power.
+    """
     t = np.asarray(t, dtype=float)
     volts = np.asarray(volts, dtype=float)
     amps = np.asarray(amps, dtype=float)
@@ -101,7 +104,7 @@ def average_power(t, volts, amps, start, stop):
     grid = np.linspace(start, stop, 20001)
     power = np.interp(grid, t, volts * amps)
     mean = float(np.trapezoid(power, grid) / (stop - start))
-    if mean <= 0:
+    if mean <= 0 and not signed:
         raise MeasureError(f"supply delivers no power ({mean:g} W): check the current's sign")
     return mean
 
@@ -661,7 +664,66 @@ def write_settle(path, edges, vcs, errors, predicted):
 
 # TRANSISTOR RUN
 
-def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0):
+# BLOCK POWER
+# The transistor run meters each block's supply with a 0 V source in copies of
+# the levels, so the product netlists keep one vdd.
+METERED = {
+    "saiga_analog": {"pfd": ["Xpfd"], "cp": ["Xcp"], "bias": ["Xbias"], "lf": ["Xlf"], "divider": ["Xdiv"]},
+    "vco": {"ring": ["Xs0", "Xs1", "Xs2", "Xs3", "Xs4"], "replica": ["Xrep"], "de2se": ["Xse"],
+            "outbuf": ["Xob"]},
+}
+METER_PATHS = {"saiga_analog": "xana.", "vco": "xana.xvco."}
+
+
+def metered_level(text, level, blocks):
+    """A level's netlist with each named instance's vdd moved to vdd_<block> behind a 0 V source."""
+    lines, found = [], set()
+    for line in text.splitlines():
+        name = line.split()[0] if line.split() else ""
+        block = next((block for block, names in blocks.items() if name in names), None)
+        if block is not None:
+            words = line.split()
+            if words.count("vdd") != 1:
+                raise MeasureError(f"{level}: {name} has {words.count('vdd')} vdd ports, one expected")
+            line = " ".join(f"vdd_{block}" if word == "vdd" else word for word in words)
+            found.add(name)
+        elif line.lower().startswith(".ends"):
+            lines += [f"Vmeter_{block} vdd vdd_{block} 0" for block in blocks]
+        lines.append(line)
+    missing = sorted(set(sum(blocks.values(), [])) - found)
+    if missing:
+        raise MeasureError(f"{level}: no instance {', '.join(missing)} to meter")
+    return "\n".join(lines) + "\n"
+
+
+def check_block_power(block_power, total, tolerance=0.01):
+    """The blocks' powers must add up to the supply's, and every block but the filter must draw power."""
+    drawing = [block for block, value in block_power.items() if value <= 0 and block != "lf"]
+    if drawing:
+        raise MeasureError(f"{', '.join(drawing)} draw no power from their meters: check the meters' sign")
+    parts = sum(block_power.values())
+    if abs(parts - total) > tolerance * total:
+        raise MeasureError(f"the blocks' power adds up to {parts * 1e3:.3f} mW, the supply gives {total * 1e3:.3f} mW")
+
+
+def metered_includes(folder):
+    """spice.includes() with the analog and vco levels replaced by metered copies in folder."""
+    lines = []
+    for line in spice.includes().splitlines():
+        level = Path(line.split(maxsplit=1)[1]).stem if line.startswith(".include") else ""
+        if level in METERED:
+            copy = Path(folder) / f"metered_{level}.sp"
+            copy.write_text(metered_level(Path(line.split(maxsplit=1)[1]).read_text(), level, METERED[level]))
+            line = f".include {copy}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def meter_vectors():
+    return [f"i(v.{METER_PATHS[level]}vmeter_{block})" for level, blocks in METERED.items() for block in blocks]
+
+
+def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0, includes=None):
     vdd = c["vdd"]
     # Both PFD flops start cleared in the open deck too: at ff the operating
     # point with the divider finds no solution while their state is left open.
@@ -677,7 +739,7 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
     hold += ".ic v(xana.div)=0\n"
     rst = f"PWL(0 {vdd} {RST_RELEASE:.4e} {vdd} {RST_RELEASE + EDGE:.4e} 0)"
     return f"""whole loop on transistors{'' if closed else ', open with vc held'}
-{spice.includes()}
+{includes or spice.includes()}
 {supplies()}
 * LOOP
 Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')} div_rst {ports('psel')} \
@@ -731,12 +793,14 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
     pins[FREE_CYCLES:] += PHASE_STEP
     stop = pins[-1] + 0.5 * PERIOD
     vectors = ["v(ref)", "v(div_clk)", "v(ck_out)", "v(vc)", "v(vdd)", "i(vsupply)", "v(xana.vctl)",
-               "v(xana.xlf.x)"]
+               "v(xana.xlf.x)"] + meter_vectors()
     expected = np.where(np.arange(pins.size) < FREE_CYCLES, 0.0, -PHASE_STEP)
     windows = fine_windows(expected, pins[0] - delay, margin=80e-12, tail=260e-12)
+    includes = metered_includes(folder)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
-                                          vectors, windows, scale), "cycles", folder)
-    t, (ref, div, out, vc_wave, vdd_wave, supply, vctl, x) = spice.read_wrdata(folder / "cycles.dat", 8)
+                                          vectors, windows, scale, includes), "cycles", folder)
+    t, columns = spice.read_wrdata(folder / "cycles.dat", len(vectors))
+    ref, div, out, vc_wave, vdd_wave, supply, vctl, x = columns[:8]
     # wrdata prints time to nine digits, so the run's last sample can fall a
     # hair short of the stop time asked for: the windows end at that sample
     stop = t[-1]
@@ -749,6 +813,11 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
     count = count_error(ref_edges, div_edges, ref_edges[0] - 0.5 * PERIOD, stop)
     # ngspice gives a source's current flowing in at its positive terminal
     power = average_power(t, vdd_wave, -supply, ref_edges[0], stop)
+    # a meter's positive terminal is the supply side, so its current is the block's
+    blocks = [block for level in METERED.values() for block in level]
+    block_power = {block: average_power(t, vdd_wave, amps, ref_edges[0], stop, signed=True)
+                   for block, amps in zip(blocks, columns[8:])}
+    check_block_power(block_power, power)
     spur = spur_dbc(t, out, TARGET, SPUR_OFFSET, ref_edges[-1 - SPUR_CYCLES], ref_edges[-1])
     with open(folder / "cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -762,7 +831,7 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
              "middle": [np.interp(middle, t, wave) for wave in (vctl, x, vdd_wave)],
              "ring_hz": cycle_frequencies(t, out, half, ref_edges),
              "vc_mean": [np.mean(vc_wave[(t >= a) & (t < b)]) for a, b in zip(ref_edges[:-1], ref_edges[1:])]}
-    return errors, state, count, power, spur
+    return errors, state, count, power, block_power, spur
 
 
 # MODEL AGREEMENT
@@ -870,7 +939,7 @@ def main():
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck", None,
                                   (divcheck.top_frequency(c["name"]),))
         settle_errors, predicted, (settle_edges, settle_vcs), (settle_lock, lock_rises) = settle_job.result()
-        (delay, f_lock, lock_closed), (errors, state, count, power, spur) = cycles_job.result()
+        (delay, f_lock, lock_closed), (errors, state, count, power, block_power, spur) = cycles_job.result()
         t_open, out_open = drift_job.result()
         divider_error = divider_job.result()
 
@@ -926,6 +995,8 @@ def main():
     spice.figure("settle_lock", settle_lock, "{:d}")
     spice.figure("cycles_count_err", count + divider_error, "{:g}")
     spice.figure("cycles_model_err_pct", model_pct)
+    print("# power by block in the transistor run (mW): "
+          + ", ".join(f"{block} {value * 1e3:.3f}" for block, value in block_power.items()))
     spice.figure("cycles_power_mw", power * 1e3)
     spice.figure("cycles_spur_dbc", spur)
 

@@ -94,6 +94,42 @@ def test_power_sign_and_window():
         loop.average_power(t, np.full_like(t, 0.7), np.full_like(t, 1e-3), 0.0, 20e-9)
 
 
+LEVEL = """* level
+.subckt top a b vdd vss
+Xone a n vdd vss inv
+Xtwo n b vdd vss inv
+Xcap b vss cap
+.ends top
+"""
+
+
+def test_metered_level_moves_each_block_behind_its_meter():
+    text = loop.metered_level(LEVEL, "top", {"first": ["Xone"], "second": ["Xtwo"]})
+    lines = text.splitlines()
+    assert "Xone a n vdd_first vss inv" in lines and "Xtwo n b vdd_second vss inv" in lines
+    assert lines.index("Vmeter_first vdd vdd_first 0") < lines.index(".ends top")
+    assert "Vmeter_second vdd vdd_second 0" in lines and "Xcap b vss cap" in lines
+    assert "Xone a n vdd vss inv" not in lines
+
+
+def test_metered_level_refuses_a_missing_instance_or_supply():
+    with pytest.raises(loop.MeasureError, match="Xthree"):
+        loop.metered_level(LEVEL, "top", {"third": ["Xthree"]})
+    with pytest.raises(loop.MeasureError, match="vdd ports"):
+        loop.metered_level(LEVEL, "top", {"cap": ["Xcap"]})
+
+
+def test_block_power_must_add_up_and_be_drawn():
+    loop.check_block_power({"ring": 8e-3, "lf": -1e-6, "pfd": 0.2e-3}, 8.2e-3)
+    with pytest.raises(loop.MeasureError, match="adds up"):
+        loop.check_block_power({"ring": 8e-3, "pfd": 0.2e-3}, 16.4e-3)
+    with pytest.raises(loop.MeasureError, match="sign"):
+        loop.check_block_power({"ring": 8e-3, "pfd": -0.2e-3}, 7.8e-3)
+    t = np.linspace(0, 10e-9, 101)
+    assert loop.average_power(t, np.full_like(t, 0.7), np.full_like(t, -1e-3), 0.0, 10e-9,
+                              signed=True) == pytest.approx(-0.7e-3)
+
+
 # REFERENCE SPUR
 
 def _tones(lower, upper, square=False):
