@@ -1,0 +1,19 @@
+# CI over its CPU budget
+
+## What we saw
+
+The whole of .ci/run must stay within 200 core-minutes of CPU time. Two clean-clone runs of the same circuits and benches took 212 (5d6d4cc) and 194 core-minutes (4b12beb). The loop bench took 110 to 112 of that, 24 a corner at tt, ss and ss_wire2x and 40 at ff. The plan budgeted 18 a corner.
+
+At ff the cost comes from the cold step. Below 0 °C the ring decks start at half their step (1.5 ps), so the transistor run took 993 s of CPU, the settling run 675 s and the drift run about 300 s, against 621, 448 and 154 s at tt.
+
+## Attempts
+
+1. Cuts in the benches (divider check at one output period, the spe seeds left out when the nominal circuit misses its row, signoff run at half as many jobs as cores). Clean-clone runs at 212 and 194 core-minutes.
+2. The KLU solver on the loop bench's decks. On the whole-loop transistor deck it took 25% less CPU at tt (a 4 ns cut, 40 to 46 s against 58 to 60 s, the same 1359 time points, end values within 4 µV) and 6% less at ss_wire2x (the full run of twelve cycles, 597 s against 633 s, both run side by side). On the settling deck it saved 3% at tt (82.7 s against 85.0 s for 40 ns). With KLU on every deck of the loop bench, the bench took 23.1 core-minutes at ss_wire2x and 40.6 at ff, against 23.8 and 40.2 in the last clean-clone run, and gave the same figures (settle_err_ps 16.74 and 10.45, cycles_model_err_pct 1.56 and 5.05). The bench keeps KLU.
+3. The model bench now finds dj from the pushing, pump and filter runs before it runs the ISF, node noise, preset and lock time, and stops when dj already misses its row. Only the replica fault's rerun gains from this. At tt the faulted bench took 321 s of CPU and the clean bench 335 s in a run beside other work, so the gain is small.
+
+We also checked whether the CPU time of a run grows when the machine is full. Six copies of one spe seed deck, run together on the 8 cores beside other work, took 19.4 to 22.2 s of CPU each, against 20.1 s alone. The spread between clean-clone runs does not come from load.
+
+## Where it stands
+
+The remaining cost is in transient time points that the benches need: the settling run's fine windows around each PFD edge (shorter tails stalled at ss_wire2x, see the note on the PFD step stall), the cold step at ff, and the 20 mismatch seeds of the spe bench, whose PFD has 238 devices in each of six cases. The figure of the next clean-clone run decides whether the budget holds. It is printed by .ci/run, and the pending list keeps the row until a run shows it.
