@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "saiga.limits.toml"
 CORNERS = ("ss", "ss_wire2x")
+ALL_CORNERS = ("tt", "ss", "ff", "ss_wire2x")
 
 
 class TableError(ValueError):
@@ -77,9 +78,46 @@ def table(limits, values, run):
     return "\n".join(lines) + "\n"
 
 
+def source(row):
+    """The bench of a row's figure and what its figure comes from."""
+    bench = row.get("figure", "").split(".")[0]
+    kind = {"model": "phase-domain model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}.get(bench, "schematic")
+    return f"{bench} bench, {kind}"
+
+
+def corner_table(limits, values, corners=ALL_CORNERS):
+    """Every row at every corner, with the least margin over its corners."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Least margin | Run |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row in limits:
+        limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+        limit += f" {row['unit']}" if row.get("unit") else ""
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        cells, margins = [], []
+        for corner in corners:
+            value = values.get((row["name"], corner))
+            if value is not None:
+                cells.append(fmt(value))
+                margins.append(margin(row, value))
+            elif corner in row.get("corners", corners):
+                cells.append("not measured")
+            else:
+                cells.append("")
+        least = fmt(min(margins)) if margins else ""
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {least} | {source(row)} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--corners":
+        try:
+            print(corner_table(read_limits(), read_values(argv[2])), end="")
+        except TableError as error:
+            print(f"margins: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: margins.py VALUES_CSV RUN_NAME", file=sys.stderr)
+        print("usage: margins.py VALUES_CSV RUN_NAME, or margins.py --corners VALUES_CSV", file=sys.stderr)
         return 2
     try:
         print(table(read_limits(), read_values(argv[1]), argv[2]), end="")

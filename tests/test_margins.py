@@ -37,3 +37,14 @@ def test_refuses_a_missing_or_garbled_input(tmp_path):
     (tmp_path / "both.toml").write_text('[[spec]]\nname = "x"\nmin = 1\nmax = 2\n')
     with pytest.raises(margins.TableError):
         margins.read_limits(tmp_path / "both.toml")
+
+
+def test_corner_table_takes_the_least_margin():
+    limits = margins.read_limits(CASES / "limits.toml")
+    text = margins.corner_table(limits, margins.read_values(CASES / "values.csv"))
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines()[2:]]
+    cells = {row[0]: row[2:] for row in rows}
+    assert cells["pushing"][:5] == ["not measured", "0.05", "not measured", "0.25", "-0.05"]
+    assert cells["range_high"][4] == "-0.1"
+    assert cells["lock_tt"][:5] == ["12", "", "", "", "8"]
+    assert cells["lock"][:4] == ["not measured"] * 4 and cells["lock"][4] == ""
