@@ -2,10 +2,11 @@ import pytest
 
 import bias_check
 import bias_crossings
+import crossings
 import spice
 
 
-KEYS = ["CORNER", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE", "HEADER", "NETLIST", "DIR"]
+KEYS = ["CORNER", "PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE", "SEED", "HEADER", "NETLIST", "DIR"]
 
 
 @pytest.fixture
@@ -42,27 +43,14 @@ def test_missing_tap_raises():
         bias_crossings.tap_errors(points)
 
 
-# CORNER HEADER
+# CROSSING NETLIST
 
-def test_header_names_the_model_temperature_and_passives():
-    text = bias_crossings.header("SS", -40, 0.8, 0.9, 0.15e-15)
-    assert "asap7/models/ngspice/7nm_SS.pm" in text
-    assert ".temp -40\n" in text
-    assert ".param rscale=0.8 cscale=0.9 cwire=1.5e-16\n" in text
-
-
-def test_crossings_pair_slow_with_low_and_fast_with_high_resistors():
-    for process, vdd, temp, rscale, cscale, cwire in bias_crossings.CROSSINGS.values():
-        assert (rscale, cscale) == ((0.8, 0.9) if process == "SS" else (1.2, 1.1))
-        assert vdd in (0.665, 0.735) and temp in (-40, 125)
-
-
-def test_prepare_points_the_bench_at_the_crossing(tmp_path, clean_env):
-    bias_crossings.prepare("ff_hot_r1.2", tmp_path / "ff_hot_r1.2")
+def test_prepare_points_the_bench_at_the_bias_cells(tmp_path, clean_env):
+    crossings.prepare("ff_hot_r1.2", tmp_path / "ff_hot_r1.2", bias_crossings.CELLS)
     c = spice.corner()
     assert (c["vdd"], c["temp"], c["rscale"]) == (0.665, 125.0, 1.2)
-    assert "7nm_FF.pm" in (tmp_path / "ff_hot_r1.2" / "header.sp").read_text()
-    assert ".subckt bias " in (tmp_path / "ff_hot_r1.2" / "netlist.sp").read_text()
+    assert ".param vdd=0.665\n" in (tmp_path / "ff_hot_r1.2" / "header.spice").read_text()
+    assert ".subckt bias " in (tmp_path / "ff_hot_r1.2" / "cells.spice").read_text()
 
 
 # FAILURES
@@ -72,8 +60,7 @@ def test_a_failed_simulation_fails_the_run(tmp_path, monkeypatch, capsys, clean_
         raise spice.SimError("op_0_1.00: Warning: singular matrix")
 
     monkeypatch.setattr(bias_check, "operating_points", fail)
-    monkeypatch.setattr("sys.argv", ["bias_crossings.py", str(tmp_path), "ss_cold_r0.8"])
     with pytest.raises(SystemExit) as exit_info:
-        bias_crossings.main()
+        crossings.main(bias_crossings.step, bias_crossings.CELLS, "bias", 1, [str(tmp_path), "ss_cold_r0.8"])
     assert exit_info.value.code == 1
     assert "ss_cold_r0.8: FAILED" in capsys.readouterr().out

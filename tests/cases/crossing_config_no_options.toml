@@ -1,0 +1,5 @@
+[library]
+cells = ["pfd"]
+
+[spice]
+osdi = ["bsimcmg.osdi"]
