@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock noise-plot crossings-bias clean
+.PHONY: all setup sizing unit signoff pending test lock noise-plot crossings clean
 
 all: sizing
 
@@ -68,9 +68,20 @@ noise-plot: setup
 	cp $(NOISE_RUN)/phase_noise.png doc/phase_noise_ss.png
 
 # CROSSINGS
-# Process, temperature and passive corners that signoff does not pair.
-crossings-bias: setup
-	$(PY) benches/bias_crossings.py build/crossings/bias
+# Process, temperature and passive corners that signoff does not pair. Each
+# target keeps its log in build/crossings. crossings runs every block, even
+# after one fails, and then fails itself.
+CROSSING_BLOCKS := bias osc push pump div
+
+crossings-%: setup
+	@mkdir -p build/crossings
+	set -o pipefail; OPENBLAS_NUM_THREADS=1 $(PY) benches/$*_crossings.py build/crossings/$* 2>&1 | tee build/crossings/$*.log
+
+crossings:
+	@failed=""; for block in $(CROSSING_BLOCKS); do \
+	  $(MAKE) --no-print-directory crossings-$$block || failed="$$failed $$block"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
