@@ -12,7 +12,7 @@ CELLS = ["div23", "outbuf", "ctl_buf"]
 RATIOS = (14, 18)
 # 1.2 times band 0's highest frequency at each crossing, from the osc crossings,
 # rounded up. The cold crossings run faster than their signoff corners.
-TOP = {"ss_cold_r0.8": 9.3e9, "ss_hot_r0.8": 7.0e9, "ff_hot_r1.2": 9.0e9, "ff_cold_r1.2": 11.1e9}
+TOP = {"ss_cold_r0.8": 9.3e9, "ss_hot_r0.8": 6.9e9, "ff_hot_r1.2": 8.6e9, "ff_cold_r1.2": 11.1e9}
 
 
 def step(c, folder):
