@@ -1,5 +1,3 @@
-"""Block benches at the process, temperature and passive crossings that the signoff corners do not pair."""
-
 import os
 import resource
 import signal

@@ -1,5 +1,3 @@
-"""Divider ratios at the top input frequency at the process, temperature and passive crossings."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Oscillator bands and output duty cycle at the process, temperature and passive crossings."""
-
 import sys
 from pathlib import Path
 

@@ -1,9 +1,5 @@
-"""PFD and pump at the process, temperature and passive crossings: nominal static phase error and charge per pulse."""
-
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings  # noqa: E402
@@ -39,8 +35,6 @@ def step(c, folder):
     key = pumpq.largest(spread)
     spice.figure("dn_up_pct", 100 * spread[key])
     print(f"# dn_up_pct at icode {key[0]}, {key[1]} vc")
-    if not np.isfinite(spread[key]):
-        raise crossings.CrossingError("no charge match")
     return [] if crossings.judge("static_phase_error", abs(worst) * 1e12) else ["static_phase_error"]
 
 

@@ -1,5 +1,3 @@
-"""Supply pushing of the oscillator at 4.0 GHz at the process, temperature and passive crossings."""
-
 import sys
 from pathlib import Path
 

@@ -11,11 +11,11 @@ The signoff corners pair slow transistors with 125 °C and resistors 20% high, a
 
 ## How it runs
 
-`benches/bias_crossings.py` writes a corner header for each crossing (the kit's models, .temp, rscale, cscale and cwire = 0.15 fF as parameters, rshunt = 1 GΩ) and a netlist of the bias, ctl_buf and lf cells. It then calls the design bench's own steps: operating points at every tap and at VDD ± 1%, the start-up from every node at 0 and the filter precharge. It prints VDD - vsw, VDD - vfix, Iu and the error of each tap's drop from VDD against its design value (0.545 V at tap 0 down to 0.345 V at tap 7). A simulation that fails, stalls or reports a singular matrix fails its crossing, and make exits non-zero. The four crossings take about 6 minutes on one core.
+`benches/bias_crossings.py` writes a corner header for each crossing, the same as a signoff header apart from the crossing's values (the kit's models, the options of the signoff configuration, .temp, and vdd, rscale, cscale and cwire = 0.15 fF as parameters), and a netlist of the bias, ctl_buf and lf cells. It then calls the design bench's own steps: operating points at every tap and at VDD ± 1%, the start-up from every node at 0 and the filter precharge. It prints VDD - vsw, VDD - vfix, Iu and the error of each tap's drop from VDD against its design value (0.545 V at tap 0 down to 0.345 V at tap 7). A simulation that fails, stalls or reports a singular matrix fails its crossing, and make exits non-zero. The four crossings take about 7 minutes on one core. The other blocks' crossings are described in the note on crossings.
 
 ## Results
 
-Schematic, with the threshold-gap reference and ideal capacitors:
+Schematic, with the threshold-gap reference and ideal capacitors, before the filter was resized (C1 20 pF). With the product's filter (C1 27.4 pF) the precharge takes 85, 114, 183 and 139 ns and every other figure is unchanged (`make crossings-bias`, in the note on crossings).
 
 | Figure | ss_cold_r0.8 | ss_hot_r0.8 | ff_hot_r1.2 | ff_cold_r1.2 |
 |---|---|---|---|---|
