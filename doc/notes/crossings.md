@@ -21,6 +21,7 @@ Slow and cold is ss_cold_r0.8, fast and hot at 0.665 V is ff_hot_r1.2, and every
 | `make crossings-pump` | benches/pump_crossings.py | pfd, cp, lf, bias, ctl_buf | the spe bench's operating point and nominal search (no mismatch seeds), then pumpq's UP and DN pulse at icode 7 and 21 and three vc |
 | `make crossings-div` | benches/div_crossings.py | div23, outbuf, ctl_buf | divcheck at N = 14 and 18 at the crossing's top frequency |
 | `make crossings` | | | all five, one after the other |
+| `make crossings-spe` | benches/spe_crossings.py | pfd, cp, lf, bias, ctl_buf | the whole spe bench with its 20 mismatch seeds, not part of `make crossings` |
 
 Each script writes a corner header that matches the one signoff writes apart from the crossing's values, with the kit's models, `.option seed=1` followed by the options of the signoff configuration (`num_threads=1 rshunt=1e9`, so ngspice keeps its default sparse solver), `.temp`, and vdd, rscale, cscale and cwire as parameters. It writes the cells' netlist, sets the SIGNOFF_ variables and calls the bench's own functions, so the decks are the ones signoff runs. The shared part is in benches/crossings.py.
 
@@ -80,9 +81,20 @@ ss_hot_r0.8 pushes the most, 0.024 %/% against 0.015 at ss, and still meets the 
 | q_dn / q_up - 1, largest (%) | -1.01 (21, high) | 1.73 (21, low) | 2.20 (7, low) | -1.06 (7, high) | | |
 | Iu from the charge, middle vc, icode 21 (µA) | 1.77 | 1.80 | 1.26 | 1.25 | | |
 
-- The seeds were not run. At the signoff corners they moved the worst case 4 to 6 ps beyond the nominal one, which would leave ss_cold_r0.8 near 13 ps, still inside the row. This is an estimate, not a run.
 - The pump current follows 1/rscale, as Iu does. At the fast crossings Icp is about a third below ff, and at the slow ones about 45% above ss. The filter's resistor follows rscale too, so Icp·R stays within 4% of its value at the signoff corner of the same process. The loop's gain also moves with Kv, and the loop rows were not run here (see below).
 - The largest mismatch of UP and DN charge is 2.2%, at ff_hot_r1.2, icode 7 and the lowest vc, the same size as at ss (2.3%). At both hot crossings it is largest at the bottom of the window, where the sink's compliance is weakest.
+
+The whole spe bench, run once by `make crossings-spe` at commit 81c23e1 (exit 0), gives the row's own figure, the worst static phase error over 20 seeds of threshold mismatch in the PFD and pump, both codes and three vc:
+
+| Figure | ss_cold_r0.8 | ss_hot_r0.8 | ff_hot_r1.2 | ff_cold_r1.2 | Limit | Result |
+|---|---|---|---|---|---|---|
+| worst_ps | 12.3 | 10.4 | 7.87 | 8.81 | ≤ 20 ps (static_phase_error) | pass |
+| at icode, seed, vc (V) | 21, 4, 0.320 | 21, 4, 0.320 | 21, 14, 0.120 | 21, 14, 0.190 | | |
+| worst at icode 7 (ps) | 11.4 | 9.6 | 6.5 | 8.1 | | |
+| pump and bias power, icode 21, middle vc (µW) | 256 | 229 | 170 | 209 | | |
+
+- The worst error is negative at every crossing, as at the signoff corners, and the seeds add 3.8 to 4.9 ps to the nominal error. ss_cold_r0.8 is the worst of the crossings at 12.3 ps, below the 13.3 ps of ss_wire2x, with 7.7 ps of the row left.
+- The seeds that set the worst case (4 at the slow crossings, 14 at the fast ones) are the ones that set it at the signoff corners.
 
 ## Divider
 
@@ -123,9 +135,10 @@ CPU time of each target in the `make crossings` run, read from each script's sum
 | crossings-push | 90 | 81 | 77 | 109 | 357 |
 | crossings-pump | 114 | 110 | 103 | 118 | 446 |
 | crossings-div | 40 | 41 | 45 | 42 | 167 |
+| crossings-spe, on its own | 642 | 549 | 451 | 693 | 2337 |
 
 ## Not covered
 
 - The loop and model rows (bandwidth, phase margin, jitter, lock time, lock, power) are not run at the crossings. They need the whole loop or the model bench with every block measured at the crossing.
-- The spe bench's mismatch seeds, the pumpq pulse trains and the divider at 4 GHz and at N = 15 to 17 are left out of the short runs.
+- The pumpq pulse trains and the divider at 4 GHz and at N = 15 to 17 are left out of the short runs.
 - The crossings with the wire load doubled are not run.
