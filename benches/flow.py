@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 LOGS = Path("logs") / "asap7" / "saiga_ctl" / "base"
+FLOORPLAN_METRICS = LOGS / "2_1_floorplan.json"
 ROUTE_METRICS = LOGS / "5_2_route.json"
 FINAL_METRICS = LOGS / "6_report.json"
 PNG = "controller_routed.png"
@@ -89,11 +90,13 @@ def violations(route, final, route_source="route metrics", final_source="final m
     return found
 
 
-def read_figures(final_path, route_path):
+def read_figures(final_path, route_path, floorplan_path):
+    """Figures of one run. The flow records its units only in the floorplan's metrics."""
     final = read_metrics(final_path)
     route = read_metrics(route_path)
-    if final.get(TIME_UNIT) != "1ps":
-        raise BenchError(f"{final_path}: time unit {final.get(TIME_UNIT)!r}, 1ps expected")
+    unit = read_metrics(floorplan_path).get(TIME_UNIT)
+    if unit != "1ps":
+        raise BenchError(f"{floorplan_path}: time unit {unit!r}, 1ps expected")
     return {
         "setup": worst_slack(final, "setup", final_path),
         "hold": worst_slack(final, "hold", final_path),
@@ -141,7 +144,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wall, cpu = run_flow(folder)
-    figures = read_figures(folder / FINAL_METRICS, folder / ROUTE_METRICS)
+    figures = read_figures(folder / FINAL_METRICS, folder / ROUTE_METRICS, folder / FLOORPLAN_METRICS)
 
     print("# flow bench: saiga_ctl through the stock ORFS flow for ASAP7 to a routed block, "
           "slow and fast Liberty corners, 5% derate")
