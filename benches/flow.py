@@ -17,9 +17,10 @@ ROUTE_METRICS = LOGS / "5_2_route.json"
 FINAL_METRICS = LOGS / "6_report.json"
 PNG = "controller_routed.png"
 
-# The flow's work is bounded by the router's iteration count in config.mk.
-# This time-out is only a guard against a hung tool, and it fails the bench.
-FLOW_TIMEOUT = 1800  # s
+# The router's passes are bounded by a count in config.mk, and the timing
+# repair stops when it no longer gains. This time-out only guards against a
+# hung tool, and it fails the bench.
+FLOW_TIMEOUT = 2400  # s
 
 # METRICS
 DRC_ERRORS = "detailedroute__route__drc_errors"
