@@ -1,0 +1,80 @@
+# Controller flow
+
+The controller (saiga_ctl) is taken from its RTL to a routed, filled block with a GDS by the stock OpenROAD-flow-scripts flow for ASAP7. flow/run.sh runs the steps synth, floorplan, place, cts, route and finish with flow/config.mk and flow/saiga_ctl.sdc, and then draws the block with KLayout (flow/draw.py generates doc/controller_routed.png). The flow bench (benches/flow.py) runs the script once in its own folder and prints the worst setup and hold slack over both corners and a count of violations, which the rows setup_slack, hold_slack and route_clean judge.
+
+## Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| Synthesis corner | CORNER = WC | the platform maps at its fast corner unless told otherwise |
+| Timing corners | CORNERS = slow fast, with the WC and BC NLDM lists | repair and the final report see both corners in one session |
+| ref_clk | 4000 ps | 250 MHz reference |
+| div_clk | 1600 ps | the divider reaches about 620 MHz on the top band at the fast corner |
+| Uncertainty | 20 ps on both clocks | |
+| Derate | set_timing_derate -early 0.95 and -late 1.05 | 5% on cells and nets, early and late |
+| Register ports | 800 ps max and 0 min against ref_clk, BUFx2 driver, 2 fF load | |
+| rst_n, lead, lag | 400 ps max delay, no hold check | asynchronous inputs into synchronisers or resets |
+| Gray count into gray_meta | 1600 ps max delay from div_clk, no hold check | keeps the skew of the Gray bits below one count |
+| Floorplan | core utilisation 40%, aspect ratio 1, margin 1 µm | |
+| Placement density | 0.60 | |
+| Repair margins | hold 20 ps, setup 0 | the hold margin covers the step from the router's estimate to extracted parasitics |
+| Detailed routing | at most 20 iterations | bounds the router by a count, so an unroutable block ends with a DRC count |
+| Threads | NUM_CORES = 1 | |
+
+The flow's work is bounded by counts where the stock scripts allow it. The detailed router stops after 20 iterations and the antenna repair after the flow's default of 5 rounds. The stock scripts give repair_timing no pass limit (MAX_REPAIR_TIMING_ITER is documented but not passed on in this version), so the repair ends by its own rule. The bench's time-out of 2400 s only guards against a hung tool and fails the bench.
+
+The SDC is in ps and fF, the units of the ASAP7 Liberty files. Every stage after synthesis reads the SDC that the stage before it wrote, and the derate survives into 6_final.sdc.
+
+The RTL synchronises everything that crosses between the clocks. The Gray count on div_clk enters the ref_clk domain through two flops (gray_meta, gray_sync), lead and lag pass two flops each, and rst_n is released through the two-flop reset synchroniser. The two clocks are therefore treated as asynchronous. They are not cut by set_clock_groups, because that would also remove the bound on the Gray paths. Instead every crossing has a set_max_delay with -ignore_clock_latency and a set_false_path -hold. Synthesis merges the top Gray bit with div_count[9], so the Gray paths are named from the clock div_clk and not from the registers.
+
+The flow's `make lvs` fails as installed (Tool notes, section Flow and build), so run.sh leaves it out and no LVS is run on the block. The block's wiring is judged only by the detailed router's DRC count.
+
+## Figures
+
+The bench reads three metrics files of the run. The per-corner slacks and powers are recorded by flow/corner_metrics.tcl after the final report, because the flow's own slack metric is the worst over both corners and its power metric holds whichever corner was reported last. The bench checks that the flow's overall slack equals the worse of the two corners, and that the time unit is 1ps. A missing file or key, a value that is not a number, a flow that exits non-zero and a time-out all make the bench fail without a figure.
+
+The figure violations is the sum of the DRC errors left by the detailed router and the max-slew and max-capacitance violations of the final report. Setup and hold violation counts are not added, since setup_slack and hold_slack judge the same paths and say by how much. The router's antenna count is in the metrics but is not counted.
+
+Run A is `signoff sim signoff/saiga.toml flow` at ef88ac7. Run 0 was the first run of the script, with the earlier settings (no routing bound, no power by corner), and gave the same slacks, violations and area as run A.
+
+| Figure | slow | fast | Run |
+|---|---|---|---|
+| Worst setup slack | 344.1 ps | 374.4 ps | A |
+| Worst hold slack | 60.4 ps | 17.6 ps | A |
+| Total power | 1.45 mW | 2.35 mW | A |
+
+| Figure | Value | Run |
+|---|---|---|
+| setup_slack_ps | 344.1 | A |
+| hold_slack_ps | 17.6 | A |
+| violations | 0 (DRC 0, max slew 0, max capacitance 0) | A |
+| Standard cells | 2714, 295.7 µm² | A |
+| Core and die | 646.9 µm² and 757.2 µm² | A |
+| Detailed routing | 384, 33, 21 and 0 DRC errors after iterations 0 to 3 | 0 |
+| Flow CPU time | 1235 s (20.6 core-minutes), wall time 1240 s | A |
+| Flow CPU time | 1020 s (17.0 core-minutes), wall time 1024 s | 0 |
+
+The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset pins of div_count, not on a register path. Timed again at the slow corner alone, from run A's final database and parasitics, the worst register path has 939 ps of slack on div_clk (div_count[9]) and 1384 ps on ref_clk (psel[0]), and check_setup finds no unconstrained endpoint, no loop and no register with two clocks. The Gray paths have 1436 ps of slack against their 1600 ps bound.
+
+The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing (with the router's pin access, 136 s) took 165 s and detailed routing 783 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
+
+## Faults
+
+The planted fault div_clk_period_in_ns writes div_clk's period as 1.6 in the ps SDC. In run B (the fault's patch on a scratch copy of ef88ac7, `python3 benches/flow.py`) the bench printed setup_slack_ps = -629.8 (slow -629.8 ps, fast -299.2 ps), hold_slack_ps = 18.6 and violations = 0, so setup_slack misses. Run B took 1282 s of CPU and 1286 s of wall time.
+
+In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as in run B, setup_slack_ps moved to -2122.0 (fast -1630.7 ps), and hold_slack_ps to -98.0, as the repair could not meet either. violations stayed 0. Run C took 1596 s of CPU and 1601 s of wall time, the longest of these runs, which is why the bench's guard is 2400 s. Its clock tree and global routing steps, both of which repair timing, took 145 s and 287 s against run A's 37 s and 165 s, and its detailed routing 914 s.
+
+## Problems met
+
+- The first `signoff sim` of the bench failed with no figure. The bench looked for the time unit in the final report's metrics, but the flow records its units only in the floorplan's, so the unit is now read from there.
+- The flow's power metric holds only the corner reported last (fast). corner_metrics.tcl records the power at each corner.
+- The first drawing showed every layer of the GDS, so the fill cells and diffusion hid the wires and the PNG was 314 kB. flow/draw.py now shows the routing metals M1 to M7 and their vias in solid colours.
+- Every step that reads both corners warns (STA-1111) that the fast Liberty's XOR, XNOR and half-adder cells have timing groups that the slow files lack. The arcs that the timer then uses for these cells at the fast corner were not examined.
+
+## What was run
+
+- Run 0, run A, run B, run C and run D, each a whole flow on one core.
+- One timing session at the slow corner on run A's final database.
+- The unit tests of the bench's parsing (tests/test_flow.py), which run without the flow.
+
+The whole `signoff run`, its fault check and `make lvs` were not run.
