@@ -15,6 +15,11 @@ LOGS = Path("logs") / "asap7" / "saiga_ctl" / "base"
 FLOORPLAN_METRICS = LOGS / "2_1_floorplan.json"
 ROUTE_METRICS = LOGS / "5_2_route.json"
 FINAL_METRICS = LOGS / "6_report.json"
+CTS_METRICS = LOGS / "4_1_cts.json"
+CTS_SLACK = "cts__timing__setup__ws"
+# In the clean run the worst setup slack moved by 3 ps from CTS to the routed
+# block, so a block that is already this far short after CTS is not routed.
+EARLY_MISS = -50.0  # ps
 PNG = "controller_routed.png"
 
 # The router's passes are bounded by a count in config.mk, and the timing
@@ -111,18 +116,18 @@ def read_figures(final_path, route_path, floorplan_path):
 
 # RUN
 
-def run_flow(folder):
-    """Runs the flow script into folder and returns its wall time and CPU time in seconds.
+def run_flow(folder, part="all"):
+    """Runs one part of the flow script into folder and returns its wall time and CPU time in seconds.
 
     The script runs in a session of its own, so that a time-out ends make and
     every tool under it, not just the shell.
     """
-    log = folder / "flow.log"
+    log = folder / f"flow_{part}.log"
     began = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with open(log, "w") as output:
-            process = subprocess.Popen([str(SCRIPT), str(folder), str(folder / PNG)], stdout=output,
+            process = subprocess.Popen([str(SCRIPT), str(folder), str(folder / PNG), part], stdout=output,
                                        stderr=subprocess.STDOUT, start_new_session=True)
             try:
                 returncode = process.wait(timeout=FLOW_TIMEOUT)
@@ -144,7 +149,15 @@ def run_flow(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    wall, cpu = run_flow(folder)
+    wall, cpu = run_flow(folder, "placed")
+    cts_slack = number(read_metrics(folder / CTS_METRICS), CTS_SLACK, folder / CTS_METRICS)
+    if cts_slack < EARLY_MISS:
+        print(f"# worst setup slack after CTS {cts_slack:.1f} ps, so the block is not routed and the hold "
+              f"and routing figures are not printed; flow CPU time {cpu:.0f} s")
+        print(f"setup_slack_ps = {cts_slack:.1f}")
+        return
+    more_wall, more_cpu = run_flow(folder, "routed")
+    wall, cpu = wall + more_wall, cpu + more_cpu
     figures = read_figures(folder / FINAL_METRICS, folder / ROUTE_METRICS, folder / FLOORPLAN_METRICS)
 
     print("# flow bench: saiga_ctl through the stock ORFS flow for ASAP7 to a routed block, "
@@ -155,7 +168,7 @@ def main():
     print("# violations: " + ", ".join(f"{key} {value}" for key, value in figures["violations"].items()))
     print("# controller power from the flow: "
           + ", ".join(f"{figures['power_w'][corner] * 1e3:.3f} mW at {corner}" for corner in CORNERS))
-    print(f"# cell area {figures['area_um2']:.1f} um2")
+    print(f"# cell area {figures['area_um2']:.1f} um2, worst setup slack after CTS {cts_slack:.1f} ps")
     print(f"# flow wall time {wall:.0f} s, CPU time {cpu:.0f} s ({cpu / 60:.1f} core-minutes)")
     print(f"setup_slack_ps = {figures['setup']:.1f}")
     print(f"hold_slack_ps = {figures['hold']:.1f}")

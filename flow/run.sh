@@ -1,10 +1,18 @@
 #!/bin/bash
-# Usage: flow/run.sh [WORK_FOLDER] [PNG]
+# Usage: flow/run.sh [WORK_FOLDER] [PNG] [all|placed|routed]
+# placed runs through CTS; routed goes on from there to the final report.
 set -euo pipefail
 
 FLOW_DIR=$(cd "$(dirname "$0")" && pwd)
 WORK=$(realpath -m "${1:-$FLOW_DIR/../build/flow}")
 PNG=$(realpath -m "${2:-$WORK/controller_routed.png}")
+PART=${3:-all}
+case $PART in
+  all) TARGETS="synth floorplan place cts route finish" ;;
+  placed) TARGETS="synth floorplan place cts" ;;
+  routed) TARGETS="route finish" ;;
+  *) echo "run.sh: unknown part $PART" >&2; exit 2 ;;
+esac
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 PYTHON_EXE=${PYTHON_EXE:-python3}
 
@@ -16,13 +24,16 @@ export TMPDIR=$SCRATCH
 
 # ORFS does not see a changed config.mk or SDC, so every run starts afresh.
 mkdir -p "$WORK"
-rm -rf "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results"
+if [ "$PART" != routed ]; then
+  rm -rf "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results"
+fi
 
 # FLOW
 # The stock lvs target fails as installed, so it is left out.
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$FLOW_DIR/config.mk" WORK_HOME="$WORK" NUM_CORES=1 \
-  synth floorplan place cts route finish
+  $TARGETS
+[ "$PART" != placed ] || exit 0
 
 # DRAWING
 "$PYTHON_EXE" "$FLOW_DIR/draw.py" \

@@ -120,7 +120,7 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
 | `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
 
-Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. Two more targets make recorded runs outside CI: `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png, and `make crossings-bias` runs the bias cell at the four crossings of process, temperature and resistor spread (results in the design note "Bias: crossings").
+Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. The results, failures included, are in the design note "Crossings".
 
 ## Benches
 
@@ -134,6 +134,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 | model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model, and lock_us from the controller's RTL closed around it |
 | loop | every block, with the controller's RTL co-simulated (Verilator) in the settling run | settle_err_ps, settle_lock, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
 | logic | none: the controller's RTL in Icarus, closed around the loop model with each corner's parameters (cocotb), and its reset test | failures, reset_unknowns, once |
+| flow | none: the controller through the kit's stock OpenROAD flow (flow/run.sh) to a routed block, timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ps, hold_slack_ps, violations, once |
 
 The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
 
@@ -147,6 +148,7 @@ The loop bench searches the band as the controller will, picks icode by the trim
 | levels/ | vco, divider and saiga_analog, included by the benches |
 | sizing/ | build.py, which builds the gm/ID, current-per-fin, ft, Cgg and ring-stage delay tables from ngspice sweeps, and its generated summary tables.md |
 | rtl/ | the controller, saiga_ctl.sv |
+| flow/ | the controller's OpenROAD flow: run.sh, config.mk, the SDC, the per-corner report and the drawing script |
 | tb/ | the controller's cocotb cases, the loop model they close around, its own check and the reset test |
 | benches/ | the command benches and their measurement code |
 | model/ | the phase-domain model: linear loop, band search and trim rule, cycle model, oscillator and loop noise, ripple jitter |
