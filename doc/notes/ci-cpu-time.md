@@ -12,6 +12,9 @@ At ff the cost comes from the cold step. Below 0 °C the ring decks start at hal
 2. The KLU solver on the loop bench's decks. On the whole-loop transistor deck it took 25% less CPU at tt (a 4 ns cut, 40 to 46 s against 58 to 60 s, the same 1359 time points, end values within 4 µV) and 6% less at ss_wire2x (the full run of twelve cycles, 597 s against 633 s, both run side by side). On the settling deck it saved 3% at tt (82.7 s against 85.0 s for 40 ns). With KLU on every deck of the loop bench, the bench took 23.1 core-minutes at ss_wire2x and 40.6 at ff, against 23.8 and 40.2 in the last clean-clone run, and gave the same figures (settle_err_ps 16.74 and 10.45, cycles_model_err_pct 1.56 and 5.05). The bench keeps KLU.
 3. The model bench now finds dj from the pushing, pump and filter runs before it runs the ISF, node noise, preset and lock time, and stops when dj already misses its row. Only the replica fault's rerun gains from this. At tt the faulted bench took 321 s of CPU and the clean bench 335 s in a run beside other work, so the gain is small.
 
+4. A coarser step in the settling run's windows around the PFD edges (a 20 ps pacing sine in place of 14 ps, about 2.6 ps steps instead of 1.8 ps). The settling run at tt stalled after 4 s and was repeated at 0.7 of the step, which is the 14 ps sine again, so the change costs time and was dropped.
+5. The flow bench, new in this round, takes 17 to 21 core-minutes for the controller, most of it in the router's pin access and first two detailed-routing passes. Its planted fault (div_clk's period written in ns) reruns it, so the bench now routes the block only when the worst setup slack after CTS is not already more than 50 ps short, and the faulted rerun takes 222 s instead of 1282 s.
+
 We also checked whether the CPU time of a run grows when the machine is full. Six copies of one spe seed deck, run together on the 8 cores beside other work, took 19.4 to 22.2 s of CPU each, against 20.1 s alone. The spread between clean-clone runs does not come from load.
 
 ## Where it stands

@@ -58,9 +58,15 @@ The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset 
 
 The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing took 165 s, of which 136 s were pin access, and detailed routing took 783 s, which repeats the pin access for about 120 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
 
+## Early stop
+
+The bench runs the flow in two parts. The first goes through CTS, and the bench reads the worst setup slack from the CTS step's metrics. Where it is more than 50 ps short, the block is not routed, and the bench prints that slack as setup_slack_ps and no hold or routing figure. In run A the worst setup slack moved by 3 ps between CTS (341.3 ps) and the routed block (344.1 ps), so a block that far short after CTS will not meet its row once routed. The second part routes and finishes the block from the CTS database.
+
 ## Faults
 
 The planted fault div_clk_period_in_ns writes div_clk's period as 1.6 in the ps SDC. In run B (the fault's patch on a scratch copy of ef88ac7, `python3 benches/flow.py`) the bench printed setup_slack_ps = -629.8 (slow -629.8 ps, fast -299.2 ps), hold_slack_ps = 18.6 and violations = 0, so setup_slack misses. Run B took 1282 s of CPU and 1286 s of wall time.
+
+With the early stop (run E, the fault's patch on a scratch copy of the bench with the two-part flow, `python3 benches/flow.py`), the worst setup slack after CTS was -637.7 ps, the block was not routed, and the bench printed setup_slack_ps = -637.7 after 222 s of flow CPU time (212 s of user time in all), a sixth of run B.
 
 In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as in run B, setup_slack_ps moved to -2122.0 (fast -1630.7 ps), and hold_slack_ps to -98.0, as the repair could not meet either. violations stayed 0. Run C took 1596 s of CPU and 1601 s of wall time, the longest of these runs, which is why the bench's guard is 2400 s. Its clock tree and global routing steps, both of which repair timing, took 145 s and 287 s against run A's 37 s and 165 s, and its detailed routing 914 s.
 
@@ -73,7 +79,7 @@ In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as 
 
 ## What was run
 
-- Run 0, run A, run B, run C and run D, each a whole flow on one core.
+- Run 0, run A, run B, run C and run D, each a whole flow on one core, and run E, the fault through CTS.
 - One timing session at the slow corner on run A's final database.
 - The unit tests of the bench's parsing (tests/test_flow.py), which run without the flow.
 
