@@ -193,8 +193,10 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
        cycles, one counted period a divider case and half the cores as jobs, 234 core-minutes (56
        minutes). With the spe bench stopping after a nominal circuit that misses its row, the divider
        counted at the top frequency only and the controller's benches added, 212 core-minutes
-       (50 minutes) in the clean-clone run of 5d6d4cc. Still over the budget (ci-budget in the pending
-       list).
+       (50 minutes) in the clean-clone run of 5d6d4cc and 194 in that of 4b12beb. With KLU in the loop
+       bench, the model bench finding dj first, the flow bench added and its fault stopped after CTS, 316
+       core-minutes (80 minutes) in the clean-clone run of e9aee88, which shared the machine with a release
+       run. Still over the budget (ci-budget in the pending list, design note "CI over its CPU budget").
    * - R16
      - ``make lock`` stopped with an error because signoff sim returns non-zero while rows that wait for the
        controller print no value, so the lock plot was never drawn.

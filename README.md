@@ -3,20 +3,26 @@
 saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by N = 14 to 18 (3.5 to 4.5 GHz, 4.0 GHz at N = 16) on the ASAP7 FinFET models at 0.7 V ±5% from -40 to 125 °C. The oscillator is a five-stage differential ring whose swing is held at a constant 175 mV by a replica-biased tail and VDD-referenced PMOS triode loads, after the ring of Miyazaki, Hashimoto and Onodera ("A Performance Prediction of Clock Generation PLLs: A Ring Oscillator Based PLL and an LC Oscillator Based PLL", IEICE Transactions on Electronics, 2005). Every analog block is hand-written transistor SPICE, sized from the gm/ID and delay tables in sizing/.
 
 ```
- ref_clk ──►┌─────┐ up/dn ┌──────┐ vctl ┌──────┐ vc  ┌──────────────┐ ring ┌───────┐    ┌────────┐ ck_out
+ ref ──────►┌─────┐ up/dn ┌──────┐ vctl ┌──────┐ vc  ┌──────────────┐ ring ┌───────┐    ┌────────┐ ck_out
             │ pfd ├──────►│  cp  ├─────►│  lf  ├────►│ ring_stage×5 │─────►│ de2se ├───►│ outbuf ├──────► forwarding
    ┌───────►└──┬──┘       └──▲───┘      └──▲───┘     │ band_bank×5  │      └───────┘    └───┬────┘         driver
    │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica      │                        │
-   │           ▼             │            │          └──▲──vsw, vfix┘                        │
-   │      controller    ┌────┴────────────┴─────────────┴──┐                                 │
-   │   (not built yet)  │ bias: Iu, vsw, vfix, vpre taps   │                                 │
-   │                    └──────────────────────────────────┘                                 │
-   └──────────────────────────── divider: four div23 cells, N = 14..18 ◄─────────────────────┘
+   │           │             │            │          └──▲──vsw, vfix┘                        │
+   │           │        ┌────┴────────────┴─────────────┴──┐                                 │
+   │           │        │ bias: Iu, vsw, vfix, vpre taps   │                                 │
+   │           │        └────▲─────────────────────────────┘                                 │
+   │           ▼             │ icode, psel, pre_vc, pre_fil, loop_en, band                   │
+   │      ┌──────────────────┴─────────────────────┐                                         │
+   │      │ saiga_ctl (ref_clk): search, trim,     │◄── register bus                         │
+   │      │ preset, lock detect, registers         │──► lock                                 │
+   │      └──────────────────▲─────────────────────┘                                         │
+   │                         │ div_clk, ndiv, div_rst                                        │
+   └─────────────────────────┴──── divider: four div23 cells, N = 14..18 ◄───────────────────┘
 ```
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of 5d6d4cc (8 cores, 50 minutes wall, 212 core-minutes of CPU). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No block is drawn yet, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners.
+Figures from `signoff run` in .ci/run on a clean clone of e9aee88 (8 cores, 80 minutes wall, 316 core-minutes of CPU, run beside the release run below, which ran two jobs at a time on the same cores). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -35,14 +41,16 @@ Figures from `signoff run` in .ci/run on a clean clone of 5d6d4cc (8 cores, 50 m
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
 | ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss | loop bench, transistor run, eight reference cycles |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 5.0% (3.8 at tt, 2.2 at ss, 1.5 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 5.9% (4.3 at tt, 2.7 at ss, 1.8 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
 | lock_time (model.lock_us) | ≤ 2 µs | 1.76 µs (1.63 at tt, 1.63 at ff, 1.75 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model, every N at four divider phases (target 1.5 µs missed) |
 | lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
 | logic_bench (logic.failures) | 0 | 0 of 34 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
-| setup_slack, hold_slack, route_clean | | not built | | the controller's OpenROAD flow script is not written yet (pending) |
+| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 344.1 ps | slow | flow bench, routed controller, slow and fast Liberty corners with a 5% derate (374.4 ps at fast) |
+| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.6 ps | fast | the same (60.4 ps at slow) |
+| route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
 
-The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the co-simulation's design runs lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
+The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
 Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in an earlier clean-clone run, with the pump giving 2.55 ps at ss, 93% of it the noise of Iu and the pump's diode multiplied by the mirror ratio. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps that noise out of the loop's band, and the figures are now 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget, and the plot doc/phase_noise_ss.png shows each source at ss.
 
@@ -58,20 +66,23 @@ Other figures from the same runs:
 | Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench |
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
 | Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop |
-| Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.89 | loop bench |
-| Loop bench CPU (core-minutes) | 23.9 | 24.7 | 40.2 | 23.8 | loop bench |
+| Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.88 | loop bench, of which the ring takes 8.38, 5.30, 11.5 and 5.31 |
+| Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, beside the release run |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. The controller's OpenROAD flow and the datasheet are not written, so the slack and routing rows stay open, and only the bias cell has been run at the crossings. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). CI took 212 core-minutes of CPU against its budget of 200 (ci-budget), of which the loop bench took 112, the spe bench 35 with its fault, the model bench 44 with its fault and the osc and push benches 14.
+What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run, and the same benches took more CPU than in runs with less beside them (the loop bench took 148 core-minutes, 54.9 of them at ff against 40.6 in an earlier run of the same deck). The flow bench took 21.6 and its fault 3.7. The two clean-clone runs before the flow bench took 212 and 194 core-minutes, so by that estimate CI is over its budget by about a fifth on a quieter machine too. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
-Three faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
+`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88 beside the CI run above. Its verdict was RELEASE_VERDICT
+
+Four faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
 | cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 84.8 to 181.3 ps in the nominal circuit, so the seeds are not run (clean 8.1 to 13.3 ps) |
-| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps (clean 1.6 to 5.5 ps) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps, so the noise, preset and lock-time runs are not made (clean 1.6 to 5.5 ps) |
 | search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 34 failed cases of 34 (clean 0) |
+| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -637.7 ps after CTS, so the block is not routed (clean 344.1 ps routed, 341.3 ps after CTS) |
 
 ## Using the IP
 

@@ -19,4 +19,6 @@ We also checked whether the CPU time of a run grows when the machine is full. Si
 
 ## Where it stands
 
-The remaining cost is in transient time points that the benches need: the settling run's fine windows around each PFD edge (shorter tails stalled at ss_wire2x, see the note on the PFD step stall), the cold step at ff, and the 20 mismatch seeds of the spe bench, whose PFD has 238 devices in each of six cases. The figure of the next clean-clone run decides whether the budget holds. It is printed by .ci/run, and the pending list keeps the row until a run shows it.
+The clean-clone run of e9aee88, with the flow bench, the crossings and everything above, took 316 core-minutes and 80 minutes of wall time on 8 cores. It shared the machine with a release run of two jobs, and its benches took more CPU than in runs with less beside them: the loop bench 30.1, 31.2, 54.9 and 32.1 core-minutes at tt, ss, ff and ss_wire2x (148 in all), against 28.8 at tt in `make lock` and 40.6 at ff in attempt 2. The flow bench took 21.6 core-minutes and its faulted rerun 3.7. Our six spe seed decks run together did not slow down (see above), but the whole-loop decks did, so the load on this machine does move the CPU time of the larger decks.
+
+From the two earlier clean-clone runs (194 and 212) and the flow bench's 25, CI needs about 220 to 240 core-minutes on a quieter machine, a fifth over the budget. The remaining cost is in transient time points that the benches need: the settling run's fine windows around each PFD edge, the cold step at ff, and the 20 mismatch seeds of the spe bench, whose PFD has 238 devices in each of six cases. We found no further cut that keeps the figures, so the budget stays open in the pending list (ci-budget).

@@ -1,0 +1,170 @@
+# saiga-ring datasheet
+
+saiga-ring is an integer-N charge-pump PLL for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by N = 14 to 18 to give 3.5 to 4.5 GHz, 4.0 GHz at N = 16, on the ASAP7 FinFET models at 0.7 V ±5% from -40 to 125 °C. The oscillator is a five-stage differential ring with its swing held at 175 mV by a replica-biased tail and VDD-referenced PMOS triode loads, after the ring of Miyazaki, Hashimoto and Onodera ("A Performance Prediction of Clock Generation PLLs: A Ring Oscillator Based PLL and an LC Oscillator Based PLL"). A 16-band capacitor bank covers the range over corners, and a small controller on the reference clock searches the band, trims the pump current from a counted Kv, presets the filter, closes the loop and reports lock.
+
+Every analog block is hand-written transistor SPICE on the kit's BSIM-CMG models. No analog block is drawn, so every local net carries an estimated 0.15 fF, and the ss_wire2x corner (ss with every wire load doubled) stands in for layout. The controller goes through the kit's stock OpenROAD flow to a routed block.
+
+## Block diagram
+
+```
+ ref ──────►┌─────┐ up/dn ┌──────┐ vctl ┌──────┐ vc  ┌──────────────┐ ring ┌───────┐    ┌────────┐ ck_out
+            │ pfd ├──────►│  cp  ├─────►│  lf  ├────►│ ring_stage×5 │─────►│ de2se ├───►│ outbuf ├──────► forwarding
+   ┌───────►└──┬──┘       └──▲───┘      └──▲───┘     │ band_bank×5  │      └───────┘    └───┬────┘         driver
+   │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica      │                        │
+   │           │             │            │          └──▲──vsw, vfix┘                        │
+   │           │        ┌────┴────────────┴─────────────┴──┐                                 │
+   │           │        │ bias: Iu, vsw, vfix, vpre taps   │                                 │
+   │           │        └────▲─────────────────────────────┘                                 │
+   │           ▼             │ icode, psel, pre_vc, pre_fil, loop_en, band                   │
+   │      ┌──────────────────┴─────────────────────┐                                         │
+   │      │ saiga_ctl (ref_clk): search, trim,     │◄── register bus                         │
+   │      │ preset, lock detect, registers         │──► lock                                 │
+   │      └──────────────────▲─────────────────────┘                                         │
+   │                         │ div_clk, ndiv, div_rst                                        │
+   └─────────────────────────┴──── divider: four div23 cells, N = 14..18 ◄───────────────────┘
+```
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply (analog vdd and logic) | 0.665 to 0.735 V |
+| Junction temperature | -40 to 125 °C |
+| Reference | 250 MHz, square, full swing |
+| Division ratio N | 14 to 18 |
+| Output | 3.5 to 4.5 GHz, full swing at ck_out |
+| Output load | the forwarding driver's input, taken as an inverter of 24 fins a side plus 10 fF of wire |
+| Corners simulated | tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20%, C +10%), ff (0.735 V, -40 °C, R -20%, C -10%), ss_wire2x (ss with 0.30 fF on every local net) |
+
+## Pins
+
+The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver |
+| div_clk | out | divided clock to the controller |
+| lead, lag | out | PFD flags for lock detection |
+| vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
+| b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
+| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt |
+| ndiv0..ndiv4 | in | division ratio, binary |
+| div_rst | in | holds the divider while nothing is counted |
+| psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
+| pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
+| vdd, vss | supply | 0.665 to 0.735 V |
+
+The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock.
+
+## Registers
+
+| Addr | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | control | 0 start, 1 relock, 2 auto_relock, 3 manual_band | R/W, bits 0 and 1 read 0 | 0 |
+| 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
+| 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
+| 3 | icode | 4:0 | R | 12 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
+| 5 | kv_count | 7:0 delta of the last trim | R | 0 |
+| 6 | search_count | 7:0 last 32-cycle count | R | 0 |
+| 7 | version | 7:0 | R | 8'h01 |
+
+## Operation
+
+After reset the controller drives vc and the filter to the middle tap on band 8. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+
+The loop filter is C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. Note that frequency rises as vc falls, and an UP pulse pulls vc down.
+
+## Performance
+
+Every row of the specification at every corner, from `signoff run` in the clean-clone CI run of e9aee88. The table was generated by doc/margins.py (`--corners`) from that run's recorded values. A positive margin is met, and the least margin is over the corners that the row is judged at. "schematic" figures are transistor-level ngspice runs with estimated wire loads, "phase-domain model" figures come from the model in model/ with parameters that the same bench measured at the same corner, and rand_jitter is an estimate from the ISF and .noise because ngspice devices are silent in transient. Stretch rows gate nothing. Rows the specification sets at fewer corners have no figure at the others. doc/margins.md gives the margins at ss and ss_wire2x side by side.
+
+| Row | Limit | tt | ss | ff | ss_wire2x | Least margin | Run |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 3.5 GHz | 2.373 | 1.655 | 3.427 | 1.654 | 0.073 | osc bench, schematic |
+| range_high | ≥ 4.5 GHz | 7.327 | 5.685 | 9.228 | 5.663 | 1.163 | osc bench, schematic |
+| band_overlap | ≥ 20 % | 73.53 | 46.18 | 85.53 | 46.36 | 26.18 | osc bench, schematic |
+| pushing | ≤ 0.2 %/% | 0.006605 | 0.008449 | 0.009943 | 0.01116 | 0.1888 | push bench, schematic |
+| pushing_target (stretch) | ≤ 0.1 %/% | 0.006605 | 0.008449 | 0.009943 | 0.01116 | 0.08884 | push bench, schematic |
+| static_phase_error | ≤ 20 ps | 9.63 | 10.62 | 8.11 | 13.26 | 6.74 | spe bench, schematic |
+| bandwidth_low | ≥ 6 MHz | 7.292 | 6.85 | 7.785 | 7.194 | 0.85 | model bench, phase-domain model |
+| bandwidth_high | ≤ 12 MHz | 9.526 | 8.748 | 9.916 | 9.23 | 2.084 | model bench, phase-domain model |
+| phase_margin | ≥ 45 deg | 52.3 | 51.59 | 51.21 | 50.97 | 5.97 | model bench, phase-domain model |
+| phase_margin_target (stretch) | ≥ 50 deg | 52.3 | 51.59 | 51.21 | 50.97 | 0.97 | model bench, phase-domain model |
+| lock_time | ≤ 2 us | 1.634 | 1.762 | 1.626 | 1.746 | 0.238 | model bench, phase-domain model |
+| lock_time_target (stretch) | ≤ 1.5 us | 1.634 | 1.762 | 1.626 | 1.746 | -0.262 | model bench, phase-domain model |
+| det_jitter | ≤ 10 ps | 1.859 | 4.762 | 1.638 | 5.501 | 4.499 | model bench, phase-domain model |
+| det_jitter_target (stretch) | ≤ 5 ps | 1.859 | 4.762 | 1.638 | 5.501 | -0.501 | model bench, phase-domain model |
+| rand_jitter | ≤ 4 ps |  | 3.908 |  | 3.958 | 0.042 | model bench, phase-domain model |
+| rand_jitter_stretch (stretch) | ≤ 3 ps |  | 3.908 |  | 3.958 | -0.958 | model bench, phase-domain model |
+| lock_tt | ≤ 20 ps | 15.56 |  |  |  | 4.44 | loop bench, schematic |
+| lock | ≤ 20 ps | 15.56 | 16.23 | 10.45 | 16.74 | 3.26 | loop bench, schematic |
+| lock_detect | ≥ 1 | 1 | 1 | 1 | 1 | 0 | loop bench, schematic |
+| cycle_count | ≤ 0 cycles | 0 | 0 | 0 | 0 | 0 | loop bench, schematic |
+| model_agreement | ≤ 20 % | 4.281 | 2.676 | 5.879 | 1.791 | 14.12 | loop bench, schematic |
+| power | ≤ 20 mW | 9.156 |  |  |  | 10.84 | loop bench, schematic |
+| power_target (stretch) | ≤ 12 mW | 9.156 |  |  |  | 2.844 | loop bench, schematic |
+| ref_spur (stretch) | ≤ -35 dBc |  | -57.19 |  | -57.35 | 22.19 | loop bench, schematic |
+| logic_bench | ≤ 0 | 0 |  |  |  | 0 | logic bench, RTL in Icarus |
+| logic_reset | ≤ 0 | 0 |  |  |  | 0 | logic bench, RTL in Icarus |
+| setup_slack | ≥ 0 ps | 344.1 |  |  |  | 344.1 | flow bench, OpenROAD flow |
+| hold_slack | ≥ 0 ps | 17.6 |  |  |  | 17.6 | flow bench, OpenROAD flow |
+| route_clean | ≤ 0 | 0 |  |  |  | 0 | flow bench, OpenROAD flow |
+
+The settling run (lock, lock_tt, lock_detect) has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner, and the controller's RTL co-simulated. The transistor run (cycle_count, model_agreement, power, ref_spur) has every analog block on transistors for twelve reference cycles. range_low has the least margin of the gating rows, 73 MHz at ff, and rand_jitter 0.042 ps at ss_wire2x.
+
+## Power
+
+Power by block is from the loop bench's transistor run, where the supply of each block is metered through a 0 V source while the loop tracks a 30 ps reference step at N = 16 (about 4 GHz). Figures are in mW, from the clean-clone run of e9aee88 (schematic).
+
+| Block | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| ring, five stages | 8.375 | 5.297 | 11.548 | 5.312 |
+| replica | 0.238 | 0.152 | 0.330 | 0.153 |
+| de2se | 0.259 | 0.173 | 0.395 | 0.175 |
+| outbuf | 0.033 | 0.029 | 0.038 | 0.030 |
+| divider | 0.012 | 0.012 | 0.015 | 0.016 |
+| pump (cp) | 0.142 | 0.118 | 0.178 | 0.120 |
+| bias | 0.091 | 0.071 | 0.120 | 0.071 |
+| pfd | 0.006 | 0.006 | 0.007 | 0.007 |
+| filter (lf) | 0.000 | 0.000 | 0.000 | 0.000 |
+| analog total (cycles_power_mw) | 9.156 | 5.858 | 12.63 | 5.884 |
+
+The power row of the specification (20 mW, target 12 mW) is judged at tt. The forwarding driver's input and the ctl_buf cells are on the benches' separate logic supply and are not counted.
+
+The controller's power from the OpenROAD flow is 1.45 mW at the slow Liberty corner and 2.35 mW at the fast one, with the flow's default switching activity, since no workload is given (flow bench in the same run, an estimate of the tool and not a simulation). Its cell area is 295.7 µm² in a core of 646.9 µm².
+
+## Plots
+
+- doc/tuning.png: tuning lines of every band at each corner (osc bench, schematic).
+- doc/lock_tt.png: the settling run at tt, phase error and vc at each reference edge against the cycle model (`make lock`, loop bench, schematic PFD, pump, bias and filter with the fitted oscillator and divider).
+- doc/phase_noise_ss.png: output phase noise by source at ss (`make noise-plot`, model bench, an estimate from the ISF and .noise).
+- doc/controller_routed.png: the routed controller (flow bench, drawn by flow/draw.py).
+
+## Integration
+
+- Supplies. The analog macro and the controller can share one 0.7 V supply. The benches feed the analog vdd through 0.2 Ω and the control bits through ctl_buf cells on a separate logic supply, which stand for the controller's standard-cell outputs.
+- Reset and start-up. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so rst_n should be released after that. From reset release to lock took at most 1.76 µs in the model bench over every N, corner and divider start phase.
+- Pump code changes. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect on acquisition has not been simulated.
+- Output load. ck_out was sized for the forwarding driver's input of 24 fins a side plus 10 fF. A heavier load slows the de2se and outbuf edges and shifts the duty cycle.
+- Supply steps. The control window and the preset taps are defined from VDD, so a lock point inside the window stays inside it at any supply in range. No run yet calibrates at one supply and holds lock after a step to the other.
+
+## Not met
+
+The stretch rows rand_jitter_stretch (3 ps, 3.96 ps at ss_wire2x), lock_time_target (1.5 µs, 1.76 µs at ss) and det_jitter_target at ss_wire2x (5 ps, 5.50 ps) are missed. They gate nothing.
+
+These items are open in the project's pending list, each with its reason:
+
+| Item | State |
+|---|---|
+| CI CPU time | .ci/run took 316 core-minutes in the clean-clone run of e9aee88, which shared the machine with another run, and 194 to 212 in the last two runs on a quieter machine before the flow bench (about 25 more) was added, against a budget of 200, so CI would not land within 120 minutes on a 2-core machine (design note "CI over its CPU budget") |
+| Supply step after lock | no run calibrates at 0.735 V and holds lock after a step to 0.665 V, or the reverse |
+| Pump compliance | at the window's low end the pump gives 6 to 7% (tt) and 11 to 14% (ss) less than (8 + icode)·Iu |
+| Bias supply tracking | the bias cell's taps follow VDD by up to 0.06 %/% at ss |
+| Lock detector window | lead and lag are measured on the PFD alone at tt only, and inferred from the settling runs' lock times at the other corners (about 30 to 39 ps at tt, 54 to 81 ps at ss and ss_wire2x) |
+| Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
+| icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
+| Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |
+
+No analog block is drawn. The ss_wire2x corner, with every local wire load doubled, stands in for layout. The controller's `make lvs` fails as installed, so no LVS is run on the routed block, and only the detailed router's DRC count judges its wiring.
