@@ -144,10 +144,10 @@ The controller's power from the OpenROAD flow is 1.45 mW at the slow Liberty cor
 
 ## Integration
 
-- Supplies. The analog macro and the controller can share one 0.7 V supply. The benches feed the analog vdd through 0.2 Ω and the control bits through ctl_buf cells on a separate logic supply, which stand for the controller's standard-cell outputs.
+- Supplies. The benches feed the analog vdd through 0.2 Ω and drive the control bits through ctl_buf cells on a separate logic supply, which stand for the controller's standard-cell outputs. A supply shared with the controller or with other logic was not simulated, so the analog vdd should have a supply of its own.
 - Reset and start-up. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so rst_n should be released after that. From reset release to lock took at most 1.76 µs in the model bench over every N, corner and divider start phase.
 - Pump code changes. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect on acquisition has not been simulated.
-- Output load. ck_out was sized for the forwarding driver's input of 24 fins a side plus 10 fF. A heavier load slows the de2se and outbuf edges and shifts the duty cycle.
+- Output load. ck_out was sized for the forwarding driver's input of 24 fins a side plus 10 fF, and every bench runs with that load. A heavier load was not simulated.
 - Supply steps. The control window and the preset taps are defined from VDD, so a lock point inside the window stays inside it at any supply in range. No run yet calibrates at one supply and holds lock after a step to the other.
 
 ## Not met
