@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock noise-plot crossings clean
+.PHONY: all setup sizing unit signoff pending test lock noise-plot margins crossings clean
 
 all: sizing
 
@@ -66,6 +66,13 @@ noise-plot: setup
 	rm -f $(NOISE_RUN)/phase_noise.png
 	-signoff sim signoff/saiga.toml model --corner ss
 	cp $(NOISE_RUN)/phase_noise.png doc/phase_noise_ss.png
+
+# MARGIN TABLE
+# doc/margins.md is generated from the values of the last signoff run; name that run in RUN
+RUN ?= the signoff run in build/signoff/saiga
+margins: setup
+	$(PY) doc/margins.py build/signoff/saiga/spec/values.csv "$(RUN)" > build/margins.md
+	mv build/margins.md doc/margins.md
 
 # CROSSINGS
 # Process, temperature and passive corners that signoff does not pair. Each

@@ -114,6 +114,14 @@ Every row of the specification at every corner, from `signoff run` in the clean-
 
 The settling run (lock, lock_tt, lock_detect) has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner, and the controller's RTL co-simulated. The transistor run (cycle_count, model_agreement, power, ref_spur) has every analog block on transistors for twelve reference cycles. range_low has the least margin of the gating rows, 73 MHz at ff, and rand_jitter 0.042 ps at ss_wire2x.
 
+### Doubled wire loads
+
+doc/margins.md gives every row's margin at ss and at ss_wire2x from the same run.
+
+The rows that the specification sets at tt alone were run at ss_wire2x too where their bench runs there. The loop bench's settling run gave settle_err_ps 16.74 ps at ss_wire2x against 15.56 ps at tt (lock_tt's figure), and its transistor run 5.88 mW at ss_wire2x (the power row's figure is 9.16 mW at tt). The logic and flow benches run once, with no circuit corner.
+
+Every row that is met at ss is also met at ss_wire2x. One stretch row is not: det_jitter_target (5 ps) is met at ss (4.76 ps) and missed at ss_wire2x (5.50 ps). The model bench's pushing under the 50 MHz ripple is 0.112 %/% at ss_wire2x against 0.097 %/% at ss, and dj follows it. We have not traced which wire loads raise it. The stretch row gates nothing and is listed in the datasheet. The smallest margin of a gating row at ss_wire2x is rand_jitter's, 0.042 ps (1%).
+
 ## Power
 
 Power by block is from the loop bench's transistor run, where the supply of each block is metered through a 0 V source while the loop tracks a 30 ps reference step at N = 16 (about 4 GHz). Figures are in mW, from the clean-clone run of e9aee88 (schematic).
