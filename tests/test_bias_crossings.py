@@ -6,14 +6,6 @@ import crossings
 import spice
 
 
-KEYS = ["CORNER", "PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE", "SEED", "HEADER", "NETLIST", "DIR"]
-
-
-@pytest.fixture
-def clean_env(monkeypatch):
-    """prepare() writes the SIGNOFF_ variables, so each is restored after the test."""
-    for key in KEYS:
-        monkeypatch.setenv(f"SIGNOFF_{key}", "")
 
 
 def points_with(drops):

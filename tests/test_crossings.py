@@ -11,14 +11,6 @@ import wave
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = CASES / "crossing_limits.toml"
-KEYS = ["CORNER", "PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE", "SEED", "HEADER", "NETLIST", "DIR"]
-
-
-@pytest.fixture
-def clean_env(monkeypatch):
-    """prepare() writes the SIGNOFF_ variables, so each is restored after the test."""
-    for key in KEYS:
-        monkeypatch.setenv(f"SIGNOFF_{key}", "")
 
 
 # CORNER HEADER
