@@ -6,8 +6,6 @@ import crossings
 import spice
 
 
-
-
 def points_with(drops):
     return {(k, 1.0): {"drop_vpre": drop} for k, drop in enumerate(drops)}
 
