@@ -77,8 +77,9 @@ margins: setup
 # CROSSINGS
 # Process, temperature and passive corners that signoff does not pair. Each
 # target keeps its log in build/crossings. crossings runs every block, even
-# after one fails, and then fails itself.
-CROSSING_BLOCKS := bias osc push pump div
+# after one fails, and then fails itself. crossings-leadlag runs the PFD's lead
+# and lag threshold at the signoff corners too, which no signoff bench measures.
+CROSSING_BLOCKS := bias osc push pump div leadlag
 
 crossings-%: setup
 	@mkdir -p build/crossings

@@ -93,7 +93,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | ref | in | 250 MHz reference |
 | ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver (24 fins a side plus 10 fF) |
 | div_clk | out | divided clock to the controller |
-| lead, lag | out | PFD flags for lock detection, set for a phase error above about 30 ps at tt (PFD alone), and by the co-simulated settling runs' lock times above about 60 to 80 ps at ss and ss_wire2x |
+| lead, lag | out | PFD flags for lock detection, set for a phase error above 30 to 35 ps at tt, 40 to 50 ps at ss, 20 to 25 ps at ff and 70 to 100 ps at ss_wire2x (`make crossings-leadlag`, PFD alone) |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
@@ -131,7 +131,7 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
 | `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
 
-Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. The results, failures included, are in the design note "Crossings".
+Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. `make crossings-leadlag` measures the PFD's lead and lag threshold at the signoff corners and the crossings (design note "PFD lead and lag threshold over corners"). The results, failures included, are in the design note "Crossings".
 
 ## Benches
 

@@ -170,7 +170,7 @@ These items are open in the project's pending list, each with its reason:
 | Supply step after lock | no run calibrates at 0.735 V and holds lock after a step to 0.665 V, or the reverse |
 | Pump compliance | at the window's low end the pump gives 6 to 7% (tt) and 11 to 14% (ss) less than (8 + icode)·Iu |
 | Bias supply tracking | the bias cell's taps follow VDD by up to 0.06 %/% at ss |
-| Lock detector window | lead and lag are measured on the PFD alone at tt only, and inferred from the settling runs' lock times at the other corners (about 30 to 39 ps at tt, 54 to 81 ps at ss and ss_wire2x) |
+| Lock detector window | the PFD's lead and lag threshold spreads from 20 to 25 ps at ff and 30 to 35 ps at tt to 40 to 50 ps at ss and 70 to 100 ps at ss_wire2x (`make crossings-leadlag`, PFD alone, schematic), so lock is asserted with up to about 80 ps of phase error at ss_wire2x |
 | Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
 | icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
 | Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |
