@@ -20,7 +20,8 @@ Slow and cold is ss_cold_r0.8, fast and hot at 0.665 V is ff_hot_r1.2, and every
 | `make crossings-push` | benches/push_crossings.py | the same | the whole push bench |
 | `make crossings-pump` | benches/pump_crossings.py | pfd, cp, lf, bias, ctl_buf | the spe bench's operating point and nominal search (no mismatch seeds), then pumpq's UP and DN pulse at icode 7 and 21 and three vc |
 | `make crossings-div` | benches/div_crossings.py | div23, outbuf, ctl_buf | divcheck at N = 14 and 18 at the crossing's top frequency |
-| `make crossings` | | | all five, one after the other |
+| `make crossings-leadlag` | benches/leadlag_crossings.py | pfd | the PFD alone stepped through skews of up to ±100 ps, at the signoff corners too (design note "PFD lead and lag threshold over corners") |
+| `make crossings` | | | all six, one after the other |
 | `make crossings-spe` | benches/spe_crossings.py | pfd, cp, lf, bias, ctl_buf | the whole spe bench with its 20 mismatch seeds, not part of `make crossings` |
 
 Each script writes a corner header that matches the one signoff writes apart from the crossing's values, with the kit's models, `.option seed=1` followed by the options of the signoff configuration (`num_threads=1 rshunt=1e9`, so ngspice keeps its default sparse solver), `.temp`, and vdd, rscale, cscale and cwire as parameters. It writes the cells' netlist, sets the SIGNOFF_ variables and calls the bench's own functions, so the decks are the ones signoff runs. The shared part is in benches/crossings.py.
