@@ -73,7 +73,7 @@ The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_
 
 What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run, and the same benches took more CPU than in runs with less beside them (the loop bench took 148 core-minutes, 54.9 of them at ff against 40.6 in an earlier run of the same deck). The flow bench took 21.6 and its fault 3.7. The two clean-clone runs before the flow bench took 212 and 194 core-minutes, so by that estimate CI is over its budget by about a fifth on a quieter machine too. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
-`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88 beside the CI run above. Its verdict was RELEASE_VERDICT
+`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88 with two jobs beside the CI run above (about 110 minutes wall). Its last line was SIGNOFF PASS: lock 2 of 2, spec 22 of 22 and faults 4 of 4 passed, and logic, liberty, arcs, reference, rebuilt and goals were not applicable. The items in signoff/pending are the project's own and are not signoff rows, so no row of the specification is open.
 
 Four faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
