@@ -71,7 +71,7 @@ Other figures from the same runs:
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
+What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s), its loop benches at tt and ss as much (30.7 and 31.3 core-minutes against 30.1 and 31.2) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
 `signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88 with two jobs beside the CI run above (about 110 minutes wall). Its last line was SIGNOFF PASS: lock 2 of 2, spec 22 of 22 and faults 4 of 4 passed, and logic, liberty, arcs, reference, rebuilt and goals were not applicable. The items in signoff/pending are the project's own and are not signoff rows, so no row of the specification is open.
 

@@ -21,6 +21,6 @@ We also checked whether the CPU time of a run grows when the machine is full. Si
 
 The clean-clone run of e9aee88, with the flow bench, the crossings and everything above, took 316 core-minutes and 80 minutes of wall time on 8 cores. It shared the machine with a release run of two jobs. Its loop bench took 30.1, 31.2, 54.9 and 32.1 core-minutes at tt, ss, ff and ss_wire2x (148 in all), the flow bench 21.6 and its faulted rerun 3.7.
 
-A second clean-clone run (c27c206), alone on the machine, was stopped by the end of the session before its loop benches finished. Its spe benches took 608 to 704 s of CPU a corner, as in the shared run (606 to 712 s), and its model benches 466 to 682 s of runs, 13% less than in the shared run. The same spe bench took 385 to 521 s a corner in the clean-clone runs of 5d6d4cc and 4b12beb, on the machines of those sessions. The CPU time of one bench thus differs by up to a third between machines, and on this machine CI needs close to 300 core-minutes even alone, half again the budget.
+A second clean-clone run (c27c206), alone on the machine, was stopped by the end of the session before its loop benches finished. Its spe benches took 608 to 704 s of CPU a corner, as in the shared run (606 to 712 s), its loop benches at tt and ss 30.7 and 31.3 core-minutes (30.1 and 31.2 in the shared run), and its model benches 466 to 682 s of runs, 13% less than in the shared run. The same spe bench took 385 to 521 s a corner in the clean-clone runs of 5d6d4cc and 4b12beb, on the machines of those sessions. The CPU time of one bench thus differs by up to a third between machines, and on this machine CI needs close to 300 core-minutes even alone, half again the budget.
 
 The remaining cost is in transient time points that the benches need: the settling run's fine windows around each PFD edge, the cold step at ff, and the 20 mismatch seeds of the spe bench, whose PFD has 238 devices in each of six cases. We found no further cut that keeps the figures, so the budget stays open in the pending list (ci-budget).
