@@ -96,13 +96,18 @@ def violations(route, final, route_source="route metrics", final_source="final m
     return found
 
 
-def read_figures(final_path, route_path, floorplan_path):
-    """Figures of one run. The flow records its units only in the floorplan's metrics."""
-    final = read_metrics(final_path)
-    route = read_metrics(route_path)
+def check_time_unit(floorplan_path):
+    """The flow records its units only in the floorplan's metrics, and every slack here is in ps."""
     unit = read_metrics(floorplan_path).get(TIME_UNIT)
     if unit != "1ps":
         raise BenchError(f"{floorplan_path}: time unit {unit!r}, 1ps expected")
+
+
+def read_figures(final_path, route_path, floorplan_path):
+    """Figures of one run."""
+    final = read_metrics(final_path)
+    route = read_metrics(route_path)
+    check_time_unit(floorplan_path)
     return {
         "setup": worst_slack(final, "setup", final_path),
         "hold": worst_slack(final, "hold", final_path),
@@ -150,6 +155,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wall, cpu = run_flow(folder, "placed")
+    check_time_unit(folder / FLOORPLAN_METRICS)
     cts_slack = number(read_metrics(folder / CTS_METRICS), CTS_SLACK, folder / CTS_METRICS)
     if cts_slack < EARLY_MISS:
         print(f"# worst setup slack after CTS {cts_slack:.1f} ps, so the block is not routed and the hold "
