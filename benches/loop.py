@@ -418,8 +418,8 @@ def osc_deck(c, band, vc, psel, name, scale=1.0, stop=OSC_STOP):
 * BLOCKS
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xcp up upb dn dnb vc ib {ports('icode')} vdd 0 cp
-Xvco vc {ports('b')} vsw vfix ck_out div vdd 0 vco
-Vvc vc 0 {vc:.5f}
+Xvco vc {ports('b')} vsw vfix byp ck_out div vdd 0 vco
+{control('byp', 0)}Vvc vc 0 {vc:.5f}
 
 * DIVIDER INPUT
 Ndivp divin div vddl vddl pmos_lvt l=20n nfin=4
@@ -745,11 +745,11 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
 {supplies()}
 * LOOP
 Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')} div_rst {ports('psel')} \
-pre_vc pre_fil loop_en vdd 0 saiga_analog
+pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 
 * CONTROLS
 {bus('b', band)}{bus('icode', icode)}{bus('ndiv', NDIV)}{bus('psel', psel)}\
-{control('loop_en', 1 if closed else 0)}{control('pre_vc', 0)}{control('pre_fil', 0)}{control('div_rst', rst)}
+{control('loop_en', 1 if closed else 0)}{control('pre_vc', 0)}{control('pre_fil', 0)}{control('bias_byp', 0)}{control('div_rst', rst)}
 {forwarding_load()}
 * REFERENCE
 {clock('ref', ref_edges, vdd)}

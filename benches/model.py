@@ -339,8 +339,8 @@ Bvc vc_drv 0 V=v(vdd)-v(vsg)
 Rvc vc_drv vc 100
 
 * OSCILLATOR
-Xvco vc {loop.ports('b')} vsw vfix ck_out div vdd 0 vco
-{loop.forwarding_load()}
+Xvco vc {loop.ports('b')} vsw vfix byp ck_out div vdd 0 vco
+{loop.control('byp', 0)}{loop.forwarding_load()}
 * DIVIDER INPUT
 Ndivp divin div vddl vddl pmos_lvt l=20n nfin=4
 Ndivn divin div 0 0 nmos_lvt l=20n nfin=4

@@ -322,8 +322,8 @@ Bvc vc_drv 0 V=v(vdd)-{vsg:.5f}
 Rvc vc_drv vc 1k
 
 * OSCILLATOR
-Xvco vc b0 b1 b2 b3 vsw vfix ck_out div vdd 0 vco
-
+Xvco vc b0 b1 b2 b3 vsw vfix byp ck_out div vdd 0 vco
+{control('byp', 0)}
 * FORWARDING DRIVER INPUT
 Nfwdp fwd ck_out vddl vddl pmos_lvt l=20n nfin=24
 Nfwdn fwd ck_out 0 0 nmos_lvt l=20n nfin=24

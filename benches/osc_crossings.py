@@ -10,7 +10,7 @@ import osc  # noqa: E402
 import spice  # noqa: E402
 import wave  # noqa: E402
 
-CELLS = ["ring_stage", "band_bank", "replica", "bias", "de2se", "outbuf", "ctl_buf"]
+CELLS = ["ring_stage", "bias_lpf", "band_bank", "replica", "bias", "de2se", "outbuf", "ctl_buf"]
 DUTY_WINDOW = (47.0, 53.0)  # %, at ck_out
 
 

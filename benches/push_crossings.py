@@ -6,7 +6,7 @@ import crossings  # noqa: E402
 import osc  # noqa: E402
 import push  # noqa: E402
 
-CELLS = ["ring_stage", "band_bank", "replica", "bias", "de2se", "outbuf", "ctl_buf"]
+CELLS = ["ring_stage", "bias_lpf", "band_bank", "replica", "bias", "de2se", "outbuf", "ctl_buf"]
 
 
 def step(c, folder):

@@ -1,12 +1,15 @@
 * VCO
-.subckt vco vc b0 b1 b2 b3 vsw vfix ck_out div vdd vss
+.subckt vco vc b0 b1 b2 b3 vsw vfix byp ck_out div vdd vss
+
+* BIAS FILTER
+Xlpf vsw vfix vswf vfixf byp vdd vss bias_lpf
 
 * RING
-Xs0 p0 n0 p1 n1 vc vfix vbn vdd vss ring_stage
-Xs1 p1 n1 p2 n2 vc vfix vbn vdd vss ring_stage
-Xs2 p2 n2 p3 n3 vc vfix vbn vdd vss ring_stage
-Xs3 p3 n3 p4 n4 vc vfix vbn vdd vss ring_stage
-Xs4 p4 n4 n0 p0 vc vfix vbn vdd vss ring_stage
+Xs0 p0 n0 p1 n1 vc vfixf vbn vdd vss ring_stage
+Xs1 p1 n1 p2 n2 vc vfixf vbn vdd vss ring_stage
+Xs2 p2 n2 p3 n3 vc vfixf vbn vdd vss ring_stage
+Xs3 p3 n3 p4 n4 vc vfixf vbn vdd vss ring_stage
+Xs4 p4 n4 n0 p0 vc vfixf vbn vdd vss ring_stage
 
 * BANDS
 Xb0 p1 n1 b0 b1 b2 b3 vss band_bank
@@ -16,7 +19,7 @@ Xb3 p4 n4 b0 b1 b2 b3 vss band_bank
 Xb4 p0 n0 b0 b1 b2 b3 vss band_bank
 
 * SWING CONTROL
-Xrep vc vfix vsw vbn vdd vss replica
+Xrep vc vfixf vswf vbn vdd vss replica
 
 * OUTPUT
 Xse p0 n0 se vdd vss de2se
