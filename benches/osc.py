@@ -297,9 +297,9 @@ TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(STAGES)]
 def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran", stepping="source"):
     vdd = c["vdd"] * vdd_scale
     if analysis == "op":
-        control = "op\nprint all\nquit"
+        commands = "op\nprint all\nquit"
     else:
-        control = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
+        commands = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
                    f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
                    f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
     return f"""oscillator, band {band}, VSG {vsg:.4f} V, VDD {vdd:.4f} V
@@ -338,7 +338,7 @@ Cdvo dvo 0 {{cwire}}
 * START-UP KICK
 {ring_kick('xvco.')}{guess or ring_nodeset('xvco.', vdd)}{OPTIONS}{STEPPING[stepping]}
 .control
-{control}
+{commands}
 .endc
 .end
 """
