@@ -300,8 +300,8 @@ def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran
         commands = "op\nprint all\nquit"
     else:
         commands = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
-                   f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
-                   f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
+                    f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
+                    f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
     return f"""oscillator, band {band}, VSG {vsg:.4f} V, VDD {vdd:.4f} V
 {spice.includes()}
 
