@@ -22,6 +22,7 @@ module saiga_ctl #(
   output logic       pre_vc,
   output logic       pre_fil,
   output logic       loop_en,
+  output logic       bias_byp,  // ring bias low-pass bypassed
   output logic       lock
 );
 
@@ -53,7 +54,7 @@ module saiga_ctl #(
   localparam logic [4:0] DEFAULT_ICODE = 5'd12;
   localparam logic [2:0] MIDDLE_TAP    = 3'd4;
   localparam logic [4:0] DEFAULT_NDIV  = 5'd16;
-  localparam logic [7:0] VERSION       = 8'h01;
+  localparam logic [7:0] VERSION       = 8'h02;
 
   // icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31) without a divider. The
   // quotient reaches u exactly when delta <= 2·294 / (2u - 1), so the code is the
@@ -254,6 +255,7 @@ module saiga_ctl #(
     band     <= MIDDLE_BAND;
     icode    <= DEFAULT_ICODE;
     cal_fail <= 1'b0;
+    bias_byp <= 1'b1;
     open_loop();
   endtask
 
@@ -276,8 +278,10 @@ module saiga_ctl #(
     counting <= 1'b0;
   endtask
 
+  // Every way out of START passes here, so the bypass opens as the search begins
   task automatic begin_search();
     cal_fail     <= 1'b0;
+    bias_byp     <= 1'b0;
     stepped      <= 1'b0;
     kept_band    <= 4'd0;
     kept_count   <= '0;
@@ -335,6 +339,7 @@ module saiga_ctl #(
       pre_vc       <= !PRESET_CLOSED;
       pre_fil      <= !PRESET_CLOSED;
       loop_en      <= PRESET_CLOSED;
+      bias_byp     <= !PRESET_CLOSED;
       lock         <= 1'b0;
     end else begin
       if (reg_we && reg_addr == 3'd4 && reg_wdata[1])

@@ -35,11 +35,12 @@ module ctl_check;
   logic       pre_vc;
   logic       pre_fil;
   logic       loop_en;
+  logic       bias_byp;
   logic       lock;
 
   saiga_ctl dut (
     .ref_clk, .rst_n, .div_clk, .lead, .lag, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .lock
+    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .bias_byp, .lock
   );
 
   always #(ref_period_ps / 2.0) ref_clk = ~ref_clk;
@@ -153,7 +154,7 @@ module ctl_check;
   endtask
 
   task automatic check_register_block();
-    expect_register(3'd7, 8'hff, 8'h01, "version");
+    expect_register(3'd7, 8'hff, 8'h02, "version");
     expect_register(3'd4, 8'hf1, 8'h61, "locked status");
 
     write_register(3'd1, 8'd13);
