@@ -17,7 +17,7 @@ TOPLEVEL = "saiga_ctl"
 CASE_MODULE = "tb.test_logic"
 TIMESCALE = ("1ps", "1ps")
 TOOL_TIMEOUT = 600  # s, the reset test's compile and run each
-RESET_LINE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.M)
+RESET_FIGURES = ("reset_unknowns", "reset_bypass_open")
 
 
 class BenchError(RuntimeError):
@@ -54,11 +54,14 @@ def parse_results(path, expected):
 
 
 def parse_reset(text):
-    """Unknown output bits counted by the reset test, from its printed line."""
-    found = RESET_LINE.findall(text)
-    if len(found) != 1:
-        raise BenchError(f"the reset test printed {len(found)} 'reset_unknowns = N' lines, one expected")
-    return int(found[0])
+    """The reset test's counts by name: unknown output bits, and samples with the bias bypass open."""
+    figures = {}
+    for name in RESET_FIGURES:
+        found = re.findall(rf"^{name} = (\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the reset test printed {len(found)} '{name} = N' lines, one expected")
+        figures[name] = int(found[0])
+    return figures
 
 
 def read_summaries(path):
@@ -110,7 +113,7 @@ def run_cases(folder, module, names, env=None):
 
 
 def run_reset(folder):
-    """Compiles and runs the reset test; returns its count of unknown output bits."""
+    """Compiles and runs the reset test; returns its counts by name."""
     folder = Path(folder).resolve()
     image = folder / "reset_tb.vvp"
     steps = [["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(RTL), str(RESET_BENCH)],
@@ -142,7 +145,8 @@ def main():
     summary = folder / "summary.jsonl"
     summary.unlink(missing_ok=True)
 
-    unknowns = run_reset(folder)
+    reset = run_reset(folder)
+    unknowns, bypass_open = reset["reset_unknowns"], reset["reset_bypass_open"]
     outcomes = run_cases(folder, CASE_MODULE, names, {"SAIGA_LOGIC_SUMMARY": str(summary)})
     summaries = read_summaries(summary)
 
@@ -150,7 +154,8 @@ def main():
     for name, passed in outcomes.items():
         entry = summaries.get(name, {})
         facts = ", ".join(f"{key} {entry[key]}" for key in ("corner", "n", "lock_us", "band", "icode", "delta",
-                                                            "delta_range", "vc", "start_phase") if key in entry)
+                                                            "delta_range", "vc", "held_vc", "bias_offset_mhz",
+                                                            "start_phase") if key in entry)
         print(f"# {'pass' if passed else 'MISS'} {name}: {facts}")
         for miss in entry.get("misses", []):
             print(f"#   {miss}")
@@ -159,8 +164,11 @@ def main():
     high = sum(1 for delta, (bottom, top) in ends if delta == top)
     print(f"# trim delta read at the low end of its possible readings in {low} cases, at the high end in {high}, "
           f"of {len(ends)}")
+    # The reset test's bypass check counts as one more case
+    print(f"# {'pass' if not bypass_open else 'MISS'} reset_bypass: bias_byp not 1 in {bypass_open} samples "
+          f"in reset and start")
     print(f"# reset test: {unknowns} unknown output bits; time {time.time() - began:.0f} s")
-    print(f"failures = {sum(not passed for passed in outcomes.values())}")
+    print(f"failures = {sum(not passed for passed in outcomes.values()) + int(bypass_open > 0)}")
     print(f"reset_unknowns = {unknowns}")
 
 

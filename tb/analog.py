@@ -21,6 +21,7 @@ TAPS = 8
 
 KEYS = ("corner", "source", "vdd", "fref", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning", "iu",
         "up_to_down", "r", "c1", "c2", "reset_width", "preset_slew", "preset_natural", "preset_damping")
+BIAS_KEYS = ("bias_step_hz", "bias_drift_hz", "bias_tau_s")  # optional, all three or none
 
 
 class ParameterError(ValueError):
@@ -46,6 +47,9 @@ class Parameters:
     preset_slew: float  # V/s, vpre driving the filter
     preset_natural: float  # rad/s
     preset_damping: float
+    bias_step: float = 0.0  # Hz, ring offset as the bias bypass opens
+    bias_drift: float = 0.0  # Hz, ring offset that the filtered bias approaches
+    bias_tau: float = 1.0  # s, the bias filter's RC
 
 
 def _number(data, key, positive=True):
@@ -74,7 +78,7 @@ def parameters(data):
     if not isinstance(data, dict):
         raise ParameterError("a parameter set must be a JSON object")
     missing = [key for key in KEYS if key not in data]
-    unknown = sorted(set(data) - set(KEYS))
+    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS))
     if missing or unknown:
         raise ParameterError(f"parameter set: missing {missing}, unknown {unknown}")
     for key in ("corner", "source"):
@@ -111,15 +115,27 @@ def parameters(data):
     values["reset_width"] = _number(data, "reset_width", positive=False)
     if values["reset_width"] < 0:
         raise ParameterError("reset_width must not be negative")
+
+    # BIAS FILTER
+    given = [key for key in BIAS_KEYS if key in data]
+    if given and len(given) != len(BIAS_KEYS):
+        raise ParameterError(f"the bias filter needs all of {', '.join(BIAS_KEYS)}, got {', '.join(given)}")
+    if given:
+        values.update(bias_step=_number(data, "bias_step_hz", positive=False),
+                      bias_drift=_number(data, "bias_drift_hz", positive=False),
+                      bias_tau=_number(data, "bias_tau_s"))
     return Parameters(data["corner"], data["source"], f_tap0=f_tap0, f_tap7=f_tap7, taps=taps, tuning=tuning,
                       **values)
 
 
-def load(path):
+def load(path, extra=None):
+    """Checked parameter set from a file, with the keys of extra added or replaced."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ParameterError(f"cannot read the parameter set {path}: {error}") from error
+    if extra and isinstance(data, dict):
+        data = {**data, **extra}
     return parameters(data)
 
 
@@ -168,6 +184,23 @@ class Ring:
         return lambda vc: self.frequency(band, vc)
 
 
+# BIAS FILTER
+
+def bias_offset(params, t):
+    """Ring frequency offset (Hz) t seconds after the bias bypass opened (t may be an array)."""
+    settled = np.exp(-np.asarray(t, dtype=float) / params.bias_tau)
+    return params.bias_step * settled + params.bias_drift * (1 - settled)
+
+
+def mean_bias_offset(params, begin, end):
+    """Mean of bias_offset over [begin, end], s after the bypass opened."""
+    if not end > begin:
+        return float(bias_offset(params, begin))
+    tau = params.bias_tau
+    share = tau * (math.exp(-begin / tau) - math.exp(-end / tau)) / (end - begin)
+    return params.bias_drift + (params.bias_step - params.bias_drift) * share
+
+
 # PRESET PATH
 
 def preset_response(v, rate, target, span, slew, natural, damping, step=PRESET_STEP):
@@ -199,6 +232,7 @@ class Controls:
     pre_vc: int
     pre_fil: int
     loop_en: int
+    bias_byp: int = 0
 
 
 # LOOP
@@ -214,7 +248,9 @@ class AnalogModel:
     drives vc alone, and a filter that nothing drives holds its charge. The
     divider leaves reset with start_phase·N ring cycles already counted.
     With pump_in_hold the pump's pulses also charge a filter that nothing
-    drives, as the PFD keeps comparing while the trim counts.
+    drives, as the PFD keeps comparing while the trim counts. From the edge
+    at which bias_byp falls the ring runs bias_offset() faster, and the
+    offset is zero again as soon as bias_byp rises.
     """
 
     def __init__(self, params, start_phase=0.0, pump_in_hold=False):
@@ -237,6 +273,8 @@ class AnalogModel:
         self.error = math.nan  # divider less reference edge of the last PFD reset
         self.div_edges = 0
         self.pending = []
+        self.opened = None  # time at which the bias bypass opened
+        self.offset = 0.0  # Hz, the bias filter's mean offset over the last span
 
     def pump(self, icode):
         icp = (trim.BASE_UNITS + icode) * self.params.iu
@@ -250,6 +288,13 @@ class AnalogModel:
         p = self.params
         curve = self.ring.curve(controls.band)
         edges = []
+
+        # BIAS FILTER
+        if controls.bias_byp:
+            self.opened = None
+        elif self.opened is None:
+            self.opened = start
+        self.offset = self.bias_offset(start, stop)
 
         # DIVIDER RESET
         if controls.div_rst:
@@ -276,6 +321,10 @@ class AnalogModel:
                 self.stepper.up, self.stepper.down = self.up, self.down
             stepper = self.stepper
             stepper.n, stepper.i_up, stepper.i_dn, stepper.tuning = controls.ndiv, i_up, i_dn, curve
+            # The offset is held at its mean over the span, which keeps the phase
+            # gained over the span exact. That is close enough while tau is long
+            # against a reference period.
+            stepper.offset = self.offset
             edges = stepper.advance(stop, reference=start)
             low, high = p.taps[0] - COMPLIANCE, p.taps[-1] + COMPLIANCE
             stepper.v_ctl, stepper.v_x = (float(np.clip(v, low, high)) for v in (stepper.v_ctl, stepper.v_x))
@@ -299,7 +348,10 @@ class AnalogModel:
             if not self.held:
                 grid = np.linspace(0.0, length, max(2, math.ceil(length / GRID)) + 1)
                 vc = np.interp(grid, times, values) if drives_vc else np.full(grid.size, self.vc)
-                edges = [start + t for t in self._open_edges(grid, curve(vc), controls.ndiv)]
+                frequency = curve(vc)
+                if self.opened is not None:
+                    frequency = frequency + bias_offset(p, start + grid - self.opened)
+                edges = [start + t for t in self._open_edges(grid, frequency, controls.ndiv)]
             self.vpre = float(values[-1])
             if drives_vc:
                 self.vc = self.vpre
@@ -310,7 +362,7 @@ class AnalogModel:
         self.plates_driven = plates
 
         events = self.pfd_flags(start, stop, edges)
-        half = 0.5 * controls.ndiv / float(curve(np.array([self.vc]))[0])
+        half = 0.5 * controls.ndiv / (float(curve(np.array([self.vc]))[0]) + self.offset)
         for edge in edges:
             self.div_edges += 1
             events += [(edge, "div_clk", 1), (edge + half, "div_clk", 0)]
@@ -319,6 +371,12 @@ class AnalogModel:
         now = sorted((event for event in events if event[0] < stop), key=lambda event: event[0])
         self.pending = [event for event in events if event[0] >= stop]
         return now
+
+    def bias_offset(self, begin, end):
+        """Mean ring offset (Hz) from the bias filter over [begin, end]."""
+        if self.opened is None:
+            return 0.0
+        return mean_bias_offset(self.params, begin - self.opened, end - self.opened)
 
     def charge_held(self, start, stop, edges, icode):
         """Charges the undriven filter with the pump's pulses over the span, before the PFD state moves on."""

@@ -33,9 +33,9 @@ class Case:
         return self.options.get("start_phase", (self.index * GOLDEN) % 1.0)
 
 
-def parameters(corner):
+def parameters(corner, extra=None):
     path = os.environ.get("SAIGA_LOGIC_PARAMS") or ROOT / "tests" / "cases" / f"logic_params_{corner}.json"
-    return analog.load(path)
+    return analog.load(path, extra)
 
 
 def report(case, bench, misses, summary):
@@ -52,7 +52,8 @@ def report(case, bench, misses, summary):
 
 async def started(dut, case, params=None, period_ps=PERIOD_PS):
     """Bench out of reset, with ndiv written in the first cycle after the release when it is not 16."""
-    bench = Bench(dut, params or parameters(case.corner), case.start_phase, period_ps=period_ps,
+    bench = Bench(dut, params or parameters(case.corner, case.options.get("bias")), case.start_phase,
+                  period_ps=period_ps,
                   pump_in_hold=case.options.get("pump_in_hold", False))
     await bench.begin()
     await bench.run_until(lambda r: r.rst_n == 1, 20)
@@ -64,17 +65,18 @@ async def started(dut, case, params=None, period_ps=PERIOD_PS):
 async def locked(bench, case, misses):
     """Runs a fresh bench to lock and checks the sequence; returns the summary."""
     since = len(bench.records) - 1
+    hold = case.options.get("hold", HOLD)
     await bench.run_until(lambda r: r.lock == 1, SETTLE)
-    await bench.run(HOLD)
+    await bench.run(hold)
     found, summary = expect.check_lock(bench.records, since, bench.release_time, case.n, 1 / (bench.period_ps * PS),
-                                       bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+                                       bench.params, bench.model.ring, LOCK_LIMIT_US, hold)
     misses += found
     return summary
 
 
 def invariants(bench):
-    """Checks that hold over a whole case: every lock edge follows clean cycles."""
-    misses = []
+    """Checks that hold over a whole case: every lock edge follows clean cycles, and the bias bypass follows start."""
+    misses = expect.bypass(bench.records)
     for index in expect.lock_edges(bench.records):
         misses += expect.genuine_lock(bench.records, index)
     return misses
@@ -155,6 +157,8 @@ async def ndiv_while_locked(dut, case):
     restarted = await bench.run_until(lambda r: r.state == expect.START, 4)
     if restarted is None or restarted.lock:
         misses.append("ndiv written while locked did not restart the sequence")
+    elif restarted.controls.bias_byp != 1:
+        misses.append("bias_byp not 1 in start after the restart")
     if bench.records[-1].controls.ndiv != new:
         misses.append(f"ndiv port reads {bench.records[-1].controls.ndiv} after writing {new}")
     await bench.run_until(lambda r: r.lock == 1, SETTLE)
@@ -179,7 +183,7 @@ async def reset_in_search(dut, case):
     for r in held:
         found = dict(band=r.controls.band, icode=r.controls.icode, ndiv=r.controls.ndiv, div_rst=r.controls.div_rst,
                      psel=r.controls.psel, pre_vc=r.controls.pre_vc, pre_fil=r.controls.pre_fil,
-                     loop_en=r.controls.loop_en, lock=r.lock)
+                     loop_en=r.controls.loop_en, bias_byp=r.controls.bias_byp, lock=r.lock)
         wrong = {key: level for key, level in found.items() if level != RESET_OUTPUTS[key]}
         if wrong:
             misses.append(f"in reset at cycle {r.cycle}: {wrong}")

@@ -1,4 +1,5 @@
 import itertools
+import math
 
 import numpy as np
 
@@ -12,9 +13,28 @@ SEARCH_TAP = 4
 CLEAN_FLAGS = (16, 2)  # records before the lock's edge whose flags must be clear, first and last
 
 
-def exact_counts(ring, tap_vc, n, fref, cycles):
-    """Count of every band at one vc over cycles reference periods, before the counter reads it."""
-    return np.array([analog.exact_count(ring, band, tap_vc, n, fref, cycles) for band in range(trim.BANDS)])
+def exact_counts(ring, tap_vc, n, fref, cycles, offset=0.0):
+    """Count of every band at one vc over cycles reference periods, before the counter reads it.
+
+    offset (Hz) is added to the ring's frequency, for the bias filter.
+    """
+    f = np.array([float(ring.frequency(band, tap_vc)) for band in range(trim.BANDS)]) + offset
+    return cycles * f / (n * fref)
+
+
+def readings(low, high):
+    """Integers the counter can read for an exact count anywhere from low to high."""
+    return list(range(math.floor(min(low, high)), math.ceil(max(low, high)) + 1))
+
+
+def delta_range(f_tap0, f_tap7, n, fref, offsets=(0.0, 0.0)):
+    """Lowest and highest delta = count(tap 0) - count(tap 7) with the ring offset anywhere within offsets (Hz).
+
+    With no offset this is model.trim.delta_counts.
+    """
+    fast = readings(*(trim.counts(f_tap0 + offset, n, fref) for offset in offsets))
+    slow = readings(*(trim.counts(f_tap7 + offset, n, fref) for offset in offsets))
+    return fast[0] - slow[-1], fast[-1] - slow[0]
 
 
 def search_trials(records):
@@ -42,14 +62,14 @@ def search_path(counts):
     return path
 
 
-def searched_band(ring, trials, n, fref, taps):
+def searched_band(ring, trials, n, fref, taps, offset=0.0):
     """The band model.trim.search_band keeps with the counts read in place of frequencies, and its path.
 
-    Bands the search did not count take their exact counts at the search tap,
-    which only matter when the controller visited other bands than a binary
-    search would.
+    Bands the search did not count take their exact counts at the search tap
+    with the ring offset by offset (Hz), which only matter when the controller
+    visited other bands than a binary search would.
     """
-    counts = exact_counts(ring, taps[SEARCH_TAP], n, fref, SEARCH_CYCLES)
+    counts = exact_counts(ring, taps[SEARCH_TAP], n, fref, SEARCH_CYCLES, offset)
     for band, count in trials:
         counts[band] = count
     if np.any(counts <= 0):
@@ -58,20 +78,22 @@ def searched_band(ring, trials, n, fref, taps):
     return band, search_path(counts)
 
 
-def trim_outcomes(ring, band, n, fref, taps):
-    """Bands the trim may end on from band, None for cal_fail, over both readings of each edge count.
+def trim_outcomes(ring, band, n, fref, taps, offsets=(0.0, 0.0)):
+    """Bands the trim may end on from band, None for cal_fail, over every reading of each edge count.
 
     model.trim.window_band runs on counts in place of frequencies with 64 as
-    the target, for every floor and ceiling reading of the band's and its
-    neighbours' counts at tap 0 and tap 7.
+    the target, for every reading of the band's and its neighbours' counts at
+    tap 0 and tap 7: floor and ceiling of the exact count, over the range
+    that the ring's offset from the bias filter (offsets, Hz) spans.
     """
-    fast = exact_counts(ring, taps[0], n, fref, TRIM_CYCLES)
-    slow = exact_counts(ring, taps[-1], n, fref, TRIM_CYCLES)
+    fast = [exact_counts(ring, taps[0], n, fref, TRIM_CYCLES, offset) for offset in offsets]
+    slow = [exact_counts(ring, taps[-1], n, fref, TRIM_CYCLES, offset) for offset in offsets]
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b < trim.BANDS]
-    choices = [list(itertools.product(trim.readings(fast[b]), trim.readings(slow[b]))) for b in bands]
+    choices = [list(itertools.product(readings(fast[0][b], fast[1][b]), readings(slow[0][b], slow[1][b])))
+               for b in bands]
     outcomes = set()
     for choice in itertools.product(*choices):
-        f_fast, f_slow = fast.copy(), slow.copy()
+        f_fast, f_slow = fast[0].copy(), slow[0].copy()
         for b, (count0, count7) in zip(bands, choice):
             f_fast[b], f_slow[b] = count0, count7
         try:
@@ -117,9 +139,10 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     preset = first(sequence, lambda r: r.state == PRESET)
     if trim_start is None or preset is None:
         return misses + ["the sequence passed no trim or preset before lock"], summary
+    searching = [r.bias_offset for r in sequence if r.state == SEARCH]
     if trials:
         try:
-            expected, path = searched_band(ring, trials, n, fref, taps)
+            expected, path = searched_band(ring, trials, n, fref, taps, float(np.mean(searching)))
         except trim.TrimError as error:
             return misses + [str(error)], summary
         visited = [band for band, _ in trials]
@@ -134,14 +157,16 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     # TRIM
     final = sequence[preset].controls.band
     start_band = sequence[trim_start].controls.band
-    allowed = trim_outcomes(ring, start_band, n, fref, taps)
+    trimming = [r.bias_offset for r in sequence if r.state == TRIM]
+    offsets = (min(trimming), max(trimming))
+    allowed = trim_outcomes(ring, start_band, n, fref, taps, offsets)
     summary.update(band=final, trims=sorted({r.controls.band for r in sequence if r.state == TRIM}))
     if final not in allowed:
         misses.append(f"trim from band {start_band} ended on band {final}, the edge counts allow "
                       f"{sorted(allowed, key=lambda b: -1 if b is None else b)}")
     delta = sequence[preset].kv_count
     icode = sequence[preset].controls.icode
-    low, high = trim.delta_counts(ring.f_tap0[final], ring.f_tap7[final], n, fref)
+    low, high = delta_range(ring.f_tap0[final], ring.f_tap7[final], n, fref, offsets)
     summary.update(delta=delta, delta_range=[low, high], icode=icode)
     if not low <= delta <= high:
         misses.append(f"kv_count {delta} lies outside {low} to {high}, the readings of band {final}'s edge counts")
@@ -165,8 +190,25 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
         if dropped:
             misses.append(f"lock not held: dropped or flagged at cycle {dropped[0]}")
         misses += settled(after, "while lock is held")
+        outside = [r for r in after if not taps[0] <= r.vc <= taps[-1]]
+        if outside:
+            misses.append(f"vc {outside[0].vc:.4f} V at cycle {outside[0].cycle} while lock is held lies outside "
+                          f"the window")
         summary["held_error_ps"] = round(max(abs(r.error) for r in after) * 1e12, 2)
+        summary["held_vc"] = [round(min(r.vc for r in after), 5), round(max(r.vc for r in after), 5)]
+        summary["bias_offset_mhz"] = [round(r.bias_offset * 1e-6, 3) for r in (records[lock], after[-1])]
     return misses, summary
+
+
+def bypass(records):
+    """bias_byp must be 1 in every cycle that the controller spends in start or reset, and 0 in every other."""
+    wrong = [r for r in records if r.controls.bias_byp != int(r.state == START)]
+    misses = [f"bias_byp {r.controls.bias_byp} at cycle {r.cycle} in state {r.state}" for r in wrong[:3]]
+    if len(wrong) > 3:
+        misses.append(f"bias_byp wrong in {len(wrong) - 3} more cycles")
+    if not any(r.controls.bias_byp and r.rst_n == 0 for r in records):
+        misses.append("bias_byp never read 1 in reset")
+    return misses
 
 
 def settled(records, when):

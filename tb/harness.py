@@ -14,7 +14,8 @@ CONTROL, NDIV, BAND, ICODE, STATUS, KV_COUNT, SEARCH_COUNT, VERSION = range(8)
 START_BIT, RELOCK_BIT, AUTO_RELOCK_BIT, MANUAL_BAND_BIT = (1 << bit for bit in range(4))
 LOCK_BIT, LOSS_BIT, FAIL_BIT, BAD_WRITE_BIT = (1 << bit for bit in range(4))
 
-RESET_OUTPUTS = dict(band=8, icode=12, ndiv=16, div_rst=1, psel=4, pre_vc=1, pre_fil=1, loop_en=0, lock=0)
+RESET_OUTPUTS = dict(band=8, icode=12, ndiv=16, div_rst=1, psel=4, pre_vc=1, pre_fil=1, loop_en=0, bias_byp=1,
+                     lock=0)
 
 
 class HarnessError(AssertionError):
@@ -35,6 +36,7 @@ class Record:
     vc: float
     error: float  # s, divider less reference at the last PFD reset
     flag: int  # lead or lag as driven at this edge
+    bias_offset: float = 0.0  # Hz, the bias filter's mean ring offset up to the next edge
     registers: dict = field(default_factory=dict)  # further reads at the falling edge
 
     @property
@@ -106,7 +108,8 @@ class Bench:
     def controls(self):
         dut = self.dut
         return analog.Controls(*(value(getattr(dut, name)) for name in
-                                 ("band", "icode", "ndiv", "div_rst", "psel", "pre_vc", "pre_fil", "loop_en")))
+                                 ("band", "icode", "ndiv", "div_rst", "psel", "pre_vc", "pre_fil", "loop_en",
+                                  "bias_byp")))
 
     async def cycle(self):
         """One reference period from a rising edge of ref_clk, with the bus served at the falling edge."""
@@ -121,7 +124,7 @@ class Bench:
         lock = value(dut.lock)
         events = self.model.span(start_ps * PS, (start_ps + period) * PS, controls)
         record = Record(len(self.records), start_ps * PS, value(dut.rst_n), controls, lock, 0, 0, 0,
-                        self.model.vc, self.model.error, flag)
+                        self.model.vc, self.model.error, flag, self.model.offset)
         self.records.append(record)
 
         fall_ps = start_ps + period // 2

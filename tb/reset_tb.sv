@@ -1,4 +1,4 @@
-// Reset test of saiga_ctl: counts output bits that are unknown during and after reset.
+// Reset test of saiga_ctl: counts output bits that are unknown during and after reset, and bypass misses.
 `timescale 1ps / 1ps
 
 module reset_tb;
@@ -20,11 +20,12 @@ module reset_tb;
   logic       pre_vc;
   logic       pre_fil;
   logic       loop_en;
+  logic       bias_byp;
   logic       lock;
 
   saiga_ctl dut (
     .ref_clk, .rst_n, .div_clk, .lead, .lag, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .lock
+    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .bias_byp, .lock
   );
 
   // The divider runs through the whole test, reset included, at a period
@@ -35,11 +36,11 @@ module reset_tb;
   // UNKNOWN BITS
   // A bit counts once, whichever sample first finds it unknown
   logic [7:0]  rdata_seen [8];
-  logic [22:0] outputs_seen;
+  logic [23:0] outputs_seen;
 
-  function automatic logic [22:0] unknown_bits(input logic [22:0] value);
-    logic [22:0] bits;
-    for (int i = 0; i < 23; i++)
+  function automatic logic [23:0] unknown_bits(input logic [23:0] value);
+    logic [23:0] bits;
+    for (int i = 0; i < 24; i++)
       bits[i] = $isunknown(value[i]);
     return bits;
   endfunction
@@ -51,7 +52,15 @@ module reset_tb;
       for (int i = 0; i < 8; i++)
         if ($isunknown(reg_rdata[i])) rdata_seen[address][i] = 1'b1;
     end
-    outputs_seen |= unknown_bits({band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, lock});
+    outputs_seen |= unknown_bits({band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock});
+  endtask
+
+  // BYPASS
+  // The bias bypass must read 1 in reset and in the start state
+  int bypass_open;
+
+  task automatic check_bypass();
+    if (bias_byp !== 1'b1) bypass_open++;
   endtask
 
   int total;
@@ -63,21 +72,27 @@ module reset_tb;
     // Reset goes low before the first clock edge. A clock edge with reset_n
     // unknown would run the state decoder's default branch, which loads
     // several registers and would hide a missing reset value.
+    bypass_open = 0;
     #1 rst_n = 1'b0;
     repeat (4) @(negedge ref_clk);
     sample();
+    check_bypass();
 
+    // The start state lasts until 12 cycles after the release
     rst_n = 1'b1;
     @(negedge ref_clk);
     sample();
+    check_bypass();
     repeat (4) @(negedge ref_clk);
     sample();
+    check_bypass();
     repeat (40) @(negedge ref_clk);
     sample();
 
     total = $countones(outputs_seen);
     for (int address = 0; address < 8; address++) total += $countones(rdata_seen[address]);
     $display("reset_unknowns = %0d", total);
+    $display("reset_bypass_open = %0d", bypass_open);
     $finish(0);
   end
 

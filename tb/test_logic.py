@@ -3,6 +3,17 @@ from tb.cases import Case, register
 CORNERS = ("tt", "ss", "ff", "ss_wire2x")
 RATIOS = range(14, 19)
 
+# BIAS FILTER
+BIAS_DRIFT_HZ = 0.005 * 16 * 250e6  # 0.5% at 4 GHz
+BIAS_STEP_HZ = 300e3  # charge injection of the bypass switches, taken with the drift's sign
+BIAS_TAU_S = 265e3 * 20e-12  # the low-pass's R and C at tt
+BIAS_HOLD = 5000  # cycles of lock, 3.8 tau
+
+
+def bias(sign):
+    return {"bias": {"bias_step_hz": sign * BIAS_STEP_HZ, "bias_drift_hz": sign * BIAS_DRIFT_HZ,
+                     "bias_tau_s": BIAS_TAU_S}, "hold": BIAS_HOLD}
+
 
 def cases():
     found = [Case(f"lock_{corner}_n{n}", "lock", corner, n) for corner in CORNERS for n in RATIOS]
@@ -21,6 +32,8 @@ def cases():
         Case("frequency_step_out_of_band", "reference_step", options={"period_ps": 3077, "out_of_band": True}),
         Case("pump_into_held_filter_ss", "lock", "ss", 16, options={"pump_in_hold": True}),
         Case("pump_into_held_filter_ff", "lock", "ff", 14, options={"pump_in_hold": True}),
+        Case("bias_drift_fast_tt", "lock", "tt", 16, options=bias(1)),
+        Case("bias_drift_slow_tt", "lock", "tt", 16, options=bias(-1)),
     ]
     return [Case(case.name, case.kind, case.corner, case.n, index, case.options) for index, case in enumerate(found)]
 

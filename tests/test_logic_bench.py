@@ -41,16 +41,25 @@ def test_results_case_reported_twice(tmp_path):
         logic.parse_results(path, NAMES)
 
 
-def test_reset_line():
-    assert logic.parse_reset((CASES / "logic_reset_log.txt").read_text()) == 0
-    assert logic.parse_reset("note\nreset_unknowns = 12\n") == 12
+def test_reset_lines():
+    assert logic.parse_reset((CASES / "logic_reset_log.txt").read_text()) == {"reset_unknowns": 0,
+                                                                              "reset_bypass_open": 0}
+    found = logic.parse_reset("note\nreset_bypass_open = 3\nreset_unknowns = 12\n")
+    assert found == {"reset_unknowns": 12, "reset_bypass_open": 3}
 
 
 @pytest.mark.parametrize("text", ["", "reset_unknowns = \n", "reset_unknowns = x3\n", "reset_unknowns = -1\n",
                                   "reset_unknowns = 0\nreset_unknowns = 0\n", "unknowns = 0\n"])
 def test_reset_line_missing_or_garbled(text):
     with pytest.raises(logic.BenchError):
-        logic.parse_reset(text)
+        logic.parse_reset(text + "reset_bypass_open = 0\n")
+
+
+@pytest.mark.parametrize("text", ["", "reset_bypass_open = \n", "reset_bypass_open = 1.5\n",
+                                  "reset_bypass_open = 0\nreset_bypass_open = 1\n"])
+def test_bypass_line_missing_or_garbled(text):
+    with pytest.raises(logic.BenchError, match="reset_bypass_open"):
+        logic.parse_reset("reset_unknowns = 0\n" + text)
 
 
 def test_summaries(tmp_path):

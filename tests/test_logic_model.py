@@ -13,8 +13,13 @@ TT = analog.load(CASES / "logic_params_tt.json")
 PERIOD = 1 / TT.fref
 
 
-def controls(band=7, icode=12, ndiv=16, div_rst=0, psel=0, pre_vc=1, pre_fil=0, loop_en=0):
-    return analog.Controls(band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en)
+def controls(band=7, icode=12, ndiv=16, div_rst=0, psel=0, pre_vc=1, pre_fil=0, loop_en=0, bias_byp=0):
+    return analog.Controls(band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp)
+
+
+def with_bias(step, drift, tau):
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    return analog.parameters(dict(data, bias_step_hz=step, bias_drift_hz=drift, bias_tau_s=tau))
 
 
 def run(model, setting, spans, first=0):
@@ -71,6 +76,76 @@ def test_vc_follows_a_tap_alone_within_a_few_nanoseconds():
     run(model, controls(psel=7), 2)
     assert model.vc == pytest.approx(TT.taps[7], abs=0.2 * math.exp(-2 * PERIOD / analog.VC_TAU))
     assert model.v_ctl == pytest.approx(TT.taps[4])  # the filter holds
+
+
+# BIAS FILTER
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bias_drift_moves_a_32_cycle_count(sign):
+    # band 7 at tap 4 runs near 3.6 GHz, so an eighth of it adds about 3.6 to the count
+    f = float(analog.Ring(TT).frequency(7, TT.taps[4]))
+    params = with_bias(0.0, sign * f / 8, 1e-12)
+    start_phase = 0.3
+    counts = []
+    for setting in (TT, params):
+        model = analog.AnalogModel(setting, start_phase)
+        events = run(model, controls(psel=4), 32)
+        counts.append(sum(1 for _, name, level in events if name == "div_clk" and level == 1))
+    needed = 16 * (1 - start_phase)
+    expected = [math.floor((32 * PERIOD * rate - needed) / 16) + 1 for rate in (f, f * (1 + sign / 8))]
+    assert counts == expected
+    assert abs(counts[1] - counts[0] - sign * 32 * f / 8 / (16 * TT.fref)) < 1
+
+
+def test_bias_offset_follows_its_time_constant():
+    params = with_bias(0.0, -20e6, 5e-6)
+    assert analog.bias_offset(params, 0.0) == 0.0
+    assert analog.bias_offset(params, 5e-6) == pytest.approx(-20e6 * 0.6321, rel=1e-4)
+    assert analog.bias_offset(params, 1.0) == pytest.approx(-20e6)
+    stepped = with_bias(3e5, -20e6, 5e-6)
+    assert analog.bias_offset(stepped, 0.0) == pytest.approx(3e5)
+    assert analog.bias_offset(stepped, 5e-6) == pytest.approx(3e5 / math.e - 20e6 * 0.6321, rel=1e-4)
+    assert analog.mean_bias_offset(params, 0.0, 15e-6) == pytest.approx(-20e6 * (1 - (1 - math.exp(-3)) / 3))
+
+
+def test_ring_takes_the_offset_from_the_fall_of_the_bypass():
+    # tau of 40 periods; the divider's period at t = tau after the fall shows 63% of the drift
+    f = float(analog.Ring(TT).frequency(7, TT.taps[4]))
+    drift, tau = f / 10, 40 * PERIOD
+    model = analog.AnalogModel(with_bias(0.0, drift, tau), 0.3)
+    run(model, controls(psel=4, bias_byp=1), 10)
+    assert model.offset == 0.0
+    events = run(model, controls(psel=4), 60, 10)
+    rises = np.array([t for t, name, level in events if name == "div_clk" and level == 1])
+    after = rises - 10 * PERIOD
+    k = int(np.searchsorted(after, tau))
+    measured = 16 / (after[k] - after[k - 1]) - f
+    middle = 0.5 * (after[k] + after[k - 1])
+    assert measured == pytest.approx(float(analog.bias_offset(model.params, middle)), rel=2e-3)
+    assert float(analog.bias_offset(model.params, tau)) == pytest.approx(0.6321 * drift, rel=1e-4)
+
+
+def test_bypass_takes_the_offset_away_at_once_and_restarts_it():
+    model = analog.AnalogModel(with_bias(1e6, 20e6, 10 * PERIOD), 0.3)
+    run(model, controls(psel=4), 30)
+    assert model.offset == pytest.approx(analog.mean_bias_offset(model.params, 29 * PERIOD, 30 * PERIOD))
+    assert model.offset > 18e6
+    run(model, controls(psel=4, bias_byp=1), 1, 30)
+    assert model.offset == 0.0
+    run(model, controls(psel=4), 1, 31)
+    assert model.offset == pytest.approx(analog.mean_bias_offset(model.params, 0.0, PERIOD))
+    assert model.offset < 3e6
+
+
+def test_closed_loop_takes_up_the_drift():
+    # the same lock as test_loop_pulls_in_to_the_lock_point with 20 MHz more from the bias filter
+    model = analog.AnalogModel(with_bias(0.0, 20e6, 20 * PERIOD), 0.55)
+    run(model, controls(band=7, psel=3, pre_fil=1, bias_byp=1), 20)
+    run(model, controls(band=7, icode=12, pre_vc=0, loop_en=1), 300, 20)
+    ring = analog.Ring(TT)
+    assert abs(model.error) < 2e-12
+    assert model.offset == pytest.approx(20e6, rel=1e-4)
+    assert ring.frequency(7, model.vc) + 20e6 == pytest.approx(16 * TT.fref, rel=1e-5)
 
 
 # PRESET PATH
@@ -157,6 +232,28 @@ def test_garbled_parameter_set(change):
         analog.parameters(data)
 
 
+def test_parameter_set_without_bias_keys_has_no_offset():
+    assert TT.bias_step == TT.bias_drift == 0.0
+    params = with_bias(-3e5, 2e7, 5e-6)
+    assert (params.bias_step, params.bias_drift, params.bias_tau) == (-3e5, 2e7, 5e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"bias_step_hz": 0.0}, {"bias_step_hz": 0.0, "bias_drift_hz": 1e6},
+    {"bias_step_hz": 0.0, "bias_drift_hz": 1e6, "bias_tau_s": 0.0},
+    {"bias_step_hz": 0.0, "bias_drift_hz": 1e6, "bias_tau_s": -5e-6},
+    {"bias_step_hz": float("nan"), "bias_drift_hz": 1e6, "bias_tau_s": 5e-6},
+    {"bias_step_hz": 0.0, "bias_drift_hz": float("inf"), "bias_tau_s": 5e-6},
+    {"bias_step_hz": 0.0, "bias_drift_hz": "1e6", "bias_tau_s": 5e-6},
+    {"bias_step_hz": 0.0, "bias_drift_hz": 1e6, "bias_tau_s": True},
+    {"bias_step_hz": None, "bias_drift_hz": 1e6, "bias_tau_s": 5e-6},
+])
+def test_garbled_bias_keys(change):
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    with pytest.raises(analog.ParameterError):
+        analog.parameters(dict(data, **change))
+
+
 def test_unreadable_parameter_file(tmp_path):
     path = tmp_path / "params.json"
     path.write_text('{"corner": "tt",')
@@ -209,3 +306,37 @@ def test_pump_charges_a_held_filter_while_the_trim_counts():
     assert TT.taps[-1] + 0.05 < pumped.v_ctl <= TT.taps[-1] + analog.COMPLIANCE
     run(pumped, controls(band=6, psel=7), 73, 93)
     assert pumped.v_ctl < TT.taps[4] - 0.01  # UP pulses at tap 7 bring it back and past
+
+
+def test_trim_outcomes_with_the_bias_offset():
+    # 62.5 MHz adds one to a 64-cycle count at N = 16: band 9's tap 0 count becomes 64.11
+    ring = analog.Ring(TT)
+    one = 16 * TT.fref / 64
+    assert expect.trim_outcomes(ring, 9, 16, TT.fref, TT.taps, (one, one)) == {9}
+    assert expect.trim_outcomes(ring, 9, 16, TT.fref, TT.taps, (-one, 0.0)) == {8, 9}
+    assert expect.delta_range(TT.f_tap0[8], TT.f_tap7[8], 16, TT.fref) == (13, 15)
+    assert expect.delta_range(TT.f_tap0[8], TT.f_tap7[8], 16, TT.fref, (0.0, one)) == (12, 16)
+    assert expect.delta_range(TT.f_tap0[8], TT.f_tap7[8], 16, TT.fref, (one, one)) == (13, 15)
+
+
+def bypass_rows(rows):
+    from types import SimpleNamespace as Row
+
+    return [Row(cycle=k, rst_n=rst_n, state=state, controls=Row(bias_byp=byp)) for k, (rst_n, state, byp)
+            in enumerate(rows)]
+
+
+def test_bypass_follows_reset_and_start():
+    rows = [(0, 0, 1), (1, 0, 1), (1, 1, 0), (1, 2, 0), (1, 6, 0), (1, 0, 1), (1, 1, 0)]
+    assert expect.bypass(bypass_rows(rows)) == []
+
+
+@pytest.mark.parametrize("rows, word", [
+    ([(0, 0, 1), (1, 0, 0), (1, 1, 0)], "cycle 1 in state 0"),  # opened in start
+    ([(0, 0, 1), (1, 0, 1), (1, 1, 1)], "cycle 2 in state 1"),  # still closed in search
+    ([(0, 0, 1), (1, 6, 0), (1, 0, 0), (1, 1, 0)], "cycle 2 in state 0"),  # not closed again after a restart
+    ([(1, 0, 1), (1, 1, 0)], "never read 1 in reset"),
+])
+def test_bypass_misses(rows, word):
+    misses = expect.bypass(bypass_rows(rows))
+    assert any(word in miss for miss in misses), misses
