@@ -19,7 +19,7 @@ LIBRARY = "saiga_cosim.so"
 INPUTS = (("ref_clk", 1), ("rst_n", 1), ("div_clk", 1), ("lead", 1), ("lag", 1), ("reg_addr", 3),
           ("reg_wdata", 8), ("reg_we", 1))
 OUTPUTS = (("band", 4), ("icode", 5), ("ndiv", 5), ("div_rst", 1), ("psel", 3), ("pre_vc", 1), ("pre_fil", 1),
-           ("loop_en", 1), ("lock", 1), ("reg_rdata", 8))
+           ("loop_en", 1), ("bias_byp", 1), ("lock", 1), ("reg_rdata", 8))
 RESET_NDIV = 16
 RESET_DIV_RST = 1
 
@@ -55,10 +55,11 @@ def output_bits():
 def reset_word(band, icode, psel):
     """The output vector as the controller leaves reset with the loop closed on these codes.
 
-    The register bus idles at address 0, which reads zero after reset.
+    The register bus idles at address 0, which reads zero after reset. The
+    bias bypass stays open, since the loop starts in acquire.
     """
     values = {"band": band, "icode": icode, "ndiv": RESET_NDIV, "div_rst": RESET_DIV_RST, "psel": psel,
-              "pre_vc": 0, "pre_fil": 0, "loop_en": 1, "lock": 0, "reg_rdata": 0}
+              "pre_vc": 0, "pre_fil": 0, "loop_en": 1, "bias_byp": 0, "lock": 0, "reg_rdata": 0}
     word = 0
     for name, width in OUTPUTS:
         value = values[name]

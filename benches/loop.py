@@ -279,7 +279,8 @@ EDGE = 20e-12
 COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
 CONTROLLER_RELEASE = 2e-9  # rst_n, one reference edge after the loop starts
 CONTROLLER_DRIVES = ["icode4", "icode3", "icode2", "icode1", "icode0", "psel2", "psel1", "psel0", "pre_vc", "pre_fil",
-                     "loop_en"]
+                     "loop_en", "bias_byp"]
+BYPASS_LOAD = 0.3e-15  # gates of the bias low-pass's bypass switches, 0.18 to 0.29 fF at tt
 RING_STEP = 3e-12  # 4 ps stalls about half the runs
 LOOP_STEP = 3e-12  # the divider stalls at 4 ps
 WORKERS = 2
@@ -615,6 +616,9 @@ Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 
 {controller}
+* No ring here, so bias_byp drives a capacitor for its bypass switches' gates
+Cbyp bias_byp 0 {{{BYPASS_LOAD:.2e}+cwire}}
+
 * FITTED OSCILLATOR AND DIVIDER
 * tau is the divider's lead in ns, tau' = f(vc)/f0 - 1. Integrating the excess
 * alone keeps the node small, so the solver's relative tolerance holds it to fs.

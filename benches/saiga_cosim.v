@@ -7,7 +7,7 @@ module saiga_cosim #(
   parameter integer IDLE          = 0
 ) (
   input  wire [16:0] in,
-  output wire [29:0] out
+  output wire [30:0] out
 );
 
   wire       ref_clk, rst_n, div_clk, lead, lag, reg_we;
@@ -16,7 +16,7 @@ module saiga_cosim #(
   wire [3:0] band;
   wire [4:0] icode, ndiv;
   wire [2:0] psel;
-  wire       div_rst, pre_vc, pre_fil, loop_en, lock;
+  wire       div_rst, pre_vc, pre_fil, loop_en, bias_byp, lock;
 
   assign {ref_clk, rst_n, div_clk, lead, lag, reg_addr, reg_wdata, reg_we} = in;
 
@@ -24,7 +24,7 @@ module saiga_cosim #(
   // the analog blocks settle on that in the operating point. Each bit is
   // therefore sent relative to its reset value (IDLE), and the deck inverts
   // the bits that reset high.
-  assign out = {band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, lock, reg_rdata} ^ IDLE[29:0];
+  assign out = {band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock, reg_rdata} ^ IDLE[30:0];
 
   saiga_ctl #(
     .PRESET_CLOSED(PRESET_CLOSED[0]),
@@ -49,6 +49,7 @@ module saiga_cosim #(
     .pre_vc   (pre_vc),
     .pre_fil  (pre_fil),
     .loop_en  (loop_en),
+    .bias_byp (bias_byp),
     .lock     (lock)
   );
 

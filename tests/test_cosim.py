@@ -12,14 +12,23 @@ CASES = Path(__file__).resolve().parent / "cases"
 # RESET WORD
 
 def test_reset_word_known_answer():
-    # band 7, icode 12, ndiv 16, div_rst, psel 3, loop_en; lock and reg_rdata low
-    expected = (7 << 26) | (12 << 21) | (16 << 16) | (1 << 15) | (3 << 12) | (1 << 9)
+    # band 7, icode 12, ndiv 16, div_rst, psel 3, loop_en; bias_byp, lock and reg_rdata low
+    expected = (7 << 27) | (12 << 22) | (16 << 17) | (1 << 16) | (3 << 13) | (1 << 10)
     assert cosim.reset_word(7, 12, 3) == expected
 
 
 def test_reset_word_orders_fields():
     assert cosim.reset_word(1, 0, 0) != cosim.reset_word(0, 1, 0)
-    assert cosim.reset_word(0, 0, 1) - cosim.reset_word(0, 0, 0) == 1 << 12
+    assert cosim.reset_word(0, 0, 1) - cosim.reset_word(0, 0, 0) == 1 << 13
+
+
+def test_outputs_match_the_wrapper():
+    text = Path(cosim.WRAPPER).read_text()
+    assert "output wire [30:0] out" in text
+    assert sum(width for _, width in cosim.OUTPUTS) == 31
+    assert cosim.output_bits()[20:23] == ["loop_en", "bias_byp", "lock"]
+    packed = text.split("assign out = {")[1].split("}")[0].replace(" ", "").split(",")
+    assert packed == [name for name, _ in cosim.OUTPUTS]
 
 
 @pytest.mark.parametrize("band, icode, psel", [(16, 12, 3), (7, 32, 3), (7, 12, 8), (-1, 12, 3), (7.0, 12, 3)])
@@ -35,11 +44,28 @@ def test_bits_that_reset_high_are_inverted():
     text = cosim.netlist("lib.so", word, 0.7, 2e-9, {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"},
                          ["icode3", "loop_en"])
     outputs = text.split("\n+ [")[1].split("]")[0].split()
-    assert len(outputs) == 30
+    assert len(outputs) == 31
     assert outputs[:4] == ["d_band3", "~d_band2", "~d_band1", "~d_band0"]
     assert "~d_icode3" in outputs and "d_icode4" in outputs
-    assert "~d_loop_en" in outputs and "d_lock" in outputs and "d_pre_vc" in outputs
+    assert "~d_loop_en" in outputs and "d_lock" in outputs and "d_pre_vc" in outputs and "d_bias_byp" in outputs
     assert "Rloop_en loop_en_drv loop_en_in 1000" in text
+
+
+def test_settling_deck_drives_the_bypass_onto_its_load(monkeypatch):
+    import loop
+
+    for key, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    word = cosim.reset_word(7, 12, 3)
+    controller = cosim.netlist("lib.so", word, 0.7, loop.CONTROLLER_RELEASE,
+                               {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"},
+                               loop.CONTROLLER_DRIVES)
+    deck = loop.settle_deck({"vdd": 0.7}, controller, (0.1, -5e9, 5e9), (0.2, 0.4), 0.3, 1e-9,
+                            [(1e-9, 1.2e-9)])
+    assert "Xbias_byp bias_byp_in bias_byp vddl 0 ctl_buf" in deck
+    assert "Cbyp bias_byp 0 {3.00e-16+cwire}" in deck
+    assert "d_bias_byp" in deck.split("Adrive [")[1].split("]")[0].split()
+    assert "~d_bias_byp" not in deck
 
 
 def test_netlist_needs_every_input_node():
