@@ -20,6 +20,7 @@ The controller (rtl/saiga_ctl.sv, module saiga_ctl) is synthesisable SystemVeril
 | div_rst | out | 1 | divider reset |
 | psel | out | 3 | vpre tap, 0 at the window's fast end, 7 at its slow end |
 | pre_vc, pre_fil, loop_en | out | 1 each | vc driven from vpre, filter precharged from vpre, filter joined to vc |
+| bias_byp | out | 1 | bypass of the ring bias low-pass closed |
 | lock | out | 1 | lock detected |
 
 ## Counting
@@ -30,7 +31,7 @@ A 10-bit binary counter on div_clk drives a Gray-coded register, so a read catch
 
 | Code | State | Outputs | Length |
 |---|---|---|---|
-| 0 | start | band 8, icode 12, psel 4, pre_vc and pre_fil high, loop_en low | 10 cycles |
+| 0 | start | band 8, icode 12, psel 4, pre_vc and pre_fil high, loop_en low, bias_byp high | 10 cycles |
 | 1 | search | psel 4, pre_vc and pre_fil high, band on trial | 36 cycles a step, 4 or 5 steps |
 | 2 | trim | pre_fil low, pre_vc high, psel 0 then 7 | 144 cycles, 288 with a band step |
 | 3 | preset | psel at the interpolated tap, pre_vc and pre_fil high | 8 cycles |
@@ -47,6 +48,10 @@ icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31)
 
 with integer division, the rule of pick_icode in model/trim.py. No divider is built. The quotient reaches u exactly when delta ≤ 2·294/(2u - 1), so the code is found by 31 comparisons with constants. The preset tap is round(7·(count0 - 64)/delta) with halves rounded up, found the same way by seven comparisons.
 
+bias_byp closes the bypass switches across the resistors of the ring's bias low-pass (cells/bias_lpf.sp), so that vfix and vsw settle with the bias cell while the controller is in reset and in start. It is high in those two and low in every other state. Its flop resets to 1 and falls on the edge that leaves start, so the search's first count already runs with the filter in. Every entry into start closes it again (reset, a start write, a valid ndiv write). A relock and the auto-relock after a loss of lock go straight to search, so they leave the filter in, and the bias nodes keep the charge they settled to. With PRESET_CLOSED the controller leaves reset in acquire, and bias_byp is 0 from reset on.
+
+When the bypass opens, the ring's frequency takes a step from the switches' charge injection and then drifts with the filter's RC (5.3 µs at tt) toward the offset set by the gate leakage of the ring's loads through the resistors. The search and the trim see the part of this that has built up by then as part of the band, and the loop removes the rest after lock.
+
 After the preset and the one-cycle close, acquire waits for 16 consecutive cycles with neither lead nor lag, then asserts lock. In the locked state a 32-cycle history of the flags is kept. When 4 of the last 32 cycles carry a flag, lock drops and loss_of_lock is set.
 
 In the controller check, where the ring settles as soon as the loop closes, a write of ndiv is followed by lock 324 cycles (1.30 µs) later. A real loop adds its acquisition time beyond the 16 clean cycles. A search that ends on band 0 adds 36 cycles, and a trim step adds 144.
@@ -62,9 +67,9 @@ In the controller check, where the ring settles as soon as the loop closes, a wr
 | 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, a 1 written to bit 1 or 3 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim, 0 when not positive, 255 at most | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count, 255 at most | R | 0 |
-| 7 | version | 7:0 | R | 8'h01 |
+| 7 | version | 7:0 | R | 8'h02 |
 
-Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. Writing 1 to relock restarts it from search. Writes in the two cycles after rst_n rises are ignored, because the internal reset is still held.
+The version was raised to 8'h02 when bias_byp joined the ports. Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. Writing 1 to relock restarts it from search. Writes in the two cycles after rst_n rises are ignored, because the internal reset is still held.
 
 ## Special cases
 
@@ -83,9 +88,9 @@ Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. 
 
 | Check | Command | Result |
 |---|---|---|
-| lint | verilator --lint-only -Wall rtl/saiga_ctl.sv | no warnings |
-| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 199 flops, no latches, longest path 53 generic gates |
-| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0 |
+| lint | verilator --lint-only -Wall rtl/saiga_ctl.sv, also with -GPRESET_CLOSED=1 | no warnings |
+| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 200 flops, no latches, longest path 51 generic gates |
+| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0, bias_byp 1 in all 3 samples of reset and start |
 | controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios and 10 other cases |
 
 The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.

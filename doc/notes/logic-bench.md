@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs the controller's RTL in Icarus under cocotb and closes it around a model of the analog loop. Each reference cycle, the model takes the controller's outputs as they stand after the ref_clk edge and returns the div_clk edges, and the lead and lag changes, up to the next edge. The bench prints `failures` (cases that missed) and `reset_unknowns` (from the controller's own reset test). Both rows hold at one corner, since the cases carry every corner's parameters themselves. The same harness gives the model bench its lock_us at each corner, from that run's own measurements.
+The logic bench runs the controller's RTL in Icarus under cocotb and closes it around a model of the analog loop. Each reference cycle, the model takes the controller's outputs as they stand after the ref_clk edge and returns the div_clk edges, and the lead and lag changes, up to the next edge. The bench prints `failures` (cases that missed) and `reset_unknowns` (from the controller's own reset test). The reset test also checks that bias_byp reads 1 in reset and in start, and a miss there counts as one more failure. Both rows hold at one corner, since the cases carry every corner's parameters themselves. The same harness gives the model bench its lock_us at each corner, from that run's own measurements.
 
 ## Loop model
 
@@ -11,6 +11,7 @@ The model (tb/analog.py) follows the loop one reference period at a time.
 - **Preset path.** While vpre drives the filter (pre_fil high), it moves toward the selected tap as a second-order response whose rate is limited. The three numbers are fitted to the bias bench's precharge run at each corner (table below). When pre_fil rises, vpre first takes the charge-weighted voltage of the two plates. With pre_fil low, vpre drives the ring's gates alone and settles with 2 ns.
 - **Hold.** A filter that nothing drives keeps its charge, and vc floats when neither pre_vc nor loop_en is high.
 - **Divider.** div_clk rises each time the integrated ring phase passes N cycles, and falls half a divider period later. It is held while div_rst is high and leaves reset with a share of N already counted, which each case sets differently.
+- **Bias filter.** From the reference edge at which bias_byp falls, the ring runs faster by f_off(t) = step·exp(-t/tau) + drift·(1 - exp(-t/tau)), with t taken from that edge. The step is the charge injection of the bypass switches and the drift the offset that the gate leakage of the ring's loads builds up through the filter resistors. While bias_byp is high the offset is 0, since the bypass settles within about 100 ns. The open-loop counts integrate the offset on the phase grid, and the closed loop holds it at its mean over each reference period, which keeps the phase at the period's end exact.
 - **Lead and lag.** Each flag is sampled when its own pulse rises, 30 ps past the reset width, so lead is set when the divider edge comes more than 30 ps after the reference edge, and lag the other way round. The design note "Lead and lag flags sampled too early" gives 27 to 33 ps at tt, and 30 ps is taken at every corner.
 
 | Corner | Slew (V/µs) | Natural frequency (MHz) | Damping |
@@ -19,7 +20,7 @@ The model (tb/analog.py) follows the loop one reference period at a time.
 | ss, ss_wire2x | 1.76 | 6.9 | 0.45 |
 | ff | 3.85 | 17.5 | 0.35 |
 
-The parameter sets (tests/cases/logic_params_*.json) hold the band table, tuning points, pump unit and ratio, PFD reset width and filter that the model bench printed at each corner in the clean-clone CI run of commit 908ac99. Each file names its source. The preset numbers come from the bias bench's precharge run of the same cells, which we ran once at each corner for this purpose. The model bench now makes the same run itself (about 16 s at tt) and writes its parameters in the same layout before it measures lock time.
+The parameter sets (tests/cases/logic_params_*.json) hold the band table, tuning points, pump unit and ratio, PFD reset width and filter that the model bench printed at each corner in the clean-clone CI run of commit 908ac99. Each file names its source. The bias filter's three numbers (bias_step_hz, bias_drift_hz and bias_tau_s) are optional keys, and a set without them has no offset. A set that holds only some of them, a number that is not finite or a tau that is not positive is refused. The preset numbers come from the bias bench's precharge run of the same cells, which we ran once at each corner for this purpose. The model bench now makes the same run itself (about 16 s at tt) and writes its parameters in the same layout before it measures lock time.
 
 ## Cases
 
@@ -29,8 +30,11 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 - the bands visited are the binary search's path for those counts, and the band kept is search_band's with counts in place of frequencies
 - the band after the trim is one that window_band allows for either reading of the band's and its neighbours' edge counts
 - kv_count lies within the readings that the band's edge counts allow, and icode is pick_icode of kv_count
+- the expected counts include the bias filter's offset. The search's takes its mean over the search, and the trim's readings span the lowest to the highest offset over the trim.
 - vc at lock lies inside the window, the model's phase error is under 30 ps for the 16 cycles before lock and for the 100 cycles after it, and lock holds for those 100 cycles
-- in every case, each rising edge of lock follows at least 14 cycles with no flag, as driven.
+- vc stays inside the window for the cycles after lock
+- in every case, each rising edge of lock follows at least 14 cycles with no flag, as driven
+- in every case, bias_byp is 1 in every cycle spent in reset or start and 0 in every other, and it reads 1 at least once in reset. This covers its fall as the search begins, the trim, preset, acquire and lock, and its return to 1 after a restart. ndiv_while_locked and reset_in_search also check it in the start state after their restart.
 
 | Case | Corner | What it does | Passes when |
 |---|---|---|---|
@@ -45,14 +49,15 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 | frequency_step_auto_relock | tt | lock, then the reference 2% faster | the same |
 | frequency_step_out_of_band | tt | lock, then the reference 30% faster, beyond the band | acquire gives up, fail state held with cal_fail and the loop closed |
 | pump_into_held_filter_ss, _ff | ss, ff | as a lock case, with the pump charging the held filter | the checks above |
+| bias_drift_fast_tt, _slow_tt | tt | N = 16, bias filter with a drift of +20 or -20 MHz (0.5% of 4 GHz), a step of 0.3 MHz of the same sign and tau = 5.3 µs (265 kΩ and 20 pF) | the checks above, with lock held for 5000 cycles (3.8 tau) |
 
 The controller's clock is the reference, so a step moves ref_clk itself. The divider keeps its phase, and the PFD sees the step as a phase error of 1 ns (or a growing one), which sets the flags for many cycles.
 
-The share of N that the divider holds when it leaves reset steps by the golden ratio from one case to the next. Each count therefore starts at a different phase of the divider, and a window can read either its floor or its ceiling. In the last run the trim's delta read the low end of its possible readings in 10 cases and the high end in 9, of 28.
+The share of N that the divider holds when it leaves reset steps by the golden ratio from one case to the next. Each count therefore starts at a different phase of the divider, and a window can read either its floor or its ceiling. In the last run the trim's delta read the low end of its possible readings in 10 cases and the high end in 10, of 30.
 
 ## Results
 
-Figures from the RTL closed around the model (logic bench, one start phase per case).
+Figures from the RTL closed around the model (logic bench, `signoff sim signoff/saiga.toml logic`, one start phase per case). The lock cases read the same figures as before bias_byp was added, since their parameter sets have no bias filter.
 
 | Corner | Lock time, N = 14 to 18 (µs) | Bands | icode |
 |---|---|---|---|
@@ -61,20 +66,33 @@ Figures from the RTL closed around the model (logic bench, one start phase per c
 | ff | 1.45 to 1.57 | 15, 15, 14, 13, 11 | 7, 7, 9, 8, 9 |
 | ss_wire2x | 1.51 to 1.74 | 4, 3, 2, 2, 1 | 17, 17, 13, 19, 17 |
 
-Eight start phases for every N at ss gave 1.41 to 1.77 µs, and at tt 1.39 to 1.66 µs. The model bench at tt, with its own run's parameters and four start phases for every N, gave lock_us = 1.634 µs. The sequence up to the close takes about 1.25 µs, and acquisition, with its 16 clean cycles, the remaining 0.2 to 0.5 µs. Its length depends on the divider's phase against the reference when the loop closes, which is arbitrary. Every case passes, and the whole bench takes about 30 s.
+Eight start phases for every N at ss gave 1.41 to 1.77 µs, and at tt 1.39 to 1.66 µs. The model bench at tt, with its own run's parameters and four start phases for every N, gave lock_us = 1.634 µs. The sequence up to the close takes about 1.25 µs, and acquisition, with its 16 clean cycles, the remaining 0.2 to 0.5 µs. Its length depends on the divider's phase against the reference when the loop closes, which is arbitrary.
+
+| Case | Lock (µs) | Band, icode | Offset at lock, after the hold (MHz) | vc over the hold (V) |
+|---|---|---|---|---|
+| lock_tt_n16, no bias filter | 1.574 | 6, 10 | 0, 0 | 0.2933 to 0.2935 |
+| bias_drift_fast_tt | 1.590 | 6, 10 | +5.28, +19.66 | 0.2945 to 0.2973 |
+| bias_drift_slow_tt | 1.398 | 6, 12 | -4.74, -19.65 | 0.2894 to 0.2924 |
+
+Both drift cases keep the band of the case without the filter, and the loop takes up the whole drift with vc moving by 3 mV, far inside the window. About a quarter of the drift has built up at lock. icode differs in the slow case because its start phase reads delta one lower (15, within 14 to 16). Every case passes (failures = 0 of 36 and the reset test's bypass check, reset_unknowns = 0). The whole bench took 66 s, of which the two drift cases with their long hold took 24 s.
 
 We checked that the figures can fail, each on a scratch copy:
 
-- the planted fault (the search keeps a bit when the trial is slow) fails all 34 cases
-- the controller's lead and lag inputs tied low fail all 34, most by a lock edge that follows flagged cycles and a phase error of 1 to 3 ns
+- the planted fault (the search keeps a bit when the trial is slow) fails all 36 cases
+- the controller's lead and lag inputs tied low fail all 34 cases of the time, most by a lock edge that follows flagged cycles and a phase error of 1 to 3 ns
 - psel left out of the reset gives reset_unknowns = 3 and fails every case on an unknown output
-- 100 more start cycles in the controller move lock_us at ss from 1.76 to 2.16 µs.
+- 100 more start cycles in the controller move lock_us at ss from 1.76 to 2.16 µs
+- bias_byp left out of the reset gives reset_unknowns = 1 and bias_byp not 1 in all 3 samples of the reset test. A reset value of 0 leaves reset_unknowns at 0 and the same 3 samples wrong.
+- bias_byp not set again by a restart fails ndiv_while_locked alone, the one case that restarts without a reset
+- bias_byp never cleared fails all 36 cases
+- a drift of 10% in place of 0.5% fails both drift cases. The fast one loses lock and vc leaves the window while lock should hold, and the slow one drops lock with a phase error just over 30 ps.
 
 ## Limits of the model
 
 - The pump's current follows icode at once. In the pump's gate filter a code change dips the sink by up to 21% and takes about 210 ns to come within 1% (design note "Pump noise"), so the first part of acquisition runs at a lower gain than the model's.
 - By default the model holds the filter while the trim counts, as the controller's design note ("Controller", Sequence) has it. The PFD and pump keep running then, because the divider is counted. With the model's pump on a held filter, the tap 0 count drives vctl to the pump's headroom and the tap 7 count back past the middle tap, and the filter ends the trim up to about 70 mV from where it started. The two pump_into_held_filter cases run this way and still lock within 1.71 µs, since the preset recharges the filter. The compliance limit of 0.1 V beyond the window is our estimate.
 - Noise, supply ripple and the band bank's settling are left out. The ring's frequency follows a band change at once.
+- The bias filter's step, drift and tau in the two drift cases are our own choices (the step from the plan's few hundred kHz, tau from the cell's R and C at tt). No parameter set from the model bench carries them yet, so every other case runs without the filter. The closure of the bypass is taken as instant, and the frequency change it causes in start is not modelled, since nothing is counted there.
 
 ## Design failures met
 
