@@ -278,7 +278,7 @@ module saiga_ctl #(
     counting <= 1'b0;
   endtask
 
-  // Every way out of START passes here, so the bypass opens as the search begins
+  // START is left only through here, so the bypass opens as the search begins
   task automatic begin_search();
     cal_fail     <= 1'b0;
     bias_byp     <= 1'b0;

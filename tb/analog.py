@@ -435,10 +435,3 @@ class AnalogModel:
                 self.down, self.t_down = True, edge
                 events.append((edge + sample, "lag", int(stop - edge > LEAD_LAG_THRESHOLD)))
         return events
-
-
-# EXPECTED COUNTS
-
-def exact_count(ring, band, vc, n, fref, cycles):
-    """Divider cycles in a window of cycles reference periods at a steady vc, before the counter reads it."""
-    return cycles * float(ring.frequency(band, vc)) / (n * fref)

@@ -53,8 +53,7 @@ def report(case, bench, misses, summary):
 async def started(dut, case, params=None, period_ps=PERIOD_PS):
     """Bench out of reset, with ndiv written in the first cycle after the release when it is not 16."""
     bench = Bench(dut, params or parameters(case.corner, case.options.get("bias")), case.start_phase,
-                  period_ps=period_ps,
-                  pump_in_hold=case.options.get("pump_in_hold", False))
+                  period_ps=period_ps, pump_in_hold=case.options.get("pump_in_hold", False))
     await bench.begin()
     await bench.run_until(lambda r: r.rst_n == 1, 20)
     if case.n != RESET_OUTPUTS["ndiv"]:

@@ -74,7 +74,7 @@ Eight start phases for every N at ss gave 1.41 to 1.77 µs, and at tt 1.39 to 1.
 | bias_drift_fast_tt | 1.590 | 6, 10 | +5.28, +19.66 | 0.2945 to 0.2973 |
 | bias_drift_slow_tt | 1.398 | 6, 12 | -4.74, -19.65 | 0.2894 to 0.2924 |
 
-Both drift cases keep the band of the case without the filter, and the loop takes up the whole drift with vc moving by 3 mV, far inside the window. About a quarter of the drift has built up at lock. icode differs in the slow case because its start phase reads delta one lower (15, within 14 to 16). Every case passes (failures = 0 of 36 and the reset test's bypass check, reset_unknowns = 0). The whole bench took 66 s, of which the two drift cases with their long hold took 24 s.
+Both drift cases keep the band of the case without the filter, and the loop takes up the whole drift with vc moving by 3 mV, far inside the window. About a quarter of the drift has built up at lock. icode differs in the slow case because its start phase reads delta one lower (15, within 14 to 16). Every case passes (failures = 0 of 36 and the reset test's bypass check, reset_unknowns = 0). The whole bench took 66 and 97 s in two runs on the shared machine, and the two drift cases with their long hold 24 s of the first.
 
 We checked that the figures can fail, each on a scratch copy:
 
