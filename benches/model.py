@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -60,6 +61,23 @@ PRESET_FIT_SPAN = 150e-9
 PRESET_LEAST_STEP = 0.05  # V
 PRESET_MISS = 5e-3  # V rms, the fitted response against the run
 RING_GATE_FINS = 810  # vc gates of the ring and replica
+OFFSET = 0.02  # V, on the ring stages' vfix and vbn after each band's tuning segment
+OFFSET_RAMP = 30e-12
+OFFSET_SETTLE = 2.0  # cycles after the ramp, for the ring's swing to follow
+OFFSET_CYCLES = 1.5  # measured on the ring's own crossings, ten a cycle
+# vbn first, so the replica has the vfix segments to recover from the tails' gate charge
+OFFSET_ORDER = (("vbn", 1), ("vbn", -1), ("vfix", 1), ("vfix", -1))
+RING_PAIRS = [(f"xvco.p{stage}", f"xvco.n{stage}") for stage in range(5)]
+OFFSET_NODES = {"vfix": "xvco.vfixr", "vbn": "xvco.vbnr"}
+SWING = 0.175  # V, the replica's target
+BIAS_NOISE_POINTS = "dec 10 1e3 1e9"
+NODE_NOISE_POINTS = "dec 1 1e5 1e6"
+SWEEP_STEP = 0.01  # V, series sources on vsw and vfix for the closed sensitivities
+REVIEW_VSW_SS = 1.66e9  # Hz/V, closed, band 4 at ss, from the design review
+SLOW_FALL = 100.0  # pump noise that falls 20 dB from the loop's band to SLOW_AT counts as slow
+SLOW_AT = 1e9
+BYPASS_FALL, BYPASS_STOP = 5e-9, 65e-9
+BYPASS_FIT = (35e-9, 65e-9)  # after the injection, where only the leakage moves the nodes
 
 
 # SEGMENT FREQUENCIES
@@ -299,7 +317,8 @@ def steps(levels, times, edge=EDGE):
     return points
 
 
-def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, nudge=0.0, scale=1.0):
+def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, nudge=0.0, scale=1.0,
+              includes=None):
     """The oscillator with bias and loads, band code and VSG stepped by segment.
 
     segments are (start, code, vsg). vc follows v(vdd) less VSG, as the
@@ -319,7 +338,7 @@ def ring_deck(c, title, segments, step, stop, vectors, supply=None, logic=None, 
             [point for point in vsg_points if point[0] > START_TIME]
     saves = " ".join(vectors)
     return f"""{title}
-{spice.includes()}
+{includes or spice.includes()}
 
 * SUPPLIES
 Vsupply vdd_src 0 {supply or f'{vdd:.6g}'}
@@ -390,12 +409,16 @@ def run_ring(c, folder, name, build):
             print(f"# {name}: no operating point, nudged", file=sys.stderr)
 
 
-def measure_segments(c, folder, name, points, predicted):
+def measure_segments(c, folder, name, points, predicted, offsets=False):
     """Frequencies at a list of (code, vsg) points, one segment each in one transient.
 
-    predicted (Hz) for each point sets the segment's length and the step.
+    predicted (Hz) for each point sets the segment's length and the step. With
+    offsets, each point's segment is followed by the OFFSET_ORDER segments on
+    the ring stages' vfix and vbn, and the ring's open sensitivities to the two
+    are returned beside the frequencies, one dict a point.
     """
     starts, windows, time_ = [], [], START_TIME
+    changes, offset_windows = [], []
     previous = points[0][0]
     for (code, _), guess in zip(points, predicted):
         starts.append(time_)
@@ -407,18 +430,188 @@ def measure_segments(c, folder, name, points, predicted):
         # the output lags the ring, so the window closes a cycle before the next change
         windows.append((time_ + settle, time_ + length - 1 / guess))
         time_ += length
+        if offsets:
+            changes.append((starts[-1], None, 0))
+            found, spans, time_ = offset_schedule(time_, guess)
+            changes += found
+            offset_windows.append((found[0][0], spans))
     segments = [(start, code, vsg) for start, (code, vsg) in zip(starts, points)]
     segments[0] = (0.0, *segments[0][1:])
     step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * 1.1 * max(predicted)))
     vectors = ["v(ck_out)", "v(vdd)"]
+    includes = None
+    if offsets:
+        vectors += [f"v({node})" for pair in RING_PAIRS for node in pair] + \
+            [f"v({node})" for node in OFFSET_NODES.values()]
+        includes = offset_includes(folder, name, changes)
 
     def build(nudge, scale):
-        return ring_deck(c, f"{name} segments", segments, step, time_, vectors, nudge=nudge, scale=scale)
+        return ring_deck(c, f"{name} segments", segments, step, time_, vectors, nudge=nudge, scale=scale,
+                         includes=includes)
 
     run_ring(c, folder, name, build)
-    t, (out, vdd) = spice.read_wrdata(folder / f"{name}.dat", 2)
+    t, columns = spice.read_wrdata(folder / f"{name}.dat", len(vectors))
+    named = dict(zip(vectors, columns))
+    out, vdd = named["v(ck_out)"], named["v(vdd)"]
     edges = wave.crossings(t, out - 0.5 * vdd, 0.0, "rise")
-    return segment_frequencies(edges, windows)
+    found = segment_frequencies(edges, windows)
+    if not offsets:
+        return found
+
+    crossings = ring_crossings(t, [(named[f"v({p})"], named[f"v({n})"]) for p, n in RING_PAIRS], START_TIME)
+    fix = named[f"v({OFFSET_NODES['vfix']})"] - vdd
+    tail = named[f"v({OFFSET_NODES['vbn']})"]
+    sensitivities = []
+    for (start, _), (end, spans) in zip(windows, offset_windows):
+        # the ring's own crossings do not lag the ring, so its nominal window runs to the segment's end
+        spans = [(start, end - 0.5 * OFFSET_RAMP)] + spans
+        freqs = crossing_frequency(crossings, spans)
+        rows = [(f, window_mean(t, fix, *span), window_mean(t, tail, *span)) for f, span in zip(freqs, spans)]
+        result = open_sensitivities(rows[0], rows[1:])
+        result["f_output"] = found[len(sensitivities)]
+        result["offset_time"] = spans[-1][1] + 0.5 * OFFSET_RAMP - end
+        sensitivities.append(result)
+    return found, sensitivities
+
+
+def offset_schedule(start, guess):
+    """Changes (time, node, sign) and measuring windows of the offset segments from start.
+
+    Returns them and the time at which the last segment ends.
+    """
+    changes, spans, time_ = [], [], start
+    for node, sign in OFFSET_ORDER:
+        length = OFFSET_RAMP + (OFFSET_SETTLE + OFFSET_CYCLES + 0.1) / (0.95 * guess)
+        changes.append((time_, node, sign))
+        spans.append((time_ + 0.5 * OFFSET_RAMP + OFFSET_SETTLE / (0.95 * guess), time_ + length - 0.5 * OFFSET_RAMP))
+        time_ += length
+    return changes, spans, time_
+
+
+# RING SENSITIVITY
+
+def offset_level(text, fix_source, tail_source):
+    """levels/vco.sp with the five ring stages' vfix and vbn behind series sources from vfixf and vbn.
+
+    fix_source and tail_source are the sources' values (a PWL or a DC level).
+    The replica keeps vfixf and vbn. With both at 0 this is the product's vco,
+    except that the replica's vbn no longer carries the tails' gates.
+    """
+    lines, stages = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in {f"xs{stage}" for stage in range(5)}:
+            if len(words) != 11 or words[-1] != "ring_stage" or words[6:8] != ["vfixf", "vbn"]:
+                raise MeasureError(f"vco: {words[0]} does not take vfixf and vbn as a ring stage")
+            words[6:8] = ["vfixr", "vbnr"]
+            line = " ".join(words)
+            stages += 1
+        elif line.lower().startswith(".ends"):
+            # The tails' gates would take their charge from the replica's vbn, which then
+            # needs nanoseconds to recover, so their offset rides on a buffered copy.
+            lines += ["* RING BIAS OFFSETS", f"Vofx vfixr vfixf {fix_source}", "Ebnb vbnb 0 vbn 0 1",
+                      f"Vobn vbnr vbnb {tail_source}"]
+        lines.append(line)
+    if stages != 5:
+        raise MeasureError(f"vco: {stages} ring stages found, five expected")
+    return "\n".join(lines) + "\n"
+
+
+def offset_includes(folder, name, changes):
+    """spice.includes() with levels/vco.sp replaced by an offset copy written to folder.
+
+    changes are (time, node, sign), the node None for both offsets at 0.
+    """
+    times = [0.0] + [time_ for time_, _, _ in changes]
+    sources = []
+    for which in ("vfix", "vbn"):
+        levels = [0.0] + [sign * OFFSET if node == which else 0.0 for _, node, sign in changes]
+        sources.append(pwl(steps(levels, times, OFFSET_RAMP)))
+    lines = []
+    for line in spice.includes().splitlines():
+        if line.startswith(".include") and Path(line.split(maxsplit=1)[1]).name == "vco.sp":
+            copy = Path(folder) / f"offset_vco_{name}.sp"
+            copy.write_text(offset_level(Path(line.split(maxsplit=1)[1]).read_text(), *sources))
+            line = f".include {copy}"
+        lines.append(line)
+    if not any("offset_vco_" in line for line in lines):
+        raise MeasureError("the includes hold no vco level to offset")
+    return "\n".join(lines)
+
+
+def ring_crossings(t, pairs, after=0.0):
+    """Zero crossings after a time of every stage's differential output, both ways, in one sorted row.
+
+    The ring starts balanced, so every pair sits at zero until the kick.
+    """
+    found = np.sort(np.concatenate([wave.crossings(t, np.asarray(p) - np.asarray(n), 0.0, "both")
+                                    for p, n in pairs]))
+    return found[found > after]
+
+
+def crossing_frequency(crossings, windows, per_period=10, least=OFFSET_CYCLES, drift=0.003):
+    """Frequency in each window from crossings that fall per_period times a cycle.
+
+    Crossing j and crossing j + per_period are one period apart whatever the
+    spacing within the cycle, so each window's frequency is the mean of those
+    spans. A span off the median by 1% means a lost or extra crossing, and the
+    halves of a window must agree within drift.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("ring crossings are garbled")
+    found = []
+    for start, stop in windows:
+        inside = crossings[(crossings >= start) & (crossings <= stop)]
+        spans = inside[per_period:] - inside[:-per_period] if inside.size > per_period else np.array([])
+        if spans.size < (least - 1) * per_period + 1:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {inside.size} crossings, "
+                               f"{least:g} periods needed")
+        typical = np.median(spans)
+        if np.any(np.abs(spans / typical - 1) > 0.01):
+            raise MeasureError(f"window {start:.4g} s: a crossing is lost or extra")
+        half = spans.size // 2
+        early, late = spans[:half].mean(), spans[-half:].mean()
+        if abs(late - early) > drift * late:
+            raise MeasureError(f"window {start:.4g} s: period moves from {early:.5g} to {late:.5g} s")
+        found.append(1 / spans.mean())
+    return np.array(found)
+
+
+def open_sensitivities(nominal, rows):
+    """df/dvfix and df/dvbn at the ring stages (Hz/V) from the offset segments, by central differences.
+
+    rows are (f, vfix - vdd, vbn) for the segments of OFFSET_ORDER and nominal
+    the same for the segment before them. vbn droops while the tails' gates
+    take their charge and the replica answers, so both differences are solved
+    together on the voltages the stages saw. Also returns each node's one-sided
+    slopes against the nominal segment, whose spread shows the curve's bend.
+    """
+    table = np.asarray(rows, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if table.shape != (len(OFFSET_ORDER), 3) or nominal.shape != (3,) or not (
+            np.all(np.isfinite(table)) and np.all(np.isfinite(nominal))) or np.any(table[:, 0] <= 0):
+        raise MeasureError(f"offset segments are garbled: {rows}")
+    index = {key: k for k, key in enumerate(OFFSET_ORDER)}
+    column = {"vfix": 1, "vbn": 2}
+    differences = np.array([table[index[(node, 1)]] - table[index[(node, -1)]] for node in ("vfix", "vbn")])
+    for k, node in enumerate(("vfix", "vbn")):
+        moved = differences[k, column[node]]
+        if not 0.25 * 2 * OFFSET < moved < 1.5 * 2 * OFFSET:
+            raise MeasureError(f"the {node} offsets moved the stages' {node} by {1e3 * moved:.2f} mV, "
+                               f"{2e3 * OFFSET:.0f} mV applied")
+    slopes = np.linalg.solve(differences[:, 1:], differences[:, 0])
+    bends = {}
+    for k, node in enumerate(("vfix", "vbn")):
+        other = slopes[1 - k]
+        sides = []
+        for sign in (1, -1):
+            step = table[index[(node, sign)]] - nominal
+            sides.append((step[0] - other * step[2 - k]) / step[1 + k])
+        bends[node] = tuple(sides)
+    return {"vfix": float(slopes[0]), "vbn": float(slopes[1]), "one_sided": bends,
+            "moved": {node: float(differences[k, column[node]]) for k, node in enumerate(("vfix", "vbn"))},
+            "f_ring": float(nominal[0])}
 
 
 # FILTER
@@ -625,13 +818,13 @@ def snapshots(t, waves, rises, count=SNAPSHOTS):
     return phases, [{name: float(np.interp(moment, t, values)) for name, values in waves.items()} for moment in times]
 
 
-def read_spectrum(path):
+def read_spectrum(path, least=10):
     """Frequencies and densities squared (A^2/Hz) of a wrdata noise file."""
     try:
         freq, (density,) = spice.read_wrdata(path, 1)
     except spice.SimError as error:
         raise MeasureError(str(error)) from error
-    if freq.size < 10 or not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) \
+    if freq.size < least or not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) \
             or np.any(density <= 0) or np.any(np.diff(freq) <= 0):
         raise MeasureError(f"{Path(path).name} is garbled")
     return freq, density ** 2
@@ -781,6 +974,355 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
 
 
+# DEVICE NOISE
+
+def sense_source(weights, name="sense"):
+    """A behavioural output that sums node voltages with weights.
+
+    Every device's noise is read at this one output, so nodes that share a
+    source add coherently, with their signs.
+    """
+    if not weights or not all(isinstance(w, (int, float, np.floating)) and np.isfinite(w)
+                              for w in weights.values()):
+        raise MeasureError(f"weights of {name} are not usable: {weights}")
+    terms = " + ".join(f"({float(w):.8e})*v({node})" for node, w in weights.items())
+    return f"B{name} {name} 0 V={terms}\n"
+
+
+def noise_parts(output, source, points, raw):
+    """Control lines for a .noise that writes every device's contribution at output to raw (ASCII)."""
+    return (f"noise v({output}) {source} {points} 1\n"
+            f"setplot previous\nset filetype=ascii\nwrite {raw}\n")
+
+
+def read_raw(path):
+    """Vector names and values (points by vectors) of an ASCII raw file of real vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    text = path.read_text()
+    try:
+        head, body = text.split("Values:\n", 1)
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE).group(1))
+        points = int(re.search(r"^No\. Points:\s*(\d+)", head, re.MULTILINE).group(1))
+        names = [line.split()[1] for line in head.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+        words = body.split()
+        if len(words) != points * (count + 1) or len(names) != count:
+            raise ValueError(f"{len(words)} numbers for {points} points of {count} vectors")
+        values = np.array([float(word) for k, word in enumerate(words) if k % (count + 1)], dtype=float)
+    except (AttributeError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path.name} is garbled: {error}") from error
+    return names, values.reshape(points, count)
+
+
+def read_noise_parts(path):
+    """Frequencies, total and each device's density (V/rtHz) from a raw file written by noise_parts().
+
+    ngspice writes a vector for each device and one for each of its noise
+    generators, named after the device. Only the devices are kept, and their
+    power must add up to the total. Also returns |output/input| at the lowest
+    frequency, from onoise over inoise.
+    """
+    names, values = read_raw(path)
+    name = Path(path).name
+    if names[0] != "frequency" or "onoise_spectrum" not in names or "inoise_spectrum" not in names \
+            or values.shape[0] < 2:
+        raise MeasureError(f"{name} is not a noise summary")
+    if not np.all(np.isfinite(values)) or np.any(values < 0) or np.any(np.diff(values[:, 0]) <= 0):
+        raise MeasureError(f"{name} holds a garbled value")
+    columns = {}
+    for k, vector in enumerate(names):
+        columns.setdefault(vector, k)
+    devices = sorted(vector for vector in columns if vector.startswith("onoise_") and vector != "onoise_spectrum")
+    owners = set(devices)
+    devices = [vector for vector in devices if not any(vector.startswith(other + "_") for other in owners)]
+    parts = {vector[len("onoise_"):]: values[:, columns[vector]] for vector in devices}
+    total = values[:, columns["onoise_spectrum"]]
+    if not parts or not np.allclose(sum(part ** 2 for part in parts.values()), total ** 2, rtol=1e-4, atol=0):
+        raise MeasureError(f"{name}: the devices' noise does not add up to the total")
+    inputs = values[0, columns["inoise_spectrum"]]
+    if not inputs > 0:
+        raise MeasureError(f"{name} has no input noise to refer to")
+    return values[:, 0], total, parts, float(total[0] / inputs)
+
+
+def device_path(device):
+    """Instance path of a device as ngspice names it in a noise summary, as a tuple."""
+    words = device.lower().split(".")
+    if len(words) > 1 and len(words[0]) == 1:
+        words = words[1:]
+    if not all(words):
+        raise MeasureError(f"device name {device!r} is garbled")
+    return tuple(words)
+
+
+def group_noise(parts, groups, bench=("bench",)):
+    """Noise power (units^2/Hz) by group of top-level instances.
+
+    groups maps a group to the instance names it holds. Devices at the top of
+    the deck and in the bench's own instances (bench) go to "bench"; a device
+    in any other instance raises, so no device is dropped unseen.
+    """
+    owner = {instance: group for group, instances in groups.items() for instance in instances}
+    found = {group: 0.0 for group in list(groups) + ["bench"]}
+    for device, density in parts.items():
+        path = device_path(device)
+        if len(path) == 1 or path[0] in bench:
+            group = "bench"
+        elif path[0] in owner:
+            group = owner[path[0]]
+        else:
+            raise MeasureError(f"device {device} belongs to no group")
+        found[group] = found[group] + np.asarray(density, dtype=float) ** 2
+    return found
+
+
+# BIAS NETWORK NOISE
+
+BIAS_GROUPS = {"bias": ("xbias", "xlpf"), "replica": ("xrep",), "ring": tuple(f"xs{stage}" for stage in range(5))}
+BIAS_BENCH = ("xbyp",) + tuple(f"xpsel{bit}" for bit in range(3))  # control buffers
+
+
+def bias_noise_deck(c, vc, weights, name):
+    """Bias cell, low-pass, replica and five static ring stages, read out as the ring's frequency.
+
+    weights maps vfixf and vbn to the ring's open sensitivities (Hz/V).
+    """
+    vdd = c["vdd"]
+    common = vdd - 0.5 * SWING
+    stages = "".join(f"Xs{stage} vin vin o{stage}p o{stage}n vc vfixf vbn vdd 0 ring_stage\n" for stage in range(5))
+    guesses = " ".join(f"v(xs{stage}.cap{side})={common:.4f}" for stage in range(5) for side in "pn")
+    # vnsw sweeps inside vnfx, nine points for the cost of one operating point
+    sweep = " ".join(f"{source} {-SWEEP_STEP:g} {SWEEP_STEP:g} {SWEEP_STEP:g}" for source in ("vnsw", "vnfx"))
+    return f"""bias network noise at the ring's frequency
+{spice.includes()}
+
+* SUPPLIES AND CONTROL VOLTAGE
+* vdd and vc are ideal. The deck leaves out the supply's noise, which the
+* pushing rows cover, and vc's own (filter resistor and pump), which the model
+* counts in its own terms.
+Vsupply vdd 0 {vdd:.6g}
+Vlogic vddl 0 {vdd:.6g}
+Vvc vc 0 {vc:.5f}
+
+* BIAS AND LOW-PASS
+Xbias ib vsw_cell vfix_cell vpre {loop.ports('psel')} vdd 0 bias
+Nib ib ib 0 0 nmos_lvt l=80n nfin=2
+Vnsw vsw vsw_cell DC 0 AC 1
+Vnfx vfix vfix_cell DC 0
+Xlpf vsw vfix vswf vfixf byp vdd 0 bias_lpf
+{loop.bus('psel', loop.tap(c, vc))}{loop.control('byp', 0)}
+* REPLICA AND RING GATE LOAD
+* The stages' inputs sit at the balanced common mode, so the deck has a DC
+* point and the stages load vfixf and vbn with their own gates.
+Vcommon vin 0 {common:.5f}
+Xrep vc vfixf vswf vbn vdd 0 replica
+{stages}
+* RING FREQUENCY
+{sense_source(weights)}
+.nodeset {guesses}
+.options sparse
+.control
+{noise_parts('sense', 'vnsw', BIAS_NOISE_POINTS, f'{name}.raw')}dc {sweep}
+wrdata {name}_sweep.dat v(vfixf) v(vbn) v(sense)
+quit
+.endc
+.end
+"""
+
+
+def sweep_slope(values, step=SWEEP_STEP):
+    """Slope of three values at -step, 0 and +step, which must lie near a line."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"a sweep of three points is needed: {values}")
+    slope = (values[2] - values[0]) / (2 * step)
+    bend = values[2] - 2 * values[1] + values[0]
+    if abs(bend) > 0.1 * abs(values[2] - values[0]):
+        raise MeasureError(f"the sweep bends by {abs(bend) / abs(values[2] - values[0]):.0%} of its rise")
+    return float(slope)
+
+
+def read_sweep(path, weights):
+    """Closed sensitivities (Hz/V) of the ring to vsw and vfix from the nested sweep of their series sources.
+
+    They are taken from v(vfixf) and v(vbn) with the weights, because v(sense)
+    holds tens of gigahertz and its own difference is only checked.
+    """
+    try:
+        sweep, (fix, tail, sense) = spice.read_wrdata(path, 3)
+    except spice.SimError as error:
+        raise MeasureError(str(error)) from error
+    steps_ = np.array([-SWEEP_STEP, 0.0, SWEEP_STEP])
+    if sweep.size != 9 or not np.allclose(sweep, np.tile(steps_, 3), atol=1e-9):
+        raise MeasureError(f"{Path(path).name} is not a nested sweep of three by three points")
+    found = {}
+    for node, rows in (("vsw", slice(3, 6)), ("vfix", slice(1, 9, 3))):
+        slope = sweep_slope(weights["vfixf"] * (fix[rows] - fix[rows][1]) + weights["vbn"] * (tail[rows] - tail[rows][1]))
+        direct = sweep_slope(sense[rows] - sense[rows][1])
+        if abs(direct - slope) > 0.02 * abs(slope) + 1e6:
+            raise MeasureError(f"{Path(path).name}: v(sense) moves {direct:.4g} Hz/V with {node}, its nodes {slope:.4g}")
+        found[node] = slope
+    return found
+
+
+def measure_bias_noise(c, folder, name, vc, weights):
+    """The ring's frequency noise from the bias network and the replica at one lock point.
+
+    Returns the frequencies, the densities by group (Hz^2/Hz, single-sided),
+    the closed sensitivities to vsw and vfix from the sweep, and |df/dvsw|
+    from the noise run's gain at its lowest frequency.
+    """
+    spice.run(bias_noise_deck(c, vc, weights, name), name, folder, allow=OP_WARNINGS)
+    freq, total, parts, gain = read_noise_parts(folder / f"{name}.raw")
+    return {"freq": freq, "total": total ** 2, "groups": group_noise(parts, BIAS_GROUPS, BIAS_BENCH),
+            "ac_vsw": gain, "closed": read_sweep(folder / f"{name}_sweep.dat", weights)}
+
+
+# BIAS BYPASS
+
+PROBED = ("vfix", "vsw")
+
+
+def bypass_deck(c, vc):
+    """Bias cell, low-pass, replica and the ring's gate load, with the bypass falling in a transient.
+
+    byp is low for the operating point and the AC and noise runs, and starts
+    high in the transient, whose first point is then the operating point with
+    the bypass closed. The noise runs give the bias nodes' own densities.
+    """
+    vdd = c["vdd"]
+    common = vdd - 0.5 * SWING
+    stages = "".join(f"Xs{stage} vin vin o{stage}p o{stage}n vc vfixf vbn vdd 0 ring_stage\n" for stage in range(5))
+    guesses = " ".join(f"v(xs{stage}.cap{side})={common:.4f}" for stage in range(5) for side in "pn")
+    edge = 10e-12
+    fall = f"DC 0 PWL(0 {vdd:.4f} {BYPASS_FALL - edge:.4e} {vdd:.4f} {BYPASS_FALL + edge:.4e} 0)"
+    nodes = "v(vfixf) v(vfix) v(vswf) v(vsw)"
+    probes = "".join(f"noise v({node}) vafx {NODE_NOISE_POINTS}\nsetplot previous\n"
+                     f"wrdata bypass_{node}_noise.dat onoise_spectrum\n" for node in PROBED)
+    return f"""bias low-pass bypass opening
+{spice.includes()}
+
+* SUPPLIES AND CONTROL VOLTAGE
+Vsupply vdd 0 {vdd:.6g}
+Vlogic vddl 0 {vdd:.6g}
+Vvc vc 0 {vc:.5f}
+
+* BIAS AND LOW-PASS
+Xbias ib vsw_cell vfix_cell vpre {loop.ports('psel')} vdd 0 bias
+Nib ib ib 0 0 nmos_lvt l=80n nfin=2
+Vasw vsw vsw_cell DC 0
+Vafx vfix vfix_cell DC 0 AC 1
+Xlpf vsw vfix vswf vfixf byp vdd 0 bias_lpf
+{loop.bus('psel', loop.tap(c, vc))}{loop.control('byp', fall)}
+* REPLICA AND RING GATE LOAD
+Vcommon vin 0 {common:.5f}
+Xrep vc vfixf vswf vbn vdd 0 replica
+{stages}.nodeset {guesses}
+.options method=trap
+.control
+op
+wrdata bypass_op.dat {nodes}
+ac dec 20 1e3 1e8
+wrdata bypass_fix.dat v(vfixf)
+{probes}tran 0.1n {BYPASS_STOP:.4e} 0 0.2n
+wrdata bypass.dat {nodes}
+quit
+.endc
+.end
+"""
+
+
+def bypass_step(t, offset, fall=BYPASS_FALL, fit=BYPASS_FIT):
+    """Step of an offset (V) where the bypass opens, and the offset before it.
+
+    The offset after the injection is fitted to a line over fit, which the
+    leakage drifts along, and taken back to the fall time.
+    """
+    t, offset = np.asarray(t, dtype=float), np.asarray(offset, dtype=float)
+    if t.ndim != 1 or t.shape != offset.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(offset))) \
+            or np.any(np.diff(t) <= 0):
+        raise MeasureError("the bypass run's waveform is garbled")
+    before = (t >= 0.2 * fall) & (t <= 0.9 * fall)
+    after = (t >= fit[0]) & (t <= fit[1])
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 10 or t[-1] < fit[1] * (1 - 1e-6):
+        raise MeasureError(f"the bypass run from {t[0]:.3g} to {t[-1]:.3g} s does not cover its windows")
+    slope, start = np.polyfit(t[after] - fall, offset[after], 1)
+    held = float(np.mean(offset[before]))
+    return float(start - held), held
+
+
+def corner_tau(freq, response):
+    """Time constant (s) of a first-order low-pass from its -3 dB frequency."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.abs(np.asarray(response, dtype=complex))
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 4 or not np.all(np.isfinite(gain)) \
+            or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the low-pass response is garbled")
+    gain = gain / gain[0]
+    below = np.nonzero(gain < np.sqrt(0.5))[0]
+    if gain[0] < 0.99 * gain.max() or below.size == 0 or below[0] == 0:
+        raise MeasureError("the response does not fall through -3 dB inside its sweep")
+    k = below[0]
+    corner = np.exp(np.interp(np.log(np.sqrt(0.5)), np.log(gain[[k, k - 1]]), np.log(freq[[k, k - 1]])))
+    return float(1 / (2 * np.pi * corner))
+
+
+def bypass_offsets(c, folder, vc):
+    """Bypass figures in volts and seconds, from one deck at vc.
+
+    Returns the step of vfixf - vfix and vswf - vsw where the bypass opens,
+    their offsets with the bypass open (low) and closed (high), the time
+    constant of vfix's low-pass with its load, and the densities of PROBED
+    (V^2/Hz at 100 kHz and 1 MHz) before the low-pass.
+    """
+    spice.run(bypass_deck(c, vc), "bypass", folder, allow=OP_WARNINGS)
+    try:
+        point = np.loadtxt(folder / "bypass_op.dat", ndmin=2)
+        t, (fixf, fix, swf, sw) = spice.read_wrdata(folder / "bypass.dat", 4)
+        response = np.loadtxt(folder / "bypass_fix.dat", ndmin=2)
+    except (spice.SimError, OSError, ValueError) as error:
+        raise MeasureError(f"bypass run: {error}") from error
+    if point.shape != (1, 8) or not np.all(np.isfinite(point)):
+        raise MeasureError(f"bypass_op.dat holds {point.shape}, one operating point of four nodes expected")
+    fix_low, fix_cell, sw_low, sw_cell = point[0, 1::2]
+    if response.shape[1] != 3:
+        raise MeasureError(f"bypass_fix.dat has {response.shape[1]} columns, 3 expected")
+    step_fix, held_fix = bypass_step(t, fixf - fix)
+    step_sw, held_sw = bypass_step(t, swf - sw)
+    densities = {}
+    for node in PROBED:
+        points, density = read_spectrum(folder / f"bypass_{node}_noise.dat", least=2)
+        if points.size != 2 or not np.allclose(points, [1e5, 1e6], rtol=1e-6):
+            raise MeasureError(f"bypass_{node}_noise.dat is not at 100 kHz and 1 MHz")
+        densities[node] = density
+    return {
+        "densities": densities,
+        "step": {"vfix": step_fix, "vsw": step_sw},
+        "open": {"vfix": float(fix_low - fix_cell), "vsw": float(sw_low - sw_cell)},
+        "closed": {"vfix": held_fix, "vsw": held_sw},
+        "tau": corner_tau(response[:, 0], response[:, 1] + 1j * response[:, 2]),
+    }
+
+
+def bypass_effect(volts, closed):
+    """Ring-frequency step and drift (Hz) after the bypass opens, and the low-pass's time constant (s).
+
+    volts is bypass_offsets()'s result; closed maps N to the ring's closed
+    sensitivities {"vfix", "vsw"} (Hz/V), since a slow change of vfixf or vswf
+    reaches the ring and the replica alike. The drift is the change of the
+    leakage offsets from the bypass closed to open, reached with bias_tau_s.
+    """
+    for n, sens in closed.items():
+        if not all(np.isfinite(sens.get(node, np.nan)) for node in ("vfix", "vsw")):
+            raise MeasureError(f"N = {n}: no closed sensitivities to vfix and vsw")
+    step = {n: sens["vfix"] * volts["step"]["vfix"] + sens["vsw"] * volts["step"]["vsw"]
+            for n, sens in closed.items()}
+    drift = {n: sum(sens[node] * (volts["open"][node] - volts["closed"][node]) for node in ("vfix", "vsw"))
+             for n, sens in closed.items()}
+    return {"bias_step_hz": step, "bias_drift_hz": drift, "bias_tau_s": volts["tau"]}
+
+
 # PUMP NOISE AND PFD RESET
 
 def pump_noise_deck(c, vctl, icode):
@@ -795,22 +1337,58 @@ Hsense sense 0 Vvctl 1
 {loop.control('up', 1)}{loop.control('upb', 0)}{loop.control('dn', 1)}{loop.control('dnb', 0)}
 .options sparse
 .control
-noise v(sense) vvctl {NOISE_POINTS}
-wrdata pump_noise.dat noise1.onoise_spectrum
-quit
+{noise_parts('sense', 'vvctl', NOISE_POINTS, 'pump_noise.raw')}quit
 .endc
 .end
 """
 
 
-def measure_pump_noise(c, folder, vctl, icode):
-    """Pump output current noise, both halves on, as the white level of equal power over the loop's band.
+# The mirrors behind the sink's gate filter (the bias cell, Nib and Rgf) hold
+# their noise far below half the reference rate, so it is the same through a
+# pump pulse and its charge grows with the pulse: it enters the loop with the
+# duty squared. So does any other device whose contribution falls by 20 dB or
+# more from the loop's band (its white level of equal power over PUMP_BAND) to
+# SLOW_AT. The rest, the output arrays' and switches' own white channel noise,
+# is independent from pulse to pulse and enters with the duty.
+PUMP_SLOW = (("xbias",), ("xcp", "nib"), ("xcp", "rgf"))
 
-    Returns that level and the densities at the band's ends (A^2/Hz).
+
+def split_pump(freq, parts, band=PUMP_BAND, slow_at=SLOW_AT, fall=SLOW_FALL, named=PUMP_SLOW):
+    """Pump output noise power (A^2/Hz on freq) split into slow and fast devices, and the slow devices' names."""
+    freq = np.asarray(freq, dtype=float)
+    if not parts or not freq[0] <= band[0] < band[1] <= slow_at <= freq[-1]:
+        raise MeasureError(f"the pump's spectrum from {freq[0]:g} to {freq[-1]:g} Hz cannot be split at "
+                           f"{slow_at:g} Hz")
+    slow, fast, names = np.zeros(freq.size), np.zeros(freq.size), []
+    for device, density in parts.items():
+        power = np.asarray(density, dtype=float) ** 2
+        if power.shape != freq.shape or not np.all(np.isfinite(power)):
+            raise MeasureError(f"pump noise of {device} is garbled")
+        path = device_path(device)
+        inside = equivalent_white(freq, np.maximum(power, 1e-300), band)
+        far = np.exp(np.interp(np.log(slow_at), np.log(freq), np.log(np.maximum(power, 1e-300))))
+        if any(path[:len(prefix)] == prefix for prefix in named) or inside >= fall * far:
+            slow += power
+            names.append(device)
+        else:
+            fast += power
+    return slow, fast, names
+
+
+def measure_pump_noise(c, folder, vctl, icode):
+    """Pump output current noise, both halves on, as white levels of equal power over the loop's band.
+
+    Returns the level of the whole, the densities at the band's ends (A^2/Hz),
+    the slow and the fast part's levels and the slow devices' names.
     """
     spice.run(pump_noise_deck(c, vctl, icode), "pump_noise", folder, allow=OP_WARNINGS)
-    freq, psd = read_spectrum(folder / "pump_noise.dat")
-    return equivalent_white(freq, psd, PUMP_BAND), tuple(np.interp(np.log(PUMP_BAND), np.log(freq), psd))
+    freq, total, parts, _ = read_noise_parts(folder / "pump_noise.raw")
+    psd = total ** 2
+    slow, fast, names = split_pump(freq, parts)
+    return {"white": equivalent_white(freq, psd, PUMP_BAND),
+            "ends": tuple(np.interp(np.log(PUMP_BAND), np.log(freq), psd)),
+            "slow": equivalent_white(freq, np.maximum(slow, 1e-300), PUMP_BAND),
+            "fast": equivalent_white(freq, np.maximum(fast, 1e-300), PUMP_BAND), "slow_devices": names}
 
 
 def equivalent_white(freq, psd, band):
@@ -892,21 +1470,31 @@ def tap_voltages(vdd):
 
 
 def tuning_run(c, folder, name, bands):
-    """Frequency of each band in the middle of the window; bands maps band to its guess there."""
+    """Frequency of each band in the middle of the window and the ring's open sensitivities there.
+
+    bands maps band to its guess. Returns {band: (vc, f, sensitivities)}.
+    """
     middle = 0.5 * (VSG_TAP0 + VSG_TAP7)
-    found = measure_segments(c, folder, name, [(band, middle) for band in bands], list(bands.values()))
-    return {band: (c["vdd"] - middle, f) for band, f in zip(bands, found)}
+    found, sensitivities = measure_segments(c, folder, name, [(band, middle) for band in bands],
+                                            list(bands.values()), offsets=True)
+    return {band: (c["vdd"] - middle, f, found) for band, f, found in zip(bands, found, sensitivities)}
 
 
 def lock_point(bands, tuning, n):
     """Band and vc for N, as the search and the trim pick the band, on the band's measured curve."""
+    band, vc, _ = lock_gain(bands, tuning, n)
+    return band, vc
+
+
+def lock_gain(bands, tuning, n):
+    """Band, vc and the signed df/dvc there (Hz/V) for N."""
     from model import trim
 
     band = trim.trimmed_band(bands, n, FREF)
     if band not in tuning:
         raise MeasureError(f"band {band} for N = {n} was not measured")
-    vc, _ = local_gain(list(zip(*tuning[band])), n * FREF)
-    return band, vc
+    vc, slope = local_gain(list(zip(*tuning[band])), n * FREF)
+    return band, vc, slope
 
 
 def picked_codes(bands, ratios):
@@ -985,7 +1573,7 @@ def main():
         (f_fast, miss_fast), (f_slow, miss_slow) = band_table(fast_job.result()), band_table(slow_job.result())
 
         # BANDS THAT THE SEARCH PICKS
-        tuning = {}
+        tuning, opens = {}, {}
         for round_ in range(3):
             wanted = [band for band in predict.needed_bands(f_fast, f_slow, taps) if band not in tuning]
             if not wanted:
@@ -998,8 +1586,9 @@ def main():
             jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{round_}_{k}", group)
                     for k, group in enumerate(groups) if group]
             for job in jobs:
-                for band, (vc, f) in job.result().items():
+                for band, (vc, f, found) in job.result().items():
                     tuning[band] = ([taps[0], vc, taps[-1]], [f_fast[band], f, f_slow[band]])
+                    opens[band] = found
         bands = trim.Bands(f_fast, f_slow, taps[0], taps[-1])
         band14, lock14 = lock_point(bands, tuning, 14)
         band16, lock16 = lock_point(bands, tuning, 16)
@@ -1045,18 +1634,37 @@ def main():
         pump_noise_job = pool.submit(timed, "pump noise", measure_pump_noise, c, folder, lock16, codes[-1])
         reset_job = pool.submit(timed, "pfd reset", measure_reset, c, folder, lock16, codes[-1])
         preset_job = pool.submit(timed, "preset", measure_preset, c, folder)
+
+        # BIAS NETWORK NOISE AND BYPASS AT THE LOCK POINTS
+        locks = {n: lock_gain(bands, tuning, n) for n in RATIOS}
+        bias_jobs = {n: pool.submit(timed, "bias noise", measure_bias_noise, c, folder, f"bias_noise_{n}", vc,
+                                    {"vfixf": opens[band]["vfix"], "vbn": opens[band]["vbn"]})
+                     for n, (band, vc, _) in locks.items()}
+        bypass_job = pool.submit(timed, "bypass", bypass_offsets, c, folder, lock14)
         isf = isf_job.result()
         freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
         white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
-        pump_psd, pump_ends = pump_noise_job.result()
+        pump = pump_noise_job.result()
         reset_width = reset_job.result()
         preset = preset_job.result()
+        bias = {n: job.result() for n, job in bias_jobs.items()}
+        bypass = bypass_job.result()
 
+    bias_freq = bias[RATIOS[0]]["freq"]
+    if any(found["freq"].shape != bias_freq.shape or np.any(found["freq"] != bias_freq) for found in bias.values()):
+        raise MeasureError("the bias noise runs differ in frequency")
+    sensitivity = {n: {"vc": slope, "vfix": opens[band]["vfix"], "vsw": bias[n]["closed"]["vsw"],
+                       "vbn": opens[band]["vbn"]} for n, (band, _, slope) in locks.items()}
+    effect = bypass_effect(bypass, {n: found["closed"] for n, found in bias.items()})
     measured.update({
         "temp_c": c["temp"], "reset_width": reset_width,
         "isf_phase": isf["phase"], "isf": isf["dphi_dq"], "isf_f0": 1 / isf["period"],
-        "node_white": white, "node_flicker_corner": corner, "pump_noise": pump_psd,
+        "node_white": white, "node_flicker_corner": corner,
+        "pump_noise_slow": pump["slow"], "pump_noise_fast": pump["fast"],
         "ring_power": isf["ring_power"], "swing": isf["swing"],
+        "bias_noise_freq": bias_freq,
+        "bias_noise": {group: {n: found["groups"][group] for n, found in bias.items()} for group in ("bias", "replica")},
+        "sensitivity": sensitivity,
     })
 
     print(f"# model bench at {c['name']}: block simulations on transistors, figures from the phase-domain model")
@@ -1075,9 +1683,13 @@ def main():
     for icode, found in pumps.items():
         print(f"# pump at icode {icode}, vctl {lock16:.4f} V: q_up {found['q_up'] * 1e15:.3f} fC, "
               f"q_dn {found['q_dn'] * 1e15:.3f} fC per {found['width'] * 1e12:.0f} ps, Iu {found['iu'] * 1e6:.4f} uA")
-    print(f"# pump noise, both on at icode {codes[-1]}: {pump_ends[0]:.3g} A^2/Hz at {PUMP_BAND[0]:g} Hz, "
-          f"{pump_ends[1]:.3g} at {PUMP_BAND[1]:g} Hz, the model takes {pump_psd:.3g}, the white level of equal "
-          f"power over that span; PFD reset width {reset_width * 1e12:.1f} ps")
+    print(f"# pump noise, both on at icode {codes[-1]}: {pump['ends'][0]:.3g} A^2/Hz at {PUMP_BAND[0]:g} Hz, "
+          f"{pump['ends'][1]:.3g} at {PUMP_BAND[1]:g} Hz, {pump['white']:.3g} as the white level of equal power "
+          f"over that span; PFD reset width {reset_width * 1e12:.1f} ps")
+    print(f"# pump noise split: slow {pump['slow']:.3g} A^2/Hz ({100 * pump['slow'] / pump['white']:.1f}% of the "
+          f"whole, enters with duty squared), fast {pump['fast']:.3g} ({100 * pump['fast'] / pump['white']:.1f}%, "
+          f"enters with duty); slow devices outside the bias cell: "
+          f"{', '.join(d for d in pump['slow_devices'] if device_path(d)[0] != 'xbias') or 'none'}")
     print(f"# filter from its AC impedance: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     worse, kind = worst_pushing(static_pct, ripple_pct)
     print(f"# pushing at 4 GHz: static {static_pct:+.4f} %/% ({f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at "
@@ -1096,6 +1708,8 @@ def main():
           f"{corner / 1e3:.0f} kHz")
     print(f"# ring: tails {isf['ring_power'] * 1e3:.3f} mW, supply {isf['supply_power'] * 1e3:.3f} mW, "
           f"node swing {isf['swing'] * 1e3:.1f} mV")
+
+    print_bias(c, opens, locks, bias, bypass, effect)
 
     figures = predict.evaluate(measured)
     for note in figures.get("notes", []):
@@ -1121,6 +1735,43 @@ def main():
             raise MeasureError(f"the model gave no {name}")
         spice.figure(name, figures[name])
     spice.figure("lock_us", max(value for _, value, _, _, _ in rows))
+
+
+def print_bias(c, opens, locks, bias, bypass, effect):
+    """The ring's sensitivities, the bias network's noise and the bypass figures."""
+    for band, found in sorted(opens.items()):
+        print(f"# band {band} in the middle of the window, open at the stages, {1e3 * OFFSET:.0f} mV each way held "
+              f"{OFFSET_SETTLE + OFFSET_CYCLES:g} cycles: df/dvfix {found['vfix'] / 1e9:+.3f} GHz/V (one-sided "
+              f"{found['one_sided']['vfix'][0] / 1e9:+.3f} and {found['one_sided']['vfix'][1] / 1e9:+.3f}), df/dvbn "
+              f"{found['vbn'] / 1e9:+.3f} GHz/V (one-sided {found['one_sided']['vbn'][0] / 1e9:+.3f} and "
+              f"{found['one_sided']['vbn'][1] / 1e9:+.3f}); the stages saw {1e3 * found['moved']['vfix']:.1f} and "
+              f"{1e3 * found['moved']['vbn']:.1f} mV; ring {found['f_ring'] / 1e9:.5f} GHz against the output's "
+              f"{found['f_output'] / 1e9:.5f}")
+    added = sum(found["offset_time"] for found in opens.values())
+    print(f"# the offsets add {added * 1e9:.1f} ns to the tuning runs")
+    review = f" (design review at ss: {REVIEW_VSW_SS / 1e9:+.2f})" if c["name"] == "ss" else ""
+    for n, (band, vc, slope) in locks.items():
+        found = bias[n]
+        total = found["total"]
+        at = [int(np.argmin(np.abs(np.log(found["freq"] / point)))) for point in (1e5, 1e6)]
+        shares = ", ".join(f"{group} {100 * found['groups'][group][k] / total[k]:.1f}%"
+                           for group in ("bias", "replica", "ring", "bench") for k in at)
+        print(f"# N = {n}: band {band}, vc {vc:.4f} V; df/dvc {slope / 1e9:+.3f}, closed df/dvsw "
+              f"{found['closed']['vsw'] / 1e9:+.3f} GHz/V{review} (|{found['ac_vsw'] / 1e9:.3f}| from the noise run "
+              f"at {found['freq'][0]:g} Hz), closed df/dvfix {found['closed']['vfix'] / 1e9:+.3f} GHz/V")
+        print(f"# N = {n}: bias network noise {np.sqrt(total[at[0]]):.1f} and {np.sqrt(total[at[1]]):.1f} Hz/rtHz "
+              f"at 100 kHz and 1 MHz; shares at the two: {shares} (ring and bench left out)")
+    densities = bypass["densities"]
+    print("# bias cell outputs before the low-pass: " + ", ".join(
+        f"{node} {1e9 * np.sqrt(densities[node][0]):.1f} and {1e9 * np.sqrt(densities[node][1]):.1f} nV/rtHz"
+        for node in PROBED) + " at 100 kHz and 1 MHz")
+    print(f"# bypass opening: vfixf - vfix steps {1e6 * bypass['step']['vfix']:+.1f} uV, vswf - vsw "
+          f"{1e6 * bypass['step']['vsw']:+.1f} uV; leakage offsets {1e3 * bypass['closed']['vfix']:+.3f} and "
+          f"{1e3 * bypass['closed']['vsw']:+.3f} mV closed, {1e3 * bypass['open']['vfix']:+.3f} and "
+          f"{1e3 * bypass['open']['vsw']:+.3f} mV open; bias_tau_s {effect['bias_tau_s'] * 1e6:.2f} us")
+    print("# bias_step_hz " + ", ".join(f"{effect['bias_step_hz'][n] / 1e6:+.3f}" for n in locks) +
+          " MHz and bias_drift_hz " + ", ".join(f"{effect['bias_drift_hz'][n] / 1e6:+.2f}" for n in locks) +
+          f" MHz at N = {', '.join(map(str, locks))}, from the closed sensitivities")
 
 
 def pumpq_charges(c, folder, vctl, icode):

@@ -352,3 +352,351 @@ def test_lock_parameters_load_as_a_parameter_set():
     params = analog.parameters(json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3)))))
     assert params.preset_slew == 1.8e6 and params.corner == "ss"
     assert params.tuning[2][1][0] == pytest.approx(data["band_tuning"][2][1][0])
+
+
+# RING SENSITIVITY
+
+VCO = """* VCO
+.subckt vco vc b0 b1 b2 b3 vsw vfix byp ck_out div vdd vss
+Xlpf vsw vfix vswf vfixf byp vdd vss bias_lpf
+Xs0 p0 n0 p1 n1 vc vfixf vbn vdd vss ring_stage
+Xs1 p1 n1 p2 n2 vc vfixf vbn vdd vss ring_stage
+Xs2 p2 n2 p3 n3 vc vfixf vbn vdd vss ring_stage
+Xs3 p3 n3 p4 n4 vc vfixf vbn vdd vss ring_stage
+Xs4 p4 n4 n0 p0 vc vfixf vbn vdd vss ring_stage
+Xrep vc vfixf vswf vbn vdd vss replica
+.ends vco
+"""
+
+
+def test_offset_level_feeds_only_the_stages():
+    text = model.offset_level(VCO, "0", "0")
+    lines = text.splitlines()
+    stages = [line for line in lines if line.startswith("Xs")]
+    assert len(stages) == 5 and all(line.split()[6:8] == ["vfixr", "vbnr"] for line in stages)
+    assert "Xrep vc vfixf vswf vbn vdd vss replica" in lines
+    assert lines.index("Vofx vfixr vfixf 0") < lines.index(".ends vco")
+    assert "Ebnb vbnb 0 vbn 0 1" in lines and "Vobn vbnr vbnb 0" in lines
+
+
+def test_offset_level_refuses_another_vco():
+    with pytest.raises(model.MeasureError):
+        model.offset_level(VCO.replace("Xs3 p3 n3 p4 n4 vc vfixf vbn", "Xs3 p3 n3 p4 n4 vc vfix vbn"), "0", "0")
+    with pytest.raises(model.MeasureError):
+        model.offset_level(VCO.replace("Xs4 p4 n4 n0 p0 vc vfixf vbn vdd vss ring_stage\n", ""), "0", "0")
+
+
+def test_offset_schedule_keeps_each_window_inside_its_segment():
+    changes, spans, end = model.offset_schedule(10e-9, 4e9)
+    assert [(node, sign) for _, node, sign in changes] == list(model.OFFSET_ORDER)
+    starts = [time_ for time_, _, _ in changes] + [end]
+    for (start, stop), before, after in zip(spans, starts[:-1], starts[1:]):
+        assert before + model.OFFSET_RAMP / 2 < start < stop <= after - model.OFFSET_RAMP / 2
+        assert (stop - start) * 4e9 >= model.OFFSET_CYCLES
+
+
+def ring_train(freqs, spans, pattern=None):
+    """Crossings of a ring that runs at freqs[k] inside spans[k], ten a cycle with an uneven pattern."""
+    pattern = np.array([0, 0.11, 0.19, 0.31, 0.4, 0.5, 0.61, 0.69, 0.81, 0.9]) if pattern is None else pattern
+    found = []
+    for f, (start, stop) in zip(freqs, spans):
+        cycles = np.arange(int((stop - start) * f) + 2)
+        found.append(start + ((cycles[:, None] + pattern[None, :]) / f).ravel())
+    return np.unique(np.concatenate(found))
+
+
+def test_crossing_frequency_of_an_uneven_ring():
+    spans = [(1e-9, 2e-9), (3e-9, 4e-9)]
+    crossings = ring_train([4.1e9, 3.7e9], spans)
+    found = model.crossing_frequency(crossings, [(1.05e-9, 1.9e-9), (3.05e-9, 3.9e-9)])
+    assert found == pytest.approx([4.1e9, 3.7e9], rel=1e-9)
+
+
+def test_crossing_frequency_refuses_lost_crossings_drift_and_short_windows():
+    crossings = ring_train([4e9], [(1e-9, 3e-9)])
+    with pytest.raises(model.MeasureError):
+        model.crossing_frequency(np.delete(crossings, 20), [(1.05e-9, 2.5e-9)])
+    drifting = 1e-9 + np.cumsum(np.full(60, 25e-12) * (1 + 0.001 * np.arange(60)))
+    with pytest.raises(model.MeasureError):
+        model.crossing_frequency(drifting, [(drifting[0], drifting[-1])])
+    with pytest.raises(model.MeasureError):
+        model.crossing_frequency(crossings, [(1.05e-9, 1.3e-9)])
+    with pytest.raises(model.MeasureError):
+        model.crossing_frequency(crossings[::-1], [(1.05e-9, 2.5e-9)])
+
+
+def offset_rows(s_fix, s_tail, f0=4e9, x0=-0.44, y0=0.44, sag=0.6, bend=0.0):
+    """(f, vfix - vdd, vbn) of the offset segments for a ring with known slopes.
+
+    A vbn offset reaches the stages at sag of its size, and a vfix offset
+    moves vbn by a millivolt, as the replica does.
+    """
+    rows = []
+    for node, sign in model.OFFSET_ORDER:
+        dx = sign * model.OFFSET if node == "vfix" else 0.0
+        dy = sign * model.OFFSET * sag if node == "vbn" else -0.05 * dx
+        rows.append((f0 + s_fix * dx + s_tail * dy + bend * dx ** 2, x0 + dx, y0 + dy))
+    return (f0, x0, y0), rows
+
+
+@pytest.mark.parametrize("s_fix, s_tail", [(-10.2e9, -3.3e9), (7e9, 2e9), (-1e9, 6e9)])
+def test_open_sensitivities_recover_known_slopes(s_fix, s_tail):
+    nominal, rows = offset_rows(s_fix, s_tail)
+    found = model.open_sensitivities(nominal, rows)
+    assert found["vfix"] == pytest.approx(s_fix, rel=1e-9)
+    assert found["vbn"] == pytest.approx(s_tail, rel=1e-9)
+    assert found["one_sided"]["vfix"] == pytest.approx((s_fix, s_fix), rel=1e-9)
+
+
+def test_open_sensitivities_ignore_the_bend_and_show_it():
+    nominal, rows = offset_rows(-10e9, -3e9, bend=2e12)
+    found = model.open_sensitivities(nominal, rows)
+    assert found["vfix"] == pytest.approx(-10e9, rel=1e-9)
+    forward, backward = found["one_sided"]["vfix"]
+    assert forward - backward == pytest.approx(2 * 2e12 * model.OFFSET, rel=1e-6)
+
+
+def test_open_sensitivities_refuse_a_lost_offset_and_garbled_rows():
+    nominal, rows = offset_rows(-10e9, -3e9, sag=0.1)  # the vbn offset never reached the stages
+    with pytest.raises(model.MeasureError):
+        model.open_sensitivities(nominal, rows)
+    nominal, rows = offset_rows(-10e9, -3e9)
+    rows[0], rows[1] = rows[1], rows[0]  # signs swapped
+    with pytest.raises(model.MeasureError):
+        model.open_sensitivities(nominal, rows)
+    nominal, rows = offset_rows(-10e9, -3e9)
+    rows[2] = (float("nan"), *rows[2][1:])
+    with pytest.raises(model.MeasureError):
+        model.open_sensitivities(nominal, rows)
+    with pytest.raises(model.MeasureError):
+        model.open_sensitivities(nominal, rows[:3])
+
+
+# DEVICE NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def coherent_run(tmp_path, w1, w2):
+    import spice
+
+    deck = (CASES / "coherent_noise.sp").read_text()
+    deck += model.sense_source({"a": w1, "b": w2, "c": 1.0})
+    deck += ".control\n" + model.noise_parts("sense", "vin", "dec 1 1e3 1e5", "coherent.raw") + "quit\n.endc\n.end\n"
+    spice.run(deck, "coherent", tmp_path)
+    return model.read_noise_parts(tmp_path / "coherent.raw")
+
+
+def test_weighted_sum_adds_one_source_coherently(tmp_path):
+    freq, total, parts, gain = coherent_run(tmp_path, 2.0, 3.0)
+    unit = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
+    h1, h2 = 0.75 * 0.5, 0.75 * 0.75
+    assert set(parts) == {"rn", "rq"}
+    assert parts["rn"] == pytest.approx(np.full(freq.size, (2 * h1 + 3 * h2) * unit), rel=1e-3)
+    assert abs(parts["rn"][0] / unit - math.hypot(2 * h1, 3 * h2)) > 0.5  # not the RSS
+    assert parts["rq"] == pytest.approx(np.full(freq.size, 0.5 * unit), rel=1e-3)
+    assert total ** 2 == pytest.approx(parts["rn"] ** 2 + parts["rq"] ** 2, rel=1e-6)
+    assert gain == pytest.approx(0.5, rel=1e-6)
+
+
+def test_weighted_sum_cancels_when_the_weights_cancel(tmp_path):
+    _, _, parts, _ = coherent_run(tmp_path, 3.0, -2.0)
+    unit = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
+    assert np.all(parts["rn"] < 1e-6 * unit)
+    assert parts["rq"][0] == pytest.approx(0.5 * unit, rel=1e-3)
+    _, _, parts, _ = coherent_run(tmp_path, 3.0, 2.0)
+    assert parts["rn"][0] == pytest.approx((3 * 0.375 + 2 * 0.5625) * unit, rel=1e-3)
+
+
+def test_sense_source_refuses_garbled_weights():
+    assert model.sense_source({"vfixf": -1e10, "vbn": 2e9}) == \
+        "Bsense sense 0 V=(-1.00000000e+10)*v(vfixf) + (2.00000000e+09)*v(vbn)\n"
+    for weights in ({}, {"vfixf": float("nan")}, {"vbn": "2e9"}):
+        with pytest.raises(model.MeasureError):
+            model.sense_source(weights)
+
+
+RAW = """Title: test
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xbias.npdf\tvoltage-density
+\t3\tonoise_n.xbias.npdf_id\tvoltage-density
+\t4\tonoise_r.xrep.rx\tvoltage-density
+\t5\tonoise_nib\tvoltage-density
+\t6\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1e3\n\t2\n\t3\n\t3\n\t4\n\t0\n\t5
+ 1\t1e4\n\t1\n\t0.6\n\t0.6\n\t0.8\n\t0\n\t1
+"""
+
+
+def test_noise_parts_from_a_raw_file(tmp_path):
+    path = tmp_path / "parts.raw"
+    path.write_text(RAW)
+    freq, total, parts, gain = model.read_noise_parts(path)
+    assert list(freq) == [1e3, 1e4] and list(total) == [5, 1]
+    assert set(parts) == {"n.xbias.npdf", "r.xrep.rx", "nib"}
+    assert gain == pytest.approx(2.5)
+    groups = model.group_noise(parts, {"bias": ("xbias",), "replica": ("xrep",)})
+    assert groups["bias"] == pytest.approx([9, 0.36]) and groups["replica"] == pytest.approx([16, 0.64])
+    assert groups["bench"] == pytest.approx([0, 0])
+
+
+def test_noise_parts_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "parts.raw"
+    path.write_text(RAW.replace("\t4\n\t0\n\t5", "\t4\n\t0\n\t6"))  # parts no longer add up
+    with pytest.raises(model.MeasureError):
+        model.read_noise_parts(path)
+    path.write_text(RAW.replace(" 1\t1e4\n\t1\n\t0.6\n", " 1\t1e4\n\t1\n"))  # a short row
+    with pytest.raises(model.MeasureError):
+        model.read_noise_parts(path)
+    path.write_text(RAW.replace("\t0.8\n", "\tx\n"))
+    with pytest.raises(model.MeasureError):
+        model.read_noise_parts(path)
+    with pytest.raises(model.MeasureError):
+        model.read_noise_parts(tmp_path / "absent.raw")
+
+
+def test_group_noise_refuses_an_unknown_instance():
+    with pytest.raises(model.MeasureError):
+        model.group_noise({"n.xcp.nsk0": np.ones(2)}, {"bias": ("xbias",)})
+    assert model.device_path("n.xvco.xs0.ntail") == ("xvco", "xs0", "ntail")
+    assert model.device_path("rsupply") == ("rsupply",)
+    with pytest.raises(model.MeasureError):
+        model.device_path("n..nib")
+
+
+# CLOSED SENSITIVITIES
+
+def test_sweep_slope_both_signs_and_a_bend():
+    assert model.sweep_slope([0.43, 0.44, 0.45], 0.01) == pytest.approx(1.0)
+    assert model.sweep_slope([0.45, 0.44, 0.43], 0.01) == pytest.approx(-1.0)
+    with pytest.raises(model.MeasureError):
+        model.sweep_slope([0.43, 0.46, 0.45], 0.01)
+    with pytest.raises(model.MeasureError):
+        model.sweep_slope([0.43, float("nan"), 0.45], 0.01)
+
+
+def write_sweep(path, fix, tail, weights):
+    steps = np.array([-0.01, 0.0, 0.01])
+    rows = []
+    for outer in steps:
+        for inner in steps:
+            x, y = fix(inner, outer), tail(inner, outer)
+            s = weights["vfixf"] * x + weights["vbn"] * y
+            rows.append(f"{inner:.8e} {x:.12e} {inner:.8e} {y:.12e} {inner:.8e} {s:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_sweep_gives_the_closed_sensitivities(tmp_path):
+    weights = {"vfixf": -10e9, "vbn": -3e9}
+    path = tmp_path / "sweep.dat"
+    # vsw moves vbn by -0.5 V/V; vfix moves vfixf 1:1 and vbn by -0.4 V/V
+    write_sweep(path, lambda sw, fx: 0.228 + fx, lambda sw, fx: 0.445 - 0.5 * sw - 0.4 * fx, weights)
+    found = model.read_sweep(path, weights)
+    assert found["vsw"] == pytest.approx(1.5e9, rel=1e-6)
+    assert found["vfix"] == pytest.approx(-10e9 + 1.2e9, rel=1e-6)
+    write_sweep(path, lambda sw, fx: 0.228 + fx, lambda sw, fx: 0.445 + 0.5 * sw - 0.4 * fx, weights)
+    assert model.read_sweep(path, weights)["vsw"] == pytest.approx(-1.5e9, rel=1e-6)
+
+
+def test_read_sweep_refuses_a_short_or_inconsistent_sweep(tmp_path):
+    weights = {"vfixf": -10e9, "vbn": -3e9}
+    path = tmp_path / "sweep.dat"
+    write_sweep(path, lambda sw, fx: 0.228 + fx, lambda sw, fx: 0.445 - 0.5 * sw, weights)
+    path.write_text("\n".join(path.read_text().splitlines()[:6]) + "\n")
+    with pytest.raises(model.MeasureError):
+        model.read_sweep(path, weights)
+    write_sweep(path, lambda sw, fx: 0.228 + fx, lambda sw, fx: 0.445 - 0.5 * sw, weights)
+    with pytest.raises(model.MeasureError):
+        model.read_sweep(path, {"vfixf": -10e9, "vbn": 3e9})  # v(sense) built with other weights
+
+
+# PUMP NOISE SPLIT
+
+def test_pump_split_by_name_and_by_fall():
+    freq = np.logspace(3, 10, 36)
+    filtered = 1e-11 / np.sqrt(1 + (freq / 2e6) ** 2)  # behind a 2 MHz pole
+    flicker = 1e-11 * np.sqrt(1 + 1e6 / freq)  # the switch's own, white above 1 MHz
+    parts = {"n.xcp.nsk0": filtered, "n.xcp.nwn1": flicker, "n.xbias.npdf": flicker, "r.xcp.rgf": flicker}
+    slow, fast, names = model.split_pump(freq, parts)
+    assert set(names) == {"n.xcp.nsk0", "n.xbias.npdf", "r.xcp.rgf"}
+    assert slow == pytest.approx(filtered ** 2 + 2 * flicker ** 2)
+    assert fast == pytest.approx(flicker ** 2)
+
+
+def test_pump_split_keeps_a_gentle_fall_fast():
+    freq = np.logspace(3, 10, 36)
+    gentle = 1e-11 / np.sqrt(1 + (freq / 2e8) ** 2)  # 14 dB down at 1 GHz
+    slow, fast, names = model.split_pump(freq, {"n.xcp.nsg5": gentle})
+    assert names == [] and fast == pytest.approx(gentle ** 2) and not slow.any()
+
+
+def test_pump_split_refuses_a_short_or_garbled_spectrum():
+    freq = np.logspace(3, 8, 26)
+    with pytest.raises(model.MeasureError):
+        model.split_pump(freq, {"n.xcp.nsk0": np.ones(26)})
+    freq = np.logspace(3, 10, 36)
+    broken = np.ones(36)
+    broken[4] = np.nan
+    with pytest.raises(model.MeasureError):
+        model.split_pump(freq, {"n.xcp.nsk0": broken})
+    with pytest.raises(model.MeasureError):
+        model.split_pump(freq, {})
+
+
+# BYPASS
+
+def bypass_wave(step, held=1e-4, drift=2e-3 / 1e-6):
+    t = np.linspace(0, model.BYPASS_STOP, 651)
+    after = t > model.BYPASS_FALL
+    offset = np.where(after, held + step + drift * (t - model.BYPASS_FALL), held)
+    ring = after & (t < model.BYPASS_FALL + 10e-9)
+    offset[ring] += 3 * step * np.sin(2 * np.pi * (t[ring] - model.BYPASS_FALL) / 5e-9)
+    return t, offset
+
+
+@pytest.mark.parametrize("step", [60e-6, -25e-6])
+def test_bypass_step_through_the_drift(step):
+    t, offset = bypass_wave(step)
+    found, held = model.bypass_step(t, offset)
+    assert found == pytest.approx(step, rel=1e-3)
+    assert held == pytest.approx(1e-4)
+
+
+def test_bypass_step_refuses_a_short_or_garbled_run():
+    t, offset = bypass_wave(60e-6)
+    with pytest.raises(model.MeasureError):
+        model.bypass_step(t[t < 40e-9], offset[t < 40e-9])
+    offset[100] = np.nan
+    with pytest.raises(model.MeasureError):
+        model.bypass_step(t, offset)
+
+
+def test_corner_tau_of_a_low_pass():
+    freq = np.logspace(3, 8, 101)
+    tau = 7.9e-6
+    assert model.corner_tau(freq, 1 / (1 + 2j * np.pi * freq * tau)) == pytest.approx(tau, rel=2e-3)
+    assert model.corner_tau(freq, 1.003 / (1 + 2j * np.pi * freq * 2e-7)) == pytest.approx(2e-7, rel=2e-3)
+    with pytest.raises(model.MeasureError):
+        model.corner_tau(freq, 1 / (1 + 2j * np.pi * freq * 1e-9))  # no -3 dB inside
+    with pytest.raises(model.MeasureError):
+        model.corner_tau(freq[::-1], 1 / (1 + 2j * np.pi * freq * tau))
+
+
+def test_bypass_effect_in_hertz():
+    volts = {"step": {"vfix": 60e-6, "vsw": -20e-6}, "open": {"vfix": 15e-3, "vsw": -0.3e-3},
+             "closed": {"vfix": 0.1e-3, "vsw": 0.0}, "tau": 7.9e-6}
+    closed = {14: {"vfix": -7.7e9, "vsw": 1.5e9}, 18: {"vfix": -9e9, "vsw": -1e9}}
+    found = model.bypass_effect(volts, closed)
+    assert found["bias_step_hz"][14] == pytest.approx(-7.7e9 * 60e-6 - 1.5e9 * 20e-6)
+    assert found["bias_drift_hz"][14] == pytest.approx(-7.7e9 * 14.9e-3 - 1.5e9 * 0.3e-3)
+    assert found["bias_drift_hz"][18] == pytest.approx(-9e9 * 14.9e-3 + 1e9 * 0.3e-3)
+    assert found["bias_tau_s"] == 7.9e-6
+    with pytest.raises(model.MeasureError):
+        model.bypass_effect(volts, {14: {"vfix": -7.7e9}})
