@@ -102,28 +102,108 @@ def period_jitter(ssb, offset, f0):
     return math.sqrt(ssb * offset ** 2 / f0 ** 2 / f0)
 
 
+# BIAS NETWORK
+
+def node_frequency_noise(sensitivity, voltage_psd):
+    """S_df = S²·S_v: the ring's frequency noise (Hz²/Hz) from one node's voltage density (V²/Hz)
+    through the ring's sensitivity to that node (Hz/V)."""
+    return float(sensitivity) ** 2 * np.asarray(voltage_psd, dtype=float)
+
+
+def coherent_frequency_noise(sensitivities, amplitudes):
+    """S_df = |Σ_k S_k·a_k|² for nodes that one source drives.
+
+    sensitivities maps a node to the ring's df/dv (Hz/V), amplitudes a node to the
+    source's signed or complex amplitude there (V/√Hz). A node the source does not
+    reach is left out of amplitudes.
+    """
+    stray = set(amplitudes) - set(sensitivities)
+    if stray:
+        raise NoiseError(f"no sensitivity for node {sorted(stray)}")
+    total = sum(float(sensitivities[node]) * np.asarray(amplitude) for node, amplitude in amplitudes.items())
+    return np.abs(total) ** 2
+
+
+def frequency_noise(sensitivities, sources):
+    """Ring frequency noise of independent sources, each a {node: amplitude} map, added in power."""
+    return sum(coherent_frequency_noise(sensitivities, amplitudes) for amplitudes in sources.values())
+
+
+def frequency_ssb(f, frequency_psd):
+    """L(f) of the free ring from its frequency noise: S_phi = S_df/f², L = S_phi/2."""
+    f = np.asarray(f, dtype=float)
+    return 0.5 * np.asarray(frequency_psd, dtype=float) / f ** 2
+
+
+def loglog_resample(f, freq, psd):
+    """A density sampled at rising freq, read at f (inside freq) on log-log axes.
+
+    A segment with a zero at either end is read linearly, because a log-log line
+    through zero does not exist.
+    """
+    f, freq, psd = np.log(np.asarray(f, float)), np.log(np.asarray(freq, float)), np.asarray(psd, float)
+    if f.min() < freq[0] - 1e-9 or f.max() > freq[-1] + 1e-9:
+        raise NoiseError("density does not cover the frequencies asked for")
+    k = np.clip(np.searchsorted(freq, f), 1, freq.size - 1)
+    t = np.clip((f - freq[k - 1]) / (freq[k] - freq[k - 1]), 0.0, 1.0)
+    low, high = psd[k - 1], psd[k]
+    positive = (low > 0) & (high > 0)
+    with np.errstate(divide="ignore"):
+        geometric = np.exp((1 - t) * np.log(np.where(positive, low, 1.0)) + t * np.log(np.where(positive, high, 1.0)))
+    return np.where(positive, geometric, low + t * (high - low))
+
+
+# CHARGE PUMP
+
+def pump_density(slow, fast, duty):
+    """Density of the mean pump current error (A²/Hz) that the loop sees, slow·duty² + fast·duty.
+
+    The bench splits the pump's .noise (both halves on) in two. The slow part is
+    the mirrors' noise behind the sink's gate filter, which is constant across a
+    pulse of a few tens of ps. Each pulse samples it, and the mean current error is
+    duty times the noise, so its density scales as duty². The gate filter keeps it
+    far below fref/2, where the sampling folds nothing back. The fast part is the
+    output devices' and switches' own channel noise, white far beyond the inverse
+    pulse width. Over a pulse of width τ it integrates to a charge of variance
+    (fast/2)·τ, new in every period T, which makes the mean current's density
+    2·(fast/2)·τ/T²·T = fast·duty.
+    """
+    return slow * duty ** 2 + fast * duty
+
+
 # LOOP TRANSFERS
 
-def output_noise(loop, f, f0, ring, pump_psd, duty, temp_k, reference_floor=REFERENCE_FLOOR):
+def output_noise(loop, f, f0, ring, bias, pump_slow, pump_fast, duty, temp_k, reference_floor=REFERENCE_FLOOR):
     """Single-sideband noise at the output from each source through its own transfer (linear, per Hz).
 
-    ring is a RingNoise, pump_psd the pump's current density while it is on (A²/Hz,
-    single-sided), duty the fraction of the reference period for which it is on.
+    ring is a RingNoise, bias maps each source of the ring's bias network to its
+    frequency noise on f (Hz²/Hz, single-sided, at this carrier), pump_slow and
+    pump_fast are the pump's densities split as pump_density() takes them, and duty
+    the fraction of the reference period for which the pump is on.
     """
     f = np.asarray(f, dtype=float)
+    clash = set(bias) & {"ring", "pump", "resistor", "reference"}
+    if clash:
+        raise NoiseError(f"bias source named as another part: {sorted(clash)}")
     error = np.abs(loop.error_transfer(f)) ** 2
     closed = loop.closed_loop(f) ** 2
     s = 2j * np.pi * f
+    parts = {"ring": ring.ssb(f, f0) * error}
+
+    # the bias nodes move the ring's frequency, which the loop corrects like the ring's own noise
+    for name, frequency_psd in bias.items():
+        parts[name] = frequency_ssb(f, frequency_psd) * error
 
     # pump current to output phase is 2πN/Icp times the closed loop
-    pump = 0.5 * pump_psd * duty * (2 * np.pi * loop.n / loop.icp) ** 2 * closed
+    parts["pump"] = (0.5 * pump_density(pump_slow, pump_fast, duty) * (2 * np.pi * loop.n / loop.icp) ** 2
+                     * closed)
 
     # the resistor's 4kTR reaches vctl through C1/(C1 + C2 + sRC1C2), then the oscillator's Kv/f
     divider = np.abs(loop.c1 / (loop.c1 + loop.c2 + s * loop.r * loop.c1 * loop.c2)) ** 2
-    resistor = 0.5 * 4 * BOLTZMANN * temp_k * loop.r * divider * (loop.kv / f) ** 2 * error
+    parts["resistor"] = 0.5 * 4 * BOLTZMANN * temp_k * loop.r * divider * (loop.kv / f) ** 2 * error
 
-    reference = 10 ** (reference_floor / 10) * loop.n ** 2 * closed
-    return {"ring": ring.ssb(f, f0) * error, "pump": pump, "resistor": resistor, "reference": reference}
+    parts["reference"] = 10 ** (reference_floor / 10) * loop.n ** 2 * closed
+    return parts
 
 
 def rms_jitter(f, ssb, f0, band=JITTER_BAND):
@@ -143,23 +223,31 @@ def grid(band=JITTER_BAND, points=2000):
 
 # PLOT
 
-def plot(path, f, parts, title):
-    """Output phase noise by source, in dBc/Hz."""
+def plot(path, f, parts, title, network=()):
+    """Output phase noise by source, in dBc/Hz, with the parts named in network summed as the bias network."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    def decibels(values):
+        values = np.asarray(values, dtype=float)
+        return 10 * np.log10(np.where(values > 0, values, np.nan))
+
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     total = sum(parts.values())
     for name, values in parts.items():
-        axes.semilogx(f, 10 * np.log10(values), label=name)
-    axes.semilogx(f, 10 * np.log10(total), "k", linewidth=2, label="total")
+        style = ":" if name in network else "-"
+        axes.semilogx(f, decibels(values), style, label=name)
+    if network:
+        axes.semilogx(f, decibels(sum(parts[name] for name in network)), "--", linewidth=1.5,
+                      label="bias network")
+    axes.semilogx(f, decibels(total), "k", linewidth=2, label="total")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left")
+    axes.legend(loc="lower left", fontsize="small")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -27,15 +27,19 @@ SCALARS = {
     "reset_width": "s",
     "isf_f0": "Hz",
     "node_flicker_corner": "Hz",
-    "pump_noise": "A^2/Hz",
+    "pump_noise_slow": "A^2/Hz, slow against a pump pulse",
+    "pump_noise_fast": "A^2/Hz, white far past the inverse pulse width",
     "ring_power": "W",
     "swing": "V",
     "pushing_static_pct": "%/%",
     "pushing_ripple_pct": "%/%",
 }
 SIGNED = {"temp_c", "pushing_static_pct", "pushing_ripple_pct"}
-ZERO_ALLOWED = {"reset_width", "node_flicker_corner", "pump_noise"}
-ARRAYS = {"band_f_tap0": 16, "band_f_tap7": 16, "tap_vc": 8, "isf_phase": None, "isf": None, "node_white": None}
+ZERO_ALLOWED = {"reset_width", "node_flicker_corner", "pump_noise_slow", "pump_noise_fast"}
+ARRAYS = {"band_f_tap0": 16, "band_f_tap7": 16, "tap_vc": 8, "isf_phase": None, "isf": None, "node_white": None,
+          "bias_noise_freq": None}
+BIAS = ("bias_noise", "sensitivity")
+TUNING_NODES = ("vc", "vfix", "vsw", "vbn")  # every node that sets the ring's frequency
 OPTIONAL = {"fref": FREF, "ns": NDIV, "nodes": noise.RING_NODES}
 DJ_INPUTS = ("vdd", "iu", "up_to_down", "r", "c1", "c2", "pushing_static_pct", "pushing_ripple_pct",
              "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning")
@@ -71,7 +75,7 @@ def validate(measured, needed=None):
     """
     if not isinstance(measured, dict):
         raise ModelInputError("measurements must be a dict")
-    required = set(SCALARS) | set(ARRAYS) | {"band_tuning"} if needed is None else set(needed)
+    required = set(SCALARS) | set(ARRAYS) | set(BIAS) | {"band_tuning"} if needed is None else set(needed)
     known = required | set(OPTIONAL)
     unknown = set(measured) - known
     missing = required - set(measured)
@@ -99,6 +103,13 @@ def validate(measured, needed=None):
     if "node_white" in data and data["node_white"].size not in (1, data["isf"].size):
         raise ModelInputError("node_white must be one value or one for each ISF sample")
 
+    if "bias_noise" in required:
+        if "bias_noise_freq" not in data:
+            raise ModelInputError("bias_noise needs bias_noise_freq")
+        data["bias_noise"] = _bias_noise(measured["bias_noise"], data["bias_noise_freq"], data["ns"])
+    if "sensitivity" in required:
+        data["sensitivity"] = _sensitivity(measured["sensitivity"], data["ns"])
+
     tuning = measured["band_tuning"]
     if not isinstance(tuning, dict) or not tuning:
         raise ModelInputError("band_tuning must map a band to its (vc, f) points")
@@ -115,6 +126,55 @@ def validate(measured, needed=None):
             raise ModelInputError(f"band_tuning[{band}] needs three or more distinct vc with positive f")
         data["band_tuning"][band] = (vc, f)
     return data
+
+
+def _by_n(name, value, ns):
+    if not isinstance(value, dict) or any(isinstance(n, bool) or not isinstance(n, int) for n in value):
+        raise ModelInputError(f"{name} must map each N (int) to its entry")
+    missing, unknown = set(ns) - set(value), set(value) - set(ns)
+    if missing or unknown:
+        raise ModelInputError(f"{name} lacks N {sorted(missing)} or holds N {sorted(unknown)} outside ns")
+    return value
+
+
+def _bias_noise(sources, freq, ns):
+    """{source: {n: frequency noise on freq}}, checked against the jitter band and ns."""
+    low, high = noise.JITTER_BAND
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if (np.any(freq <= 0) or np.any(np.diff(freq) <= 0) or freq[0] > low * (1 + 1e-9)
+            or freq[-1] < high * (1 - 1e-9) or np.count_nonzero(inside) < 16):
+        raise ModelInputError(f"bias_noise_freq must rise, stay positive and cover {low:g} to {high:g} Hz "
+                              "with 16 points or more inside")
+    if not isinstance(sources, dict) or not sources:
+        raise ModelInputError("bias_noise must map each source of the bias network to its noise by N")
+    checked = {}
+    for source, by_n in sources.items():
+        if not isinstance(source, str) or not source or source in ("ring", "pump", "resistor", "reference"):
+            raise ModelInputError(f"bias_noise has a source named {source!r}")
+        by_n = _by_n(f"bias_noise[{source}]", by_n, ns)
+        checked[source] = {}
+        for n in ns:
+            values = _array(f"bias_noise[{source}][{n}]", by_n[n], freq.size)
+            if np.any(values < 0):
+                raise ModelInputError(f"bias_noise[{source}][{n}] holds a negative density")
+            checked[source][n] = values
+    return checked
+
+
+def _sensitivity(value, ns):
+    """{n: {node: df/dv}} for every node in TUNING_NODES (Hz/V, signed)."""
+    checked = {}
+    for n, nodes in _by_n("sensitivity", value, ns).items():
+        if not isinstance(nodes, dict) or set(nodes) != set(TUNING_NODES):
+            raise ModelInputError(f"sensitivity[{n}] must give exactly {', '.join(TUNING_NODES)}")
+        checked[n] = {}
+        for node in TUNING_NODES:
+            slope = nodes[node]
+            if isinstance(slope, bool) or not isinstance(slope, (int, float, np.integer, np.floating)) \
+                    or not math.isfinite(slope):
+                raise ModelInputError(f"sensitivity[{n}][{node}] must be a finite number, got {slope!r}")
+            checked[n][node] = float(slope)
+    return checked
 
 
 def table(data):
@@ -180,14 +240,20 @@ def evaluate(measured):
     | isf_f0 | ring frequency of the ISF run (Hz) |
     | node_white | that node's white noise current (A²/Hz, single-sided), one value or one for each ISF sample |
     | node_flicker_corner | 1/f corner of that current (Hz), so that the density is white·(1 + corner/f) |
-    | pump_noise | pump output current noise with both pumps on (A²/Hz, single-sided) |
+    | pump_noise_slow | pump output noise with both halves on that is slow against a pulse, as a white level (A²/Hz) |
+    | pump_noise_fast | the part of it that is white far past the inverse pulse width (A²/Hz) |
+    | bias_noise_freq | rising frequencies (Hz) covering 10 kHz to 100 MHz with 16 points or more inside |
+    | bias_noise | {source: {n: ring frequency noise (Hz²/Hz, single-sided) on bias_noise_freq at N's lock point}} |
+    | sensitivity | {n: {"vc", "vfix", "vsw", "vbn": the ring's df/dv (Hz/V, signed)}} |
     | ring_power, swing | ring power (W) and differential swing R_L·I (V) at isf_f0 |
     | pushing_static_pct, pushing_ripple_pct | pushing (% per %) from the supply step and under the 50 MHz ripple |
     | fref, ns, nodes | optional: 250e6, (14, ..., 18), 10 |
 
-    A missing, unknown or garbled entry raises ModelInputError. Returns bw_min_mhz,
-    bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps, the per-N rows, notes for the bench to print,
-    and the output noise by source at the N with the largest jitter (for plot()).
+    The bench sums the nodes that one bias source drives coherently. The sources are
+    independent and add in power. A missing, unknown or garbled entry raises
+    ModelInputError. Returns bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps, the
+    per-N rows with rj by source, notes for the bench to print, and the output noise
+    by source at the N with the largest jitter (for plot()).
     """
     data = validate(measured)
     fref, temp_k = data["fref"], data["temp_c"] + 273.15
@@ -205,25 +271,33 @@ def evaluate(measured):
     duty = (data["reset_width"] + static) * fref
     pushing = jitter.worse_pushing(data["pushing_static_pct"], data["pushing_ripple_pct"])
 
+    # RANDOM JITTER BY N
     f = noise.grid()
+    sources = list(data["bias_noise"])
     per_n, worst = [], None
     for row in rows:
         f0 = row.n * fref
-        rj = 0.0
+        bias = {source: noise.loglog_resample(f, data["bias_noise_freq"], data["bias_noise"][source][row.n])
+                for source in sources}
+        chosen = None
         for loop in row.loops:
-            parts = noise.output_noise(loop, f, f0, ring, data["pump_noise"], duty, temp_k)
+            parts = noise.output_noise(loop, f, f0, ring, bias, data["pump_noise_slow"], data["pump_noise_fast"],
+                                       duty, temp_k)
             total = noise.rms_jitter(f, sum(parts.values()), f0)
-            if worst is None or total > worst[0]:
-                worst = (total, row.n, parts)
-            rj = max(rj, total)
+            if chosen is None or total > chosen[0]:
+                chosen = (total, parts)
+        rj, parts = chosen
+        if worst is None or rj > worst[0]:
+            worst = (rj, row.n, parts)
         dj = ripple_jitter(row, pushing, data["vdd"])
         per_n.append({"n": row.n, "band": row.band, "vc": row.vc, "kv": row.kv, "delta": row.delta,
                       "icode": row.icode, "bw_mhz": tuple(x / 1e6 for x in row.bandwidth),
-                      "peaking_db": row.peaking, "pm_deg": row.phase_margin, "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12})
+                      "peaking_db": row.peaking, "pm_deg": row.phase_margin, "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12,
+                      "rj_by_source_ps": {name: noise.rms_jitter(f, values, f0) * 1e12
+                                          for name, values in parts.items()}})
 
+    # NOTES
     rj_total, rj_n, parts = worst
-    f0 = rj_n * fref
-    by_source = {name: noise.rms_jitter(f, values, f0) * 1e12 for name, values in parts.items()}
     model_l = float(ring.ssb(NOISE_OFFSET))
     paper_l = float(noise.ring_equation(NOISE_OFFSET, data["isf_f0"], data["ring_power"], data["vdd"],
                                         data["swing"], temp_k))
@@ -231,6 +305,12 @@ def evaluate(measured):
              f"delta {row['delta'][0]} to {row['delta'][1]}, icode {row['icode'][0]} to {row['icode'][1]}, "
              f"f-3dB {row['bw_mhz'][0]:.2f} to {row['bw_mhz'][1]:.2f} MHz, PM {row['pm_deg']:.1f} deg, "
              f"rj {row['rj_ps']:.2f} ps, dj {row['dj_pp_ps']:.2f} ps pp" for row in per_n]
+    notes += [f"N {row['n']} rj by source (the noisier trim outcome): "
+              + ", ".join(f"{name} {value:.2f} ps" for name, value in row["rj_by_source_ps"].items())
+              + f", {row['rj_ps']:.2f} ps in all" for row in per_n]
+    notes += [f"N {n} ring sensitivity at the lock point: "
+              + ", ".join(f"{node} {data['sensitivity'][n][node] / 1e9:+.3f}" for node in TUNING_NODES) + " GHz/V"
+              for n in data["ns"]]
     notes += [
         f"ring at {data['isf_f0'] / 1e9:.3f} GHz from the ISF and device noise: "
         f"{10 * math.log10(model_l):.1f} dBc/Hz at 1 MHz, 1/f^3 corner {ring.corner() / 1e3:.0f} kHz, "
@@ -238,10 +318,12 @@ def evaluate(measured):
         f"ring by Eq. 3 of the ring-versus-LC study at {data['ring_power'] * 1e3:.2f} mW, "
         f"swing {data['swing'] * 1e3:.0f} mV: {10 * math.log10(paper_l):.1f} dBc/Hz at 1 MHz, "
         f"period jitter {noise.period_jitter(paper_l, NOISE_OFFSET, data['isf_f0']) * 1e15:.0f} fs",
-        f"rj at N {rj_n}: " + ", ".join(f"{name} {value:.2f} ps" for name, value in by_source.items())
-        + f", {rj_total * 1e12:.2f} ps in all (reference floor {noise.REFERENCE_FLOOR:.0f} dBc/Hz assumed)",
+        f"rj worst at N {rj_n}, {rj_total * 1e12:.2f} ps; bias network sources {', '.join(sources)}, "
+        f"reference floor {noise.REFERENCE_FLOOR:.0f} dBc/Hz assumed",
         f"pushing {pushing:.3f} %/% (static {data['pushing_static_pct']:.3f}, "
-        f"ripple {data['pushing_ripple_pct']:.3f}), pump on {duty * 100:.2f}% of the period",
+        f"ripple {data['pushing_ripple_pct']:.3f}), pump on {duty * 100:.2f}% of the period, "
+        f"its noise slow {data['pump_noise_slow']:.3g} A^2/Hz times duty^2 and fast "
+        f"{data['pump_noise_fast']:.3g} A^2/Hz times duty",
     ]
     return {
         "bw_min_mhz": bw_min / 1e6,
@@ -251,11 +333,12 @@ def evaluate(measured):
         "dj_pp_ps": max(row["dj_pp_ps"] for row in per_n),
         "rows": per_n,
         "notes": notes,
-        "spectrum": {"n": rj_n, "f": f, "parts": parts},
+        "spectrum": {"n": rj_n, "f": f, "parts": parts, "network": tuple(sources)},
     }
 
 
 def plot(result, path, corner):
     spectrum = result["spectrum"]
     noise.plot(path, spectrum["f"], spectrum["parts"],
-               f"{corner}, N = {spectrum['n']}: output phase noise by source (model)")
+               f"{corner}, N = {spectrum['n']}: output phase noise by source (model)",
+               network=spectrum["network"])
