@@ -65,7 +65,7 @@ OFFSET = 0.02  # V, on the ring stages' vfix and vbn after each band's tuning se
 OFFSET_RAMP = 30e-12
 OFFSET_SETTLE = 2.0  # cycles after the ramp, for the ring's swing to follow
 OFFSET_CYCLES = 1.5  # measured on the ring's own crossings, ten a cycle
-# vbn first, so the replica has the vfix segments to recover from the tails' gate charge
+# vbn first: the ring's slow answer to it then has the vfix segments to fade before the next band
 OFFSET_ORDER = (("vbn", 1), ("vbn", -1), ("vfix", 1), ("vfix", -1))
 RING_PAIRS = [(f"xvco.p{stage}", f"xvco.n{stage}") for stage in range(5)]
 OFFSET_NODES = {"vfix": "xvco.vfixr", "vbn": "xvco.vbnr"}
@@ -76,8 +76,8 @@ SWEEP_STEP = 0.01  # V, series sources on vsw and vfix for the closed sensitivit
 REVIEW_VSW_SS = 1.66e9  # Hz/V, closed, band 4 at ss, from the design review
 SLOW_FALL = 100.0  # pump noise that falls 20 dB from the loop's band to SLOW_AT counts as slow
 SLOW_AT = 1e9
-BYPASS_FALL, BYPASS_STOP = 5e-9, 65e-9
-BYPASS_FIT = (35e-9, 65e-9)  # after the injection, where only the leakage moves the nodes
+BYPASS_FALL, BYPASS_STOP = 5e-9, 27e-9
+BYPASS_FIT = (7e-9, 25e-9)  # after the injection, where the leakage ramps the nodes
 
 
 # SEGMENT FREQUENCIES
@@ -1233,22 +1233,22 @@ quit
 """
 
 
-def bypass_step(t, offset, fall=BYPASS_FALL, fit=BYPASS_FIT):
-    """Step of an offset (V) where the bypass opens, and the offset before it.
+def bypass_step(t, node, fall=BYPASS_FALL, fit=BYPASS_FIT):
+    """Step of a node (V) where the bypass opens, and its level before.
 
-    The offset after the injection is fitted to a line over fit, which the
-    leakage drifts along, and taken back to the fall time.
+    The node after the injection is fitted to a line over fit, which the
+    leakage ramps it along, and taken back to the fall time.
     """
-    t, offset = np.asarray(t, dtype=float), np.asarray(offset, dtype=float)
-    if t.ndim != 1 or t.shape != offset.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(offset))) \
+    t, node = np.asarray(t, dtype=float), np.asarray(node, dtype=float)
+    if t.ndim != 1 or t.shape != node.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(node))) \
             or np.any(np.diff(t) <= 0):
         raise MeasureError("the bypass run's waveform is garbled")
     before = (t >= 0.2 * fall) & (t <= 0.9 * fall)
     after = (t >= fit[0]) & (t <= fit[1])
     if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 10 or t[-1] < fit[1] * (1 - 1e-6):
         raise MeasureError(f"the bypass run from {t[0]:.3g} to {t[-1]:.3g} s does not cover its windows")
-    slope, start = np.polyfit(t[after] - fall, offset[after], 1)
-    held = float(np.mean(offset[before]))
+    slope, start = np.polyfit(t[after] - fall, node[after], 1)
+    held = float(np.mean(node[before]))
     return float(start - held), held
 
 
@@ -1271,8 +1271,8 @@ def corner_tau(freq, response):
 def bypass_offsets(c, folder, vc):
     """Bypass figures in volts and seconds, from one deck at vc.
 
-    Returns the step of vfixf - vfix and vswf - vsw where the bypass opens,
-    their offsets with the bypass open (low) and closed (high), the time
+    Returns the steps of vfixf and vswf where the bypass opens, the offsets
+    vfixf - vfix and vswf - vsw with the bypass open (low) and closed (high), the time
     constant of vfix's low-pass with its load, and the densities of PROBED
     (V^2/Hz at 100 kHz and 1 MHz) before the low-pass.
     """
@@ -1288,8 +1288,8 @@ def bypass_offsets(c, folder, vc):
     fix_low, fix_cell, sw_low, sw_cell = point[0, 1::2]
     if response.shape[1] != 3:
         raise MeasureError(f"bypass_fix.dat has {response.shape[1]} columns, 3 expected")
-    step_fix, held_fix = bypass_step(t, fixf - fix)
-    step_sw, held_sw = bypass_step(t, swf - sw)
+    step_fix, _ = bypass_step(t, fixf)
+    step_sw, _ = bypass_step(t, swf)
     densities = {}
     for node in PROBED:
         points, density = read_spectrum(folder / f"bypass_{node}_noise.dat", least=2)
@@ -1300,7 +1300,7 @@ def bypass_offsets(c, folder, vc):
         "densities": densities,
         "step": {"vfix": step_fix, "vsw": step_sw},
         "open": {"vfix": float(fix_low - fix_cell), "vsw": float(sw_low - sw_cell)},
-        "closed": {"vfix": held_fix, "vsw": held_sw},
+        "closed": {"vfix": float(fixf[0] - fix[0]), "vsw": float(swf[0] - sw[0])},
         "tau": corner_tau(response[:, 0], response[:, 1] + 1j * response[:, 2]),
     }
 
@@ -1754,8 +1754,8 @@ def print_bias(c, opens, locks, bias, bypass, effect):
         found = bias[n]
         total = found["total"]
         at = [int(np.argmin(np.abs(np.log(found["freq"] / point)))) for point in (1e5, 1e6)]
-        shares = ", ".join(f"{group} {100 * found['groups'][group][k] / total[k]:.1f}%"
-                           for group in ("bias", "replica", "ring", "bench") for k in at)
+        shares = ", ".join(f"{group} " + " and ".join(f"{100 * found['groups'][group][k] / total[k]:.1f}" for k in at)
+                           + "%" for group in ("bias", "replica", "ring", "bench"))
         print(f"# N = {n}: band {band}, vc {vc:.4f} V; df/dvc {slope / 1e9:+.3f}, closed df/dvsw "
               f"{found['closed']['vsw'] / 1e9:+.3f} GHz/V{review} (|{found['ac_vsw'] / 1e9:.3f}| from the noise run "
               f"at {found['freq'][0]:g} Hz), closed df/dvfix {found['closed']['vfix'] / 1e9:+.3f} GHz/V")
@@ -1765,12 +1765,12 @@ def print_bias(c, opens, locks, bias, bypass, effect):
     print("# bias cell outputs before the low-pass: " + ", ".join(
         f"{node} {1e9 * np.sqrt(densities[node][0]):.1f} and {1e9 * np.sqrt(densities[node][1]):.1f} nV/rtHz"
         for node in PROBED) + " at 100 kHz and 1 MHz")
-    print(f"# bypass opening: vfixf - vfix steps {1e6 * bypass['step']['vfix']:+.1f} uV, vswf - vsw "
-          f"{1e6 * bypass['step']['vsw']:+.1f} uV; leakage offsets {1e3 * bypass['closed']['vfix']:+.3f} and "
+    print(f"# bypass opening: vfixf steps {1e6 * bypass['step']['vfix']:+.2f} uV, vswf "
+          f"{1e6 * bypass['step']['vsw']:+.2f} uV; leakage offsets {1e3 * bypass['closed']['vfix']:+.3f} and "
           f"{1e3 * bypass['closed']['vsw']:+.3f} mV closed, {1e3 * bypass['open']['vfix']:+.3f} and "
           f"{1e3 * bypass['open']['vsw']:+.3f} mV open; bias_tau_s {effect['bias_tau_s'] * 1e6:.2f} us")
-    print("# bias_step_hz " + ", ".join(f"{effect['bias_step_hz'][n] / 1e6:+.3f}" for n in locks) +
-          " MHz and bias_drift_hz " + ", ".join(f"{effect['bias_drift_hz'][n] / 1e6:+.2f}" for n in locks) +
+    print("# bias_step_hz " + ", ".join(f"{effect['bias_step_hz'][n] / 1e3:+.1f}" for n in locks) +
+          " kHz and bias_drift_hz " + ", ".join(f"{effect['bias_drift_hz'][n] / 1e6:+.2f}" for n in locks) +
           f" MHz at N = {', '.join(map(str, locks))}, from the closed sensitivities")
 
 

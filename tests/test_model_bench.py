@@ -652,27 +652,27 @@ def test_pump_split_refuses_a_short_or_garbled_spectrum():
 
 # BYPASS
 
-def bypass_wave(step, held=1e-4, drift=2e-3 / 1e-6):
-    t = np.linspace(0, model.BYPASS_STOP, 651)
+def bypass_wave(step, level=0.2134, ramp=2e-6 / 1e-9):
+    t = np.linspace(0, model.BYPASS_STOP, 271)
     after = t > model.BYPASS_FALL
-    offset = np.where(after, held + step + drift * (t - model.BYPASS_FALL), held)
-    ring = after & (t < model.BYPASS_FALL + 10e-9)
-    offset[ring] += 3 * step * np.sin(2 * np.pi * (t[ring] - model.BYPASS_FALL) / 5e-9)
-    return t, offset
+    node = np.where(after, level + step + ramp * (t - model.BYPASS_FALL), level)
+    ring = after & (t < model.BYPASS_FALL + 1.5e-9)
+    node[ring] += 3 * step * np.sin(2 * np.pi * (t[ring] - model.BYPASS_FALL) / 0.5e-9)
+    return t, node
 
 
-@pytest.mark.parametrize("step", [60e-6, -25e-6])
-def test_bypass_step_through_the_drift(step):
-    t, offset = bypass_wave(step)
-    found, held = model.bypass_step(t, offset)
+@pytest.mark.parametrize("step", [2.3e-6, -1.7e-6])
+def test_bypass_step_through_the_ramp(step):
+    t, node = bypass_wave(step)
+    found, held = model.bypass_step(t, node)
     assert found == pytest.approx(step, rel=1e-3)
-    assert held == pytest.approx(1e-4)
+    assert held == pytest.approx(0.2134)
 
 
 def test_bypass_step_refuses_a_short_or_garbled_run():
-    t, offset = bypass_wave(60e-6)
+    t, offset = bypass_wave(2.3e-6)
     with pytest.raises(model.MeasureError):
-        model.bypass_step(t[t < 40e-9], offset[t < 40e-9])
+        model.bypass_step(t[t < 20e-9], offset[t < 20e-9])
     offset[100] = np.nan
     with pytest.raises(model.MeasureError):
         model.bypass_step(t, offset)
