@@ -7,12 +7,15 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Band table | codes 0, 1, 2, 4, 8 and 15 at tap 0 and at tap 7, one transient for each tap with the code stepped. The other codes follow from 1/f being linear in each bit's capacitance, and code 15 must land within 2% of its prediction | band search and trim |
 | Local Kv | each band that N = 14 to 18 pick, in the middle of the window. A quadratic through the two taps and this point gives the slope at the lock vc | loop gain |
 | Pump | charge of one short UP-only and one DN-only pulse at the lowest and highest code the trim picks | Iu and the up to down ratio |
-| Pump noise | .noise of pump and bias with both halves on, as the white level of equal power from 10 kHz to 10 MHz | pump noise |
+| Pump noise | .noise of pump and bias with both halves on and every device's share. The bias cell's devices, Nib, Rgf and any device whose share falls 20 dB from the loop's band to 1 GHz are slow, the rest fast, each given as the white level of equal power from 10 kHz to 10 MHz | pump noise, slow with the duty squared, fast with the duty |
 | PFD reset | time UP and DN are both high for coincident edges, with the pump as load | pump duty in lock |
 | Filter | AC impedance at vctl of the lf cell, fitted to R, C1 and C2 | loop |
 | Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in two runs of opposite sign, read from the output's edges | dj |
 | ISF | 20 kicks of 5 fC on one ring node in one transient, 125 steps a cycle, at the lock point of N = 14. A kick moves a crossing by about its charge over the tail current, so the figure follows the tail rather than the node's capacitance (100 fF more on the node moved it by 0.2%) | ring noise |
 | Node noise | .noise of one stage held at eight snapshots of the balanced cycle, output current into the kicked node | ring noise |
+| Ring sensitivities | after each band's tuning segment, four segments in the same transient with 20 mV on the ring stages' vbn and then on their vfix, each way, ramped over 30 ps and held 3.5 cycles. The stages take vfix from vfixf and vbn from a buffered copy of the replica's vbn through series sources in a copy of the vco level, so the replica keeps its own inputs. The frequency is read on the ring's own crossings (ten a cycle, no output lag), and df/dvfix and df/dvbn (open, in the middle of the window) are solved together on the voltages that the stages saw, by central differences. df/dvc is the local Kv at the lock vc | bias noise weights and the model's sensitivities |
+| Bias network noise | .noise at each N's lock vc of the bias cell, the low-pass with the bypass open, the replica and five static ring stages whose inputs are held at the balanced common mode. vdd and vc are ideal. The output is S_vfix·v(vfixf) + S_vbn·v(vbn) with every device's share, so a source that reaches both nodes adds coherently. The bias cell's and the low-pass's devices give "bias", the replica's give "replica", and the ring stages' own are left out (the ISF counts them). A nested sweep of series sources on vsw and vfix gives the closed df/dvsw and df/dvfix | bias noise by source |
+| Bias bypass | the same cells at the lock vc of N = 14: operating points with the bypass open and closed, the AC response of vfixf for the time constant, noise of vfix and vsw before the low-pass, and a 27 ns transient in which byp falls | bias_step_hz, bias_drift_hz, bias_tau_s, printed for the lock-time model |
 | Preset path | bias and filter cells with the ring's vc gates as load, the precharge from tap 2 to tap 6, fitted to a second-order response with a slew limit | lock time |
 | Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 at four divider start phases each, from reset release to lock (design note "Logic bench") | lock_us |
 
@@ -29,8 +32,61 @@ The model bench measures the blocks at one corner and hands the results to the p
 - **Name of the bench.** benches/model.py shares its name with the model package. The bench puts the project root first on the path, and its tests load it by file path.
 - **Stalls at ff.** Below 0 °C nearly every ring run stalled with "timestep too small" at 2 to 3 ps, and a stall late in a run cost up to a minute. The bench starts at 1.5 ps there, and any run that still stalls lowers the step for the runs after it.
 - **Pump noise as one number.** The model takes the pump's noise with both halves on as one density. The largest density in the jitter band, which is flicker at 10 kHz, gave 13 ps of rj at tt with the pump of the time (48 pA/√Hz white, nearly all from the source half). The bench now gives the white level of equal power from 10 kHz to 10 MHz, about the loop's band, which is 25 pA/√Hz at tt with the current pump.
+- **A vbn offset through a plain series source moved the replica's vbn.** The tails' gates took their charge from the replica's output node, so the stages saw 12 to 14 mV of a 20 mV step, and the replica needed about 2 ns to restore its node. df/dvbn then read -2.09 GHz/V after 3 cycles and -3.48 after 15 at band 2 (ss). The offset now rides on a buffered copy of vbn, so the replica keeps its node. With both offsets at 0 the copy moves the first band of a run by 0.02%, because the replica's vbn no longer carries the tails' gates.
+- **The ring's answer to vbn is slow.** With an exact vbn step the frequency settles within 0.1% in about three cycles and then keeps moving for tens of nanoseconds. The floating nodes behind the band bank's off switches follow the ring's common mode through their leakage (at ss they rose from 2 to 30 mV over 10 ns after a vbn step). At band 2 (ss), held 3.5, 18 and 64 cycles, df/dvbn reads -3.10, -3.54 and -4.04 GHz/V, and one step held 25 ns gives about -4.9 on its own side. df/dvfix moves less (-10.02, -10.17 and -10.37 GHz/V). At ss the slow state follows anything below some tens of MHz, which covers the loop's band, so the held figures are the ones the noise sees. The bench still takes the 3.5-cycle figures, because 15 ns holds on four bands would add about 650 s of CPU at ss.
+- **Offsets moved the next band's tuning point.** The slow state also carries over a band change. Band 2's and band 4's mid-window frequencies, which now follow band 1's and band 3's offset segments, moved by -0.08% and -0.06%, which moves the local Kv at N = 14 from 3.308 to 3.321 GHz/V. Moving the offsets behind every band's segment would cost a band change and its settling for each band.
+- **The ring starts balanced.** Every stage's differential output is exactly zero at the operating point, so the crossing reader counts only after the start-up.
+- **Noise summaries.** With a points-per-summary argument ngspice writes a vector for each device and one for each of its generators, named after the device (two generators share the name id), and `setplot previous` reaches the spectrum after each run. The reader keeps the devices, refuses a file whose devices do not add up to the total, and puts every device in a group or raises.
+- **Every analysis redoes the operating point.** The bias cell's operating point takes about 0.6 s, so two three-point sweeps cost as much as the noise run. One nested sweep of nine points costs one operating point.
 
 ## Results
+
+Model bench at ss, block simulations on transistors (schematic) and figures from the model. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. The bias network's noise comes from .noise at each N's lock point, read out through the ring's open sensitivities in the middle of the band's window, not at the lock vc.
+
+| N | 14 | 15 | 16 | 17 | 18 |
+|---|---|---|---|---|---|
+| Band, lock vc (V) | 4, 0.187 | 3, 0.204 | 2, 0.233 | 2, 0.169 | 1, 0.220 |
+| df/dvc, local Kv (GHz/V) | -3.32 | -3.55 | -3.91 | -3.87 | -4.29 |
+| df/dvfix open, band's mid-window (GHz/V) | -8.80 | -9.36 | -10.02 | -10.02 | -10.69 |
+| df/dvbn open, band's mid-window (GHz/V) | -3.01 | -2.97 | -3.10 | -3.10 | -2.89 |
+| df/dvsw closed, nested sweep (GHz/V) | +1.55 | +1.49 | +1.49 | +1.63 | +1.42 |
+| df/dvfix closed (GHz/V) | -7.67 | -8.24 | -8.85 | -8.88 | -9.61 |
+| rj ring (ps) | 3.56 | 3.56 | 3.52 | 3.40 | 3.44 |
+| rj bias cell and low-pass (ps) | 0.32 | 0.32 | 0.31 | 0.27 | 0.28 |
+| rj replica (ps) | 1.19 | 1.07 | 0.99 | 0.97 | 0.80 |
+| rj pump (ps) | 0.49 | 0.49 | 0.49 | 0.43 | 0.46 |
+| rj filter resistor (ps) | 0.93 | 0.93 | 0.94 | 0.84 | 0.89 |
+| rj reference (ps) | 0.09 | 0.09 | 0.09 | 0.09 | 0.09 |
+| rj in all (ps) | 3.91 | 3.88 | 3.82 | 3.67 | 3.69 |
+
+rj_ps is 3.91 ps against the 4 ps row, as before this change. The bias network's new terms are nearly balanced by the pump, whose slow part now enters with the duty squared (1.52 ps of pump at N = 14 before, 0.49 now). The replica's own noise is the larger new term, because nothing filters vbn. With the 15 ns figures of the slow-state bullet as weights (a scratch copy of the bench at ss), the replica's share at N = 14 grows from 1.19 to 1.52 ps and rj_ps reads 4.02 ps, so the row is missed once the slow state is counted.
+
+| Figure at ss | Value |
+|---|---|
+| vfix and vsw before the low-pass, 100 kHz and 1 MHz | 168.6 and 139.6 nV/√Hz, 65.6 and 59.6 nV/√Hz (design review: 130 to 175 on vfix) |
+| Bias network noise at the ring, N = 14, 100 kHz and 1 MHz | 292 and 45 Hz/√Hz, 91% and 30% from the bias cell and low-pass, 4% and 68% from the replica |
+| Static ring stages' own share, left out | 4.6% and 2.0% |
+| Closed df/dvsw at N = 14 | +1.55 GHz/V (design review: +1.66 at band 4) |
+| Pump noise, icode 21, white level of equal power | 3.73e-22 A²/Hz, slow 3.43e-22 (91.9%), fast 2.92e-23 (7.8%) |
+| Bypass opening, step on vfixf and vswf | -1.75 and +2.25 µV, so bias_step_hz is +17 to +20 kHz |
+| vfixf - vfix with the bypass open and closed | +15.26 and +0.11 mV, so bias_drift_hz is -117 to -146 MHz |
+| bias_tau_s, vfixf with its load | 7.91 µs |
+
+The drift is the ring's gate leakage on vfixf, about 48 nA at ss from some 21000 fins of load and capacitor gates, flowing through Rfx (a scratch run with the ring's gates fed from a copy of vfixf lost the offset). Once the bypass opens, the ring slows by 3.3% of its frequency over 7.9 µs, about 15 MHz/µs at first, and the tuning runs, whose operating point already holds the offset, describe only the end of that drift. The lock-time model will take it from bias_step_hz, bias_drift_hz and bias_tau_s.
+
+With the low-pass taken out in scratch copies at ss, rj_ps moves to 6.73 ps with bias_lpf's resistors at 1 mΩ and its capacitors kept, because the 20 pF on the bias cell's outputs still makes a pole below 1 MHz with the cell's output resistance (vfix falls to 68 nV/√Hz at 1 MHz). With the capacitors at 1 aF as well, rj_ps is 14.32 ps, with 11.9 to 13.8 ps from the bias cell (12.9 ps at N = 14, where the design review found 12.8 ps from vfix alone).
+
+How exact the sensitivities are:
+
+- The two readings of each nominal segment, the output's edges and the ring's own crossings, agree within 0.03%.
+- The stages saw 36.6 mV on vfix (the ring's gate charge shares onto Cfx) and 40.5 mV on vbn, and each pair of differences is solved together on those voltages.
+- The one-sided slopes differ from the central ones by ±4 to 7% on vfix and ±9 to 16% on vbn, from the curve's bend and the slow state's drift between segments. The central differences remove the bend to second order in the 20 mV step.
+- The local Kv comes from points 0.1 V apart, each read five cycles after a code change. Its third-order term is 25 times that of the 20 mV offsets, and the slow state moves its points by up to 0.08% (the bullet above).
+- Against the slow state the fast figures are 3% low on vfix and 20 to 30% low on vbn (15 ns holds at bands 1 to 4: -11.13, -10.37, -9.68 and -9.06 GHz/V on vfix, -4.13, -4.04, -3.90 and -3.75 on vbn), and a longer hold reads higher still.
+
+CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too.
+
+### Before the bias network was counted
 
 Model figures from block simulations on transistors (schematic), product filter, from the last run at each corner on a shared host.
 
