@@ -1354,12 +1354,16 @@ PUMP_SLOW = (("xbias",), ("xcp", "nib"), ("xcp", "rgf"))
 
 
 def split_pump(freq, parts, band=PUMP_BAND, slow_at=SLOW_AT, fall=SLOW_FALL, named=PUMP_SLOW):
-    """Pump output noise power (A^2/Hz on freq) split into slow and fast devices, and the slow devices' names."""
+    """Pump output noise power (A^2/Hz on freq) split into slow and fast devices.
+
+    Also returns the slow devices' names and those of the named devices whose
+    share does not fall by fall, which a missing gate filter would show.
+    """
     freq = np.asarray(freq, dtype=float)
     if not parts or not freq[0] <= band[0] < band[1] <= slow_at <= freq[-1]:
         raise MeasureError(f"the pump's spectrum from {freq[0]:g} to {freq[-1]:g} Hz cannot be split at "
                            f"{slow_at:g} Hz")
-    slow, fast, names = np.zeros(freq.size), np.zeros(freq.size), []
+    slow, fast, names, flat = np.zeros(freq.size), np.zeros(freq.size), [], []
     for device, density in parts.items():
         power = np.asarray(density, dtype=float) ** 2
         if power.shape != freq.shape or not np.all(np.isfinite(power)):
@@ -1367,12 +1371,15 @@ def split_pump(freq, parts, band=PUMP_BAND, slow_at=SLOW_AT, fall=SLOW_FALL, nam
         path = device_path(device)
         inside = equivalent_white(freq, np.maximum(power, 1e-300), band)
         far = np.exp(np.interp(np.log(slow_at), np.log(freq), np.log(np.maximum(power, 1e-300))))
-        if any(path[:len(prefix)] == prefix for prefix in named) or inside >= fall * far:
+        by_name = any(path[:len(prefix)] == prefix for prefix in named)
+        if by_name and inside < fall * far:
+            flat.append(device)
+        if by_name or inside >= fall * far:
             slow += power
             names.append(device)
         else:
             fast += power
-    return slow, fast, names
+    return slow, fast, names, flat
 
 
 def measure_pump_noise(c, folder, vctl, icode):
@@ -1384,8 +1391,9 @@ def measure_pump_noise(c, folder, vctl, icode):
     spice.run(pump_noise_deck(c, vctl, icode), "pump_noise", folder, allow=OP_WARNINGS)
     freq, total, parts, _ = read_noise_parts(folder / "pump_noise.raw")
     psd = total ** 2
-    slow, fast, names = split_pump(freq, parts)
-    return {"white": equivalent_white(freq, psd, PUMP_BAND),
+    slow, fast, names, flat = split_pump(freq, parts)
+    share = sum(equivalent_white(freq, np.maximum(parts[device] ** 2, 1e-300), PUMP_BAND) for device in flat)
+    return {"white": equivalent_white(freq, psd, PUMP_BAND), "flat": flat, "flat_share": share,
             "ends": tuple(np.interp(np.log(PUMP_BAND), np.log(freq), psd)),
             "slow": equivalent_white(freq, np.maximum(slow, 1e-300), PUMP_BAND),
             "fast": equivalent_white(freq, np.maximum(fast, 1e-300), PUMP_BAND), "slow_devices": names}
@@ -1689,7 +1697,9 @@ def main():
     print(f"# pump noise split: slow {pump['slow']:.3g} A^2/Hz ({100 * pump['slow'] / pump['white']:.1f}% of the "
           f"whole, enters with duty squared), fast {pump['fast']:.3g} ({100 * pump['fast'] / pump['white']:.1f}%, "
           f"enters with duty); slow devices outside the bias cell: "
-          f"{', '.join(d for d in pump['slow_devices'] if device_path(d)[0] != 'xbias') or 'none'}")
+          f"{', '.join(d for d in pump['slow_devices'] if device_path(d)[0] != 'xbias') or 'none'}; slow by name "
+          f"but not 20 dB down at {SLOW_AT:g} Hz: {len(pump['flat'])} devices, "
+          f"{100 * pump['flat_share'] / pump['white']:.1f}% of the whole")
     print(f"# filter from its AC impedance: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     worse, kind = worst_pushing(static_pct, ripple_pct)
     print(f"# pushing at 4 GHz: static {static_pct:+.4f} %/% ({f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at "

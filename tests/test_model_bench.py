@@ -624,8 +624,9 @@ def test_pump_split_by_name_and_by_fall():
     filtered = 1e-11 / np.sqrt(1 + (freq / 2e6) ** 2)  # behind a 2 MHz pole
     flicker = 1e-11 * np.sqrt(1 + 1e6 / freq)  # the switch's own, white above 1 MHz
     parts = {"n.xcp.nsk0": filtered, "n.xcp.nwn1": flicker, "n.xbias.npdf": flicker, "r.xcp.rgf": flicker}
-    slow, fast, names = model.split_pump(freq, parts)
+    slow, fast, names, flat = model.split_pump(freq, parts)
     assert set(names) == {"n.xcp.nsk0", "n.xbias.npdf", "r.xcp.rgf"}
+    assert set(flat) == {"n.xbias.npdf", "r.xcp.rgf"}  # slow by name, yet not band-limited
     assert slow == pytest.approx(filtered ** 2 + 2 * flicker ** 2)
     assert fast == pytest.approx(flicker ** 2)
 
@@ -633,8 +634,8 @@ def test_pump_split_by_name_and_by_fall():
 def test_pump_split_keeps_a_gentle_fall_fast():
     freq = np.logspace(3, 10, 36)
     gentle = 1e-11 / np.sqrt(1 + (freq / 2e8) ** 2)  # 14 dB down at 1 GHz
-    slow, fast, names = model.split_pump(freq, {"n.xcp.nsg5": gentle})
-    assert names == [] and fast == pytest.approx(gentle ** 2) and not slow.any()
+    slow, fast, names, flat = model.split_pump(freq, {"n.xcp.nsg5": gentle})
+    assert names == [] and flat == [] and fast == pytest.approx(gentle ** 2) and not slow.any()
 
 
 def test_pump_split_refuses_a_short_or_garbled_spectrum():
