@@ -702,3 +702,51 @@ def test_bypass_effect_in_hertz():
     assert found["bias_tau_s"] == 7.9e-6
     with pytest.raises(model.MeasureError):
         model.bypass_effect(volts, {14: {"vfix": -7.7e9}})
+
+
+def test_ring_crossings_both_ways_after_the_start():
+    t = np.linspace(0, 2e-9, 20001)
+    pairs = [(0.5 + 0.1 * np.sin(2 * np.pi * 4e9 * t - k * np.pi / 5), 0.5 + 0.0 * t) for k in range(5)]
+    found = model.ring_crossings(t, pairs, after=0.5e-9)
+    assert found.min() > 0.5e-9 and np.all(np.diff(found) > 0)
+    assert found.size == pytest.approx(10 * 4e9 * 1.5e-9, abs=2)
+    assert model.crossing_frequency(found, [(0.6e-9, 1.9e-9)]) == pytest.approx([4e9], rel=1e-4)
+
+
+def test_offset_includes_write_the_offset_copy(tmp_path, monkeypatch):
+    import spice
+
+    level = tmp_path / "vco.sp"
+    level.write_text(VCO)
+    monkeypatch.setattr(spice, "includes", lambda: f".include {tmp_path / 'header.spice'}\n.include {level}")
+    changes = [(2e-9, None, 0), (3e-9, "vbn", 1), (4e-9, "vbn", -1), (5e-9, "vfix", 1), (6e-9, "vfix", -1)]
+    text = model.offset_includes(tmp_path, "run", changes)
+    assert f".include {tmp_path / 'offset_vco_run.sp'}" in text and f".include {level}" not in text
+    copy = (tmp_path / "offset_vco_run.sp").read_text()
+    fix = next(line for line in copy.splitlines() if line.startswith("Vofx"))
+    tail = next(line for line in copy.splitlines() if line.startswith("Vobn"))
+    assert "4.985000e-09 0" in fix and "5.015000e-09 0.02" in fix and "6.015000e-09 -0.02" in fix
+    assert "3.015000e-09 0.02" in tail and "4.015000e-09 -0.02" in tail and "5.015000e-09 0" in tail
+    monkeypatch.setattr(spice, "includes", lambda: f".include {tmp_path / 'header.spice'}")
+    with pytest.raises(model.MeasureError):
+        model.offset_includes(tmp_path, "run", changes)
+
+
+def test_lock_gain_is_the_signed_local_slope():
+    import json
+
+    from model import trim
+
+    data = json.loads((CASES / "model_inputs_ss.json").read_text())
+    fast, slow = data["band_f_tap0"], data["band_f_tap7"]
+    tuning = {band: ([0.12, 0.22, 0.32], [fast[band], 0.51 * (fast[band] + slow[band]), slow[band]])
+              for band in range(16)}
+    bands = trim.Bands(np.array(data["band_f_tap0"]), np.array(data["band_f_tap7"]), data["tap_vc"][0],
+                       data["tap_vc"][-1])
+    band, vc, slope = model.lock_gain(bands, tuning, 14)
+    expected = model.local_gain(list(zip(*tuning[band])), 14 * model.FREF)
+    assert (vc, slope) == pytest.approx(expected) and slope < 0
+    assert model.lock_point(bands, tuning, 14) == (band, vc)
+    del tuning[band]
+    with pytest.raises(model.MeasureError):
+        model.lock_gain(bands, tuning, 14)
