@@ -84,7 +84,7 @@ How exact the sensitivities are:
 - The local Kv comes from points 0.1 V apart, each read five cycles after a code change. Its third-order term is 25 times that of the 20 mV offsets, and the slow state moves its points by up to 0.08% (the bullet above).
 - Against the slow state the fast figures are 3% low on vfix and 20 to 30% low on vbn (15 ns holds at bands 1 to 4: -11.13, -10.37, -9.68 and -9.06 GHz/V on vfix, -4.13, -4.04, -3.90 and -3.75 on vbn), and a longer hold reads higher still.
 
-CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too.
+CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too. In a scratch copy with the planted replica fault (the replica's fixed load gate on vss) at ss, dj_pp_ps read 3.22 ps (static pushing -0.066 %/%), so that run did not stop at the dj check and ran the whole bench (rj_ps 2.67 ps). The pushing runs do not use the offset copy.
 
 ### Before the bias network was counted
 
