@@ -718,8 +718,12 @@ def measure_preset(c, folder):
 
 # LOCK TIME
 
-def lock_parameters(c, measured, preset):
-    """The measurements in the layout of the logic bench's parameter sets."""
+def lock_parameters(c, measured, preset, bypass):
+    """The measurements in the layout of the logic bench's parameter sets.
+
+    bypass is bypass_effect()'s result. The loop model takes one step and one
+    drift for every N, so each is the largest in size over the ratios.
+    """
     tuning = {str(band): [list(map(float, vcs)), list(map(float, freqs))]
               for band, (vcs, freqs) in measured["band_tuning"].items()}
     return {
@@ -731,6 +735,9 @@ def lock_parameters(c, measured, preset):
         "iu": float(measured["iu"]), "up_to_down": float(measured["up_to_down"]),
         "r": measured["r"], "c1": measured["c1"], "c2": measured["c2"], "reset_width": measured["reset_width"],
         "preset_slew": preset[0], "preset_natural": preset[1], "preset_damping": preset[2],
+        "bias_step_hz": float(max(bypass["bias_step_hz"].values(), key=abs)),
+        "bias_drift_hz": float(max(bypass["bias_drift_hz"].values(), key=abs)),
+        "bias_tau_s": float(bypass["bias_tau_s"]),
     }
 
 
@@ -1730,7 +1737,7 @@ def main():
     # LOCK TIME
     print(f"# preset path from its run: slew {preset[0] / 1e6:.3f} V/us, natural frequency "
           f"{preset[1] / 2e6 / np.pi:.2f} MHz, damping {preset[2]:.3f}, fit within {1e3 * preset[3]:.2f} mV rms")
-    rows = timed("lock time", lock_times, folder, lock_parameters(c, measured, preset))
+    rows = timed("lock time", lock_times, folder, lock_parameters(c, measured, preset, effect))
     print(f"# lock time: controller RTL in Icarus closed around the model with this run's parameters, from reset "
           f"release to the lock output, {len(rows)} cases over N = 14 to 18 and the divider's start phase")
     for name, value, locked, passed, entry in rows:

@@ -349,8 +349,11 @@ def test_lock_parameters_load_as_a_parameter_set():
     data = json.loads((CASES / "model_inputs_ss.json").read_text())
     data["band_tuning"] = {int(band): points for band, points in data["band_tuning"].items()}
     corner = {"name": "ss", "vdd": 0.665}
-    params = analog.parameters(json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3)))))
+    bypass = {"bias_step_hz": {14: 2e4, 18: -3e4}, "bias_drift_hz": {14: -4e7, 18: -3e7}, "bias_tau_s": 8e-6}
+    params = analog.parameters(json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3),
+                                                                           bypass))))
     assert params.preset_slew == 1.8e6 and params.corner == "ss"
+    assert (params.bias_step, params.bias_drift, params.bias_tau) == (-3e4, -4e7, 8e-6)
     assert params.tuning[2][1][0] == pytest.approx(data["band_tuning"][2][1][0])
 
 
