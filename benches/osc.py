@@ -209,10 +209,11 @@ STARTS = [("reference", "source"), ("reference", "gmin"), ("ring", "source"), ("
 _REFERENCE = {}
 
 
-def control_bits(band, psel=PSEL):
+def control_bits(band, psel=PSEL, bypass=0):
     """Logic level of every control net for one band."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"psel{k}": (psel >> k) & 1 for k in range(3)})
+    bits["byp"] = bypass
     return bits
 
 
@@ -227,7 +228,7 @@ def control_nodes(net, nodes):
     return found
 
 
-def point_nodeset(reference, band, vsg, vdd):
+def point_nodeset(reference, band, vsg, vdd, bypass=0):
     """.nodeset line for one band and VSG from the node voltages of a reference operating point.
 
     reference is (band, nodes) at the same VDD. Each control net and its
@@ -244,7 +245,7 @@ def point_nodeset(reference, band, vsg, vdd):
             raise MeasureError(f"the reference operating point holds no node {net}")
         levels.setdefault(bit, found)
     nodes = dict(nodes)
-    for net, bit in control_bits(band).items():
+    for net, bit in control_bits(band, bypass=bypass).items():
         if bit not in levels:
             raise MeasureError(f"the reference holds no control net at level {bit}")
         for pattern, value in levels[bit].items():
@@ -294,14 +295,21 @@ def bus(name, width, value):
 TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(STAGES)]
 
 
-def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran", stepping="source"):
+def deck(c, band, vsg, step, stop, data, vdd_scale=1.0, guess="", analysis="tran", stepping="source",
+         bypass=0, offsets=None):
+    """offsets (vsw, vfix) in V put sources between the bias cell's outputs and the vco's bias ports."""
     vdd = c["vdd"] * vdd_scale
-    if analysis == "op":
-        control = "op\nprint all\nquit"
+    if offsets:
+        ports = "vswo vfixo"
+        shifts = f"Vswo vswo vsw {offsets[0]:.6f}\nVfixo vfixo vfix {offsets[1]:.6f}\n"
     else:
-        control = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
-                   f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
-                   f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
+        ports, shifts = "vsw vfix", ""
+    if analysis == "op":
+        commands = "op\nprint all\nquit"
+    else:
+        commands = (f"save v(ck_out) v(vdd) {' '.join(TAILS)}\n"
+                    f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\n"
+                    f"wrdata {data} v(ck_out) v(vdd) {' '.join(TAILS)}\nquit")
     return f"""oscillator, band {band}, VSG {vsg:.4f} V, VDD {vdd:.4f} V
 {spice.includes()}
 
@@ -322,8 +330,8 @@ Bvc vc_drv 0 V=v(vdd)-{vsg:.5f}
 Rvc vc_drv vc 1k
 
 * OSCILLATOR
-Xvco vc b0 b1 b2 b3 vsw vfix byp ck_out div vdd 0 vco
-{control('byp', 0)}
+Xvco vc b0 b1 b2 b3 {ports} byp ck_out div vdd 0 vco
+{shifts}{control('byp', bypass)}
 * FORWARDING DRIVER INPUT
 Nfwdp fwd ck_out vddl vddl pmos_lvt l=20n nfin=24
 Nfwdn fwd ck_out 0 0 nmos_lvt l=20n nfin=24
@@ -338,14 +346,14 @@ Cdvo dvo 0 {{cwire}}
 * START-UP KICK
 {ring_kick('xvco.')}{guess or ring_nodeset('xvco.', vdd)}{OPTIONS}{STEPPING[stepping]}
 .control
-{control}
+{commands}
 .endc
 .end
 """
 
 
 def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.0,
-              settle=SETTLE, cycles=MEASURE, step=None):
+              settle=SETTLE, cycles=MEASURE, step=None, bypass=0, offsets=None):
     """Frequency (Hz), ring power (W) and the step used (s) at one band and VSG.
 
     predicted (Hz) sets the run length, and the step unless step is given.
@@ -361,9 +369,10 @@ def run_point(c, folder, name, band, vsg, predicted, margin=MARGIN, vdd_scale=1.
     for _ in range(ATTEMPTS):
         guess_name, stepping = start
         reference = reference_point(c, folder, c["vdd"] * vdd_scale) if guess_name == "reference" else None
-        guess = point_nodeset(reference, band, vsg, c["vdd"] * vdd_scale) if reference else ""
+        guess = point_nodeset(reference, band, vsg, c["vdd"] * vdd_scale, bypass) if reference else ""
         try:
-            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale, guess, stepping=stepping),
+            spice.run(deck(c, band, vsg, step, stop, f"{name}.dat", vdd_scale, guess, stepping=stepping,
+                           bypass=bypass, offsets=offsets),
                       name, folder, allow=OP_WARNINGS)
         except spice.SimError as error:
             text = str(error).lower()
