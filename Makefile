@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock noise-plot margins crossings clean
+.PHONY: all setup sizing unit signoff pending test lock noise-plot margins crossings bias-lpf clean
 
 all: sizing
 
@@ -90,6 +90,14 @@ crossings:
 	  $(MAKE) --no-print-directory crossings-$$block || failed="$$failed $$block"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+# RING BIAS LOW-PASS
+# The low-pass cell with the bias cell and the ring's gate load at the signoff
+# corners and the crossings: drop, poles, bypass, charge injection, supply step
+# and the ring's shift from bypass to filter. No signoff bench measures these.
+bias-lpf: setup
+	@mkdir -p build/crossings
+	set -o pipefail; OPENBLAS_NUM_THREADS=1 $(PY) benches/bias_lpf_check.py build/crossings/bias_lpf 2>&1 | tee build/crossings/bias_lpf.log
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ SUPPLY_STEP = 0.05
 SEEDS = range(1, 21)  # threshold mismatch of the follower, sigma = 20 mV / sqrt(nfin)
 
 AC_START, AC_STOP, AC_POINTS = 10.0, 100e6, 20  # Hz, points a decade
+RIPPLE = 50e6  # Hz
 RAMP = 200e-9
 OPEN = 1.5e-6  # byp falls, long after the bias cell has settled
 OPEN_STOP = OPEN + 0.5e-6
@@ -121,11 +122,19 @@ def judge(name, value, limit, unit, scale):
 
 # DECKS
 
+def control(name, level, load):
+    """A control bit through 1 kOhm and a ctl_buf. A bare gate behind the resistor is a
+    sub-picosecond pole, which stalled the step at the byp edge (ff_cold_r1.2), so its
+    input node carries load."""
+    return (f"V{name} s{name} 0 {level}\nR{name} s{name} a{name} 1k\nC{name} a{name} 0 {load}\n"
+            f"X{name} a{name} {name} vdd 0 ctl_buf\n")
+
+
 def controls(vdd):
-    return bias_check.psel_bits(PSEL, vdd)
+    return "".join(control(f"psel{bit}", vdd * (PSEL >> bit & 1), "1p") for bit in range(3))
 
 
-def load_deck(c, title, supply, byp, control, ac="", netlist=None):
+def load_deck(c, title, supply, byp, commands, ac="", netlist=None):
     """Bias cell, low-pass and the ring's gate load: five stages held still and the replica.
 
     The stages' inputs sit at their outputs' common level, so nothing
@@ -134,6 +143,8 @@ def load_deck(c, title, supply, byp, control, ac="", netlist=None):
     """
     ac_fix = " AC 1" if ac == "vfix" else ""
     ac_sw = " AC 1" if ac == "vsw" else ""
+    if ac == "vdd":
+        supply += " AC 1"
     stages = "".join(f"Xs{k} cm cm o{k}p o{k}n vc vfixf vbn vdd 0 ring_stage\n" for k in range(STAGES))
     includes = spice.includes()
     if netlist:
@@ -152,10 +163,7 @@ Nib ib ib 0 0 nmos_lvt l=80n nfin=2
 Vsws vsw vswi 0{ac_sw}
 Vfxs vfix vfixi 0{ac_fix}
 Xlpf vswi vfixi vswf vfixf byp vdd 0 bias_lpf
-Vbyp sbyp 0 {byp}
-Rbyp sbyp abyp 1k
-Xbyp abyp byp vdd 0 ctl_buf
-
+{control("byp", byp, "5f")}
 * RING'S GATE LOAD
 Bcm cm 0 V=v(vdd)-{0.5 * osc.SWING}
 Bvc vc 0 V=v(vdd)-{VSG}
@@ -163,7 +171,7 @@ Bvc vc 0 V=v(vdd)-{VSG}
 
 .options gmin=1e-10
 .control
-{control}
+{commands}
 .endc
 .end
 """
@@ -179,6 +187,13 @@ def op_control():
             "let follower_i = @n.xlpf.nfo[ids]\nlet follower_gate_i = @n.xlpf.npb[igtot]\n"
             "let sw_sw_i = @n.xlpf.nbsw[ids]\nlet sw_sw_g = @n.xlpf.nbsw[gds]\n"
             f"print {' '.join(OP_NAMES)}\nquit")
+
+
+def ripple_control():
+    return (f"ac lin 1 {RIPPLE:g} {RIPPLE:g}\n"
+            "let fix = mag(v(vdd)-v(vfixf))/mag(v(vdd))\nlet sw = mag(v(vdd)-v(vswf))/mag(v(vdd))\n"
+            "let fix_bias = mag(v(vdd)-v(vfixi))/mag(v(vdd))\nlet sw_bias = mag(v(vdd)-v(vswi))/mag(v(vdd))\n"
+            "print fix sw fix_bias sw_bias\nquit")
 
 
 def ac_control(node):
@@ -217,13 +232,20 @@ def ac_pole(c, folder, node, byp):
     return pole(f, h)
 
 
+def ripple(c, folder):
+    """Share of a supply ripple at RIPPLE on VDD - vfixf and VDD - vswf, and on the bias cell's own outputs."""
+    log = spice.run(load_deck(c, "supply ripple on the bias drops, byp low", f"{c['vdd']:.6f}", "0",
+                              ripple_control(), ac="vdd"), "ripple", folder, allow=osc.OP_WARNINGS)
+    return spice.measures(log, ["fix", "sw", "fix_bias", "sw_bias"])
+
+
 def startup_and_open(c, folder):
     vdd = c["vdd"]
     supply = f"PWL(0 0 {RAMP:.4g} {vdd})"
     byp = f"PWL(0 0 {RAMP:.4g} {vdd} {OPEN:.6g} {vdd} {OPEN + 20e-12:.6g} 0)"
-    control = (f"tran 10p {OPEN_STOP:.6g} 0 {STARTUP_STEP:.4g}\n"
-               "wrdata startup.txt v(vfixi) v(vfixf) v(vswi) v(vswf)\nquit")
-    spice.run(load_deck(c, "bias low-pass start-up with byp high, then byp falls", supply, byp, control),
+    commands = (f"tran 10p {OPEN_STOP:.6g} 0 {STARTUP_STEP:.4g}\n"
+                "wrdata startup.txt v(vfixi) v(vfixf) v(vswi) v(vswf)\nquit")
+    spice.run(load_deck(c, "bias low-pass start-up with byp high, then byp falls", supply, byp, commands),
               "startup", folder)
     t, (vfix, vfixf, vsw, vswf) = spice.read_wrdata(folder / "startup.txt", 4)
     early = t < OPEN
@@ -238,9 +260,9 @@ def startup_and_open(c, folder):
 def supply_step(c, folder):
     vdd = c["vdd"]
     supply = f"PWL(0 {vdd} {STEP_AT:.4g} {vdd} {STEP_AT + STEP_RISE:.4g} {vdd * (1 + SUPPLY_STEP):.6f})"
-    control = (f"tran 1n {STEP_STOP:.6g} 0 {STEP_MAX:.4g}\n"
-               "wrdata step.txt v(vfixi) v(vfixf) v(vswi) v(vswf) v(vdd)\nquit")
-    spice.run(load_deck(c, "bias low-pass after a 5% supply step, byp low", f"{supply}", "0", control),
+    commands = (f"tran 1n {STEP_STOP:.6g} 0 {STEP_MAX:.4g}\n"
+                "wrdata step.txt v(vfixi) v(vfixf) v(vswi) v(vswf) v(vdd)\nquit")
+    spice.run(load_deck(c, "bias low-pass after a 5% supply step, byp low", supply, "0", commands),
               "step", folder)
     t, waves = spice.read_wrdata(folder / "step.txt", 5)
     return t, dict(zip(("vfix", "vfixf", "vsw", "vswf", "vdd"), waves))
@@ -301,6 +323,10 @@ def step(c, folder):
         if not judge(f"bypass time constant of {node}", tau, BYPASS_TAU_MAX, "us", 1e6):
             missed.append(f"bypass_{node}")
 
+    # SUPPLY RIPPLE
+    for name, value in ripple(c, folder).items():
+        spice.figure(f"ripple_{name}_pct", 100 * value)
+
     # START-UP WITH BYP HIGH, THEN BYP FALLS
     times, steps = startup_and_open(c, folder)
     for name, value in times.items():
@@ -351,6 +377,10 @@ def step(c, folder):
     if not judge("ring step when byp falls", injection, INJECTION_MAX, "kHz", 1e-3):
         missed.append("injection")
     tail = shift(sens["vfix"], sens["vsw"], tail_fix, tail_sw)
+    # static pushing that the filter's drops add, in %/% like the push bench
+    moved = shift(sens["vfix"], sens["vsw"], stepped["vfixf"] - stepped["vfix"] - drop_fix,
+                  stepped["vswf"] - stepped["vsw"] - drop_sw)
+    spice.figure("drop_pushing_pct", 100 * moved / filtered / (100 * SUPPLY_STEP))
     spice.figure("step_static_mhz", (supplied - filtered) / 1e6)
     spice.figure("step_tail_mhz", tail / 1e6)
     if not judge("slow tail after a 5% supply step", tail, TAIL_MAX, "MHz", 1e-6):

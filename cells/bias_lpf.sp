@@ -9,8 +9,8 @@
 * would leak far more gate current through its resistor than the ring does.
 Rsw vsw vswf {2.65e6*rscale} $ 30 kHz with Csw at tt; carries about 1 nA, half of it the simulator's rshunt
 Csw vswf vdd {2e-12*cscale} $ small, so that the bias cell still settles in its own time through Nbsw
-Rfx rx vfixf {66e3*rscale} $ 30 kHz with Cfx at tt; the ring's gates leak 15 to 55 nA, which 265 kOhm turned into 18 mV
-Cfx vfixf vdd {80e-12*cscale}
+Rfx rx vfixf {53e3*rscale} $ 30 kHz with Cfx at tt; the ring's gates leak 15 to 55 nA, which 265 kOhm turned into 18 mV
+Cfx vfixf vdd {100e-12*cscale} $ large, so that Rfx and its drop can be small
 Nser vfix bypb rx vss nmos_slvt l=20n nfin=16 $ opens Rfx while the follower drives vfixf; about 0.4 kOhm closed
 
 * BYPASS
@@ -29,8 +29,8 @@ Nbsw vswf bypb vsw vdd pmos_rvt l=20n nfin=4 $ 6 ns with Csw; rvt, since its off
 * is low, because the slvt pair alone leaks about 1 uA at 125 C.
 Ntgn tg byp vfix vss nmos_lvt l=20n nfin=1 $ tail gate on vfix while enabled
 Ntgp tg byp vdd vdd pmos_lvt l=20n nfin=1 $ tail off while byp is low
-Npe pe bypb vdd vdd pmos_rvt l=20n nfin=64 $ enable; stacked with Npt, leaks under 1 nA at 125 C
-Npt tail tg pe vdd pmos_lvt l=40n nfin=48 $ about 230 uA at VSG 0.45 V, slews Cfx by 0.45 V in 0.2 us
+Npe pe bypb vdd vdd pmos_rvt l=20n nfin=64 $ enable, stacked with Npt so that the off tail leaks little
+Npt tail tg pe vdd pmos_lvt l=40n nfin=48 $ about 230 uA at VSG 0.45 V, slews Cfx by 0.45 V in 0.2 to 0.3 us
 Npa ma vfix tail vdd pmos_slvt l=100n nfin=1600 $ deep weak inversion; 0.5 mV sigma of threshold, offset sigma near 1 mV with the mirror
 Npb fo vfixf tail vdd pmos_slvt l=100n nfin=1600 $ as Npa, the feedback side
 Nma ma ma mas vss nmos_lvt l=100n nfin=800 $ lvt puts VGS near vfix, so the mirror's VDS match; slvt left 4 mV of offset at ss

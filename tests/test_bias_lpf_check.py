@@ -131,7 +131,8 @@ def bench_env(clean_env, monkeypatch, tmp_path):
 
 def test_load_deck_drives_byp_and_takes_another_netlist(bench_env):
     text = check.load_deck(CORNER, "t", "0.7", "0.7", "op", ac="vfix", netlist=bench_env / "seed.spice")
-    assert "Vbyp sbyp 0 0.7" in text and "Xbyp abyp byp vdd 0 ctl_buf" in text
+    assert "Vbyp sbyp 0 0.7" in text and "Xbyp abyp byp vdd 0 ctl_buf" in text and "Cbyp abyp 0 5f" in text
+    assert "Cpsel0 apsel0 0 1p" in text and "Vpsel2 spsel2 0 0.7" in text and "Vpsel0 spsel0 0 0.0" in text
     assert "Vfxs vfix vfixi 0 AC 1" in text and "Vsws vsw vswi 0\n" in text
     assert str(bench_env / "seed.spice") in text and str(bench_env / "cells.spice") not in text
     assert text.count("ring_stage\n") == check.STAGES
@@ -152,3 +153,10 @@ def test_bypass_level_reaches_the_nodeset():
         nodes.update({net: level, f"{net}_drv": level, f"{net}_in": level, f"x{net}.mid": 0.7 - level})
     line = osc.point_nodeset((8, nodes), 8, 0.445, 0.7, bypass=1)
     assert "v(byp)=0.700000" in line and "v(xbyp.mid)=0.000000" in line
+
+
+def test_ripple_deck_puts_the_stimulus_on_the_supply(bench_env):
+    text = check.load_deck(CORNER, "t", "0.7", "0", check.ripple_control(), ac="vdd")
+    text = text.replace("Vbyp sbyp 0 0\n", "")
+    assert "Vdd vdd 0 0.7 AC 1" in text and "AC 1" not in text.split("Vdd vdd 0 0.7 AC 1")[1].split(".control")[0]
+    assert "ac lin 1 5e+07 5e+07" in text
