@@ -65,6 +65,9 @@ OFFSET = 0.02  # V, on the ring stages' vfix and vbn after each band's tuning se
 OFFSET_RAMP = 30e-12
 OFFSET_SETTLE = 2.0  # cycles after the ramp, for the ring's swing to follow
 OFFSET_CYCLES = 1.5  # measured on the ring's own crossings, ten a cycle
+# A -20 mV offset on vbn slows the ring by 1.5% and the guess can be off by as
+# much again, which left windows of 1.6 guessed cycles a crossing short at tt.
+OFFSET_WINDOW = 2.0  # cycles of the guess that each window spans
 # vbn first: the ring's slow answer to it then has the vfix segments to fade before the next band
 OFFSET_ORDER = (("vbn", 1), ("vbn", -1), ("vfix", 1), ("vfix", -1))
 RING_PAIRS = [(f"xvco.p{stage}", f"xvco.n{stage}") for stage in range(5)]
@@ -481,7 +484,7 @@ def offset_schedule(start, guess):
     """
     changes, spans, time_ = [], [], start
     for node, sign in OFFSET_ORDER:
-        length = OFFSET_RAMP + (OFFSET_SETTLE + OFFSET_CYCLES + 0.1) / (0.95 * guess)
+        length = OFFSET_RAMP + (OFFSET_SETTLE + OFFSET_WINDOW) / (0.95 * guess)
         changes.append((time_, node, sign))
         spans.append((time_ + 0.5 * OFFSET_RAMP + OFFSET_SETTLE / (0.95 * guess), time_ + length - 0.5 * OFFSET_RAMP))
         time_ += length
@@ -1759,7 +1762,7 @@ def print_bias(c, opens, locks, bias, bypass, effect):
     """The ring's sensitivities, the bias network's noise and the bypass figures."""
     for band, found in sorted(opens.items()):
         print(f"# band {band} in the middle of the window, open at the stages, {1e3 * OFFSET:.0f} mV each way held "
-              f"{OFFSET_SETTLE + OFFSET_CYCLES:g} cycles: df/dvfix {found['vfix'] / 1e9:+.3f} GHz/V (one-sided "
+              f"{OFFSET_SETTLE + OFFSET_WINDOW:g} cycles: df/dvfix {found['vfix'] / 1e9:+.3f} GHz/V (one-sided "
               f"{found['one_sided']['vfix'][0] / 1e9:+.3f} and {found['one_sided']['vfix'][1] / 1e9:+.3f}), df/dvbn "
               f"{found['vbn'] / 1e9:+.3f} GHz/V (one-sided {found['one_sided']['vbn'][0] / 1e9:+.3f} and "
               f"{found['one_sided']['vbn'][1] / 1e9:+.3f}); the stages saw {1e3 * found['moved']['vfix']:.1f} and "

@@ -396,6 +396,8 @@ def test_offset_schedule_keeps_each_window_inside_its_segment():
     for (start, stop), before, after in zip(spans, starts[:-1], starts[1:]):
         assert before + model.OFFSET_RAMP / 2 < start < stop <= after - model.OFFSET_RAMP / 2
         assert (stop - start) * 4e9 >= model.OFFSET_CYCLES
+        # a ring 10% slower than the guess still fills the window
+        assert (stop - start) * 0.9 * 4e9 >= model.OFFSET_CYCLES + 0.1
 
 
 def ring_train(freqs, spans, pattern=None):
