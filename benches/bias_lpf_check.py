@@ -15,7 +15,6 @@ CELLS = ["bias", "bias_lpf", "ring_stage", "band_bank", "replica", "de2se", "out
 VSG = 0.445  # middle of the control window
 PSEL = 4
 STAGES = 5
-PAIR = 4  # devices on each side of the follower's input pair
 
 # band holding 4 GHz nearest its middle (osc bench and the crossings note)
 BANDS = {"tt": 7, "ss": 2, "ff": 13, "ss_wire2x": 2,
@@ -185,8 +184,7 @@ def op_control():
     return ("op\n"
             "let vfix = v(vfixi)\nlet vfixf = v(vfixf)\nlet vsw = v(vswi)\nlet vswf = v(vswf)\n"
             "let i_fix = @r.xlpf.rfx[i]\nlet i_sw = @r.xlpf.rsw[i]\n"
-            "let follower_i = @n.xlpf.nfo[ids]\n"
-            f"let follower_gate_i = {' + '.join(f'@n.xlpf.npb{k}[igtot]' for k in range(PAIR))}\n"
+            "let follower_i = @n.xlpf.nfo[ids]\nlet follower_gate_i = @n.xlpf.npb[igtot]\n"
             "let sw_sw_i = @n.xlpf.nbsw[ids]\nlet sw_sw_g = @n.xlpf.nbsw[gds]\n"
             f"print {' '.join(OP_NAMES)}\nquit")
 

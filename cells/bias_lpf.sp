@@ -31,16 +31,8 @@ Ntgn tg byp vfix vss nmos_lvt l=20n nfin=1 $ tail gate on vfix while enabled
 Ntgp tg byp vdd vdd pmos_lvt l=20n nfin=1 $ tail off while byp is low
 Npe pe bypb vdd vdd pmos_rvt l=20n nfin=64 $ enable, stacked with Npt so that the off tail leaks little
 Npt tail tg pe vdd pmos_lvt l=40n nfin=48 $ about 230 uA at VSG 0.45 V, slews Cfx by 0.45 V in 0.2 to 0.3 us
-* The pair is four devices of 400 fins each. As single 1600-fin devices they
-* left the loop bench's whole-loop operating point without a solution.
-Npa0 ma vfix tail vdd pmos_slvt l=100n nfin=400 $ deep weak inversion; 1600 fins give 0.5 mV sigma of threshold, offset sigma near 1 mV with the mirror
-Npa1 ma vfix tail vdd pmos_slvt l=100n nfin=400
-Npa2 ma vfix tail vdd pmos_slvt l=100n nfin=400
-Npa3 ma vfix tail vdd pmos_slvt l=100n nfin=400
-Npb0 fo vfixf tail vdd pmos_slvt l=100n nfin=400 $ as Npa, the feedback side
-Npb1 fo vfixf tail vdd pmos_slvt l=100n nfin=400
-Npb2 fo vfixf tail vdd pmos_slvt l=100n nfin=400
-Npb3 fo vfixf tail vdd pmos_slvt l=100n nfin=400
+Npa ma vfix tail vdd pmos_slvt l=100n nfin=800 $ deep weak inversion, offset sigma near 1.4 mV with the mirror; 1600 fins left the whole-loop operating point unsolved
+Npb fo vfixf tail vdd pmos_slvt l=100n nfin=800 $ as Npa, the feedback side
 Nma ma ma mas vss nmos_lvt l=100n nfin=800 $ lvt puts VGS near vfix, so the mirror's VDS match; slvt left 4 mV of offset at ss
 Nmb fo ma mbs vss nmos_lvt l=100n nfin=800 $ as Nma
 Nmae mas byp vss vss nmos_rvt l=20n nfin=64 $ repeats Nmbe under Nma, so that the mirror's sources match
