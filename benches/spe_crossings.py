@@ -9,7 +9,7 @@ CELLS = ["pfd", "cp", "lf", "bias", "ctl_buf"]
 
 
 def step(c, folder):
-    """The whole spe bench, 20 mismatch seeds at icode 7 and 21 and three vc."""
+    """The whole spe bench, 20 mismatch seeds at icode 6 and 21 and three vc."""
     found = crossings.recorded(spe.main)
     return [] if crossings.judge("static_phase_error", found["worst_ps"]) else ["static_phase_error"]
 

@@ -24,10 +24,11 @@ DESIGN_N = 16
 # units·delta is held at the design product, since delta is proportional to Kv/N
 RULE_CONSTANT = round(DESIGN_UNITS * DESIGN_KV * TAP_CYCLES * TAP_SPAN / (DESIGN_N * FREF))
 
-# Codes the rule may pick: delta from 10 to 20 counts, which covers chords of
-# Kv/f from 0.8 to 1.5 per volt with either count phase. The slow corner's band 2
-# reads a chord of 0.91 per volt and a delta of 10.
-ICODE_LOW = 7
+# Codes the rule may pick: delta from 10 to 21 counts, which covers chords of
+# Kv/f from 0.8 to 1.55 per volt with either count phase. The slow corner's band 2
+# reads a chord of 0.91 per volt and a delta of 10. With the ring bias low-pass
+# in, N = 14 at the fast corner counts a delta of 21, which picks code 6.
+ICODE_LOW = 6
 ICODE_HIGH = 21
 
 

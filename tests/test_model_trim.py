@@ -23,7 +23,8 @@ def test_pick_icode():
     assert trim.pick_icode(12) == 17  # 24.5 rounds up
     assert trim.pick_icode(11) == 19  # 26.7
     assert trim.pick_icode(10) == trim.ICODE_HIGH  # 29.4
-    assert trim.pick_icode(19) == trim.ICODE_LOW  # 15.5 less a hair
+    assert trim.pick_icode(19) == 7  # 15.5 less a hair
+    assert trim.pick_icode(21) == trim.ICODE_LOW  # 14.0
     assert trim.pick_icode(np.int64(14)) == 13
 
 

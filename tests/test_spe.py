@@ -190,13 +190,13 @@ def test_deck_runs_both_trim_extremes(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
-    assert spe.ICODES == (7, 21)
+    assert spe.ICODES == (6, 21)
     assert len(spe.CASES) == 6
-    low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c7 icode1c7 icode2c7 icode3c7 icode4c7 vdda0 0 cp"
+    low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c6 icode1c6 icode2c6 icode3c6 icode4c6 vdda0 0 cp"
     high = "Xcp5 up5 upb5 dn5 dnb5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 vdda5 0 cp"
     assert low in text and high in text
-    # 7 is 00111 and 21 is 10101, least significant bit first
-    for net, level in (("icode2c7", 0.7), ("icode3c7", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7)):
+    # 6 is 00110 and 21 is 10101, least significant bit first
+    for net, level in (("icode2c6", 0.7), ("icode3c6", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7)):
         assert f"V{net} {net}_src 0 {level}\n" in text
         assert f"X{net} {net}_in {net} vdd 0 ctl_buf\n" in text
 
@@ -229,13 +229,13 @@ def test_ramp_deck_starts_every_supply_at_zero(monkeypatch):
 
 
 def test_shared_centre_is_the_mean_of_both_codes():
-    errors = {(7, "low"): -4e-12, (21, "low"): -6e-12, (7, "middle"): 1e-12, (21, "middle"): 3e-12,
-              (7, "high"): 0.0, (21, "high"): -2e-12}
+    errors = {(6, "low"): -4e-12, (21, "low"): -6e-12, (6, "middle"): 1e-12, (21, "middle"): 3e-12,
+              (6, "high"): 0.0, (21, "high"): -2e-12}
     assert spe.shared_centres(errors) == pytest.approx({"low": -5e-12, "middle": 2e-12, "high": -1e-12})
 
 
 def test_guides_are_one_case_at_each_code():
-    assert [spe.CASES[k] for k in spe.GUIDES] == [(7, "middle"), (21, "middle")]
+    assert [spe.CASES[k] for k in spe.GUIDES] == [(6, "middle"), (21, "middle")]
 
 
 def test_spread_copies_each_guide_to_its_own_code():
@@ -244,12 +244,12 @@ def test_spread_copies_each_guide_to_its_own_code():
                 f"xlf{high}.xsw.n": 0.3, "psel0": 0.7, "psel0_in": 0.7, "icode4c21": 0.7, "loop_en": 0.7}
     found = spe.spread(voltages)
     for k, (icode, _) in enumerate(spe.CASES):
-        assert found[f"xcp{k}.dum"] == (0.25 if icode == 7 else 0.26)
+        assert found[f"xcp{k}.dum"] == (0.25 if icode == 6 else 0.26)
         assert (f"xref{k}.mid" in found) == (icode == 21) and (f"xlf{k}.xsw.n" in found) == (icode == 21)
-        assert (f"ref{k}_in" in found) == (icode == 7)
+        assert (f"ref{k}_in" in found) == (icode == 6)
     assert {node: found[node] for node in ("psel0", "psel0_in", "icode4c21", "loop_en")} == {
         "psel0": 0.7, "psel0_in": 0.7, "icode4c21": 0.7, "loop_en": 0.7}
-    assert "psel1" not in found and "icode4c7" not in found
+    assert "psel1" not in found and "icode4c6" not in found
 
 
 def test_spread_of_a_case_that_is_not_a_guide_fails():
