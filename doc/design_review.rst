@@ -8,6 +8,9 @@ show with a failing case. The plan was fixed before any block was drawn. A secon
 and the specification added cases S1 to S4, which were then checked against the built blocks where a
 short run could show them.
 
+A review of the built loop, made once the model, the controller, the flow and the datasheet were in,
+added R17 to R20. R17 is repaired. R18 to R20 are open and stand in ``signoff/pending``.
+
 "Pending" means that the part which covers the case is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -204,3 +207,38 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - The lock target runs the loop bench, prints its figures and draws the plot, and fails only when the
        bench itself fails or the plot cannot be drawn.
      - ``make lock`` on a clean clone.
+   * - R17
+     - The ring's noise deck held vc, vfix, vbn and vdd with ideal sources, so the bias cell's noise on vfix
+       and vsw and the replica amplifier's on vbn never reached rj. At ss the ring moves -7.65 GHz/V with
+       vfix, and vfix carries 130 to 175 nV/√Hz from 100 kHz to 1 MHz, which alone gives 10 to 13 ps
+       through the loop against the 3.91 ps reported and the 4 ps row.
+     - The signed-off rand_jitter was untrue
+     - The model bench measures the ring's sensitivity to vfix and vbn on every band that N = 14 to 18
+       pick and takes the bias network's noise from one .noise of the sensitivity-weighted sum of vfixf and
+       vbn, split by device into the bias cell with its low-pass and the replica. The pump's noise is split
+       into a slow part (duty squared) and a fast part (duty). The ring's vfix and vsw pass a 30 kHz
+       low-pass to VDD (bias_lpf) whose bypass the controller closes in reset and in its start state, and
+       the replica amplifier runs on eight times the current with larger devices.
+     - Model bench rj_ps and its parts by source at every N, at ss and ss_wire2x (3.46 and 3.54 ps in the clean-clone CI run of 000b6ba). With the
+       low-pass taken out of the bias noise deck (scratch copy, ss) rj_ps read 12.91 ps.
+       Unit tests of the coherent sum (ngspice, tests/cases/coherent_noise.sp), the duty and duty-squared
+       pump parts and a white density through a known error transfer.
+   * - R18
+     - Every flop of the controller except the Gray counter runs on ref_clk, so when the reference stops
+       after lock, lock stays asserted while the PFD's DN flop drives vc to its rail.
+     - Loss of lock is missed for a lost reference
+     - A watchdog on div_clk that clears lock and sets a status bit when no reference toggle arrives.
+     - Pending (ref-lost-watchdog).
+   * - R19
+     - The spe bench meters only the pump's current. The filter's off preset switches leak from vpre into
+       vctl, x and vc, about 35 nA at ss and 79 nA at the fast-hot crossing, which is 7 to 17 ps of static
+       phase error on top of the figure reported.
+     - A binding row's figure leaves out a current
+     - Meter every current into the filter and vc, and make the switches leak less.
+     - Pending (filter-switch-leak).
+   * - R20
+     - The lead and lag threshold follows the process, 20 to 25 ps at ff and 70 to 100 ps at ss_wire2x, so
+       lock chatters at ff and is asserted with 80 ps of error at ss_wire2x.
+     - Lock detection is unreliable at both ends
+     - Take the window from a delay that tracks the ring, between 40 and 100 ps at every corner.
+     - Pending (lead-lag-threshold, lock_window_low, lock_window_high).

@@ -1,12 +1,12 @@
 # saiga-ring
 
-saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by N = 14 to 18 (3.5 to 4.5 GHz, 4.0 GHz at N = 16) on the ASAP7 FinFET models at 0.7 V ±5% from -40 to 125 °C. The oscillator is a five-stage differential ring whose swing is held at a constant 175 mV by a replica-biased tail and VDD-referenced PMOS triode loads, after the ring of Miyazaki, Hashimoto and Onodera ("A Performance Prediction of Clock Generation PLLs: A Ring Oscillator Based PLL and an LC Oscillator Based PLL", IEICE Transactions on Electronics, 2005). Every analog block is hand-written transistor SPICE, sized from the gm/ID and delay tables in sizing/.
+saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by N = 14 to 18 (3.5 to 4.5 GHz, 4.0 GHz at N = 16) on the ASAP7 FinFET models at 0.7 V ±5% from -40 to 125 °C. The oscillator is a five-stage differential ring whose swing is held at a constant 175 mV by a replica-biased tail and VDD-referenced PMOS triode loads, after the ring of Miyazaki, Hashimoto and Onodera ("A Performance Prediction of Clock Generation PLLs: A Ring Oscillator Based PLL and an LC Oscillator Based PLL", IEICE Transactions on Electronics, 2005). Every analog block is hand-written transistor SPICE, sized from the gm/ID and delay tables in sizing/. The ring's bias nodes vfix and vsw reach the ring through a 30 kHz low-pass to VDD (cell bias_lpf), which keeps the bias cell's noise out of the loop's band, and the controller closes its bypass while the loop starts.
 
 ```
  ref ──────►┌─────┐ up/dn ┌──────┐ vctl ┌──────┐ vc  ┌──────────────┐ ring ┌───────┐    ┌────────┐ ck_out
             │ pfd ├──────►│  cp  ├─────►│  lf  ├────►│ ring_stage×5 │─────►│ de2se ├───►│ outbuf ├──────► forwarding
    ┌───────►└──┬──┘       └──▲───┘      └──▲───┘     │ band_bank×5  │      └───────┘    └───┬────┘         driver
-   │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica      │                        │
+   │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica, lpf │                        │
    │           │             │            │          └──▲──vsw, vfix┘                        │
    │           │        ┌────┴────────────┴─────────────┴──┐                                 │
    │           │        │ bias: Iu, vsw, vfix, vpre taps   │                                 │
@@ -26,23 +26,23 @@ Figures from `signoff run` in .ci/run on a clean clone of e9aee88 (8 cores, 80 m
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| range_low (osc.low_ghz) | ≤ 3.5 GHz | 3.43 GHz | ff | osc bench |
-| range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.66 GHz | ss_wire2x | osc bench |
-| band_overlap (osc.overlap_pct) | ≥ 20% | 46.2% | ss | osc bench |
-| pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.011 %/% | ss_wire2x | push bench |
-| static_phase_error (spe.worst_ps) | ≤ 20 ps | 13.3 ps | ss_wire2x | spe bench, 20 seeds at icode 7 and 21 |
-| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 6.85 MHz | ss | model bench, model after trim, N = 14 to 18 |
-| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.92 MHz | ff | the same |
-| phase_margin (model.pm_min_deg) | ≥ 45° | 51.0° | ss_wire2x | the same |
-| det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.50 ps | ss_wire2x | model bench, pushing from its static and 50 MHz ripple runs |
-| rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.96 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz (3.91 ps at ss) |
+| range_low (osc.low_ghz) | ≤ 3.5 GHz | 3.38 GHz | ff | osc bench |
+| range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.62 GHz | ss_wire2x | osc bench |
+| band_overlap (osc.overlap_pct) | ≥ 20% | 46.9% | ss | osc bench |
+| pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.024 %/% | ff | push bench |
+| static_phase_error (spe.worst_ps) | ≤ 20 ps | 12.9 ps | ss_wire2x | spe bench, 20 seeds at icode 6 and 21 |
+| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 7.34 MHz | ss_wire2x | model bench, model after trim, N = 14 to 18 |
+| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.36 MHz | ff | the same |
+| phase_margin (model.pm_min_deg) | ≥ 45° | 50.9° | ss | the same |
+| det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.55 ps | ss | model bench, pushing from its static and 50 MHz ripple runs |
+| rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.54 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz, every node that sets the ring counted (3.46 ps at ss) |
 | lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.6 ps | tt | loop bench, settling run |
 | lock (loop.settle_err_ps) | ≤ 20 ps | 16.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 16.2 at ss, 10.5 at ff) |
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
 | ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss | loop bench, transistor run, eight reference cycles |
 | model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 5.9% (4.3 at tt, 2.7 at ss, 1.8 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
-| lock_time (model.lock_us) | ≤ 2 µs | 1.76 µs (1.63 at tt, 1.63 at ff, 1.75 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model, every N at four divider phases (target 1.5 µs missed) |
+| lock_time (model.lock_us) | ≤ 2 µs | 1.75 µs (1.63 at tt, 1.62 at ff, 1.74 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model with the bias bypass's measured step and drift, every N at four divider phases (target 1.5 µs missed) |
 | lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
 | logic_bench (logic.failures) | 0 | 0 of 34 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
@@ -52,7 +52,7 @@ Figures from `signoff run` in .ci/run on a clean clone of e9aee88 (8 cores, 80 m
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
-Random jitter at ss and ss_wire2x was 4.43 and 4.66 ps in an earlier clean-clone run, with the pump giving 2.55 ps at ss, 93% of it the noise of Iu and the pump's diode multiplied by the mirror ratio. A filter on the pump's sink mirror gates (1 kΩ and 1.8 pF, pole near 2 MHz) keeps that noise out of the loop's band, and the figures are now 3.91 and 3.96 ps. The margin is about 1%. The ring gives 3.49 ps of that at ss, against 3.0 ps in the budget, and the plot doc/phase_noise_ss.png shows each source at ss.
+Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.46 ps at ss and 3.54 ps at ss_wire2x (clean-clone CI run of 000b6ba), of which the ring gives about 3.3 ps, the replica 0.6, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
 
 Other figures from the same runs:
 
@@ -69,11 +69,11 @@ Other figures from the same runs:
 | Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.88 | loop bench, of which the ring takes 8.38, 5.30, 11.5 and 5.31 |
 | Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, beside the release run |
 
-The stretch rows print and gate nothing. pushing_target (0.1 %/%), phase_margin_target (50°) and det_jitter_target (5 ps) are met except det_jitter_target at ss_wire2x (5.50 ps). rand_jitter_stretch (3 ps) and lock_time_target are not.
+The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
 What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s), its loop benches at tt and ss as much (30.7 and 31.3 core-minutes against 30.1 and 31.2) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
-`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88 with two jobs beside the CI run above (about 110 minutes wall). Its last line was SIGNOFF PASS: lock 2 of 2, spec 22 of 22 and faults 4 of 4 passed, and logic, liberty, arcs, reference, rebuilt and goals were not applicable. The items in signoff/pending are the project's own and are not signoff rows, so no row of the specification is open.
+`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending with the review's open findings, so no release can be cut now.
 
 Four faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
@@ -101,13 +101,14 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
+| bias_byp | in | closes the bypass of the ring bias low-pass (high in reset and in the controller's start state) |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect of that on acquisition has not been simulated (icode-settle in the pending list).
+Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The ring's copies of vfix and vsw pass the bias_lpf cell (53 kΩ and 100 pF on vfix, 2.65 MΩ and 2 pF on vsw, both about 30 kHz at tt). While bias_byp is high a follower drives the filtered vfix and a switch shorts the vsw resistor, so both settle with the bias cell. The controller holds bias_byp high in reset and in its start state and releases it when the band search begins. The gate leakage of the ring's loads and capacitors (15 to 56 nA) then lifts the filtered vfix by up to 3.6 mV over the filter's 5 µs, and with the follower's offset the ring moves by -3 to -36 MHz after the search (`make bias-lpf`, design note "Ring bias low-pass"). The lock-time cases of the model bench carry that as a frequency drift measured at their corner. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect of that on acquisition has not been simulated (icode-settle in the pending list).
 
 The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
 
-The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap and the bias low-pass bypassed, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
 
 | Addr | Register | Bits | Access | Reset |
 |---|---|---|---|---|
@@ -118,7 +119,7 @@ The controller runs on ref_clk. After reset it starts the loop on band 8 with th
 | 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h01 |
+| 7 | version | 7:0 | R | 8'h02 |
 
 ## Set-up and commands
 
@@ -131,7 +132,7 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
 | `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
 
-Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. `make crossings-leadlag` measures the PFD's lead and lag threshold at the signoff corners and the crossings (design note "PFD lead and lag threshold over corners"). The results, failures included, are in the design note "Crossings".
+Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. `make crossings-leadlag` measures the PFD's lead and lag threshold at the signoff corners and the crossings (design note "PFD lead and lag threshold over corners"). The results, failures included, are in the design note "Crossings". `make bias-lpf` checks the ring bias low-pass (its drops, poles, bypass, the step when the bypass opens and a supply step) at the signoff corners and the crossings, and records them in the design note "Ring bias low-pass".
 
 ## Benches
 
@@ -139,7 +140,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 
 | Bench | Blocks on transistors | Figures |
 |---|---|---|
-| osc | ring, replica, band banks, bias, de2se, outbuf, ctl_buf, forwarding-driver load | low_ghz, high_ghz, overlap_pct, Kv, ring power, each band's two ends |
+| osc | ring, replica, band banks, bias, bias low-pass, de2se, outbuf, ctl_buf, forwarding-driver load | low_ghz, high_ghz, overlap_pct, Kv, ring power, each band's two ends |
 | push | the same | pushing_pct at 4.0 GHz for VDD ±1% with vc held relative to VDD |
 | spe | PFD, pump, bias, filter load and ctl_buf for each of six cases (icode 7 and 21, three vc), with 20 fixed seeds of threshold mismatch in the PFD and pump | worst_ps over codes, seeds and vc |
 | model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model, and lock_us from the controller's RTL closed around it |
@@ -147,7 +148,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 | logic | none: the controller's RTL in Icarus, closed around the loop model with each corner's parameters (cocotb), and its reset test | failures, reset_unknowns, once |
 | flow | none: the controller through the kit's stock OpenROAD flow (flow/run.sh) to a routed block, timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ps, hold_slack_ps, violations, once |
 
-The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, and the pump's noise. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
+The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, the ring's open sensitivity to vfix and vbn on each band that N = 14 to 18 pick (±20 mV offset segments at the stages after each band's tuning segment), the bias network's noise at each N's lock point (one .noise of the bias cell, the low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum of vfixf and vbn and split by device into the bias cell with its low-pass and the replica), the pump's noise split by device into a slow part behind the sink's gate filter (entering with the square of the duty) and a fast part (entering with the duty), and the step and drift of the ring's frequency when the bias bypass opens. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz, every source through its own transfer, printed by source at every N) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
 
 The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs twelve reference cycles: two to measure the ring's offset from the fitted f(vc), then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The ring slows by several MHz through that run as the bias cell's outputs settle after the start, so the drift run (the oscillator block alone, held at the lock vc for as long as the transistor run) gives the model the ring's frequency over the same cycles, and the pump's net charge at zero error is taken from the free cycles. The divider check runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest frequency, one output period each, and its count error is added to cycles_count_err. N = 16 at 4 GHz is counted over the whole transistor run.
 

@@ -10,7 +10,7 @@ Every analog block is hand-written transistor SPICE on the kit's BSIM-CMG models
  ref ──────►┌─────┐ up/dn ┌──────┐ vctl ┌──────┐ vc  ┌──────────────┐ ring ┌───────┐    ┌────────┐ ck_out
             │ pfd ├──────►│  cp  ├─────►│  lf  ├────►│ ring_stage×5 │─────►│ de2se ├───►│ outbuf ├──────► forwarding
    ┌───────►└──┬──┘       └──▲───┘      └──▲───┘     │ band_bank×5  │      └───────┘    └───┬────┘         driver
-   │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica      │                        │
+   │ div_clk   │lead/lag     │ib, icode   │vpre      │ replica, lpf │                        │
    │           │             │            │          └──▲──vsw, vfix┘                        │
    │           │        ┌────┴────────────┴─────────────┴──┐                                 │
    │           │        │ bias: Iu, vsw, vfix, vpre taps   │                                 │
@@ -53,6 +53,7 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
+| bias_byp | in | closes the bypass of the ring bias low-pass (high in reset and in the controller's start state) |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
 The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock.
@@ -68,11 +69,13 @@ The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, 
 | 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h01 |
+| 7 | version | 7:0 | R | 8'h02 |
 
 ## Operation
 
-After reset the controller drives vc and the filter to the middle tap on band 8. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+
+The ring's vfix and vsw pass the bias_lpf cell, a low-pass to VDD near 30 kHz at tt (53 kΩ and 100 pF on vfix, 2.65 MΩ and 2 pF on vsw), so the bias cell's noise stays out of the loop's band while both nodes still follow VDD above the pole. While bias_byp is high a follower drives the filtered vfix and a switch shorts the vsw resistor. Once it falls, the gate leakage of the ring's loads lifts the filtered vfix by up to 3.6 mV over about 5 µs, and with the follower's offset the ring moves by -3 to -36 MHz, which vc takes up after lock (`make bias-lpf`, schematic).
 
 The loop filter is C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. Note that frequency rises as vc falls, and an UP pulse pulls vc down.
 
@@ -153,14 +156,14 @@ The controller's power from the OpenROAD flow is 1.45 mW at the slow Liberty cor
 ## Integration
 
 - Supplies. The benches feed the analog vdd through 0.2 Ω and drive the control bits through ctl_buf cells on a separate logic supply, which stand for the controller's standard-cell outputs. A supply shared with the controller or with other logic was not simulated, so the analog vdd should have a supply of its own.
-- Reset and start-up. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so rst_n should be released after that. From reset release to lock took at most 1.76 µs in the model bench over every N, corner and divider start phase.
+- Reset and start-up. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so rst_n should be released after that. bias_byp must stay high until then, which the controller's reset does. From reset release to lock took at most 1.75 µs in the model bench over every N, corner and divider start phase, with the bias bypass's step and drift measured at each corner.
 - Pump code changes. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect on acquisition has not been simulated.
 - Output load. ck_out was sized for the forwarding driver's input of 24 fins a side plus 10 fF, and every bench runs with that load. A heavier load was not simulated.
 - Supply steps. The control window and the preset taps are defined from VDD, so a lock point inside the window stays inside it at any supply in range. No run yet calibrates at one supply and holds lock after a step to the other.
 
 ## Not met
 
-The stretch rows rand_jitter_stretch (3 ps, 3.96 ps at ss_wire2x), lock_time_target (1.5 µs, 1.76 µs at ss) and det_jitter_target at ss_wire2x (5 ps, 5.50 ps) are missed. They gate nothing.
+The stretch rows rand_jitter_stretch (3 ps, 3.54 ps at ss_wire2x), lock_time_target (1.5 µs, 1.75 µs at ss) and det_jitter_target at ss and ss_wire2x (5 ps, 5.55 and 5.43 ps) are missed. They gate nothing.
 
 These items are open in the project's pending list, each with its reason:
 
@@ -173,6 +176,10 @@ These items are open in the project's pending list, each with its reason:
 | Lock detector window | the PFD's lead and lag threshold spreads from 20 to 25 ps at ff and 30 to 35 ps at tt to 40 to 50 ps at ss and 70 to 100 ps at ss_wire2x (`make crossings-leadlag`, PFD alone, schematic), so lock is asserted with up to about 80 ps of phase error at ss_wire2x |
 | Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
 | icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
+| Lock window rows | lock_window_low and lock_window_high are not measured, and the window from a delay that tracks the ring is not built |
+| Reference watchdog | when the reference stops after lock, lock stays asserted (design review R18) |
+| Filter switch leakage | the filter's off preset switches leak into vctl, x and vc (about 35 nA at ss in the review's operating points), which static_phase_error does not count yet |
+| 100 MHz and fractional modes | not built, so their rows (ref100_*, frac_*) print no value |
 | Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |
 
 No analog block is drawn. The ss_wire2x corner, with every local wire load doubled, stands in for layout. The controller's `make lvs` fails as installed, so no LVS is run on the routed block, and only the detailed router's DRC count judges its wiring.
