@@ -24,3 +24,18 @@ The clean-clone run of e9aee88, with the flow bench, the crossings and everythin
 A second clean-clone run (c27c206), alone on the machine, was stopped by the end of the session before its loop benches finished. Its spe benches took 608 to 704 s of CPU a corner, as in the shared run (606 to 712 s), its loop benches at tt and ss 30.7 and 31.3 core-minutes (30.1 and 31.2 in the shared run), and its model benches 466 to 682 s of runs, 13% less than in the shared run. The same spe bench took 385 to 521 s a corner in the clean-clone runs of 5d6d4cc and 4b12beb, on the machines of those sessions. The CPU time of one bench thus differs by up to a third between machines, and on this machine CI needs close to 300 core-minutes even alone, half again the budget.
 
 The remaining cost is in transient time points that the benches need: the settling run's fine windows around each PFD edge, the cold step at ff, and the 20 mismatch seeds of the spe bench, whose PFD has 238 devices in each of six cases. We found no further cut that keeps the figures, so the budget stays open in the pending list (ci-budget).
+
+## The bias-network noise round
+
+Counting the bias network in the model bench added runs at every corner: offset segments after each band's tuning segment for the ring's sensitivities, five .noise decks of the bias network, one bypass run and a per-device pump .noise. The resized replica amplifier and the bias low-pass also sit in every oscillator deck. The model bench's ngspice CPU at ss went from 358 s (design run of 2996d35, alone on the machine) to 532 s in the clean-clone run of 000b6ba, which shared the machine with other work. By run kind:
+
+| Runs | 2996d35 (s) | 000b6ba (s) |
+|---|---|---|
+| tuning, with the offset segments since | 31 | 109 |
+| band table | 109 | 127 |
+| ripple, both signs | 100 | 139 |
+| ISF | 61 | 68 |
+| bias noise and bypass | | 19 |
+| all runs | 358 | 532 |
+
+The offset segments are the planned part (about 78 s). The band table and ripple runs hold no new run, so their rise of 18 and 39 s is either the larger cells in every oscillator deck or the shared machine; we have not told the two apart. The same bench took 576 s at tt, 525 s at ss_wire2x and 806 s at ff in that run. The offset segments sit in the tuning runs, before the dj check, so the replica fault's rerun pays them too. This round therefore adds roughly 12 to 18 core-minutes, against the 5 it was allowed, and ci-budget stays open.
