@@ -22,7 +22,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of e9aee88 (8 cores, 80 minutes wall, 316 core-minutes of CPU, run beside the release run below, which ran two jobs at a time on the same cores). Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
+Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). That run had not finished when this was written: rows whose run is marked e9aee88 keep the figures of the clean-clone run of e9aee88, made before the bias low-pass and the resized replica, and have not been rerun with them at that corner. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -37,37 +37,37 @@ Figures from `signoff run` in .ci/run on a clean clone of e9aee88 (8 cores, 80 m
 | det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.55 ps | ss | model bench, pushing from its static and 50 MHz ripple runs |
 | rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.54 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz, every node that sets the ring counted (3.46 ps at ss) |
 | lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.6 ps | tt | loop bench, settling run |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 16.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 16.2 at ss, 10.5 at ff) |
-| cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
-| power (loop.cycles_power_mw) | ≤ 20 mW | 9.16 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.2 dBc | ss | loop bench, transistor run, eight reference cycles |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 5.9% (4.3 at tt, 2.7 at ss, 1.8 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 17.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 15.0 at ss; ff 10.5 in e9aee88) |
+| cycle_count (loop.cycles_count_err) | 0 | 0 | tt, ss, ss_wire2x (ff in e9aee88) | loop bench, transistor run and divider check |
+| power (loop.cycles_power_mw) | ≤ 20 mW | 9.35 mW | tt | loop bench, transistor run (target 12 mW met) |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.5 dBc | ss | loop bench, transistor run, eight reference cycles (-57.9 at ss_wire2x) |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 4.2% (0.75 at ss, 1.3 at ss_wire2x; ff 5.9 in e9aee88) | tt | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
 | lock_time (model.lock_us) | ≤ 2 µs | 1.75 µs (1.63 at tt, 1.62 at ff, 1.74 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model with the bias bypass's measured step and drift, every N at four divider phases (target 1.5 µs missed) |
-| lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
-| logic_bench (logic.failures) | 0 | 0 of 34 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters |
+| lock_detect (loop.settle_lock) | ≥ 1 | 1 | tt, ss, ss_wire2x (ff in e9aee88) | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
+| logic_bench (logic.failures) | 0 | 0 of 36 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters, bias_byp checked in every case |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
-| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 344.1 ps | slow | flow bench, routed controller, slow and fast Liberty corners with a 5% derate (374.4 ps at fast) |
-| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.6 ps | fast | the same (60.4 ps at slow) |
+| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 344.1 ps | slow | flow bench, e9aee88, routed controller, slow and fast Liberty corners with a 5% derate (374.4 ps at fast); 342.9 ps in a design run with bias_byp |
+| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.6 ps | fast | the same (60.4 ps at slow); 18.7 ps in the design run with bias_byp |
 | route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
 Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.46 ps at ss and 3.54 ps at ss_wire2x (clean-clone CI run of 000b6ba), of which the ring gives about 3.3 ps, the replica 0.6, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
 
-Other figures from the same runs:
+Other figures, from the run each row names:
 
 | Figure | tt | ss | ff | ss_wire2x | Run |
 |---|---|---|---|---|---|
-| Band 15 at vc high to band 0 at vc low (GHz) | 2.37 to 7.33 | 1.66 to 5.69 | 3.43 to 9.23 | 1.65 to 5.66 | osc bench |
-| Ring power at 4 GHz, five tails (mW) | 8.41 | 5.87 | 12.6 | 5.31 | osc bench |
-| Ring power at 3.5 GHz (mW) | 8.19 | 5.57 | 10.8 | 5.58 | osc bench |
-| Band and icode the trim picks at N = 16 | 7, 12 | 2, 15 | 13, 8 | 2, 17 | loop bench |
-| Kv at the lock point (GHz/V) | 4.55 | 3.86 | 5.77 | 3.85 | loop bench |
-| Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench |
+| Band 15 at vc high to band 0 at vc low (GHz) | 2.34 to 7.28 | 1.63 to 5.64 | 3.38 to 9.17 | 1.63 to 5.62 | osc bench, 000b6ba |
+| Ring power at 4 GHz, five tails (mW) | 8.54 | 5.40 | 12.3 | 5.42 | osc bench, 000b6ba |
+| Ring power at 3.5 GHz (mW) | 8.32 | 5.69 | 11.0 | 5.70 | osc bench, 000b6ba |
+| Band and icode the trim picks at N = 16 | 7, 12 | 2, 15 | 13, 8 | 2, 17 | loop bench, e9aee88 |
+| Kv at the lock point (GHz/V) | 4.55 | 3.86 | 5.77 | 3.85 | loop bench, e9aee88 |
+| Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench, e9aee88 |
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
-| Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop |
-| Loop power, transistor run (mW) | 9.16 | 5.86 | 12.6 | 5.88 | loop bench, of which the ring takes 8.38, 5.30, 11.5 and 5.31 |
-| Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, beside the release run |
+| Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop, e9aee88 |
+| Loop power, transistor run (mW) | 9.35 | 5.86 | 12.6 | 5.88 | loop bench, tt from 000b6ba, the other corners e9aee88 |
+| Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, e9aee88 beside the release run |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
