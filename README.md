@@ -80,7 +80,7 @@ Four faults are planted as patches that signoff applies to a copy and reruns (th
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
 | cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 84.8 to 181.3 ps in the nominal circuit, so the seeds are not run (clean 8.1 to 13.3 ps) |
-| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps at every corner in e9aee88. With the bias low-pass and the resized replica, design runs read 22.5 ps at tt and 18.1 ps at ff, but 3.2 ps at ss, where the fault is no longer caught (clean 1.7 to 5.6 ps) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps at every corner in e9aee88. Design runs of this round read 22.5 ps at tt and 18.1 ps at ff (resized replica, first low-pass) but 3.2 ps at ss (first replica and low-pass), where the fault is no longer caught; the run of the final circuit had not reached the faults when this was written (clean 1.7 to 5.6 ps) |
 | search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 34 failed cases of 34 (clean 0) |
 | div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -637.7 ps after CTS, so the block is not routed (clean 344.1 ps routed, 341.3 ps after CTS) |
 
