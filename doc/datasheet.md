@@ -150,7 +150,7 @@ The controller's power from the OpenROAD flow is 1.45 mW at the slow Liberty cor
 
 - doc/tuning.png: tuning lines of every band at each corner (osc bench, schematic).
 - doc/lock_tt.png: the settling run at tt, phase error and vc at each reference edge against the cycle model (`make lock`, loop bench, schematic PFD, pump, bias and filter with the fitted oscillator and divider).
-- doc/phase_noise_ss.png: output phase noise by source at ss (`make noise-plot`, model bench, an estimate from the ISF and .noise).
+- doc/phase_noise_ss.png: output phase noise by source at ss, the bias network as its own curve (model bench at ss in the clean-clone run of 000b6ba, the run that `make noise-plot` makes; an estimate from the ISF, the measured sensitivities and .noise).
 - doc/controller_routed.png: the routed controller (flow bench, drawn by flow/draw.py).
 
 ## Integration
