@@ -37,13 +37,13 @@ Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, besi
 | det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.55 ps | ss | model bench, pushing from its static and 50 MHz ripple runs |
 | rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.54 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz, every node that sets the ring counted (3.46 ps at ss) |
 | lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.6 ps | tt | loop bench, settling run |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 17.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 15.0 at ss; ff 10.5 in e9aee88) |
-| cycle_count (loop.cycles_count_err) | 0 | 0 | tt, ss, ss_wire2x (ff in e9aee88) | loop bench, transistor run and divider check |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 17.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 15.0 at ss, 10.5 at ff) |
+| cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.35 mW | tt | loop bench, transistor run (target 12 mW met) |
 | ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.5 dBc | ss | loop bench, transistor run, eight reference cycles (-57.9 at ss_wire2x) |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 4.2% (0.75 at ss, 1.3 at ss_wire2x; ff 5.9 in e9aee88) | tt | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 6.6% (4.2 at tt, 0.75 at ss, 1.3 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
 | lock_time (model.lock_us) | ≤ 2 µs | 1.75 µs (1.63 at tt, 1.62 at ff, 1.74 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model with the bias bypass's measured step and drift, every N at four divider phases (target 1.5 µs missed) |
-| lock_detect (loop.settle_lock) | ≥ 1 | 1 | tt, ss, ss_wire2x (ff in e9aee88) | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
+| lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
 | logic_bench (logic.failures) | 0 | 0 of 36 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters, bias_byp checked in every case |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
 | setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 344.1 ps | slow | flow bench, e9aee88, routed controller, slow and fast Liberty corners with a 5% derate (374.4 ps at fast); 342.9 ps in a design run with bias_byp |
@@ -66,7 +66,7 @@ Other figures, from the run each row names:
 | Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench, e9aee88 |
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
 | Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop, e9aee88 |
-| Loop power, transistor run (mW) | 9.35 | 5.86 | 12.6 | 5.88 | loop bench, tt from 000b6ba, the other corners e9aee88 |
+| Loop power, transistor run (mW) | 9.35 | 6.02 | 12.9 | 6.04 | loop bench, 000b6ba |
 | Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, e9aee88 beside the release run |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
