@@ -71,7 +71,7 @@ Other figures, from the run each row names:
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget). That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s), its loop benches at tt and ss as much (30.7 and 31.3 core-minutes against 30.1 and 31.2) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
+What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget) in the clean-clone run of e9aee88, and counting the bias network raised the model bench's ngspice CPU at ss from 358 to 532 s in this round (design note "CI over its CPU budget"); the run of 000b6ba had not printed its total when this was written. That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s), its loop benches at tt and ss as much (30.7 and 31.3 core-minutes against 30.1 and 31.2) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
 `signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending with the review's open findings, so no release can be cut now.
 
