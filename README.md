@@ -22,7 +22,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). That run had not finished when this was written: rows whose run is marked e9aee88 keep the figures of the clean-clone run of e9aee88, made before the bias low-pass and the resized replica, and have not been rerun with them at that corner. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
+Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). Its spec phase ended SIGNOFF-OPEN with 22 of 33 items passed, the 11 open ones being the lock-window and mode rows in signoff/pending; its fault reruns had not finished when this was written. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -46,8 +46,8 @@ Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, besi
 | lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
 | logic_bench (logic.failures) | 0 | 0 of 36 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters, bias_byp checked in every case |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
-| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 344.1 ps | slow | flow bench, e9aee88, routed controller, slow and fast Liberty corners with a 5% derate (374.4 ps at fast); 342.9 ps in a design run with bias_byp |
-| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.6 ps | fast | the same (60.4 ps at slow); 18.7 ps in the design run with bias_byp |
+| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 342.9 ps | slow | flow bench, routed controller with bias_byp, slow and fast Liberty corners with a 5% derate (374.0 ps at fast in a design run) |
+| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 18.7 ps | fast | the same |
 | route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
