@@ -22,7 +22,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). Its spec phase ended SIGNOFF-OPEN with 22 of 33 items passed, the 11 open ones being the lock-window and mode rows in signoff/pending; its fault reruns had not finished when this was written. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
+Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). Its spec check was OPEN with 22 of 33 items passed, the 11 open ones being the lock-window and mode rows in signoff/pending; its fault reruns had not finished when this was written. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
