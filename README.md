@@ -79,10 +79,10 @@ Four faults are planted as patches that signoff applies to a copy and reruns (th
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
-| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 84.8 to 181.3 ps in the nominal circuit, so the seeds are not run (clean 8.1 to 13.3 ps) |
-| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 12.6 to 16.7 ps at every corner in e9aee88. Design runs of this round read 22.5 ps at tt and 18.1 ps at ff (resized replica, first low-pass) but 3.2 ps at ss (first replica and low-pass), where the fault is no longer caught; the run of the final circuit had not reached the faults when this was written (clean 1.7 to 5.6 ps) |
-| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 34 failed cases of 34 (clean 0) |
-| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -637.7 ps after CTS, so the block is not routed (clean 344.1 ps routed, 341.3 ps after CTS) |
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 86.7 to 186.2 ps in the nominal circuit, so the seeds are not run (clean 8.2 to 12.9 ps, 000b6ba) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.6 ps at tt and 13.8 ps at ss in the fault reruns of the clean-clone run of 000b6ba (ff and ss_wire2x still running when this was written), so the noise, preset and lock-time runs are not made (clean 1.7 to 5.6 ps). A design run with the first replica and low-pass read 3.2 ps at ss |
+| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 36 failed cases of 36 (clean 0, 000b6ba) |
+| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -629.9 ps after CTS (000b6ba), so the block is not routed (clean 342.9 ps routed) |
 
 ## Using the IP
 
