@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending test lock noise-plot margins crossings bias-lpf clean
+.PHONY: all setup sizing unit signoff pending cpu-table test lock noise-plot margins crossings bias-lpf clean
 
 all: sizing
 
@@ -41,9 +41,16 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# each bench prints its own CPU time at exit, gathered here by bench and corner
+cpu-table:
+	@status=0; for config in $(CONFIGS); do \
+	  $(PY) benches/cpu_table.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
+
 test: sizing unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+	  $(MAKE) --no-print-directory pending; \
+	  $(MAKE) --no-print-directory cpu-table || status=$$?; exit $$status
 
 # MAIN JOB
 # signoff sim exits non-zero while a row of the loop bench is missed or waits for

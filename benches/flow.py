@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import cpu  # noqa: F401  prints the bench's CPU time at exit
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")

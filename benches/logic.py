@@ -8,6 +8,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import cpu  # noqa: F401  prints the bench's CPU time at exit
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import cpu  # noqa: F401  prints the bench's CPU time at exit
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
