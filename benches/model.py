@@ -1148,8 +1148,8 @@ def sweep_slope(values, step=SWEEP_STEP):
         raise MeasureError(f"a sweep of three points is needed: {values}")
     slope = (values[2] - values[0]) / (2 * step)
     bend = values[2] - 2 * values[1] + values[0]
-    # The replica with its load gate on vss bends its sweep by 15%, which still reads as a slope.
-    if abs(bend) > 0.3 * abs(values[2] - values[0]):
+    # The product's sweeps bend by up to 8% (vsw at ff in the clean-clone run of 000b6ba).
+    if abs(bend) > 0.1 * abs(values[2] - values[0]):
         raise MeasureError(f"the sweep bends by {abs(bend) / abs(values[2] - values[0]):.0%} of its rise")
     return float(slope)
 

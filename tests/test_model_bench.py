@@ -581,7 +581,11 @@ def test_group_noise_refuses_an_unknown_instance():
 def test_sweep_slope_both_signs_and_a_bend():
     assert model.sweep_slope([0.43, 0.44, 0.45], 0.01) == pytest.approx(1.0)
     assert model.sweep_slope([0.45, 0.44, 0.43], 0.01) == pytest.approx(-1.0)
-    assert model.sweep_slope([0.43, 0.4415, 0.45], 0.01) == pytest.approx(1.0)  # a 15% bend
+    assert model.sweep_slope([0.43, 0.4408, 0.45], 0.01) == pytest.approx(1.0)  # an 8% bend
+    with pytest.raises(model.MeasureError):
+        model.sweep_slope([0.43, 0.4415, 0.45], 0.01)  # 15%, as the replica with its load gate on vss
+    with pytest.raises(model.MeasureError):
+        model.sweep_slope([0.45, 0.4385, 0.43], 0.01)
     with pytest.raises(model.MeasureError):
         model.sweep_slope([0.43, 0.46, 0.45], 0.01)
     with pytest.raises(model.MeasureError):

@@ -130,7 +130,7 @@ On a fresh machine two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
-| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
+| `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and prints a table of each bench's core-minutes at each corner, with the faults' reruns (every bench prints its own CPU time at exit, and the table fails when a bench's line is missing). CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
 
 Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. `make crossings-leadlag` measures the PFD's lead and lag threshold at the signoff corners and the crossings (design note "PFD lead and lag threshold over corners"). The results, failures included, are in the design note "Crossings". `make bias-lpf` checks the ring bias low-pass (its drops, poles, bypass, the step when the bypass opens and a supply step) at the signoff corners and the crossings, and records them in the design note "Ring bias low-pass".
 
