@@ -384,6 +384,11 @@ TAILS = [f"@n.xvco.xs{stage}.ntail[ids]" for stage in range(5)]
 
 
 STEP_SCALE = [1.0]  # lowered for the rest of the bench once a run stalls
+# Gmin stepping of a ring deck took 1000 to 2900 Newton iterations, 2 to 7 s,
+# where source stepping alone found the same point within 8 uV in 230 to 850.
+# At ff it fails for some decks, which then fall back to gmin stepping.
+OP_STEPPING = ["source", "gmin"]
+SOURCE_STEPPING = " gminsteps=0"
 STEP_CAP = [MAX_STEP]
 COLD_STEP = 1.5e-12  # below 0 C nearly every ring run stalls at 2 to 3 ps
 
@@ -392,24 +397,40 @@ def run_ring(c, folder, name, build):
     """Runs a ring deck, repeating it with VSG nudged 0.7 mV before the start if the operating point fails.
 
     At ff most runs stall at the full step, so the scale that worked is kept
-    for later runs rather than failing once in each.
+    for later runs rather than failing once in each. The operating point is
+    tried with source stepping alone first and then with ngspice's default
+    gmin stepping, the last one that worked first.
     """
     for nudge in loop.OP_NUDGES:
-        used = []
+        for stepping in list(OP_STEPPING):
+            used = []
 
-        def scaled(scale):
-            used.append(scale * STEP_SCALE[0])
-            return build(nudge, used[-1])
+            def scaled(scale, stepping=stepping, used=used):
+                used.append(scale * STEP_SCALE[0])
+                deck = build(nudge, used[-1])
+                return with_stepping(deck, stepping)
 
-        try:
-            loop.run_stepped(scaled, name, folder)
-            STEP_SCALE[0] = min(STEP_SCALE[0], used[-1])
-            return
-        except spice.SimError as error:
-            text = str(error).lower()
-            if ("operating point" not in text and "op failed" not in text) or nudge == loop.OP_NUDGES[-1]:
-                raise
-            print(f"# {name}: no operating point, nudged", file=sys.stderr)
+            try:
+                loop.run_stepped(scaled, name, folder)
+                STEP_SCALE[0] = min(STEP_SCALE[0], used[-1])
+                OP_STEPPING.remove(stepping)
+                OP_STEPPING.insert(0, stepping)
+                return
+            except spice.SimError as error:
+                text = str(error).lower()
+                last = nudge == loop.OP_NUDGES[-1] and stepping == OP_STEPPING[-1]
+                if ("operating point" not in text and "op failed" not in text) or last:
+                    raise
+                print(f"# {name}: no operating point with {stepping} stepping", file=sys.stderr)
+
+
+def with_stepping(deck, stepping):
+    """The deck with its options line set for source stepping alone, or as it is for gmin stepping."""
+    if stepping == "gmin":
+        return deck
+    if stepping != "source" or deck.count(OPTIONS + "\n") != 1:
+        raise MeasureError(f"cannot set {stepping} stepping in a deck without one options line")
+    return deck.replace(OPTIONS + "\n", OPTIONS + SOURCE_STEPPING + "\n")
 
 
 def measure_segments(c, folder, name, points, predicted, offsets=False):

@@ -759,3 +759,46 @@ def test_lock_gain_is_the_signed_local_slope():
     del tuning[band]
     with pytest.raises(model.MeasureError):
         model.lock_gain(bands, tuning, 14)
+
+
+# OPERATING POINT STEPPING
+
+def test_source_stepping_sets_the_options_line():
+    deck = f"title\nR1 a 0 1\n{model.OPTIONS}\n.control\n.endc\n"
+    assert model.with_stepping(deck, "gmin") == deck
+    assert f"{model.OPTIONS} gminsteps=0\n" in model.with_stepping(deck, "source")
+    with pytest.raises(model.MeasureError):
+        model.with_stepping("title\nR1 a 0 1\n.end\n", "source")
+    with pytest.raises(model.MeasureError):
+        model.with_stepping(deck, "newton")
+
+
+def test_ring_run_falls_back_to_gmin_stepping_and_keeps_it_first(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_stepped(build, name, folder):
+        deck = build(1.0)
+        decks.append(deck)
+        if "gminsteps=0" in deck:
+            raise model.spice.SimError(f"{name}: Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(model.loop, "run_stepped", fake_stepped)
+    monkeypatch.setattr(model, "OP_STEPPING", ["source", "gmin"])
+    monkeypatch.setattr(model, "STEP_SCALE", [1.0])
+    build = lambda nudge, scale: f"ring\n{model.OPTIONS}\n.end\n"
+    model.run_ring({}, tmp_path, "ring", build)
+    assert ["gminsteps=0" in deck for deck in decks] == [True, False]
+    assert model.OP_STEPPING == ["gmin", "source"]
+    model.run_ring({}, tmp_path, "ring", build)
+    assert "gminsteps=0" not in decks[-1] and len(decks) == 3
+
+
+def test_ring_run_raises_a_stall_at_once(monkeypatch, tmp_path):
+    def fake_stepped(build, name, folder):
+        build(1.0)
+        raise model.spice.SimError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(model.loop, "run_stepped", fake_stepped)
+    monkeypatch.setattr(model, "OP_STEPPING", ["source", "gmin"])
+    with pytest.raises(model.spice.SimError):
+        model.run_ring({}, tmp_path, "ring", lambda nudge, scale: f"ring\n{model.OPTIONS}\n.end\n")
