@@ -155,6 +155,8 @@ def main():
         entry = summaries.get(name, {})
         facts = ", ".join(f"{key} {entry[key]}" for key in ("corner", "n", "lock_us", "band", "icode", "delta",
                                                             "delta_range", "vc", "held_vc", "bias_offset_mhz",
+                                                            "threshold_ps", "div_cycles_stopped",
+                                                            "cleared_after_div_cycles", "outage_vc", "outage_end_vc",
                                                             "start_phase") if key in entry)
         print(f"# {'pass' if passed else 'MISS'} {name}: {facts}")
         for miss in entry.get("misses", []):

@@ -45,3 +45,18 @@ set_false_path -hold -from [get_ports {lead lag}]
 set gray_first_stage [get_cells {gray_meta[*]*}]
 set_max_delay 1600 -ignore_clock_latency -from [get_clocks div_clk] -to $gray_first_stage
 set_false_path -hold -from [get_clocks div_clk] -to $gray_first_stage
+
+# WATCHDOG CROSSING
+# ref_toggle enters a two-flop synchroniser on div_clk. ref_lost clears the
+# reset synchroniser at once, and the sticky status bits and the status read
+# take it as a level that has stood for 64 div_clk cycles. Both ways are
+# bounded to one div_clk period with no hold check.
+set toggle_first_stage [get_cells {toggle_pipe[0]*}]
+set_max_delay 1600 -ignore_clock_latency -from [get_clocks ref_clk] -to $toggle_first_stage
+set_false_path -hold -from [get_clocks ref_clk] -to $toggle_first_stage
+
+set watchdog_targets [get_cells {reset_pipe[*]* loss_of_lock* reference_lost*}]
+set_max_delay 1600 -ignore_clock_latency -from [get_clocks div_clk] -to $watchdog_targets
+set_false_path -hold -from [get_clocks div_clk] -to $watchdog_targets
+set_max_delay 1600 -ignore_clock_latency -from [get_clocks div_clk] -to [get_ports {reg_rdata[*]}]
+set_false_path -hold -from [get_clocks div_clk] -to [get_ports {reg_rdata[*]}]

@@ -27,15 +27,15 @@ module saiga_ctl #(
 );
 
   // CONSTANTS
-  typedef enum logic [3:0] {
-    START   = 4'd0,
-    SEARCH  = 4'd1,
-    TRIM    = 4'd2,
-    PRESET  = 4'd3,
-    CLOSE   = 4'd4,
-    ACQUIRE = 4'd5,
-    LOCKED  = 4'd6,
-    FAIL    = 4'd7
+  typedef enum logic [2:0] {
+    START   = 3'd0,
+    SEARCH  = 3'd1,
+    TRIM    = 3'd2,
+    PRESET  = 3'd3,
+    CLOSE   = 3'd4,
+    ACQUIRE = 3'd5,
+    LOCKED  = 3'd6,
+    FAIL    = 3'd7
   } state_t;
 
   localparam int START_CYCLES   = 10;
@@ -49,12 +49,13 @@ module saiga_ctl #(
   localparam int FLAG_LIMIT     = 4;    // flags in the last 32 cycles that drop lock
   localparam int RULE_CONSTANT  = 294;  // pump units times delta at the design point
   localparam int BASE_UNITS     = 8;
+  localparam int WATCHDOG_CYCLES = 64;  // div_clk cycles without a reference toggle
 
   localparam logic [3:0] MIDDLE_BAND   = 4'd8;
   localparam logic [4:0] DEFAULT_ICODE = 5'd12;
   localparam logic [2:0] MIDDLE_TAP    = 3'd4;
   localparam logic [4:0] DEFAULT_NDIV  = 5'd16;
-  localparam logic [7:0] VERSION       = 8'h02;
+  localparam logic [7:0] VERSION       = 8'h03;
 
   // icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31) without a divider. The
   // quotient reaches u exactly when delta <= 2·294 / (2u - 1), so the code is the
@@ -91,21 +92,35 @@ module saiga_ctl #(
   endfunction
 
   // RESET
-  // Asserted at once, released on the second ref_clk edge
+  // Asserted at once, released on the second ref_clk edge. The watchdog clears
+  // the sequencer through the same synchroniser as rst_n. The registers, the
+  // sticky status bits and the divider hold see rst_n alone, so a lost
+  // reference keeps ndiv and leaves div_clk running for the watchdog.
+  logic [1:0] register_pipe;
+  logic       register_reset_n;
   logic [1:0] reset_pipe;
   logic       reset_n;
+  logic       clear_n;
+  logic       ref_lost;
 
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) reset_pipe <= '0;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
+    if (!rst_n) register_pipe <= '0;
+    else        register_pipe <= {register_pipe[0], 1'b1};
+
+  assign register_reset_n = register_pipe[1];
+  assign clear_n          = rst_n && !ref_lost;
+
+  always_ff @(posedge ref_clk or negedge clear_n)
+    if (!clear_n) reset_pipe <= '0;
+    else          reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n = reset_pipe[1];
 
   logic [1:0] div_hold;
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) div_hold <= 2'b11;
-    else          div_hold <= {div_hold[0], 1'b0};
+  always_ff @(posedge ref_clk or negedge register_reset_n)
+    if (!register_reset_n) div_hold <= 2'b11;
+    else                   div_hold <= {div_hold[0], 1'b0};
 
   assign div_rst = div_hold[1];
 
@@ -122,6 +137,38 @@ module saiga_ctl #(
     end else begin
       div_count <= div_count + 10'd1;
       div_gray  <= (div_count + 10'd1) ^ ((div_count + 10'd1) >> 1);
+    end
+
+  // REFERENCE WATCHDOG
+  // ref_toggle changes on every ref_clk edge. The ring free-runs on its band
+  // when the reference stops, so div_clk counts its own cycles since the last
+  // change it saw, and ref_lost holds the sequencer cleared until the next one.
+  logic       ref_toggle;
+  logic [1:0] toggle_pipe;
+  logic       toggle_seen;
+  logic [5:0] quiet_cycles;
+
+  always_ff @(posedge ref_clk or negedge register_reset_n)
+    if (!register_reset_n) ref_toggle <= 1'b0;
+    else                   ref_toggle <= !ref_toggle;
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      toggle_pipe  <= '0;
+      toggle_seen  <= 1'b0;
+      quiet_cycles <= '0;
+      ref_lost     <= 1'b0;
+    end else begin
+      toggle_pipe <= {toggle_pipe[0], ref_toggle};
+      toggle_seen <= toggle_pipe[1];
+      if (toggle_pipe[1] != toggle_seen) begin
+        quiet_cycles <= '0;
+        ref_lost     <= 1'b0;
+      end else if (quiet_cycles == 6'(WATCHDOG_CYCLES - 1)) begin
+        ref_lost <= 1'b1;
+      end else begin
+        quiet_cycles <= quiet_cycles + 6'd1;
+      end
     end
 
   // SYNCHRONISERS
@@ -159,8 +206,8 @@ module saiga_ctl #(
   assign restart    = reg_we && ((reg_addr == 3'd0 && reg_wdata[0]) || (reg_addr == 3'd1 && ndiv_valid));
   assign relock     = reg_we && reg_addr == 3'd0 && reg_wdata[1];
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge ref_clk or negedge register_reset_n)
+    if (!register_reset_n) begin
       auto_relock        <= 1'b0;
       manual_band_enable <= 1'b0;
       manual_band        <= MIDDLE_BAND;
@@ -195,7 +242,6 @@ module saiga_ctl #(
   logic       stepped;
   logic [9:0] tap0_count;
   logic       cal_fail;
-  logic       loss_of_lock;
   logic [7:0] kv_count;
   logic [7:0] search_count;
   logic [4:0] clean_run;
@@ -236,9 +282,34 @@ module saiga_ctl #(
   // LOCK DETECTION
   logic [5:0] flag_total_next;
   logic       flags_lost;
+  logic       lock_lost;
 
   assign flag_total_next = flag_total + 6'(flag) - 6'(flag_history[31]);
   assign flags_lost      = flag_total_next >= 6'(FLAG_LIMIT);
+  assign lock_lost       = !restart && !relock && flags_lost && (state == LOCKED || (state == FAIL && lock));
+
+  // STICKY STATUS
+  // ref_lost stays high until after the first ref_clk edge of a returning
+  // reference, which sets both bits. Until then the status read adds ref_lost
+  // itself, since ref_clk may never come back to clock them.
+  logic loss_of_lock;
+  logic reference_lost;
+
+  always_ff @(posedge ref_clk or negedge register_reset_n)
+    if (!register_reset_n) begin
+      loss_of_lock   <= 1'b0;
+      reference_lost <= 1'b0;
+    end else if (ref_lost) begin
+      loss_of_lock   <= 1'b1;
+      reference_lost <= 1'b1;
+    end else begin
+      if (lock_lost)
+        loss_of_lock <= 1'b1;
+      else if (reg_we && reg_addr == 3'd4 && reg_wdata[1])
+        loss_of_lock <= 1'b0;
+      if (reg_we && reg_addr == 3'd4 && reg_wdata[7])
+        reference_lost <= 1'b0;
+    end
 
   // SEQUENCER
   task automatic open_loop();
@@ -327,7 +398,6 @@ module saiga_ctl #(
       stepped      <= 1'b0;
       tap0_count   <= '0;
       cal_fail     <= 1'b0;
-      loss_of_lock <= 1'b0;
       kv_count     <= '0;
       search_count <= '0;
       clean_run    <= '0;
@@ -342,9 +412,6 @@ module saiga_ctl #(
       bias_byp     <= !PRESET_CLOSED;
       lock         <= 1'b0;
     end else begin
-      if (reg_we && reg_addr == 3'd4 && reg_wdata[1])
-        loss_of_lock <= 1'b0;
-
       flag_history <= {flag_history[30:0], flag};
       flag_total   <= flag_total_next;
 
@@ -450,8 +517,7 @@ module saiga_ctl #(
 
           LOCKED:
             if (flags_lost) begin
-              lock         <= 1'b0;
-              loss_of_lock <= 1'b1;
+              lock <= 1'b0;
               if (auto_relock) begin_search();
               else             begin_acquire();
             end
@@ -466,9 +532,8 @@ module saiga_ctl #(
                 clean_run <= flag ? 5'd0 : clean_run + 5'd1;
               end
             end else if (flags_lost) begin
-              lock         <= 1'b0;
-              loss_of_lock <= 1'b1;
-              clean_run    <= '0;
+              lock      <= 1'b0;
+              clean_run <= '0;
             end
 
           default:
@@ -485,7 +550,7 @@ module saiga_ctl #(
       3'd1:    reg_rdata = {3'd0, ndiv};
       3'd2:    reg_rdata = {4'd0, band};
       3'd3:    reg_rdata = {3'd0, icode};
-      3'd4:    reg_rdata = {state, bad_write, cal_fail, loss_of_lock, lock};
+      3'd4:    reg_rdata = {reference_lost || ref_lost, state, bad_write, cal_fail, loss_of_lock || ref_lost, lock};
       3'd5:    reg_rdata = kv_count;
       3'd6:    reg_rdata = search_count;
       default: reg_rdata = VERSION;

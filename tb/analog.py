@@ -8,7 +8,7 @@ import numpy as np
 from model import cycle, trim
 
 # PFD, PUMP AND PRESET PATH
-LEAD_LAG_THRESHOLD = 30e-12  # the flags set between 27 and 33 ps of phase error at tt
+LEAD_LAG_THRESHOLD = 30e-12  # for a parameter set without a measured threshold
 FLAG_DELAY = 20e-12  # flag flip-flop clock to output
 VC_TAU = 2e-9  # vpre into the ring's gates alone, with the filter switched off
 COMPLIANCE = 0.1  # V beyond the window at which the pump runs out of headroom
@@ -22,6 +22,8 @@ TAPS = 8
 KEYS = ("corner", "source", "vdd", "fref", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning", "iu",
         "up_to_down", "r", "c1", "c2", "reset_width", "preset_slew", "preset_natural", "preset_damping")
 BIAS_KEYS = ("bias_step_hz", "bias_drift_hz", "bias_tau_s")  # optional, all three or none
+THRESHOLD_KEY = "lead_lag_threshold"  # optional
+THRESHOLD_FIELDS = ("lead_s", "lag_s", "source")
 
 
 class ParameterError(ValueError):
@@ -50,6 +52,9 @@ class Parameters:
     bias_step: float = 0.0  # Hz, ring offset as the bias bypass opens
     bias_drift: float = 0.0  # Hz, ring offset that the filtered bias approaches
     bias_tau: float = 1.0  # s, the bias filter's RC
+    lead_threshold: float = LEAD_LAG_THRESHOLD  # s, divider late by more sets lead
+    lag_threshold: float = LEAD_LAG_THRESHOLD  # s, divider early by more sets lag
+    threshold_source: str = ""
 
 
 def _number(data, key, positive=True):
@@ -73,12 +78,37 @@ def _row(data, key, size=None):
     return values
 
 
+def _threshold(data):
+    """Lead and lag thresholds (s) and their source from a parameter set's lead_lag_threshold entry.
+
+    Each side is a bracket [clear, set]: the largest skew that left the flag
+    clear and the smallest that set it. The model takes the bracket's middle,
+    and a single measured figure is written as [x, x].
+    """
+    entry = data[THRESHOLD_KEY]
+    if not isinstance(entry, dict) or sorted(entry) != sorted(THRESHOLD_FIELDS):
+        raise ParameterError(f"{THRESHOLD_KEY} must hold exactly {', '.join(THRESHOLD_FIELDS)}")
+    if not isinstance(entry["source"], str) or not entry["source"].strip():
+        raise ParameterError(f"{THRESHOLD_KEY}.source must name the run that measured it")
+    middles = []
+    for side in ("lead_s", "lag_s"):
+        bracket = entry[side]
+        if not isinstance(bracket, list) or len(bracket) != 2 or \
+                any(isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) for x in bracket):
+            raise ParameterError(f"{THRESHOLD_KEY}.{side} must be two numbers, the skew left clear and the skew set")
+        clear, set_at = (float(x) for x in bracket)
+        if not 0 < clear <= set_at or set_at > 1e-9:
+            raise ParameterError(f"{THRESHOLD_KEY}.{side} = {bracket} is not a bracket of seconds above zero")
+        middles.append(0.5 * (clear + set_at))
+    return {"lead_threshold": middles[0], "lag_threshold": middles[1], "threshold_source": entry["source"]}
+
+
 def parameters(data):
     """Checked parameter set from a dict in the layout of tests/cases/logic_params_*.json."""
     if not isinstance(data, dict):
         raise ParameterError("a parameter set must be a JSON object")
     missing = [key for key in KEYS if key not in data]
-    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS))
+    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS) - {THRESHOLD_KEY})
     if missing or unknown:
         raise ParameterError(f"parameter set: missing {missing}, unknown {unknown}")
     for key in ("corner", "source"):
@@ -124,6 +154,8 @@ def parameters(data):
         values.update(bias_step=_number(data, "bias_step_hz", positive=False),
                       bias_drift=_number(data, "bias_drift_hz", positive=False),
                       bias_tau=_number(data, "bias_tau_s"))
+    if THRESHOLD_KEY in data:
+        values.update(_threshold(data))
     return Parameters(data["corner"], data["source"], f_tap0=f_tap0, f_tap7=f_tap7, taps=taps, tuning=tuning,
                       **values)
 
@@ -281,8 +313,14 @@ class AnalogModel:
         ratio = self.params.up_to_down
         return 2 * icp * ratio / (1 + ratio), 2 * icp / (1 + ratio)
 
-    def span(self, start, stop, controls):
-        """Events (time, signal, value) from the reference edge at start to the next one at stop."""
+    def span(self, start, stop, controls, reference=True, next_edge=None):
+        """Events (time, signal, value) from the reference edge at start to the next one at stop.
+
+        With reference false no reference edge comes at start, as while the
+        reference is stopped, and next_edge (default stop) is the time of the
+        next one, which decides whether a DN pulse set in the span lasts long
+        enough to set lag.
+        """
         if not stop > start:
             raise ParameterError(f"span {start} to {stop} is empty")
         p = self.params
@@ -325,7 +363,7 @@ class AnalogModel:
             # gained over the span exact. That is close enough while tau is long
             # against a reference period.
             stepper.offset = self.offset
-            edges = stepper.advance(stop, reference=start)
+            edges = stepper.advance(stop, reference=start if reference else None)
             low, high = p.taps[0] - COMPLIANCE, p.taps[-1] + COMPLIANCE
             stepper.v_ctl, stepper.v_x = (float(np.clip(v, low, high)) for v in (stepper.v_ctl, stepper.v_x))
             self.v_ctl, self.v_x, self.vc, self.needed = stepper.v_ctl, stepper.v_x, stepper.v_ctl, stepper.needed
@@ -358,10 +396,10 @@ class AnalogModel:
             if plates:
                 self.v_ctl = self.v_x = self.vpre
             elif self.pump_in_hold and not self.held:
-                self.charge_held(start, stop, edges, controls.icode)
+                self.charge_held(start, stop, edges, controls.icode, reference)
         self.plates_driven = plates
 
-        events = self.pfd_flags(start, stop, edges)
+        events = self.pfd_flags(start, stop, edges, reference, next_edge)
         half = 0.5 * controls.ndiv / (float(curve(np.array([self.vc]))[0]) + self.offset)
         for edge in edges:
             self.div_edges += 1
@@ -378,14 +416,14 @@ class AnalogModel:
             return 0.0
         return mean_bias_offset(self.params, begin - self.opened, end - self.opened)
 
-    def charge_held(self, start, stop, edges, icode):
+    def charge_held(self, start, stop, edges, icode, reference=True):
         """Charges the undriven filter with the pump's pulses over the span, before the PFD state moves on."""
         i_up, i_dn = self.pump(icode)
         up, down, time = self.up, self.down, start
         steps = []
-        if down:
+        if reference and down:
             down = False
-        else:
+        elif reference:
             up = True
         for edge in edges:
             steps.append((edge - time, i_dn * down - i_up * up))
@@ -410,28 +448,32 @@ class AnalogModel:
         self.needed = float(targets[-1] + n - phase[-1])
         return list(np.interp(targets, phase, grid))
 
-    def pfd_flags(self, start, stop, edges):
+    def pfd_flags(self, start, stop, edges, reference=True, next_edge=None):
         """lead and lag as the PFD's flip-flops sample them, from the reference edge at start and the divider's edges.
 
-        A flag is sampled LEAD_LAG_THRESHOLD after its own pulse rises (past the
-        reset width), so it is set when the other input comes later than that.
+        A flag is sampled its side's threshold after its own pulse rises (past
+        the reset width), so it is set when the other input comes later than
+        that. Without a reference edge at start only the divider's edges act.
         """
-        sample = self.params.reset_width + LEAD_LAG_THRESHOLD + FLAG_DELAY
+        p = self.params
+        lead_sample = p.reset_width + p.lead_threshold + FLAG_DELAY
+        lag_sample = p.reset_width + p.lag_threshold + FLAG_DELAY
+        following = stop if next_edge is None else next_edge
         events = []
-        if self.down:
+        if reference and self.down:
             self.up = self.down = False
             self.error = self.t_down - start
-            events.append((start + sample, "lead", 0))
-        elif not self.up:
+            events.append((start + lead_sample, "lead", 0))
+        elif reference and not self.up:
             self.up, self.t_up = True, start
-            late = not edges or edges[0] > start + LEAD_LAG_THRESHOLD
-            events.append((start + sample, "lead", int(late)))
+            late = not edges or edges[0] > start + p.lead_threshold
+            events.append((start + lead_sample, "lead", int(late)))
         for edge in edges:
             if self.up:
                 self.up = self.down = False
                 self.error = edge - self.t_up
-                events.append((edge + sample, "lag", 0))
+                events.append((edge + lag_sample, "lag", 0))
             elif not self.down:
                 self.down, self.t_down = True, edge
-                events.append((edge + sample, "lag", int(stop - edge > LEAD_LAG_THRESHOLD)))
+                events.append((edge + lag_sample, "lag", int(following - edge > p.lag_threshold)))
         return events

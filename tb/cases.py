@@ -7,8 +7,8 @@ from pathlib import Path
 import cocotb
 
 from tb import analog, expect
-from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, NDIV, PERIOD_PS, PS, RESET_OUTPUTS,
-                        STATUS, Bench)
+from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, NDIV, PERIOD_PS, PS,
+                        REFERENCE_LOST_BIT, RESET_OUTPUTS, STATUS, Bench)
 
 ROOT = Path(__file__).resolve().parent.parent
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -17,6 +17,9 @@ HOLD = 100  # cycles that lock must hold
 SETTLE = 3000  # cycles a sequence may take before it counts as hung
 FAIL_HOLD = 300  # cycles the fail state must hold
 ACQUIRE_LIMIT = 300  # cycles after losing lock in which acquire must lock or give up
+WATCHDOG_CYCLES = 64  # div_clk cycles without a reference toggle that clear the sequencer
+WATCHDOG_SYNC = 3  # div_clk cycles of the toggle's synchroniser and its change detector
+HELD_TAP_TOLERANCE = 5e-3  # V, vc against the held tap at the end of the outage
 
 
 @dataclass(frozen=True)
@@ -41,7 +44,8 @@ def parameters(corner, extra=None):
 def report(case, bench, misses, summary):
     """Logs the case's result and adds it to the summary file, then fails the test on any miss."""
     summary = dict(summary, case=case.name, corner=bench.params.corner, start_phase=round(case.start_phase, 4),
-                   misses=misses)
+                   threshold_ps=[round(bench.params.lead_threshold * 1e12, 2),
+                                 round(bench.params.lag_threshold * 1e12, 2)], misses=misses)
     bench.log.info("result %s", json.dumps(summary))
     path = os.environ.get("SAIGA_LOGIC_SUMMARY")
     if path:
@@ -75,7 +79,7 @@ async def locked(bench, case, misses):
 
 def invariants(bench):
     """Checks that hold over a whole case: every lock edge follows clean cycles, and the bias bypass follows start."""
-    misses = expect.bypass(bench.records)
+    misses = expect.bypass(bench.records) + expect.reference_lost(bench.records)
     for index in expect.lock_edges(bench.records):
         misses += expect.genuine_lock(bench.records, index)
     return misses
@@ -274,9 +278,93 @@ async def reference_step(dut, case):
     report(case, bench, misses + invariants(bench), summary)
 
 
+async def reference_stops(dut, case):
+    """The reference stops for a while, after lock or in mid-search, and then returns.
+
+    The ring free-runs, so the watchdog on div_clk must clear the sequencer
+    within WATCHDOG_CYCLES plus its synchroniser, hold the pump off the
+    filter with vc on a known tap and keep ndiv, and the sequence must then
+    restart from start and lock again.
+    """
+    bench = await started(dut, case)
+    misses = []
+    after_lock = case.options["after_lock"]
+    if after_lock:
+        await locked(bench, case, misses)
+    else:
+        await bench.run_until(lambda r: r.state == expect.SEARCH, 40)
+        await bench.run(case.options["into"])
+        if bench.records[-1].state != expect.SEARCH:
+            misses.append(f"state {bench.records[-1].state} where the search was expected")
+    last = bench.records[-1]
+    stop = len(bench.records)
+    await bench.stopped(case.options["stop_ns"] * 1000)
+    gone = bench.records[stop:]
+    summary = {"n": case.n, "stop_us": case.options["stop_ns"] * 1e-3}
+
+    # WATCHDOG
+    rises = bench.model.div_edges - last.div_count
+    summary["div_cycles_stopped"] = rises
+    if rises < 2 * (WATCHDOG_CYCLES + WATCHDOG_SYNC):
+        misses.append(f"only {rises} div_clk cycles while the reference was stopped")
+    if any(r.lock for r in gone) and not after_lock:
+        misses.append("lock rose while the reference was stopped")
+    cleared = expect.first(gone, lambda r: r.state == expect.START and not r.lock)
+    if cleared is None:
+        misses.append(f"the sequencer was not cleared within {summary['stop_us']} us of the reference stopping "
+                      f"(lock {gone[-1].lock}, state {gone[-1].state})")
+    else:
+        count = gone[cleared].div_count - last.div_count
+        summary["cleared_after_div_cycles"] = count
+        if count > WATCHDOG_CYCLES + WATCHDOG_SYNC:
+            misses.append(f"the sequencer was cleared {count} div_clk cycles after the last reference edge, "
+                          f"more than {WATCHDOG_CYCLES} + {WATCHDOG_SYNC}")
+        held = gone[cleared:]
+        summary["outage_vc"] = [round(min(r.vc for r in gone), 4), round(max(r.vc for r in gone), 4)]
+        wrong = [r for r in held if r.lock or r.state != expect.START or r.controls.loop_en or
+                 not r.controls.pre_vc or not r.controls.pre_fil or r.controls.div_rst or r.controls.ndiv != case.n]
+        if wrong:
+            r = wrong[0]
+            misses.append(f"record {r.cycle} while the reference is stopped: lock {r.lock}, state {r.state}, "
+                          f"loop_en {r.controls.loop_en}, pre_vc {r.controls.pre_vc}, pre_fil {r.controls.pre_fil}, "
+                          f"div_rst {r.controls.div_rst}, ndiv {r.controls.ndiv}; the pump must be held off the "
+                          f"filter with the divider running at N = {case.n}")
+        unflagged = [r for r in held if not (r.loss_of_lock and r.reference_lost)]
+        if unflagged:
+            misses.append(f"record {unflagged[0].cycle} while the reference is stopped: loss_of_lock "
+                          f"{int(unflagged[0].loss_of_lock)}, reference_lost {int(unflagged[0].reference_lost)}")
+        end = gone[-1]
+        tap = float(bench.params.taps[end.controls.psel])
+        summary["outage_end_vc"] = round(end.vc, 4)
+        if abs(end.vc - tap) > HELD_TAP_TOLERANCE:
+            misses.append(f"vc {end.vc:.4f} V at the end of the outage, tap {end.controls.psel} is {tap:.4f} V")
+
+    # RETURN
+    back = len(bench.records)
+    returned = bench.now_ps * PS
+    await bench.run_until(lambda r: r.lock == 1, SETTLE)
+    await bench.run(HOLD)
+    restarted = expect.first(bench.records, lambda r: r.state == expect.SEARCH, back)
+    if restarted is None or any(r.state != expect.START for r in bench.records[back:restarted]):
+        misses.append("the sequence did not restart from start when the reference returned")
+    found, relock = expect.check_lock(bench.records, back, returned, case.n, 1 / (bench.period_ps * PS),
+                                      bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+    misses += found
+    summary.update(relock)
+    last = bench.records[-1]
+    if not (last.loss_of_lock and last.reference_lost):
+        misses.append(f"after relock loss_of_lock {int(last.loss_of_lock)} and reference_lost "
+                      f"{int(last.reference_lost)}, both must stay set")
+    bench.write(STATUS, LOSS_BIT | REFERENCE_LOST_BIT)
+    await bench.run(4)
+    if bench.records[-1].loss_of_lock or bench.records[-1].reference_lost:
+        misses.append("loss_of_lock and reference_lost not cleared by writing 1 to them")
+    report(case, bench, misses + invariants(bench), summary)
+
+
 RUNNERS = {"lock": lock_case, "out_of_range": out_of_range, "bad_write": bad_write,
            "ndiv_while_locked": ndiv_while_locked, "reset_in_search": reset_in_search,
-           "reference_step": reference_step}
+           "reference_step": reference_step, "reference_stops": reference_stops}
 
 
 def register(case):

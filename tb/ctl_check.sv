@@ -154,7 +154,7 @@ module ctl_check;
   endtask
 
   task automatic check_register_block();
-    expect_register(3'd7, 8'hff, 8'h02, "version");
+    expect_register(3'd7, 8'hff, 8'h03, "version");
     expect_register(3'd4, 8'hf1, 8'h61, "locked status");
 
     write_register(3'd1, 8'd13);
@@ -241,7 +241,7 @@ module ctl_check;
     read_register(3'd1, ndiv_read);
     $display("result band=%0d icode=%0d kv=%0d search=%0d tap0=%0d psel=%0d stepped=%0d lock=%0d loss=%0d cal_fail=%0d state=%0d ndiv=%0d cycles=%0d",
              band, icode, kv, search, tap0_count, preset_psel, stepped, status[0], status[1], status[2],
-             status[7:4], ndiv_read, cycles_to_lock);
+             status[6:4], ndiv_read, cycles_to_lock);
 
     if (check_registers != 0) begin
       check_register_block();

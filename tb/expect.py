@@ -4,7 +4,6 @@ import math
 import numpy as np
 
 from model import trim
-from tb import analog
 
 START, SEARCH, TRIM, PRESET, CLOSE, ACQUIRE, LOCKED, FAIL = range(8)
 SEARCH_CYCLES = 32
@@ -179,7 +178,7 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     if not taps[0] <= vc <= taps[-1]:
         misses.append(f"vc {vc:.4f} V at lock lies outside the window {taps[0]:.4f} to {taps[-1]:.4f} V")
     misses += genuine_lock(records, lock)
-    misses += settled(records[max(lock - CLEAN_FLAGS[0], 0):lock + 1], "before lock")
+    misses += settled(records[max(lock - CLEAN_FLAGS[0], 0):lock + 1], "before lock", params)
     if hold:
         after = records[lock:lock + hold]
         if len(after) < hold:
@@ -189,7 +188,7 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
                    (r.loss_of_lock and not sticky)]
         if dropped:
             misses.append(f"lock not held: dropped or flagged at cycle {dropped[0]}")
-        misses += settled(after, "while lock is held")
+        misses += settled(after, "while lock is held", params)
         outside = [r for r in after if not taps[0] <= r.vc <= taps[-1]]
         if outside:
             misses.append(f"vc {outside[0].vc:.4f} V at cycle {outside[0].cycle} while lock is held lies outside "
@@ -211,12 +210,23 @@ def bypass(records):
     return misses
 
 
-def settled(records, when):
-    """The model's own phase error must lie within the flags' threshold where the detector reports lock."""
-    wide = [r for r in records if not abs(r.error) < analog.LEAD_LAG_THRESHOLD]
+def settled(records, when, params):
+    """The model's own phase error must lie within the flags' thresholds where the detector reports lock.
+
+    A positive error (divider late) is bounded by the lead threshold, a
+    negative one by the lag threshold.
+    """
+    wide = [r for r in records if not -params.lag_threshold < r.error < params.lead_threshold]
     if wide:
         return [f"phase error {wide[0].error * 1e12:.1f} ps at cycle {wide[0].cycle} {when}"]
     return []
+
+
+def reference_lost(records):
+    """reference_lost must read 0 until the reference has stopped at least once."""
+    stop = first(records, lambda r: not r.reference)
+    early = [r for r in records[:stop] if r.reference_lost]
+    return [f"reference_lost set at cycle {early[0].cycle} with the reference running"] if early else []
 
 
 def genuine_lock(records, index):

@@ -8,11 +8,13 @@ from tb import analog
 
 PS = 1e-12
 PERIOD_PS = 4000
+STOPPED_STEP_PS = 500  # the controls are read this often while the reference is stopped
 
 # REGISTERS
 CONTROL, NDIV, BAND, ICODE, STATUS, KV_COUNT, SEARCH_COUNT, VERSION = range(8)
 START_BIT, RELOCK_BIT, AUTO_RELOCK_BIT, MANUAL_BAND_BIT = (1 << bit for bit in range(4))
 LOCK_BIT, LOSS_BIT, FAIL_BIT, BAD_WRITE_BIT = (1 << bit for bit in range(4))
+REFERENCE_LOST_BIT = 1 << 7
 
 RESET_OUTPUTS = dict(band=8, icode=12, ndiv=16, div_rst=1, psel=4, pre_vc=1, pre_fil=1, loop_en=0, bias_byp=1,
                      lock=0)
@@ -24,7 +26,11 @@ class HarnessError(AssertionError):
 
 @dataclass
 class Record:
-    """One reference cycle: the controller's outputs after its edge, its registers and the analog state."""
+    """One reference cycle: the controller's outputs after its edge, its registers and the analog state.
+
+    While the reference is stopped a record stands for one step of
+    STOPPED_STEP_PS instead, with reference 0.
+    """
     cycle: int
     time: float  # s, the reference edge
     rst_n: int
@@ -38,10 +44,16 @@ class Record:
     flag: int  # lead or lag as driven at this edge
     bias_offset: float = 0.0  # Hz, the bias filter's mean ring offset up to the next edge
     registers: dict = field(default_factory=dict)  # further reads at the falling edge
+    reference: int = 1  # 0 while the reference is stopped
+    div_count: int = 0  # div_clk rises before this record's start
 
     @property
     def state(self):
-        return self.status >> 4
+        return (self.status >> 4) & 0x7
+
+    @property
+    def reference_lost(self):
+        return bool(self.status & REFERENCE_LOST_BIT)
 
     @property
     def cal_fail(self):
@@ -122,9 +134,10 @@ class Bench:
         await ReadOnly()
         controls = self.controls()
         lock = value(dut.lock)
+        before = self.model.div_edges
         events = self.model.span(start_ps * PS, (start_ps + period) * PS, controls)
         record = Record(len(self.records), start_ps * PS, value(dut.rst_n), controls, lock, 0, 0, 0,
-                        self.model.vc, self.model.error, flag, self.model.offset)
+                        self.model.vc, self.model.error, flag, self.model.offset, div_count=before)
         self.records.append(record)
 
         fall_ps = start_ps + period // 2
@@ -143,9 +156,38 @@ class Bench:
         await self.wait(start_ps + period)
         return record
 
-    async def serve_bus(self, record):
+    async def stopped(self, length_ps, step_ps=STOPPED_STEP_PS):
+        """The reference stopped for length_ps from where the next cycle would begin, ref_clk held low.
+
+        The ring keeps running in the model, so div_clk keeps toggling. The
+        controller's outputs can change at any div_clk edge, and the model
+        takes them up at the start of each step. Writes wait for ref_clk.
+        """
         dut = self.dut
-        dut.reg_we.value = 0
+        end_ps = self.now_ps + length_ps
+        while self.now_ps < end_ps:
+            start_ps = self.now_ps
+            stop_ps = min(start_ps + step_ps, end_ps)
+            await ReadOnly()
+            controls = self.controls()
+            lock = value(dut.lock)
+            flag = self.flag_level["lead"] | self.flag_level["lag"]
+            before = self.model.div_edges
+            events = self.model.span(start_ps * PS, stop_ps * PS, controls, reference=False, next_edge=end_ps * PS)
+            record = Record(len(self.records), start_ps * PS, value(dut.rst_n), controls, lock, 0, 0, 0,
+                            self.model.vc, self.model.error, flag, self.model.offset, reference=0, div_count=before)
+            self.records.append(record)
+            await self.wait(self.now_ps + 1)
+            await self.read_registers(record)
+            for at_ps, name, level in sorted((int(round(time / PS)), name, level) for time, name, level in events):
+                await self.wait(at_ps)
+                if name in self.flag_level:
+                    self.flag_level[name] = level
+                getattr(dut, name).value = level
+            await self.wait(stop_ps)
+
+    async def read_registers(self, record):
+        dut = self.dut
         found = {}
         for address in sorted({STATUS, SEARCH_COUNT, KV_COUNT} | self.reads):
             dut.reg_addr.value = address
@@ -155,6 +197,11 @@ class Bench:
             await self.wait(self.now_ps + 1)
         record.status, record.search_count, record.kv_count = found[STATUS], found[SEARCH_COUNT], found[KV_COUNT]
         record.registers = found
+
+    async def serve_bus(self, record):
+        dut = self.dut
+        dut.reg_we.value = 0
+        await self.read_registers(record)
 
         # RESET
         if self.reset_request:

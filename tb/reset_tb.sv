@@ -29,8 +29,10 @@ module reset_tb;
   );
 
   // The divider runs through the whole test, reset included, at a period
-  // unrelated to ref_clk
-  always #2000 ref_clk = ~ref_clk;
+  // unrelated to ref_clk. The reference stops once near the end.
+  logic ref_running = 1'b1;
+
+  always #2000 ref_clk = ref_running && !ref_clk;
   always #1613 div_clk = ~div_clk;
 
   // UNKNOWN BITS
@@ -87,6 +89,16 @@ module reset_tb;
     sample();
     check_bypass();
     repeat (40) @(negedge ref_clk);
+    sample();
+
+    // The watchdog clears the sequencer 64 div_clk cycles after the reference
+    // stops, and the sequence restarts when it returns
+    ref_running = 1'b0;
+    repeat (100) @(negedge div_clk);
+    sample();
+    check_bypass();
+    ref_running = 1'b1;
+    repeat (4) @(negedge ref_clk);
     sample();
 
     total = $countones(outputs_seen);

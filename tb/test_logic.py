@@ -34,6 +34,9 @@ def cases():
         Case("pump_into_held_filter_ff", "lock", "ff", 14, options={"pump_in_hold": True}),
         Case("bias_drift_fast_tt", "lock", "tt", 16, options=bias(1)),
         Case("bias_drift_slow_tt", "lock", "tt", 16, options=bias(-1)),
+        Case("reference_lost_after_lock", "reference_stops", "tt", 15, options={"after_lock": True, "stop_ns": 2000}),
+        Case("reference_lost_in_search", "reference_stops", "ss", 17,
+             options={"after_lock": False, "into": 60, "stop_ns": 1000}),
     ]
     return [Case(case.name, case.kind, case.corner, case.n, index, case.options) for index, case in enumerate(found)]
 
