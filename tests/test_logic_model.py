@@ -340,3 +340,101 @@ def test_bypass_follows_reset_and_start():
 def test_bypass_misses(rows, word):
     misses = expect.bypass(bypass_rows(rows))
     assert any(word in miss for miss in misses), misses
+
+
+# LEAD AND LAG THRESHOLD
+
+def test_threshold_from_each_corner_set():
+    found = {corner: analog.load(CASES / f"logic_params_{corner}.json") for corner in ("tt", "ss", "ff", "ss_wire2x")}
+    figures = {corner: (round(p.lead_threshold * 1e12, 3), round(p.lag_threshold * 1e12, 3))
+               for corner, p in found.items()}
+    assert figures == {"tt": (32.5, 32.5), "ss": (45.0, 45.0), "ff": (22.5, 22.5), "ss_wire2x": (75.0, 90.0)}
+    assert all("crossings-leadlag" in p.threshold_source for p in found.values())
+
+
+def test_set_without_a_threshold_takes_the_default():
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    del data[analog.THRESHOLD_KEY]
+    params = analog.parameters(data)
+    assert params.lead_threshold == params.lag_threshold == analog.LEAD_LAG_THRESHOLD
+
+
+@pytest.mark.parametrize("late, lead", [(70e-12, 0), (80e-12, 1)])
+def test_lead_at_the_corner_threshold(late, lead):
+    model = analog.AnalogModel(analog.load(CASES / "logic_params_ss_wire2x.json"))
+    events = model.pfd_flags(0.0, PERIOD, [late])
+    assert [(name, level) for _, name, level in sorted(events)] == [("lead", lead), ("lag", 0)]
+
+
+@pytest.mark.parametrize("early, lag", [(85e-12, 0), (95e-12, 1)])
+def test_lag_at_its_own_threshold(early, lag):
+    # lag's threshold at ss_wire2x is 90 ps, lead's 75 ps
+    model = analog.AnalogModel(analog.load(CASES / "logic_params_ss_wire2x.json"))
+    events = model.pfd_flags(0.0, PERIOD, [5e-12, PERIOD - early])
+    assert [(name, level) for _, name, level in sorted(events)][-1] == ("lag", lag)
+
+
+@pytest.mark.parametrize("entry", [
+    "32.5 ps", {"lead_s": [3e-11, 3.5e-11], "lag_s": [3e-11, 3.5e-11]},
+    {"lead_s": [3e-11, 3.5e-11], "lag_s": [3e-11, 3.5e-11], "source": ""},
+    {"lead_s": [3e-11, 3.5e-11], "lag_s": [3e-11, 3.5e-11], "source": "run", "spare": 1},
+    {"lead_s": [3e-11], "lag_s": [3e-11, 3.5e-11], "source": "run"},
+    {"lead_s": [3.5e-11, 3e-11], "lag_s": [3e-11, 3.5e-11], "source": "run"},
+    {"lead_s": [0.0, 3e-11], "lag_s": [3e-11, 3.5e-11], "source": "run"},
+    {"lead_s": [30, 35], "lag_s": [30, 35], "source": "run"},
+    {"lead_s": [3e-11, float("nan")], "lag_s": [3e-11, 3.5e-11], "source": "run"},
+    {"lead_s": [3e-11, 3.5e-11], "lag_s": ["3e-11", 3.5e-11], "source": "run"},
+])
+def test_garbled_threshold(entry):
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    with pytest.raises(analog.ParameterError):
+        analog.parameters(dict(data, **{analog.THRESHOLD_KEY: entry}))
+
+
+# STOPPED REFERENCE
+
+def locked_model():
+    model = analog.AnalogModel(TT, 0.55)
+    run(model, controls(band=7, psel=3, pre_fil=1), 20)
+    run(model, controls(band=7, icode=12, pre_vc=0, loop_en=1), 200, 20)
+    return model
+
+
+def test_dn_runs_vc_to_the_pump_headroom_while_the_reference_is_stopped():
+    model = locked_model()
+    start, begin = 220 * PERIOD, model.vc
+    closed = controls(band=7, icode=12, pre_vc=0, loop_en=1)
+    events = []
+    for k in range(40):
+        events += model.span(start + k * 1e-9, start + (k + 1) * 1e-9, closed, reference=False, next_edge=1.0)
+    rises = [t for t, name, level in events if name == "div_clk" and level == 1]
+    assert model.down and not model.up
+    assert not [event for event in events if event[1] == "lead"]
+    assert 8 <= len(rises) <= 10
+    assert model.vc > begin + 0.02
+    for k in range(40, 400):
+        model.span(start + k * 1e-9, start + (k + 1) * 1e-9, closed, reference=False, next_edge=1.0)
+    assert model.v_ctl == pytest.approx(TT.taps[-1] + analog.COMPLIANCE)
+
+
+def test_divider_keeps_running_on_the_held_tap():
+    model = locked_model()
+    start = 220 * PERIOD
+    held = controls(band=8, icode=12, psel=4, pre_vc=1, pre_fil=1, bias_byp=1)
+    events = []
+    for k in range(400):
+        events += model.span(start + k * 1e-9, start + (k + 1) * 1e-9, held, reference=False, next_edge=1.0)
+    assert model.vc == pytest.approx(TT.taps[4], abs=1e-4)
+    late = [t for t, name, level in events if name == "div_clk" and level == 1 and t > start + 200e-9]
+    f = analog.Ring(TT).frequency(8, TT.taps[4])
+    assert 16 / np.mean(np.diff(late)) == pytest.approx(f, rel=1e-3)
+
+
+def test_lag_waits_for_the_returning_reference():
+    # a DN pulse set 20 ps before the reference returns stays below the 32.5 ps threshold
+    model = analog.AnalogModel(TT)
+    events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 20e-12)
+    assert [(name, level) for _, name, level in events] == [("lag", 0)]
+    model = analog.AnalogModel(TT)
+    events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 40e-12)
+    assert model.down and [(name, level) for _, name, level in events] == [("lag", 1)]

@@ -108,7 +108,7 @@ Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias c
 
 The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
 
-The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap and the bias low-pass bypassed, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap and the bias low-pass bypassed, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band. A watchdog on div_clk, which keeps running on the free-running ring, clears lock and holds the controller in its start state when no reference edge has come for 64 div_clk cycles. The filter and vc then sit on the middle tap, loss_of_lock and reference_lost are set, and the sequence restarts when the reference returns, with ndiv kept.
 
 | Addr | Register | Bits | Access | Reset |
 |---|---|---|---|---|
@@ -116,10 +116,10 @@ The controller runs on ref_clk. After reset it starts the loop on band 8 with th
 | 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
 | 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
 | 3 | icode | 4:0 | R | 12 |
-| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 6:4 state, 7 reference_lost | R, writing 1 to bit 1, 3 or 7 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h02 |
+| 7 | version | 7:0 | R | 8'h03 |
 
 ## Set-up and commands
 

@@ -66,14 +66,16 @@ The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, 
 | 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
 | 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
 | 3 | icode | 4:0 | R | 12 |
-| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, writing 1 to bit 1 or 3 clears it | 0 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 6:4 state, 7 reference_lost | R, writing 1 to bit 1, 3 or 7 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h02 |
+| 7 | version | 7:0 | R | 8'h03 |
 
 ## Operation
 
 After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+
+If the reference stops, a watchdog clocked by div_clk (the ring keeps running on its band) clears lock after 64 div_clk cycles without a reference edge, plus three for its synchroniser, and holds the controller in its start state. The filter is then precharged and vc driven from the middle tap, so the pump's stuck DN current goes into the tap buffer and vc stays within about 1.2 mV of the tap (DC operating point of the bias and filter cells with 30 to 40 µA, schematic). loss_of_lock and reference_lost read 1 at once and stay set until cleared. ndiv and the control bits are kept and the divider keeps running. When the reference returns, the sequence restarts from the start state and locks again through search, trim and acquire (logic bench, 1.66 µs after the return at tt).
 
 The ring's vfix and vsw pass the bias_lpf cell, a low-pass to VDD near 30 kHz at tt (53 kΩ and 100 pF on vfix, 2.65 MΩ and 2 pF on vsw), so the bias cell's noise stays out of the loop's band while both nodes still follow VDD above the pole. While bias_byp is high a follower drives the filtered vfix and a switch shorts the vsw resistor. Once it falls, the gate leakage of the ring's loads lifts the filtered vfix by up to 3.6 mV over about 5 µs, and with the follower's offset the ring moves by -3 to -36 MHz, which vc takes up after lock (`make bias-lpf`, schematic).
 
@@ -177,7 +179,6 @@ These items are open in the project's pending list, each with its reason:
 | Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
 | icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
 | Lock window rows | lock_window_low and lock_window_high are not measured, and the window from a delay that tracks the ring is not built |
-| Reference watchdog | when the reference stops after lock, lock stays asserted (design review R18) |
 | Filter switch leakage | the filter's off preset switches leak into vctl, x and vc (about 35 nA at ss in the review's operating points), which static_phase_error does not count yet |
 | 100 MHz and fractional modes | not built, so their rows (ref100_*, frac_*) print no value |
 | Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |

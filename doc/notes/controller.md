@@ -1,6 +1,6 @@
 # Controller
 
-The controller (rtl/saiga_ctl.sv, module saiga_ctl) is synthesisable SystemVerilog on ref_clk at 250 MHz. It starts the loop, searches the band, trims the pump current from the measured Kv, presets the filter, closes the loop and reports lock. Every output comes from a flop except reg_rdata, which is a multiplexer over registers. Icarus (-g2012), Verilator 5 and yosys with read_slang all read the file.
+The controller (rtl/saiga_ctl.sv, module saiga_ctl) is synthesisable SystemVerilog on ref_clk at 250 MHz. It starts the loop, searches the band, trims the pump current from the measured Kv, presets the filter, closes the loop and reports lock. A watchdog on div_clk restarts it when the reference stops (design note "Reference watchdog"). Every output comes from a flop except reg_rdata, which is a multiplexer over registers. Icarus (-g2012), Verilator 5 and yosys with read_slang all read the file.
 
 ## Ports
 
@@ -54,6 +54,8 @@ When the bypass opens, the ring's frequency takes a step from the switches' char
 
 After the preset and the one-cycle close, acquire waits for 16 consecutive cycles with neither lead nor lag, then asserts lock. In the locked state a 32-cycle history of the flags is kept. When 4 of the last 32 cycles carry a flag, lock drops and loss_of_lock is set.
 
+When no reference edge reaches div_clk's side for 64 div_clk cycles, the watchdog clears the sequencer at once through the reset synchroniser, which holds it in start (lock low, pre_vc and pre_fil high, loop_en low, vc on tap 4) and sets loss_of_lock and reference_lost. The registers and the divider hold keep running on rst_n alone, so ndiv is kept and div_clk keeps running. The first reference edge after the outage releases the clear, and the sequence restarts from start two ref_clk edges later.
+
 In the controller check, where the ring settles as soon as the loop closes, a write of ndiv is followed by lock 324 cycles (1.30 µs) later. A real loop adds its acquisition time beyond the 16 clean cycles. A search that ends on band 0 adds 36 cycles, and a trim step adds 144.
 
 ## Registers
@@ -64,18 +66,19 @@ In the controller check, where the ring settles as soon as the loop closes, a wr
 | 1 | ndiv | 4:0 N | R/W, 14 to 18 accepted | 16 |
 | 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
 | 3 | icode | 4:0 | R | 12 |
-| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 7:4 state | R, a 1 written to bit 1 or 3 clears it | 0 |
+| 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 6:4 state, 7 reference_lost | R, a 1 written to bit 1, 3 or 7 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim, 0 when not positive, 255 at most | R | 0 |
 | 6 | search_count | 7:0 last 32-cycle count, 255 at most | R | 0 |
-| 7 | version | 7:0 | R | 8'h02 |
+| 7 | version | 7:0 | R | 8'h03 |
 
-The version was raised to 8'h02 when bias_byp joined the ports. Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. Writing 1 to relock restarts it from search. Writes in the two cycles after rst_n rises are ignored, because the internal reset is still held.
+The version was raised to 8'h02 when bias_byp joined the ports, and to 8'h03 with the watchdog, when the state field moved to bits 6:4 and bit 7 became reference_lost. While the reference is stopped, bits 1 and 7 read 1 from the watchdog's own flag, since no ref_clk edge can set them. Writing 1 to start, or a valid ratio to ndiv, restarts the sequence from start. Writing 1 to relock restarts it from search. Writes in the two cycles after rst_n rises are ignored, because the internal reset is still held.
 
 ## Special cases
 
 - Calibration fails (cal_fail set, state fail) when the trim misses on band 0 or band 15, misses again after its one step, or measures delta ≤ 0, and when acquire sees no lock within 256 cycles.
 - In fail the loop is closed on the band reached, and lock is asserted only after 16 clean cycles. cal_fail is cleared by the next start or relock.
 - On loss of lock the controller goes back to search if auto_relock is set, and to acquire otherwise. loss_of_lock stays set until it is cleared by a write.
+- A stopped reference sets loss_of_lock and reference_lost in any state, mid-search included, and the sequence always restarts from start when it returns, whatever auto_relock says. With PRESET_CLOSED the restart, like reset, goes to acquire with the loop closed.
 - An ndiv write outside 14 to 18 leaves ndiv and the sequence alone and sets bad_write until it is cleared. The whole byte is compared, so 0x2E (low bits 14) is refused.
 - With manual_band set the search is skipped and the trim runs on the band register's value. The trim does not step away from a manual band, so a miss there sets cal_fail.
 
@@ -89,8 +92,8 @@ The version was raised to 8'h02 when bias_byp joined the ports. Writing 1 to sta
 | Check | Command | Result |
 |---|---|---|
 | lint | verilator --lint-only -Wall rtl/saiga_ctl.sv, also with -GPRESET_CLOSED=1 | no warnings |
-| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 200 flops, no latches, longest path 51 generic gates |
-| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0, bias_byp 1 in all 3 samples of reset and start |
+| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 214 flops, no latches |
+| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0, bias_byp 1 in all 4 samples of reset, start and a stopped reference |
 | controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios and 10 other cases |
 | flow | signoff sim signoff/saiga.toml flow | setup slack 342.9 ps (slow), hold slack 18.7 ps (fast), 0 violations, bias_byp timed against ref_clk as every other output |
 | co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, bias_byp low from reset on (PRESET_CLOSED) |

@@ -15,6 +15,7 @@ The controller (saiga_ctl) is taken from its RTL to a routed, filled block with 
 | Register ports | 800 ps max and 0 min against ref_clk, BUFx2 driver, 2 fF load | |
 | rst_n, lead, lag | 400 ps max delay, no hold check | asynchronous inputs into synchronisers or resets |
 | Gray count into gray_meta | 1600 ps max delay from div_clk, no hold check | keeps the skew of the Gray bits below one count |
+| Watchdog crossings | 1600 ps max delay, no hold check: ref_clk into toggle_pipe[0], div_clk into reset_pipe, loss_of_lock, reference_lost and reg_rdata | bounds the reference watchdog's paths |
 | Floorplan | core utilisation 40%, aspect ratio 1, margin 1 µm | |
 | Placement density | 0.60 | |
 | Repair margins | hold 20 ps, setup 0 | the hold margin covers the step from the router's estimate to extracted parasitics |
@@ -25,7 +26,7 @@ The flow's work is bounded by counts where the stock scripts allow it. The detai
 
 The SDC is in ps and fF, the units of the ASAP7 Liberty files. Every stage after synthesis reads the SDC that the stage before it wrote, and the derate survives into 6_final.sdc.
 
-The RTL synchronises everything that crosses between the clocks. The Gray count on div_clk enters the ref_clk domain through two flops (gray_meta, gray_sync), lead and lag pass two flops each, and rst_n is released through the two-flop reset synchroniser. The two clocks are therefore treated as asynchronous. They are not cut by set_clock_groups, because that would also remove the bound on the Gray paths. Instead every crossing has a set_max_delay with -ignore_clock_latency and a set_false_path -hold. Synthesis merges the top Gray bit with div_count[9], so the Gray paths are named from the clock div_clk and not from the registers.
+The RTL synchronises everything that crosses between the clocks. The Gray count on div_clk enters the ref_clk domain through two flops (gray_meta, gray_sync), lead and lag pass two flops each, and rst_n is released through the two-flop reset synchroniser. The reference watchdog adds two more: ref_toggle enters the div_clk domain through toggle_pipe, and ref_lost, a level that stands for at least 64 div_clk cycles, clears the reset synchroniser, sets the sticky status bits and reaches reg_rdata through the status read. The two clocks are therefore treated as asynchronous. They are not cut by set_clock_groups, because that would also remove the bound on the Gray paths. Instead every crossing has a set_max_delay with -ignore_clock_latency and a set_false_path -hold. Synthesis merges the top Gray bit with div_count[9], so the Gray paths are named from the clock div_clk and not from the registers.
 
 The flow's `make lvs` fails as installed (Tool notes, section Flow and build), so run.sh leaves it out and no LVS is run on the block. The block's wiring is judged only by the detailed router's DRC count.
 

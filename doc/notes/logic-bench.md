@@ -12,13 +12,23 @@ The model (tb/analog.py) follows the loop one reference period at a time.
 - **Hold.** A filter that nothing drives keeps its charge, and vc floats when neither pre_vc nor loop_en is high.
 - **Divider.** div_clk rises each time the integrated ring phase passes N cycles, and falls half a divider period later. It is held while div_rst is high and leaves reset with a share of N already counted, which each case sets differently.
 - **Bias filter.** From the reference edge at which bias_byp falls, the ring runs faster by f_off(t) = step·exp(-t/tau) + drift·(1 - exp(-t/tau)), with t taken from that edge. The step is the charge injection of the bypass switches and the drift the offset that the gate leakage of the ring's loads builds up through the filter resistors. While bias_byp is high the offset is 0, since the bypass settles within about 100 ns. The open-loop counts integrate the offset on the phase grid, and the closed loop holds it at its mean over each reference period, which keeps the phase at the period's end exact.
-- **Lead and lag.** Each flag is sampled when its own pulse rises, 30 ps past the reset width, so lead is set when the divider edge comes more than 30 ps after the reference edge, and lag the other way round. The design note "Lead and lag flags sampled too early" gives 27 to 33 ps at tt, and 30 ps is taken at every corner.
+- **Lead and lag.** Each flag is sampled when its own pulse rises, its threshold past the reset width, so lead is set when the divider edge comes more than the lead threshold after the reference edge, and lag when it comes more than the lag threshold before it. Each corner's parameter set carries its own thresholds (table below). A set without them, such as the model bench's own, takes 30 ps on both sides.
+- **Stopped reference.** The harness can hold ref_clk low for a while. The model then runs in steps of 0.5 ns with no reference edge, the ring keeps running on the band and vc that the controller drives, so div_clk keeps toggling, and any change of the controller's outputs is taken up at the next step. A DN pulse that no reference edge follows stays set and charges the filter up to the pump's headroom.
 
 | Corner | Slew (V/µs) | Natural frequency (MHz) | Damping |
 |---|---|---|---|
 | tt | 2.61 | 10.9 | 0.38 |
 | ss, ss_wire2x | 1.76 | 6.9 | 0.45 |
 | ff | 3.85 | 17.5 | 0.35 |
+
+The thresholds are the PFD cell's own on transistors, from `make crossings-leadlag` as recorded in the design note "PFD lead and lag threshold over corners". Each side is written as a bracket, the largest skew that left the flag clear and the smallest that set it, under the key lead_lag_threshold with its source, and the model takes the bracket's middle. A single measured figure, such as the spe bench's threshold of a new PFD, goes in as a bracket of two equal numbers. A bracket that is not two positive numbers in seconds below 1 ns, in rising order, or an entry without its source, is refused.
+
+| Corner | Lead, clear to set (ps) | Lag, clear to set (ps) | Taken (ps) |
+|---|---|---|---|
+| tt | 30 to 35 | 30 to 35 | 32.5, 32.5 |
+| ss | 40 to 50 | 40 to 50 | 45, 45 |
+| ff | 20 to 25 | 20 to 25 | 22.5, 22.5 |
+| ss_wire2x | 70 to 80 | 80 to 100 | 75, 90 |
 
 The parameter sets (tests/cases/logic_params_*.json) hold the band table, tuning points, pump unit and ratio, PFD reset width and filter that the model bench printed at each corner in the clean-clone CI run of commit 908ac99. Each file names its source. The bias filter's three numbers (bias_step_hz, bias_drift_hz and bias_tau_s) are optional keys, and a set without them has no offset. A set that holds only some of them, a number that is not finite or a tau that is not positive is refused. The preset numbers come from the bias bench's precharge run of the same cells, which we ran once at each corner for this purpose. The model bench now makes the same run itself (about 16 s at tt) and writes its parameters in the same layout before it measures lock time.
 
@@ -31,9 +41,10 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 - the band after the trim is one that window_band allows for either reading of the band's and its neighbours' edge counts
 - kv_count lies within the readings that the band's edge counts allow, and icode is pick_icode of kv_count
 - the expected counts include the bias filter's offset. The search's takes its mean over the search, and the trim's readings span the lowest to the highest offset over the trim.
-- vc at lock lies inside the window, the model's phase error is under 30 ps for the 16 cycles before lock and for the 100 cycles after it, and lock holds for those 100 cycles
+- vc at lock lies inside the window, the model's phase error is within the corner's lead and lag thresholds for the 16 cycles before lock and for the 100 cycles after it, and lock holds for those 100 cycles
 - vc stays inside the window for the cycles after lock
 - in every case, each rising edge of lock follows at least 14 cycles with no flag, as driven
+- in every case, reference_lost reads 0 until the reference has stopped once
 - in every case, bias_byp is 1 in every cycle spent in reset or start and 0 in every other, and it reads 1 at least once in reset. This covers its fall as the search begins, the trim, preset, acquire and lock, and its return to 1 after a restart. ndiv_while_locked and reset_in_search also check it in the start state after their restart.
 
 | Case | Corner | What it does | Passes when |
@@ -50,6 +61,8 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 | frequency_step_out_of_band | tt | lock, then the reference 30% faster, beyond the band | acquire gives up, fail state held with cal_fail and the loop closed |
 | pump_into_held_filter_ss, _ff | ss, ff | as a lock case, with the pump charging the held filter | the checks above |
 | bias_drift_fast_tt, _slow_tt | tt | N = 16, bias filter with a drift of +20 or -20 MHz (0.5% of 4 GHz), a step of 0.3 MHz of the same sign and tau = 5.3 µs (265 kΩ and 20 pF) | the checks above, with lock held for 5000 cycles (3.8 tau) |
+| reference_lost_after_lock | tt | N = 15, lock, then the reference stopped for 2 µs | cleared within 64 + 3 div_clk cycles, pump held off the filter with vc on its tap, ndiv kept, loss_of_lock and reference_lost set, then a restart from start and a lock with the checks above (design note "Reference watchdog") |
+| reference_lost_in_search | ss | N = 17, the reference stopped for 1 µs 60 cycles into the search | the same, with no lock while it is stopped |
 
 The controller's clock is the reference, so a step moves ref_clk itself. The divider keeps its phase, and the PFD sees the step as a phase error of 1 ns (or a growing one), which sets the flags for many cycles.
 
@@ -57,30 +70,33 @@ The share of N that the divider holds when it leaves reset steps by the golden r
 
 ## Results
 
-Figures from the RTL closed around the model (logic bench, `signoff sim signoff/saiga.toml logic`, one start phase per case). The lock cases read the same figures as before bias_byp was added, since their parameter sets have no bias filter.
+Figures from the RTL closed around the model (logic bench, `signoff sim signoff/saiga.toml logic`, one start phase per case), with each corner's lead and lag thresholds. The bands and codes are the same as with 30 ps at every corner, since the thresholds move only acquisition, and the largest phase error over the 100 cycles after lock shows how much error the detector lets through.
 
-| Corner | Lock time, N = 14 to 18 (µs) | Bands | icode |
-|---|---|---|---|
-| tt | 1.57 to 1.63 | 9, 7, 6, 5, 4 | 12, 12, 10, 10, 10 |
-| ss | 1.60 to 1.77 | 4, 3, 2, 2, 1 | 17 |
-| ff | 1.45 to 1.57 | 15, 15, 14, 13, 11 | 7, 7, 9, 8, 9 |
-| ss_wire2x | 1.51 to 1.74 | 4, 3, 2, 2, 1 | 17, 17, 13, 19, 17 |
+| Corner | Lock time, N = 14 to 18 (µs) | With 30 ps at every corner (µs) | Bands | icode | Largest error after lock (ps) |
+|---|---|---|---|---|---|
+| tt | 1.57 to 1.63 | 1.57 to 1.63 | 9, 7, 6, 5, 4 | 12, 12, 10, 10, 10 | 8.0 to 10.3 |
+| ss | 1.57 to 1.72 | 1.60 to 1.77 | 4, 3, 2, 2, 1 | 17 | 20.7 to 22.4 |
+| ff | 1.51 to 1.57 | 1.45 to 1.57 | 15, 15, 14, 13, 11 | 7, 7, 9, 8, 9 | 3.6 to 18.4 |
+| ss_wire2x | 1.41 to 1.63 | 1.51 to 1.74 | 4, 3, 2, 2, 1 | 17, 17, 13, 19, 17 | 35.7 to 45.3 |
+
+At ss_wire2x the 75 and 90 ps thresholds let lock rise while the loop is still pulling in, with up to 45 ps of error in the 100 cycles after it. At ff the 22.5 ps threshold did not make lock chatter in any case, since the model has no noise, no pump mismatch beyond its measured up to down ratio and no static phase error, and its largest error after lock was 18.4 ps. A die with the 28 ps of error that the rows allow at ff would sit beyond the threshold, which the model cannot show.
 
 Eight start phases for every N at ss gave 1.41 to 1.77 µs, and at tt 1.39 to 1.66 µs. The model bench at tt, with its own run's parameters and four start phases for every N, gave lock_us = 1.634 µs. The sequence up to the close takes about 1.25 µs, and acquisition, with its 16 clean cycles, the remaining 0.2 to 0.5 µs. Its length depends on the divider's phase against the reference when the loop closes, which is arbitrary.
 
 | Case | Lock (µs) | Band, icode | Offset at lock, after the hold (MHz) | vc over the hold (V) |
 |---|---|---|---|---|
-| lock_tt_n16, no bias filter | 1.574 | 6, 10 | 0, 0 | 0.2933 to 0.2935 |
-| bias_drift_fast_tt | 1.590 | 6, 10 | +5.28, +19.66 | 0.2945 to 0.2973 |
+| lock_tt_n16, no bias filter | 1.570 | 6, 10 | 0, 0 | 0.2933 to 0.2935 |
+| bias_drift_fast_tt | 1.586 | 6, 10 | +5.27, +19.66 | 0.2945 to 0.2973 |
 | bias_drift_slow_tt | 1.398 | 6, 12 | -4.74, -19.65 | 0.2894 to 0.2924 |
 
-Both drift cases keep the band of the case without the filter, and the loop takes up the whole drift with vc moving by 3 mV, far inside the window. About a quarter of the drift has built up at lock. icode differs in the slow case because its start phase reads delta one lower (15, within 14 to 16). Every case passes (failures = 0 of 36 and the reset test's bypass check, reset_unknowns = 0). The whole bench took 66 and 97 s in two runs on the shared machine, and the two drift cases with their long hold 24 s of the first.
+Both drift cases keep the band of the case without the filter, and the loop takes up the whole drift with vc moving by 3 mV, far inside the window. About a quarter of the drift has built up at lock. icode differs in the slow case because its start phase reads delta one lower (15, within 14 to 16). Every case passes (failures = 0 of 38 and the reset test's bypass check, reset_unknowns = 0). The whole bench took 101 s on the shared machine, and the two drift cases with their long hold about 24 s of it.
 
 We checked that the figures can fail, each on a scratch copy:
 
-- the planted fault (the search keeps a bit when the trial is slow) fails all 36 cases
+- the planted fault (the search keeps a bit when the trial is slow) fails all 38 cases
 - the controller's lead and lag inputs tied low fail all 34 cases of the time, most by a lock edge that follows flagged cycles and a phase error of 1 to 3 ns
 - psel left out of the reset gives reset_unknowns = 3 and fails every case on an unknown output
+- the watchdog's flag never set fails both stopped-reference cases, and a trip count of 100 fails both on the count (design note "Reference watchdog")
 - 100 more start cycles in the controller move lock_us at ss from 1.76 to 2.16 µs
 - bias_byp left out of the reset gives reset_unknowns = 1 and bias_byp not 1 in all 3 samples of the reset test. A reset value of 0 leaves reset_unknowns at 0 and the same 3 samples wrong.
 - bias_byp not set again by a restart fails ndiv_while_locked alone, the one case that restarts without a reset
