@@ -95,8 +95,8 @@ The version was raised to 8'h02 when bias_byp joined the ports, and to 8'h03 wit
 | synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 214 flops, no latches |
 | reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0, bias_byp 1 in all 4 samples of reset, start and a stopped reference |
 | controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios and 10 other cases |
-| flow | signoff sim signoff/saiga.toml flow | setup slack 342.9 ps (slow), hold slack 18.7 ps (fast), 0 violations, bias_byp timed against ref_clk as every other output |
-| co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, bias_byp low from reset on (PRESET_CLOSED) |
+| flow | signoff sim signoff/saiga.toml flow | setup slack 257.2 ps (slow, on the rst_n bound), hold slack 17.2 ps (fast), 0 violations, with the watchdog |
+| co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, settle_err_ps = 15.61, with the watchdog |
 
 The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.
 

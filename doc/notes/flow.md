@@ -57,6 +57,8 @@ Run A is `signoff sim signoff/saiga.toml flow` at ef88ac7. Run 0 was the first r
 
 The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset pins of div_count, not on a register path. Timed again at the slow corner alone, from run A's final database and parasitics, the worst register path has 939 ps of slack on div_clk (div_count[9]) and 1384 ps on ref_clk (psel[0]), and check_setup finds no unconstrained endpoint, no loop and no register with two clocks. The Gray paths have 1436 ps of slack against their 1600 ps bound.
 
+Run W is `signoff sim signoff/saiga.toml flow` on the controller with the reference watchdog, beside other work. It gave setup_slack_ps = 257.2 (slow, 342.5 at fast), hold_slack_ps = 17.2 (fast, 63.3 at slow) and violations = 0, with 301.5 µm² of cells and 1269 s of flow CPU time. The worst setup path is still the 400 ps bound from rst_n to the reset pins of div_count. It lost 87 ps against run A because rst_n now also clears the watchdog's div_clk flops and a second reset synchroniser, so it drives a larger tree. The worst register path has 948.6 ps of slack on div_clk (div_count[9]), and after CTS the worst setup slack was 244.3 ps.
+
 The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing took 165 s, of which 136 s were pin access, and detailed routing took 783 s, which repeats the pin access for about 120 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
 
 ## Early stop

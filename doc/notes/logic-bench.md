@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs the controller's RTL in Icarus under cocotb and closes it around a model of the analog loop. Each reference cycle, the model takes the controller's outputs as they stand after the ref_clk edge and returns the div_clk edges, and the lead and lag changes, up to the next edge. The bench prints `failures` (cases that missed) and `reset_unknowns` (from the controller's own reset test). The reset test also checks that bias_byp reads 1 in reset and in start, and a miss there counts as one more failure. Both rows hold at one corner, since the cases carry every corner's parameters themselves. The same harness gives the model bench its lock_us at each corner, from that run's own measurements.
+The logic bench runs the controller's RTL in Icarus under cocotb and closes it around a model of the analog loop. Each reference cycle, the model takes the controller's outputs as they stand after the ref_clk edge and returns the div_clk edges, and the lead and lag changes, up to the next edge. The bench prints `failures` (cases that missed) and `reset_unknowns` (from the controller's own reset test). The reset test also checks that bias_byp reads 1 in reset and in start, and a miss there counts as one more failure. Near its end it stops ref_clk for 100 div_clk cycles, so that the watchdog trips, and samples every output and register bit during the outage and after the reference returns. Both rows hold at one corner, since the cases carry every corner's parameters themselves. The same harness gives the model bench its lock_us at each corner, from that run's own measurements.
 
 ## Loop model
 
@@ -107,6 +107,7 @@ We checked that the figures can fail, each on a scratch copy:
 
 - The pump's current follows icode at once. In the pump's gate filter a code change dips the sink by up to 21% and takes about 210 ns to come within 1% (design note "Pump noise"), so the first part of acquisition runs at a lower gain than the model's.
 - By default the model holds the filter while the trim counts, as the controller's design note ("Controller", Sequence) has it. The PFD and pump keep running then, because the divider is counted. With the model's pump on a held filter, the tap 0 count drives vctl to the pump's headroom and the tap 7 count back past the middle tap, and the filter ends the trim up to about 70 mV from where it started. The two pump_into_held_filter cases run this way and still lock within 1.71 µs, since the preset recharges the filter. The compliance limit of 0.1 V beyond the window is our estimate.
+- When the reference stops, a DN pulse that began within the lag threshold before the missing edge keeps the lag level it was given for that edge. Only the controller's lag synchroniser on the stopped ref_clk reads the flag, so the cases do not depend on it.
 - Noise, supply ripple and the band bank's settling are left out. The ring's frequency follows a band change at once.
 - The bias filter's step, drift and tau in the two drift cases are our own choices (the step from the plan's few hundred kHz, tau from the cell's R and C at tt). No parameter set from the model bench carries them yet, so every other case runs without the filter. The closure of the bypass is taken as instant, and the frequency change it causes in start is not modelled, since nothing is counted there.
 
