@@ -15,6 +15,7 @@ The controller (saiga_ctl) is taken from its RTL to a routed, filled block with 
 | Register ports | 800 ps max and 0 min against ref_clk, BUFx2 driver, 2 fF load | |
 | rst_n, lead, lag | 400 ps max delay, no hold check | asynchronous inputs into synchronisers or resets |
 | Gray count into gray_meta | 1600 ps max delay from div_clk, no hold check | keeps the skew of the Gray bits below one count |
+| Watchdog crossings | 1600 ps max delay, no hold check: ref_clk into toggle_pipe[0], div_clk into reset_pipe, loss_of_lock, reference_lost and reg_rdata | bounds the reference watchdog's paths |
 | Floorplan | core utilisation 40%, aspect ratio 1, margin 1 µm | |
 | Placement density | 0.60 | |
 | Repair margins | hold 20 ps, setup 0 | the hold margin covers the step from the router's estimate to extracted parasitics |
@@ -25,7 +26,7 @@ The flow's work is bounded by counts where the stock scripts allow it. The detai
 
 The SDC is in ps and fF, the units of the ASAP7 Liberty files. Every stage after synthesis reads the SDC that the stage before it wrote, and the derate survives into 6_final.sdc.
 
-The RTL synchronises everything that crosses between the clocks. The Gray count on div_clk enters the ref_clk domain through two flops (gray_meta, gray_sync), lead and lag pass two flops each, and rst_n is released through the two-flop reset synchroniser. The two clocks are therefore treated as asynchronous. They are not cut by set_clock_groups, because that would also remove the bound on the Gray paths. Instead every crossing has a set_max_delay with -ignore_clock_latency and a set_false_path -hold. Synthesis merges the top Gray bit with div_count[9], so the Gray paths are named from the clock div_clk and not from the registers.
+The RTL synchronises everything that crosses between the clocks. The Gray count on div_clk enters the ref_clk domain through two flops (gray_meta, gray_sync), lead and lag pass two flops each, and rst_n is released through the two-flop reset synchroniser. The reference watchdog adds two more: ref_toggle enters the div_clk domain through toggle_pipe, and ref_lost, a level that stands for at least 64 div_clk cycles, clears the reset synchroniser, sets the sticky status bits and reaches reg_rdata through the status read. The two clocks are therefore treated as asynchronous. They are not cut by set_clock_groups, because that would also remove the bound on the Gray paths. Instead every crossing has a set_max_delay with -ignore_clock_latency and a set_false_path -hold. Synthesis merges the top Gray bit with div_count[9], so the Gray paths are named from the clock div_clk and not from the registers.
 
 The flow's `make lvs` fails as installed (Tool notes, section Flow and build), so run.sh leaves it out and no LVS is run on the block. The block's wiring is judged only by the detailed router's DRC count.
 
@@ -55,6 +56,8 @@ Run A is `signoff sim signoff/saiga.toml flow` at ef88ac7. Run 0 was the first r
 | Flow CPU time | 1020 s (17.0 core-minutes), wall time 1024 s | 0 |
 
 The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset pins of div_count, not on a register path. Timed again at the slow corner alone, from run A's final database and parasitics, the worst register path has 939 ps of slack on div_clk (div_count[9]) and 1384 ps on ref_clk (psel[0]), and check_setup finds no unconstrained endpoint, no loop and no register with two clocks. The Gray paths have 1436 ps of slack against their 1600 ps bound.
+
+Run W is `signoff sim signoff/saiga.toml flow` on the controller with the reference watchdog, beside other work. It gave setup_slack_ps = 257.2 (slow, 342.5 at fast), hold_slack_ps = 17.2 (fast, 63.3 at slow) and violations = 0, with 301.5 µm² of cells and 1269 s of flow CPU time. The worst setup path is still the 400 ps bound from rst_n to the reset pins of div_count. It lost 87 ps against run A because rst_n now also clears the watchdog's div_clk flops and a second reset synchroniser, so it drives a larger tree. The worst register path has 948.6 ps of slack on div_clk (div_count[9]), and after CTS the worst setup slack was 244.3 ps.
 
 The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing took 165 s, of which 136 s were pin access, and detailed routing took 783 s, which repeats the pin access for about 120 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
 
