@@ -9,7 +9,7 @@ and the specification added cases S1 to S4, which were then checked against the 
 short run could show them.
 
 A review of the built loop, made once the model, the controller, the flow and the datasheet were in,
-added R17 to R20. R17 is repaired. R18 to R20 are open and stand in ``signoff/pending``.
+added R17 to R20. R17 and R18 are repaired. R19 and R20 are open and stand in ``signoff/pending``.
 
 "Pending" means that the part which covers the case is not built yet and stands in ``signoff/pending``.
 
@@ -227,8 +227,13 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - Every flop of the controller except the Gray counter runs on ref_clk, so when the reference stops
        after lock, lock stays asserted while the PFD's DN flop drives vc to its rail.
      - Loss of lock is missed for a lost reference
-     - A watchdog on div_clk that clears lock and sets a status bit when no reference toggle arrives.
-     - Pending (ref-lost-watchdog).
+     - A watchdog on div_clk counts div_clk cycles between toggles of a ref_clk bit. After 64 without one it
+       clears the sequencer at once (lock low, loss-of-lock and reference_lost set, the filter preset to
+       tap 4 with the loop open), and the sequence restarts from its start state when the reference
+       returns.
+     - Logic bench cases reference_lost_after_lock (cleared after 67 div_clk cycles, lock again 1.66 us
+       after the return) and reference_lost_in_search, and the reset test with ref_clk stopped for 100
+       div_clk cycles. With the watchdog's flag held low in a scratch copy both cases failed.
    * - R19
      - The spe bench meters only the pump's current. The filter's off preset switches leak from vpre into
        vctl, x and vc, about 35 nA at ss and 79 nA at the fast-hot crossing, which is 7 to 17 ps of static
