@@ -25,8 +25,19 @@ MAX_STEP = 500e-12
 OPTIONS = ".options method=trap klu chgtol=3e-17"
 SEEDS = range(1, 21)
 SIGMA_ONE_FIN = 0.020  # V, divided by sqrt(nfin)
-MISMATCHED = ("pfd", "cp")  # bias mismatch only scales Iu, which sink and source share
+# Bias mismatch only scales Iu, which sink and source share. The filter's
+# switches are drawn too because their off current follows their thresholds.
+# lf comes after cp in the netlist, so the pump's draws of a seed stay the same.
+MISMATCHED = ("pfd", "cp", "lf")
 WINDOW = {"low": 0.545, "middle": 0.445, "high": 0.345}  # VSG = VDD - vc
+TAPS = tuple(0.545 - k * 0.2 / 7 for k in range(8))  # VDD - vpre at each psel
+FILTER_NODES = ("vctl", "x", "vc")  # the nodes of lf that hold the loop's charge
+SWING = 0.175  # V, the ring's held input levels are VDD and VDD - SWING
+STAGES = 5
+# The header's rshunt puts 1 Gohm on every node, which at a metered node is
+# 0.1 to 0.4 nA of false leak. The leak deck holds every filter node from a
+# source, so it needs no shunt.
+LEAK_OPTIONS = ".options rshunt=1e15"
 ICODES = (ICODE_LOW, ICODE_HIGH)  # the codes the trim rule may pick
 CASES = [(icode, case) for icode in ICODES for case in WINDOW]
 POWER_CASE = CASES.index((ICODE_HIGH, "middle"))  # supply power and reset width are read here
@@ -111,6 +122,30 @@ def refine(bracket, point):
     return zero_crossing(nearer[0], nearer[1], skew, charge)
 
 
+def farthest_taps(case):
+    """The precharge taps farthest from the vc of a case, both where two tie."""
+    distance = [abs(tap - WINDOW[case]) for tap in TAPS]
+    return tuple(k for k, value in enumerate(distance) if value > max(distance) - 1e-9)
+
+
+def with_leaks(find, currents, period=PERIOD):
+    """(error, tap) of the largest magnitude over the taps of one case.
+
+    currents maps each tap to the steady current into the filter (A), and
+    find(charge) gives the skew at which the pump's charge plus that charge
+    per cycle is zero.
+    """
+    if not currents:
+        raise MeasureError("no leak currents for the case")
+    found = {}
+    for tap, current in currents.items():
+        if current is None or not np.isfinite(current):
+            raise MeasureError(f"leak current at tap {tap} is not finite ({current})")
+        found[tap] = find(current * period)
+    tap, value = worst(found)
+    return value, tap
+
+
 def row_limit(path=LIMITS, name=ROW):
     """The row's largest static phase error (s), read from the locked limits."""
     try:
@@ -169,6 +204,156 @@ def with_mismatch(netlist, seed, cells=MISMATCHED):
         shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(float(fins[1])))
         out.append(f"{code.rstrip()} delvtrand={shift:.6e}")
     return "\n".join(out) + "\n"
+
+
+# LEAK
+
+def metered(netlist, cell="lf", nodes=FILTER_NODES):
+    """The netlist with an ammeter at every terminal by which an element of cell reaches a filter node.
+
+    Returns the text and the meters as (element, meter) pairs. Capacitors carry
+    nothing in an operating point, and an element with every terminal on the
+    filter moves charge only within it, so neither is metered.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out, meters, inside, seen, found = [], [], False, set(), False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, found = True, True
+            seen = {word.lower() for word in words[2:]}
+            out.append(line)
+            continue
+        if head == ".ends" and inside:
+            missing = [node for node in nodes if node not in seen]
+            if missing:
+                raise MeasureError(f"{cell} holds no node {', '.join(missing)}")
+            inside = False
+        if not inside or not head or head[0] in "*.$;":
+            out.append(line)
+            continue
+        code, comment = re.split(r"\s[$;]", line + " $", maxsplit=1)
+        fields = code.split()
+        kind = head[0]
+        if kind == "n":
+            count = 4
+        elif kind in "rcldvi":
+            count = 2
+        elif kind == "x":
+            count = next((k for k, word in enumerate(fields) if "=" in word), len(fields)) - 2
+        else:
+            raise MeasureError(f"cannot meter the element {fields[0]} of {cell}")
+        if len(fields) < count + 1:
+            raise MeasureError(f"element with too few terminals: {line.strip()}")
+        terminals = [word.lower() for word in fields[1:count + 1]]
+        seen |= set(terminals)
+        on_filter = [k for k, node in enumerate(terminals) if node in nodes]
+        if kind == "c" or not on_filter or len(on_filter) == count:
+            out.append(line)
+            continue
+        for k in on_filter:
+            meter = f"vlk_{head}_{k + 1}"
+            out.append(f"{meter} {terminals[k]} {meter}_n 0")
+            fields[k + 1] = f"{meter}_n"
+            meters.append((head, meter))
+        out.append(" ".join(fields))
+    if not found:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    return "\n".join(out) + "\n", meters
+
+
+def leak_cases():
+    """(case, tap) for every vc in WINDOW and every tap farthest from it."""
+    return [(case, tap) for case in WINDOW for tap in farthest_taps(case)]
+
+
+def leak_deck(netlist, corner, meters):
+    """Every current into the filter and vc, the pump's aside, in an operating point.
+
+    Each (case, tap) of leak_cases has its own lf, whose vctl and vc are held at
+    the case's vc, with vpre from a bias cell at that tap. The ring's gate load
+    is five ring stages and the replica on the case's vc, each stage's inputs
+    held at VDD and VDD - SWING, so that half the load devices sit at each end
+    of the swing.
+    """
+    vdd = corner["vdd"]
+    cases = leak_cases()
+    taps = sorted({tap for _, tap in cases})
+    text = ["spe leak: every current into the filter and vc at the taps farthest from each vc",
+            f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}", LEAK_OPTIONS,
+            f"Vdd vdd 0 {vdd}", f"Vlo lo 0 {vdd - SWING:.5f}", "* CONTROLS"]
+    for tap in taps:
+        for bit in range(3):
+            text.append(control_bit(f"psel{bit}t{tap}", tap >> bit & 1, vdd))
+    text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
+    text.append("* TAPS")
+    for tap in taps:
+        psel = " ".join(f"psel{bit}t{tap}" for bit in range(3))
+        text += [f"Xbias{tap} ib{tap} vsw{tap} vfix{tap} vpre{tap} {psel} vdd 0 bias",
+                 f"Nib{tap} ib{tap} ib{tap} 0 0 nmos_lvt l=84n nfin=8"]
+    vectors = []
+    for j, (case, tap) in enumerate(cases):
+        vc = vdd - WINDOW[case]
+        text += [f"* LEAK CASE {j}, {case} vc = {vc:.4f} V, tap {tap}",
+                 f"Vhl{j} vctl{j} 0 {vc:.5f}", f"Vhc{j} vc{j} 0 {vc:.5f}",
+                 f"Xlf{j} vctl{j} vc{j} vpre{tap} loop_en pre_vc pre_fil vdd 0 lf"]
+        vectors += [f"i(v.xlf{j}.{meter})" for _, meter in meters]
+    bias = taps[0]
+    for i, case in enumerate(WINDOW):
+        vc = vdd - WINDOW[case]
+        text += [f"* RING GATE LOAD, {case} vc", f"Vrs{i} rs{i} 0 {vc:.5f}", f"Vring{i} rs{i} rg{i} 0",
+                 f"Xrep{i} rg{i} vfix{bias} vsw{bias} vbn{i} vdd 0 replica"]
+        for stage in range(STAGES):
+            text.append(f"Xs{i}s{stage} vdd lo op{i}s{stage} on{i}s{stage} rg{i} vfix{bias} vbn{i} vdd 0 ring_stage")
+        vectors.append(f"i(vring{i})")
+    text += [".control", "op"] + [f"print {vector}" for vector in vectors] + ["quit", ".endc", ".end", ""]
+    return "\n".join(text), vectors
+
+
+def leak_currents(netlist, corner, folder, name):
+    """{case: {tap: {source: A into the filter}}}, the sources being lf's elements and the ring."""
+    path = Path(netlist)
+    text, meters = metered(path.read_text())
+    metered_path = folder / f"{name}_metered.spice"
+    metered_path.write_text(text)
+    deck_text, vectors = leak_deck(metered_path, corner, meters)
+    log = spice.run(deck_text, name, folder, allow=(r"singular matrix",))
+    if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
+        raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
+    return leak_sources(spice.measures(log, vectors), meters)
+
+
+def leak_sources(values, meters):
+    """Currents into the filter by source from the printed ammeter currents of leak_deck.
+
+    An ammeter's current flows from the filter node into the element, so each
+    is negated. Every current must be present and finite.
+    """
+    found = {}
+    for j, (case, tap) in enumerate(leak_cases()):
+        sources = {}
+        for element, meter in meters:
+            value = values.get(f"i(v.xlf{j}.{meter})")
+            if value is None or not np.isfinite(value):
+                raise MeasureError(f"no finite current for {meter} of leak case {j}")
+            sources[element] = sources.get(element, 0.0) - value
+        ring = values.get(f"i(vring{list(WINDOW).index(case)})")
+        if ring is None or not np.isfinite(ring):
+            raise MeasureError(f"no finite ring gate current at the {case} vc")
+        sources["ring"] = -ring
+        found.setdefault(case, {})[tap] = sources
+    return found
+
+
+def leak_totals(sources):
+    """{case: {tap: total A}} from leak_sources."""
+    return {case: {tap: sum(parts.values()) for tap, parts in taps.items()} for case, taps in sources.items()}
 
 
 # DECK
@@ -363,31 +548,51 @@ def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True):
 
 # SEARCH
 
-def nominal_search(netlist, corner, folder, nodeset=None):
+def nominal_search(netlist, corner, folder, nodeset=None, leaks=None, parts=None):
     """Charge at -BRACKET, 0 and +BRACKET, then the crossing between the two of opposite sign.
 
     The charge is linear in skew on either side of zero, with the sink current as
     its slope for a positive skew and the source current for a negative one.
+    leaks ({case: {tap: A}}) adds each tap's steady current into the filter to
+    the pump's charge, and the error is the worst over the taps. parts, where
+    given, receives (tap, error of the pump alone) for each case.
     """
     skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
     charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset)
     errors, slopes = {}, {}
     for key in CASES:
         low, middle, high = zip(skews[key[1]], charges[key])
-        errors[key] = refine((low, high), middle)
+
+        def find(charge, low=low, middle=middle, high=high):
+            return refine(((low[0], low[1] + charge), (high[0], high[1] + charge)), (middle[0], middle[1] + charge))
+
+        currents = {None: 0.0} if leaks is None else leaks[key[1]]
+        errors[key], tap = with_leaks(find, currents)
         slopes[key] = (high[1] - low[1]) / (2 * BRACKET)
+        if parts is not None:
+            parts[key] = (tap, find(0.0))
     return errors, slopes, (t, columns)
 
 
-def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None):
+def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None, leaks=None, parts=None):
     """One cycle at centre (a skew for each vc), then a Newton step with the nominal slope of each pump.
 
     The step errs by the seed's change of pump current times its distance from
-    its nominal crossing, a few percent of a few picoseconds.
+    its nominal crossing, a few percent of a few picoseconds. leaks and parts
+    are those of nominal_search.
     """
     skews = {case: [centre[case]] for case in WINDOW}
     charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset, power=False)
-    return {key: newton_step(centre[key[1]], charges[key][0], slopes[key]) for key in CASES}
+    errors = {}
+    for key in CASES:
+
+        def find(charge, key=key):
+            return newton_step(centre[key[1]], charges[key][0] + charge, slopes[key])
+
+        errors[key], tap = with_leaks(find, {None: 0.0} if leaks is None else leaks[key[1]])
+        if parts is not None:
+            parts[key] = (tap, find(0.0))
+    return errors
 
 
 def shared_centres(errors):
@@ -408,6 +613,15 @@ def pulse_width(t, v, level, after):
     return later[0] - rises[0]
 
 
+def leak_report(label, sources):
+    """One comment line a leak case, each source's current into the filter in nA."""
+    for case, taps in sources.items():
+        for tap, parts in taps.items():
+            text = ", ".join(f"{source} {value * 1e9:+.3f}" for source, value in parts.items())
+            print(f"# leak, {label}, {case} vc, tap {tap} (nA into the filter): {text}, "
+                  f"total {sum(parts.values()) * 1e9:+.3f}")
+
+
 def cpu_seconds():
     """CPU time of this process and the ngspice runs it waited for, the bench's core time."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -425,9 +639,15 @@ def main():
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(source)
     nominal_op = operating_point(nominal_path, corner, folder)
-    nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op)
+    sources = leak_currents(nominal_path, corner, folder, "leak")
+    leak_report("nominal", sources)
+    parts = {}
+    nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op, leak_totals(sources),
+                                                   parts)
     for (icode, case), value in nominal.items():
-        print(f"# nominal, icode {icode}, {case} vc: {value * 1e12:.2f} ps, Icp {-slopes[(icode, case)] * 1e6:.2f} uA")
+        tap, pump = parts[(icode, case)]
+        print(f"# nominal, icode {icode}, {case} vc: {value * 1e12:.2f} ps with the leak at tap {tap}, "
+              f"{pump * 1e12:.2f} ps from the pump alone, Icp {-slopes[(icode, case)] * 1e6:.2f} uA")
 
     centre = shared_centres(nominal)
 
@@ -441,6 +661,7 @@ def main():
     # picoseconds, so where the nominal alone misses the row, the worst over
     # all samples misses it too and the seeds are not run.
     errors, failed = {(0, icode, case): value for (icode, case), value in nominal.items()}, []
+    counted = {(0, icode, case): part for (icode, case), part in parts.items()}
     _, nominal_worst = worst(nominal)
     seeds = SEEDS
     if abs(nominal_worst) > row_limit():
@@ -451,14 +672,19 @@ def main():
     for seed in seeds:
         path = folder / f"seed{seed}.spice"
         path.write_text(with_mismatch(source, seed))
+        parts = {}
         try:
-            found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op)
+            leaks = leak_totals(leak_currents(path, corner, folder, f"leak{seed}"))
+            print(f"# seed {seed} leak (nA into the filter): " + ", ".join(
+                f"{case}/{tap} {value * 1e9:+.3f}" for case, taps in leaks.items() for tap, value in taps.items()))
+            found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op, leaks, parts)
         except (spice.SimError, MeasureError) as error:
             failed.append(f"seed {seed}: {error}")
             print(f"# seed {seed} failed: {error}")
             continue
         for (icode, case), value in found.items():
             errors[(seed, icode, case)] = value
+            counted[(seed, icode, case)] = parts[(icode, case)]
         print(f"# seed {seed}: " + ", ".join(f"{icode}/{case} {value * 1e12:.2f} ps"
                                             for (icode, case), value in found.items()))
     if failed:
@@ -471,6 +697,13 @@ def main():
     spice.figure("worst_seed", seed, "{:d}")
     spice.figure("worst_vc", corner["vdd"] - WINDOW[case], "{:.4f}")
     spice.figure("worst_signed_ps", value * 1e12)
+    tap, pump = counted[(seed, icode, case)]
+    spice.figure("worst_tap", tap, "{:d}")
+    spice.figure("worst_leak_ps", (value - pump) * 1e12)
+    (case, tap), leak = worst({(case, tap): current for case, taps in leak_totals(sources).items()
+                               for tap, current in taps.items()})
+    spice.figure("leak_na", leak * 1e9)
+    print(f"# leak_na: nominal circuit, {case} vc, tap {tap}")
     for code, label in ((ICODE_LOW, "low"), (ICODE_HIGH, "high")):
         _, value = worst({key: error for key, error in errors.items() if key[1] == code})
         spice.figure(f"worst_{label}_code_ps", abs(value) * 1e12)

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings  # noqa: E402
 import spe  # noqa: E402
 
-CELLS = ["pfd", "cp", "lf", "bias", "ctl_buf"]
+CELLS = ["pfd", "cp", "lf", "bias", "ctl_buf", "ring_stage", "replica"]
 
 
 def step(c, folder):

@@ -316,3 +316,136 @@ def test_row_limit_from_the_locked_limits():
 def test_row_limit_refuses_a_bad_file(name):
     with pytest.raises(spe.MeasureError):
         spe.row_limit(CASES / name)
+
+
+# LEAK
+
+def test_farthest_taps_of_each_vc():
+    assert spe.farthest_taps("low") == (7,)
+    assert spe.farthest_taps("middle") == (0, 7)
+    assert spe.farthest_taps("high") == (0,)
+    assert spe.leak_cases() == [("low", 7), ("middle", 0), ("middle", 7), ("high", 0)]
+
+
+def linear_pump(charge, skew0=-2e-12, icp=20e-6):
+    """Skew at which a pump of current icp, at zero charge at skew0, cancels an added charge per cycle."""
+    return skew0 + charge / icp
+
+
+def test_leak_moves_the_error_by_its_charge_over_icp():
+    # 40 nA over a 4 ns cycle against 20 uA is 8 ps
+    error, tap = spe.with_leaks(linear_pump, {7: 40e-9})
+    assert (error, tap) == (pytest.approx(6e-12), 7)
+    error, tap = spe.with_leaks(linear_pump, {0: -40e-9})
+    assert (error, tap) == (pytest.approx(-10e-12), 0)
+
+
+def test_leak_through_the_nominal_and_seed_searches():
+    # the bracket of the nominal search and the Newton step of a seed agree on a linear pump
+    bracket = ((-25e-12, pump(-25e-12, offset=0.0)), (25e-12, pump(25e-12, offset=0.0)))
+
+    def nominal(charge):
+        return spe.refine(((bracket[0][0], bracket[0][1] + charge), (bracket[1][0], bracket[1][1] + charge)),
+                          (0.0, pump(0.0, offset=0.0) + charge))
+
+    assert spe.with_leaks(nominal, {7: 40e-9})[0] == pytest.approx(40e-9 * 4e-9 / 25e-6, rel=1e-9)
+    assert spe.with_leaks(nominal, {0: -40e-9})[0] == pytest.approx(-40e-9 * 4e-9 / 27e-6, rel=1e-9)
+
+    def seed(charge):
+        return spe.newton_step(0.0, pump(0.0, offset=0.0) + charge, -25e-6)
+
+    assert spe.with_leaks(seed, {7: 40e-9})[0] == pytest.approx(6.4e-12, rel=1e-9)
+
+
+def test_leak_picks_the_worst_tap_in_both_orders():
+    assert spe.with_leaks(linear_pump, {0: -10e-9, 7: 40e-9}) == (pytest.approx(6e-12), 7)
+    assert spe.with_leaks(linear_pump, {7: 40e-9, 0: -10e-9}) == (pytest.approx(6e-12), 7)
+    assert spe.with_leaks(linear_pump, {0: -30e-9, 7: 10e-9}) == (pytest.approx(-8e-12), 0)
+    assert spe.with_leaks(linear_pump, {7: 10e-9, 0: -30e-9}) == (pytest.approx(-8e-12), 0)
+
+
+def test_leak_without_currents_or_with_nan_fails():
+    with pytest.raises(spe.MeasureError, match="no leak currents"):
+        spe.with_leaks(linear_pump, {})
+    with pytest.raises(spe.MeasureError, match="not finite"):
+        spe.with_leaks(linear_pump, {7: float("nan")})
+    with pytest.raises(spe.MeasureError, match="not finite"):
+        spe.with_leaks(linear_pump, {7: None})
+
+
+def test_metering_of_every_filter_terminal_with_a_way_out():
+    netlist = (CASES / "spe_lf_netlist.sp").read_text()
+    text, meters = spe.metered(netlist)
+    assert meters == [("nlen", "vlk_nlen_1"), ("nlen", "vlk_nlen_3"), ("npf1", "vlk_npf1_1"),
+                      ("rleak", "vlk_rleak_1"), ("xguard", "vlk_xguard_1")]
+    lines = text.splitlines()
+    # the loop switch joins two filter nodes, but its gate and body lead out of the filter
+    assert "Nlen vlk_nlen_1_n loop_en vlk_nlen_3_n vss nmos_slvt l=20n nfin=80" in lines
+    assert "vlk_npf1_1 x vlk_npf1_1_n 0" in lines
+    assert "Npf1 vlk_npf1_1_n pre_fil vpre vss nmos_rvt l=20n nfin=240" in lines
+    assert "Rleak vlk_rleak_1_n vdd 1g" in lines
+    assert "Xguard vlk_xguard_1_n g vdd vss buf gain=1" in lines
+    # capacitors, the resistor inside the filter, the loop switch and other cells stay as they are
+    for line in ("C2 vctl vdd 1p", "R1 vctl x 1k",
+                 "Npump vctl a vss vss nmos_slvt l=20n nfin=8 $ outside lf, not metered"):
+        assert line in lines
+
+
+def test_metering_of_a_bad_netlist_fails():
+    netlist = (CASES / "spe_lf_netlist.sp").read_text()
+    with pytest.raises(spe.MeasureError, match="no subcircuit lf"):
+        spe.metered(netlist.replace(".subckt lf ", ".subckt lf2 "))
+    with pytest.raises(spe.MeasureError, match="holds no node x"):
+        spe.metered(netlist.replace(" x ", " y ").replace(" x\n", " y\n"))
+    with pytest.raises(spe.MeasureError, match="cannot meter"):
+        spe.metered(netlist.replace("Rleak VC vdd 1g", "Bleak vc vdd i=1n"))
+
+
+def meter_values(scale=1.0):
+    meters = [("npf1", "vlk_npf1_1"), ("npvc", "vlk_npvc_1")]
+    values = {}
+    for j, (case, tap) in enumerate(spe.leak_cases()):
+        values[f"i(v.xlf{j}.vlk_npf1_1)"] = -scale * (j + 1) * 1e-9
+        values[f"i(v.xlf{j}.vlk_npvc_1)"] = scale * 0.5e-9
+    for i in range(3):
+        values[f"i(vring{i})"] = -0.25e-9 * (i + 1)
+    return meters, values
+
+
+def test_leak_sources_by_element_and_ring():
+    meters, values = meter_values()
+    found = spe.leak_sources(values, meters)
+    # an ammeter's current flows into the element, so the current into the filter has the other sign
+    assert found["low"][7] == pytest.approx({"npf1": 1e-9, "npvc": -0.5e-9, "ring": 0.25e-9})
+    assert found["middle"][0] == pytest.approx({"npf1": 2e-9, "npvc": -0.5e-9, "ring": 0.5e-9})
+    assert found["middle"][7] == pytest.approx({"npf1": 3e-9, "npvc": -0.5e-9, "ring": 0.5e-9})
+    assert found["high"][0] == pytest.approx({"npf1": 4e-9, "npvc": -0.5e-9, "ring": 0.75e-9})
+    assert spe.leak_totals(found)["high"] == pytest.approx({0: 4.25e-9})
+
+
+def test_leak_sources_with_a_missing_or_nan_current_fail():
+    meters, values = meter_values()
+    del values["i(v.xlf2.vlk_npvc_1)"]
+    with pytest.raises(spe.MeasureError, match="vlk_npvc_1 of leak case 2"):
+        spe.leak_sources(values, meters)
+    meters, values = meter_values()
+    values["i(vring1)"] = float("nan")
+    with pytest.raises(spe.MeasureError, match="ring gate current at the middle vc"):
+        spe.leak_sources(values, meters)
+
+
+def test_leak_deck_holds_each_case_at_its_vc_and_tap(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    text, vectors = spe.leak_deck("metered.spice", {"vdd": 0.7}, [("npf1", "vlk_npf1_1")])
+    lines = text.splitlines()
+    for j, (vc, tap) in enumerate([(0.155, 7), (0.255, 0), (0.255, 7), (0.355, 0)]):
+        assert f"Vhl{j} vctl{j} 0 {vc:.5f}" in lines and f"Vhc{j} vc{j} 0 {vc:.5f}" in lines
+        assert f"Xlf{j} vctl{j} vc{j} vpre{tap} loop_en pre_vc pre_fil vdd 0 lf" in lines
+        assert f"print i(v.xlf{j}.vlk_npf1_1)" in lines
+    assert "Xbias0 ib0 vsw0 vfix0 vpre0 psel0t0 psel1t0 psel2t0 vdd 0 bias" in lines
+    assert "Xbias7 ib7 vsw7 vfix7 vpre7 psel0t7 psel1t7 psel2t7 vdd 0 bias" in lines
+    assert "Vpsel1t7 psel1t7_src 0 0.7" in lines and "Vpsel1t0 psel1t0_src 0 0" in lines
+    assert text.count(" ring_stage\n") == 15 and text.count(" replica\n") == 3
+    assert "Xs2s4 vdd lo op2s4 on2s4 rg2 vfix0 vbn2 vdd 0 ring_stage" in lines
+    assert "Vlo lo 0 0.52500" in lines and spe.LEAK_OPTIONS in lines
+    assert vectors[-3:] == ["i(vring0)", "i(vring1)", "i(vring2)"] and len(vectors) == 4 + 3
