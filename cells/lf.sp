@@ -11,11 +11,15 @@ C1 x vdd {27.4e-12*cscale}
 * SWITCHES
 * vc stays within 0.12 to 0.39 V, so each switch sees a VGS of at least
 * 0.345 V and plain NMOS devices pass the whole window. A PMOS half would add
-* less conductance than charge.
-Nlen vc loop_en vctl vss nmos_slvt l=20n nfin=80 $ about 150 ohm at ss and the window top, under 3% of R
-Npvc vc pre_vc vpre vss nmos_slvt l=20n nfin=20 $ drives only the ring's load gates
-Npf2 vctl pre_fil vpre vss nmos_slvt l=20n nfin=20 $ about 600 ohm into C2
-Npf1 x pre_fil vpre vss nmos_slvt l=20n nfin=80 $ about 150 ohm into C1, 3 ns
+* less conductance than charge. The preset switches are off while the loop is
+* closed, with vpre up to 0.2 V from vc, and every nA they pass is 0.2 ps of
+* static phase error. rvt passes 1/15 of the off current of slvt at 125 C for
+* the same on-resistance at the window top (design note on the filter's
+* switch leak), so they are rvt, sized to the slvt devices' resistance at ss.
+Nlen vc loop_en vctl vss nmos_slvt l=20n nfin=80 $ about 150 ohm at ss and the window top, under 3% of R; on whenever the loop is closed, so its off current stays inside the filter
+Npvc vc pre_vc vpre vss nmos_rvt l=20n nfin=20 $ about 1.8 kOhm at ss, 3 kOhm at -40 C; drives only the ring's load gates, under 1 ns
+Npf2 vctl pre_fil vpre vss nmos_rvt l=20n nfin=60 $ about 600 ohm into C2, as the slvt device it replaces
+Npf1 x pre_fil vpre vss nmos_rvt l=20n nfin=240 $ about 150 ohm into C1 at ss (270 ohm at -40 C), 5 ns, far inside the precharge buffer's slew
 
 * WIRING
 Cw1 x vss {cwire}
