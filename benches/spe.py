@@ -1,4 +1,4 @@
-"""Static phase error of the PFD and pump with seeded threshold mismatch."""
+"""Static phase error of the PFD and pump with seeded threshold mismatch, with every other current into the filter counted."""
 
 import re
 import resource
@@ -273,14 +273,15 @@ def leak_cases():
     return [(case, tap) for case in WINDOW for tap in farthest_taps(case)]
 
 
-def leak_deck(netlist, corner, meters):
+def leak_deck(netlist, corner, meters, data="leak.raw", nodeset=None):
     """Every current into the filter and vc, the pump's aside, in an operating point.
 
     Each (case, tap) of leak_cases has its own lf, whose vctl and vc are held at
     the case's vc, with vpre from a bias cell at that tap. The ring's gate load
     is five ring stages and the replica on the case's vc, each stage's inputs
     held at VDD and VDD - SWING, so that half the load devices sit at each end
-    of the swing.
+    of the swing. The node voltages go to data, and nodeset (those of another
+    leak deck) guides the operating point.
     """
     vdd = corner["vdd"]
     cases = leak_cases()
@@ -312,21 +313,34 @@ def leak_deck(netlist, corner, meters):
         for stage in range(STAGES):
             text.append(f"Xs{i}s{stage} vdd lo op{i}s{stage} on{i}s{stage} rg{i} vfix{bias} vbn{i} vdd 0 ring_stage")
         vectors.append(f"i(vring{i})")
-    text += [".control", "op"] + [f"print {vector}" for vector in vectors] + ["quit", ".endc", ".end", ""]
+    guesses = [f"v({node})={value:.6g}" for node, value in (nodeset or {}).items()]
+    for first in range(0, len(guesses), 8):
+        text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
+    text += [".control", "op"] + [f"print {vector}" for vector in vectors]
+    text += ["set filetype=ascii", f"write {data}", "quit", ".endc", ".end", ""]
     return "\n".join(text), vectors
 
 
-def leak_currents(netlist, corner, folder, name):
-    """{case: {tap: {source: A into the filter}}}, the sources being lf's elements and the ring."""
+def leak_currents(netlist, corner, folder, name, nodeset=None):
+    """({case: {tap: {source: A into the filter}}}, node voltages), the sources being lf's elements and the ring.
+
+    Without its rshunt the deck's operating point can fail from the default
+    start (one seed of 20 at ss_cold_r0.8), so the seeds start from the
+    nominal circuit's node voltages.
+    """
     path = Path(netlist)
     text, meters = metered(path.read_text())
     metered_path = folder / f"{name}_metered.spice"
     metered_path.write_text(text)
-    deck_text, vectors = leak_deck(metered_path, corner, meters)
+    data = folder / f"{name}.raw"
+    data.unlink(missing_ok=True)
+    deck_text, vectors = leak_deck(metered_path, corner, meters, data.name, nodeset)
     log = spice.run(deck_text, name, folder, allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
-    return leak_sources(spice.measures(log, vectors), meters)
+    if not data.exists():
+        raise spice.SimError(f"{data} is missing")
+    return leak_sources(spice.measures(log, vectors), meters), node_voltages(data.read_text())
 
 
 def leak_sources(values, meters):
@@ -639,7 +653,7 @@ def main():
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(source)
     nominal_op = operating_point(nominal_path, corner, folder)
-    sources = leak_currents(nominal_path, corner, folder, "leak")
+    sources, leak_start = leak_currents(nominal_path, corner, folder, "leak")
     leak_report("nominal", sources)
     parts = {}
     nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op, leak_totals(sources),
@@ -674,7 +688,7 @@ def main():
         path.write_text(with_mismatch(source, seed))
         parts = {}
         try:
-            leaks = leak_totals(leak_currents(path, corner, folder, f"leak{seed}"))
+            leaks = leak_totals(leak_currents(path, corner, folder, f"leak{seed}", leak_start)[0])
             print(f"# seed {seed} leak (nA into the filter): " + ", ".join(
                 f"{case}/{tap} {value * 1e9:+.3f}" for case, taps in leaks.items() for tap, value in taps.items()))
             found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op, leaks, parts)

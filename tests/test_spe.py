@@ -449,3 +449,6 @@ def test_leak_deck_holds_each_case_at_its_vc_and_tap(monkeypatch):
     assert "Xs2s4 vdd lo op2s4 on2s4 rg2 vfix0 vbn2 vdd 0 ring_stage" in lines
     assert "Vlo lo 0 0.52500" in lines and spe.LEAK_OPTIONS in lines
     assert vectors[-3:] == ["i(vring0)", "i(vring1)", "i(vring2)"] and len(vectors) == 4 + 3
+    assert "\nset filetype=ascii\nwrite leak.raw\n" in text and ".nodeset" not in text
+    text, _ = spe.leak_deck("metered.spice", {"vdd": 0.7}, [], "leak3.raw", {"xlf0.x": 0.155, "vbn1": 0.31})
+    assert ".nodeset v(xlf0.x)=0.155 v(vbn1)=0.31" in text.splitlines() and "write leak3.raw" in text
