@@ -14,7 +14,7 @@ C1 x vdd {27.4e-12*cscale}
 * less conductance than charge. The preset switches are off while the loop is
 * closed, with vpre up to 0.2 V from vc, and every nA they pass is 0.2 ps of
 * static phase error. rvt passes 1/15 of the off current of slvt at 125 C for
-* the same on-resistance at the window top (design note on the filter's
+* the same on-resistance at the window top (design note on the filter
 * switch leak), so they are rvt, sized to the slvt devices' resistance at ss.
 Nlen vc loop_en vctl vss nmos_slvt l=20n nfin=80 $ about 150 ohm at ss and the window top, under 3% of R; on whenever the loop is closed, so its off current stays inside the filter
 Npvc vc pre_vc vpre vss nmos_rvt l=20n nfin=20 $ about 1.8 kOhm at ss, 3 kOhm at -40 C; drives only the ring's load gates, under 1 ns

@@ -33,7 +33,7 @@ To move vfix, change Rf and Rf2 together. The drop is 0.545 V·Rf/(Rf + Rf2), an
 
 ## Loop filter
 
-C2 runs from vctl to VDD, and R runs from vctl to x with C1 from x to VDD. All three are ideal and scaled by cscale and rscale, with defaults c1 = 20 pF, c2 = 2 pF and r = 5.4 kΩ as subcircuit parameters. Three NMOS switches do the rest: loop_en joins vctl to vc, pre_vc drives vc from vpre, and pre_fil drives both vctl and x from vpre. vc stays within 0.12 to 0.39 V, so every switch has at least 0.345 V of VGS. A PMOS half would add more charge than conductance, so the switches are plain nmos_slvt. The loop_en switch (80 fins) is about 150 Ω at ss at the top of the window, under 3% of R.
+C2 runs from vctl to VDD, and R runs from vctl to x with C1 from x to VDD. All three are ideal and scaled by cscale and rscale, with defaults c1 = 20 pF, c2 = 2 pF and r = 5.4 kΩ as subcircuit parameters. Three NMOS switches do the rest: loop_en joins vctl to vc, pre_vc drives vc from vpre, and pre_fil drives both vctl and x from vpre. vc stays within 0.12 to 0.39 V, so every switch has at least 0.345 V of VGS. A PMOS half would add more charge than conductance, so the switches are plain NMOS. The loop_en switch (nmos_slvt, 80 fins) is about 150 Ω at ss at the top of the window, under 3% of R. The three preset switches are off while the loop is closed and sit between vpre and the filter, so they are nmos_rvt, sized to the on-resistance of the slvt devices they replaced at ss. The note on the filter switch leak gives their off current.
 
 ## Results
 

@@ -22,7 +22,7 @@ Slow and cold is ss_cold_r0.8, fast and hot at 0.665 V is ff_hot_r1.2, and every
 | `make crossings-div` | benches/div_crossings.py | div23, outbuf, ctl_buf | divcheck at N = 14 and 18 at the crossing's top frequency |
 | `make crossings-leadlag` | benches/leadlag_crossings.py | pfd | the PFD alone stepped through skews of up to ±100 ps, at the signoff corners too (design note "PFD lead and lag threshold over corners") |
 | `make crossings` | | | all six, one after the other |
-| `make crossings-spe` | benches/spe_crossings.py | pfd, cp, lf, bias, ctl_buf | the whole spe bench with its 20 mismatch seeds, not part of `make crossings` |
+| `make crossings-spe` | benches/spe_crossings.py | pfd, cp, lf, bias, ctl_buf, ring_stage, replica | the whole spe bench with its 20 mismatch seeds and every current into the filter, not part of `make crossings` |
 
 Each script writes a corner header that matches the one signoff writes apart from the crossing's values, with the kit's models, `.option seed=1` followed by the options of the signoff configuration (`num_threads=1 rshunt=1e9`, so ngspice keeps its default sparse solver), `.temp`, and vdd, rscale, cscale and cwire as parameters. It writes the cells' netlist, sets the SIGNOFF_ variables and calls the bench's own functions, so the decks are the ones signoff runs. The shared part is in benches/crossings.py.
 
@@ -65,7 +65,7 @@ ss_hot_r0.8 pushes the most, 0.024 %/% against 0.015 at ss, and still meets the 
 
 ## PFD and pump
 
-`make crossings-pump`. The static phase error is the spe bench's nominal search alone, so it has no threshold mismatch. The charges are pumpq's, one 100 ps UP-only and one DN-only pulse with vctl held.
+`make crossings-pump`. The static phase error is the spe bench's nominal search alone, so it has no threshold mismatch and counts no current into the filter but the pump's. The charges are pumpq's, one 100 ps UP-only and one DN-only pulse with vctl held.
 
 | Figure | ss_cold_r0.8 | ss_hot_r0.8 | ff_hot_r1.2 | ff_cold_r1.2 | Limit | Result |
 |---|---|---|---|---|---|---|
@@ -85,17 +85,21 @@ ss_hot_r0.8 pushes the most, 0.024 %/% against 0.015 at ss, and still meets the 
 - The pump current follows 1/rscale, as Iu does. At the fast crossings Icp is about a third below ff, and at the slow ones about 45% above ss. The filter's resistor follows rscale too, so Icp·R stays within 4% of its value at the signoff corner of the same process. The loop's gain also moves with Kv, and the loop rows were not run here (see below).
 - The largest mismatch of UP and DN charge is 2.2%, at ff_hot_r1.2, icode 7 and the lowest vc, the same size as at ss (2.3%). At both hot crossings it is largest at the bottom of the window, where the sink's compliance is weakest.
 
-The whole spe bench, run once by `make crossings-spe` at commit 81c23e1 (exit 0), gives the row's own figure, the worst static phase error over 20 seeds of threshold mismatch in the PFD and pump, both codes and three vc:
+The whole spe bench gives the row's own figure, the worst static phase error over 20 seeds of threshold mismatch in the PFD, pump and filter, both codes and three vc, with the current of the filter's switches and the ring's gates counted (design note "Filter switch leak in the static phase error"). We ran the script of `make crossings-spe` in two processes of two crossings each, at commit 6bbc3d4 with rvt preset switches. At ss_cold_r0.8 one seed's leak deck found no operating point there, and the crossing was run again at 40fd47c, which starts every seed's leak deck from the nominal circuit's node voltages. Every crossing then passed.
 
 | Figure | ss_cold_r0.8 | ss_hot_r0.8 | ff_hot_r1.2 | ff_cold_r1.2 | Limit | Result |
 |---|---|---|---|---|---|---|
-| worst_ps | 12.3 | 10.4 | 7.87 | 8.81 | ≤ 20 ps (static_phase_error) | pass |
-| at icode, seed, vc (V) | 21, 4, 0.320 | 21, 4, 0.320 | 21, 14, 0.120 | 21, 14, 0.190 | | |
-| worst at icode 7 (ps) | 11.4 | 9.6 | 6.5 | 8.1 | | |
-| pump and bias power, icode 21, middle vc (µW) | 256 | 229 | 170 | 209 | | |
+| worst_ps | 12.19 | 10.59 | 7.99 | 8.92 | ≤ 20 ps (static_phase_error) | pass |
+| at icode, seed, vc (V), tap | 21, 4, 0.320, 0 | 21, 4, 0.320, 0 | 21, 4, 0.220, 0 | 21, 14, 0.190, 7 | | |
+| worst at icode 6 (ps) | 11.06 | 9.79 | 6.80 | 8.37 | | |
+| worst_leak_ps, the leak's share of the worst case | +0.03 | -0.06 | -0.32 | +0.07 | | |
+| leak_na, largest total into the filter (nA) | +0.56 | +4.02 | +7.62 | +0.59 | | |
+| of it the ring's gates (nA) | +0.57 | +1.49 | +1.81 | +0.64 | | |
+| pump and bias power, icode 21, middle vc (µW) | 256 | 229 | 174 | 209 | | |
 
-- The worst error is negative at every crossing, as at the signoff corners, and the seeds add 3.8 to 4.9 ps to the nominal error. ss_cold_r0.8 is the worst of the crossings at 12.3 ps, below the 13.3 ps of ss_wire2x, with 7.7 ps of the row left.
-- The seeds that set the worst case (4 at the slow crossings, 14 at the fast ones) are the ones that set it at the signoff corners.
+- The worst error is negative at every crossing, as at the signoff corners. ss_cold_r0.8 is the worst of the crossings at 12.19 ps, below the 13.35 ps of ss_wire2x, with 7.8 ps of the row left.
+- The leak matters only at the hot crossings. At ff_hot_r1.2 the rvt switches pass up to 5.8 nA (against 88.8 nA with the slvt switches in the same leak deck) and move the worst case by 0.32 ps. At the cold crossings the ring's gates give nearly all of the current.
+- The seeds that set the worst case (4 at the slow crossings and at ff_hot_r1.2, 14 at ff_cold_r1.2) are the ones that set it at the signoff corners.
 
 ## Divider
 
@@ -136,7 +140,9 @@ CPU time of each target in the `make crossings` run, read from each script's sum
 | crossings-push | 90 | 81 | 77 | 109 | 357 |
 | crossings-pump | 114 | 110 | 103 | 118 | 446 |
 | crossings-div | 40 | 41 | 45 | 42 | 167 |
-| crossings-spe, on its own | 642 | 549 | 451 | 693 | 2337 |
+| crossings-spe, two crossings a process | 580 | 625 | 618 | 671 | 2494 |
+
+The crossings-spe row is from the run described under the PFD and pump, made beside other work on the machine. Its ss_cold_r0.8 figure is the rerun, which took 753 s the first time until its seed 17 failed.
 
 ## Not covered
 
