@@ -86,13 +86,21 @@ The precharge is unchanged. The model bench's preset run (bias and lf cells with
 | ff | 3.851 / 3.872 | 17.53 / 17.51 | 0.348 / 0.345 | 78.8 / 78.8 |
 | ss_cold_r0.8 | 3.846 / 3.900 | 16.15 / 15.95 | 0.392 / 0.406 | 83.9 / 83.8 |
 
+The bias bench's precharge run (benches/bias_check.py, tap 2 to tap 6, then the loop closed with no pump current) was run alone with each lf. The larger rvt gates inject more charge when pre_fil and pre_vc fall, but the step is still far below a millivolt:
+
+| Figure | ss, slvt | ss, rvt | ff_hot_r1.2, slvt | ff_hot_r1.2, rvt |
+|---|---|---|---|---|
+| filter precharge to 1 mV (ns) | 197.7 | 196.1 | 182.9 | 182.5 |
+| vc step when the loop closes (mV) | +0.010 | -0.040 | +0.004 | -0.055 |
+| vc drift over the next 100 ns (mV) | -0.009 | -0.008 | -0.010 | -0.009 |
+
 In a scratch copy with Npf1 put back to nmos_slvt of 80 fins, the spe bench at ss gave worst_ps 14.69 ps (against 10.72), worst_leak_ps -5.79 ps (against -0.095) and leak_na +28.3 nA (against +4.02), with Npf1 at +26.16 nA at the low vc and tap 7 (against +1.85).
 
 The figures at the four crossings are in the note on the crossings. The worst of them is 12.19 ps at ss_cold_r0.8, and at ff_hot_r1.2 the leak moves the worst case by 0.32 ps.
 
 ## Not covered
 
-- The loop, model and bias benches were not rerun with the rvt switches. The model bench's preset run was run alone (table above). The charge that the larger rvt gates inject when pre_fil falls was not measured.
+- The loop and model benches and `make crossings-bias` were not rerun with the rvt switches. The model bench's preset run and the bias bench's precharge run were run alone (tables above).
 - make crossings-pump still judges the pump's nominal error alone, as its script says.
 - The ring's gate load is held static. A running ring moves its load devices' drains across the swing, which we take to average out between the two held levels.
 - The pump's own off current flows through its ammeter and was always counted. The ideal wiring capacitors carry no current in an operating point.
