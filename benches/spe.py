@@ -297,7 +297,7 @@ def leak_deck(netlist, corner, meters, data="leak.raw", nodeset=None):
     for tap in taps:
         psel = " ".join(f"psel{bit}t{tap}" for bit in range(3))
         text += [f"Xbias{tap} ib{tap} vsw{tap} vfix{tap} vpre{tap} {psel} vdd 0 bias",
-                 f"Nib{tap} ib{tap} ib{tap} 0 0 nmos_lvt l=84n nfin=8"]
+                 f"Nib{tap} ib{tap} ib{tap} 0 0 nmos_lvt l=84n nfin=8 $ the pump's bias diode"]
     vectors = []
     for j, (case, tap) in enumerate(cases):
         vc = vdd - WINDOW[case]
