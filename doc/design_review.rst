@@ -9,7 +9,7 @@ and the specification added cases S1 to S4, which were then checked against the 
 short run could show them.
 
 A review of the built loop, made once the model, the controller, the flow and the datasheet were in,
-added R17 to R20. R17 and R18 are repaired. R19 and R20 are open and stand in ``signoff/pending``.
+added R17 to R20. R17 to R19 are repaired. R20 is open and stands in ``signoff/pending``.
 
 "Pending" means that the part which covers the case is not built yet and stands in ``signoff/pending``.
 
@@ -239,8 +239,13 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
        vctl, x and vc, about 35 nA at ss and 79 nA at the fast-hot crossing, which is 7 to 17 ps of static
        phase error on top of the figure reported.
      - A binding row's figure leaves out a current
-     - Meter every current into the filter and vc, and make the switches leak less.
-     - Pending (filter-switch-leak).
+     - The spe bench meters every current into vctl, x and vc (pump, every lf element, the ring's and the
+       replica's gates) with vpre at the tap farthest from vc, at both codes and three vc for the nominal
+       circuit and every seed, and adds it to the pump's charge. The preset switches are rvt devices of the
+       slvt devices' resistance, which leak about a fifteenth as much.
+     - spe bench at every corner and ``make crossings-spe`` (design notes "Filter switch leakage" and
+       "Crossings"). At ss the leak at low vc fell from 40.8 to 4.0 nA and at the fast-hot crossing from
+       90.7 to 7.6 nA. With Npf1 back to slvt (scratch copy, ss) worst_ps moved from 10.72 to 14.69 ps.
    * - R20
      - The lead and lag threshold follows the process, 20 to 25 ps at ff and 70 to 100 ps at ss_wire2x, so
        lock chatters at ff and is asserted with 80 ps of error at ss_wire2x.
