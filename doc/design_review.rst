@@ -243,7 +243,7 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
        replica's gates) with vpre at the tap farthest from vc, at both codes and three vc for the nominal
        circuit and every seed, and adds it to the pump's charge. The preset switches are rvt devices of the
        slvt devices' resistance, which leak about a fifteenth as much.
-     - spe bench at every corner and ``make crossings-spe`` (design notes "Filter switch leakage" and
+     - spe bench at every corner and ``make crossings-spe`` (design notes "Filter switch leak in the static phase error" and
        "Crossings"). At ss the leak at low vc fell from 40.8 to 4.0 nA and at the fast-hot crossing from
        90.7 to 7.6 nA. With Npf1 back to slvt (scratch copy, ss) worst_ps moved from 10.72 to 14.69 ps.
    * - R20
