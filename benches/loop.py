@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 import cosim
 import spice
@@ -169,6 +170,55 @@ def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
 
 
 
+# RING WAVEFORM
+
+def periodic_fit(t, v, start, stop, harmonics):
+    """Frequency, mean and harmonic coefficients of a periodic waveform between start and stop.
+
+    The frequency comes from the rising crossings of the mean and is refined
+    with the coefficients by least squares. The span must hold whole cycles
+    enough for the fit to stand, so fewer than four raises.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise MeasureError("ring waveform is garbled")
+    inside = (t >= start) & (t <= stop)
+    if not (t[0] <= start < stop <= t[-1]) or np.count_nonzero(inside) < 8 * harmonics:
+        raise MeasureError(f"fit span {start:g} to {stop:g} s lies outside the run or holds too few samples")
+    t, v = t[inside], v[inside]
+    rises = wave.crossings(t, v, float(np.mean(v)), "rise")
+    if rises.size < 5:
+        raise MeasureError(f"the ring waveform has {rises.size} rising edges in the fit span, five needed")
+    t, v = t[(t >= rises[0]) & (t <= rises[-1])], v[(t >= rises[0]) & (t <= rises[-1])]
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+
+    def solve(frequency):
+        phase = 2 * np.pi * frequency * (t - t[0])
+        columns = [np.ones_like(t)] + [f(k * phase) for k in range(1, harmonics + 1) for f in (np.cos, np.sin)]
+        basis = np.stack(columns, axis=1)
+        coefficients, *_ = np.linalg.lstsq(basis, v, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - v) ** 2))
+
+    frequency = float(minimize_scalar(lambda f: solve(f)[1], bounds=(0.99 * frequency, 1.01 * frequency),
+                                      method="bounded", options={"xatol": frequency * 1e-9}).x)
+    coefficients, _ = solve(frequency)
+    return frequency, t[0], coefficients
+
+
+def periodic_source(name, node, fit):
+    """A behavioural source that repeats a fitted periodic waveform from time zero."""
+    frequency, origin, coefficients = fit
+    terms = [f"{coefficients[0]:.6e}"]
+    for k in range(1, (coefficients.size - 1) // 2 + 1):
+        a, b = coefficients[2 * k - 1], coefficients[2 * k]
+        angle = f"{2 * np.pi * k * frequency:.9e}*(time-{origin:.9e})"
+        terms.append(f"{a:+.6e}*cos({angle}){b:+.6e}*sin({angle})")
+    return f"B{name} {node} 0 v=" + "\n+ ".join(terms) + "\n"
+
+
 # CYCLE MODEL
 
 def fitted_tuning(poly, span):
@@ -254,6 +304,15 @@ BAND_ROUNDS = 5
 KV_OFFSETS = (0.0,)  # beside the window's ends, which the band search ran
 OSC_STOP = 4.5e-9
 OSC_SKIP = 2e-9
+RING_HARMONICS = 7
+# The open band switches' nodes are pumped up by the ring's swing through their
+# capacitors and settle over hundreds of nanoseconds, so the bank deck finds
+# their settled levels from the drift rate at each of these start levels.
+BANK_LEVELS = tuple(np.arange(13) * 10e-3)
+BANK_STEP = 2e-12  # 10 ps read the pumping 25% low
+BANK_AVERAGE = 4  # ring cycles in each mean
+BANK_SPAN = 8  # ring cycles between the two means
+BANK_STOP = 4.5e-9
 # The settling run starts with the divider lagging and vc at the lock point. A
 # frequency error would settle through the filter's slow zero, which takes
 # several hundred cycles that the run time does not allow.
@@ -269,9 +328,6 @@ SETTLE_AGREEMENT = 20e-12
 RST_RELEASE = 1e-9
 FREE_CYCLES = 2
 STEP_CYCLES = 10
-# The drift run must outlast the transistor run, whose first reference edge
-# follows the divider's first edge about one period after the reset.
-DRIFT_STOP = RST_RELEASE + (FREE_CYCLES + STEP_CYCLES + 1) * PERIOD
 PHASE_STEP = 30e-12
 SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
@@ -288,7 +344,8 @@ WORKERS = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
 STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
 # Below 0 C nearly every run with the ring stalls at 3 and at 2.1 ps, so cold
-# corners start at the last step of the ladder rather than spend two attempts.
+# corners start those at the last step of the ladder rather than spend two
+# attempts. The settling deck has no ring and starts at its full step.
 COLD_ATTEMPT = 2
 OP_NUDGES = (0.0, 0.0007, -0.0007)
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
@@ -296,15 +353,15 @@ BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
 
 # RUNS
 
-def run_stepped(build, name, folder):
+def run_stepped(build, name, folder, family="ring"):
     """Runs build(scale) and repeats it at a shorter step when ngspice stalls.
 
     ASAP7 transients stop with "timestep too small" at steps that pass
     elsewhere in the same run, so a stall is retried rather than failed. The
-    shorter step is kept for the rest of the bench, because a corner that
-    stalls once (ff, at -40 C) stalls in nearly every run.
+    shorter step is kept for the rest of the bench's decks of the same family,
+    because a corner that stalls once (ff, at -40 C) stalls in nearly every run.
     """
-    for attempt in range(_first_attempt[0], len(STEP_RETRIES)):
+    for attempt in range(_first_attempt[family], len(STEP_RETRIES)):
         scale = STEP_RETRIES[attempt]
         try:
             return spice.run(build(scale), name, folder, allow=OP_WARNINGS)
@@ -312,11 +369,11 @@ def run_stepped(build, name, folder):
             text = str(error).lower()
             if "timestep too small" not in text or "op failed" in text or attempt == len(STEP_RETRIES) - 1:
                 raise
-            _first_attempt[0] = max(_first_attempt[0], attempt + 1)
+            _first_attempt[family] = max(_first_attempt[family], attempt + 1)
             print(f"# {name}: stalled, repeated at {STEP_RETRIES[attempt + 1]:g} of the step", file=sys.stderr)
 
 
-_first_attempt = [0]
+_first_attempt = {"ring": 0, "settle": 0}
 
 
 # NETLIST PIECES
@@ -432,7 +489,11 @@ Cdivin divin 0 {{cwire}}
 {control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}
 {forwarding_load()}
 {ring_kick('xvco.', '', c['vdd'])}
-{transient(RING_STEP * scale, stop, name + '.dat', ['v(ck_out)'])}"""
+{transient(RING_STEP * scale, stop, name + '.dat', ['v(ck_out)', 'v(xvco.p1)', 'v(xvco.n1)'])}"""
+
+
+def osc_name(label, band, vc):
+    return f"{label}_b{band}_{round(vc * 1e5):05d}"
 
 
 def osc_run(c, folder, band, vc, psel, stop=OSC_STOP, label="osc"):
@@ -443,7 +504,7 @@ def osc_run(c, folder, band, vc, psel, stop=OSC_STOP, label="osc"):
     """
     for nudge in OP_NUDGES:
         point = vc + nudge
-        name = f"{label}_b{band}_{round(point * 1e5):05d}"
+        name = osc_name(label, band, point)
         try:
             run_stepped(lambda scale: osc_deck(c, band, point, psel, name, scale, stop), name, folder)
         except spice.SimError as error:
@@ -451,14 +512,118 @@ def osc_run(c, folder, band, vc, psel, stop=OSC_STOP, label="osc"):
                 raise
             print(f"# {name}: no operating point, nudged", file=sys.stderr)
             continue
-        t, (out,) = spice.read_wrdata(folder / f"{name}.dat", 1)
+        t, (out, _, _) = spice.read_wrdata(folder / f"{name}.dat", 3)
         return point, t, out
+
+
+def stage_outputs(folder, band, vc):
+    """Time and the first stage's two outputs from the oscillator run at vc."""
+    t, (_, p, n) = spice.read_wrdata(Path(folder) / f"{osc_name('osc', band, vc)}.dat", 3)
+    return t, p, n
 
 
 def osc_frequency(c, folder, band, vc, psel):
     """Frequency at vc, and the vc actually run."""
     point, t, out = osc_run(c, folder, band, vc, psel)
     return point, wave.frequency(t, out, c["vdd"] / 2, skip=OSC_SKIP)
+
+
+def off_bits(band):
+    return [bit for bit in range(BUS["b"]) if not (band >> bit) & 1]
+
+
+def bank_deck(c, band, balanced, fits, name, scale=1.0):
+    """Band banks under the ring's own waveform, each with its open switches' nodes started at one of BANK_LEVELS.
+
+    The ring nodes start at their balanced operating point and take up the
+    fitted swing and common mode over the first half nanosecond, as in the
+    decks that start the ring with a kick.
+    """
+    banks, holds = [], []
+    for index, level in enumerate(BANK_LEVELS):
+        banks.append(f"Xbank{index} np nn {ports('b')} 0 band_bank")
+        holds += [f"v(xbank{index}.x{side}{bit})={level:.4f}" for bit in off_bits(band) for side in "pn"]
+    vectors = [f"v(xbank{index}.x{side}{bit})" for index in range(len(BANK_LEVELS)) for bit in off_bits(band)
+               for side in "pn"]
+    sources = "".join(periodic_source(node + "_ac", node + "_ac", fit) for node, fit in zip(("np", "nn"), fits))
+    ramp = "min(time*2e9,1)"
+    rings = "".join(f"B{node} {node} 0 v={start:.6e}+{ramp}*(v({node}_ac)-{start:.6e})\n"
+                    for node, start in zip(("np", "nn"), balanced))
+    return f"""band banks {band} under the ring's swing
+{spice.includes()}
+{supplies()}
+* BANKS
+{chr(10).join(banks)}
+
+* RING NODES
+{sources}{rings}
+* CONTROLS
+{bus('b', band)}
+.ic {' '.join(holds)}
+{transient(BANK_STEP * scale, BANK_STOP, name + '.dat', vectors)}"""
+
+
+def window_mean(t, v, start, stop):
+    """Mean of a sampled waveform between start and stop, with the samples joined by straight lines."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform is garbled")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"mean window {start:g} to {stop:g} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def settled_level(levels, rates):
+    """The start level at which a node's drift rate falls through zero, by linear interpolation.
+
+    The rate must fall as the level rises, or the level is no settled state,
+    and exactly one crossing may lie in the span.
+    """
+    levels = np.asarray(levels, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if levels.ndim != 1 or levels.shape != rates.shape or levels.size < 2:
+        raise MeasureError("need equal lists of two or more levels and rates")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(rates))) or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must rise strictly and every rate be finite")
+    falls = np.nonzero((rates[:-1] > 0) & (rates[1:] <= 0))[0]
+    rises = np.nonzero((rates[:-1] < 0) & (rates[1:] >= 0))[0]
+    if falls.size != 1 or rises.size:
+        raise MeasureError(f"the drift rate crosses zero falling {falls.size} and rising {rises.size} times, "
+                           "one falling crossing expected")
+    k = falls[0]
+    return float(levels[k] + rates[k] / (rates[k] - rates[k + 1]) * (levels[k + 1] - levels[k]))
+
+
+def bank_seeds(c, folder, band, t, p, n):
+    """Settled levels of the open band switches' nodes under the ring's swing, and each level's start rate.
+
+    t, p and n are one stage's outputs from an oscillator run, whose first
+    sample is the balanced operating point.
+    """
+    bits = off_bits(band)
+    if not bits:
+        return {}
+    fits = [periodic_fit(t, v, OSC_SKIP, t[-1], RING_HARMONICS) for v in (p, n)]
+    name = f"bank_b{band}"
+    run_stepped(lambda scale: bank_deck(c, band, (p[0], n[0]), fits, name, scale), name, folder)
+    columns = 2 * len(bits)
+    tb, waves = spice.read_wrdata(folder / f"{name}.dat", columns * len(BANK_LEVELS))
+    period = 1 / fits[0][0]
+    late = (BANK_STOP - BANK_AVERAGE * period, BANK_STOP)
+    early = (late[0] - BANK_SPAN * period, late[1] - BANK_SPAN * period)
+    seeds = {}
+    for column, (bit, side) in enumerate((bit, side) for bit in bits for side in "pn"):
+        rates = [(window_mean(tb, waves[index * columns + column], *late)
+                  - window_mean(tb, waves[index * columns + column], *early)) / (BANK_SPAN * period)
+                 for index in range(len(BANK_LEVELS))]
+        seeds[f"x{side}{bit}"] = settled_level(BANK_LEVELS, rates)
+    return seeds
 
 
 def tap(c, vc):
@@ -538,7 +703,7 @@ def fit_tuning(c, folder, pool, band, window, position):
     lock = min(roots, key=lambda r: abs(r - guess))
     kv = -np.polyval(np.polyder(poly), lock)
     residual = np.max(np.abs(np.polyval(poly, vcs) - freqs))
-    return poly, lock, kv, (vcs, freqs), residual
+    return poly, lock, kv, (vcs, freqs), residual, results[0][0]
 
 
 # SETTLING RUN
@@ -648,7 +813,7 @@ def settling_run(c, folder, band, icode, pump, parts, poly, span, lock):
     controller = cosim.netlist(library, word, c["vdd"], CONTROLLER_RELEASE,
                                {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, CONTROLLER_DRIVES)
     log = run_stepped(lambda scale: settle_deck(c, controller, poly, span, lock, start, windows, scale), "settle",
-                      folder)
+                      folder, "settle")
     t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
@@ -729,7 +894,16 @@ def meter_vectors():
     return [f"i(v.{METER_PATHS[level]}vmeter_{block})" for level, blocks in METERED.items() for block in blocks]
 
 
-def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, scale=1.0, includes=None):
+def bank_holds(prefix, seeds):
+    """The open band switches' nodes of all five banks started at their settled levels."""
+    if not seeds:
+        return ""
+    return ".ic " + " ".join(f"v({prefix}xb{stage}.{node})={level:.5f}" for stage in range(5)
+                             for node, level in sorted(seeds.items())) + "\n"
+
+
+def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors, windows, seeds, scale=1.0,
+                includes=None):
     vdd = c["vdd"]
     # Both PFD flops start cleared in the open deck too: at ff the operating
     # point with the divider finds no solution while their state is left open.
@@ -743,6 +917,7 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
     # The balanced ring leaves the divider's clock at mid-supply in the operating
     # point, where the slow corner finds no solution, so it starts low.
     hold += ".ic v(xana.div)=0\n"
+    hold += bank_holds("xana.xvco.", seeds)
     rst = f"PWL(0 {vdd} {RST_RELEASE:.4e} {vdd} {RST_RELEASE + EDGE:.4e} 0)"
     return f"""whole loop on transistors{'' if closed else ', open with vc held'}
 {includes or spice.includes()}
@@ -762,14 +937,14 @@ pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 {transient(LOOP_STEP * scale, stop, data, vectors)}"""
 
 
-def alignment_run(c, folder, icode, band, vc, kv):
+def alignment_run(c, folder, icode, band, vc, kv, seeds):
     """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
     probe = 2e-9
     stop = 6e-9
     vectors = ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"]
     windows = fine_windows([0.0], probe)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
-                                          vectors, windows, scale), "align", folder)
+                                          vectors, windows, seeds, scale), "align", folder)
     t, (source, ref, div, out) = spice.read_wrdata(folder / "align.dat", 4)
     half = c["vdd"] / 2
     delay = wave.crossings(t, ref, half, "rise")[0] - wave.crossings(t, source, half, "rise")[0]
@@ -782,19 +957,7 @@ def alignment_run(c, folder, icode, band, vc, kv):
     return div_edges[0], delay, frequency, vc + (frequency - TARGET) / kv
 
 
-def drift_run(c, folder, band, vc):
-    """The oscillator block alone at the lock vc for as long as the transistor run: its output samples.
-
-    This is the deck of the oscillator runs that fit f(vc) (bias cell, idle
-    pump, ring, loads), started the same way as the transistor run, so the
-    ring's frequency in it follows the bias settling from the start while
-    nothing of the loop acts on it.
-    """
-    _, t, out = osc_run(c, folder, band, vc, tap(c, vc), DRIFT_STOP, "drift")
-    return t, out
-
-
-def transistor_run(c, folder, icode, band, vc, first_div, delay):
+def transistor_run(c, folder, icode, band, vc, first_div, delay, seeds):
     pins = first_div + PERIOD * np.arange(FREE_CYCLES + STEP_CYCLES)
     pins[FREE_CYCLES:] += PHASE_STEP
     stop = pins[-1] + 0.5 * PERIOD
@@ -804,7 +967,7 @@ def transistor_run(c, folder, icode, band, vc, first_div, delay):
     windows = fine_windows(expected, pins[0] - delay, margin=80e-12, tail=260e-12)
     includes = metered_includes(folder)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), pins - delay, stop, True, "cycles.dat",
-                                          vectors, windows, scale, includes), "cycles", folder)
+                                          vectors, windows, seeds, scale, includes), "cycles", folder)
     t, columns = spice.read_wrdata(folder / "cycles.dat", len(vectors))
     ref, div, out, vc_wave, vdd_wave, supply, vctl, x = columns[:8]
     # wrdata prints time to nine digits, so the run's last sample can fall a
@@ -864,36 +1027,33 @@ def zero_error_charge(parts, pump, errors, vctl, x, vdd):
     return float(np.mean(np.diff(charge) - pumped))
 
 
-def step_prediction(tuning, parts, pump, errors, state, open_hz):
+def step_prediction(tuning, parts, pump, errors, state):
     """The ring's offset from the fitted f(vc) and the cycle model's prediction of the cycles after the step.
 
     The offset is the ring's frequency less the fitted f(vc) over the last
-    free cycle. The ring's bias is still settling from the start of the run
-    and slows the ring by several MHz more over the step cycles, so the
-    offset of each later cycle adds the change of open_hz since the last free
-    cycle. open_hz is the ring's frequency over the same reference cycles in
-    the drift run, the oscillator block alone with vc held.
-    The pump's net charge at zero error, measured over the free cycles, is
-    added at each edge. The prediction starts from the state at the last free
-    edge.
+    free cycle, held through the step cycles. The transistor run starts with
+    the band switches' nodes settled, so the ring keeps that offset. The pump's
+    net charge at zero error, measured over the free cycles, is added at each
+    edge. The prediction starts from the state at the last free edge.
     """
     c1, c2, r = parts
     if errors.size != FREE_CYCLES + STEP_CYCLES:
         raise MeasureError(f"need {FREE_CYCLES + STEP_CYCLES} phase errors, got {errors.size}")
-    open_hz = np.asarray(open_hz, dtype=float)
-    if open_hz.shape != (errors.size - 1,) or not np.all(np.isfinite(open_hz)) or np.any(open_hz <= 0):
-        raise MeasureError(f"need {errors.size - 1} finite ring frequencies from the drift run, got {open_hz.shape}")
-    drift = np.asarray(state["ring_hz"]) - tuning(np.asarray(state["vc_mean"]))
+    ring, vc_mean = (np.asarray(state[key], dtype=float) for key in ("ring_hz", "vc_mean"))
+    if ring.shape != vc_mean.shape or ring.shape != (errors.size - 1,):
+        raise MeasureError(f"need the ring's frequency and vc over {errors.size - 1} reference cycles, "
+                           f"got {ring.shape} and {vc_mean.shape}")
+    drift = ring - tuning(vc_mean)
+    if not np.all(np.isfinite(drift)):
+        raise MeasureError("a ring frequency or vc is not finite")
     last = FREE_CYCLES - 1
     offset = float(drift[last])
-    offsets = offset + open_hz[last:] - open_hz[last]
-    offsets = np.append(offsets, offsets[-1])  # beyond the last reference edge
     charge = zero_error_charge(parts, pump, errors, *state["middle"])
     shift = np.concatenate([[0.0], np.full(STEP_CYCLES, PHASE_STEP)])
     predicted, _ = cycle.run(FREF, NDIV, pump["i_up"], pump["i_dn"], r, c1, c2, tuning, state["vctl"][last],
-                             state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offsets,
+                             state["x"][last], errors[last], STEP_CYCLES + 1, ref_shift=shift, offset_hz=offset,
                              edge_charge=charge)
-    return offset, drift, offsets, charge, np.asarray(predicted)[1:]
+    return offset, drift, charge, np.asarray(predicted)[1:]
 
 
 # BENCH
@@ -913,14 +1073,16 @@ def main():
         timings[label] = time.time() - start
         return result
 
-    def transistor_cycles(icode, band, lock, kv):
+    def transistor_cycles(icode, band, lock, kv, swing_vc):
+        seeds = timed("band switch levels", bank_seeds, c, folder, band, *stage_outputs(folder, band, swing_vc))
         first_div, delay, f_lock, lock_closed = timed("alignment run", alignment_run, c, folder, icode, band, lock,
-                                                      kv)
-        result = timed("transistor run", transistor_run, c, folder, icode, band, lock_closed, first_div, delay)
-        return (delay, f_lock, lock_closed), result
+                                                      kv, seeds)
+        result = timed("transistor run", transistor_run, c, folder, icode, band, lock_closed, first_div, delay,
+                       seeds)
+        return (seeds, delay, f_lock, lock_closed), result
 
     if c["temp"] < 0:
-        _first_attempt[0] = COLD_ATTEMPT
+        _first_attempt["ring"] = COLD_ATTEMPT
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -931,26 +1093,23 @@ def main():
         print(f"# trim: band {band}, counts {tap_count(f_tap0, NDIV)} at tap 0 and {tap_count(f_tap7, NDIV)} "
               f"at tap 7, difference {delta} ({spread[0]} to {spread[1]} over the counter's phase), icode {icode}",
               flush=True)
-        poly, lock, kv, (vcs, freqs), residual = timed("tuning fit", fit_tuning, c, folder, pool, band, window,
-                                                       position)
+        poly, lock, kv, (vcs, freqs), residual, swing_vc = timed("tuning fit", fit_tuning, c, folder, pool, band,
+                                                                 window, position)
         pump = timed("pump", pumpq.pump_charges, c, folder, lock, icode)
         span = (vcs[0], vcs[-1])
         tuning = fitted_tuning(poly, span)
 
-        cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv)
+        cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv, swing_vc)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, band, icode, pump, parts, poly, span,
                                  lock)
-        drift_job = pool.submit(timed, "drift run", drift_run, c, folder, band, lock)
         # 4 GHz at N = 16 is counted in the transistor run, and every ratio at the top frequency here
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck", None,
                                   (divcheck.top_frequency(c["name"]),))
         settle_errors, predicted, (settle_edges, settle_vcs), (settle_lock, lock_rises) = settle_job.result()
-        (delay, f_lock, lock_closed), (errors, state, count, power, block_power, spur) = cycles_job.result()
-        t_open, out_open = drift_job.result()
+        (seeds, delay, f_lock, lock_closed), (errors, state, count, power, block_power, spur) = cycles_job.result()
         divider_error = divider_job.result()
 
-    open_hz = cycle_frequencies(t_open, out_open, c["vdd"] / 2, state["ref_edges"])
-    offset, drift, offsets, charge, step_model = step_prediction(tuning, parts, pump, errors, state, open_hz)
+    offset, drift, charge, step_model = step_prediction(tuning, parts, pump, errors, state)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
     loop = Loop(pump["i_up"], pump["i_dn"], kv, NDIV, parts[2], parts[0], parts[1])
     f3, peak = loop.bandwidth()
@@ -978,12 +1137,12 @@ def main():
                               or "no point") + f" and reads {settle_lock} at the end")
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("# cycle model after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in step_model))
-    print(f"# free-running offset {offset / 1e6:.2f} MHz, the ring less the fitted f(vc) over the last free cycle")
+    print("# open band switches' nodes started at " + (", ".join(f"{node} {level * 1e3:.1f} mV" for node, level in
+                                                          sorted(seeds.items())) or "none, every bit is set"))
+    print(f"# free-running offset {offset / 1e6:.2f} MHz, the ring less the fitted f(vc) over the last free cycle, "
+          f"given to the model for every step cycle")
     print("# ring frequency less the fitted f(vc) over each reference cycle (MHz): "
-          + " ".join(f"{d / 1e6:.1f}" for d in drift))
-    print(f"# drift run, oscillator alone at {lock:.4f} V: ring frequency over each reference cycle less the last free one (MHz): "
-          + " ".join(f"{(f - open_hz[FREE_CYCLES - 1]) / 1e6:.1f}" for f in open_hz))
-    print("# offset given to the model over each step cycle (MHz): " + " ".join(f"{d / 1e6:.1f}" for d in offsets))
+          + " ".join(f"{d / 1e6:.2f}" for d in drift))
     print(f"# pump's net charge per edge at zero error over the free cycles {charge * 1e15:.3f} fC "
           f"({charge / (0.5 * (pump['i_up'] + pump['i_dn'])) * 1e12:.1f} ps of error at Icp)")
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")

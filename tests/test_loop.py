@@ -228,7 +228,7 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
     corner = {"vdd": 0.7}
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         band, window, position = loop.choose_band(corner, None, pool)
-        poly, lock, kv, _, residual = loop.fit_tuning(corner, None, pool, band, window, position)
+        poly, lock, kv, _, residual, swing_vc = loop.fit_tuning(corner, None, pool, band, window, position)
     middles = {b: speed / (0.15e-9 + b * 0.018e-9) for b in range(16)}
     best = min(middles, key=lambda b: abs(middles[b] - loop.TARGET) / middles[b])
     assert abs(band - best) <= 1
@@ -256,59 +256,67 @@ def _model_transistors(offsets=0.0):
 EDGES = loop.FREE_CYCLES + loop.STEP_CYCLES
 FREE_ERRORS = np.array([0.0, 4e-12, -2e-12, 1e-12])[:loop.FREE_CYCLES]
 
-# the ring slows by 0.6 MHz a cycle from the first step cycle on, as its bias settles
+# the ring slows by 0.6 MHz a cycle from the first step cycle on, as an unsettled start would make it
 SLOWING = np.concatenate([np.zeros(loop.FREE_CYCLES), -0.6e6 * np.arange(1, loop.STEP_CYCLES + 1)])
-OPEN = 3.99e9 + SLOWING[:-1]
 PUMP = {"i_up": ICP, "i_dn": ICP}
 
 
 def test_step_prediction_from_a_model_run():
     # a model run in lock stands in for the transistors, so the free cycles carry no pulse and x equals vctl
     errors, state = _model_transistors()
-    offset, drift, offsets, charge, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
+    offset, drift, charge, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
     assert offset == pytest.approx(0.0, abs=1.0)
-    assert np.all(offsets == offset)
     assert abs(charge) < 1e-24
     assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
-    *_, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state,
-                                            np.full(EDGES - 1, 4e9))
+    *_, doubled = loop.step_prediction(_tuning(), PARTS, {"i_up": 2 * ICP, "i_dn": 2 * ICP}, errors, state)
     assert loop.model_error_pct(doubled, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
     with pytest.raises(loop.MeasureError):
-        loop.step_prediction(_tuning(), PARTS, PUMP, errors[:-1], state, np.full(EDGES - 1, 4e9))
+        loop.step_prediction(_tuning(), PARTS, PUMP, errors[:-1], state)
 
 
-def test_step_prediction_follows_the_open_ring_drift():
+@pytest.mark.parametrize("offset", [-3e6, 2e6])
+def test_step_prediction_holds_the_free_offset(offset):
+    errors, state = _model_transistors()
+    *_, plain = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
+    state["ring_hz"] = state["ring_hz"] + offset
+    found, drift, _, shifted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
+    assert found == pytest.approx(offset, rel=1e-6)
+    assert drift == pytest.approx(np.full(EDGES - 1, offset), rel=1e-6)
+    # a slower ring lets the divider fall further behind, by 1 ps a cycle and MHz before the loop acts
+    assert np.sign(shifted[0] - plain[0]) == -np.sign(offset)
+    assert abs(shifted[0] - plain[0]) == pytest.approx(abs(offset) / 1e6 * 1e-12, rel=0.1)
+
+
+def test_step_prediction_shows_a_ring_drift():
+    # a ring that drifts through the step cycles parts the transistors from the model beyond the bound
     errors, state = _model_transistors(SLOWING)
-    _, drift, offsets, _, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, OPEN)
+    _, drift, _, predicted = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
     assert drift == pytest.approx(SLOWING[:-1], abs=1.0)
-    assert offsets[-1] == pytest.approx(-6e6 + 0.6e6, rel=1e-9)
-    assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) < 1
-    # the drift moves the last cycles by more than the bound, so it cannot be left out
-    *_, unaware = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
-    assert loop.model_error_pct(unaware, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 40
-    *_, reversed_drift = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, 8e9 - OPEN)
-    assert loop.model_error_pct(reversed_drift, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 80
+    assert loop.model_error_pct(predicted, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 40
     for scale in (2.0, 1e-3):
+        errors, state = _model_transistors()
         pump = {"i_up": scale * ICP, "i_dn": scale * ICP}
-        *_, wrong = loop.step_prediction(_tuning(), PARTS, pump, errors, state, OPEN)
+        *_, wrong = loop.step_prediction(_tuning(), PARTS, pump, errors, state)
         assert loop.model_error_pct(wrong, errors[loop.FREE_CYCLES:], loop.PHASE_STEP) > 20
 
 
-@pytest.mark.parametrize("open_hz", [OPEN[:-1], np.append(OPEN, 4e9), np.where(np.arange(EDGES - 1) == 5, np.nan, OPEN),
-                                     -OPEN, None])
-def test_step_prediction_refuses_a_garbled_drift_run(open_hz):
-    errors, state = _model_transistors(SLOWING)
+@pytest.mark.parametrize("cut", [slice(0, -1), slice(None)])
+def test_step_prediction_refuses_a_garbled_ring_frequency(cut):
+    errors, state = _model_transistors()
+    ring = np.asarray(state["ring_hz"], dtype=float)[cut].copy()
+    if cut == slice(None):
+        ring[3] = np.nan
+    state["ring_hz"] = ring
     with pytest.raises(loop.MeasureError):
-        loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, open_hz)
+        loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
 
 
 def test_step_offset_from_the_last_free_cycle():
     errors, state = _model_transistors()
     state["ring_hz"] = state["ring_hz"] - 1e6 * np.arange(1, state["ring_hz"].size + 1)
-    offset, drift, offsets, _, _ = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
+    offset, drift, _, _ = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
     assert offset == pytest.approx(-1e6 * loop.FREE_CYCLES, rel=1e-6)
     assert drift[0] == pytest.approx(-1e6, rel=1e-6)
-    assert offsets.size == loop.STEP_CYCLES + 1
 
 
 def _free_filter(charge, errors):
@@ -348,9 +356,9 @@ def test_zero_error_charge_refuses_garbled_samples(spoil):
 
 def test_step_prediction_takes_the_zero_error_charge():
     errors, state = _model_transistors()
-    *_, still = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
+    *_, still = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
     state["middle"] = _free_filter(-0.3e-15, np.zeros(loop.FREE_CYCLES))
-    *_, charge, pulled = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state, np.full(EDGES - 1, 4e9))
+    *_, charge, pulled = loop.step_prediction(_tuning(), PARTS, PUMP, errors, state)
     assert charge == pytest.approx(-0.3e-15, rel=1e-6)
     # net UP charge speeds the ring, so the divider comes earlier
     assert np.all(np.diff(pulled - still) < 0)
@@ -442,3 +450,149 @@ def test_cycle_frequencies_outside_the_record():
         loop.cycle_frequencies(t, v, 0.0, [1e-9, 12e-9])
     with pytest.raises(loop.MeasureError):
         loop.cycle_frequencies(t, v, 0.0, [5e-9, 2e-9])
+
+
+# BAND SWITCH LEVELS
+
+RING_HZ = 4.1e9
+
+
+def _ring_wave(t, mean=0.62, amplitude=0.07, third=0.005):
+    phase = 2 * np.pi * RING_HZ * t
+    return mean + amplitude * np.sin(phase) + third * np.cos(3 * phase)
+
+
+def test_periodic_fit_finds_frequency_mean_and_harmonics():
+    t = np.sort(np.concatenate([np.linspace(0, 4.5e-9, 1500), np.linspace(1e-9, 2e-9, 333)]))
+    frequency, origin, coefficients = loop.periodic_fit(t, _ring_wave(t), 2e-9, 4.5e-9, 5)
+    assert frequency == pytest.approx(RING_HZ, rel=1e-6)
+    assert coefficients[0] == pytest.approx(0.62, abs=1e-5)
+    # the first harmonic's amplitude, whatever the origin
+    assert np.hypot(coefficients[1], coefficients[2]) == pytest.approx(0.07, rel=1e-3)
+    assert np.hypot(coefficients[5], coefficients[6]) == pytest.approx(0.005, rel=1e-2)
+    assert np.hypot(coefficients[3], coefficients[4]) < 1e-4
+    later = origin + np.linspace(0, 20e-9, 7)
+    phase = 2 * np.pi * frequency * (later - origin)
+    rebuilt = coefficients[0] + sum(coefficients[2 * k - 1] * np.cos(k * phase) + coefficients[2 * k] * np.sin(k * phase)
+                                    for k in range(1, 6))
+    assert rebuilt == pytest.approx(_ring_wave(later), abs=2e-4)
+
+
+@pytest.mark.parametrize("case", ["short", "flat", "nan", "outside"])
+def test_periodic_fit_refuses_a_bad_record(case):
+    t = np.linspace(0, 4.5e-9, 1500)
+    v = _ring_wave(t)
+    start, stop = 2e-9, 4.5e-9
+    if case == "short":
+        start = 4e-9
+    elif case == "flat":
+        v = np.full_like(t, 0.6)
+    elif case == "nan":
+        v[800] = np.nan
+    else:
+        stop = 5e-9
+    with pytest.raises((loop.MeasureError, loop.wave.WaveError)):
+        loop.periodic_fit(t, v, start, stop, 5)
+
+
+def test_periodic_source_repeats_the_fit():
+    t = np.linspace(0, 4.5e-9, 1500)
+    fit = loop.periodic_fit(t, _ring_wave(t), 2e-9, 4.5e-9, 3)
+    line = loop.periodic_source("np_ac", "np_ac", fit)
+    assert line.startswith("Bnp_ac np_ac 0 v=")
+    assert line.count("cos(") == 3 and line.count("sin(") == 3
+
+
+def test_window_mean_known_answers():
+    t = np.linspace(0, 10e-9, 1001)
+    assert loop.window_mean(t, 2 * t / 1e-9, 2e-9, 4e-9) == pytest.approx(6.0, rel=1e-9)
+    # whole periods of a sine leave the mean alone, between samples too
+    v = 0.04 + 0.06 * np.sin(2 * np.pi * RING_HZ * t)
+    assert loop.window_mean(t, v, 1.00013e-9, 1.00013e-9 + 8 / RING_HZ) == pytest.approx(0.04, abs=2e-5)
+
+
+@pytest.mark.parametrize("case", ["outside", "nan", "order"])
+def test_window_mean_refuses_a_bad_record(case):
+    t = np.linspace(0, 10e-9, 101)
+    v = np.zeros_like(t)
+    start, stop = 1e-9, 2e-9
+    if case == "outside":
+        stop = 11e-9
+    elif case == "nan":
+        v[5] = np.nan
+    else:
+        t = t[::-1]
+    with pytest.raises(loop.MeasureError):
+        loop.window_mean(t, v, start, stop)
+
+
+def test_settled_level_interpolates_the_falling_crossing():
+    levels = np.arange(6) * 10e-3
+    rates = 1e6 * (0.037 - levels)
+    assert loop.settled_level(levels, rates) == pytest.approx(0.037, abs=1e-9)
+    # the crossing is found where it lies, not at either end
+    assert loop.settled_level(levels, 1e6 * (0.012 - levels)) == pytest.approx(0.012, abs=1e-9)
+
+
+@pytest.mark.parametrize("rates", [
+    [5.0, 4.0, 3.0, 2.0],       # no crossing: the span holds no settled level
+    [-1.0, 1.0, 2.0, 3.0],      # a rising crossing would run away
+    [2.0, -1.0, 1.0, -2.0],     # more than one crossing
+    [2.0, np.nan, -1.0, -2.0],
+])
+def test_settled_level_refuses(rates):
+    with pytest.raises(loop.MeasureError):
+        loop.settled_level([0.0, 0.01, 0.02, 0.03], rates)
+
+
+def test_off_bits_and_holds():
+    assert loop.off_bits(7) == [3]
+    assert loop.off_bits(13) == [1]
+    assert loop.off_bits(15) == []
+    assert loop.off_bits(0) == [0, 1, 2, 3]
+    holds = loop.bank_holds("xana.xvco.", {"xp3": 0.0405, "xn3": 0.041})
+    assert holds.startswith(".ic ") and holds.count("=") == 10
+    assert "v(xana.xvco.xb4.xn3)=0.04100" in holds and "v(xana.xvco.xb0.xp3)=0.04050" in holds
+    assert loop.bank_holds("xana.xvco.", {}) == ""
+
+
+def _bank_runs(monkeypatch, settled, tau=60e-9):
+    """Fake bank deck: each node relaxes from its start level to its settled level."""
+    def fake_read(path, columns):
+        tb = np.linspace(0, loop.BANK_STOP, 9001)
+        waves = []
+        for level in loop.BANK_LEVELS:
+            for value in settled:
+                waves.append(value + (level - value) * np.exp(-tb / tau) + 0.05 * np.sin(2 * np.pi * RING_HZ * tb))
+        assert columns == len(waves)
+        return tb, waves
+
+    monkeypatch.setattr(loop, "run_stepped", lambda build, name, folder: build(1.0))
+    monkeypatch.setattr(loop.spice, "read_wrdata", fake_read)
+    monkeypatch.setattr(loop.spice, "includes", lambda: "* includes")
+
+
+@pytest.mark.parametrize("settled", [(0.0405, 0.0452), (0.061, 0.0233)])
+def test_bank_seeds_known_levels(monkeypatch, settled):
+    _bank_runs(monkeypatch, settled)
+    t = np.linspace(0, 4.5e-9, 1800)
+    corner = {"vdd": 0.7}
+    seeds = loop.bank_seeds(corner, Path("."), 7, t, _ring_wave(t), _ring_wave(t + 0.5 / RING_HZ))
+    assert seeds["xp3"] == pytest.approx(settled[0], abs=3e-4)
+    assert seeds["xn3"] == pytest.approx(settled[1], abs=3e-4)
+    assert loop.bank_seeds(corner, Path("."), 15, t, _ring_wave(t), _ring_wave(t)) == {}
+
+
+def test_bank_seeds_fail_without_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "run_stepped", lambda build, name, folder: None)
+    monkeypatch.setattr(loop.spice, "includes", lambda: "* includes")
+    t = np.linspace(0, 4.5e-9, 1800)
+    with pytest.raises(loop.spice.SimError):
+        loop.bank_seeds({"vdd": 0.7}, tmp_path, 7, t, _ring_wave(t), _ring_wave(t))
+
+
+def test_bank_seeds_fail_beyond_the_levels(monkeypatch):
+    _bank_runs(monkeypatch, (0.5, 0.04))
+    t = np.linspace(0, 4.5e-9, 1800)
+    with pytest.raises(loop.MeasureError):
+        loop.bank_seeds({"vdd": 0.7}, Path("."), 7, t, _ring_wave(t), _ring_wave(t))
