@@ -345,8 +345,10 @@ OP_WARNINGS = (r"^Warning: singular matrix",)
 STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
 # Below 0 C nearly every run with the ring stalls at 3 and at 2.1 ps, so cold
 # corners start those at the last step of the ladder rather than spend two
-# attempts. The settling deck has no ring and starts at its full step.
+# attempts. The settling deck, which has no ring, stalled at ff in the first
+# cycle's window at its full step and ran through at 0.7 of it.
 COLD_ATTEMPT = 2
+SETTLE_COLD_ATTEMPT = 1
 OP_NUDGES = (0.0, 0.0007, -0.0007)
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
 
@@ -1082,7 +1084,7 @@ def main():
         return (seeds, delay, f_lock, lock_closed), result
 
     if c["temp"] < 0:
-        _first_attempt["ring"] = COLD_ATTEMPT
+        _first_attempt.update(ring=COLD_ATTEMPT, settle=SETTLE_COLD_ATTEMPT)
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:

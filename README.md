@@ -129,7 +129,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, drift run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
+| `make lock` | The main job: the loop bench at the typical corner (band search, trim, tuning fit, settling run, transistor run, divider check), which prints its figures and writes the lock-transient plot to build/lock_tt.png. signoff sim reports the rows that wait for the controller as unmeasured, so its status is not the job's, but the job fails when the bench does not run through |
 | `make test` | Builds the sizing tables, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run, which also prints its wall time, CPU time and core count. signoff runs half as many jobs as there are cores (two at the least), because the loop and model benches run two decks at once |
 
 Both create a Python environment in .venv from requirements.txt. While designing, one bench at one corner is run with `signoff sim signoff/saiga.toml BENCH --corner tt`. More targets make recorded runs outside CI. `make noise-plot` runs the model bench at ss and copies its plot of phase noise by source to doc/phase_noise_ss.png. `make crossings` runs each block's bench at four crossings of process, temperature, supply and passive spread that the signoff corners do not pair (slow and cold, slow and hot with resistors low, fast and hot at 0.665 V, fast and cold with resistors high), and `make crossings-spe` runs the whole spe bench with its seeds there. `make crossings-leadlag` measures the PFD's lead and lag threshold at the signoff corners and the crossings (design note "PFD lead and lag threshold over corners"). The results, failures included, are in the design note "Crossings". `make bias-lpf` checks the ring bias low-pass (its drops, poles, bypass, the step when the bypass opens and a supply step) at the signoff corners and the crossings, and records them in the design note "Ring bias low-pass".
@@ -150,7 +150,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 
 The model bench measures frequency against band code at both ends of the window (codes 0, 1, 2, 4, 8 and 15, the rest from the bit weights with 1/f linear in the bank capacitance), the local Kv on the bands that N = 14 to 18 pick, the pump's charge per 100 ps UP-only and DN-only pulse, the filter from its AC impedance, static pushing and pushing under a 10 mV peak-to-peak 50 MHz ripple, the impulse sensitivity function from 20 charge kicks in one transient, the node noise from .noise at eight points of the cycle, the ring's open sensitivity to vfix and vbn on each band that N = 14 to 18 pick (±20 mV offset segments at the stages after each band's tuning segment), the bias network's noise at each N's lock point (one .noise of the bias cell, the low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum of vfixf and vbn and split by device into the bias cell with its low-pass and the replica), the pump's noise split by device into a slow part behind the sink's gate filter (entering with the square of the duty) and a fast part (entering with the duty), and the step and drift of the ring's frequency when the bias bypass opens. The model then runs the band search and the trim for every N, with both phase outcomes of each count, and gives the bandwidth, phase margin, random jitter (10 kHz to 100 MHz, every source through its own transfer, printed by source at every N) and deterministic jitter. The ring's phase noise from the ISF is printed beside the ring equation of the ring-versus-LC study (Section 2.2.2, Eq. 3) at the same power and swing. Last, the bench measures how fast the bias cell's precharge path charges the filter, and closes the controller's RTL (Icarus, cocotb) around the loop model with this corner's measured parameters, from reset release to lock for every N at four start phases of the divider. lock_us is the worst of those lock times.
 
-The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs twelve reference cycles: two to measure the ring's offset from the fitted f(vc), then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The ring slows by several MHz through that run as the bias cell's outputs settle after the start, so the drift run (the oscillator block alone, held at the lock vc for as long as the transistor run) gives the model the ring's frequency over the same cycles, and the pump's net charge at zero error is taken from the free cycles. The divider check runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest frequency, one output period each, and its count error is added to cycles_count_err. N = 16 at 4 GHz is counted over the whole transistor run.
+The loop bench searches the band as the controller will, picks icode by the trim rule, fits f(vc) near 4.0 GHz on that band and measures the pump's charge per pulse. The settling run and its comparison with the cycle model are described under Results. The transistor run has every block on transistors, starts in lock and runs twelve reference cycles: two to measure the ring's offset from the fitted f(vc), then a 30 ps reference step and ten cycles, which the cycle model predicts from the same start for cycles_model_err_pct. The nodes between the band capacitors and their open switches are pumped up by the ring's swing over hundreds of nanoseconds and slow the ring by about 1.3 MHz (tt) as they rise, so the alignment and transistor runs start with them at the levels where they settle, found from a deck of band banks under the ring's fitted waveform. The model holds the ring's offset from the fit over the last free cycle, and the pump's net charge at zero error is taken from the free cycles. The divider check runs the transistor divider at N = 14 to 18 at 1.2 times the top band's highest frequency, one output period each, and its count error is added to cycles_count_err. N = 16 at 4 GHz is counted over the whole transistor run.
 
 ## Files
 

@@ -46,3 +46,9 @@ With the whole loop's open run as the drift source and four free cycles, the sam
 With UP and DN swapped at the pump in the loop's level (scratch copy, tt, two free cycles) the transistors' error went from -31.3 to -39.2 ps over the ten cycles while the model's came back from -31.5 to +10.0 ps, and cycles_model_err_pct read 163.7. The edge count (0) and power (9.17 mW) did not move.
 
 The drift run took 118 s of CPU at tt and 164 s at ss_wire2x on a loaded machine. Earlier figures of this note, before the fix, came from the loop bench as it was then.
+
+## Settled start in place of the drift run
+
+The drift turned out to come from the open band switches' nodes, which the ring's swing pumps up over hundreds of nanoseconds (design note "Ring frequency drifts through the transistor run"). The alignment and transistor runs now start with those nodes at their settled levels, and the drift run is gone. The model's offset is the closed run's offset over the last free cycle, held through the step cycles, and the pump's zero-error charge is taken as before.
+
+At tt (`signoff sim signoff/saiga.toml loop --corner tt`, transistors against the cycle model) the ring's offset from the fit stayed between -1.49 and -1.62 MHz over all eleven cycles, where it had fallen from -0.2 to -1.2 MHz. Given those per-cycle offsets instead of the held one, the model moves by 0.65% of the step, against the 20% bound. cycles_model_err_pct read 3.2 (4.2 with the drift run).
