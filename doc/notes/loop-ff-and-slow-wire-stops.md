@@ -26,6 +26,10 @@ With the operating point found, the alignment deck stopped with "timestep too sm
 
 The stall comes with the step against the fastest edges at low temperature, not from one cell, so the bias cell is not its cause. The bench starts every transient below 0 °C at half its step (1.5 ps in the ring decks) instead of spending two failed attempts on each run, and a stall at any corner keeps the shorter step for the rest of the bench. The divider check's 4 GHz cases, which stalled at 5 ps, start at 2.5 ps below 0 °C. The bench now runs through at ff, at 43.5 core-minutes of ngspice against 24.8 at tt.
 
+We checked the step again after the bias low-pass and the resized replica went in, on the oscillator deck of the loop bench at ff (band 13, vc 0.29 V, 4.5 ns). It stalled at 0.22 ns at 3 ps and at 4.26 ns at 2.1 ps, naming vdd each time. With Cfx at 1 pF in place of 100 pF, with the replica's vbn capacitor at one fin, or with ideal 150 fF capacitors in place of the ring's MOS capacitors, it still stalled at 3 ps (0.22, 0.21 and 0.40 ns). No node of the new cells is the cause, and the stall at 2.1 ps comes late in the run, long after the start, so no start state or nodeset can remove it. The ring decks at ff keep the 1.5 ps step.
+
+The settling deck has no ring. Started at its full step at ff, it stalled at 5.17 ns, inside the window of the first cycle's long UP pulse, where the step is held near 1.8 ps. At 0.7 of the step it ran its 64 cycles (544 s of CPU, 43839 time points), and cold corners now start it there instead of at 0.5.
+
 ## ss_wire2x: the settling run stalls after a PFD edge
 
 The settling run holds a 1.8 ps step in windows around the PFD's edges and lets it grow to 100 ps between them. At ss_wire2x it stopped at 1.49 ns ("timestep too small", node vdd), 65 ps after the window of the first cycle closed. That cycle carries the 100 ps start lag, so the UP pulse is long. The retries did not help because a retry shortens only the step inside the windows. With the window's tail made longer the run passed that cycle and stopped again at 37.4 ns, 390 ps after the later edge of a 7 ps error and 50 ps after its window. The PFD's lead and lag sample flip-flops are clocked by delayed copies of the reset path, and with doubled wire loads at ss their activity lasts beyond the 260 ps tail that tt needed.
