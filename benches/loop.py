@@ -603,7 +603,7 @@ def settled_level(levels, rates):
 
 
 def bank_seeds(c, folder, band, t, p, n):
-    """Settled levels of the open band switches' nodes under the ring's swing, and each level's start rate.
+    """Settled levels of the open band switches' nodes under the ring's swing, by node name within a bank.
 
     t, p and n are one stage's outputs from an oscillator run, whose first
     sample is the balanced operating point.
@@ -617,7 +617,8 @@ def bank_seeds(c, folder, band, t, p, n):
     columns = 2 * len(bits)
     tb, waves = spice.read_wrdata(folder / f"{name}.dat", columns * len(BANK_LEVELS))
     period = 1 / fits[0][0]
-    late = (BANK_STOP - BANK_AVERAGE * period, BANK_STOP)
+    # the last sample can fall a hair short of the stop time, as wrdata prints nine digits
+    late = (tb[-1] - BANK_AVERAGE * period, tb[-1])
     early = (late[0] - BANK_SPAN * period, late[1] - BANK_SPAN * period)
     seeds = {}
     for column, (bit, side) in enumerate((bit, side) for bit in bits for side in "pn"):
