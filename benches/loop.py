@@ -176,8 +176,8 @@ def periodic_fit(t, v, start, stop, harmonics):
     """Frequency, mean and harmonic coefficients of a periodic waveform between start and stop.
 
     The frequency comes from the rising crossings of the mean and is refined
-    with the coefficients by least squares. The span must hold whole cycles
-    enough for the fit to stand, so fewer than four raises.
+    with the coefficients by least squares. A span of fewer than four whole
+    cycles raises.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
