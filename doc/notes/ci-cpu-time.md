@@ -42,40 +42,40 @@ The offset segments are the planned part (about 78 s). The band table and ripple
 
 ## The loop bench's settled start
 
-The loop bench was the largest part of CI, at 31.0, 31.1, 55.7 and 30.5 core-minutes at tt, ss, ff and ss_wire2x in the last clean-clone run. Its drift run (the oscillator block alone for as long as the transistor run) existed only because the ring slowed through the transistor run. That drift came from the open band switches' nodes, which the ring's swing pumps up over hundreds of nanoseconds (design note "Ring frequency drifts through the transistor run"). The bench now finds their settled levels from a small deck of band banks under the ring's fitted waveform and starts the alignment and transistor runs there, so the drift run is gone. The ring's offset from the fit then stays within 0.15 MHz of the last free cycle's over the step cycles at tt, ff and ss_wire2x, and giving the model those per-cycle offsets instead of the held one moves its prediction by 0.65, 1.75 and 1.95% of the step there, against the 20% bound.
+The loop bench was the largest part of CI, at 31.0, 31.1, 55.7 and 30.5 core-minutes at tt, ss, ff and ss_wire2x in the last clean-clone run. Its drift run (the oscillator block alone for as long as the transistor run) existed only because the ring slowed through the transistor run. That drift came from the open band switches' nodes, which the ring's swing pumps up over hundreds of nanoseconds (design note "Ring frequency drifts through the transistor run"). The bench now finds their settled levels from a small deck of band banks under the ring's fitted waveform and starts the alignment and transistor runs there, so the drift run is gone. The ring's offset from the fit then stays within 0.15 MHz of the last free cycle's over the step cycles at every corner, and giving the model those per-cycle offsets instead of the held one moves its prediction by 0.65, 1.52, 1.75 and 1.95% of the step at tt, ss, ff and ss_wire2x, against the 20% bound.
 
 At ff the ring decks still stall at 3 and 2.1 ps (design note "Loop bench stops at ff"), so they keep the cold 1.5 ps step. The settling deck stalled at ff at its full step but runs at 0.7 of it, and cold corners now start it there instead of at 0.5.
 
-CPU seconds of ngspice by run, with the loop bench's figures (`signoff sim signoff/saiga.toml loop --corner C`, transistors for the transistor run, transistor PFD, pump, bias and filter with the fitted oscillator in the settling run). Each run shared the machine with other work. The two tt runs of this round were made on the same machine half an hour apart, and the same settling deck (32903 time points in both) took 498 s in the first and 439 s in the second, so that run was about 12% less loaded. Before at ff and ss_wire2x is the clean-clone run of 000b6ba.
+CPU seconds of ngspice by run, with the loop bench's figures (`signoff sim signoff/saiga.toml loop --corner C`, transistors for the transistor run, transistor PFD, pump, bias and filter with the fitted oscillator in the settling run). Each run shared the machine with other work. The two tt runs of this round were made on the same machine half an hour apart, and the same settling deck (32903 time points in both) took 498 s in the first and 439 s in the second, so that run was about 12% less loaded. Before at ss, ff and ss_wire2x is the clean-clone run of 000b6ba.
 
-| Run | tt before | tt after | ff before | ff after | ss_wire2x before | ss_wire2x after |
-|---|---|---|---|---|---|---|
-| band search | 81 | 46 | | 245 | | 137 |
-| tuning fit | 16 | 13 | | 30 | | 16 |
-| pump | 3 | 3 | | 6 | | 3 |
-| band switch levels | | 4 | | 11 | | 7 |
-| alignment run | 71 | 64 | | 155 | | 64 |
-| settling run | 498 | 439 | 954 | 558 | | 480 |
-| drift run | 195 | | 446 | | | |
-| transistor run | 728 | 618 | 1434 | 1209 | | 589 |
-| divider check | 110 | 87 | | 105 | | 92 |
-| bench, core-minutes | 28.6 | 21.5 | 55.7 | 39.0 | 30.5 | 23.4 |
+| Run | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| band search | 81 | 46 |  | 135 |  | 245 |  | 137 |
+| tuning fit | 16 | 13 |  | 23 |  | 30 |  | 16 |
+| pump | 3 | 3 |  | 7 |  | 6 |  | 3 |
+| band switch levels |  | 4 |  | 6 |  | 11 |  | 7 |
+| alignment run | 71 | 64 |  | 84 |  | 155 |  | 64 |
+| settling run | 498 | 439 |  | 442 | 954 | 558 |  | 480 |
+| drift run | 195 |  |  |  | 446 |  |  |  |
+| transistor run | 728 | 618 |  | 603 | 1434 | 1209 |  | 589 |
+| divider check | 110 | 87 |  | 68 |  | 105 |  | 92 |
+| bench, core-minutes | 28.6 | 21.5 | 31.1 | 23.1 | 55.7 | 39.0 | 30.5 | 23.4 |
 
 The last row is the bench's own total, which counts the controller's build as well.
 
-Time points of the whole-loop decks at tt were the same before and after (alignment 2220, transistor run 19578 and 19571), and the drift run's 17686 are gone. The ff settling run includes a first attempt of 15 s at the full step, which the bench no longer makes. Scaled by the settling deck, the tt bench would have taken about 24.4 core-minutes under the load of the first run, so the settled start saves about 4 core-minutes a corner at tt, ss and ss_wire2x and 7 at ff, and the settling step at ff about 6 more.
+Time points of the whole-loop decks at tt were the same before and after (alignment 2220, transistor run 19578 and 19571), and the drift run's 17686 are gone. The ff settling run includes a first attempt of 15 s at the full step, which the bench no longer makes. Scaled by the settling deck, the tt bench would have taken about 24.4 core-minutes under the load of the first run, so the settled start saves about 4 core-minutes a corner at tt, ss and ss_wire2x and 7 at ff, and the settling step at ff about 6 more. The loop bench took 107 core-minutes over the four corners in this round, against 148 in the clean-clone run.
 
-| Figure | tt before | tt after | ff before | ff after | ss_wire2x before | ss_wire2x after |
-|---|---|---|---|---|---|---|
-| settle_err_ps | 15.61 | 15.61 | 10.48 | 10.47 | 17.7 | 17.7 |
-| settle_lock | 1 | 1 | 1 | 1 | 1 | 1 |
-| lock rose at cycle | 26.0 | 26.0 | 52 | 52.0 | 22 to 26 | 22.0 |
-| cycles_count_err | 0 | 0 | 0 | 0 | 0 | 0 |
-| cycles_model_err_pct | 4.226 | 3.224 | 6.581 | 6.407 | 1.257 | 0.6137 |
-| cycles_power_mw | 9.353 | 9.357 | 12.9 | 12.88 | 6.039 | 6.048 |
-| cycles_spur_dbc | -62.41 | -61.12 | | -60.79 | -57.86 | -61.7 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| settle_err_ps | 15.61 | 15.61 | 15.03 | 15.03 | 10.48 | 10.47 | 17.7 | 17.7 |
+| settle_lock | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock rose at cycle | 26.0 | 26.0 | 22 to 26 | 25.0 | 52 | 52.0 | 22 to 26 | 22.0 |
+| cycles_count_err | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cycles_model_err_pct | 4.226 | 3.224 | 0.7452 | 0.5403 | 6.581 | 6.407 | 1.257 | 0.6137 |
+| cycles_power_mw | 9.353 | 9.357 | 6.017 | 6.025 | 12.9 | 12.88 | 6.039 | 6.048 |
+| cycles_spur_dbc | -62.41 | -61.12 | -57.53 | -60.98 |  | -60.79 | -57.86 | -61.7 |
 
-The settling deck is unchanged at tt and ss_wire2x, so its figures there are the same run for run (the clean-clone run gave lock at cycles 22 to 26 at tt, ss and ss_wire2x without naming each). The model agreement moved because the ring no longer drifts under it. The spur moved by +1.3 dB at tt and -3.8 dB at ss_wire2x. It is a short-run estimate from the last eight reference cycles, in which the loop used to correct a ring that was still slowing, and we have not told that apart from the estimate's own spread. The row is a printed stretch row (at most -35 dBc).
+The settling deck is unchanged at tt, ss and ss_wire2x, so its figures there are the same run for run (the clean-clone run gave lock at cycles 22 to 26 at tt, ss and ss_wire2x without naming each). The model agreement moved because the ring no longer drifts under it. The spur moved by +1.3 dB at tt and by -3.5 and -3.8 dB at ss and ss_wire2x. It is a short-run estimate from the last eight reference cycles, in which the loop used to correct a ring that was still slowing, and we have not told that apart from the estimate's own spread. The row is a printed stretch row (at most -35 dBc).
 
 With UP and DN swapped at the pump in a scratch copy of the tt transistor deck (seeded as the bench runs it), the transistors' error ran from -34.7 to -94.1 ps over the ten step cycles while the model came back to -23.0 ps, and cycles_model_err_pct read 236.9 (3.2 unbroken). The edge count (0) and power (9.38 mW) did not move. With the same swap in the tt settling deck the lag grew from 100 to 201 ps in nine cycles, 167 ps from the model, and the run then stalled because its fine windows follow the model's edges. The first fails the model_agreement row, and on the second the bench stops before settle_err_ps is given.
 

@@ -51,4 +51,4 @@ The drift run took 118 s of CPU at tt and 164 s at ss_wire2x on a loaded machine
 
 The drift turned out to come from the open band switches' nodes, which the ring's swing pumps up over hundreds of nanoseconds (design note "Ring frequency drifts through the transistor run"). The alignment and transistor runs now start with those nodes at their settled levels, and the drift run is gone. The model's offset is the closed run's offset over the last free cycle, held through the step cycles, and the pump's zero-error charge is taken as before.
 
-At tt (`signoff sim signoff/saiga.toml loop --corner tt`, transistors against the cycle model) the ring's offset from the fit stayed between -1.49 and -1.62 MHz over all eleven cycles, where it had fallen from -0.2 to -1.2 MHz. Given those per-cycle offsets instead of the held one, the model moves by 0.65% of the step, against the 20% bound, and by 1.75% at ff and 1.95% at ss_wire2x. cycles_model_err_pct read 3.2, 6.4 and 0.61 at tt, ff and ss_wire2x, against 4.2, 6.6 and 1.3 with the drift run.
+At tt (`signoff sim signoff/saiga.toml loop --corner tt`, transistors against the cycle model) the ring's offset from the fit stayed between -1.49 and -1.62 MHz over all eleven cycles, where it had fallen from -0.2 to -1.2 MHz. Given those per-cycle offsets instead of the held one, the model moves by 0.65% of the step, against the 20% bound, and by 1.52, 1.75 and 1.95% at ss, ff and ss_wire2x. cycles_model_err_pct read 3.2, 0.54, 6.4 and 0.61 at tt, ss, ff and ss_wire2x, against 4.2, 0.75, 6.6 and 1.3 with the drift run.
