@@ -596,3 +596,14 @@ def test_bank_seeds_fail_beyond_the_levels(monkeypatch):
     t = np.linspace(0, 4.5e-9, 1800)
     with pytest.raises(loop.MeasureError):
         loop.bank_seeds({"vdd": 0.7}, Path("."), 7, t, _ring_wave(t), _ring_wave(t))
+
+
+def test_stage_outputs_need_the_tuning_run(tmp_path):
+    with pytest.raises(loop.spice.SimError):
+        loop.stage_outputs(tmp_path, 7, 0.22943)
+    t = np.linspace(0, 4.5e-9, 50)
+    rows = np.column_stack([t, t, t, _ring_wave(t), t, _ring_wave(t) + 0.01])
+    np.savetxt(tmp_path / f"{loop.osc_name('osc', 7, 0.22943)}.dat", rows)
+    times, p, n = loop.stage_outputs(tmp_path, 7, 0.22943)
+    assert times == pytest.approx(t) and p == pytest.approx(_ring_wave(t)) and n == pytest.approx(_ring_wave(t) + 0.01)
+    assert loop.osc_name("osc", 7, 0.22943) == "osc_b7_22943"
