@@ -86,3 +86,4 @@ Left as they are, because each needs runs we could not fit in this round:
 - The transistor run's fine windows (80 ps margin, 260 ps tail) hold 1.8 ps against the ring's 3 ps for about a fifth of each cycle, and cost about 10% of its time points. Whether the PFD runs through at 3 ps is not known.
 - The settling run's rising tail is 400 ps at every corner because ss_wire2x stalled at 260 ps. tt needed 260 ps.
 - The alignment run lasts 6 ns, of which the divider's first edge after reset needs about 5.
+- The transistor run ends half a period after its last reference edge. A shorter end would save about 3% of it, but the power figure averages up to the end, so it would move.
