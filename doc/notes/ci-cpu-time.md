@@ -87,3 +87,18 @@ Left as they are, because each needs runs we could not fit in this round:
 - The settling run's rising tail is 400 ps at every corner because ss_wire2x stalled at 260 ps. tt needed 260 ps.
 - The alignment run lasts 6 ns, of which the divider's first edge after reset needs about 5.
 - The transistor run ends half a period after its last reference edge. A shorter end would save about 3% of it, but the power figure averages up to the end, so it would move.
+
+## The model bench beside its earlier self
+
+To tell the bias-network round's own cost from the machine, we ran the model bench of 2996d35 and of this round's code side by side at ss, on one machine with the same other work beside them. ngspice's CPU by run kind:
+
+| Runs | 2996d35 (s) | this round (s) |
+|---|---|---|
+| tuning, with the offset segments since | 35 | 111 |
+| band table | 105 | 123 |
+| ripple, both signs | 122 | 147 |
+| ISF | 81 | 84 |
+| bias noise and bypass | | 20 |
+| all runs | 410 | 553 |
+
+The round thus added 143 s at ss, 76 s of it the offset segments and 43 s in the band table and ripple runs, which hold no new run. Those decks took the same number of time points and Newton iterations in the transient as before, but their operating point took 2500 iterations against 1000. It failed dynamic gmin stepping and went on to true gmin stepping, since the low-pass's follower and switches leave high-impedance nodes. Source stepping alone finds the same point (within 8 uV on every node we printed) in 230 to 850 iterations, 0.6 to 1.7 s against 2.4 to 7 s. The model bench's ring decks therefore try source stepping first and fall back to gmin stepping when it fails, which happened for the two ripple decks at ff. The bench then took 509 s of runs at ss (553 before, under a heavier load) and gave the same figures (dj 5.548 against 5.552 ps, rj 3.463 against 3.462 ps), and at ff the same figures to the last digit. The loop bench's whole-loop decks gain nothing from it (source stepping failed for the transistor run at tt), and the osc bench already starts every deck from a reference operating point.
