@@ -408,6 +408,159 @@ def pulse_width(t, v, level, after):
     return later[0] - rises[0]
 
 
+# LOCK WINDOW
+# One PFD, loaded by a pump at the high code with its bias cell and filter at
+# the middle vc, steps div against ref one reference cycle at a time. Each
+# flag is read late in its cycle, where the controller's flops would read it.
+
+WINDOW_CASE = POWER_CASE
+WINDOW_COARSE = (0.0, 20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12)
+WINDOW_POINTS = 3  # skews added inside each side's bracket a round
+WINDOW_RESOLUTION = 2e-12
+WINDOW_ROUNDS = 4
+FLAG_SAMPLE = 0.9  # of the period after the reference edge
+
+
+def side_threshold(skews, leads, lags, side):
+    """(largest skew that left the side's flag clear, smallest that set it) for one side.
+
+    side is +1 for div after ref, where lead must set and lag must stay clear,
+    and -1 for div before ref, the other way round. skews are signed, and only
+    those of the side's sign (and zero) count. The flag must be clear at the
+    smallest skew and stay set past the first that sets it.
+    """
+    if not len(skews) == len(leads) == len(lags):
+        raise MeasureError(f"{len(skews)} skews but {len(leads)} lead and {len(lags)} lag readings")
+    own, other = (leads, lags) if side > 0 else (lags, leads)
+    pairs = sorted((abs(s), bool(a), bool(b)) for s, a, b in zip(skews, own, other) if s * side >= 0)
+    if not pairs:
+        raise MeasureError("no skew on this side")
+    name = "lead" if side > 0 else "lag"
+    wrong = [size for size, _, flag in pairs if flag]
+    if wrong:
+        raise MeasureError(f"the wrong flag is set for {name} at {wrong[0] * 1e12:.1f} ps")
+    if pairs[0][1]:
+        raise MeasureError(f"{name} is set at the smallest skew, {pairs[0][0] * 1e12:.1f} ps")
+    first = next((k for k, (_, flag, _) in enumerate(pairs) if flag), None)
+    if first is None:
+        raise MeasureError(f"{name} is never set up to {pairs[-1][0] * 1e12:.1f} ps")
+    if not all(flag for _, flag, _ in pairs[first:]):
+        raise MeasureError(f"{name} clears again past {pairs[first][0] * 1e12:.1f} ps")
+    return pairs[first - 1][0], pairs[first][0]
+
+
+def search_window(measure, coarse=WINDOW_COARSE, points=WINDOW_POINTS, resolution=WINDOW_RESOLUTION,
+                  rounds=WINDOW_ROUNDS):
+    """Brackets of lead and lag, each narrowed to resolution.
+
+    measure takes a list of signed skews and returns (leads, lags), one flag of
+    each a skew. The first round runs coarse on both sides, and every later
+    round runs points skews evenly inside each bracket wider than resolution.
+    Returns {+1: (clear, set), -1: (clear, set)} as magnitudes.
+    """
+    skews = sorted({s for size in coarse for s in (size, -size)})
+    seen = {}
+    for _ in range(rounds):
+        leads, lags = measure(skews)
+        if len(leads) != len(skews) or len(lags) != len(skews):
+            raise MeasureError(f"{len(skews)} skews run but {len(leads)} lead and {len(lags)} lag readings")
+        for skew, lead, lag in zip(skews, leads, lags):
+            seen[skew] = (lead, lag)
+        order = sorted(seen)
+        found = {side: side_threshold(order, [seen[s][0] for s in order], [seen[s][1] for s in order], side)
+                 for side in (1, -1)}
+        skews = []
+        for side, (clear, set_) in found.items():
+            if set_ - clear > resolution * (1 + 1e-6):
+                step = (set_ - clear) / (points + 1)
+                skews += [side * (clear + step * k) for k in range(1, points + 1)]
+        if not skews:
+            return found
+    raise MeasureError(f"the brackets are still wider than {resolution * 1e12:g} ps after {rounds} rounds: {found}")
+
+
+def window_deck(netlist, corner, skews, data, nodeset=None):
+    """The window case: div at each skew after ref, one reference cycle each, with the flags written."""
+    vdd = corner["vdd"]
+    k = WINDOW_CASE
+    icode, case = CASES[k]
+    vc = vdd - WINDOW[case]
+    code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
+    text = [f"spe: lead and lag of a PFD with its pump, {data}",
+            f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}", f"Vdd vdd 0 {vdd}", "* CONTROLS"]
+    text += [control_bit(f"icode{bit}c{icode}", icode >> bit & 1, vdd) for bit in range(5)]
+    text += [control_bit(f"psel{bit}", PSEL >> bit & 1, vdd) for bit in range(3)]
+    text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
+    psel = " ".join(f"psel{bit}" for bit in range(3))
+    skews = list(skews)
+    text += [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
+             f"Vdda{k} vdda{k} 0 {vdd}",
+             clock(f"ref{k}", [0.0] * (len(skews) + 1), vdd),
+             clock(f"div{k}", skews + [0.0], vdd),
+             f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd",
+             f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
+             f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
+             f"Vm{k} out{k} vctl{k} 0",
+             f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
+             f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
+             f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
+             f"Vset{k} set{k} 0 {vc:.5f}",
+             f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0"]
+    held = {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
+    # the nominal deck's other cases and the other code's control bits are not here
+    guesses = []
+    for node, value in (nodeset or {}).items():
+        match = CASE_NODE.fullmatch(node)
+        bit = re.search(r"icode\dc(\d+)", node)
+        if node in held or (match and int(match["case"]) != k) or (bit and int(bit[1]) != icode):
+            continue
+        guesses.append(f"v({node})={value:.6g}")
+    for first in range(0, len(guesses), 8):
+        text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
+    stop = (len(skews) + 0.5 + FLAG_SAMPLE) * PERIOD
+    vectors = f"v(lead{k}) v(lag{k})"
+    text += [OPTIONS, f".save {vectors}", ".control", f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+             f"wrdata {data} {vectors}", "quit", ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def window_flags(netlist, corner, folder, skews, name, nodeset=None):
+    """(leads, lags) read at FLAG_SAMPLE of the period after each reference edge."""
+    data = folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    log = spice.run(window_deck(netlist, corner, skews, data.name, nodeset), name, folder,
+                    allow=(r"singular matrix",))
+    if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
+        raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
+    t, (lead, lag) = spice.read_wrdata(data, 2)
+    times = (np.arange(len(skews)) + 0.5 + FLAG_SAMPLE) * PERIOD
+    if times[-1] > t[-1]:
+        raise MeasureError(f"{name}: the run ends at {t[-1]:.4g} s, before the last flag")
+    half = corner["vdd"] / 2
+    return list(np.interp(times, t, lead) > half), list(np.interp(times, t, lag) > half)
+
+
+def lock_window(netlist, corner, folder, nodeset=None):
+    """Brackets of lead and lag, printed with the window's figures."""
+    runs = iter(range(WINDOW_ROUNDS))
+
+    def measure(skews):
+        name = f"window{next(runs)}"
+        leads, lags = window_flags(netlist, corner, folder, skews, name, nodeset)
+        print(f"# {name}: " + " ".join(f"{s * 1e12:+.1f}:{int(a)}{int(b)}" for s, a, b in zip(skews, leads, lags)))
+        return leads, lags
+
+    found = search_window(measure)
+    for side, label in ((1, "lead"), (-1, "lag")):
+        clear, set_ = found[side]
+        print(f"# {label}: clear at {clear * 1e12:.1f} ps, set at {set_ * 1e12:.1f} ps")
+    spice.figure("window_min_ps", min(set_ for _, set_ in found.values()) * 1e12)
+    spice.figure("window_max_ps", max(clear for clear, _ in found.values()) * 1e12)
+    spice.figure("window_lead_ps", found[1][1] * 1e12)
+    spice.figure("window_lag_ps", found[-1][1] * 1e12)
+    return found
+
+
 def cpu_seconds():
     """CPU time of this process and the ngspice runs it waited for, the bench's core time."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -478,6 +631,7 @@ def main():
     spice.figure("nominal_ps", abs(nominal_worst) * 1e12)
     spice.figure("power_uw", power * 1e6)
     spice.figure("reset_ps", reset * 1e12)
+    lock_window(nominal_path, corner, folder, nominal_op)
     spice.figure("wall_s", time.time() - began, "{:.0f}")
     spice.figure("cpu_s", cpu_seconds(), "{:.0f}")
 
