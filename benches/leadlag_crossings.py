@@ -9,7 +9,7 @@ import crossings  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
 
-CELLS = ["pfd"]
+CELLS = ["pfd", "bias"]
 PERIOD = loop.PERIOD
 START = 1e-9
 EDGE = 20e-12
@@ -83,7 +83,9 @@ def deck(c, skews):
 Vdd vdd 0 {c['vdd']}
 Vref ref 0 {pwl(ref, c['vdd'])}
 Vdiv div 0 {pwl(div, c['vdd'])}
-Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
+Xbias ib vsw vfix vpre 0 0 vdd vdd 0 bias
+Nib ib ib 0 0 nmos_lvt l=84n nfin=8
+Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
 Cup up 0 {LOAD}
 Cupb upb 0 {LOAD}
 Cdn dn 0 {LOAD}

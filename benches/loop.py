@@ -611,7 +611,7 @@ def settle_deck(c, controller, poly, span, lock, start, windows, scale=1.0):
 {supplies()}
 * BLOCKS
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
-Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
+Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
 Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 

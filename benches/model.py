@@ -1426,7 +1426,7 @@ def reset_deck(c, vctl, icode, edge, scale=1.0):
 {spice.includes()}
 {loop.supplies()}
 Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
-Xpfd ref div up upb dn dnb lead lag vdd 0 pfd
+Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
 Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
 Vvctl vctl 0 {vctl:.5f}
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}

@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb lead lag vdd vss
+.subckt pfd ref div up upb dn dnb lead lag vfix vdd vss
 
 * UP FLIP-FLOP (clock ref, data high)
 Nua1 ua ud vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
@@ -114,153 +114,67 @@ Ndo10 dn dnb vss vss nmos_lvt l=20n nfin=1 $ weak, aligns the crossing
 Ndo11 dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ weak, aligns the crossing
 Ndo12 dnb dn vss vss nmos_lvt l=20n nfin=1 $ weak, aligns the crossing
 
-* LEAD SAMPLE CLOCK
-* A copy of the reset path (gate, delay, clear to output) plus about 30 ps, so
-* uq is sampled that long after the end of a reset-width pulse.
-Nus1 us1 uq vdd vdd pmos_lvt l=20n nfin=2 $ copy of the reset gate
-Nus2 us1 vdd vdd vdd pmos_lvt l=20n nfin=2 $ copy of the reset gate, input tied high
-Nus3 us1 uq us1_x vss nmos_lvt l=20n nfin=2 $ copy of the reset gate
-Nus4 us1_x vdd vss vss nmos_lvt l=20n nfin=2 $ copy of the reset gate, input tied high
-Nus5 us2 us1 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus6 us2 us1 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus7 us3 us2 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus8 us3 us2 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus9 us4 us3 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus10 us4 us3 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus11 us5 us4 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus12 us5 us4 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nus13 us6 us5 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the edge restorer
-Nus14 us6 us5 vss vss nmos_lvt l=20n nfin=2 $ copy of the edge restorer
-Nus15 us7 us6 vdd vdd pmos_lvt l=20n nfin=4 $ copy of the clear driver
-Nus16 us7 us6 vss vss nmos_lvt l=20n nfin=4 $ copy of the clear driver
-Nus17 us8 us7 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the clear gate of the flip-flop
-Nus18 us8 us7 us8_x1 vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, three-stack
-Nus19 us8_x1 vdd us8_x2 vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, input tied high
-Nus20 us8_x2 vdd vss vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, input tied high
-Nus21 us9 us8 vdd vdd pmos_lvt l=20n nfin=3 $ copy of the output gate of the flip-flop
-Nus22 us9 us8 us9_x vss nmos_lvt l=20n nfin=3 $ copy of the output gate
-Nus23 us9_x vdd vss vss nmos_lvt l=20n nfin=3 $ copy of the output gate, input tied high
-Nus24 us10 us9 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus25 us10 us9 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus26 us11 us10 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus27 us11 us10 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus28 us12 us11 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus29 us12 us11 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus30 us13 us12 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus31 us13 us12 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus34 us14 us13 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus35 us14 us13 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus36 us15 us14 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus37 us15 us14 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nus38 us16 us15 vdd vdd pmos_lvt l=20n nfin=1 $ trims the sampling point
-Nus39 us16 us15 vss vss nmos_lvt l=20n nfin=1 $ trims the sampling point
-Nus40 us17 us16 vdd vdd pmos_lvt l=20n nfin=1 $ trims the sampling point
-Nus41 us17 us16 vss vss nmos_lvt l=20n nfin=1 $ trims the sampling point
-Nus32 uck us17 vdd vdd pmos_lvt l=20n nfin=2 $ restores the clock edge
-Nus33 uck us17 vss vss nmos_lvt l=20n nfin=2 $ restores the clock edge
 
-* LAG SAMPLE CLOCK
-Nds1 ds1 dq vdd vdd pmos_lvt l=20n nfin=2 $ copy of the reset gate
-Nds2 ds1 vdd vdd vdd pmos_lvt l=20n nfin=2 $ copy of the reset gate, input tied high
-Nds3 ds1 dq ds1_x vss nmos_lvt l=20n nfin=2 $ copy of the reset gate
-Nds4 ds1_x vdd vss vss nmos_lvt l=20n nfin=2 $ copy of the reset gate, input tied high
-Nds5 ds2 ds1 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds6 ds2 ds1 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds7 ds3 ds2 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds8 ds3 ds2 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds9 ds4 ds3 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds10 ds4 ds3 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds11 ds5 ds4 vdd vdd pmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds12 ds5 ds4 vss vss nmos_lvt l=40n nfin=1 $ copy of the delay stage
-Nds13 ds6 ds5 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the edge restorer
-Nds14 ds6 ds5 vss vss nmos_lvt l=20n nfin=2 $ copy of the edge restorer
-Nds15 ds7 ds6 vdd vdd pmos_lvt l=20n nfin=4 $ copy of the clear driver
-Nds16 ds7 ds6 vss vss nmos_lvt l=20n nfin=4 $ copy of the clear driver
-Nds17 ds8 ds7 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the clear gate of the flip-flop
-Nds18 ds8 ds7 ds8_x1 vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, three-stack
-Nds19 ds8_x1 vdd ds8_x2 vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, input tied high
-Nds20 ds8_x2 vdd vss vss nmos_lvt l=20n nfin=3 $ copy of the clear gate, input tied high
-Nds21 ds9 ds8 vdd vdd pmos_lvt l=20n nfin=3 $ copy of the output gate of the flip-flop
-Nds22 ds9 ds8 ds9_x vss nmos_lvt l=20n nfin=3 $ copy of the output gate
-Nds23 ds9_x vdd vss vss nmos_lvt l=20n nfin=3 $ copy of the output gate, input tied high
-Nds24 ds10 ds9 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds25 ds10 ds9 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds26 ds11 ds10 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds27 ds11 ds10 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds28 ds12 ds11 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds29 ds12 ds11 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds30 ds13 ds12 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds31 ds13 ds12 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds34 ds14 ds13 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds35 ds14 ds13 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds36 ds15 ds14 vdd vdd pmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds37 ds15 ds14 vss vss nmos_lvt l=40n nfin=1 $ about 30 ps past the reset width
-Nds38 ds16 ds15 vdd vdd pmos_lvt l=20n nfin=1 $ trims the sampling point
-Nds39 ds16 ds15 vss vss nmos_lvt l=20n nfin=1 $ trims the sampling point
-Nds40 ds17 ds16 vdd vdd pmos_lvt l=20n nfin=1 $ trims the sampling point
-Nds41 ds17 ds16 vss vss nmos_lvt l=20n nfin=1 $ trims the sampling point
-Nds32 dck ds17 vdd vdd pmos_lvt l=20n nfin=2 $ restores the clock edge
-Nds33 dck ds17 vss vss nmos_lvt l=20n nfin=2 $ restores the clock edge
+* LEAD AND LAG
+* dq clocks uq delayed by the window into the lead flop, and uq clocks dq
+* delayed into the lag flop. Each delay is a rising edge pulled up through a
+* copy of the ring's fixed load, whose gate sits on vfix at VSG 0.45 V, into a
+* PMOS gate capacitor. The load slows at ss and the capacitor shrinks there,
+* so the window spreads less over the corners than inverter delays do.
+Nuw1 uwp uqb vdd vdd pmos_lvt l=20n nfin=4 $ switch, wide so that the load alone sets the current
+Nuw2 uw vfix uwp vdd pmos_slvt l=40n nfin=4 $ ring load device at VSG 0.45 V; 4 fins with Nuw4 put the window near 60 ps at tt
+Nuw3 uw uqb vss vss nmos_lvt l=20n nfin=4 $ empties the delay node as soon as the reset starts
+Nuw4 uwc uw vdd vdd pmos_lvt l=40n nfin=20 $ about 1.9 fF at tt, 40 nm for the most gate charge a fin; drain on its own node as in the ring
+Nuw5 uwb uw vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow edge; 2 fins keep the wire load a small share
+Nuw6 uwb uw vss vss nmos_lvt l=20n nfin=2 $ restores the slow edge
+Nuw7 ldat uwb vdd vdd pmos_lvt l=20n nfin=2 $ drives the lead flop's data gate
+Nuw8 ldat uwb vss vss nmos_lvt l=20n nfin=2 $ drives the lead flop's data gate
+Ndw1 dwp dqb vdd vdd pmos_lvt l=20n nfin=4 $ as Nuw1
+Ndw2 dw vfix dwp vdd pmos_slvt l=40n nfin=4 $ as Nuw2
+Ndw3 dw dqb vss vss nmos_lvt l=20n nfin=4 $ as Nuw3
+Ndw4 dwc dw vdd vdd pmos_lvt l=40n nfin=20 $ as Nuw4
+Ndw5 dwb dw vdd vdd pmos_lvt l=20n nfin=2 $ as Nuw5
+Ndw6 dwb dw vss vss nmos_lvt l=20n nfin=2 $ as Nuw6
+Ndw7 gdat dwb vdd vdd pmos_lvt l=20n nfin=2 $ as Nuw7
+Ndw8 gdat dwb vss vss nmos_lvt l=20n nfin=2 $ as Nuw8
 
-* LEAD FLIP-FLOP (clock uck, data uq)
-Nla1 la ld vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nla2 la lb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nla3 la ld la_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nla4 la_x lb vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlb1 lb la vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlb2 lb uck vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlb3 lb uck lb_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlb4 lb_x la vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlc1 lc lb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlc2 lc uck vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlc3 lc ld vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlc4 lc uck lc_x1 vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Nlc5 lc_x1 lb lc_x2 vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Nlc6 lc_x2 ld vss vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Nld1 ld lc vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nld2 ld uq vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nld3 ld lc ld_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nld4 ld_x uq vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlq1 lq lb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlq2 lq lqb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlq3 lq lb lq_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlq4 lq_x lqb vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlr1 lqb lc vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlr2 lqb lq vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlr3 lqb lc lqb_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlr4 lqb_x lq vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nlo1 lead lqb vdd vdd pmos_lvt l=20n nfin=2 $ drives the controller's input
-Nlo2 lead lqb vss vss nmos_lvt l=20n nfin=2 $ drives the controller's input
+* LEAD FLOP (clock dq, data ldat)
+* The clock phases come from local inverters. dqb rises with the clear, well
+* before dq falls, and as a phase it let the late data run through both gates.
+Nlc1 lcn dq vdd vdd pmos_lvt l=20n nfin=1 $ clock phase for the gates
+Nlc2 lcn dq vss vss nmos_lvt l=20n nfin=1 $ clock phase for the gates
+Nlc3 lcp lcn vdd vdd pmos_lvt l=20n nfin=1 $ clock phase for the gates
+Nlc4 lcp lcn vss vss nmos_lvt l=20n nfin=1 $ clock phase for the gates
+Nlm1 lm lcn ldat vss nmos_lvt l=20n nfin=2 $ master gate, open while dq is low
+Nlm2 lm lcp ldat vdd pmos_lvt l=20n nfin=2 $ master gate, open while dq is low
+Nlm3 lmb lm vdd vdd pmos_lvt l=20n nfin=2 $ master latch, drives the slave gate against its keeper
+Nlm4 lmb lm vss vss nmos_lvt l=20n nfin=2 $ master latch, drives the slave gate against its keeper
+Nlm5 lm lmb vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, flips within the 60 ps clock pulse at ss
+Nlm6 lm lmb vss vss nmos_lvt l=80n nfin=1 $ weak keeper, flips within the 60 ps clock pulse at ss
+Nls1 ls lcp lmb vss nmos_lvt l=20n nfin=2 $ slave gate, open while dq is high
+Nls2 ls lcn lmb vdd pmos_lvt l=20n nfin=2 $ slave gate, open while dq is high
+Nls3 lead ls vdd vdd pmos_lvt l=20n nfin=2 $ drives the controller's input
+Nls4 lead ls vss vss nmos_lvt l=20n nfin=2 $ drives the controller's input
+Nls5 ls lead vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, flips within the 60 ps clock pulse at ss
+Nls6 ls lead vss vss nmos_lvt l=80n nfin=1 $ weak keeper, flips within the 60 ps clock pulse at ss
 
-* LAG FLIP-FLOP (clock dck, data dq)
-Nga1 ga gd vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nga2 ga gb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nga3 ga gd ga_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Nga4 ga_x gb vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngb1 gb ga vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngb2 gb dck vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngb3 gb dck gb_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngb4 gb_x ga vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngc1 gc gb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngc2 gc dck vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngc3 gc gd vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngc4 gc dck gc_x1 vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Ngc5 gc_x1 gb gc_x2 vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Ngc6 gc_x2 gd vss vss nmos_lvt l=20n nfin=3 $ three-stack pull-down
-Ngd1 gd gc vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngd2 gd dq vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngd3 gd gc gd_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngd4 gd_x dq vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngq1 gq gb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngq2 gq gqb vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngq3 gq gb gq_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngq4 gq_x gqb vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngr1 gqb gc vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngr2 gqb gq vdd vdd pmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngr3 gqb gc gqb_x vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngr4 gqb_x gq vss vss nmos_lvt l=20n nfin=2 $ logic sizing as the kit's x1 cells
-Ngo1 lag gqb vdd vdd pmos_lvt l=20n nfin=2 $ drives the controller's input
-Ngo2 lag gqb vss vss nmos_lvt l=20n nfin=2 $ drives the controller's input
+* LAG FLOP (clock uq, data gdat)
+Ngc1 gcn uq vdd vdd pmos_lvt l=20n nfin=1 $ as Nlc1
+Ngc2 gcn uq vss vss nmos_lvt l=20n nfin=1 $ as Nlc2
+Ngc3 gcp gcn vdd vdd pmos_lvt l=20n nfin=1 $ as Nlc3
+Ngc4 gcp gcn vss vss nmos_lvt l=20n nfin=1 $ as Nlc4
+Ngm1 gm gcn gdat vss nmos_lvt l=20n nfin=2 $ as Nlm1
+Ngm2 gm gcp gdat vdd pmos_lvt l=20n nfin=2 $ as Nlm2
+Ngm3 gmb gm vdd vdd pmos_lvt l=20n nfin=2 $ as Nlm3
+Ngm4 gmb gm vss vss nmos_lvt l=20n nfin=2 $ as Nlm4
+Ngm5 gm gmb vdd vdd pmos_lvt l=80n nfin=1 $ as Nlm5
+Ngm6 gm gmb vss vss nmos_lvt l=80n nfin=1 $ as Nlm6
+Ngs1 gs gcp gmb vss nmos_lvt l=20n nfin=2 $ as Nls1
+Ngs2 gs gcn gmb vdd pmos_lvt l=20n nfin=2 $ as Nls2
+Ngs3 lag gs vdd vdd pmos_lvt l=20n nfin=2 $ as Nls3
+Ngs4 lag gs vss vss nmos_lvt l=20n nfin=2 $ as Nls4
+Ngs5 gs lag vdd vdd pmos_lvt l=80n nfin=1 $ as Nls5
+Ngs6 gs lag vss vss nmos_lvt l=80n nfin=1 $ as Nls6
 
 * WIRE LOAD
 Cua ua vss {cwire}
@@ -309,77 +223,27 @@ Cdo1 do1 vss {cwire}
 Cdo2 do2 vss {cwire}
 Cdn dn vss {cwire}
 Cdnb dnb vss {cwire}
-Cus1 us1 vss {cwire}
-Cus1_x us1_x vss {cwire}
-Cus2 us2 vss {cwire}
-Cus3 us3 vss {cwire}
-Cus4 us4 vss {cwire}
-Cus5 us5 vss {cwire}
-Cus6 us6 vss {cwire}
-Cus7 us7 vss {cwire}
-Cus8 us8 vss {cwire}
-Cus8_x1 us8_x1 vss {cwire}
-Cus8_x2 us8_x2 vss {cwire}
-Cus9 us9 vss {cwire}
-Cus9_x us9_x vss {cwire}
-Cus10 us10 vss {cwire}
-Cus11 us11 vss {cwire}
-Cus12 us12 vss {cwire}
-Cus13 us13 vss {cwire}
-Cus14 us14 vss {cwire}
-Cus15 us15 vss {cwire}
-Cus16 us16 vss {cwire}
-Cus17 us17 vss {cwire}
-Cuck uck vss {cwire}
-Cds1 ds1 vss {cwire}
-Cds1_x ds1_x vss {cwire}
-Cds2 ds2 vss {cwire}
-Cds3 ds3 vss {cwire}
-Cds4 ds4 vss {cwire}
-Cds5 ds5 vss {cwire}
-Cds6 ds6 vss {cwire}
-Cds7 ds7 vss {cwire}
-Cds8 ds8 vss {cwire}
-Cds8_x1 ds8_x1 vss {cwire}
-Cds8_x2 ds8_x2 vss {cwire}
-Cds9 ds9 vss {cwire}
-Cds9_x ds9_x vss {cwire}
-Cds10 ds10 vss {cwire}
-Cds11 ds11 vss {cwire}
-Cds12 ds12 vss {cwire}
-Cds13 ds13 vss {cwire}
-Cds14 ds14 vss {cwire}
-Cds15 ds15 vss {cwire}
-Cds16 ds16 vss {cwire}
-Cds17 ds17 vss {cwire}
-Cdck dck vss {cwire}
-Cla la vss {cwire}
-Cla_x la_x vss {cwire}
-Clb lb vss {cwire}
-Clb_x lb_x vss {cwire}
-Clc lc vss {cwire}
-Clc_x1 lc_x1 vss {cwire}
-Clc_x2 lc_x2 vss {cwire}
-Cld ld vss {cwire}
-Cld_x ld_x vss {cwire}
-Clq lq vss {cwire}
-Clq_x lq_x vss {cwire}
-Clqb lqb vss {cwire}
-Clqb_x lqb_x vss {cwire}
+Cuwp uwp vss {cwire}
+Cuw uw vss {cwire}
+Cuwc uwc vss {cwire}
+Cuwb uwb vss {cwire}
+Cldat ldat vss {cwire}
+Cdwp dwp vss {cwire}
+Cdw dw vss {cwire}
+Cdwc dwc vss {cwire}
+Cdwb dwb vss {cwire}
+Cgdat gdat vss {cwire}
+Clcn lcn vss {cwire}
+Clcp lcp vss {cwire}
+Clm lm vss {cwire}
+Clmb lmb vss {cwire}
+Cls ls vss {cwire}
 Clead lead vss {cwire}
-Cga ga vss {cwire}
-Cga_x ga_x vss {cwire}
-Cgb gb vss {cwire}
-Cgb_x gb_x vss {cwire}
-Cgc gc vss {cwire}
-Cgc_x1 gc_x1 vss {cwire}
-Cgc_x2 gc_x2 vss {cwire}
-Cgd gd vss {cwire}
-Cgd_x gd_x vss {cwire}
-Cgq gq vss {cwire}
-Cgq_x gq_x vss {cwire}
-Cgqb gqb vss {cwire}
-Cgqb_x gqb_x vss {cwire}
+Cgcn gcn vss {cwire}
+Cgcp gcp vss {cwire}
+Cgm gm vss {cwire}
+Cgmb gmb vss {cwire}
+Cgs gs vss {cwire}
 Clag lag vss {cwire}
 
 .ends pfd

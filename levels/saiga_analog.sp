@@ -3,7 +3,7 @@
 + ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst psel0 psel1 psel2 pre_vc pre_fil loop_en bias_byp vdd vss
 
 * PHASE DETECTOR AND PUMP
-Xpfd ref div_clk up upb dn dnb lead lag vdd vss pfd
+Xpfd ref div_clk up upb dn dnb lead lag vfix vdd vss pfd
 Xcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss cp
 Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd vss bias
 

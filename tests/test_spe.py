@@ -208,7 +208,7 @@ def test_deck_gives_every_case_its_own_pfd_pump_and_bias_cell(monkeypatch):
     lines = text.splitlines()
     psel = "psel0 psel1 psel2"
     for k in range(6):
-        assert f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vdd 0 pfd" in lines
+        assert f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd" in lines
         assert any(line.startswith(f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} ") and line.endswith(f" vdda{k} 0 cp")
                    for line in lines)
         assert f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias" in lines
