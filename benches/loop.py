@@ -395,9 +395,25 @@ def ring_kick(prefix, bias_prefix, vdd, swing=0.175, charge_time=20e-12, node_ca
     return "\n".join(lines) + "\n.nodeset " + " ".join(guesses) + "\n"
 
 
+# PFD CLEARED STATE
+# Every logic node of the PFD at its level in the cleared state, both flops and
+# both flag flops low, as the spe bench's operating point finds it.
+PFD_LOW = ("uq uq_x ua_x ub_x1 ub_x2 uc_x1 uc_x2 ud ud_x uqb_x2 uo2 uw ldat gcp gm gs "
+           "dq dq_x da_x db_x1 db_x2 dc_x1 dc_x2 dd dd_x dqb_x2 do2 dw gdat lcp lm ls "
+           "rstb_x rd1 rd3 rd5").split()
+PFD_HIGH = ("ua ub uc uqb uo1 uwp uwb gcn gmb da db dc dqb do1 dwp dwb lcn lmb "
+            "rstb rd2 rd4 clrb").split()
+
+
 def pfd_clear(prefix):
-    """Both PFD flops start cleared, so the first cycle carries no stale pulse."""
-    return f".ic v({prefix}uq)=0 v({prefix}dq)=0\n"
+    """The PFD starts cleared, so the first cycle carries no stale pulse.
+
+    Every logic node is held, not only uq and dq: with the lead and lag flops
+    left open, the whole loop's operating point failed in every kind of
+    stepping at tt and ff.
+    """
+    levels = [f"v({prefix}{node})=0" for node in PFD_LOW] + [f"v({prefix}{node})={{vdd}}" for node in PFD_HIGH]
+    return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
 
 
 def transient(step, stop, data, vectors, setup="", report=""):

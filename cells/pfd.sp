@@ -121,18 +121,18 @@ Ndo12 dnb dn vss vss nmos_lvt l=20n nfin=1 $ weak, aligns the crossing
 * copy of the ring's fixed load, whose gate sits on vfix at VSG 0.45 V, into a
 * PMOS gate capacitor. The load slows at ss and the capacitor shrinks there,
 * so the window spreads less over the corners than inverter delays do.
-Nuw1 uwp uqb vdd vdd pmos_lvt l=20n nfin=4 $ switch, wide so that the load alone sets the current
-Nuw2 uw vfix uwp vdd pmos_slvt l=40n nfin=4 $ ring load device at VSG 0.45 V; 4 fins with Nuw4 put the window near 60 ps at tt
+Nuw1 uwp vfix vdd vdd pmos_slvt l=40n nfin=4 $ ring load device at VSG 0.45 V; 4 fins with Nuw4 put the window near 60 ps at tt
+Nuw2 uw uqb uwp vdd pmos_lvt l=20n nfin=4 $ switch, wide so that the load alone sets the current; below the load so that uwp never floats
 Nuw3 uw uqb vss vss nmos_lvt l=20n nfin=4 $ empties the delay node as soon as the reset starts
-Nuw4 uwc uw vdd vdd pmos_lvt l=40n nfin=20 $ about 1.9 fF at tt, 40 nm for the most gate charge a fin; drain on its own node as in the ring
+Nuw4 vdd uw vdd vdd pmos_lvt l=40n nfin=28 $ about 2.6 fF at tt, 40 nm for the most gate charge a fin; drain on vdd, since a drain on its own node failed the whole loop's operating point
 Nuw5 uwb uw vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow edge; 2 fins keep the wire load a small share
 Nuw6 uwb uw vss vss nmos_lvt l=20n nfin=2 $ restores the slow edge
 Nuw7 ldat uwb vdd vdd pmos_lvt l=20n nfin=2 $ drives the lead flop's data gate
 Nuw8 ldat uwb vss vss nmos_lvt l=20n nfin=2 $ drives the lead flop's data gate
-Ndw1 dwp dqb vdd vdd pmos_lvt l=20n nfin=4 $ as Nuw1
-Ndw2 dw vfix dwp vdd pmos_slvt l=40n nfin=4 $ as Nuw2
+Ndw1 dwp vfix vdd vdd pmos_slvt l=40n nfin=4 $ as Nuw1
+Ndw2 dw dqb dwp vdd pmos_lvt l=20n nfin=4 $ as Nuw2
 Ndw3 dw dqb vss vss nmos_lvt l=20n nfin=4 $ as Nuw3
-Ndw4 dwc dw vdd vdd pmos_lvt l=40n nfin=20 $ as Nuw4
+Ndw4 vdd dw vdd vdd pmos_lvt l=40n nfin=28 $ as Nuw4
 Ndw5 dwb dw vdd vdd pmos_lvt l=20n nfin=2 $ as Nuw5
 Ndw6 dwb dw vss vss nmos_lvt l=20n nfin=2 $ as Nuw6
 Ndw7 gdat dwb vdd vdd pmos_lvt l=20n nfin=2 $ as Nuw7
@@ -225,12 +225,10 @@ Cdn dn vss {cwire}
 Cdnb dnb vss {cwire}
 Cuwp uwp vss {cwire}
 Cuw uw vss {cwire}
-Cuwc uwc vss {cwire}
 Cuwb uwb vss {cwire}
 Cldat ldat vss {cwire}
 Cdwp dwp vss {cwire}
 Cdw dw vss {cwire}
-Cdwc dwc vss {cwire}
 Cdwb dwb vss {cwire}
 Cgdat gdat vss {cwire}
 Clcn lcn vss {cwire}

@@ -6,14 +6,15 @@ The PFD holds two positive-edge flip-flops of six NAND gates each, with the data
 
 up passes two inverters and upb a transmission gate and one inverter, so both leave together, and a weak cross-coupled pair aligns their crossing. dn and dnb are built the same way.
 
-The lead and lag flip-flops sample uq and dq on a copy of the whole reset path plus about 30 ps. A flag is high for the cycle after a phase error above the threshold, which lies between 27 and 33 ps at tt.
+The lead flop samples uq, delayed by a copy of the ring's fixed load into a PMOS gate capacitor, on the rising edge of dq, and the lag flop the delayed dq on the rising edge of uq. A flag is high from the cycle that carries a phase error above the window, 56 to 60 ps at tt, until the next cycle's edge (note "PFD lock window from the ring's load bias").
 
 | Port | Direction | Function |
 |---|---|---|
 | ref, div | in | reference and divider clocks, rising edges compared |
 | up, upb | out | ref ahead: up high for the phase error plus the reset width |
 | dn, dnb | out | div ahead: dn high for the phase error plus the reset width |
-| lead, lag | out | phase error above about 30 ps in the last cycle, ref ahead or div ahead |
+| lead, lag | out | phase error above the window in the last cycle, ref ahead or div ahead |
+| vfix | in | the bias cell's fixed-load gate bias, which sets the window's delay |
 
 ## Charge pump
 
