@@ -93,7 +93,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | ref | in | 250 MHz reference |
 | ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver (24 fins a side plus 10 fF) |
 | div_clk | out | divided clock to the controller |
-| lead, lag | out | PFD flags for lock detection, set for a phase error above 30 to 35 ps at tt, 40 to 50 ps at ss, 20 to 25 ps at ff and 70 to 100 ps at ss_wire2x (`make crossings-leadlag`, PFD alone) |
+| lead, lag | out | PFD flags for lock detection, set for a phase error above 50 to 51 ps at ff, 56 to 60 ps at tt, 71 to 72 ps at ss and 79 to 81 ps at ss_wire2x (spe bench, PFD loaded by the pump) |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
