@@ -50,25 +50,30 @@ def test_empty_folder_fails(tmp_path):
 
 def test_bench_prints_its_cpu_with_children(tmp_path):
     script = tmp_path / "busy.py"
-    # the script's own loop and a child's loop both count
+    # the child and the script each print their own CPU time, and the bench's line must be their sum
     script.write_text(
-        "import subprocess, sys\n"
+        "import resource, subprocess, sys\n"
         f"sys.path.insert(0, {str(Path(cpu.__file__).parent)!r})\n"
         "import cpu\n"
         "cpu.atexit.register(cpu.report)\n"
-        "subprocess.run([sys.executable, '-c', 'x = 0\\nfor i in range(3000000): x += i'], check=True)\n"
+        "child = ('import resource\\nx = 0\\nfor i in range(8000000): x += i\\n'\n"
+        "         'u = resource.getrusage(resource.RUSAGE_SELF)\\nprint(u.ru_utime + u.ru_stime)')\n"
+        "done = subprocess.run([sys.executable, '-c', child], capture_output=True, text=True, check=True)\n"
+        "print('child', done.stdout.strip())\n"
         "x = 0\n"
-        "for i in range(3000000): x += i\n"
+        "for i in range(2000000): x += i\n"
+        "u = resource.getrusage(resource.RUSAGE_SELF)\n"
+        "print('own', u.ru_utime + u.ru_stime)\n"
     )
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, check=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("# bench cpu:")]
-    assert len(lines) == 1
-    seconds = float(cpu_table.LINE.match(lines[0])["seconds"])
+    lines = result.stdout.splitlines()
+    child = float(next(line.split()[1] for line in lines if line.startswith("child ")))
+    own = float(next(line.split()[1] for line in lines if line.startswith("own ")))
+    reports = [line for line in lines if line.startswith("# bench cpu:")]
+    assert len(reports) == 1 and child > 0.3
+    seconds = float(cpu_table.LINE.match(reports[0])["seconds"])
     log = tmp_path / "command.log"
     log.write_text(result.stdout)
     assert cpu_table.bench_seconds(log) == seconds
-    alone = subprocess.run([sys.executable, "-c", "import resource, time\nx = 0\nfor i in range(3000000): x += i\n"
-                            "u = resource.getrusage(resource.RUSAGE_SELF)\nprint(u.ru_utime + u.ru_stime)"],
-                           capture_output=True, text=True, check=True)
-    # two loops against one: about twice, and never the child's time left out
-    assert seconds > 1.5 * float(alone.stdout)
+    # the line is printed to 0.1 s, and the child's own count leaves out its exit
+    assert seconds == pytest.approx(child + own, abs=0.1)

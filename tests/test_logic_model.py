@@ -178,7 +178,7 @@ def test_preset_charges_the_filter_through_vpre():
 
 # PFD FLAGS
 
-@pytest.mark.parametrize("late, lead", [(20e-12, 0), (40e-12, 1), (200e-12, 1)])
+@pytest.mark.parametrize("late, lead", [(40e-12, 0), (70e-12, 1), (200e-12, 1)])
 def test_lead_when_the_divider_comes_late(late, lead):
     model = analog.AnalogModel(TT)
     events = model.pfd_flags(0.0, PERIOD, [late])
@@ -186,7 +186,7 @@ def test_lead_when_the_divider_comes_late(late, lead):
     assert model.error == pytest.approx(late)
 
 
-@pytest.mark.parametrize("early, lag", [(20e-12, 0), (40e-12, 1)])
+@pytest.mark.parametrize("early, lag", [(40e-12, 0), (70e-12, 1)])
 def test_lag_when_the_divider_comes_early(early, lag):
     # the first edge answers the reference at 0, the second comes before the next one
     model = analog.AnalogModel(TT)
@@ -348,8 +348,8 @@ def test_threshold_from_each_corner_set():
     found = {corner: analog.load(CASES / f"logic_params_{corner}.json") for corner in ("tt", "ss", "ff", "ss_wire2x")}
     figures = {corner: (round(p.lead_threshold * 1e12, 3), round(p.lag_threshold * 1e12, 3))
                for corner, p in found.items()}
-    assert figures == {"tt": (32.5, 32.5), "ss": (45.0, 45.0), "ff": (22.5, 22.5), "ss_wire2x": (75.0, 90.0)}
-    assert all("crossings-leadlag" in p.threshold_source for p in found.values())
+    assert figures == {"tt": (55.6, 59.4), "ss": (70.6, 71.85), "ff": (50.6, 50.6), "ss_wire2x": (80.6, 79.4)}
+    assert all("spe bench window search" in p.threshold_source for p in found.values())
 
 
 def test_set_without_a_threshold_takes_the_default():
@@ -359,16 +359,16 @@ def test_set_without_a_threshold_takes_the_default():
     assert params.lead_threshold == params.lag_threshold == analog.LEAD_LAG_THRESHOLD
 
 
-@pytest.mark.parametrize("late, lead", [(70e-12, 0), (80e-12, 1)])
+@pytest.mark.parametrize("late, lead", [(79e-12, 0), (82e-12, 1)])
 def test_lead_at_the_corner_threshold(late, lead):
     model = analog.AnalogModel(analog.load(CASES / "logic_params_ss_wire2x.json"))
     events = model.pfd_flags(0.0, PERIOD, [late])
     assert [(name, level) for _, name, level in sorted(events)] == [("lead", lead), ("lag", 0)]
 
 
-@pytest.mark.parametrize("early, lag", [(85e-12, 0), (95e-12, 1)])
+@pytest.mark.parametrize("early, lag", [(79e-12, 0), (80e-12, 1)])
 def test_lag_at_its_own_threshold(early, lag):
-    # lag's threshold at ss_wire2x is 90 ps, lead's 75 ps
+    # lag's threshold at ss_wire2x is 79.4 ps, lead's 80.6 ps
     model = analog.AnalogModel(analog.load(CASES / "logic_params_ss_wire2x.json"))
     events = model.pfd_flags(0.0, PERIOD, [5e-12, PERIOD - early])
     assert [(name, level) for _, name, level in sorted(events)][-1] == ("lag", lag)
@@ -431,10 +431,10 @@ def test_divider_keeps_running_on_the_held_tap():
 
 
 def test_lag_waits_for_the_returning_reference():
-    # a DN pulse set 20 ps before the reference returns stays below the 32.5 ps threshold
-    model = analog.AnalogModel(TT)
-    events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 20e-12)
-    assert [(name, level) for _, name, level in events] == [("lag", 0)]
+    # a DN pulse set 40 ps before the reference returns stays below the 59.4 ps threshold
     model = analog.AnalogModel(TT)
     events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 40e-12)
+    assert [(name, level) for _, name, level in events] == [("lag", 0)]
+    model = analog.AnalogModel(TT)
+    events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 70e-12)
     assert model.down and [(name, level) for _, name, level in events] == [("lag", 1)]
