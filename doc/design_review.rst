@@ -9,7 +9,7 @@ and the specification added cases S1 to S4, which were then checked against the 
 short run could show them.
 
 A review of the built loop, made once the model, the controller, the flow and the datasheet were in,
-added R17 to R20. R17 to R19 are repaired. R20 is open and stands in ``signoff/pending``.
+added R17 to R20, which are repaired.
 
 "Pending" means that the part which covers the case is not built yet and stands in ``signoff/pending``.
 
@@ -250,5 +250,11 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - The lead and lag threshold follows the process, 20 to 25 ps at ff and 70 to 100 ps at ss_wire2x, so
        lock chatters at ff and is asserted with 80 ps of error at ss_wire2x.
      - Lock detection is unreliable at both ends
-     - Take the window from a delay that tracks the ring, between 40 and 100 ps at every corner.
-     - Pending (lead-lag-threshold, lock_window_low, lock_window_high).
+     - Each flag flop samples the other side's output delayed by one rising edge, pulled up through a copy
+       of the ring's fixed load (gate on vfix, VSG 0.45 V) into a PMOS gate capacitor. The load slows at ss
+       where the capacitor shrinks, so the window spreads 1.6 to 1 over the corners instead of 4 to 1. It
+       follows the ring's load bias rather than the ring's period, which would need the band code and the
+       tail bias in the PFD. The logic bench takes each corner's measured threshold.
+     - spe bench window_min_ps and window_max_ps at every corner (rows lock_window_low and
+       lock_window_high; 50 to 81 ps in design runs) and ``make crossings-leadlag`` (50 to 80 ps at the
+       crossings). With the load's gate on vss (scratch copy, tt) the window fell from 56 to 45 ps.
