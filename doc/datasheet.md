@@ -45,7 +45,7 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 | ref | in | 250 MHz reference |
 | ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver |
 | div_clk | out | divided clock to the controller |
-| lead, lag | out | PFD flags for lock detection |
+| lead, lag | out | PFD flags for lock detection, set when the phase error exceeds the lock window |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt |
@@ -73,7 +73,7 @@ The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, 
 
 ## Operation
 
-After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. The PFD sets lead or lag when its phase error exceeds the lock window, a delay through a copy of the ring's fixed load biased from vfix, which lies between 50 and 81 ps over the corners (spe bench window search, schematic) against the 40 to 100 ps that the rows allow. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
 
 If the reference stops, a watchdog clocked by div_clk (the ring keeps running on its band) clears lock after 64 div_clk cycles without a reference edge, plus three for its synchroniser, and holds the controller in its start state. The filter is then precharged and vc driven from the middle tap, so the pump's stuck DN current goes into the tap buffer and vc stays within about 1.2 mV of the tap (DC operating point of the bias and filter cells with 30 to 40 µA, schematic). loss_of_lock and reference_lost read 1 at once and stay set until cleared. ndiv and the control bits are kept and the divider keeps running. When the reference returns, the sequence restarts from the start state and locks again through search, trim and acquire (logic bench, 1.66 µs after the return at tt).
 
@@ -175,11 +175,8 @@ These items are open in the project's pending list, each with its reason:
 | Supply step after lock | no run calibrates at 0.735 V and holds lock after a step to 0.665 V, or the reverse |
 | Pump compliance | at the window's low end the pump gives 6 to 7% (tt) and 11 to 14% (ss) less than (8 + icode)·Iu |
 | Bias supply tracking | the bias cell's taps follow VDD by up to 0.06 %/% at ss |
-| Lock detector window | the PFD's lead and lag threshold spreads from 20 to 25 ps at ff and 30 to 35 ps at tt to 40 to 50 ps at ss and 70 to 100 ps at ss_wire2x (`make crossings-leadlag`, PFD alone, schematic), so lock is asserted with up to about 80 ps of phase error at ss_wire2x |
 | Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
 | icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
-| Lock window rows | lock_window_low and lock_window_high are not measured, and the window from a delay that tracks the ring is not built |
-| Filter switch leakage | the filter's off preset switches leak into vctl, x and vc (about 35 nA at ss in the review's operating points), which static_phase_error does not count yet |
 | 100 MHz and fractional modes | not built, so their rows (ref100_*, frac_*) print no value |
 | Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |
 
