@@ -22,7 +22,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, beside design runs of our own). Its spec check was OPEN with 22 of 33 items passed, the 11 open ones being the lock-window and mode rows in signoff/pending; its fault reruns had not finished when this was written. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
+Figures from `signoff run` in .ci/run on a clean clone of c694c96 (8 cores, alone on the machine). Its spec check was OPEN with 24 of 33 items passed, the 9 open ones being the rows of the 100 MHz and fractional modes in signoff/pending. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -30,44 +30,47 @@ Figures from `signoff run` in .ci/run on a clean clone of 000b6ba (8 cores, besi
 | range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.62 GHz | ss_wire2x | osc bench |
 | band_overlap (osc.overlap_pct) | ≥ 20% | 46.9% | ss | osc bench |
 | pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.024 %/% | ff | push bench |
-| static_phase_error (spe.worst_ps) | ≤ 20 ps | 12.9 ps | ss_wire2x | spe bench, 20 seeds at icode 6 and 21 |
+| static_phase_error (spe.worst_ps) | ≤ 20 ps | 14.4 ps | ss_wire2x | spe bench, 20 seeds at icode 6 and 21, every current into the filter and vc counted (the switches' leak at most 0.1 ps) |
 | bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 7.34 MHz | ss_wire2x | model bench, model after trim, N = 14 to 18 |
-| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.36 MHz | ff | the same |
+| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.59 MHz | tt | the same |
 | phase_margin (model.pm_min_deg) | ≥ 45° | 50.9° | ss | the same |
 | det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.55 ps | ss | model bench, pushing from its static and 50 MHz ripple runs |
 | rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.54 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz, every node that sets the ring counted (3.46 ps at ss) |
-| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.6 ps | tt | loop bench, settling run |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 17.7 ps | ss_wire2x | loop bench, settling run (15.6 at tt, 15.0 at ss, 10.5 at ff) |
+| lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.0 ps | tt | loop bench, settling run |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 17.4 ps | ss_wire2x | loop bench, settling run (15.0 at tt, 14.6 at ss, 10.1 at ff) |
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
-| power (loop.cycles_power_mw) | ≤ 20 mW | 9.35 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -57.5 dBc | ss | loop bench, transistor run, eight reference cycles (-57.9 at ss_wire2x) |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 6.6% (4.2 at tt, 0.75 at ss, 1.3 at ss_wire2x) | ff | loop bench, transistor run against the cycle model with the ring's drift from the oscillator block run |
+| power (loop.cycles_power_mw) | ≤ 20 mW | 9.36 mW | tt | loop bench, transistor run (target 12 mW met) |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -60.7 dBc | ff | loop bench, transistor run, eight reference cycles (-60.9 at ss, -61.6 at ss_wire2x) |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 6.7% (2.6 at tt, 0.49 at ss, 0.18 at ss_wire2x) | ff | loop bench, transistor run started with the band switches' nodes settled, against the cycle model |
 | lock_time (model.lock_us) | ≤ 2 µs | 1.75 µs (1.63 at tt, 1.62 at ff, 1.74 at ss_wire2x) | ss | model bench, the controller's RTL closed around the model with the bias bypass's measured step and drift, every N at four divider phases (target 1.5 µs missed) |
 | lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
-| logic_bench (logic.failures) | 0 | 0 of 36 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters, bias_byp checked in every case |
+| lock_window_low (spe.window_min_ps) | ≥ 40 ps | 51.3 ps | ff | spe bench, one PFD loaded by the pump, div stepped against ref to 1.25 ps: the least skew that set lead or lag |
+| lock_window_high (spe.window_max_ps) | ≤ 100 ps | 80.0 ps | ss_wire2x | the same, the largest skew that left a flag clear |
+| logic_bench (logic.failures) | 0 | 0 of 38 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters and lead and lag threshold, bias_byp checked in every case, the reference stopped after lock and in mid-search |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
-| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 342.9 ps | slow | flow bench, routed controller with bias_byp, slow and fast Liberty corners with a 5% derate (374.0 ps at fast in a design run) |
-| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 18.7 ps | fast | the same |
+| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 257.2 ps | slow | flow bench, routed controller with the reference watchdog, slow and fast Liberty corners with a 5% derate |
+| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.2 ps | fast | the same |
 | route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
 
-The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.6 to 10.3 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 22 to 26 cycles at tt, ss and ss_wire2x and after 52 at ff, where the lag flag stays set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
+The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.2 to 9.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 24, 23, 24 and 22 cycles at tt, ss, ff and ss_wire2x. With the earlier PFD, whose window was 22 ps at ff, it rose only after 52 cycles there, because the lag flag stayed set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
-Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.46 ps at ss and 3.54 ps at ss_wire2x (clean-clone CI run of 000b6ba), of which the ring gives about 3.3 ps, the replica 0.6, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
+Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.46 ps at ss and 3.54 ps at ss_wire2x (clean-clone CI runs of 000b6ba and of c694c96, the same to 0.001 ps), of which the ring gives about 3.2 ps, the replica 0.6 to 0.7, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
 
 Other figures, from the run each row names:
 
 | Figure | tt | ss | ff | ss_wire2x | Run |
 |---|---|---|---|---|---|
-| Band 15 at vc high to band 0 at vc low (GHz) | 2.34 to 7.28 | 1.63 to 5.64 | 3.38 to 9.17 | 1.63 to 5.62 | osc bench, 000b6ba |
-| Ring power at 4 GHz, five tails (mW) | 8.54 | 5.40 | 12.3 | 5.42 | osc bench, 000b6ba |
-| Ring power at 3.5 GHz (mW) | 8.32 | 5.69 | 11.0 | 5.70 | osc bench, 000b6ba |
-| Band and icode the trim picks at N = 16 | 7, 12 | 2, 15 | 13, 8 | 2, 17 | loop bench, e9aee88 |
-| Kv at the lock point (GHz/V) | 4.55 | 3.86 | 5.77 | 3.85 | loop bench, e9aee88 |
-| Icp up and down, charge of one 100 ps pulse (µA) | 29.6, 29.4 | 29.1, 29.0 | 30.4, 30.2 | 31.6, 31.3 | loop bench, e9aee88 |
+| Band 15 at vc high to band 0 at vc low (GHz) | 2.34 to 7.28 | 1.63 to 5.64 | 3.38 to 9.17 | 1.63 to 5.62 | osc bench, c694c96 |
+| Ring power at 4 GHz, five tails (mW) | 8.54 | 5.40 | 12.3 | 5.42 | osc bench, c694c96 |
+| Ring power at 3.5 GHz (mW) | 8.32 | 5.69 | 11.0 | 5.70 | osc bench, c694c96 |
+| Band and icode the trim picks at N = 16 | 7, 12 | 2, 17 | 13, 8 | 2, 15 | loop bench, c694c96 |
+| Kv at the lock point (GHz/V) | 4.56 | 3.89 | 5.80 | 3.88 | loop bench, c694c96 |
+| Icp up and down, charge of one 100 ps pulse (µA) | 29.4, 29.3 | 31.5, 31.3 | 30.3, 30.3 | 28.9, 28.8 | loop bench, c694c96 |
 | Product filter at the corner: C1, R | 27.4 pF, 3.93 kΩ | 30.1 pF, 4.72 kΩ | 24.7 pF, 3.14 kΩ | 30.1 pF, 4.72 kΩ | lf cell |
-| Closed-loop f-3dB at N = 16 (MHz) | 8.17 | 7.97 | 8.79 | 8.55 | loop bench, model's loop, e9aee88 |
-| Loop power, transistor run (mW) | 9.35 | 6.02 | 12.9 | 6.04 | loop bench, 000b6ba |
-| Loop bench CPU (core-minutes) | 30.1 | 31.2 | 54.9 | 32.1 | loop bench, e9aee88 beside the release run |
+| Closed-loop f-3dB at N = 16 (MHz) | 8.15 | 8.60 | 8.83 | 7.95 | loop bench, model's loop, c694c96 |
+| Loop power, transistor run (mW) | 9.36 | 6.02 | 12.9 | 6.05 | loop bench, c694c96 |
+| PFD lock window, lead and lag set at (ps) | 56.3, 60.0 | 71.3, 72.5 | 51.3, 51.3 | 81.3, 80.0 | spe bench, c694c96 |
+| Loop bench CPU (core-minutes) | 21.9 | 22.9 | 33.6 | 22.2 | loop bench, c694c96 |
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
