@@ -74,18 +74,18 @@ Other figures, from the run each row names:
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.55 ps) and ss_wire2x (5.43 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. CI took 316 core-minutes of CPU against its budget of 200 (ci-budget) in the clean-clone run of e9aee88, and counting the bias network raised the model bench's ngspice CPU at ss from 358 to 532 s in this round (design note "CI over its CPU budget"); the run of 000b6ba had not printed its total when this was written. That run shared the machine with the release run below, in which the loop bench took 148 core-minutes (54.9 at ff), the flow bench 21.6 and its fault 3.7. A second clean-clone run of c27c206, alone on the machine, had not finished when this was written, but its spe benches took as much CPU as in the shared run (608 to 704 s a corner against 606 to 712 s), its loop benches at tt and ss as much (30.7 and 31.3 core-minutes against 30.1 and 31.2) and its model benches 13% less. The same spe bench took 385 to 521 s a corner on the machines of earlier runs, so the machines differ by up to a third, and CI needs close to 300 core-minutes on this one. The design note "CI over its CPU budget" records the attempts to cut it. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
+What is not met or not built is listed in signoff/pending, which .ci/run prints. CI is still over its CPU budget (ci-budget). The clean-clone run of c694c96, alone on this 8-core machine, took 249 core-minutes and 64 minutes of wall time: the loop bench 100.7, the model bench 37.3, spe 27.6, the flow 16.5, osc 13.4, push 5.1 and logic 1.7, and the fault reruns 44.9, of which the replica fault's model reruns took 29.6. make test prints that table by bench and corner at the end of every run. The loop bench fell from 148 core-minutes in the clean-clone run of 000b6ba, because its whole-loop runs now start with the band switches' floating nodes settled and the drift run is gone, and the spe bench from 39 to 28 with the PFD of 148 devices, its window search and the leak decks included. The model bench's bias-network runs still cost it and its fault's rerun about 100 s a corner at ss against the bench of 2996d35 run beside it, after its ring decks took to source stepping for their operating point. The design note "CI over its CPU budget" has the tables. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
-`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending with the review's open findings, so no release can be cut now.
+`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window, which are now met, and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending, so no release can be cut now.
 
 Four faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
-| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 86.7 to 186.2 ps in the nominal circuit, so the seeds are not run (clean 8.2 to 12.9 ps, 000b6ba) |
-| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.6 ps at tt and 13.8 ps at ss in the fault reruns of the clean-clone run of 000b6ba (ff and ss_wire2x still running when this was written), so the noise, preset and lock-time runs are not made (clean 1.7 to 5.6 ps). A design run with the first replica and low-pass read 3.2 ps at ss |
-| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 36 failed cases of 36 (clean 0, 000b6ba) |
-| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -629.9 ps after CTS (000b6ba), so the block is not routed (clean 342.9 ps routed) |
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 85.7 to 184 ps in the nominal circuit, so the seeds are not run (clean 8.7 to 14.4 ps, c694c96) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.6, 13.8, 18.2 and 13.8 ps at tt, ss, ff and ss_wire2x (c694c96), so the noise, preset and lock-time runs are not made (clean 1.7 to 5.6 ps) |
+| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 38 failed cases of 38 (clean 0, c694c96) |
+| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -625.5 ps after CTS (c694c96), so the block is not routed (clean 257.2 ps routed) |
 
 ## Using the IP
 
