@@ -102,3 +102,29 @@ To tell the bias-network round's own cost from the machine, we ran the model ben
 | all runs | 410 | 553 |
 
 The round thus added 143 s at ss, 76 s of it the offset segments and 43 s in the band table and ripple runs, which hold no new run. Those decks took the same number of time points and Newton iterations in the transient as before, but their operating point took 2500 iterations against 1000. It failed dynamic gmin stepping and went on to true gmin stepping, since the low-pass's follower and switches leave high-impedance nodes. Source stepping alone finds the same point (within 8 uV on every node we printed) in 230 to 850 iterations, 0.6 to 1.7 s against 2.4 to 7 s. The model bench's ring decks therefore try source stepping first and fall back to gmin stepping when it fails, which happened for the two ripple decks at ff. The bench then took 509 s of runs at ss (553 before, under a heavier load) and gave the same figures (dj 5.548 against 5.552 ps, rj 3.463 against 3.462 ps), and at ff the same figures to the last digit. The loop bench's whole-loop decks gain nothing from it (source stepping failed for the transistor run at tt), and the osc bench already starts every deck from a reference operating point.
+
+## The clean-clone run of c694c96
+
+With the settled start of the loop bench, the PFD of 148 devices (design note "PFD lock window from the ring's load bias"), the leak decks of the spe bench and source stepping in the model bench, .ci/run on a clean clone of c694c96 took 249 core-minutes and 64 minutes of wall time, alone on an 8-core machine with signoff running four jobs. make test now prints the table below at the end of every run, from the CPU line that every bench prints at exit (its own time and that of every process it waited for).
+
+| Part | Bench | tt | ss | ff | ss_wire2x | All |
+|---|---|---|---|---|---|---|
+| spec | loop | 21.9 | 22.9 | 33.6 | 22.2 | 100.7 |
+| spec | model | 8.7 | 7.5 | 13.4 | 7.7 | 37.3 |
+| spec | spe | 6.9 | 6.6 | 7.5 | 6.7 | 27.6 |
+| spec | flow | 16.5 | | | | 16.5 |
+| spec | osc | 2.9 | 3.6 | 3.0 | 3.9 | 13.4 |
+| spec | push | 1.1 | 1.0 | 2.1 | 1.0 | 5.1 |
+| spec | logic | 1.7 | | | | 1.7 |
+| replica_load_gate_on_vss | model | 6.7 | 5.1 | 12.3 | 5.4 | 29.6 |
+| cp_equaliser_inputs_swapped | spe | 1.6 | 1.4 | 2.4 | 2.1 | 7.5 |
+| search_keeps_wrong_bit | logic | 4.9 | | | | 4.9 |
+| div_clk_period_in_ns | flow | 2.9 | | | | 2.9 |
+
+The benches sum to 247.3 core-minutes and the rest (the venv, the sizing tables and the unit tests) to about 2. Against the clean-clone run of 000b6ba on the same kind of machine, which shared it with design runs, the loop bench fell from 148 to 101 and the spe bench from 39 to 28, and the model bench from 41 to 37. The replica fault's reruns are now the third largest part. They stop at the dj check, but everything before it (band table, tuning with the offset segments, ripple, pushing and pump) is most of the bench, 740 s of the clean bench's 804 s at ff. The spe bench's seed decks took 11 to 21 s each with the new PFD, against about 20 s for the old one on the fast machine of 2996d35, so the figures here are not directly comparable with the 176 core-minutes of that run.
+
+What is left toward 130, largest first:
+
+- The loop bench's transistor run (600 to 1200 s a corner) and settling run (330 to 560 s), whose fine windows around each PFD edge have not been tried at longer steps with the new PFD.
+- The model bench and its fault's rerun. The offset segments could move after the dj check, where the fault's rerun would not pay them, and the band table and ripple runs hold most of the rest.
+- The flow, whose fault already stops after CTS.
