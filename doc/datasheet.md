@@ -185,7 +185,7 @@ These items are open in the project's pending list, each with its reason:
 
 | Item | State |
 |---|---|
-| CI CPU time | .ci/run took 316 core-minutes in the clean-clone run of e9aee88, which shared the machine with another run, and 194 to 212 in the last two runs on a faster machine before the flow bench (about 25 more) was added, against a budget of 200, so CI would not land within 120 minutes on a 2-core machine (design note "CI over its CPU budget") |
+| CI CPU time | .ci/run took 249 core-minutes in the clean-clone run of c694c96, alone on an 8-core machine, against a budget of 200, so CI would not finish within 120 minutes on a 2-core machine (design note "CI over its CPU budget") |
 | Supply step after lock | no run calibrates at 0.735 V and holds lock after a step to 0.665 V, or the reverse |
 | Pump compliance | at the window's low end the pump gives 6 to 7% (tt) and 11 to 14% (ss) less than (8 + icode)·Iu |
 | Bias supply tracking | the bias cell's taps follow VDD by up to 0.06 %/% at ss |
