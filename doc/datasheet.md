@@ -137,9 +137,9 @@ The settling run (lock, lock_tt, lock_detect) has the transistor PFD, pump, bias
 
 doc/margins.md gives every row's margin at ss and at ss_wire2x from the same run.
 
-The rows that the specification sets at tt alone were run at ss_wire2x too where their bench runs there. In the clean-clone run of 000b6ba the loop bench's settling run gave settle_err_ps 17.7 ps at ss_wire2x against 15.6 ps at tt (lock_tt's figure), and its transistor run 6.04 mW at ss_wire2x (the power row's figure is 9.35 mW at tt). The logic and flow benches run once, with no circuit corner.
+The rows that the specification sets at tt alone were run at ss_wire2x too where their bench runs there. In the clean-clone run of c694c96 the loop bench's settling run gave settle_err_ps 17.35 ps at ss_wire2x against 15.03 ps at tt (lock_tt's figure), and its transistor run 6.05 mW at ss_wire2x (the power row's figure is 9.36 mW at tt). The logic and flow benches run once, with no circuit corner.
 
-Every row that is met at ss is also met at ss_wire2x. det_jitter_target (5 ps, stretch) is missed at both (5.55 and 5.43 ps), since the pushing under the 50 MHz ripple rose once the ring's bias nodes followed VDD through the low-pass's capacitors. The smallest margin of a gating row at ss_wire2x is lock's, 2.3 ps, and rand_jitter has 0.46 ps.
+Every row that is met at ss is also met at ss_wire2x. det_jitter_target (5 ps, stretch) is missed at both (5.55 and 5.43 ps), since the pushing under the 50 MHz ripple rose once the ring's bias nodes followed VDD through the low-pass's capacitors. The smallest margin of a gating row at ss_wire2x is rand_jitter's, 0.46 ps, then lock's, 2.65 ps.
 
 ## Power
 
