@@ -128,3 +128,5 @@ What is left toward 130, largest first:
 - The loop bench's transistor run (600 to 1200 s a corner) and settling run (330 to 560 s), whose fine windows around each PFD edge have not been tried at longer steps with the new PFD.
 - The model bench and its fault's rerun. The offset segments could move after the dj check, where the fault's rerun would not pay them, and the band table and ripple runs hold most of the rest.
 - The flow, whose fault already stops after CTS.
+
+We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694c96, `signoff sim signoff/saiga.toml loop --corner tt`, alone on the machine). The settling deck still stalled after 16 s and was repeated at 0.7 of the step, which is the 14 ps sine, so it gains nothing there. The transistor run went through at the coarser pace in 18066 time points against 19573 in the clean-clone run, 8% fewer, and took 508 s of CPU. Its phase errors moved by 0.1 to 0.7 ps (cycles_model_err_pct 2.78 against 2.56%), and power, count and settle_err_ps did not move. The cut is worth about 50 s a corner, and it has not been run at the other corners, so the bench keeps the 14 ps sine.
