@@ -397,6 +397,30 @@ def control_bit(name, high, vdd, supply=None):
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
+def case_block(k, icode, case, div_skews, supply, vdd):
+    """Lines of case k (PFD, pump, bias cell and held filter), its .ic line and the nodes that line holds.
+
+    ref rises at each reference edge and div at each of div_skews after it.
+    """
+    vc = vdd - WINDOW[case]
+    code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
+    psel = " ".join(f"psel{bit}" for bit in range(3))
+    lines = [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
+             f"Vdda{k} vdda{k} 0 {supply}",
+             clock(f"ref{k}", [0.0] * len(div_skews), vdd),
+             clock(f"div{k}", list(div_skews), vdd),
+             f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd",
+             f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
+             f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
+             f"Vm{k} out{k} vctl{k} 0",
+             f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
+             f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
+             f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
+             f"Vset{k} set{k} 0 {vc:.5f}"]
+    ic = f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0"
+    return lines, ic, {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
+
+
 def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True):
     """A PFD, a pump and a bias cell for each code and each vc in WINDOW, every vc with its own list of skews.
 
@@ -417,29 +441,16 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
     for bit in range(3):
         text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd, supply))
     text += [control_bit("loop_en", 1, vdd, supply), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
-    psel = " ".join(f"psel{bit}" for bit in range(3))
 
     vectors, hold, held = [], [], set()
     cycles = None
     for k in range(len(CASES)) if cases is None else cases:
         icode, case = CASES[k]
-        vc = vdd - WINDOW[case]
         cycles = skews[case]
-        code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
-        text += [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
-                 f"Vdda{k} vdda{k} 0 {supply}",
-                 clock(f"ref{k}", [0.0] * (len(cycles) + 1), vdd),
-                 clock(f"div{k}", cycles + [cycles[-1]], vdd),
-                 f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd",
-                 f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
-                 f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
-                 f"Vm{k} out{k} vctl{k} 0",
-                 f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
-                 f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
-                 f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
-                 f"Vset{k} set{k} 0 {vc:.5f}"]
-        hold.append(f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0")
-        held |= {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
+        lines, ic, nodes = case_block(k, icode, case, cycles + [cycles[-1]], supply, vdd)
+        text += lines
+        hold.append(ic)
+        held |= nodes
         vectors += [f"i(vm{k})"]
     if power:
         vectors += [f"i(vdda{POWER_CASE})", f"v(up{POWER_CASE})", f"v(dn{POWER_CASE})"]
@@ -712,29 +723,14 @@ def window_deck(netlist, corner, skews, data, nodeset=None):
     vdd = corner["vdd"]
     k = WINDOW_CASE
     icode, case = CASES[k]
-    vc = vdd - WINDOW[case]
-    code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
     text = [f"spe: lead and lag of a PFD with its pump, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}", f"Vdd vdd 0 {vdd}", "* CONTROLS"]
     text += [control_bit(f"icode{bit}c{icode}", icode >> bit & 1, vdd) for bit in range(5)]
     text += [control_bit(f"psel{bit}", PSEL >> bit & 1, vdd) for bit in range(3)]
     text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
-    psel = " ".join(f"psel{bit}" for bit in range(3))
     skews = list(skews)
-    text += [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
-             f"Vdda{k} vdda{k} 0 {vdd}",
-             clock(f"ref{k}", [0.0] * (len(skews) + 1), vdd),
-             clock(f"div{k}", skews + [0.0], vdd),
-             f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd",
-             f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
-             f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
-             f"Vm{k} out{k} vctl{k} 0",
-             f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
-             f"Chold{k} vctl{k} 0 10n", f"Rhold{k} vctl{k} set{k} 1meg",
-             f"Chvc{k} vc{k} 0 10n", f"Rhvc{k} vc{k} set{k} 1meg",
-             f"Vset{k} set{k} 0 {vc:.5f}",
-             f".ic v(vctl{k})={vc:.5f} v(vc{k})={vc:.5f} v(xpfd{k}.uq)=0 v(xpfd{k}.dq)=0"]
-    held = {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
+    lines, ic, held = case_block(k, icode, case, skews + [0.0], f"{vdd}", vdd)
+    text += lines + [ic]
     # the nominal deck's other cases and the other code's control bits are not here
     guesses = []
     for node, value in (nodeset or {}).items():
