@@ -126,6 +126,17 @@ def cycle_frequencies(t, v, level, bounds):
     return np.diff(phase) / np.diff(bounds)
 
 
+def sampled(t, v, name):
+    """t and v as float arrays, or MeasureError if they are not equal 1-D records with finite v and t in order."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise MeasureError(f"{name} waveform is garbled")
+    return t, v
+
+
 # REFERENCE SPUR
 
 def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
@@ -135,12 +146,7 @@ def spur_dbc(t, v, carrier, offset, start, stop, points_per_cycle=64):
     each tone's power is summed over five bins, so a tone between bins reads
     the same. The record must hold several offset periods.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
-        raise MeasureError("time and value must be equal 1-D arrays")
-    if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
-        raise MeasureError("output waveform is garbled")
+    t, v = sampled(t, v, "output")
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError(f"spur window {start:g} to {stop:g} s lies outside the run")
     length = stop - start
@@ -179,12 +185,7 @@ def periodic_fit(t, v, start, stop, harmonics):
     with the coefficients by least squares. A span of fewer than four whole
     cycles raises.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not (t.ndim == 1 and t.shape == v.shape and t.size >= 2):
-        raise MeasureError("time and value must be equal 1-D arrays")
-    if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
-        raise MeasureError("ring waveform is garbled")
+    t, v = sampled(t, v, "ring")
     inside = (t >= start) & (t <= stop)
     if not (t[0] <= start < stop <= t[-1]) or np.count_nonzero(inside) < 8 * harmonics:
         raise MeasureError(f"fit span {start:g} to {stop:g} s lies outside the run or holds too few samples")

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
+import osc  # noqa: E402
 import spe  # noqa: E402
 import spice  # noqa: E402
 import wave  # noqa: E402
@@ -387,8 +388,7 @@ STEP_SCALE = [1.0]  # lowered for the rest of the bench once a run stalls
 # Gmin stepping of a ring deck took 1000 to 2900 Newton iterations, 2 to 7 s,
 # where source stepping alone found the same point within 8 uV in 230 to 850.
 # At ff it fails for some decks, which then fall back to gmin stepping.
-OP_STEPPING = ["source", "gmin"]
-SOURCE_STEPPING = " gminsteps=0"
+OP_STEPPING = ["source", "gmin"]  # keys of osc.STEPPING
 STEP_CAP = [MAX_STEP]
 COLD_STEP = 1.5e-12  # below 0 C nearly every ring run stalls at 2 to 3 ps
 
@@ -425,12 +425,10 @@ def run_ring(c, folder, name, build):
 
 
 def with_stepping(deck, stepping):
-    """The deck with its options line set for source stepping alone, or as it is for gmin stepping."""
-    if stepping == "gmin":
-        return deck
-    if stepping != "source" or deck.count(OPTIONS + "\n") != 1:
+    """The deck with its options line set for one of the osc bench's operating-point steppings."""
+    if stepping not in osc.STEPPING or deck.count(OPTIONS + "\n") != 1:
         raise MeasureError(f"cannot set {stepping} stepping in a deck without one options line")
-    return deck.replace(OPTIONS + "\n", OPTIONS + SOURCE_STEPPING + "\n")
+    return deck.replace(OPTIONS + "\n", OPTIONS + osc.STEPPING[stepping] + "\n")
 
 
 def measure_segments(c, folder, name, points, predicted, offsets=False):
