@@ -1508,14 +1508,24 @@ def tap_voltages(vdd):
 
 
 def tuning_run(c, folder, name, bands):
-    """Frequency of each band in the middle of the window and the ring's open sensitivities there.
+    """Frequency of each band in the middle of the window.
 
-    bands maps band to its guess. Returns {band: (vc, f, sensitivities)}.
+    bands maps band to its guess. Returns {band: (vc, f)}.
     """
     middle = 0.5 * (VSG_TAP0 + VSG_TAP7)
-    found, sensitivities = measure_segments(c, folder, name, [(band, middle) for band in bands],
-                                            list(bands.values()), offsets=True)
-    return {band: (c["vdd"] - middle, f, found) for band, f, found in zip(bands, found, sensitivities)}
+    found = measure_segments(c, folder, name, [(band, middle) for band in bands], list(bands.values()))
+    return {band: (c["vdd"] - middle, f) for band, f in zip(bands, found)}
+
+
+def offset_run(c, folder, name, bands):
+    """The ring's open sensitivities in the middle of the window, from each band's segment and its offsets.
+
+    bands maps band to its guess, as for tuning_run(). Returns {band: sensitivities}.
+    """
+    middle = 0.5 * (VSG_TAP0 + VSG_TAP7)
+    _, sensitivities = measure_segments(c, folder, name, [(band, middle) for band in bands],
+                                        list(bands.values()), offsets=True)
+    return dict(zip(bands, sensitivities))
 
 
 def lock_point(bands, tuning, n):
@@ -1611,7 +1621,9 @@ def main():
         (f_fast, miss_fast), (f_slow, miss_slow) = band_table(fast_job.result()), band_table(slow_job.result())
 
         # BANDS THAT THE SEARCH PICKS
-        tuning, opens = {}, {}
+        # The offset segments for the ring's sensitivities run after the dj
+        # check in runs of their own, on the same groups of bands.
+        tuning, groups_run = {}, []
         for round_ in range(3):
             wanted = [band for band in predict.needed_bands(f_fast, f_slow, taps) if band not in tuning]
             if not wanted:
@@ -1623,24 +1635,20 @@ def main():
             groups = [{band: middles[band] for band in part} for part in (wanted[:half], wanted[half:])]
             jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{round_}_{k}", group)
                     for k, group in enumerate(groups) if group]
+            groups_run += [(f"{round_}_{k}", group) for k, group in enumerate(groups) if group]
             for job in jobs:
-                for band, (vc, f, found) in job.result().items():
+                for band, (vc, f) in job.result().items():
                     tuning[band] = ([taps[0], vc, taps[-1]], [f_fast[band], f, f_slow[band]])
-                    opens[band] = found
         bands = trim.Bands(f_fast, f_slow, taps[0], taps[-1])
         band14, lock14 = lock_point(bands, tuning, 14)
         band16, lock16 = lock_point(bands, tuning, 16)
         codes = picked_codes(bands, RATIOS)
 
-        # PUSHING AND PUMP AT THE LOCK POINTS
-        ripple_jobs = [pool.submit(timed, "ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF,
-                                   sign) for sign in (1, -1)]
+        # STATIC PUSHING AND PUMP AT THE LOCK POINTS
         static_job = pool.submit(timed, "static pushing", static_pushing, c, folder, band16, c["vdd"] - lock16,
                                  16 * FREF)
         pump_jobs = {icode: pool.submit(timed, "pump", pumpq_charges, c, folder, lock16, icode)
                      for icode in sorted({codes[0], codes[-1]})}
-        ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_pushing(
-            c, ripple_jobs[0].result(), ripple_jobs[1].result())
         static_pct, f_low, f_high = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
         r, c1, c2 = filter_job.result()
@@ -1652,20 +1660,40 @@ def main():
             "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
             "iu": 0.5 * (i_up + i_dn), "up_to_down": i_up / i_dn,
             "r": r, "c1": c1, "c2": c2,
-            "pushing_static_pct": static_pct, "pushing_ripple_pct": ripple_pct,
+            "pushing_static_pct": static_pct,
             "fref": FREF, "ns": RATIOS,
         }
 
         # DETERMINISTIC JITTER FIRST
-        # A fault on det_jitter reruns this bench at every corner, so where dj
-        # already misses its row the noise, preset and lock-time runs are left out.
+        # A fault on det_jitter reruns this bench at every corner. dj follows
+        # the worse of the two pushings, so where the static one alone already
+        # misses the row the ripple runs and everything after them are left out,
+        # and where dj misses it after the ripple runs the rest is.
+        limit = spe.row_limit(name="det_jitter")
+        floor_ps = predict.det_jitter_floor(measured)
+        if floor_ps * 1e-12 > limit:
+            print(f"# pushing static {static_pct:+.4f} %/%; dj is at least {floor_ps:.2f} ps pp from the static "
+                  "pushing alone and misses its row, so the ripple, sensitivity, noise, preset and lock-time runs "
+                  "are not made and the other figures are not printed")
+            spice.figure("dj_pp_ps", floor_ps)
+            return
+
+        ripple_jobs = [pool.submit(timed, "ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF,
+                                   sign) for sign in (1, -1)]
+        ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_pushing(
+            c, ripple_jobs[0].result(), ripple_jobs[1].result())
+        measured["pushing_ripple_pct"] = ripple_pct
         dj_ps = predict.det_jitter(measured)
-        if dj_ps * 1e-12 > spe.row_limit(name="det_jitter"):
+        if dj_ps * 1e-12 > limit:
             print(f"# pushing static {static_pct:+.4f} %/%, under ripple {ripple_pct:+.4f} %/%; "
-                  f"dj {dj_ps:.2f} ps pp misses its row, so the noise, preset and lock-time runs are not made "
-                  "and the other figures are not printed")
+                  f"dj {dj_ps:.2f} ps pp misses its row, so the sensitivity, noise, preset and lock-time runs are "
+                  "not made and the other figures are not printed")
             spice.figure("dj_pp_ps", dj_ps)
             return
+
+        # RING SENSITIVITIES
+        offset_jobs = [pool.submit(timed, "offsets", offset_run, c, folder, f"offsets{label}", group)
+                       for label, group in groups_run]
 
         # ISF, NOISE, RESET AND PRESET
         isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
@@ -1675,10 +1703,11 @@ def main():
 
         # BIAS NETWORK NOISE AND BYPASS AT THE LOCK POINTS
         locks = {n: lock_gain(bands, tuning, n) for n in RATIOS}
+        bypass_job = pool.submit(timed, "bypass", bypass_offsets, c, folder, lock14)
+        opens = {band: found for job in offset_jobs for band, found in job.result().items()}
         bias_jobs = {n: pool.submit(timed, "bias noise", measure_bias_noise, c, folder, f"bias_noise_{n}", vc,
                                     {"vfixf": opens[band]["vfix"], "vbn": opens[band]["vbn"]})
                      for n, (band, vc, _) in locks.items()}
-        bypass_job = pool.submit(timed, "bypass", bypass_offsets, c, folder, lock14)
         isf = isf_job.result()
         freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
         white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
@@ -1749,7 +1778,7 @@ def main():
     print(f"# ring: tails {isf['ring_power'] * 1e3:.3f} mW, supply {isf['supply_power'] * 1e3:.3f} mW, "
           f"node swing {isf['swing'] * 1e3:.1f} mV")
 
-    print_bias(c, opens, locks, bias, bypass, effect)
+    print_bias(c, opens, tuning, locks, bias, bypass, effect)
 
     figures = predict.evaluate(measured)
     for note in figures.get("notes", []):
@@ -1777,7 +1806,7 @@ def main():
     spice.figure("lock_us", max(value for _, value, _, _, _ in rows))
 
 
-def print_bias(c, opens, locks, bias, bypass, effect):
+def print_bias(c, opens, tuning, locks, bias, bypass, effect):
     """The ring's sensitivities, the bias network's noise and the bypass figures."""
     for band, found in sorted(opens.items()):
         print(f"# band {band} in the middle of the window, open at the stages, {1e3 * OFFSET:.0f} mV each way held "
@@ -1786,9 +1815,9 @@ def print_bias(c, opens, locks, bias, bypass, effect):
               f"{found['vbn'] / 1e9:+.3f} GHz/V (one-sided {found['one_sided']['vbn'][0] / 1e9:+.3f} and "
               f"{found['one_sided']['vbn'][1] / 1e9:+.3f}); the stages saw {1e3 * found['moved']['vfix']:.1f} and "
               f"{1e3 * found['moved']['vbn']:.1f} mV; ring {found['f_ring'] / 1e9:.5f} GHz against the output's "
-              f"{found['f_output'] / 1e9:.5f}")
+              f"{found['f_output'] / 1e9:.5f} and the tuning run's {tuning[band][1][1] / 1e9:.5f}")
     added = sum(found["offset_time"] for found in opens.values())
-    print(f"# the offsets add {added * 1e9:.1f} ns to the tuning runs")
+    print(f"# the offset segments take {added * 1e9:.1f} ns of the offset runs")
     review = f" (design review at ss: {REVIEW_VSW_SS / 1e9:+.2f})" if c["name"] == "ss" else ""
     for n, (band, vc, slope) in locks.items():
         found = bias[n]

@@ -221,6 +221,14 @@ def det_jitter(measured):
     return max(ripple_jitter(row, pushing, data["vdd"]) for row in trimmed_rows(data)) * 1e12
 
 
+def det_jitter_floor(measured):
+    """dj_pp_ps from the static pushing alone, which dj_pp_ps can only exceed.
+
+    measured needs DJ_INPUTS less pushing_ripple_pct, which is left out of the figure.
+    """
+    return det_jitter(dict(measured, pushing_ripple_pct=0.0))
+
+
 def evaluate(measured):
     """Loop, noise and jitter figures at one corner from the model bench's measurements.
 

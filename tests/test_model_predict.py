@@ -106,6 +106,22 @@ def test_dj_alone_before_the_noise_runs(measured, result):
         predict.det_jitter(dict(subset, isf=measured["isf"]))
 
 
+def test_dj_floor_from_the_static_pushing_alone(measured, result):
+    subset = {key: measured[key] for key in predict.DJ_INPUTS if key != "pushing_ripple_pct"}
+    floor = predict.det_jitter_floor(subset)
+    static = abs(measured["pushing_static_pct"])
+    assert floor == pytest.approx(result["dj_pp_ps"] * static / 0.09, rel=1e-9, abs=0)
+    for ripple in (0.0, 0.5 * static, -static, 3 * static, -7 * static):
+        full = predict.det_jitter(dict(subset, pushing_ripple_pct=ripple))
+        assert floor <= full * (1 + 1e-12)
+        if abs(ripple) <= static:
+            assert full == pytest.approx(floor, rel=1e-12, abs=0)
+    # the floor leaves out a ripple reading that is passed
+    assert predict.det_jitter_floor(dict(subset, pushing_ripple_pct=1.0)) == pytest.approx(floor, rel=1e-12, abs=0)
+    with pytest.raises(predict.ModelInputError, match="missing measurement"):
+        predict.det_jitter_floor({key: value for key, value in subset.items() if key != "pushing_static_pct"})
+
+
 def test_noise_moves_rj(measured, result):
     louder = dict(measured, node_white=(4 * np.asarray(measured["node_white"])).tolist())
     assert predict.evaluate(louder)["rj_ps"] > 1.3 * result["rj_ps"]
