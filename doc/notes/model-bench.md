@@ -13,11 +13,13 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in two runs of opposite sign, read from the output's edges | dj |
 | ISF | 20 kicks of 5 fC on one ring node in one transient, 125 steps a cycle, at the lock point of N = 14. A kick moves a crossing by about its charge over the tail current, so the figure follows the tail rather than the node's capacitance (100 fF more on the node moved it by 0.2%) | ring noise |
 | Node noise | .noise of one stage held at eight snapshots of the balanced cycle, output current into the kicked node | ring noise |
-| Ring sensitivities | after each band's tuning segment, four segments in the same transient with 20 mV on the ring stages' vbn and then on their vfix, each way, ramped over 30 ps and held 3.5 cycles. The stages take vfix from vfixf and vbn from a buffered copy of the replica's vbn through series sources in a copy of the vco level, so the replica keeps its own inputs. The frequency is read on the ring's own crossings (ten a cycle, no output lag), and df/dvfix and df/dvbn (open, in the middle of the window) are solved together on the voltages that the stages saw, by central differences. df/dvc is the local Kv at the lock vc | bias noise weights and the model's sensitivities |
+| Ring sensitivities | offset runs of their own after the dj check, which repeat the tuning runs' segments and follow each band's segment with four segments with 20 mV on the ring stages' vbn and then on their vfix, each way, ramped over 30 ps and held 3.5 cycles. The stages take vfix from vfixf and vbn from a buffered copy of the replica's vbn through series sources in a copy of the vco level, so the replica keeps its own inputs. The frequency is read on the ring's own crossings (ten a cycle, no output lag), and df/dvfix and df/dvbn (open, in the middle of the window) are solved together on the voltages that the stages saw, by central differences. df/dvc is the local Kv at the lock vc | bias noise weights and the model's sensitivities |
 | Bias network noise | .noise at each N's lock vc of the bias cell, the low-pass with the bypass open, the replica and five static ring stages whose inputs are held at the balanced common mode. vdd and vc are ideal. The output is S_vfix·v(vfixf) + S_vbn·v(vbn) with every device's share, so a source that reaches both nodes adds coherently. The bias cell's and the low-pass's devices give "bias", the replica's give "replica", and the ring stages' own are left out (the ISF counts them). A nested sweep of series sources on vsw and vfix gives the closed df/dvsw and df/dvfix | bias noise by source |
 | Bias bypass | the same cells at the lock vc of N = 14: operating points with the bypass open and closed, the AC response of vfixf for the time constant, noise of vfix and vsw before the low-pass, and a 27 ns transient in which byp falls | bias_step_hz, bias_drift_hz, bias_tau_s, printed for the lock-time model |
 | Preset path | bias and filter cells with the ring's vc gates as load, the precharge from tap 2 to tap 6, fitted to a second-order response with a slew limit | lock time |
 | Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 at four divider start phases each, from reset release to lock (design note "Logic bench") | lock_us |
+
+The runs are made in an order that lets the bench stop as soon as dj_pp_ps is known to miss its row, because a fault on det_jitter reruns the bench at every corner. dj follows the worse of the static and the ripple pushing, so the band table, the tuning runs, the static pushing and the pump come first, and dj is computed with the static pushing alone. That is a floor of dj_pp_ps. When the floor misses the row, the bench prints it as dj_pp_ps and stops. Otherwise the two ripple runs give dj_pp_ps itself, and only when that meets the row do the offset runs, the ISF, the noise runs, the preset path and the lock time follow.
 
 ## Design failures met
 
@@ -34,7 +36,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 - **Pump noise as one number.** The model takes the pump's noise with both halves on as one density. The largest density in the jitter band, which is flicker at 10 kHz, gave 13 ps of rj at tt with the pump of the time (48 pA/√Hz white, nearly all from the source half). The bench now gives the white level of equal power from 10 kHz to 10 MHz, about the loop's band, which is 25 pA/√Hz at tt with the current pump.
 - **A vbn offset through a plain series source moved the replica's vbn.** The tails' gates took their charge from the replica's output node, so the stages saw 12 to 14 mV of a 20 mV step, and the replica needed about 2 ns to restore its node. df/dvbn then read -2.09 GHz/V after 3 cycles and -3.48 after 15 at band 2 (ss). The offset now rides on a buffered copy of vbn, so the replica keeps its node. With both offsets at 0 the copy moves the first band of a run by 0.02%, because the replica's vbn no longer carries the tails' gates.
 - **The ring's answer to vbn is slow.** With an exact vbn step the frequency settles within 0.1% in about three cycles and then keeps moving for tens of nanoseconds. The floating nodes behind the band bank's off switches follow the ring's common mode through their leakage (at ss they rose from 2 to 30 mV over 10 ns after a vbn step). At band 2 (ss), held 3.5, 18 and 64 cycles, df/dvbn reads -3.10, -3.54 and -4.04 GHz/V, and one step held 25 ns gives about -4.9 on its own side. df/dvfix moves less (-10.02, -10.17 and -10.37 GHz/V). At ss the slow state follows anything below some tens of MHz, which covers the loop's band, so the held figures are the ones the noise sees. The bench still takes the 3.5-cycle figures, because 15 ns holds on four bands would add about 650 s of CPU at ss.
-- **Offsets moved the next band's tuning point.** The slow state also carries over a band change. Band 2's and band 4's mid-window frequencies, which now follow band 1's and band 3's offset segments, moved by -0.08% and -0.06%, which moves the local Kv at N = 14 from 3.308 to 3.321 GHz/V. Moving the offsets behind every band's segment would cost a band change and its settling for each band.
+- **Offsets moved the next band's tuning point.** The slow state also carries over a band change. Band 2's and band 4's mid-window frequencies, which now follow band 1's and band 3's offset segments, moved by -0.08% and -0.06%, which moves the local Kv at N = 14 from 3.308 to 3.321 GHz/V. Moving the offsets behind every band's segment would cost a band change and its settling for each band. The tuning runs now hold no offsets and the offset runs keep this layout, so the tuning points no longer carry the slow state while the sensitivities are read exactly as before.
 - **The ring starts balanced.** Every stage's differential output is exactly zero at the operating point, so the crossing reader counts only after the start-up.
 - **Noise summaries.** With a points-per-summary argument ngspice writes a vector for each device and one for each of its generators, named after the device (two generators share the name id), and `setplot previous` reaches the spectrum after each run. The reader keeps the devices, refuses a file whose devices do not add up to the total, and puts every device in a group or raises.
 - **Every analysis redoes the operating point.** The bias cell's operating point takes about 0.6 s, so two three-point sweeps cost as much as the noise run. One nested sweep of nine points costs one operating point.
@@ -84,7 +86,7 @@ How exact the sensitivities are:
 - The local Kv comes from points 0.1 V apart, each read five cycles after a code change. Its third-order term is 25 times that of the 20 mV offsets, and the slow state moves its points by up to 0.08% (the bullet above).
 - Against the slow state the fast figures are 3% low on vfix and 20 to 30% low on vbn (15 ns holds at bands 1 to 4: -11.13, -10.37, -9.68 and -9.06 GHz/V on vfix, -4.13, -4.04, -3.90 and -3.75 on vbn), and a longer hold reads higher still.
 
-CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too. In a scratch copy with the planted replica fault (the replica's fixed load gate on vss) at ss, dj_pp_ps read 3.22 ps (static pushing -0.066 %/%), so that run did not stop at the dj check and ran the whole bench (rj_ps 2.67 ps). The pushing runs do not use the offset copy.
+CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too. In a scratch copy with the planted replica fault (the replica's fixed load gate on vss) at ss, dj_pp_ps read 3.22 ps (static pushing -0.066 %/%), so that run did not stop at the dj check and ran the whole bench (rj_ps 2.67 ps). The pushing runs do not use the offset copy. The offset segments have since moved into runs of their own after the dj check, which the replica fault's rerun no longer reaches (design note "CI over its CPU budget", section "The model bench and its fault's rerun").
 
 ### Before the bias network was counted
 
