@@ -130,3 +130,59 @@ What is left toward 130, largest first:
 - The flow, whose fault already stops after CTS.
 
 We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694c96, `signoff sim signoff/saiga.toml loop --corner tt`, alone on the machine). The settling deck still stalled after 16 s and was repeated at 0.7 of the step, which is the 14 ps sine, so it gains nothing there. The transistor run went through at the coarser pace in 18066 time points against 19573 in the clean-clone run, 8% fewer, and took 508 s of CPU. Its phase errors moved by 0.1 to 0.7 ps (cycles_model_err_pct 2.78 against 2.56%), and power, count and settle_err_ps did not move. The cut is worth about 50 s a corner, and it has not been run at the other corners, so the bench keeps the 14 ps sine.
+
+## The model bench and its fault's rerun
+
+In the clean-clone run of c694c96 the model bench took 37.3 core-minutes over the four corners and the replica fault's rerun of it (replica_load_gate_on_vss, which must fail det_jitter) 29.6. The rerun stopped at the dj check, but the band table, the tuning runs with their offset segments, both ripple runs, the static pushing and the pump all came before that check. Every ring deck runs at its largest step nearly all the way (a ripple run at tt holds 7320 time points in 21.9 ns at 3 ps), so its CPU follows the simulated time, at 5 to 9 ms a time point depending on the load.
+
+The bench now runs in this order:
+
+- The tuning runs hold only each band's segment in the middle of the window. The offset segments run after the dj check in offset runs of their own, which are the former tuning decks line for line, so the ring's open sensitivities are the same to the last digit. The tuning points no longer carry the slow state of the offset segments before them (design note "Model bench", bullet "Offsets moved the next band's tuning point").
+- dj grows with the worse of the static and the ripple pushing, so once the static pushing and the pump are in, the bench computes dj with the static pushing alone. That is a floor of dj_pp_ps. When it misses the row the bench prints it as dj_pp_ps and stops before the ripple runs.
+- Otherwise the ripple runs follow, and the offset runs, the ISF, the noise runs, the preset path and the lock time come after the full dj check as before.
+
+The replica fault's static pushing alone gives 21.34, 12.03, 18.15 and 12.97 ps at tt, ss, ff and ss_wire2x (the full dj was 21.62, 13.80, 18.15 and 13.84 ps in the clean-clone run), so its rerun now stops after the tuning runs, the static pushing and the pump, and still fails det_jitter (at most 10 ps) at every corner.
+
+We ran `signoff sim signoff/saiga.toml model --corner C` at every corner with this code, and the same in a scratch copy with the fault's patch applied. The runs shared the machine with other work (load average 4 to 8 on 8 cores), two of our benches at a time. Bench CPU is the `# bench cpu` line. Time points are the rows of the ring decks' data files (band table, tuning, offset, ripple, static pushing and ISF runs), which do not depend on the load.
+
+| Corner | Clean before (s) | Clean after (s) | Clean time points before | Clean time points after | Fault before (s) | Fault after (s) | Fault time points before | Fault time points after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 520.0 | 431.9 | 54467 | 60048 | 404.9 | 145.0 | 42190 | 21508 |
+| ss | 450.0 | 414.5 | 53930 | 58510 | 305.8 | 158.0 | 41943 | 22668 |
+| ff | 804.1 | 649.0 | 91284 | 100010 | 739.7 | 253.0 | 82427 | 38348 |
+| ss_wire2x | 462.4 | 413.2 | 53941 | 58529 | 322.7 | 131.3 | 41955 | 22677 |
+| core-minutes | 37.3 | 31.8 | | | 29.6 | 11.5 | | |
+
+Before is the clean-clone run of c694c96. The after runs took 5.4 to 6.5 ms of CPU a ring time point against 6.8 to 9.3 ms in the clean-clone run, and a first after run at tt under more load took 552.9 s, so the measured totals flatter the change. At the clean-clone run's CPU a time point, the clean bench would take about 40.2 core-minutes (+2.9, for the tuning runs without offsets, 4580 to 8726 time points a corner) and the fault's rerun about 15.2 (-14.4), so the two together fall from 66.9 to about 55.4 core-minutes.
+
+The figures, before (clean-clone run of c694c96) and after (this code), with the bound we set for each:
+
+| Figure | Bound | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|---|
+| bw_min_mhz | 1.5% | 7.514 | 7.514 | 7.535 | 7.499 | 7.785 | 7.785 | 7.338 | 7.385 |
+| bw_max_mhz | 1.5% | 9.591 | 9.588 | 9.281 | 9.347 | 9.358 | 9.357 | 9.086 | 9.087 |
+| pm_min_deg | 0.3 deg | 52.25 | 52.25 | 50.9 | 50.81 | 51.21 | 51.21 | 51.15 | 51.15 |
+| dj_pp_ps | 2% | 1.837 | 1.826 | 5.548 | 5.539 | 1.736 | 1.743 | 5.429 | 5.488 |
+| rj_ps | 2% | 2.555 | 2.532 | 3.462 | 3.474 | 2.157 | 2.150 | 3.538 | 3.518 |
+| lock_us | 2% | 1.634 | 1.634 | 1.750 | 1.746 | 1.622 | 1.622 | 1.738 | 1.754 |
+| static pushing (%/%) | 0.002 | -0.0174 | -0.0170 | +0.0026 | +0.0030 | -0.0223 | -0.0226 | +0.0030 | +0.0027 |
+| ripple pushing (%/%) | 2% | 0.0391 | 0.0388 | 0.1130 | 0.1128 | 0.0384 | 0.0385 | 0.1107 | 0.1119 |
+| ISF rms (rad/fC) | 2% | 0.00536 | 0.005285 | 0.009098 | 0.009109 | 0.004048 | 0.004033 | 0.009106 | 0.009065 |
+
+The largest changes of the intermediate figures over the four corners were +0.099% on a tuning point (band 2 at ss, which followed band 1's offsets before), +0.9 mV on a lock vc, +0.77% on Kv (N = 16 at ss), -0.15% on a closed df/dvsw, 0.06% on a pump charge and 0.03 ps on one source of rj (the ring's share at tt). The band table and the open sensitivities did not move. The bounds come from the change itself:
+
+- The tuning points move by the slow state that the offsets left, -0.08% and -0.06% at ss when the offsets went in, and by 0.02% from the offset copy of the vco level, so we allowed 0.15%. Over the smallest local Kv (3.3 GHz/V) that is 2 mV of lock vc. Through the quadratic's bend it moves Kv by up to 0.12 GHz/V at the ends of the window and by much less near its middle, where the lock points lie, so we allowed 1.5% of Kv, and as much of the bandwidth, and a few tenths of a degree of phase margin.
+- The pushing and pump runs sit at the lock vc, so they see the 2 mV. The static pushing is the difference of two frequencies less than 0.05% apart and is smaller than the ripple pushing at every corner (0.59 of it at ff), so it sets no figure and may move by 0.002 %/%, a tenth of its largest value. The ripple pushing and with it dj may move by 2%.
+- The ISF run's kicks sit at fixed times, so a change of the ring's frequency by a few parts in 100000 moves their phases in the cycle, and edge times carry about 0.1 ps of numerical noise (design note "Model bench", bullet "Small kicks drowned in solver noise"). Its rms moved by 1.4% at tt for a 0.006% change of frequency, so the ISF and rj may move by 2%.
+- lock_us is the longest of 20 controller runs, whose lock comes on a reference cycle, so it may move by 2%.
+
+We also ran the ripple once, with the open band switches' nodes started at their settled levels as in the loop bench (design note "Ring frequency drifts through the transistor run"), in place of two runs of opposite sign from the plain start. From a settled start the two signs agree (0.0321 and 0.0319 %/% alone against 0.0320 %/% from half their difference at tt, 0.1112 and 0.1082 against 0.1097 at ss, scratch copies of the bench's ripple decks), so one run would be enough and would save 7320 time points a corner (14618 at ff). The settled ripple pushing is a different figure, though, and it was dropped:
+
+| Ripple pushing (%/%) | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| two runs from the plain start | 0.0388 | 0.1128 | 0.0385 | 0.1119 |
+| one run from the settled start | 0.0322 | 0.1105 | 0.0394 | 0.1103 |
+
+At tt dj_pp_ps fell from 1.826 to 1.512 ps with it. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, so the settled figure is likely nearer the locked loop, but it is a change of the measurement and not a cut, and it needs its own review.
+
+What is left in the model bench is the band table (13926 to 21463 time points a corner), the offset runs (10535 to 19936), the two ripple runs (14640 to 29236) and the ISF (9839 to 14803), each of which a cut would move, and the cold 1.5 ps step at ff, which we did not try again.
