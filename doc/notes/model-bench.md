@@ -27,7 +27,7 @@ The runs are made in an order that lets the bench stop as soon as dj_pp_ps is kn
 - **vc steps settle slowly.** After a 0.2 V step of vc the frequency took about four nanoseconds to settle, because the replica loop follows the loads. The band table therefore runs one transient at each tap and steps only the code. With the replica amplifier resized against its noise the same step settles within 1% in 0.1 to 0.25 ns (design note "Replica amplifier noise"), and the band table keeps its layout.
 - **Measurement windows overlapped the next step.** The output lags the ring by most of a cycle, so the last period of a window already saw the next code. Windows now close a cycle before the next step.
 - **Small kicks drowned in solver noise.** With 2 fC kicks the ISF scattered by 0.004 rad/fC, since edge times carry about 0.1 ps of numerical noise at 2 ps steps. Kicks of 5 fC, under a tenth of the node's charge swing, give a smooth curve.
-- **The ring settles for tens of nanoseconds.** Once the ring starts from its balanced operating point, its frequency falls by about 0.5% over the next 20 ns, which we first put down to vfix following the ring's average node voltage. The offset runs of the sensitivities point instead at the nodes behind the band bank's off switches, which float and move for tens of nanoseconds. Over one ripple period that drift cannot be told apart from the 50 MHz tone, and a lone run read 0.155 %/% at ss_wire2x where the static figure was 0.016, with answers from 3 to 5.5 MHz of deviation as the fit changed. The ripple is now run twice with opposite signs, and half the difference of the two frequencies is fitted, so the shared drift drops out.
+- **The ring settles for tens of nanoseconds.** Once the ring starts from its balanced operating point, its frequency falls by about 0.5% over the next 20 ns, which we first put down to vfix following the ring's average node voltage. The offset runs of the sensitivities point instead at the nodes behind the band bank's off switches, which float and move for tens of nanoseconds. Over one ripple period that drift cannot be told apart from the 50 MHz tone, and a lone run read 0.155 %/% at ss_wire2x where the static figure was 0.016, with answers from 3 to 5.5 MHz of deviation as the fit changed. The ripple is now run twice with opposite signs, and half the difference of the two frequencies is fitted, so the shared drift drops out. Started with the open switches' nodes at their settled levels, as in the loop bench, the two signs agree within 0.3% at tt and 1.4% at ss, so one run would do. The settled ring reads a lower ripple pushing, though (0.0322 against 0.0388 %/% at tt, 0.1105 against 0.1128 at ss), so that start changes the figure, and the bench keeps the plain start (design note "CI over its CPU budget", section "The model bench and its fault's rerun").
 - **Parallel runs read an empty spiceinit.** Each run rewrote .spiceinit in the shared run folder, and one ngspice started while the other thread had truncated it, so the device models did not load. The file is now written once before the workers start and rewritten only when it differs.
 - **A noise snapshot found a wrong operating point.** The node capacitors are PMOS devices whose drains float. With the stage held near the top of its swing, the operating point put a drain 0.4 V from its source, and that device's source-resistance noise gave a flat 4 nA/√Hz, 170 times the other snapshots, which made rj 40 ps at tt. Each snapshot now runs as a deck of its own with nodesets that put the drains at their sources, and a snapshot 20 times above the median is refused.
 - **Kicks bunched in phase.** The kicks were spaced by 3 + 1/20 of the guessed period, so a 1.6% error in the guess put all twenty within 0.7 rad of each other. They are now spaced by 3.382 periods, a golden-ratio step that keeps them spread for small errors, and a cycle left with a gap of more than three mean spacings fails the run (twenty golden-ratio steps leave up to about 2.3).
