@@ -143,7 +143,7 @@ The bench now runs in this order:
 
 The replica fault's static pushing alone gives 21.34, 12.03, 18.15 and 12.97 ps at tt, ss, ff and ss_wire2x (the full dj was 21.62, 13.80, 18.15 and 13.84 ps in the clean-clone run), so its rerun now stops after the tuning runs, the static pushing and the pump, and still fails det_jitter (at most 10 ps) at every corner.
 
-We ran `signoff sim signoff/saiga.toml model --corner C` at every corner with this code, and the same in a scratch copy with the fault's patch applied. The runs shared the machine with other work (load average 4 to 8 on 8 cores), two of our benches at a time. Bench CPU is the `# bench cpu` line. Time points are the rows of the ring decks' data files (band table, tuning, offset, ripple, static pushing and ISF runs), which do not depend on the load.
+We ran `signoff sim signoff/saiga.toml model --corner C` at every corner with this code (82b9444), and the same in a scratch copy of it with the fault's patch applied. The runs shared the machine with other work (load average 4 to 8 on 8 cores), two of our benches at a time. Bench CPU is the `# bench cpu` line. Time points are the rows of the ring decks' data files (band table, tuning, offset, ripple, static pushing and ISF runs), which do not depend on the load.
 
 | Corner | Clean before (s) | Clean after (s) | Clean time points before | Clean time points after | Fault before (s) | Fault after (s) | Fault time points before | Fault time points after |
 |---|---|---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ We ran `signoff sim signoff/saiga.toml model --corner C` at every corner with th
 
 Before is the clean-clone run of c694c96. The after runs took 5.4 to 6.5 ms of CPU a ring time point against 6.8 to 9.3 ms in the clean-clone run, and a first after run at tt under more load took 552.9 s, so the measured totals flatter the change. At the clean-clone run's CPU a time point, the clean bench would take about 40.2 core-minutes (+2.9, for the tuning runs without offsets, 4580 to 8726 time points a corner) and the fault's rerun about 15.2 (-14.4), so the two together fall from 66.9 to about 55.4 core-minutes.
 
-The figures, before (clean-clone run of c694c96) and after (this code), with the bound we set for each:
+The model's figures from block simulations on transistors (schematic), before (clean-clone run of c694c96) and after (82b9444), with the bound we set for each:
 
 | Figure | Bound | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
 |---|---|---|---|---|---|---|---|---|---|
@@ -176,13 +176,13 @@ The largest changes of the intermediate figures over the four corners were +0.09
 - The ISF run's kicks sit at fixed times, so a change of the ring's frequency by a few parts in 100000 moves their phases in the cycle, and edge times carry about 0.1 ps of numerical noise (design note "Model bench", bullet "Small kicks drowned in solver noise"). Its rms moved by 1.4% at tt for a 0.006% change of frequency, so the ISF and rj may move by 2%.
 - lock_us is the longest of 20 controller runs, whose lock comes on a reference cycle, so it may move by 2%.
 
-We also ran the ripple once, with the open band switches' nodes started at their settled levels as in the loop bench (design note "Ring frequency drifts through the transistor run"), in place of two runs of opposite sign from the plain start. From a settled start the two signs agree (0.0321 and 0.0319 %/% alone against 0.0320 %/% from half their difference at tt, 0.1112 and 0.1082 against 0.1097 at ss, scratch copies of the bench's ripple decks), so one run would be enough and would save 7320 time points a corner (14618 at ff). The settled ripple pushing is a different figure, though, and it was dropped:
+We also ran the ripple once, with the open band switches' nodes started at their settled levels as in the loop bench (design note "Ring frequency drifts through the transistor run"), in place of two runs of opposite sign from the plain start. From a settled start the two signs agree (0.0321 and 0.0319 %/% alone against 0.0320 %/% from half their difference at tt, 0.1112 and 0.1082 against 0.1097 at ss, scratch copies of the bench's ripple decks), so one run would be enough and would save 7320 time points a corner (14618 at ff). The settled ripple pushing is a different figure, though (one settled run in the bench at 31b72f3 against two plain runs at 82b9444), and the single run was dropped:
 
 | Ripple pushing (%/%) | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | two runs from the plain start | 0.0388 | 0.1128 | 0.0385 | 0.1119 |
 | one run from the settled start | 0.0322 | 0.1105 | 0.0394 | 0.1103 |
 
-At tt dj_pp_ps fell from 1.826 to 1.512 ps with it. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, so the settled figure is likely nearer the locked loop, but it is a change of the measurement and not a cut, and it needs its own review.
+At tt dj_pp_ps fell from 1.826 to 1.512 ps with it. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, so the settled figure is likely nearer the locked loop, but it changes what the bench measures rather than what the bench costs, and the bench keeps the plain start.
 
 What is left in the model bench is the band table (13926 to 21463 time points a corner), the offset runs (10535 to 19936), the two ripple runs (14640 to 29236) and the ISF (9839 to 14803), each of which a cut would move, and the cold 1.5 ps step at ff, which we did not try again.
