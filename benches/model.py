@@ -162,15 +162,12 @@ def local_gain(points, target):
 
 # PUSHING
 
-def ripple_deviation(edges, modulation, start, periods=1, reference=None):
+def ripple_deviation(edges, modulation, start, periods=1):
     """Mean frequency and peak deviation (Hz) at the modulation frequency, from edge times.
 
     The period-by-period frequency is fitted over a whole number of modulation
     periods from start with a constant, a slope and the modulation's sine and
-    cosine. With reference, the edges of the same run under the opposite
-    modulation, half the difference of the two frequencies is fitted, which
-    takes out the slow settling that both runs share. Returns (f0, deviation,
-    phase in rad against sin(2·pi·fm·t)).
+    cosine. Returns (f0, deviation, phase in rad against sin(2·pi·fm·t)).
     """
     if not (modulation > 0 and periods >= 1):
         raise MeasureError(f"modulation {modulation} Hz over {periods} periods cannot be fitted")
@@ -181,11 +178,6 @@ def ripple_deviation(edges, modulation, start, periods=1, reference=None):
         raise MeasureError("fewer than 16 periods in the fitted span")
     t, f = middle[keep], freq[keep]
     f0 = float(np.mean(f))
-    if reference is not None:
-        other_middle, other = _period_frequency(reference, start, stop)
-        inside = (other_middle >= start) & (other_middle <= stop)
-        f0 = 0.5 * (f0 + float(np.mean(other[inside])))
-        f = 0.5 * (f - np.interp(t, other_middle, other))
     angle = 2 * np.pi * modulation * t
     basis = np.column_stack([np.ones_like(t), t - t.mean(), np.sin(angle), np.cos(angle)])
     (_, _, a, b), *_ = np.linalg.lstsq(basis, f, rcond=None)
@@ -886,16 +878,22 @@ def run_point(c, folder, name, code, vsg, guess, cycles, vectors, supply=None, l
 
 
 def static_pushing(c, folder, code, vsg, guess):
-    """Signed pushing (%/%) from VDD 1% low and 1% high, vc held relative to VDD, and the two frequencies."""
+    """Signed pushing (%/%) from VDD 1% low and 1% high, vc held relative to VDD, and the two frequencies.
+
+    Also returns t and the first stage's outputs of the low run, from which
+    the band switches' settled levels are found.
+    """
     found = {}
     for label, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
         supply = f"{c['vdd'] * scale:.6g}"
-        t, (out, vdd) = run_point(c, folder, f"push_{label}", code, vsg, guess, PUSH_CYCLES + 4,
-                                  ["v(ck_out)", "v(vdd)"], supply, supply)
+        t, (out, vdd, p, n) = run_point(c, folder, f"push_{label}", code, vsg, guess, PUSH_CYCLES + 4,
+                                        ["v(ck_out)", "v(vdd)", "v(xvco.p1)", "v(xvco.n1)"], supply, supply)
         edges = wave.crossings(t, out - 0.5 * vdd, 0.0, "rise")
         edges = edges[edges > START_TIME + 3 / guess]
         found[label] = segment_frequencies(edges, [(edges[0], edges[-1])])[0]
-    return central_pushing(found["low"], found["high"]), found["low"], found["high"]
+        if label == "low":
+            stage = (t, p, n)
+    return central_pushing(found["low"], found["high"]), found["low"], found["high"], stage
 
 
 def central_pushing(f_low, f_high, step=SUPPLY_STEP):
@@ -905,24 +903,36 @@ def central_pushing(f_low, f_high, step=SUPPLY_STEP):
     return (f_high - f_low) / (0.5 * (f_high + f_low)) / (2 * step)
 
 
-def ripple_run(c, folder, code, vsg, guess, sign):
-    """Output edges and supply samples under a sine of sign·RIPPLE_PP/2 on VDD."""
+def ripple_run(c, folder, code, vsg, guess, seeds):
+    """Output edges and supply samples under a sine of RIPPLE_PP on VDD.
+
+    seeds are the open band switches' settled levels (loop.bank_seeds()),
+    which the nodes take in the operating point, so the ring does not drift.
+    """
     vdd = c["vdd"]
-    supply = f"SIN({vdd:.6g} {sign * 0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
-    cycles = (RIPPLE_LEAD - START_TIME + RIPPLE_PERIODS / RIPPLE_FREQ + 0.3e-9) * guess * 0.95
-    name = "ripple_up" if sign > 0 else "ripple_down"
-    t, (out, vdd_wave) = run_point(c, folder, name, code, vsg, guess, cycles, ["v(ck_out)", "v(vdd)"], supply)
+    supply = f"SIN({vdd:.6g} {0.5 * RIPPLE_PP:.6g} {RIPPLE_FREQ:.6g} {RIPPLE_LEAD:.6e})"
+    stop = RIPPLE_LEAD + RIPPLE_PERIODS / RIPPLE_FREQ + 0.3e-9
+    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * 1.1 * guess))
+    holds = loop.bank_holds("xvco.", seeds)
+
+    def build(nudge, scale):
+        deck = ring_deck(c, "ripple single point", [(0.0, code, vsg)], step, stop, ["v(ck_out)", "v(vdd)"],
+                         supply, None, nudge, scale)
+        return deck.replace("* START\n", "* BAND SWITCHES SETTLED\n" + holds + "\n* START\n", 1)
+
+    run_ring(c, folder, "ripple", build)
+    t, (out, vdd_wave) = spice.read_wrdata(folder / "ripple.dat", 2)
     return t, wave.crossings(t, out - 0.5 * vdd_wave, 0.0, "rise"), vdd_wave
 
 
-def ripple_pushing(c, up, down):
+def ripple_pushing(c, run):
     """Pushing (%/%) under a sine on VDD from the output's frequency modulation at the ripple's rate.
 
-    up and down are ripple_run results with opposite signs. The ripple's own
-    amplitude is fitted on v(vdd), after the supply's series resistance.
+    run is a ripple_run result. The ripple's own amplitude is fitted on
+    v(vdd), after the supply's series resistance.
     """
-    t, edges, vdd_wave = up
-    f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS, reference=down[1])
+    t, edges, vdd_wave = run
+    f0, deviation, phase = ripple_deviation(edges, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
     amplitude = tone_amplitude(t, vdd_wave, RIPPLE_FREQ, RIPPLE_LEAD, RIPPLE_PERIODS)
     return 100 * (deviation / f0) / (100 * amplitude / c["vdd"]), f0, deviation, amplitude, phase
 
@@ -1649,7 +1659,7 @@ def main():
                                  16 * FREF)
         pump_jobs = {icode: pool.submit(timed, "pump", pumpq_charges, c, folder, lock16, icode)
                      for icode in sorted({codes[0], codes[-1]})}
-        static_pct, f_low, f_high = static_job.result()
+        static_pct, f_low, f_high, stage = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
         r, c1, c2 = filter_job.result()
         i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
@@ -1678,10 +1688,9 @@ def main():
             spice.figure("dj_pp_ps", floor_ps)
             return
 
-        ripple_jobs = [pool.submit(timed, "ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF,
-                                   sign) for sign in (1, -1)]
+        seeds = timed("band switch levels", loop.bank_seeds, c, folder, band16, *stage)
         ripple_pct, ripple_f0, deviation, ripple_amplitude, ripple_phase = ripple_pushing(
-            c, ripple_jobs[0].result(), ripple_jobs[1].result())
+            c, timed("ripple", ripple_run, c, folder, band16, c["vdd"] - lock16, 16 * FREF, seeds))
         measured["pushing_ripple_pct"] = ripple_pct
         dj_ps = predict.det_jitter(measured)
         if dj_ps * 1e-12 > limit:
@@ -1767,6 +1776,9 @@ def main():
           f"{np.degrees(np.angle(np.exp(1j * (ripple_phase + 2 * np.pi * RIPPLE_FREQ * RIPPLE_LEAD)))):.0f} deg "
           f"from the ripple's sine); the {kind} one, "
           f"{worse:.4f} %/%, is the worse")
+    print("# the ripple run starts with the open band switches' nodes at their settled levels: " +
+          (", ".join(f"{node} {1e3 * level:.2f} mV" for node, level in sorted(seeds.items())) or
+           "none, every bit is set"))
     print(f"# ISF on {KICK_NODE}, {isf['phase'].size} kicks of {KICK_CHARGE * 1e15:g} fC at "
           f"{1e-9 / isf['period']:.4f} GHz: rms {np.sqrt(np.mean(isf['dphi_dq'] ** 2)) * 1e-15:.4g} rad/fC, "
           f"mean {np.mean(isf['dphi_dq']) * 1e-15:.4g} rad/fC")

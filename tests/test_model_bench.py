@@ -113,14 +113,42 @@ def test_ripple_deviation_reads_the_phase():
     assert abs(phase) == pytest.approx(np.pi, abs=0.05)
 
 
-def test_ripple_deviation_takes_out_a_shared_drift():
-    up = fm_edges(4e9, 1e6, 50e6, 24e-9, drift=20e6)
-    down = fm_edges(4e9, -1e6, 50e6, 24e-9, drift=20e6)
-    f0, deviation, phase = model.ripple_deviation(up, 50e6, 2e-9, 1, reference=down)
-    assert deviation == pytest.approx(1e6, rel=0.02)
-    assert phase == pytest.approx(0.0, abs=0.05)
-    _, alone, _ = model.ripple_deviation(up, 50e6, 2e-9, 1)
-    assert abs(alone / 1e6 - 1) > 0.1  # the drift spoils a lone run
+def test_ripple_deviation_is_spoiled_by_a_settling_ring():
+    _, settled, _ = model.ripple_deviation(fm_edges(4e9, 1e6, 50e6, 24e-9), 50e6, 2e-9, 1)
+    _, drifting, _ = model.ripple_deviation(fm_edges(4e9, 1e6, 50e6, 24e-9, drift=20e6), 50e6, 2e-9, 1)
+    assert settled == pytest.approx(1e6, rel=0.02)
+    assert abs(drifting / 1e6 - 1) > 0.1
+
+
+def test_ripple_run_starts_the_band_switches_settled(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ring(c, folder, name, build):
+        decks.append(build(0.0, 1.0))
+        t = np.linspace(0, 22e-9, 88001)
+        out = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+        np.savetxt(folder / f"{name}.dat", np.column_stack([t, out, t, np.full_like(t, 0.7)]))
+
+    monkeypatch.setattr(model, "run_ring", fake_ring)
+    monkeypatch.setattr(model.spice, "includes", lambda: "* includes")
+    corner = {"vdd": 0.7, "name": "tt"}
+    t, edges, vdd = model.ripple_run(corner, tmp_path, 7, 0.45, 4e9, {"xp3": 0.0271, "xn3": 0.0272})
+    deck = decks[0]
+    assert "Vsupply vdd_src 0 SIN(0.7 0.005 5e+07 1.600000e-09)" in deck
+    assert "v(xvco.xb0.xn3)=0.02720" in deck and "v(xvco.xb4.xp3)=0.02710" in deck
+    assert deck.index(".ic v(xvco.xb0") < deck.index("* START")
+    assert edges.size == 87 and np.all(vdd == 0.7)
+    model.ripple_run(corner, tmp_path, 15, 0.45, 4e9, {})
+    assert ".ic" not in decks[1].split("* START")[0].split("* BAND SWITCHES SETTLED")[1]
+
+
+def test_ripple_pushing_from_one_run():
+    t = np.linspace(0, 24e-9, 24001)
+    vdd = 0.7 + 5e-3 * np.sin(2 * np.pi * 50e6 * (t - 1.6e-9))
+    edges = fm_edges(4e9, 4e9 * 0.1 * (5e-3 / 0.7), 50e6, 24e-9)
+    pct, f0, deviation, amplitude, _ = model.ripple_pushing({"vdd": 0.7}, (t, edges, vdd))
+    assert pct == pytest.approx(0.1, rel=0.02)
+    assert amplitude == pytest.approx(5e-3, rel=1e-3)
 
 
 def test_ripple_deviation_needs_the_whole_span():
