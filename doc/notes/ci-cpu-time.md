@@ -176,13 +176,13 @@ The largest changes of the intermediate figures over the four corners were +0.09
 - The ISF run's kicks sit at fixed times, so a change of the ring's frequency by a few parts in 100000 moves their phases in the cycle, and edge times carry about 0.1 ps of numerical noise (design note "Model bench", bullet "Small kicks drowned in solver noise"). Its rms moved by 1.4% at tt for a 0.006% change of frequency, so the ISF and rj may move by 2%.
 - lock_us is the longest of 20 controller runs, whose lock comes on a reference cycle, so it may move by 2%.
 
-We also ran the ripple once, with the open band switches' nodes started at their settled levels as in the loop bench (design note "Ring frequency drifts through the transistor run"), in place of two runs of opposite sign from the plain start. From a settled start the two signs agree (0.0321 and 0.0319 %/% alone against 0.0320 %/% from half their difference at tt, 0.1112 and 0.1082 against 0.1097 at ss, scratch copies of the bench's ripple decks), so one run would be enough and would save 7320 time points a corner (14618 at ff). The settled ripple pushing is a different figure, though (one settled run in the bench at 31b72f3 against two plain runs at 82b9444), and the single run was dropped:
+We also ran the ripple once, with the open band switches' nodes started at their settled levels as in the loop bench (design note "Ring frequency drifts through the transistor run"), in place of two runs of opposite sign from the plain start. From a settled start the two signs agree (0.0321 and 0.0319 %/% alone against 0.0320 %/% from half their difference at tt, 0.1112 and 0.1082 against 0.1097 at ss, scratch copies of the bench's ripple decks), so one run is enough and saves 7320 time points a corner (14618 at ff). The settled ripple pushing is a different figure, though (one settled run in the bench at 31b72f3 against two plain runs at 82b9444):
 
 | Ripple pushing (%/%) | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | two runs from the plain start | 0.0388 | 0.1128 | 0.0385 | 0.1119 |
 | one run from the settled start | 0.0322 | 0.1105 | 0.0394 | 0.1103 |
 
-At tt dj_pp_ps fell from 1.826 to 1.512 ps with it. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, so the settled figure is likely nearer the locked loop, but it changes what the bench measures rather than what the bench costs, and the bench keeps the plain start.
+At tt dj_pp_ps fell from 1.826 to 1.512 ps with it, and the settled figure is higher at ff. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, while the ripple's jitter is a figure of the loop that has held lock for longer than that, so the settled start is the state that the row describes. The bench therefore runs the ripple once from the settled start. The plain start's drift of the open switches' nodes was what the second sign took out, and it is gone at its cause.
 
-What is left in the model bench is the band table (13926 to 21463 time points a corner), the offset runs (10535 to 19936), the two ripple runs (14640 to 29236) and the ISF (9839 to 14803), each of which a cut would move, and the cold 1.5 ps step at ff, which we did not try again.
+What is left in the model bench is the band table (13926 to 21463 time points a corner), the offset runs (10535 to 19936), the ripple run (7320 to 14618) and the ISF (9839 to 14803), each of which a cut would move, and the cold 1.5 ps step at ff, which we did not try again.

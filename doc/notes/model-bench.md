@@ -10,7 +10,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Pump noise | .noise of pump and bias with both halves on and every device's share. The bias cell's devices, Nib, Rgf and any device whose share falls 20 dB from the loop's band to 1 GHz are slow, the rest fast, each given as the white level of equal power from 10 kHz to 10 MHz | pump noise, slow with the duty squared, fast with the duty |
 | PFD reset | time UP and DN are both high for coincident edges, with the pump as load | pump duty in lock |
 | Filter | AC impedance at vctl of the lf cell, fitted to R, C1 and C2 | loop |
-| Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in two runs of opposite sign, read from the output's edges | dj |
+| Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in one run with the open band switches' nodes at their settled levels, read from the output's edges | dj |
 | ISF | 20 kicks of 5 fC on one ring node in one transient, 125 steps a cycle, at the lock point of N = 14. A kick moves a crossing by about its charge over the tail current, so the figure follows the tail rather than the node's capacitance (100 fF more on the node moved it by 0.2%) | ring noise |
 | Node noise | .noise of one stage held at eight snapshots of the balanced cycle, output current into the kicked node | ring noise |
 | Ring sensitivities | offset runs of their own after the dj check, which repeat the tuning runs' segments and follow each band's segment with four segments with 20 mV on the ring stages' vbn and then on their vfix, each way, ramped over 30 ps and held 3.5 cycles. The stages take vfix from vfixf and vbn from a buffered copy of the replica's vbn through series sources in a copy of the vco level, so the replica keeps its own inputs. The frequency is read on the ring's own crossings (ten a cycle, no output lag), and df/dvfix and df/dvbn (open, in the middle of the window) are solved together on the voltages that the stages saw, by central differences. df/dvc is the local Kv at the lock vc | bias noise weights and the model's sensitivities |
@@ -19,7 +19,7 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Preset path | bias and filter cells with the ring's vc gates as load, the precharge from tap 2 to tap 6, fitted to a second-order response with a slew limit | lock time |
 | Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 at four divider start phases each, from reset release to lock (design note "Logic bench") | lock_us |
 
-The runs are made in an order that lets the bench stop as soon as dj_pp_ps is known to miss its row, because a fault on det_jitter reruns the bench at every corner. dj follows the worse of the static and the ripple pushing, so the band table, the tuning runs, the static pushing and the pump come first, and dj is computed with the static pushing alone. That is a floor of dj_pp_ps. When the floor misses the row, the bench prints it as dj_pp_ps and stops. Otherwise the two ripple runs give dj_pp_ps itself, and only when that meets the row do the offset runs, the ISF, the noise runs, the preset path and the lock time follow.
+The runs are made in an order that lets the bench stop as soon as dj_pp_ps is known to miss its row, because a fault on det_jitter reruns the bench at every corner. dj follows the worse of the static and the ripple pushing, so the band table, the tuning runs, the static pushing and the pump come first, and dj is computed with the static pushing alone. That is a floor of dj_pp_ps. When the floor misses the row, the bench prints it as dj_pp_ps and stops. Otherwise the ripple run gives dj_pp_ps itself, and only when that meets the row do the offset runs, the ISF, the noise runs, the preset path and the lock time follow.
 
 ## Design failures met
 
@@ -27,7 +27,7 @@ The runs are made in an order that lets the bench stop as soon as dj_pp_ps is kn
 - **vc steps settle slowly.** After a 0.2 V step of vc the frequency took about four nanoseconds to settle, because the replica loop follows the loads. The band table therefore runs one transient at each tap and steps only the code. With the replica amplifier resized against its noise the same step settles within 1% in 0.1 to 0.25 ns (design note "Replica amplifier noise"), and the band table keeps its layout.
 - **Measurement windows overlapped the next step.** The output lags the ring by most of a cycle, so the last period of a window already saw the next code. Windows now close a cycle before the next step.
 - **Small kicks drowned in solver noise.** With 2 fC kicks the ISF scattered by 0.004 rad/fC, since edge times carry about 0.1 ps of numerical noise at 2 ps steps. Kicks of 5 fC, under a tenth of the node's charge swing, give a smooth curve.
-- **The ring settles for tens of nanoseconds.** Once the ring starts from its balanced operating point, its frequency falls by about 0.5% over the next 20 ns, which we first put down to vfix following the ring's average node voltage. The offset runs of the sensitivities point instead at the nodes behind the band bank's off switches, which float and move for tens of nanoseconds. Over one ripple period that drift cannot be told apart from the 50 MHz tone, and a lone run read 0.155 %/% at ss_wire2x where the static figure was 0.016, with answers from 3 to 5.5 MHz of deviation as the fit changed. The ripple is now run twice with opposite signs, and half the difference of the two frequencies is fitted, so the shared drift drops out. Started with the open switches' nodes at their settled levels, as in the loop bench, the two signs agree within 0.3% at tt and 1.4% at ss, so one run would do. The settled ring reads a lower ripple pushing, though (0.0322 against 0.0388 %/% at tt, 0.1105 against 0.1128 at ss), so that start changes the figure, and the bench keeps the plain start (design note "CI over its CPU budget", section "The model bench and its fault's rerun").
+- **The ring settles for tens of nanoseconds.** Once the ring starts from its balanced operating point, its frequency falls by about 0.5% over the next 20 ns, which we first put down to vfix following the ring's average node voltage. The offset runs of the sensitivities point instead at the nodes behind the band bank's off switches, which float and move for tens of nanoseconds. Over one ripple period that drift cannot be told apart from the 50 MHz tone, and a lone run read 0.155 %/% at ss_wire2x where the static figure was 0.016, with answers from 3 to 5.5 MHz of deviation as the fit changed. The ripple was then run twice with opposite signs, and half the difference of the two frequencies fitted, so the shared drift dropped out. Started with the open switches' nodes at their settled levels, as in the loop bench, the two signs agree within 0.3% at tt and 1.4% at ss, so one run does. The settled ring reads a lower ripple pushing, though (0.0322 against 0.0388 %/% at tt, 0.1105 against 0.1128 at ss), and the loop that has held lock sees the settled nodes, so the bench now runs the ripple once from that start (design note "CI over its CPU budget", section "The model bench and its fault's rerun").
 - **Parallel runs read an empty spiceinit.** Each run rewrote .spiceinit in the shared run folder, and one ngspice started while the other thread had truncated it, so the device models did not load. The file is now written once before the workers start and rewritten only when it differs.
 - **A noise snapshot found a wrong operating point.** The node capacitors are PMOS devices whose drains float. With the stage held near the top of its swing, the operating point put a drain 0.4 V from its source, and that device's source-resistance noise gave a flat 4 nA/√Hz, 170 times the other snapshots, which made rj 40 ps at tt. Each snapshot now runs as a deck of its own with nodesets that put the drains at their sources, and a snapshot 20 times above the median is refused.
 - **Kicks bunched in phase.** The kicks were spaced by 3 + 1/20 of the guessed period, so a 1.6% error in the guess put all twenty within 0.7 rad of each other. They are now spaced by 3.382 periods, a golden-ratio step that keeps them spread for small errors, and a cycle left with a gap of more than three mean spacings fails the run (twenty golden-ratio steps leave up to about 2.3).
