@@ -822,14 +822,16 @@ def main():
     # SEEDS
     # Seed 0 is the nominal circuit. A seed moves the nominal error by a few
     # picoseconds, so where the nominal alone misses the row, the worst over
-    # all samples misses it too and the seeds are not run.
+    # all samples misses it too, and neither the seeds nor the lock window
+    # search are run.
     errors, failed = {(0, icode, case): value for (icode, case), value in nominal.items()}, []
     counted = {(0, icode, case): part for (icode, case), part in parts.items()}
     _, nominal_worst = worst(nominal)
     seeds = SEEDS
-    if abs(nominal_worst) > row_limit():
+    nominal_misses = abs(nominal_worst) > row_limit()
+    if nominal_misses:
         print(f"# the nominal circuit misses the row by itself ({abs(nominal_worst) * 1e12:.1f} ps), "
-              "so the seeds are not run")
+              "so the seeds and the lock window search are not run and the window figures are not printed")
         seeds = ()
     # every seed runs even after one fails, so that a failure is seen with the rest
     for seed in seeds:
@@ -874,7 +876,8 @@ def main():
     spice.figure("nominal_ps", abs(nominal_worst) * 1e12)
     spice.figure("power_uw", power * 1e6)
     spice.figure("reset_ps", reset * 1e12)
-    lock_window(nominal_path, corner, folder, nominal_op)
+    if not nominal_misses:
+        lock_window(nominal_path, corner, folder, nominal_op)
     spice.figure("wall_s", time.time() - began, "{:.0f}")
     spice.figure("cpu_s", cpu_seconds(), "{:.0f}")
 
