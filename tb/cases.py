@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GOLDEN = (math.sqrt(5) - 1) / 2
 LOCK_LIMIT_US = 2.0
 HOLD = 100  # cycles that lock must hold
-SETTLE = 3000  # cycles a sequence may take before it counts as hung
+SETTLE = 1000  # cycles a sequence may take before it counts as hung, twice the lock time row
 FAIL_HOLD = 300  # cycles the fail state must hold
 ACQUIRE_LIMIT = 300  # cycles after losing lock in which acquire must lock or give up
 WATCHDOG_CYCLES = 64  # div_clk cycles without a reference toggle that clear the sequencer
@@ -69,8 +69,9 @@ async def locked(bench, case, misses):
     """Runs a fresh bench to lock and checks the sequence; returns the summary."""
     since = len(bench.records) - 1
     hold = case.options.get("hold", HOLD)
-    await bench.run_until(lambda r: r.lock == 1, SETTLE)
-    await bench.run(hold)
+    # a case with no lock by then has missed already, so its long hold is not run
+    if await bench.run_until(lambda r: r.lock == 1, SETTLE) is not None:
+        await bench.run(hold)
     found, summary = expect.check_lock(bench.records, since, bench.release_time, case.n, 1 / (bench.period_ps * PS),
                                        bench.params, bench.model.ring, LOCK_LIMIT_US, hold)
     misses += found

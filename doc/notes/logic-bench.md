@@ -50,7 +50,7 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 | Case | Corner | What it does | Passes when |
 |---|---|---|---|
 | lock_<corner>_n<N> | each, N = 14 to 18 | reset, ndiv written, run to lock | the checks above |
-| below_lowest_band_tt, _ss | tt, ss | reference at 0.9 of band 15's slow end over 14 | fail state within 3000 cycles, held for 300 with cal_fail set, the loop closed on band 15 |
+| below_lowest_band_tt, _ss | tt, ss | reference at 0.9 of band 15's slow end over 14 | fail state within 1000 cycles, held for 300 with cal_fail set, the loop closed on band 15 |
 | above_highest_band_tt, _ff | tt, ff | reference at 1.1 of band 0's fast end over 18 | the same on band 0 |
 | bad_write_13, _19 | tt | lock, then 13 or 19 written to ndiv | ndiv still 16, bad_write set, lock held, bad_write cleared by a write of 1 |
 | ndiv_while_locked | tt | lock at 16, then 15 written | the sequence restarts and locks at 15 with the checks above |
@@ -115,3 +115,7 @@ We checked that the figures can fail, each on a scratch copy:
 
 - **Trim code off by a factor of two.** The controller's first icode thresholds were 294/(2u - 1) where pick_icode needs 2·294/(2u - 1). The bench read icode 1 for delta = 16, where pick_icode gives 10, and lock at tt and N = 16 did not hold, with the phase error reaching 39 ps. The thresholds were corrected in the RTL, and every case passes since.
 - **Preset slower than the bias cell's recorded figures.** The design note "Bias cell and loop filter" (Results) gives 36 ns for the precharge's first 0.1 V at tt. The current cell takes 42.5 ns and settles to 1 mV in 126 ns with 18% overshoot, and at ss 64 and 198 ns. The 8-cycle preset thus covers about two thirds of a four-tap move at tt and 40% at ss. The lock cases still pass with margin of 0.23 µs at ss, so nothing was changed, but a longer preset would also cover the pump's settling after the icode change, as the controller's note suggests.
+
+## Run time of a failing bench
+
+The planted search fault fails every case, and each failing case used to wait 3000 reference cycles (12 us) for a lock and then run its hold, up to 5000 more cycles in the bias drift cases. The faulted bench took 295 s against 102 s for the clean one in the clean-clone run of c694c96. A sequence now counts as hung after 1000 cycles, twice the 2 us of the lock time row, and a case that has no lock by then skips its hold. Any lock that the old limit would have found after 4 us missed the lock time row already, so no case changes its verdict. With both changes the clean bench took 112.7 s (0 failures) and the faulted one 127.8 s (38 failures), run side by side beside other work.
