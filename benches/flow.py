@@ -18,10 +18,16 @@ FLOORPLAN_METRICS = LOGS / "2_1_floorplan.json"
 ROUTE_METRICS = LOGS / "5_2_route.json"
 FINAL_METRICS = LOGS / "6_report.json"
 CTS_METRICS = LOGS / "4_1_cts.json"
+
+# EARLY STOPS
+# Timing after the floorplan has no wires and ideal clocks. In the clean runs
+# the worst setup slack fell by 20 to 30 ps from there to the routed block and
+# moved by less than 15 ps from CTS to it, so a block this far short at either
+# step is carried no further.
+FLOORPLAN_SLACK = "floorplan__timing__setup__ws"
+FLOORPLAN_MISS = -200.0  # ps
 CTS_SLACK = "cts__timing__setup__ws"
-# In the clean run the worst setup slack moved by 3 ps from CTS to the routed
-# block, so a block that is already this far short after CTS is not routed.
-EARLY_MISS = -50.0  # ps
+CTS_MISS = -50.0  # ps
 PNG = "controller_routed.png"
 
 # The router's passes are bounded by a count in config.mk, and the timing
@@ -105,6 +111,11 @@ def check_time_unit(floorplan_path):
         raise BenchError(f"{floorplan_path}: time unit {unit!r}, 1ps expected")
 
 
+def step_slack(path, key):
+    """Worst setup slack in ps that one step of the flow recorded."""
+    return number(read_metrics(path), key, path)
+
+
 def read_figures(final_path, route_path, floorplan_path):
     """Figures of one run."""
     final = read_metrics(final_path)
@@ -153,17 +164,29 @@ def run_flow(folder, part="all"):
 
 # BENCH
 
+def stop_early(step, slack, cpu):
+    print(f"# worst setup slack after {step} {slack:.1f} ps, so the block is carried no further and the hold "
+          f"and routing figures are not printed; flow CPU time {cpu:.0f} s")
+    print(f"setup_slack_ps = {slack:.1f}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    wall, cpu = run_flow(folder, "placed")
+    wall, cpu = run_flow(folder, "floorplan")
     check_time_unit(folder / FLOORPLAN_METRICS)
-    cts_slack = number(read_metrics(folder / CTS_METRICS), CTS_SLACK, folder / CTS_METRICS)
-    if cts_slack < EARLY_MISS:
-        print(f"# worst setup slack after CTS {cts_slack:.1f} ps, so the block is not routed and the hold "
-              f"and routing figures are not printed; flow CPU time {cpu:.0f} s")
-        print(f"setup_slack_ps = {cts_slack:.1f}")
+    floorplan_slack = step_slack(folder / FLOORPLAN_METRICS, FLOORPLAN_SLACK)
+    if floorplan_slack < FLOORPLAN_MISS:
+        stop_early("the floorplan", floorplan_slack, cpu)
         return
+
+    more_wall, more_cpu = run_flow(folder, "placed")
+    wall, cpu = wall + more_wall, cpu + more_cpu
+    cts_slack = step_slack(folder / CTS_METRICS, CTS_SLACK)
+    if cts_slack < CTS_MISS:
+        stop_early("CTS", cts_slack, cpu)
+        return
+
     more_wall, more_cpu = run_flow(folder, "routed")
     wall, cpu = wall + more_wall, cpu + more_cpu
     figures = read_figures(folder / FINAL_METRICS, folder / ROUTE_METRICS, folder / FLOORPLAN_METRICS)
@@ -176,7 +199,8 @@ def main():
     print("# violations: " + ", ".join(f"{key} {value}" for key, value in figures["violations"].items()))
     print("# controller power from the flow: "
           + ", ".join(f"{figures['power_w'][corner] * 1e3:.3f} mW at {corner}" for corner in CORNERS))
-    print(f"# cell area {figures['area_um2']:.1f} um2, worst setup slack after CTS {cts_slack:.1f} ps")
+    print(f"# cell area {figures['area_um2']:.1f} um2, worst setup slack after the floorplan "
+          f"{floorplan_slack:.1f} ps and after CTS {cts_slack:.1f} ps")
     print(f"# flow wall time {wall:.0f} s, CPU time {cpu:.0f} s ({cpu / 60:.1f} core-minutes)")
     print(f"setup_slack_ps = {figures['setup']:.1f}")
     print(f"hold_slack_ps = {figures['hold']:.1f}")

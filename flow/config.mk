@@ -22,6 +22,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 
+# Two sites either side of every cell leave room between neighbouring pins,
+# which cuts the pin access search to a third. The controller's paths have
+# hundreds of ps of setup slack, so neither timing nor routability needs to
+# steer global placement.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # REPAIR
 # Margins in ps. The hold margin covers the change from the router's
 # estimate to extracted parasitics.
@@ -31,7 +40,10 @@ export SETUP_SLACK_MARGIN = 0
 # ROUTING
 # Routing stops after a fixed count of passes, so a block that will not
 # route ends with its DRC count in the metrics rather than running on.
-export DETAILED_ROUTE_END_ITERATION = 20
+# The global route step has already found the pins' access points and kept
+# them in the database, so the detailed router reuses them (-no_pin_access).
+# These arguments replace the flow's own, which is why the bound is here.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 20 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(SAIGA_FLOW)/corner_metrics.tcl

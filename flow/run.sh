@@ -1,6 +1,7 @@
 #!/bin/bash
-# Usage: flow/run.sh [WORK_FOLDER] [PNG] [all|placed|routed]
-# placed runs through CTS; routed goes on from there to the final report.
+# Usage: flow/run.sh [WORK_FOLDER] [PNG] [all|floorplan|placed|routed]
+# floorplan runs synthesis and floorplan, placed goes on through CTS, and
+# routed from there to the final report.
 set -euo pipefail
 
 FLOW_DIR=$(cd "$(dirname "$0")" && pwd)
@@ -9,7 +10,8 @@ PNG=$(realpath -m "${2:-$WORK/controller_routed.png}")
 PART=${3:-all}
 case $PART in
   all) TARGETS="synth floorplan place cts route finish" ;;
-  placed) TARGETS="synth floorplan place cts" ;;
+  floorplan) TARGETS="synth floorplan" ;;
+  placed) TARGETS="place cts" ;;
   routed) TARGETS="route finish" ;;
   *) echo "run.sh: unknown part $PART" >&2; exit 2 ;;
 esac
@@ -24,7 +26,7 @@ export TMPDIR=$SCRATCH
 
 # ORFS does not see a changed config.mk or SDC, so every run starts afresh.
 mkdir -p "$WORK"
-if [ "$PART" != routed ]; then
+if [ "$PART" = all ] || [ "$PART" = floorplan ]; then
   rm -rf "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results"
 fi
 
@@ -33,7 +35,7 @@ fi
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$FLOW_DIR/config.mk" WORK_HOME="$WORK" NUM_CORES=1 \
   $TARGETS
-[ "$PART" != placed ] || exit 0
+[ "$PART" = all ] || [ "$PART" = routed ] || exit 0
 
 # DRAWING
 "$PYTHON_EXE" "$FLOW_DIR/draw.py" \

@@ -51,6 +51,16 @@ def test_overall_slack_that_disagrees_with_the_corners(value):
         flow.worst_slack(metrics, "setup")
 
 
+def test_step_slack_from_the_floorplan():
+    assert flow.step_slack(FLOORPLAN, flow.FLOORPLAN_SLACK) == pytest.approx(364.719)
+
+
+def test_step_slack_missing(tmp_path):
+    floorplan = write_metrics(tmp_path, "floorplan.json", {"run__flow__platform__time_units": "1ps"})
+    with pytest.raises(flow.BenchError, match="floorplan__timing__setup__ws"):
+        flow.step_slack(floorplan, flow.FLOORPLAN_SLACK)
+
+
 @pytest.mark.parametrize("units", [{"run__flow__platform__time_units": "1ns"}, {}])
 def test_time_unit_other_than_ps_or_missing(tmp_path, units):
     floorplan = write_metrics(tmp_path, "floorplan.json", units)
