@@ -23,13 +23,9 @@ export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 
 # Two sites either side of every cell leave room between neighbouring pins,
-# which cuts the pin access search to a third. The controller's paths have
-# hundreds of ps of setup slack, so neither timing nor routability needs to
-# steer global placement.
+# which cuts the search for pin access points to about a third.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
-export GPL_TIMING_DRIVEN      = 0
-export GPL_ROUTABILITY_DRIVEN = 0
 
 # REPAIR
 # Margins in ps. The hold margin covers the change from the router's
