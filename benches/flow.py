@@ -21,7 +21,7 @@ CTS_METRICS = LOGS / "4_1_cts.json"
 
 # EARLY STOPS
 # Timing after the floorplan has no wires and ideal clocks. In the clean runs
-# the worst setup slack fell by 20 to 30 ps from there to the routed block and
+# the worst setup slack fell by 20 to 44 ps from there to the routed block and
 # moved by less than 15 ps from CTS to it, so a block this far short at either
 # step is carried no further.
 FLOORPLAN_SLACK = "floorplan__timing__setup__ws"

@@ -130,3 +130,26 @@ What is left toward 130, largest first:
 - The flow, whose fault already stops after CTS.
 
 We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694c96, `signoff sim signoff/saiga.toml loop --corner tt`, alone on the machine). The settling deck still stalled after 16 s and was repeated at 0.7 of the step, which is the 14 ps sine, so it gains nothing there. The transistor run went through at the coarser pace in 18066 time points against 19573 in the clean-clone run, 8% fewer, and took 508 s of CPU. Its phase errors moved by 0.1 to 0.7 ps (cycles_model_err_pct 2.78 against 2.56%), and power, count and settle_err_ps did not move. The cut is worth about 50 s a corner, and it has not been run at the other corners, so the bench keeps the 14 ps sine.
+
+## The flow bench's pin access and early stop
+
+The flow bench took 16.5 core-minutes in the clean-clone run of c694c96 and the rerun of its planted fault 2.9 more. The pin access search ran twice, once in the global route step and again in the detailed router, and the faulted rerun placed the block and built its clock trees before its setup slack was read. The detailed router now reuses the global route step's access points, cells are padded by two sites on each side, which makes the search about three times shorter, and the bench reads the setup slack after the floorplan and stops there when it is more than 200 ps short (design note "Controller flow", sections CPU time and Early stop).
+
+CPU seconds by step, from the flow's logs (`signoff sim signoff/saiga.toml flow --corner tt` for S0, S1 and R). S0 is 8072159, whose flow is that of c694c96, run side by side with S1 on a loaded machine. S1 is the first form of the change, with the placer's timing and routability modes off as well, which were turned on again for R. R ran after them, first beside run F and run F0 and then nearly alone.
+
+| Step | c694c96 clean clone | S0 | S1 | R |
+|---|---|---|---|---|
+| yosys | 3 + 16 | 3 + 17 | 3 + 18 | 3 + 17 |
+| synth | 9 | 11 | 10 | 9 |
+| floorplan | 14 + 10 + 8 + 9 | 15 + 10 + 10 + 10 | 16 + 11 + 10 + 11 | 12 + 9 + 7 + 9 |
+| place | 9 + 6 + 22 + 18 + 16 | 12 + 10 + 27 + 16 + 16 | 12 + 10 + 17 + 20 + 15 | 10 + 9 + 28 + 20 + 17 |
+| CTS | 28 | 37 | 38 | 39 |
+| global route (pin access) | 102 (80) | 140 (114) | 69 (42) | 52 (29) |
+| detailed route (pin access) | 648 (84) | 839 (100) | 690 (none) | 732 (none) |
+| fill | 6 + 7 | 10 + 10 | 9 + 9 | 6 + 9 |
+| merge | 5 | 6 | 5 | 5 |
+| report | 21 | 31 | 35 | 24 |
+| bench | 992 | 1273 | 1051 | 1057 |
+| faulted rerun | 174 (CTS stop) | 218 (CTS stop, run F0) | | 82 (floorplan stop, run F) |
+
+The detailed router's four passes left 616, 62, 29 and 0 violations in the clean-clone run and in S0, and 448, 70, 34 and 0 in S1, and 449, 46, 31 and 0 in R. Beside each other, S1 took 17% less CPU than S0, and the faulted rerun took 82 s against 218 s. The same steps took up to 40% more CPU from one run to the next on this machine as its load changed (the router's first pass, with the same 449 violations, took 215 s in run P2 and 297 s in run R), so only runs made side by side are compared here.

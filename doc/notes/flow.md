@@ -18,8 +18,9 @@ The controller (saiga_ctl) is taken from its RTL to a routed, filled block with 
 | Watchdog crossings | 1600 ps max delay, no hold check: ref_clk into toggle_pipe[0], div_clk into reset_pipe, loss_of_lock, reference_lost and reg_rdata | bounds the reference watchdog's paths |
 | Floorplan | core utilisation 40%, aspect ratio 1, margin 1 µm | |
 | Placement density | 0.60 | |
+| Cell padding | 2 sites on each side, in global and detailed placement | room between neighbouring cells' pins, so the search for pin access points takes about a third of the time |
 | Repair margins | hold 20 ps, setup 0 | the hold margin covers the step from the router's estimate to extracted parasitics |
-| Detailed routing | at most 20 iterations | bounds the router by a count, so an unroutable block ends with a DRC count |
+| Detailed routing | at most 20 iterations, with the access points that the global route step found (-no_pin_access) | bounds the router by a count, so an unroutable block ends with a DRC count, and the access points are searched for once |
 | Threads | NUM_CORES = 1 | |
 
 The flow's work is bounded by counts where the stock scripts allow it. The detailed router stops after 20 iterations and the antenna repair after the flow's default of 5 rounds. The stock scripts give repair_timing no pass limit (MAX_REPAIR_TIMING_ITER is documented but not passed on in this version), so the repair ends by its own rule. The bench's time-out of 2400 s only guards against a hung tool and fails the bench.
@@ -59,17 +60,60 @@ The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset 
 
 Run W is `signoff sim signoff/saiga.toml flow` on the controller with the reference watchdog, beside other work. It gave setup_slack_ps = 257.2 (slow, 342.5 at fast), hold_slack_ps = 17.2 (fast, 63.3 at slow) and violations = 0, with 301.5 µm² of cells and 1269 s of flow CPU time. The worst setup path is still the 400 ps bound from rst_n to the reset pins of div_count. It lost 87 ps against run A because rst_n now also clears the watchdog's div_clk flops and a second reset synchroniser, so it drives a larger tree. The worst register path has 948.6 ps of slack on div_clk (div_count[9]), and after CTS the worst setup slack was 244.3 ps.
 
+Runs S0, S1 and R are `signoff sim signoff/saiga.toml flow --corner tt`. S0 is at 8072159, whose flow is that of run W and of the clean-clone run of c694c96, and gave run W's figures to the last digit. S1 is at 7aa82ef (padding and reused access points, with the placer's timing and routability modes off), and R at 73d92c8 with the settings above. S0 and S1 ran side by side.
+
+| Figure | S0 | S1 | R |
+|---|---|---|---|
+| setup_slack_ps (slow) | 257.2 | 233.2 | 253.1 |
+| Setup slack at fast | 342.5 ps | 323.3 ps | 338.4 ps |
+| hold_slack_ps (fast) | 17.2 | 18.1 | 18.0 |
+| Hold slack at slow | 63.3 ps | 64.0 ps | 62.3 ps |
+| violations | 0 | 0 | 0 |
+| Worst setup slack after the floorplan and after CTS | 277.3 and 244.3 ps | 277.3 and 229.1 ps | 277.3 and 245.9 ps |
+| Standard cells | 2764, 301.5 µm² | 2888, 314.2 µm² | 2783, 305.0 µm² |
+| Timing repair buffers | 269 | 306 | 289 |
+| Core and die | 649.6 and 764.9 µm² | the same | the same |
+| Wire length | 6006 µm | 7595 µm | 7359 µm |
+| Total power, slow and fast | 0.494 and 0.797 mW | 0.518 and 0.832 mW | 0.510 and 0.817 mW |
+| Bench CPU time | 1273 s | 1051 s | 1057 s |
+
+The padding spreads the cells over the same core, so the block's area is unchanged, while the wire grows by a fifth and the hold repair adds 20 buffers. The controller's power from the flow rises by 3% at slow and 2.5% at fast for that reason.
+
 The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing took 165 s, of which 136 s were pin access, and detailed routing took 783 s, which repeats the pin access for about 120 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
+
+## CPU time
+
+The detailed router takes most of the flow's CPU time, and its pin access search ran twice. In the clean-clone run of c694c96 (16.5 core-minutes) the global route step spent 80 of its 102 s finding the pins' access points, and the detailed router searched again for 84 s before its four passes (181, 233, 117 and 18 s, leaving 616, 62, 29 and 0 violations).
+
+The search is cut in two ways. The detailed router now reuses the access points that the global route step keeps in the database (-no_pin_access). That step's repair still inserts a hold buffer and moves a few cells after its search, and OpenROAD updates the access points of the cells that it changes. Run Q, the router alone with the reused points on run P1's global route database, gave the same first pass as run P1 with its own search (438 violations, 6910 µm of wire), no router run reported a pin without an access point, and every routed block had 0 DRC errors. Cells are also padded by two sites on each side, which leaves room between the pins of neighbouring cells, and the search then took 24 to 42 s instead of 80 to 114 s in the same conditions.
+
+The router's passes were not shortened by anything we tried. Run Q, with -verbose 2, spent 96 s of its first pass setting up its 48 regions and 103 s routing them, and the setup of a region grows with the cells and pins in it, not with the violations. The first three passes reroute every net in every region that holds a violation, and every placement tried left 340 to 620 violations spread over the whole block after the first pass, so all three ran each time.
+
+The trials were made with `make` of the stock flow on variants of config.mk in scratch folders, two at a time beside other work:
+
+| Run | Change | Pin access (s) | Violations after each pass | Outcome |
+|---|---|---|---|---|
+| P1 | padding of 1 site | 43 and 29 | 438, 43, 42, 0 | 927 s of flow CPU, detailed routing step 628 s |
+| L5 | top routing layer M5 instead of M7 | 108 and 107 | 485 after the first pass | stopped, the search grew |
+| P2 | padding of 2 sites and -no_pin_access | 24 and none | 449, 46, 31, 0 | 802 s of flow CPU, detailed routing step 565 s |
+| Y | P2 with the area script of ABC and neither timing- nor routability-driven placement | 25 and none | 338, 47, 6, 2, 2 | stopped in the fifth pass. Synthesis gave 2111 cells (257.7 µm²) against 2093 (263.3 µm²) |
+| G | P2 with neither timing- nor routability-driven placement, and the Liberty files unpacked | 39 and none | 448 after the first pass | stopped. Run S1 tried the placement on its own |
+
+Run S1 showed that placement without the timing and routability modes saves about 10 s in global placement but costs 24 ps of setup slack, 13 µm² of cells (more hold buffers) and 5% of power, so both modes stay on. Every OpenROAD step reads the Liberty files of both corners again, about 8 s a step on this machine. Read in one session with alternating runs, the kit's compressed files took 8.20 s and unpacked copies 8.10 s, so the files are read as the kit ships them.
 
 ## Early stop
 
-The bench runs the flow in two parts. The first goes through CTS, and the bench reads the worst setup slack from the CTS step's metrics. Where it is more than 50 ps short, the block is not routed, and the bench prints that slack as setup_slack_ps and no hold or routing figure. In run A the worst setup slack moved by 3 ps between CTS (341.3 ps) and the routed block (344.1 ps), so a block that far short after CTS will not meet its row once routed. The second part routes and finishes the block from the CTS database.
+The bench runs the flow in three parts and reads the worst setup slack after the first two. The first part runs synthesis and the floorplan. Where the floorplan's worst setup slack is more than 200 ps short, the block is not placed. The second part places the block and builds its clock trees, and where the worst setup slack after CTS is more than 50 ps short, the block is not routed. At either stop the bench prints that slack as setup_slack_ps and no hold or routing figure. The third part routes and finishes the block from the CTS database.
+
+The floorplan is timed without wires and with ideal clocks, after the floorplan's own setup repair, which found no violation in these runs. In runs W, S0, S1 and R the worst setup slack fell by 20 to 44 ps from the floorplan (277.3 ps) to the routed block, and it moved by less than 15 ps from CTS to the routed block in every run (3 ps in run A). A block 200 ps short before placement would need the later steps to gain more than four times the largest change seen, and a block 50 ps short after CTS more than three times. With the planted fault the three steps agree to within 17 ps: -620.9 ps after the floorplan (run F), -637.7 ps after CTS (run E) and -629.8 ps routed (run B).
 
 ## Faults
 
 The planted fault div_clk_period_in_ns writes div_clk's period as 1.6 in the ps SDC. In run B (the fault's patch on a scratch copy of ef88ac7, `python3 benches/flow.py`) the bench printed setup_slack_ps = -629.8 (slow -629.8 ps, fast -299.2 ps), hold_slack_ps = 18.6 and violations = 0, so setup_slack misses. Run B took 1282 s of CPU and 1286 s of wall time.
 
 With the early stop (run E, the fault's patch on a scratch copy of the bench with the two-part flow, `python3 benches/flow.py`), the worst setup slack after CTS was -637.7 ps, the block was not routed, and the bench printed setup_slack_ps = -637.7 after 222 s of flow CPU time (212 s of user time in all), a sixth of run B.
+
+With the floorplan stop (run F, the fault's patch on a scratch copy of 73d92c8, `signoff sim signoff/saiga.toml flow --corner tt`), the worst setup slack after the floorplan was -620.9 ps (slow corner), the block was not placed, and the bench printed setup_slack_ps = -620.9 after 82.4 s of CPU time. Run F0, the same patch on a scratch copy of 8072159 with the CTS stop, run just after it beside run R, printed -625.5 ps after 218.2 s.
 
 In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as in run B, setup_slack_ps moved to -2122.0 (fast -1630.7 ps), and hold_slack_ps to -98.0, as the repair could not meet either. violations stayed 0. Run C took 1596 s of CPU and 1601 s of wall time, the longest of these runs, which is why the bench's guard is 2400 s. Its clock tree and global routing steps, both of which repair timing, took 145 s and 287 s against run A's 37 s and 165 s, and its detailed routing 914 s.
 
@@ -83,6 +127,7 @@ In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as 
 ## What was run
 
 - Run 0, run A, run B, run C and run D, each a whole flow on one core, and run E, the fault through CTS.
+- Runs S0, S1 and R, each `signoff sim signoff/saiga.toml flow --corner tt`, run F0, the fault through CTS, and run F, the fault through the floorplan. The trials of the padding, the routing layers, the synthesis script, the placer's modes and the Liberty files listed under CPU time, and run Q, the detailed router alone on run P1's global route database.
 - One timing session at the slow corner on run A's final database.
 - The unit tests of the bench's parsing (tests/test_flow.py), which run without the flow.
 
