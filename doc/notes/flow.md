@@ -85,9 +85,9 @@ The power is the flow's estimate with its default switching activity, since no w
 
 The detailed router takes most of the flow's CPU time, and its pin access search ran twice. In the clean-clone run of c694c96 (16.5 core-minutes) the global route step spent 80 of its 102 s finding the pins' access points, and the detailed router searched again for 84 s before its four passes (181, 233, 117 and 18 s, leaving 616, 62, 29 and 0 violations).
 
-The search is cut in two ways. The detailed router now reuses the access points that the global route step keeps in the database (-no_pin_access). That step's repair still inserts a hold buffer and moves a few cells after its search, and OpenROAD updates the access points of the cells that it changes. Run Q, the router alone with the reused points on run P1's global route database, gave the same first pass as run P1 with its own search (438 violations, 6910 µm of wire), no router run reported a pin without an access point, and every routed block had 0 DRC errors. Cells are also padded by two sites on each side, which leaves room between the pins of neighbouring cells, and the search then took 24 to 42 s instead of 80 to 114 s in the same conditions.
+The search is cut in two ways. The detailed router now reuses the access points that the global route step keeps in the database (-no_pin_access). That step's repair still inserts a hold buffer and moves a few cells after its search, and OpenROAD updates the access points of the cells that it changes. Run Q, the router alone with the reused points on run P1's global route database, gave the same first pass as run P1 with its own search (438 violations, 6910 µm of wire), no router run reported a pin without an access point, and every routed block had 0 DRC errors. Cells are also padded by two sites on each side, which leaves room between the pins of neighbouring cells. The global route step's search then took 24 to 42 s against 80 to 114 s without padding (42 against 114 s side by side in runs S1 and S0).
 
-The router's passes were not shortened by anything we tried. Run Q, with -verbose 2, spent 96 s of its first pass setting up its 48 regions and 103 s routing them, and the setup of a region grows with the cells and pins in it, not with the violations. The first three passes reroute every net in every region that holds a violation, and every placement tried left 340 to 620 violations spread over the whole block after the first pass, so all three ran each time.
+The router's passes were not shortened by anything we tried. Run Q, with -verbose 2, spent 96 s of its first pass setting up its 48 regions and 103 s routing them. A region at the die's edge took 0.4 to 0.8 s to set up and one in the middle up to 4.8 s, so the setup follows the cells and pins in a region. The later passes go over every region that holds a violation, and every placement tried left 340 to 620 violations spread over the whole block after the first pass, so the second pass took as long as the first each time.
 
 The trials were made with `make` of the stock flow on variants of config.mk in scratch folders, two at a time beside other work:
 
@@ -99,7 +99,7 @@ The trials were made with `make` of the stock flow on variants of config.mk in s
 | Y | P2 with the area script of ABC and neither timing- nor routability-driven placement | 25 and none | 338, 47, 6, 2, 2 | stopped in the fifth pass. Synthesis gave 2111 cells (257.7 µm²) against 2093 (263.3 µm²) |
 | G | P2 with neither timing- nor routability-driven placement, and the Liberty files unpacked | 39 and none | 448 after the first pass | stopped. Run S1 tried the placement on its own |
 
-Run S1 showed that placement without the timing and routability modes saves about 10 s in global placement but costs 24 ps of setup slack, 13 µm² of cells (more hold buffers) and 5% of power, so both modes stay on. Every OpenROAD step reads the Liberty files of both corners again, about 8 s a step on this machine. Read in one session with alternating runs, the kit's compressed files took 8.20 s and unpacked copies 8.10 s, so the files are read as the kit ships them.
+Run S1 showed that placement without the timing and routability modes saves about 10 s in global placement (17 against 27 s beside run S0). Against run R it costs 20 ps of setup slack, 9 µm² of cells (17 more repair buffers) and 1.6% of power, so both modes stay on. Every OpenROAD step reads the Liberty files of both corners again, about 8 s a step on this machine. Read in one session with alternating runs, the kit's compressed files took 8.20 s and unpacked copies 8.10 s, so the files are read as the kit ships them.
 
 ## Early stop
 
@@ -113,7 +113,7 @@ The planted fault div_clk_period_in_ns writes div_clk's period as 1.6 in the ps 
 
 With the early stop (run E, the fault's patch on a scratch copy of the bench with the two-part flow, `python3 benches/flow.py`), the worst setup slack after CTS was -637.7 ps, the block was not routed, and the bench printed setup_slack_ps = -637.7 after 222 s of flow CPU time (212 s of user time in all), a sixth of run B.
 
-With the floorplan stop (run F, the fault's patch on a scratch copy of 73d92c8, `signoff sim signoff/saiga.toml flow --corner tt`), the worst setup slack after the floorplan was -620.9 ps (slow corner), the block was not placed, and the bench printed setup_slack_ps = -620.9 after 82.4 s of CPU time. Run F0, the same patch on a scratch copy of 8072159 with the CTS stop, run just after it beside run R, printed -625.5 ps after 218.2 s.
+With the floorplan stop (run F, the fault's patch on a scratch copy of 73d92c8, `signoff sim signoff/saiga.toml flow --corner tt`), the worst setup slack after the floorplan was -620.9 ps, the block was not placed, and the bench printed setup_slack_ps = -620.9 after 82.4 s of CPU time. Run F0, the same patch on a scratch copy of 8072159 with the CTS stop, run just after it beside run R, printed -625.5 ps after 218.2 s.
 
 In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as in run B, setup_slack_ps moved to -2122.0 (fast -1630.7 ps), and hold_slack_ps to -98.0, as the repair could not meet either. violations stayed 0. Run C took 1596 s of CPU and 1601 s of wall time, the longest of these runs, which is why the bench's guard is 2400 s. Its clock tree and global routing steps, both of which repair timing, took 145 s and 287 s against run A's 37 s and 165 s, and its detailed routing 914 s.
 
