@@ -135,21 +135,24 @@ We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694
 
 The flow bench took 16.5 core-minutes in the clean-clone run of c694c96 and the rerun of its planted fault 2.9 more. The pin access search ran twice, once in the global route step and again in the detailed router, and the faulted rerun placed the block and built its clock trees before its setup slack was read. The detailed router now reuses the global route step's access points, cells are padded by two sites on each side, which makes the search about three times shorter, and the bench reads the setup slack after the floorplan and stops there when it is more than 200 ps short (design note "Controller flow", sections CPU time and Early stop).
 
-CPU seconds by step, from the flow's logs (`signoff sim signoff/saiga.toml flow --corner tt` for S0, S1 and R). S0 is 8072159, whose flow is that of c694c96, run side by side with S1 on a loaded machine. S1 is the first form of the change, with the placer's timing and routability modes off as well, which were turned on again for R. R ran after them, first beside run F and run F0 and then nearly alone.
+CPU seconds by step, from the flow's logs (`signoff sim signoff/saiga.toml flow --corner tt` for S0, S1, S2 and R2). S0 and S2 are 8072159, whose flow is that of c694c96. S0 ran side by side with S1, the first form of the change, which also turned off the placer's timing and routability modes (turned on again since). S2 ran side by side with R2, the change as it stands (73d92c8). Both pairs shared the machine with other work.
 
-| Step | c694c96 clean clone | S0 | S1 | R |
-|---|---|---|---|---|
-| yosys | 3 + 16 | 3 + 17 | 3 + 18 | 3 + 17 |
-| synth | 9 | 11 | 10 | 9 |
-| floorplan | 14 + 10 + 8 + 9 | 15 + 10 + 10 + 10 | 16 + 11 + 10 + 11 | 12 + 9 + 7 + 9 |
-| place | 9 + 6 + 22 + 18 + 16 | 12 + 10 + 27 + 16 + 16 | 12 + 10 + 17 + 20 + 15 | 10 + 9 + 28 + 20 + 17 |
-| CTS | 28 | 37 | 38 | 39 |
-| global route (pin access) | 102 (80) | 140 (114) | 69 (42) | 52 (29) |
-| detailed route (pin access) | 648 (84) | 839 (100) | 690 (none) | 732 (none) |
-| fill | 6 + 7 | 10 + 10 | 9 + 9 | 6 + 9 |
-| merge | 5 | 6 | 5 | 5 |
-| report | 21 | 31 | 35 | 24 |
-| bench | 992 | 1273 | 1051 | 1057 |
-| faulted rerun | 174 (CTS stop) | 218 (CTS stop, run F0) | | 82 (floorplan stop, run F) |
+| Step | c694c96 clean clone | S0 | S1 | S2 | R2 |
+|---|---|---|---|---|---|
+| yosys | 3 + 16 | 3 + 17 | 3 + 18 | 2 + 12 | 3 + 12 |
+| synth | 9 | 11 | 10 | 6 | 8 |
+| floorplan | 14 + 10 + 8 + 9 | 15 + 10 + 10 + 10 | 16 + 11 + 10 + 11 | 11 + 5 + 6 + 7 | 9 + 6 + 7 + 7 |
+| place | 9 + 6 + 22 + 18 + 16 | 12 + 10 + 27 + 16 + 16 | 12 + 10 + 17 + 20 + 15 | 10 + 9 + 25 + 22 + 16 | 10 + 9 + 21 + 18 + 14 |
+| CTS | 28 | 37 | 38 | 38 | 39 |
+| global route (pin access) | 102 (80) | 140 (114) | 69 (42) | 119 (96) | 51 (28) |
+| detailed route (pin access) | 648 (84) | 839 (100) | 690 (none) | 705 (90) | 588 (none) |
+| fill | 6 + 7 | 10 + 10 | 9 + 9 | 6 + 5 | 10 + 6 |
+| merge | 5 | 6 | 5 | 4 | 4 |
+| report | 21 | 31 | 35 | 20 | 25 |
+| bench | 992 | 1273 | 1051 | 1060 | 885 |
 
-The detailed router's four passes left 616, 62, 29 and 0 violations in the clean-clone run and in S0, and 448, 70, 34 and 0 in S1, and 449, 46, 31 and 0 in R. Beside each other, S1 took 17% less CPU than S0, and the faulted rerun took 82 s against 218 s. The same steps took up to 40% more CPU from one run to the next on this machine as its load changed (the router's first pass, with the same 449 violations, took 215 s in run P2 and 297 s in run R), so only runs made side by side are compared here.
+The detailed router's four passes left 616, 62, 29 and 0 violations in the clean-clone run, S0 and S2, and 449, 46, 31 and 0 in R2 (448, 70, 34 and 0 in S1). Side by side, S1 took 17.4% less CPU than S0 and R2 16.5% less than S2, about 175 s, of which the pin access searches are 160 s. The same steps took up to 40% more CPU from one run to the next as the machine's load changed (the router's first pass, with the same 449 violations, took 212 s in R2 and 297 s in run R), so only runs made side by side are compared.
+
+The faulted rerun now stops after the floorplan (setup_slack_ps = -620.9, run F on a scratch copy of 73d92c8) after 82.4 s of CPU, against 218.2 s with the CTS stop (-625.5 ps, run F0 on a scratch copy of 8072159, run just after it). In the clean-clone run of c694c96 it took 174 s.
+
+Scaled by the side-by-side ratios, the flow bench and its fault would have taken about 13.8 and 1.1 core-minutes in the clean-clone run of c694c96 instead of 16.5 and 2.9, about 4.5 core-minutes less. The block, its figures and its power are in the design note "Controller flow" (run R, the same as R2 to the last digit): setup_slack_ps 253.1 against 257.2, hold_slack_ps 18.0 against 17.2, no violation, the same core and die, 305.0 against 301.5 µm² of cells and 0.510 and 0.817 mW against 0.494 and 0.797 mW at slow and fast. The rest of the router's time, about 570 s in R2, is in its passes, which no placement tried made shorter.

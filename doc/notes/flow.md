@@ -60,7 +60,7 @@ The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset 
 
 Run W is `signoff sim signoff/saiga.toml flow` on the controller with the reference watchdog, beside other work. It gave setup_slack_ps = 257.2 (slow, 342.5 at fast), hold_slack_ps = 17.2 (fast, 63.3 at slow) and violations = 0, with 301.5 µm² of cells and 1269 s of flow CPU time. The worst setup path is still the 400 ps bound from rst_n to the reset pins of div_count. It lost 87 ps against run A because rst_n now also clears the watchdog's div_clk flops and a second reset synchroniser, so it drives a larger tree. The worst register path has 948.6 ps of slack on div_clk (div_count[9]), and after CTS the worst setup slack was 244.3 ps.
 
-Runs S0, S1 and R are `signoff sim signoff/saiga.toml flow --corner tt`. S0 is at 8072159, whose flow is that of run W and of the clean-clone run of c694c96, and gave run W's figures to the last digit. S1 is at 7aa82ef (padding and reused access points, with the placer's timing and routability modes off), and R at 73d92c8 with the settings above. S0 and S1 ran side by side.
+Runs S0, S1 and R are `signoff sim signoff/saiga.toml flow --corner tt`. S0 is at 8072159, whose flow is that of run W and of the clean-clone run of c694c96, and gave run W's figures to the last digit. S1 is at 7aa82ef (padding and reused access points, with the placer's timing and routability modes off), and R at 73d92c8 with the settings above. S0 and S1 ran side by side. S2 and R2 repeated S0 and R side by side and gave the same figures to the last digit, with 1060 and 885 s of bench CPU time (16.5% less), while run R's own 1057 s came from a more heavily loaded machine.
 
 | Figure | S0 | S1 | R |
 |---|---|---|---|
@@ -127,7 +127,7 @@ In run C, a scratch copy of ef88ac7 with ref_clk at 100 ps and the bench run as 
 ## What was run
 
 - Run 0, run A, run B, run C and run D, each a whole flow on one core, and run E, the fault through CTS.
-- Runs S0, S1 and R, each `signoff sim signoff/saiga.toml flow --corner tt`, run F0, the fault through CTS, and run F, the fault through the floorplan. The trials of the padding, the routing layers, the synthesis script, the placer's modes and the Liberty files listed under CPU time, and run Q, the detailed router alone on run P1's global route database.
+- Runs S0, S1, R, S2 and R2, each `signoff sim signoff/saiga.toml flow --corner tt`, run F0, the fault through CTS, and run F, the fault through the floorplan. The trials of the padding, the routing layers, the synthesis script, the placer's modes and the Liberty files listed under CPU time, and run Q, the detailed router alone on run P1's global route database.
 - One timing session at the slow corner on run A's final database.
 - The unit tests of the bench's parsing (tests/test_flow.py), which run without the flow.
 
