@@ -60,7 +60,7 @@ The worst setup slack of run A lies on the 400 ps bound from rst_n to the reset 
 
 Run W is `signoff sim signoff/saiga.toml flow` on the controller with the reference watchdog, beside other work. It gave setup_slack_ps = 257.2 (slow, 342.5 at fast), hold_slack_ps = 17.2 (fast, 63.3 at slow) and violations = 0, with 301.5 µm² of cells and 1269 s of flow CPU time. The worst setup path is still the 400 ps bound from rst_n to the reset pins of div_count. It lost 87 ps against run A because rst_n now also clears the watchdog's div_clk flops and a second reset synchroniser, so it drives a larger tree. The worst register path has 948.6 ps of slack on div_clk (div_count[9]), and after CTS the worst setup slack was 244.3 ps.
 
-Runs S0, S1 and R are `signoff sim signoff/saiga.toml flow --corner tt`. S0 is at 8072159, whose flow is that of run W and of the clean-clone run of c694c96, and gave run W's figures to the last digit. S1 is at 7aa82ef (padding and reused access points, with the placer's timing and routability modes off), and R at 73d92c8 with the settings above. S0 and S1 ran side by side. S2 and R2 repeated S0 and R side by side and gave the same figures to the last digit, with 1060 and 885 s of bench CPU time (16.5% less), while run R's own 1057 s came from a more heavily loaded machine.
+Runs S0, S1 and R are `signoff sim signoff/saiga.toml flow --corner tt`. S0 is at 8072159, whose flow is that of run W and of the clean-clone run of c694c96, and gave run W's figures to the last digit. S1 is at 7aa82ef (padding and reused access points, with the placer's timing and routability modes off), and R at 73d92c8 with the settings above. S0 and S1 ran side by side. S2 and R2 repeated S0 and R side by side and gave the same figures to the last digit, with 1060 and 885 s of bench CPU time (16.5% less), while run R's own 1057 s came at a time when the router's first pass took 40% longer for the same work.
 
 | Figure | S0 | S1 | R |
 |---|---|---|---|
