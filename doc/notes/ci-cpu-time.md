@@ -186,3 +186,29 @@ We also ran the ripple once, with the open band switches' nodes started at their
 At tt dj_pp_ps fell from 1.826 to 1.512 ps with it, and the settled figure is higher at ff. In the product the nodes settle within a few hundred nanoseconds at tt and within a few microseconds at ff, while the ripple's jitter is a figure of the loop that has held lock for longer than that, so the settled start is the state that the row describes. The bench therefore runs the ripple once from the settled start. The plain start's drift of the open switches' nodes was what the second sign took out, and it is gone at its cause.
 
 What is left in the model bench is the band table (13926 to 21463 time points a corner), the offset runs (10535 to 19936), the ripple run (7320 to 14618) and the ISF (9839 to 14803), each of which a cut would move, and the cold 1.5 ps step at ff, which we did not try again.
+
+## The flow bench's pin access and early stop
+
+The flow bench took 16.5 core-minutes in the clean-clone run of c694c96 and the rerun of its planted fault 2.9 more. The pin access search ran twice, once in the global route step and again in the detailed router, and the faulted rerun placed the block and built its clock trees before its setup slack was read. The detailed router now reuses the global route step's access points, cells are padded by two sites on each side, which makes the search about three times shorter, and the bench reads the setup slack after the floorplan and stops there when it is more than 200 ps short (design note "Controller flow", sections CPU time and Early stop).
+
+CPU seconds by step, from the flow's logs (`signoff sim signoff/saiga.toml flow --corner tt` for S0, S1, S2 and R2). S0 and S2 are 8072159, whose flow is that of c694c96. S0 ran side by side with S1, the first form of the change, which also turned off the placer's timing and routability modes (turned on again since). S2 ran side by side with R2, the change as it stands (73d92c8). Both pairs shared the machine with other work.
+
+| Step | c694c96 clean clone | S0 | S1 | S2 | R2 |
+|---|---|---|---|---|---|
+| yosys | 3 + 16 | 3 + 17 | 3 + 18 | 2 + 12 | 3 + 12 |
+| synth | 9 | 11 | 10 | 6 | 8 |
+| floorplan | 14 + 10 + 8 + 9 | 15 + 10 + 10 + 10 | 16 + 11 + 10 + 11 | 11 + 5 + 6 + 7 | 9 + 6 + 7 + 7 |
+| place | 9 + 6 + 22 + 18 + 16 | 12 + 10 + 27 + 16 + 16 | 12 + 10 + 17 + 20 + 15 | 10 + 9 + 25 + 22 + 16 | 10 + 9 + 21 + 18 + 14 |
+| CTS | 28 | 37 | 38 | 38 | 39 |
+| global route (pin access) | 102 (80) | 140 (114) | 69 (42) | 119 (96) | 51 (28) |
+| detailed route (pin access) | 648 (84) | 839 (100) | 690 (none) | 705 (90) | 588 (none) |
+| fill | 6 + 7 | 10 + 10 | 9 + 9 | 6 + 5 | 10 + 6 |
+| merge | 5 | 6 | 5 | 4 | 4 |
+| report | 21 | 31 | 35 | 20 | 25 |
+| bench | 992 | 1273 | 1051 | 1060 | 885 |
+
+The detailed router's four passes left 616, 62, 29 and 0 violations in the clean-clone run, S0 and S2, and 449, 46, 31 and 0 in R2 (448, 70, 34 and 0 in S1). Side by side, S1 took 17.4% less CPU than S0 and R2 16.5% less than S2, about 175 s, of which the pin access searches are 160 s. The same steps took up to 40% more CPU from one run to the next as the machine's load changed (the router's first pass, with the same 449 violations, took 212 s in R2 and 297 s in run R), so only runs made side by side are compared.
+
+The faulted rerun now stops after the floorplan (setup_slack_ps = -620.9, run F on a scratch copy of 73d92c8) after 82.4 s of CPU, against 218.2 s with the CTS stop (-625.5 ps, run F0 on a scratch copy of 8072159, run just after it). In the clean-clone run of c694c96 it took 174 s.
+
+Scaled by the side-by-side ratios, the flow bench and its fault would have taken about 13.8 and 1.1 core-minutes in the clean-clone run of c694c96 instead of 16.5 and 2.9, about 4.5 core-minutes less. The block, its figures and its power are in the design note "Controller flow" (run R, the same as R2 to the last digit): setup_slack_ps 253.1 against 257.2, hold_slack_ps 18.0 against 17.2, no violation, the same core and die, 305.0 against 301.5 µm² of cells and 0.510 and 0.817 mW against 0.494 and 0.797 mW at slow and fast. The rest of the router's time, about 570 s in R2, is in its passes, which no placement tried made shorter.
