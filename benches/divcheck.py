@@ -30,6 +30,7 @@ STEPS_PER_CYCLE = 50
 MAX_STEP = 5e-12
 RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
+HELD_OHMS = 2e3  # a ctl_buf's output resistance at tt
 
 
 class DeadOutput(wave.WaveError):
@@ -123,11 +124,15 @@ def top_frequency(corner_name):
 
 
 def control(net, level):
-    """One program bit, a DC source through 1 kOhm and a ctl_buf."""
+    """One program bit, a DC source behind a ctl_buf's output resistance.
+
+    The bits never switch, and a ctl_buf for each would be a tenth of the
+    deck's transistors (as in the loop bench's held bits).
+    """
     source = "{vdd}" if level else "0"
     return (f"V{net} {net}_drv 0 {source}\n"
-            f"R{net} {net}_drv {net}_in 1k\n"
-            f"X{net} {net}_in {net} vdd 0 ctl_buf\n")
+            f"R{net} {net}_drv {net} {HELD_OHMS:.0f}\n"
+            f"C{net} {net} 0 {{cwire}}\n")
 
 
 def deck(ratio, freq, step, stop, data):

@@ -334,6 +334,19 @@ SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
 EDGE = 20e-12
 COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
+# The settling run's step between the windows is set by truncation error. The
+# default charge tolerance (10 fC) is larger than any charge here and leaves
+# that control idle, so a long step landed inside the pulses that follow an
+# edge and the run needed 400 ps of fine step after each rising edge and 130 ps
+# after each falling one. At 30 aC, as in the spe bench, the windows need only
+# cover both inputs' edges, and 200 ps after the later rising edge keeps the
+# charge that the lead and lag flops' late activity leaves on the filter: with
+# 100 ps the error drifted 0.4 ps from the fully windowed run over 24 cycles at
+# ss_wire2x, with 200 ps 0.03 ps. The reference's edges are breakpoints of its
+# source, the divider's are not, and without a window on the divider's falling
+# edge the run stalled there.
+SETTLE_OPTIONS = "chgtol=3e-17"
+SETTLE_TAIL = 200e-12
 CONTROLLER_RELEASE = 2e-9  # rst_n, one reference edge after the loop starts
 CONTROLLER_DRIVES = ["icode4", "icode3", "icode2", "icode1", "icode0", "psel2", "psel1", "psel0", "pre_vc", "pre_fil",
                      "loop_en", "bias_byp"]
@@ -347,10 +360,12 @@ STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
 # Below 0 C nearly every run with the ring stalls at 3 and at 2.1 ps, so cold
 # corners start those at the last step of the ladder rather than spend two
 # attempts. The settling deck, which has no ring, stalled at ff in the first
-# cycle's window at its full step and ran through at 0.7 of it.
+# cycle's window at its full step while its step was free between the
+# windows. Under the charge tolerance it ran its 64 cycles at ff at the full
+# step, so it starts there at every corner.
 COLD_ATTEMPT = 2
-SETTLE_COLD_ATTEMPT = 1
 OP_NUDGES = (0.0, 0.0007, -0.0007)
+HELD_OHMS = 2e3  # a ctl_buf's output resistance at tt, for the bits that never switch
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
 
 
@@ -401,11 +416,29 @@ def control(net, level):
             f"X{net} {net}_in {net} vddl 0 ctl_buf\n")
 
 
-def bus(name, value):
+def bus(name, value, bit=control):
     width = BUS[name]
     if not 0 <= value < 2 ** width:
         raise spice.SimError(f"{name} = {value} does not fit {width} bits")
-    return "".join(control(f"{name}{k}", (value >> k) & 1) for k in range(width))
+    return "".join(bit(f"{name}{k}", (value >> k) & 1) for k in range(width))
+
+
+def held(net, level):
+    """One static control bit, its source behind a ctl_buf's output resistance.
+
+    A ctl_buf that never switches still costs four transistors' evaluations at
+    every Newton iteration: the 21 static bits of the whole-loop deck were a
+    tenth of its CPU time. The resistor and the wire capacitance keep the
+    driven gates' line as soft as the buffer holds it (2.0 and 1.5 kOhm high
+    and low at tt, 3.3 and 2.2 at ss, 1.4 and 1.1 at ff). Left out: the
+    buffer's leak from vddl, which no figure reads.
+    """
+    if isinstance(level, str):
+        raise spice.SimError(f"{net}: a held bit takes a level, not {level!r}; a switching bit needs control()")
+    source = "{vdd}" if level else "0"
+    return (f"V{net} {net}_drv 0 {source}\n"
+            f"R{net} {net}_drv {net} {HELD_OHMS:.0f}\n"
+            f"C{net} {net} 0 {{cwire}}\n")
 
 
 def ports(name):
@@ -476,11 +509,11 @@ def pfd_clear(prefix):
     return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
 
 
-def transient(step, stop, data, vectors, setup="", report=""):
+def transient(step, stop, data, vectors, setup="", report="", options=""):
     # Only the written vectors are kept, which saves a quarter of the run time.
     # KLU takes 6 to 25% less CPU than ngspice's default solver on the whole-loop
     # decks, with the same time points.
-    return (f".options method=trap klu\n.save {' '.join(vectors)}\n.control\n{setup}"
+    return (f".options method=trap klu{' ' + options if options else ''}\n.save {' '.join(vectors)}\n.control\n{setup}"
             f"tran {min(step, 5e-12):.3e} {stop:.6e} 0 {step:.3e}\n"
             f"{report}wrdata {data} {' '.join(vectors)}\n"
             "quit\n.endc\n.end\n")
@@ -496,7 +529,7 @@ def osc_deck(c, band, vc, psel, name, scale=1.0, stop=OSC_STOP):
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xcp up upb dn dnb vc ib {ports('icode')} vdd 0 cp
 Xvco vc {ports('b')} vsw vfix byp ck_out div vdd 0 vco
-{control('byp', 0)}Vvc vc 0 {vc:.5f}
+{held('byp', 0)}Vvc vc 0 {vc:.5f}
 
 * DIVIDER INPUT
 Ndivp divin div vddl vddl pmos_lvt l=20n nfin=4
@@ -504,8 +537,8 @@ Ndivn divin div 0 0 nmos_lvt l=20n nfin=4
 Cdivin divin 0 {{cwire}}
 
 * CONTROLS
-{bus('b', band)}{bus('icode', SEARCH_ICODE)}{bus('psel', psel)}\
-{control('up', 0)}{control('upb', 1)}{control('dn', 0)}{control('dnb', 1)}
+{bus('b', band, held)}{bus('icode', SEARCH_ICODE, held)}{bus('psel', psel, held)}\
+{held('up', 0)}{held('upb', 1)}{held('dn', 0)}{held('dnb', 1)}
 {forwarding_load()}
 {ring_kick('xvco.', '', c['vdd'])}
 {transient(RING_STEP * scale, stop, name + '.dat', ['v(ck_out)', 'v(xvco.p1)', 'v(xvco.n1)'])}"""
@@ -577,7 +610,7 @@ def bank_deck(c, band, balanced, fits, name, scale=1.0):
 * RING NODES
 {sources}{rings}
 * CONTROLS
-{bus('b', band)}
+{bus('b', band, held)}
 .ic {' '.join(holds)}
 {transient(BANK_STEP * scale, BANK_STOP, name + '.dat', vectors)}"""
 
@@ -739,22 +772,24 @@ def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
     return np.asarray(errors)
 
 
-def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12):
+def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12, grow=True):
     """Time windows around the PFD's edges in which the step must stay small.
 
     ASAP7 transients through the PFD stall at steps of 5 ps and more, while the
     time between edges can take long steps. The rising window runs from the
     earlier edge less the margin to the later edge plus the reset tail, and
-    the falling window likewise with a shorter tail. At ss_wire2x coarse steps
-    stalled 390 ps after the later edge of a 7 ps error and 65 ps after the
-    window of the first cycle's 100 ps pulse, so the rising tail is 400 ps and
-    grows by the error itself.
+    the falling window likewise with a shorter tail. With the step left free
+    outside the windows, coarse steps at ss_wire2x stalled 390 ps after the
+    later edge of a 7 ps error and 65 ps after the window of the first
+    cycle's 100 ps pulse, so there the rising tail is 400 ps and, with grow,
+    lengthens by the error itself.
     """
     windows = []
     for k, error in enumerate(errors):
         edge = start + k * PERIOD
         spread = margin + 0.25 * abs(error)
-        windows.append((edge + min(error, 0) - spread, edge + max(error, 0) + spread + tail + abs(error)))
+        windows.append((edge + min(error, 0) - spread,
+                        edge + max(error, 0) + spread + tail + (abs(error) if grow else 0.0)))
         fall = edge + 0.5 * PERIOD
         windows.append((fall + min(error, 0) - spread, fall + max(error, 0) + spread + fall_tail))
     windows.sort()
@@ -768,7 +803,7 @@ def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12):
 
 
 def step_control(windows, scale=1.0):
-    """Holds the time step near 1.8 ps inside the windows and leaves it free outside.
+    """Holds the time step near 1.8 ps inside the windows and leaves it to the deck's own control outside.
 
     A 14 ps sine, gated by a PWL window and read through a 1 ps RC, sets the
     step by truncation error, with no breakpoint restarts.
@@ -820,7 +855,8 @@ Xdivbuf div_in div vddl 0 ctl_buf
 {step_control(windows, scale)}
 .ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
 {pfd_clear('xpfd.')}
-{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT)}"""
+{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT,
+           SETTLE_OPTIONS)}"""
 
 
 def settling_run(c, folder, band, icode, pump, parts, poly, span, lock):
@@ -828,7 +864,7 @@ def settling_run(c, folder, band, icode, pump, parts, poly, span, lock):
     start = 1e-9
     predicted = predict_settling(fitted_tuning(poly, span), parts, pump["i_up"], pump["i_dn"], lock, START_LAG,
                                  SETTLE_CYCLES)
-    windows = fine_windows(predicted, start)
+    windows = fine_windows(predicted, start, tail=SETTLE_TAIL, fall_tail=0.0, grow=False)
     library, word = cosim.build(folder / "cosim", band, icode, tap(c, lock))
     controller = cosim.netlist(library, word, c["vdd"], CONTROLLER_RELEASE,
                                {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, CONTROLLER_DRIVES)
@@ -947,8 +983,8 @@ Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')
 pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 
 * CONTROLS
-{bus('b', band)}{bus('icode', icode)}{bus('ndiv', NDIV)}{bus('psel', psel)}\
-{control('loop_en', 1 if closed else 0)}{control('pre_vc', 0)}{control('pre_fil', 0)}{control('bias_byp', 0)}{control('div_rst', rst)}
+{bus('b', band, held)}{bus('icode', icode, held)}{bus('ndiv', NDIV, held)}{bus('psel', psel, held)}\
+{held('loop_en', 1 if closed else 0)}{held('pre_vc', 0)}{held('pre_fil', 0)}{held('bias_byp', 0)}{control('div_rst', rst)}
 {forwarding_load()}
 * REFERENCE
 {clock('ref', ref_edges, vdd)}
@@ -958,9 +994,15 @@ pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 
 
 def alignment_run(c, folder, icode, band, vc, kv, seeds):
-    """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay."""
+    """Open loop at the lock vc: frequency there, first divider edge, reference buffer delay.
+
+    The divider's first edge comes NDIV ring periods after its reset, 5.00 to
+    5.07 ns at the four corners, and the run ends about one and a half ring
+    periods after it. The 0.6 ns that it used to run beyond that moved the
+    measured frequency by at most 0.06 MHz, 15 uV of vc.
+    """
     probe = 2e-9
-    stop = 6e-9
+    stop = RST_RELEASE + (NDIV + 1.5) / TARGET
     vectors = ["v(ref_src)", "v(ref)", "v(div_clk)", "v(ck_out)"]
     windows = fine_windows([0.0], probe)
     run_stepped(lambda scale: analog_deck(c, icode, band, vc, tap(c, vc), [probe], stop, False, "align.dat",
@@ -1102,7 +1144,7 @@ def main():
         return (seeds, delay, f_lock, lock_closed), result
 
     if c["temp"] < 0:
-        _first_attempt.update(ring=COLD_ATTEMPT, settle=SETTLE_COLD_ATTEMPT)
+        _first_attempt.update(ring=COLD_ATTEMPT)
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:

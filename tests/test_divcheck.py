@@ -163,7 +163,13 @@ def test_program_bits(monkeypatch, tmp_path, ratio):
     for bit in range(5):
         level = "{vdd}" if (ratio >> bit) & 1 else "0"
         assert f"Vndiv{bit} ndiv{bit}_drv 0 {level}\n" in text
+        # held behind the buffer's output resistance, with no buffer of its own
+        assert f"Rndiv{bit} ndiv{bit}_drv ndiv{bit} 2000\n" in text
+        assert f"Cndiv{bit} ndiv{bit} 0 {{cwire}}\n" in text
+        assert f"Xndiv{bit} " not in text
     assert "Xdiv fin fout ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 rst " in text
+    # the reset switches, so it keeps its ctl_buf
+    assert "Xrst rst_in rst vdd 0 ctl_buf\n" in text
 
 
 def test_ratio_out_of_range_is_refused(monkeypatch, tmp_path):

@@ -210,6 +210,61 @@ def test_windows_cover_both_edges():
     assert all(high > low for low, high in windows)
 
 
+@pytest.mark.parametrize("errors", [[100e-12, 40e-12, 0.0, -20e-12], [-100e-12, 5e-12]])
+def test_settling_windows_cover_both_inputs_and_the_tail(errors):
+    windows = loop.fine_windows(errors, 1e-9, tail=loop.SETTLE_TAIL, fall_tail=0.0, grow=False)
+    inside = lambda t: any(low <= t <= high for low, high in windows)  # noqa: E731
+    for k, error in enumerate(errors):
+        ref = 1e-9 + k * loop.PERIOD
+        later = ref + max(error, 0.0)
+        # both rising inputs with the margin before the earlier, and the tail after the later
+        assert inside(ref + min(error, 0.0) - 39e-12) and inside(ref) and inside(ref + error)
+        assert inside(later + loop.SETTLE_TAIL + 39e-12)
+        assert not inside(later + loop.SETTLE_TAIL + 41e-12 + 0.25 * abs(error))
+        # both falling inputs, with no tail after them
+        fall = ref + 0.5 * loop.PERIOD
+        assert inside(fall) and inside(fall + error) and inside(fall + max(error, 0.0) + 39e-12)
+        assert not inside(fall + max(error, 0.0) + 41e-12 + 0.25 * abs(error))
+    assert not inside(1e-9 + 1e-9)
+
+
+def test_windows_grow_by_the_error_only_when_asked():
+    grown = loop.fine_windows([100e-12], 1e-9, tail=200e-12, fall_tail=0.0)
+    plain = loop.fine_windows([100e-12], 1e-9, tail=200e-12, fall_tail=0.0, grow=False)
+    assert grown[0][0] == plain[0][0]
+    assert grown[0][1] - plain[0][1] == pytest.approx(100e-12)
+
+
+def test_settling_deck_sets_the_charge_tolerance():
+    text = loop.transient(100e-12, 1e-9, "settle.dat", ["v(ref)"], options=loop.SETTLE_OPTIONS)
+    assert ".options method=trap klu chgtol=3e-17\n" in text
+    assert ".options method=trap klu\n" in loop.transient(3e-12, 1e-9, "cycles.dat", ["v(ref)"])
+
+
+# HELD BITS
+
+@pytest.mark.parametrize("level, source", [(1, "{vdd}"), (0, "0"), (True, "{vdd}")])
+def test_held_bit_is_a_source_behind_the_buffer_resistance(level, source):
+    text = loop.held("loop_en", level)
+    assert text == (f"Vloop_en loop_en_drv 0 {source}\nRloop_en loop_en_drv loop_en 2000\n"
+                    "Cloop_en loop_en 0 {cwire}\n")
+    assert "ctl_buf" not in text
+
+
+def test_held_bit_refuses_a_waveform():
+    with pytest.raises(loop.spice.SimError):
+        loop.held("div_rst", "PWL(0 0 1n 0.7)")
+
+
+def test_bus_of_held_bits():
+    text = loop.bus("b", 0b0101, loop.held)
+    for bit, source in enumerate(["{vdd}", "0", "{vdd}", "0"]):
+        assert f"Vb{bit} b{bit}_drv 0 {source}\nRb{bit} b{bit}_drv b{bit} 2000\n" in text
+    assert "ctl_buf" not in text
+    # the other benches' buses keep their buffers
+    assert text.count("\n") == 12 and loop.bus("b", 0b0101).count("ctl_buf") == 4
+
+
 # BAND CHOICE AND TUNING FIT
 
 def _synthetic_oscillator(monkeypatch, speed=1.0):
