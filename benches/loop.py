@@ -589,7 +589,10 @@ def bank_deck(c, band, balanced, fits, name, scale=1.0):
 
     The ring nodes start at their balanced operating point and take up the
     fitted swing and common mode over the first half nanosecond, as in the
-    decks that start the ring with a kick.
+    decks that start the ring with a kick. The band bits keep their ctl_bufs
+    here: the thirteen banks on one bit line couple thirteen times the ring's
+    swing into it, and behind held bits the settled levels came 0.5 mV higher
+    at tt, which moved the transistor run's phase errors by up to 0.4 ps.
     """
     banks, holds = [], []
     for index, level in enumerate(BANK_LEVELS):
@@ -610,7 +613,7 @@ def bank_deck(c, band, balanced, fits, name, scale=1.0):
 * RING NODES
 {sources}{rings}
 * CONTROLS
-{bus('b', band, held)}
+{bus('b', band)}
 .ic {' '.join(holds)}
 {transient(BANK_STEP * scale, BANK_STOP, name + '.dat', vectors)}"""
 
