@@ -32,6 +32,6 @@ With ndiv4 high all four cells are active and N = 16 + 8·ndiv3 + 4·ndiv2 + 2·
 
 ## Ratio check
 
-The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. The program bits and rst come from DC or PWL sources through 1 kΩ and a ctl_buf, and fout carries 1 fF. Each of N = 14 to 18 runs at 4 GHz and at 1.2 times the top band's highest frequency for 3.2·N input cycles after rst falls. The count is the number of input rising edges in each whole output period after the first output edge, and the error is the largest |count - N| over every period of every run. A run whose output gives fewer than two edges counts as off by N.
+The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. The program bits come from DC sources behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on each bit, and rst from a PWL source through 1 kΩ and a ctl_buf. fout carries 1 fF. (The program bits had ctl_bufs of their own until these were found to be a tenth of the deck's transistors for bits that never switch.) Each of N = 14 to 18 runs at 4 GHz and at 1.2 times the top band's highest frequency for 3.2·N input cycles after rst falls. The count is the number of input rising edges in each whole output period after the first output edge, and the error is the largest |count - N| over every period of every run. A run whose output gives fewer than two edges counts as off by N.
 
 The top frequency is 8.3 GHz at tt, ss and ss_wire2x, and 10.4 GHz at ff. The slow corners keep the tt figure, although their top band is lower. ff allows a quarter more than tt for the spread of the transistors and the band capacitors. Every deck sets rshunt because the divider has no operating point at -40 °C without it (see the note on the ff operating point).
