@@ -353,11 +353,6 @@ CONTROLLER_DRIVES = ["icode4", "icode3", "icode2", "icode1", "icode0", "psel2", 
 BYPASS_LOAD = 0.3e-15  # gates of the bias low-pass's bypass switches, 0.18 to 0.29 fF at tt
 RING_STEP = 3e-12  # 4 ps stalls about half the runs
 LOOP_STEP = 3e-12  # the divider stalls at 4 ps
-# The whole-loop decks' windows hold the PFD's edges at 1.8 ps whatever step
-# the ring takes. Scaled with the ring's step, as they were, they held 0.9 ps
-# at the cold corners under a ring at 1.5 ps, finer than any corner needs, and
-# cost a tenth of those runs' time points.
-WINDOW_SCALE = 1.0
 WORKERS = 2
 # MOS decoupling capacitors leave a floating internal node during gmin stepping
 OP_WARNINGS = (r"^Warning: singular matrix",)
@@ -996,7 +991,7 @@ pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 {forwarding_load()}
 * REFERENCE
 {clock('ref', ref_edges, vdd)}
-{step_control(windows, WINDOW_SCALE)}
+{step_control(windows, scale)}
 {hold}{ring_kick('xana.xvco.', 'xana.', vdd)}
 {transient(LOOP_STEP * scale, stop, data, vectors)}"""
 
