@@ -130,3 +130,72 @@ What is left toward 130, largest first:
 - The flow, whose fault already stops after CTS.
 
 We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694c96, `signoff sim signoff/saiga.toml loop --corner tt`, alone on the machine). The settling deck still stalled after 16 s and was repeated at 0.7 of the step, which is the 14 ps sine, so it gains nothing there. The transistor run went through at the coarser pace in 18066 time points against 19573 in the clean-clone run, 8% fewer, and took 508 s of CPU. Its phase errors moved by 0.1 to 0.7 ps (cycles_model_err_pct 2.78 against 2.56%), and power, count and settle_err_ps did not move. The cut is worth about 50 s a corner, and it has not been run at the other corners, so the bench keeps the 14 ps sine.
+
+## The loop bench's step control and static bits
+
+This round cut the loop bench's CPU time at its causes without touching the cells, the rows or the cases. Four changes, each in benches/loop.py or benches/divcheck.py:
+
+1. The settling deck sets chgtol=3e-17, as the spe bench does, and holds the 1.8 ps step only over both inputs' edges (from the earlier edge less 40 ps and a quarter of the error, to the later edge plus as much) and for 200 ps after the later rising edge. The 400 ps tail after each rising edge, its growth by the error and the 130 ps tail after each falling edge are gone, and the deck runs at its full step at ff too (design notes "PFD transients stall at long time steps" and "Loop bench stops at ff and ss_wire2x"). The deck's time points fell from 32902 to 22791 at tt, 43837 to 23832 at ff and 32967 to 22957 at ss_wire2x, its transient load calls (Newton iterations) by 31% at tt and ss_wire2x and 46% at ff.
+2. The control bits that never switch (band, icode, ndiv, psel, loop_en, pre_vc, pre_fil and bias_byp in the whole-loop decks; band, icode, psel, byp and the idle pump inputs in the oscillator decks; the program bits of the divider check) are held by their source behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on the line, instead of each driving a ctl_buf. These were 84 of the 725 transistors of the whole-loop decks, 68 of about 330 in an oscillator deck and 20 of about 255 in a divider deck. The bits that switch (div_rst, the reference and the settling deck's controller outputs) keep their buffers, and so does the band bank deck (see below). Left out: the buffers' leak from vddl, which no figure reads, and their nonlinear output at the rail.
+3. The alignment run ends 17.5 ring periods after the divider's reset (5.375 ns) instead of at 6 ns. The divider's first edge falls at 5.00 to 5.07 ns at the four corners, and the frequency over the shorter record moved by at most 0.06 MHz (15 uV of vc).
+4. Cold corners no longer start the settling deck at 0.7 of its step.
+
+### CPU before and after
+
+Each corner ran twice at the same time on the same machine, as `signoff sim signoff/saiga.toml loop --corner C`: the code of 8072159 in a detached work tree under build/ and this round's code, two loop benches and so four ngspice jobs at once. Other sessions shared the machine through the tt, ss and ff pairs (two OpenROAD flows and model-bench decks, load average 4 to 8 on 8 cores), and it was nearly idle through the ss_wire2x pair. Seconds of ngspice CPU by run, and the bench's own `# bench cpu` line:
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| band search | 81 | 84 | 130 | 99 | 152 | 124 | 96 | 66 |
+| tuning fit | 25 | 24 | 19 | 14 | 26 | 21 | 19 | 11 |
+| pump | 5 | 7 | 5 | 4 | 4 | 4 | 6 | 4 |
+| band switch levels | 6 | 6 | 7 | 5 | 10 | 8 | 7 | 4 |
+| alignment run | 79 | 64 | 56 | 53 | 100 | 66 | 59 | 52 |
+| settling run | 403 | 289 | 279 | 215 | 350 | 189 | 307 | 241 |
+| divider check | 80 | 99 | 101 | 70 | 65 | 72 | 57 | 79 |
+| transistor run | 614 | 563 | 519 | 461 | 748 | 673 | 458 | 421 |
+| bench cpu (s) | 1313.5 | 1155.7 | 1133.1 | 937.8 | 1471.2 | 1171.7 | 1024.7 | 897.7 |
+| core-minutes | 21.9 | 19.3 | 18.9 | 15.6 | 24.5 | 19.5 | 17.1 | 15.0 |
+
+Over the four corners the bench took 82.4 core-minutes before and 69.4 after (16% less), against 100.7 in the clean-clone run of c694c96 on a less loaded machine. A first tt pair, with the bank deck's bits held as well, gave 1249.8 and 1020.5 s (18% less). The machine's own spread is large: within one pair the pump and bank decks, which are the same deck before and after, took 5.8 and 4.0 s and 7.0 and 4.3 s (ss_wire2x), and one divider deck run three times beside another took 13.7 to 19.6 s. The rows of the table that the round did not change (band switch levels, pump) show that spread, and the divider check, whose gain is small, went either way. The counts that do not depend on load are these:
+
+- Settling run: time points and Newton iterations as in item 1, the same at every corner within 2%.
+- Transistor run: the same time points (19573 and 19570 at tt, 38411 and 38420 at ff, 19604 and 19584 at ss_wire2x) with 84 fewer transistors. A 12 ns cut of the ff transistor deck took 208 s before and 177 s after, run side by side, and 20 ns at tt 261 and 216 s.
+- Divider deck (N = 16 at 11.1 GHz, ff): the same 7988 Newton iterations, 7.8% fewer instructions (valgrind, first 1.5 ns).
+- Oscillator deck (band 13 at ff): the same 9716 transient iterations, transient load time 13.6 s against 16.5 s. Its operating point fails dynamic and true gmin stepping and ends in source stepping in some decks (3 of 7 before and 0 of 7 after at ss_wire2x, 0 of 7 before and 4 of 7 after at ff), which costs about 1400 iterations, a seventh of the deck; that lottery was there before and is not caused by the held bits.
+- Alignment run: 2012 time points against 2220 at tt, 3931 against 4348 at ff.
+
+### Figures before and after
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| settle_err_ps | 15.03 | 14.96 | 14.61 | 14.59 | 10.08 | 10.05 | 17.35 | 17.34 |
+| settle_lock | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock rose at cycle | 24.0 | 24.0 | 23.0 | 23.0 | 24.0 | 24.0 | 22.0 | 22.0 |
+| settling run against the model (ps) | 6.8 | 6.7 | 8.0 | 7.9 | 5.2 | 5.1 | 9.6 | 9.6 |
+| cycles_count_err | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| divider ratio error | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cycles_model_err_pct | 2.559 | 3.065 | 0.4925 | 0.6311 | 6.735 | 6.431 | 0.1834 | 0.2855 |
+| cycles_power_mw | 9.356 | 9.356 | 6.024 | 6.024 | 12.88 | 12.88 | 6.045 | 6.045 |
+| cycles_spur_dbc | -61.04 | -60.97 | -60.92 | -60.93 | -60.66 | -60.66 | -61.58 | -61.5 |
+
+The before column equals the clean-clone run of c694c96 at every corner. The bounds we set before the runs, and why:
+
+- settle_err_ps and the settling run's gap to the model, 0.5 ps: the new step control followed the fully windowed deck within 0.20 ps a cycle at tt and 0.14 ps at ff over all 64 cycles, and within 0.03 ps over 24 cycles at ss_wire2x, where the windows without the 200 ps tail drifted by 0.44 ps. They moved by at most 0.07 ps.
+- settle_lock and the cycle at which lock rose: unchanged, since the controller's lead and lag flags follow edges that moved by less than a picosecond. Unchanged.
+- cycles_count_err and the divider ratio error: unchanged, being counts. Unchanged.
+- cycles_model_err_pct, 2 points of the step (0.6 ps): the transistor run's phase errors move by up to 0.4 ps when its start does, for instance when vctl's .ic, which is written to 10 uV, moves by one step. That is what happened: the alignment frequency moved by about 0.1 MHz, vctl's start from 0.23176 to 0.23175 V at tt, and the errors by 0.1 to 0.4 ps (tt, ss) and 0.1 ps (ff, ss_wire2x). The figure moved by +0.51, +0.14, -0.30 and +0.10 points. With the start held, a 20 ns tt deck with the held bits gave the same edges as with the buffers within 0.003 ps.
+- cycles_power_mw, 0.1%: the held bits draw from vddl, which the figure does not read, and the supply power of the 20 ns deck moved by 1.5e-6 %. Unchanged.
+- cycles_spur_dbc, 1 dB: a short-run estimate over eight reference cycles, printed against a -35 dBc stretch row. It moved by at most 0.08 dB.
+
+### What we tried and left
+
+- Held bits in the band bank deck as well. Its thirteen banks hang on one bit line, so the line carries thirteen times the ring's coupling, and the settled levels came 0.5 mV higher at tt (40.3 against 39.8 mV), which moved the transistor run's errors by up to 0.4 ps and cycles_model_err_pct to 2.88. The deck is 5 s, so it keeps its buffers.
+- Ideal sources for the static bits, without the 2 kΩ: 10% less CPU for the transistor deck as well, but the ring's edges moved by 0.17 ps over 20 ns.
+- The whole-loop decks' windows held at 1.8 ps at ff, where they scale with the ring's step to 0.9 ps: 10% fewer time points in the transistor run, but its errors moved by up to 1.2 ps over the ten step cycles and cycles_model_err_pct from 6.74 to 8.18. So the transistor run's errors depend on the window step by about a picosecond, and the cold corners keep the finer windows.
+- Shorter windows in the transistor run (20 ns at tt, against the deck of c694c96): none at all, 10% fewer time points, errors moved by 1.4 ps; 40 ps windows with no tails, 6% and 0.7 ps; a 200 ps rising tail, 2% and 0.2 ps; chgtol=3e-17 and no windows, 6% more time points and 1.1 ps. The 80 ps margin and 260 ps tail stay.
+- A coarser pace in the settling deck's windows: 20 ps and 28 ps sines gave 12% and 19% fewer iterations over 12 cycles at tt and moved the errors by 0.13 and 0.34 ps. Not adopted: the 20 ps sine stalled the old deck, and 12 cycles say little about stalls.
+- The ring decks at 4 and 5 ps: with the held bits, with 5 fF and 1 pF on the buffers' inputs and with ideal supplies the tt alignment deck still stalled (0.227 ns at 5 ps, 2.48 ns at 4 ps), and with ideal supplies it failed at the first time point. The ring decks keep 3 ps, and 1.5 ps at ff.
+- The transistor run's lead-in and end. The kicked ring is at full swing with a steady period from its first cycle, so the divider's reset could be released before 1 ns, and the run could end closer to its last reference edge than half a period. Together these are about 4% of the run, they move the start state and the power and count windows, and we left them.
+- Source stepping first (gminsteps=0) for the oscillator decks' operating point, as the osc and model benches do, would save the 1400 iterations of the decks that end in source stepping anyway (up to a seventh of a deck, 10 to 20 s a corner). Not tried in this round.
+- The divider check runs what the transistor run does not count: N = 14 to 18 at 1.2 times the top band's frequency, where the transistor run counts N = 16 at 4 GHz. Its step is set by 50 points a period at that frequency, and it already counts one period after the first edge, so beyond the held bits it keeps its runs.
