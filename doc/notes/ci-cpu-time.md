@@ -135,14 +135,14 @@ We then tried the 20 ps pacing sine again with the new PFD (scratch copy of c694
 
 This round cut the loop bench's CPU time at its causes without touching the cells, the rows or the cases. Four changes, each in benches/loop.py or benches/divcheck.py:
 
-1. The settling deck sets chgtol=3e-17, as the spe bench does, and holds the 1.8 ps step only over both inputs' edges (from the earlier edge less 40 ps and a quarter of the error, to the later edge plus as much) and for 200 ps after the later rising edge. The 400 ps tail after each rising edge, its growth by the error and the 130 ps tail after each falling edge are gone, and the deck runs at its full step at ff too (design notes "PFD transients stall at long time steps" and "Loop bench stops at ff and ss_wire2x"). The deck's time points fell from 32902 to 22791 at tt, 43837 to 23832 at ff and 32967 to 22957 at ss_wire2x, its transient load calls (Newton iterations) by 31% at tt and ss_wire2x and 46% at ff.
+1. The settling deck sets chgtol=3e-17, as the spe bench does, and holds the 1.8 ps step only over both inputs' edges (from the earlier edge less 40 ps and a quarter of the error, to the later edge plus as much) and for 200 ps after the later rising edge. The 400 ps tail after each rising edge, its growth by the error and the 130 ps tail after each falling edge are gone, and the deck runs at its full step at ff too (design notes "PFD transients stall at long time steps" and "Loop bench stops at ff and ss_wire2x"). The deck's time points fell from 32902 to 22791 at tt, 43837 to 23832 at ff and 32967 to 22957 at ss_wire2x, its transient load calls (Newton iterations) by 30% at tt and ss_wire2x and 46% at ff.
 2. The control bits that never switch (band, icode, ndiv, psel, loop_en, pre_vc, pre_fil and bias_byp in the whole-loop decks; band, icode, psel, byp and the idle pump inputs in the oscillator decks; the program bits of the divider check) are held by their source behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on the line, instead of each driving a ctl_buf. These were 84 of the 725 transistors of the whole-loop decks, 68 of about 330 in an oscillator deck and 20 of about 255 in a divider deck. The bits that switch (div_rst, the reference and the settling deck's controller outputs) keep their buffers, and so does the band bank deck (see below). Left out: the buffers' leak from vddl, which no figure reads, and their nonlinear output at the rail.
 3. The alignment run ends 17.5 ring periods after the divider's reset (5.375 ns) instead of at 6 ns. The divider's first edge falls at 5.00 to 5.07 ns at the four corners, and the frequency over the shorter record moved by at most 0.06 MHz (15 uV of vc).
 4. Cold corners no longer start the settling deck at 0.7 of its step.
 
 ### CPU before and after
 
-Each corner ran twice at the same time on the same machine, as `signoff sim signoff/saiga.toml loop --corner C`: the code of 8072159 in a detached work tree under build/ and this round's code, two loop benches and so four ngspice jobs at once. Other sessions shared the machine through the tt, ss and ff pairs (two OpenROAD flows and model-bench decks, load average 4 to 8 on 8 cores), and it was nearly idle through the ss_wire2x pair. Seconds of ngspice CPU by run, and the bench's own `# bench cpu` line:
+Each corner ran twice at the same time on the same machine, as `signoff sim signoff/saiga.toml loop --corner C`: the code of 8072159 in a detached work tree under build/ and this round's code, two loop benches and so four ngspice jobs at once. Other sessions shared the machine through the tt, ss and ff pairs (two OpenROAD flows and model-bench decks, load average 4 to 8 on 8 cores), and it was lightly loaded through the ss_wire2x pair. Seconds of ngspice CPU by run, and the bench's own `# bench cpu` line:
 
 | Run | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
 |---|---|---|---|---|---|---|---|---|
@@ -159,9 +159,9 @@ Each corner ran twice at the same time on the same machine, as `signoff sim sign
 
 Over the four corners the bench took 82.4 core-minutes before and 69.4 after (16% less), against 100.7 in the clean-clone run of c694c96 on a less loaded machine. A first tt pair, with the bank deck's bits held as well, gave 1249.8 and 1020.5 s (18% less). The machine's own spread is large: within one pair the pump and bank decks, which are the same deck before and after, took 5.8 and 4.0 s and 7.0 and 4.3 s (ss_wire2x), and one divider deck run three times beside another took 13.7 to 19.6 s. The rows of the table that the round did not change (band switch levels, pump) show that spread, and the divider check, whose gain is small, went either way. The counts that do not depend on load are these:
 
-- Settling run: time points and Newton iterations as in item 1, the same at every corner within 2%.
+- Settling run: time points and Newton iterations as in item 1.
 - Transistor run: the same time points (19573 and 19570 at tt, 38411 and 38420 at ff, 19604 and 19584 at ss_wire2x) with 84 fewer transistors. A 12 ns cut of the ff transistor deck took 208 s before and 177 s after, run side by side, and 20 ns at tt 261 and 216 s.
-- Divider deck (N = 16 at 11.1 GHz, ff): the same 7988 Newton iterations, 7.8% fewer instructions (valgrind, first 1.5 ns).
+- Divider deck (N = 16 at 11.1 GHz, ff): 7988 and 7997 Newton iterations, 7.8% fewer instructions (valgrind's count over the first 1.5 ns, operating point included).
 - Oscillator deck (band 13 at ff): the same 9716 transient iterations, transient load time 13.6 s against 16.5 s. Its operating point fails dynamic and true gmin stepping and ends in source stepping in some decks (3 of 7 before and 0 of 7 after at ss_wire2x, 0 of 7 before and 4 of 7 after at ff), which costs about 1400 iterations, a seventh of the deck; that lottery was there before and is not caused by the held bits.
 - Alignment run: 2012 time points against 2220 at tt, 3931 against 4348 at ff.
 
@@ -179,7 +179,7 @@ Over the four corners the bench took 82.4 core-minutes before and 69.4 after (16
 | cycles_power_mw | 9.356 | 9.356 | 6.024 | 6.024 | 12.88 | 12.88 | 6.045 | 6.045 |
 | cycles_spur_dbc | -61.04 | -60.97 | -60.92 | -60.93 | -60.66 | -60.66 | -61.58 | -61.5 |
 
-The before column equals the clean-clone run of c694c96 at every corner. The bounds we set before the runs, and why:
+The before column equals the clean-clone run of c694c96 at every corner. The bound on each figure, and its reason:
 
 - settle_err_ps and the settling run's gap to the model, 0.5 ps: the new step control followed the fully windowed deck within 0.20 ps a cycle at tt and 0.14 ps at ff over all 64 cycles, and within 0.03 ps over 24 cycles at ss_wire2x, where the windows without the 200 ps tail drifted by 0.44 ps. They moved by at most 0.07 ps.
 - settle_lock and the cycle at which lock rose: unchanged, since the controller's lead and lag flags follow edges that moved by less than a picosecond. Unchanged.
