@@ -28,10 +28,10 @@ The stall comes with the step against the fastest edges at low temperature, not 
 
 We checked the step again after the bias low-pass and the resized replica went in, on the oscillator deck of the loop bench at ff (band 13, vc 0.29 V, 4.5 ns). It stalled at 0.22 ns at 3 ps and at 4.26 ns at 2.1 ps, naming vdd each time. With Cfx at 1 pF in place of 100 pF, with the replica's vbn capacitor at one fin, or with ideal 150 fF capacitors in place of the ring's MOS capacitors, it still stalled at 3 ps (0.22, 0.21 and 0.40 ns). No node of the new cells is the cause, and the stall at 2.1 ps comes late in the run, long after the start, so no start state or nodeset can remove it. The ring decks at ff keep the 1.5 ps step.
 
-The settling deck has no ring. Started at its full step at ff, it stalled at 5.17 ns, inside the window of the first cycle's long UP pulse, where the step is held near 1.8 ps. At 0.7 of the step it ran its 64 cycles (544 s of CPU, 43839 time points), and cold corners started it there instead of at 0.5. Since the deck sets chgtol=3e-17 and holds the fine step only over the inputs' edges (see the note on PFD stalls), it ran its 64 cycles at ff at the full step (23834 time points), and cold corners start it there like the others.
+The settling deck has no ring. Started at its full step at ff, it stalled at 5.17 ns, inside the window of the first cycle's long UP pulse, where the step is held near 1.8 ps. At 0.7 of the step it ran its 64 cycles (544 s of CPU, 43839 time points), and cold corners started it there instead of at 0.5. Since the deck sets chgtol=3e-17 and holds the fine step only over the inputs' edges (see the note on PFD stalls), it ran its 64 cycles at ff at the full step (23832 time points in the bench), and cold corners start it there like the others.
 
 ## ss_wire2x: the settling run stalls after a PFD edge
 
 The settling run holds a 1.8 ps step in windows around the PFD's edges and lets it grow to 100 ps between them. At ss_wire2x it stopped at 1.49 ns ("timestep too small", node vdd), 65 ps after the window of the first cycle closed. That cycle carries the 100 ps start lag, so the UP pulse is long. The retries did not help because a retry shortens only the step inside the windows. With the window's tail made longer the run passed that cycle and stopped again at 37.4 ns, 390 ps after the later edge of a 7 ps error and 50 ps after its window. The PFD's lead and lag sample flip-flops are clocked by delayed copies of the reset path, and with doubled wire loads at ss their activity lasts beyond the 260 ps tail that tt needed.
 
-The rising window's tail became 400 ps, growing by the size of the error, so the first cycle's window ended about 540 ps after its later edge. The settling run at ss_wire2x then ran its 64 cycles without a stall (774 s), and the transistor run keeps the 260 ps tail because its step is held at 3 ps throughout by the ring. The stalls came from long steps between the windows, which the deck's default charge tolerance left free. Under chgtol=3e-17 the truncation error shortens those steps itself, and the settling deck's tail is now 200 ps with no growth (19252 time points at ss_wire2x against 32967 with the 400 ps tail, no stall).
+The rising window's tail became 400 ps, growing by the size of the error, so the first cycle's window ended about 540 ps after its later edge. The settling run at ss_wire2x then ran its 64 cycles without a stall (774 s), and the transistor run keeps the 260 ps tail because its step is held at 3 ps throughout by the ring. The stalls came from long steps between the windows, which the deck's default charge tolerance left free. Under chgtol=3e-17 the truncation error shortens those steps itself, and the settling deck's tail is now 200 ps with no growth (22957 time points at ss_wire2x against 32967 with the 400 ps tail, no stall).

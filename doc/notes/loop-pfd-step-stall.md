@@ -22,7 +22,7 @@ With the PFD of 148 devices, the settling deck under chgtol=3e-17 alone (no wind
 
 What runs at every corner is the two together: chgtol=3e-17, and the 1.8 ps windows only over both inputs' edges (from the earlier edge less 40 ps and a quarter of the error to the later edge plus as much), rising and falling, with the rest of the step left to truncation error. Without a window on the divider's falling edge the deck stopped there. Over 24 cycles at ss_wire2x the phase error then drifted from the fully windowed deck by up to 0.44 ps, with 100 ps of window after the later rising edge by 0.41 ps and with 200 ps by 0.03 ps; the old windows with chgtol added moved it by 0.03 ps and chgtol=1e-17 with the short windows by 0.20 ps, so the drift is charge that the lead and lag flops' late activity leaves on the filter, which truncation error at 30 aC resolves only in part. The bench keeps 200 ps after the later rising edge and no tail after the falling edges.
 
-Against the fully windowed deck of the clean-clone run of c694c96, the 64 cycles differed by at most 0.20 ps at tt and 0.14 ps at ff, with lock rising at the same cycle, in 22799 and 23834 time points against 32902 and 43837 (ff now at its full step, see the note on the stops at ff and ss_wire2x). Transient load calls fell by 31% at tt and 46% at ff.
+Against the fully windowed deck of the clean-clone run of c694c96, the 64 cycles differed by at most 0.20 ps at tt and 0.14 ps at ff, with lock rising at the same cycle, in 22799 and 23834 time points against 32902 and 43837 (22791 and 23832 in the bench runs of this round) (ff now at its full step, see the note on the stops at ff and ss_wire2x). Transient load calls fell by 31% at tt and 46% at ff.
 - The settling run starts with the divider lagging by 100 ps and vc at the lock point, and lasts 64 reference cycles. The ideal model puts a 20 mV vc offset 75 cycles from coming within 20 ps, and its tail settles through the filter's zero over several hundred cycles.
 
 The figures of the first runs (5.5 ps over the last 16 cycles at tt) came from a phase node that leaked, and are void (see the note on the settling run's phase node).
