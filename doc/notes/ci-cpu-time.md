@@ -193,7 +193,8 @@ The before column equals the clean-clone run of c694c96 at every corner. The bou
 - Held bits in the band bank deck as well. Its thirteen banks hang on one bit line, so the line carries thirteen times the ring's coupling, and the settled levels came 0.5 mV higher at tt (40.3 against 39.8 mV), which moved the transistor run's errors by up to 0.4 ps and cycles_model_err_pct to 2.88. The deck is 5 s, so it keeps its buffers.
 - Ideal sources for the static bits, without the 2 kΩ: 10% less CPU for the transistor deck as well, but the ring's edges moved by 0.17 ps over 20 ns.
 - The whole-loop decks' windows held at 1.8 ps at ff, where they scale with the ring's step to 0.9 ps: 10% fewer time points in the transistor run, but its errors moved by up to 1.2 ps over the ten step cycles and cycles_model_err_pct from 6.74 to 8.18. So the transistor run's errors depend on the window step by about a picosecond, and the cold corners keep the finer windows.
-- Shorter windows in the transistor run (20 ns at tt, against the deck of c694c96): none at all, 10% fewer time points, errors moved by 1.4 ps; 40 ps windows with no tails, 6% and 0.7 ps; a 200 ps rising tail, 2% and 0.2 ps; chgtol=3e-17 and no windows, 6% more time points and 1.1 ps. The 80 ps margin and 260 ps tail stay.
+- Shorter windows in the transistor run (20 ns at tt, against the deck of c694c96): none at all, 10% fewer time points, errors moved by 1.4 ps; 40 ps windows with no tails, 6% and 0.7 ps; a 200 ps rising tail, 2% and 0.2 ps; no falling windows, 4.5% and 0.4 ps; chgtol=3e-17 and no windows, 6% more time points and 1.1 ps. The errors drift from the old deck's over the cycles in each case, and the 80 ps margin and the 260 ps and 130 ps tails stay.
+- The settling deck's gate without breakpoints (a B-source pwl() in place of the PWL source, which puts two breakpoints 1 ps apart at each end of a window and then steps of 0.1 to 0.4 ps): it stalled at 58.9 ns at ss_wire2x. With 5 and 10 ps ramps in place of 1 ps the deck took the same time points within 1%.
 - A coarser pace in the settling deck's windows: 20 ps and 28 ps sines gave 12% and 19% fewer iterations over 12 cycles at tt and moved the errors by 0.13 and 0.34 ps. Not adopted: the 20 ps sine stalled the old deck, and 12 cycles say little about stalls.
 - The ring decks at 4 and 5 ps: with the held bits, with 5 fF and 1 pF on the buffers' inputs and with ideal supplies the tt alignment deck still stalled (0.227 ns at 5 ps, 2.48 ns at 4 ps), and with ideal supplies it failed at the first time point. The ring decks keep 3 ps, and 1.5 ps at ff.
 - The transistor run's lead-in and end. The kicked ring is at full swing with a steady period from its first cycle, so the divider's reset could be released before 1 ns, and the run could end closer to its last reference edge than half a period. Together these are about 4% of the run, they move the start state and the power and count windows, and we left them.
