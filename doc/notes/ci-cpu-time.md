@@ -198,5 +198,5 @@ The before column equals the clean-clone run of c694c96 at every corner. The bou
 - A coarser pace in the settling deck's windows: 20 ps and 28 ps sines gave 12% and 19% fewer iterations over 12 cycles at tt and moved the errors by 0.13 and 0.34 ps. Not adopted: the 20 ps sine stalled the old deck, and 12 cycles say little about stalls.
 - The ring decks at 4 and 5 ps: with the held bits, with 5 fF and 1 pF on the buffers' inputs and with ideal supplies the tt alignment deck still stalled (0.227 ns at 5 ps, 2.48 ns at 4 ps), and with ideal supplies it failed at the first time point. The ring decks keep 3 ps, and 1.5 ps at ff.
 - The transistor run's lead-in and end. The kicked ring is at full swing with a steady period from its first cycle, so the divider's reset could be released before 1 ns, and the run could end closer to its last reference edge than half a period. Together these are about 4% of the run, they move the start state and the power and count windows, and we left them.
-- Source stepping first (gminsteps=0) for the oscillator decks' operating point, as the osc and model benches do, would save the 1400 iterations of the decks that end in source stepping anyway (up to a seventh of a deck, 10 to 20 s a corner). Not tried in this round.
+- Source stepping first (gminsteps=0) for the oscillator decks' operating point, as the osc and model benches do. On the operating points alone of this round's decks it took 457 to 652 iterations at ff against 1592 to 2989 with gmin stepping, and 185 to 220 at ss_wire2x against 989 to 1170, but at ss_wire2x and vc = 0.32 V it failed three times and took 35604 iterations, or failed outright, where gmin stepping took 818. It would need the osc bench's per-deck fallback and saves at most a seventh of an oscillator deck, 10 to 20 s a corner, so we left it.
 - The divider check runs what the transistor run does not count: N = 14 to 18 at 1.2 times the top band's frequency, where the transistor run counts N = 16 at 4 GHz. Its step is set by 50 points a period at that frequency, and it already counts one period after the first edge, so beyond the held bits it keeps its runs.
