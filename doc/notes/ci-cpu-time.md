@@ -282,3 +282,11 @@ The before column equals the clean-clone run of c694c96 at every corner. The bou
 - The transistor run's lead-in and end. The kicked ring is at full swing with a steady period from its first cycle, so the divider's reset could be released before 1 ns, and the run could end closer to its last reference edge than half a period. Together these are about 4% of the run, they move the start state and the power and count windows, and we left them.
 - Source stepping first (gminsteps=0) for the oscillator decks' operating point, as the osc and model benches do. On the operating points alone of this round's decks it took 457 to 652 iterations at ff against 1592 to 2989 with gmin stepping, and 185 to 220 at ss_wire2x against 989 to 1170, but at ss_wire2x and vc = 0.32 V it failed three times and took 35604 iterations, or failed outright, where gmin stepping took 818. It would need the osc bench's per-deck fallback and saves at most a seventh of an oscillator deck, 10 to 20 s a corner, so we left it.
 - The divider check runs what the transistor run does not count: N = 14 to 18 at 1.2 times the top band's frequency, where the transistor run counts N = 16 at 4 GHz. Its step is set by 50 points a period at that frequency, and it already counts one period after the first edge, so beyond the held bits it keeps its runs.
+
+## Faulted reruns of the spe and logic benches, and the ring decks' step
+
+The spe bench now leaves out its lock window search, as it already left out the seeds, where the nominal circuit misses the static phase error row. The pump fault's rerun then stops after the nominal run. In a scratch copy with the pump fault applied, the tt rerun took 54.0 s against 98.9 s in the clean-clone run of c694c96, whose window runs took 56 s of it, and static_phase_error still read 104.6 ps. The clean bench is unchanged, since its nominal circuit meets the row.
+
+The logic bench counted a sequence as hung after 3000 reference cycles (12 us) and then ran each case's hold, up to 5000 cycles in the bias drift cases, so the search fault, which fails every case, took 295 s against 102 s for the clean bench. A sequence now counts as hung after 1000 cycles, twice the lock time row, and a case with no lock by then skips its hold. No verdict can change, because a lock after 2 us misses the row either way. Run side by side, the clean bench took 112.7 s with 0 failures and the faulted one 127.8 s with 38.
+
+We also measured what the ring decks' step costs, on scratch copies of the clean-clone run's alignment deck with ngspice's rusage. At tt the deck spends 46.5 of its 51.4 s of transient in the matrix load, at 3.5 Newton iterations a point, and a profile puts half of all samples in the BSIM-CMG model's evaluation and another fifth in its Jacobian load and the maths library. At a 5 ps largest step the deck stalled at 0.23 to 2.6 ns under trap, gear, itl4=100, reltol=2e-3, abstol=1e-10, gmin=1e-15 and trtol=1. With chgtol=3e-17 it ran through, but truncation error then chose 1077 points for 3 ns, as many as the fixed 3 ps step takes, in 37 s against about 27 s. At ff, where the ring decks run at 1.5 ps, chgtol=3e-17 stalled at a 3 ps largest step, and at 2.5 ps it saved 10% of the CPU while the ring's frequency moved by 0.028% and the divider's first edge by 1.2 ps. The ring itself needs about 3 ps steps at every corner, so its time points do not come down with the step control.
