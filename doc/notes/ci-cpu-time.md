@@ -290,3 +290,25 @@ The spe bench now leaves out its lock window search, as it already left out the 
 The logic bench counted a sequence as hung after 3000 reference cycles (12 us) and then ran each case's hold, up to 5000 cycles in the bias drift cases, so the search fault, which fails every case, took 295 s against 102 s for the clean bench. A sequence now counts as hung after 1000 cycles, twice the lock time row, and a case with no lock by then skips its hold. No verdict can change, because a lock after 2 us misses the row either way. Run side by side, the clean bench took 112.7 s with 0 failures and the faulted one 127.8 s with 38.
 
 We also measured what the ring decks' step costs, on scratch copies of the clean-clone run's alignment deck with ngspice's rusage. At tt the deck spends 46.5 of its 51.4 s of transient in the matrix load, at 3.5 Newton iterations a point, and a profile puts half of all samples in the BSIM-CMG model's evaluation and another fifth in its Jacobian load and the maths library. At a 5 ps largest step the deck stalled at 0.23 to 2.6 ns under trap, gear, itl4=100, reltol=2e-3, abstol=1e-10, gmin=1e-15 and trtol=1. With chgtol=3e-17 it ran through, but truncation error then chose 1077 points for 3 ns, as many as the fixed 3 ps step takes, in 37 s against about 27 s. At ff, where the ring decks run at 1.5 ps, chgtol=3e-17 stalled at a 3 ps largest step, and at 2.5 ps it saved 10% of the CPU while the ring's frequency moved by 0.028% and the divider's first edge by 1.2 ps. The ring itself needs about 3 ps steps at every corner, so its time points do not come down with the step control.
+
+## The clean-clone run of 2d5b995
+
+With the cuts of this round (the model bench's offset runs after the dj check and its single settled ripple run, the loop bench's step control and held bits, the flow's single pin access search and earlier stops, and the shorter faulted runs of the spe and logic benches), .ci/run on a clean clone of 2d5b995 took 178 core-minutes (10680 s) and 48 minutes of wall time, alone on the 8-core machine with signoff running four jobs. SIGNOFF OPEN as before, lock 2 of 2, spec 24 of 33 (the 9 open rows are those of the 100 MHz and fractional modes, in the pending list), faults 4 of 4.
+
+| Part | Bench | tt | ss | ff | ss_wire2x | All | c694c96 |
+|---|---|---|---|---|---|---|---|
+| spec | loop | 15.7 | 15.9 | 24.6 | 13.8 | 70.0 | 100.7 |
+| spec | model | 6.7 | 6.0 | 11.0 | 6.2 | 29.9 | 37.3 |
+| spec | spe | 6.3 | 5.9 | 7.0 | 6.1 | 25.3 | 27.6 |
+| spec | flow | 15.8 | | | | 15.8 | 16.5 |
+| spec | osc | 2.3 | 2.9 | 2.5 | 3.1 | 10.8 | 13.4 |
+| spec | push | 1.0 | 1.0 | 2.0 | 1.1 | 5.0 | 5.1 |
+| spec | logic | 1.2 | | | | 1.2 | 1.7 |
+| replica_load_gate_on_vss | model | 2.3 | 2.6 | 4.9 | 2.9 | 12.7 | 29.6 |
+| cp_equaliser_inputs_swapped | spe | 0.6 | 0.7 | 0.7 | 0.6 | 2.5 | 7.5 |
+| search_keeps_wrong_bit | logic | 1.4 | | | | 1.4 | 4.9 |
+| div_clk_period_in_ns | flow | 1.2 | | | | 1.2 | 2.9 |
+
+The benches sum to 175.9 core-minutes. The osc and push benches did not change, yet took 19% and 2% less than in the run of c694c96, and the spe bench's clean runs, also unchanged, 8% less, so part of the fall is the machine. Before trusting the 130 core-minute bound we checked which kind of machine this is: the spe bench of 2996d35, whose PFD had 238 devices, run here at tt beside the round's other work, took 17.4 to 20.9 s of CPU for each seed deck, so this is a machine that runs the spe seed decks in about 20 s.
+
+CI therefore meets the 200 core-minute budget with about 11% to spare, which a 2-core machine of the same speed would run in about 90 minutes, but not the 130 that the integer mode may take. What is left is simulated time on transistors that the rows need: the transistor run's 55 ns of 641 devices at a 3 ps step (1.5 ps at ff), the settling run's 64 cycles, the 20 seed decks of six pumps each, and the ring decks of the osc, model and push benches, which need about 3 ps steps at every corner whatever the step control (section above). ci-budget stays in the pending list with these figures.
