@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import spice  # noqa: E402
 import wave  # noqa: E402
 
@@ -30,7 +31,6 @@ STEPS_PER_CYCLE = 50
 MAX_STEP = 5e-12
 RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
-HELD_OHMS = 2e3  # a ctl_buf's output resistance at tt
 
 
 class DeadOutput(wave.WaveError):
@@ -123,23 +123,12 @@ def top_frequency(corner_name):
     return TOP["ff"] if corner_name.startswith("ff") else TOP["tt"]
 
 
-def control(net, level):
-    """One program bit, a DC source behind a ctl_buf's output resistance.
-
-    The bits never switch, and a ctl_buf for each would be a tenth of the
-    deck's transistors (as in the loop bench's held bits).
-    """
-    source = "{vdd}" if level else "0"
-    return (f"V{net} {net}_drv 0 {source}\n"
-            f"R{net} {net}_drv {net} {HELD_OHMS:.0f}\n"
-            f"C{net} {net} 0 {{cwire}}\n")
-
-
 def deck(ratio, freq, step, stop, data):
     if not 8 <= ratio <= 31:
         raise spice.SimError(f"N = {ratio} is outside the divider's 8 to 31")
     period = 1.0 / freq
-    bits = "".join(control(f"ndiv{k}", (ratio >> k) & 1) for k in range(5))
+    # the program bits never switch, so they are held as in the loop bench's decks
+    bits = loop.bus("ndiv", ratio, loop.held)
     flat = 0.5 * period - EDGE
     return f"""divider ratio check, N = {ratio} at {freq / 1e9:.3f} GHz
 {spice.includes()}
