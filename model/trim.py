@@ -32,6 +32,24 @@ ICODE_LOW = 6
 ICODE_HIGH = 21
 
 
+# 100 MHZ REFERENCE MODE
+# Search and trim count with the divider at 16, so delta no longer carries 1/N
+# and the rule takes N in: units = C·N/delta, C = 677/64 in the controller's
+# fixed point, which aims at 0.92 of the integer mode's Icp·Kv/N. The pump's
+# range bit doubles the unit. Over N = 35 to 45 and chords of 0.8 to 1.55 per
+# volt with either count phase the rule picks codes 8 to 28.
+REF100_FREF = 100e6
+REF100_RATIOS = tuple(range(35, 46))
+REF100_DEFAULT_N = 40
+REF100_COUNT_RATIO = 16
+REF100_SEARCH_CYCLES = 16
+REF100_TAP_CYCLES = 32
+REF100_RANGE = 2
+REF100_RULE_Q6 = 677
+REF100_ICODE_LOW = 8
+REF100_ICODE_HIGH = 28
+
+
 class TrimError(ValueError):
     pass
 
@@ -77,6 +95,20 @@ def pick_icode(delta):
     units = (2 * RULE_CONSTANT + delta) // (2 * delta)
     return min(max(units - BASE_UNITS, 0), ICODE_MAX)
 
+
+
+def pick_icode_ref100(n, delta):
+    """icode in the 100 MHz mode, units = 677·N/(64·delta) rounded with halves up, clamped to 5 bits.
+
+    The same integer arithmetic as the controller: (2·677·N + 64·delta) // (128·delta).
+    """
+    for name, value in (("n", n), ("delta", delta)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or \
+                not math.isfinite(value) or not float(value).is_integer() or value <= 0:
+            raise TrimError(f"{name} must be a positive whole number, got {value!r}")
+    n, delta = int(n), int(delta)
+    units = (2 * REF100_RULE_Q6 * n + 64 * delta) // (128 * delta)
+    return min(max(units - BASE_UNITS, 0), ICODE_MAX)
 
 # BAND SEARCH
 

@@ -28,6 +28,20 @@ def test_pick_icode():
     assert trim.pick_icode(np.int64(14)) == 13
 
 
+def test_pick_icode_ref100():
+    assert trim.pick_icode_ref100(40, 18) == 16  # 23.51 units
+    assert trim.pick_icode_ref100(45, 15) == 24  # 31.73
+    assert trim.pick_icode_ref100(35, 28) == 5  # 13.22
+    assert trim.pick_icode_ref100(18, 40) == 0  # N and delta swapped: 4.76 units
+    assert trim.pick_icode_ref100(45, 5) == 31  # 95.2, clamped
+
+
+@pytest.mark.parametrize("n, delta", [(40, 0), (0, 18), (40.5, 18), (40, float("nan")), ("40", 18), (True, 18)])
+def test_pick_icode_ref100_refuses_garbage(n, delta):
+    with pytest.raises(trim.TrimError):
+        trim.pick_icode_ref100(n, delta)
+
+
 def test_pick_icode_clamps_at_both_ends():
     assert trim.pick_icode(1) == 31
     assert trim.pick_icode(9) == 25
