@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -367,6 +368,32 @@ COLD_ATTEMPT = 2
 OP_NUDGES = (0.0, 0.0007, -0.0007)
 HELD_OHMS = 2e3  # a ctl_buf's output resistance at tt, for the bits that never switch
 BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
+
+
+# SETTLING RUNS
+
+@dataclass(frozen=True)
+class Settling:
+    """Reference, ratio, pump range and length of one mode's settling run; label names its files."""
+    label: str
+    fref: float
+    n: int
+    irange: int
+    cycles: int
+
+    @property
+    def period(self):
+        return 1 / self.fref
+
+    @property
+    def target(self):
+        return self.n * self.fref
+
+    def name(self, stem):
+        return f"{stem}_{self.label}" if self.label else stem
+
+
+INTEGER = Settling("", FREF, NDIV, 0, SETTLE_CYCLES)
 
 
 # RUNS
@@ -764,18 +791,18 @@ def fit_tuning(c, folder, pool, band, window, position):
 
 # SETTLING RUN
 
-def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles):
+def predict_settling(tuning, parts, i_up, i_dn, preset, lag, cycles, mode):
     """t_div - t_ref at each reference edge of the settling run, from the cycle model.
 
     parts are the corner's C1, C2 and R. The run starts with vc and the filter
     at preset and the divider lag behind the reference.
     """
     c1, c2, r = parts
-    errors, _ = cycle.run(FREF, NDIV, i_up, i_dn, r, c1, c2, tuning, preset, preset, lag, cycles)
+    errors, _ = cycle.run(mode.fref, mode.n, i_up, i_dn, r, c1, c2, tuning, preset, preset, lag, cycles)
     return np.asarray(errors)
 
 
-def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12, grow=True):
+def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12, grow=True, period=PERIOD):
     """Time windows around the PFD's edges in which the step must stay small.
 
     ASAP7 transients through the PFD stall at steps of 5 ps and more, while the
@@ -789,11 +816,11 @@ def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12, 
     """
     windows = []
     for k, error in enumerate(errors):
-        edge = start + k * PERIOD
+        edge = start + k * period
         spread = margin + 0.25 * abs(error)
         windows.append((edge + min(error, 0) - spread,
                         edge + max(error, 0) + spread + tail + (abs(error) if grow else 0.0)))
-        fall = edge + 0.5 * PERIOD
+        fall = edge + 0.5 * period
         windows.append((fall + min(error, 0) - spread, fall + max(error, 0) + spread + fall_tail))
     windows.sort()
     merged = [list(windows[0])]
@@ -821,15 +848,16 @@ def step_control(windows, scale=1.0):
             f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\nRpace pace paced 1\nCpace paced 0 1p\n")
 
 
-def settle_deck(c, controller, poly, span, lock, start, windows, scale=1.0):
+def settle_deck(c, controller, poly, span, lock, start, windows, mode, scale=1.0):
     vdd = c["vdd"]
     low, high = span
     a, b, d = poly
     clamp = f"min(max(v(vc),{low:.5f}),{high:.5f})"
     tuning = f"({a:.6e}*{clamp}*{clamp}+{b:.6e}*{clamp}+{d:.6e})"
-    ref_edges = [start + k * PERIOD for k in range(SETTLE_CYCLES)]
-    stop = start + (SETTLE_CYCLES - 0.5) * PERIOD
-    return f"""settling run: transistor PFD, pump, bias and filter with a fitted oscillator and divider
+    ref_edges = [start + k * mode.period for k in range(mode.cycles)]
+    stop = start + (mode.cycles - 0.5) * mode.period
+    title = f" at {mode.fref / 1e6:g} MHz and N = {mode.n}" if mode.label else ""
+    return f"""settling run{title}: transistor PFD, pump, bias and filter with a fitted oscillator and divider
 {spice.includes()}
 {supplies()}
 * BLOCKS
@@ -847,41 +875,83 @@ Cbyp bias_byp 0 {{{BYPASS_LOAD:.2e}+cwire}}
 * alone keeps the node small, so the solver's relative tolerance holds it to fs.
 * The node is 1 uF driven 1e12 times harder than 1 aF, so the header's rshunt
 * leaks it over 1000 s, where 1 aF would forget the start lag within 1 ns.
-Btau 0 tau i=1e3*({tuning}/{TARGET:.6e}-1)
+Btau 0 tau i=1e3*({tuning}/{mode.target:.6e}-1)
 Ctau tau 0 1e-6
-Bdiv div_src 0 v={vdd / 2}*(1+tanh(70*sin(2*pi*{FREF:.6e}*(time-{start:.6e}+v(tau)*1e-9))))
+Bdiv div_src 0 v={vdd / 2}*(1+tanh(70*sin(2*pi*{mode.fref:.6e}*(time-{start:.6e}+v(tau)*1e-9))))
 Rdiv div_src div_in 50
 Xdivbuf div_in div vddl 0 ctl_buf
 
 * REFERENCE
-{clock('ref', ref_edges, vdd)}
+{clock('ref', ref_edges, vdd, 0.5 * mode.period)}
 {step_control(windows, scale)}
 .ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
 {pfd_clear('xpfd.')}
-{transient(COARSE_STEP, stop, 'settle.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT,
+{transient(COARSE_STEP, stop, mode.name('settle') + '.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT,
            SETTLE_OPTIONS)}"""
 
 
-def settling_run(c, folder, band, icode, pump, parts, poly, span, lock):
+def settling_run(c, folder, band, icode, pump, parts, poly, span, lock, mode):
     """The settling run with the controller's RTL co-simulated, started in acquire on the bench's codes."""
     start = 1e-9
     predicted = predict_settling(fitted_tuning(poly, span), parts, pump["i_up"], pump["i_dn"], lock, START_LAG,
-                                 SETTLE_CYCLES)
-    windows = fine_windows(predicted, start, tail=SETTLE_TAIL, fall_tail=0.0, grow=False)
-    library, word = cosim.build(folder / "cosim", band, icode, tap(c, lock))
+                                 mode.cycles, mode)
+    windows = fine_windows(predicted, start, tail=SETTLE_TAIL, fall_tail=0.0, grow=False, period=mode.period)
+    library, word = cosim.build(folder / mode.name("cosim"), band, icode, tap(c, lock))
     controller = cosim.netlist(library, word, c["vdd"], CONTROLLER_RELEASE,
                                {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, CONTROLLER_DRIVES)
-    log = run_stepped(lambda scale: settle_deck(c, controller, poly, span, lock, start, windows, scale), "settle",
+    name = mode.name("settle")
+    log = run_stepped(lambda scale: settle_deck(c, controller, poly, span, lock, start, windows, mode, scale), name,
                       folder, "settle")
-    t, (ref, div, vc) = spice.read_wrdata(folder / "settle.dat", 3)
+    t, (ref, div, vc) = spice.read_wrdata(folder / f"{name}.dat", 3)
     half = c["vdd"] / 2
     ref_edges = wave.crossings(t, ref, half, "rise")
     div_edges = wave.crossings(t, div, half, "rise")
-    errors = phase_errors(ref_edges, div_edges, PERIOD)
-    if errors.size < SETTLE_CYCLES - 1:
-        raise spice.SimError(f"settling run gave {errors.size} reference edges, {SETTLE_CYCLES} expected")
+    errors = phase_errors(ref_edges, div_edges, mode.period)
+    if errors.size < mode.cycles - 1:
+        raise spice.SimError(f"{name} gave {errors.size} reference edges, {mode.cycles} expected")
     locked, rises = cosim.lock_events(log)
     return errors, predicted, (ref_edges, np.interp(ref_edges, t, vc)), (locked, rises)
+
+
+def model_gap(errors, predicted):
+    """Largest distance between the settling run's phase errors and the cycle model's, over the cycles both hold.
+
+    The run ends half a period after its last reference edge, so its last
+    divider edge may be missing, and one cycle less than the model is allowed.
+    """
+    errors = np.asarray(errors, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if errors.ndim != 1 or predicted.ndim != 1 or not 0 <= predicted.size - errors.size <= 1 or errors.size < 1:
+        raise MeasureError(f"the run gives {errors.shape} phase errors against the model's {predicted.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("a phase error is not finite")
+    return float(np.max(np.abs(errors - predicted[:errors.size])))
+
+
+def settling_title(mode):
+    return f"{mode.label} settling run" if mode.label else "settling run"
+
+
+def report_settling(mode, errors, predicted, gap, edges, locked, rises, codes):
+    title = settling_title(mode)
+    band, icode, psel = codes
+    print(f"# {title}: transistor PFD, pump, bias and filter, fitted oscillator and divider, "
+          f"{mode.cycles} cycles of {mode.fref / 1e6:g} MHz at N = {mode.n} from a {START_LAG * 1e12:.0f} ps lag")
+    print(f"# {title} phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print(f"# cycle model of the {title} (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+    print(f"# {title} against the cycle model: {gap * 1e12:.1f} ps apart at most, "
+          f"bound {SETTLE_AGREEMENT * 1e12:.0f} ps")
+    print(f"# controller RTL co-simulated from reset in acquire on band {band}, icode {icode}, psel {psel}; "
+          f"lock rose at " + (", ".join(f"cycle {(edge - edges[0]) / mode.period:.1f}" for edge in rises)
+                              or "no point") + f" and reads {locked} at the end")
+
+
+def settling_figure(mode, errors, gap):
+    """Largest phase error over the last LAST_CYCLES, once the run follows the cycle model within SETTLE_AGREEMENT."""
+    if not gap <= SETTLE_AGREEMENT:
+        raise MeasureError(f"the {settling_title(mode)} parts from the cycle model by {gap * 1e12:.1f} ps, "
+                           f"over {SETTLE_AGREEMENT * 1e12:.0f} ps")
+    return worst_error(errors, LAST_CYCLES)
 
 
 def write_settle(path, edges, vcs, errors, predicted):
@@ -1166,7 +1236,7 @@ def main():
 
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv, swing_vc)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, band, icode, pump, parts, poly, span,
-                                 lock)
+                                 lock, INTEGER)
         # 4 GHz at N = 16 is counted in the transistor run, and every ratio at the top frequency here
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck", None,
                                   (divcheck.top_frequency(c["name"]),))
@@ -1178,7 +1248,7 @@ def main():
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
     loop = Loop(pump["i_up"], pump["i_dn"], kv, NDIV, parts[2], parts[0], parts[1])
     f3, peak = loop.bandwidth()
-    settle_gap = np.max(np.abs(settle_errors[:predicted.size] - predicted[:settle_errors.size]))
+    settle_gap = model_gap(settle_errors, predicted)
 
     print(f"# corner {c['name']}: band {band}, window position {position:.2f}, icode {icode}")
     for vc, f in zip(vcs, freqs):
@@ -1191,15 +1261,8 @@ def main():
           f"f-3dB {f3 / 1e6:.2f} MHz, peaking {peak:.2f} dB")
     print(f"# alignment run: {f_lock / 1e9:.4f} GHz at {lock:.4f} V, closed at {lock_closed:.4f} V, "
           f"reference buffer {delay * 1e12:.1f} ps")
-    print(f"# settling run: transistor PFD, pump, bias and filter, fitted oscillator and divider, "
-          f"{SETTLE_CYCLES} cycles from a {START_LAG * 1e12:.0f} ps lag")
-    print("# settling run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle_errors))
-    print("# cycle model of the settling run (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
-    print(f"# settling run against the cycle model: {settle_gap * 1e12:.1f} ps apart at most, "
-          f"bound {SETTLE_AGREEMENT * 1e12:.0f} ps")
-    print(f"# controller RTL co-simulated from reset in acquire on band {band}, icode {icode}, psel {tap(c, lock)}; "
-          f"lock rose at " + (", ".join(f"cycle {(edge - settle_edges[0]) / PERIOD:.1f}" for edge in lock_rises)
-                              or "no point") + f" and reads {settle_lock} at the end")
+    report_settling(INTEGER, settle_errors, predicted, settle_gap, settle_edges, settle_lock, lock_rises,
+                    (band, icode, tap(c, lock)))
     print("# transistor run phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("# cycle model after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in step_model))
     print("# open band switches' nodes started at " + (", ".join(f"{node} {level * 1e3:.1f} mV" for node, level in
@@ -1218,10 +1281,7 @@ def main():
     print(f"# time bench: {time.time() - began:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} "
           f"core-minutes of ngspice")
 
-    if not settle_gap <= SETTLE_AGREEMENT:
-        raise MeasureError(f"the settling run parts from the cycle model by {settle_gap * 1e12:.1f} ps, "
-                           f"over {SETTLE_AGREEMENT * 1e12:.0f} ps")
-    spice.figure("settle_err_ps", worst_error(settle_errors, LAST_CYCLES) * 1e12)
+    spice.figure("settle_err_ps", settling_figure(INTEGER, settle_errors, settle_gap) * 1e12)
     spice.figure("settle_lock", settle_lock, "{:d}")
     spice.figure("cycles_count_err", count + divider_error, "{:g}")
     spice.figure("cycles_model_err_pct", model_pct)

@@ -61,7 +61,7 @@ def test_settling_deck_drives_the_bypass_onto_its_load(monkeypatch):
                                {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"},
                                loop.CONTROLLER_DRIVES)
     deck = loop.settle_deck({"vdd": 0.7}, controller, (0.1, -5e9, 5e9), (0.2, 0.4), 0.3, 1e-9,
-                            [(1e-9, 1.2e-9)])
+                            [(1e-9, 1.2e-9)], loop.INTEGER)
     assert "Xbias_byp bias_byp_in bias_byp vddl 0 ctl_buf" in deck
     assert "Cbyp bias_byp 0 {3.00e-16+cwire}" in deck
     assert "d_bias_byp" in deck.split("Adrive [")[1].split("]")[0].split()

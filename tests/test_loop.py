@@ -178,7 +178,7 @@ def _tuning():
 
 
 def test_prediction_starts_lagging_and_settles():
-    errors = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
+    errors = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64, loop.INTEGER)
     assert errors.size == 64
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     assert errors[4] < errors[0]
@@ -186,16 +186,16 @@ def test_prediction_starts_lagging_and_settles():
 
 
 def test_prediction_frequency_offset_sign():
-    slow = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK + 0.01, 0.0, 8)
-    fast = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK - 0.01, 0.0, 8)
+    slow = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK + 0.01, 0.0, 8, loop.INTEGER)
+    fast = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK - 0.01, 0.0, 8, loop.INTEGER)
     assert slow[3] > 50e-12  # vc above lock runs slow, so the divider lags
     assert fast[3] < -50e-12
 
 
 def test_agreement_bound_parts_a_wrong_pump():
-    base = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64)
+    base = loop.predict_settling(_tuning(), PARTS, ICP, ICP, LOCK, 100e-12, 64, loop.INTEGER)
     for scale in (0.5, 2.0, 1e-3):
-        other = loop.predict_settling(_tuning(), PARTS, ICP * scale, ICP * scale, LOCK, 100e-12, 64)
+        other = loop.predict_settling(_tuning(), PARTS, ICP * scale, ICP * scale, LOCK, 100e-12, 64, loop.INTEGER)
         assert np.max(np.abs(other - base)[:10]) > 1.5 * loop.SETTLE_AGREEMENT
 
 
@@ -239,6 +239,85 @@ def test_settling_deck_sets_the_charge_tolerance():
     text = loop.transient(100e-12, 1e-9, "settle.dat", ["v(ref)"], options=loop.SETTLE_OPTIONS)
     assert ".options method=trap klu chgtol=3e-17\n" in text
     assert ".options method=trap klu\n" in loop.transient(3e-12, 1e-9, "cycles.dat", ["v(ref)"])
+
+
+
+# SETTLING RUN OF EACH MODE
+
+SLOW_MODE = loop.Settling("slow", 100e6, 35, 1, 36)  # the 100 MHz mode's reference and a ratio in its range
+
+
+def test_settling_record_names_and_times():
+    assert loop.INTEGER.period == pytest.approx(4e-9) and loop.INTEGER.target == pytest.approx(4e9)
+    assert loop.INTEGER.name("settle") == "settle" and loop.INTEGER.cycles == loop.SETTLE_CYCLES
+    assert SLOW_MODE.period == pytest.approx(10e-9) and SLOW_MODE.target == pytest.approx(3.5e9)
+    assert SLOW_MODE.name("settle") == "settle_slow"
+
+
+@pytest.mark.parametrize("mode", [loop.INTEGER, SLOW_MODE])
+def test_prediction_drifts_by_the_mode_period(mode):
+    # vc 0.1 mV above lock runs 0.46 MHz slow, so the divider falls behind by
+    # T·(f0/f - 1) each cycle: 0.46 ps at 250 MHz and N = 16, 1.31 ps at 100 MHz and N = 35
+    offset = 1e-4
+    tuning = loop.fitted_tuning(np.array([0.0, -KV, mode.target + KV * LOCK]), (0.155, 0.355))
+    errors = loop.predict_settling(tuning, PARTS, 1e-12, 1e-12, LOCK + offset, 0.0, 6, mode)
+    slope = mode.period * (mode.target / (mode.target - KV * offset) - 1)
+    assert np.diff(errors) == pytest.approx(np.full(5, slope), rel=1e-3)
+
+
+def test_windows_follow_the_period():
+    windows = loop.fine_windows([30e-12, -20e-12, 5e-12], 1e-9, tail=loop.SETTLE_TAIL, fall_tail=0.0, grow=False,
+                                period=10e-9)
+    inside = lambda t: any(low <= t <= high for low, high in windows)  # noqa: E731
+    for k, error in enumerate([30e-12, -20e-12, 5e-12]):
+        ref = 1e-9 + k * 10e-9
+        assert inside(ref) and inside(ref + error) and inside(ref + 5e-9) and inside(ref + 5e-9 + error)
+        assert not inside(ref + 4e-9) and not inside(ref + 2e-9)
+
+
+@pytest.mark.parametrize("mode, data, edges", [(loop.INTEGER, "settle.dat", "2.990000e-09"),
+                                               (SLOW_MODE, "settle_slow.dat", "5.990000e-09")])
+def test_settling_deck_takes_the_mode(monkeypatch, mode, data, edges):
+    for key, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    deck = loop.settle_deck({"vdd": 0.7}, "* CONTROLLER\n", (0.1, -5e9, 5e9), (0.2, 0.4), 0.3, 1e-9,
+                            [(1e-9, 1.2e-9)], mode)
+    source = next(line for line in deck.splitlines() if line.startswith("Vref "))
+    # the reference's second edge and its fall, half a period after the first edge
+    assert f"{1e-9 + mode.period - 10e-12:.6e} 0 " in source and f" {edges} 0.7 " in source
+    assert source.count(" 0.7 ") == 2 * mode.cycles
+    assert f"/{mode.target:.6e}-1)" in deck
+    assert f"sin(2*pi*{mode.fref:.6e}*(time-1.000000e-09+v(tau)*1e-9))" in deck
+    assert f"tran 5.000e-12 {1e-9 + (mode.cycles - 0.5) * mode.period:.6e} 0 1.000e-10" in deck
+    assert f"wrdata {data} v(ref) v(div) v(vc)" in deck
+    assert deck.startswith("settling run: ") == (mode is loop.INTEGER)
+
+
+def test_model_gap_both_orders():
+    model = np.array([100, 60, 20, -10, -5]) * 1e-12
+    run = model + np.array([1, -3, 7, 2, 0]) * 1e-12
+    assert loop.model_gap(run, model) == pytest.approx(7e-12)
+    assert loop.model_gap(model, run) == pytest.approx(7e-12)
+    assert loop.model_gap(run[::-1], model[::-1]) == pytest.approx(7e-12)
+    # the run may lack its last divider edge
+    assert loop.model_gap(run[:-1], model) == pytest.approx(7e-12)
+
+
+@pytest.mark.parametrize("run, model", [(np.zeros(3), np.zeros(5)), (np.zeros(6), np.zeros(5)), ([], []),
+                                        ([0.0, np.nan], [0.0, 0.0]), (np.zeros((2, 2)), np.zeros((2, 2)))])
+def test_model_gap_refuses_garbled_runs(run, model):
+    with pytest.raises(loop.MeasureError):
+        loop.model_gap(run, model)
+
+
+def test_settling_figure_needs_the_model_agreement():
+    errors = np.concatenate([np.full(20, 50e-12), np.full(15, -4e-12), [9e-12]])
+    assert loop.settling_figure(SLOW_MODE, errors, loop.SETTLE_AGREEMENT) == pytest.approx(9e-12)
+    assert loop.settling_figure(SLOW_MODE, -errors, 0.0) == pytest.approx(9e-12)
+    with pytest.raises(loop.MeasureError, match="slow settling run parts"):
+        loop.settling_figure(SLOW_MODE, errors, 1.01 * loop.SETTLE_AGREEMENT)
+    with pytest.raises(loop.MeasureError):
+        loop.settling_figure(SLOW_MODE, errors[:10], 0.0)
 
 
 # HELD BITS
