@@ -334,7 +334,12 @@ PHASE_STEP = 30e-12
 SPUR_CYCLES = 8
 SPUR_OFFSET = FREF
 EDGE = 20e-12
-COARSE_STEP = 100e-12  # between the PFD's edges in the settling run
+# Largest step of the settling runs, between the PFD's edges, where only the
+# filter and the fitted oscillator move. At 100 ps these steps were 2006 of the
+# 22270 time points at ss. 400 ps with the direct pacing capacitor of
+# step_control took 12 to 14% fewer time points at the four corners, and the
+# phase errors moved by 0.16 ps at most (design note "CI over its CPU budget").
+COARSE_STEP = 400e-12
 # The settling run's step between the windows is set by truncation error. The
 # default charge tolerance (10 fC) is larger than any charge here and leaves
 # that control idle, so a long step landed inside the pulses that follow an
@@ -716,11 +721,17 @@ def tap(c, vc):
     return int(np.clip(round((vc - low) / step), 0, 7))
 
 
-def choose_band(c, folder, pool):
-    """The band whose window holds the target nearest its middle, searched as the controller does."""
+def choose_band(c, folder, pool, target=TARGET, measured=None):
+    """The band whose window holds the target nearest its middle, searched as the controller does.
+
+    measured holds the bands already run, band: ((vc at tap 0, vc at tap 7),
+    (f at tap 0, f at tap 7)), and gains the bands that this search runs, so a
+    second search in the same bench runs only the bands the first did not.
+    """
     vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
     psel = tap(c, 0.5 * (vc_fast + vc_slow))
-    ends, run_at = {}, {}
+    measured = {} if measured is None else measured
+    ends = {band: frequencies for band, (_, frequencies) in measured.items()}
 
     def measure(bands):
         jobs = {(band, vc): pool.submit(osc_frequency, c, folder, band, vc, psel)
@@ -728,11 +739,11 @@ def choose_band(c, folder, pool):
         for band in {band for band, _ in jobs}:
             (vc_a, fast), (vc_b, slow) = jobs[band, vc_fast].result(), jobs[band, vc_slow].result()
             ends[band] = (fast, slow)
-            run_at[band] = (vc_a, vc_b)
+            measured[band] = ((vc_a, vc_b), (fast, slow))
 
     def position(band):
         fast, slow = ends[band]
-        return (fast - TARGET) / (fast - slow)
+        return (fast - target) / (fast - slow)
 
     # binary search on the window's ends, then the neighbour on the side that
     # would bring the target nearer the middle of its window
@@ -740,9 +751,9 @@ def choose_band(c, folder, pool):
     for _ in range(BAND_ROUNDS):
         measure([probe])
         fast, slow = ends[probe]
-        if fast < TARGET:
+        if fast < target:
             high = probe - 1
-        elif slow > TARGET:
+        elif slow > target:
             low = probe + 1
         else:
             neighbour = probe - 1 if position(probe) < 0.5 else probe + 1
@@ -758,12 +769,12 @@ def choose_band(c, folder, pool):
 
     holding = [band for band in ends if 0 <= position(band) <= 1]
     if not holding:
-        raise spice.SimError(f"no measured band holds {TARGET / 1e9:g} GHz: {ends}")
+        raise spice.SimError(f"no measured band holds {target / 1e9:g} GHz: {ends}")
     band = min(holding, key=lambda b: abs(position(b) - 0.5))
-    return band, (run_at[band], ends[band]), position(band)
+    return band, measured[band], position(band)
 
 
-def fit_tuning(c, folder, pool, band, window, position):
+def fit_tuning(c, folder, pool, band, window, position, target=TARGET):
     """f(vc) on the chosen band, the lock vc and the local Kv (Hz/V, magnitude)."""
     vc_fast, vc_slow = c["vdd"] - VSG_LOW, c["vdd"] - VSG_HIGH
     guess = vc_fast + position * (vc_slow - vc_fast)
@@ -779,10 +790,10 @@ def fit_tuning(c, folder, pool, band, window, position):
     if np.any(np.diff(freqs) >= 0):
         raise spice.SimError(f"frequency does not fall as vc rises: {list(zip(vcs, freqs))}")
     poly = np.polyfit(vcs, freqs, 2)
-    roots = [r.real for r in np.roots(poly - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-9]
+    roots = [r.real for r in np.roots(poly - np.array([0, 0, target])) if abs(r.imag) < 1e-9]
     roots = [r for r in roots if vcs[0] <= r <= vcs[-1]]
     if not roots:
-        raise spice.SimError(f"the fit does not reach {TARGET / 1e9:g} GHz inside the window")
+        raise spice.SimError(f"the fit does not reach {target / 1e9:g} GHz inside the window")
     lock = min(roots, key=lambda r: abs(r - guess))
     kv = -np.polyval(np.polyder(poly), lock)
     residual = np.max(np.abs(np.polyval(poly, vcs) - freqs))
@@ -832,20 +843,27 @@ def fine_windows(errors, start, margin=40e-12, tail=400e-12, fall_tail=130e-12, 
     return merged
 
 
-def step_control(windows, scale=1.0):
+def step_control(windows, scale=1.0, direct=False):
     """Holds the time step near 1.8 ps inside the windows and leaves it to the deck's own control outside.
 
     A 14 ps sine, gated by a PWL window and read through a 1 ps RC, sets the
     step by truncation error, with no breakpoint restarts.
     Nothing in the circuit reads these nodes.
+
+    direct puts the capacitor on the gated sine itself, which holds no charge
+    once the gate has closed. Through the RC the step restarts from a few fs
+    at the gate's last breakpoint and stays short while the RC's charge decays,
+    about 27 time points a window. The settling deck at ss took 6.6% fewer time
+    points with it, and its phase errors moved by 0.07 ps at most.
     """
     points = ["0 0"]
     for low, high in windows:
         low = max(low, 2e-12)
         points.append(f"{low - 1e-12:.7e} 0 {low:.7e} 1 {high:.7e} 1 {high + 1e-12:.7e} 0")
     rows = ["+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    reader = "Cpace pace 0 1p\n" if direct else "Rpace pace paced 1\nCpace paced 0 1p\n"
     return ("* STEP CONTROL\nVgate gate 0 PWL(\n" + "\n".join(rows) + ")\n"
-            f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\nRpace pace paced 1\nCpace paced 0 1p\n")
+            f"Bpace pace 0 v=v(gate)*sin(2*pi*time/{14 * scale:.2f}p)\n{reader}")
 
 
 def settle_deck(c, controller, poly, span, lock, start, windows, mode, scale=1.0):
@@ -883,7 +901,7 @@ Xdivbuf div_in div vddl 0 ctl_buf
 
 * REFERENCE
 {clock('ref', ref_edges, vdd, 0.5 * mode.period)}
-{step_control(windows, scale)}
+{step_control(windows, scale, direct=True)}
 .ic v(vctl)={lock:.5f} v(vc)={lock:.5f} v(tau)={-START_LAG * 1e9:.4f}
 {pfd_clear('xpfd.')}
 {transient(COARSE_STEP, stop, mode.name('settle') + '.dat', ['v(ref)', 'v(div)', 'v(vc)'], cosim.SETUP, cosim.REPORT,
@@ -960,6 +978,14 @@ def write_settle(path, edges, vcs, errors, predicted):
         writer.writerow(["time_s", "vc_v", "phase_err_ps", "model_ps"])
         for edge, vc, error, model in zip(edges, vcs, errors, predicted):
             writer.writerow([f"{edge:.6e}", f"{vc:.6f}", f"{error * 1e12:.3f}", f"{model * 1e12:.3f}"])
+
+
+def report_times(timings, began):
+    for label, seconds in timings.items():
+        print(f"# time {label}: {seconds:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# time bench: {time.time() - began:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} "
+          f"core-minutes of ngspice")
 
 
 # TRANSISTOR RUN
@@ -1220,8 +1246,9 @@ def main():
         _first_attempt.update(ring=COLD_ATTEMPT)
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
+    measured = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        band, window, position = timed("band search", choose_band, c, folder, pool)
+        band, window, position = timed("band search", choose_band, c, folder, pool, TARGET, measured)
         (_, _), (f_tap0, f_tap7) = window
         icode, delta = pick_icode(f_tap0, f_tap7, NDIV)
         spread = trim.delta_counts(f_tap0, f_tap7, NDIV, FREF)
@@ -1275,11 +1302,7 @@ def main():
           f"({charge / (0.5 * (pump['i_up'] + pump['i_dn'])) * 1e12:.1f} ps of error at Icp)")
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
-    for label, seconds in timings.items():
-        print(f"# time {label}: {seconds:.0f} s")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# time bench: {time.time() - began:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} "
-          f"core-minutes of ngspice")
+    report_times(timings, began)
 
     spice.figure("settle_err_ps", settling_figure(INTEGER, settle_errors, settle_gap) * 1e12)
     spice.figure("settle_lock", settle_lock, "{:d}")

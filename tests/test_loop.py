@@ -288,7 +288,8 @@ def test_settling_deck_takes_the_mode(monkeypatch, mode, data, edges):
     assert source.count(" 0.7 ") == 2 * mode.cycles
     assert f"/{mode.target:.6e}-1)" in deck
     assert f"sin(2*pi*{mode.fref:.6e}*(time-1.000000e-09+v(tau)*1e-9))" in deck
-    assert f"tran 5.000e-12 {1e-9 + (mode.cycles - 0.5) * mode.period:.6e} 0 1.000e-10" in deck
+    assert f"tran 5.000e-12 {1e-9 + (mode.cycles - 0.5) * mode.period:.6e} 0 4.000e-10" in deck
+    assert "Cpace pace 0 1p\n" in deck and "Rpace" not in deck
     assert f"wrdata {data} v(ref) v(div) v(vc)" in deck
     assert deck.startswith("settling run: ") == (mode is loop.INTEGER)
 
@@ -318,6 +319,16 @@ def test_settling_figure_needs_the_model_agreement():
         loop.settling_figure(SLOW_MODE, errors, 1.01 * loop.SETTLE_AGREEMENT)
     with pytest.raises(loop.MeasureError):
         loop.settling_figure(SLOW_MODE, errors[:10], 0.0)
+
+
+
+@pytest.mark.parametrize("direct, reader", [(False, "Rpace pace paced 1\nCpace paced 0 1p\n"),
+                                            (True, "Cpace pace 0 1p\n")])
+def test_step_control_gates_the_pacing_sine(direct, reader):
+    text = loop.step_control([(1e-9, 1.3e-9), (3e-9, 3.1e-9)], 0.7, direct)
+    assert "1.0000000e-09 1 1.3000000e-09 1 1.3010000e-09 0" in text and "3.1010000e-09 0" in text
+    assert "Bpace pace 0 v=v(gate)*sin(2*pi*time/9.80p)\n" in text
+    assert text.endswith(reader)
 
 
 # HELD BITS
@@ -370,6 +381,31 @@ def test_band_choice_centres_the_target(monkeypatch, speed):
     assert np.polyval(poly, lock) == pytest.approx(loop.TARGET, rel=1e-6)
     assert kv == pytest.approx(1.1 * speed / (0.15e-9 + band * 0.018e-9), rel=1e-3)
     assert residual < 1e3
+
+
+
+@pytest.mark.parametrize("target", [3.5e9, 4.5e9])
+def test_band_choice_at_another_target_reuses_the_bands_run(monkeypatch, target):
+    import concurrent.futures
+
+    _synthetic_oscillator(monkeypatch)
+    runs = []
+    fake = loop.osc_frequency
+    monkeypatch.setattr(loop, "osc_frequency", lambda c, folder, band, vc, psel: runs.append(band) or
+                        fake(c, folder, band, vc, psel))
+    corner = {"vdd": 0.7}
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        fresh = loop.choose_band(corner, None, pool, target)
+        alone = len(runs)
+        measured = {}
+        loop.choose_band(corner, None, pool, loop.TARGET, measured)
+        first = len(runs)
+        band, window, position = loop.choose_band(corner, None, pool, target, measured)
+        poly, lock, _, _, _, _ = loop.fit_tuning(corner, None, pool, band, window, position, target)
+    assert (band, window, position) == fresh
+    assert len(runs) - first < alone
+    assert 0 <= position <= 1 and abs(position - 0.5) < 0.5
+    assert np.polyval(poly, lock) == pytest.approx(target, rel=1e-6)
 
 
 # MODEL AGREEMENT
@@ -541,6 +577,7 @@ def test_trim_picks_the_design_code():
 def test_trim_refuses_a_band_that_does_not_tune(fast, slow):
     with pytest.raises(loop.MeasureError):
         loop.pick_icode(fast, slow, 16)
+
 
 
 # LOCK PLOT

@@ -312,3 +312,30 @@ With the cuts of this round (the model bench's offset runs after the dj check an
 The benches sum to 175.9 core-minutes. The osc and push benches did not change, yet took 19% and 2% less than in the run of c694c96, and the spe bench's clean runs, also unchanged, 8% less, so part of the fall is the machine. Before trusting the 130 core-minute bound we checked which kind of machine this is: the spe bench of 2996d35, whose PFD had 238 devices, run here at tt beside the round's other work, took 17.4 to 20.9 s of CPU for each seed deck, so this is a machine that runs the spe seed decks in about 20 s.
 
 CI therefore meets the 200 core-minute budget with about 11% to spare, which a 2-core machine of the same speed would run in about 90 minutes, but not the 130 that the integer mode may take. What is left is simulated time on transistors that the rows need: the transistor run's 55 ns of 641 devices at a 3 ps step (1.5 ps at ff), the settling run's 64 cycles, the 20 seed decks of six pumps each, and the ring decks of the osc, model and push benches, which need about 3 ps steps at every corner whatever the step control (section above). ci-budget stays in the pending list with these figures.
+
+## The settling deck's largest step and pacing capacitor
+
+Of the 22270 time points of the settling deck at ss (loop bench at ss on c3a1fec), 15569 lie in the fine windows at the PFD's edges, 2006 are steps of the full 100 ps between them, and 3428 fall within 20 ps after a window's end. There the gate's last breakpoint restarts the step from a few fs, and the pacing RC's charge, which decays with its 1 ps time constant, keeps the step short for about 27 time points a window. Two changes take these out, in the settling decks only:
+
+- The largest step is 400 ps in place of 100 ps. Between the windows only the filter and the fitted oscillator move.
+- The pacing capacitor sits on the gated sine itself, without the 1 Ω, so it holds no charge once the gate has closed. The whole-loop decks and the lead and lag crossings keep the RC.
+
+Each corner's integer settling deck ran twice at the same time on the same machine, once as before and once with both changes, on the band, pump code, tuning fit and pump charge of one scratch run of the bench's own functions at that corner (ss on those of the loop bench run above). Other sessions shared the machine. Seconds of ngspice CPU, time points and transient load calls:
+
+| Corner | CPU before (s) | CPU after (s) | Time points before | Time points after | Load calls before | Load calls after |
+|---|---|---|---|---|---|---|
+| tt | 291.6 | 276.4 | 22791 | 19677 | 68624 | 59283 |
+| ss | 335.7 | 310.3 | 22270 | 19335 | 67060 | 58256 |
+| ff | 312.5 | 287.8 | 23832 | 20770 | 71779 | 62592 |
+| ss_wire2x | 340.9 | 312.2 | 22957 | 20223 | 69122 | 60920 |
+
+The load calls fell by 12 to 14% and the CPU by 5 to 8%, about 25 s a corner. No run stalled. The figures, before and after:
+
+| Figure | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| settle_err_ps | 14.96, 15.03 | 14.59, 14.58 | 10.05, 9.98 | 17.34, 17.34 |
+| largest gap to the cycle model (ps) | 6.74, 6.73 | 7.9, 7.9 | 5.12, 5.19 | 9.62, 9.58 |
+| largest change of a cycle's phase error (ps) | 0.099 | 0.066 | 0.158 | 0.078 |
+| lock rose at | the same cycle, within 3 fs | | | |
+
+Each change alone, at ss: the 400 ps step took 6.4% fewer load calls with the errors within 0.05 ps, and the direct capacitor 6.6% with 0.07 ps. A gate that puts no breakpoint at a window's end (a B-source pwl() of time, with a staircase PWL source that marks only the windows' starts) took 12.8% fewer load calls at ss but cost as much again in the B-source's own evaluation, and was left.
