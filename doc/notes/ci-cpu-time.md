@@ -334,7 +334,7 @@ The load calls fell by 12 to 14% and the CPU by 5 to 8%, about 25 s a corner. No
 | Figure | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | settle_err_ps | 14.96, 15.03 | 14.59, 14.58 | 10.05, 9.98 | 17.34, 17.34 |
-| largest gap to the cycle model (ps) | 6.74, 6.73 | 7.9, 7.9 | 5.12, 5.19 | 9.62, 9.58 |
+| largest gap to the cycle model (ps) | 6.74, 6.73 | 7.97, 7.98 | 5.12, 5.19 | 9.62, 9.58 |
 | largest change of a cycle's phase error (ps) | 0.099 | 0.066 | 0.158 | 0.078 |
 | lock rose at | the same cycle, within 3 fs | | | |
 
