@@ -12,6 +12,7 @@ ETA = 0.75
 # The budget's bracket VDD/Vchar + VDD/Vsw of about 18 at 0.665 V and Vsw = 175 mV
 VCHAR = 0.047  # V
 REFERENCE_FLOOR = -150.0  # dBc/Hz, an assumed floor for the 250 MHz reference
+REF100_REFERENCE_FLOOR = -150.0  # dBc/Hz, an assumed floor for the 100 MHz reference
 JITTER_BAND = (1e4, 1e8)  # Hz
 
 

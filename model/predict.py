@@ -40,9 +40,12 @@ ARRAYS = {"band_f_tap0": 16, "band_f_tap7": 16, "tap_vc": 8, "isf_phase": None, 
           "bias_noise_freq": None}
 BIAS = ("bias_noise", "sensitivity")
 TUNING_NODES = ("vc", "vfix", "vsw", "vbn")  # every node that sets the ring's frequency
-OPTIONAL = {"fref": FREF, "ns": NDIV, "nodes": noise.RING_NODES}
+OPTIONAL = {"fref": FREF, "ns": NDIV, "nodes": noise.RING_NODES, "mode": "integer"}
+MODES = {"integer": (FREF, NDIV, noise.REFERENCE_FLOOR),
+         "ref100": (trim.REF100_FREF, trim.REF100_RATIOS, noise.REF100_REFERENCE_FLOOR)}
 DJ_INPUTS = ("vdd", "iu", "up_to_down", "r", "c1", "c2", "pushing_static_pct", "pushing_ripple_pct",
              "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning")
+LOOP_INPUTS = ("iu", "up_to_down", "r", "c1", "c2", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning")
 
 
 def _scalar(key, value):
@@ -86,12 +89,21 @@ def validate(measured, needed=None):
 
     data = {key: _scalar(key, measured[key]) for key in SCALARS if key in required}
     data.update({key: _array(key, measured[key], size) for key, size in ARRAYS.items() if key in required})
-    data["fref"] = _scalar("fref", measured.get("fref", FREF))
+    mode = measured.get("mode", "integer")
+    if mode not in MODES:
+        raise ModelInputError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
+    fref, ratios, _ = MODES[mode]
+    data["mode"] = mode
+    data["fref"] = _scalar("fref", measured.get("fref", fref))
     data["nodes"] = _scalar("nodes", measured.get("nodes", noise.RING_NODES))
-    ns = measured.get("ns", NDIV)
+    ns = measured.get("ns", ratios)
     if not isinstance(ns, (list, tuple)) or not ns or not all(isinstance(n, int) and n > 0 for n in ns):
         raise ModelInputError(f"ns must be a list of division ratios, got {ns!r}")
     data["ns"] = tuple(ns)
+    # the 100 MHz mode's counts and rule hold only at its own reference and ratios
+    if mode == "ref100" and (data["fref"] != fref or not set(ns) <= set(ratios)):
+        raise ModelInputError(f"the 100 MHz mode runs at {fref:g} Hz with N from {ratios[0]} to {ratios[-1]}, "
+                              f"got {data['fref']:g} Hz and N {list(ns)}")
 
     for key in ("band_f_tap0", "band_f_tap7", "node_white"):
         if key in data and (np.any(data[key] < 0) or (key != "node_white" and np.any(data[key] == 0))):
@@ -187,6 +199,62 @@ def needed_bands(band_f_tap0, band_f_tap7, tap_vc, ns=NDIV, fref=FREF):
     return sorted({trim.trimmed_band(bands, n, fref) for n in ns})
 
 
+def neighbours(f_out, ns=NDIV, fref=FREF):
+    """The ratios of ns whose outputs lie nearest below and above f_out (Hz), or the one that hits it.
+
+    Another mode's ratio takes what was measured at these, since the output
+    frequency, not the ratio, sets the ring's lock point.
+    """
+    outputs = {n: n * fref for n in ns}
+    exact = [n for n, f in outputs.items() if abs(f - f_out) <= 1e-9 * f_out]
+    if exact:
+        return exact[:1]
+    below = [n for n, f in outputs.items() if f < f_out]
+    above = [n for n, f in outputs.items() if f > f_out]
+    if not below or not above:
+        raise ModelInputError(f"{f_out / 1e9:.4g} GHz lies outside the measured outputs")
+    return [max(below, key=outputs.get), min(above, key=outputs.get)]
+
+
+REF100_PUMP = ("iu", "up_to_down", "pump_noise_slow", "pump_noise_fast", "reset_width")
+
+
+def ref100_inputs(measured, pump, vc_slopes=None):
+    """The 100 MHz mode's measurements from the integer mode's, for evaluate().
+
+    pump holds the entries of REF100_PUMP measured with the pump's range bit
+    set. Every other entry is the integer mode's, since the modes share the
+    ring, the bands and the filter. A ratio whose output the integer ratios
+    also reach takes that ratio's bias noise and sensitivities. Between two
+    of them it takes the larger of their bias noise densities at each offset,
+    and the nearer one's sensitivities (the lower on a tie). vc_slopes may
+    give df/dvc at each N's own lock point for the sensitivities.
+    """
+    if not isinstance(pump, dict) or set(pump) != set(REF100_PUMP):
+        raise ModelInputError(f"the pump with its range bit set must give exactly {', '.join(REF100_PUMP)}")
+    if not isinstance(measured, dict) or "bias_noise" not in measured or "sensitivity" not in measured:
+        raise ModelInputError("the integer mode's measurements need bias_noise and sensitivity")
+    ns = tuple(measured.get("ns", NDIV))
+    fref = measured.get("fref", FREF)
+    sources = {source: {} for source in measured["bias_noise"]}
+    sensitivity = {}
+    for n in trim.REF100_RATIOS:
+        f_out = n * trim.REF100_FREF
+        around = neighbours(f_out, ns, fref)
+        for source, by_n in measured["bias_noise"].items():
+            if any(m not in by_n for m in around):
+                raise ModelInputError(f"bias_noise[{source}] has no entry for N {around}")
+            sources[source][n] = np.max([np.asarray(by_n[m], dtype=float) for m in around], axis=0)
+        nearest = min(around, key=lambda m: abs(m * fref - f_out))
+        if nearest not in measured["sensitivity"]:
+            raise ModelInputError(f"sensitivity has no entry for N {nearest}")
+        sensitivity[n] = dict(measured["sensitivity"][nearest])
+        if vc_slopes is not None:
+            sensitivity[n]["vc"] = vc_slopes[n]
+    return dict(measured, **pump, mode="ref100", fref=trim.REF100_FREF, ns=trim.REF100_RATIOS,
+                bias_noise=sources, sensitivity=sensitivity)
+
+
 def local_kv(tuning):
     """kv(band, vc): slope magnitude of a quadratic fit of f(vc) on each measured band (Hz/V)."""
     fits = {band: np.polyfit(vc, f, 2) for band, (vc, f) in tuning.items()}
@@ -203,10 +271,25 @@ def local_kv(tuning):
 
 def trimmed_rows(data):
     try:
+        if data["mode"] == "ref100":
+            return trim.after_trim_ref100(table(data), data["ns"], data["iu"], local_kv(data["band_tuning"]),
+                                          data["r"], data["c1"], data["c2"], data["up_to_down"])
         return trim.after_trim(table(data), data["ns"], data["iu"], local_kv(data["band_tuning"]),
                                data["r"], data["c1"], data["c2"], data["up_to_down"], data["fref"])
     except (trim.TrimError, LoopError) as error:
         raise ModelInputError(f"trim: {error}") from error
+
+
+def loop_limits(measured):
+    """bw_min_mhz, bw_max_mhz, pm_min_deg and the gain's spread from LOOP_INPUTS alone, before any noise run.
+
+    The gain is Icp·Kv/N against the design point's, lowest and highest over N and the count phases.
+    """
+    data = validate(measured, LOOP_INPUTS)
+    rows = trimmed_rows(data)
+    bw_min, bw_max, pm_min = trim.limits(rows)
+    return {"bw_min_mhz": bw_min / 1e6, "bw_max_mhz": bw_max / 1e6, "pm_min_deg": pm_min,
+            "gain": (min(row.gain[0] for row in rows), max(row.gain[1] for row in rows)), "trimmed": rows}
 
 
 def ripple_jitter(row, pushing, vdd):
@@ -255,9 +338,11 @@ def evaluate(measured):
     | sensitivity | {n: {"vc", "vfix", "vsw", "vbn": the ring's df/dv (Hz/V, signed)}} |
     | ring_power, swing | ring power (W) and differential swing R_L·I (V) at isf_f0 |
     | pushing_static_pct, pushing_ripple_pct | pushing (% per %) from the supply step and under the 50 MHz ripple |
-    | fref, ns, nodes | optional: 250e6, (14, ..., 18), 10 |
+    | mode | optional: "integer" (default) or "ref100", which sets the trim rule and the defaults below |
+    | fref, ns, nodes | optional: 250e6 and (14, ..., 18), or 100e6 and (35, ..., 45) in ref100; 10 |
 
-    The bench sums the nodes that one bias source drives coherently. The sources are
+    In ref100, iu, up_to_down, the pump's noise and reset_width are those with the
+    pump's range bit set. The bench sums the nodes that one bias source drives coherently. The sources are
     independent and add in power. A missing, unknown or garbled entry raises
     ModelInputError. Returns bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps, the
     per-N rows with rj by source, notes for the bench to print, and the output noise
@@ -265,6 +350,7 @@ def evaluate(measured):
     """
     data = validate(measured)
     fref, temp_k = data["fref"], data["temp_c"] + 273.15
+    floor = MODES[data["mode"]][2]
     rows = trimmed_rows(data)
     bw_min, bw_max, pm_min = trim.limits(rows)
 
@@ -290,7 +376,7 @@ def evaluate(measured):
         chosen = None
         for loop in row.loops:
             parts = noise.output_noise(loop, f, f0, ring, bias, data["pump_noise_slow"], data["pump_noise_fast"],
-                                       duty, temp_k)
+                                       duty, temp_k, floor)
             total = noise.rms_jitter(f, sum(parts.values()), f0)
             if chosen is None or total > chosen[0]:
                 chosen = (total, parts)
@@ -300,7 +386,8 @@ def evaluate(measured):
         dj = ripple_jitter(row, pushing, data["vdd"])
         per_n.append({"n": row.n, "band": row.band, "vc": row.vc, "kv": row.kv, "delta": row.delta,
                       "icode": row.icode, "bw_mhz": tuple(x / 1e6 for x in row.bandwidth),
-                      "peaking_db": row.peaking, "pm_deg": row.phase_margin, "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12,
+                      "peaking_db": row.peaking, "pm_deg": row.phase_margin, "gain": row.gain,
+                      "rj_ps": rj * 1e12, "dj_pp_ps": dj * 1e12,
                       "rj_by_source_ps": {name: noise.rms_jitter(f, values, f0) * 1e12
                                           for name, values in parts.items()}})
 
@@ -311,6 +398,7 @@ def evaluate(measured):
                                         data["swing"], temp_k))
     notes = [f"N {row['n']}: band {row['band']}, vc {row['vc']:.4f} V, Kv {row['kv'] / 1e9:.3f} GHz/V, "
              f"delta {row['delta'][0]} to {row['delta'][1]}, icode {row['icode'][0]} to {row['icode'][1]}, "
+             f"Icp·Kv/N {row['gain'][0]:.3f} to {row['gain'][1]:.3f} of the design point's, "
              f"f-3dB {row['bw_mhz'][0]:.2f} to {row['bw_mhz'][1]:.2f} MHz, PM {row['pm_deg']:.1f} deg, "
              f"rj {row['rj_ps']:.2f} ps, dj {row['dj_pp_ps']:.2f} ps pp" for row in per_n]
     notes += [f"N {row['n']} rj by source (the noisier trim outcome): "
@@ -327,7 +415,7 @@ def evaluate(measured):
         f"swing {data['swing'] * 1e3:.0f} mV: {10 * math.log10(paper_l):.1f} dBc/Hz at 1 MHz, "
         f"period jitter {noise.period_jitter(paper_l, NOISE_OFFSET, data['isf_f0']) * 1e15:.0f} fs",
         f"rj worst at N {rj_n}, {rj_total * 1e12:.2f} ps; bias network sources {', '.join(sources)}, "
-        f"reference floor {noise.REFERENCE_FLOOR:.0f} dBc/Hz assumed",
+        f"reference floor {floor:.0f} dBc/Hz at {fref / 1e6:.0f} MHz assumed",
         f"pushing {pushing:.3f} %/% (static {data['pushing_static_pct']:.3f}, "
         f"ripple {data['pushing_ripple_pct']:.3f}), pump on {duty * 100:.2f}% of the period, "
         f"its noise slow {data['pump_noise_slow']:.3g} A^2/Hz times duty^2 and fast "
@@ -339,6 +427,7 @@ def evaluate(measured):
         "pm_min_deg": pm_min,
         "rj_ps": rj_total * 1e12,
         "dj_pp_ps": max(row["dj_pp_ps"] for row in per_n),
+        "gain": (min(row.gain[0] for row in rows), max(row.gain[1] for row in rows)),
         "rows": per_n,
         "notes": notes,
         "spectrum": {"n": rj_n, "f": f, "parts": parts, "network": tuple(sources)},

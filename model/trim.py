@@ -77,10 +77,20 @@ def readings(count):
     return sorted({math.floor(count), math.ceil(count)})
 
 
-def delta_counts(f_tap0, f_tap7, n, fref=FREF):
+def delta_counts(f_tap0, f_tap7, n, fref=FREF, cycles=TAP_CYCLES):
     """Lowest and highest delta = count(tap 0) - count(tap 7) over both phase outcomes of each count."""
-    fast, slow = readings(counts(f_tap0, n, fref)), readings(counts(f_tap7, n, fref))
+    fast, slow = readings(counts(f_tap0, n, fref, cycles)), readings(counts(f_tap7, n, fref, cycles))
     return fast[0] - slow[-1], fast[-1] - slow[0]
+
+
+def counts_ref100(f_hz, cycles=REF100_TAP_CYCLES):
+    """Count of the 100 MHz mode, divider at 16: N at the target over 16 cycles, 2N over 32."""
+    return counts(f_hz, REF100_COUNT_RATIO, REF100_FREF, cycles)
+
+
+def delta_counts_ref100(f_tap0, f_tap7):
+    """delta of the 100 MHz mode's trim over both phase outcomes, whatever N is programmed."""
+    return delta_counts(f_tap0, f_tap7, REF100_COUNT_RATIO, REF100_FREF, REF100_TAP_CYCLES)
 
 
 def pick_icode(delta):
@@ -163,6 +173,7 @@ class Trimmed:
     peaking: float  # highest, dB
     phase_margin: float  # lowest, deg
     loops: tuple = ()  # one Loop for each count difference
+    gain: tuple = ()  # lowest and highest Icp·Kv/N against the design point's
 
 
 def window_band(table, band, target):
@@ -184,6 +195,16 @@ def trimmed_band(table, n, fref=FREF):
     return window_band(table, search_band(table.f_fast, table.f_slow, target), target)
 
 
+def trimmed_band_ref100(table, n):
+    """Band kept for N in the 100 MHz mode, searched and checked against N·100 MHz."""
+    return trimmed_band(table, n, REF100_FREF)
+
+
+def design_gain():
+    """Icp·Kv/N of the design point on which the product filter was sized (A·Hz/V)."""
+    return DESIGN_UNITS * DESIGN_IU * DESIGN_KV / DESIGN_N
+
+
 def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
     """Loop at each N after the band search and trim, over both phase outcomes of each count.
 
@@ -191,6 +212,28 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
     pump's unit current (A, the mean of up and down), up_to_down the ratio i_up/i_dn.
     The lock vc is taken on the line between the two taps' frequencies.
     """
+    def rule(n, f_fast, f_slow):
+        low, high = delta_counts(f_fast, f_slow, n, fref)
+        return [(delta, pick_icode(delta)) for delta in range(low, high + 1)]
+
+    return _trimmed(table, ns, iu, kv_local, r, c1, c2, up_to_down, fref, rule, (ICODE_LOW, ICODE_HIGH))
+
+
+def after_trim_ref100(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0):
+    """after_trim() in the 100 MHz mode: counts at ratio 16, units = 677·N/(64·delta), 5 ns sampling delay.
+
+    iu is the pump's unit with the range bit set, so Icp = (8 + icode)·iu. With
+    no measurement of it, REF100_RANGE times the integer mode's unit stands in.
+    """
+    def rule(n, f_fast, f_slow):
+        low, high = delta_counts_ref100(f_fast, f_slow)
+        return [(delta, pick_icode_ref100(n, delta)) for delta in range(low, high + 1)]
+
+    return _trimmed(table, ns, iu, kv_local, r, c1, c2, up_to_down, REF100_FREF, rule,
+                    (REF100_ICODE_LOW, REF100_ICODE_HIGH))
+
+
+def _trimmed(table, ns, iu, kv_local, r, c1, c2, up_to_down, fref, rule, allowed):
     f_fast = _frequencies("f_fast", table.f_fast, BANDS)
     f_slow = _frequencies("f_slow", table.f_slow, BANDS)
     vc_fast, vc_slow = float(table.vc_fast), float(table.vc_slow)
@@ -210,12 +253,11 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
         if not (math.isfinite(kv) and kv > 0):
             raise TrimError(f"local Kv at band {band}, {vc:.4f} V is {kv}")
 
-        low, high = delta_counts(f_fast[band], f_slow[band], n, fref)
-        codes, widths, peaks, margins, loops = [], [], [], [], []
-        for delta in range(low, high + 1):
-            icode = pick_icode(delta)
-            if not ICODE_LOW <= icode <= ICODE_HIGH:
-                raise TrimError(f"N = {n}: delta {delta} picks icode {icode}, outside {ICODE_LOW} to {ICODE_HIGH}")
+        picks = rule(n, f_fast[band], f_slow[band])
+        codes, widths, peaks, margins, loops, gains = [], [], [], [], [], []
+        for delta, icode in picks:
+            if not allowed[0] <= icode <= allowed[1]:
+                raise TrimError(f"N = {n}: delta {delta} picks icode {icode}, outside {allowed[0]} to {allowed[1]}")
             icp = (BASE_UNITS + icode) * iu
             i_up, i_dn = 2 * icp * up_to_down / (1 + up_to_down), 2 * icp / (1 + up_to_down)
             try:
@@ -229,8 +271,10 @@ def after_trim(table, ns, iu, kv_local, r, c1, c2, up_to_down=1.0, fref=FREF):
             peaks.append(peak)
             margins.append(margin)
             loops.append(loop)
-        rows.append(Trimmed(n, band, vc, kv, (low, high), (min(codes), max(codes)),
-                            (min(widths), max(widths)), max(peaks), min(margins), tuple(loops)))
+            gains.append(loop.icp * kv / n / design_gain())
+        rows.append(Trimmed(n, band, vc, kv, (picks[0][0], picks[-1][0]), (min(codes), max(codes)),
+                            (min(widths), max(widths)), max(peaks), min(margins), tuple(loops),
+                            (min(gains), max(gains))))
     return rows
 
 

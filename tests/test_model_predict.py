@@ -294,3 +294,99 @@ def test_bias_noise_needs_16_points_in_the_band(measured, inside):
     else:
         with pytest.raises(predict.ModelInputError, match="16 points"):
             predict.evaluate(resampled)
+
+
+# 100 MHZ REFERENCE MODE
+
+def ref100_pump(measured):
+    """The integer mode's pump with a doubled unit, as the range bit should give."""
+    return {"iu": 2 * measured["iu"], "up_to_down": measured["up_to_down"],
+            "pump_noise_slow": 4 * measured["pump_noise_slow"], "pump_noise_fast": 2 * measured["pump_noise_fast"],
+            "reset_width": measured["reset_width"]}
+
+
+@pytest.fixture(scope="module")
+def ref100(measured):
+    return predict.ref100_inputs(measured, ref100_pump(measured))
+
+
+@pytest.fixture(scope="module")
+def ref100_result(ref100):
+    return predict.evaluate(ref100)
+
+
+def test_ref100_figures(ref100, ref100_result):
+    rows = ref100_result["rows"]
+    assert [row["n"] for row in rows] == list(range(35, 46))
+    assert ref100_result["bw_min_mhz"] == min(row["bw_mhz"][0] for row in rows)
+    assert ref100_result["pm_min_deg"] == min(row["pm_deg"] for row in rows)
+    assert ref100_result["rj_ps"] == pytest.approx(max(row["rj_ps"] for row in rows), rel=1e-6, abs=0)
+    assert any("-150 dBc/Hz at 100 MHz" in note for note in ref100_result["notes"])
+    # the loop figures come first, from the loop's inputs alone
+    early = predict.loop_limits({key: ref100[key] for key in predict.LOOP_INPUTS + ("mode", "fref", "ns")})
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "gain"):
+        assert early[name] == ref100_result[name]
+
+
+def test_ref100_follows_its_own_rule(ref100, ref100_result):
+    data = predict.validate(ref100)
+    rows = trim.after_trim_ref100(predict.table(data), data["ns"], data["iu"], predict.local_kv(data["band_tuning"]),
+                                  data["r"], data["c1"], data["c2"], data["up_to_down"])
+    low, high, margin = trim.limits(rows)
+    assert ref100_result["bw_min_mhz"] == pytest.approx(low / 1e6, rel=1e-12, abs=0)
+    assert ref100_result["pm_min_deg"] == pytest.approx(margin, rel=1e-12, abs=0)
+    assert all(each.fref == 100e6 and each.delay == 5e-9 for row in rows for each in row.loops)
+    # the gain over N stays within the rule's spread, where the integer rule's would go as 1/N
+    gains = [row["gain"] for row in ref100_result["rows"]]
+    assert max(high for _, high in gains) / min(low for low, _ in gains) < 1.3
+
+
+def test_ref100_reference_term_goes_with_n_squared(ref100, ref100_result):
+    # L = 10^(-150/10)·N²·|H|² on the model's grid, integrated by hand for each trim outcome
+    data = predict.validate(ref100)
+    f = np.logspace(4, 8, 2000)
+    for row, trimmed in zip(ref100_result["rows"], predict.trimmed_rows(data)):
+        n = trimmed.n
+        expected = [math.sqrt(2 * np.trapezoid(1e-15 * n ** 2 * each.closed_loop(f) ** 2, f)) / (2 * np.pi * n * 100e6)
+                    * 1e12 for each in trimmed.loops]
+        # a factor of 2 in the density is 41% in jitter
+        found = row["rj_by_source_ps"]["reference"]
+        assert min(abs(found / value - 1) for value in expected) < 2e-3
+
+
+def test_ref100_bias_noise_from_the_neighbours(measured, ref100):
+    for n, around in ((35, [14]), (40, [16]), (45, [18]), (36, [14, 15]), (39, [15, 16]), (44, [17, 18])):
+        assert predict.neighbours(n * 100e6) == around
+        for source in measured["bias_noise"]:
+            expected = np.max([measured["bias_noise"][source][m] for m in around], axis=0)
+            assert np.array_equal(ref100["bias_noise"][source][n], expected)
+    assert ref100["sensitivity"][36] == measured["sensitivity"][14]
+    assert ref100["sensitivity"][39] == measured["sensitivity"][16]  # 3.9 GHz lies nearer 4.0 than 3.75
+    with pytest.raises(predict.ModelInputError):
+        predict.neighbours(4.6e9)
+
+
+def test_ref100_pump_moves_its_figures(measured, ref100_result):
+    single = dict(ref100_pump(measured), iu=measured["iu"])
+    result = predict.evaluate(predict.ref100_inputs(measured, single))
+    assert result["bw_min_mhz"] < 0.75 * ref100_result["bw_min_mhz"]
+    louder = dict(ref100_pump(measured), pump_noise_slow=100 * measured["pump_noise_slow"],
+                  pump_noise_fast=100 * measured["pump_noise_fast"])
+    assert predict.evaluate(predict.ref100_inputs(measured, louder))["rj_ps"] > ref100_result["rj_ps"]
+
+
+@pytest.mark.parametrize("change", ["no pump entry", "extra pump entry", "integer fref", "integer ratio"])
+def test_ref100_refuses_garbage(measured, ref100, change):
+    if change == "no pump entry":
+        pump = ref100_pump(measured)
+        del pump["iu"]
+        with pytest.raises(predict.ModelInputError, match="range bit"):
+            predict.ref100_inputs(measured, pump)
+        return
+    if change == "extra pump entry":
+        with pytest.raises(predict.ModelInputError, match="range bit"):
+            predict.ref100_inputs(measured, dict(ref100_pump(measured), irange=1))
+        return
+    broken = dict(ref100, fref=250e6) if change == "integer fref" else dict(ref100, ns=[16, 40])
+    with pytest.raises(predict.ModelInputError, match="100 MHz mode"):
+        predict.evaluate(broken)

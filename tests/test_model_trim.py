@@ -162,3 +162,94 @@ def test_after_trim_refuses_an_unreachable_target_and_a_code_outside_the_rule():
         trim.after_trim(narrow, [16], 1.5e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
     with pytest.raises(trim.TrimError):
         trim.after_trim(table, [16], 1.5e-6, lambda band, vc: float("nan"), model.r, model.c1, model.c2)
+
+
+# 100 MHZ REFERENCE MODE
+
+def test_counts_ref100_at_the_targets():
+    # divider at 16: the search's 16 cycles read N at N·100 MHz and the trim's 32 read 2N
+    assert trim.counts_ref100(4.0e9, trim.REF100_SEARCH_CYCLES) == pytest.approx(40.0, rel=1e-12, abs=0)
+    assert trim.counts_ref100(3.5e9, trim.REF100_SEARCH_CYCLES) == pytest.approx(35.0, rel=1e-12, abs=0)
+    assert trim.counts_ref100(4.5e9) == pytest.approx(90.0, rel=1e-12, abs=0)
+
+
+def test_delta_ref100_over_both_phases():
+    # 0.9 GHz across the window, a chord of 4.5 GHz/V: 89 and 71 counts exactly
+    assert trim.delta_counts_ref100(4.45e9, 3.55e9) == (18, 18)
+    assert trim.delta_counts_ref100(4.46e9, 3.55e9) == (18, 19)  # 89.2 and 71
+    assert trim.delta_counts_ref100(4.46e9, 3.54e9) == (18, 20)  # 89.2 and 70.8
+    # the count does not carry N, unlike the integer mode's
+    assert trim.delta_counts(4.45e9, 3.55e9, 14) != trim.delta_counts(4.45e9, 3.55e9, 18)
+
+
+def test_rule_ref100_keeps_the_gain_over_n():
+    # at a fixed delta the units follow N, so Icp·Kv/N stays put
+    units = [trim.pick_icode_ref100(n, 18) + trim.BASE_UNITS for n in (35, 40, 45)]
+    assert units == [21, 24, 26]  # 20.57, 23.51 and 26.45 units
+    assert trim.pick_icode_ref100(36, 18) == 13  # 21.16 units
+
+
+def test_band_ref100_against_n_times_100_mhz():
+    table, _ = design_table()
+    assert trim.trimmed_band_ref100(table, 40) == trim.trimmed_band(table, 16) == 7
+    assert trim.trimmed_band_ref100(table, 35) == trim.trimmed_band(table, 14)
+    assert trim.trimmed_band_ref100(table, 45) == trim.trimmed_band(table, 18)
+
+
+def exact_table(vdd=0.7):
+    """The design table with band 7 at 4.45 and 3.55 GHz on the taps, so both counts are exact."""
+    table, kv = design_table(vdd)
+    fast, slow = table.f_fast.copy(), table.f_slow.copy()
+    fast[7], slow[7] = 4.45e9, 3.55e9
+    return trim.Bands(fast, slow, table.vc_fast, table.vc_slow)
+
+
+def test_after_trim_ref100_at_a_known_kv_and_n():
+    table, kv = design_table()
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    (row,) = trim.after_trim_ref100(table, [40], 3e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    assert row.band == 7
+    assert row.delta == (18, 20)  # 89.2 - 70.8 counts
+    assert row.icode == (13, 16)  # 21, 22 and 24 units
+    loops = [loop.Loop(units * 3e-6, units * 3e-6, 4.6e9, 40, model.r, model.c1, model.c2, fref=100e6)
+             for units in (21, 22, 24)]
+    assert [each.delay for each in loops] == [5e-9] * 3
+    assert row.bandwidth == pytest.approx((loops[0].bandwidth()[0], loops[2].bandwidth()[0]), rel=1e-9, abs=0)
+    assert row.phase_margin == pytest.approx(min(each.phase_margin() for each in loops), abs=1e-9)
+    assert row.gain == pytest.approx((21 * 3e-6 * 4.6e9 / 40 / 8625, 24 * 3e-6 * 4.6e9 / 40 / 8625), rel=1e-12, abs=0)
+
+
+def test_after_trim_ref100_at_0_92_of_the_integer_loop():
+    # 24 units of 2.875 uA at 4.6 GHz/V and N = 40 is 0.92 of the design loop (30 uA, N = 16)
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    (row,) = trim.after_trim_ref100(exact_table(), [40], 2.875e-6, lambda band, vc: 4.6e9,
+                                    model.r, model.c1, model.c2)
+    assert row.delta == (18, 18) and row.icode == (16, 16)
+    assert row.gain == pytest.approx((0.92, 0.92), rel=1e-12, abs=0)
+
+    # the same open loop written as the integer loop at 0.92 of its pump with a 5 ns delay
+    scaled = loop.Loop(0.92 * 30e-6, 0.92 * 30e-6, 4.6e9, 16, model.r, model.c1, model.c2, delay=5e-9)
+    assert row.bandwidth[0] == row.bandwidth[1] == pytest.approx(scaled.bandwidth()[0], rel=1e-9, abs=0)
+    assert row.bandwidth[0] == pytest.approx(8.411e6, rel=1e-3, abs=0)
+
+    # the longer delay moves no magnitude, so it costs 360°·fc·3 ns at the 0.92 loop's crossover
+    plain = loop.Loop(0.92 * 30e-6, 0.92 * 30e-6, 4.6e9, 16, model.r, model.c1, model.c2)
+    assert plain.crossover() == pytest.approx(4.562e6, rel=1e-3, abs=0)
+    expected = plain.phase_margin() - 360 * plain.crossover() * 3e-9
+    assert row.phase_margin == pytest.approx(expected, abs=1e-6)
+    assert row.phase_margin == pytest.approx(48.16, abs=0.01)
+
+    # the range bit left out halves the gain, which the figures must show
+    (half,) = trim.after_trim_ref100(exact_table(), [40], 2.875e-6 / 2, lambda band, vc: 4.6e9,
+                                     model.r, model.c1, model.c2)
+    assert half.bandwidth[0] < 0.7 * row.bandwidth[0]
+
+
+def test_after_trim_ref100_refuses_a_code_outside_its_rule():
+    table, kv = design_table()
+    model = loop.size_filter(30e-6, 4.6e9, 16)
+    narrow = trim.Bands(table.f_fast, table.f_fast - 0.5 * kv * 0.2, 0.155, 0.355)
+    with pytest.raises(trim.TrimError, match=f"outside {trim.REF100_ICODE_LOW} to {trim.REF100_ICODE_HIGH}"):
+        trim.after_trim_ref100(narrow, [45], 3e-6, lambda band, vc: kv[band], model.r, model.c1, model.c2)
+    with pytest.raises(trim.TrimError):
+        trim.after_trim_ref100(table, [40], float("nan"), lambda band, vc: kv[band], model.r, model.c1, model.c2)
