@@ -15,13 +15,13 @@ Every analog block is hand-written transistor SPICE on the kit's BSIM-CMG models
    │           │        ┌────┴────────────┴─────────────┴──┐                                 │
    │           │        │ bias: Iu, vsw, vfix, vpre taps   │                                 │
    │           │        └────▲─────────────────────────────┘                                 │
-   │           ▼             │ icode, psel, pre_vc, pre_fil, loop_en, band                   │
+   │           ▼             │ icode, irange, psel, pre_vc, pre_fil, loop_en, band           │
    │      ┌──────────────────┴─────────────────────┐                                         │
-   │      │ saiga_ctl (ref_clk): search, trim,     │◄── register bus                         │
-   │      │ preset, lock detect, registers         │──► lock                                 │
+   │      │ saiga_ctl (ref_clk): mode, search,     │◄── register bus                         │
+   │      │ trim, preset, lock detect, registers   │──► lock                                 │
    │      └──────────────────▲─────────────────────┘                                         │
-   │                         │ div_clk, ndiv, div_rst                                        │
-   └─────────────────────────┴──── divider: four div23 cells, N = 14..18 ◄───────────────────┘
+   │                         │ div_clk, ndiv[5:0], div_rst                                   │
+   └─────────────────────────┴──── divider: five div23 cells, N = 8..63 ◄────────────────────┘
 ```
 
 ## Operating conditions
@@ -42,14 +42,15 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 
 | Pin | Direction | Function |
 |---|---|---|
-| ref | in | 250 MHz reference |
+| ref | in | 250 MHz reference, or 100 MHz in the 100 MHz reference mode |
 | ck_out | out | 3.5 to 4.5 GHz clock to the forwarding driver |
 | div_clk | out | divided clock to the controller |
 | lead, lag | out | PFD flags for lock detection, set when the phase error exceeds the lock window |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt |
-| ndiv0..ndiv4 | in | division ratio, binary |
+| irange | in | pump range, high in the 100 MHz reference mode, doubles Iu |
+| ndiv0..ndiv5 | in | division ratio, binary, 8 to 63 |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
