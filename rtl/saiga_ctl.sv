@@ -3,20 +3,23 @@ module saiga_ctl #(
   parameter bit         PRESET_CLOSED = 1'b0,  // leave reset in acquire with the loop closed
   parameter logic [3:0] PRESET_BAND   = 4'd8,
   parameter logic [4:0] PRESET_ICODE  = 5'd12,
-  parameter logic [2:0] PRESET_PSEL   = 3'd4
+  parameter logic [2:0] PRESET_PSEL   = 3'd4,
+  parameter bit         PRESET_MODE   = 1'b0,  // reset value of the mode register, 1 for the 100 MHz reference
+  parameter logic [5:0] PRESET_NDIV   = 6'd16  // reset value of the ndiv register, a ratio of PRESET_MODE
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_clk,
   input  logic       lead,
   input  logic       lag,
-  input  logic [2:0] reg_addr,
+  input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
   output logic [4:0] icode,
-  output logic [4:0] ndiv,
+  output logic       irange,    // pump unit doubled, in the 100 MHz mode
+  output logic [5:0] ndiv,
   output logic       div_rst,
   output logic [2:0] psel,
   output logic       pre_vc,
@@ -38,12 +41,23 @@ module saiga_ctl #(
     FAIL    = 3'd7
   } state_t;
 
+  // integer mode at 250 MHz
   localparam int START_CYCLES   = 10;
   localparam int SEARCH_WAIT    = 4;
   localparam int SEARCH_CYCLES  = 32;
   localparam int TRIM_WAIT      = 8;
   localparam int TRIM_CYCLES    = 64;
   localparam int PRESET_CYCLES  = 8;
+
+  // 100 MHz reference, the same waits in time
+  localparam int REF100_START_CYCLES  = 4;
+  localparam int REF100_SEARCH_WAIT   = 2;
+  localparam int REF100_SEARCH_CYCLES = 16;
+  localparam int REF100_TRIM_WAIT     = 3;
+  localparam int REF100_TRIM_CYCLES   = 32;
+  localparam int REF100_PRESET_CYCLES = 4;
+  localparam int REF100_RULE          = 677;  // 64 times C in units = C·N/delta
+
   localparam int CLEAN_CYCLES   = 16;
   localparam int ACQUIRE_CYCLES = 256;
   localparam int FLAG_LIMIT     = 4;    // flags in the last 32 cycles that drop lock
@@ -54,8 +68,10 @@ module saiga_ctl #(
   localparam logic [3:0] MIDDLE_BAND   = 4'd8;
   localparam logic [4:0] DEFAULT_ICODE = 5'd12;
   localparam logic [2:0] MIDDLE_TAP    = 3'd4;
-  localparam logic [4:0] DEFAULT_NDIV  = 5'd16;
-  localparam logic [7:0] VERSION       = 8'h03;
+  localparam logic [5:0] DEFAULT_NDIV  = 6'd16;
+  localparam logic [5:0] REF100_NDIV   = 6'd40;
+  localparam logic [5:0] COUNT_NDIV    = 6'd16;  // divider ratio of the 100 MHz mode's counts
+  localparam logic [7:0] VERSION       = 8'h04;
 
   // icode = clamp((2·294 + delta) / (2·delta) - 8, 0, 31) without a divider. The
   // quotient reaches u exactly when delta <= 2·294 / (2u - 1), so the code is the
@@ -67,6 +83,31 @@ module saiga_ctl #(
       if (32'(delta) <= 2 * RULE_CONSTANT / (2 * units - 1))
         code = 5'(units - BASE_UNITS);
     return code;
+  endfunction
+
+  // icode = clamp((2·677·N + 64·delta) / (128·delta) - 8, 0, 31). With M = 677·N / 32
+  // the quotient equals (M + delta) / (2·delta), which a fixed six-step restoring
+  // divide finds. Every N gives code 0 from delta = 57 up, so delta enters
+  // saturated at 63. The table holds M for N = 35 to 45 and 0 for any other N.
+  function automatic logic [4:0] trim_code_ref100(input logic [5:0] ratio, input logic [9:0] delta);
+    logic [5:0]  divisor;
+    logic [9:0]  m;
+    logic [11:0] rest;
+    logic [5:0]  units;
+    divisor = (delta > 10'd63) ? 6'd63 : delta[5:0];
+    m = '0;
+    for (int n = 35; n <= 45; n++)
+      if (ratio == 6'(n)) m = 10'(REF100_RULE * n / 32);
+    rest  = 12'(m) + 12'(divisor);
+    units = '0;
+    for (int k = 5; k >= 0; k--)
+      if (rest >= (12'(divisor) << (k + 1))) begin
+        rest     = rest - (12'(divisor) << (k + 1));
+        units[k] = 1'b1;
+      end
+    if (units < 6'(BASE_UNITS))           return 5'd0;
+    else if (units > 6'(BASE_UNITS + 31)) return 5'd31;
+    else                                  return 5'(units - 6'(BASE_UNITS));
   endfunction
 
   // psel = round(7·above / delta), halves up, as the largest k with 14·above >= (2k - 1)·delta
@@ -198,35 +239,73 @@ module saiga_ctl #(
   logic       manual_band_enable;
   logic [3:0] manual_band;
   logic       bad_write;
+  logic       ref100;               // mode bit 0, 100 MHz reference
+  logic [5:0] ratio;                // programmed N
   logic       ndiv_valid;
+  logic       mode_valid;
   logic       restart;
   logic       relock;
 
-  assign ndiv_valid = reg_wdata >= 8'd14 && reg_wdata <= 8'd18;
-  assign restart    = reg_we && ((reg_addr == 3'd0 && reg_wdata[0]) || (reg_addr == 3'd1 && ndiv_valid));
-  assign relock     = reg_we && reg_addr == 3'd0 && reg_wdata[1];
+  // The whole byte is compared. Mode bit 1 (fractional) is not built.
+  assign ndiv_valid = ref100 ? (reg_wdata >= 8'd35 && reg_wdata <= 8'd45)
+                             : (reg_wdata >= 8'd14 && reg_wdata <= 8'd18);
+  assign mode_valid = !reg_wdata[1];
+  assign restart    = reg_we && ((reg_addr == 4'd0 && reg_wdata[0]) || (reg_addr == 4'd1 && ndiv_valid) ||
+                                 (reg_addr == 4'd8 && mode_valid));
+  assign relock     = reg_we && reg_addr == 4'd0 && reg_wdata[1];
 
   always_ff @(posedge ref_clk or negedge register_reset_n)
     if (!register_reset_n) begin
       auto_relock        <= 1'b0;
       manual_band_enable <= 1'b0;
       manual_band        <= MIDDLE_BAND;
-      ndiv               <= DEFAULT_NDIV;
+      ratio              <= PRESET_NDIV;
+      ref100             <= PRESET_MODE;
       bad_write          <= 1'b0;
     end else if (reg_we) begin
       case (reg_addr)
-        3'd0: begin
+        4'd0: begin
           auto_relock        <= reg_wdata[2];
           manual_band_enable <= reg_wdata[3];
         end
-        3'd1:
-          if (ndiv_valid) ndiv <= reg_wdata[4:0];
+        4'd1:
+          if (ndiv_valid) ratio <= reg_wdata[5:0];
           else            bad_write <= 1'b1;
-        3'd2: manual_band <= reg_wdata[3:0];
-        3'd4: if (reg_wdata[3]) bad_write <= 1'b0;
+        4'd2: manual_band <= reg_wdata[3:0];
+        4'd4: if (reg_wdata[3]) bad_write <= 1'b0;
+        4'd8:
+          if (mode_valid) begin
+            ref100 <= reg_wdata[0];
+            ratio  <= reg_wdata[0] ? REF100_NDIV : DEFAULT_NDIV;
+          end else begin
+            bad_write <= 1'b1;
+          end
         default: ;
       endcase
     end
+
+  assign irange = ref100;
+
+  // MODE TIMING
+  // The mode changes only together with a restart, so these are steady
+  // wherever the sequencer loads them.
+  logic [7:0] start_last;
+  logic [7:0] search_wait;
+  logic [7:0] search_cycles;
+  logic [7:0] trim_wait;
+  logic [7:0] trim_cycles;
+  logic [7:0] preset_cycles;
+  logic [9:0] search_target;        // count of a band that runs at the target
+  logic [9:0] trim_target;
+
+  assign start_last    = ref100 ? 8'(REF100_START_CYCLES - 1) : 8'(START_CYCLES - 1);
+  assign search_wait   = ref100 ? 8'(REF100_SEARCH_WAIT)      : 8'(SEARCH_WAIT);
+  assign search_cycles = ref100 ? 8'(REF100_SEARCH_CYCLES)    : 8'(SEARCH_CYCLES);
+  assign trim_wait     = ref100 ? 8'(REF100_TRIM_WAIT)        : 8'(TRIM_WAIT);
+  assign trim_cycles   = ref100 ? 8'(REF100_TRIM_CYCLES)      : 8'(TRIM_CYCLES);
+  assign preset_cycles = ref100 ? 8'(REF100_PRESET_CYCLES)    : 8'(PRESET_CYCLES);
+  assign search_target = ref100 ? 10'(ratio)                  : 10'(SEARCH_CYCLES);
+  assign trim_target   = ref100 ? {3'd0, ratio, 1'b0}         : 10'(TRIM_CYCLES);
 
   // SEQUENCER STATE
   state_t     state;
@@ -247,6 +326,7 @@ module saiga_ctl #(
   logic [4:0] clean_run;
   logic [31:0] flag_history;
   logic [5:0] flag_total;
+  logic       divide16;               // the 100 MHz mode's counting ratio in use
 
   // SEARCH DECISION
   logic [9:0] window_count;
@@ -259,14 +339,14 @@ module saiga_ctl #(
   logic       take_neighbour;
 
   assign window_count     = div_reading - window_start;
-  assign trial_fast       = window_count >= 10'(SEARCH_CYCLES);
+  assign trial_fast       = window_count >= search_target;
   assign kept_band_now    = trial_fast ? band : kept_band;
   assign kept_count_now   = trial_fast ? window_count : kept_count;
   assign missed_count_now = trial_fast ? missed_count : window_count;
   assign missed_now       = missed_valid || !trial_fast;
   assign kept_fast_now    = trial_fast || kept_band != 4'd0;
   assign take_neighbour   = kept_fast_now && missed_now &&
-                            (10'(SEARCH_CYCLES) - missed_count_now) < (kept_count_now - 10'(SEARCH_CYCLES));
+                            (search_target - missed_count_now) < (kept_count_now - search_target);
 
   // TRIM DECISION
   logic       tap0_slow;
@@ -274,8 +354,8 @@ module saiga_ctl #(
   logic       delta_positive;
   logic [9:0] delta;
 
-  assign tap0_slow      = tap0_count < 10'(TRIM_CYCLES);
-  assign tap7_fast      = window_count > 10'(TRIM_CYCLES);
+  assign tap0_slow      = tap0_count < trim_target;
+  assign tap7_fast      = window_count > trim_target;
   assign delta_positive = tap0_count > window_count;
   assign delta          = tap0_count - window_count;
 
@@ -305,9 +385,9 @@ module saiga_ctl #(
     end else begin
       if (lock_lost)
         loss_of_lock <= 1'b1;
-      else if (reg_we && reg_addr == 3'd4 && reg_wdata[1])
+      else if (reg_we && reg_addr == 4'd4 && reg_wdata[1])
         loss_of_lock <= 1'b0;
-      if (reg_we && reg_addr == 3'd4 && reg_wdata[7])
+      if (reg_we && reg_addr == 4'd4 && reg_wdata[7])
         reference_lost <= 1'b0;
     end
 
@@ -320,9 +400,12 @@ module saiga_ctl #(
     lock    <= 1'b0;
   endtask
 
+  // START counts up, so that a clear by the watchdog, which cannot load the
+  // mode's length, starts it at zero too
   task automatic begin_sequence();
     state    <= START;
-    timer    <= 8'(START_CYCLES - 1);
+    timer    <= 8'd0;
+    divide16 <= 1'b1;
     band     <= MIDDLE_BAND;
     icode    <= DEFAULT_ICODE;
     cal_fail <= 1'b0;
@@ -333,7 +416,7 @@ module saiga_ctl #(
   task automatic count_band(input logic [3:0] trial);
     state    <= SEARCH;
     band     <= trial;
-    timer    <= 8'(SEARCH_WAIT - 1);
+    timer    <= search_wait - 8'd1;
     counting <= 1'b0;
   endtask
 
@@ -345,12 +428,13 @@ module saiga_ctl #(
     pre_fil  <= 1'b0;
     loop_en  <= 1'b0;
     high_tap <= 1'b0;
-    timer    <= 8'(TRIM_WAIT - 1);
+    timer    <= trim_wait - 8'd1;
     counting <= 1'b0;
   endtask
 
   // START is left only through here, so the bypass opens as the search begins
   task automatic begin_search();
+    divide16     <= 1'b1;
     cal_fail     <= 1'b0;
     bias_byp     <= 1'b0;
     stepped      <= 1'b0;
@@ -375,6 +459,7 @@ module saiga_ctl #(
 
   task automatic fail_calibration();
     state     <= FAIL;
+    divide16  <= 1'b0;
     cal_fail  <= 1'b1;
     lock      <= 1'b0;
     pre_vc    <= 1'b0;
@@ -386,7 +471,8 @@ module saiga_ctl #(
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       state        <= PRESET_CLOSED ? ACQUIRE : START;
-      timer        <= PRESET_CLOSED ? 8'(ACQUIRE_CYCLES - 1) : 8'(START_CYCLES - 1);
+      timer        <= PRESET_CLOSED ? 8'(ACQUIRE_CYCLES - 1) : 8'd0;
+      divide16     <= !PRESET_CLOSED;
       counting     <= 1'b0;
       window_start <= '0;
       search_bit   <= 4'b1000;
@@ -422,8 +508,8 @@ module saiga_ctl #(
       end else begin
         case (state)
           START:
-            if (timer == 8'd0) begin_search();
-            else               timer <= timer - 8'd1;
+            if (timer == start_last) begin_search();
+            else                     timer <= timer + 8'd1;
 
           SEARCH:
             if (timer != 8'd0) begin
@@ -431,7 +517,7 @@ module saiga_ctl #(
             end else if (!counting) begin
               window_start <= div_reading;
               counting     <= 1'b1;
-              timer        <= 8'(SEARCH_CYCLES - 1);
+              timer        <= search_cycles - 8'd1;
             end else begin
               search_count <= saturate(window_count);
               kept_band    <= kept_band_now;
@@ -456,13 +542,13 @@ module saiga_ctl #(
             end else if (!counting) begin
               window_start <= div_reading;
               counting     <= 1'b1;
-              timer        <= 8'(TRIM_CYCLES - 1);
+              timer        <= trim_cycles - 8'd1;
             end else if (!high_tap) begin
               tap0_count <= window_count;
               high_tap   <= 1'b1;
               psel       <= 3'd7;
               counting   <= 1'b0;
-              timer      <= 8'(TRIM_WAIT - 1);
+              timer      <= trim_wait - 8'd1;
             end else begin
               kv_count <= delta_positive ? saturate(delta) : 8'd0;
               if (tap0_slow) begin
@@ -480,12 +566,13 @@ module saiga_ctl #(
               end else if (!delta_positive) begin
                 fail_calibration();
               end else begin
-                state   <= PRESET;
-                timer   <= 8'(PRESET_CYCLES - 1);
-                icode   <= trim_code(delta);
-                psel    <= preset_tap(tap0_count - 10'(TRIM_CYCLES), delta);
-                pre_vc  <= 1'b1;
-                pre_fil <= 1'b1;
+                state    <= PRESET;
+                timer    <= preset_cycles - 8'd1;
+                divide16 <= 1'b0;
+                icode    <= ref100 ? trim_code_ref100(ratio, delta) : trim_code(delta);
+                psel     <= preset_tap(tap0_count - trim_target, delta);
+                pre_vc   <= 1'b1;
+                pre_fil  <= 1'b1;
               end
             end
 
@@ -543,17 +630,25 @@ module saiga_ctl #(
     end
   end
 
+  // DIVIDER RATIO
+  // The 100 MHz mode counts at 16 and runs at N from the preset on. The
+  // select is a flop of the sequencer, so ndiv moves only on a ref_clk edge
+  // or a watchdog clear, and it keeps N through an outage in the integer mode.
+  assign ndiv = (ref100 && divide16) ? COUNT_NDIV : ratio;
+
   // READ MUX
   always_comb
     case (reg_addr)
-      3'd0:    reg_rdata = {4'd0, manual_band_enable, auto_relock, 2'd0};
-      3'd1:    reg_rdata = {3'd0, ndiv};
-      3'd2:    reg_rdata = {4'd0, band};
-      3'd3:    reg_rdata = {3'd0, icode};
-      3'd4:    reg_rdata = {reference_lost || ref_lost, state, bad_write, cal_fail, loss_of_lock || ref_lost, lock};
-      3'd5:    reg_rdata = kv_count;
-      3'd6:    reg_rdata = search_count;
-      default: reg_rdata = VERSION;
+      4'd0:    reg_rdata = {4'd0, manual_band_enable, auto_relock, 2'd0};
+      4'd1:    reg_rdata = {2'd0, ratio};
+      4'd2:    reg_rdata = {4'd0, band};
+      4'd3:    reg_rdata = {3'd0, icode};
+      4'd4:    reg_rdata = {reference_lost || ref_lost, state, bad_write, cal_fail, loss_of_lock || ref_lost, lock};
+      4'd5:    reg_rdata = kv_count;
+      4'd6:    reg_rdata = search_count;
+      4'd7:    reg_rdata = VERSION;
+      4'd8:    reg_rdata = {7'd0, ref100};
+      default: reg_rdata = 8'd0;
     endcase
 
 endmodule

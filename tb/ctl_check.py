@@ -15,6 +15,8 @@ from model import trim  # noqa: E402
 SOURCES = [ROOT / "rtl" / "saiga_ctl.sv", ROOT / "tb" / "ctl_check.sv"]
 FREF = 250e6
 SEARCH_TAP = 4
+RATIOS = range(14, 19)
+REF100_RATIOS = trim.REF100_RATIOS
 LOCKED, FAIL = 6, 7
 
 # BAND LAWS
@@ -59,23 +61,31 @@ def table(law):
     return tuple(np.array([tap_hz(law, b, tap) for b in bands]) for tap in (0, 7, SEARCH_TAP))
 
 
-def expected(law, n):
+def counting(n, ref100=False):
+    """Reference (Hz), divider ratio while counting, and the search's and trim's windows and targets."""
+    if ref100:
+        return trim.REF100_FREF, trim.REF100_COUNT_RATIO, trim.REF100_SEARCH_CYCLES, n, trim.REF100_TAP_CYCLES, 2 * n
+    return FREF, n, 32, 32, trim.TAP_CYCLES, trim.TAP_CYCLES
+
+
+def expected(law, n, ref100=False):
     """Band the controller must end on, whether calibration fails, and whether a count sits within one of a threshold."""
+    fref, ratio, search_cycles, search_target, tap_cycles, tap_target = counting(n, ref100)
     f_fast, f_slow, f_middle = table(law)
-    target = n * FREF
+    target = n * fref
     searched = trim.search_band(f_fast, f_slow, target, f_middle)
 
-    counts = 32 * f_middle / target
-    ambiguous = 31 < counts[0] < 32
+    counts = search_cycles * f_middle / (ratio * fref)
+    ambiguous = search_target - 1 < counts[0] < search_target
     kept = 0
     for bit in (8, 4, 2, 1):
-        ambiguous |= 31 < counts[kept | bit] < 32
-        if counts[kept | bit] >= 32:
+        ambiguous |= search_target - 1 < counts[kept | bit] < search_target
+        if counts[kept | bit] >= search_target:
             kept |= bit
-    # The neighbour wins when its reading and the kept band's add up to more than 64
-    if counts[kept] >= 32 and kept < trim.BANDS - 1:
+    # The neighbour wins when its reading and the kept band's add up to more than twice the target
+    if counts[kept] >= search_target and kept < trim.BANDS - 1:
         pair = counts[kept], counts[kept + 1]
-        ambiguous |= sum(np.floor(pair)) <= 64 < sum(np.ceil(pair))
+        ambiguous |= sum(np.floor(pair)) <= 2 * search_target < sum(np.ceil(pair))
 
     fails = False
     final = searched
@@ -88,15 +98,16 @@ def expected(law, n):
         elif target < f_slow[searched] and searched < trim.BANDS - 1:
             final = searched + 1
     for band in {searched, final}:
-        ambiguous |= 63 < 64 * f_fast[band] / target < 64 or 64 < 64 * f_slow[band] / target < 65
+        fast, slow = (tap_cycles * f[band] / (ratio * fref) for f in (f_fast, f_slow))
+        ambiguous |= tap_target - 1 < fast < tap_target or tap_target < slow < tap_target + 1
     return searched, final, fails, bool(ambiguous)
 
 
 # SIMULATION
 
-def build(folder):
+def build(folder, sources=SOURCES):
     image = Path(folder) / "ctl_check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources], check=True)
     return image
 
 
@@ -115,9 +126,10 @@ def result(lines):
     raise CheckError("no result line")
 
 
-def law_arguments(law, n, *extra):
+def law_arguments(law, n, *extra, ref100=False):
     top, step, span, bend = law
-    return [f"+top_hz={top}", f"+step={step}", f"+span={span}", f"+bend={bend}", f"+ndiv={n}"] + list(extra)
+    return [f"+top_hz={top}", f"+step={step}", f"+span={span}", f"+bend={bend}", f"+ndiv={n}",
+            f"+ref100={int(ref100)}"] + list(extra)
 
 
 def half_up(numerator, denominator):
@@ -131,7 +143,13 @@ def check_rules(image):
     seen = 0
     for line in simulate(image, "+rules"):
         words = line.split()
-        if words[:1] == ["code"]:
+        if words[:1] == ["code100"]:
+            n, delta, code = int(words[1]), int(words[2]), int(words[3])
+            seen += 1
+            if code != trim.pick_icode_ref100(n, delta):
+                misses.append(f"N {n}, delta {delta}: icode {code}, pick_icode_ref100 "
+                              f"{trim.pick_icode_ref100(n, delta)}")
+        elif words[:1] == ["code"]:
             delta, code = int(words[1]), int(words[2])
             seen += 1
             if code != trim.pick_icode(delta):
@@ -141,16 +159,17 @@ def check_rules(image):
             seen += 1
             if tap != min(half_up(7 * above, delta), 7):
                 misses.append(f"preset tap for {above} of {delta}: {tap}")
-    if seen != 1023 + sum(delta + 1 for delta in range(1, 256)):
+    if seen != 1023 + sum(delta + 1 for delta in range(1, 256)) + 1023 * len(REF100_RATIOS):
         misses.append(f"rule lines read: {seen}")
     return misses
 
 
-def check_case(image, law, n):
-    searched, band, fails, ambiguous = expected(law, n)
-    row = result(simulate(image, *law_arguments(law, n)))
+def check_case(image, law, n, ref100=False):
+    fref, ratio, _, _, tap_cycles, tap_target = counting(n, ref100)
+    searched, band, fails, ambiguous = expected(law, n, ref100)
+    row = result(simulate(image, *law_arguments(law, n, ref100=ref100)))
     f_fast, f_slow, _ = table(law)
-    target = n * FREF
+    target = n * fref
     misses = []
     if row["ndiv"] != n:
         misses.append(f"ndiv reads {row['ndiv']}")
@@ -174,12 +193,14 @@ def check_case(image, law, n):
             misses.append(f"trim stepped {row['stepped']}, search expected on {searched}")
     if not (row["lock"] == 1 and row["state"] == LOCKED and row["cal_fail"] == 0):
         misses.append(f"not locked: {row}")
-    low, high = trim.delta_counts(f_fast[row["band"]], f_slow[row["band"]], n, FREF)
+    fast, slow = (trim.readings(trim.counts(f[row["band"]], ratio, fref, tap_cycles)) for f in (f_fast, f_slow))
+    low, high = fast[0] - slow[-1], fast[-1] - slow[0]
     if not low <= row["kv"] <= high:
         misses.append(f"kv_count {row['kv']} outside {low} to {high}")
-    if row["kv"] <= 0 or row["icode"] != trim.pick_icode(row["kv"]):
+    rule = (lambda delta: trim.pick_icode_ref100(n, delta)) if ref100 else trim.pick_icode
+    if row["kv"] <= 0 or row["icode"] != rule(row["kv"]):
         misses.append(f"icode {row['icode']} for delta {row['kv']}")
-    if row["psel"] != min(half_up(7 * (row["tap0"] - 64), row["kv"]), 7):
+    if row["psel"] != min(half_up(7 * (row["tap0"] - tap_target), row["kv"]), 7):
         misses.append(f"preset tap {row['psel']} for tap 0 count {row['tap0']} and delta {row['kv']}")
     return row, ambiguous, misses
 
@@ -230,10 +251,14 @@ def main():
         image = build(folder)
         report("rules", check_rules(image))
 
-        cases = [(name, law, n) for name, law, ns in NAMED for n in ns]
-        cases += [(f"sweep {law[0] / 1e9:.2f} GHz {law[1]}", law, n) for law in SWEEP for n in range(14, 19)]
-        for name, law, n in cases:
-            row, ambiguous, misses = check_case(image, law, n)
+        cases = [(name, law, n, False) for name, law, ns in NAMED for n in ns]
+        cases += [(f"sweep {law[0] / 1e9:.2f} GHz {law[1]}", law, n, False) for law in SWEEP for n in RATIOS]
+        # 100 MHz reference: the same targets from 3.5 to 4.5 GHz
+        cases += [(f"{name} 100 MHz", law, n, True) for name, law, ns in NAMED[:4] for n in REF100_RATIOS]
+        cases += [(f"sweep {law[0] / 1e9:.2f} GHz {law[1]} 100 MHz", law, n, True) for law in SWEEP
+                  for n in REF100_RATIOS[::2]]
+        for name, law, n, ref100 in cases:
+            row, ambiguous, misses = check_case(image, law, n, ref100)
             strict += not ambiguous
             note = f"band {row['band']} kv {row['kv']} icode {row['icode']} psel {row['psel']} " \
                    f"stepped {row['stepped']} state {row['state']} after {row['cycles']} cycles" + \
