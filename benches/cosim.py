@@ -16,12 +16,14 @@ LIBRARY = "saiga_cosim.so"
 # PORTS
 # Both vectors list their bits most significant first, which is the order in
 # which d_cosim hands them to the wrapper.
-INPUTS = (("ref_clk", 1), ("rst_n", 1), ("div_clk", 1), ("lead", 1), ("lag", 1), ("reg_addr", 3),
+INPUTS = (("ref_clk", 1), ("rst_n", 1), ("div_clk", 1), ("lead", 1), ("lag", 1), ("reg_addr", 4),
           ("reg_wdata", 8), ("reg_we", 1))
-OUTPUTS = (("band", 4), ("icode", 5), ("ndiv", 5), ("div_rst", 1), ("psel", 3), ("pre_vc", 1), ("pre_fil", 1),
-           ("loop_en", 1), ("bias_byp", 1), ("lock", 1), ("reg_rdata", 8))
-RESET_NDIV = 16
+OUTPUTS = (("band", 4), ("icode", 5), ("irange", 1), ("ndiv", 6), ("div_rst", 1), ("psel", 3), ("pre_vc", 1),
+           ("pre_fil", 1), ("loop_en", 1), ("bias_byp", 1), ("lock", 1), ("reg_rdata", 8))
 RESET_DIV_RST = 1
+# ratios of each mode, bit 0 of the mode register selecting the 100 MHz reference
+RATIOS = {0: range(14, 19), 1: range(35, 46)}
+DEFAULT_RATIO = {0: 16, 1: 40}
 
 # BRIDGES
 INPUT_DELAY = 1e-12
@@ -52,13 +54,21 @@ def output_bits():
     return [bit for name, width in OUTPUTS for bit in bits(name, width)]
 
 
-def reset_word(band, icode, psel):
+def reset_word(band, icode, psel, mode=0, ndiv=None):
     """The output vector as the controller leaves reset with the loop closed on these codes.
 
-    The register bus idles at address 0, which reads zero after reset. The
-    bias bypass stays open, since the loop starts in acquire.
+    mode is the mode register's bit 0 (1 for the 100 MHz reference) and ndiv
+    the ratio, by default the mode's own. The loop runs at that ratio from
+    reset, and irange follows the mode. The register bus idles at address 0,
+    which reads zero after reset. The bias bypass stays open, since the loop
+    starts in acquire.
     """
-    values = {"band": band, "icode": icode, "ndiv": RESET_NDIV, "div_rst": RESET_DIV_RST, "psel": psel,
+    if mode not in RATIOS or isinstance(mode, bool):
+        raise BuildError(f"mode {mode!r} is neither 0 (integer) nor 1 (100 MHz reference)")
+    ndiv = DEFAULT_RATIO[mode] if ndiv is None else ndiv
+    if not isinstance(ndiv, (int, np.integer)) or isinstance(ndiv, bool) or ndiv not in RATIOS[mode]:
+        raise BuildError(f"ndiv = {ndiv!r} is not a ratio of mode {mode} ({RATIOS[mode][0]} to {RATIOS[mode][-1]})")
+    values = {"band": band, "icode": icode, "irange": mode, "ndiv": ndiv, "div_rst": RESET_DIV_RST, "psel": psel,
               "pre_vc": 0, "pre_fil": 0, "loop_en": 1, "bias_byp": 0, "lock": 0, "reg_rdata": 0}
     word = 0
     for name, width in OUTPUTS:
@@ -82,11 +92,13 @@ def vlnggen():
     return script
 
 
-def build(folder, band, icode, psel):
+def build(folder, band, icode, psel, mode=0, ndiv=None):
     """Verilates the wrapper and the controller into the shared library that d_cosim loads.
 
-    The parameters start the controller in acquire on these codes. vlnggen
-    exits 0 whatever Verilator does, so the library's absence is the failure.
+    The parameters start the controller in acquire on these codes, in mode
+    (PRESET_MODE) at ndiv (PRESET_NDIV, by default the mode's own ratio).
+    vlnggen exits 0 whatever Verilator does, so the library's absence is the
+    failure.
     """
     if shutil.which("verilator") is None:
         raise BuildError("verilator is not on PATH")
@@ -98,13 +110,15 @@ def build(folder, band, icode, psel):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    word = reset_word(band, icode, psel)
+    word = reset_word(band, icode, psel, mode, ndiv)
+    ndiv = DEFAULT_RATIO[mode] if ndiv is None else ndiv
     # --x-initial-edge gives the asynchronous reset an edge at the first
     # evaluation, where rst_n is already low. Without it Verilator leaves the
     # flops at zero until the first ref_clk edge.
     arguments = ["--x-initial-edge", "--top-module", "saiga_cosim", "-GPRESET_CLOSED=1", f"-GPRESET_BAND={band}",
-                 f"-GPRESET_ICODE={icode}", f"-GPRESET_PSEL={psel}", f"-GIDLE={word}", str(WRAPPER),
-                 str(CONTROLLER)]
+                 f"-GPRESET_ICODE={icode}", f"-GPRESET_PSEL={psel}", f"-GPRESET_MODE={mode}",
+                 f"-GPRESET_NDIV={ndiv}", f"-GIDLE_UPPER={word >> 16}", f"-GIDLE_LOWER={word & 0xffff}",
+                 str(WRAPPER), str(CONTROLLER)]
     start = time.time()
     # vlnggen takes the library's name from the first .v file, so it runs in the
     # build folder and writes saiga_cosim.so there

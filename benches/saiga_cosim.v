@@ -4,19 +4,26 @@ module saiga_cosim #(
   parameter integer PRESET_BAND   = 8,
   parameter integer PRESET_ICODE  = 12,
   parameter integer PRESET_PSEL   = 4,
-  parameter integer IDLE          = 0
+  parameter integer PRESET_MODE   = 0,
+  parameter integer PRESET_NDIV   = 16,
+  parameter integer IDLE_UPPER    = 0,  // reset value of out[32:16]
+  parameter integer IDLE_LOWER    = 0   // reset value of out[15:0]
 ) (
-  input  wire [16:0] in,
-  output wire [30:0] out
+  input  wire [17:0] in,
+  output wire [32:0] out
 );
 
   wire       ref_clk, rst_n, div_clk, lead, lag, reg_we;
-  wire [2:0] reg_addr;
+  wire [3:0] reg_addr;
   wire [7:0] reg_wdata, reg_rdata;
   wire [3:0] band;
-  wire [4:0] icode, ndiv;
+  wire [4:0] icode;
+  wire [5:0] ndiv;
   wire [2:0] psel;
-  wire       div_rst, pre_vc, pre_fil, loop_en, bias_byp, lock;
+  wire       irange, div_rst, pre_vc, pre_fil, loop_en, bias_byp, lock;
+
+  // IDLE is wider than an integer, and vlnggen's shell takes no sized literal
+  localparam [32:0] IDLE = {IDLE_UPPER[16:0], IDLE_LOWER[15:0]};
 
   assign {ref_clk, rst_n, div_clk, lead, lag, reg_addr, reg_wdata, reg_we} = in;
 
@@ -24,13 +31,15 @@ module saiga_cosim #(
   // the analog blocks settle on that in the operating point. Each bit is
   // therefore sent relative to its reset value (IDLE), and the deck inverts
   // the bits that reset high.
-  assign out = {band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock, reg_rdata} ^ IDLE[30:0];
+  assign out = {band, icode, irange, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock, reg_rdata} ^ IDLE;
 
   saiga_ctl #(
     .PRESET_CLOSED(PRESET_CLOSED[0]),
     .PRESET_BAND  (PRESET_BAND[3:0]),
     .PRESET_ICODE (PRESET_ICODE[4:0]),
-    .PRESET_PSEL  (PRESET_PSEL[2:0])
+    .PRESET_PSEL  (PRESET_PSEL[2:0]),
+    .PRESET_MODE  (PRESET_MODE[0]),
+    .PRESET_NDIV  (PRESET_NDIV[5:0])
   ) controller (
     .ref_clk  (ref_clk),
     .rst_n    (rst_n),
@@ -43,6 +52,7 @@ module saiga_cosim #(
     .reg_rdata(reg_rdata),
     .band     (band),
     .icode    (icode),
+    .irange   (irange),
     .ndiv     (ndiv),
     .div_rst  (div_rst),
     .psel     (psel),

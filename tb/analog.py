@@ -22,6 +22,7 @@ TAPS = 8
 KEYS = ("corner", "source", "vdd", "fref", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning", "iu",
         "up_to_down", "r", "c1", "c2", "reset_width", "preset_slew", "preset_natural", "preset_damping")
 BIAS_KEYS = ("bias_step_hz", "bias_drift_hz", "bias_tau_s")  # optional, all three or none
+RANGE_KEYS = ("iu_ref100", "up_to_down_ref100")  # optional, both or none; the pump with irange high
 THRESHOLD_KEY = "lead_lag_threshold"  # optional
 THRESHOLD_FIELDS = ("lead_s", "lag_s", "source")
 
@@ -55,6 +56,8 @@ class Parameters:
     lead_threshold: float = LEAD_LAG_THRESHOLD  # s, divider late by more sets lead
     lag_threshold: float = LEAD_LAG_THRESHOLD  # s, divider early by more sets lag
     threshold_source: str = ""
+    iu_ref100: float = None  # A, pump unit with irange high, per unit of (8 + icode)
+    up_to_down_ref100: float = None
 
 
 def _number(data, key, positive=True):
@@ -108,7 +111,7 @@ def parameters(data):
     if not isinstance(data, dict):
         raise ParameterError("a parameter set must be a JSON object")
     missing = [key for key in KEYS if key not in data]
-    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS) - {THRESHOLD_KEY})
+    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS) - set(RANGE_KEYS) - {THRESHOLD_KEY})
     if missing or unknown:
         raise ParameterError(f"parameter set: missing {missing}, unknown {unknown}")
     for key in ("corner", "source"):
@@ -156,6 +159,12 @@ def parameters(data):
                       bias_tau=_number(data, "bias_tau_s"))
     if THRESHOLD_KEY in data:
         values.update(_threshold(data))
+
+    # PUMP RANGE
+    given = [key for key in RANGE_KEYS if key in data]
+    if given and len(given) != len(RANGE_KEYS):
+        raise ParameterError(f"the pump's range needs both of {', '.join(RANGE_KEYS)}, got {', '.join(given)}")
+    values.update({key: _number(data, key) for key in given})
     return Parameters(data["corner"], data["source"], f_tap0=f_tap0, f_tap7=f_tap7, taps=taps, tuning=tuning,
                       **values)
 
@@ -265,6 +274,14 @@ class Controls:
     pre_fil: int
     loop_en: int
     bias_byp: int = 0
+    irange: int = 0
+
+
+def require_range(params):
+    """A 100 MHz case needs the pump's measured unit and up/down ratio with irange high."""
+    if params.iu_ref100 is None or params.up_to_down_ref100 is None:
+        raise ParameterError(f"parameter set {params.source!r} has no {' or '.join(RANGE_KEYS)}, so it cannot "
+                             f"run the 100 MHz reference mode")
 
 
 # LOOP
@@ -279,6 +296,12 @@ class AnalogModel:
     preset_response() while it drives the filter and with VC_TAU while it
     drives vc alone, and a filter that nothing drives holds its charge. The
     divider leaves reset with start_phase·N ring cycles already counted.
+    A new ndiv takes effect at the next divider edge: the cycle in progress
+    ends at the old ratio and every cycle after it runs at the new one, with
+    no ring cycle lost or added. This is the five-cell divider with the cells
+    outside the active chain held in reset, which loads the ratio at the end
+    of a cycle, so the cell that joins the chain at the 100 MHz mode's change
+    from 16 to N starts from its reset state. div_rst alone restarts it.
     With pump_in_hold the pump's pulses also charge a filter that nothing
     drives, as the PFD keeps comparing while the trim counts. From the edge
     at which bias_byp falls the ring runs bias_offset() faster, and the
@@ -308,9 +331,15 @@ class AnalogModel:
         self.opened = None  # time at which the bias bypass opened
         self.offset = 0.0  # Hz, the bias filter's mean offset over the last span
 
-    def pump(self, icode):
-        icp = (trim.BASE_UNITS + icode) * self.params.iu
-        ratio = self.params.up_to_down
+    def pump(self, icode, irange=0):
+        """UP and DN currents; with irange high the unit and ratio measured there, which a set must carry."""
+        if irange:
+            require_range(self.params)
+            icp = (trim.BASE_UNITS + icode) * self.params.iu_ref100
+            ratio = self.params.up_to_down_ref100
+        else:
+            icp = (trim.BASE_UNITS + icode) * self.params.iu
+            ratio = self.params.up_to_down
         return 2 * icp * ratio / (1 + ratio), 2 * icp / (1 + ratio)
 
     def span(self, start, stop, controls, reference=True, next_edge=None):
@@ -351,7 +380,7 @@ class AnalogModel:
 
         if controls.loop_en and not plates and not drives_vc and not self.held:
             # CLOSED LOOP
-            i_up, i_dn = self.pump(controls.icode)
+            i_up, i_dn = self.pump(controls.icode, controls.irange)
             if self.stepper is None:
                 self.stepper = cycle.Stepper(controls.ndiv, i_up, i_dn, p.r, p.c1, p.c2, curve, self.v_ctl,
                                              self.v_x, self.needed, reset_width=p.reset_width, step=STEP,
@@ -396,7 +425,7 @@ class AnalogModel:
             if plates:
                 self.v_ctl = self.v_x = self.vpre
             elif self.pump_in_hold and not self.held:
-                self.charge_held(start, stop, edges, controls.icode, reference)
+                self.charge_held(start, stop, edges, controls.icode, reference, controls.irange)
         self.plates_driven = plates
 
         events = self.pfd_flags(start, stop, edges, reference, next_edge)
@@ -416,9 +445,9 @@ class AnalogModel:
             return 0.0
         return mean_bias_offset(self.params, begin - self.opened, end - self.opened)
 
-    def charge_held(self, start, stop, edges, icode, reference=True):
+    def charge_held(self, start, stop, edges, icode, reference=True, irange=0):
         """Charges the undriven filter with the pump's pulses over the span, before the PFD state moves on."""
-        i_up, i_dn = self.pump(icode)
+        i_up, i_dn = self.pump(icode, irange)
         up, down, time = self.up, self.down, start
         steps = []
         if reference and down:

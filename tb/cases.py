@@ -7,14 +7,17 @@ from pathlib import Path
 import cocotb
 
 from tb import analog, expect
-from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, NDIV, PERIOD_PS, PS,
-                        REFERENCE_LOST_BIT, RESET_OUTPUTS, STATUS, Bench)
+from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, MODE, NDIV, PERIOD_PS, PS,
+                        REF100_BIT, REF100_PERIOD_PS, REFERENCE_LOST_BIT, RESET_OUTPUTS, STATUS, Bench)
 
 ROOT = Path(__file__).resolve().parent.parent
 GOLDEN = (math.sqrt(5) - 1) / 2
 LOCK_LIMIT_US = 2.0
+REF100_LOCK_LIMIT_US = 2.5  # the specification's ref100_lock_time
+REF100_DEFAULT_N = 40
 HOLD = 100  # cycles that lock must hold
 SETTLE = 1000  # cycles a sequence may take before it counts as hung, twice the lock time row
+REF100_SETTLE = 500  # the same at 100 MHz
 FAIL_HOLD = 300  # cycles the fail state must hold
 ACQUIRE_LIMIT = 300  # cycles after losing lock in which acquire must lock or give up
 WATCHDOG_CYCLES = 64  # div_clk cycles without a reference toggle that clear the sequencer
@@ -35,6 +38,17 @@ class Case:
     def start_phase(self):
         return self.options.get("start_phase", (self.index * GOLDEN) % 1.0)
 
+    @property
+    def ref100(self):
+        return self.options.get("ref100", False)
+
+
+def mode_figures(ref100):
+    """Reference period (ps), default ratio, lock time limit (us) and hung-sequence limit (cycles) of a mode."""
+    if ref100:
+        return REF100_PERIOD_PS, REF100_DEFAULT_N, REF100_LOCK_LIMIT_US, REF100_SETTLE
+    return PERIOD_PS, RESET_OUTPUTS["ndiv"], LOCK_LIMIT_US, SETTLE
+
 
 def parameters(corner, extra=None):
     path = os.environ.get("SAIGA_LOGIC_PARAMS") or ROOT / "tests" / "cases" / f"logic_params_{corner}.json"
@@ -43,7 +57,8 @@ def parameters(corner, extra=None):
 
 def report(case, bench, misses, summary):
     """Logs the case's result and adds it to the summary file, then fails the test on any miss."""
-    summary = dict(summary, case=case.name, corner=bench.params.corner, start_phase=round(case.start_phase, 4),
+    summary = dict(summary, case=case.name, corner=bench.params.corner, mode="ref100" if case.ref100 else "integer",
+                   start_phase=round(case.start_phase, 4),
                    threshold_ps=[round(bench.params.lead_threshold * 1e12, 2),
                                  round(bench.params.lag_threshold * 1e12, 2)], misses=misses)
     bench.log.info("result %s", json.dumps(summary))
@@ -54,13 +69,24 @@ def report(case, bench, misses, summary):
     assert not misses, "; ".join(misses)
 
 
-async def started(dut, case, params=None, period_ps=PERIOD_PS):
-    """Bench out of reset, with ndiv written in the first cycle after the release when it is not 16."""
-    bench = Bench(dut, params or parameters(case.corner, case.options.get("bias")), case.start_phase,
-                  period_ps=period_ps, pump_in_hold=case.options.get("pump_in_hold", False))
+async def started(dut, case, params=None, period_ps=None):
+    """Bench out of reset, with the mode and ndiv written in the first cycles after the release.
+
+    The mode is written for the 100 MHz mode, and ndiv when N is not the
+    mode's default. A parameter set without the pump's range cannot run a
+    100 MHz case, and the case fails here.
+    """
+    period, default, _, _ = mode_figures(case.ref100)
+    params = params or parameters(case.corner, case.options.get("bias"))
+    if case.ref100:
+        analog.require_range(params)
+    bench = Bench(dut, params, case.start_phase, period_ps=period_ps or period,
+                  pump_in_hold=case.options.get("pump_in_hold", False))
     await bench.begin()
     await bench.run_until(lambda r: r.rst_n == 1, 20)
-    if case.n != RESET_OUTPUTS["ndiv"]:
+    if case.ref100:
+        bench.write(MODE, REF100_BIT)
+    if case.n != default:
         bench.write(NDIV, case.n)
     return bench
 
@@ -69,18 +95,20 @@ async def locked(bench, case, misses):
     """Runs a fresh bench to lock and checks the sequence; returns the summary."""
     since = len(bench.records) - 1
     hold = case.options.get("hold", HOLD)
+    _, _, limit_us, settle = mode_figures(case.ref100)
     # a case with no lock by then has missed already, so its long hold is not run
-    if await bench.run_until(lambda r: r.lock == 1, SETTLE) is not None:
+    if await bench.run_until(lambda r: r.lock == 1, settle) is not None:
         await bench.run(hold)
     found, summary = expect.check_lock(bench.records, since, bench.release_time, case.n, 1 / (bench.period_ps * PS),
-                                       bench.params, bench.model.ring, LOCK_LIMIT_US, hold)
+                                       bench.params, bench.model.ring, limit_us, hold, case.ref100)
     misses += found
     return summary
 
 
 def invariants(bench):
     """Checks that hold over a whole case: every lock edge follows clean cycles, and the bias bypass follows start."""
-    misses = expect.bypass(bench.records) + expect.reference_lost(bench.records)
+    misses = expect.bypass(bench.records) + expect.reference_lost(bench.records) + \
+        expect.counting_ratio(bench.records)
     for index in expect.lock_edges(bench.records):
         misses += expect.genuine_lock(bench.records, index)
     return misses
@@ -105,9 +133,10 @@ async def out_of_range(dut, case):
     period_ps = int(round(case.n / target / PS))
     bench = await started(dut, case, params, period_ps)
     misses = []
-    reached = await bench.run_until(lambda r: r.state == expect.FAIL, SETTLE)
+    settle = mode_figures(case.ref100)[3]
+    reached = await bench.run_until(lambda r: r.state == expect.FAIL, settle)
     if reached is None:
-        misses.append(f"no fail state within {SETTLE} cycles (state {bench.records[-1].state})")
+        misses.append(f"no fail state within {settle} cycles (state {bench.records[-1].state})")
     else:
         await bench.run(FAIL_HOLD)
         after = bench.records[-FAIL_HOLD:]
@@ -127,16 +156,22 @@ async def out_of_range(dut, case):
 
 
 async def bad_write(dut, case):
+    """Lock, then a value that the register must refuse: ndiv, mode and lock stay as they were."""
     bench = await started(dut, case)
     misses = []
     summary = await locked(bench, case, misses)
-    bench.reads.add(NDIV)
-    bench.write(NDIV, case.options["value"])
+    bench.reads |= {NDIV, MODE}
+    address = case.options.get("register", NDIV)
+    bench.write(address, case.options["value"])
     await bench.run(40)
     last = bench.records[-1]
-    if last.registers.get(NDIV) != 16 or last.controls.ndiv != 16:
+    if last.registers.get(NDIV) != case.n or last.controls.ndiv != case.n:
         misses.append(f"ndiv reads {last.registers.get(NDIV)} (port {last.controls.ndiv}) after writing "
-                      f"{case.options['value']}, 16 expected")
+                      f"{case.options['value']} to register {address}, {case.n} expected")
+    mode = REF100_BIT if case.ref100 else 0
+    if last.registers.get(MODE) != mode or last.controls.irange != int(case.ref100):
+        misses.append(f"mode reads {last.registers.get(MODE)} (irange {last.controls.irange}) after writing "
+                      f"{case.options['value']} to register {address}, {mode} expected")
     if not last.bad_write:
         misses.append("bad_write not set")
     if any(r.lock != 1 or r.state != expect.LOCKED for r in bench.records[-40:]):
@@ -146,7 +181,42 @@ async def bad_write(dut, case):
     if bench.records[-1].bad_write:
         misses.append("bad_write not cleared by writing 1 to it")
     summary["ndiv_after"] = last.registers.get(NDIV)
+    summary["mode_after"] = last.registers.get(MODE)
     report(case, bench, misses + invariants(bench), summary)
+
+
+async def mode_change(dut, case):
+    """Lock in one mode, then write the other and switch the reference with it.
+
+    The write restarts the sequence on that mode's default ratio, and the
+    reference takes the new mode's period from the cycle after the write, so
+    the restarted sequence counts on it from its start state on.
+    """
+    bench = await started(dut, case)
+    misses = []
+    await locked(bench, case, misses)
+    ref100 = not case.ref100
+    period, default, limit_us, settle = mode_figures(ref100)
+    bench.reads |= {NDIV, MODE}
+    bench.write(MODE, REF100_BIT if ref100 else 0)
+    record = await bench.cycle()
+    written = record.time + bench.period_ps * PS / 2
+    bench.period_ps = period
+    since = len(bench.records)
+    restarted = await bench.run_until(lambda r: r.state == expect.START, 4)
+    if restarted is None or restarted.lock:
+        misses.append("the mode write did not restart the sequence")
+    await bench.run(1)
+    last = bench.records[-1]
+    if last.registers.get(MODE) != (REF100_BIT if ref100 else 0) or last.registers.get(NDIV) != default:
+        misses.append(f"mode {last.registers.get(MODE)}, ndiv {last.registers.get(NDIV)} after the write; "
+                      f"{int(ref100)} and the default ratio {default} expected")
+    await bench.run_until(lambda r: r.lock == 1, settle)
+    await bench.run(HOLD)
+    found, summary = expect.check_lock(bench.records, since, written, default, 1 / (bench.period_ps * PS),
+                                       bench.params, bench.model.ring, limit_us, HOLD, ref100)
+    summary["mode_after"] = "ref100" if ref100 else "integer"
+    report(case, bench, misses + found + invariants(bench), summary)
 
 
 async def ndiv_while_locked(dut, case):
@@ -187,7 +257,8 @@ async def reset_in_search(dut, case):
     for r in held:
         found = dict(band=r.controls.band, icode=r.controls.icode, ndiv=r.controls.ndiv, div_rst=r.controls.div_rst,
                      psel=r.controls.psel, pre_vc=r.controls.pre_vc, pre_fil=r.controls.pre_fil,
-                     loop_en=r.controls.loop_en, bias_byp=r.controls.bias_byp, lock=r.lock)
+                     loop_en=r.controls.loop_en, bias_byp=r.controls.bias_byp, irange=r.controls.irange,
+                     lock=r.lock)
         wrong = {key: level for key, level in found.items() if level != RESET_OUTPUTS[key]}
         if wrong:
             misses.append(f"in reset at cycle {r.cycle}: {wrong}")
@@ -289,6 +360,7 @@ async def reference_stops(dut, case):
     """
     bench = await started(dut, case)
     misses = []
+    bench.reads.add(NDIV)
     after_lock = case.options["after_lock"]
     if after_lock:
         await locked(bench, case, misses)
@@ -322,14 +394,18 @@ async def reference_stops(dut, case):
                           f"more than {WATCHDOG_CYCLES} + {WATCHDOG_SYNC}")
         held = gone[cleared:]
         summary["outage_vc"] = [round(min(r.vc for r in gone), 4), round(max(r.vc for r in gone), 4)]
+        # the 100 MHz mode's start state divides by 16, the integer mode's by N
+        ratio = expect.COUNT_RATIO if case.ref100 else case.n
         wrong = [r for r in held if r.lock or r.state != expect.START or r.controls.loop_en or
-                 not r.controls.pre_vc or not r.controls.pre_fil or r.controls.div_rst or r.controls.ndiv != case.n]
+                 not r.controls.pre_vc or not r.controls.pre_fil or r.controls.div_rst or r.controls.ndiv != ratio
+                 or r.registers.get(NDIV) != case.n]
         if wrong:
             r = wrong[0]
             misses.append(f"record {r.cycle} while the reference is stopped: lock {r.lock}, state {r.state}, "
                           f"loop_en {r.controls.loop_en}, pre_vc {r.controls.pre_vc}, pre_fil {r.controls.pre_fil}, "
-                          f"div_rst {r.controls.div_rst}, ndiv {r.controls.ndiv}; the pump must be held off the "
-                          f"filter with the divider running at N = {case.n}")
+                          f"div_rst {r.controls.div_rst}, ndiv {r.controls.ndiv} (register "
+                          f"{r.registers.get(NDIV)}); the pump must be held off the filter with the divider "
+                          f"running at {ratio} and N = {case.n} kept")
         unflagged = [r for r in held if not (r.loss_of_lock and r.reference_lost)]
         if unflagged:
             misses.append(f"record {unflagged[0].cycle} while the reference is stopped: loss_of_lock "
@@ -343,13 +419,14 @@ async def reference_stops(dut, case):
     # RETURN
     back = len(bench.records)
     returned = bench.now_ps * PS
-    await bench.run_until(lambda r: r.lock == 1, SETTLE)
+    _, _, limit_us, settle = mode_figures(case.ref100)
+    await bench.run_until(lambda r: r.lock == 1, settle)
     await bench.run(HOLD)
     restarted = expect.first(bench.records, lambda r: r.state == expect.SEARCH, back)
     if restarted is None or any(r.state != expect.START for r in bench.records[back:restarted]):
         misses.append("the sequence did not restart from start when the reference returned")
     found, relock = expect.check_lock(bench.records, back, returned, case.n, 1 / (bench.period_ps * PS),
-                                      bench.params, bench.model.ring, LOCK_LIMIT_US, HOLD)
+                                      bench.params, bench.model.ring, limit_us, HOLD, case.ref100)
     misses += found
     summary.update(relock)
     last = bench.records[-1]
@@ -364,7 +441,7 @@ async def reference_stops(dut, case):
 
 
 RUNNERS = {"lock": lock_case, "out_of_range": out_of_range, "bad_write": bad_write,
-           "ndiv_while_locked": ndiv_while_locked, "reset_in_search": reset_in_search,
+           "ndiv_while_locked": ndiv_while_locked, "mode_change": mode_change, "reset_in_search": reset_in_search,
            "reference_step": reference_step, "reference_stops": reference_stops}
 
 

@@ -1,5 +1,6 @@
 import itertools
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -10,6 +11,30 @@ SEARCH_CYCLES = 32
 TRIM_CYCLES = trim.TAP_CYCLES
 SEARCH_TAP = 4
 CLEAN_FLAGS = (16, 2)  # records before the lock's edge whose flags must be clear, first and last
+COUNT_RATIO = trim.REF100_COUNT_RATIO
+
+
+@dataclass(frozen=True)
+class Counting:
+    """How one mode counts: the divider's ratio while counting, and each window's length and target count."""
+    ratio: int
+    search_cycles: int
+    search_target: int
+    trim_cycles: int
+    trim_target: int
+    ref100: bool = False
+
+
+def counting(n, ref100=False):
+    """The counts of the integer mode at N, or of the 100 MHz mode, which counts at 16 against N and 2N."""
+    if ref100:
+        return Counting(COUNT_RATIO, trim.REF100_SEARCH_CYCLES, n, trim.REF100_TAP_CYCLES, 2 * n, True)
+    return Counting(n, SEARCH_CYCLES, SEARCH_CYCLES, TRIM_CYCLES, TRIM_CYCLES)
+
+
+def rule(n, delta, ref100=False):
+    """icode that the trim rule of the mode picks."""
+    return trim.pick_icode_ref100(n, delta) if ref100 else trim.pick_icode(delta)
 
 
 def exact_counts(ring, tap_vc, n, fref, cycles, offset=0.0):
@@ -26,13 +51,14 @@ def readings(low, high):
     return list(range(math.floor(min(low, high)), math.ceil(max(low, high)) + 1))
 
 
-def delta_range(f_tap0, f_tap7, n, fref, offsets=(0.0, 0.0)):
+def delta_range(f_tap0, f_tap7, n, fref, offsets=(0.0, 0.0), count=None):
     """Lowest and highest delta = count(tap 0) - count(tap 7) with the ring offset anywhere within offsets (Hz).
 
-    With no offset this is model.trim.delta_counts.
+    With no offset and the integer mode's counts this is model.trim.delta_counts.
     """
-    fast = readings(*(trim.counts(f_tap0 + offset, n, fref) for offset in offsets))
-    slow = readings(*(trim.counts(f_tap7 + offset, n, fref) for offset in offsets))
+    count = count or counting(n)
+    fast = readings(*(trim.counts(f_tap0 + offset, count.ratio, fref, count.trim_cycles) for offset in offsets))
+    slow = readings(*(trim.counts(f_tap7 + offset, count.ratio, fref, count.trim_cycles) for offset in offsets))
     return fast[0] - slow[-1], fast[-1] - slow[0]
 
 
@@ -49,44 +75,46 @@ def search_trials(records):
     return trials
 
 
-def search_path(counts):
+def search_path(counts, target=SEARCH_CYCLES):
     """Bands a binary search visits for counts indexed by band, with band 0 added when it ends there."""
     band, path = 0, []
     for bit in (8, 4, 2, 1):
         path.append(band | bit)
-        if counts[band | bit] >= SEARCH_CYCLES:
+        if counts[band | bit] >= target:
             band |= bit
     if band == 0:
         path.append(0)
     return path
 
 
-def searched_band(ring, trials, n, fref, taps, offset=0.0):
+def searched_band(ring, trials, n, fref, taps, offset=0.0, count=None):
     """The band model.trim.search_band keeps with the counts read in place of frequencies, and its path.
 
     Bands the search did not count take their exact counts at the search tap
     with the ring offset by offset (Hz), which only matter when the controller
     visited other bands than a binary search would.
     """
-    counts = exact_counts(ring, taps[SEARCH_TAP], n, fref, SEARCH_CYCLES, offset)
-    for band, count in trials:
-        counts[band] = count
+    count = count or counting(n)
+    counts = exact_counts(ring, taps[SEARCH_TAP], count.ratio, fref, count.search_cycles, offset)
+    for band, reading in trials:
+        counts[band] = reading
     if np.any(counts <= 0):
         raise trim.TrimError(f"a search count is zero or negative: {trials}")
-    band = trim.search_band(ring.f_tap0, ring.f_tap7, float(SEARCH_CYCLES), f_middle=counts)
-    return band, search_path(counts)
+    band = trim.search_band(ring.f_tap0, ring.f_tap7, float(count.search_target), f_middle=counts)
+    return band, search_path(counts, count.search_target)
 
 
-def trim_outcomes(ring, band, n, fref, taps, offsets=(0.0, 0.0)):
+def trim_outcomes(ring, band, n, fref, taps, offsets=(0.0, 0.0), count=None):
     """Bands the trim may end on from band, None for cal_fail, over every reading of each edge count.
 
-    model.trim.window_band runs on counts in place of frequencies with 64 as
-    the target, for every reading of the band's and its neighbours' counts at
+    model.trim.window_band runs on counts in place of frequencies with the
+    mode's target (64, or 2N at 100 MHz), for every reading of the band's and its neighbours' counts at
     tap 0 and tap 7: floor and ceiling of the exact count, over the range
     that the ring's offset from the bias filter (offsets, Hz) spans.
     """
-    fast = [exact_counts(ring, taps[0], n, fref, TRIM_CYCLES, offset) for offset in offsets]
-    slow = [exact_counts(ring, taps[-1], n, fref, TRIM_CYCLES, offset) for offset in offsets]
+    count = count or counting(n)
+    fast = [exact_counts(ring, taps[0], count.ratio, fref, count.trim_cycles, offset) for offset in offsets]
+    slow = [exact_counts(ring, taps[-1], count.ratio, fref, count.trim_cycles, offset) for offset in offsets]
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b < trim.BANDS]
     choices = [list(itertools.product(readings(fast[0][b], fast[1][b]), readings(slow[0][b], slow[1][b])))
                for b in bands]
@@ -97,7 +125,7 @@ def trim_outcomes(ring, band, n, fref, taps, offsets=(0.0, 0.0)):
             f_fast[b], f_slow[b] = count0, count7
         try:
             outcomes.add(trim.window_band(trim.Bands(f_fast, f_slow, taps[0], taps[-1]), band,
-                                          float(TRIM_CYCLES)))
+                                          float(count.trim_target)))
         except trim.TrimError:
             outcomes.add(None)
     return outcomes
@@ -110,13 +138,15 @@ def first(records, condition, start=0):
     return None
 
 
-def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=None):
+def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=None, ref100=False):
     """Misses and a summary for one sequence that must end in lock.
 
     records[since:] hold the sequence from its first cycle, t0 is the time it
     was started (reset release, register write or reference step) and hold
-    the cycles after lock that must keep it.
+    the cycles after lock that must keep it. ref100 judges it by the 100 MHz
+    mode's counts and rule, and its divider ratio and pump range.
     """
+    count = counting(n, ref100)
     misses, summary = [], {"n": n}
     taps = params.taps
     lock = first(records, lambda r: r.lock == 1, since)
@@ -141,7 +171,7 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     searching = [r.bias_offset for r in sequence if r.state == SEARCH]
     if trials:
         try:
-            expected, path = searched_band(ring, trials, n, fref, taps, float(np.mean(searching)))
+            expected, path = searched_band(ring, trials, n, fref, taps, float(np.mean(searching)), count)
         except trim.TrimError as error:
             return misses + [str(error)], summary
         visited = [band for band, _ in trials]
@@ -158,19 +188,20 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
     start_band = sequence[trim_start].controls.band
     trimming = [r.bias_offset for r in sequence if r.state == TRIM]
     offsets = (min(trimming), max(trimming))
-    allowed = trim_outcomes(ring, start_band, n, fref, taps, offsets)
+    allowed = trim_outcomes(ring, start_band, n, fref, taps, offsets, count)
     summary.update(band=final, trims=sorted({r.controls.band for r in sequence if r.state == TRIM}))
     if final not in allowed:
         misses.append(f"trim from band {start_band} ended on band {final}, the edge counts allow "
                       f"{sorted(allowed, key=lambda b: -1 if b is None else b)}")
     delta = sequence[preset].kv_count
     icode = sequence[preset].controls.icode
-    low, high = delta_range(ring.f_tap0[final], ring.f_tap7[final], n, fref, offsets)
+    low, high = delta_range(ring.f_tap0[final], ring.f_tap7[final], n, fref, offsets, count)
     summary.update(delta=delta, delta_range=[low, high], icode=icode)
     if not low <= delta <= high:
         misses.append(f"kv_count {delta} lies outside {low} to {high}, the readings of band {final}'s edge counts")
-    if delta > 0 and icode != trim.pick_icode(delta):
-        misses.append(f"icode {icode} for delta {delta}, pick_icode gives {trim.pick_icode(delta)}")
+    if delta > 0 and icode != rule(n, delta, ref100):
+        misses.append(f"icode {icode} for delta {delta}, the rule gives {rule(n, delta, ref100)}")
+    misses += ratios(sequence[first(sequence, lambda r: r.state == SEARCH) or 0:], n, ref100)
 
     # LOCK
     vc = records[lock].vc
@@ -197,6 +228,34 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
         summary["held_vc"] = [round(min(r.vc for r in after), 5), round(max(r.vc for r in after), 5)]
         summary["bias_offset_mhz"] = [round(r.bias_offset * 1e-6, 3) for r in (records[lock], after[-1])]
     return misses, summary
+
+
+def ratios(records, n, ref100=False):
+    """ndiv and irange of every record: 16 while the 100 MHz mode counts (start, search, trim), N from the preset on.
+
+    The integer mode runs at N with irange low throughout. The records must
+    follow the last register write of the sequence.
+    """
+    misses = []
+    for r in records:
+        ratio = COUNT_RATIO if ref100 and r.state in (START, SEARCH, TRIM) else n
+        if r.rst_n and (r.controls.ndiv != ratio or r.controls.irange != int(ref100)):
+            misses.append(f"cycle {r.cycle} in state {r.state}: ndiv {r.controls.ndiv}, irange {r.controls.irange}; "
+                          f"{ratio} and {int(ref100)} expected")
+            break
+    return misses
+
+
+def counting_ratio(records):
+    """Wherever irange is high, ndiv must be 16 in start, search and trim and a ratio of 35 to 45 in every other state."""
+    for r in records:
+        if not r.controls.irange:
+            continue
+        counting_now = r.state in (START, SEARCH, TRIM)
+        if (counting_now and r.controls.ndiv != COUNT_RATIO) or \
+                (not counting_now and r.controls.ndiv not in trim.REF100_RATIOS):
+            return [f"cycle {r.cycle} in state {r.state} with irange high: ndiv {r.controls.ndiv}"]
+    return []
 
 
 def bypass(records):

@@ -8,16 +8,18 @@ from tb import analog
 
 PS = 1e-12
 PERIOD_PS = 4000
+REF100_PERIOD_PS = 10000
 STOPPED_STEP_PS = 500  # the controls are read this often while the reference is stopped
 
 # REGISTERS
-CONTROL, NDIV, BAND, ICODE, STATUS, KV_COUNT, SEARCH_COUNT, VERSION = range(8)
+CONTROL, NDIV, BAND, ICODE, STATUS, KV_COUNT, SEARCH_COUNT, VERSION, MODE = range(9)
+REF100_BIT, FRACTIONAL_BIT = 1, 2
 START_BIT, RELOCK_BIT, AUTO_RELOCK_BIT, MANUAL_BAND_BIT = (1 << bit for bit in range(4))
 LOCK_BIT, LOSS_BIT, FAIL_BIT, BAD_WRITE_BIT = (1 << bit for bit in range(4))
 REFERENCE_LOST_BIT = 1 << 7
 
 RESET_OUTPUTS = dict(band=8, icode=12, ndiv=16, div_rst=1, psel=4, pre_vc=1, pre_fil=1, loop_en=0, bias_byp=1,
-                     lock=0)
+                     irange=0, lock=0)
 
 
 class HarnessError(AssertionError):
@@ -121,7 +123,7 @@ class Bench:
         dut = self.dut
         return analog.Controls(*(value(getattr(dut, name)) for name in
                                  ("band", "icode", "ndiv", "div_rst", "psel", "pre_vc", "pre_fil", "loop_en",
-                                  "bias_byp")))
+                                  "bias_byp", "irange")))
 
     async def cycle(self):
         """One reference period from a rising edge of ref_clk, with the bus served at the falling edge."""

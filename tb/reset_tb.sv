@@ -8,13 +8,14 @@ module reset_tb;
   logic       div_clk = 1'b0;
   logic       lead = 1'b0;
   logic       lag = 1'b0;
-  logic [2:0] reg_addr = 3'd0;
+  logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [3:0] band;
   logic [4:0] icode;
-  logic [4:0] ndiv;
+  logic       irange;
+  logic [5:0] ndiv;
   logic       div_rst;
   logic [2:0] psel;
   logic       pre_vc;
@@ -25,7 +26,7 @@ module reset_tb;
 
   saiga_ctl dut (
     .ref_clk, .rst_n, .div_clk, .lead, .lag, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .band, .icode, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .bias_byp, .lock
+    .band, .icode, .irange, .ndiv, .div_rst, .psel, .pre_vc, .pre_fil, .loop_en, .bias_byp, .lock
   );
 
   // The divider runs through the whole test, reset included, at a period
@@ -36,25 +37,26 @@ module reset_tb;
   always #1613 div_clk = ~div_clk;
 
   // UNKNOWN BITS
-  // A bit counts once, whichever sample first finds it unknown
-  logic [7:0]  rdata_seen [8];
-  logic [23:0] outputs_seen;
+  // A bit counts once, whichever sample first finds it unknown. Every
+  // address is read, the unused ones too.
+  logic [7:0]  rdata_seen [16];
+  logic [25:0] outputs_seen;
 
-  function automatic logic [23:0] unknown_bits(input logic [23:0] value);
-    logic [23:0] bits;
-    for (int i = 0; i < 24; i++)
+  function automatic logic [25:0] unknown_bits(input logic [25:0] value);
+    logic [25:0] bits;
+    for (int i = 0; i < 26; i++)
       bits[i] = $isunknown(value[i]);
     return bits;
   endfunction
 
   task automatic sample();
-    for (int address = 0; address < 8; address++) begin
-      reg_addr = 3'(address);
+    for (int address = 0; address < 16; address++) begin
+      reg_addr = 4'(address);
       #1;
       for (int i = 0; i < 8; i++)
         if ($isunknown(reg_rdata[i])) rdata_seen[address][i] = 1'b1;
     end
-    outputs_seen |= unknown_bits({band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock});
+    outputs_seen |= unknown_bits({band, icode, irange, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, lock});
   endtask
 
   // BYPASS
@@ -69,7 +71,7 @@ module reset_tb;
 
   initial begin
     outputs_seen = '0;
-    for (int address = 0; address < 8; address++) rdata_seen[address] = '0;
+    for (int address = 0; address < 16; address++) rdata_seen[address] = '0;
 
     // Reset goes low before the first clock edge. A clock edge with reset_n
     // unknown would run the state decoder's default branch, which loads
@@ -101,8 +103,21 @@ module reset_tb;
     repeat (4) @(negedge ref_clk);
     sample();
 
+    // A mode write to the 100 MHz reference, whose start state lasts 4 cycles
+    repeat (12) @(negedge ref_clk);
+    reg_addr  = 4'd8;
+    reg_wdata = 8'h01;
+    reg_we    = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+    @(negedge ref_clk);
+    sample();
+    check_bypass();
+    repeat (40) @(negedge ref_clk);
+    sample();
+
     total = $countones(outputs_seen);
-    for (int address = 0; address < 8; address++) total += $countones(rdata_seen[address]);
+    for (int address = 0; address < 16; address++) total += $countones(rdata_seen[address]);
     $display("reset_unknowns = %0d", total);
     $display("reset_bypass_open = %0d", bypass_open);
     $finish(0);

@@ -1,7 +1,9 @@
 from tb.cases import Case, register
+from tb.harness import MODE
 
 CORNERS = ("tt", "ss", "ff", "ss_wire2x")
 RATIOS = range(14, 19)
+REF100_RATIOS = range(35, 46)
 
 # BIAS FILTER
 BIAS_DRIFT_HZ = 0.005 * 16 * 250e6  # 0.5% at 4 GHz
@@ -13,6 +15,10 @@ BIAS_HOLD = 5000  # cycles of lock, 3.8 tau
 def bias(sign):
     return {"bias": {"bias_step_hz": sign * BIAS_STEP_HZ, "bias_drift_hz": sign * BIAS_DRIFT_HZ,
                      "bias_tau_s": BIAS_TAU_S}, "hold": BIAS_HOLD}
+
+
+def ref100(**options):
+    return dict(options, ref100=True)
 
 
 def cases():
@@ -37,6 +43,22 @@ def cases():
         Case("reference_lost_after_lock", "reference_stops", "tt", 15, options={"after_lock": True, "stop_ns": 2000}),
         Case("reference_lost_in_search", "reference_stops", "ss", 17,
              options={"after_lock": False, "into": 60, "stop_ns": 1000}),
+    ]
+
+    # 100 MHZ REFERENCE
+    found += [Case(f"lock100_{corner}_n{n}", "lock", corner, n, options=ref100()) for corner in CORNERS
+              for n in REF100_RATIOS]
+    found += [
+        Case("below_lowest_band_ref100_tt", "out_of_range", "tt", 35, options=ref100(side="below")),
+        Case("bad_write_ref100_34", "bad_write", "tt", 40, options=ref100(value=34)),
+        Case("bad_write_ref100_46", "bad_write", "tt", 40, options=ref100(value=46)),
+        Case("bad_write_ref100_16", "bad_write", "tt", 40, options=ref100(value=16)),
+        Case("bad_write_40", "bad_write", options={"value": 40}),
+        Case("fractional_mode_refused", "bad_write", "tt", 40, options=ref100(register=MODE, value=2)),
+        Case("mode_to_ref100_while_locked", "mode_change", "tt", 16),
+        Case("mode_to_integer_while_locked", "mode_change", "tt", 40, options=ref100()),
+        Case("reference_lost_after_lock_ref100", "reference_stops", "ss", 38,
+             options=ref100(after_lock=True, stop_ns=2000)),
     ]
     return [Case(case.name, case.kind, case.corner, case.n, index, case.options) for index, case in enumerate(found)]
 

@@ -13,8 +13,8 @@ TT = analog.load(CASES / "logic_params_tt.json")
 PERIOD = 1 / TT.fref
 
 
-def controls(band=7, icode=12, ndiv=16, div_rst=0, psel=0, pre_vc=1, pre_fil=0, loop_en=0, bias_byp=0):
-    return analog.Controls(band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp)
+def controls(band=7, icode=12, ndiv=16, div_rst=0, psel=0, pre_vc=1, pre_fil=0, loop_en=0, bias_byp=0, irange=0):
+    return analog.Controls(band, icode, ndiv, div_rst, psel, pre_vc, pre_fil, loop_en, bias_byp, irange)
 
 
 def with_bias(step, drift, tau):
@@ -438,3 +438,111 @@ def test_lag_waits_for_the_returning_reference():
     model = analog.AnalogModel(TT)
     events = model.pfd_flags(0.0, 1e-9, [0.5e-9], reference=False, next_edge=0.5e-9 + 70e-12)
     assert model.down and [(name, level) for _, name, level in events] == [("lag", 1)]
+
+
+# 100 MHZ REFERENCE
+
+def with_range(iu, ratio):
+    # a synthetic range, not a measured one
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    return analog.parameters(dict(data, iu_ref100=iu, up_to_down_ref100=ratio))
+
+
+def test_pump_takes_the_range_unit_with_irange_high():
+    params = with_range(2 * TT.iu, 1.5)
+    model = analog.AnalogModel(params)
+    i_up, i_dn = model.pump(12, 1)
+    assert (i_up + i_dn) / 2 == pytest.approx(20 * 2 * TT.iu) and i_up / i_dn == pytest.approx(1.5)
+    i_up, i_dn = model.pump(12, 0)
+    assert (i_up + i_dn) / 2 == pytest.approx(20 * TT.iu) and i_up / i_dn == pytest.approx(TT.up_to_down)
+
+
+def test_set_without_the_range_cannot_run_the_100_mhz_mode():
+    assert TT.iu_ref100 is None
+    with pytest.raises(analog.ParameterError, match="iu_ref100"):
+        analog.require_range(TT)
+    model = analog.AnalogModel(TT)
+    with pytest.raises(analog.ParameterError):
+        model.pump(12, 1)
+    run(model, controls(band=7, psel=3, pre_fil=1, irange=1), 4)
+    with pytest.raises(analog.ParameterError):
+        run(model, controls(band=7, pre_vc=0, loop_en=1, irange=1), 1, 4)
+
+
+@pytest.mark.parametrize("change", [
+    {"iu_ref100": 3e-6}, {"up_to_down_ref100": 1.0}, {"iu_ref100": 0.0, "up_to_down_ref100": 1.0},
+    {"iu_ref100": "3u", "up_to_down_ref100": 1.0}, {"iu_ref100": 3e-6, "up_to_down_ref100": float("nan")},
+])
+def test_garbled_range_keys(change):
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    with pytest.raises(analog.ParameterError):
+        analog.parameters(dict(data, **change))
+
+
+def test_new_ratio_starts_at_the_next_divider_edge():
+    # vc driven to tap 3 on band 7: the cycle in progress ends at 16 ring cycles and every later one takes 40
+    model = analog.AnalogModel(TT, 0.0)
+    setting = controls(band=7, psel=3, pre_vc=1, pre_fil=1)
+    run(model, setting, 600)
+    f = float(analog.Ring(TT).frequency(7, model.vc))
+    events = run(model, setting, 1, 600) + run(model, controls(band=7, ndiv=40, psel=3, pre_vc=1, pre_fil=1), 12, 601)
+    rises = [t for t, name, level in events if name == "div_clk" and level == 1]
+    switch = 601 * PERIOD
+    before = [t for t in rises if t < switch]
+    after = [t for t in rises if t >= switch]
+    assert before and len(after) >= 3
+    assert after[0] - before[-1] == pytest.approx(16 / f, rel=1e-6)
+    assert np.diff(after) == pytest.approx(40 / f, rel=1e-6)
+
+
+def test_counts_of_each_mode():
+    assert expect.counting(16) == expect.Counting(16, 32, 32, 64, 64)
+    assert expect.counting(40, True) == expect.Counting(16, 16, 40, 32, 80, True)
+    # at 100 MHz a 32-cycle count at ratio 16 reads 2·f/100 MHz: 80 and 62 exactly, 80.4 either way
+    count = expect.counting(40, True)
+    assert expect.delta_range(4.0e9, 3.1e9, 40, 100e6, count=count) == (18, 18)
+    assert expect.delta_range(4.02e9, 3.1e9, 40, 100e6, count=count) == (18, 19)
+    assert expect.rule(40, 18, True) == trim.pick_icode_ref100(40, 18) == 16
+    assert expect.rule(40, 18) == trim.pick_icode(18)
+
+
+def test_search_at_100_mhz_against_n():
+    ring = analog.Ring(TT)
+    count = expect.counting(40, True)
+    # band 6 reads 41 and band 7 38 against 40, so band 6 is nearer
+    band, path = expect.searched_band(ring, [(8, 36), (4, 45), (6, 41), (7, 38)], 40, 100e6, TT.taps, count=count)
+    assert (band, path) == (6, [8, 4, 6, 7])
+    band, _ = expect.searched_band(ring, [(8, 36), (4, 45), (6, 42), (7, 39)], 40, 100e6, TT.taps, count=count)
+    assert band == 7
+
+
+def ratio_rows(rows):
+    from types import SimpleNamespace as Row
+
+    return [Row(cycle=k, rst_n=1, state=state, controls=Row(ndiv=ndiv, irange=irange))
+            for k, (state, ndiv, irange) in enumerate(rows)]
+
+
+def test_ratio_follows_the_state_in_the_100_mhz_mode():
+    good = [(0, 16, 1), (1, 16, 1), (2, 16, 1), (3, 38, 1), (4, 38, 1), (6, 38, 1)]
+    assert expect.ratios(ratio_rows(good), 38, True) == []
+    assert expect.counting_ratio(ratio_rows(good)) == []
+    assert expect.ratios(ratio_rows([(1, 15, 0), (3, 15, 0), (6, 15, 0)]), 15) == []
+    for wrong in ([(1, 16, 1), (2, 38, 1)], [(1, 16, 1), (3, 16, 1)], [(1, 16, 0), (3, 38, 0)]):
+        assert expect.ratios(ratio_rows(wrong), 38, True)
+    assert expect.counting_ratio(ratio_rows([(2, 38, 1)])) and expect.counting_ratio(ratio_rows([(6, 16, 1)]))
+    assert expect.ratios(ratio_rows([(6, 15, 1)]), 15)
+
+
+def test_lock_time_lists_of_each_mode():
+    from tb import test_lock
+
+    integer, ref100 = test_lock.cases(), test_lock.cases("ref100")
+    assert len(integer) == 20 and len(ref100) == 44
+    assert ref100[0].name == "lock100_n35_phase0" and ref100[-1].name == "lock100_n45_phase3"
+    assert all(case.ref100 and 35 <= case.n <= 45 for case in ref100) and not any(c.ref100 for c in integer)
+    assert not {case.name for case in integer} & {case.name for case in ref100}
+    phases = sorted(case.start_phase for case in ref100 if case.n == 40)
+    assert phases == pytest.approx([0.0625, 0.3125, 0.5625, 0.8125])
+    with pytest.raises(ValueError):
+        test_lock.cases("fractional")
