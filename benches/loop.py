@@ -527,7 +527,7 @@ def osc_deck(c, band, vc, psel, name, scale=1.0, stop=OSC_STOP):
 {supplies()}
 * BLOCKS
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
-Xcp up upb dn dnb vc ib {ports('icode')} vdd 0 cp
+{held('irange', 0)}Xcp up upb dn dnb vc ib {ports('icode')} irange vdd 0 cp
 Xvco vc {ports('b')} vsw vfix byp ck_out div vdd 0 vco
 {held('byp', 0)}Vvc vc 0 {vc:.5f}
 
@@ -835,7 +835,7 @@ def settle_deck(c, controller, poly, span, lock, start, windows, scale=1.0):
 * BLOCKS
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
-Xcp up upb dn dnb vctl ib {ports('icode')} vdd 0 cp
+{held('irange', 0)}Xcp up upb dn dnb vctl ib {ports('icode')} irange vdd 0 cp
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 
 {controller}
@@ -982,7 +982,7 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
 {includes or spice.includes()}
 {supplies()}
 * LOOP
-Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} {ports('ndiv')} div_rst {ports('psel')} \
+{held('irange', 0)}Xana ref ck_out div_clk lead lag vc {ports('b')} {ports('icode')} irange {ports('ndiv')} div_rst {ports('psel')} \
 pre_vc pre_fil loop_en bias_byp vdd 0 saiga_analog
 
 * CONTROLS

@@ -1370,7 +1370,7 @@ def pump_noise_deck(c, vctl, icode):
 {spice.includes()}
 {loop.supplies()}
 Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
-Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
+{loop.held('irange', 0)}Xcp up upb dn dnb vctl ib {loop.ports('icode')} irange vdd 0 cp
 Vvctl vctl 0 DC {vctl:.5f} AC 1
 Hsense sense 0 Vvctl 1
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}\
@@ -1456,7 +1456,7 @@ def reset_deck(c, vctl, icode, edge, scale=1.0):
 {loop.supplies()}
 Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
 Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
-Xcp up upb dn dnb vctl ib {loop.ports('icode')} vdd 0 cp
+{loop.held('irange', 0)}Xcp up upb dn dnb vctl ib {loop.ports('icode')} irange vdd 0 cp
 Vvctl vctl 0 {vctl:.5f}
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}
 {loop.clock('ref', [edge], c['vdd'])}{loop.clock('div', [edge], c['vdd'])}

@@ -1,7 +1,7 @@
-.subckt cp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss
+.subckt cp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 irange vdd vss
 
 * BIAS INPUT
-Nib ib ib vss vss nmos_lvt l=84n nfin=8 $ one unit: 0.19 uA a fin, weak inversion past gm/ID 18 at ss (sizing tables), so the sink keeps saturation at vctl = 0.12 V
+Nib ib ib vss vss nmos_lvt l=84n nfin=4 $ half of one unit with Nih: 0.19 uA a fin, 0.38 with irange high, both in weak inversion past gm/ID 18 at ss (sizing tables), so the sink keeps saturation at vctl = 0.12 V
 
 * SINK GATE FILTER
 * The sink repeats the noise of Iu and of Nib up to 29 times, which was nine
@@ -100,7 +100,20 @@ Nmo vbp ob vss vss nmos_slvt l=84n nfin=360 $ all of the source diode's current,
 * to its source makes the matrix singular in this model.
 Ncd dcap vdd dum vss nmos_lvt l=200n nfin=8000 $ dominant pole of the equalising loop, about 3 pF on dum with the rest of the node (slope of dum under a held DN pulse at tt)
 
+* RANGE BIT
+* irange takes Nih out of the input diode, so every mirror of ib carries twice
+* its current: the sink, the equaliser's tail and, through the equaliser, the
+* source. Ratios and filter stay as they are. These devices come last so that
+* the mismatch draws of a seed on the others stay where they were.
+Nih ib gh vss vss nmos_lvt l=84n nfin=4 $ other half of the input diode, same as Nib
+Nhg gh irb ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nhz gh irange vss vss nmos_rvt l=20n nfin=1 $ holds the half off, low leakage
+Nri irb irange vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
+Nrj irb irange vss vss nmos_lvt l=20n nfin=1 $ static control bit
+
 * WIRE LOAD
+Cirb irb vss {cwire}
+Cgh gh vss {cwire}
 Cicb0 icb0 vss {cwire}
 Cicb1 icb1 vss {cwire}
 Cicb2 icb2 vss {cwire}

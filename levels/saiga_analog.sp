@@ -1,10 +1,10 @@
 * Analog part of the PLL, every block on transistors
-.subckt saiga_analog ref ck_out div_clk lead lag vc b0 b1 b2 b3 icode0 icode1 icode2 icode3 icode4
+.subckt saiga_analog ref ck_out div_clk lead lag vc b0 b1 b2 b3 icode0 icode1 icode2 icode3 icode4 irange
 + ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst psel0 psel1 psel2 pre_vc pre_fil loop_en bias_byp vdd vss
 
 * PHASE DETECTOR AND PUMP
 Xpfd ref div_clk up upb dn dnb lead lag vfix vdd vss pfd
-Xcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 vdd vss cp
+Xcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 irange vdd vss cp
 Xbias ib vsw vfix vpre psel0 psel1 psel2 vdd vss bias
 
 * FILTER
