@@ -117,3 +117,99 @@ def test_largest_of_nothing_or_nan_fails():
         pumpq.largest({})
     with pytest.raises(pumpq.MeasureError, match="not finite"):
         pumpq.largest({"a": 0.01, "b": float("nan")})
+
+
+# DOUBLED RANGE
+
+def test_summary_divides_by_the_doubled_units():
+    found = pumpq.summary(10.8e-15, 10.8e-15, 100e-12, 28, irange=1)
+    assert found["iu"] == pytest.approx(1.5e-6)
+    assert pumpq.summary(10.8e-15, 10.8e-15, 100e-12, 28)["iu"] == pytest.approx(3e-6)
+
+
+def test_units_refuse_a_bad_code_or_range():
+    assert pumpq.units(21, 0) == 29 and pumpq.units(28, 1) == 72
+    for icode, irange in ((32, 0), (-1, 0), (8, 2), (8, True), (7.5, 0)):
+        with pytest.raises(pumpq.MeasureError, match="out of range"):
+            pumpq.units(icode, irange)
+
+
+def at_code(icode, irange, i_up, i_dn):
+    return pumpq.summary(i_up * 100e-12, i_dn * 100e-12, 100e-12, icode, irange)
+
+
+def test_unit_over_two_codes_of_the_doubled_range():
+    low, high = 2 * 16 * 1.5e-6, 2 * 36 * 1.5e-6
+    found = {8: at_code(8, 1, 1.02 * low, low), 28: at_code(28, 1, 1.02 * high, high)}
+    iu, up_to_down = pumpq.unit_at_codes(found)
+    assert iu == pytest.approx(1.515e-6)
+    assert up_to_down == pytest.approx(1.02)
+    swapped = {28: at_code(28, 1, high, 1.02 * high), 8: at_code(8, 1, low, 1.02 * low)}
+    assert pumpq.unit_at_codes(swapped) == pytest.approx((1.515e-6, 1 / 1.02))
+
+
+def test_unit_of_unequal_codes_is_their_mean():
+    found = {8: at_code(8, 1, 2 * 16 * 1.4e-6, 2 * 16 * 1.4e-6), 28: at_code(28, 1, 2 * 36 * 1.6e-6, 2 * 36 * 1.6e-6)}
+    assert pumpq.unit_at_codes(found) == pytest.approx((1.5e-6, 1.0))
+
+
+def test_unit_of_mixed_ranges_or_nothing_fails():
+    with pytest.raises(pumpq.MeasureError, match="more than one range"):
+        pumpq.unit_at_codes({8: at_code(8, 1, 48e-6, 48e-6), 21: at_code(21, 0, 43e-6, 43e-6)})
+    with pytest.raises(pumpq.MeasureError, match="no pump codes"):
+        pumpq.unit_at_codes({})
+    with pytest.raises(pumpq.MeasureError, match="positive"):
+        pumpq.unit_at_codes({8: at_code(8, 1, 48e-6, float("nan"))})
+
+
+def test_deck_drives_the_range_bit(monkeypatch):
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", f"{name.lower()}.spice")
+    c = {"vdd": 0.7}
+    pulses = [("up", 2e-9), ("dn", 6e-9)]
+    for irange, source in ((0, "Virange irange_drv 0 0\n"), (1, "Virange irange_drv 0 {vdd}\n")):
+        text = pumpq.deck(c, 0.25, 28, pulses, 100e-12, "data.txt", irange)
+        assert "\nXcp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 irange vdd 0 cp\n" in text
+        assert source in text and "Xirange irange_in irange vddl 0 ctl_buf\n" in text
+    assert pumpq.run_name("pumpq", 28, 1, 0.25) != pumpq.run_name("pumpq", 28, 0, 0.25)
+
+
+# LOCK VC
+
+def params_with_band(points, corner="tt"):
+    data = pumpq.read_params(corner)
+    band, _ = pumpq.lock_vc(data)
+    return {**data, "band_tuning": {str(band): points}}, band
+
+
+def test_lock_vc_on_a_known_curve():
+    vc = np.array([0.155, 0.255, 0.355])
+    f = 4.0e9 - 4.0e9 * (vc - 0.2) + 5e9 * (vc - 0.2) ** 2
+    data, band = params_with_band([list(vc), list(f)])
+    assert pumpq.lock_vc(data) == (band, pytest.approx(0.2, abs=1e-9))
+    data["fref"] = 2 * data["fref"]
+    with pytest.raises(pumpq.MeasureError):
+        pumpq.lock_vc(data)
+
+
+def test_lock_vc_of_the_model_parameters():
+    assert pumpq.lock_vc(pumpq.read_params("ss")) == (3, pytest.approx(0.1694, abs=1e-4))
+
+
+def test_lock_vc_of_garbled_parameters_fails():
+    vc = [0.155, 0.255, 0.355]
+    data, _ = params_with_band([vc, [3.6e9, 4.0e9, 4.4e9]])
+    with pytest.raises(pumpq.MeasureError, match="falling frequency"):
+        pumpq.lock_vc(data)
+    data, _ = params_with_band([vc[:2], [4.4e9, 3.6e9]])
+    with pytest.raises(pumpq.MeasureError, match="three rising vc"):
+        pumpq.lock_vc(data)
+    data = pumpq.read_params("tt")
+    data["band_tuning"] = {}
+    with pytest.raises(pumpq.MeasureError, match="no tuning points"):
+        pumpq.lock_vc(data)
+    del data["band_f_tap0"]
+    with pytest.raises(pumpq.MeasureError, match="no usable band table"):
+        pumpq.lock_vc(data)
+    with pytest.raises(pumpq.MeasureError, match="cannot read"):
+        pumpq.read_params("nokit")
