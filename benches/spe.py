@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 import wave  # noqa: E402
-from model.trim import ICODE_HIGH, ICODE_LOW  # noqa: E402
+from model.trim import ICODE_HIGH, ICODE_LOW, REF100_ICODE_HIGH  # noqa: E402
 
 PERIOD = 4e-9
 OFFSET = 0.25  # cycles from the start of the run to the first charge window
@@ -38,14 +38,25 @@ STAGES = 5
 # 0.1 to 0.4 nA of false leak. The leak deck holds every filter node from a
 # source, so it needs no shunt.
 LEAK_OPTIONS = ".options rshunt=1e15"
-ICODES = (ICODE_LOW, ICODE_HIGH)  # the codes the trim rule may pick
-CASES = [(icode, case) for icode in ICODES for case in WINDOW]
-POWER_CASE = CASES.index((ICODE_HIGH, "middle"))  # supply power and reset width are read here
+# (icode, irange): the lowest and highest codes that the integer mode's trim may
+# pick, and the highest of the doubled range, which the 100 MHz mode's trim may pick
+RANGE_CODE = (REF100_ICODE_HIGH, 1)
+CODES = ((ICODE_LOW, 0), (ICODE_HIGH, 0), RANGE_CODE)
+CASES = [(code, case) for code in CODES for case in WINDOW]
+# The doubled range's seeds run at the highest vc alone, and its nominal at all
+# three. With every seed at all three vc, at every corner, its worst seed lay at
+# the highest vc and 1.3 to 2.9 ps inside the worst of the integer mode's
+# highest code (note "Pump range bit").
+RANGE_SEED_VC = "high"
+POWER_CASE = CASES.index(((ICODE_HIGH, 0), "middle"))  # supply power and reset width are read here
+RANGE_NETS = ("irange_low", "irange_high")
 RAMP = 2e-9  # supply ramp from zero, where the operating point is not found directly
 RAMP_STOP = 20e-9
 RAMP_MAX_STEP = 10e-12  # a control buffer stalls the ramp at 100 ps and above
 PSEL = 4
-GUIDES = tuple(CASES.index((icode, "middle")) for icode in ICODES)  # cases whose operating point guides the rest
+# one case at each code, the middle vc where it runs, whose operating point guides the rest
+GUIDES = tuple(min((k for k, (own, _) in enumerate(CASES) if own == code), key=lambda k: CASES[k][1] != "middle")
+               for code in CODES)
 CASE_NODE = re.compile(r"(?P<stem>x?(?:vdda|ref|div|pfd|up|upb|dn|dnb|lead|lag|cp|out|ib|bias|vsw|vfix|vpre|"
                        r"vctl|lf|vc|set))(?P<case>\d+)(?P<rest>(?:_src|_in)?(?:\..*)?)")
 BRACKET = 25e-12  # nominal skews either side of zero
@@ -397,20 +408,32 @@ def control_bit(name, high, vdd, supply=None):
             f"X{name} {name}_in {name} vdd 0 ctl_buf\n")
 
 
-def case_block(k, icode, case, div_skews, supply, vdd):
+def code_name(code):
+    icode, irange = code
+    return f"icode {icode}" + (", irange high" if irange else "")
+
+
+def code_tag(code):
+    """Short name of a code in figures and seed lines: 21, or 28r for the doubled range."""
+    icode, irange = code
+    return f"{icode}{'r' if irange else ''}"
+
+
+def case_block(k, code, case, div_skews, supply, vdd):
     """Lines of case k (PFD, pump, bias cell and held filter), its .ic line and the nodes that line holds.
 
     ref rises at each reference edge and div at each of div_skews after it.
     """
     vc = vdd - WINDOW[case]
-    code = " ".join(f"icode{bit}c{icode}" for bit in range(5))
+    icode, irange = code
+    bits = " ".join(f"icode{bit}c{icode}" for bit in range(5))
     psel = " ".join(f"psel{bit}" for bit in range(3))
-    lines = [f"* CASE {k}, icode {icode}, {case} vc = {vc:.4f} V",
+    lines = [f"* CASE {k}, {code_name(code)}, {case} vc = {vc:.4f} V",
              f"Vdda{k} vdda{k} 0 {supply}",
              clock(f"ref{k}", [0.0] * len(div_skews), vdd),
              clock(f"div{k}", list(div_skews), vdd),
              f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd",
-             f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {code} vdda{k} 0 cp",
+             f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {bits} {RANGE_NETS[irange]} vdda{k} 0 cp",
              f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias",
              f"Vm{k} out{k} vctl{k} 0",
              f"Xlf{k} vctl{k} vc{k} vpre{k} loop_en pre_vc pre_fil vdd 0 lf",
@@ -422,7 +445,7 @@ def case_block(k, icode, case, div_skews, supply, vdd):
 
 
 def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True):
-    """A PFD, a pump and a bias cell for each code and each vc in WINDOW, every vc with its own list of skews.
+    """A PFD, a pump and a bias cell for each case of CASES, every vc with its own list of skews.
 
     cases picks some of CASES by index, and power=False leaves out the vectors
     of supply power and reset width. analysis "op" writes every node of a short
@@ -432,12 +455,14 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
     vdd = corner["vdd"]
     ramp = analysis == "ramp"
     supply = f"PWL(0 0 {RAMP:.3e} {vdd})" if ramp else f"{vdd}"
-    text = [f"spe: PFD and pump at two codes and three vc, {data}",
+    text = [f"spe: PFD and pump at each code and vc, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}",
             f"Vdd vdd 0 {supply}", "* CONTROLS"]
-    for icode in ICODES:
+    for icode in sorted({icode for icode, _ in CODES}):
         for bit in range(5):
             text.append(control_bit(f"icode{bit}c{icode}", icode >> bit & 1, vdd, supply))
+    for irange in sorted({irange for _, irange in CODES}):
+        text.append(control_bit(RANGE_NETS[irange], irange, vdd, supply))
     for bit in range(3):
         text.append(control_bit(f"psel{bit}", PSEL >> bit & 1, vdd, supply))
     text += [control_bit("loop_en", 1, vdd, supply), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
@@ -445,9 +470,9 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
     vectors, hold, held = [], [], set()
     cycles = None
     for k in range(len(CASES)) if cases is None else cases:
-        icode, case = CASES[k]
+        code, case = CASES[k]
         cycles = skews[case]
-        lines, ic, nodes = case_block(k, icode, case, cycles + [cycles[-1]], supply, vdd)
+        lines, ic, nodes = case_block(k, code, case, cycles + [cycles[-1]], supply, vdd)
         text += lines
         hold.append(ic)
         held |= nodes
@@ -459,7 +484,9 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
     text += hold
     # A seed started from the nominal node voltages needs no gmin or source
     # stepping, which otherwise costs as much as its transient.
-    guesses = [f"v({node})={value:.6g}" for node, value in (nodeset or {}).items() if node not in held]
+    chosen = range(len(CASES)) if cases is None else cases
+    guesses = [f"v({node})={value:.6g}" for node, value in (nodeset or {}).items()
+               if node not in held and in_cases(node, chosen)]
     for first in range(0, len(guesses), 8):
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
     text.append(OPTIONS)
@@ -474,6 +501,12 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
                  f"wrdata {data} {' '.join(vectors)}"]
     text += ["quit", ".endc", ".end", ""]
     return "\n".join(text)
+
+
+def in_cases(node, cases):
+    """Whether a node belongs to one of the cases, or to none (supplies and shared control bits)."""
+    match = CASE_NODE.fullmatch(node)
+    return not match or int(match["case"]) in cases
 
 
 def operating_point(netlist, corner, folder):
@@ -508,8 +541,8 @@ def spread(voltages, guides=None):
         source = int(match["case"])
         if source not in guides:
             raise MeasureError(f"node {node} belongs to case {source}, which is not a guide")
-        for k, (icode, _) in enumerate(CASES):
-            if icode == CASES[source][0]:
+        for k, (code, _) in enumerate(CASES):
+            if code == CASES[source][0]:
                 found[f"{match['stem']}{k}{match['rest']}"] = value
     return found
 
@@ -554,20 +587,22 @@ def node_voltages(raw):
     return voltages
 
 
-def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True):
+def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True, cases=None):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
+    chosen = list(range(len(CASES)) if cases is None else cases)
     # The latches send the operating point into gmin or source stepping, which
     # may note a singular matrix on its way; that is harmless once a stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, power=power), name, folder,
+    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, power=power, cases=cases), name, folder,
                     allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
-    t, columns = spice.read_wrdata(data, len(CASES) + (3 if power else 0))
+    t, columns = spice.read_wrdata(data, len(chosen) + (3 if power else 0))
     charges = {}
-    for k, key in enumerate(CASES):
+    for column, k in enumerate(chosen):
+        key = CASES[k]
         starts = PERIOD * (np.arange(len(skews[key[1]])) + OFFSET)
-        charges[key] = list(cycle_charges(t, columns[k], starts, PERIOD))
+        charges[key] = list(cycle_charges(t, columns[column], starts, PERIOD))
     return charges, t, columns
 
 
@@ -599,17 +634,17 @@ def nominal_search(netlist, corner, folder, nodeset=None, leaks=None, parts=None
     return errors, slopes, (t, columns)
 
 
-def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None, leaks=None, parts=None):
+def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None, leaks=None, parts=None, cases=None):
     """One cycle at centre (a skew for each vc), then a Newton step with the nominal slope of each pump.
 
     The step errs by the seed's change of pump current times its distance from
     its nominal crossing, a few percent of a few picoseconds. leaks and parts
-    are those of nominal_search.
+    are those of nominal_search, and cases picks some of CASES by index.
     """
     skews = {case: [centre[case]] for case in WINDOW}
-    charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset, power=False)
+    charges, _, _ = simulate(netlist, corner, skews, name, folder, nodeset, power=False, cases=cases)
     errors = {}
-    for key in CASES:
+    for key in charges:
 
         def find(charge, key=key):
             return newton_step(centre[key[1]], charges[key][0] + charge, slopes[key])
@@ -620,9 +655,20 @@ def seed_search(netlist, corner, folder, name, centre, slopes, nodeset=None, lea
     return errors
 
 
+def seed_cases():
+    """Indices of the cases that the seeds run: every case but those of the doubled range at other vc."""
+    return [k for k, (code, case) in enumerate(CASES) if code != RANGE_CODE or case == RANGE_SEED_VC]
+
+
 def shared_centres(errors):
-    """Skew for each vc at which both codes' pumps run: the mean of their nominal crossings."""
-    return {case: float(np.mean([errors[(icode, case)] for icode in ICODES])) for case in WINDOW}
+    """Skew for each vc at which every code's pump runs: the mean of their nominal crossings."""
+    centres = {}
+    for case in WINDOW:
+        found = [value for (_, own), value in errors.items() if own == case]
+        if not found:
+            raise MeasureError(f"no nominal crossing at the {case} vc")
+        centres[case] = float(np.mean(found))
+    return centres
 
 
 def pulse_width(t, v, level, after):
@@ -722,21 +768,24 @@ def window_deck(netlist, corner, skews, data, nodeset=None):
     """The window case: div at each skew after ref, one reference cycle each, with the flags written."""
     vdd = corner["vdd"]
     k = WINDOW_CASE
-    icode, case = CASES[k]
+    code, case = CASES[k]
+    icode, irange = code
     text = [f"spe: lead and lag of a PFD with its pump, {data}",
             f".include {spice.env('SIGNOFF_HEADER')}", f".include {netlist}", f"Vdd vdd 0 {vdd}", "* CONTROLS"]
     text += [control_bit(f"icode{bit}c{icode}", icode >> bit & 1, vdd) for bit in range(5)]
+    text.append(control_bit(RANGE_NETS[irange], irange, vdd))
     text += [control_bit(f"psel{bit}", PSEL >> bit & 1, vdd) for bit in range(3)]
     text += [control_bit("loop_en", 1, vdd), control_bit("pre_vc", 0, vdd), control_bit("pre_fil", 0, vdd)]
     skews = list(skews)
-    lines, ic, held = case_block(k, icode, case, skews + [0.0], f"{vdd}", vdd)
+    lines, ic, held = case_block(k, code, case, skews + [0.0], f"{vdd}", vdd)
     text += lines + [ic]
     # the nominal deck's other cases and the other code's control bits are not here
     guesses = []
     for node, value in (nodeset or {}).items():
         match = CASE_NODE.fullmatch(node)
         bit = re.search(r"icode\dc(\d+)", node)
-        if node in held or (match and int(match["case"]) != k) or (bit and int(bit[1]) != icode):
+        other_range = any(net in node for net in RANGE_NETS if net != RANGE_NETS[irange])
+        if node in held or (match and int(match["case"]) != k) or (bit and int(bit[1]) != icode) or other_range:
             continue
         guesses.append(f"v({node})={value:.6g}")
     for first in range(0, len(guesses), 8):
@@ -807,12 +856,15 @@ def main():
     parts = {}
     nominal, slopes, (t, columns) = nominal_search(nominal_path, corner, folder, nominal_op, leak_totals(sources),
                                                    parts)
-    for (icode, case), value in nominal.items():
-        tap, pump = parts[(icode, case)]
-        print(f"# nominal, icode {icode}, {case} vc: {value * 1e12:.2f} ps with the leak at tap {tap}, "
-              f"{pump * 1e12:.2f} ps from the pump alone, Icp {-slopes[(icode, case)] * 1e6:.2f} uA")
+    for (code, case), value in nominal.items():
+        tap, pump = parts[(code, case)]
+        print(f"# nominal, {code_name(code)}, {case} vc: {value * 1e12:.2f} ps with the leak at tap {tap}, "
+              f"{pump * 1e12:.2f} ps from the pump alone, Icp {-slopes[(code, case)] * 1e6:.2f} uA")
 
     centre = shared_centres(nominal)
+    chosen = seed_cases()
+    print(f"# the seeds run {code_name(RANGE_CODE)} at the {RANGE_SEED_VC} vc alone, where its worst seed lay at "
+          "every corner when all three vc ran every seed; its nominal runs at all three")
 
     # reset width from the up pulse while div leads, pump and bias power at zero skew
     reset = pulse_width(t, columns[len(CASES) + 1], corner["vdd"] / 2, 0.0)
@@ -824,8 +876,8 @@ def main():
     # picoseconds, so where the nominal alone misses the row, the worst over
     # all samples misses it too, and neither the seeds nor the lock window
     # search are run.
-    errors, failed = {(0, icode, case): value for (icode, case), value in nominal.items()}, []
-    counted = {(0, icode, case): part for (icode, case), part in parts.items()}
+    errors, failed = {(0, code, case): value for (code, case), value in nominal.items()}, []
+    counted = {(0, code, case): part for (code, case), part in parts.items()}
     _, nominal_worst = worst(nominal)
     seeds = SEEDS
     nominal_misses = abs(nominal_worst) > row_limit()
@@ -842,37 +894,39 @@ def main():
             leaks = leak_totals(leak_currents(path, corner, folder, f"leak{seed}", leak_start)[0])
             print(f"# seed {seed} leak (nA into the filter): " + ", ".join(
                 f"{case}/{tap} {value * 1e9:+.3f}" for case, taps in leaks.items() for tap, value in taps.items()))
-            found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op, leaks, parts)
+            found = seed_search(path, corner, folder, f"seed{seed}", centre, slopes, nominal_op, leaks, parts,
+                                chosen)
         except (spice.SimError, MeasureError) as error:
             failed.append(f"seed {seed}: {error}")
             print(f"# seed {seed} failed: {error}")
             continue
-        for (icode, case), value in found.items():
-            errors[(seed, icode, case)] = value
-            counted[(seed, icode, case)] = parts[(icode, case)]
-        print(f"# seed {seed}: " + ", ".join(f"{icode}/{case} {value * 1e12:.2f} ps"
-                                            for (icode, case), value in found.items()))
+        for (code, case), value in found.items():
+            errors[(seed, code, case)] = value
+            counted[(seed, code, case)] = parts[(code, case)]
+        print(f"# seed {seed}: " + ", ".join(f"{code_tag(code)}/{case} {value * 1e12:.2f} ps"
+                                            for (code, case), value in found.items()))
     if failed:
         raise spice.SimError(f"{len(failed)} of {len(SEEDS)} seeds failed; first {failed[0]}")
 
     # RESULTS
-    (seed, icode, case), value = worst(errors)
+    (seed, code, case), value = worst(errors)
     spice.figure("worst_ps", abs(value) * 1e12)
-    spice.figure("worst_icode", icode, "{:d}")
+    spice.figure("worst_icode", code[0], "{:d}")
+    spice.figure("worst_irange", code[1], "{:d}")
     spice.figure("worst_seed", seed, "{:d}")
     spice.figure("worst_vc", corner["vdd"] - WINDOW[case], "{:.4f}")
     spice.figure("worst_signed_ps", value * 1e12)
-    tap, pump = counted[(seed, icode, case)]
+    tap, pump = counted[(seed, code, case)]
     spice.figure("worst_tap", tap, "{:d}")
     spice.figure("worst_leak_ps", (value - pump) * 1e12)
     (case, tap), leak = worst({(case, tap): current for case, taps in leak_totals(sources).items()
                                for tap, current in taps.items()})
     spice.figure("leak_na", leak * 1e9)
     print(f"# leak_na: nominal circuit, {case} vc, tap {tap}")
-    for code, label in ((ICODE_LOW, "low"), (ICODE_HIGH, "high")):
+    for code, label in zip(CODES, ("low", "high", "range")):
         _, value = worst({key: error for key, error in errors.items() if key[1] == code})
         spice.figure(f"worst_{label}_code_ps", abs(value) * 1e12)
-        spice.figure(f"icp_{label}_code_ua", -slopes[(code, "middle")] * 1e6)
+        spice.figure(f"icp_{label}_code_ua", -slopes[CASES[GUIDES[CODES.index(code)]]] * 1e6)
     spice.figure("nominal_ps", abs(nominal_worst) * 1e12)
     spice.figure("power_uw", power * 1e6)
     spice.figure("reset_ps", reset * 1e12)

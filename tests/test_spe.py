@@ -186,17 +186,19 @@ def test_deck_guesses_every_node_but_the_held_ones(monkeypatch):
     assert "tran " in text and ".save " in text
 
 
-def test_deck_runs_both_trim_extremes(monkeypatch):
+def test_deck_runs_both_trim_extremes_and_the_doubled_range(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
-    assert spe.ICODES == (6, 21)
-    assert len(spe.CASES) == 6
-    low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c6 icode1c6 icode2c6 icode3c6 icode4c6 vdda0 0 cp"
-    high = "Xcp5 up5 upb5 dn5 dnb5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 vdda5 0 cp"
-    assert low in text and high in text
-    # 6 is 00110 and 21 is 10101, least significant bit first
-    for net, level in (("icode2c6", 0.7), ("icode3c6", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7)):
+    assert spe.CODES == ((6, 0), (21, 0), (28, 1))
+    assert len(spe.CASES) == 9
+    low = "Xcp0 up0 upb0 dn0 dnb0 out0 ib0 icode0c6 icode1c6 icode2c6 icode3c6 icode4c6 irange_low vdda0 0 cp"
+    high = "Xcp5 up5 upb5 dn5 dnb5 out5 ib5 icode0c21 icode1c21 icode2c21 icode3c21 icode4c21 irange_low vdda5 0 cp"
+    doubled = "Xcp8 up8 upb8 dn8 dnb8 out8 ib8 icode0c28 icode1c28 icode2c28 icode3c28 icode4c28 irange_high vdda8 0 cp"
+    assert low in text and high in text and doubled in text
+    # 6 is 00110, 21 is 10101 and 28 is 11100, least significant bit first
+    for net, level in (("icode2c6", 0.7), ("icode3c6", 0), ("icode1c21", 0), ("icode2c21", 0.7), ("icode4c21", 0.7),
+                       ("icode1c28", 0), ("icode2c28", 0.7), ("irange_low", 0), ("irange_high", 0.7)):
         assert f"V{net} {net}_src 0 {level}\n" in text
         assert f"X{net} {net}_in {net} vdd 0 ctl_buf\n" in text
 
@@ -207,14 +209,14 @@ def test_deck_gives_every_case_its_own_pfd_pump_and_bias_cell(monkeypatch):
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "data.txt")
     lines = text.splitlines()
     psel = "psel0 psel1 psel2"
-    for k in range(6):
+    for k in range(9):
         assert f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} lead{k} lag{k} vfix{k} vdd 0 pfd" in lines
         assert any(line.startswith(f"Xcp{k} up{k} upb{k} dn{k} dnb{k} out{k} ib{k} ") and line.endswith(f" vdda{k} 0 cp")
                    for line in lines)
         assert f"Xbias{k} ib{k} vsw{k} vfix{k} vpre{k} {psel} vdda{k} 0 bias" in lines
         for name in (f"ref{k}", f"div{k}"):
             assert f"R{name} {name}_src {name}_in 1k" in lines and f"X{name} {name}_in {name} vdd 0 ctl_buf" in lines
-    assert text.count(" pfd\n") == 6 and text.count(" cp\n") == 6 and text.count(" bias\n") == 6
+    assert text.count(" pfd\n") == 9 and text.count(" cp\n") == 9 and text.count(" bias\n") == 9
     assert not [line for line in lines if line[:1] and line[0].upper() in "EFGH"]
 
 
@@ -223,27 +225,57 @@ def test_ramp_deck_starts_every_supply_at_zero(monkeypatch):
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "ramp.raw", analysis="ramp")
     supplies = [line for line in text.splitlines() if line.startswith(("Vdd ", "Vdda"))]
-    assert len(supplies) == 7
+    assert len(supplies) == 10
     assert all(line.endswith(f"PWL(0 0 {spe.RAMP:.3e} 0.7)") for line in supplies)
     assert f"tran {spe.STEP:.3e} {spe.RAMP_STOP:.3e} " in text and "write ramp.raw" in text
 
 
-def test_shared_centre_is_the_mean_of_both_codes():
-    errors = {(6, "low"): -4e-12, (21, "low"): -6e-12, (6, "middle"): 1e-12, (21, "middle"): 3e-12,
-              (6, "high"): 0.0, (21, "high"): -2e-12}
-    assert spe.shared_centres(errors) == pytest.approx({"low": -5e-12, "middle": 2e-12, "high": -1e-12})
+def test_shared_centre_is_the_mean_of_every_code():
+    low, high, doubled = spe.CODES
+    errors = {(low, "low"): -4e-12, (high, "low"): -6e-12, (doubled, "low"): -8e-12, (low, "middle"): 1e-12,
+              (high, "middle"): 3e-12, (low, "high"): 0.0, (high, "high"): -2e-12}
+    assert spe.shared_centres(errors) == pytest.approx({"low": -6e-12, "middle": 2e-12, "high": -1e-12})
+    del errors[(low, "high")], errors[(high, "high")]
+    with pytest.raises(spe.MeasureError, match="high vc"):
+        spe.shared_centres(errors)
 
 
 def test_guides_are_one_case_at_each_code():
-    assert [spe.CASES[k] for k in spe.GUIDES] == [(6, "middle"), (21, "middle")]
+    assert [spe.CASES[k] for k in spe.GUIDES] == [((6, 0), "middle"), ((21, 0), "middle"), ((28, 1), "middle")]
+
+
+# DOUBLED RANGE IN THE SEEDS
+
+def test_seeds_run_the_doubled_range_at_one_vc():
+    chosen = spe.seed_cases()
+    assert [spe.CASES[k] for k in chosen] == [key for key in spe.CASES if key[0] != spe.RANGE_CODE] + [
+        (spe.RANGE_CODE, "high")]
+    assert spe.RANGE_SEED_VC in spe.WINDOW
+
+
+def test_seed_deck_of_some_cases_guesses_only_their_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    chosen = [0, 1, 2, 3, 4, 5, 8]
+    nodes = {"xcp0.dum": 0.13, "xcp7.dum": 0.23, "xcp8.dum": 0.33, "out6": 0.12, "irange_high": 0.7, "psel0": 0.7}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", nodes, cases=chosen, power=False)
+    guesses = " ".join(line for line in text.splitlines() if line.startswith((".nodeset", "+ ")))
+    for node in ("xcp0.dum", "xcp8.dum", "irange_high", "psel0"):
+        assert f"v({node})=" in guesses
+    assert "xcp7" not in guesses and "out6" not in guesses and "Xcp7 " not in text
+    currents = " ".join(f"i(vm{k})" for k in chosen)
+    assert f"\nwrdata seed.txt {currents}\n" in text
 
 
 def test_spread_copies_each_guide_to_its_own_code():
-    low, high = spe.GUIDES
+    low, high, _ = spe.GUIDES
     voltages = {f"xcp{low}.dum": 0.25, f"xcp{high}.dum": 0.26, f"xref{high}.mid": 0.7, f"ref{low}_in": 0.0,
                 f"xlf{high}.xsw.n": 0.3, "psel0": 0.7, "psel0_in": 0.7, "icode4c21": 0.7, "loop_en": 0.7}
     found = spe.spread(voltages)
-    for k, (icode, _) in enumerate(spe.CASES):
+    for k, ((icode, _), _) in enumerate(spe.CASES):
+        if icode == 28:
+            assert f"xcp{k}.dum" not in found
+            continue
         assert found[f"xcp{k}.dum"] == (0.25 if icode == 6 else 0.26)
         assert (f"xref{k}.mid" in found) == (icode == 21) and (f"xlf{k}.xsw.n" in found) == (icode == 21)
         assert (f"ref{k}_in" in found) == (icode == 6)
@@ -262,17 +294,17 @@ def test_guide_deck_holds_only_the_guides(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "part.raw", analysis="op", cases=spe.GUIDES)
-    assert text.count(" pfd\n") == 2 and text.count(" cp\n") == 2 and text.count(" bias\n") == 2
+    assert text.count(" pfd\n") == 3 and text.count(" cp\n") == 3 and text.count(" bias\n") == 3
     for k in spe.GUIDES:
         assert f"\nXbias{k} ib{k} " in text
-    assert text.count(" ctl_buf\n") == 2 * 2 + 10 + 3 + 3
+    assert text.count(" ctl_buf\n") == 3 * 2 + 15 + 2 + 3 + 3
 
 
 def test_seed_deck_saves_only_the_pump_currents(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", power=False)
-    currents = " ".join(f"i(vm{k})" for k in range(6))
+    currents = " ".join(f"i(vm{k})" for k in range(9))
     assert f"\n.save {currents}\n" in text and f"\nwrdata seed.txt {currents}\n" in text
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "nominal.txt")
     power = spe.POWER_CASE
@@ -452,3 +484,18 @@ def test_leak_deck_holds_each_case_at_its_vc_and_tap(monkeypatch):
     assert "\nset filetype=ascii\nwrite leak.raw\n" in text and ".nodeset" not in text
     text, _ = spe.leak_deck("metered.spice", {"vdd": 0.7}, [], "leak3.raw", {"xlf0.x": 0.155, "vbn1": 0.31})
     assert ".nodeset v(xlf0.x)=0.155 v(vbn1)=0.31" in text.splitlines() and "write leak3.raw" in text
+
+
+def test_seed_charges_follow_the_chosen_cases(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    chosen = [0, 1, 2, 3, 4, 5, 6]
+    t = np.linspace(0, 6e-9, 601)
+    columns = [np.full_like(t, (column + 1) * 1e-6) for column in range(len(chosen))]
+    monkeypatch.setattr(spe.spice, "run", lambda deck, name, folder, allow=(): "")
+    monkeypatch.setattr(spe.spice, "read_wrdata", lambda path, count: (t, columns[:count]) if count == len(chosen)
+                        else pytest.fail(f"read {count} columns"))
+    skews = {case: [0.0] for case in spe.WINDOW}
+    charges, _, _ = spe.simulate("cells.spice", {"vdd": 0.7}, skews, "seed", tmp_path, power=False, cases=chosen)
+    assert list(charges) == [spe.CASES[k] for k in chosen]
+    for column, k in enumerate(chosen):
+        assert charges[spe.CASES[k]] == pytest.approx([(column + 1) * 1e-6 * spe.PERIOD])
