@@ -23,6 +23,10 @@ class MeasureError(ValueError):
 # SETTINGS
 FREF = 250e6
 RATIOS = (14, 15, 16, 17, 18)
+REF100_FREF = 100e6
+REF100_RATIOS = tuple(range(35, 46))
+REF100_AIM = 0.92  # loop gain against the design point's (design review R24)
+REF100_SPREAD = 0.24  # of the aim, allowed either way
 VSG_TAP0, VSG_TAP7 = 0.545, 0.345  # tap 0 is the fast end of the window
 BIT_CODES = (0, 1, 2, 4, 8, 15)  # bit weights, and code 15 as the check
 CHECK_CODE = 15
@@ -732,11 +736,12 @@ def measure_preset(c, folder):
 
 # LOCK TIME
 
-def lock_parameters(c, measured, preset, bypass):
+def lock_parameters(c, measured, preset, bypass, range_pump):
     """The measurements in the layout of the logic bench's parameter sets.
 
     bypass is bypass_effect()'s result. The loop model takes one step and one
     drift for every N, so each is the largest in size over the ratios.
+    range_pump gives iu and up_to_down with the pump's range bit set.
     """
     tuning = {str(band): [list(map(float, vcs)), list(map(float, freqs))]
               for band, (vcs, freqs) in measured["band_tuning"].items()}
@@ -747,6 +752,7 @@ def lock_parameters(c, measured, preset, bypass):
         "band_f_tap7": list(map(float, measured["band_f_tap7"])),
         "tap_vc": list(map(float, measured["tap_vc"])), "band_tuning": tuning,
         "iu": float(measured["iu"]), "up_to_down": float(measured["up_to_down"]),
+        "iu_ref100": float(range_pump["iu"]), "up_to_down_ref100": float(range_pump["up_to_down"]),
         "r": measured["r"], "c1": measured["c1"], "c2": measured["c2"], "reset_width": measured["reset_width"],
         "preset_slew": preset[0], "preset_natural": preset[1], "preset_damping": preset[2],
         "bias_step_hz": float(max(bypass["bias_step_hz"].values(), key=abs)),
@@ -755,27 +761,46 @@ def lock_parameters(c, measured, preset, bypass):
     }
 
 
-def lock_times(folder, params):
-    """Lock time (us) of each case of the controller closed around the model, and the cases' notes.
+LOCK_MODES = {"integer": "lock", "ref100": "lock100"}  # run folder of each mode's cases
 
-    A case that never locks gives the time it ran instead, which the row
-    then judges as a lock time.
-    """
-    import logic
+
+def lock_names(mode):
+    """Names of one mode's lock-time cases; the 100 MHz mode's list must hold every N from 35 to 45."""
     from tb import test_lock
 
-    folder = Path(folder).resolve()
-    path = folder / f"logic_params_{params['corner']}.json"
+    cases = test_lock.cases(mode)
+    covered = {case.n for case in cases}
+    wanted = set(REF100_RATIOS if mode == "ref100" else RATIOS)
+    if covered != wanted:
+        raise MeasureError(f"the {mode} lock cases cover N {sorted(covered)}, {sorted(wanted)} needed")
+    return [case.name for case in cases]
+
+
+def write_parameters(folder, params):
+    path = Path(folder).resolve() / f"logic_params_{params['corner']}.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
-    run = folder / "lock"
+    return path
+
+
+def lock_times(folder, path, mode="integer"):
+    """Lock time (us) of each case of one mode of the controller closed around the model, and the cases' notes.
+
+    path is the parameter set from write_parameters(). A case that never
+    locks gives the time it ran instead, which the row then judges as a lock
+    time.
+    """
+    import logic
+
+    run = Path(folder).resolve() / LOCK_MODES[mode]
     run.mkdir(exist_ok=True)
     summary = run / "summary.jsonl"
     summary.unlink(missing_ok=True)
-    names = [case.name for case in test_lock.CASES]
+    names = lock_names(mode)
     try:
         logic.check_tools()
         outcomes = logic.run_cases(run, "tb.test_lock", names, {"SAIGA_LOGIC_PARAMS": str(path),
-                                                                 "SAIGA_LOGIC_SUMMARY": str(summary)})
+                                                                 "SAIGA_LOGIC_SUMMARY": str(summary),
+                                                                 "SAIGA_LOCK_MODE": mode})
         entries = logic.read_summaries(summary)
     except logic.BenchError as error:
         raise MeasureError(f"lock time: {error}") from error
@@ -1365,32 +1390,36 @@ def bypass_effect(volts, closed):
 
 # PUMP NOISE AND PFD RESET
 
-def pump_noise_deck(c, vctl, icode):
+def pump_noise_name(irange):
+    return "pump_noise_range" if irange else "pump_noise"
+
+
+def pump_noise_deck(c, vctl, icode, irange=0):
     return f"""pump output noise with both pumps on
 {spice.includes()}
 {loop.supplies()}
 Xbias ib vsw vfix vpre {loop.ports('psel')} vdd 0 bias
-{loop.held('irange', 0)}Xcp up upb dn dnb vctl ib {loop.ports('icode')} irange vdd 0 cp
+{loop.held('irange', irange)}Xcp up upb dn dnb vctl ib {loop.ports('icode')} irange vdd 0 cp
 Vvctl vctl 0 DC {vctl:.5f} AC 1
 Hsense sense 0 Vvctl 1
 {loop.bus('icode', icode)}{loop.bus('psel', loop.tap(c, vctl))}\
 {loop.control('up', 1)}{loop.control('upb', 0)}{loop.control('dn', 1)}{loop.control('dnb', 0)}
 .options sparse
 .control
-{noise_parts('sense', 'vvctl', NOISE_POINTS, 'pump_noise.raw')}quit
+{noise_parts('sense', 'vvctl', NOISE_POINTS, pump_noise_name(irange) + '.raw')}quit
 .endc
 .end
 """
 
 
-# The mirrors behind the sink's gate filter (the bias cell, Nib and Rgf) hold
+# The mirrors behind the sink's gate filter (the bias cell, Nib, Nih and Rgf) hold
 # their noise far below half the reference rate, so it is the same through a
 # pump pulse and its charge grows with the pulse: it enters the loop with the
 # duty squared. So does any other device whose contribution falls by 20 dB or
 # more from the loop's band (its white level of equal power over PUMP_BAND) to
 # SLOW_AT. The rest, the output arrays' and switches' own white channel noise,
 # is independent from pulse to pulse and enters with the duty.
-PUMP_SLOW = (("xbias",), ("xcp", "nib"), ("xcp", "rgf"))
+PUMP_SLOW = (("xbias",), ("xcp", "nib"), ("xcp", "nih"), ("xcp", "rgf"))
 
 
 def split_pump(freq, parts, band=PUMP_BAND, slow_at=SLOW_AT, fall=SLOW_FALL, named=PUMP_SLOW):
@@ -1422,14 +1451,15 @@ def split_pump(freq, parts, band=PUMP_BAND, slow_at=SLOW_AT, fall=SLOW_FALL, nam
     return slow, fast, names, flat
 
 
-def measure_pump_noise(c, folder, vctl, icode):
+def measure_pump_noise(c, folder, vctl, icode, irange=0):
     """Pump output current noise, both halves on, as white levels of equal power over the loop's band.
 
     Returns the level of the whole, the densities at the band's ends (A^2/Hz),
     the slow and the fast part's levels and the slow devices' names.
     """
-    spice.run(pump_noise_deck(c, vctl, icode), "pump_noise", folder, allow=OP_WARNINGS)
-    freq, total, parts, _ = read_noise_parts(folder / "pump_noise.raw")
+    name = pump_noise_name(irange)
+    spice.run(pump_noise_deck(c, vctl, icode, irange), name, folder, allow=OP_WARNINGS)
+    freq, total, parts, _ = read_noise_parts(folder / f"{name}.raw")
     psd = total ** 2
     slow, fast, names, flat = split_pump(freq, parts)
     share = sum(equivalent_white(freq, np.maximum(parts[device] ** 2, 1e-300), PUMP_BAND) for device in flat)
@@ -1544,32 +1574,60 @@ def lock_point(bands, tuning, n):
     return band, vc
 
 
-def lock_gain(bands, tuning, n):
-    """Band, vc and the signed df/dvc there (Hz/V) for N."""
+def lock_gain(bands, tuning, n, fref=FREF):
+    """Band, vc and the signed df/dvc there (Hz/V) for N at a reference of fref."""
     from model import trim
 
-    band = trim.trimmed_band(bands, n, FREF)
+    band = trim.trimmed_band(bands, n, fref)
     if band not in tuning:
         raise MeasureError(f"band {band} for N = {n} was not measured")
-    vc, slope = local_gain(list(zip(*tuning[band])), n * FREF)
+    vc, slope = local_gain(list(zip(*tuning[band])), n * fref)
     return band, vc, slope
 
 
-def picked_codes(bands, ratios):
+def picked_codes(bands, ratios, mode="integer"):
     """Every pump code that the trim can pick for the ratios, over both phase outcomes of each count."""
     from model import trim
 
+    if mode == "ref100":
+        fref, allowed = REF100_FREF, (trim.REF100_ICODE_LOW, trim.REF100_ICODE_HIGH)
+        delta_counts = lambda n, fast, slow: trim.delta_counts_ref100(fast, slow)  # noqa: E731
+        pick = trim.pick_icode_ref100
+    else:
+        fref, allowed = FREF, (trim.ICODE_LOW, trim.ICODE_HIGH)
+        delta_counts = lambda n, fast, slow: trim.delta_counts(fast, slow, n, FREF)  # noqa: E731
+        pick = lambda n, delta: trim.pick_icode(delta)  # noqa: E731
     codes = set()
     for n in ratios:
-        band = trim.trimmed_band(bands, n, FREF)
-        low, high = trim.delta_counts(bands.f_fast[band], bands.f_slow[band], n, FREF)
+        band = trim.trimmed_band(bands, n, fref)
+        low, high = delta_counts(n, bands.f_fast[band], bands.f_slow[band])
         for delta in range(low, high + 1):
-            icode = trim.pick_icode(delta)
-            if not trim.ICODE_LOW <= icode <= trim.ICODE_HIGH:
+            icode = pick(n, delta)
+            if not allowed[0] <= icode <= allowed[1]:
                 raise MeasureError(f"N = {n}: delta {delta} picks icode {icode}, outside "
-                                   f"{trim.ICODE_LOW} to {trim.ICODE_HIGH}")
+                                   f"{allowed[0]} to {allowed[1]}")
             codes.add(icode)
     return sorted(codes)
+
+
+def locked_row(name, path=None):
+    """(bound, value) of a locked row with a single min or max, "min" or "max" for bound."""
+    import tomllib
+
+    try:
+        rows = tomllib.loads(Path(path or spe.LIMITS).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the limits: {error}") from error
+    found = [row for row in rows if row.get("name") == name]
+    bounds = [key for key in ("min", "max") if found and isinstance(found[0].get(key), (int, float))]
+    if len(found) != 1 or len(bounds) != 1:
+        raise MeasureError(f"the limits hold no single row {name} with one min or max")
+    return bounds[0], float(found[0][bounds[0]])
+
+
+def misses(value, row):
+    bound, limit = row
+    return value < limit if bound == "min" else value > limit
 
 
 def node_noise(freq, psd, snapshot_phase, isf_phase, white_band=(1e8, 1e9)):
@@ -1632,27 +1690,70 @@ def main():
 
         # BANDS THAT THE SEARCH PICKS
         # The offset segments for the ring's sensitivities run after the dj
-        # check in runs of their own, on the same groups of bands.
+        # check in runs of their own, on the same groups of bands. A band that
+        # only the 100 MHz mode picks is measured after the integer mode's, so
+        # that the integer mode's runs stay as they are. It needs no offsets,
+        # since that mode takes its bias noise from the integer ratios.
         tuning, groups_run = {}, []
-        for round_ in range(3):
-            wanted = [band for band in predict.needed_bands(f_fast, f_slow, taps) if band not in tuning]
-            if not wanted:
-                break
-            if round_ == 2:
-                raise MeasureError(f"the search still picks unmeasured bands: {wanted}")
-            middles = {band: 0.5 * (f_fast[band] + f_slow[band]) for band in wanted}
-            half = (len(wanted) + 1) // 2
-            groups = [{band: middles[band] for band in part} for part in (wanted[:half], wanted[half:])]
-            jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{round_}_{k}", group)
-                    for k, group in enumerate(groups) if group]
-            groups_run += [(f"{round_}_{k}", group) for k, group in enumerate(groups) if group]
-            for job in jobs:
-                for band, (vc, f) in job.result().items():
-                    tuning[band] = ([taps[0], vc, taps[-1]], [f_fast[band], f, f_slow[band]])
+        for ratios, fref, prefix in ((RATIOS, FREF, ""), (REF100_RATIOS, REF100_FREF, "100_")):
+            for round_ in range(3):
+                wanted = [band for band in predict.needed_bands(f_fast, f_slow, taps, ratios, fref)
+                          if band not in tuning]
+                if not wanted:
+                    break
+                if round_ == 2:
+                    raise MeasureError(f"the search still picks unmeasured bands: {wanted}")
+                middles = {band: 0.5 * (f_fast[band] + f_slow[band]) for band in wanted}
+                half = (len(wanted) + 1) // 2
+                groups = [{band: middles[band] for band in part} for part in (wanted[:half], wanted[half:])]
+                jobs = [pool.submit(timed, "tuning", tuning_run, c, folder, f"tuning{prefix}{round_}_{k}", group)
+                        for k, group in enumerate(groups) if group]
+                if not prefix:
+                    groups_run += [(f"{round_}_{k}", group) for k, group in enumerate(groups) if group]
+                for job in jobs:
+                    for band, (vc, f) in job.result().items():
+                        tuning[band] = ([taps[0], vc, taps[-1]], [f_fast[band], f, f_slow[band]])
+        only_ref100 = sorted(set(tuning) - {band for _, group in groups_run for band in group})
         bands = trim.Bands(f_fast, f_slow, taps[0], taps[-1])
         band14, lock14 = lock_point(bands, tuning, 14)
         band16, lock16 = lock_point(bands, tuning, 16)
         codes = picked_codes(bands, RATIOS)
+        codes100 = picked_codes(bands, REF100_RATIOS, "ref100")
+        band40, lock40, _ = lock_gain(bands, tuning, 40, REF100_FREF)
+
+        # PUMP WITH THE RANGE BIT SET
+        range_jobs = {icode: pool.submit(timed, "pump, range bit", pumpq_charges, c, folder, lock40, icode, 1)
+                      for icode in sorted({codes100[0], codes100[-1]})}
+        range_pumps = {icode: job.result() for icode, job in range_jobs.items()}
+        iu100, up_to_down100 = pump_unit(range_pumps)
+        r, c1, c2 = filter_job.result()
+        measured = {
+            "vdd": c["vdd"],
+            "band_f_tap0": f_fast, "band_f_tap7": f_slow, "tap_vc": taps,
+            "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
+            "r": r, "c1": c1, "c2": c2,
+        }
+
+        # 100 MHZ MODE'S LOOP FIRST
+        # A fault on the pump's range bit reruns this bench at every corner. The
+        # mode's bandwidth and phase margin need only the tuning, the filter and
+        # the pump with its range bit set, so where either misses its row the
+        # runs after these are left out.
+        loop100 = predict.loop_limits({**{key: measured[key] for key in predict.LOOP_INPUTS if key in measured},
+                                       "mode": "ref100", "iu": iu100, "up_to_down": up_to_down100})
+        missed = {name: loop100[key] for name, key, row in (("ref100_bw_min_mhz", "bw_min_mhz", "ref100_bandwidth_low"),
+                                                            ("ref100_pm_min_deg", "pm_min_deg", "ref100_phase_margin"))
+                  if misses(loop100[key], locked_row(row))}
+        if missed:
+            print_range_pump(range_pumps, lock40, band40, iu100, up_to_down100)
+            print_loop100(loop100)
+            verb = "misses its row" if len(missed) == 1 else "miss their rows"
+            print(f"# the 100 MHz mode's {' and '.join(missed)} {verb} from the tuning, the filter and the pump with its "
+                  "range bit set alone, so the integer mode's pump, the pushing, ripple, sensitivity, noise, preset "
+                  "and lock-time runs are not made and the other figures are not printed")
+            for name, value in missed.items():
+                spice.figure(name, value)
+            return
 
         # STATIC PUSHING AND PUMP AT THE LOCK POINTS
         static_job = pool.submit(timed, "static pushing", static_pushing, c, folder, band16, c["vdd"] - lock16,
@@ -1661,18 +1762,9 @@ def main():
                      for icode in sorted({codes[0], codes[-1]})}
         static_pct, f_low, f_high, stage = static_job.result()
         pumps = {icode: job.result() for icode, job in pump_jobs.items()}
-        r, c1, c2 = filter_job.result()
-        i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
-        i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
-        measured = {
-            "vdd": c["vdd"],
-            "band_f_tap0": f_fast, "band_f_tap7": f_slow, "tap_vc": taps,
-            "band_tuning": {band: (list(vcs), list(freqs)) for band, (vcs, freqs) in tuning.items()},
-            "iu": 0.5 * (i_up + i_dn), "up_to_down": i_up / i_dn,
-            "r": r, "c1": c1, "c2": c2,
-            "pushing_static_pct": static_pct,
-            "fref": FREF, "ns": RATIOS,
-        }
+        iu, up_to_down = pump_unit(pumps)
+        measured.update({"iu": iu, "up_to_down": up_to_down, "pushing_static_pct": static_pct,
+                         "fref": FREF, "ns": RATIOS})
 
         # DETERMINISTIC JITTER FIRST
         # A fault on det_jitter reruns this bench at every corner. dj follows
@@ -1707,6 +1799,8 @@ def main():
         # ISF, NOISE, RESET AND PRESET
         isf_job = pool.submit(timed, "isf", isf_run, c, folder, band14, c["vdd"] - lock14, 14 * FREF)
         pump_noise_job = pool.submit(timed, "pump noise", measure_pump_noise, c, folder, lock16, codes[-1])
+        range_noise_job = pool.submit(timed, "pump noise, range bit", measure_pump_noise, c, folder, lock40,
+                                      codes100[-1], 1)
         reset_job = pool.submit(timed, "pfd reset", measure_reset, c, folder, lock16, codes[-1])
         preset_job = pool.submit(timed, "preset", measure_preset, c, folder)
 
@@ -1721,6 +1815,7 @@ def main():
         freq, psd = timed("node noise", measure_noise, c, folder, band14, isf["snapshots"])
         white, corner = node_noise(freq, psd, isf["snapshot_phase"], isf["phase"])
         pump = pump_noise_job.result()
+        range_noise = range_noise_job.result()
         reset_width = reset_job.result()
         preset = preset_job.result()
         bias = {n: job.result() for n, job in bias_jobs.items()}
@@ -1797,13 +1892,30 @@ def main():
         print(f"# {note}")
     predict.plot(figures, folder / "phase_noise.png", c["name"])
 
+    # 100 MHZ REFERENCE MODE
+    locks100 = {n: lock_gain(bands, tuning, n, REF100_FREF) for n in REF100_RATIOS}
+    range_pump = {"iu": iu100, "up_to_down": up_to_down100, "pump_noise_slow": range_noise["slow"],
+                  "pump_noise_fast": range_noise["fast"], "reset_width": reset_width}
+    figures100 = predict.evaluate(predict.ref100_inputs(measured, range_pump,
+                                                        {n: slope for n, (_, _, slope) in locks100.items()}))
+    print_range_pump(range_pumps, lock40, band40, iu100, up_to_down100, iu, up_to_down)
+    print_range_noise(range_noise, pump, codes100[-1], codes[-1])
+    print_ref100(figures100, locks100, only_ref100, tuning)
+    predict.plot(figures100, folder / "phase_noise_ref100.png", f"{c['name']}, 100 MHz reference")
+
     # LOCK TIME
     print(f"# preset path from its run: slew {preset[0] / 1e6:.3f} V/us, natural frequency "
           f"{preset[1] / 2e6 / np.pi:.2f} MHz, damping {preset[2]:.3f}, fit within {1e3 * preset[3]:.2f} mV rms")
-    rows = timed("lock time", lock_times, folder, lock_parameters(c, measured, preset, effect))
+    # the two modes' lists run at once, each in a cocotb run of its own
+    path = write_parameters(folder, lock_parameters(c, measured, preset, effect, range_pump))
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {mode: pool.submit(timed, f"lock time, {mode}", lock_times, folder, path, mode) for mode in LOCK_MODES}
+        rows, rows100 = jobs["integer"].result(), jobs["ref100"].result()
+    found = rows + rows100
     print(f"# lock time: controller RTL in Icarus closed around the model with this run's parameters, from reset "
-          f"release to the lock output, {len(rows)} cases over N = 14 to 18 and the divider's start phase")
-    for name, value, locked, passed, entry in rows:
+          f"release to the lock output, {len(rows)} cases over N = 14 to 18 and {len(rows100)} over N = 35 to 45 "
+          "in the 100 MHz mode, each N at several divider start phases")
+    for name, value, locked, passed, entry in found:
         state = "" if locked else "(no lock in the time run) "
         print(f"# {name}: {value:.3f} us {state}band {entry.get('band')}, icode {entry.get('icode')}, "
               f"start phase {entry.get('start_phase')}{'' if passed else ', checks missed: '}"
@@ -1816,6 +1928,11 @@ def main():
             raise MeasureError(f"the model gave no {name}")
         spice.figure(name, figures[name])
     spice.figure("lock_us", max(value for _, value, _, _, _ in rows))
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_ps"):
+        if name not in figures100:
+            raise MeasureError(f"the model gave no {name} in the 100 MHz mode")
+        spice.figure(f"ref100_{name}", figures100[name])
+    spice.figure("ref100_lock_us", max(value for _, value, _, _, _ in rows100))
 
 
 def print_bias(c, opens, tuning, locks, bias, bypass, effect):
@@ -1855,10 +1972,78 @@ def print_bias(c, opens, tuning, locks, bias, bypass, effect):
           f" MHz at N = {', '.join(map(str, locks))}, from the closed sensitivities")
 
 
-def pumpq_charges(c, folder, vctl, icode):
+def print_range_pump(pumps, vctl, band, iu100, up_to_down100, iu=None, up_to_down=None):
+    for icode, found in pumps.items():
+        print(f"# pump with the range bit set at icode {icode}, vctl {vctl:.4f} V (N = 40 on band {band}): "
+              f"q_up {found['q_up'] * 1e15:.3f} fC, q_dn {found['q_dn'] * 1e15:.3f} fC per "
+              f"{found['width'] * 1e12:.0f} ps, {0.5 * (found['i_up'] + found['i_dn']) / (8 + icode) * 1e6:.4f} uA "
+              f"per unit of 8 + icode")
+    against = "" if iu is None else (f", {iu100 / iu:.4f} times the unit without it "
+                                     f"(up/down {up_to_down:.4f})")
+    print(f"# pump unit with the range bit set: {iu100 * 1e6:.4f} uA per unit of 8 + icode, up/down "
+          f"{up_to_down100:.4f}{against}")
+
+
+def print_loop100(loop100):
+    """The 100 MHz mode's loop by N, and the gain's spread against the aim."""
+    for row in loop100["trimmed"]:
+        print(f"# 100 MHz mode N {row.n}: band {row.band}, vc {row.vc:.4f} V, Kv {row.kv / 1e9:.3f} GHz/V, "
+              f"delta {row.delta[0]} to {row.delta[1]}, icode {row.icode[0]} to {row.icode[1]}, Icp·Kv/N "
+              f"{row.gain[0]:.3f} to {row.gain[1]:.3f} of the design point's, f-3dB {row.bandwidth[0] / 1e6:.2f} to "
+              f"{row.bandwidth[1] / 1e6:.2f} MHz, PM {row.phase_margin:.1f} deg")
+    low, high = (gain / REF100_AIM - 1 for gain in loop100["gain"])
+    state = "within" if -REF100_SPREAD <= low and high <= REF100_SPREAD else "outside"
+    print(f"# 100 MHz mode loop gain after trim: {loop100['gain'][0]:.3f} to {loop100['gain'][1]:.3f} of the design "
+          f"point's, {100 * low:+.1f}% to {100 * high:+.1f}% of the aim {REF100_AIM}, {state} the "
+          f"±{100 * REF100_SPREAD:.0f}% allowed (design review R24); f-3dB {loop100['bw_min_mhz']:.3f} to "
+          f"{loop100['bw_max_mhz']:.3f} MHz, PM at least {loop100['pm_min_deg']:.2f} deg")
+
+
+def print_range_noise(found, plain, icode, plain_icode):
+    print(f"# pump noise with the range bit set, both on at icode {icode}: {found['white']:.3g} A^2/Hz as the white "
+          f"level of equal power over {PUMP_BAND[0]:g} to {PUMP_BAND[1]:g} Hz, slow {found['slow']:.3g} "
+          f"({100 * found['slow'] / found['white']:.1f}%) and fast {found['fast']:.3g}; without it at icode "
+          f"{plain_icode} slow {plain['slow']:.3g} and fast {plain['fast']:.3g}. Measured, not scaled, because "
+          "the slow part follows the mirrors' gain and the fast part the output devices' own noise")
+
+
+def print_ref100(figures, locks, only, tuning):
+    """The 100 MHz mode's rows, notes and where its inputs come from."""
+    print("# 100 MHz mode: reference 100 MHz, N = 35 to 45, pump unit with the range bit set, trim counts at "
+          "ratio 16 with units = 677·N/(64·delta), sampling delay 5 ns; figures from the model")
+    print("# 100 MHz mode inputs: band table, tuning, filter, ISF, node noise, pushing and bias network from this "
+          "run's integer-mode runs; pump charge and noise measured with the range bit set; PFD reset width "
+          "taken from the integer mode's run")
+    measured_at = ", ".join(f"{n}" for n in locks if n * REF100_FREF / FREF in RATIOS)
+    print(f"# 100 MHz mode local Kv: the quadratic through the band's measured tuning points (taps and middle) "
+          f"at each lock vc, as for the integer ratios; N = {measured_at} share the integer ratios' lock points, "
+          f"the others lie between them on the same curves"
+          + (f"; bands {only} were measured for this mode alone" if only else ""))
+    print("# 100 MHz mode bias network noise: at an output between two integer ratios' outputs, the larger of their "
+          "two densities at each offset, and the nearer one's sensitivities")
+    for n, (band, vc, slope) in locks.items():
+        vcs, freqs = tuning[band]
+        print(f"# 100 MHz mode N {n}: {n / 10:.1f} GHz on band {band} at {vc:.4f} V, df/dvc {slope / 1e9:+.3f} GHz/V "
+              f"from the points at {', '.join(f'{v:.3f}' for v in vcs)} V")
+    for note in figures.get("notes", []):
+        print(f"# 100 MHz mode {note}")
+    low, high = (gain / REF100_AIM - 1 for gain in figures["gain"])
+    print(f"# 100 MHz mode loop gain after trim: {figures['gain'][0]:.3f} to {figures['gain'][1]:.3f} of the design "
+          f"point's, {100 * low:+.1f}% to {100 * high:+.1f}% of the aim {REF100_AIM} (allowed "
+          f"±{100 * REF100_SPREAD:.0f}%, design review R24)")
+
+
+def pumpq_charges(c, folder, vctl, icode, irange=0):
     import pumpq
 
-    return pumpq.pump_charges(c, folder, vctl, icode)
+    return pumpq.pump_charges(c, folder, vctl, icode, irange=irange)
+
+
+def pump_unit(pumps):
+    """Iu (A, mean of up and down) and i_up/i_dn from pump_charges() results by icode."""
+    i_up = np.mean([pump["i_up"] / (8 + icode) for icode, pump in pumps.items()])
+    i_dn = np.mean([pump["i_dn"] / (8 + icode) for icode, pump in pumps.items()])
+    return 0.5 * (i_up + i_dn), i_up / i_dn
 
 
 if __name__ == "__main__":

@@ -378,8 +378,11 @@ def test_lock_parameters_load_as_a_parameter_set():
     data["band_tuning"] = {int(band): points for band, points in data["band_tuning"].items()}
     corner = {"name": "ss", "vdd": 0.665}
     bypass = {"bias_step_hz": {14: 2e4, 18: -3e4}, "bias_drift_hz": {14: -4e7, 18: -3e7}, "bias_tau_s": 8e-6}
-    params = analog.parameters(json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3),
-                                                                           bypass))))
+    range_pump = {"iu": 2.9e-6, "up_to_down": 1.02}
+    written = json.loads(json.dumps(model.lock_parameters(corner, data, (1.8e6, 43e6, 0.45, 1e-3), bypass,
+                                                          range_pump)))
+    assert (written["iu_ref100"], written["up_to_down_ref100"]) == (2.9e-6, 1.02)
+    params = analog.parameters(written)
     assert params.preset_slew == 1.8e6 and params.corner == "ss"
     assert (params.bias_step, params.bias_drift, params.bias_tau) == (-3e4, -4e7, 8e-6)
     assert params.tuning[2][1][0] == pytest.approx(data["band_tuning"][2][1][0])
@@ -830,3 +833,72 @@ def test_ring_run_raises_a_stall_at_once(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "OP_STEPPING", ["source", "gmin"])
     with pytest.raises(model.spice.SimError):
         model.run_ring({}, tmp_path, "ring", lambda nudge, scale: f"ring\n{model.OPTIONS}\n.end\n")
+
+
+# 100 MHZ REFERENCE MODE
+
+def test_picked_codes_of_each_mode():
+    import json
+
+    from model import trim
+
+    data = json.loads((CASES / "model_inputs_ss.json").read_text())
+    bands = trim.Bands(np.array(data["band_f_tap0"]), np.array(data["band_f_tap7"]), data["tap_vc"][0],
+                       data["tap_vc"][-1])
+    expected = set()
+    for n in range(35, 46):
+        band = trim.trimmed_band_ref100(bands, n)
+        low, high = trim.delta_counts_ref100(bands.f_fast[band], bands.f_slow[band])
+        expected |= {trim.pick_icode_ref100(n, delta) for delta in range(low, high + 1)}
+    assert model.picked_codes(bands, model.REF100_RATIOS, "ref100") == sorted(expected)
+    assert model.picked_codes(bands, model.REF100_RATIOS, "ref100") != model.picked_codes(bands, model.RATIOS)
+    slow = trim.Bands(bands.f_fast, bands.f_fast - 0.45 * (bands.f_fast - bands.f_slow), bands.vc_fast, bands.vc_slow)
+    with pytest.raises(model.MeasureError, match="outside 8 to 28"):
+        model.picked_codes(slow, model.REF100_RATIOS, "ref100")
+
+
+def test_pump_unit_from_two_codes():
+    pumps = {8: {"i_up": 16 * 2.0e-6, "i_dn": 16 * 1.9e-6}, 24: {"i_up": 32 * 2.2e-6, "i_dn": 32 * 2.1e-6}}
+    iu, ratio = model.pump_unit(pumps)
+    assert iu == pytest.approx(0.5 * (2.1e-6 + 2.0e-6), rel=1e-12, abs=0)
+    assert ratio == pytest.approx(2.1 / 2.0, rel=1e-12, abs=0)
+    assert model.pump_unit({24: pumps[24], 8: pumps[8]}) == (iu, ratio)
+
+
+def test_locked_rows_of_the_mode(tmp_path):
+    assert model.locked_row("ref100_bandwidth_low") == ("min", 5.0)
+    assert model.locked_row("ref100_phase_margin") == ("min", 45.0)
+    assert model.locked_row("ref100_bandwidth_high") == ("max", 12.0)
+    assert model.misses(4.99, ("min", 5.0)) and not model.misses(5.01, ("min", 5.0))
+    assert model.misses(12.1, ("max", 12.0)) and not model.misses(11.9, ("max", 12.0))
+    with pytest.raises(model.MeasureError):
+        model.locked_row("no_such_row")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "ref100_phase_margin"\nmin = 45\nmax = 90\n')
+    with pytest.raises(model.MeasureError):
+        model.locked_row("ref100_phase_margin", garbled)
+    garbled.write_text("[[spec]\n")
+    with pytest.raises(model.MeasureError):
+        model.locked_row("ref100_phase_margin", garbled)
+
+
+def test_pump_noise_deck_sets_the_range_bit(monkeypatch):
+    monkeypatch.setattr(model.spice, "includes", lambda: "* includes")
+    corner = {"name": "tt", "vdd": 0.7}
+    for irange in (0, 1):
+        deck = model.pump_noise_deck(corner, 0.25, 20, irange)
+        assert "icode4 irange vdd 0 cp" in deck
+        assert f"Virange irange_drv 0 {'{vdd}' if irange else '0'}" in deck
+        assert f"write {'pump_noise_range' if irange else 'pump_noise'}.raw" in deck
+
+
+def test_lock_names_of_each_mode(monkeypatch):
+    from tb import test_lock
+
+    names = model.lock_names("ref100")
+    assert len(names) == 11 * test_lock.PHASES and "lock100_n40_phase2" in names
+    assert all(name.startswith("lock_n") for name in model.lock_names("integer"))
+    short = [case for case in test_lock.cases("ref100") if case.n != 45]
+    monkeypatch.setattr(test_lock, "cases", lambda mode: short)
+    with pytest.raises(model.MeasureError, match="45"):
+        model.lock_names("ref100")
