@@ -366,7 +366,7 @@ STEP_RETRIES = (1.0, 0.7, 0.5)  # step scale of each attempt
 COLD_ATTEMPT = 2
 OP_NUDGES = (0.0, 0.0007, -0.0007)
 HELD_OHMS = 2e3  # a ctl_buf's output resistance at tt, for the bits that never switch
-BUS = {"b": 4, "icode": 5, "ndiv": 5, "psel": 3}
+BUS = {"b": 4, "icode": 5, "ndiv": 6, "psel": 3}
 
 
 # RUNS
