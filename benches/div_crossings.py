@@ -18,9 +18,9 @@ def step(c, folder):
     top = TOP[c["name"]]
     errors = {}
     for ratio in RATIOS:
-        counts, power = divcheck.run_case(c, folder, ratio, top)
-        errors[ratio] = divcheck.ratio_error({ratio: counts})
-        print(f"# N = {ratio} at {top / 1e9:.2f} GHz: counts {counts}, divider {power * 1e6:.1f} uW")
+        periods, power = divcheck.run_case(c, folder, (ratio,), top)
+        errors[ratio] = divcheck.edge_error(periods, (ratio,))
+        print(f"# N = {ratio} at {top / 1e9:.2f} GHz: (count, ratio) {periods}, divider {power * 1e6:.1f} uW")
         spice.figure(f"n{ratio}_err", errors[ratio], "{:g}")
     spice.figure("top_ghz", top / 1e9)
     worst = max(errors.values())

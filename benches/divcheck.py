@@ -11,7 +11,7 @@ import loop  # noqa: E402
 import spice  # noqa: E402
 import wave  # noqa: E402
 
-RATIOS = (14, 15, 16, 17, 18)
+RATIOS = (14, 15, 16, 17, 18)  # the integer mode's, and 16 counts in the 100 MHz mode's search
 NOMINAL = 4.0e9
 
 # 1.2 times the top band's highest frequency, as the osc bench measured it
@@ -19,10 +19,26 @@ NOMINAL = 4.0e9
 # the tt figure, which is above their own top band.
 TOP = {"tt": 8.9e9, "ss": 8.9e9, "ss_wire2x": 8.9e9, "ff": 11.1e9}
 
-# Whole output periods counted after the first output edge. One period reads a
-# wrong modulus; the loop bench's transistor run counts every period at N = 16.
+# 35 to 45 are set from the preset on, when the loop closes on the searched band
+# with vc within half a tap of the lock point, and the modulator's ratios
+# cross 15 and 16 with the loop closed. Both run at 1.2 times 4.5 GHz.
+CLOSED = 5.4e9
+
+# Ratios of the periods counted in each case at CLOSED. A toggle on fout
+# flips the program between the first two ratios at every output edge, as a
+# modulator clocked by div_clk would. 45 and 35 in turn count both ratios
+# after one start-up. 16, 15, 16 shrinks the chain and grows it again.
+REF100 = (45, 35)
+SEQUENCE = (16, 15, 16)
+
+# Whole output periods counted at each fixed ratio after the first output
+# edge. One period reads a wrong modulus; the loop bench's transistor run
+# counts every period at N = 16.
 PERIODS = 1
-START_UP = 1.2  # output periods allowed before the first output edge, 0.95 seen
+# From reset no cell has a swallow pending, so the first output edge comes
+# 2^cells input periods after the first clock edge. One input period more
+# covers the output's delay.
+TAIL = 1
 RELEASE = 0.1e-9
 EDGE = 20e-12  # source rise and fall, 0 to 100%
 SOURCE_OHMS = 200
@@ -31,6 +47,8 @@ STEPS_PER_CYCLE = 50
 MAX_STEP = 5e-12
 RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
+LOGIC_LOW, LOGIC_HIGH = 0.3, 0.7  # fractions of vdd that a program bit must lie beyond
+LOAD_LEAD = 2  # input periods before an output edge at which its period's ratio is read
 
 
 class DeadOutput(wave.WaveError):
@@ -38,14 +56,16 @@ class DeadOutput(wave.WaveError):
 
 
 class CheckResult(int):
-    """The worst |count - N| over every case, carrying each case's counts and power.
+    """Input edges miscounted over every case, carrying each case's periods and power.
 
-    counts and power are keyed by (N, input frequency in Hz). It adds like an int.
+    periods and power are keyed by (N, input frequency in Hz) for a fixed
+    ratio and by (plan, input frequency) for a toggled one. periods holds
+    (count, ratio) for each whole output period. It adds like an int.
     """
 
-    def __new__(cls, error, counts, power):
+    def __new__(cls, error, periods, power):
         result = super().__new__(cls, error)
-        result.counts = counts
+        result.periods = periods
         result.power = power
         return result
 
@@ -76,34 +96,56 @@ def _rising(name, t, v, level, band):
     return crossings[np.searchsorted(crossings, t[rises], side="right") - 1]
 
 
-def count_ratio(t, fin, fout, level=None, band=None, skip=0.0):
-    """Distinct counts of fin rising edges in each whole fout period.
+def program(t, bits, times, vdd):
+    """The ratio on the program pins at each of times; every bit must sit at a logic level there."""
+    ratios = np.zeros(len(times), dtype=int)
+    for k, bit in enumerate(bits):
+        level = np.interp(times, t, np.asarray(bit, dtype=float))
+        middle = (level > LOGIC_LOW * vdd) & (level < LOGIC_HIGH * vdd)
+        if np.any(middle):
+            raise wave.WaveError(f"ndiv{k} is between logic levels at {times[np.argmax(middle)]:.4g} s")
+        ratios += (level >= LOGIC_HIGH * vdd).astype(int) << k
+    return ratios
 
-    A period runs from one fout rising edge up to the next. Periods that start
-    before skip are dropped, and the time before the first fout edge never
-    counts. level defaults to the middle of each signal's own range and band,
-    the hysteresis either side of it, to a tenth of that range.
+
+def read_periods(t, fin, fout, bits, vdd):
+    """(count, ratio) for each whole fout period.
+
+    count is the number of fin rising edges from one fout rising edge up to
+    the next. ratio is the one on the program pins LOAD_LEAD input periods
+    before the period begins, which the divider loaded three input edges
+    before it. An output with fewer than two edges gives no periods.
     """
     t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or np.shape(fin) != t.shape or np.shape(fout) != t.shape:
-        raise wave.WaveError("time, fin and fout must be 1-D arrays of one length")
+    if t.ndim != 1 or any(np.shape(v) != t.shape for v in [fin, fout, *bits]):
+        raise wave.WaveError("time, fin, fout and the program bits must be 1-D arrays of one length")
+    level, band = 0.5 * vdd, 0.1 * vdd
     inputs = _rising("fin", t, fin, level, band)
-    outputs = _rising("fout", t, fout, level, band)
-    outputs = outputs[outputs >= skip]
+    if inputs.size < 2:
+        raise wave.WaveError(f"fin has {inputs.size} rising edges")
+    try:
+        outputs = _rising("fout", t, fout, level, band)
+    except DeadOutput:
+        return []
     if outputs.size < 2:
-        raise DeadOutput(f"fout has {outputs.size} rising edges after {skip:g} s, two or more needed")
+        return []
+    period = float(np.median(np.diff(inputs)))
+    read = outputs[:-1] - LOAD_LEAD * period
+    if read[0] < t[0]:
+        raise wave.WaveError(f"the first output edge at {outputs[0]:.4g} s leaves no time to read its ratio")
     counts = np.searchsorted(inputs, outputs[1:]) - np.searchsorted(inputs, outputs[:-1])
-    return sorted({int(k) for k in counts})
+    return [(int(count), int(ratio)) for count, ratio in zip(counts, program(t, bits, read, vdd))]
 
 
-def ratio_error(counts):
-    """Largest |count - N| over {N: counts}; a case with no counts is off by N."""
-    if not counts:
-        raise wave.WaveError("no cases to judge")
-    worst = 0
-    for ratio, seen in counts.items():
-        worst = max([worst] + [abs(k - ratio) for k in seen] + ([ratio] if not seen else []))
-    return worst
+def edge_error(periods, plan):
+    """Input edges miscounted in one case.
+
+    Each whole output period counts |count - ratio|, and each planned period
+    that the output never completed counts as off by its planned ratio.
+    """
+    if not plan:
+        raise wave.WaveError("a case needs at least one planned period")
+    return sum(abs(count - ratio) for count, ratio in periods) + sum(plan[len(periods):])
 
 
 def window_power(t, vdd, current, start, stop):
@@ -123,14 +165,79 @@ def top_frequency(corner_name):
     return TOP["ff"] if corner_name.startswith("ff") else TOP["tt"]
 
 
-def deck(ratio, freq, step, stop, data):
-    if not 8 <= ratio <= 31:
-        raise spice.SimError(f"N = {ratio} is outside the divider's 8 to 31")
+def cells(ratio):
+    """Active cells at a ratio of 8 to 63."""
+    if not 8 <= ratio <= 63:
+        raise spice.SimError(f"N = {ratio} is outside the divider's 8 to 63")
+    return ratio.bit_length() - 1
+
+
+def toggle(first, other):
+    """Program bits that flip between first and other at every fout rising edge.
+
+    A static flip-flop on fout holds state low from reset, for first. Bits that
+    differ follow state through an inverter and a ctl_buf's output resistance.
+    """
+    lines = ["""* RATIO TOGGLE
+* Its master follows while fout is low and its slave while fout is high.
+Ntk1 fclkb fout vdd vdd pmos_lvt l=20n nfin=1
+Ntk2 fclkb fout 0 0 nmos_lvt l=20n nfin=1
+* master
+Ntm1 tm1 stateb vdd vdd pmos_lvt l=20n nfin=1
+Ntm2 master fout tm1 vdd pmos_lvt l=20n nfin=1
+Ntm3 master fclkb tm2 0 nmos_lvt l=20n nfin=1
+Ntm4 tm2 stateb 0 0 nmos_lvt l=20n nfin=1
+* slave
+Nts1 ts1 master vdd vdd pmos_lvt l=20n nfin=1
+Nts2 state fclkb ts1 vdd pmos_lvt l=20n nfin=1
+Nts3 state fout ts2 0 nmos_lvt l=20n nfin=1
+Nts4 ts2 master 0 0 nmos_lvt l=20n nfin=1
+* slave hold
+Nth1 stateb state vdd vdd pmos_lvt l=20n nfin=1
+Nth2 stateb state 0 0 nmos_lvt l=20n nfin=1
+Nth3 th1 stateb vdd vdd pmos_lvt l=20n nfin=1
+Nth4 state fout th1 vdd pmos_lvt l=20n nfin=1
+Nth5 state fclkb th2 0 nmos_lvt l=20n nfin=1
+Nth6 th2 stateb 0 0 nmos_lvt l=20n nfin=1
+* reset and bit drivers
+Ntr state rst 0 0 nmos_lvt l=20n nfin=2
+Nta1 seq_first state vdd vdd pmos_lvt l=20n nfin=2
+Nta2 seq_first state 0 0 nmos_lvt l=20n nfin=2
+Ntb1 seq_other seq_first vdd vdd pmos_lvt l=20n nfin=2
+Ntb2 seq_other seq_first 0 0 nmos_lvt l=20n nfin=2
+"""]
+    for node in ("fclkb", "tm1", "tm2", "master", "ts1", "ts2", "state", "stateb", "th1", "th2", "seq_first",
+                 "seq_other"):
+        lines.append(f"C{node} {node} 0 {{cwire}}\n")
+    for k in range(loop.BUS["ndiv"]):
+        net, a, b = f"ndiv{k}", (first >> k) & 1, (other >> k) & 1
+        if a == b:
+            lines.append(loop.held(net, a))
+        else:
+            lines.append(f"R{net} {'seq_first' if a else 'seq_other'} {net} {loop.HELD_OHMS:.0f}\n"
+                         f"C{net} {net} 0 {{cwire}}\n")
+    return "".join(lines)
+
+
+def deck(plan, freq, step, stop, data):
+    """The divider at plan[0], flipping to plan[1] and back at every output edge if the plan holds two ratios."""
+    ratios = sorted(set(plan), key=plan.index)
+    for ratio in ratios:
+        cells(ratio)
+    if len(ratios) == 1:
+        # the program bits never switch, so they are held as in the loop bench's decks
+        bits = "* PROGRAM\n" + loop.bus("ndiv", plan[0], loop.held)
+        title = f"N = {plan[0]}"
+    elif len(ratios) == 2 and all(ratio == ratios[k % 2] for k, ratio in enumerate(plan)):
+        bits = toggle(*ratios)
+        title = f"N = {ratios[0]} and {ratios[1]} in turn"
+    else:
+        raise spice.SimError(f"plan {plan} neither holds one ratio nor alternates two")
     period = 1.0 / freq
-    # the program bits never switch, so they are held as in the loop bench's decks
-    bits = loop.bus("ndiv", ratio, loop.held)
     flat = 0.5 * period - EDGE
-    return f"""divider ratio check, N = {ratio} at {freq / 1e9:.3f} GHz
+    pins = loop.ports("ndiv")
+    probes = " ".join(f"v(ndiv{k})" for k in range(loop.BUS["ndiv"]))
+    return f"""divider ratio check, {title} at {freq / 1e9:.3f} GHz
 {spice.includes()}
 
 * SUPPLIES
@@ -139,90 +246,102 @@ Vdivider vdd_div 0 {{vdd}}
 
 * CLOCK
 * A source through {SOURCE_OHMS} ohm into the oscillator's output buffer, whose div output
-* drives the first cell as in the product.
-Vclk clk_src 0 PULSE(0 {{vdd}} {RELEASE:.4e} {EDGE:.4e} {EDGE:.4e} {flat:.4e} {period:.6e})
+* drives the first cell as in the product. Its first edge comes an input
+* period after the reset's release.
+Vclk clk_src 0 PULSE(0 {{vdd}} {RELEASE + period:.6e} {EDGE:.4e} {EDGE:.4e} {flat:.4e} {period:.6e})
 Rclk clk_src clk_in {SOURCE_OHMS}
 Cclk clk_in 0 {{cwire}}
 Xbuf clk_in fwd fin vdd 0 outbuf
 Cfwd fwd 0 15f
 
-* PROGRAM AND RESET
-{bits}Vrst rst_drv 0 PWL(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)
+{bits}
+* RESET
+Vrst rst_drv 0 PWL(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)
 Rrst rst_drv rst_in 1k
 Xrst rst_in rst vdd 0 ctl_buf
 
 * DIVIDER
-Xdiv fin fout ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 rst vdd_div 0 divider
+Xdiv fin fout {pins} rst vdd_div 0 divider
 Cpfd fout 0 1f
 
 * At -40 C the divider's floating stack nodes send the operating point to NaN
 * unless every node has some conductance to ground.
 .options method=trap rshunt=1e9
-.save v(fin) v(fout) i(Vdivider)
+.save v(fin) v(fout) i(Vdivider) {probes}
 .control
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
-wrdata {data} v(fin) v(fout) i(Vdivider)
+wrdata {data} v(fin) v(fout) i(Vdivider) {probes}
 quit
 .endc
 .end
 """
 
 
-def run_case(c, folder, ratio, freq):
-    """Counts and divider power (W) for one ratio and input frequency."""
-    name = f"div_n{ratio}_{freq / 1e9:.2f}ghz".replace(".", "p")
+def run_case(c, folder, plan, freq):
+    """Periods and divider power (W) for one plan, the ratio of each period counted."""
+    name = "div_n" + "_".join(str(ratio) for ratio in sorted(set(plan), key=plan.index))
+    name += f"_{freq / 1e9:.2f}ghz".replace(".", "p")
     period = 1.0 / freq
     # the 4 GHz cases stalled at 5 ps at -40 C and ran at 2.5 ps
     step = min(MAX_STEP / 2 if c["temp"] < 0 else MAX_STEP, period / STEPS_PER_CYCLE)
-    stop = RELEASE + (PERIODS + START_UP) * ratio * period
+    stop = RELEASE + (1 + 2 ** cells(plan[0]) + sum(plan) + TAIL) * period
     for attempt in range(RETRIES):
         try:
-            spice.run(deck(ratio, freq, step, stop, f"{name}.dat"), name, folder, allow=OP_WARNINGS)
+            spice.run(deck(plan, freq, step, stop, f"{name}.dat"), name, folder, allow=OP_WARNINGS)
             break
         except spice.SimError as error:
             if "timestep too small" not in str(error).lower() or attempt == RETRIES - 1:
                 raise
             step /= 2
-    return counts_from_file(Path(folder) / f"{name}.dat", c["vdd"])
+    return periods_from_file(Path(folder) / f"{name}.dat", c["vdd"])
 
 
-def counts_from_file(path, vdd):
-    """Counts and divider power from a run's wrdata file of v(fin), v(fout), i(Vdivider).
+def periods_from_file(path, vdd):
+    """Periods and divider power from a run's wrdata file of v(fin), v(fout), i(Vdivider) and v(ndiv0..5).
 
-    A divider that gives fewer than two output edges reads no counts and no power.
+    A divider that gives fewer than two output edges reads no periods and no power.
     """
-    t, (fin, fout, current) = spice.read_wrdata(path, 3)
-    try:
-        counts = count_ratio(t, fin, fout, 0.5 * vdd, 0.1 * vdd)
-    except DeadOutput as error:
-        print(f"# {Path(path).stem}: {error}")
+    t, columns = spice.read_wrdata(path, 3 + loop.BUS["ndiv"])
+    fin, fout, current, bits = columns[0], columns[1], columns[2], columns[3:]
+    periods = read_periods(t, fin, fout, bits, vdd)
+    if not periods:
+        print(f"# {Path(path).stem}: fout gave fewer than two edges")
         return [], float("nan")
     edges = _rising("fout", t, fout, 0.5 * vdd, 0.1 * vdd)
-    return counts, window_power(t, vdd, current, edges[0], edges[-1])
+    return periods, window_power(t, vdd, current, edges[0], edges[-1])
+
+
+def cases(frequencies):
+    """(plan, input frequency) of every case."""
+    fixed = [((ratio,) * PERIODS, freq) for freq in frequencies for ratio in RATIOS]
+    return fixed + [(REF100, CLOSED), (SEQUENCE, CLOSED)]
 
 
 def check(folder, top=None, frequencies=None):
-    """Runs every ratio at the given input frequencies in folder, 4 GHz and the corner's top frequency by default."""
+    """Runs every case in folder; 14 to 18 at the given frequencies, 4 GHz and the corner's top frequency by default.
+
+    The toggled cases run at CLOSED whatever the frequencies.
+    """
     c = spice.corner()
     frequencies = frequencies or (NOMINAL, top or top_frequency(c["name"]))
     folder = Path(folder)
-    counts, power = {}, {}
-    for freq in frequencies:
-        for ratio in RATIOS:
-            counts[ratio, freq], power[ratio, freq] = run_case(c, folder, ratio, freq)
-    worst = max(ratio_error({ratio: seen}) for (ratio, _), seen in counts.items())
-    return CheckResult(worst, counts, power)
+    periods, power, error = {}, {}, 0
+    for plan, freq in cases(frequencies):
+        key = (plan[0] if len(set(plan)) == 1 else plan, freq)
+        periods[key], power[key] = run_case(c, folder, plan, freq)
+        error += edge_error(periods[key], plan)
+    return CheckResult(error, periods, power)
 
 
 def main():
     began = time.time()
     c = spice.corner()
     result = check(spice.workdir() / "divcheck")
-    for (ratio, freq), seen in result.counts.items():
-        watts = result.power[ratio, freq]
-        print(f"# N = {ratio} at {freq / 1e9:.2f} GHz: counts {seen}, divider {watts * 1e6:.1f} uW")
+    for (plan, freq), found in result.periods.items():
+        watts = result.power[plan, freq]
+        print(f"# N = {plan} at {freq / 1e9:.2f} GHz: (count, ratio) {found}, divider {watts * 1e6:.1f} uW")
     print(f"# corner {c['name']}, time {time.time() - began:.0f} s")
-    spice.figure("div_ratio_err", result, "{:g}")
+    spice.figure("div_edge_err", result, "{:g}")
     spice.figure("div_power_mw", result.power[16, NOMINAL] * 1e3)
 
 

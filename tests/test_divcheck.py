@@ -4,138 +4,218 @@ import numpy as np
 import pytest
 
 import spice
-from divcheck import CheckResult, DeadOutput, count_ratio, counts_from_file, deck, ratio_error, window_power
+from divcheck import (CLOSED, RATIOS, REF100, SEQUENCE, CheckResult, cases, cells, deck, edge_error, periods_from_file,
+                      program, read_periods, window_power)
 from wave import WaveError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
+BITS = 6
 
 
-def divided(freq, ratios, first=3, delay=25e-12, width=1, step=0.5e-12, tail=2):
-    """A 50% input clock and an output pulse width input periods long.
+def train(freq, counts, pins, first=3, delay=25e-12, width=1, step=0.5e-12, tail=2, settle=40e-12):
+    """A 50% input clock, an output pulse width input periods long and the program pins.
 
     The output rises delay after input edge first, then after each further
-    ratios[k] input edges. The run ends tail input periods after the last one.
+    counts[k] input edges. pins[0] is on the program pins from the start and
+    pins[k] from settle after output edge k - 1, as a toggle on the output
+    would set them. The run ends tail input periods after the last output edge.
     """
     period = 1.0 / freq
-    edges = first + np.concatenate(([0], np.cumsum(ratios)))
+    edges = first + np.concatenate(([0], np.cumsum(counts)))
     t = np.arange(0.0, (edges[-1] + tail) * period, step)
     fin = np.where((t / period) % 1.0 < 0.5, VDD, 0.0)
     starts = edges * period + delay
     index = np.searchsorted(starts, t, side="right") - 1
     high = (index >= 0) & (t - starts[np.maximum(index, 0)] < width * period)
-    return t, fin, np.where(high, VDD, 0.0)
+    fout = np.where(high, VDD, 0.0)
+    changes = np.searchsorted(starts + settle, t, side="right")
+    ratio = np.asarray(pins)[np.minimum(changes, len(pins) - 1)]
+    bits = [np.where((ratio >> k) & 1, VDD, 0.0) for k in range(BITS)]
+    return t, fin, fout, bits
 
 
-# COUNTS
-
-def test_divide_by_15_reads_15():
-    t, fin, fout = divided(4e9, [15] * 4)
-    assert count_ratio(t, fin, fout) == [15]
+def toggled(first, other, count):
+    return [(first, other)[k % 2] for k in range(count)]
 
 
-def test_swapped_inputs_read_wrong():
-    t, fin, fout = divided(4e9, [15] * 4)
-    assert 15 not in count_ratio(t, fout, fin)
+# SEQUENCE READ-BACK
+
+@pytest.mark.parametrize("first, other", [(16, 15), (15, 16)])
+def test_alternation_reads_every_period(first, other):
+    pins = toggled(first, other, 5)
+    t, fin, fout, bits = train(5.4e9, pins[:3], pins)
+    found = read_periods(t, fin, fout, bits, VDD)
+    assert found == [(first, first), (other, other), (first, first)]
+    assert edge_error(found, tuple(pins[:3])) == 0
+
+
+@pytest.mark.parametrize("first, other, short", [(16, 15, 0), (16, 15, 1), (15, 16, 0), (15, 16, 1)])
+def test_missing_ring_cycle_is_told_apart(first, other, short):
+    pins = toggled(first, other, 5)
+    counts = list(pins[:3])
+    counts[short] -= 1
+    t, fin, fout, bits = train(5.4e9, counts, pins)
+    found = read_periods(t, fin, fout, bits, VDD)
+    assert [ratio for _, ratio in found] == pins[:3]
+    assert edge_error(found, tuple(pins[:3])) == 1
+
+
+@pytest.mark.parametrize("first, other", [(16, 15), (15, 16)])
+def test_ratio_taken_one_period_late_fails_every_period(first, other):
+    # a divider that loads on its output edge takes the toggle's new bits at once
+    pins = toggled(first, other, 5)
+    t, fin, fout, bits = train(5.4e9, pins[1:4], pins)
+    assert edge_error(read_periods(t, fin, fout, bits, VDD), tuple(pins[:3])) == 3
+
+
+def test_fixed_ratio_against_its_own_pins():
+    t, fin, fout, bits = train(8.9e9, [18, 18], [18])
+    assert read_periods(t, fin, fout, bits, VDD) == [(18, 18), (18, 18)]
+    t, fin, fout, bits = train(8.9e9, [17, 18], [18])
+    assert edge_error(read_periods(t, fin, fout, bits, VDD), (18,)) == 1
+
+
+def test_unequal_ratios_both_orders():
+    t, fin, fout, bits = train(5.4e9, [45, 35], toggled(45, 35, 4))
+    assert read_periods(t, fin, fout, bits, VDD) == [(45, 45), (35, 35)]
+    t, fin, fout, bits = train(5.4e9, [35, 45], toggled(35, 45, 4))
+    assert read_periods(t, fin, fout, bits, VDD) == [(35, 35), (45, 45)]
 
 
 @pytest.mark.parametrize("delay_periods", [0.02, 0.5, 0.98])
 def test_output_delay_within_an_input_period(delay_periods):
-    t, fin, fout = divided(8.3e9, [18] * 3, delay=delay_periods / 8.3e9)
-    assert count_ratio(t, fin, fout) == [18]
+    t, fin, fout, bits = train(8.3e9, [18] * 3, [18], delay=delay_periods / 8.3e9)
+    assert read_periods(t, fin, fout, bits, VDD) == [(18, 18)] * 3
 
 
 def test_wide_output_pulse():
-    t, fin, fout = divided(4e9, [14] * 3, width=7)
-    assert count_ratio(t, fin, fout) == [14]
-
-
-def test_unequal_periods_are_all_reported():
-    t, fin, fout = divided(4e9, [14, 16, 14, 16])
-    assert count_ratio(t, fin, fout) == [14, 16]
-
-
-def test_skip_drops_a_start_up_period():
-    t, fin, fout = divided(4e9, [9, 15, 15])
-    assert count_ratio(t, fin, fout) == [9, 15]
-    second = (3 + 9) / 4e9
-    assert count_ratio(t, fin, fout, skip=second) == [15]
+    t, fin, fout, bits = train(4e9, [14] * 3, [14], width=7)
+    assert read_periods(t, fin, fout, bits, VDD) == [(14, 14)] * 3
 
 
 def test_ripple_at_the_level_is_no_edge():
-    t, fin, fout = divided(4e9, [16] * 3)
+    t, fin, fout, bits = train(4e9, [16] * 3, [16])
     ripple = np.where((t > 2e-9) & (t < 2.2e-9), 0.35 + 0.02 * np.sin(2 * np.pi * 40e9 * t), 0.0)
     fout = np.where(ripple > 0, ripple, fout)
-    assert count_ratio(t, fin, fout, level=0.35, band=0.07) == [16]
+    assert read_periods(t, fin, fout, bits, VDD) == [(16, 16)] * 3
 
 
-# WORST ERROR
-
-def test_error_both_orders():
-    assert ratio_error({15: [13, 16]}) == 2
-    assert ratio_error({15: [16, 13]}) == 2
-    assert ratio_error({14: [14], 18: [17]}) == 1
-    assert ratio_error({18: [17], 14: [14]}) == 1
-    assert ratio_error({14: [14], 15: [15]}) == 0
+def test_swapped_inputs_read_wrong():
+    t, fin, fout, bits = train(4e9, [15] * 4, [15])
+    with pytest.raises(WaveError):
+        read_periods(t, fout, fin, bits, VDD)
 
 
-def test_dead_case_is_off_by_n():
-    assert ratio_error({16: [16], 17: []}) == 17
+# PROGRAM PINS
+
+def test_program_decodes_bit_order():
+    t = np.array([0.0, 1e-9])
+    for ratio in (35, 45, 16, 15):
+        bits = [np.full(2, VDD * ((ratio >> k) & 1)) for k in range(BITS)]
+        assert list(program(t, bits, [0.5e-9], VDD)) == [ratio]
+
+
+def test_bit_between_levels_fails():
+    t = np.array([0.0, 1e-9])
+    bits = [np.zeros(2) for _ in range(BITS)]
+    bits[3] = np.array([0.0, VDD])
+    with pytest.raises(WaveError, match="ndiv3"):
+        program(t, bits, [0.5e-9], VDD)
+
+
+# ERROR COUNT
+
+def test_error_counts_every_period():
+    assert edge_error([(16, 16), (14, 15), (17, 16)], (16, 15, 16)) == 2
+    assert edge_error([(17, 16), (14, 15), (16, 16)], (16, 15, 16)) == 2
+
+
+def test_periods_the_output_never_completed_count_their_ratio():
+    assert edge_error([(16, 16)], (16, 15, 16)) == 31
+    assert edge_error([], (45, 35)) == 80
+    assert edge_error([], (18,)) == 18
+
+
+def test_extra_periods_count_too():
+    assert edge_error([(16, 16), (8, 16)], (16,)) == 8
+
+
+def test_empty_plan_fails():
+    with pytest.raises(WaveError):
+        edge_error([], ())
 
 
 def test_result_adds_like_a_count():
-    result = CheckResult(1, {(16, 4e9): [15, 16]}, {(16, 4e9): 2e-5})
+    result = CheckResult(1, {(16, 4e9): [(15, 16)]}, {(16, 4e9): 2e-5})
     assert result + 2 == 3
-    assert result.counts[16, 4e9] == [15, 16]
+    assert result.periods[16, 4e9] == [(15, 16)]
 
 
 # MISSING OR GARBLED INPUT
 
-def test_no_output_edges_fails():
-    t, fin, _ = divided(4e9, [15] * 2)
-    with pytest.raises(DeadOutput, match="never moves"):
-        count_ratio(t, fin, np.zeros_like(t))
+def test_dead_output_reads_no_periods():
+    t, fin, _, bits = train(4e9, [15] * 2, [15])
+    assert read_periods(t, fin, np.zeros_like(t), bits, VDD) == []
 
 
-def test_one_output_edge_fails():
-    t, fin, fout = divided(4e9, [15], tail=10)
+def test_one_output_edge_reads_no_periods():
+    t, fin, fout, bits = train(4e9, [15], [15], tail=10)
     fout[t > 2e-9] = 0.0
-    with pytest.raises(DeadOutput, match="two or more"):
-        count_ratio(t, fin, fout)
+    assert read_periods(t, fin, fout, bits, VDD) == []
 
 
-def test_dead_input_is_not_a_dead_divider():
-    t, _, fout = divided(4e9, [15] * 2)
-    with pytest.raises(WaveError, match="fin never moves") as caught:
-        count_ratio(t, np.zeros_like(t), fout)
-    assert not isinstance(caught.value, DeadOutput)
+def test_dead_input_fails():
+    t, _, fout, bits = train(4e9, [15] * 2, [15])
+    with pytest.raises(WaveError, match="fin"):
+        read_periods(t, np.zeros_like(t), fout, bits, VDD)
 
 
-@pytest.mark.parametrize("spoil", ["empty", "nan", "length", "reversed"])
+def test_output_too_early_to_read_its_ratio_fails():
+    t, fin, fout, bits = train(4e9, [15] * 2, [15], first=0, delay=1e-12)
+    with pytest.raises(WaveError, match="no time to read"):
+        read_periods(t, fin, fout, bits, VDD)
+
+
+@pytest.mark.parametrize("spoil", ["empty", "nan", "length", "reversed", "bits"])
 def test_garbled_waveforms_fail(spoil):
-    t, fin, fout = divided(4e9, [15] * 3)
+    t, fin, fout, bits = train(4e9, [15] * 3, [15])
     if spoil == "empty":
-        t, fin, fout = np.array([]), np.array([]), np.array([])
+        t, fin, fout, bits = np.array([]), np.array([]), np.array([]), [np.array([])] * BITS
     elif spoil == "nan":
         fin[100] = np.nan
     elif spoil == "length":
         fout = fout[:-1]
-    else:
+    elif spoil == "reversed":
         t = t[::-1].copy()
+    else:
+        bits = bits[:-1] + [bits[-1][:-1]]
     with pytest.raises(WaveError):
-        count_ratio(t, fin, fout)
+        read_periods(t, fin, fout, bits, VDD)
 
 
 @pytest.mark.parametrize("case", ["div_garbled.dat", "div_columns.dat", "div_missing.dat"])
 def test_bad_files_fail(case):
     with pytest.raises(spice.SimError):
-        counts_from_file(CASES / case, VDD)
+        periods_from_file(CASES / case, VDD)
 
 
-def test_file_with_a_dead_divider_reads_no_counts():
-    counts, power = counts_from_file(CASES / "div_dead.dat", VDD)
-    assert counts == []
+def test_file_with_a_dead_divider_reads_no_periods():
+    periods, power = periods_from_file(CASES / "div_dead.dat", VDD)
+    assert periods == []
     assert np.isnan(power)
+
+
+def test_file_round_trip(tmp_path):
+    pins = toggled(16, 15, 5)
+    t, fin, fout, bits = train(5.4e9, pins[:3], pins, step=2e-12)
+    current = np.full_like(t, -20e-6)
+    columns = [fin, fout, current] + bits
+    data = np.column_stack([x for column in columns for x in (t, column)])
+    np.savetxt(tmp_path / "run.dat", data)
+    periods, power = periods_from_file(tmp_path / "run.dat", VDD)
+    assert periods == [(16, 16), (15, 15), (16, 16)]
+    assert power == pytest.approx(14e-6, rel=0.01)
 
 
 # POWER
@@ -153,27 +233,62 @@ def test_power_needs_samples():
         window_power(t, VDD, -np.ones_like(t), 2e-9, 3e-9)
 
 
+# CASES
+
+def test_cases_cover_the_modes_ratios():
+    plans = cases((8.9e9,))
+    assert [plan for plan, _ in plans[:len(RATIOS)]] == [(ratio,) for ratio in RATIOS]
+    assert (REF100, CLOSED) in plans and (SEQUENCE, CLOSED) in plans
+    assert sorted(set(REF100)) == [35, 45]
+    assert SEQUENCE == (16, 15, 16)
+
+
+@pytest.mark.parametrize("ratio, count", [(8, 3), (15, 3), (16, 4), (31, 4), (32, 5), (63, 5)])
+def test_active_cells(ratio, count):
+    assert cells(ratio) == count
+
+
 # DECK
 
-@pytest.mark.parametrize("ratio", [14, 17, 18])
-def test_program_bits(monkeypatch, tmp_path, ratio):
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
-    text = deck(ratio, 4e9, 4e-12, 5e-9, "out.dat")
-    for bit in range(5):
+
+
+@pytest.mark.parametrize("ratio", [14, 17, 18, 35, 45])
+def test_program_bits(signoff_env, ratio):
+    text = deck((ratio,), 4e9, 4e-12, 5e-9, "out.dat")
+    for bit in range(BITS):
         level = "{vdd}" if (ratio >> bit) & 1 else "0"
         assert f"Vndiv{bit} ndiv{bit}_drv 0 {level}\n" in text
         # held behind the buffer's output resistance, with no buffer of its own
         assert f"Rndiv{bit} ndiv{bit}_drv ndiv{bit} 2000\n" in text
         assert f"Cndiv{bit} ndiv{bit} 0 {{cwire}}\n" in text
         assert f"Xndiv{bit} " not in text
-    assert "Xdiv fin fout ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 rst " in text
+    assert "Xdiv fin fout ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 ndiv5 rst " in text
     # the reset switches, so it keeps its ctl_buf
     assert "Xrst rst_in rst vdd 0 ctl_buf\n" in text
+    assert "v(ndiv5)" in text
 
 
-def test_ratio_out_of_range_is_refused(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+def test_toggled_bits(signoff_env):
+    text = deck(SEQUENCE, 5.4e9, 3.7e-12, 12e-9, "out.dat")
+    # 16 from reset, 15 after the first output edge
+    assert "Rndiv4 seq_first ndiv4 2000\n" in text
+    for bit in range(4):
+        assert f"Rndiv{bit} seq_other ndiv{bit} 2000\n" in text
+    assert "Vndiv5 ndiv5_drv 0 0\n" in text
+    assert "Ntr state rst 0 0 " in text
+
+
+@pytest.mark.parametrize("plan", [(16, 15, 15), (14, 15, 16), (16, 16, 15)])
+def test_plan_that_does_not_alternate_is_refused(signoff_env, plan):
     with pytest.raises(spice.SimError):
-        deck(32, 4e9, 4e-12, 5e-9, "out.dat")
+        deck(plan, 5.4e9, 3.7e-12, 12e-9, "out.dat")
+
+
+@pytest.mark.parametrize("ratio", [7, 64])
+def test_ratio_out_of_range_is_refused(signoff_env, ratio):
+    with pytest.raises(spice.SimError):
+        deck((ratio,), 4e9, 4e-12, 5e-9, "out.dat")
