@@ -17,7 +17,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
    │      │ preset, lock detect, registers         │──► lock                                 │
    │      └──────────────────▲─────────────────────┘                                         │
    │                         │ div_clk, ndiv, div_rst                                        │
-   └─────────────────────────┴──── divider: four div23 cells, N = 14..18 ◄───────────────────┘
+   └─────────────────────────┴──── divider: five div23 cells, N = 8..63 ◄────────────────────┘
 ```
 
 ## Results
@@ -100,7 +100,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
-| ndiv0..ndiv4 | in | division ratio, binary, 14 to 18 used |
+| ndiv0..ndiv5 | in | division ratio N, binary, 8 to 63 (14 to 18, 16 and 35 to 45 used), loaded three input periods before each output edge for the next period |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
