@@ -101,7 +101,7 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
 | icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
 | irange | in | pump range, high in the 100 MHz reference mode, doubles Iu |
-| ndiv0..ndiv5 | in | division ratio, binary, 8 to 63 (14 to 18 used, 35 to 45 in the 100 MHz reference mode, 16 while that mode counts) |
+| ndiv0..ndiv5 | in | division ratio N, binary, 8 to 63 (14 to 18 in the integer mode, 35 to 45 in the 100 MHz reference mode and 16 while it counts), loaded three input periods before each output edge for the next period |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
 | pre_vc, pre_fil, loop_en | in | drive vc from the tap, precharge the filter from the tap, close the loop |
