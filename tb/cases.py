@@ -11,6 +11,8 @@ from tb.harness import (AUTO_RELOCK_BIT, BAD_WRITE_BIT, CONTROL, LOSS_BIT, MODE,
                         REF100_BIT, REF100_PERIOD_PS, REFERENCE_LOST_BIT, RESET_OUTPUTS, STATUS, Bench)
 
 ROOT = Path(__file__).resolve().parent.parent
+# Pump range of the 100 MHz cases until the pump's measured values are in each corner's set
+SYNTHETIC_RANGE = ROOT / "tests" / "cases" / "logic_range_synthetic.json"
 GOLDEN = (math.sqrt(5) - 1) / 2
 LOCK_LIMIT_US = 2.0
 REF100_LOCK_LIMIT_US = 2.5  # the specification's ref100_lock_time
@@ -50,15 +52,31 @@ def mode_figures(ref100):
     return PERIOD_PS, RESET_OUTPUTS["ndiv"], LOCK_LIMIT_US, SETTLE
 
 
-def parameters(corner, extra=None):
+def parameters(corner, extra=None, pump_range=None):
+    """The corner's parameter set with extra's keys; pump_range "synthetic" adds the synthetic pump range."""
     path = os.environ.get("SAIGA_LOGIC_PARAMS") or ROOT / "tests" / "cases" / f"logic_params_{corner}.json"
+    if pump_range is not None:
+        extra = {**(extra or {}), **synthetic_range(corner, pump_range)}
     return analog.load(path, extra)
+
+
+def synthetic_range(corner, name):
+    """iu_ref100 and up_to_down_ref100 of a corner from the synthetic set, which only the named option reaches."""
+    if name != "synthetic":
+        raise analog.ParameterError(f"no pump range set {name!r}")
+    try:
+        entry = json.loads(SYNTHETIC_RANGE.read_text())[corner]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise analog.ParameterError(f"no synthetic pump range for {corner} in {SYNTHETIC_RANGE}: {error}") from error
+    if not isinstance(entry, dict) or sorted(entry) != sorted(analog.RANGE_KEYS):
+        raise analog.ParameterError(f"{SYNTHETIC_RANGE}: {corner} must hold exactly {', '.join(analog.RANGE_KEYS)}")
+    return entry
 
 
 def report(case, bench, misses, summary):
     """Logs the case's result and adds it to the summary file, then fails the test on any miss."""
     summary = dict(summary, case=case.name, corner=bench.params.corner, mode="ref100" if case.ref100 else "integer",
-                   start_phase=round(case.start_phase, 4),
+                   start_phase=round(case.start_phase, 4), pump_range=case.options.get("pump_range", "measured"),
                    threshold_ps=[round(bench.params.lead_threshold * 1e12, 2),
                                  round(bench.params.lag_threshold * 1e12, 2)], misses=misses)
     bench.log.info("result %s", json.dumps(summary))
@@ -77,7 +95,7 @@ async def started(dut, case, params=None, period_ps=None):
     100 MHz case, and the case fails here.
     """
     period, default, _, _ = mode_figures(case.ref100)
-    params = params or parameters(case.corner, case.options.get("bias"))
+    params = params or parameters(case.corner, case.options.get("bias"), case.options.get("pump_range"))
     if case.ref100:
         analog.require_range(params)
     bench = Bench(dut, params, case.start_phase, period_ps=period_ps or period,
@@ -125,7 +143,7 @@ async def lock_case(dut, case):
 
 async def out_of_range(dut, case):
     """A reference that no band reaches: the sequence must end in fail on the end band and stay there."""
-    params = parameters(case.corner)
+    params = parameters(case.corner, pump_range=case.options.get("pump_range"))
     if case.options["side"] == "below":
         target, end_band = 0.9 * params.f_tap7[-1], 15
     else:

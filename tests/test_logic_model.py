@@ -546,3 +546,26 @@ def test_lock_time_lists_of_each_mode():
     assert phases == pytest.approx([0.0625, 0.3125, 0.5625, 0.8125])
     with pytest.raises(ValueError):
         test_lock.cases("fractional")
+
+
+def test_synthetic_range_is_twice_the_integer_unit():
+    from tb import cases
+
+    for corner in ("tt", "ss", "ff", "ss_wire2x"):
+        measured = analog.load(CASES / f"logic_params_{corner}.json")
+        params = cases.parameters(corner, pump_range="synthetic")
+        assert params.iu_ref100 == pytest.approx(2 * measured.iu, rel=1e-6)
+        assert params.up_to_down_ref100 == measured.up_to_down
+    assert "synthetic" in json.loads(cases.SYNTHETIC_RANGE.read_text())["source"]
+    with pytest.raises(analog.ParameterError):
+        cases.parameters("tt", pump_range="measured")
+    with pytest.raises(analog.ParameterError):
+        cases.synthetic_range("nokit", "synthetic")
+
+
+def test_every_100_mhz_logic_case_names_its_pump_range():
+    from tb import test_logic
+
+    ref100 = [case for case in test_logic.CASES if case.ref100 or case.kind == "mode_change"]
+    assert len(ref100) == 44 + 8
+    assert all(case.options.get("pump_range") == "synthetic" for case in ref100)

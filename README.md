@@ -109,20 +109,22 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 
 Note that frequency rises as vc falls, and an UP pulse pulls vc down. The bias cell needs about 0.9 µs after power-up before vsw and vfix settle, so the controller should leave reset after that. The ring's copies of vfix and vsw pass the bias_lpf cell (53 kΩ and 100 pF on vfix, 2.65 MΩ and 2 pF on vsw, both about 30 kHz at tt). While bias_byp is high a follower drives the filtered vfix and a switch shorts the vsw resistor, so both settle with the bias cell. The controller holds bias_byp high in reset and in its start state and releases it when the band search begins. The gate leakage of the ring's loads and capacitors (15 to 56 nA) then lifts the filtered vfix by up to 3.6 mV over the filter's 5 µs, and with the follower's offset the ring moves by -3 to -36 MHz after the search (`make bias-lpf`, design note "Ring bias low-pass"). The lock-time cases of the model bench carry that as a frequency drift measured at their corner. The pump's mirror gates sit behind a 2 MHz filter, so a change of icode takes about 250 ns to settle. The controller sets icode 36 ns before it closes the loop, and the effect of that on acquisition has not been simulated (icode-settle in the pending list).
 
-The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21.
+The loop filter is the product's own, in the lf cell: C1 = 27.4 pF, C2 = 2.74 pF and R = 3.93 kΩ, sized once at tt and N = 16 for Icp = 30 µA and Kv = 4.6 GHz/V, and spread at the corners only by the resistor and capacitor tolerances. The trim keeps Icp·Kv/N near that design point. The controller counts divider cycles over 64 reference cycles with vc driven to tap 0 and to tap 7 on the chosen band, and takes delta as the difference of the two counts. It then sets 8 + icode = 294/delta, rounded half up, which model/trim.py and the benches use too. The codes that rule can pick run from 7 to 21. In the 100 MHz reference mode the counts run with the divider at 16 over 16 and 32 reference cycles, delta no longer carries 1/N, and the rule becomes 8 + icode = 677·N/(64·delta), rounded half up, with the pump's unit doubled by irange (design note "Controller").
 
 The controller runs on ref_clk. After reset it starts the loop on band 8 with the filter at the middle tap and the bias low-pass bypassed, searches the band over four bits with 32-cycle counts and keeps the nearer of the two bands that bracket the target, trims icode from 64-cycle counts at tap 0 and tap 7, presets the filter to the tap nearest the lock point and closes the loop. Lock is asserted after 16 cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band. A watchdog on div_clk, which keeps running on the free-running ring, clears lock and holds the controller in its start state when no reference edge has come for 64 div_clk cycles. The filter and vc then sit on the middle tap, loss_of_lock and reference_lost are set, and the sequence restarts when the reference returns, with ndiv kept.
 
 | Addr | Register | Bits | Access | Reset |
 |---|---|---|---|---|
 | 0 | control | 0 start, 1 relock, 2 auto_relock, 3 manual_band | R/W, bits 0 and 1 read 0 | 0 |
-| 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
+| 1 | ndiv | 5:0 N, 14 to 18 accepted in the integer mode and 35 to 45 in the 100 MHz mode, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
 | 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
 | 3 | icode | 4:0 | R | 12 |
 | 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 6:4 state, 7 reference_lost | R, writing 1 to bit 1, 3 or 7 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
-| 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h03 |
+| 6 | search_count | 7:0 last search count | R | 0 |
+| 7 | version | 7:0 | R | 8'h04 |
+| 8 | mode | 0 ref100 (100 MHz reference), 1 fractional (not built: a write with bit 1 set is refused, bad_write set and nothing changed) | R/W, a valid write loads the mode's default ratio into ndiv (16, or 40 with ref100) and restarts the sequence | 0 |
+| 9 to 15 | none | | read 0 | |
 
 ## Set-up and commands
 

@@ -56,24 +56,28 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 | bias_byp | in | closes the bypass of the ring bias low-pass (high in reset and in the controller's start state) |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock.
+The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock. ndiv is six bits wide and irange, high in the 100 MHz mode, doubles the pump's unit; the macro's pins for both (ndiv5 and irange) come with the pump's range bit and the five-cell divider.
 
 ## Registers
 
 | Addr | Register | Bits | Access | Reset |
 |---|---|---|---|---|
 | 0 | control | 0 start, 1 relock, 2 auto_relock, 3 manual_band | R/W, bits 0 and 1 read 0 | 0 |
-| 1 | ndiv | 4:0 N, 14 to 18 accepted, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
+| 1 | ndiv | 5:0 N, 14 to 18 accepted in the integer mode and 35 to 45 in the 100 MHz mode, any other value refused and bad_write set | R/W, a valid write restarts the sequence | 16 |
 | 2 | band | 3:0 | reads the band in use, a write sets the manual band | 8 |
 | 3 | icode | 4:0 | R | 12 |
 | 4 | status | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 bad_write, 6:4 state, 7 reference_lost | R, writing 1 to bit 1, 3 or 7 clears it | 0 |
 | 5 | kv_count | 7:0 delta of the last trim | R | 0 |
-| 6 | search_count | 7:0 last 32-cycle count | R | 0 |
-| 7 | version | 7:0 | R | 8'h03 |
+| 6 | search_count | 7:0 last search count | R | 0 |
+| 7 | version | 7:0 | R | 8'h04 |
+| 8 | mode | 0 ref100 (100 MHz reference), 1 fractional (not built: a write with bit 1 set is refused, bad_write set and nothing changed) | R/W, a valid write loads the mode's default ratio into ndiv (16, or 40 with ref100) and restarts the sequence | 0 |
+| 9 to 15 | none | | read 0 | |
 
 ## Operation
 
 After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. The PFD sets lead or lag when its phase error exceeds the lock window, a delay through a copy of the ring's fixed load biased from vfix, which lies between 50 and 81 ps over the corners (spe bench window search, schematic) against the 40 to 100 ps that the rows allow. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
+
+With the mode register's ref100 bit set the controller runs from a 100 MHz reference at N = 35 to 45 (3.5 to 4.5 GHz in 100 MHz steps). It holds ndiv at 16 while it starts, searches and trims, counts over 16 and 32 reference cycles against N and 2N, and sets 8 + icode = 677·N/(64·delta), rounded half up, with irange high so that the pump's unit is doubled. N goes to the divider from the preset on. The fixed waits take the same time as in the integer mode (start 4, search wait 2, trim wait 3 and preset 4 cycles). The pump's range bit and the divider's ratios above 31 are not yet in the macro on this branch, so the mode has been run only in the controller's own benches.
 
 If the reference stops, a watchdog clocked by div_clk (the ring keeps running on its band) clears lock after 64 div_clk cycles without a reference edge, plus three for its synchroniser, and holds the controller in its start state. The filter is then precharged and vc driven from the middle tap, so the pump's stuck DN current goes into the tap buffer and vc stays within about 1.2 mV of the tap (DC operating point of the bias and filter cells with 30 to 40 µA, schematic). loss_of_lock and reference_lost read 1 at once and stay set until cleared. ndiv and the control bits are kept and the divider keeps running. When the reference returns, the sequence restarts from the start state and locks again through search, trim and acquire (logic bench, 1.66 µs after the return at tt).
 

@@ -10,6 +10,8 @@ The model (tb/analog.py) follows the loop one reference period at a time.
 - **Closed loop.** With loop_en high and both preset switches off, the PFD, pump, filter and ring run in the cycle model of the model package, which steps from one reference edge to the next with the filter solved exactly. Icp = (8 + icode)·Iu is split between UP and DN by the measured up to down ratio, and both are on for the PFD's reset width. The filter may leave the window by 0.1 V before the pump is taken to run out of headroom.
 - **Preset path.** While vpre drives the filter (pre_fil high), it moves toward the selected tap as a second-order response whose rate is limited. The three numbers are fitted to the bias bench's precharge run at each corner (table below). When pre_fil rises, vpre first takes the charge-weighted voltage of the two plates. With pre_fil low, vpre drives the ring's gates alone and settles with 2 ns.
 - **Hold.** A filter that nothing drives keeps its charge, and vc floats when neither pre_vc nor loop_en is high.
+- **Pump range.** With irange high (the 100 MHz mode) Icp = (8 + icode)·iu_ref100, split by up_to_down_ref100, the pump's unit and up to down ratio measured with irange high. Both keys are optional in a parameter set, both or neither. A set without them fails any case that runs the 100 MHz mode, at its start and again wherever the pump runs with irange high, and never falls back on the integer mode's unit.
+- **Ratio change.** The divider takes each new ndiv at its next edge: the cycle in progress ends at the old ratio and every later cycle runs at the new one, with no ring cycle lost or added. That is the five-cell divider with its idle cells held in reset, which loads the ratio at the end of a cycle. The 100 MHz mode changes from 16 to N at the preset, with the loop open.
 - **Divider.** div_clk rises each time the integrated ring phase passes N cycles, and falls half a divider period later. It is held while div_rst is high and leaves reset with a share of N already counted, which each case sets differently.
 - **Bias filter.** From the reference edge at which bias_byp falls, the ring runs faster by f_off(t) = step·exp(-t/tau) + drift·(1 - exp(-t/tau)), with t taken from that edge. The step is the charge injection of the bypass switches and the drift the offset that the gate leakage of the ring's loads builds up through the filter resistors. While bias_byp is high the offset is 0, since the bypass settles within about 100 ns. The open-loop counts integrate the offset on the phase grid, and the closed loop holds it at its mean over each reference period, which keeps the phase at the period's end exact.
 - **Lead and lag.** Each flag is sampled when its own pulse rises, its threshold past the reset width, so lead is set when the divider edge comes more than the lead threshold after the reference edge, and lag when it comes more than the lag threshold before it. Each corner's parameter set carries its own thresholds (table below). A set without them, such as the model bench's own, takes 30 ps on both sides.
@@ -36,10 +38,11 @@ The parameter sets (tests/cases/logic_params_*.json) hold the band table, tuning
 
 Each case starts from reset and is a test of its own. Every case that locks is checked against the rules of the model package, on the counts that the controller read:
 
-- lock within 2 µs of the event that started the sequence (reset release, ndiv write or reference step)
+- lock within 2 µs of the event that started the sequence (reset release, ndiv or mode write, or reference step), 2.5 µs in the 100 MHz mode (the specification's ref100_lock_time)
+- in the 100 MHz mode, the counts are those of the divider at 16 over 16 and 32 reference cycles against N and 2N, icode is pick_icode_ref100 of N and kv_count, ndiv is 16 in start, search and trim and N from the preset on, and irange is high. In the integer mode ndiv is N and irange low throughout. In every case a record with irange high has ndiv 16 in start, search and trim and a ratio of 35 to 45 elsewhere.
 - the bands visited are the binary search's path for those counts, and the band kept is search_band's with counts in place of frequencies
 - the band after the trim is one that window_band allows for either reading of the band's and its neighbours' edge counts
-- kv_count lies within the readings that the band's edge counts allow, and icode is pick_icode of kv_count
+- kv_count lies within the readings that the band's edge counts allow, and icode is pick_icode of kv_count (integer mode)
 - the expected counts include the bias filter's offset. The search's takes its mean over the search, and the trim's readings span the lowest to the highest offset over the trim.
 - vc at lock lies inside the window, the model's phase error is within the corner's lead and lag thresholds for the 16 cycles before lock and for the 100 cycles after it, and lock holds for those 100 cycles
 - vc stays inside the window for the cycles after lock
@@ -63,6 +66,16 @@ Each case starts from reset and is a test of its own. Every case that locks is c
 | bias_drift_fast_tt, _slow_tt | tt | N = 16, bias filter with a drift of +20 or -20 MHz (0.5% of 4 GHz), a step of 0.3 MHz of the same sign and tau = 5.3 µs (265 kΩ and 20 pF) | the checks above, with lock held for 5000 cycles (3.8 tau) |
 | reference_lost_after_lock | tt | N = 15, lock, then the reference stopped for 2 µs | cleared within 64 + 3 div_clk cycles, pump held off the filter with vc on its tap, ndiv kept, loss_of_lock and reference_lost set, then a restart from start and a lock with the checks above (design note "Reference watchdog") |
 | reference_lost_in_search | ss | N = 17, the reference stopped for 1 µs 60 cycles into the search | the same, with no lock while it is stopped |
+| bad_write_40 | tt | lock at 16, then 40 written to ndiv | as bad_write_13, and the mode still 0 |
+| lock100_<corner>_n<N> | each, N = 35 to 45 | 100 MHz reference, reset, mode and ndiv written, run to lock | the checks above in the 100 MHz mode |
+| below_lowest_band_ref100_tt | tt | 100 MHz mode, N = 35, reference at 0.9 of band 15's slow end over 35 | as below_lowest_band_tt |
+| bad_write_ref100_34, _46, _16 | tt | lock at 40 in the 100 MHz mode, then 34, 46 or 16 written to ndiv | ndiv still 40, the mode still 1, bad_write set, lock held, bad_write cleared |
+| fractional_mode_refused | tt | lock at 40 in the 100 MHz mode, then 0x02 written to the mode | the same |
+| mode_to_ref100_while_locked | tt | lock at 16, then the mode written to 1 and the reference switched to 100 MHz from the next cycle | restart, ndiv 40, lock at 40 with the checks of the 100 MHz mode from the write |
+| mode_to_integer_while_locked | tt | lock at 40 at 100 MHz, then the mode written to 0 and the reference switched to 250 MHz | restart, ndiv 16, lock at 16 with the checks of the integer mode |
+| reference_lost_after_lock_ref100 | ss | 100 MHz mode, N = 38, lock, then the reference stopped for 2 µs | as reference_lost_after_lock, with ndiv at 16 while the sequencer is held in start and the ndiv register at 38 |
+
+The tt, ss, ff and ss_wire2x parameter sets carry no measured pump range yet, so every case that runs the 100 MHz mode takes the synthetic set tests/cases/logic_range_synthetic.json (option pump_range). It holds twice each corner's integer unit and its up to down ratio, an exact doubling that no bench has measured, and a case's summary names it. A 100 MHz sequence gives up as hung after 500 cycles (5 µs, twice its lock time row).
 
 The controller's clock is the reference, so a step moves ref_clk itself. The divider keeps its phase, and the PFD sees the step as a phase error of 1 ns (or a growing one), which sets the flags for many cycles.
 
@@ -103,6 +116,26 @@ We checked that the figures can fail, each on a scratch copy:
 - bias_byp never cleared fails all 36 cases
 - a drift of 10% in place of 0.5% fails both drift cases. The fast one loses lock and vc leaves the window while lock should hold, and the slow one drops lock with a phase error just over 30 ps.
 
+### 100 MHz reference mode
+
+Figures from the RTL closed around the model in the 100 MHz mode (logic bench, `signoff sim signoff/saiga.toml logic`, one start phase per case), with the synthetic pump range, so they show the controller's sequence and rule and not the product's loop gain.
+
+| Corner | Lock time, N = 35 to 45 (µs) | Bands | icode | delta | Largest error after lock (ps) |
+|---|---|---|---|---|---|
+| tt | 1.95 to 2.09 | 9 to 4 | 13 to 15 | 17 to 23 | 0.5 to 1.6 |
+| ss | 1.93 to 2.24 | 4 to 1 | 18 to 22 | 14 to 18 | 8.5 to 11.7 |
+| ff | 1.90 to 2.10 | 15 to 11 | 10 to 13 | 20 to 25 | 0.6 to 4.8 |
+| ss_wire2x | 1.90 to 2.22 | 4 to 1 | 19 to 24 | 12 to 17 | 11.4 to 13.6 |
+
+Every case of the bench passes, 91 and the reset test's bypass check (failures = 0, reset_unknowns = 0). The sequence up to the close takes 1.51 µs at 100 MHz and acquisition the rest, so the 2.5 µs row keeps about 0.26 µs at the worst case here. mode_to_ref100_while_locked locked 2.04 µs after the write and mode_to_integer_while_locked 1.44 µs after it. In reference_lost_after_lock_ref100 the watchdog cleared the sequencer 67 div_clk cycles after the last reference edge, the limit of 64 plus its synchroniser, with div_clk at f/16.
+
+We checked that the 100 MHz figures can fail, each on a scratch copy, with lock100_tt_n40 and lock100_ss_n35 (lock_tt_n16 alongside passed every time):
+
+- ndiv left at N while the controller counts: both fail calibration (state fail on band 0, no lock within 5 µs), and both flag ndiv 40 with irange high in start
+- the integer rule in place of the 100 MHz one: both lock, and both miss on icode (7 for delta 19 where the rule gives 14, and 13 for 14 where it gives 18)
+- the synthetic pump range taken off the cases: lock100_tt_n40 fails at its start on the parameter set without iu_ref100
+- the planted search fault (tests/faults/search_keeps_wrong_bit.patch) fails all 91 cases
+
 ## Limits of the model
 
 - The pump's current follows icode at once. In the pump's gate filter a code change dips the sink by up to 21% and takes about 210 ns to come within 1% (design note "Pump noise"), so the first part of acquisition runs at a lower gain than the model's.
@@ -119,3 +152,5 @@ We checked that the figures can fail, each on a scratch copy:
 ## Run time of a failing bench
 
 The planted search fault fails every case, and each failing case used to wait 3000 reference cycles (12 us) for a lock and then run its hold, up to 5000 more cycles in the bias drift cases. The faulted bench took 295 s against 102 s for the clean one in the clean-clone run of c694c96. A sequence now counts as hung after 1000 cycles, twice the 2 us of the lock time row, and a case that has no lock by then skips its hold. Any lock that the old limit would have found after 4 us missed the lock time row already, so no case changes its verdict. With both changes the clean bench took 112.7 s (0 failures) and the faulted one 127.8 s (38 failures), run side by side beside other work.
+
+The 100 MHz cases doubled the bench's CPU time. A 100 MHz reference cycle costs the model about 2.5 times an integer one, since the closed loop steps its phase every 10 ps and the open-loop counts integrate on a 1 ps grid over a period 2.5 times longer, and each lock case runs about 210 cycles to lock and its 100-cycle hold. Each lock100 case takes about 1.8 s of CPU. On this machine, one after the other with nothing else running, the bench took 120.1 s of CPU before the mode (38 cases) and 168.9 s with it (91 cases), and the faulted rerun 224.2 s with 91 failures. The hold stays at 100 cycles in both modes, as the lock detection does.

@@ -6,12 +6,13 @@ The loop bench's settling run (transistor PFD, pump, bias and filter with the fi
 
 The bench builds the library itself in its own run folder, from source, at every corner. ngspice's vlnggen script runs Verilator twice, once to list the ports and once to compile, and links the result with ngspice's shim. The build fails the bench when verilator or vlnggen is missing, and when the library is not written, because vlnggen exits 0 whatever Verilator reports. It takes about 13 s of one core.
 
-vlnggen reads the top module's ports in its own order, so the wrapper packs the controller's ports into one input vector of 17 bits and one output vector of 30 bits, each most significant bit first, in the order of the controller's port list. The wrapper's parameters are plain integers, since vlnggen passes its arguments through a shell that strips the quotes of a sized literal.
+vlnggen reads the top module's ports in its own order, so the wrapper packs the controller's ports into one input vector of 18 bits and one output vector of 33 bits, each most significant bit first, in the order of the controller's port list. The wrapper's parameters are plain integers, since vlnggen passes its arguments through a shell that strips the quotes of a sized literal (a -GIDLE of 33'h... stopped the build with an unterminated quote). The output vector at reset is therefore passed in two halves, IDLE_UPPER (bits 32:16) and IDLE_LOWER (bits 15:0).
 
 | Verilator option | Reason |
 |---|---|
 | -GPRESET_CLOSED=1, -GPRESET_BAND, -GPRESET_ICODE, -GPRESET_PSEL | start in acquire on the bench's band, pump code and tap |
-| -GIDLE | the output vector at reset, see below |
+| -GPRESET_MODE, -GPRESET_NDIV | the mode and ratio to start in, the integer mode at 16 unless a run asks for another (cosim.build's mode and ndiv) |
+| -GIDLE_UPPER, -GIDLE_LOWER | the output vector at reset, see below |
 | --x-initial-edge | rst_n is already low at the first evaluation, and without an X to 0 edge Verilator would leave every flop at zero until the first ref_clk edge |
 
 The settling run starts with vc at the lock point and a 100 ps lag, so the controller must not run its start-up sequence. With PRESET_CLOSED set, the reset state is acquire with loop_en high, pre_vc and pre_fil low, and band, icode and psel at the preset values. The defaults leave the product's reset unchanged.
@@ -27,7 +28,7 @@ The settling run starts with vc at the lock point and a 100 ps lag, so the contr
 | reg_addr, reg_wdata, reg_we | held low by a d_pulldown | none |
 | icode, psel, pre_vc, pre_fil, loop_en | the pump, bias and filter inputs | dac_bridge, 1 kΩ and a ctl_buf on the logic supply |
 | lock | digital node d_lock, printed by eprint after the transient | none |
-| band, ndiv, div_rst, reg_rdata | digital nodes with no load | none |
+| band, irange, ndiv (six bits), div_rst, reg_rdata | digital nodes with no load | none |
 
 The band and ratio have no effect in this run, because the oscillator and divider are fitted to the chosen band at N = 16.
 
@@ -38,6 +39,8 @@ The band and ratio have no effect in this run, because the oscillator and divide
 | dac_bridge | 0 V to the supply, 20 ps rise and fall |
 
 Only the first rising reference edge comes before the release of rst_n. The controller's internal reset is released two reference edges later, and its lead and lag flags pass two more flops, so acquire counts clean cycles from about the fourth reference cycle.
+
+A run in the 100 MHz mode builds with mode 1 and its N, and drives irange into the pump where the pump has the pin. cosim.build refuses a ratio outside the mode's (14 to 18, or 35 to 45). A smoke deck of the controller and its bridges alone (ngspice 45, 40 reference cycles each) loaded both builds, the integer one at 16 and one in the 100 MHz mode at N = 38, and read the 33-bit vector back: irange and ndiv at their reset values (ndiv5 high and ndiv4 low at 38) and lock rising after 18 cycles in both. The integer settling run itself was not rerun with the wider vectors.
 
 ## Hazards in the deck
 
