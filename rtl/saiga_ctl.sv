@@ -569,16 +569,19 @@ module saiga_ctl #(
                 state    <= PRESET;
                 timer    <= preset_cycles - 8'd1;
                 divide16 <= 1'b0;
-                icode    <= ref100 ? trim_code_ref100(ratio, delta) : trim_code(delta);
+                if (!ref100) icode <= trim_code(delta);
                 psel     <= preset_tap(tap0_count - trim_target, delta);
                 pre_vc   <= 1'b1;
                 pre_fil  <= 1'b1;
               end
             end
 
+          // The 100 MHz rule divides, which does not fit in one cycle behind the
+          // count's subtractions, so it starts from kv_count a cycle into the preset
           PRESET:
             if (timer != 8'd0) begin
               timer <= timer - 8'd1;
+              if (ref100 && timer == preset_cycles - 8'd1) icode <= trim_code_ref100(ratio, 10'(kv_count));
             end else begin
               state   <= CLOSE;
               pre_vc  <= 1'b0;

@@ -194,7 +194,7 @@ def check_lock(records, since, t0, n, fref, params, ring, limit_us=2.0, hold=Non
         misses.append(f"trim from band {start_band} ended on band {final}, the edge counts allow "
                       f"{sorted(allowed, key=lambda b: -1 if b is None else b)}")
     delta = sequence[preset].kv_count
-    icode = sequence[preset].controls.icode
+    icode = records[lock].controls.icode  # the 100 MHz mode sets it a cycle into the preset
     low, high = delta_range(ring.f_tap0[final], ring.f_tap7[final], n, fref, offsets, count)
     summary.update(delta=delta, delta_range=[low, high], icode=icode)
     if not low <= delta <= high:

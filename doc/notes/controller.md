@@ -89,7 +89,7 @@ The controller finds the code without a divider of general width. With M = 677·
 | six-step restoring divide with M tabulated | 22.7 |
 | the divide run sequentially over the preset's cycles, with its first step in the trim's last edge | 35.3 |
 
-The sequential divide needs the first step (M - 15·delta and two comparisons) at the trim's last edge anyway, and its registers cost more than the rest of the array, so the combinational divide is the smallest. It sets icode at the preset's entry, as the integer mode does. Its path from the two counts through delta, the table and six compare-and-subtract stages closes easily within the 4 ns clock that the flow times (Checks).
+The sequential divide needs the first step (M - 15·delta and two comparisons) at the trim's last edge anyway, and its registers cost more than the rest of the array, so the combinational divide is the smallest. At first it set icode at the preset's entry from the counts, as the integer mode does, but that path (Gray to binary, the window's count, delta, then the divide) took 4.5 ns at the slow corner, and the flow stopped after the floorplan at -513.5 ps of setup slack. The divide now starts from kv_count, the register that already holds delta, and sets icode on the first edge inside the preset. icode thus changes 40 ns before the loop closes in the 100 MHz mode (36 ns in the integer mode), both short against the 250 ns that the pump's mirror gates take to settle (icode-settle in the pending list).
 
 ### Fixed waits
 
@@ -137,18 +137,20 @@ The version was raised to 8'h02 when bias_byp joined the ports, to 8'h03 with th
 
 - The first icode comparisons used 294/(2u - 1) as the threshold instead of 2·294/(2u - 1). The controller picked icode 1 for delta = 16, where pick_icode gives 10. A check of every delta from 1 to 1023 against pick_icode now runs with the controller's own check.
 - The first reset test clocked the controller before rst_n fell. With reset_n unknown the state decoder took its default branch, which loads band, icode, psel and lock, so a copy with the reset of icode removed still read reset_unknowns = 0. The test now asserts reset before the first clock edge, and the same copy reads 10.
+- The first 100 MHz trim divided delta straight from the counts at the trim's last edge. That path took 4.5 ns at the slow corner against the 4 ns clock, and the flow stopped after the floorplan at -513.5 ps. The divide now starts from kv_count one cycle later (Trim rule).
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
-| lint | verilator --lint-only -Wall rtl/saiga_ctl.sv, also with -GPRESET_CLOSED=1 | no warnings |
-| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 214 flops, no latches |
-| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0, bias_byp 1 in all 4 samples of reset, start and a stopped reference |
-| controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios and 10 other cases |
+| lint | verilator --lint-only -Wall rtl/saiga_ctl.sv, also with -GPRESET_CLOSED=1 -GPRESET_MODE=1 -GPRESET_NDIV=6'd40, and the co-simulation wrapper | no warnings |
+| synthesis | yosys: read_slang, synth -top saiga_ctl, no latch cell allowed | 217 flops, no latches |
+| reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0 over every output and all 16 addresses, bias_byp 1 in all 5 samples of reset, start, a stopped reference and the start after a mode write |
+| controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios in the integer mode, 128 in the 100 MHz mode, and 10 other cases; the rules checked for every delta from 1 to 1023 and, in the 100 MHz mode, every N from 35 to 45 |
+| unit tests | pytest tests/test_controller.py | the rules against model/trim.py, the registers of both modes, and a planted wrong constant and default ratio each caught |
 | flow | signoff sim signoff/saiga.toml flow | setup slack 257.2 ps (slow, on the rst_n bound), hold slack 17.2 ps (fast), 0 violations, with the watchdog |
 | co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, settle_err_ps = 15.61, with the watchdog |
 
-The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.
+The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. In the 100 MHz mode it runs the reference at 10 ns, and the ring follows the ndiv register's N while div_clk divides by the ndiv port, so counting at 16 is what the check sees. There a write of the mode is followed by lock 168 cycles (1.68 µs) later. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.
 
 Note that icode changes 9 cycles (36 ns) before the loop closes, while the pump's mirror-gate filter takes about 250 ns to settle, so the first part of acquire runs at a pump current between the default and the trimmed one. A preset of about 64 cycles would cover it and add about 220 ns to lock.
