@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending cpu-table test lock noise-plot margins crossings bias-lpf clean
+.PHONY: all setup sizing unit signoff pending cpu-table test lock ref100-settle noise-plot margins crossings bias-lpf clean
 
 all: sizing
 
@@ -64,6 +64,23 @@ lock: setup
 	-signoff sim signoff/saiga.toml loop --corner tt
 	$(PY) benches/lockplot.py $(LOCK_RUN)/settle.csv build/lock_tt.png
 	@echo "lock transient plot: build/lock_tt.png"
+
+# 100 MHZ SETTLING RUN
+# The loop bench runs the 100 MHz mode's settling run at ss, the corner of its
+# row. This target runs that run alone (LOOP_ONLY=ref100) at the other corners.
+# signoff sim reports the integer mode's rows as unmeasured there, so its status
+# is not the job's, but the job fails when a corner prints no figure.
+REF100_CORNERS := tt ff ss_wire2x
+
+ref100-settle: setup
+	@mkdir -p build/ref100
+	@status=0; for corner in $(REF100_CORNERS); do \
+	  LOOP_ONLY=ref100 signoff sim signoff/saiga.toml loop --corner $$corner --out build/ref100/$$corner \
+	    > build/ref100/$$corner.log 2>&1; \
+	  if figure=$$(grep '^ref100_settle_err_ps = ' build/ref100/$$corner/spec/loop/$$corner/command.log); then \
+	    echo "$$corner: $$figure"; \
+	  else echo "ref100-settle: no figure at $$corner (see build/ref100/$$corner.log)"; status=1; fi; \
+	done; exit $$status
 
 # PLOTS
 # doc/phase_noise_ss.png is drawn by the model bench at ss

@@ -1,6 +1,7 @@
 import concurrent.futures
 import csv
 import math
+import os
 import re
 import resource
 import sys
@@ -379,8 +380,12 @@ BUS = {"b": 4, "icode": 5, "ndiv": 6, "psel": 3}
 
 @dataclass(frozen=True)
 class Settling:
-    """Reference, ratio, pump range and length of one mode's settling run; label names its files."""
+    """Reference, ratio, pump range and length of one mode's settling run; label names its files.
+
+    register is the controller's mode register, in which the run starts.
+    """
     label: str
+    register: int
     fref: float
     n: int
     irange: int
@@ -398,7 +403,14 @@ class Settling:
         return f"{stem}_{self.label}" if self.label else stem
 
 
-INTEGER = Settling("", FREF, NDIV, 0, SETTLE_CYCLES)
+INTEGER = Settling("", 0, FREF, NDIV, 0, SETTLE_CYCLES)
+
+# 100 MHz mode. N = 35 has the fewest counts in the trim's difference (12 to
+# 14 at ss against 16 to 18 at N = 45), so one count moves the loop gain most
+# there, down as well as up. The integer run settles for 48 cycles (192 ns)
+# before the 16 it judges, which at 100 MHz is 20 cycles, and 16 follow.
+REF100 = Settling("ref100", 1, trim.REF100_FREF, 35, 1, 36)
+REF100_CORNERS = ("ss",)  # the row's corner; make ref100-settle runs the others
 
 
 # RUNS
@@ -881,7 +893,7 @@ def settle_deck(c, controller, poly, span, lock, start, windows, mode, scale=1.0
 * BLOCKS
 Xbias ib vsw vfix vpre {ports('psel')} vdd 0 bias
 Xpfd ref div up upb dn dnb lead lag vfix vdd 0 pfd
-{held('irange', 0)}Xcp up upb dn dnb vctl ib {ports('icode')} irange vdd 0 cp
+{'' if mode.irange else held('irange', 0)}Xcp up upb dn dnb vctl ib {ports('icode')} irange vdd 0 cp
 Xlf vctl vc vpre loop_en pre_vc pre_fil vdd 0 lf
 
 {controller}
@@ -914,9 +926,12 @@ def settling_run(c, folder, band, icode, pump, parts, poly, span, lock, mode):
     predicted = predict_settling(fitted_tuning(poly, span), parts, pump["i_up"], pump["i_dn"], lock, START_LAG,
                                  mode.cycles, mode)
     windows = fine_windows(predicted, start, tail=SETTLE_TAIL, fall_tail=0.0, grow=False, period=mode.period)
-    library, word = cosim.build(folder / mode.name("cosim"), band, icode, tap(c, lock))
+    library, word = cosim.build(folder / mode.name("cosim"), band, icode, tap(c, lock), mode.register, mode.n)
+    # With the range bit set the controller drives it, so the run shows that the
+    # mode sets it. The integer run holds it low.
+    drives = CONTROLLER_DRIVES + ["irange"] if mode.irange else CONTROLLER_DRIVES
     controller = cosim.netlist(library, word, c["vdd"], CONTROLLER_RELEASE,
-                               {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, CONTROLLER_DRIVES)
+                               {"ref_clk": "ref", "div_clk": "div", "lead": "lead", "lag": "lag"}, drives)
     name = mode.name("settle")
     log = run_stepped(lambda scale: settle_deck(c, controller, poly, span, lock, start, windows, mode, scale), name,
                       folder, "settle")
@@ -972,12 +987,97 @@ def settling_figure(mode, errors, gap):
     return worst_error(errors, LAST_CYCLES)
 
 
+def bench_runs(corner, only):
+    """Whether the bench runs the integer mode and the 100 MHz mode's settling run at this corner.
+
+    only is LOOP_ONLY from the environment: empty for the bench as CI runs it,
+    or ref100 for the 100 MHz settling run alone at any corner.
+    """
+    if only == "":
+        return True, corner in REF100_CORNERS
+    if only == "ref100":
+        return False, True
+    raise MeasureError(f"LOOP_ONLY = {only!r}: only ref100 is known")
+
+
 def write_settle(path, edges, vcs, errors, predicted):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_s", "vc_v", "phase_err_ps", "model_ps"])
         for edge, vc, error, model in zip(edges, vcs, errors, predicted):
             writer.writerow([f"{edge:.6e}", f"{vc:.6f}", f"{error * 1e12:.3f}", f"{model * 1e12:.3f}"])
+
+
+def write_ref100(folder, result):
+    errors, predicted, (edges, vcs), _ = result
+    write_settle(Path(folder) / f"{REF100.name('settle')}.csv", edges, vcs, errors, predicted)
+
+
+# 100 MHZ REFERENCE MODE
+
+def ref100_count(frequency):
+    """Divider cycles at the trim's ratio of 16 over its 32 reference cycles of 100 MHz, the window starting on a
+    divider edge."""
+    try:
+        return math.floor(trim.counts_ref100(frequency))
+    except trim.TrimError as error:
+        raise MeasureError(str(error)) from error
+
+
+def pick_icode_ref100(f_tap0, f_tap7, n):
+    """Pump code of the 100 MHz mode at ratio n from the counts at tap 0 and tap 7, as the trim picks it."""
+    delta = ref100_count(f_tap0) - ref100_count(f_tap7)
+    if delta <= 0:
+        raise MeasureError(f"tap 0 reads {delta} counts over tap 7: the band does not tune")
+    icode = trim.pick_icode_ref100(n, delta)
+    if not trim.REF100_ICODE_LOW <= icode <= trim.REF100_ICODE_HIGH:
+        raise MeasureError(f"the trim picks icode {icode} at N = {n} from a {delta}-count difference, outside "
+                           f"{trim.REF100_ICODE_LOW} to {trim.REF100_ICODE_HIGH}")
+    return icode, delta
+
+
+def ref100_setup(c, folder, pool, measured):
+    """Band, trim, tuning fit and pump of the 100 MHz mode at its ratio, found as the integer mode's are."""
+    import pumpq
+
+    band, window, position = choose_band(c, folder, pool, REF100.target, measured)
+    (_, _), (f_tap0, f_tap7) = window
+    icode, delta = pick_icode_ref100(f_tap0, f_tap7, REF100.n)
+    print(f"# 100 MHz trim at N = {REF100.n}: band {band}, counts {ref100_count(f_tap0)} at tap 0 and "
+          f"{ref100_count(f_tap7)} at tap 7, difference {delta}, icode {icode}", flush=True)
+    poly, lock, kv, (vcs, freqs), residual, _ = fit_tuning(c, folder, pool, band, window, position, REF100.target)
+    pump = pumpq.pump_charges(c, folder, lock, icode, irange=REF100.irange)
+    return {"band": band, "position": position, "icode": icode, "delta": delta, "poly": poly, "lock": lock,
+            "kv": kv, "vcs": vcs, "freqs": freqs, "residual": residual, "pump": pump, "psel": tap(c, lock)}
+
+
+def ref100_settling(c, folder, setup, parts):
+    poly, vcs = setup["poly"], setup["vcs"]
+    return settling_run(c, folder, setup["band"], setup["icode"], setup["pump"], parts, poly, (vcs[0], vcs[-1]),
+                        setup["lock"], REF100)
+
+
+def report_ref100(setup, parts, result):
+    """Prints the 100 MHz mode's inputs and settling run; returns its figure once the run follows the model."""
+    errors, predicted, (edges, _), (locked, rises) = result
+    pump, kv = setup["pump"], setup["kv"]
+    loop = Loop(pump["i_up"], pump["i_dn"], kv, REF100.n, parts[2], parts[0], parts[1], fref=REF100.fref)
+    f3, peak = loop.bandwidth()
+    design = trim.DESIGN_UNITS * trim.DESIGN_IU * trim.DESIGN_KV / trim.DESIGN_N
+    print(f"# 100 MHz mode at N = {REF100.n}: band {setup['band']}, window position {setup['position']:.2f}, "
+          f"icode {setup['icode']} with irange high")
+    for vc, f in zip(setup["vcs"], setup["freqs"]):
+        print(f"#   f({vc:.4f} V) {f / 1e9:.4f} GHz")
+    print(f"# lock vc {setup['lock']:.4f} V, Kv {kv / 1e9:.3f} GHz/V, fit residual {setup['residual'] / 1e6:.1f} MHz")
+    print(f"# Icp from the charge of one {pump['width'] * 1e12:.0f} ps pulse: up {pump['i_up'] * 1e6:.2f} uA, "
+          f"dn {pump['i_dn'] * 1e6:.2f} uA; Icp·Kv/N {loop.icp * kv / REF100.n / design:.3f} of the integer "
+          f"design point")
+    print(f"# crossover {loop.crossover() / 1e6:.2f} MHz, PM {loop.phase_margin():.1f} deg, f-3dB {f3 / 1e6:.2f} MHz, "
+          f"peaking {peak:.2f} dB")
+    gap = model_gap(errors, predicted)
+    report_settling(REF100, errors, predicted, gap, edges, locked, rises,
+                    (setup["band"], setup["icode"], setup["psel"]))
+    return gap
 
 
 def report_times(timings, began):
@@ -1244,9 +1344,20 @@ def main():
 
     if c["temp"] < 0:
         _first_attempt.update(ring=COLD_ATTEMPT)
+    integer, ref100 = bench_runs(c["name"], os.environ.get("LOOP_ONLY", ""))
     c1, c2, r = product_filter()
     parts = (c1 * c["cscale"], c2 * c["cscale"], r * c["rscale"])
     measured = {}
+    if not integer:
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            setup100 = timed("100 MHz band search, fit and pump", ref100_setup, c, folder, pool, measured)
+        result100 = timed("100 MHz settling run", ref100_settling, c, folder, setup100, parts)
+        gap100 = report_ref100(setup100, parts, result100)
+        report_times(timings, began)
+        spice.figure("ref100_settle_err_ps", settling_figure(REF100, result100[0], gap100) * 1e12)
+        write_ref100(folder, result100)
+        return
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         band, window, position = timed("band search", choose_band, c, folder, pool, TARGET, measured)
         (_, _), (f_tap0, f_tap7) = window
@@ -1260,6 +1371,8 @@ def main():
         pump = timed("pump", pumpq.pump_charges, c, folder, lock, icode)
         span = (vcs[0], vcs[-1])
         tuning = fitted_tuning(poly, span)
+        if ref100:
+            setup100 = timed("100 MHz band search, fit and pump", ref100_setup, c, folder, pool, measured)
 
         cycles_job = pool.submit(transistor_cycles, icode, band, lock, kv, swing_vc)
         settle_job = pool.submit(timed, "settling run", settling_run, c, folder, band, icode, pump, parts, poly, span,
@@ -1267,9 +1380,12 @@ def main():
         # 4 GHz at N = 16 is counted in the transistor run, and every ratio at the top frequency here
         divider_job = pool.submit(timed, "divider check", divcheck.check, folder / "divcheck", None,
                                   (divcheck.top_frequency(c["name"]),))
+        if ref100:
+            settle100_job = pool.submit(timed, "100 MHz settling run", ref100_settling, c, folder, setup100, parts)
         settle_errors, predicted, (settle_edges, settle_vcs), (settle_lock, lock_rises) = settle_job.result()
         (seeds, delay, f_lock, lock_closed), (errors, state, count, power, block_power, spur) = cycles_job.result()
         divider_error = divider_job.result()
+        result100 = settle100_job.result() if ref100 else None
 
     offset, drift, charge, step_model = step_prediction(tuning, parts, pump, errors, state)
     model_pct = model_error_pct(step_model, errors[FREE_CYCLES:], PHASE_STEP)
@@ -1302,6 +1418,7 @@ def main():
           f"({charge / (0.5 * (pump['i_up'] + pump['i_dn'])) * 1e12:.1f} ps of error at Icp)")
     print(f"# spur from an FFT of ck_out over the last {SPUR_CYCLES} reference cycles, a short-run estimate")
     print(f"# divider ratio error {divider_error}, edge count error {count}")
+    gap100 = report_ref100(setup100, parts, result100) if ref100 else None
     report_times(timings, began)
 
     spice.figure("settle_err_ps", settling_figure(INTEGER, settle_errors, settle_gap) * 1e12)
@@ -1312,6 +1429,9 @@ def main():
           + ", ".join(f"{block} {value * 1e3:.3f}" for block, value in block_power.items()))
     spice.figure("cycles_power_mw", power * 1e3)
     spice.figure("cycles_spur_dbc", spur)
+    if ref100:
+        spice.figure("ref100_settle_err_ps", settling_figure(REF100, result100[0], gap100) * 1e12)
+        write_ref100(folder, result100)
 
     # Written last, so the lock plot is drawn only from a bench that ran through
     write_settle(folder / "settle.csv", settle_edges, settle_vcs, settle_errors, predicted)

@@ -244,7 +244,7 @@ def test_settling_deck_sets_the_charge_tolerance():
 
 # SETTLING RUN OF EACH MODE
 
-SLOW_MODE = loop.Settling("slow", 100e6, 35, 1, 36)  # the 100 MHz mode's reference and a ratio in its range
+SLOW_MODE = loop.Settling("slow", 1, 100e6, 35, 1, 36)  # the 100 MHz mode's reference and a ratio in its range
 
 
 def test_settling_record_names_and_times():
@@ -578,6 +578,34 @@ def test_trim_refuses_a_band_that_does_not_tune(fast, slow):
     with pytest.raises(loop.MeasureError):
         loop.pick_icode(fast, slow, 16)
 
+
+
+def test_trim_of_the_100_mhz_mode():
+    # 3.93 and 3.24 GHz at ratio 16 over 32 cycles of 100 MHz read 78 and 64 counts,
+    # and 677·35/(64·14) = 26.4 units at N = 35
+    assert loop.ref100_count(3.93e9) == 78 and loop.ref100_count(3.24e9) == 64
+    assert loop.pick_icode_ref100(3.93e9, 3.24e9, 35) == (18, 14)
+    assert loop.pick_icode_ref100(3.93e9, 3.24e9, 45) == (26, 14)  # 34.0 units
+    # a band half as steep reads 6 counts apart and would take 61.7 units
+    with pytest.raises(loop.MeasureError, match="outside"):
+        loop.pick_icode_ref100(3.93e9, 3.6e9, 35)
+
+
+@pytest.mark.parametrize("fast, slow", [(3.24e9, 3.93e9), (3.9e9, 3.9e9), (np.nan, 3.9e9), (-1.0, 3.9e9)])
+def test_100_mhz_trim_refuses_a_band_that_does_not_tune(fast, slow):
+    with pytest.raises(loop.MeasureError):
+        loop.pick_icode_ref100(fast, slow, 35)
+
+
+def test_100_mhz_run_at_its_corner_or_alone():
+    assert loop.bench_runs("ss", "") == (True, True)
+    for corner in ("tt", "ff", "ss_wire2x"):
+        assert loop.bench_runs(corner, "") == (True, False)
+        assert loop.bench_runs(corner, "ref100") == (False, True)
+    assert loop.REF100.period == pytest.approx(10e-9) and loop.REF100.irange == 1
+    assert 35 <= loop.REF100.n <= 45 and loop.REF100.cycles > 16
+    with pytest.raises(loop.MeasureError, match="frac"):
+        loop.bench_runs("ss", "frac")
 
 
 # LOCK PLOT
