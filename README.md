@@ -150,7 +150,7 @@ Every bench is a command bench in benches/ that includes the corner header and t
 | push | the same | pushing_pct at 4.0 GHz for VDD ±1% with vc held relative to VDD |
 | spe | PFD, pump, bias, filter and ctl_buf for each of six cases (icode 6 and 21, three vc), with 20 fixed seeds of threshold mismatch in the PFD, pump and filter switches; every current into the filter and vc (pump, filter switches with vpre at the tap farthest from vc, the ring's and replica's gates) counted; one PFD loaded by the pump stepped across skews for the lead and lag threshold | worst_ps over codes, seeds and vc, window_min_ps and window_max_ps |
 | model | every block, measured one at a time | bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps from the phase-domain model, and lock_us from the controller's RTL closed around it |
-| loop | every block, with the controller's RTL co-simulated (Verilator) in the settling run | settle_err_ps, settle_lock, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc |
+| loop | every block, with the controller's RTL co-simulated (Verilator) in the settling runs: the integer mode's at every corner and the 100 MHz mode's at ss (`make ref100-settle` runs it alone at tt, ff and ss_wire2x) | settle_err_ps, settle_lock, cycles_count_err, cycles_model_err_pct, cycles_power_mw, cycles_spur_dbc, ref100_settle_err_ps |
 | logic | none: the controller's RTL in Icarus, closed around the loop model with each corner's parameters (cocotb), and its reset test | failures, reset_unknowns, once |
 | flow | none: the controller through the kit's stock OpenROAD flow (flow/run.sh) to a routed block, timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ps, hold_slack_ps, violations, once |
 

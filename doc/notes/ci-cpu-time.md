@@ -339,3 +339,5 @@ The load calls fell by 12 to 14% and the CPU by 5 to 8%, about 25 s a corner. No
 | lock rose at | the same cycle, within 3 fs | | | |
 
 Each change alone, at ss: the 400 ps step took 6.4% fewer load calls with the errors within 0.05 ps, and the direct capacitor 6.6% with 0.07 ps. A gate that puts no breakpoint at a window's end (a B-source pwl() of time, with a staircase PWL source that marks only the windows' starts) took 12.8% fewer load calls at ss but cost as much again in the B-source's own evaluation, and was left.
+
+The 100 MHz mode's settling run, new in the loop bench at ss, runs at the same step control and adds about 4.6 core-minutes there: one more band, one tuning point and one pump run, a second build of the controller, and its settling deck of 36 cycles, 181.7 s of CPU in 11274 time points (design note "Settling run of the 100 MHz reference mode"). On a scratch deck of the same run at ss, made before the pump had its range bit (N = 40, the pump's current doubled by a second instance), the two changes took 22% fewer load calls, with the phase errors within 0.06 ps.
