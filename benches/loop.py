@@ -1016,8 +1016,7 @@ def write_ref100(folder, result):
 # 100 MHZ REFERENCE MODE
 
 def ref100_count(frequency):
-    """Divider cycles at the trim's ratio of 16 over its 32 reference cycles of 100 MHz, the window starting on a
-    divider edge."""
+    """Divider cycles at ratio 16 over the trim's 32 cycles of 100 MHz, the window starting on a divider edge."""
     try:
         return math.floor(trim.counts_ref100(frequency))
     except trim.TrimError as error:
