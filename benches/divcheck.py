@@ -51,10 +51,6 @@ LOGIC_LOW, LOGIC_HIGH = 0.3, 0.7  # fractions of vdd that a program bit must lie
 LOAD_LEAD = 2  # input periods before an output edge at which its period's ratio is read
 
 
-class DeadOutput(wave.WaveError):
-    """The output gave too few edges to count."""
-
-
 class CheckResult(int):
     """Input edges miscounted over every case, carrying each case's periods and power.
 
@@ -77,12 +73,6 @@ def _rising(name, t, v, level, band):
     level - band to above level + band, so ripple at the level is no edge."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if v.size and np.all(np.isfinite(v)) and (level is None or band is None):
-        low, high = float(np.min(v)), float(np.max(v))
-        if high - low <= 0.0:
-            raise (DeadOutput if name == "fout" else wave.WaveError)(f"{name} never moves")
-        level = 0.5 * (low + high) if level is None else level
-        band = 0.1 * (high - low) if band is None else band
     try:
         crossings = wave.crossings(t, v, level, "rise")
     except wave.WaveError as error:
@@ -119,14 +109,13 @@ def read_periods(t, fin, fout, bits, vdd):
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or any(np.shape(v) != t.shape for v in [fin, fout, *bits]):
         raise wave.WaveError("time, fin, fout and the program bits must be 1-D arrays of one length")
+    if not all(np.all(np.isfinite(bit)) for bit in bits):
+        raise wave.WaveError("a program bit holds a non-finite sample")
     level, band = 0.5 * vdd, 0.1 * vdd
     inputs = _rising("fin", t, fin, level, band)
     if inputs.size < 2:
         raise wave.WaveError(f"fin has {inputs.size} rising edges")
-    try:
-        outputs = _rising("fout", t, fout, level, band)
-    except DeadOutput:
-        return []
+    outputs = _rising("fout", t, fout, level, band)
     if outputs.size < 2:
         return []
     period = float(np.median(np.diff(inputs)))

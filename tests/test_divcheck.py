@@ -177,7 +177,7 @@ def test_output_too_early_to_read_its_ratio_fails():
         read_periods(t, fin, fout, bits, VDD)
 
 
-@pytest.mark.parametrize("spoil", ["empty", "nan", "length", "reversed", "bits"])
+@pytest.mark.parametrize("spoil", ["empty", "nan", "length", "reversed", "bits", "bit_nan"])
 def test_garbled_waveforms_fail(spoil):
     t, fin, fout, bits = train(4e9, [15] * 3, [15])
     if spoil == "empty":
@@ -188,8 +188,11 @@ def test_garbled_waveforms_fail(spoil):
         fout = fout[:-1]
     elif spoil == "reversed":
         t = t[::-1].copy()
-    else:
+    elif spoil == "bits":
         bits = bits[:-1] + [bits[-1][:-1]]
+    else:
+        bits[2] = bits[2].copy()
+        bits[2][50] = np.nan
     with pytest.raises(WaveError):
         read_periods(t, fin, fout, bits, VDD)
 
