@@ -1746,7 +1746,7 @@ def main():
                   if misses(loop100[key], locked_row(row))}
         if missed:
             print_range_pump(range_pumps, lock40, band40, iu100, up_to_down100)
-            print_loop100(loop100)
+            print_loop100(loop100, r)
             verb = "misses its row" if len(missed) == 1 else "miss their rows"
             print(f"# the 100 MHz mode's {' and '.join(missed)} {verb} from the tuning, the filter and the pump with its "
                   "range bit set alone, so the integer mode's pump, the pushing, ripple, sensitivity, noise, preset "
@@ -1900,7 +1900,7 @@ def main():
                                                         {n: slope for n, (_, _, slope) in locks100.items()}))
     print_range_pump(range_pumps, lock40, band40, iu100, up_to_down100, iu, up_to_down)
     print_range_noise(range_noise, pump, codes100[-1], codes[-1])
-    print_ref100(figures100, locks100, only_ref100, tuning)
+    print_ref100(figures100, locks100, only_ref100, tuning, r)
     predict.plot(figures100, folder / "phase_noise_ref100.png", f"{c['name']}, 100 MHz reference")
 
     # LOCK TIME
@@ -1984,19 +1984,35 @@ def print_range_pump(pumps, vctl, band, iu100, up_to_down100, iu=None, up_to_dow
           f"{up_to_down100:.4f}{against}")
 
 
-def print_loop100(loop100):
+def design_r():
+    """R of the filter sized at the design point, against which a corner's R is read."""
+    from model import loop as phase_loop, trim
+
+    return phase_loop.size_filter(trim.DESIGN_UNITS * trim.DESIGN_IU, trim.DESIGN_KV, trim.DESIGN_N).r
+
+
+def print_gain(gain, r):
+    """The 100 MHz mode's Icp·Kv/N after trim against the aim, alone and with the corner's R."""
+    low, high = (value / REF100_AIM - 1 for value in gain)
+    scale = r / design_r()
+    state = "within" if -REF100_SPREAD <= low and high <= REF100_SPREAD else "outside"
+    print(f"# 100 MHz mode loop gain after trim: Icp·Kv/N {gain[0]:.3f} to {gain[1]:.3f} of the design point's, "
+          f"{100 * low:+.1f}% to {100 * high:+.1f}% of the aim {REF100_AIM}, {state} the ±{100 * REF100_SPREAD:.0f}% "
+          f"allowed (design review R24); with R at {scale:.3f} of the design point's, Icp·R·Kv/N "
+          f"{100 * (scale * gain[0] / REF100_AIM - 1):+.1f}% to {100 * (scale * gain[1] / REF100_AIM - 1):+.1f}% of "
+          "the aim")
+
+
+def print_loop100(loop100, r):
     """The 100 MHz mode's loop by N, and the gain's spread against the aim."""
     for row in loop100["trimmed"]:
         print(f"# 100 MHz mode N {row.n}: band {row.band}, vc {row.vc:.4f} V, Kv {row.kv / 1e9:.3f} GHz/V, "
               f"delta {row.delta[0]} to {row.delta[1]}, icode {row.icode[0]} to {row.icode[1]}, Icp·Kv/N "
               f"{row.gain[0]:.3f} to {row.gain[1]:.3f} of the design point's, f-3dB {row.bandwidth[0] / 1e6:.2f} to "
               f"{row.bandwidth[1] / 1e6:.2f} MHz, PM {row.phase_margin:.1f} deg")
-    low, high = (gain / REF100_AIM - 1 for gain in loop100["gain"])
-    state = "within" if -REF100_SPREAD <= low and high <= REF100_SPREAD else "outside"
-    print(f"# 100 MHz mode loop gain after trim: {loop100['gain'][0]:.3f} to {loop100['gain'][1]:.3f} of the design "
-          f"point's, {100 * low:+.1f}% to {100 * high:+.1f}% of the aim {REF100_AIM}, {state} the "
-          f"±{100 * REF100_SPREAD:.0f}% allowed (design review R24); f-3dB {loop100['bw_min_mhz']:.3f} to "
-          f"{loop100['bw_max_mhz']:.3f} MHz, PM at least {loop100['pm_min_deg']:.2f} deg")
+    print_gain(loop100["gain"], r)
+    print(f"# 100 MHz mode f-3dB {loop100['bw_min_mhz']:.3f} to {loop100['bw_max_mhz']:.3f} MHz, PM at least "
+          f"{loop100['pm_min_deg']:.2f} deg")
 
 
 def print_range_noise(found, plain, icode, plain_icode):
@@ -2007,7 +2023,7 @@ def print_range_noise(found, plain, icode, plain_icode):
           "the slow part follows the mirrors' gain and the fast part the output devices' own noise")
 
 
-def print_ref100(figures, locks, only, tuning):
+def print_ref100(figures, locks, only, tuning, r):
     """The 100 MHz mode's rows, notes and where its inputs come from."""
     print("# 100 MHz mode: reference 100 MHz, N = 35 to 45, pump unit with the range bit set, trim counts at "
           "ratio 16 with units = 677·N/(64·delta), sampling delay 5 ns; figures from the model")
@@ -2027,10 +2043,7 @@ def print_ref100(figures, locks, only, tuning):
               f"from the points at {', '.join(f'{v:.3f}' for v in vcs)} V")
     for note in figures.get("notes", []):
         print(f"# 100 MHz mode {note}")
-    low, high = (gain / REF100_AIM - 1 for gain in figures["gain"])
-    print(f"# 100 MHz mode loop gain after trim: {figures['gain'][0]:.3f} to {figures['gain'][1]:.3f} of the design "
-          f"point's, {100 * low:+.1f}% to {100 * high:+.1f}% of the aim {REF100_AIM} (allowed "
-          f"±{100 * REF100_SPREAD:.0f}%, design review R24)")
+    print_gain(figures["gain"], r)
 
 
 def pumpq_charges(c, folder, vctl, icode, irange=0):

@@ -1,13 +1,15 @@
 # Model bench
 
-The model bench measures the blocks at one corner and hands the results to the phase-domain model, which gives bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps and lock_us. Every measurement is a transistor-level run of the blocks (schematic). The figures are the model's.
+The model bench measures the blocks at one corner and hands the results to the phase-domain model, which gives bw_min_mhz, bw_max_mhz, pm_min_deg, rj_ps, dj_pp_ps and lock_us, and the same figures of the 100 MHz reference mode with the prefix ref100_ (all but dj). Every measurement is a transistor-level run of the blocks (schematic). The figures are the model's.
 
 | Measurement | Run | Feeds |
 |---|---|---|
 | Band table | codes 0, 1, 2, 4, 8 and 15 at tap 0 and at tap 7, one transient for each tap with the code stepped. The other codes follow from 1/f being linear in each bit's capacitance, and code 15 must land within 2% of its prediction | band search and trim |
-| Local Kv | each band that N = 14 to 18 pick, in the middle of the window. A quadratic through the two taps and this point gives the slope at the lock vc | loop gain |
+| Local Kv | each band that N = 14 to 18 or the 100 MHz mode's N = 35 to 45 pick, in the middle of the window. A quadratic through the two taps and this point gives the slope at the lock vc | loop gain |
 | Pump | charge of one short UP-only and one DN-only pulse at the lowest and highest code the trim picks | Iu and the up to down ratio |
+| Pump, range bit set | the same pulses with irange high at the lowest and highest code the 100 MHz mode's trim picks, at the lock vc of N = 40 (4.0 GHz, the lock point of N = 16) | the mode's unit per (8 + icode) and its up to down ratio |
 | Pump noise | .noise of pump and bias with both halves on and every device's share. The bias cell's devices, Nib, Rgf and any device whose share falls 20 dB from the loop's band to 1 GHz are slow, the rest fast, each given as the white level of equal power from 10 kHz to 10 MHz | pump noise, slow with the duty squared, fast with the duty |
+| Pump noise, range bit set | the same deck with irange high at the highest code the 100 MHz mode's trim picks | the mode's pump noise |
 | PFD reset | time UP and DN are both high for coincident edges, with the pump as load | pump duty in lock |
 | Filter | AC impedance at vctl of the lf cell, fitted to R, C1 and C2 | loop |
 | Pushing | VDD 1% low and 1% high with vc held to VDD, and a 10 mV peak-to-peak 50 MHz ripple over one ripple period in one run with the open band switches' nodes at their settled levels, read from the output's edges | dj |
@@ -17,9 +19,11 @@ The model bench measures the blocks at one corner and hands the results to the p
 | Bias network noise | .noise at each N's lock vc of the bias cell, the low-pass with the bypass open, the replica and five static ring stages whose inputs are held at the balanced common mode. vdd and vc are ideal. The output is S_vfix·v(vfixf) + S_vbn·v(vbn) with every device's share, so a source that reaches both nodes adds coherently. The bias cell's and the low-pass's devices give "bias", the replica's give "replica", and the ring stages' own are left out (the ISF counts them). A nested sweep of series sources on vsw and vfix gives the closed df/dvsw and df/dvfix | bias noise by source |
 | Bias bypass | the same cells at the lock vc of N = 14: operating points with the bypass open and closed, the AC response of vfixf for the time constant, noise of vfix and vsw before the low-pass, and a 27 ns transient in which byp falls | bias_step_hz, bias_drift_hz, bias_tau_s, printed for the lock-time model |
 | Preset path | bias and filter cells with the ring's vc gates as load, the precharge from tap 2 to tap 6, fitted to a second-order response with a slew limit | lock time |
-| Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 at four divider start phases each, from reset release to lock (design note "Logic bench") | lock_us |
+| Lock time | the controller's RTL in Icarus closed around the model with this run's parameters, N = 14 to 18 and, in a second cocotb run beside it, the 100 MHz mode's N = 35 to 45, each N at four divider start phases, from reset release to lock (design note "Logic bench") | lock_us |
 
 The runs are made in an order that lets the bench stop as soon as dj_pp_ps is known to miss its row, because a fault on det_jitter reruns the bench at every corner. dj follows the worse of the static and the ripple pushing, so the band table, the tuning runs, the static pushing and the pump come first, and dj is computed with the static pushing alone. That is a floor of dj_pp_ps. When the floor misses the row, the bench prints it as dj_pp_ps and stops. Otherwise the ripple run gives dj_pp_ps itself, and only when that meets the row do the offset runs, the ISF, the noise runs, the preset path and the lock time follow.
+
+A fault on the pump's range bit reruns the bench at every corner as well, and the 100 MHz mode's bandwidth and phase margin need only the band table, the tuning runs, the filter and the pump with its range bit set. The bench therefore runs the pump with the range bit set first, right after the tuning runs, and computes the mode's loop. When ref100_bw_min_mhz or ref100_pm_min_deg misses its locked row (at least 5 MHz and 45°), it prints that figure with a line that names what was left out and stops. Only then do the integer mode's pump and static pushing run and the dj check follow.
 
 ## Design failures met
 
