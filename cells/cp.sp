@@ -1,16 +1,16 @@
 .subckt cp up upb dn dnb vctl ib icode0 icode1 icode2 icode3 icode4 irange vdd vss
 
 * BIAS INPUT
-Nib ib ib vss vss nmos_lvt l=84n nfin=4 $ half of one unit with Nih: 0.19 uA a fin, 0.38 with irange high, both in weak inversion past gm/ID 18 at ss (sizing tables), so the sink keeps saturation at vctl = 0.12 V
+Nib ib ib vss vss nmos_lvt l=84n nfin=4 $ one unit with Nih: 0.19 uA a fin (0.38 with irange high), weak inversion past gm/ID 18 at ss (sizing tables), so with irange low the sink keeps saturation at vctl = 0.12 V
 
 * SINK GATE FILTER
-* The sink repeats the noise of Iu and of Nib up to 29 times, which was nine
-* tenths of the pump's output noise. A low-pass on the mirror gates takes it out
-* above about 2 MHz. Cgf charges from Iu alone at power-up, so it is held to
+* The sink repeats the noise of Iu and of the input diode up to 29 times (72
+* with irange high), which was nine tenths of the pump's output noise. A
+* low-pass on the mirror gates takes it out above about 2 MHz. Cgf charges from Iu alone at power-up, so it is held to
 * what settles within the bias start-up (1% at 0.70 us and 0.1% at 0.86 us from
 * the supply ramp at ss). A code change shares the charge on Cgf with the
 * gates of the group switched in, and the sink is then about 200 ns from 1%.
-Rgf ib gn {1e3*rscale} $ small against 1/gm of Nib (about 35 kOhm at ss), so it adds little noise of its own
+Rgf ib gn {1e3*rscale} $ small against 1/gm of the input diode (about 35 kOhm at ss), so it adds little noise of its own
 Cgf gn vss {1.8e-12*cscale} $ largest that settles in the bias start-up at ss
 
 * CODE INVERTERS
@@ -103,10 +103,10 @@ Ncd dcap vdd dum vss nmos_lvt l=200n nfin=8000 $ dominant pole of the equalising
 * RANGE BIT
 * irange takes Nih out of the input diode, so every mirror of ib carries twice
 * its current: the sink, the equaliser's tail and, through the equaliser, the
-* source. Ratios and filter stay as they are. These devices come last so that
-* the mismatch draws of a seed on the others stay where they were.
+* source. Ratios and filter stay as they are. These devices come last, so the
+* devices above keep the mismatch draws of every seed of the spe testbench.
 Nih ib gh vss vss nmos_lvt l=84n nfin=4 $ other half of the input diode, same as Nib
-Nhg gh irb ib vss nmos_lvt l=20n nfin=1 $ gate switch, carries no current
+Nhg gh irb ib vss nmos_rvt l=20n nfin=8 $ gate switch, carries no current, eight fins so its on-resistance noise adds 0.6% to the pump's at ss (3.7% with one), rvt so that off it takes nothing from ib
 Nhz gh irange vss vss nmos_rvt l=20n nfin=1 $ holds the half off, low leakage
 Nri irb irange vdd vdd pmos_lvt l=20n nfin=1 $ static control bit
 Nrj irb irange vss vss nmos_lvt l=20n nfin=1 $ static control bit
