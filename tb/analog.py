@@ -22,6 +22,7 @@ TAPS = 8
 KEYS = ("corner", "source", "vdd", "fref", "band_f_tap0", "band_f_tap7", "tap_vc", "band_tuning", "iu",
         "up_to_down", "r", "c1", "c2", "reset_width", "preset_slew", "preset_natural", "preset_damping")
 BIAS_KEYS = ("bias_step_hz", "bias_drift_hz", "bias_tau_s")  # optional, all three or none
+REF100_KEYS = ("iu_ref100", "up_to_down_ref100")  # optional, both or none: the pump with irange high
 THRESHOLD_KEY = "lead_lag_threshold"  # optional
 THRESHOLD_FIELDS = ("lead_s", "lag_s", "source")
 
@@ -55,6 +56,8 @@ class Parameters:
     lead_threshold: float = LEAD_LAG_THRESHOLD  # s, divider late by more sets lead
     lag_threshold: float = LEAD_LAG_THRESHOLD  # s, divider early by more sets lag
     threshold_source: str = ""
+    iu_ref100: float = None  # A, pump unit with irange high, Icp = 2·(8 + icode)·iu_ref100
+    up_to_down_ref100: float = None
 
 
 def _number(data, key, positive=True):
@@ -108,7 +111,7 @@ def parameters(data):
     if not isinstance(data, dict):
         raise ParameterError("a parameter set must be a JSON object")
     missing = [key for key in KEYS if key not in data]
-    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS) - {THRESHOLD_KEY})
+    unknown = sorted(set(data) - set(KEYS) - set(BIAS_KEYS) - set(REF100_KEYS) - {THRESHOLD_KEY})
     if missing or unknown:
         raise ParameterError(f"parameter set: missing {missing}, unknown {unknown}")
     for key in ("corner", "source"):
@@ -156,6 +159,12 @@ def parameters(data):
                       bias_tau=_number(data, "bias_tau_s"))
     if THRESHOLD_KEY in data:
         values.update(_threshold(data))
+
+    # PUMP WITH IRANGE HIGH
+    given = [key for key in REF100_KEYS if key in data]
+    if given and len(given) != len(REF100_KEYS):
+        raise ParameterError(f"the doubled pump range needs both of {', '.join(REF100_KEYS)}, got {', '.join(given)}")
+    values.update({key: _number(data, key) for key in given})
     return Parameters(data["corner"], data["source"], f_tap0=f_tap0, f_tap7=f_tap7, taps=taps, tuning=tuning,
                       **values)
 
