@@ -273,7 +273,7 @@ def main():
     spice.figure("iu_ref100", iu, "{:.6e}")
     spice.figure("up_to_down_ref100", up_to_down, "{:.5f}")
     print(f"# iu_ref100 and up_to_down_ref100 at the lock vc of N = {LOCK_N} (band {band}, {lock:.4f} V) from "
-          f"the model parameters in {PARAMS.name}/logic_params_{c['name']}.json")
+          f"the model parameters in tests/cases/logic_params_{c['name']}.json")
     print(f"# pumpq: {time.time() - began:.0f} s")
 
 

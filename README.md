@@ -99,7 +99,8 @@ The analog part is the subcircuit `saiga_analog` in levels/saiga_analog.sp, buil
 | lead, lag | out | PFD flags for lock detection, set for a phase error above 50 to 51 ps at ff, 56 to 60 ps at tt, 71 to 72 ps at ss and 79 to 81 ps at ss_wire2x (spe bench, PFD loaded by the pump) |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
-| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt, picked by the trim rule below |
+| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu·(1 + irange) with Iu = 1.5 µA at tt, picked by the trim rule below |
+| irange | in | pump range, high in the 100 MHz reference mode to double the current of each unit, low in the integer mode |
 | ndiv0..ndiv4 | in | division ratio, binary, 14 to 18 used |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |

@@ -48,7 +48,8 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 | lead, lag | out | PFD flags for lock detection, set when the phase error exceeds the lock window |
 | vc | inout | control voltage, window VDD - 0.545 V to VDD - 0.345 V |
 | b0..b3 | in | band code, 0 fastest (all bank capacitors off), 15 slowest |
-| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu with Iu = 1.5 µA at tt |
+| icode0..icode4 | in | pump current, Icp = (8 + icode)·Iu·(1 + irange) with Iu = 1.5 µA at tt |
+| irange | in | pump range, high in the 100 MHz reference mode to double the current of each unit, low in the integer mode |
 | ndiv0..ndiv4 | in | division ratio, binary |
 | div_rst | in | holds the divider while nothing is counted |
 | psel0..psel2 | in | preset tap, 0 at the window's low end, 7 at its high end |
