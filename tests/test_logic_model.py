@@ -458,10 +458,12 @@ def test_pump_takes_the_range_unit_with_irange_high():
 
 
 def test_set_without_the_range_cannot_run_the_100_mhz_mode():
-    assert TT.iu_ref100 is None
+    data = json.loads((CASES / "logic_params_tt.json").read_text())
+    bare = analog.parameters({key: value for key, value in data.items() if not key.endswith("_ref100")})
+    assert TT.iu_ref100 is not None and bare.iu_ref100 is None
     with pytest.raises(analog.ParameterError, match="iu_ref100"):
-        analog.require_range(TT)
-    model = analog.AnalogModel(TT)
+        analog.require_range(bare)
+    model = analog.AnalogModel(bare)
     with pytest.raises(analog.ParameterError):
         model.pump(12, 1)
     run(model, controls(band=7, psel=3, pre_fil=1, irange=1), 4)
@@ -475,6 +477,7 @@ def test_set_without_the_range_cannot_run_the_100_mhz_mode():
 ])
 def test_garbled_range_keys(change):
     data = json.loads((CASES / "logic_params_tt.json").read_text())
+    data = {key: value for key, value in data.items() if not key.endswith("_ref100")}
     with pytest.raises(analog.ParameterError):
         analog.parameters(dict(data, **change))
 
