@@ -164,7 +164,7 @@ Power by block is from the loop bench's transistor run, where the supply of each
 
 The power row of the specification (20 mW, target 12 mW) is judged at tt. The forwarding driver's input and the ctl_buf cells are on the benches' separate logic supply and are not counted.
 
-The controller's power from the OpenROAD flow is 0.51 mW at the slow Liberty corner and 0.82 mW at the fast one, with the flow's default switching activity, since no workload is given (flow bench in the same run, an estimate of the tool and not a simulation). Its cell area is 305.0 µm², with cells padded by two sites each side, which shortened the router's pin access search (design note "Controller flow"). Before the padding the estimate read 0.49 and 0.80 mW for 301.5 µm², and 1.34 and 2.17 mW for 299.9 µm² in the clean-clone run of 000b6ba, before the reference watchdog went in. We have not traced why it fell then.
+The controller's power from the OpenROAD flow is 0.51 mW at the slow Liberty corner and 0.82 mW at the fast one, with the flow's default switching activity, since no workload is given (flow bench in the same run, an estimate of the tool and not a simulation). Its cell area is 305.0 µm², with cells padded by two sites each side, which shortened the router's pin access search (design note "Controller flow"). Before the padding the estimate read 0.49 and 0.80 mW for 301.5 µm², and 1.34 and 2.17 mW for 299.9 µm² in the clean-clone run of 000b6ba, before the reference watchdog went in. We have not traced why it fell then. With the 100 MHz reference mode (run M in the design note "Controller flow", not yet a clean-clone run) the estimate reads 2.28 and 3.67 mW for 352.7 µm², mostly from the compares of the counts against N and 2N, which are registers now.
 
 ## Plots
 

@@ -148,8 +148,8 @@ The version was raised to 8'h02 when bias_byp joined the ports, to 8'h03 with th
 | reset test | Icarus: tb/reset_tb.sv | reset_unknowns = 0 over every output and all 16 addresses, bias_byp 1 in all 5 samples of reset, start, a stopped reference and the start after a mode write |
 | controller check | python tb/ctl_check.py (Icarus) | failures = 0 over 99 band laws and ratios in the integer mode, 128 in the 100 MHz mode, and 10 other cases; the rules checked for every delta from 1 to 1023 and, in the 100 MHz mode, every N from 35 to 45 |
 | unit tests | pytest tests/test_controller.py | the rules against model/trim.py, the registers of both modes, and a planted wrong constant and default ratio each caught |
-| flow | signoff sim signoff/saiga.toml flow | setup slack 257.2 ps (slow, on the rst_n bound), hold slack 17.2 ps (fast), 0 violations, with the watchdog |
-| co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, settle_err_ps = 15.61, with the watchdog |
+| flow | signoff sim signoff/saiga.toml flow | setup slack 254.0 ps (slow, on the rst_n bound), hold slack 17.9 ps (fast), 0 violations, 352.7 µm² of cells, with the 100 MHz mode (run M in the design note "Controller flow") |
+| co-simulation | signoff sim signoff/saiga.toml loop --corner tt | settle_lock = 1, lock after 26 cycles, settle_err_ps = 15.61, with the watchdog; not rerun with the wider vectors of the 100 MHz mode (design note "Controller co-simulated in the settling run") |
 
 The controller check drives div_clk from a band law f = top/(1 + step·b)·(1 - span·(tap/7)^bend) and takes the expected band, the trim's step and the icode from model/trim.py. In the 100 MHz mode it runs the reference at 10 ns, and the ring follows the ndiv register's N while div_clk divides by the ndiv port, so counting at 16 is what the check sees. There a write of the mode is followed by lock 168 cycles (1.68 µs) later. Where a count can read either side of a threshold, it only checks that the band reaches the target. It also covers resets mid-sequence, flag bursts around the loss-of-lock limit, an acquire time-out and the register block.
 

@@ -81,6 +81,29 @@ The padding spreads the cells over the same core, so the block's area is unchang
 
 The power is the flow's estimate with its default switching activity, since no workload is given, and not a simulated figure. The same flow took 20% more CPU time in run A than in run 0, on a machine that other jobs shared. Routing takes most of it. Of run A's 1191 s of flow steps, global routing took 165 s, of which 136 s were pin access, and detailed routing took 783 s, which repeats the pin access for about 120 s. Run D, a scratch copy of ef88ac7 with a placement density of 0.45, routed with 374 DRC errors after the first iteration instead of 384 and took 1008 s of CPU, which is within the spread between runs, so the density stays at 0.60. At 17 to 21 core-minutes, the flow bench alone takes about twice the 10 core-minutes that the CI budget sets aside for the logic and flow benches together, and its planted fault reruns the whole flow once more.
 
+### With the 100 MHz reference mode
+
+Run M is `signoff sim signoff/saiga.toml flow` on cb2912a, the controller with the mode register, the 100 MHz counts and waits and its trim rule, beside a logic bench run for its first three minutes. An earlier run on 98e858b, where the rule divided delta straight from the counts, stopped after the floorplan at -513.5 ps (icode[0], 4.5 ns from the Gray synchroniser through the count's subtractions and the divide at the slow corner, design note "Controller"). Run M divides from kv_count a cycle later.
+
+| Figure | R (before the mode) | M |
+|---|---|---|
+| setup_slack_ps (slow) | 253.1 | 254.0 |
+| Setup slack at fast | 338.4 ps | 341.3 ps |
+| hold_slack_ps (fast) | 18.0 | 17.9 |
+| Hold slack at slow | 62.3 ps | 63.0 ps |
+| violations | 0 | 0 |
+| Worst setup slack after the floorplan and after CTS | 277.3 and 245.9 ps | 277.3 and 247.3 ps |
+| Standard cells | 2783, 305.0 µm² | 3253, 352.7 µm² (217 flops) |
+| Timing repair buffers | 289 | 311 |
+| Core and die | 649.6 and 764.9 µm² | 777.9 and 900.7 µm² |
+| Wire length | 7359 µm | 8722 µm |
+| Total power, slow and fast | 0.510 and 0.817 mW | 2.282 and 3.671 mW |
+| Bench CPU time | 1057 s | 1399 s |
+
+The worst setup path is still the 400 ps bound from rst_n, and the worst register path on ref_clk, from the ndiv register through the divide to icode[0], has 784.5 ps of slack at slow. The cells grow by 16%, of which the divide is about 23 µm² by our own yosys mapping (design note "Controller", Trim rule), and the core grows with them at the same utilisation.
+
+The power estimate rose 4.5 times. It is the flow's default switching activity, not a simulation, and we traced it in scratch runs of the flow's first part (synthesis and floorplan), with the same report_power on each floorplan: 0.394 mW for the controller before the mode, 1.97 mW for run M's RTL, 1.33 mW with the divide left out and 0.88 mW with the count targets held at the integer mode's constants. Most of the rise thus comes from comparing and subtracting the counts against targets that are now registers (N and 2N) rather than constants, and the rest from the divide. The counts change every reference cycle, also in lock, so part of it is real. Storing each window's start with its target already subtracted would make those compares constant again, and we have not tried it.
+
 ## CPU time
 
 The detailed router takes most of the flow's CPU time, and its pin access search ran twice. In the clean-clone run of c694c96 (16.5 core-minutes) the global route step spent 80 of its 102 s finding the pins' access points, and the detailed router searched again for 84 s before its four passes (181, 233, 117 and 18 s, leaving 616, 62, 29 and 0 violations).

@@ -136,6 +136,8 @@ We checked that the 100 MHz figures can fail, each on a scratch copy, with lock1
 - the synthetic pump range taken off the cases: lock100_tt_n40 fails at its start on the parameter set without iu_ref100
 - the planted search fault (tests/faults/search_keeps_wrong_bit.patch) fails all 91 cases
 
+The model bench's lock time in the 100 MHz mode comes from a second list in tb/test_lock.py, lock100_n<N>_phase<k> for N = 35 to 45 and four start phases of the divider each, spread over a period as in the integer list. A run registers one mode's list, chosen by SAIGA_LOCK_MODE (integer by default, or ref100), and test_lock.cases(mode) gives the same list by name. With the tt parameter set and the synthetic pump range (a scratch run of the whole list through the logic bench's runner), all 44 locked within 1.83 to 2.10 µs, and the four phases of one N spread by 10 to 260 ns, the worst phase a different one from N to N, so the list keeps four. It took 55 s of CPU, so a model bench at four corners would spend about 4 core-minutes more on it.
+
 ## Limits of the model
 
 - The pump's current follows icode at once. In the pump's gate filter a code change dips the sink by up to 21% and takes about 210 ns to come within 1% (design note "Pump noise"), so the first part of acquisition runs at a lower gain than the model's.
