@@ -127,7 +127,7 @@ Figures from the RTL closed around the model in the 100 MHz mode (logic bench, `
 | ff | 1.90 to 2.10 | 15 to 11 | 10 to 13 | 20 to 25 | 0.6 to 4.8 |
 | ss_wire2x | 1.90 to 2.22 | 4 to 1 | 19 to 24 | 12 to 17 | 11.4 to 13.6 |
 
-Every case of the bench passes, 91 and the reset test's bypass check (failures = 0, reset_unknowns = 0). The sequence up to the close takes 1.51 µs at 100 MHz and acquisition the rest, so the 2.5 µs row keeps about 0.26 µs at the worst case here. mode_to_ref100_while_locked locked 2.04 µs after the write and mode_to_integer_while_locked 1.44 µs after it. In reference_lost_after_lock_ref100 the watchdog cleared the sequencer 67 div_clk cycles after the last reference edge, the limit of 64 plus its synchroniser, with div_clk at f/16.
+Every case of the bench passes, 91 and the reset test's bypass check (failures = 0, reset_unknowns = 0). The 38 integer cases printed the same summaries as the bench on c3a1fec, before the mode, to the last digit (lock times, bands, codes, deltas, vc and errors). The sequence up to the close takes 1.51 µs at 100 MHz and acquisition the rest, so the 2.5 µs row keeps about 0.26 µs at the worst case here. mode_to_ref100_while_locked locked 2.04 µs after the write and mode_to_integer_while_locked 1.44 µs after it. In reference_lost_after_lock_ref100 the watchdog cleared the sequencer 67 div_clk cycles after the last reference edge, the limit of 64 plus its synchroniser, with div_clk at f/16.
 
 We checked that the 100 MHz figures can fail, each on a scratch copy, with lock100_tt_n40 and lock100_ss_n35 (lock_tt_n16 alongside passed every time):
 
