@@ -17,10 +17,8 @@ def bias(sign):
                      "bias_tau_s": BIAS_TAU_S}, "hold": BIAS_HOLD}
 
 
-# The corner sets carry no measured pump range yet, so the 100 MHz cases take the
-# synthetic one (twice the integer unit)
 def ref100(**options):
-    return dict(options, ref100=True, pump_range="synthetic")
+    return dict(options, ref100=True)
 
 
 def cases():
@@ -57,7 +55,7 @@ def cases():
         Case("bad_write_ref100_16", "bad_write", "tt", 40, options=ref100(value=16)),
         Case("bad_write_40", "bad_write", options={"value": 40}),
         Case("fractional_mode_refused", "bad_write", "tt", 40, options=ref100(register=MODE, value=2)),
-        Case("mode_to_ref100_while_locked", "mode_change", "tt", 16, options={"pump_range": "synthetic"}),
+        Case("mode_to_ref100_while_locked", "mode_change", "tt", 16),
         Case("mode_to_integer_while_locked", "mode_change", "tt", 40, options=ref100()),
         Case("reference_lost_after_lock_ref100", "reference_stops", "ss", 38,
              options=ref100(after_lock=True, stop_ns=2000)),

@@ -566,9 +566,9 @@ def test_synthetic_range_is_twice_the_integer_unit():
         cases.synthetic_range("nokit", "synthetic")
 
 
-def test_every_100_mhz_logic_case_names_its_pump_range():
+def test_every_100_mhz_logic_case_takes_the_measured_pump_range():
     from tb import test_logic
 
     ref100 = [case for case in test_logic.CASES if case.ref100 or case.kind == "mode_change"]
     assert len(ref100) == 44 + 8
-    assert all(case.options.get("pump_range") == "synthetic" for case in ref100)
+    assert not any("pump_range" in case.options for case in ref100)

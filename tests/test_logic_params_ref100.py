@@ -16,7 +16,8 @@ def data(corner="tt"):
 def test_every_corner_carries_the_doubled_range():
     for corner in CORNERS:
         params = analog.load(CASES / f"logic_params_{corner}.json")
-        assert 0.5 * params.iu < params.iu_ref100 < 1.5 * params.iu
+        # current per unit of (8 + icode) with irange high: twice the integer unit, within the pump's spread
+        assert 1.7 * params.iu < params.iu_ref100 < 2.3 * params.iu
         assert 0.9 < params.up_to_down_ref100 < 1.1
         assert "pumpq" in params.source
 
