@@ -9,7 +9,9 @@ and the specification added cases S1 to S4, which were then checked against the 
 short run could show them.
 
 A review of the built loop, made once the model, the controller, the flow and the datasheet were in,
-added R17 to R20, which are repaired.
+added R17 to R20, which are repaired. A review of the plan for the two modes added R21 to R25. R21,
+R24 and R25 concern the divider and the 100 MHz reference mode, which are built. R22 and R23 concern
+the fractional mode, which is not.
 
 "Pending" means that the part which covers the case is not built yet and stands in ``signoff/pending``.
 
@@ -258,3 +260,39 @@ that gave them. All are from transistor-level (schematic) runs unless the model 
      - spe bench window_min_ps and window_max_ps at every corner (rows lock_window_low and
        lock_window_high; 50 to 81 ps in design runs) and ``make crossings-leadlag`` (50 to 80 ps at the
        crossings). With the load's gate on vss (scratch copy, tt) the window fell from 56 to 45 ps.
+   * - R21
+     - The divider cannot take a new ratio every cycle. A cell outside the active chain kept dividing
+       by 2, so a sequence that crossed from 15 to 16 let it rejoin at an arbitrary phase, and the ratio
+       bits were read on the first to eighth ring edge after the output pulse.
+     - Breaks the fractional mode
+     - Five div23 cells give 8 to 63. Cells outside the active chain are held in reset, and the ratio
+       bits pass seven latches that load on the rising edge of cell 2's mod output, three input edges
+       before each output edge and after the last read of the current period.
+     - The loop bench's divider check at every corner: 14 to 18 at 1.2 times the top band, 35 and 45 at
+       5.4 GHz, and a 16, 15, 16 sequence at 5.4 GHz set by a transistor toggle on the output, every
+       period counted against the ratio read back from the pins (cycles_count_err 0 at tt, ss, ff and
+       ss_wire2x, divider check alone at each corner and the loop bench at tt). With the idle cells
+       dividing by 2 (scratch copy, tt) the sequence read 16, 15, 8, and with the load on the output
+       edge 16, 16, 16. The first period after the chain grows still lacks the swallow of each joining
+       cell (8·p3 + 16·p4 short). No ratio change that the modes make hits it (design note "Divider").
+   * - R24
+     - Counting at a fixed ratio of 16 makes delta independent of N, so icode = C/delta leaves the
+       loop gain going as 1/N over 35 to 45, and the bandwidth and margin rows break at the ends.
+     - Breaks two binding rows
+     - The rule is 8 + icode = C·N/delta with C = 677/64, which aims at 0.92 of the integer mode's
+       Icp·Kv/N, in the controller (a six-step divide from kv_count during the preset) and in
+       model/trim.py with the same integer arithmetic. The pump's range bit doubles its unit.
+     - Model bench ref100_bw_min_mhz, ref100_bw_max_mhz and ref100_pm_min_deg at every corner (6.77 to
+       10.22 MHz and at least 45.95° in design runs, the least margin 45.95° at ff). The controller's rule
+       equals pick_icode_ref100 for every N and every delta from 1 to 1023 (tb/ctl_check.py). With the
+       range decoder tied low (fault cp_range_bit_tied_low, scratch run at tt) ref100_bw_min_mhz fell to
+       3.96 MHz.
+   * - R25
+     - The sequence's fixed waits were counted in reference cycles, so at 100 MHz lock came to 2.42 to
+       2.5 µs.
+     - Leaves no margin on ref100_lock_time
+     - The waits are set in time (start 4, search wait 2, trim wait 3, preset 4 cycles at 100 MHz), and a
+       mode write loads the mode's default ratio (16 or 40) and restarts the sequence.
+     - Model bench ref100_lock_us, the controller's RTL closed around the model with the corner's
+       measured blocks over N = 35 to 45 at four divider start phases (2.13 to 2.34 µs in design runs),
+       and the logic bench's 100 MHz cases at every corner's parameter set (within 2.24 µs).
