@@ -51,10 +51,18 @@ Figures from `signoff run` in .ci/run on a clean clone of 2d5b995 (8 cores, alon
 | setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 253.1 ps | slow | flow bench, routed controller with the reference watchdog, slow and fast Liberty corners with a 5% derate |
 | hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 18.0 ps | fast | the same |
 | route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
+| ref100_bandwidth_low (model.ref100_bw_min_mhz) | ≥ 5 MHz | 6.77 MHz (7.49 at tt, 8.06 at ff, 7.06 at ss_wire2x) | ss | model bench, model after the mode's trim, N = 35 to 45, pump measured with irange high (design runs, see below) |
+| ref100_bandwidth_high (model.ref100_bw_max_mhz) | ≤ 12 MHz | 10.22 MHz | ff | the same |
+| ref100_phase_margin (model.ref100_pm_min_deg) | ≥ 45° | 45.95° (48.0 at tt, 47.3 at ss, 47.5 at ss_wire2x) | ff | the same, with 5 ns of sampling delay |
+| ref100_rand_jitter (model.ref100_rj_ps) | ≤ 4 ps at ss | 3.93 ps (3.86 at ss_wire2x) | ss | model bench, estimate, every source of rj_ps with the pump's noise measured with irange high and the reference at -150 dBc/Hz taken up by N² |
+| ref100_lock_time (model.ref100_lock_us) | ≤ 2.5 µs | 2.34 µs (2.14 at tt, 2.13 at ff) | ss, ss_wire2x | model bench, the controller's RTL closed around the model, N = 35 to 45 at four divider phases (target 2 µs missed) |
+| ref100_lock (loop.ref100_settle_err_ps) | ≤ 20 ps at ss | not printed | ss | the mode's settling run is not in the loop bench yet (signoff/pending) |
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.1 to 9.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 24, 23, 24 and 22 cycles at tt, ss, ff and ss_wire2x. With the earlier PFD, whose window was 22 ps at ff, it rose only after 52 cycles there, because the lag flag stayed set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
 Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.47 ps at ss and 3.52 ps at ss_wire2x (clean-clone CI run of 2d5b995, within 0.02 ps of the runs of 000b6ba and c694c96), of which the ring gives about 3.2 ps, the replica 0.6 to 0.7, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
+
+The 100 MHz reference mode's rows come from design runs of the model bench, not from a clean-clone CI run: tt, ff and ss_wire2x on 2644f65 and ss on 1fa2856 (the code of the clean-clone run started on 1fa2856, whose figures replace these once it is read). The mode uses the same ring, bands and filter. Writing 1 to the mode register selects it, loads N = 40 and restarts the sequence, and ndiv then accepts 35 to 45. The pump's range bit (irange) doubles its unit, and the controller counts with the divider at 16 over 16 and 32 reference cycles and sets 8 + icode = (677/64)·N/delta, which aims at 0.92 of the integer mode's loop gain (design review R24). Its fixed waits are set in time (R25). After trim the loop gain spans the bandwidths above, and the least phase margin, 45.95° at ff, is the thinnest margin of the mode. The lock time is over the 2 µs target at every corner.
 
 Other figures, from the run each row names:
 
