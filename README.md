@@ -86,7 +86,7 @@ What is not met or not built is listed in signoff/pending, which .ci/run prints.
 
 `signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window, which are now met, and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending, so no release can be cut now.
 
-Four faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
+Five faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
@@ -94,6 +94,7 @@ Four faults are planted as patches that signoff applies to a copy and reruns (th
 | replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.3, 12.0, 18.2 and 13.0 ps at tt, ss, ff and ss_wire2x (2d5b995), a floor from the static pushing alone, so the ripple, offset, noise, preset and lock-time runs are not made (clean 1.5 to 5.4 ps) |
 | search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 38 failed cases of 38 (clean 0, 2d5b995) |
 | div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -620.9 ps after the floorplan (2d5b995), so the block is not placed or routed (clean 253.1 ps routed) |
+| cp_range_bit_tied_low | the pump's range decoder tied low, so irange never doubles the unit | ref100_bandwidth_low | 3.96 MHz at tt in a scratch run of the model bench on the model branch (clean 7.49 MHz), the bench stopping after the tuning and the doubled-range pump; its reruns at the other corners in the clean-clone run of 1fa2856 had not ended when the session stopped |
 
 ## Using the IP
 
