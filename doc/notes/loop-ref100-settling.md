@@ -15,23 +15,23 @@ The run starts with vc at the lock point and the divider 100 ps late, and lasts 
 
 The trim's count difference no longer carries 1/N, so its rule takes N in (units = 677·N/(64·delta)), and the loop gain after the trim is C·Iu·Kv/delta times two rounding terms. The count is read one high or one low depending on the counter's phase, which moves the gain by 1/delta, and 8 + icode is rounded to a whole unit. Kv and the band's span grow with frequency, so delta is least at N = 35 and one count moves the gain most there, in both directions. The other term, the local Kv against the chord at the lock point, depends on where N·100 MHz falls in its band and moves with every change of the ring.
 
-after_trim_ref100 of model/trim.py on the ss parameter set of the model bench (tests/cases/logic_params_ss.json, both phase outcomes of each count, twice the integer mode's unit standing in for the unit with irange high):
+after_trim_ref100 of model/trim.py on the ss parameter set of the logic bench (tests/cases/logic_params_ss.json: the model bench's band table and tuning points and the pump charge bench's unit with irange high), over both phase outcomes of each count:
 
 | N | Band | delta | icode | Icp·Kv/N against the design point | f-3dB (MHz) | Least PM (deg) |
 |---|---|---|---|---|---|---|
-| 35 | 4 | 12 to 14 | 18 to 23 | 0.673 to 0.802 | 7.14 to 8.43 | 47.7 |
-| 36 | 4 | 12 to 14 | 19 to 24 | 0.673 to 0.798 | 7.14 to 8.39 | 47.7 |
-| 37 | 3 | 13 to 15 | 18 to 22 | 0.693 to 0.799 | 7.34 to 8.40 | 47.7 |
-| 38 | 3 | 13 to 15 | 19 to 23 | 0.693 to 0.796 | 7.35 to 8.37 | 47.8 |
-| 39 | 3 | 13 to 15 | 20 to 24 | 0.693 to 0.792 | 7.34 to 8.33 | 47.8 |
-| 40 | 3 | 13 to 15 | 20 to 25 | 0.668 to 0.788 | 7.09 to 8.29 | 47.9 |
-| 41 | 2 | 14 to 16 | 19 to 23 | 0.706 to 0.810 | 7.47 to 8.51 | 47.5 |
-| 42 | 2 | 14 to 16 | 20 to 24 | 0.708 to 0.809 | 7.50 to 8.50 | 47.6 |
-| 43 | 2 | 14 to 16 | 20 to 24 | 0.685 to 0.783 | 7.26 to 8.24 | 47.9 |
-| 44 | 2 | 14 to 16 | 21 to 25 | 0.687 to 0.781 | 7.28 to 8.23 | 48.0 |
-| 45 | 1 | 16 to 18 | 18 to 22 | 0.686 to 0.791 | 7.27 to 8.33 | 47.8 |
+| 35 | 4 | 12 to 14 | 18 to 23 | 0.629 to 0.750 | 6.69 to 7.92 | 48.4 |
+| 36 | 4 | 12 to 14 | 19 to 24 | 0.630 to 0.746 | 6.69 to 7.88 | 48.4 |
+| 37 | 3 | 13 to 15 | 18 to 22 | 0.648 to 0.748 | 6.88 to 7.90 | 48.4 |
+| 38 | 3 | 13 to 15 | 19 to 23 | 0.648 to 0.745 | 6.89 to 7.87 | 48.5 |
+| 39 | 3 | 13 to 15 | 20 to 24 | 0.648 to 0.741 | 6.88 to 7.83 | 48.5 |
+| 40 | 3 | 13 to 15 | 20 to 25 | 0.625 to 0.737 | 6.65 to 7.79 | 48.6 |
+| 41 | 2 | 14 to 16 | 19 to 23 | 0.660 to 0.758 | 7.01 to 8.00 | 48.3 |
+| 42 | 2 | 14 to 16 | 20 to 24 | 0.662 to 0.757 | 7.03 to 7.99 | 48.3 |
+| 43 | 2 | 14 to 16 | 20 to 24 | 0.641 to 0.732 | 6.81 to 7.74 | 48.6 |
+| 44 | 2 | 14 to 16 | 21 to 25 | 0.642 to 0.731 | 6.82 to 7.73 | 48.6 |
+| 45 | 1 | 16 to 18 | 18 to 22 | 0.642 to 0.740 | 6.82 to 7.82 | 48.5 |
 
-At ss the phase margin stays within 47.5 to 49.4° at every N and count, so the loop's gain, not its margin, sets how far the run has settled after a given time. N = 35 has the widest spread (1.19 between its ends, against 1.15 at N = 45) and, with N = 36, the second lowest gain. N = 40 is lower by 0.005 in this set, from where 4 GHz falls in band 3, which the next ring change moves. We run N = 35. The measured figures below agree: the run picked 0.701 of the design gain at ss and 0.696 at ss_wire2x.
+At ss the phase margin stays within 48.3 to 49.8° at every N and count, so the loop's gain, not its margin, sets how far the run has settled after a given time. N = 35 has the widest spread (1.19 between its ends, against 1.15 at N = 45) and the second lowest gain. N = 40 is lower by 0.004 in this set, from where 4 GHz falls in band 3, which the next ring change moves. We run N = 35. The loop bench's own run at ss came to 0.701 of the design gain, and 0.696 at ss_wire2x, with the pump measured at the run's own lock vc.
 
 ## Length
 
