@@ -45,7 +45,7 @@ The integer run's model gives 7.9 ps over its last 16 of 64 cycles at ss. The 10
 
 ## Results
 
-The loop bench at ss, and `make ref100-settle` at tt, ff and ss_wire2x. PFD, pump, bias and filter on transistors (schematic), oscillator and divider fitted, controller RTL. The ss row is the same in the bench alone (LOOP_ONLY=ref100) and in the whole bench.
+The loop bench at ss (`signoff sim signoff/saiga.toml loop --corner ss`), and `make ref100-settle` at tt, ff and ss_wire2x, all on 04ea22d. PFD, pump, bias and filter on transistors (schematic), oscillator and divider fitted, controller RTL. The ss row is the same in the bench alone (LOOP_ONLY=ref100) and in the whole bench.
 
 | | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
