@@ -56,7 +56,7 @@ Figures from `signoff run` in .ci/run on a clean clone of 2d5b995 (8 cores, alon
 | ref100_phase_margin (model.ref100_pm_min_deg) | ≥ 45° | 45.95° (48.0 at tt, 47.3 at ss, 47.5 at ss_wire2x) | ff | the same, with 5 ns of sampling delay |
 | ref100_rand_jitter (model.ref100_rj_ps) | ≤ 4 ps at ss | 3.93 ps (3.86 at ss_wire2x) | ss | model bench, estimate, every source of rj_ps with the pump's noise measured with irange high and the reference at -150 dBc/Hz taken up by N² |
 | ref100_lock_time (model.ref100_lock_us) | ≤ 2.5 µs | 2.34 µs (2.14 at tt, 2.13 at ff) | ss, ss_wire2x | model bench, the controller's RTL closed around the model, N = 35 to 45 at four divider phases (target 2 µs missed) |
-| ref100_lock (loop.ref100_settle_err_ps) | ≤ 20 ps at ss | not printed | ss | the mode's settling run is not in the loop bench yet (signoff/pending) |
+| ref100_lock (loop.ref100_settle_err_ps) | ≤ 20 ps at ss | 17.8 ps (14.5 at tt, 9.3 at ff, 18.7 at ss_wire2x from make ref100-settle) | ss | loop bench, the mode's settling run at N = 35 on 04ea22d (design run), transistor PFD, pump with irange high, bias and filter, fitted oscillator and divider, controller co-simulated |
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.1 to 9.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 24, 23, 24 and 22 cycles at tt, ss, ff and ss_wire2x. With the earlier PFD, whose window was 22 ps at ff, it rose only after 52 cycles there, because the lag flag stayed set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
