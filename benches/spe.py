@@ -54,9 +54,7 @@ RAMP = 2e-9  # supply ramp from zero, where the operating point is not found dir
 RAMP_STOP = 20e-9
 RAMP_MAX_STEP = 10e-12  # a control buffer stalls the ramp at 100 ps and above
 PSEL = 4
-# one case at each code, the middle vc where it runs, whose operating point guides the rest
-GUIDES = tuple(min((k for k, (own, _) in enumerate(CASES) if own == code), key=lambda k: CASES[k][1] != "middle")
-               for code in CODES)
+GUIDES = tuple(CASES.index((code, "middle")) for code in CODES)  # cases whose operating point guides the rest
 CASE_NODE = re.compile(r"(?P<stem>x?(?:vdda|ref|div|pfd|up|upb|dn|dnb|lead|lag|cp|out|ib|bias|vsw|vfix|vpre|"
                        r"vctl|lf|vc|set))(?P<case>\d+)(?P<rest>(?:_src|_in)?(?:\..*)?)")
 BRACKET = 25e-12  # nominal skews either side of zero

@@ -499,3 +499,16 @@ def test_seed_charges_follow_the_chosen_cases(monkeypatch, tmp_path):
     assert list(charges) == [spe.CASES[k] for k in chosen]
     for column, k in enumerate(chosen):
         assert charges[spe.CASES[k]] == pytest.approx([(column + 1) * 1e-6 * spe.PERIOD])
+
+
+def test_window_deck_holds_its_own_case_and_range_bit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    k = spe.WINDOW_CASE
+    assert spe.CASES[k] == ((21, 0), "middle")
+    nodes = {f"xcp{k}.dum": 0.25, "xcp8.dum": 0.26, "irange_low": 0.0, "irange_high": 0.7, "xirange_high.n1": 0.3,
+             "icode4c21": 0.7, "icode4c28": 0.7}
+    text = spe.window_deck("cells.spice", {"vdd": 0.7}, [20e-12, -20e-12], "flags.txt", nodes)
+    assert f"irange_low vdda{k} 0 cp" in text and "Virange_low irange_low_src 0 0\n" in text
+    guesses = " ".join(line for line in text.splitlines() if line.startswith((".nodeset", "+ ")))
+    assert f"v(xcp{k}.dum)=0.25" in guesses and "v(irange_low)=0" in guesses and "v(icode4c21)=0.7" in guesses
+    assert "irange_high" not in text and "xcp8" not in guesses and "icode4c28" not in guesses
