@@ -105,11 +105,12 @@ def lock_vc(params, n=LOCK_N):
     finds its lock points.
     """
     try:
-        bands = trim.Bands(np.asarray(params["band_f_tap0"], dtype=float), np.asarray(params["band_f_tap7"],
-                                                                                      dtype=float),
+        fref = float(params["fref"])
+        bands = trim.Bands(np.asarray(params["band_f_tap0"], dtype=float),
+                           np.asarray(params["band_f_tap7"], dtype=float),
                            float(params["tap_vc"][0]), float(params["tap_vc"][-1]))
-        target = n * float(params["fref"])
-        band = trim.trimmed_band(bands, n, float(params["fref"]))
+        target = n * fref
+        band = trim.trimmed_band(bands, n, fref)
         points = params["band_tuning"].get(str(band))
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise MeasureError(f"the parameter set has no usable band table: {error!r}") from error
