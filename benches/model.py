@@ -1842,7 +1842,8 @@ def main():
     print(f"# band table built from the bit weights, 1/f linear in the bank capacitance, with codes "
           f"{', '.join(map(str, BIT_CODES))} measured at both taps; code {CHECK_CODE} misses its prediction by "
           f"{100 * miss_fast:+.2f}% at tap 0 and {100 * miss_slow:+.2f}% at tap 7")
-    print(f"# bands {sorted(tuning)}, which N = 14 to 18 pick, measured in the middle of the window for the local Kv")
+    print(f"# bands {sorted(set(tuning) - set(only_ref100))}, which N = 14 to 18 pick, measured in the middle of the "
+          "window for the local Kv" + (f", and {only_ref100}, which only the 100 MHz mode picks" if only_ref100 else ""))
     print("# band  tap0 GHz  tap7 GHz")
     for band in range(16):
         source = "measured" if band in BIT_CODES else "bit weights"

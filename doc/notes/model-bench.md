@@ -25,6 +25,25 @@ The runs are made in an order that lets the bench stop as soon as dj_pp_ps is kn
 
 A fault on the pump's range bit reruns the bench at every corner as well, and the 100 MHz mode's bandwidth and phase margin need only the band table, the tuning runs, the filter and the pump with its range bit set. The bench therefore runs the pump with the range bit set first, right after the tuning runs, and computes the mode's loop. When ref100_bw_min_mhz or ref100_pm_min_deg misses its locked row (at least 5 MHz and 45°), it prints that figure with a line that names what was left out and stops. Only then do the integer mode's pump and static pushing run and the dj check follow.
 
+## 100 MHz reference mode
+
+The mode shares the ring, the bands and the filter with the integer mode, and its outputs (3.5 to 4.5 GHz in 100 MHz steps) lie on the same tuning curves, so the bench measures only what the mode adds and the model takes the rest from the integer mode's runs of the same corner (design note "Phase-domain model", section "100 MHz reference mode").
+
+| Input | Where it comes from |
+|---|---|
+| Band table, tuning points, filter | the integer mode's runs. N = 35, 40 and 45 have the outputs of N = 14, 16 and 18. Every band that the mode's targets pick was among the integer mode's at every corner we ran, so no extra tuning run was made (the bench adds one for a band that only the mode picks) |
+| Local Kv at 3.6, 3.7 GHz and the like | the quadratic through the band's three measured points, read at the ratio's own lock vc, as for the integer ratios |
+| Pump unit and up/down ratio | measured with irange high, at the lowest and highest code that the mode's trim picks |
+| Pump noise | measured with irange high at the highest code the mode picks |
+| Bias network noise | the integer ratios' at the same output, or between two of them the larger of their densities at each offset |
+| ISF, node noise, PFD reset width, pushing | the integer mode's. The range bit takes half of the pump's input diode out and leaves the steering switches, which load the PFD, as they are |
+
+The pump's noise is measured rather than scaled from the integer mode's. Its slow part is the bias current's noise repeated by the mirrors, whose gain the range bit doubles, and its fast part is the output devices' own noise, which grows with their current. Neither follows one factor (at tt the slow part grew 3.35 times from icode 15 to icode 16 with the bit set, the fast part 3.0 times), and the deck costs about 3 s.
+
+The local Kv between the integer ratios' lock points carries the same error as the integer ratios' own. In a scratch sweep of band 7 at tt over nine points of the window (one transient, 93 s of CPU, not part of the bench), the quadratic through the taps and the middle read the slope 1.5 to 2.1% low between 0.23 and 0.28 V, where the mode's lock points lie at tt (0.235 to 0.278 V), against the slopes of the neighbouring points. The mode's bandwidth is then read low by about as much.
+
+The bias network's share of rj moved by at most 0.07 ps between neighbouring integer ratios at ss (the replica, 0.69 ps at N = 14 and 0.62 ps at N = 15), so the larger of two neighbours overstates a ratio between them by at most that much of its share, about 0.01 ps of the total.
+
 ## Design failures met
 
 - **Band bits settle slowly.** Bit 3 reaches 1280 fins of switch gate in each of ten banks through one ctl_buf driver, so its edge takes one to two nanoseconds, and the frequency crept by 0.1% a cycle for several cycles after the code stepped through 8. At ss the window's two halves then differed by 0.6%. A segment in which bit 3 changes now waits 2.5 ns longer.
