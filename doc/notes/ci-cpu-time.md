@@ -312,3 +312,24 @@ With the cuts of this round (the model bench's offset runs after the dj check an
 The benches sum to 175.9 core-minutes. The osc and push benches did not change, yet took 19% and 2% less than in the run of c694c96, and the spe bench's clean runs, also unchanged, 8% less, so part of the fall is the machine. Before trusting the 130 core-minute bound we checked which kind of machine this is: the spe bench of 2996d35, whose PFD had 238 devices, run here at tt beside the round's other work, took 17.4 to 20.9 s of CPU for each seed deck, so this is a machine that runs the spe seed decks in about 20 s.
 
 CI therefore meets the 200 core-minute budget with about 11% to spare, which a 2-core machine of the same speed would run in about 90 minutes, but not the 130 that the integer mode may take. What is left is simulated time on transistors that the rows need: the transistor run's 55 ns of 641 devices at a 3 ps step (1.5 ps at ff), the settling run's 64 cycles, the 20 seed decks of six pumps each, and the ring decks of the osc, model and push benches, which need about 3 ps steps at every corner whatever the step control (section above). ci-budget stays in the pending list with these figures.
+
+## The 100 MHz reference mode in the model bench
+
+The mode adds three kinds of run to the model bench: the pump's charge with the range bit set at two codes, the pump's noise deck with the range bit set, and the mode's 44 lock-time cases, which run in a second cocotb run beside the integer mode's. A band that only the mode's targets pick gets a tuning run of its own (band 12 at ff). Everything else the mode takes from the integer mode's runs (design note "Model bench", section "100 MHz reference mode").
+
+We ran `signoff sim signoff/saiga.toml model --corner tt` on main at dbed872 (before) and on 2644f65 of this work (after) side by side, started together on the same machine, which other work shared (load average 3 to 9 on 8 cores). The integer mode's figures came out the same to the last printed digit.
+
+| Run at tt | Before (s) | After (s) |
+|---|---|---|
+| bench cpu | 617.5 | 674.2 |
+| band table, tuning, pump, static pushing, ripple, offsets, ISF and the other integer runs (time in runs) | 725 | 732 |
+| pump with the range bit set, two decks | | 18 |
+| pump noise with the range bit set | | 3 |
+| lock time, integer mode (Icarus) | 41 | 38 |
+| lock time, 100 MHz mode (Icarus, 44 cases) | | 50 |
+
+The bench grew by 56.7 s of CPU at tt, 9%. The other corners after this work, run two at a time beside other work: ss 653.6 s, ss_wire2x 662.7 s and ff 1086.0 s. Their new runs took 13, 13 and 15 s (pump with the range bit set), 2, 3 and 4 s (its noise), 98, 89 and 59 s (the mode's lock cases, whose Icarus time grew with the load) and 24.3 s for the extra tuning run at ff. Over the four corners the clean bench thus gains about 4 to 6 core-minutes.
+
+A fault on the pump's range bit would rerun the bench at every corner. With the bit held dead in a scratch copy at tt, the bench stopped after the band table, the tuning runs and the pump with its range bit set, in 213.5 s of CPU, 32% of the clean bench's 674.2 s. At that share of the clean-clone run's 29.9 core-minutes, such a rerun would take about 10 core-minutes over the four corners. With both, .ci/run would come to about 193 of the 200 core-minutes on the machine of the 2d5b995 run, an estimate that we have not measured in a clean-clone run.
+
+The mode's lock cases run four divider start phases for each N. Two phases (0 and 2) would have saved 25 to 50 s a corner, and the largest lock time of the four corners' runs would then have moved by at most 0.01 µs (ff, 2.115 against 2.125 µs), so this is a cut left open, and the bench keeps the four phases.

@@ -31,7 +31,7 @@ The mode shares the ring, the bands and the filter with the integer mode, and it
 
 | Input | Where it comes from |
 |---|---|
-| Band table, tuning points, filter | the integer mode's runs. N = 35, 40 and 45 have the outputs of N = 14, 16 and 18. Every band that the mode's targets pick was among the integer mode's at every corner we ran, so no extra tuning run was made (the bench adds one for a band that only the mode picks) |
+| Band table, tuning points, filter | the integer mode's runs. N = 35, 40 and 45 have the outputs of N = 14, 16 and 18. A band that only the mode's targets pick gets a tuning run of its own after the integer mode's, which left the integer mode's runs unchanged. At ff N = 43 and 44 picked band 12, which no integer ratio picks (24 s of CPU), and at tt, ss and ss_wire2x no band was added |
 | Local Kv at 3.6, 3.7 GHz and the like | the quadratic through the band's three measured points, read at the ratio's own lock vc, as for the integer ratios |
 | Pump unit and up/down ratio | measured with irange high, at the lowest and highest code that the mode's trim picks |
 | Pump noise | measured with irange high at the highest code the mode picks |
@@ -42,7 +42,7 @@ The pump's noise is measured rather than scaled from the integer mode's. Its slo
 
 The local Kv between the integer ratios' lock points carries the same error as the integer ratios' own. In a scratch sweep of band 7 at tt over nine points of the window (one transient, 93 s of CPU, not part of the bench), the quadratic through the taps and the middle read the slope 1.5 to 2.1% low between 0.23 and 0.28 V, where the mode's lock points lie at tt (0.235 to 0.278 V), against the slopes of the neighbouring points. The mode's bandwidth is then read low by about as much.
 
-The bias network's share of rj moved by at most 0.07 ps between neighbouring integer ratios at ss (the replica, 0.69 ps at N = 14 and 0.62 ps at N = 15), so the larger of two neighbours overstates a ratio between them by at most that much of its share, about 0.01 ps of the total.
+The bias network's share of rj moved by at most 0.07 ps between neighbouring integer ratios at ss (the replica, 0.69 ps at N = 14 and 0.62 ps at N = 15), so the larger of two neighbours overstates a ratio between them by at most that much of its share, about 0.01 ps of the total. Where the ratio sits on a band that neither neighbour uses (band 12 at ff), its ring sensitivities were not measured, and the neighbours' bands on either side bracket it.
 
 ## Design failures met
 
@@ -110,6 +110,28 @@ How exact the sensitivities are:
 - Against the slow state the fast figures are 3% low on vfix and 20 to 30% low on vbn (15 ns holds at bands 1 to 4: -11.13, -10.37, -9.68 and -9.06 GHz/V on vfix, -4.13, -4.04, -3.90 and -3.75 on vbn), and a longer hold reads higher still.
 
 CPU at ss, as each run printed it, on a host shared with other runs: the tuning runs took 31.5 and 45.6 s with 16.2 ns of offset segments, against 20.2 and 22.2 s before this change, so the offsets cost about 35 s (42 s in an earlier run under more load). The five bias noise decks took 9.3 s, the bypass deck 4.7 s, and the pump's noise deck 0.4 s, as before. That is about 49 s in all against the 45 s allowed, and all of it but the offsets comes after the dj check, so a replica fault's early exit now carries the offsets too. In a scratch copy with the planted replica fault (the replica's fixed load gate on vss) at ss, dj_pp_ps read 3.22 ps (static pushing -0.066 %/%), so that run did not stop at the dj check and ran the whole bench (rj_ps 2.67 ps). The pushing runs do not use the offset copy. The offset segments have since moved into runs of their own after the dj check, which the replica fault's rerun no longer reaches (design note "CI over its CPU budget", section "The model bench and its fault's rerun").
+
+### 100 MHz reference mode
+
+Model figures from block simulations on transistors (schematic), from `signoff sim signoff/saiga.toml model --corner C` at 2644f65 (runs tt, ss, ss_wire2x and ff of that commit, two at a time on a machine shared with other work). rj is an estimate from simulated sensitivities and device noise, with the reference at an assumed -150 dBc/Hz at 100 MHz. Lock times are the controller's RTL in Icarus around the model, 44 cases a corner.
+
+| Figure | Row | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|---|
+| ref100_bw_min_mhz | at least 5 | 7.494 | 6.772 | 8.063 | 7.060 |
+| ref100_bw_max_mhz | at most 12 | 8.606 | 8.659 | 10.22 | 8.527 |
+| ref100_pm_min_deg | at least 45 | 48.00 | 47.31 | 45.95 | 47.51 |
+| ref100_rj_ps | at most 4 (ss, ss_wire2x) | 2.834 | 3.932 | 2.392 | 3.861 |
+| ref100_lock_us | at most 2.5 (2 as a stretch) | 2.135 | 2.335 | 2.125 | 2.335 |
+| Pump unit with the range bit set (uA per unit of 8 + icode) | | 2.876 | 2.406 | 3.708 | 2.397 |
+| The same against the unit without it | | 1.958 | 1.916 | 1.979 | 1.913 |
+| Icp·Kv/N after trim against the aim 0.92 | ±24% | -10.9 to +2.3% | -30.7 to -10.2% | +15.1 to +45.4% | -27.7 to -11.7% |
+| Icp·R·Kv/N after trim against the aim, R against the design point's 3.93 kΩ | | -10.9 to +2.4% | -16.7 to +7.8% | -7.9 to +16.3% | -13.2 to +6.0% |
+
+The trim rule holds Icp·Kv/N within 15 to 30% from the lowest to the highest N and count phase at each corner, but the corners move the whole of it. At ss the pump's unit is 16% below its design value and the range bit gives 1.92 units instead of 2, while R is 20% high, and at ff the reverse. Counted with R, which sets the loop's bandwidth above the zero, every corner lies within -17% and +16% of the aim. Counted on Icp·Kv/N alone, as the design review's allowance reads, ss, ss_wire2x and ff lie outside ±24%. Every locked row is still met, with the least margin on ref100_rj_ps at ss (0.07 ps) and ref100_pm_min_deg at ff (0.95°). The stretch row ref100_lock_time_target (2 µs) is missed at every corner.
+
+At ss rj is largest at N = 36, with the ring at 3.67 ps, the filter resistor at 1.00, the replica at 0.77, the pump at 0.52, the bias cell at 0.32 and the reference at 0.22 ps. Against the integer mode's N = 14 at the same corner the ring's share is 14% higher (3.23 ps), because the loop is slower and its delay longer, and the reference's share is about 2.5 times as large (0.22 against 0.09 ps).
+
+With the pump's range bit held dead in a scratch copy of the tt run (irange no longer takes Nih out, so the unit stays at Iu), the bench stopped after the tuning runs and the pump with its range bit set, and printed ref100_bw_min_mhz = 3.961 against its row of at least 5. That run took 213.5 s of CPU.
 
 ### Before the bias network was counted
 
