@@ -125,7 +125,7 @@ Model figures from block simulations on transistors (schematic), from `signoff s
 | Pump unit with the range bit set (uA per unit of 8 + icode) | | 2.876 | 2.406 | 3.708 | 2.397 |
 | The same against the unit without it | | 1.958 | 1.916 | 1.979 | 1.913 |
 | Icp·Kv/N after trim against the aim 0.92 | ±24% | -10.9 to +2.3% | -30.7 to -10.2% | +15.1 to +45.4% | -27.7 to -11.7% |
-| Icp·R·Kv/N after trim against the aim, R against the design point's 3.93 kΩ | | -10.9 to +2.4% | -16.7 to +7.8% | -7.9 to +16.3% | -13.2 to +6.0% |
+| Icp·R·Kv/N after trim against the aim, R against the design point's 3.93 kΩ (from each run's printed gain and filter) | | -10.9 to +2.4% | -16.7 to +7.8% | -7.9 to +16.3% | -13.2 to +6.0% |
 
 The trim rule holds Icp·Kv/N within 15 to 30% from the lowest to the highest N and count phase at each corner, but the corners move the whole of it. At ss the pump's unit is 16% below its design value and the range bit gives 1.92 units instead of 2, while R is 20% high, and at ff the reverse. Counted with R, which sets the loop's bandwidth above the zero, every corner lies within -17% and +16% of the aim. Counted on Icp·Kv/N alone, as the design review's allowance reads, ss, ss_wire2x and ff lie outside ±24%. Every locked row is still met, with the least margin on ref100_rj_ps at ss (0.07 ps) and ref100_pm_min_deg at ff (0.95°). The stretch row ref100_lock_time_target (2 µs) is missed at every corner.
 
