@@ -131,7 +131,7 @@ The trim rule holds Icp·Kv/N within 15 to 30% from the lowest to the highest N 
 
 At ss rj is largest at N = 36, with the ring at 3.67 ps, the filter resistor at 1.00, the replica at 0.77, the pump at 0.52, the bias cell at 0.32 and the reference at 0.22 ps. Against the integer mode's N = 14 at the same corner the ring's share is 14% higher (3.23 ps), because the loop is slower and its delay longer, and the reference's share is about 2.5 times as large (0.22 against 0.09 ps).
 
-We ran tt, ss and ss_wire2x again at d79c0ed, which holds the pump's eight-fin range gate switch and the controller's 100 MHz trim a cycle into the preset, on the same machine with the same sharing. Every ref100 figure came within 0.001 of the table's (ref100_bw_min_mhz 7.495, 6.771 and 7.059, ref100_rj_ps 2.834, 3.933 and 3.861), and the lock times did not move.
+We ran the four corners again at d79c0ed, which holds the pump's eight-fin range gate switch and the controller's 100 MHz trim a cycle into the preset, on the same machine with the same sharing. Every ref100 figure came within 0.001 of the table's (ref100_bw_min_mhz 7.495, 6.771, 8.063 and 7.059 at tt, ss, ff and ss_wire2x, ref100_rj_ps 2.834, 3.933, 2.392 and 3.861), and the lock times did not move.
 
 With the pump's range bit held dead in a scratch copy of the tt run (irange no longer takes Nih out, so the unit stays at Iu), the bench stopped after the tuning runs and the pump with its range bit set, and printed ref100_bw_min_mhz = 3.961 against its row of at least 5. That run took 213.5 s of CPU.
 
