@@ -25,7 +25,6 @@ The runs are made in an order that lets the bench stop as soon as dj_pp_ps is kn
 
 A fault on the pump's range bit reruns the bench at every corner as well, and the 100 MHz mode's bandwidth and phase margin need only the band table, the tuning runs, the filter and the pump with its range bit set. The bench therefore runs the pump with the range bit set first, right after the tuning runs, and computes the mode's loop. When ref100_bw_min_mhz or ref100_pm_min_deg misses its locked row (at least 5 MHz and 45°), it prints that figure with a line that names what was left out and stops. Only then do the integer mode's pump and static pushing run and the dj check follow.
 
-
 ## 100 MHz reference mode
 
 The mode shares the ring, the bands and the filter with the integer mode, and its outputs (3.5 to 4.5 GHz in 100 MHz steps) lie on the same tuning curves, so the bench measures only what the mode adds and the model takes the rest from the integer mode's runs of the same corner (design note "Phase-domain model", section "100 MHz reference mode").
@@ -131,6 +130,8 @@ Model figures from block simulations on transistors (schematic), from `signoff s
 The trim rule holds Icp·Kv/N within 15 to 30% from the lowest to the highest N and count phase at each corner, but the corners move the whole of it. At ss the pump's unit is 16% below its design value and the range bit gives 1.92 units instead of 2, while R is 20% high, and at ff the reverse. Counted with R, which sets the loop's bandwidth above the zero, every corner lies within -17% and +16% of the aim. Counted on Icp·Kv/N alone, as the design review's allowance reads, ss, ss_wire2x and ff lie outside ±24%. Every locked row is still met, with the least margin on ref100_rj_ps at ss (0.07 ps) and ref100_pm_min_deg at ff (0.95°). The stretch row ref100_lock_time_target (2 µs) is missed at every corner.
 
 At ss rj is largest at N = 36, with the ring at 3.67 ps, the filter resistor at 1.00, the replica at 0.77, the pump at 0.52, the bias cell at 0.32 and the reference at 0.22 ps. Against the integer mode's N = 14 at the same corner the ring's share is 14% higher (3.23 ps), because the loop is slower and its delay longer, and the reference's share is about 2.5 times as large (0.22 against 0.09 ps).
+
+We ran the four corners again at d79c0ed, which holds the pump's eight-fin range gate switch and the controller's 100 MHz trim a cycle into the preset, on the same machine with the same sharing. Every ref100 figure came within 0.001 of the table's (ref100_bw_min_mhz 7.495, 6.771, 8.063 and 7.059 at tt, ss, ff and ss_wire2x, ref100_rj_ps 2.834, 3.933, 2.392 and 3.861), and the lock times did not move.
 
 With the pump's range bit held dead in a scratch copy of the tt run (irange no longer takes Nih out, so the unit stays at Iu), the bench stopped after the tuning runs and the pump with its range bit set, and printed ref100_bw_min_mhz = 3.961 against its row of at least 5. That run took 213.5 s of CPU.
 
