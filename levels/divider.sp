@@ -18,7 +18,7 @@ Nr1 rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nr2 rstb rst vss vss nmos_lvt l=20n nfin=1 $ static
 Nd1 late1 mod2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum on the mod line
 Nd2 late1 mod2 vss vss nmos_lvt l=20n nfin=1 $ minimum on the mod line
-Nd3 late2 late1 vdd vdd pmos_lvt l=40n nfin=1 $ pulse width; a PMOS at twice the minimum length has 0.7 times the current (sizing tables)
+Nd3 late2 late1 vdd vdd pmos_lvt l=40n nfin=1 $ pulse width, 0.7 times the current at twice the length (sizing tables)
 Nd4 late2 late1 vss vss nmos_lvt l=20n nfin=1 $ pulse width
 Nd5 late3 late2 vdd vdd pmos_lvt l=40n nfin=1 $ pulse width
 Nd6 late3 late2 vss vss nmos_lvt l=20n nfin=1 $ pulse width
