@@ -92,3 +92,5 @@ These counts are from divcheck.check run alone at each corner with the loop benc
 - with idle cells not reset but keeping their latched bits, 16, 15, 16. A cell 3 left out with p3 = 1 divides by 3 and happens to rejoin in step in a strict alternation, which the logic model also shows. A sequence with two 15s in a row would catch it, and one that alternates 16 and 15 catches the failure that the four-cell divider had.
 
 The check takes 360 s of CPU at tt against 106 s for the four-cell check of N = 14 to 18 at the top frequency, both started together on the same machine beside other work. The five-cell decks cost about 1.6 times as much per Newton iteration (ngspice's load time), from the latches and the fifth cell, and the two toggled decks add 179 input periods at 5.4 GHz (114 and 65). Over the four corners the check took 315 to 372 s of CPU.
+
+The five-cell divider also makes the loop bench's whole-loop decks dearer. The alignment deck at tt took 104 s of CPU against 98 s with the four-cell divider, run side by side with the same time points (2158), and its load time 87.5 s against 78.0 s. The loop bench at tt (`signoff sim signoff/saiga.toml loop --corner tt`, schematic) ran through with every row it judges met and cycles_count_err 0, taking 29.2 core-minutes with the machine shared with other work.
