@@ -57,7 +57,7 @@ The analog macro is the subcircuit `saiga_analog` in levels/saiga_analog.sp.
 | bias_byp | in | closes the bypass of the ring bias low-pass (high in reset and in the controller's start state) |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock. ndiv is six bits wide and irange, high in the 100 MHz mode, doubles the pump's unit; the macro's pins for both (ndiv5 and irange) come with the pump's range bit and the five-cell divider.
+The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, icode, ndiv, div_rst, psel, pre_vc, pre_fil and loop_en drive the macro's pins of the same names, and its inputs div_clk, lead and lag come from the macro. Its other ports are ref_clk, rst_n (active low), the register bus (reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]) and lock. ndiv is six bits wide, and irange, high in the 100 MHz mode, doubles the pump's unit. Both drive the macro's pins of the same names (ndiv0 to ndiv5 and irange).
 
 ## Registers
 
@@ -78,7 +78,7 @@ The controller is the module `saiga_ctl` in rtl/saiga_ctl.sv. Its outputs band, 
 
 After reset the controller drives vc and the filter to the middle tap on band 8, and holds bias_byp high so that the ring's filtered bias nodes follow the bias cell. bias_byp falls when the search begins. It searches the band over four bits with 32-cycle counts of div_clk and keeps the nearer of the two bands that bracket the target. It then holds the filter, drives vc to tap 0 and to tap 7 and counts 64 cycles at each. The difference delta of the two counts is the band's Kv, and the pump code is set to 8 + icode = 294/delta, rounded half up, so that Icp·Kv/N stays near the filter's design point. The filter is precharged to the tap nearest the interpolated lock point and the loop is closed. Lock is asserted after 16 reference cycles with neither lead nor lag, and 4 flagged cycles in 32 clear it and set loss_of_lock. The PFD sets lead or lag when its phase error exceeds the lock window, a delay through a copy of the ring's fixed load biased from vfix, which lies between 50 and 81 ps over the corners (spe bench window search, schematic) against the 40 to 100 ps that the rows allow. A target outside the band at either end of the code sets cal_fail, and the loop is then closed on the end band.
 
-With the mode register's ref100 bit set the controller runs from a 100 MHz reference at N = 35 to 45 (3.5 to 4.5 GHz in 100 MHz steps). It holds ndiv at 16 while it starts, searches and trims, counts over 16 and 32 reference cycles against N and 2N, and sets 8 + icode = 677·N/(64·delta), rounded half up, with irange high so that the pump's unit is doubled. N goes to the divider from the preset on. The fixed waits take the same time as in the integer mode (start 4, search wait 2, trim wait 3 and preset 4 cycles). The pump's range bit and the divider's ratios above 31 are not yet in the macro on this branch, so the mode has been run only in the controller's own benches.
+With the mode register's ref100 bit set the controller runs from a 100 MHz reference at N = 35 to 45 (3.5 to 4.5 GHz in 100 MHz steps). It holds ndiv at 16 while it starts, searches and trims, counts over 16 and 32 reference cycles against N and 2N, and sets 8 + icode = 677·N/(64·delta), rounded half up, with irange high so that the pump's unit is doubled. N goes to the divider from the preset on. The fixed waits take the same time as in the integer mode (start 4, search wait 2, trim wait 3 and preset 4 cycles). The mode's settling run closes the loop on the transistor PFD, pump, bias and filter with the controller's RTL at ss (loop bench), and the model bench runs its bandwidth, margin, jitter and lock time at every corner.
 
 If the reference stops, a watchdog clocked by div_clk (the ring keeps running on its band) clears lock after 64 div_clk cycles without a reference edge, plus three for its synchroniser, and holds the controller in its start state. The filter is then precharged and vc driven from the middle tap, so the pump's stuck DN current goes into the tap buffer and vc stays within about 1.2 mV of the tap (DC operating point of the bias and filter cells with 30 to 40 µA, schematic). loss_of_lock and reference_lost read 1 at once and stay set until cleared. ndiv and the control bits are kept and the divider keeps running. When the reference returns, the sequence restarts from the start state and locks again through search, trim and acquire (logic bench, 1.66 µs after the return at tt).
 
