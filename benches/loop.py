@@ -541,6 +541,13 @@ PFD_LOW = ("uq uq_x ua_x ub_x1 ub_x2 uc_x1 uc_x2 ud ud_x uqb_x2 uo2 uw ldat gcp 
 PFD_HIGH = ("ua ub uc uqb uo1 uwp uwb gcn gmb da db dc dqb do1 dwp dwb lcn lmb "
             "rstb rd2 rd4 clrb").split()
 
+# DIVIDER RESET STATE
+# Reset pulls q and m low and holds qd and qbd high, which keeps xq and xm low
+# and both second stages precharged. modout, a cell's mod line, is then high.
+DIVIDER_CELLS = 5
+DIV23_LOW = ("q", "m", "xq", "xm")
+DIV23_HIGH = ("qd", "qbd", "yq", "ym", "qb")
+
 
 def pfd_clear(prefix):
     """The PFD starts cleared, so the first cycle carries no stale pulse.
@@ -550,6 +557,21 @@ def pfd_clear(prefix):
     stepping at tt and ff.
     """
     levels = [f"v({prefix}{node})=0" for node in PFD_LOW] + [f"v({prefix}{node})={{vdd}}" for node in PFD_HIGH]
+    return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
+
+
+def divider_clear(prefix):
+    """Every 2/3 cell of the divider starts in the state that div_rst holds it in.
+
+    At ff the closed whole-loop deck with the five-cell divider found no
+    operating point in any stepping while the cells' dynamic nodes were left
+    open (design note "The divider breaks the whole loop's operating point").
+    """
+    levels = []
+    for cell in range(DIVIDER_CELLS):
+        levels += [f"v({prefix}xc{cell}.{node})=0" for node in DIV23_LOW]
+        levels += [f"v({prefix}xc{cell}.{node})={{vdd}}" for node in DIV23_HIGH]
+        levels.append(f"v({prefix}mod{cell})={{vdd}}")
     return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
 
 
@@ -1161,7 +1183,7 @@ def analog_deck(c, icode, band, vc, psel, ref_edges, stop, closed, data, vectors
     vdd = c["vdd"]
     # Both PFD flops start cleared in the open deck too: at ff the operating
     # point with the divider finds no solution while their state is left open.
-    hold = pfd_clear('xana.xpfd.')
+    hold = pfd_clear('xana.xpfd.') + divider_clear('xana.xdiv.')
     if closed:
         # vc follows vctl through the closed switch. With an .ic on both sides
         # of it the operating point at ff went to source stepping and failed.

@@ -806,3 +806,44 @@ def test_stage_outputs_need_the_tuning_run(tmp_path):
     times, p, n = loop.stage_outputs(tmp_path, 7, 0.22943)
     assert times == pytest.approx(t) and p == pytest.approx(_ring_wave(t)) and n == pytest.approx(_ring_wave(t) + 0.01)
     assert loop.osc_name("osc", 7, 0.22943) == "osc_b7_22943"
+
+
+# DIVIDER RESET STATE
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _nets(path, subckt):
+    """Nets of a subcircuit: its ports and every node that a device or instance line names."""
+    lines = Path(path).read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", subckt])
+    nets = set(lines[start].split()[2:])
+    for line in lines[start + 1:]:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0] in "NXCR":
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def test_divider_clear_names_nodes_of_every_cell():
+    cells = {line.split()[0] for line in (ROOT / "levels/divider.sp").read_text().splitlines()
+             if line.startswith("Xc") and line.split()[-1] == "div23"}
+    assert len(cells) == loop.DIVIDER_CELLS
+    inner = _nets(ROOT / "cells/div23.sp", "div23")
+    assert set(loop.DIV23_LOW + loop.DIV23_HIGH) <= inner
+    outer = _nets(ROOT / "levels/divider.sp", "divider")
+    assert {f"mod{cell}" for cell in range(loop.DIVIDER_CELLS)} <= outer
+
+
+def test_divider_clear_holds_reset_levels():
+    text = loop.divider_clear("xana.xdiv.")
+    held = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    assert len(held) == loop.DIVIDER_CELLS * (len(loop.DIV23_LOW) + len(loop.DIV23_HIGH) + 1)
+    assert held["v(xana.xdiv.xc4.q)"] == "0"
+    assert held["v(xana.xdiv.xc0.qd)"] == "{vdd}"
+    assert held["v(xana.xdiv.mod2)"] == "{vdd}"
+    assert all(line.startswith(".ic ") for line in text.splitlines())

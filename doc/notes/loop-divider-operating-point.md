@@ -11,3 +11,19 @@
 - The whole-loop decks hold div_rst high through the operating point and release it at 1 ns through its ctl_buf, as the controller does before it counts.
 - An .ic holds div low during the operating point. With it the open-loop deck at ss converged, ran 3.9966 GHz at the lock vc and gave its first divider edge at 5.04 ns.
 - The oscillator runs load div with an inverter of 4 fins a side instead of the divider, which also makes them about three times faster.
+
+## The five-cell divider at ff
+
+The clean-clone CI run of 242cf93 failed at ff in the loop bench's transistor run, the closed whole-loop deck. Its operating point failed in dynamic and true gmin stepping and in source stepping, and the transient operating point then stopped at the first time point ("trouble with node vdd") with 3.1 A through the divider's meter and 1.8 A through the PFD's. The open alignment deck at ff still converged in dynamic gmin stepping. Scratch copies of the failing deck, each run only to 30 ps:
+
+| Change to the closed deck at ff | Operating point |
+|---|---|
+| none | fails |
+| .ic on div_clk as well as div | fails |
+| no .ic on div, or a .nodeset in its place | fails |
+| gminsteps=50, srcsteps=50, itl1=500, or itl1=400 with gminsteps=30 | fails |
+| the four-cell divider of 2d5b995 behind a wrapper | dynamic gmin stepping |
+| no supply meters | dynamic gmin stepping |
+| every 2/3 cell held at its reset state | dynamic gmin stepping, 17.5 mA from the supply |
+
+The convergence thus hangs on small changes to the matrix, as it did for the PFD (design note "Whole-loop operating point failed with the new PFD"). The fix is the same kind. div_rst is high through the operating point, so every cell's state is known: q and m low, qd and qbd high, xq and xm low, both second stages (yq, ym) precharged high, qb and the mod lines high. loop.divider_clear holds those 50 nodes with .ic in both whole-loop decks, alongside pfd_clear, and a unit test checks that each named node exists in the cell and the divider.
