@@ -26,10 +26,10 @@ CLOSED = 5.4e9
 
 # Ratios of the periods counted in each case at CLOSED. A toggle on fout
 # flips the program between the first two ratios at every output edge, as a
-# modulator clocked by div_clk would. 45 and 35 in turn count both ratios
-# after one start-up. 16, 15, 16 shrinks the chain and grows it again.
-REF100 = (45, 35)
+# modulator clocked by div_clk would. 16, 15, 16 shrinks the chain and grows
+# it again. 45 and 35 in turn follow in the same deck, after one start-up.
 SEQUENCE = (16, 15, 16)
+REF100 = (45, 35)
 
 # Whole output periods counted at each fixed ratio after the first output
 # edge. One period reads a wrong modulus; the loop bench's transistor run
@@ -49,6 +49,7 @@ RETRIES = 2
 OP_WARNINGS = (r"^Warning: singular matrix",)
 LOGIC_LOW, LOGIC_HIGH = 0.3, 0.7  # fractions of vdd that a program bit must lie beyond
 LOAD_LEAD = 2  # input periods before an output edge at which its period's ratio is read
+LOAD_EDGES = 3  # input edges before an output edge at which the divider loads its period's ratio
 
 
 class CheckResult(int):
@@ -56,7 +57,7 @@ class CheckResult(int):
 
     periods and power are keyed by (N, input frequency in Hz) for a fixed
     ratio and by (plan, input frequency) for a toggled one. periods holds
-    (count, ratio) for each whole output period. It adds like an int.
+    (count, ratio) for each whole output period of the case. It adds like an int.
     """
 
     def __new__(cls, error, periods, power):
@@ -127,14 +128,17 @@ def read_periods(t, fin, fout, bits, vdd):
 
 
 def edge_error(periods, plan):
-    """Input edges miscounted in one case.
+    """Input edges miscounted in one case or deck.
 
-    Each whole output period counts |count - ratio|, and each planned period
-    that the output never completed counts as off by its planned ratio.
+    Each whole output period counts |count - ratio|, and one read back at
+    another ratio than planned counts the difference as well, so that every
+    planned ratio is counted. Each planned period that the output never
+    completed counts as off by its planned ratio.
     """
     if not plan:
         raise wave.WaveError("a case needs at least one planned period")
-    return sum(abs(count - ratio) for count, ratio in periods) + sum(plan[len(periods):])
+    missed = sum(abs(ratio - planned) for (_, ratio), planned in zip(periods, plan))
+    return sum(abs(count - ratio) for count, ratio in periods) + missed + sum(plan[len(periods):])
 
 
 def window_power(t, vdd, current, start, stop):
@@ -161,12 +165,55 @@ def cells(ratio):
     return ratio.bit_length() - 1
 
 
-def toggle(first, other):
-    """Program bits that flip between first and other at every fout rising edge.
+def segments_of(plan):
+    """A plan of ratios as one segment, or a plan of segments as it is; each must hold one ratio or alternate two."""
+    segments = (tuple(plan),) if all(isinstance(ratio, int) for ratio in plan) else tuple(map(tuple, plan))
+    for segment in segments:
+        ratios = sorted(set(segment), key=segment.index)
+        if not segment or len(ratios) > 2 or any(ratio != ratios[k % 2] for k, ratio in enumerate(segment)):
+            raise spice.SimError(f"plan {segment} neither holds one ratio nor alternates two")
+    flat = sum(segments, ())
+    for ratio in flat:
+        cells(ratio)
+    # a cell that joins the chain has no swallow pending in its first period
+    for before, after in zip(flat, flat[1:]):
+        for cell in range(cells(before), cells(after)):
+            if (after >> cell) & 1:
+                raise spice.SimError(f"N = {after} after {before} leaves out cell {cell}'s swallow once")
+    return segments
 
-    A static flip-flop on fout holds state low from reset, for first. Bits that
-    differ follow state through an inverter and a ctl_buf's output resistance.
-    """
+
+def switch_times(segments, period):
+    """When each segment after the first takes the program pins: midway between the loads of its period and the last."""
+    flat = sum(segments, ())
+    first_edge = RELEASE + period + 0.5 * EDGE
+    start = 2 ** cells(flat[0])
+    times, index = [], 0
+    for segment in segments[:-1]:
+        index += len(segment)
+        edge = start + sum(flat[:index - 1])
+        times.append(first_edge + (edge - LOAD_EDGES + 0.5 * flat[index - 1]) * period)
+    return times
+
+
+def bit_sources(segments):
+    """For each segment and program bit: 0, 1, or the toggle's seq_first or seq_other."""
+    sources, index = [], 0
+    for segment in segments:
+        first, other = segment[0], segment[1 % len(segment)]
+        if index % 2:
+            first, other = other, first
+        row = []
+        for k in range(loop.BUS["ndiv"]):
+            a, b = (first >> k) & 1, (other >> k) & 1
+            row.append(a if a == b else "seq_first" if a else "seq_other")
+        sources.append(row)
+        index += len(segment)
+    return sources
+
+
+def toggle():
+    """A static flip-flop on fout, held low from reset, and the two bit drivers that follow it."""
     lines = ["""* RATIO TOGGLE
 * Its master follows while fout is low and its slave while fout is high.
 Ntk1 fclkb fout vdd vdd pmos_lvt l=20n nfin=1
@@ -198,32 +245,63 @@ Ntb2 seq_other seq_first 0 0 nmos_lvt l=20n nfin=2
     for node in ("fclkb", "tm1", "tm2", "master", "ts1", "ts2", "state", "stateb", "th1", "th2", "seq_first",
                  "seq_other"):
         lines.append(f"C{node} {node} 0 {{cwire}}\n")
+    return "".join(lines)
+
+
+def program_bits(segments, period):
+    """The program pins: held, scheduled, following the toggle, or switched between segments."""
+    sources = bit_sources(segments)
+    times = switch_times(segments, period)
+    toggled = any(isinstance(source, str) for row in sources for source in row)
+    lines = [toggle() if toggled else "* PROGRAM\n"]
+    if len(segments) > 1 and toggled:
+        # A window is 1 V while its segment drives the pins. Each bit that
+        # changes source is a weighted sum of its sources, so it follows the
+        # toggle exactly within a segment and passes no level in between.
+        for s in range(len(segments)):
+            points = [(0.0, 1.0 if s == 0 else 0.0)]
+            if s > 0:
+                points += [(times[s - 1], 0.0), (times[s - 1] + EDGE, 1.0)]
+            if s < len(segments) - 1:
+                points += [(times[s], 1.0), (times[s] + EDGE, 0.0)]
+            pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+            lines.append(f"Vwindow{s} window{s} 0 PWL({pwl})\n")
     for k in range(loop.BUS["ndiv"]):
-        net, a, b = f"ndiv{k}", (first >> k) & 1, (other >> k) & 1
-        if a == b:
-            lines.append(loop.held(net, a))
+        net = f"ndiv{k}"
+        column = [row[k] for row in sources]
+        if len(set(column)) == 1 and not isinstance(column[0], str):
+            lines.append(loop.held(net, column[0]))
+            continue
+        if len(set(column)) == 1:
+            lines.append(f"R{net} {column[0]} {net} {loop.HELD_OHMS:.0f}\n")
+        elif not toggled:
+            points = [f"0 {'{vdd}' if column[0] else '0'}"]
+            for t, before, after in zip(times, column, column[1:]):
+                if before != after:
+                    points.append(f"{t:.6e} {'{vdd}' if before else '0'} {t + EDGE:.6e} {'{vdd}' if after else '0'}")
+            lines.append(f"V{net} {net}_drv 0 PWL({' '.join(points)})\n"
+                         f"R{net} {net}_drv {net} {loop.HELD_OHMS:.0f}\n")
         else:
-            lines.append(f"R{net} {'seq_first' if a else 'seq_other'} {net} {loop.HELD_OHMS:.0f}\n"
-                         f"C{net} {net} 0 {{cwire}}\n")
+            terms = [f"v(window{s})*v({'vdd' if source == 1 else source})" for s, source in enumerate(column)
+                     if source != 0]
+            lines.append(f"B{net} {net}_drv 0 V={' + '.join(terms)}\n"
+                         f"R{net} {net}_drv {net} {loop.HELD_OHMS:.0f}\n")
+        lines.append(f"C{net} {net} 0 {{cwire}}\n")
     return "".join(lines)
 
 
 def deck(plan, freq, step, stop, data):
-    """The divider at plan[0], flipping to plan[1] and back at every output edge if the plan holds two ratios."""
-    ratios = sorted(set(plan), key=plan.index)
-    for ratio in ratios:
-        cells(ratio)
-    if len(ratios) == 1:
-        # the program bits never switch, so they are held as in the loop bench's decks
-        bits = "* PROGRAM\n" + loop.bus("ndiv", plan[0], loop.held)
-        title = f"N = {plan[0]}"
-    elif len(ratios) == 2 and all(ratio == ratios[k % 2] for k, ratio in enumerate(plan)):
-        bits = toggle(*ratios)
-        title = f"N = {ratios[0]} and {ratios[1]} in turn"
+    """The divider through plan, a plan of ratios or of segments, each segment held or toggled at every output edge."""
+    segments = segments_of(plan)
+    flat = sum(segments, ())
+    if len(segments) == 1 and len(set(flat)) == 1:
+        title = f"N = {flat[0]}"
+    elif len(segments) == 1:
+        title = f"N = {flat[0]} and {flat[1]} in turn"
     else:
-        raise spice.SimError(f"plan {plan} neither holds one ratio nor alternates two")
+        title = "N = " + ", ".join(str(ratio) for ratio in flat) + " in turn"
     period = 1.0 / freq
-    flat = 0.5 * period - EDGE
+    flat_top = 0.5 * period - EDGE
     pins = loop.ports("ndiv")
     probes = " ".join(f"v(ndiv{k})" for k in range(loop.BUS["ndiv"]))
     return f"""divider ratio check, {title} at {freq / 1e9:.3f} GHz
@@ -237,13 +315,13 @@ Vdivider vdd_div 0 {{vdd}}
 * A source through {SOURCE_OHMS} ohm into the oscillator's output buffer, whose div output
 * drives the first cell as in the product. Its first edge comes an input
 * period after the reset's release.
-Vclk clk_src 0 PULSE(0 {{vdd}} {RELEASE + period:.6e} {EDGE:.4e} {EDGE:.4e} {flat:.4e} {period:.6e})
+Vclk clk_src 0 PULSE(0 {{vdd}} {RELEASE + period:.6e} {EDGE:.4e} {EDGE:.4e} {flat_top:.4e} {period:.6e})
 Rclk clk_src clk_in {SOURCE_OHMS}
 Cclk clk_in 0 {{cwire}}
 Xbuf clk_in fwd fin vdd 0 outbuf
 Cfwd fwd 0 15f
 
-{bits}
+{program_bits(segments, period)}
 * RESET
 Vrst rst_drv 0 PWL(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)
 Rrst rst_drv rst_in 1k
@@ -266,44 +344,66 @@ quit
 """
 
 
-def run_case(c, folder, plan, freq):
-    """Periods and divider power (W) for one plan, the ratio of each period counted."""
-    name = "div_n" + "_".join(str(ratio) for ratio in sorted(set(plan), key=plan.index))
+def run_deck(c, folder, plan, freq):
+    """(periods, divider power in W) for each segment of plan, the ratio of each period counted.
+
+    Periods past the plan go to the last segment, so that they count too.
+    """
+    segments = segments_of(plan)
+    flat = sum(segments, ())
+    name = "div_n" + "_".join(str(ratio) for ratio in dict.fromkeys(flat))
     name += f"_{freq / 1e9:.2f}ghz".replace(".", "p")
     period = 1.0 / freq
     # the 4 GHz cases stalled at 5 ps at -40 C and ran at 2.5 ps
     step = min(MAX_STEP / 2 if c["temp"] < 0 else MAX_STEP, period / STEPS_PER_CYCLE)
-    stop = RELEASE + (1 + 2 ** cells(plan[0]) + sum(plan) + TAIL) * period
+    stop = RELEASE + (1 + 2 ** cells(flat[0]) + sum(flat) + TAIL) * period
     for attempt in range(RETRIES):
         try:
-            spice.run(deck(plan, freq, step, stop, f"{name}.dat"), name, folder, allow=OP_WARNINGS)
+            spice.run(deck(segments, freq, step, stop, f"{name}.dat"), name, folder, allow=OP_WARNINGS)
             break
         except spice.SimError as error:
             if "timestep too small" not in str(error).lower() or attempt == RETRIES - 1:
                 raise
             step /= 2
-    return periods_from_file(Path(folder) / f"{name}.dat", c["vdd"])
+    return periods_from_file(Path(folder) / f"{name}.dat", c["vdd"], [len(segment) for segment in segments])
 
 
-def periods_from_file(path, vdd):
+def run_case(c, folder, plan, freq):
+    """Periods and divider power (W) for one plan of ratios in its own deck."""
+    return run_deck(c, folder, plan, freq)[0]
+
+
+def periods_from_file(path, vdd, lengths=None):
     """Periods and divider power from a run's wrdata file of v(fin), v(fout), i(Vdivider) and v(ndiv0..5).
 
-    A divider that gives fewer than two output edges reads no periods and no power.
+    With lengths, one (periods, power) for each segment of that many planned
+    periods, periods past them going to the last. A divider that gives fewer
+    than two output edges reads no periods and no power.
     """
     t, columns = spice.read_wrdata(path, 3 + loop.BUS["ndiv"])
     fin, fout, current, bits = columns[0], columns[1], columns[2], columns[3:]
     periods = read_periods(t, fin, fout, bits, vdd)
+    whole = lengths is None
+    lengths = lengths or [len(periods)]
+    parts = []
     if not periods:
         print(f"# {Path(path).stem}: fout gave fewer than two edges")
-        return [], float("nan")
+        parts = [([], float("nan")) for _ in lengths]
+        return parts[0] if whole else parts
     edges = _rising("fout", t, fout, 0.5 * vdd, 0.1 * vdd)
-    return periods, window_power(t, vdd, current, edges[0], edges[-1])
+    start = 0
+    for s, length in enumerate(lengths):
+        stop = len(periods) if s == len(lengths) - 1 else min(start + length, len(periods))
+        watts = window_power(t, vdd, current, edges[start], edges[stop]) if stop > start else float("nan")
+        parts.append((periods[start:stop], watts))
+        start = stop
+    return parts[0] if whole else parts
 
 
 def cases(frequencies):
-    """(plan, input frequency) of every case."""
-    fixed = [((ratio,) * PERIODS, freq) for freq in frequencies for ratio in RATIOS]
-    return fixed + [(REF100, CLOSED), (SEQUENCE, CLOSED)]
+    """(segments, input frequency) of every deck: 14 to 18 in turn at each frequency, then the toggled cases."""
+    fixed = [(tuple((ratio,) * PERIODS for ratio in RATIOS), freq) for freq in frequencies]
+    return fixed + [((SEQUENCE, REF100), CLOSED)]
 
 
 def check(folder, top=None, frequencies=None):
@@ -315,10 +415,12 @@ def check(folder, top=None, frequencies=None):
     frequencies = frequencies or (NOMINAL, top or top_frequency(c["name"]))
     folder = Path(folder)
     periods, power, error = {}, {}, 0
-    for plan, freq in cases(frequencies):
-        key = (plan[0] if len(set(plan)) == 1 else plan, freq)
-        periods[key], power[key] = run_case(c, folder, plan, freq)
-        error += edge_error(periods[key], plan)
+    for segments, freq in cases(frequencies):
+        found = run_deck(c, folder, segments, freq)
+        error += edge_error([period for part, _ in found for period in part], sum(segments, ()))
+        for segment, (part, watts) in zip(segments, found):
+            key = (segment[0] if len(set(segment)) == 1 else segment, freq)
+            periods[key], power[key] = part, watts
     return CheckResult(error, periods, power)
 
 

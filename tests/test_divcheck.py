@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 import spice
-from divcheck import (CLOSED, RATIOS, REF100, SEQUENCE, CheckResult, cases, cells, deck, edge_error, periods_from_file,
-                      program, read_periods, window_power)
+from divcheck import (CLOSED, LOAD_EDGES, RATIOS, REF100, RELEASE, SEQUENCE, CheckResult, cases, cells, deck,
+                      edge_error, periods_from_file, program, read_periods, segments_of, switch_times, window_power)
 from wave import WaveError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -74,6 +74,36 @@ def test_fixed_ratio_against_its_own_pins():
     assert read_periods(t, fin, fout, bits, VDD) == [(18, 18), (18, 18)]
     t, fin, fout, bits = train(8.9e9, [17, 18], [18])
     assert edge_error(read_periods(t, fin, fout, bits, VDD), (18,)) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratios_in_turn_read_back(order):
+    ratios = list(RATIOS)[::order]
+    t, fin, fout, bits = train(8.9e9, ratios, ratios)
+    found = read_periods(t, fin, fout, bits, VDD)
+    assert found == [(ratio, ratio) for ratio in ratios]
+    assert edge_error(found, tuple(ratios)) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("wrong", [0, 2, 4])
+def test_ratios_in_turn_one_miscount(order, wrong):
+    ratios = list(RATIOS)[::order]
+    counts = list(ratios)
+    counts[wrong] += 1
+    t, fin, fout, bits = train(8.9e9, counts, ratios)
+    found = read_periods(t, fin, fout, bits, VDD)
+    assert [ratio for _, ratio in found] == ratios
+    assert edge_error(found, tuple(ratios)) == 1
+
+
+def test_pins_a_period_late_are_not_their_plan():
+    # a schedule one period late counts every period against the ratio before
+    ratios = list(RATIOS)
+    t, fin, fout, bits = train(8.9e9, [14] + ratios[:-1], [14] + ratios)
+    found = read_periods(t, fin, fout, bits, VDD)
+    assert [count - ratio for count, ratio in found] == [0] * 5
+    assert edge_error(found, tuple(ratios)) == 4
 
 
 def test_unequal_ratios_both_orders():
@@ -221,6 +251,35 @@ def test_file_round_trip(tmp_path):
     assert power == pytest.approx(14e-6, rel=0.01)
 
 
+def test_file_split_by_segments(tmp_path):
+    counts = [16, 15, 16, 45, 35]
+    t, fin, fout, bits = train(5.4e9, counts, counts, step=2e-12)
+    current = np.where(t < 3e-9, -20e-6, -40e-6)
+    columns = [fin, fout, current] + bits
+    np.savetxt(tmp_path / "run.dat", np.column_stack([x for column in columns for x in (t, column)]))
+    (sequence, low), (ref100, high) = periods_from_file(tmp_path / "run.dat", VDD, [3, 2])
+    assert sequence == [(16, 16), (15, 15), (16, 16)]
+    assert ref100 == [(45, 45), (35, 35)]
+    assert low < high
+    assert high == pytest.approx(28e-6, rel=0.01)
+
+
+def test_file_split_with_periods_missing(tmp_path):
+    t, fin, fout, bits = train(5.4e9, [16, 15], [16, 15, 16], step=2e-12)
+    columns = [fin, fout, np.full_like(t, -20e-6)] + bits
+    np.savetxt(tmp_path / "run.dat", np.column_stack([x for column in columns for x in (t, column)]))
+    (sequence, _), (ref100, power) = periods_from_file(tmp_path / "run.dat", VDD, [3, 2])
+    assert sequence == [(16, 16), (15, 15)]
+    assert ref100 == [] and np.isnan(power)
+    assert edge_error(sequence + ref100, (16, 15, 16, 45, 35)) == 96
+
+
+@pytest.mark.parametrize("case", ["div_garbled.dat", "div_columns.dat", "div_missing.dat"])
+def test_bad_files_fail_split(case):
+    with pytest.raises(spice.SimError):
+        periods_from_file(CASES / case, VDD, [3, 2])
+
+
 # POWER
 
 def test_power_sign_and_size():
@@ -239,11 +298,48 @@ def test_power_needs_samples():
 # CASES
 
 def test_cases_cover_the_modes_ratios():
-    plans = cases((8.9e9,))
-    assert [plan for plan, _ in plans[:len(RATIOS)]] == [(ratio,) for ratio in RATIOS]
-    assert (REF100, CLOSED) in plans and (SEQUENCE, CLOSED) in plans
-    assert sorted(set(REF100)) == [35, 45]
+    decks = cases((4e9, 8.9e9))
+    assert decks[0] == (((14,), (15,), (16,), (17,), (18,)), 4e9)
+    assert decks[1] == (((14,), (15,), (16,), (17,), (18,)), 8.9e9)
+    assert decks[2] == ((SEQUENCE, REF100), CLOSED)
+    assert len(decks) == 3
+    assert RATIOS == (14, 15, 16, 17, 18)
+    assert REF100 == (45, 35)
     assert SEQUENCE == (16, 15, 16)
+
+
+@pytest.mark.parametrize("freq", [8.9e9, 11.1e9, CLOSED])
+def test_switches_lie_midway_between_loads(freq):
+    # input edges counted from the clock's first edge, one period after the release
+    period = 1.0 / freq
+    for segments, _ in cases((freq,)):
+        flat = sum(segments, ())
+        outputs = 2 ** cells(flat[0]) + np.concatenate(([0], np.cumsum(flat)))
+        loads = outputs - LOAD_EDGES
+        switches = (np.array(switch_times(segments, period)) - RELEASE) / period - 1
+        assert len(switches) == len(segments) - 1
+        for switch, boundary in zip(switches, np.cumsum([len(segment) for segment in segments])[:-1]):
+            assert loads[boundary - 1] + 6 < switch < loads[boundary] - 6
+
+
+def test_segments_hold_or_alternate():
+    assert segments_of((16, 15, 16)) == ((16, 15, 16),)
+    assert segments_of(((14,), (15,), (16,))) == ((14,), (15,), (16,))
+    assert segments_of((SEQUENCE, REF100)) == ((16, 15, 16), (45, 35))
+    with pytest.raises(spice.SimError):
+        segments_of(((16, 15, 15), (45, 35)))
+
+
+@pytest.mark.parametrize("plan", [((15,), (24,)), ((14,), (40,)), ((16,), (48,)), ((15, 14), (45, 35))])
+def test_growth_with_a_joining_swallow_is_refused(plan):
+    # the cell that joins has no swallow pending in its first period
+    with pytest.raises(spice.SimError, match="swallow"):
+        segments_of(plan)
+
+
+@pytest.mark.parametrize("plan", [((15,), (16,)), ((14,), (35,)), ((16, 15, 16), (45, 35)), ((18,), (14,))])
+def test_growth_without_a_joining_swallow_is_taken(plan):
+    assert segments_of(plan) == plan
 
 
 @pytest.mark.parametrize("ratio, count", [(8, 3), (15, 3), (16, 4), (31, 4), (32, 5), (63, 5)])
@@ -283,6 +379,29 @@ def test_toggled_bits(signoff_env):
         assert f"Rndiv{bit} seq_other ndiv{bit} 2000\n" in text
     assert "Vndiv5 ndiv5_drv 0 0\n" in text
     assert "Ntr state rst 0 0 " in text
+
+
+def test_scheduled_bits(signoff_env):
+    text = deck(((14,), (15,), (16,), (17,), (18,)), 8.9e9, 2e-12, 12e-9, "out.dat")
+    assert "PULSE" not in text.split("* PROGRAM")[1].split("* RESET")[0]
+    # ndiv5 never changes, ndiv4 once (15 to 16), ndiv0 at every switch
+    assert "Vndiv5 ndiv5_drv 0 0\n" in text
+    assert text.count("Vndiv4 ndiv4_drv 0 PWL(0 0 ") == 1
+    line = next(row for row in text.splitlines() if row.startswith("Vndiv0 "))
+    assert line.count("{vdd}") == 4
+    assert "Ntr " not in text
+
+
+def test_toggled_segments(signoff_env):
+    text = deck((SEQUENCE, REF100), CLOSED, 3.7e-12, 30e-9, "out.dat")
+    # 16 and 15 in turn, then 45 in the toggle's other slot and 35 in its first
+    assert "Bndiv0 ndiv0_drv 0 V=v(window0)*v(seq_other) + v(window1)*v(vdd)\n" in text
+    assert "Bndiv1 ndiv1_drv 0 V=v(window0)*v(seq_other) + v(window1)*v(seq_first)\n" in text
+    assert "Rndiv2 seq_other ndiv2 2000\n" in text
+    assert "Rndiv3 seq_other ndiv3 2000\n" in text
+    assert "Bndiv4 ndiv4_drv 0 V=v(window0)*v(seq_first)\n" in text
+    assert "Bndiv5 ndiv5_drv 0 V=v(window1)*v(vdd)\n" in text
+    assert text.count("Ntr state rst 0 0 ") == 1
 
 
 @pytest.mark.parametrize("plan", [(16, 15, 15), (14, 15, 16), (16, 16, 15)])
