@@ -27,12 +27,14 @@ CLOSED = 5.4e9
 # Ratios of the periods counted in each case at CLOSED. A toggle on fout
 # flips the program between the first two ratios at every output edge, as a
 # modulator clocked by div_clk would. 16, 15, 16 shrinks the chain and grows
-# it again. 45 and 35 in turn follow in the same deck, after one start-up.
+# it again. 45 and 35 in turn follow in the same deck, so the chain grows from
+# four cells to five (45 leaves cell 4's swallow bit clear) and the deck pays
+# one start-up.
 SEQUENCE = (16, 15, 16)
 REF100 = (45, 35)
 
-# Whole output periods counted at each fixed ratio after the first output
-# edge. One period reads a wrong modulus; the loop bench's transistor run
+# Whole output periods counted at each fixed ratio, 14 to 18 in turn in one
+# deck. One period reads a wrong modulus; the loop bench's transistor run
 # counts every period at N = 16.
 PERIODS = 1
 # From reset no cell has a swallow pending, so the first output edge comes

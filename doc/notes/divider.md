@@ -64,19 +64,21 @@ fout is the inverted mod line of the first cell, a pulse one input period wide w
 
 ## Ratio check
 
-The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. Its first edge comes one input period after rst is released through 1 kΩ and a ctl_buf. fout carries 1 fF. Held program bits come from DC sources behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on each bit. Every deck sets rshunt because the divider has no operating point at -40 °C without it (see the note on the ff operating point).
+The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. Its first edge comes one input period after rst is released through 1 kΩ and a ctl_buf. fout carries 1 fF. Program bits that do not follow the toggle come from DC or PWL sources behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on each bit. Every deck sets rshunt because the divider has no operating point at -40 °C without it (see the note on the ff operating point).
 
 | Case | Input | Ratios of the counted periods | Program |
 |---|---|---|---|
-| integer mode, and the 100 MHz mode's count | 1.2 times the top band's highest frequency | 14, 15, 16, 17, 18, one deck each | held |
-| 100 MHz mode, loop closed | 5.4 GHz | 45, then 35 | toggle |
+| integer mode, and the 100 MHz mode's count | 1.2 times the top band's highest frequency | 14, 15, 16, 17, 18 in turn, one deck | scheduled |
 | ratio changed every output cycle | 5.4 GHz | 16, 15, 16 | toggle |
+| 100 MHz mode, loop closed | 5.4 GHz | 45, then 35, in the same deck after 16, 15, 16 | toggle |
 
 The top frequency is 8.9 GHz at tt, ss and ss_wire2x and 11.1 GHz at ff, because the search visits every band. 35 to 45 are set from the preset on, when the loop closes on the searched band with vc within half a tap of the lock point, so they run at 1.2 times 4.5 GHz, the highest locked frequency. The sequence runs at the same frequency, since the modulator's ratios around 15 and 16 are used with the loop closed.
 
-In the toggled decks a static flip-flop on fout, reset with the divider, flips the program between the two ratios at every output edge, as a modulator clocked by div_clk would. The bits that differ are driven from the flip-flop through an inverter and 2 kΩ. The sequence starts at 16, so that the chain shrinks to three cells and grows again. With the idle cells left dividing by 2 as in the four-cell divider, its third period reads 8 instead of 16.
+In the scheduled deck the pins change from one ratio to the next midway between the load of the period before and the load of the next period's own, 7 to 8.5 input periods from either. The deck starts at 14, so the start-up from reset takes 8 input periods, and the chain grows at 16 by cell 3, whose swallow bit is clear there.
 
-The check reads fin, fout and all six program pins. Each whole output period counts the fin rising edges from one fout rising edge up to the next, and its ratio is read back from the pins two input periods before the period starts, after the load. A pin between 30 and 70% of the supply there fails the check. The figure adds, over every period of every case, |count - ratio|, and a planned period that the output never completed counts as off by its planned ratio. Each deck runs 2^n input periods for the start-up, the planned periods and one input period for the output's delay. The loop bench adds the figure to its own edge count for cycles_count_err.
+In the toggled deck a static flip-flop on fout, reset with the divider, flips the program between two ratios at every output edge, as a modulator clocked by div_clk would. The bits that differ are driven from the flip-flop through an inverter and 2 kΩ. The sequence starts at 16, so that the chain shrinks to three cells and grows again. With the idle cells left dividing by 2 as in the four-cell divider, its third period reads 8 instead of 16. The toggle then runs on into 45 and 35. Each bit whose source differs between the two pairs (ndiv0, ndiv1, ndiv4 and ndiv5) is driven by a B source that weights its two sources by two PWL windows, which cross over midway between the loads of the third and fourth periods. The chain grows from four cells to five at 45, whose cell 4 swallow bit is clear. The check refuses a plan in which the chain grows into a cell whose swallow bit is set, because that first period is short by design.
+
+The check reads fin, fout and all six program pins. Each whole output period counts the fin rising edges from one fout rising edge up to the next, and its ratio is read back from the pins two input periods before the period starts, after the load. A pin between 30 and 70% of the supply there fails the check. The figure adds, over every period of every case, |count - ratio| and the difference between the ratio read back and the planned one, and a planned period that the output never completed counts as off by its planned ratio. Each deck runs 2^n input periods for the start-up at its first ratio, the planned periods and one input period for the output's delay. The loop bench adds the figure to its own edge count for cycles_count_err.
 
 | Corner | 14 to 18 at the top frequency | 45, 35 | 16, 15, 16 | Figure |
 |---|---|---|---|---|
