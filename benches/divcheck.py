@@ -257,9 +257,9 @@ def program_bits(segments, period):
     toggled = any(isinstance(source, str) for row in sources for source in row)
     lines = [toggle() if toggled else "* PROGRAM\n"]
     if len(segments) > 1 and toggled:
-        # A window is 1 V while its segment drives the pins. Each bit that
-        # changes source is a weighted sum of its sources, so it follows the
-        # toggle exactly within a segment and passes no level in between.
+        # A window is 1 V while its segment drives the pins. A bit whose source
+        # changes is the sum of its sources weighted by the windows, so within
+        # a segment it follows its own source exactly.
         for s in range(len(segments)):
             points = [(0.0, 1.0 if s == 0 else 0.0)]
             if s > 0:

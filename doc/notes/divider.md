@@ -96,3 +96,30 @@ These counts are from divcheck.check run alone at each corner with the loop benc
 The check takes 360 s of CPU at tt against 106 s for the four-cell check of N = 14 to 18 at the top frequency, both started together on the same machine beside other work. The five-cell decks cost about 1.6 times as much per Newton iteration (ngspice's load time), from the latches and the fifth cell, and the two toggled decks add 179 input periods at 5.4 GHz (114 and 65). Over the four corners the check took 315 to 372 s of CPU.
 
 The five-cell divider also makes the loop bench's whole-loop decks dearer. The alignment deck at tt took 104 s of CPU against 98 s with the four-cell divider, run side by side with the same time points (2158), and its load time 87.5 s against 78.0 s. The loop bench at tt (`signoff sim signoff/saiga.toml loop --corner tt`, schematic) ran through with every row it judges met and cycles_count_err 0, taking 29.2 core-minutes with the machine shared with other work.
+
+## CPU of the ratio check
+
+The check used to run each of 14 to 18 in its own deck from reset, 45 and 35 in a deck of its own, and the sequence in another, seven decks and seven start-ups. It now runs two decks, the scheduled one at the top frequency and the toggled one at 5.4 GHz, with every case, ratio and frequency as before and every period counted against its own ratio. The step is unchanged (50 points an input period, at most 5 ps, 2.5 ps below 0 °C), since the time points are set by that limit (about two thirds of all steps are at it) and longer steps stall ASAP7 transients at random.
+
+We ran divcheck.check with the loop bench's arguments under `signoff sim` at each corner, through a scratch bench of a short script in a scratch copy of the configuration, before (main at bf57569) and after this change (ec62862), schematic. Each pair ran side by side on the same machine, shared with other work (load average 5 to 15 on 8 cores). Seconds of ngspice CPU:
+
+| Case | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| 14 to 18 at the top frequency | 181.3 | 100.5 | 186.6 | 104.4 | 189.6 | 103.5 | 183.7 | 99.3 |
+| 45, 35 | 133.1 | | 140.8 | | 169.4 | | 136.1 | |
+| 16, 15, 16 | 79.1 | | 78.7 | | 103.1 | | 78.1 | |
+| 16, 15, 16, then 45, 35 | | 166.6 | | 173.1 | | 213.3 | | 178.8 |
+| check | 393.5 | 267.1 | 406.2 | 277.5 | 462.2 | 316.8 | 397.9 | 278.0 |
+
+Before, 14 to 18 took 29.0, 31.9, 38.0, 41.4 and 41.0 s at tt. The time points of the check, which do not depend on the machine, went from 20943 to 14675 at tt, ss and ss_wire2x (9783 to 5647 for 14 to 18, 11160 to 9028 for the toggled cases) and from 25320 to 18184 at ff, where the toggled cases run at the cold 2.5 ps step. The CPU per time point stayed within 5%. Earlier runs at tt and ff, the two before runs together and then the two after runs together, gave 393.2 and 456.4 s before and 222.2 and 256.1 s after, so the same deck's CPU moves by up to a fifth with the machine's load. Over the four corners the check went from 1660 to 1139 s, 27.7 to 19.0 core-minutes of the loop bench.
+
+Every case counted the same at every corner after the change as before: 14, 15, 16, 17 and 18 at the top frequency, 16, 15, 16 and then 45, 35 at 5.4 GHz, each period's count equal to its ratio read back, and the figure 0. The divider power of each case is printed but is no figure of the loop bench. It moved for 15 and 16 at the top frequency (24.96 against 23.29 µW and 27.99 against 28.45 µW at tt), because the period at 15 now holds the latch writes for 16 and the period at 16 follows 15 instead of the start-up, and by less than 0.5% elsewhere.
+
+The breaks of the ratio check section, in scratch copies of the divider at tt, both checks run in full:
+
+| Break | Before | After |
+|---|---|---|
+| idle cells not reset, p bits gated low | 8 (sequence 16, 15, 8) | 72 |
+| load pulse from mod0 | 23 (sequence 16, 16, 16 against 16, 15, 16, and 33, 45 against 45, 35) | 13 |
+
+With the idle cells dividing, the scheduled deck now also fails (16 after 15 counts 8, and the last period reads 17 back against a planned 18, which the read-back term counts), the sequence counts 16, 15, 8 as before, and 45 and 35 count 15 and 11. With the load on the output edge the sequence counts 16, 16, 16 as before, and 45 and 35 count 35 and 33. That toggled deck stalled once ("timestep too small") and ran through at half the step, which the check's retry does. No clean run stalled.
