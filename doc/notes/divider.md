@@ -64,19 +64,21 @@ fout is the inverted mod line of the first cell, a pulse one input period wide w
 
 ## Ratio check
 
-The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. Its first edge comes one input period after rst is released through 1 kΩ and a ctl_buf. fout carries 1 fF. Held program bits come from DC sources behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on each bit. Every deck sets rshunt because the divider has no operating point at -40 °C without it (see the note on the ff operating point).
+The ratio check runs the divider on transistors with outbuf driving the first cell, as in the product. A pulse source with 20 ps edges drives outbuf's input through 200 Ω, and outbuf's ck_out carries 15 fF. Its first edge comes one input period after rst is released through 1 kΩ and a ctl_buf. fout carries 1 fF. Program bits that do not follow the toggle come from DC or PWL sources behind 2 kΩ, a ctl_buf's output resistance at tt, with {cwire} on each bit. Every deck sets rshunt because the divider has no operating point at -40 °C without it (see the note on the ff operating point).
 
 | Case | Input | Ratios of the counted periods | Program |
 |---|---|---|---|
-| integer mode, and the 100 MHz mode's count | 1.2 times the top band's highest frequency | 14, 15, 16, 17, 18, one deck each | held |
-| 100 MHz mode, loop closed | 5.4 GHz | 45, then 35 | toggle |
+| integer mode, and the 100 MHz mode's count | 1.2 times the top band's highest frequency | 14, 15, 16, 17, 18 in turn, one deck | scheduled |
 | ratio changed every output cycle | 5.4 GHz | 16, 15, 16 | toggle |
+| 100 MHz mode, loop closed | 5.4 GHz | 45, then 35, in the same deck after 16, 15, 16 | toggle |
 
 The top frequency is 8.9 GHz at tt, ss and ss_wire2x and 11.1 GHz at ff, because the search visits every band. 35 to 45 are set from the preset on, when the loop closes on the searched band with vc within half a tap of the lock point, so they run at 1.2 times 4.5 GHz, the highest locked frequency. The sequence runs at the same frequency, since the modulator's ratios around 15 and 16 are used with the loop closed.
 
-In the toggled decks a static flip-flop on fout, reset with the divider, flips the program between the two ratios at every output edge, as a modulator clocked by div_clk would. The bits that differ are driven from the flip-flop through an inverter and 2 kΩ. The sequence starts at 16, so that the chain shrinks to three cells and grows again. With the idle cells left dividing by 2 as in the four-cell divider, its third period reads 8 instead of 16.
+In the scheduled deck the pins change from one ratio to the next midway between the load of the period before and the load of the next period's own, 7 to 8.5 input periods from either. The deck starts at 14, so the start-up from reset takes 8 input periods, and the chain grows at 16 by cell 3, whose swallow bit is clear there.
 
-The check reads fin, fout and all six program pins. Each whole output period counts the fin rising edges from one fout rising edge up to the next, and its ratio is read back from the pins two input periods before the period starts, after the load. A pin between 30 and 70% of the supply there fails the check. The figure adds, over every period of every case, |count - ratio|, and a planned period that the output never completed counts as off by its planned ratio. Each deck runs 2^n input periods for the start-up, the planned periods and one input period for the output's delay. The loop bench adds the figure to its own edge count for cycles_count_err.
+In the toggled deck a static flip-flop on fout, reset with the divider, flips the program between two ratios at every output edge, as a modulator clocked by div_clk would. The bits that differ are driven from the flip-flop through an inverter and 2 kΩ. The sequence starts at 16, so that the chain shrinks to three cells and grows again. With the idle cells left dividing by 2 as in the four-cell divider, its third period reads 8 instead of 16. The toggle then runs on into 45 and 35. Each bit whose source differs between the two pairs (ndiv0, ndiv1, ndiv4 and ndiv5) is driven by a B source that weights its two sources by two PWL windows, which cross over midway between the loads of the third and fourth periods. The chain grows from four cells to five at 45, whose cell 4 swallow bit is clear. The check refuses a plan in which the chain grows into a cell whose swallow bit is set, because that first period is short by design.
+
+The check reads fin, fout and all six program pins. Each whole output period counts the fin rising edges from one fout rising edge up to the next, and its ratio is read back from the pins two input periods before the period starts, after the load. A pin between 30 and 70% of the supply there fails the check. The figure adds, over every period of every case, |count - ratio| and the difference between the ratio read back and the planned one, and a planned period that the output never completed counts as off by its planned ratio. Each deck runs 2^n input periods for the start-up at its first ratio, the planned periods and one input period for the output's delay. The loop bench adds the figure to its own edge count for cycles_count_err.
 
 | Corner | 14 to 18 at the top frequency | 45, 35 | 16, 15, 16 | Figure |
 |---|---|---|---|---|
@@ -94,3 +96,30 @@ These counts are from divcheck.check run alone at each corner with the loop benc
 The check takes 360 s of CPU at tt against 106 s for the four-cell check of N = 14 to 18 at the top frequency, both started together on the same machine beside other work. The five-cell decks cost about 1.6 times as much per Newton iteration (ngspice's load time), from the latches and the fifth cell, and the two toggled decks add 179 input periods at 5.4 GHz (114 and 65). Over the four corners the check took 315 to 372 s of CPU.
 
 The five-cell divider also makes the loop bench's whole-loop decks dearer. The alignment deck at tt took 104 s of CPU against 98 s with the four-cell divider, run side by side with the same time points (2158), and its load time 87.5 s against 78.0 s. The loop bench at tt (`signoff sim signoff/saiga.toml loop --corner tt`, schematic) ran through with every row it judges met and cycles_count_err 0, taking 29.2 core-minutes with the machine shared with other work.
+
+## CPU of the ratio check
+
+The check used to run each of 14 to 18 in its own deck from reset, 45 and 35 in a deck of its own, and the sequence in another, seven decks and seven start-ups. It now runs two decks, the scheduled one at the top frequency and the toggled one at 5.4 GHz, with every case, ratio and frequency as before and every period counted against its own ratio. The step is unchanged (50 points an input period, at most 5 ps, 2.5 ps below 0 °C), since the time points are set by that limit (about two thirds of all steps are at it) and longer steps stall ASAP7 transients at random.
+
+We ran divcheck.check with the loop bench's arguments under `signoff sim` at each corner, through a scratch bench of a short script in a scratch copy of the configuration, before (main at bf57569) and after this change (ec62862), schematic. Each pair ran side by side on the same machine, shared with other work (load average 5 to 15 on 8 cores). Seconds of ngspice CPU:
+
+| Case | tt before | tt after | ss before | ss after | ff before | ff after | ss_wire2x before | ss_wire2x after |
+|---|---|---|---|---|---|---|---|---|
+| 14 to 18 at the top frequency | 181.3 | 100.5 | 186.6 | 104.4 | 189.6 | 103.5 | 183.7 | 99.3 |
+| 45, 35 | 133.1 | | 140.8 | | 169.4 | | 136.1 | |
+| 16, 15, 16 | 79.1 | | 78.7 | | 103.1 | | 78.1 | |
+| 16, 15, 16, then 45, 35 | | 166.6 | | 173.1 | | 213.3 | | 178.8 |
+| check | 393.5 | 267.1 | 406.2 | 277.5 | 462.2 | 316.8 | 397.9 | 278.0 |
+
+Before, 14 to 18 took 29.0, 31.9, 38.0, 41.4 and 41.0 s at tt. The time points of the check, which do not depend on the machine, went from 20943 to 14675 at tt, ss and ss_wire2x (9783 to 5647 for 14 to 18, 11160 to 9028 for the toggled cases) and from 25320 to 18184 at ff, where the toggled cases run at the cold 2.5 ps step. The CPU per time point stayed within 5%. Earlier runs at tt and ff, the two before runs together and then the two after runs together, gave 393.2 and 456.4 s before and 222.2 and 256.1 s after, so the same deck's CPU moves by up to a fifth with the machine's load. Over the four corners the check went from 1660 to 1139 s, 27.7 to 19.0 core-minutes of the loop bench.
+
+Every case counted the same at every corner after the change as before: 14, 15, 16, 17 and 18 at the top frequency, 16, 15, 16 and then 45, 35 at 5.4 GHz, each period's count equal to its ratio read back, and the figure 0. The divider power of each case is printed but is no figure of the loop bench. It moved for 15 and 16 at the top frequency (24.96 against 23.29 µW and 27.99 against 28.45 µW at tt), because the period at 15 now holds the latch writes for 16 and the period at 16 follows 15 instead of the start-up, and by less than 0.5% elsewhere.
+
+The breaks of the ratio check section, in scratch copies of the divider at tt, both checks run in full:
+
+| Break | Before | After |
+|---|---|---|
+| idle cells not reset, p bits gated low | 8 (sequence 16, 15, 8) | 72 |
+| load pulse from mod0 | 23 (sequence 16, 16, 16 against 16, 15, 16, and 33, 45 against 45, 35) | 13 |
+
+With the idle cells dividing, the scheduled deck now also fails (16 after 15 counts 8, and the last period reads 17 back against a planned 18, which the read-back term counts), the sequence counts 16, 15, 8 as before, and 45 and 35 count 15 and 11. With the load on the output edge the sequence counts 16, 16, 16 as before, and 45 and 35 count 35 and 33. That toggled deck stalled once ("timestep too small") and ran through at half the step, which the check's retry does. No clean run stalled.
