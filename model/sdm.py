@@ -2,7 +2,6 @@ import functools
 import math
 
 import numpy as np
-from scipy import signal
 
 FREF = 250e6
 BITS = 16
@@ -136,15 +135,34 @@ def residue(states, frac, first, count=MODULUS):
 
 
 # SPECTRA
-# One-sided densities from Welch's average over Blackman-Harris segments, whose
-# sidelobes sit far enough down that the shaped noise near half the reference
-# does not leak into the bands at a hundredth of it.
+# One-sided densities from Welch's average over half-overlapped Blackman-Harris
+# segments, whose sidelobes sit far enough down that the shaped noise near half
+# the reference does not leak into the bands at a hundredth of it.
+
+def blackman_harris(size):
+    phase = 2 * np.pi * np.arange(size) / size
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+def hann(size):
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(size) / size)
+
 
 def density(x, fref=FREF, segment=4096):
+    """Welch's one-sided density of x sampled at fref, each segment less its own mean."""
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or x.size < 2 * segment or not np.all(np.isfinite(x)):
         raise ModulatorError(f"a spectrum needs a finite sequence of at least {2 * segment} values")
-    return signal.welch(x - np.mean(x), fs=fref, window="blackmanharris", nperseg=segment, scaling="density")
+    window = blackman_harris(segment)
+    starts = range(0, x.size - segment + 1, segment // 2)
+    power = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = x[start:start + segment]
+        power += np.abs(np.fft.rfft((piece - np.mean(piece)) * window)) ** 2
+    power *= 2 / (len(starts) * fref * np.sum(window ** 2))
+    power[0] /= 2
+    power[-1] /= 2
+    return np.fft.rfftfreq(segment, 1 / fref), power
 
 
 def error_spectrum(ndiv, fref=FREF, segment=4096):
@@ -205,7 +223,7 @@ def largest_line(ndiv, low=1 / 1000):
     if x.ndim != 1 or x.size < 1024 or not np.all(np.isfinite(x)):
         raise ModulatorError("a line search needs a finite sequence of at least 1024 values")
     x = x - np.mean(x)
-    window = signal.windows.hann(x.size, sym=False)
+    window = hann(x.size)
     bins = np.abs(np.fft.rfft(x * window)) ** 2 / np.sum(window ** 2)
     f = np.arange(bins.size) / x.size
     inside = f >= low

@@ -70,13 +70,24 @@ async def collect(dut, count, enable=None):
     return found
 
 
+async def collect_states(dut, count):
+    """ndiv, and the step and third accumulator registers as a run from the cleared state (index 0) sees them."""
+    found = np.empty(count, dtype=np.int64)
+    states = {"step": np.zeros(count + 1, dtype=np.int64), "acc3": np.zeros(count + 1, dtype=np.int64)}
+    for k in range(count):
+        await FallingEdge(dut.clk)
+        found[k] = int(dut.ndiv.value)
+        states["step"][k + 1] = int(dut.step.value)
+        states["acc3"][k + 1] = int(dut.acc3.value)
+    return found, states
+
+
 def fraction_case(name, n_int, frac):
     async def case(dut):
         await start(dut, n_int, frac)
         edges = FIRST + WINDOW + 8
-        found = await collect(dut, edges)
-        states = sdm.run(n_int, frac, edges)
-        expected = states["ndiv"][1:]
+        found, registers = await collect_states(dut, edges)
+        expected = sdm.run(n_int, frac, edges)["ndiv"][1:]
         misses = []
 
         mismatches = np.flatnonzero(found != expected)
@@ -89,14 +100,18 @@ def fraction_case(name, n_int, frac):
         if low < n_int + sdm.OFFSET_MIN or high > n_int + sdm.OFFSET_MAX:
             misses.append(f"ndiv ran from {low} to {high}, outside {n_int - 3} to {n_int + 4}")
 
-        # the outputs after edges FIRST to FIRST + 2^16 - 1
+        # The outputs after edges FIRST to FIRST + 2^16 - 1, against the residue
+        # from the RTL's own registers. The dither's share of the steps must be
+        # a change of one bit at most.
         total = int(np.sum(found[FIRST - 1:FIRST - 1 + WINDOW] - n_int))
-        residue = sdm.residue(states, frac, FIRST)
-        if total != frac + residue or abs(residue) > 4:
-            misses.append(f"the window sums to {total}, not frac {frac} plus the residue {residue}")
+        residue = sdm.residue(registers, frac, FIRST)
+        dither = int(np.sum(registers["step"][FIRST - 5:FIRST - 5 + WINDOW])) - WINDOW * frac
+        if total != frac + residue or abs(residue) > 4 or abs(dither) > 1:
+            misses.append(f"the window sums to {total}, against frac {frac} plus a residue of {residue} "
+                          f"with the dither's steps summing to {dither}")
 
         entry = {"case": name, "n_int": n_int, "frac": frac, "low": low, "high": high, "window_sum": total,
-                 "residue": residue}
+                 "residue": residue, "dither_sum": dither}
         if frac == 0 and (low != n_int or high != n_int):
             misses.append("frac = 0 must give the integer part alone")
 
