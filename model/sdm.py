@@ -228,4 +228,6 @@ def largest_line(ndiv, low=1 / 1000):
     f = np.arange(bins.size) / x.size
     inside = f >= low
     ideal = (2 * np.sin(np.pi * f[inside])) ** 6 / 12
+    if not np.any(bins[inside] > 0):
+        raise ModulatorError("the sequence has no error power")
     return 10 * math.log10(np.max(bins[inside] / ideal))
