@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sizing unit signoff pending cpu-table test lock ref100-settle noise-plot margins crossings bias-lpf clean
+.PHONY: all setup sizing unit signoff pending cpu-table test lock ref100-settle noise-plot margins crossings bias-lpf sdm-synth clean
 
 all: sizing
 
@@ -122,6 +122,11 @@ crossings:
 bias-lpf: setup
 	@mkdir -p build/crossings
 	set -o pipefail; OPENBLAS_NUM_THREADS=1 $(PY) benches/bias_lpf_check.py build/crossings/bias_lpf 2>&1 | tee build/crossings/bias_lpf.log
+
+# MODULATOR SYNTHESIS
+# yosys on the slow ASAP7 cells and OpenSTA on its netlist, no place and route
+sdm-synth:
+	flow/sdm_synth.sh build/sdm_synth
 
 clean:
 	rm -rf build
