@@ -238,3 +238,15 @@ def test_phase_spectrum_refuses_short_or_garbled_input():
     sequence[7] = np.inf
     with pytest.raises(sdm.ModulatorError):
         sdm.phase_spectrum(sequence, 16.3)
+
+
+def test_dither_brings_the_half_to_the_closed_form():
+    n = 14.5
+    model = design_loop(n)
+    expected = closed_form_jitter(n, model)
+    readings = {}
+    for dither in (True, False):
+        f, density = sdm.phase_spectrum(sdm.ratios(14, 0x8000, M, dither=dither), n)
+        readings[dither] = sdm.loop_jitter(f, density, model)
+    assert readings[True] == pytest.approx(expected, rel=0.03)
+    assert readings[False] < 0.8 * expected
