@@ -2,6 +2,7 @@ import json
 import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -32,13 +33,19 @@ def run_cases(folder, rtl, names):
     runner = get_runner("icarus")
     runner.build(sources=[rtl], hdl_toplevel="saiga_sdm", build_dir=folder / "sim_build", timescale=("1ps", "1ps"),
                  build_args=["-g2012"], always=True, log_file=folder / "build.log")
-    # Under pytest the runner exits when a case fails, and the results file still tells which
+    # The runner hands sys.path to the simulator's Python, where "model" must be
+    # the package and not benches/model.py, which other tests put first. Under
+    # pytest the runner exits when a case fails, and the results file still tells which.
+    saved = list(sys.path)
+    sys.path.insert(0, str(ROOT))
     try:
         runner.test(test_module="tb.test_sdm", hdl_toplevel="saiga_sdm", build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(folder / "results.xml"), testcase=names,
                     extra_env={"SAIGA_SDM_SUMMARY": str(summary)}, log_file=folder / "cases.log")
     except SystemExit:
         pass
+    finally:
+        sys.path[:] = saved
     outcomes = logic.parse_results(folder / "results.xml", names)
     entries = {}
     if summary.exists():
