@@ -20,7 +20,7 @@ ndiv[t] - n_int = (step[t-5] - D³acc3[t-2]) / 2¹⁶
 
 with t counted in edges since the release and D the difference over one edge. Since c1 is 0 or 1, the c2 term -1 to +1 and the c3 term -2 to +2, the offset spans -3 to +4, and the long model runs reach both ends (Results).
 
-ndiv comes straight from a flop, so it changes just after a div_clk edge and holds for the whole cycle. The divider's ratio latches are written three input edges before each output edge (design note "Programmable divider"), well after ndiv has settled.
+ndiv comes straight from a flop, so it changes just after a div_clk edge and holds for the whole cycle. Icarus (-g2012), Verilator 5 (lint with -Wall, no warnings) and yosys with read_slang all read the file. The divider's ratio latches are written three input edges before each output edge (design note "Programmable divider"), well after ndiv has settled.
 
 ## Dither
 
