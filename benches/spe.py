@@ -20,6 +20,13 @@ OFFSET = 0.25  # cycles from the start of the run to the first charge window
 EDGE = 20e-12
 STEP = 0.1e-12
 MAX_STEP = 500e-12
+# ngspice makes a run's first step a hundredth of the print step, or of a
+# hundredth of the run where that is shorter, and doubles it while nothing
+# moves. The measured runs give MAX_STEP as the print step, which takes about
+# ten steps off the quiet start before the first edge. wrdata still writes
+# every time point.
+PRINT_STEP = MAX_STEP
+PAUSE = r"doAnalyses: pause requested"  # the stop after an operating point, which ngspice logs as a fault
 # The default charge tolerance (10 fC) is larger than every charge here, which
 # leaves the truncation-error control idle and lets a step jump over an edge.
 OPTIONS = ".options method=trap klu chgtol=3e-17"
@@ -489,13 +496,15 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
     text.append(OPTIONS)
     if analysis == "op":
-        text += [".control", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii", f"write {data}"]
+        # The transient pauses after its operating point, the only point read.
+        text += [".control", "stop after 1", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii",
+                 f"write {data}"]
     elif ramp:
         text += [".control", f"tran {STEP:.3e} {RAMP_STOP:.3e} {RAMP_STOP - 100e-12:.3e} {RAMP_MAX_STEP:.3e}",
                  "set filetype=ascii", f"write {data}"]
     else:
         text += [f".save {' '.join(vectors)}", ".control",
-                 f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                 f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {data} {' '.join(vectors)}"]
     text += ["quit", ".endc", ".end", ""]
     return "\n".join(text)
@@ -549,7 +558,7 @@ def solve(netlist, corner, folder, skews, name, analysis, nodeset=None, cases=No
     data = folder / f"{name}.raw"
     data.unlink(missing_ok=True)
     log = spice.run(deck(netlist, corner, skews, data.name, nodeset, analysis, cases), name, folder,
-                    allow=(r"singular matrix",))
+                    allow=(r"singular matrix", PAUSE))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: failed with a singular matrix")
     if not data.exists():
@@ -762,6 +771,11 @@ def search_window(measure, coarse=WINDOW_COARSE, points=WINDOW_POINTS, resolutio
     raise MeasureError(f"the brackets are still wider than {resolution * 1e12:g} ps after {rounds} rounds: {found}")
 
 
+def flag_times(count):
+    """Times at which the flags of count reference cycles are read."""
+    return (np.arange(count) + 0.5 + FLAG_SAMPLE) * PERIOD
+
+
 def window_deck(netlist, corner, skews, data, nodeset=None):
     """The window case: div at each skew after ref, one reference cycle each, with the flags written."""
     vdd = corner["vdd"]
@@ -788,9 +802,10 @@ def window_deck(netlist, corner, skews, data, nodeset=None):
         guesses.append(f"v({node})={value:.6g}")
     for first in range(0, len(guesses), 8):
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
-    stop = (len(skews) + 0.5 + FLAG_SAMPLE) * PERIOD
+    # stop just past the last flag, before the next rising edge
+    stop = flag_times(len(skews))[-1] + 10 * EDGE
     vectors = f"v(lead{k}) v(lag{k})"
-    text += [OPTIONS, f".save {vectors}", ".control", f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+    text += [OPTIONS, f".save {vectors}", ".control", f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
              f"wrdata {data} {vectors}", "quit", ".endc", ".end", ""]
     return "\n".join(text)
 
@@ -804,7 +819,7 @@ def window_flags(netlist, corner, folder, skews, name, nodeset=None):
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, (lead, lag) = spice.read_wrdata(data, 2)
-    times = (np.arange(len(skews)) + 0.5 + FLAG_SAMPLE) * PERIOD
+    times = flag_times(len(skews))
     if times[-1] > t[-1]:
         raise MeasureError(f"{name}: the run ends at {t[-1]:.4g} s, before the last flag")
     half = corner["vdd"] / 2

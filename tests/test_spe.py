@@ -319,6 +319,43 @@ def test_operating_point_deck_writes_every_node(monkeypatch):
     assert ".save" not in text and "wrdata" not in text and ".nodeset" not in text
 
 
+def test_operating_point_deck_pauses_after_its_first_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "op.raw", analysis="op")
+    assert "\n.control\nstop after 1\ntran " in text
+    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", power=False)
+    assert "stop after" not in text
+
+
+def test_operating_point_allows_its_pause_and_no_other_fault(monkeypatch, tmp_path):
+    allowed = []
+
+    def run(deck, name, folder, allow=()):
+        allowed.extend(allow)
+        (tmp_path / f"{name}.raw").write_text((CASES / "spe_operating_point.raw").read_text())
+        return "doAnalyses: pause requested\n"
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setattr(spe.spice, "run", run)
+    skews = {case: [0.0] for case in spe.WINDOW}
+    assert spe.solve("cells.spice", {"vdd": 0.7}, tmp_path, skews, "op", "op")
+    faults = [line for line in ("doAnalyses: pause requested", "doAnalyses: TRAN:  Timestep too small",
+                                "doAnalyses: iteration limit reached") if spice.FATAL.search(line)]
+    assert len(faults) == 3
+    passed = [line for line in faults if any(re.search(pattern, line) for pattern in allowed)]
+    assert passed == ["doAnalyses: pause requested"]
+
+
+def test_measured_runs_start_from_the_largest_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    skews = {case: [0.0] for case in spe.WINDOW}
+    for text in (spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", power=False),
+                 spe.window_deck("cells.spice", {"vdd": 0.7}, [0.0], "flags.txt")):
+        tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE)
+        assert float(tran[1]) == float(tran[3]) == spe.MAX_STEP
+
+
 # RESET WIDTH
 
 def test_pulse_width_after_a_time():
@@ -512,3 +549,31 @@ def test_window_deck_holds_its_own_case_and_range_bit(monkeypatch):
     guesses = " ".join(line for line in text.splitlines() if line.startswith((".nodeset", "+ ")))
     assert f"v(xcp{k}.dum)=0.25" in guesses and "v(irange_low)=0" in guesses and "v(icode4c21)=0.7" in guesses
     assert "irange_high" not in text and "xcp8" not in guesses and "icode4c28" not in guesses
+
+
+def test_window_deck_stops_after_its_last_flag_before_the_next_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    for count in (1, 6, 13):
+        text = spe.window_deck("cells.spice", {"vdd": 0.7}, [10e-12] * count, "flags.txt")
+        stop = float(re.search(r"^tran \S+ (\S+) 0 ", text, re.MULTILINE)[1])
+        assert spe.flag_times(count)[-1] < stop < (count + 0.5) * spe.PERIOD
+
+
+def test_window_flags_read_late_in_each_cycle(monkeypatch, tmp_path):
+    skews = [-40e-12, 0.0, 60e-12]
+    t = np.linspace(0, spe.flag_times(3)[-1] + 0.2e-9, 2001)
+    cycle = np.floor(t / spe.PERIOD - 0.5)
+    # lag set through the first cycle and lead from late in the third, each flag
+    # high only after its cycle's falling clock edge
+    late = (t / spe.PERIOD - 0.5) % 1 > 0.6
+    lead = np.where((cycle == 2) & late, 0.7, 0.0)
+    lag = np.where((cycle == 0) & late, 0.7, 0.0)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setattr(spe.spice, "run", lambda deck, name, folder, allow=(): "")
+    monkeypatch.setattr(spe.spice, "read_wrdata", lambda path, count: (t, [lead, lag]))
+    leads, lags = spe.window_flags("cells.spice", {"vdd": 0.7}, tmp_path, skews, "window0")
+    assert leads == [False, False, True] and lags == [True, False, False]
+    short = t < spe.flag_times(3)[-1] - 0.1e-9
+    monkeypatch.setattr(spe.spice, "read_wrdata", lambda path, count: (t[short], [lead[short], lag[short]]))
+    with pytest.raises(spe.MeasureError, match="before the last flag"):
+        spe.window_flags("cells.spice", {"vdd": 0.7}, tmp_path, skews, "window0")
