@@ -26,7 +26,6 @@ MAX_STEP = 500e-12
 # ten steps off the quiet start before the first edge. wrdata still writes
 # every time point.
 PRINT_STEP = MAX_STEP
-PAUSE = r"doAnalyses: pause requested"  # the stop after an operating point, which ngspice logs as a fault
 # The default charge tolerance (10 fC) is larger than every charge here, which
 # leaves the truncation-error control idle and lets a step jump over an edge.
 OPTIONS = ".options method=trap klu chgtol=3e-17"
@@ -496,8 +495,11 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
     text.append(OPTIONS)
     if analysis == "op":
-        # The transient pauses after its operating point, the only point read.
-        text += [".control", "stop after 1", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii",
+        # Only the first point is read. A 1 ps run with 1 ps steps takes 16 points
+        # against 59 at 0.1 ps. A stop after the first point (stop after 1) would
+        # take none, but ngspice then logs a stale fault of the operating point's
+        # gmin stepping (at ff) as if the run had failed.
+        text += [".control", f"tran {10 * STEP:.3e} {10 * STEP:.3e} 0 {10 * STEP:.3e}", "set filetype=ascii",
                  f"write {data}"]
     elif ramp:
         text += [".control", f"tran {STEP:.3e} {RAMP_STOP:.3e} {RAMP_STOP - 100e-12:.3e} {RAMP_MAX_STEP:.3e}",
@@ -558,7 +560,7 @@ def solve(netlist, corner, folder, skews, name, analysis, nodeset=None, cases=No
     data = folder / f"{name}.raw"
     data.unlink(missing_ok=True)
     log = spice.run(deck(netlist, corner, skews, data.name, nodeset, analysis, cases), name, folder,
-                    allow=(r"singular matrix", PAUSE))
+                    allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: failed with a singular matrix")
     if not data.exists():

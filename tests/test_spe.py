@@ -319,32 +319,13 @@ def test_operating_point_deck_writes_every_node(monkeypatch):
     assert ".save" not in text and "wrdata" not in text and ".nodeset" not in text
 
 
-def test_operating_point_deck_pauses_after_its_first_point(monkeypatch):
+def test_operating_point_deck_runs_one_step_size(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     skews = {case: [0.0] for case in spe.WINDOW}
     text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "op.raw", analysis="op")
-    assert "\n.control\nstop after 1\ntran " in text
-    text = spe.deck("cells.spice", {"vdd": 0.7}, skews, "seed.txt", power=False)
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE)
+    assert float(tran[1]) == float(tran[2]) == float(tran[3]) == 1e-12
     assert "stop after" not in text
-
-
-def test_operating_point_allows_its_pause_and_no_other_fault(monkeypatch, tmp_path):
-    allowed = []
-
-    def run(deck, name, folder, allow=()):
-        allowed.extend(allow)
-        (tmp_path / f"{name}.raw").write_text((CASES / "spe_operating_point.raw").read_text())
-        return "doAnalyses: pause requested\n"
-
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setattr(spe.spice, "run", run)
-    skews = {case: [0.0] for case in spe.WINDOW}
-    assert spe.solve("cells.spice", {"vdd": 0.7}, tmp_path, skews, "op", "op")
-    faults = [line for line in ("doAnalyses: pause requested", "doAnalyses: TRAN:  Timestep too small",
-                                "doAnalyses: iteration limit reached") if spice.FATAL.search(line)]
-    assert len(faults) == 3
-    passed = [line for line in faults if any(re.search(pattern, line) for pattern in allowed)]
-    assert passed == ["doAnalyses: pause requested"]
 
 
 def test_measured_runs_start_from_the_largest_step(monkeypatch):
