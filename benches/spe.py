@@ -22,9 +22,11 @@ STEP = 0.1e-12
 MAX_STEP = 500e-12
 # ngspice makes a run's first step a hundredth of the print step, or of a
 # hundredth of the run where that is shorter, and doubles it while nothing
-# moves. The measured runs give MAX_STEP as the print step, which takes about
-# ten steps off the quiet start before the first edge. wrdata still writes
-# every time point.
+# moves. The seed and window runs give MAX_STEP as the print step, which takes
+# about ten steps off the quiet start before the first edge. wrdata still
+# writes every time point. The nominal run keeps STEP, because its third cycle
+# moved by up to 3e-20 C at ff with the longer first step, which turned the
+# last digit of one printed Icp.
 PRINT_STEP = MAX_STEP
 # The default charge tolerance (10 fC) is larger than every charge here, which
 # leaves the truncation-error control idle and lets a step jump over an edge.
@@ -448,7 +450,8 @@ def case_block(k, code, case, div_skews, supply, vdd):
     return lines, ic, {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
 
 
-def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True):
+def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True,
+         print_step=PRINT_STEP):
     """A PFD, a pump and a bias cell for each case of CASES, every vc with its own list of skews.
 
     cases picks some of CASES by index, and power=False leaves out the vectors
@@ -506,7 +509,7 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
                  "set filetype=ascii", f"write {data}"]
     else:
         text += [f".save {' '.join(vectors)}", ".control",
-                 f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                 f"tran {print_step:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {data} {' '.join(vectors)}"]
     text += ["quit", ".endc", ".end", ""]
     return "\n".join(text)
@@ -596,14 +599,14 @@ def node_voltages(raw):
     return voltages
 
 
-def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True, cases=None):
+def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True, cases=None, print_step=PRINT_STEP):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     chosen = list(range(len(CASES)) if cases is None else cases)
     # The latches send the operating point into gmin or source stepping, which
     # may note a singular matrix on its way; that is harmless once a stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, power=power, cases=cases), name, folder,
-                    allow=(r"singular matrix",))
+    text = deck(netlist, corner, skews, data.name, nodeset, power=power, cases=cases, print_step=print_step)
+    log = spice.run(text, name, folder, allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, columns = spice.read_wrdata(data, len(chosen) + (3 if power else 0))
@@ -627,7 +630,7 @@ def nominal_search(netlist, corner, folder, nodeset=None, leaks=None, parts=None
     given, receives (tap, error of the pump alone) for each case.
     """
     skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
-    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset)
+    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset, print_step=STEP)
     errors, slopes = {}, {}
     for key in CASES:
         low, middle, high = zip(skews[key[1]], charges[key])

@@ -337,6 +337,17 @@ def test_measured_runs_start_from_the_largest_step(monkeypatch):
         assert float(tran[1]) == float(tran[3]) == spe.MAX_STEP
 
 
+def test_nominal_run_keeps_the_fine_first_step(monkeypatch, tmp_path):
+    decks = []
+    t = np.linspace(0, 13.2e-9, 1321)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setattr(spe.spice, "run", lambda deck, name, folder, allow=(): decks.append(deck) or "")
+    monkeypatch.setattr(spe.spice, "read_wrdata", lambda path, count: (t, [np.where(t < 6e-9, 1e-6, -1e-6)] * count))
+    spe.nominal_search("cells.spice", {"vdd": 0.7}, tmp_path)
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", decks[0], re.MULTILINE)
+    assert float(tran[1]) == spe.STEP and float(tran[3]) == spe.MAX_STEP
+
+
 # RESET WIDTH
 
 def test_pulse_width_after_a_time():
