@@ -20,6 +20,14 @@ OFFSET = 0.25  # cycles from the start of the run to the first charge window
 EDGE = 20e-12
 STEP = 0.1e-12
 MAX_STEP = 500e-12
+# ngspice makes a run's first step a hundredth of the print step, or of a
+# hundredth of the run where that is shorter, and doubles it while nothing
+# moves. The seed and window runs give MAX_STEP as the print step, which takes
+# about ten steps off the quiet start before the first edge. wrdata still
+# writes every time point. The nominal run keeps STEP, because its third cycle
+# moved by up to 3e-20 C at ff with the longer first step, which turned the
+# last digit of one printed Icp.
+PRINT_STEP = MAX_STEP
 # The default charge tolerance (10 fC) is larger than every charge here, which
 # leaves the truncation-error control idle and lets a step jump over an edge.
 OPTIONS = ".options method=trap klu chgtol=3e-17"
@@ -442,7 +450,8 @@ def case_block(k, code, case, div_skews, supply, vdd):
     return lines, ic, {f"vctl{k}", f"vc{k}", f"xpfd{k}.uq", f"xpfd{k}.dq"}
 
 
-def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True):
+def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None, power=True,
+         print_step=PRINT_STEP):
     """A PFD, a pump and a bias cell for each case of CASES, every vc with its own list of skews.
 
     cases picks some of CASES by index, and power=False leaves out the vectors
@@ -489,13 +498,18 @@ def deck(netlist, corner, skews, data, nodeset=None, analysis="tran", cases=None
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
     text.append(OPTIONS)
     if analysis == "op":
-        text += [".control", f"tran {STEP:.3e} {10 * STEP:.3e}", "set filetype=ascii", f"write {data}"]
+        # Only the first point is read. A 1 ps run with 1 ps steps takes 16 points
+        # against 59 at 0.1 ps. A stop after the first point (stop after 1) would
+        # take none, but ngspice then logs a stale fault of the operating point's
+        # gmin stepping (at ff) as if the run had failed.
+        text += [".control", f"tran {10 * STEP:.3e} {10 * STEP:.3e} 0 {10 * STEP:.3e}", "set filetype=ascii",
+                 f"write {data}"]
     elif ramp:
         text += [".control", f"tran {STEP:.3e} {RAMP_STOP:.3e} {RAMP_STOP - 100e-12:.3e} {RAMP_MAX_STEP:.3e}",
                  "set filetype=ascii", f"write {data}"]
     else:
         text += [f".save {' '.join(vectors)}", ".control",
-                 f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                 f"tran {print_step:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {data} {' '.join(vectors)}"]
     text += ["quit", ".endc", ".end", ""]
     return "\n".join(text)
@@ -585,14 +599,14 @@ def node_voltages(raw):
     return voltages
 
 
-def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True, cases=None):
+def simulate(netlist, corner, skews, name, folder, nodeset=None, power=True, cases=None, print_step=PRINT_STEP):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     chosen = list(range(len(CASES)) if cases is None else cases)
     # The latches send the operating point into gmin or source stepping, which
     # may note a singular matrix on its way; that is harmless once a stepping completes.
-    log = spice.run(deck(netlist, corner, skews, data.name, nodeset, power=power, cases=cases), name, folder,
-                    allow=(r"singular matrix",))
+    text = deck(netlist, corner, skews, data.name, nodeset, power=power, cases=cases, print_step=print_step)
+    log = spice.run(text, name, folder, allow=(r"singular matrix",))
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, columns = spice.read_wrdata(data, len(chosen) + (3 if power else 0))
@@ -616,7 +630,7 @@ def nominal_search(netlist, corner, folder, nodeset=None, leaks=None, parts=None
     given, receives (tap, error of the pump alone) for each case.
     """
     skews = {case: [-BRACKET, 0.0, BRACKET] for case in WINDOW}
-    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset)
+    charges, t, columns = simulate(netlist, corner, skews, "nominal", folder, nodeset, print_step=STEP)
     errors, slopes = {}, {}
     for key in CASES:
         low, middle, high = zip(skews[key[1]], charges[key])
@@ -762,6 +776,11 @@ def search_window(measure, coarse=WINDOW_COARSE, points=WINDOW_POINTS, resolutio
     raise MeasureError(f"the brackets are still wider than {resolution * 1e12:g} ps after {rounds} rounds: {found}")
 
 
+def flag_times(count):
+    """Times at which the flags of count reference cycles are read."""
+    return (np.arange(count) + 0.5 + FLAG_SAMPLE) * PERIOD
+
+
 def window_deck(netlist, corner, skews, data, nodeset=None):
     """The window case: div at each skew after ref, one reference cycle each, with the flags written."""
     vdd = corner["vdd"]
@@ -788,9 +807,10 @@ def window_deck(netlist, corner, skews, data, nodeset=None):
         guesses.append(f"v({node})={value:.6g}")
     for first in range(0, len(guesses), 8):
         text.append((".nodeset " if first == 0 else "+ ") + " ".join(guesses[first:first + 8]))
-    stop = (len(skews) + 0.5 + FLAG_SAMPLE) * PERIOD
+    # stop just past the last flag, before the next rising edge
+    stop = flag_times(len(skews))[-1] + 10 * EDGE
     vectors = f"v(lead{k}) v(lag{k})"
-    text += [OPTIONS, f".save {vectors}", ".control", f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+    text += [OPTIONS, f".save {vectors}", ".control", f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
              f"wrdata {data} {vectors}", "quit", ".endc", ".end", ""]
     return "\n".join(text)
 
@@ -804,7 +824,7 @@ def window_flags(netlist, corner, folder, skews, name, nodeset=None):
     if "singular matrix" in log and not re.search(r"(?i)(gmin|source) stepping completed", log):
         raise spice.SimError(f"{name}: the operating point failed with a singular matrix")
     t, (lead, lag) = spice.read_wrdata(data, 2)
-    times = (np.arange(len(skews)) + 0.5 + FLAG_SAMPLE) * PERIOD
+    times = flag_times(len(skews))
     if times[-1] > t[-1]:
         raise MeasureError(f"{name}: the run ends at {t[-1]:.4g} s, before the last flag")
     half = corner["vdd"] / 2
