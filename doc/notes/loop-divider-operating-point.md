@@ -27,3 +27,5 @@ The clean-clone CI run of 242cf93 failed at ff in the loop bench's transistor ru
 | every 2/3 cell held at its reset state | dynamic gmin stepping, 17.5 mA from the supply |
 
 The convergence thus hangs on small changes to the matrix, as it did for the PFD (design note "Whole-loop operating point failed with the new PFD"). The fix is the same kind. div_rst is high through the operating point, so every cell's state is known: q and m low, qd and qbd high, xq and xm low, both second stages (yq, ym) precharged high, qb and the mod lines high. loop.divider_clear holds those 50 nodes with .ic in both whole-loop decks, alongside pfd_clear, and a unit test checks that each named node exists in the cell and the divider.
+
+With the hold, the loop bench (`signoff sim signoff/saiga.toml loop --corner C`, 94488e4, transistors in the transistor run) ran through at ff and gave settle_err_ps 10.03, settle_lock 1, cycles_count_err 0, cycles_model_err_pct 7.14, cycles_power_mw 12.88 and cycles_spur_dbc -60.78. At ss it gave the same settle_err_ps (14.6), power (6.025 mW) and ref100_settle_err_ps (17.78 ps) as main before the hold, cycles_spur_dbc -60.87 against -60.88, and cycles_model_err_pct 0.6235 against 0.4183. The transistor run's start thus moved slightly at ss, where its operating point had converged before, and the model agreement stays far inside its 20% bound.
