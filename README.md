@@ -22,7 +22,7 @@ saiga-ring is a 4 GHz integer-N charge-pump PLL IP for the forwarded clock of a 
 
 ## Results
 
-Figures from `signoff run` in .ci/run on a clean clone of 2d5b995 (8 cores, alone on the machine). Its spec check was OPEN with 24 of 33 items passed, the 9 open ones being the rows of the 100 MHz and fractional modes in signoff/pending. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
+Figures from `signoff run` in .ci/run on a clean clone of 4a9b657 (8 cores, alone on the machine), unless a row names another run. Its spec check was OPEN with 30 of 33 items passed, the 3 open ones being the rows of the fractional mode in signoff/pending, and faults passed 5 of 5. Every block is transistor-level (schematic) in ngspice with estimated wire loads. No analog block is drawn, so ss_wire2x (ss with every wire load doubled) stands in for layout. Figures marked "model" come from the phase-domain model in model/, whose parameters are block simulations that the same bench made at the same corner. Random jitter is an estimate from simulated sensitivities (the impulse sensitivity function) and device noise (.noise), because ngspice devices are silent in transient. "Worst" is the worst of tt, ss, ff and ss_wire2x unless the row names fewer corners. The datasheet (doc/datasheet.md) gives every row at every corner with its margin, and doc/margins.md the margins at ss and ss_wire2x.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
@@ -30,39 +30,39 @@ Figures from `signoff run` in .ci/run on a clean clone of 2d5b995 (8 cores, alon
 | range_high (osc.high_ghz) | ≥ 4.5 GHz | 5.62 GHz | ss_wire2x | osc bench |
 | band_overlap (osc.overlap_pct) | ≥ 20% | 46.9% | ss | osc bench |
 | pushing (push.pushing_pct) | ≤ 0.2 %/% | 0.024 %/% | ff | push bench |
-| static_phase_error (spe.worst_ps) | ≤ 20 ps | 14.4 ps | ss_wire2x | spe bench, 20 seeds at icode 6 and 21, every current into the filter and vc counted (the switches' leak at most 0.1 ps) |
-| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 7.39 MHz | ss_wire2x | model bench, model after trim, N = 14 to 18 |
-| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.59 MHz | tt | the same |
+| static_phase_error (spe.worst_ps) | ≤ 20 ps | 14.6 ps | ss_wire2x | spe bench, 20 seeds at icode 6 and 21 and at icode 28 with irange high, every current into the filter and vc counted (the switches' leak at most 0.1 ps) |
+| bandwidth_low (model.bw_min_mhz) | ≥ 6 MHz | 7.38 MHz | ss_wire2x | model bench, model after trim, N = 14 to 18 |
+| bandwidth_high (model.bw_max_mhz) | ≤ 12 MHz | 9.58 MHz | tt | the same |
 | phase_margin (model.pm_min_deg) | ≥ 45° | 50.8° | ss | the same |
 | det_jitter (model.dj_pp_ps) | ≤ 10 ps | 5.42 ps | ss | model bench, pushing from its static runs and a 50 MHz ripple run with the band switches' nodes settled |
 | rand_jitter (model.rj_ps) | ≤ 4 ps at ss | 3.52 ps | ss_wire2x | model bench, estimate, 10 kHz to 100 MHz, every node that sets the ring counted (3.47 ps at ss) |
 | lock_tt (loop.settle_err_ps) | ≤ 20 ps | 15.0 ps | tt | loop bench, settling run |
-| lock (loop.settle_err_ps) | ≤ 20 ps | 17.3 ps | ss_wire2x | loop bench, settling run (15.0 at tt, 14.6 at ss, 10.1 at ff) |
+| lock (loop.settle_err_ps) | ≤ 20 ps | 17.4 ps | ss_wire2x | loop bench, settling run (15.0 at tt, 14.6 at ss, 10.0 at ff) |
 | cycle_count (loop.cycles_count_err) | 0 | 0 | every corner | loop bench, transistor run and divider check |
 | power (loop.cycles_power_mw) | ≤ 20 mW | 9.36 mW | tt | loop bench, transistor run (target 12 mW met) |
-| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -60.7 dBc | ff | loop bench, transistor run, eight reference cycles (-60.9 at ss, -61.5 at ss_wire2x) |
-| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 6.4% (3.1 at tt, 0.63 at ss, 0.29 at ss_wire2x) | ff | loop bench, transistor run started with the band switches' nodes settled, against the cycle model |
+| ref_spur, stretch (loop.cycles_spur_dbc) | ≤ -35 dBc | -60.8 dBc | ff | loop bench, transistor run, eight reference cycles (-60.9 at ss, -61.5 at ss_wire2x) |
+| model_agreement (loop.cycles_model_err_pct) | ≤ 20% | 7.1% (3.0 at tt, 0.62 at ss, 0.61 at ss_wire2x) | ff | loop bench, transistor run started with the band switches' nodes settled, against the cycle model |
 | lock_time (model.lock_us) | ≤ 2 µs | 1.75 µs (1.63 at tt, 1.75 at ss, 1.62 at ff) | ss_wire2x | model bench, the controller's RTL closed around the model with the bias bypass's measured step and drift, every N at four divider phases (target 1.5 µs missed) |
 | lock_detect (loop.settle_lock) | ≥ 1 | 1 | every corner | loop bench, settling run with the controller's RTL co-simulated (Verilator) |
 | lock_window_low (spe.window_min_ps) | ≥ 40 ps | 51.3 ps | ff | spe bench, one PFD loaded by the pump, div stepped against ref to 1.25 ps: the least skew that set lead or lag |
 | lock_window_high (spe.window_max_ps) | ≤ 100 ps | 80.0 ps | ss_wire2x | the same, the largest skew that left a flag clear |
-| logic_bench (logic.failures) | 0 | 0 of 38 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters and lead and lag threshold, bias_byp checked in every case, the reference stopped after lock and in mid-search |
+| logic_bench (logic.failures) | 0 | 0 of 91 cases | one run | logic bench, RTL in Icarus around the model with every corner's parameters and lead and lag threshold, bias_byp checked in every case, the reference stopped after lock and in mid-search |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | one run | logic bench, reset test in Icarus |
-| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 253.1 ps | slow | flow bench, routed controller with the reference watchdog, slow and fast Liberty corners with a 5% derate |
-| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 18.0 ps | fast | the same |
+| setup_slack (flow.setup_slack_ps) | ≥ 0 ps | 254.0 ps | slow | flow bench, routed controller with the reference watchdog, slow and fast Liberty corners with a 5% derate |
+| hold_slack (flow.hold_slack_ps) | ≥ 0 ps | 17.9 ps | fast | the same |
 | route_clean (flow.violations) | 0 | 0 | one run | the same, routing DRC errors plus max-slew and max-capacitance violations |
-| ref100_bandwidth_low (model.ref100_bw_min_mhz) | ≥ 5 MHz | 6.77 MHz (7.49 at tt, 8.06 at ff, 7.06 at ss_wire2x) | ss | model bench, model after the mode's trim, N = 35 to 45, pump measured with irange high (design runs, see below) |
+| ref100_bandwidth_low (model.ref100_bw_min_mhz) | ≥ 5 MHz | 6.77 MHz (7.49 at tt, 8.06 at ff, 7.06 at ss_wire2x) | ss | model bench, model after the mode's trim, N = 35 to 45, pump measured with irange high |
 | ref100_bandwidth_high (model.ref100_bw_max_mhz) | ≤ 12 MHz | 10.22 MHz | ff | the same |
 | ref100_phase_margin (model.ref100_pm_min_deg) | ≥ 45° | 45.95° (48.0 at tt, 47.3 at ss, 47.5 at ss_wire2x) | ff | the same, with 5 ns of sampling delay |
 | ref100_rand_jitter (model.ref100_rj_ps) | ≤ 4 ps at ss | 3.93 ps (3.86 at ss_wire2x) | ss | model bench, estimate, every source of rj_ps with the pump's noise measured with irange high and the reference at -150 dBc/Hz taken up by N² |
 | ref100_lock_time (model.ref100_lock_us) | ≤ 2.5 µs | 2.34 µs (2.14 at tt, 2.13 at ff) | ss, ss_wire2x | model bench, the controller's RTL closed around the model, N = 35 to 45 at four divider phases (target 2 µs missed) |
-| ref100_lock (loop.ref100_settle_err_ps) | ≤ 20 ps at ss | 17.8 ps (14.5 at tt, 9.3 at ff, 18.7 at ss_wire2x from make ref100-settle) | ss | loop bench, the mode's settling run at N = 35 on 04ea22d (design run), transistor PFD, pump with irange high, bias and filter, fitted oscillator and divider, controller co-simulated |
+| ref100_lock (loop.ref100_settle_err_ps) | ≤ 20 ps at ss | 17.8 ps (14.5 at tt, 9.3 at ff, 18.7 at ss_wire2x from make ref100-settle on 04ea22d, design runs) | ss | loop bench, the mode's settling run at N = 35 in the clean-clone CI run of 4a9b657, transistor PFD, pump with irange high, bias and filter, fitted oscillator and divider, controller co-simulated |
 
 The settling run has the transistor PFD, pump, bias and filter with a behavioural oscillator and divider fitted to the corner's tuning curve, because the whole loop on transistors would take hours a corner. It starts 100 ps from lock, and its phase node keeps its charge for far longer than the run. The bench also runs the cycle model from the same start and stops when the two part by more than 20 ps, a fifth of the start lag. In the clean-clone run they parted by 5.1 to 9.6 ps. With UP and DN swapped in a scratch copy of the tt deck, the error grew from 100 to 718 ps in fifteen cycles and the bench stopped. The controller's RTL runs in the same deck through Verilator and ngspice's d_cosim, started in acquire on the bench's band, pump code and tap, and drives the pump, bias and filter through ctl_buf cells. settle_lock is its lock output at the end of the run. In the clean-clone run lock rose after 24, 23, 24 and 22 cycles at tt, ss, ff and ss_wire2x. With the earlier PFD, whose window was 22 ps at ff, it rose only after 52 cycles there, because the lag flag stayed set through the undershoot. With the controller's lead input tied high (scratch copy, tt) settle_lock read 0.
 
 Random jitter is an estimate that counts every node that sets the ring's frequency. The model bench measures the ring's sensitivity to vfix and vbn at the stages on every band that N = 14 to 18 pick, takes the bias network's noise from one .noise of the bias cell, its low-pass, the replica and five static ring stages, read out as the sensitivity-weighted sum, and adds it through the loop's error transfer beside the ring's own noise (ISF and .noise), the pump (slow part with the square of the duty, fast part with the duty), the filter resistor and the reference. Until this round the ring's noise deck held vfix, vsw and vbn with ideal sources, so the largest source was left out and the 3.91 ps reported at ss was untrue (design note "Bias nodes held ideal in the noise estimate"). Counted, the bias cell's noise alone gives 12.5 ps at ss without the low-pass (scratch copy of the bias noise deck, model bench at ss). With the 30 kHz low-pass and a quieter replica amplifier, rj_ps is 3.47 ps at ss and 3.52 ps at ss_wire2x (clean-clone CI run of 2d5b995, within 0.02 ps of the runs of 000b6ba and c694c96), of which the ring gives about 3.2 ps, the replica 0.6 to 0.7, the bias cell and low-pass 0.25, the pump 0.4 to 0.55 and the filter resistor 0.9. The sensitivities come from offsets held 3.5 ring cycles, which read vbn's low by up to a third against a 25 ns hold, and scaled by hand with the slower figure rj at ss would be about 3.6 ps. The plot doc/phase_noise_ss.png shows each source at ss, the bias network as its own curve.
 
-The 100 MHz reference mode's rows come from design runs of the model bench, not from a clean-clone CI run: tt, ff and ss_wire2x on 2644f65 and ss on 1fa2856 (the code of the clean-clone run started on 1fa2856, whose figures replace these once it is read). The mode uses the same ring, bands and filter. Writing 1 to the mode register selects it, loads N = 40 and restarts the sequence, and ndiv then accepts 35 to 45. The pump's range bit (irange) doubles its unit, and the controller counts with the divider at 16 over 16 and 32 reference cycles and sets 8 + icode = (677/64)·N/delta, which aims at 0.92 of the integer mode's loop gain (design review R24). Its fixed waits are set in time (R25). After trim the loop gain spans the bandwidths above, and the least phase margin, 45.95° at ff, is the thinnest margin of the mode. The lock time is over the 2 µs target at every corner.
+The 100 MHz reference mode's rows come from the clean-clone CI run of 4a9b657, whose model bench gave the same figures as the design runs of 2644f65 (tt, ff, ss_wire2x) and 1fa2856 (ss). The mode uses the same ring, bands and filter. Writing 1 to the mode register selects it, loads N = 40 and restarts the sequence, and ndiv then accepts 35 to 45. The pump's range bit (irange) doubles its unit, and the controller counts with the divider at 16 over 16 and 32 reference cycles and sets 8 + icode = (677/64)·N/delta, which aims at 0.92 of the integer mode's loop gain (design review R24). Its fixed waits are set in time (R25). After trim the loop gain spans the bandwidths above, and the least phase margin, 45.95° at ff, is the thinnest margin of the mode. The lock time is over the 2 µs target at every corner.
 
 Other figures, from the run each row names:
 
@@ -82,7 +82,7 @@ Other figures, from the run each row names:
 
 The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_margin_target (50°) are met. det_jitter_target (5 ps) is now missed at ss (5.42 ps) and ss_wire2x (5.41 ps): the model bench's pushing under the 50 MHz ripple rose from 0.097 to 0.11 %/% at ss once the ring's bias nodes followed VDD through the low-pass's capacitors, while the bias cell's own vfix ripples by 0.4 to 1.2% of VDD - vfix at 50 MHz (`make bias-lpf`). We have not traced which term that ripple used to cancel. rand_jitter_stretch (3 ps) and lock_time_target are not met.
 
-What is not met or not built is listed in signoff/pending, which .ci/run prints. CI is within the 200 core-minutes of its budget but still over the 130 that the integer mode may take, to leave room for the two modes still to come (ci-budget). The clean-clone run of 2d5b995, alone on this 8-core machine, took 178 core-minutes and 48 minutes of wall time: the loop bench 70.0, the model bench 29.9, spe 25.3, the flow 15.8, osc 10.8, push 5.0 and logic 1.2, and the fault reruns 17.8, of which the replica fault's model reruns took 12.7. make test prints that table by bench and corner at the end of every run. Against the run of c694c96 (249 core-minutes) the loop bench's settling deck now takes its step from truncation error with short windows at the PFD's edges, the bits that never switch are held behind a buffer's output resistance, the model bench runs its sensitivity offsets after the dj check and its ripple once from the settled band switches, the flow searches its pins once, the faulted reruns of the model, spe and flow benches stop as soon as their row is missed, and a logic case with no lock stops after 1000 cycles. The design note "CI over its CPU budget" has the tables. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
+What is not met or not built is listed in signoff/pending, which .ci/run prints. CI is over the 200 core-minutes of its budget (ci-budget). The clean-clone run of 4a9b657, alone on this 8-core machine, took 309 core-minutes and 80 minutes of wall time: the loop bench 121.6 (40.3 of it at ff), the model bench 52.5, spe 39.4, the flow 22.4, osc 15.8, push 6.1 and logic 2.3, and the fault reruns 43.8, of which the model bench's two took 34.2. The osc and push benches, unchanged since the run of 2d5b995 (178 core-minutes), took 1.46 and 1.22 times as long, so this machine runs the same decks about a third slower than that one, and the 100 MHz reference mode added the rest: the five-cell divider in every whole-loop deck and in the divider check, the mode's settling run at ss, the doubled range in the spe bench, its pump runs and lock cases in the model bench and the range bit's fault. make test prints that table by bench and corner at the end of every run, and the design note "CI over its CPU budget" has the cuts made and tried. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
 `signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window, which are now met, and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending, so no release can be cut now.
 
@@ -90,11 +90,11 @@ Five faults are planted as patches that signoff applies to a copy and reruns (th
 
 | Fault | Slip | Row | Faulted figure |
 |---|---|---|---|
-| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 85.7 to 184 ps in the nominal circuit, so the seeds and the lock window search are not run (clean 8.7 to 14.4 ps, 2d5b995) |
-| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.3, 12.0, 18.2 and 13.0 ps at tt, ss, ff and ss_wire2x (2d5b995), a floor from the static pushing alone, so the ripple, offset, noise, preset and lock-time runs are not made (clean 1.5 to 5.4 ps) |
-| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 38 failed cases of 38 (clean 0, 2d5b995) |
-| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -620.9 ps after the floorplan (2d5b995), so the block is not placed or routed (clean 253.1 ps routed) |
-| cp_range_bit_tied_low | the pump's range decoder tied low, so irange never doubles the unit | ref100_bandwidth_low | 3.96 MHz at tt in a scratch run of the model bench on the model branch (clean 7.49 MHz), the bench stopping after the tuning and the doubled-range pump; its reruns at the other corners in the clean-clone run of 1fa2856 had not ended when the session stopped |
+| cp_equaliser_inputs_swapped | the pump equaliser's inputs swapped | static_phase_error | 104.5, 146.6, 84.0 and 183.7 ps at tt, ss, ff and ss_wire2x in the nominal circuit, so the seeds and the lock window search are not run (clean 8.1 to 14.6 ps, 4a9b657) |
+| replica_load_gate_on_vss | the replica's fixed load gate tied to vss, so the swing follows VDD | det_jitter | 21.3, 12.0, 18.1 and 13.0 ps at tt, ss, ff and ss_wire2x (4a9b657), a floor from the static pushing alone, so the ripple, offset, noise, preset and lock-time runs are not made (clean 1.5 to 5.4 ps) |
+| search_keeps_wrong_bit | the band search's count compare reversed in the controller | logic_bench | 91 failed cases of 91 (clean 0, 4a9b657) |
+| div_clk_period_in_ns | div_clk's period written as 1.6 in the controller's ps SDC | setup_slack | -619.1 ps after the floorplan (4a9b657), so the block is not placed or routed (clean 254.0 ps routed) |
+| cp_range_bit_tied_low | the pump's range decoder tied low, so irange never doubles the unit | ref100_bandwidth_low | 3.96, 3.60, 4.35 and 3.74 MHz at tt, ss, ff and ss_wire2x (clean-clone CI run of 4a9b657; clean 7.50, 6.77, 8.06 and 7.06), the bench stopping after the tuning and the doubled-range pump |
 
 ## Using the IP
 

@@ -362,3 +362,32 @@ The bench grew by 56.7 s of CPU at tt, 9%. The other corners after this work, ru
 A fault on the pump's range bit would rerun the bench at every corner. With the bit held dead in a scratch copy at tt, the bench stopped after the band table, the tuning runs and the pump with its range bit set, in 213.5 s of CPU, 32% of the clean bench's 674.2 s. At that share of the clean-clone run's 29.9 core-minutes, such a rerun would take about 10 core-minutes over the four corners. With both, .ci/run would come to about 193 of the 200 core-minutes on the machine of the 2d5b995 run, an estimate that we have not measured in a clean-clone run.
 
 The mode's lock cases run four divider start phases for each N. Two phases (0 and 2) would have saved 25 to 50 s a corner, and the largest lock time of the four corners' runs would then have moved by at most 0.01 µs (ff, 2.115 against 2.125 µs), so this is a cut left open, and the bench keeps the four phases.
+
+## The clean-clone run of 4a9b657
+
+The 100 MHz reference mode's first clean-clone run (the official CI of 242cf93) failed at ff, where the loop bench's transistor run found no operating point with the five-cell divider (design note "The divider breaks the whole loop's operating point", section "The five-cell divider at ff"). With the divider's cells held at their reset state, and the cuts below, .ci/run on a clean clone of 4a9b657 passed: SIGNOFF OPEN, lock 2 of 2, spec 30 of 33 (the 3 open rows those of the fractional mode), faults 5 of 5. It took 309 core-minutes (18554 s) and 80 minutes of wall time, alone on the 8-core machine with signoff running four jobs.
+
+| Part | Bench | tt | ss | ff | ss_wire2x | All | 2d5b995 |
+|---|---|---|---|---|---|---|---|
+| spec | loop | 25.6 | 30.3 | 40.3 | 25.4 | 121.6 | 70.0 |
+| spec | model | 12.4 | 11.6 | 17.1 | 11.4 | 52.5 | 29.9 |
+| spec | spe | 9.4 | 9.3 | 10.9 | 9.7 | 39.4 | 25.3 |
+| spec | flow | 22.4 | | | | 22.4 | 15.8 |
+| spec | osc | 3.4 | 4.3 | 3.7 | 4.4 | 15.8 | 10.8 |
+| spec | push | 1.2 | 1.3 | 2.3 | 1.3 | 6.1 | 5.0 |
+| spec | logic | 2.3 | | | | 2.3 | 1.2 |
+| replica_load_gate_on_vss | model | 4.1 | 4.0 | 7.1 | 4.1 | 19.3 | 12.7 |
+| cp_range_bit_tied_low | model | 3.2 | 3.5 | 5.1 | 3.0 | 14.9 | |
+| cp_equaliser_inputs_swapped | spe | 1.3 | 1.2 | 1.5 | 1.2 | 5.2 | 2.5 |
+| search_keeps_wrong_bit | logic | 3.4 | | | | 3.4 | 1.4 |
+| div_clk_period_in_ns | flow | 1.5 | | | | 1.5 | 1.2 |
+
+The osc and push benches have not changed since 2d5b995 and took 1.46 and 1.22 times as long, and so did the replica fault's rerun, whose runs before its dj check gained only the 100 MHz mode's pump and a tuning run. This machine therefore runs the same decks about a third slower than the one of 2d5b995, and the run of 242cf93 (307 core-minutes, 85 minutes) was made on one like it. At the speed of the osc bench, the 2d5b995 run would have taken about 250 core-minutes here. The rest is the 100 MHz reference mode: the fifth divider cell in every whole-loop deck (the transistor run at ff took 1498 s of ngspice in a design run beside other work), the divider check's 35, 45 and 16/15/16 cases, the mode's settling run and its band search at ss (about 9 core-minutes), the doubled range's code in the spe bench's nominal and seed decks, its pump runs and 44 lock cases in the model bench, and the range bit's fault.
+
+Cuts of this round, each run before and after side by side on the shared machine:
+
+- Divider check: 14 to 18 in turn in one deck at the top frequency, with the program pins switched midway between two load edges, and 45 and 35 following 16, 15, 16 from the same toggle in one 5.4 GHz deck. Every period is still counted against the ratio read back from the pins, and both planted breaks are still caught. 1660 s to 1139 s of ngspice over the four corners, time points 20943 to 14675 at tt (design note "Programmable divider", section "CPU of the ratio check").
+- spe bench: the seed and lock window decks start from a 500 ps print step, the operating point decks run 16 points, and each lock window deck stops 200 ps after its last flag. 4% less CPU at tt and 7% at ff, every printed figure the same (design note "Static phase error bench run time", section "Quiet starts and the lock window's last cycle").
+- Model bench: one Icarus build for both lock-time runs and a cycle model that computes only vctl in its phase integral gave the same 209 printed lines at tt and 208 at ff, but 805.5 against 798.3 s at tt and 1112.3 against 1108.4 s at ff, inside what the load moves the same decks (-15 to +82%). No deck is run twice, the ring decks already try source stepping first, and putting the dj check first would cost the range fault's rerun more than it saves the replica fault's. These changes were left on their branch and are not in this run.
+
+What is left is simulated time on transistors at steps the ring needs, as before. The divider check's steps sit at their 50 points a period for two thirds of its points, and the spe seed decks spend a third of their points at the clock sources' breakpoints, where any change moves the charges that the figures read. ci-budget stays in the pending list.
