@@ -387,7 +387,7 @@ The osc and push benches have not changed since 2d5b995 and took 1.46 and 1.22 t
 Cuts of this round, each run before and after side by side on the shared machine:
 
 - Divider check: 14 to 18 in turn in one deck at the top frequency, with the program pins switched midway between two load edges, and 45 and 35 following 16, 15, 16 from the same toggle in one 5.4 GHz deck. Every period is still counted against the ratio read back from the pins, and both planted breaks are still caught. 1660 s to 1139 s of ngspice over the four corners, time points 20943 to 14675 at tt (design note "Programmable divider", section "CPU of the ratio check").
-- spe bench: the seed and lock window decks start from a 500 ps print step, the operating point decks run 16 points, and each lock window deck stops 200 ps after its last flag. 4% less CPU at tt and 7% at ff, every printed figure the same (design note "Static phase error bench run time", section "Quiet starts and the lock window's last cycle").
+- spe bench: the seed and lock window decks start from a 500 ps print step, the operating point decks run 16 points, and each lock window deck stops 200 ps after its last flag. 4% less CPU at tt and 7% at ff, every printed figure the same (design note "Static phase error testbench over its time budget", section "Quiet starts and the lock window's last cycle").
 - Model bench: one Icarus build for both lock-time runs and a cycle model that computes only vctl in its phase integral gave the same 209 printed lines at tt and 208 at ff, but 805.5 against 798.3 s at tt and 1112.3 against 1108.4 s at ff, inside what the load moves the same decks (-15 to +82%). No deck is run twice, the ring decks already try source stepping first, and putting the dj check first would cost the range fault's rerun more than it saves the replica fault's. These changes were left on their branch and are not in this run.
 
 What is left is simulated time on transistors at steps the ring needs, as before. The divider check's steps sit at their 50 points a period for two thirds of its points, and the spe seed decks spend a third of their points at the clock sources' breakpoints, where any change moves the charges that the figures read. ci-budget stays in the pending list.
