@@ -382,7 +382,7 @@ The 100 MHz reference mode's first clean-clone run (the official CI of 242cf93) 
 | search_keeps_wrong_bit | logic | 3.4 | | | | 3.4 | 1.4 |
 | div_clk_period_in_ns | flow | 1.5 | | | | 1.5 | 1.2 |
 
-The osc and push benches have not changed since 2d5b995 and took 1.46 and 1.22 times as long, and so did the replica fault's rerun, whose runs before its dj check gained only the 100 MHz mode's pump and a tuning run. This machine therefore runs the same decks about a third slower than the one of 2d5b995, and the run of 242cf93 (307 core-minutes, 85 minutes) was made on one like it. At the speed of the osc bench, the 2d5b995 run would have taken about 250 core-minutes here. The rest is the 100 MHz reference mode: the fifth divider cell in every whole-loop deck (the transistor run at ff took 1498 s of ngspice in a design run beside other work), the divider check's 35, 45 and 16/15/16 cases, the mode's settling run and its band search at ss (about 9 core-minutes), the doubled range's code in the spe bench's nominal and seed decks, its pump runs and 44 lock cases in the model bench, and the range bit's fault.
+The osc and push benches have not changed since 2d5b995 and took 1.46 and 1.22 times as long, and so did the replica fault's rerun, whose runs before its dj check gained only the 100 MHz mode's pump and a tuning run. This machine therefore runs the same decks about a third slower than the one of 2d5b995, and the run of 242cf93 (307 core-minutes, 85 minutes) was made on one like it. At the speed of the osc bench, the 2d5b995 run would have taken about 250 core-minutes here. Load does not explain it: the divider check's 14 to 18 deck of that run took 89.2 s of CPU alone on the machine and 93.5 to 101.1 s as eight copies at once, about 10% more, so four signoff jobs of two decks each inflate the total by less than that. The rest is the 100 MHz reference mode: the fifth divider cell in every whole-loop deck (the transistor run at ff took 1498 s of ngspice in a design run beside other work), the divider check's 35, 45 and 16/15/16 cases, the mode's settling run and its band search at ss (about 9 core-minutes), the doubled range's code in the spe bench's nominal and seed decks, its pump runs and 44 lock cases in the model bench, and the range bit's fault.
 
 Cuts of this round, each run before and after side by side on the shared machine:
 
