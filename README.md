@@ -84,7 +84,7 @@ The stretch rows print and gate nothing. pushing_target (0.1 %/%) and phase_marg
 
 What is not met or not built is listed in signoff/pending, which .ci/run prints. CI is over the 200 core-minutes of its budget (ci-budget). The clean-clone run of 4a9b657, alone on this 8-core machine, took 309 core-minutes and 80 minutes of wall time: the loop bench 121.6 (40.3 of it at ff), the model bench 52.5, spe 39.4, the flow 22.4, osc 15.8, push 6.1 and logic 2.3, and the fault reruns 43.8, of which the model bench's two took 34.2. The osc and push benches, unchanged since the run of 2d5b995 (178 core-minutes), took 1.46 and 1.22 times as long, so this machine runs the same decks about a third slower than that one, and the 100 MHz reference mode added the rest: the five-cell divider in every whole-loop deck and in the divider check, the mode's settling run at ss, the doubled range in the spe bench, its pump runs and lock cases in the model bench and the range bit's fault. make test prints that table by bench and corner at the end of every run, and the design note "CI over its CPU budget" has the cuts made and tried. The settling run starts the controller in acquire on preset codes, and no run yet calibrates at one supply and holds lock at the other (supply-step-lock). The blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there (crossings-loop).
 
-`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window, which are now met, and for the 100 MHz and fractional modes, which are not built and stand in signoff/pending, so no release can be cut now.
+`signoff run signoff/saiga.toml --release` was run once, on a clean clone of e9aee88, and its last line was SIGNOFF PASS. That run's rand_jitter left out the bias network, so its pass does not stand. The lock has since gained rows for the lock detector's window, which are now met, and for the 100 MHz and fractional modes. The 100 MHz mode's rows are met, and the fractional mode's are not built and stand in signoff/pending, so no release can be cut now.
 
 Five faults are planted as patches that signoff applies to a copy and reruns (the circuit faults at every corner). Each is caught by its row's figure, not by a crash:
 

@@ -196,7 +196,8 @@ These items are open in the project's pending list, each with its reason:
 | Bias supply tracking | the bias cell's taps follow VDD by up to 0.06 %/% at ss |
 | Filter hold during trim | the filter's drift while the trim holds it (up to about 70 mV in the logic bench's loop model) has not been measured on transistors |
 | icode settling | the pump's mirror filter settles in about 250 ns after an icode change, which the logic bench and the model do not simulate |
-| 100 MHz and fractional modes | not built, so their rows (ref100_*, frac_*) print no value |
+| Fractional mode | not built, so its rows (frac_*) print no value; the modulator exists as a standalone block that the controller does not yet drive |
+| Pump compliance with the range bit | with irange high at icode 28 the pump gives 13.3% (tt), 27.8% (ss), 8.0% (ff) and 27.9% (ss_wire2x) less at the window's low end; the 100 MHz mode's lock points lie above it |
 | Loop at the crossings | the blocks pass at four crossings of process, temperature, supply and passive spread (design note "Crossings"), but the loop and model benches have not been run there |
 
 No analog block is drawn. The ss_wire2x corner, with every local wire load doubled, stands in for layout. The controller's `make lvs` fails as installed, so no LVS is run on the routed block, and only the detailed router's DRC count judges its wiring.
