@@ -557,7 +557,7 @@ def pfd_clear(prefix):
     stepping at tt and ff.
     """
     levels = [f"v({prefix}{node})=0" for node in PFD_LOW] + [f"v({prefix}{node})={{vdd}}" for node in PFD_HIGH]
-    return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
+    return ic_lines(levels)
 
 
 def divider_clear(prefix):
@@ -572,6 +572,11 @@ def divider_clear(prefix):
         levels += [f"v({prefix}xc{cell}.{node})=0" for node in DIV23_LOW]
         levels += [f"v({prefix}xc{cell}.{node})={{vdd}}" for node in DIV23_HIGH]
         levels.append(f"v({prefix}mod{cell})={{vdd}}")
+    return ic_lines(levels)
+
+
+def ic_lines(levels):
+    """.ic lines of eight node levels each."""
     return "".join(".ic " + " ".join(levels[k:k + 8]) + "\n" for k in range(0, len(levels), 8))
 
 
